@@ -180,6 +180,7 @@ proc cli::bench {argv} {
     report::datasheet $s $checks $runs [file join $out datasheet.md] $plots \
         "Form: [dict get $opt form]; offset from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). Area waits for the layout."
     set fails 0
+    set beyond 0
     puts [format "%-11s %-8s %-6s %-5s %7s %9s %10s %10s  %s" row corner temp vdd brief limit predicted measured result]
     foreach c $checks {
         set lim "[expr {[dict get $c kind] eq "min" ? ">=" : "<="}][dict get $c limit]"
@@ -187,8 +188,10 @@ proc cli::bench {argv} {
             [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $c brief] $lim \
             [util::fmt [dict get $c predicted] 4] [util::fmt [dict get $c measured] 4] [dict get $c pass]]
         if {[dict get $c pass] eq "FAIL"} { incr fails }
+        if {[dict get $c pass] eq "beyond"} { incr beyond }
     }
     puts "bench opamp: [llength $runs] conditions, [expr {([clock milliseconds] - $t0) / 1000.0}] s; wrote [file join $out datasheet.md]"
+    if {$beyond} { puts "bench opamp: $beyond figures miss their limits outside the guarantee (characterized, marked (x) in the datasheet)" }
     if {$fails} { util::die "$fails figures fail their limits" SPECFAIL }
 }
 

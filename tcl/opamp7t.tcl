@@ -762,6 +762,38 @@ proc opamp7t::connections {} {
     }
 }
 
+# opamp7t::rows sizes -- the layout's matched rows, which the schematic
+#   mirrors with their dummies: dict pair|load -> {device units fw l type
+#   net}: units of two fingers per device (at least two, for ABBA), the
+#   finger width, and the net the end dummies are tied to (the row's
+#   common source).
+proc opamp7t::rows {sizes} {
+    set out {}
+    foreach {row name net} {pair M1 tail load M3 vss} {
+        set d [dict get $sizes devices $name]
+        set nf [expr {max(4, [dict get $d nf])}]
+        if {$nf % 2} { incr nf }
+        dict set out $row [dict create device $name units [expr {$nf / 2}] \
+            fw [expr {[dict get $d w] / $nf}] l [dict get $d l] type [dict get $d type] net $net]
+    }
+    return $out
+}
+
+# opamp7t::dummies sizes -- the dummy devices of the matched rows, as sized
+#   devices with their connections: dict name -> {device conn}. The two end
+#   fingers of a row sit in parallel (gate, source, drain and bulk on the
+#   row's common source).
+proc opamp7t::dummies {sizes} {
+    set out {}
+    foreach {row name} {pair MD1 load MD2} {
+        set r [dict get [rows $sizes] $row]
+        set n [dict get $r net]
+        dict set out $name [list [dict create type [dict get $r type] w [expr {2 * [dict get $r fw]}] \
+            l [dict get $r l] nf 2 role dummy] [list D $n G $n S $n B $n]]
+    }
+    return $out
+}
+
 # opamp7t::pins -- the block's pins: {name dir side}.
 proc opamp7t::pins {} {
     return {{inp in left} {inn in left} {out out right} {vdd inout top}
@@ -780,10 +812,21 @@ proc opamp7t::Props {name d} {
             return "name=$name model=cap_mim_m3_1 W=[format $fmt [dict get $d w]] L=[format $fmt [dict get $d l]] MF=[dict get $d mult] spiceprefix=X"
         }
         res_xhigh_po {
-            return "name=$name W=[format $fmt [dict get $d w]] L=[format $fmt [dict get $d l]] model=res_xhigh_po spiceprefix=X mult=[dict get $d mult]"
+            return "name=$name L=[format $fmt [dict get $d l]] model=[Model $d] spiceprefix=X mult=[dict get $d mult]"
         }
     }
     util::die "no schematic symbol for device type [dict get $d type]" BADSIZES
+}
+
+# opamp7t::Model d -- the kit's device (and symbol) name of a sized device:
+#   an xhigh_po resistor names its fixed width (res_xhigh_po_2p85), as the
+#   layout extracts it.
+proc opamp7t::Model {d} {
+    set t [dict get $d type]
+    if {$t eq "res_xhigh_po"} {
+        return ${t}_[string map {. p} [format %.2f [dict get $d w]]]
+    }
+    return $t
 }
 
 # opamp7t::schematic sizes dir -- write dir/opamp.sch and dir/opamp.sym.
@@ -796,8 +839,13 @@ proc opamp7t::schematic {sizes dir} {
     foreach name {M1 M2 M3 M4 M5 M6 M7 M8 Rz Cc} {
         if {![dict exists $sizes devices $name]} { continue }
         set d [dict get $sizes devices $name]
-        set sym sky130_fd_pr/[dict get $d type].sym
+        set sym sky130_fd_pr/[Model $d].sym
         lappend lines {*}[xschem::instance $sym $x 0 [Props $name $d] [dict get $conn $name]]
+        incr x 200
+    }
+    dict for {name dc} [dummies $sizes] {
+        lassign $dc d c
+        lappend lines {*}[xschem::instance sky130_fd_pr/[Model $d].sym $x 0 [Props $name $d] $c]
         incr x 200
     }
     if {![dict exists $sizes devices Rz]} {

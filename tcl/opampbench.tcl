@@ -284,7 +284,9 @@ proc opampbench::measured {results row} {
 }
 
 # opampbench::check s runs -- the table of figures: list of dicts {row corner
-#   temp vdd brief limit predicted measured margin pass}.
+#   temp vdd brief limit predicted measured margin pass}. pass is pass, FAIL,
+#   pending (no bench gives it) or beyond: past the limit at a condition the
+#   spec characterizes but does not guarantee (its guarantee line).
 proc opampbench::check {s runs} {
     set out {}
     foreach run $runs {
@@ -297,6 +299,7 @@ proc opampbench::check {s runs} {
             } else {
                 set margin [spec::margin $rd $m]
                 set pass [expr {[spec::pass $rd $m] ? "pass" : "FAIL"}]
+                if {$pass eq "FAIL" && ![spec::guaranteed $s $run]} { set pass beyond }
             }
             lappend out [dict create row $row corner [dict get $run corner] \
                 temp [dict get $run temp] vdd [dict get $run vdd] \

@@ -23,10 +23,12 @@ proc report::figures_csv {checks path} {
 }
 
 # report::Worst checks row -- the check with the least margin for a row.
+#   Misses beyond the guarantee count only when nothing else is there.
 proc report::Worst {checks row} {
     set w ""
     foreach c $checks {
         if {[dict get $c row] ne $row || [dict get $c margin] eq ""} { continue }
+        if {[dict get $c pass] eq "beyond"} { continue }
         if {$w eq "" || [dict get $c margin] < [dict get $w margin]} { set w $c }
     }
     return $w
@@ -37,12 +39,23 @@ proc report::Worst {checks row} {
 #   worst case bold; the agreement of prediction and simulation; plots.
 proc report::datasheet {s checks runs path {plots {}} {note ""}} {
     set conds {}
-    foreach r $runs { lappend conds "[dict get $r corner] [dict get $r temp]C [dict get $r vdd]V" }
+    set beyond 0
+    foreach r $runs {
+        set c "[dict get $r corner] [dict get $r temp]C [dict get $r vdd]V"
+        if {![spec::guaranteed $s $r]} { append c " *"; set beyond 1 }
+        lappend conds $c
+    }
     set md "# [dict get $s block]: datasheet\n\n"
     append md "Written by `adpole bench [dict get $s block]` from `[file tail [dict get $s path]]` and "
     append md "`design/[dict get $s block]/sizes.tcl`. Measured figures are what ngspice printed on "
     append md "this run; predictions are the sizing equations on the gm/ID tables at the same corner. "
     append md "Worst case in bold. $note\n\n"
+    if {$beyond} {
+        set g [dict get $s guarantee]
+        append md "Conditions marked * lie outside the guarantee (corners [dict get $g corners], "
+        append md "[join [dict get $g temps] /] C, [join [dict get $g vdd] /] V; the spec file gives the reason): "
+        append md "figures there are characterized, and a miss is marked (x), not failed.\n\n"
+    }
     append md "| row | unit | brief | limit | predicted (tt 27C) |"
     foreach c $conds { append md " $c |" }
     append md " worst | pass |\n|---|---|---|---|---|"
@@ -62,7 +75,10 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
             if {$m eq ""} { append md " pending |"; set pending 1; continue }
             set txt [util::fmt $m 4]
             if {$worst ne "" && $c eq $worst} { set txt "**$txt**" }
-            if {[dict get $c pass] ne "pass"} { set allpass 0; append txt " FAIL" }
+            switch -- [dict get $c pass] {
+                FAIL   { set allpass 0; append txt " FAIL" }
+                beyond { append txt " (x)" }
+            }
             append md " $txt |"
         }
         set wtxt [expr {$worst eq "" ? "-" : "[util::fmt [dict get $worst measured] 4] ([dict get $worst corner])"}]

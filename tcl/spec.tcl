@@ -6,6 +6,9 @@
 #   choice NAME VALUE {description}                a designer's choices
 #   operating {corners {...} temps {...} vdd {...}}  the full form
 #   short {corners {...} temps {...} vdd {...}}      what CI runs
+#   guarantee {corners {...} temps {...} vdd {...}}  where the limits hold
+#       (default: the whole operating range); outside it figures are
+#       characterized and reported, and a miss is marked, not failed
 #   row NAME BRIEF LIMIT UNIT KIND BENCH {CONDITIONS} {REASON}
 # KIND is min (measured >= limit) or max (measured <= limit). BRIEF is the
 # brief's figure ('-' for rows the brief does not give). REASON says why the
@@ -17,13 +20,13 @@ namespace eval spec {
 
 # spec::read path -- parse a spec file; returns a dict:
 #   block, params {name {value unit desc}}, choices {name value},
-#   operating, short, rows (ordered list of names), row,<name> dicts.
+#   operating, short, guarantee, rows (ordered list of names), row,<name> dicts.
 proc spec::read {path} {
     if {![file readable $path]} { util::die "$path: cannot read spec file" BADSPEC }
     set f [open $path r]
     set text [::read $f]
     close $f
-    set s [dict create path $path block "" params {} choices {} operating {} short {} rows {}]
+    set s [dict create path $path block "" params {} choices {} operating {} short {} guarantee {} rows {}]
     set n 0
     foreach line [split $text \n] {
         incr n
@@ -48,7 +51,7 @@ proc spec::read {path} {
                 if {[llength $args] < 2} { util::die "$path:$n: choice needs NAME VALUE" BADSPEC }
                 dict set s choices [lindex $args 0] [lindex $args 1]
             }
-            operating - short {
+            operating - short - guarantee {
                 Want $path $n $line 1
                 dict set s $kw [lindex $args 0]
             }
@@ -120,6 +123,23 @@ proc spec::choice {s name args} {
 # spec::require s names -- error naming the first missing row.
 proc spec::require {s names} {
     foreach n $names { row $s $n }
+}
+
+# spec::guaranteed s cond -- 1 if the condition (a dict with corner, temp,
+#   vdd) lies inside the spec's guarantee (the operating range when none).
+proc spec::guaranteed {s cond} {
+    set g [dict get $s guarantee]
+    if {$g eq ""} { return 1 }
+    foreach {key ckey} {corners corner temps temp vdd vdd} {
+        if {![dict exists $g $key]} { continue }
+        set v [dict get $cond $ckey]
+        set in 0
+        foreach x [dict get $g $key] {
+            if {$x eq $v || ([string is double -strict $x] && [string is double -strict $v] && $x == $v)} { set in 1 }
+        }
+        if {!$in} { return 0 }
+    }
+    return 1
 }
 
 # spec::pass row value -- 1 if value meets the row's limit.

@@ -149,7 +149,7 @@ proc xschem::write_symbol {path name pins} {
 
 # xschem::netlist sch outdir ?name? -- netlist a schematic with the kit's
 #   xschemrc; returns the netlist path. Errors name the cause in one line.
-proc xschem::netlist {sch outdir {name ""} {symdir ""}} {
+proc xschem::netlist {sch outdir {name ""} {symdir ""} {subckt 0}} {
     if {[auto_execok xschem] eq ""} { util::die "xschem not found on PATH" NOTOOL }
     if {$name eq ""} { set name [file rootname [file tail $sch]].spice }
     file mkdir $outdir
@@ -159,6 +159,8 @@ proc xschem::netlist {sch outdir {name ""} {symdir ""}} {
     # Our own symbols (opamp.sym) come from symdir (default: xschem/).
     if {$symdir eq ""} { set symdir [symdir] }
     set tcl "set XSCHEM_LIBRARY_PATH \"[file normalize $symdir]:\$XSCHEM_LIBRARY_PATH\""
+    # As a subcircuit with its pins (the LVS reference).
+    if {$subckt} { append tcl "; set top_subckt 1; set lvs_netlist 1" }
     set sch [file normalize $sch]
     if {[catch {exec xschem -n -s -q -x --rcfile $rc --tcl $tcl -o [file normalize $outdir] -N $name $sch 2>@1} msg]} {
         if {![file exists $out]} {

@@ -109,6 +109,26 @@ test size-noise-fault {a quarter-width input pair fails the predicted noise limi
     expr {[dict get $p noise_1mhz] > 15}
 } -result 1
 
+test spec-guarantee {a miss inside the guarantee fails; outside it is marked beyond} -body {
+    set s [spec::read $::specpath]
+    set pred {}
+    foreach r [dict get $s rows] { dict set pred $r "" }
+    set out {}
+    foreach {temp vdd gb} {27 1.8 19.0 125 1.8 19.0 27 1.62 19.0 -40 1.98 21.0} {
+        set run [dict create corner ss temp $temp vdd $vdd predicted $pred \
+            results [dict create loopgain [dict create a0_db 75 gb_hz [expr {$gb * 1e6}] pm_deg 62 idd_a 1.5e-4]]]
+        foreach c [opampbench::check $s [list $run]] {
+            if {[dict get $c row] eq "gb"} { lappend out [dict get $c pass] }
+        }
+    }
+    set out
+} -result {FAIL beyond beyond pass}
+
+test spec-guarantee-default {with no guarantee line the whole range is guaranteed} -body {
+    set p [variant noguarantee [list "\nguarantee " "\n# guarantee "]]
+    spec::guaranteed [spec::read $p] {corner ss temp 125 vdd 1.62}
+} -result 1
+
 # ---------------------------------------------------------------- directions
 # The committed design sits close to the current budget, so each direction
 # is tested from a roomy variant (300 uA) and that variant with one change.

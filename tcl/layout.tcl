@@ -1,0 +1,297 @@
+# layout.tcl -- the op amp's layout and its sign-off: Magic draws it
+# (magic/opamp.tcl), Magic's full DRC deck and the kit's KLayout deck check
+# it, netgen compares it with the xschem netlist, Magic extracts it with
+# parasitic capacitance for the post-layout benches, and a layout check of
+# our own looks for the pair's guard ring, dummies and common centroid.
+#
+# Everything is written to a folder in build/: the cells (.mag), the GDS,
+# the extraction and the reports. Nothing here is committed.
+
+namespace eval layout {
+    namespace export draw drc klayout_drc extract lvs check png
+}
+
+# layout::Magic dir script ?name? -- run a Magic Tcl script in dir, batch,
+#   with the kit's magicrc; the script ends by printing ADPOLE-OK. Returns
+#   Magic's output; a missing OK (or an ADPOLE-ERROR line) is an error.
+proc layout::Magic {dir script {name run}} {
+    if {[auto_execok magic] eq ""} { util::die "magic not found on PATH" NOTOOL }
+    set rc [file join [tech::pdk_dir] libs.tech magic sky130A.magicrc]
+    if {![file readable $rc]} { util::die "Magic's sky130A rc not found: $rc" NOPDK }
+    file mkdir $dir
+    set path [file join $dir $name.tcl]
+    set body "cd [list [file normalize $dir]]\nif \{\[catch \{\n$script\n\} e\]\} \{ puts \"ADPOLE-ERROR \$e\" \} else \{ puts ADPOLE-OK \}\nquit -noprompt\n"
+    util::write_atomic $path $body
+    catch {exec magic -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1} out
+    util::write_atomic [file join $dir $name.log] $out
+    if {[regexp -line {^ADPOLE-ERROR (.*)$} $out - msg]} { util::die "magic ($name): $msg" MAGIC }
+    if {![regexp -line {^ADPOLE-OK$} $out]} {
+        util::die "magic ($name) stopped early: [lindex [split [string trim $out] \n] end]" MAGIC
+    }
+    return $out
+}
+
+# layout::draw sizes dir ?opts? -- draw the op amp into dir: hierarchical
+#   cells (opamp_h and the generated devices), the flat cell opamp.mag and
+#   opamp.gds. opts: noring 1 (planted fault). Returns dict {area_um2 bbox}.
+proc layout::draw {sizes dir {opts {}}} {
+    set sizes [dict merge $sizes [dict create rows [opamp7t::rows $sizes]]]
+    file delete -force $dir
+    file mkdir $dir
+    set src [file join [util::root] magic opamp.tcl]
+    Magic $dir [format {source %s
+lay::build {%s} {%s}
+} [list $src] $sizes $opts] draw
+    set out [Magic $dir {
+load opamp_h
+select top cell
+flatten opamp
+load opamp
+select top cell
+puts "ADPOLE-BBOX [box values]"
+save
+gds write opamp.gds
+} flatten]
+    regexp -line {^ADPOLE-BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $out - x1 y1 x2 y2
+    set w [expr {($x2 - $x1) / 200.0}]
+    set h [expr {($y2 - $y1) / 200.0}]
+    return [dict create area_um2 [expr {$w * $h}] w_um $w h_um $h]
+}
+
+# layout::drc dir ?cell? -- Magic's full DRC (drc(full)) on the flat cell:
+#   dict {count N why {rule count ...}}.
+proc layout::drc {dir {cell opamp}} {
+    set out [Magic $dir [format {
+load %s
+select top cell
+box grow c 400
+drc style drc(full)
+drc check
+drc catchup
+puts "ADPOLE-DRC [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "ADPOLE-WHY [llength $boxes] $why" }
+} $cell] drc]
+    regexp -line {^ADPOLE-DRC (\d+)} $out - n
+    set why {}
+    foreach {- k r} [regexp -all -line -inline {^ADPOLE-WHY (\d+) (.*)$} $out] { lappend why $r $k }
+    if {![info exists n]} { set n [expr {[llength $why] / 2}] }
+    return [dict create count $n why $why]
+}
+
+# layout::klayout_drc gds report -- the kit's KLayout deck (sky130A_mr.drc)
+#   with FEOL, BEOL and off-grid rules; density and fill belong to a
+#   finished tile and live in another deck, not run here. Returns dict
+#   {count N why {rule count ...}}.
+proc layout::klayout_drc {gds report} {
+    if {[auto_execok klayout] eq ""} { util::die "klayout not found on PATH" NOTOOL }
+    set deck [file join [tech::pdk_dir] libs.tech klayout drc sky130A_mr.drc]
+    if {![file readable $deck]} { util::die "KLayout deck not found: $deck" NOPDK }
+    file delete -force $report
+    catch {exec klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=opamp \
+        -rd report=[file normalize $report] -rd feol=1 -rd beol=1 -rd offgrid=1 \
+        -rd thr=[util::nproc] 2>@1} out
+    if {![file exists $report]} { util::die "klayout wrote no DRC report: [lindex [split [string trim $out] \n] end]" KLAYOUT }
+    set f [open $report]; set x [read $f]; close $f
+    set c [dict create]
+    set n 0
+    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $x] {
+        regexp {<category>'?([^<']*)'?</category>} $body - cat
+        dict incr c $cat
+        incr n
+    }
+    return [dict create count $n why $c]
+}
+
+# layout::extract dir -- extract the flat cell: opamp_lvs.spice (devices
+#   only, for LVS) and opamp_pex.spice (with parasitic capacitance to
+#   substrate and between nets, for the post-layout benches).
+proc layout::extract {dir} {
+    Magic $dir {
+load opamp
+select top cell
+extract do capacitance
+extract do coupling
+extract all
+ext2spice lvs
+ext2spice -o opamp_lvs.spice
+ext2spice default
+ext2spice cthresh 0
+ext2spice -o opamp_pex.spice
+} extract
+    foreach f {opamp_lvs.spice opamp_pex.spice} {
+        if {![file exists [file join $dir $f]]} { util::die "magic wrote no $f" MAGIC }
+    }
+    return [list [file join $dir opamp_lvs.spice] [file join $dir opamp_pex.spice]]
+}
+
+# layout::lvs layoutnet schnet report -- netgen with the kit's setup.
+#   Returns dict {match 0|1 result LINE props N}.
+proc layout::lvs {layoutnet schnet report} {
+    if {[auto_execok netgen] eq ""} { util::die "netgen not found on PATH" NOTOOL }
+    set setup [file join [tech::pdk_dir] libs.tech netgen sky130A_setup.tcl]
+    file delete -force $report
+    catch {exec netgen -batch lvs [list $layoutnet opamp] [list $schnet opamp] $setup $report 2>@1} out
+    if {![file exists $report]} { util::die "netgen wrote no report: [lindex [split [string trim $out] \n] end]" NETGEN }
+    set f [open $report]; set x [read $f]; close $f
+    set line ""
+    regexp -line {^Final result: (.*)$} $x - line
+    set props [regexp -all {Property errors were found|property mismatch} $x]
+    set match [expr {[string match "Circuits match uniquely*" $line] && !$props}]
+    return [dict create match $match result $line props $props]
+}
+
+# layout::schematic_netlist sizes dir -- the xschem netlist of the block as a
+#   subcircuit (the LVS reference).
+proc layout::schematic_netlist {sizes dir} {
+    set xdir [file join $dir xschem]
+    opamp7t::schematic $sizes $xdir
+    return [xschem::netlist [file join $xdir opamp.sch] $dir opamp_sch.spice $xdir 1]
+}
+
+# layout::ReadRects path layers -- rects of the given layers in a .mag file,
+#   in um.
+proc layout::ReadRects {path layers} {
+    set f [open $path]
+    set out {}
+    set on 0
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line - l]} { set on [expr {$l in $layers}]; continue }
+        if {$on && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line - a b c d]} {
+            lappend out [list [expr {$a / 200.0}] [expr {$b / 200.0}] [expr {$c / 200.0}] [expr {$d / 200.0}]]
+        }
+    }
+    close $f
+    return $out
+}
+
+# layout::Devices extfile -- the FETs of an extracted flat cell: list of
+#   {type x1 y1 x2 y2 gate source drain}: the channel (um) and the
+#   terminals' node names.
+proc layout::Devices {extfile} {
+    set f [open $extfile]; set x [read $f]; close $f
+    set out {}
+    foreach line [split $x \n] {
+        if {![regexp {^device msubckt (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ l=(\d+) w=(\d+) (.*)$} $line - type a b l w rest]} { continue }
+        # The position is the channel's lower-left corner.
+        set c [expr {$a + $l}]; set d [expr {$b + $w}]
+        set terms [regexp -all -inline {"[^"]*"} $rest]
+        set t {}
+        foreach q $terms { lappend t [string trim $q \"] }
+        # Terminal order: substrate, gate, then source/drain.
+        lappend out [list $type [expr {$a / 200.0}] [expr {$b / 200.0}] [expr {$c / 200.0}] [expr {$d / 200.0}] \
+            [lindex $t 1] [lindex $t 2] [lindex $t 3]]
+    }
+    return $out
+}
+
+# layout::check dir -- the layout check: the input pair (gates on inp and
+#   inn) must be common-centroid (centroids within one grid step, 5 nm), with
+#   a dummy finger at each end of its row (gate, source and drain on one
+#   net), and an unbroken n-tap guard ring around it. Needs the extraction
+#   (opamp.ext). Returns a list of problems (empty when clean) and the
+#   figures: dict {problems {...} centroid_dx_um X fingers {A nA B nB}}.
+proc layout::check {dir} {
+    set ext [file join $dir opamp.ext]
+    if {![file exists $ext]} { util::die "no extraction in $dir (run the extraction first)" NOLAYOUT }
+    set devs [Devices $ext]
+    set a {}; set b {}
+    foreach d $devs {
+        lassign $d type x1 y1 x2 y2 g
+        if {$g eq "inn"} { lappend a [list $x1 $y1 $x2 $y2] }
+        if {$g eq "inp"} { lappend b [list $x1 $y1 $x2 $y2] }
+    }
+    set problems {}
+    if {![llength $a] || ![llength $b]} {
+        return [dict create problems [list "input pair not found (no devices with gates on inp and inn)"] \
+            centroid_dx_um "" fingers {}]
+    }
+    set cx [dict create]
+    foreach {k list} [list A $a B $b] {
+        set sx 0; set sy 0
+        foreach r $list { lassign $r x1 y1 x2 y2; set sx [expr {$sx + ($x1 + $x2) / 2.0}]; set sy [expr {$sy + ($y1 + $y2) / 2.0}] }
+        dict set cx $k [list [expr {$sx / [llength $list]}] [expr {$sy / [llength $list]}]]
+    }
+    lassign [dict get $cx A] ax ay
+    lassign [dict get $cx B] bx by
+    set dx [expr {hypot($ax - $bx, $ay - $by)}]
+    if {$dx > 0.005} {
+        lappend problems [format "input pair not common-centroid: centroids %.3f um apart (inn at %.3f, %.3f; inp at %.3f, %.3f)" $dx $ax $ay $bx $by]
+    }
+    # The pair's extent, and its row (the devices that share its y range).
+    set all [concat $a $b]
+    lassign [Box $all] px1 py1 px2 py2
+    set left ""; set right ""
+    foreach d $devs {
+        lassign $d type x1 y1 x2 y2 g s dr
+        if {$y1 >= $py2 || $y2 <= $py1 || $g in {inp inn}} { continue }
+        set dummy [expr {$g eq $s && $s eq $dr}]
+        if {$x2 <= $px1 && $dummy} { set left $d }
+        if {$x1 >= $px2 && $dummy} { set right $d }
+    }
+    if {$left eq ""} { lappend problems "input pair: no dummy finger at the left end of its row" }
+    if {$right eq ""} { lappend problems "input pair: no dummy finger at the right end of its row" }
+    # Guard ring: n-tap on all four sides, each side unbroken.
+    set taps [ReadRects [file join $dir opamp.mag] {nsubdiffcont nsubdiff}]
+    set near {}
+    foreach r $taps {
+        lassign $r x1 y1 x2 y2
+        if {$x2 > $px1 - 4 && $x1 < $px2 + 4 && $y2 > $py1 - 4 && $y1 < $py2 + 4} { lappend near $r }
+    }
+    set sides {}
+    foreach {side test lo hi} [list \
+            left   {$x2 <= $px1} $py1 $py2 \
+            right  {$x1 >= $px2} $py1 $py2 \
+            bottom {$y2 <= $py1} $px1 $px2 \
+            top    {$y1 >= $py2} $px1 $px2] {
+        set iv {}
+        foreach r $near {
+            lassign $r x1 y1 x2 y2
+            if {[expr $test]} {
+                lappend iv [expr {$side in {left right} ? [list $y1 $y2] : [list $x1 $x2]}]
+            }
+        }
+        set gap [Gap $iv $lo $hi]
+        if {$gap ne ""} { lappend sides "$side ($gap)" }
+    }
+    if {[llength $sides] == 4} {
+        lappend problems "input pair: no guard ring"
+    } elseif {[llength $sides]} {
+        lappend problems "input pair: guard ring broken on the [join $sides {, }] side"
+    }
+    return [dict create problems $problems centroid_dx_um $dx fingers [list inn [llength $a] inp [llength $b]]]
+}
+
+proc layout::Box {rects} {
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# layout::Gap intervals lo hi -- "" when the intervals cover lo..hi, else
+#   where the first gap starts.
+proc layout::Gap {iv lo hi} {
+    set at $lo
+    foreach i [lsort -real -index 0 $iv] {
+        lassign $i a b
+        if {$a > $at + 1e-6} { break }
+        set at [expr {max($at, $b)}]
+    }
+    if {$at >= $hi - 1e-6} { return "" }
+    return [format "uncovered from %.2f um" $at]
+}
+
+# layout::png gds png -- a picture of the layout through KLayout.
+proc layout::png {gds png} {
+    if {[auto_execok klayout] eq ""} { util::die "klayout not found on PATH" NOTOOL }
+    set lyp [file join [tech::pdk_dir] libs.tech klayout tech sky130A.lyp]
+    set py [file join [util::root] magic png.py]
+    set tmp $png.tmp.png
+    catch {exec klayout -zz -rd gds=[file normalize $gds] -rd png=[file normalize $tmp] -rd lyp=$lyp -r $py 2>@1} out
+    if {![file exists $tmp]} { util::die "klayout wrote no picture: [lindex [split [string trim $out] \n] end]" KLAYOUT }
+    file rename -force $tmp $png
+    return $png
+}
