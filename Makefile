@@ -10,13 +10,13 @@ ADPOLE  := tclsh bin/adpole
 # Debian packages the project needs that a fresh machine may lack.
 DEB_PKGS := gnuplot-nox
 # Tools that must already be on the machine (the 'chip' kind has them).
-TOOLS   := ngspice magic netgen xschem tclsh
+TOOLS   := ngspice magic netgen xschem klayout tclsh
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all deps check tables plots size schematic sim test mc bench clean
+.PHONY: all deps check tables plots size schematic sim layout signoff test mc bench clean
 
-all: deps tables plots size schematic sim
+all: deps tables plots size schematic sim signoff
 
 # Install missing Debian packages, then check the tools and the PDK.
 deps:
@@ -54,6 +54,16 @@ schematic: size
 sim: schematic
 	$(ADPOLE) bench opamp --form full
 
+# The layout in Magic (build/opamp/layout/), then its sign-off: DRC (Magic
+# and KLayout), LVS, the layout check, extraction and the benches on the
+# extracted netlist; adds the post-layout section to the datasheet and
+# reports/opamp/layout.png.
+layout: schematic
+	$(ADPOLE) layout opamp
+
+signoff: schematic
+	$(ADPOLE) signoff opamp
+
 test: deps
 	tclsh tests/all.tcl
 
@@ -65,6 +75,7 @@ bench: deps
 	tclsh bench/lut.tcl
 	tclsh bench/size.tcl
 	tclsh bench/opamp.tcl
+	tclsh bench/layout.tcl
 
 clean:
 	rm -rf build

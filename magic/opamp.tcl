@@ -387,6 +387,10 @@ proc lay::build {sizes opts} {
         port use [expr {$net in {vdd vss} ? ($net eq "vdd" ? "power" : "ground") : "signal"}]
     }
     save
+    # The routing, for tools that edit the layout (planted faults).
+    set f [open routes.txt w]
+    puts $f [list risers $rx links $conn]
+    close $f
     return $rx
 }
 

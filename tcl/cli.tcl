@@ -19,7 +19,16 @@ namespace eval cli {
         run every bench over the corners; figures.csv, datasheet.md, plots;
         exits 1 if a row fails
   plot-lut [--corner tt] [--temp 27] [--vds 0.9] [--out reports/lut]
-        PNG plots of the tables}
+        PNG plots of the tables
+  layout opamp [--sizes FILE] [--dir build/opamp/layout] [--noring]
+        draw the op amp in Magic: opamp.mag and opamp.gds in --dir; prints the area
+  check-layout [--dir build/opamp/layout]
+        the pair's common centroid, dummies and guard ring on a drawn layout;
+        exits 1 naming what is wrong
+  signoff opamp [--sizes FILE] [--dir build/opamp/layout] [--out reports/opamp] [--form short|full]
+        layout, Magic and KLayout DRC, LVS, layout check, extraction, and the
+        benches on the extracted netlist beside the schematic's; exits 1 on
+        any error}
 }
 
 # cli::Options argv defaults flags -- parse '--key value' (and bare --flag for
@@ -193,6 +202,70 @@ proc cli::bench {argv} {
     puts "bench opamp: [llength $runs] conditions, [expr {([clock milliseconds] - $t0) / 1000.0}] s; wrote [file join $out datasheet.md]"
     if {$beyond} { puts "bench opamp: $beyond figures miss their limits outside the guarantee (characterized, marked (x) in the datasheet)" }
     if {$fails} { util::die "$fails figures fail their limits" SPECFAIL }
+}
+
+proc cli::layout {argv} {
+    if {[lindex $argv 0] ne "opamp"} { util::die "layout needs a block: opamp" USAGE }
+    set opt [Options [lrange $argv 1 end] [dict create noring 0 \
+        sizes [file join [util::root] design opamp sizes.tcl] \
+        dir [util::build_dir opamp layout]] noring]
+    set r [layout::draw [opamp7t::read_sizes [dict get $opt sizes]] [dict get $opt dir] \
+        [dict create noring [dict get $opt noring]]]
+    puts [format "layout opamp: %.1f x %.1f um = %.5f mm2; wrote %s" [dict get $r w_um] [dict get $r h_um] \
+        [expr {[dict get $r area_um2] * 1e-6}] [file join [dict get $opt dir] opamp.mag]]
+}
+
+proc cli::check-layout {argv} {
+    set opt [Options $argv [dict create dir [util::build_dir opamp layout]]]
+    set dir [dict get $opt dir]
+    if {![file exists [file join $dir opamp.mag]]} { util::die "no layout in $dir (run adpole layout opamp)" NOLAYOUT }
+    layout::extract $dir
+    set c [layout::check $dir]
+    if {[llength [dict get $c problems]]} {
+        foreach p [dict get $c problems] { puts "check-layout: $p" }
+        util::die "[llength [dict get $c problems]] layout check failures" LAYOUTCHECK
+    }
+    puts [format "check-layout: pair common-centroid (centroids %.3f um apart), dummies at both ends, guard ring closed" \
+        [dict get $c centroid_dx_um]]
+}
+
+proc cli::signoff {argv} {
+    if {[lindex $argv 0] ne "opamp"} { util::die "signoff needs a block: opamp" USAGE }
+    set opt [Options [lrange $argv 1 end] [dict create form short mc 30 seed 1 \
+        sizes [file join [util::root] design opamp sizes.tcl] \
+        spec [file join [util::root] spec opamp.spec] \
+        dir [util::build_dir opamp layout] out [file join [util::root] reports opamp]]]
+    set s [spec::read [dict get $opt spec]]
+    set sizes [opamp7t::read_sizes [dict get $opt sizes]]
+    set lay [layout::signoff $sizes [dict get $opt dir]]
+    foreach line [layout::summary $lay] { puts "signoff: $line" }
+    file mkdir [dict get $opt out]
+    layout::png [dict get $lay gds] [file join [dict get $opt out] layout.png]
+    if {![layout::clean $lay]} { util::die "layout is not clean (DRC, LVS or layout check)" SIGNOFF }
+    set area [dict create layout [dict create area_mm2 [expr {[dict get $lay area_um2] * 1e-6}]]]
+    set o [dict create form [dict get $opt form] n [Number $opt mc] seed [Number $opt seed]]
+    set work [util::build_dir opamp signoff]
+    set t0 [clock milliseconds]
+    set checks {}
+    foreach {k dut} [list pre "" post [dict get $lay pexnet]] {
+        set runs [opampbench::run $s $sizes [file join $work $k] [dict merge $o [dict create dut $dut]]]
+        set rr {}
+        foreach r $runs { dict set r results [dict merge [dict get $r results] $area]; lappend rr $r }
+        dict set checks $k [opampbench::check $s $rr]
+    }
+    set sim [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict set lay times benches $sim
+    set md [report::postlayout $s [dict get $checks pre] [dict get $checks post] $lay]
+    report::section [file join [dict get $opt out] datasheet.md] post-layout $md
+    set fails 0
+    foreach c [dict get $checks post] {
+        if {[dict get $c pass] eq "FAIL"} {
+            incr fails
+            puts "signoff: post-layout [dict get $c row] at [dict get $c corner] [dict get $c temp] C [dict get $c vdd] V: [util::fmt [dict get $c measured] 4] against [dict get $c limit] FAIL"
+        }
+    }
+    puts "signoff: benches (pre- and post-layout, [dict get $opt form] form) $sim s; wrote [file join [dict get $opt out] datasheet.md]"
+    if {$fails} { util::die "$fails post-layout figures fail their limits" SPECFAIL }
 }
 
 # cli::main argv -- dispatch; user errors become one line and exit 1.

@@ -295,3 +295,58 @@ proc layout::png {gds png} {
     file rename -force $tmp $png
     return $png
 }
+
+# layout::signoff sizes dir ?opts? -- draw, DRC (Magic and KLayout), extract,
+#   LVS and the layout check, each timed. opts: noring (planted fault).
+#   Returns dict {area_um2 w_um h_um drc klayout lvs check times lvsnet
+#   pexnet gds}.
+proc layout::signoff {sizes dir {opts {}}} {
+    set t [clock milliseconds]
+    set times {}
+    set r [draw $sizes $dir $opts]
+    dict set times draw [expr {([clock milliseconds] - $t) / 1000.0}]
+    set t [clock milliseconds]
+    dict set r drc [drc $dir]
+    dict set times drc [expr {([clock milliseconds] - $t) / 1000.0}]
+    set t [clock milliseconds]
+    dict set r klayout [klayout_drc [file join $dir opamp.gds] [file join $dir klayout.lyrdb]]
+    dict set times klayout [expr {([clock milliseconds] - $t) / 1000.0}]
+    set t [clock milliseconds]
+    lassign [extract $dir] lvsnet pexnet
+    dict set times extract [expr {([clock milliseconds] - $t) / 1000.0}]
+    set t [clock milliseconds]
+    dict set r lvs [lvs $lvsnet [schematic_netlist $sizes $dir] [file join $dir lvs.out]]
+    dict set times lvs [expr {([clock milliseconds] - $t) / 1000.0}]
+    dict set r check [check $dir]
+    dict set r times $times
+    dict set r lvsnet $lvsnet
+    dict set r pexnet $pexnet
+    dict set r gds [file join $dir opamp.gds]
+    return $r
+}
+
+# layout::clean r -- 1 when DRC (both decks), LVS and the layout check pass.
+proc layout::clean {r} {
+    return [expr {[dict get $r drc count] == 0 && [dict get $r klayout count] == 0 &&
+        [dict get $r lvs match] && ![llength [dict get $r check problems]]}]
+}
+
+# layout::summary r -- the sign-off lines a person reads.
+proc layout::summary {r} {
+    set l {}
+    lappend l [format "area: %.1f x %.1f um = %.5f mm2 (bounding box)" [dict get $r w_um] [dict get $r h_um] [expr {[dict get $r area_um2] * 1e-6}]]
+    lappend l "Magic DRC (drc(full)): [dict get $r drc count] errors[expr {[dict get $r drc count] ? " [dict get $r drc why]" : ""}]"
+    lappend l "KLayout DRC (sky130A_mr.drc, feol beol offgrid; density and fill not run): [dict get $r klayout count] errors[expr {[dict get $r klayout count] ? " [dict get $r klayout why]" : ""}]"
+    lappend l "LVS (netgen, sky130A_setup.tcl): [dict get $r lvs result][expr {[dict get $r lvs props] ? " ([dict get $r lvs props] property errors)" : ""}]"
+    set c [dict get $r check]
+    if {[llength [dict get $c problems]]} {
+        foreach p [dict get $c problems] { lappend l "layout check: $p" }
+    } else {
+        lappend l [format "layout check: pair common-centroid (centroids %.3f um apart; %s fingers), dummies at both ends, guard ring closed" \
+            [dict get $c centroid_dx_um] [dict get $c fingers]]
+    }
+    set t {}
+    dict for {k v} [dict get $r times] { lappend t "$k [format %.1f $v] s" }
+    lappend l "times: [join $t {, }]"
+    return $l
+}

@@ -26,6 +26,7 @@ namespace eval opampbench {
         swing_hi   {dc swing_hi_v 1}
         icmr_lo    {dc icmr_lo_v 1}
         icmr_hi    {dc icmr_hi_v 1}
+        area       {layout area_mm2 1}
     }
 }
 
@@ -124,7 +125,8 @@ proc opampbench::elements {b s {n 30}} {
                 [list vsource.sym "name=vsh value=\"dc 0.5\"" {p out_o m inn_o}] \
                 [list vsource.sym "name=vin2 value=\"dc \{vcm\}\"" {p in2 m 0}] \
                 [list vsource.sym "name=v09 value=\"dc 0.9\"" {p n09 m 0}] \
-                [Amp xin {inp in2 inn inn_i out out_i vdd vdd vss vss ibias ibi}] \
+                [list vsource.sym "name=vvddi value=\"dc \{vdd\}\"" {p vdd_i m 0}] \
+                [Amp xin {inp in2 inn inn_i out out_i vdd vdd_i vss vss ibias ibi}] \
                 [list vcvs.sym "name=eshift value=1" {p inn_i m out_i cp in2 cm n09}]]
             dict set f SHMID [expr {0.9 - $vcm}]
             dict set f SHLO [expr {-$vcm}]
@@ -188,10 +190,11 @@ proc opampbench::conditions {s form} {
 #   benches at the conditions. Options (dict): form short|full (CI's short
 #   form or the full operating range), conditions (list of {corner temp vdd},
 #   overrides form), benches (default all), n (Monte Carlo copies), seed,
-#   jobs. Returns a list of dicts {corner temp vdd results predicted}.
+#   jobs, dut (a netlist holding .subckt opamp, e.g. the layout's extraction,
+#   simulated in place of the schematic's). Returns a list of dicts {corner temp vdd results predicted}.
 proc opampbench::run {s sizes workdir {options {}}} {
     set o [dict merge [dict create form short conditions {} benches [benches] \
-        n 30 seed 1 jobs 0] $options]
+        n 30 seed 1 jobs 0 dut ""] $options]
     set bl [dict get $o benches]
     set xdir [file join $workdir xschem]
     opamp7t::schematic $sizes $xdir
@@ -200,6 +203,7 @@ proc opampbench::run {s sizes workdir {options {}}} {
     set nets {}
     foreach b $bl {
         dict set nets $b [xschem::netlist [dict get $schs $b] [file join $workdir netlist] "" $xdir]
+        if {[dict get $o dut] ne ""} { SwapDut [dict get $nets $b] [dict get $o dut] }
     }
     set conds [dict get $o conditions]
     if {![llength $conds]} { set conds [conditions $s [dict get $o form]] }
@@ -222,7 +226,7 @@ proc opampbench::run {s sizes workdir {options {}}} {
     foreach r $runs {
         if {[string match dc_* [dict get $r name]]} {
             dict set res [dict get $r name] [DcLimits [dict get $r dir] \
-                [dict get $res [dict get $r name] elim]]
+                [dict get $res [dict get $r name] elim] [dict get $sizes bias itail]]
         }
     }
     set out {}
@@ -238,11 +242,32 @@ proc opampbench::run {s sizes workdir {options {}}} {
     return $out
 }
 
-# opampbench::DcLimits dir elim -- swing and input range from the DC
+# opampbench::SwapDut netlist dut -- replace the body of .subckt opamp in a
+#   bench netlist by the one in dut, keeping the bench's pin order.
+proc opampbench::SwapDut {netlist dut} {
+    set f [open $dut]; set d [read $f]; close $f
+    if {![regexp -nocase {\n\.subckt opamp ([^\n]*)\n(.*?)\n\.ends} \n$d - dpins body]} {
+        util::die "$dut: no .subckt opamp" BADNET
+    }
+    set f [open $netlist]; set n [read $f]; close $f
+    if {![regexp -nocase -indices {\n\.subckt opamp ([^\n]*)\n(.*?)\n\.ends} $n - pins b]} {
+        util::die "$netlist: no .subckt opamp to replace" BADNET
+    }
+    set bpins [string range $n {*}$pins]
+    if {[lsort [string trim $bpins]] ne [lsort [string trim $dpins]]} {
+        util::die "$dut: pins '[string trim $dpins]' differ from the bench's '[string trim $bpins]'" BADNET
+    }
+    set n [string replace $n {*}$b $body]
+    util::write_atomic $netlist $n
+}
+
+# opampbench::DcLimits dir elim itail -- swing and input range from the DC
 #   bench's sweeps: the first point (going out from the middle) where the
-#   input error has moved elim, or the tail current has fallen 10 %; the
+#   input error has moved elim, or the supply current of the input sweep's
+#   amplifier has fallen by 10 % of the tail current itail (all else in it
+#   holds still, so that is the tail leaving saturation); the
 #   sweep's end when that never happens.
-proc opampbench::DcLimits {dir elim} {
+proc opampbench::DcLimits {dir elim itail} {
     set d {}
     foreach {key file rule} {swing_lo_v sw_lo e swing_hi_v sw_hi e
                              icmr_lo_v ic_lo e icmr_hi_v ic_hi i} {
@@ -256,7 +281,7 @@ proc opampbench::DcLimits {dir elim} {
         foreach r [lrange $rows 1 end] {
             lassign $r - x - y
             set out [expr {($rule eq "e" && abs($y - $y0) >= $elim) ||
-                           ($rule eq "i" && $y <= 0.9 * $y0)}]
+                           ($rule eq "i" && $y <= $y0 - 0.1 * $itail)}]
             if {$out && $prev ne ""} { set hit $prev; break }
             set prev [expr {$out ? $x : ""}]
         }

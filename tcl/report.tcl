@@ -195,3 +195,58 @@ plot '$md' using (bin(\$2*1e3)):(1) smooth frequency with boxes notitle"
     }
     return $out
 }
+
+# report::postlayout s pre post lay path -- the sign-off page: layout
+#   figures, then each row's pre- and post-layout measurement per condition
+#   (the extracted netlist in place of the schematic's). Returns the markdown.
+proc report::postlayout {s pre post lay} {
+    set md "## Post-layout (extracted)\n\n"
+    append md "Written by `adpole signoff opamp`: the layout drawn by Magic from the sizes, checked, "
+    append md "extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), "
+    append md "and the benches re-run on the extraction.\n\n"
+    foreach line [layout::summary $lay] { append md "- $line\n" }
+    set conds {}
+    foreach c $post { lappend conds [list [dict get $c corner] [dict get $c temp] [dict get $c vdd]] }
+    set conds [lsort -unique $conds]
+    append md "\n| row | unit | brief | limit |"
+    foreach c $conds { append md " [join $c { }] pre / post |" }
+    append md " post pass |\n|---|---|---|---|"
+    foreach c $conds { append md "---|" }
+    append md "---|\n"
+    foreach row [dict get $s rows] {
+        set rd [spec::row $s $row]
+        set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
+        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] |"
+        set ok pass
+        foreach c $conds {
+            lassign $c corner temp vdd
+            set a [Find $pre $row $corner $temp $vdd]
+            set b [Find $post $row $corner $temp $vdd]
+            set txt "[util::fmt [dict get $a measured] 4] / [util::fmt [dict get $b measured] 4]"
+            if {[dict get $b pass] eq "FAIL"} { append txt " FAIL"; set ok FAIL }
+            if {[dict get $b pass] eq "pending" && $ok eq "pass"} { set ok pending }
+            append md " $txt |"
+        }
+        append md " $ok |\n"
+    }
+    return $md
+}
+
+# report::section path marker text -- put text into a markdown file between
+#   <!-- marker --> and <!-- /marker --> (replacing what was there, or
+#   appended at the end).
+proc report::section {path marker text} {
+    set old ""
+    if {[file exists $path]} { set f [open $path]; set old [read $f]; close $f }
+    set open "<!-- $marker -->"
+    set close "<!-- /$marker -->"
+    set block "$open\n$text\n$close\n"
+    set i [string first $open $old]
+    set j [string first $close $old]
+    if {$i >= 0 && $j > $i} {
+        set new [string replace $old $i [expr {$j + [string length $close]}] [string trimright $block \n]]
+    } else {
+        set new "[string trimright $old \n]\n\n$block"
+    }
+    util::write_atomic $path $new
+}

@@ -27,7 +27,7 @@ test views-no-ideal {the block's netlist holds only kit devices (no ideal elemen
     set f [open $net]; set text [read $f]; close $f
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp {^[A-Za-z]} $line] && ![regexp {^X\S+ .* sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1|res_xhigh_po) } $line]} {
+        if {[regexp {^[A-Za-z]} $line] && ![regexp {^X\S+ .* sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1|res_xhigh_po_\d+p\d+) } $line]} {
             lappend bad [lindex $line 0]
         }
     }

@@ -35,18 +35,21 @@ C {lab_pin.sym} 1120 30 0 0 {name=l_vin2_1 sig_type=std_logic lab=0}
 C {vsource.sym} 1280 0 0 0 {name=v09 value="dc 0.9"}
 C {lab_pin.sym} 1280 -30 0 0 {name=l_v09_0 sig_type=std_logic lab=n09}
 C {lab_pin.sym} 1280 30 0 0 {name=l_v09_1 sig_type=std_logic lab=0}
-C {opamp.sym} 1440 0 0 0 {name=xin}
-C {lab_pin.sym} 1340 -40 0 0 {name=l_xin_0 sig_type=std_logic lab=in2}
-C {lab_pin.sym} 1340 40 0 0 {name=l_xin_1 sig_type=std_logic lab=inn_i}
-C {lab_pin.sym} 1540 0 0 0 {name=l_xin_2 sig_type=std_logic lab=out_i}
-C {lab_pin.sym} 1440 -80 0 0 {name=l_xin_3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1400 80 0 0 {name=l_xin_4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 80 0 0 {name=l_xin_5 sig_type=std_logic lab=ibi}
-C {vcvs.sym} 1600 0 0 0 {name=eshift value=1}
-C {lab_pin.sym} 1600 -30 0 0 {name=l_eshift_0 sig_type=std_logic lab=inn_i}
-C {lab_pin.sym} 1600 30 0 0 {name=l_eshift_1 sig_type=std_logic lab=out_i}
-C {lab_pin.sym} 1560 -20 0 0 {name=l_eshift_2 sig_type=std_logic lab=in2}
-C {lab_pin.sym} 1560 20 0 0 {name=l_eshift_3 sig_type=std_logic lab=n09}
+C {vsource.sym} 1440 0 0 0 {name=vvddi value="dc \{vdd\}"}
+C {lab_pin.sym} 1440 -30 0 0 {name=l_vvddi_0 sig_type=std_logic lab=vdd_i}
+C {lab_pin.sym} 1440 30 0 0 {name=l_vvddi_1 sig_type=std_logic lab=0}
+C {opamp.sym} 1600 0 0 0 {name=xin}
+C {lab_pin.sym} 1500 -40 0 0 {name=l_xin_0 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 1500 40 0 0 {name=l_xin_1 sig_type=std_logic lab=inn_i}
+C {lab_pin.sym} 1700 0 0 0 {name=l_xin_2 sig_type=std_logic lab=out_i}
+C {lab_pin.sym} 1600 -80 0 0 {name=l_xin_3 sig_type=std_logic lab=vdd_i}
+C {lab_pin.sym} 1560 80 0 0 {name=l_xin_4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 80 0 0 {name=l_xin_5 sig_type=std_logic lab=ibi}
+C {vcvs.sym} 1760 0 0 0 {name=eshift value=1}
+C {lab_pin.sym} 1760 -30 0 0 {name=l_eshift_0 sig_type=std_logic lab=inn_i}
+C {lab_pin.sym} 1760 30 0 0 {name=l_eshift_1 sig_type=std_logic lab=out_i}
+C {lab_pin.sym} 1720 -20 0 0 {name=l_eshift_2 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 1720 20 0 0 {name=l_eshift_3 sig_type=std_logic lab=n09}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(xout.tail)=1.5 v(xout.n1)=0.8 v(xout.n2)=0.8
 .nodeset v(xin.tail)=1.5 v(xin.n1)=0.8 v(xin.n2)=0.8
@@ -58,14 +61,15 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * amplifier has lost most of its gain there).
 * xin: inn = v(in2) + v(out) - 0.9, so v(out) stays at 0.9 V while vin2
 * walks the input common mode. The range ends below where the input
-* error has moved 0.0002 V from its value at vcm, above where the tail
-* current has fallen by 10 % (the tail leaves saturation).
+* error has moved 0.0002 V from its value at vcm, above where xin's own
+* supply current (vvddi) has fallen by 10 % of the tail current: M7 and M6
+* hold still (out_i stays at 0.9 V), so that is the tail leaving saturation.
+* No device is probed by name, so the extracted netlist runs the same bench.
 * Each sweep starts in the middle and goes out; the sweeps are written to
 * sw_lo.dat, sw_hi.dat, ic_lo.dat, ic_hi.dat (x, measure) and the tool
 * finds the first crossing (ngspice's meas misreads descending sweeps).
 .control
 option reltol=1e-6 vntol=1e-12 abstol=1e-15
-save all @m.xin.xm8.msky130_fd_pr__pfet_01v8[id]
 dc vsh 0.5 -0.4 -0.005
 let verr = v(inp) - v(inn_o)
 wrdata sw_lo.dat v(out_o) verr
@@ -76,7 +80,7 @@ dc vin2 0.4 -0.4 -0.005
 let ei = v(in2) - v(inn_i)
 wrdata ic_lo.dat v(in2) ei
 dc vin2 0.4 1.2 0.005
-let it = abs(@m.xin.xm8.msky130_fd_pr__pfet_01v8[id])
+let it = -i(vvddi)
 wrdata ic_hi.dat v(in2) it
 echo elim 0.0002 > results.txt
 echo adpole_done > done.flag

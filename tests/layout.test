@@ -1,0 +1,121 @@
+# layout.test -- the op amp's layout: clean in DRC (Magic and KLayout), LVS
+# and the layout check; planted faults caught by the check they name; the
+# extracted netlist meets the spec at tt, ss and ff.
+source [file join [file dirname [info script]] helpers.tcl]
+
+set s [spec::read [file join $::top spec opamp.spec]]
+set design [opamp7t::read_sizes [file join $::top design opamp sizes.tcl]]
+set ldir [testdir layout]
+set lay [layout::signoff $design $ldir]
+
+test layout-drc-magic {zero errors on Magic's full DRC deck} -body {
+    dict get $lay drc count
+} -result 0
+
+test layout-drc-klayout {zero errors on the kit's KLayout deck (FEOL, BEOL, off-grid)} -body {
+    dict get $lay klayout count
+} -result 0
+
+test layout-lvs {netgen: a unique match with the xschem netlist, no property errors} -body {
+    list [dict get $lay lvs result] [dict get $lay lvs props]
+} -result {{Circuits match uniquely.} 0}
+
+test layout-check {the pair is common-centroid with dummies and a closed guard ring} -body {
+    dict get $lay check problems
+} -result {}
+
+test layout-area {the bounding box meets the spec's area row} -body {
+    spec::pass [spec::row $s area] [expr {[dict get $lay area_um2] * 1e-6}]
+} -result 1
+
+test layout-no-ideal {the extracted netlist holds only kit devices and parasitic capacitors} -body {
+    set f [open [dict get $lay pexnet]]; set text [read $f]; close $f
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp {^[A-Za-z]} $line] && ![regexp {^(X\S+ .* sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1|res_xhigh_po_\dp\d\d) |C\d+ )} $line]} {
+            lappend bad [lindex $line 0]
+        }
+    }
+    set bad
+} -result {}
+
+# ---------------------------------------------------------------- faults
+
+# faulted name script -- a copy of the layout with the flat cell edited by a
+#   Magic script (internal units; routes holds the risers and links).
+proc faulted {name script} {
+    set d [testdir fault-$name]
+    foreach f [glob -directory $::ldir *.mag routes.txt] { file copy -force $f $d }
+    layout::Magic $d "load opamp\nsnap internal\n$script\nsave opamp" edit
+    return $d
+}
+set f [open [file join $ldir routes.txt]]; set routes [read $f]; close $f
+proc riser {net} { return [dict get $::routes risers $net] }
+
+test fault-guard-ring {deleting the guard ring fails the layout check} -body {
+    set d [testdir fault-noring]
+    layout::draw $design $d {noring 1}
+    layout::extract $d
+    dict get [layout::check $d] problems
+} -result {{input pair: no guard ring}}
+
+test fault-spacing {a metal3 shape 0.2 um from a riser (rule 0.3) fails DRC} -body {
+    lassign [riser nz] x y1 y2
+    set d [faulted spacing "box values [expr {$x - 60 - 40 - 120}] $y1 [expr {$x - 60 - 40}] [expr {$y1 + 200}]\npaint metal3"]
+    set r [layout::drc $d]
+    list [expr {[dict get $r count] > 0}] [string match "*Metal3 spacing*" [dict get $r why]]
+} -result {1 1}
+
+test fault-short-tail {shorting the tail node to n1 fails LVS} -body {
+    lassign [riser tail] xt ty1 ty2
+    lassign [riser n1] xn ny1 ny2
+    set y [expr {max($ty1, $ny1) + 100}]
+    set d [faulted short "box values [expr {min($xt, $xn)}] $y [expr {max($xt, $xn)}] [expr {$y + 120}]\npaint metal3"]
+    lassign [layout::extract $d] net
+    set r [layout::lvs $net [layout::schematic_netlist $design $d] [file join $d lvs.out]]
+    list [dict get $r match] [dict get $r result]
+} -match glob -result {0 {Netlists do not match*}}
+
+test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body {
+    lassign [riser out] x y1 y2
+    set ys [lsort -integer [lmap p [dict get $routes links out] { lindex $p 1 }]]
+    # The two lowest links are M5's drain track and M6's; cut between them.
+    set ya [lindex $ys 0]; set yb [lindex $ys 1]
+    set d [faulted open "box values [expr {$x - 60}] [expr {$ya + 100}] [expr {$x + 60}] [expr {$yb - 100}]\nerase metal3"]
+    lassign [layout::extract $d] net
+    set r [layout::lvs $net [layout::schematic_netlist $design $d] [file join $d lvs.out]]
+    list [dict get $r match] [dict get $r result]
+} -match glob -result {0 {Netlists do not match*}}
+
+test fault-missing-pair {a layout without the pair's gate labels is named} -body {
+    set d [faulted nolabel "box values -100000 -100000 100000 100000\nerase labels"]
+    layout::extract $d
+    dict get [layout::check $d] problems
+} -match glob -result {{input pair not found*}}
+
+# ---------------------------------------------------------------- post-layout
+set post [opampbench::run $s $design [testdir post-bench] [dict create form short dut [dict get $lay pexnet]]]
+set pchecks {}
+foreach r $post {
+    dict set r results [dict merge [dict get $r results] \
+        [dict create layout [dict create area_mm2 [expr {[dict get $lay area_um2] * 1e-6}]]]]
+    lappend pchecks {*}[opampbench::check $s [list $r]]
+}
+
+test post-all-pass {the extracted layout meets every row at tt, ss and ff} -body {
+    set bad {}
+    foreach c $pchecks {
+        if {[dict get $c pass] ne "pass"} {
+            lappend bad "[dict get $c row] [dict get $c corner] [util::fmt [dict get $c measured] 4]"
+        }
+    }
+    set bad
+} -result {}
+
+test post-is-extracted {the post-layout benches simulate the extraction, not the schematic} -body {
+    set n [lindex [glob [file join [testdir post-bench] netlist *loopgain*.spice]] 0]
+    set f [open $n]; set text [read $f]; close $f
+    expr {[string first "w=8.53 l=1.4" $text] >= 0 && [regexp {\nC\d+ } $text]}
+} -result 1
+
+cleanupTests
