@@ -67,9 +67,10 @@ signoff: schematic
 test: deps
 	tclsh tests/all.tcl
 
-# The long Monte Carlo: 500 mismatch copies at each corner of the short form.
+# The long Monte Carlo: 500 mismatch copies at each corner of the short form,
+# and 500 process samples (the kit's mc library) of every other bench.
 mc: tables
-	$(ADPOLE) bench opamp --form short --mc 500 --out build/opamp/mc-report --work build/opamp/mc
+	$(ADPOLE) bench opamp --form short --mc 500 --process 500 --out build/opamp/mc-report --work build/opamp/mc
 
 bench: deps
 	tclsh bench/lut.tcl

@@ -2,8 +2,9 @@
 #
 # Sourced inside Magic (sky130A tech) by tcl/layout.tcl, which sets
 # the sizes dict of design/opamp/sizes.tcl with the matched rows' plan added
-# (key rows, from opamp7t::rows) and calls lay::build; option noring 1 leaves
-# out the pair's guard ring (the layout check's planted fault).
+# (key rows, from opamp7t::rows) and calls lay::build. Options, for the
+# layout check's planted faults: noring 1 leaves out the pair's guard ring,
+# nodummy 1 its dummy fingers, pattern AABB... sets its unit order.
 #
 # Devices come from the kit's generators (magic::gencell sky130::...); the
 # placement and the routing are our own. Floorplan, bottom to top: Rz, M5,
@@ -313,18 +314,23 @@ proc lay::build {sizes opts} {
 
     # Input pair M1 (A: inn, n1), M2 (B: inp, n2); n-well and ring on tail.
     set nu [dict get $sizes rows pair units]; set fw [dict get $sizes rows pair fw]
-    set ring [expr {[dict exists $opts noring] && [dict get $opts noring] ? 0 : 1}]
-    set p [list w $fw l [dict get $M1 l] nf [expr {4 * $nu + 2}] guard $ring viagl 100 viagr 100]
+    set ring [expr {![Opt $opts noring]}]
+    set dum [expr {[Opt $opts nodummy] ? 0 : 1}]
+    set p [list w $fw l [dict get $M1 l] nf [expr {4 * $nu + 2 * $dum}] guard $ring viagl 100 viagr 100]
     device pair sky130_fd_pr__pfet_01v8 $x0 $y $p
-    lassign [Matched $nu tail n1 n2] cn pat
-    set gt [list =L]; set gb [list ""]
+    lassign [Matched $nu tail n1 n2 [expr {[dict exists $opts pattern] ? [dict get $opts pattern] : ""}]] cn pat
+    set gt [expr {$dum ? "=L" : ""}]; set gb [expr {$dum ? [list ""] : ""}]
     foreach c [split $pat ""] {
         foreach k {1 2} {
             lappend gt [expr {$c eq "A" ? "inn" : ""}]
             lappend gb [expr {$c eq "B" ? "inp" : ""}]
         }
     }
-    lappend gt =R; lappend gb ""
+    if {$dum} {
+        lappend gt =R; lappend gb ""
+    } else {
+        set cn [lrange $cn 1 end-1]
+    }
     row pair $cn {tail n1 n2} $gt $gb tail
     set y [expr {[lindex [dict get $geo(pair) bbox] 3] + [I 3.0]}]
 
@@ -394,13 +400,21 @@ proc lay::build {sizes opts} {
     return $rx
 }
 
-# lay::Matched nu src da db -- column nets and the unit pattern of a matched
-#   row of 2*nu units (ABBA ABBA ...) with a dummy finger at each end.
-proc lay::Matched {nu src da db} {
-    set pat ""
-    for {set i 0} {$i < 2 * $nu} {incr i} { append pat [expr {$i % 4 in {0 3} ? "A" : "B"}] }
+# lay::Matched nu src da db ?pattern? -- column nets and the unit pattern of
+#   a matched row of 2*nu units (ABBA ABBA ..., or the pattern given) with a
+#   dummy finger at each end.
+proc lay::Matched {nu src da db {pat ""}} {
+    if {$pat eq ""} {
+        for {set i 0} {$i < 2 * $nu} {incr i} { append pat [expr {$i % 4 in {0 3} ? "A" : "B"}] }
+    }
+    if {[string length $pat] != 2 * $nu} { error "unit pattern '$pat' is not [expr {2 * $nu}] units long" }
     set cn [list $src]
     foreach c [split $pat ""] { lappend cn $src [expr {$c eq "A" ? $da : $db}] }
     lappend cn $src $src
     return [list $cn $pat]
+}
+
+# lay::Opt opts key -- a boolean option (0 when absent).
+proc lay::Opt {opts key} {
+    return [expr {[dict exists $opts $key] && [dict get $opts $key]}]
 }

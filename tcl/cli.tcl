@@ -15,9 +15,10 @@ namespace eval cli {
         (and design/opamp/sizes.tcl with --design)
   schematic [--sizes design/opamp/sizes.tcl] [--dir xschem]
         write opamp.sch, opamp.sym and the benches opamp_tb-*.sch
-  bench opamp [--form short|full] [--sizes FILE] [--mc 30] [--out reports/opamp]
+  bench opamp [--form short|full] [--sizes FILE] [--mc 30] [--process 0] [--seed 1] [--out reports/opamp]
         run every bench over the corners; figures.csv, datasheet.md, plots;
-        exits 1 if a row fails
+        --process N adds N process Monte Carlo samples (kit's mc library):
+        process.md; exits 1 if a row fails
   plot-lut [--corner tt] [--temp 27] [--vds 0.9] [--out reports/lut]
         PNG plots of the tables
   layout opamp [--sizes FILE] [--dir build/opamp/layout] [--noring]
@@ -165,11 +166,12 @@ proc cli::schematic {argv} {
 
 proc cli::bench {argv} {
     if {[lindex $argv 0] ne "opamp"} { util::die "bench needs a block: opamp" USAGE }
-    set opt [Options [lrange $argv 1 end] [dict create form short mc 30 seed 1 \
+    set opt [Options [lrange $argv 1 end] [dict create form short mc 30 seed 1 process 0 \
         sizes [file join [util::root] design opamp sizes.tcl] \
         spec [file join [util::root] spec opamp.spec] \
         out [file join [util::root] reports opamp] work [util::build_dir opamp bench]]]
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
+    set np [Number $opt process]
     set s [spec::read [dict get $opt spec]]
     set sizes [opamp7t::read_sizes [dict get $opt sizes]]
     set t0 [clock milliseconds]
@@ -200,6 +202,16 @@ proc cli::bench {argv} {
         if {[dict get $c pass] eq "beyond"} { incr beyond }
     }
     puts "bench opamp: [llength $runs] conditions, [expr {([clock milliseconds] - $t0) / 1000.0}] s; wrote [file join $out datasheet.md]"
+    if {$np > 0} {
+        set t1 [clock milliseconds]
+        set pruns [opampbench::process $s $sizes [file join [dict get $opt work] process] $np [Number $opt seed]]
+        set st [opampbench::stats $s [opampbench::check $s $pruns]]
+        set md [report::process $s $st $np [Number $opt seed]]
+        util::write_atomic [file join $out process.md] $md
+        dict for {row v} $st { incr fails [dict get $v fails] }
+        puts [string trimright $md]
+        puts "bench opamp: process Monte Carlo, $np samples, [expr {([clock milliseconds] - $t1) / 1000.0}] s; wrote [file join $out process.md]"
+    }
     if {$beyond} { puts "bench opamp: $beyond figures miss their limits outside the guarantee (characterized, marked (x) in the datasheet)" }
     if {$fails} { util::die "$fails figures fail their limits" SPECFAIL }
 }

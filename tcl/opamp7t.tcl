@@ -764,15 +764,15 @@ proc opamp7t::connections {} {
 
 # opamp7t::rows sizes -- the layout's matched rows, which the schematic
 #   mirrors with their dummies: dict pair|load -> {device units fw l type
-#   net}: units of two fingers per device (at least two, for ABBA), the
+#   net}: units of two fingers per device (an even number, for ABBA), the
 #   finger width, and the net the end dummies are tied to (the row's
 #   common source).
 proc opamp7t::rows {sizes} {
     set out {}
     foreach {row name net} {pair M1 tail load M3 vss} {
         set d [dict get $sizes devices $name]
-        set nf [expr {max(4, [dict get $d nf])}]
-        if {$nf % 2} { incr nf }
+        # ABBA needs an even number of units per device: fingers in fours.
+        set nf [expr {4 * int(ceil([dict get $d nf] / 4.0))}]
         dict set out $row [dict create device $name units [expr {$nf / 2}] \
             fw [expr {[dict get $d w] / $nf}] l [dict get $d l] type [dict get $d type] net $net]
     }

@@ -209,15 +209,16 @@ proc opampbench::run {s sizes workdir {options {}}} {
     if {![llength $conds]} { set conds [conditions $s [dict get $o form]] }
     set runs {}
     foreach c $conds {
-        lassign $c corner temp vdd
+        lassign $c corner temp vdd seed
         set params [dict create vdd $vdd vcm [spec::param $s vcm] \
             ibias [dict get $sizes bias ibias] cl [spec::param $s cl]]
         foreach b $bl {
             set lib [expr {$b eq "mc" ? "${corner}_mm" : $corner}]
-            set r [dict create name ${b}_${corner}_${temp}_$vdd netlist [dict get $nets $b] \
-                dir [file join $workdir run ${b}_${corner}_${temp}_$vdd] corner $lib \
-                temp $temp params $params]
+            set name [RunName $b $c]
+            set r [dict create name $name netlist [dict get $nets $b] \
+                dir [file join $workdir run $name] corner $lib temp $temp params $params]
             if {$b eq "mc"} { dict set r seed [dict get $o seed] }
+            if {$seed ne ""} { dict set r seed $seed }
             lappend runs $r
         }
     }
@@ -231,13 +232,61 @@ proc opampbench::run {s sizes workdir {options {}}} {
     }
     set out {}
     foreach c $conds {
-        lassign $c corner temp vdd
+        lassign $c corner temp vdd seed
         set rd {}
-        foreach b $bl { dict set rd $b [dict get $res ${b}_${corner}_${temp}_$vdd] }
-        lut::characterize -corners $corner -temps $temp
-        set pred [opamp7t::predict $s $sizes $corner $temp]
-        lappend out [dict create corner $corner temp $temp vdd $vdd results $rd \
+        foreach b $bl { dict set rd $b [dict get $res [RunName $b $c]] }
+        # A process sample (corner mc) is predicted at tt.
+        set pc [expr {$corner in [tech::corners] ? $corner : "tt"}]
+        lut::characterize -corners $pc -temps $temp
+        set pred [opamp7t::predict $s $sizes $pc $temp]
+        lappend out [dict create corner $corner temp $temp vdd $vdd seed $seed results $rd \
             predicted $pred dir [file join $workdir run]]
+    }
+    return $out
+}
+
+# opampbench::RunName bench cond -- a run's name: bench_corner_temp_vdd, and
+#   _s<seed> for a process sample.
+proc opampbench::RunName {b c} {
+    lassign $c corner temp vdd seed
+    return ${b}_${corner}_${temp}_$vdd[expr {$seed eq "" ? "" : "_s$seed"}]
+}
+
+# opampbench::process s sizes workdir n ?seed? ?options? -- process Monte
+#   Carlo: n runs of the benches (all but the mismatch bench) on the kit's
+#   'mc' library (global process variation), seeds seed+1 .. seed+n, at 27 C
+#   and the nominal supply. options as for run (benches may be narrowed).
+#   Returns the runs, as run does.
+proc opampbench::process {s sizes workdir n {seed 1} {options {}}} {
+    set conds {}
+    for {set k 1} {$k <= $n} {incr k} {
+        lappend conds [list mc 27 [spec::param $s vdd] [expr {$seed + $k}]]
+    }
+    set bl [lsearch -all -inline -not -exact [benches] mc]
+    set o [dict merge [dict create benches $bl] $options [dict create conditions $conds]]
+    return [run $s $sizes $workdir $o]
+}
+
+# opampbench::stats s checks -- per row over process samples: dict row ->
+#   {n mean sigma min max fails}.
+proc opampbench::stats {s checks} {
+    set out {}
+    foreach row [dict get $s rows] {
+        set v {}
+        set fails 0
+        foreach c $checks {
+            if {[dict get $c row] ne $row || [dict get $c measured] eq ""} { continue }
+            lappend v [dict get $c measured]
+            if {[dict get $c pass] eq "FAIL"} { incr fails }
+        }
+        if {![llength $v]} { continue }
+        set n [llength $v]
+        set m [expr {[tcl::mathop::+ {*}$v] / double($n)}]
+        set ss 0.0
+        foreach x $v { set ss [expr {$ss + ($x - $m) ** 2}] }
+        set sd [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]
+        dict set out $row [dict create n $n mean $m sigma $sd \
+            min [tcl::mathfunc::min {*}$v] max [tcl::mathfunc::max {*}$v] fails $fails]
     }
     return $out
 }

@@ -250,3 +250,19 @@ proc report::section {path marker text} {
     }
     util::write_atomic $path $new
 }
+
+# report::process s stats n seed -- the process Monte Carlo table.
+proc report::process {s stats n seed} {
+    set md "# [dict get $s block]: process Monte Carlo\n\n"
+    append md "$n samples of the kit's `mc` library (global process variation), seeds [expr {$seed + 1}] to [expr {$seed + $n}], "
+    append md "27 C, [spec::param $s vdd] V; every bench but the mismatch one. Written by `adpole bench opamp --process $n`.\n\n"
+    append md "| row | unit | brief | limit | mean | sigma | min | max | fails |\n|---|---|---|---|---|---|---|---|---|\n"
+    dict for {row v} $stats {
+        set rd [spec::row $s $row]
+        set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
+        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] |"
+        foreach k {mean sigma min max} { append md " [util::fmt [dict get $v $k] 4] |" }
+        append md " [dict get $v fails] of [dict get $v n] |\n"
+    }
+    return $md
+}

@@ -59,6 +59,21 @@ test fault-guard-ring {deleting the guard ring fails the layout check} -body {
     dict get [layout::check $d] problems
 } -result {{input pair: no guard ring}}
 
+test fault-dummies {a pair row without its dummy fingers fails the layout check} -body {
+    set d [testdir fault-nodummy]
+    layout::draw $design $d {nodummy 1}
+    layout::extract $d
+    dict get [layout::check $d] problems
+} -result {{input pair: no dummy finger at the left end of its row} {input pair: no dummy finger at the right end of its row}}
+
+test fault-centroid {a pair in the order AAAA...BBBB fails the common-centroid check} -body {
+    set n [expr {2 * [dict get [opamp7t::rows $design] pair units]}]
+    set d [testdir fault-centroid]
+    layout::draw $design $d [list pattern [string repeat A [expr {$n / 2}]][string repeat B [expr {$n / 2}]]]
+    layout::extract $d
+    dict get [layout::check $d] problems
+} -match glob -result {{input pair not common-centroid: centroids * um apart*}}
+
 test fault-spacing {a metal3 shape 0.2 um from a riser (rule 0.3) fails DRC} -body {
     lassign [riser nz] x y1 y2
     set d [faulted spacing "box values [expr {$x - 60 - 40 - 120}] $y1 [expr {$x - 60 - 40}] [expr {$y1 + 200}]\npaint metal3"]
@@ -113,7 +128,7 @@ test post-all-pass {the extracted layout meets every row at tt, ss and ff} -body
 } -result {}
 
 test post-is-extracted {the post-layout benches simulate the extraction, not the schematic} -body {
-    set n [lindex [glob [file join [testdir post-bench] netlist *loopgain*.spice]] 0]
+    set n [lindex [glob [file join $::top build tests post-bench netlist *loopgain*.spice]] 0]
     set f [open $n]; set text [read $f]; close $f
     expr {[string first "w=8.53 l=1.4" $text] >= 0 && [regexp {\nC\d+ } $text]}
 } -result 1

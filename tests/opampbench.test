@@ -121,4 +121,19 @@ test fault-m6-quarter {the second-stage source at a quarter width fails the slew
     fails $c slew
 } -result 1
 
+test process-mc-varies {process samples differ from each other and from tt, and are named by seed} -body {
+    set pr [opampbench::process $s $design [testdir process] 3 1 {benches loopgain}]
+    set gbs [lmap r $pr { dict get $r results loopgain gb_hz }]
+    set tt [dict get [lindex $runs 0] results loopgain gb_hz]
+    list [lmap r $pr { dict get $r seed }] [llength [lsort -unique -real $gbs]] [expr {$tt ni $gbs}]
+} -result {{2 3 4} 3 1}
+
+test process-stats {the process statistics count the samples past a limit} -body {
+    set st [opampbench::stats $s [list \
+        [dict create row gb measured 19.0 pass FAIL] [dict create row gb measured 21.0 pass pass] \
+        [dict create row gb measured 23.0 pass pass]]]
+    set g [dict get $st gb]
+    list [dict get $g n] [dict get $g fails] [dict get $g mean] [format %.3f [dict get $g sigma]] [dict get $g min]
+} -result {3 1 21.0 2.000 19.0}
+
 cleanupTests

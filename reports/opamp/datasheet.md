@@ -80,3 +80,37 @@ Acceptance at tt: GB within 20 %, phase margin within 8 deg, A0 within 4 dB.
 ![opamp_noise](opamp_noise.png)
 ![opamp_step](opamp_step.png)
 ![opamp_offset](opamp_offset.png)
+
+<!-- post-layout -->
+## Post-layout (extracted)
+
+Written by `adpole signoff opamp`: the layout drawn by Magic from the sizes, checked, extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), and the benches re-run on the extraction.
+
+- area: 101.2 x 92.5 um = 0.00936 mm2 (bounding box)
+- Magic DRC (drc(full)): 0 errors
+- KLayout DRC (sky130A_mr.drc, feol beol offgrid; density and fill not run): 0 errors
+- LVS (netgen, sky130A_setup.tcl): Circuits match uniquely.
+- layout check: pair common-centroid (centroids 0.000 um apart; inn 16 inp 16 fingers), dummies at both ends, guard ring closed
+- times: draw 0.8 s, drc 0.6 s, klayout 2.7 s, extract 0.3 s, lvs 0.1 s, benches 143.9 s
+
+| row | unit | brief | limit | ff 27 1.8 pre / post | ss 27 1.8 pre / post | tt 27 1.8 pre / post | post pass |
+|---|---|---|---|---|---|---|---|
+| a0 | dB | 70 | >=70 | 75.32 / 75.45 | 75.58 / 75.79 | 75.44 / 75.61 | pass |
+| gb | MHz | 20 | >=20 | 23.69 / 22.5 | 23.61 / 22.2 | 23.65 / 22.35 | pass |
+| pm | deg | 60 | >=60 | 65.11 / 64.3 | 63.67 / 62.69 | 64.39 / 63.5 | pass |
+| noise_1mhz | nV/rtHz | 15 | <=15 | 14.54 / 14.26 | 14.52 / 14.28 | 14.53 / 14.27 | pass |
+| noise_int | uVrms | 25 | <=25 | 16 / 15.69 | 16.02 / 15.78 | 16.01 / 15.73 | pass |
+| offset | mV | 2 | <=2 | 0.8245 / 0.6911 | 0.8239 / 0.6885 | 0.8242 / 0.6898 | pass |
+| cmrr | dB | 60 | >=60 | 82.32 / 78.23 | 80.24 / 76.12 | 80.92 / 77.11 | pass |
+| psrr_vdd | dB | 60 | >=60 | 83.18 / 82.14 | 80.79 / 80.4 | 81.73 / 81.35 | pass |
+| psrr_vss | dB | 60 | >=60 | 75.45 / 77.66 | 75.64 / 79.19 | 75.61 / 78.47 | pass |
+| slew | V/us | 10 | >=10 | 15.17 / 14.47 | 15.53 / 14.47 | 15.35 / 14.47 | pass |
+| idd | uA | 200 | <=200 | 186.7 / 187.9 | 188.6 / 187.4 | 187.7 / 187.7 | pass |
+| area | mm2 | 0.02 | <=0.02 | 0.009362 / 0.009362 | 0.009362 / 0.009362 | 0.009362 / 0.009362 | pass |
+| swing_lo | V | - | <=0.3 | 0.1202 / 0.1201 | 0.1252 / 0.1201 | 0.1202 / 0.1201 | pass |
+| swing_hi | V | - | >=1.55 | 1.725 / 1.725 | 1.725 / 1.725 | 1.725 / 1.725 | pass |
+| icmr_lo | V | - | <=0.1 | -0.1 / -0.045 | -0.085 / -0.015 | -0.09 / -0.03 | pass |
+| icmr_hi | V | - | >=0.45 | 0.6 / 0.6 | 0.57 / 0.575 | 0.585 / 0.585 | pass |
+| settle | ns | - | <=200 | 96.49 / 102.4 | 96.24 / 103.8 | 96.36 / 103.1 | pass |
+
+<!-- /post-layout -->
