@@ -116,20 +116,14 @@ proc cli::size {argv} {
     set opt [Options $argv {design 0} {design}]
     set s [spec::read $path]
     set t0 [clock milliseconds]
+    if {[dict get $s block] eq "bod"} { return [SizeBod $s $path $opt $t0] }
     set sizes [opamp7t::size $s]
     set pred [opamp7t::predict $s $sizes]
     set out [file join [util::build_dir opamp] sizes.tcl]
     opamp7t::write_sizes $sizes $out $path
     puts "adpole size: [dict get $s block] from $path at [dict get $sizes choices corner] [dict get $sizes choices temp]C"
     puts ""
-    puts [format "%-4s %-13s %8s %6s %3s" dev type W(um) L(um) nf]
-    dict for {n d} [dict get $sizes devices] {
-        switch -glob -- [dict get $d type] {
-            *fet* { puts [format "%-4s %-13s %8.2f %6.2f %3d" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d nf]] }
-            cap*  { puts [format "%-4s %-13s %8.2f %6.2f  x%d  C = %s pF" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d mult] [util::fmt [expr {[dict get $d c] * 1e12}] 4]] }
-            res*  { puts [format "%-4s %-13s %8.2f %6.2f  x%d  R = %s ohm" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d mult] [util::fmt [dict get $d r] 4]] }
-        }
-    }
+    DeviceTable $sizes
     set b [dict get $sizes bias]
     set det [dict get $pred detail]
     puts "\nibias [util::fmt [expr {[dict get $b ibias] * 1e6}]] uA, tail [util::fmt [expr {[dict get $b itail] * 1e6}]] uA, second stage [util::fmt [expr {[dict get $b i5] * 1e6}]] uA"
@@ -141,31 +135,74 @@ proc cli::size {argv} {
     puts "M5 at the load's VGS: gm/ID [util::fmt [dict get $det gmid5] 3], VDS(sat) [util::fmt [dict get $det vdsat5] 3] V; systematic offset (VGS5 - VGS3)/A1 = [util::fmt [dict get $det sys_offset_mv] 2] mV"
     foreach w [dict get $det warnings] { puts "warning: $w" }
     puts ""
+    Written $s $sizes $pred $path $opt $t0
+}
+
+# cli::Written s sizes pred path opt t0 -- the prediction table, then the
+#   sizes written to build/<block>/ (and design/<block>/ with --design).
+proc cli::Written {s sizes pred path opt t0} {
     puts [opamp7t::report $s $pred]
+    set out [file join [util::build_dir [dict get $s block]] sizes.tcl]
+    opamp7t::write_sizes $sizes $out $path
     puts "\nwrote $out"
     if {[dict get $opt design]} {
         set d [file join [util::root] design [dict get $s block] sizes.tcl]
+        file mkdir [file dirname $d]
         opamp7t::write_sizes $sizes $d [file tail $path]
         puts "wrote $d"
     }
     puts "sized in [expr {[clock milliseconds] - $t0}] ms"
 }
 
+# cli::DeviceTable sizes -- one line per device.
+proc cli::DeviceTable {sizes} {
+    puts [format "%-4s %-13s %8s %6s %3s" dev type W(um) L(um) nf]
+    dict for {n d} [dict get $sizes devices] {
+        switch -glob -- [dict get $d type] {
+            *fet* { puts [format "%-4s %-13s %8.2f %6.2f %3d" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d nf]] }
+            cap*  { puts [format "%-4s %-13s %8.2f %6.2f  x%d  C = %s pF" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d mult] [util::fmt [expr {[dict get $d c] * 1e12}] 4]] }
+            res*  { puts [format "%-4s %-13s %8.2f %6.2f  x%d  R = %s ohm" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d mult] [util::fmt [dict get $d r] 4]] }
+        }
+    }
+}
+
+# cli::SizeBod s path opt t0 -- size the brown-out monitor.
+proc cli::SizeBod {s path opt t0} {
+    set sizes [bod::size $s]
+    set pred [bod::predict $s $sizes]
+    set c [dict get $sizes choices]
+    puts "adpole size: bod from $path at [dict get $c corner] [dict get $c temp]C"
+    puts ""
+    DeviceTable $sizes
+    set b [dict get $sizes bias]
+    puts "\nibias [util::fmt [expr {[dict get $b ibias] * 1e6}]] uA at the trip (VSG7 [util::fmt [dict get $c vsg7] 3] V), tail [util::fmt [expr {[dict get $b itail] * 1e6}]] uA, second stage [util::fmt [expr {[dict get $b i5] * 1e6}]] uA"
+    puts "divider k = [util::fmt [dict get $c k] 4], hysteresis ratio r = Rin/(Rin+Rh) = [util::fmt [dict get $c r] 4]"
+    puts "vref [dict get $c vref] V (nominal, external): falling trip = (1-r) vref/k, so d(trip)/d(vref) = [util::fmt [expr {(1 - [dict get $c r]) / [dict get $c k]}] 4] V/V; the reference's output resistance adds to Rin"
+    puts ""
+    Written $s $sizes $pred $path $opt $t0
+}
+
 proc cli::schematic {argv} {
-    set opt [Options $argv [dict create sizes [file join [util::root] design opamp sizes.tcl] \
-        dir [file join [util::root] xschem] spec [file join [util::root] spec opamp.spec]]]
+    set block opamp
+    if {[llength $argv] && ![string match --* [lindex $argv 0]]} { set argv [lassign $argv block] }
+    if {$block ni {opamp bod}} { util::die "schematic: no block '$block' (opamp or bod)" USAGE }
+    set opt [Options $argv [dict create sizes [file join [util::root] design $block sizes.tcl] \
+        dir [file join [util::root] xschem] spec [file join [util::root] spec $block.spec]]]
     set s [spec::read [dict get $opt spec]]
     set sizes [opamp7t::read_sizes [dict get $opt sizes]]
     set dir [dict get $opt dir]
-    puts "wrote [opamp7t::schematic $sizes $dir]"
+    set ns [expr {$block eq "opamp" ? "opamp7t" : "bod"}]
+    set nb [expr {$block eq "opamp" ? "opampbench" : "bodbench"}]
+    puts "wrote [${ns}::schematic $sizes $dir]"
     xschem::symdir [file normalize $dir]
-    dict for {b p} [opampbench::write_benches $s $dir] { puts "wrote $p" }
-    set net [xschem::netlist [file join $dir opamp.sch] [util::build_dir opamp netlist] "" $dir]
+    dict for {b p} [${nb}::write_benches $s $dir] { puts "wrote $p" }
+    set net [xschem::netlist [file join $dir $block.sch] [util::build_dir $block netlist] "" $dir]
     puts "netlisted $net"
 }
 
 proc cli::bench {argv} {
-    if {[lindex $argv 0] ne "opamp"} { util::die "bench needs a block: opamp" USAGE }
+    if {[lindex $argv 0] eq "bod"} { return [BenchBod [lrange $argv 1 end]] }
+    if {[lindex $argv 0] ne "opamp"} { util::die "bench needs a block: opamp or bod" USAGE }
     set opt [Options [lrange $argv 1 end] [dict create form short mc 30 seed 1 process 0 \
         sizes [file join [util::root] design opamp sizes.tcl] \
         spec [file join [util::root] spec opamp.spec] \
@@ -189,19 +226,8 @@ proc cli::bench {argv} {
     }
     set plots [report::plots $nom $out]
     report::datasheet $s $checks $runs [file join $out datasheet.md] $plots \
-        "Form: [dict get $opt form]; offset from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). Area waits for the layout."
-    set fails 0
-    set beyond 0
-    puts [format "%-11s %-8s %-6s %-5s %7s %9s %10s %10s  %s" row corner temp vdd brief limit predicted measured result]
-    foreach c $checks {
-        set lim "[expr {[dict get $c kind] eq "min" ? ">=" : "<="}][dict get $c limit]"
-        puts [format "%-11s %-8s %-6s %-5s %7s %9s %10s %10s  %s" [dict get $c row] \
-            [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $c brief] $lim \
-            [util::fmt [dict get $c predicted] 4] [util::fmt [dict get $c measured] 4] [dict get $c pass]]
-        if {[dict get $c pass] eq "FAIL"} { incr fails }
-        if {[dict get $c pass] eq "beyond"} { incr beyond }
-    }
-    puts "bench opamp: [llength $runs] conditions, [expr {([clock milliseconds] - $t0) / 1000.0}] s; wrote [file join $out datasheet.md]"
+        "Form: [dict get $opt form]; offset from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). Area: see the post-layout section (adpole signoff)."
+    set fails [Verdict opamp $checks [llength $runs] $t0 $out]
     if {$np > 0} {
         set t1 [clock milliseconds]
         set pruns [opampbench::process $s $sizes [file join [dict get $opt work] process] $np [Number $opt seed]]
@@ -212,7 +238,6 @@ proc cli::bench {argv} {
         puts [string trimright $md]
         puts "bench opamp: process Monte Carlo, $np samples, [expr {([clock milliseconds] - $t1) / 1000.0}] s; wrote [file join $out process.md]"
     }
-    if {$beyond} { puts "bench opamp: $beyond figures miss their limits outside the guarantee (characterized, marked (x) in the datasheet)" }
     if {$fails} { util::die "$fails figures fail their limits" SPECFAIL }
 }
 
@@ -278,6 +303,50 @@ proc cli::signoff {argv} {
     }
     puts "signoff: benches (pre- and post-layout, [dict get $opt form] form) $sim s; wrote [file join [dict get $opt out] datasheet.md]"
     if {$fails} { util::die "$fails post-layout figures fail their limits" SPECFAIL }
+}
+
+# cli::BenchBod argv -- the brown-out monitor's benches over the corners.
+proc cli::BenchBod {argv} {
+    set opt [Options $argv [dict create form short mc 30 seed 1 \
+        sizes [file join [util::root] design bod sizes.tcl] \
+        spec [file join [util::root] spec bod.spec] \
+        out [file join [util::root] reports bod] work [util::build_dir bod bench]]]
+    if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
+    set s [spec::read [dict get $opt spec]]
+    set sizes [opamp7t::read_sizes [dict get $opt sizes]]
+    set t0 [clock milliseconds]
+    set runs [bodbench::run $s $sizes [dict get $opt work] [dict create \
+        form [dict get $opt form] n [Number $opt mc] seed [Number $opt seed]]]
+    set checks [bodbench::check $s $runs]
+    set out [dict get $opt out]
+    file mkdir $out
+    report::figures_csv $checks [file join $out figures.csv]
+    set nom [lindex $runs 0]
+    foreach r $runs { if {[dict get $r corner] eq "tt" && [dict get $r temp] == 27} { set nom $r } }
+    set plots [report::bod_plots $s $nom $out]
+    report::datasheet $s $checks $runs [file join $out datasheet.md] $plots \
+        "Form: [dict get $opt form]; trip spread from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). vref [spec::param $s vref] V (ideal, external)."
+    set fails [Verdict bod $checks [llength $runs] $t0 $out]
+    if {$fails} { util::die "$fails figures fail their limits" SPECFAIL }
+}
+
+# cli::Verdict block checks nruns t0 out -- the table of figures on stdout;
+#   exits 1 when a row fails inside the guarantee.
+proc cli::Verdict {block checks nruns t0 out} {
+    set fails 0
+    set beyond 0
+    puts [format "%-13s %-8s %-6s %-5s %7s %9s %10s %10s  %s" row corner temp vdd brief limit predicted measured result]
+    foreach c $checks {
+        set lim "[expr {[dict get $c kind] eq "min" ? ">=" : "<="}][dict get $c limit]"
+        puts [format "%-13s %-8s %-6s %-5s %7s %9s %10s %10s  %s" [dict get $c row] \
+            [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $c brief] $lim \
+            [util::fmt [dict get $c predicted] 4] [util::fmt [dict get $c measured] 4] [dict get $c pass]]
+        if {[dict get $c pass] eq "FAIL"} { incr fails }
+        if {[dict get $c pass] eq "beyond"} { incr beyond }
+    }
+    puts "bench $block: $nruns conditions, [expr {([clock milliseconds] - $t0) / 1000.0}] s; wrote [file join $out datasheet.md]"
+    if {$beyond} { puts "bench $block: $beyond figures miss their limits outside the guarantee (characterized, marked (x) in the datasheet)" }
+    return $fails
 }
 
 # cli::main argv -- dispatch; user errors become one line and exit 1.

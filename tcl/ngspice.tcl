@@ -24,9 +24,11 @@ namespace eval ngspice {
     }
 }
 
-# Error lines ngspice prints while its convergence aids (gmin stepping) try
-# extreme points, then goes on: not a failure of the run.
-set ngspice::benign {out of range for \^$}
+# Error lines that are not a failure of the run: ngspice's convergence aids
+# (gmin stepping) trying extreme points, and a 'meas' whose event never
+# happens (a bench that expects that presets the result, e.g. a delay of 1 s,
+# and a bench that does not is caught when its result is missing).
+set ngspice::benign {out of range for \^$|^Error: measure .* out of interval}
 
 # ngspice::check_tool -- error unless ngspice is on PATH.
 proc ngspice::check_tool {} {

@@ -519,25 +519,34 @@ proc opamp7t::Round {s d} {
     dict set devices Cc [list type cap_mim_m3_1 w $side l $side mult $mult \
         c [expr {$mult * $ca * ($side + $dw) * ($side + $dw)}]]
     if {$rz > 0} {
-        set res [tech::get passives res_xhigh_po]
-        set rsh [dict get $res rsh_ohm]
-        # The kit's model: R = rsh (l - dl)/weff + rhead, rhead = 188.2/(weff + 1.41),
-        # weff = w - 0.056. The narrowest width whose length is at least the minimum.
-        foreach w [dict get $res widths_um] {
-            set weff [expr {$w - 0.056}]
-            set rhead [expr {188.2 / ($weff + 1.41)}]
-            set l [expr {($rz - $rhead) * $weff / $rsh + [dict get $res dl_um]}]
-            if {$l >= [dict get $res min_l_um]} { break }
-        }
-        if {$l < [dict get $res min_l_um]} {
-            util::die "Rz [util::fmt $rz 3] ohm is too small for res_xhigh_po" INFEASIBLE
-        }
-        dict set devices Rz [list type res_xhigh_po w $w l [Grid $l] mult 1 r $rz]
+        lassign [res_size $rz Rz] w l
+        dict set devices Rz [list type res_xhigh_po w $w l $l mult 1 r $rz]
     }
     return [dict create block opamp devices $devices \
         bias [dict create ibias $ibias itail [expr {$nf8 * $ibias}] i5 $i5r] \
         choices [dict create rz [spec::choice $s rz] corner $corner temp $temp \
             cc_min_pm $cc_min_pm gmid_load $g3 gmid_drv $g5]]
+}
+
+# opamp7t::res_size r ?name? ?widths? -- {w l} (um) of an res_xhigh_po of r
+#   ohm: the narrowest of the widths (default: the kit's) whose length is at
+#   least the minimum.
+#   The kit's model: R = rsh (l - dl)/weff + rhead, rhead = 188.2/(weff +
+#   1.41), weff = w - 0.056.
+proc opamp7t::res_size {r {name R} {widths ""}} {
+    set res [tech::get passives res_xhigh_po]
+    set rsh [dict get $res rsh_ohm]
+    if {$widths eq ""} { set widths [dict get $res widths_um] }
+    foreach w $widths {
+        set weff [expr {$w - 0.056}]
+        set rhead [expr {188.2 / ($weff + 1.41)}]
+        set l [expr {($r - $rhead) * $weff / $rsh + [dict get $res dl_um]}]
+        if {$l >= [dict get $res min_l_um]} { break }
+    }
+    if {$l < [dict get $res min_l_um]} {
+        util::die "$name [util::fmt $r 3] ohm is too small for res_xhigh_po" INFEASIBLE
+    }
+    return [list $w [Grid $l]]
 }
 
 # ---------------------------------------------------------------- predict
@@ -688,7 +697,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""}} {
 
 # opamp7t::write_sizes sizes path ?specpath? -- the sizes as a Tcl data file.
 proc opamp7t::write_sizes {sizes path {specpath ""}} {
-    set s "# Sizes of the 7T op amp, written by 'adpole size $specpath'.\n"
+    set s "# Sizes of block [dict get $sizes block], written by 'adpole size $specpath'.\n"
     append s "# Units: um for w and l, F for c, ohm for r, A for currents.\n"
     append s "block [dict get $sizes block]\n"
     append s "devices {\n"

@@ -360,13 +360,15 @@ proc opampbench::measured {results row} {
 # opampbench::check s runs -- the table of figures: list of dicts {row corner
 #   temp vdd brief limit predicted measured margin pass}. pass is pass, FAIL,
 #   pending (no bench gives it) or beyond: past the limit at a condition the
-#   spec characterizes but does not guarantee (its guarantee line).
-proc opampbench::check {s runs} {
+#   spec characterizes but does not guarantee (its guarantee line). measure:
+#   the command giving a row's measured value from a run's results (the
+#   block's own, for other blocks than the op amp).
+proc opampbench::check {s runs {measure opampbench::measured}} {
     set out {}
     foreach run $runs {
         foreach row [dict get $s rows] {
             set rd [spec::row $s $row]
-            set m [measured [dict get $run results] $row]
+            set m [{*}$measure [dict get $run results] $row]
             set p [dict get $run predicted $row]
             if {$m eq ""} {
                 set margin ""; set pass pending

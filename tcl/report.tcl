@@ -85,16 +85,18 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         set ptxt [expr {$pending ? "pending" : ($allpass ? "pass" : "FAIL")}]
         append md " $wtxt | $ptxt |\n"
     }
-    append md "\n## Prediction against simulation\n\n"
-    append md "Acceptance at tt: GB within 20 %, phase margin within 8 deg, A0 within 4 dB.\n\n"
-    append md "| condition | A0 pred / meas (dB) | GB pred / meas (MHz) | PM pred / meas (deg) |\n|---|---|---|---|\n"
-    foreach r $runs {
-        set row "| [dict get $r corner] [dict get $r temp]C [dict get $r vdd]V |"
-        foreach k {a0 gb pm} {
-            set c [Find $checks $k [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
-            append row " [util::fmt [dict get $c predicted] 4] / [util::fmt [dict get $c measured] 4] |"
+    if {"a0" in [dict get $s rows]} {
+        append md "\n## Prediction against simulation\n\n"
+        append md "Acceptance at tt: GB within 20 %, phase margin within 8 deg, A0 within 4 dB.\n\n"
+        append md "| condition | A0 pred / meas (dB) | GB pred / meas (MHz) | PM pred / meas (deg) |\n|---|---|---|---|\n"
+        foreach r $runs {
+            set row "| [dict get $r corner] [dict get $r temp]C [dict get $r vdd]V |"
+            foreach k {a0 gb pm} {
+                set c [Find $checks $k [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
+                append row " [util::fmt [dict get $c predicted] 4] / [util::fmt [dict get $c measured] 4] |"
+            }
+            append md $row\n
         }
-        append md $row\n
     }
     if {[llength $plots]} {
         append md "\n## Plots (tt)\n\n"
@@ -265,4 +267,52 @@ proc report::process {s stats n seed} {
         append md " [dict get $v fails] of [dict get $v n] |\n"
     }
     return $md
+}
+
+# report::bod_plots s run outdir -- PNGs of the brown-out monitor at one
+#   condition: the slow ramp with the trip points marked, the fast ramp and
+#   the dip, and the Monte Carlo histogram of the falling trip.
+proc report::bod_plots {s run outdir} {
+    file mkdir $outdir
+    set d [dict get $run dir]
+    set tag "[dict get $run corner]_[dict get $run temp]_[dict get $run vdd]"
+    set out {}
+    set cond "[dict get $run corner] [dict get $run temp]C"
+    set rd [file join $d ramp_$tag ramp.dat]
+    if {[file exists $rd]} {
+        set vf [dict get $run results ramp trip_fall_v]
+        set vr [dict get $run results ramp trip_rise_v]
+        set png [file join $outdir bod_ramp.png]
+        plot::gnuplot "set terminal pngcairo size 720,440\nset output '$png.tmp'
+set grid; set xlabel 't (ms)'; set ylabel 'V'; set key bottom right
+set title sprintf('Slow ramps (1 ms), $cond: falling trip %.4f V, rising trip %.4f V', $vf, $vr)
+plot '$rd' using (\$1*1e3):2 with lines title 'vdd', '' using (\$1*1e3):4 with lines title 'out', $vf with lines dt 2 title 'falling trip', $vr with lines dt 3 title 'rising trip'"
+        file rename -force $png.tmp $png
+        lappend out $png
+    }
+    foreach {b title} {fast {Fast ramps (1 us)} dip {Dip to 100 mV below the trip}} {
+        set f [file join $d ${b}_$tag $b.dat]
+        if {![file exists $f]} { continue }
+        set png [file join $outdir bod_$b.png]
+        plot::gnuplot "set terminal pngcairo size 720,440\nset output '$png.tmp'
+set grid; set xlabel 't (us)'; set ylabel 'V'; set key bottom right; set xrange \[150:280\]
+set title '$title, $cond: delay [util::fmt [expr {[dict get $run results $b delay_s] * 1e6}] 3] us'
+plot '$f' using (\$1*1e6):2 with lines title 'vdd', '' using (\$1*1e6):4 with lines title 'out', [dict get [spec::row $s trip_fall] brief] with lines dt 2 title 'trip'"
+        file rename -force $png.tmp $png
+        lappend out $png
+    }
+    set md [file join $d mc_$tag mc.dat]
+    if {[file exists $md]} {
+        set sig [dict get $run results mc trip_sigma_v]
+        set png [file join $outdir bod_trip_mc.png]
+        plot::gnuplot "set terminal pngcairo size 640,420\nset output '$png.tmp'
+set grid; set xlabel 'falling trip (V)'; set ylabel 'runs'; set style fill solid 0.5
+bw = [expr {max($sig / 3, 1e-4)}]
+bin(x) = bw * floor(x / bw)
+set title sprintf('Falling trip, [dict get $run corner]_mm Monte Carlo: sigma %.1f mV', [expr {$sig * 1e3}])
+plot '$md' using (bin(\$2)):(1) smooth frequency with boxes notitle"
+        file rename -force $png.tmp $png
+        lappend out $png
+    }
+    return $out
 }

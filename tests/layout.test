@@ -130,7 +130,8 @@ test post-all-pass {the extracted layout meets every row at tt, ss and ff} -body
 test post-is-extracted {the post-layout benches simulate the extraction, not the schematic} -body {
     set n [lindex [glob [file join $::top build tests post-bench netlist *loopgain*.spice]] 0]
     set f [open $n]; set text [read $f]; close $f
-    expr {[string first "w=8.53 l=1.4" $text] >= 0 && [regexp {\nC\d+ } $text]}
+    # Extracted devices are single fingers (no nf), and parasitic capacitors.
+    expr {![string match "*nf=*" $text] && [regexp {\nC\d+ } $text] && [regexp {\nX\d+ } $text]}
 } -result 1
 
 cleanupTests

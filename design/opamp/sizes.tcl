@@ -1,4 +1,4 @@
-# Sizes of the 7T op amp, written by 'adpole size opamp.spec'.
+# Sizes of block opamp, written by 'adpole size opamp.spec'.
 # Units: um for w and l, F for c, ohm for r, A for currents.
 block opamp
 devices {

@@ -1,0 +1,17 @@
+* bod_tb-mc: @N@ copies on the mismatch library share one slow ramp down
+* (from the nominal supply to vdd_low): each copy's falling trip is vdd
+* where its out crosses vdd/2 (0 V if it never does). Mean, sigma and the
+* largest distance from @TRIPF@ V.
+.control
+tran 1u 1.2m
+let tr = vector(@N@)
+@COLLECT@
+let m = mean(tr)
+let s = sqrt(mean((tr-m)^2)*@N@/(@N@-1))
+let w = vecmax(abs(tr - @TRIPF@))
+echo trip_mean_v $&m > results.txt
+echo trip_sigma_v $&s >> results.txt
+echo trip_worst_v $&w >> results.txt
+wrdata mc.dat tr
+echo adpole_done > done.flag
+.endc

@@ -1,0 +1,265 @@
+# bod.tcl -- the brown-out monitor: a 7T stage (the op amp's topology, no
+# compensation) used as a comparator, with resistive hysteresis, an
+# res_xhigh_po supply divider, an external reference pin and two output
+# inverters; sized by the same engine's tables, written as an xschem
+# schematic and checked by its benches.
+#
+# Circuit (pins vdd, vss, vref, out; out low = brown-out):
+#   divider   Rtop vdd-tap, Rbot tap-vss: tap = k vdd
+#   reference Rin vref-ref, Rh fb-ref: ref = (1-r) vref + r fb, r = Rin/(Rin+Rh)
+#   stage     M1 at ref, M2 at tap: when tap < ref, M2 out-pulls the mirror,
+#             n2 rises, M5 pulls s low (brown-out)
+#   buffers   sb = not s, out = not sb, fb = not out (high in a brown-out,
+#             drives Rh; sb stays unloaded, so at 1 V its weak pfet still
+#             holds out low)
+#   bias      M7 diode with Rb to vss: ibias = (vdd - VSG7)/Rb
+#   hold      Rs from s to vss: until M6 carries 2 (vdd - VSG7)/Rb with
+#             Rs > vdd/2 (vdd above about 1.1 V), s stays low: out low
+# Falling trip (fb = 0): vdd_f = (1-r) vref / k. Rising trip (fb = vdd):
+# vdd_r = (1-r) vref / (k - r). Hysteresis vdd_r - vdd_f = vdd_f r/(k - r).
+# Power-up: below about 1.1 V the bias starves M6 and Rs holds s low; above
+# it the pair runs, and while the mirror's gate (n1, large for matching)
+# still lags, M2 pulls n2 up and s down. Both are the brown-out state: out
+# is held low until the comparator decides.
+
+namespace eval bod {
+    namespace export size predict schematic connections
+    variable kB 1.380649e-23
+}
+
+# bod::divider vref vf h -- {k r}: the tap ratio and the hysteresis ratio for
+#   a falling trip vf and a hysteresis h (exact, from the two trip equations).
+proc bod::divider {vref vf h} {
+    # h = vf r/(k - r) and vf k = (1-r) vref.
+    # k = (1-r) vref/vf; r (1 + vf/h) = k  =>  r = vref/(vf (1 + vf/h) + vref).
+    set r [expr {$vref / ($vf * (1.0 + $vf / $h) + $vref)}]
+    set k [expr {(1.0 - $r) * $vref / $vf}]
+    return [list $k $r]
+}
+
+# bod::trips vref rtop rbot rin rh -- {fall rise}: the trip points of a
+#   divider and hysteresis network with an ideal comparator.
+proc bod::trips {vref rtop rbot rin rh} {
+    set k [expr {$rbot / ($rtop + $rbot)}]
+    set r [expr {$rin / ($rin + $rh)}]
+    if {$k <= $r} { return [list [expr {(1 - $r) * $vref / $k}] Inf] }
+    return [list [expr {(1 - $r) * $vref / $k}] [expr {(1 - $r) * $vref / ($k - $r)}]]
+}
+
+# bod::size s -- sizes dict {block devices bias choices} for spec s.
+proc bod::size {s} {
+    spec::require $s {trip_fall hyst_min hyst_max idd noise trip_sigma}
+    set corner [spec::choice $s corner]
+    set temp [spec::choice $s temp]
+    set vref [spec::param $s vref]
+    set vdd [spec::param $s vdd]
+    set vf [dict get [spec::row $s trip_fall] brief]
+    set h [spec::choice $s hyst]
+    if {$h * 1e3 < [spec::limit $s hyst_min] || $h * 1e3 > [spec::limit $s hyst_max]} {
+        util::die "choice hyst [util::fmt $h 3] V lies outside the hysteresis rows" INFEASIBLE
+    }
+    lassign [divider $vref $vf $h] k r
+    set rtot [expr {$vdd / [spec::choice $s idiv]}]
+    set rbot [expr {$k * $rtot}]
+    set rtop [expr {$rtot - $rbot}]
+    set rin [spec::choice $s rin]
+    set rh [expr {$rin * (1 - $r) / $r}]
+
+    # Bias: M7 at gm/ID gmid_src; Rb sets ibias at the falling trip.
+    set ib [spec::choice $s ibias]
+    set ls [spec::choice $s l_src]
+    set p7 [opamp7t::Dev pfet_01v8 $corner $temp $ls [spec::choice $s gmid_src] 0.9]
+    set wunit [opamp7t::Grid [expr {$ib / [dict get $p7 id_w]}]]
+    set p7 [lut::inverse pfet_01v8 $corner $temp $ls [expr {$ib / $wunit}] 0.9]
+    set vsg7 [dict get $p7 vgs]
+    if {$vf - $vsg7 < 0.1} {
+        util::die "bias: VSG of M7 ([util::fmt $vsg7 3] V) leaves no room for Rb at the trip ([util::fmt $vf 3] V)" INFEASIBLE
+    }
+    set rb [expr {($vf - $vsg7) / $ib}]
+    set nt [spec::choice $s tail_units]
+    set n6 [spec::choice $s stage2_units]
+    set i1 [expr {$nt * $ib / 2.0}]
+    set i5 [expr {$n6 * $ib}]
+
+    # Pair and load: from their gm/ID, then widened until their mismatch
+    # meets the trip sigma (referred to the input: times k). The pair takes
+    # 70 % of the variance.
+    set sig [expr {[spec::choice $s trip_sigma] * $k}]
+    set l1 [spec::choice $s l_pair]
+    set l3 [spec::choice $s l_load]
+    set a1 [mismatch::avt pfet_01v8]
+    set a3 [mismatch::avt nfet_01v8]
+    set p1 [opamp7t::Dev pfet_01v8 $corner $temp $l1 [spec::choice $s gmid_pair] 0.9]
+    set n3 [opamp7t::Dev nfet_01v8 $corner $temp $l3 [spec::choice $s gmid_load] 0.6]
+    set w1 [expr {max($i1 / [dict get $p1 id_w], 2 * $a1 * $a1 / (0.7 * $sig * $sig * $l1))}]
+    set w3 [expr {$i1 / [dict get $n3 id_w]}]
+    # Widening moves both towards weak inversion, which raises gm3/gm1 (the
+    # load's share of the offset): iterate at the actual current densities.
+    for {set it 0} {$it < 8} {incr it} {
+        set p1 [lut::inverse pfet_01v8 $corner $temp $l1 [expr {$i1 / $w1}] 0.9]
+        set n3 [lut::inverse nfet_01v8 $corner $temp $l3 [expr {$i1 / $w3}] 0.6]
+        set ratio [expr {[dict get $n3 gm_id] / [dict get $p1 gm_id]}]
+        set w3 [expr {max($i1 / [dict get $n3 id_w], $w3, 2 * $a3 * $a3 * $ratio * $ratio / (0.3 * $sig * $sig * $l3))}]
+    }
+    set fmax [tech::get rules finger_max_um]
+    lassign [opamp7t::Fingers $w1 $fmax 1] nf1 wf1
+    lassign [opamp7t::Fingers $w3 $fmax 1] nf3 wf3
+    set w3r [expr {$nf3 * $wf3}]
+    # M5 at the load's current density per square (W/L): little systematic
+    # offset; short (l_drv), so n2 carries little capacitance and the stage
+    # decides fast.
+    set l5 [spec::choice $s l_drv]
+    lassign [opamp7t::Fingers [expr {$w3r * $i5 / $i1 * $l5 / $l3}] $fmax] nf5 wf5
+    set inv [spec::choice $s inv]
+    set devices [dict create \
+        M1 [list type pfet_01v8 w [expr {$nf1 * $wf1}] l $l1 nf $nf1 role pair] \
+        M2 [list type pfet_01v8 w [expr {$nf1 * $wf1}] l $l1 nf $nf1 role pair] \
+        M3 [list type nfet_01v8 w $w3r l $l3 nf $nf3 role load] \
+        M4 [list type nfet_01v8 w $w3r l $l3 nf $nf3 role load] \
+        M5 [list type nfet_01v8 w [expr {$nf5 * $wf5}] l $l5 nf $nf5 role driver] \
+        M6 [list type pfet_01v8 w [expr {$n6 * $wunit}] l $ls nf $n6 role source2] \
+        M7 [list type pfet_01v8 w $wunit l $ls nf 1 role bias] \
+        M8 [list type pfet_01v8 w [expr {$nt * $wunit}] l $ls nf $nt role tail] \
+        MN9 [list type nfet_01v8 w [dict get $inv wn] l [dict get $inv l] nf 1 role inverter] \
+        MP9 [list type pfet_01v8 w [dict get $inv wp] l [dict get $inv l] nf 1 role inverter] \
+        MN10 [list type nfet_01v8 w [dict get $inv wn] l [dict get $inv l] nf 1 role inverter] \
+        MP10 [list type pfet_01v8 w [dict get $inv wp] l [dict get $inv l] nf 1 role inverter] \
+        MN11 [list type nfet_01v8 w [dict get $inv wn] l [dict get $inv l] nf 1 role inverter] \
+        MP11 [list type pfet_01v8 w [dict get $inv wp] l [dict get $inv l] nf 1 role inverter]]
+    set wd [spec::choice $s w_div]
+    set ws [dict get [tech::get passives res_xhigh_po] widths_um]
+    set rs [expr {[spec::choice $s rs_ratio] * $rb}]
+    foreach {name rv} [list Rtop $rtop Rbot $rbot Rin $rin Rh $rh Rb $rb Rs $rs] {
+        # The divider sets the trip: wide resistors match better.
+        lassign [opamp7t::res_size $rv $name [expr {$name in {Rtop Rbot} ? [lmap x $ws { expr {$x >= $wd ? $x : [continue]} }] : $ws}]] w l
+        dict set devices $name [list type res_xhigh_po w $w l $l mult 1 r $rv]
+    }
+    return [dict create block bod devices $devices \
+        bias [dict create ibias $ib itail [expr {$nt * $ib}] i5 $i5] \
+        choices [dict create corner $corner temp $temp k $k r $r vref $vref vsg7 $vsg7]]
+}
+
+# bod::Op sizes name id corner temp vds -- a device's table point at its
+#   current (dict with gm, go, vgs, w, cgg).
+proc bod::Op {sizes name id corner temp vds} {
+    return [opamp7t::Op $sizes $name $id $corner $temp $vds]
+}
+
+# bod::R sizes name -- a resistor's value (ohm) as sized.
+proc bod::R {sizes name} { return [dict get $sizes devices $name r] }
+
+# bod::predict s sizes ?corner? ?temp? -- dict row -> predicted value (in
+#   the rows' units).
+proc bod::predict {s sizes {corner ""} {temp ""}} {
+    variable kB
+    if {$corner eq ""} { set corner [dict get $sizes choices corner] }
+    if {$temp eq ""} { set temp [dict get $sizes choices temp] }
+    set T [expr {$temp + 273.15}]
+    set vref [spec::param $s vref]
+    lassign [trips $vref [R $sizes Rtop] [R $sizes Rbot] [R $sizes Rin] [R $sizes Rh]] vf vr
+    set k [expr {[R $sizes Rbot] / ([R $sizes Rtop] + [R $sizes Rbot])}]
+    set ib [dict get $sizes bias ibias]
+    set i1 [expr {[dict get $sizes bias itail] / 2.0}]
+    set i5 [dict get $sizes bias i5]
+    set nb [expr {1 + ([dict get $sizes bias itail] + $i5) / $ib}]
+    set M7 [Op $sizes M7 $ib $corner $temp 1.0]
+    set vsg7 [dict get $M7 vgs]
+    set rb [R $sizes Rb]
+    set rtot [expr {[R $sizes Rtop] + [R $sizes Rbot]}]
+    set vmax [spec::param $s vdd_max]
+    set vlow [spec::param $s vdd_low]
+    set good [expr {$nb * ($vmax - $vsg7) / $rb + $vmax / $rtot + $vmax / [R $sizes Rs]}]
+    set bad [expr {$nb * max(0, $vlow - $vsg7) / $rb + $vlow / $rtot + ($vlow - $vref) / ([R $sizes Rin] + [R $sizes Rh])}]
+    # Offset: Pelgrom on the pair and the load, referred to vdd through k.
+    set M1 [Op $sizes M1 $i1 $corner $temp 0.9]
+    set M3 [Op $sizes M3 $i1 $corner $temp 0.6]
+    set M5 [Op $sizes M5 $i5 $corner $temp 0.9]
+    set d1 [dict get $sizes devices M1]; set d3 [dict get $sizes devices M3]
+    set ratio [expr {[dict get $M3 gm] / [dict get $M1 gm]}]
+    set sin [expr {sqrt(2 * ([mismatch::avt pfet_01v8] ** 2) / ([dict get $d1 w] * [dict get $d1 l]) +
+                        2 * ([mismatch::avt nfet_01v8] ** 2) * $ratio * $ratio / ([dict get $d3 w] * [dict get $d3 l]))}]
+    # Noise, referred to vdd through k: the resistors' kT/C on the two
+    # inputs (the pair's gate capacitance bounds their bandwidth), and the
+    # stage's thermal noise over its noise bandwidth (pi/2 times the
+    # dominant pole, at n2 or at s); flicker noise is left out.
+    set cg [expr {[dict get $M1 cgg_w] * [dict get $d1 w]}]
+    set cdr [tech::get rules cdrain_f_um]
+    set M6 [Op $sizes M6 $i5 $corner $temp 0.9]
+    set cn2 [expr {[dict get $M5 cgg_w] * [dict get $sizes devices M5 w] + $cdr * ([dict get $d1 w] + [dict get $d3 w])}]
+    set cs [expr {8e-15 * ([dict get $sizes devices MN9 w] + [dict get $sizes devices MP9 w]) * [dict get $sizes devices MN9 l] +
+                  $cdr * ([dict get $sizes devices M5 w] + [dict get $sizes devices M6 w])}]
+    set fn2 [expr {([dict get $M1 go] + [dict get $M3 go]) / (2 * acos(-1) * $cn2)}]
+    set fs [expr {([dict get $M5 go] + [dict get $M6 go] + 1.0 / [R $sizes Rs]) / (2 * acos(-1) * $cs)}]
+    set bw [expr {acos(-1) / 2 * min($fn2, $fs)}]
+    set sth [opamp7t::noise_thermal $T [dict get $M1 gamma] [dict get $M1 gm] [dict get $M3 gamma] [dict get $M3 gm]]
+    set vn [expr {sqrt(2 * $kB * $T / $cg + $sth * $bw) / $k}]
+    # Delay after the supply crosses a trip by an overdrive dv: the pair's
+    # current step gm1 k dv (small signal, at most the tail current) moves
+    # n2 across M5's VGS, then the second stage moves s over half the
+    # supply into the inverter with its current.
+    set vgs5 [dict get $M5 vgs]
+    set delay [lmap dv [list [spec::param $s dip] [expr {$vf - [spec::param $s vdd_low]}] \
+                           [expr {[spec::param $s vdd_max] - $vr}]] {
+        set di [expr {min([dict get $M1 gm] * $k * $dv, 2 * $i1)}]
+        expr {($cn2 * $vgs5 / $di + $cs * $vf / 2 / $i5) * 1e6}
+    }]
+    return [dict create trip_fall $vf trip_fall_lo $vf hyst_max [expr {($vr - $vf) * 1e3}] \
+        hyst_min [expr {($vr - $vf) * 1e3}] noise [expr {$vn * 1e3}] idd [expr {max($good, $bad) * 1e6}] \
+        trip_rise $vr trip_sigma [expr {$sin / $k * 1e3}] trip_mc_worst [expr {3 * $sin / $k * 1e3}] \
+        delay_dip [lindex $delay 0] delay_fast [lindex $delay 1] release_fast [lindex $delay 2] \
+        out_low 0 out_high 0 powerup_max 0 area ""]
+}
+
+# bod::connections -- nets of each device.
+proc bod::connections {} {
+    return {
+        M1 {D n1 G ref S tail B tail}
+        M2 {D n2 G tap S tail B tail}
+        M3 {D n1 G n1 S vss B vss}
+        M4 {D n2 G n1 S vss B vss}
+        M5 {D s G n2 S vss B vss}
+        M6 {D s G ib S vdd B vdd}
+        M7 {D ib G ib S vdd B vdd}
+        M8 {D tail G ib S vdd B vdd}
+        MN9 {D sb G s S vss B vss}
+        MP9 {D sb G s S vdd B vdd}
+        MN10 {D out G sb S vss B vss}
+        MP10 {D out G sb S vdd B vdd}
+        MN11 {D fb G out S vss B vss}
+        MP11 {D fb G out S vdd B vdd}
+        Rtop {P vdd M tap B vss}
+        Rbot {P tap M vss B vss}
+        Rin {P vref M ref B vss}
+        Rh {P fb M ref B vss}
+        Rb {P ib M vss B vss}
+        Rs {P s M vss B vss}
+    }
+}
+
+# bod::pins -- the block's pins: {name dir side}.
+proc bod::pins {} {
+    return {{vref in left} {out out right} {vdd inout top} {vss inout bottom}}
+}
+
+# bod::schematic sizes dir -- write dir/bod.sch and dir/bod.sym.
+proc bod::schematic {sizes dir} {
+    file mkdir $dir
+    set lines {}
+    set x 0
+    set conn [connections]
+    dict for {name d} [dict get $sizes devices] {
+        set sym sky130_fd_pr/[opamp7t::Model $d].sym
+        lappend lines {*}[xschem::instance $sym $x 0 [opamp7t::Props $name $d] [dict get $conn $name]]
+        incr x 200
+    }
+    set y 200
+    foreach p [pins] {
+        lassign $p pn pdir
+        lappend lines {*}[xschem::pin [dict get {in ipin out opin inout iopin} $pdir] 0 $y $pn]
+        incr y 40
+    }
+    set sch [file join $dir bod.sch]
+    xschem::write_sch $sch $lines
+    xschem::write_symbol [file join $dir bod.sym] bod [pins]
+    return $sch
+}

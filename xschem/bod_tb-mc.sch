@@ -1,0 +1,483 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {vsource.sym} 0 0 0 0 {name=vvdd value="pwl(0 0 5e-05 1.8 0.0001 1.8 0.000789655 1.4 0.0012 1.4)"}
+C {lab_pin.sym} 0 -30 0 0 {name=l_vvdd_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l_vvdd_1 sig_type=std_logic lab=0}
+C {vsource.sym} 160 0 0 0 {name=vvss value="dc 0"}
+C {lab_pin.sym} 160 -30 0 0 {name=l_vvss_0 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 30 0 0 {name=l_vvss_1 sig_type=std_logic lab=0}
+C {vsource.sym} 320 0 0 0 {name=vvref value="dc \{vref\}"}
+C {lab_pin.sym} 320 -30 0 0 {name=l_vvref_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 320 30 0 0 {name=l_vvref_1 sig_type=std_logic lab=0}
+C {bod.sym} 480 0 0 0 {name=x0}
+C {lab_pin.sym} 380 0 0 0 {name=l_x0_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 580 0 0 0 {name=l_x0_1 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 480 -80 0 0 {name=l_x0_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 80 0 0 {name=l_x0_3 sig_type=std_logic lab=vss}
+C {capa.sym} 640 0 0 0 {name=cl0 value=\{cl\} m=1}
+C {lab_pin.sym} 640 -30 0 0 {name=l_cl0_0 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 640 30 0 0 {name=l_cl0_1 sig_type=std_logic lab=0}
+C {bod.sym} 800 0 0 0 {name=x1}
+C {lab_pin.sym} 700 0 0 0 {name=l_x1_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 900 0 0 0 {name=l_x1_1 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 800 -80 0 0 {name=l_x1_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 80 0 0 {name=l_x1_3 sig_type=std_logic lab=vss}
+C {capa.sym} 960 0 0 0 {name=cl1 value=\{cl\} m=1}
+C {lab_pin.sym} 960 -30 0 0 {name=l_cl1_0 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 960 30 0 0 {name=l_cl1_1 sig_type=std_logic lab=0}
+C {bod.sym} 1120 0 0 0 {name=x2}
+C {lab_pin.sym} 1020 0 0 0 {name=l_x2_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1220 0 0 0 {name=l_x2_1 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1120 -80 0 0 {name=l_x2_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 80 0 0 {name=l_x2_3 sig_type=std_logic lab=vss}
+C {capa.sym} 1280 0 0 0 {name=cl2 value=\{cl\} m=1}
+C {lab_pin.sym} 1280 -30 0 0 {name=l_cl2_0 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1280 30 0 0 {name=l_cl2_1 sig_type=std_logic lab=0}
+C {bod.sym} 1440 0 0 0 {name=x3}
+C {lab_pin.sym} 1340 0 0 0 {name=l_x3_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1540 0 0 0 {name=l_x3_1 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 1440 -80 0 0 {name=l_x3_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 80 0 0 {name=l_x3_3 sig_type=std_logic lab=vss}
+C {capa.sym} 1600 0 0 0 {name=cl3 value=\{cl\} m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l_cl3_0 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 1600 30 0 0 {name=l_cl3_1 sig_type=std_logic lab=0}
+C {bod.sym} 1760 0 0 0 {name=x4}
+C {lab_pin.sym} 1660 0 0 0 {name=l_x4_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1860 0 0 0 {name=l_x4_1 sig_type=std_logic lab=o4}
+C {lab_pin.sym} 1760 -80 0 0 {name=l_x4_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1760 80 0 0 {name=l_x4_3 sig_type=std_logic lab=vss}
+C {capa.sym} 1920 0 0 0 {name=cl4 value=\{cl\} m=1}
+C {lab_pin.sym} 1920 -30 0 0 {name=l_cl4_0 sig_type=std_logic lab=o4}
+C {lab_pin.sym} 1920 30 0 0 {name=l_cl4_1 sig_type=std_logic lab=0}
+C {bod.sym} 2080 0 0 0 {name=x5}
+C {lab_pin.sym} 1980 0 0 0 {name=l_x5_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2180 0 0 0 {name=l_x5_1 sig_type=std_logic lab=o5}
+C {lab_pin.sym} 2080 -80 0 0 {name=l_x5_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 80 0 0 {name=l_x5_3 sig_type=std_logic lab=vss}
+C {capa.sym} 2240 0 0 0 {name=cl5 value=\{cl\} m=1}
+C {lab_pin.sym} 2240 -30 0 0 {name=l_cl5_0 sig_type=std_logic lab=o5}
+C {lab_pin.sym} 2240 30 0 0 {name=l_cl5_1 sig_type=std_logic lab=0}
+C {bod.sym} 2400 0 0 0 {name=x6}
+C {lab_pin.sym} 2300 0 0 0 {name=l_x6_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2500 0 0 0 {name=l_x6_1 sig_type=std_logic lab=o6}
+C {lab_pin.sym} 2400 -80 0 0 {name=l_x6_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2400 80 0 0 {name=l_x6_3 sig_type=std_logic lab=vss}
+C {capa.sym} 2560 0 0 0 {name=cl6 value=\{cl\} m=1}
+C {lab_pin.sym} 2560 -30 0 0 {name=l_cl6_0 sig_type=std_logic lab=o6}
+C {lab_pin.sym} 2560 30 0 0 {name=l_cl6_1 sig_type=std_logic lab=0}
+C {bod.sym} 2720 0 0 0 {name=x7}
+C {lab_pin.sym} 2620 0 0 0 {name=l_x7_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2820 0 0 0 {name=l_x7_1 sig_type=std_logic lab=o7}
+C {lab_pin.sym} 2720 -80 0 0 {name=l_x7_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 80 0 0 {name=l_x7_3 sig_type=std_logic lab=vss}
+C {capa.sym} 2880 0 0 0 {name=cl7 value=\{cl\} m=1}
+C {lab_pin.sym} 2880 -30 0 0 {name=l_cl7_0 sig_type=std_logic lab=o7}
+C {lab_pin.sym} 2880 30 0 0 {name=l_cl7_1 sig_type=std_logic lab=0}
+C {bod.sym} 3040 0 0 0 {name=x8}
+C {lab_pin.sym} 2940 0 0 0 {name=l_x8_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3140 0 0 0 {name=l_x8_1 sig_type=std_logic lab=o8}
+C {lab_pin.sym} 3040 -80 0 0 {name=l_x8_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3040 80 0 0 {name=l_x8_3 sig_type=std_logic lab=vss}
+C {capa.sym} 3200 0 0 0 {name=cl8 value=\{cl\} m=1}
+C {lab_pin.sym} 3200 -30 0 0 {name=l_cl8_0 sig_type=std_logic lab=o8}
+C {lab_pin.sym} 3200 30 0 0 {name=l_cl8_1 sig_type=std_logic lab=0}
+C {bod.sym} 3360 0 0 0 {name=x9}
+C {lab_pin.sym} 3260 0 0 0 {name=l_x9_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3460 0 0 0 {name=l_x9_1 sig_type=std_logic lab=o9}
+C {lab_pin.sym} 3360 -80 0 0 {name=l_x9_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3360 80 0 0 {name=l_x9_3 sig_type=std_logic lab=vss}
+C {capa.sym} 3520 0 0 0 {name=cl9 value=\{cl\} m=1}
+C {lab_pin.sym} 3520 -30 0 0 {name=l_cl9_0 sig_type=std_logic lab=o9}
+C {lab_pin.sym} 3520 30 0 0 {name=l_cl9_1 sig_type=std_logic lab=0}
+C {bod.sym} 3680 0 0 0 {name=x10}
+C {lab_pin.sym} 3580 0 0 0 {name=l_x10_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3780 0 0 0 {name=l_x10_1 sig_type=std_logic lab=o10}
+C {lab_pin.sym} 3680 -80 0 0 {name=l_x10_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3680 80 0 0 {name=l_x10_3 sig_type=std_logic lab=vss}
+C {capa.sym} 3840 0 0 0 {name=cl10 value=\{cl\} m=1}
+C {lab_pin.sym} 3840 -30 0 0 {name=l_cl10_0 sig_type=std_logic lab=o10}
+C {lab_pin.sym} 3840 30 0 0 {name=l_cl10_1 sig_type=std_logic lab=0}
+C {bod.sym} 4000 0 0 0 {name=x11}
+C {lab_pin.sym} 3900 0 0 0 {name=l_x11_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4100 0 0 0 {name=l_x11_1 sig_type=std_logic lab=o11}
+C {lab_pin.sym} 4000 -80 0 0 {name=l_x11_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4000 80 0 0 {name=l_x11_3 sig_type=std_logic lab=vss}
+C {capa.sym} 4160 0 0 0 {name=cl11 value=\{cl\} m=1}
+C {lab_pin.sym} 4160 -30 0 0 {name=l_cl11_0 sig_type=std_logic lab=o11}
+C {lab_pin.sym} 4160 30 0 0 {name=l_cl11_1 sig_type=std_logic lab=0}
+C {bod.sym} 4320 0 0 0 {name=x12}
+C {lab_pin.sym} 4220 0 0 0 {name=l_x12_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4420 0 0 0 {name=l_x12_1 sig_type=std_logic lab=o12}
+C {lab_pin.sym} 4320 -80 0 0 {name=l_x12_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4320 80 0 0 {name=l_x12_3 sig_type=std_logic lab=vss}
+C {capa.sym} 4480 0 0 0 {name=cl12 value=\{cl\} m=1}
+C {lab_pin.sym} 4480 -30 0 0 {name=l_cl12_0 sig_type=std_logic lab=o12}
+C {lab_pin.sym} 4480 30 0 0 {name=l_cl12_1 sig_type=std_logic lab=0}
+C {bod.sym} 4640 0 0 0 {name=x13}
+C {lab_pin.sym} 4540 0 0 0 {name=l_x13_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4740 0 0 0 {name=l_x13_1 sig_type=std_logic lab=o13}
+C {lab_pin.sym} 4640 -80 0 0 {name=l_x13_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4640 80 0 0 {name=l_x13_3 sig_type=std_logic lab=vss}
+C {capa.sym} 4800 0 0 0 {name=cl13 value=\{cl\} m=1}
+C {lab_pin.sym} 4800 -30 0 0 {name=l_cl13_0 sig_type=std_logic lab=o13}
+C {lab_pin.sym} 4800 30 0 0 {name=l_cl13_1 sig_type=std_logic lab=0}
+C {bod.sym} 4960 0 0 0 {name=x14}
+C {lab_pin.sym} 4860 0 0 0 {name=l_x14_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 5060 0 0 0 {name=l_x14_1 sig_type=std_logic lab=o14}
+C {lab_pin.sym} 4960 -80 0 0 {name=l_x14_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4960 80 0 0 {name=l_x14_3 sig_type=std_logic lab=vss}
+C {capa.sym} 5120 0 0 0 {name=cl14 value=\{cl\} m=1}
+C {lab_pin.sym} 5120 -30 0 0 {name=l_cl14_0 sig_type=std_logic lab=o14}
+C {lab_pin.sym} 5120 30 0 0 {name=l_cl14_1 sig_type=std_logic lab=0}
+C {bod.sym} 5280 0 0 0 {name=x15}
+C {lab_pin.sym} 5180 0 0 0 {name=l_x15_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 5380 0 0 0 {name=l_x15_1 sig_type=std_logic lab=o15}
+C {lab_pin.sym} 5280 -80 0 0 {name=l_x15_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5280 80 0 0 {name=l_x15_3 sig_type=std_logic lab=vss}
+C {capa.sym} 5440 0 0 0 {name=cl15 value=\{cl\} m=1}
+C {lab_pin.sym} 5440 -30 0 0 {name=l_cl15_0 sig_type=std_logic lab=o15}
+C {lab_pin.sym} 5440 30 0 0 {name=l_cl15_1 sig_type=std_logic lab=0}
+C {bod.sym} 5600 0 0 0 {name=x16}
+C {lab_pin.sym} 5500 0 0 0 {name=l_x16_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 5700 0 0 0 {name=l_x16_1 sig_type=std_logic lab=o16}
+C {lab_pin.sym} 5600 -80 0 0 {name=l_x16_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5600 80 0 0 {name=l_x16_3 sig_type=std_logic lab=vss}
+C {capa.sym} 5760 0 0 0 {name=cl16 value=\{cl\} m=1}
+C {lab_pin.sym} 5760 -30 0 0 {name=l_cl16_0 sig_type=std_logic lab=o16}
+C {lab_pin.sym} 5760 30 0 0 {name=l_cl16_1 sig_type=std_logic lab=0}
+C {bod.sym} 5920 0 0 0 {name=x17}
+C {lab_pin.sym} 5820 0 0 0 {name=l_x17_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 6020 0 0 0 {name=l_x17_1 sig_type=std_logic lab=o17}
+C {lab_pin.sym} 5920 -80 0 0 {name=l_x17_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5920 80 0 0 {name=l_x17_3 sig_type=std_logic lab=vss}
+C {capa.sym} 6080 0 0 0 {name=cl17 value=\{cl\} m=1}
+C {lab_pin.sym} 6080 -30 0 0 {name=l_cl17_0 sig_type=std_logic lab=o17}
+C {lab_pin.sym} 6080 30 0 0 {name=l_cl17_1 sig_type=std_logic lab=0}
+C {bod.sym} 6240 0 0 0 {name=x18}
+C {lab_pin.sym} 6140 0 0 0 {name=l_x18_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 6340 0 0 0 {name=l_x18_1 sig_type=std_logic lab=o18}
+C {lab_pin.sym} 6240 -80 0 0 {name=l_x18_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6240 80 0 0 {name=l_x18_3 sig_type=std_logic lab=vss}
+C {capa.sym} 6400 0 0 0 {name=cl18 value=\{cl\} m=1}
+C {lab_pin.sym} 6400 -30 0 0 {name=l_cl18_0 sig_type=std_logic lab=o18}
+C {lab_pin.sym} 6400 30 0 0 {name=l_cl18_1 sig_type=std_logic lab=0}
+C {bod.sym} 6560 0 0 0 {name=x19}
+C {lab_pin.sym} 6460 0 0 0 {name=l_x19_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 6660 0 0 0 {name=l_x19_1 sig_type=std_logic lab=o19}
+C {lab_pin.sym} 6560 -80 0 0 {name=l_x19_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6560 80 0 0 {name=l_x19_3 sig_type=std_logic lab=vss}
+C {capa.sym} 6720 0 0 0 {name=cl19 value=\{cl\} m=1}
+C {lab_pin.sym} 6720 -30 0 0 {name=l_cl19_0 sig_type=std_logic lab=o19}
+C {lab_pin.sym} 6720 30 0 0 {name=l_cl19_1 sig_type=std_logic lab=0}
+C {bod.sym} 6880 0 0 0 {name=x20}
+C {lab_pin.sym} 6780 0 0 0 {name=l_x20_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 6980 0 0 0 {name=l_x20_1 sig_type=std_logic lab=o20}
+C {lab_pin.sym} 6880 -80 0 0 {name=l_x20_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6880 80 0 0 {name=l_x20_3 sig_type=std_logic lab=vss}
+C {capa.sym} 7040 0 0 0 {name=cl20 value=\{cl\} m=1}
+C {lab_pin.sym} 7040 -30 0 0 {name=l_cl20_0 sig_type=std_logic lab=o20}
+C {lab_pin.sym} 7040 30 0 0 {name=l_cl20_1 sig_type=std_logic lab=0}
+C {bod.sym} 7200 0 0 0 {name=x21}
+C {lab_pin.sym} 7100 0 0 0 {name=l_x21_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 7300 0 0 0 {name=l_x21_1 sig_type=std_logic lab=o21}
+C {lab_pin.sym} 7200 -80 0 0 {name=l_x21_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7200 80 0 0 {name=l_x21_3 sig_type=std_logic lab=vss}
+C {capa.sym} 7360 0 0 0 {name=cl21 value=\{cl\} m=1}
+C {lab_pin.sym} 7360 -30 0 0 {name=l_cl21_0 sig_type=std_logic lab=o21}
+C {lab_pin.sym} 7360 30 0 0 {name=l_cl21_1 sig_type=std_logic lab=0}
+C {bod.sym} 7520 0 0 0 {name=x22}
+C {lab_pin.sym} 7420 0 0 0 {name=l_x22_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 7620 0 0 0 {name=l_x22_1 sig_type=std_logic lab=o22}
+C {lab_pin.sym} 7520 -80 0 0 {name=l_x22_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7520 80 0 0 {name=l_x22_3 sig_type=std_logic lab=vss}
+C {capa.sym} 7680 0 0 0 {name=cl22 value=\{cl\} m=1}
+C {lab_pin.sym} 7680 -30 0 0 {name=l_cl22_0 sig_type=std_logic lab=o22}
+C {lab_pin.sym} 7680 30 0 0 {name=l_cl22_1 sig_type=std_logic lab=0}
+C {bod.sym} 7840 0 0 0 {name=x23}
+C {lab_pin.sym} 7740 0 0 0 {name=l_x23_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 7940 0 0 0 {name=l_x23_1 sig_type=std_logic lab=o23}
+C {lab_pin.sym} 7840 -80 0 0 {name=l_x23_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7840 80 0 0 {name=l_x23_3 sig_type=std_logic lab=vss}
+C {capa.sym} 8000 0 0 0 {name=cl23 value=\{cl\} m=1}
+C {lab_pin.sym} 8000 -30 0 0 {name=l_cl23_0 sig_type=std_logic lab=o23}
+C {lab_pin.sym} 8000 30 0 0 {name=l_cl23_1 sig_type=std_logic lab=0}
+C {bod.sym} 8160 0 0 0 {name=x24}
+C {lab_pin.sym} 8060 0 0 0 {name=l_x24_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 8260 0 0 0 {name=l_x24_1 sig_type=std_logic lab=o24}
+C {lab_pin.sym} 8160 -80 0 0 {name=l_x24_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 8160 80 0 0 {name=l_x24_3 sig_type=std_logic lab=vss}
+C {capa.sym} 8320 0 0 0 {name=cl24 value=\{cl\} m=1}
+C {lab_pin.sym} 8320 -30 0 0 {name=l_cl24_0 sig_type=std_logic lab=o24}
+C {lab_pin.sym} 8320 30 0 0 {name=l_cl24_1 sig_type=std_logic lab=0}
+C {bod.sym} 8480 0 0 0 {name=x25}
+C {lab_pin.sym} 8380 0 0 0 {name=l_x25_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 8580 0 0 0 {name=l_x25_1 sig_type=std_logic lab=o25}
+C {lab_pin.sym} 8480 -80 0 0 {name=l_x25_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 8480 80 0 0 {name=l_x25_3 sig_type=std_logic lab=vss}
+C {capa.sym} 8640 0 0 0 {name=cl25 value=\{cl\} m=1}
+C {lab_pin.sym} 8640 -30 0 0 {name=l_cl25_0 sig_type=std_logic lab=o25}
+C {lab_pin.sym} 8640 30 0 0 {name=l_cl25_1 sig_type=std_logic lab=0}
+C {bod.sym} 8800 0 0 0 {name=x26}
+C {lab_pin.sym} 8700 0 0 0 {name=l_x26_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 8900 0 0 0 {name=l_x26_1 sig_type=std_logic lab=o26}
+C {lab_pin.sym} 8800 -80 0 0 {name=l_x26_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 8800 80 0 0 {name=l_x26_3 sig_type=std_logic lab=vss}
+C {capa.sym} 8960 0 0 0 {name=cl26 value=\{cl\} m=1}
+C {lab_pin.sym} 8960 -30 0 0 {name=l_cl26_0 sig_type=std_logic lab=o26}
+C {lab_pin.sym} 8960 30 0 0 {name=l_cl26_1 sig_type=std_logic lab=0}
+C {bod.sym} 9120 0 0 0 {name=x27}
+C {lab_pin.sym} 9020 0 0 0 {name=l_x27_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 9220 0 0 0 {name=l_x27_1 sig_type=std_logic lab=o27}
+C {lab_pin.sym} 9120 -80 0 0 {name=l_x27_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 9120 80 0 0 {name=l_x27_3 sig_type=std_logic lab=vss}
+C {capa.sym} 9280 0 0 0 {name=cl27 value=\{cl\} m=1}
+C {lab_pin.sym} 9280 -30 0 0 {name=l_cl27_0 sig_type=std_logic lab=o27}
+C {lab_pin.sym} 9280 30 0 0 {name=l_cl27_1 sig_type=std_logic lab=0}
+C {bod.sym} 9440 0 0 0 {name=x28}
+C {lab_pin.sym} 9340 0 0 0 {name=l_x28_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 9540 0 0 0 {name=l_x28_1 sig_type=std_logic lab=o28}
+C {lab_pin.sym} 9440 -80 0 0 {name=l_x28_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 9440 80 0 0 {name=l_x28_3 sig_type=std_logic lab=vss}
+C {capa.sym} 9600 0 0 0 {name=cl28 value=\{cl\} m=1}
+C {lab_pin.sym} 9600 -30 0 0 {name=l_cl28_0 sig_type=std_logic lab=o28}
+C {lab_pin.sym} 9600 30 0 0 {name=l_cl28_1 sig_type=std_logic lab=0}
+C {bod.sym} 9760 0 0 0 {name=x29}
+C {lab_pin.sym} 9660 0 0 0 {name=l_x29_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 9860 0 0 0 {name=l_x29_1 sig_type=std_logic lab=o29}
+C {lab_pin.sym} 9760 -80 0 0 {name=l_x29_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 9760 80 0 0 {name=l_x29_3 sig_type=std_logic lab=vss}
+C {capa.sym} 9920 0 0 0 {name=cl29 value=\{cl\} m=1}
+C {lab_pin.sym} 9920 -30 0 0 {name=l_cl29_0 sig_type=std_logic lab=o29}
+C {lab_pin.sym} 9920 30 0 0 {name=l_cl29_1 sig_type=std_logic lab=0}
+C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-mc: 30 copies on the mismatch library share one slow ramp down
+* (from the nominal supply to vdd_low): each copy's falling trip is vdd
+* where its out crosses vdd/2 (0 V if it never does). Mean, sigma and the
+* largest distance from 1.55 V.
+.control
+tran 1u 1.2m
+let tr = vector(30)
+let d0 = v(o0) - 0.5*v(vdd)
+let t0 = 0
+meas tran t0 when d0=0 fall=1 from=100u
+if t0 > 0
+meas tran v0 find v(vdd) at=t0
+let tr[0] = v0
+end
+let d1 = v(o1) - 0.5*v(vdd)
+let t1 = 0
+meas tran t1 when d1=0 fall=1 from=100u
+if t1 > 0
+meas tran v1 find v(vdd) at=t1
+let tr[1] = v1
+end
+let d2 = v(o2) - 0.5*v(vdd)
+let t2 = 0
+meas tran t2 when d2=0 fall=1 from=100u
+if t2 > 0
+meas tran v2 find v(vdd) at=t2
+let tr[2] = v2
+end
+let d3 = v(o3) - 0.5*v(vdd)
+let t3 = 0
+meas tran t3 when d3=0 fall=1 from=100u
+if t3 > 0
+meas tran v3 find v(vdd) at=t3
+let tr[3] = v3
+end
+let d4 = v(o4) - 0.5*v(vdd)
+let t4 = 0
+meas tran t4 when d4=0 fall=1 from=100u
+if t4 > 0
+meas tran v4 find v(vdd) at=t4
+let tr[4] = v4
+end
+let d5 = v(o5) - 0.5*v(vdd)
+let t5 = 0
+meas tran t5 when d5=0 fall=1 from=100u
+if t5 > 0
+meas tran v5 find v(vdd) at=t5
+let tr[5] = v5
+end
+let d6 = v(o6) - 0.5*v(vdd)
+let t6 = 0
+meas tran t6 when d6=0 fall=1 from=100u
+if t6 > 0
+meas tran v6 find v(vdd) at=t6
+let tr[6] = v6
+end
+let d7 = v(o7) - 0.5*v(vdd)
+let t7 = 0
+meas tran t7 when d7=0 fall=1 from=100u
+if t7 > 0
+meas tran v7 find v(vdd) at=t7
+let tr[7] = v7
+end
+let d8 = v(o8) - 0.5*v(vdd)
+let t8 = 0
+meas tran t8 when d8=0 fall=1 from=100u
+if t8 > 0
+meas tran v8 find v(vdd) at=t8
+let tr[8] = v8
+end
+let d9 = v(o9) - 0.5*v(vdd)
+let t9 = 0
+meas tran t9 when d9=0 fall=1 from=100u
+if t9 > 0
+meas tran v9 find v(vdd) at=t9
+let tr[9] = v9
+end
+let d10 = v(o10) - 0.5*v(vdd)
+let t10 = 0
+meas tran t10 when d10=0 fall=1 from=100u
+if t10 > 0
+meas tran v10 find v(vdd) at=t10
+let tr[10] = v10
+end
+let d11 = v(o11) - 0.5*v(vdd)
+let t11 = 0
+meas tran t11 when d11=0 fall=1 from=100u
+if t11 > 0
+meas tran v11 find v(vdd) at=t11
+let tr[11] = v11
+end
+let d12 = v(o12) - 0.5*v(vdd)
+let t12 = 0
+meas tran t12 when d12=0 fall=1 from=100u
+if t12 > 0
+meas tran v12 find v(vdd) at=t12
+let tr[12] = v12
+end
+let d13 = v(o13) - 0.5*v(vdd)
+let t13 = 0
+meas tran t13 when d13=0 fall=1 from=100u
+if t13 > 0
+meas tran v13 find v(vdd) at=t13
+let tr[13] = v13
+end
+let d14 = v(o14) - 0.5*v(vdd)
+let t14 = 0
+meas tran t14 when d14=0 fall=1 from=100u
+if t14 > 0
+meas tran v14 find v(vdd) at=t14
+let tr[14] = v14
+end
+let d15 = v(o15) - 0.5*v(vdd)
+let t15 = 0
+meas tran t15 when d15=0 fall=1 from=100u
+if t15 > 0
+meas tran v15 find v(vdd) at=t15
+let tr[15] = v15
+end
+let d16 = v(o16) - 0.5*v(vdd)
+let t16 = 0
+meas tran t16 when d16=0 fall=1 from=100u
+if t16 > 0
+meas tran v16 find v(vdd) at=t16
+let tr[16] = v16
+end
+let d17 = v(o17) - 0.5*v(vdd)
+let t17 = 0
+meas tran t17 when d17=0 fall=1 from=100u
+if t17 > 0
+meas tran v17 find v(vdd) at=t17
+let tr[17] = v17
+end
+let d18 = v(o18) - 0.5*v(vdd)
+let t18 = 0
+meas tran t18 when d18=0 fall=1 from=100u
+if t18 > 0
+meas tran v18 find v(vdd) at=t18
+let tr[18] = v18
+end
+let d19 = v(o19) - 0.5*v(vdd)
+let t19 = 0
+meas tran t19 when d19=0 fall=1 from=100u
+if t19 > 0
+meas tran v19 find v(vdd) at=t19
+let tr[19] = v19
+end
+let d20 = v(o20) - 0.5*v(vdd)
+let t20 = 0
+meas tran t20 when d20=0 fall=1 from=100u
+if t20 > 0
+meas tran v20 find v(vdd) at=t20
+let tr[20] = v20
+end
+let d21 = v(o21) - 0.5*v(vdd)
+let t21 = 0
+meas tran t21 when d21=0 fall=1 from=100u
+if t21 > 0
+meas tran v21 find v(vdd) at=t21
+let tr[21] = v21
+end
+let d22 = v(o22) - 0.5*v(vdd)
+let t22 = 0
+meas tran t22 when d22=0 fall=1 from=100u
+if t22 > 0
+meas tran v22 find v(vdd) at=t22
+let tr[22] = v22
+end
+let d23 = v(o23) - 0.5*v(vdd)
+let t23 = 0
+meas tran t23 when d23=0 fall=1 from=100u
+if t23 > 0
+meas tran v23 find v(vdd) at=t23
+let tr[23] = v23
+end
+let d24 = v(o24) - 0.5*v(vdd)
+let t24 = 0
+meas tran t24 when d24=0 fall=1 from=100u
+if t24 > 0
+meas tran v24 find v(vdd) at=t24
+let tr[24] = v24
+end
+let d25 = v(o25) - 0.5*v(vdd)
+let t25 = 0
+meas tran t25 when d25=0 fall=1 from=100u
+if t25 > 0
+meas tran v25 find v(vdd) at=t25
+let tr[25] = v25
+end
+let d26 = v(o26) - 0.5*v(vdd)
+let t26 = 0
+meas tran t26 when d26=0 fall=1 from=100u
+if t26 > 0
+meas tran v26 find v(vdd) at=t26
+let tr[26] = v26
+end
+let d27 = v(o27) - 0.5*v(vdd)
+let t27 = 0
+meas tran t27 when d27=0 fall=1 from=100u
+if t27 > 0
+meas tran v27 find v(vdd) at=t27
+let tr[27] = v27
+end
+let d28 = v(o28) - 0.5*v(vdd)
+let t28 = 0
+meas tran t28 when d28=0 fall=1 from=100u
+if t28 > 0
+meas tran v28 find v(vdd) at=t28
+let tr[28] = v28
+end
+let d29 = v(o29) - 0.5*v(vdd)
+let t29 = 0
+meas tran t29 when d29=0 fall=1 from=100u
+if t29 > 0
+meas tran v29 find v(vdd) at=t29
+let tr[29] = v29
+end
+let m = mean(tr)
+let s = sqrt(mean((tr-m)^2)*30/(30-1))
+let w = vecmax(abs(tr - 1.55))
+echo trip_mean_v $&m > results.txt
+echo trip_sigma_v $&s >> results.txt
+echo trip_worst_v $&w >> results.txt
+wrdata mc.dat tr
+echo adpole_done > done.flag
+.endc
+"}
