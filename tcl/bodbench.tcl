@@ -124,10 +124,12 @@ proc bodbench::write_benches {s dir {n 30}} {
 }
 
 # bodbench::run s sizes workdir ?options? -- views, benches and runs, as
-#   opampbench::run (options: form, conditions, benches, n, seed, jobs).
+#   opampbench::run (options: form, conditions, benches, n, seed, jobs;
+#   edit: a command given each bench netlist's path after netlisting, to
+#   plant a fault in a copy).
 #   Returns a list of dicts {corner temp vdd results predicted}.
 proc bodbench::run {s sizes workdir {options {}}} {
-    set o [dict merge [dict create form short conditions {} benches [benches] n 30 seed 1 jobs 0] $options]
+    set o [dict merge [dict create form short conditions {} benches [benches] n 30 seed 1 jobs 0 edit ""] $options]
     set xdir [file join $workdir xschem]
     bod::schematic $sizes $xdir
     xschem::symdir [file normalize $xdir]
@@ -135,6 +137,7 @@ proc bodbench::run {s sizes workdir {options {}}} {
     set nets {}
     foreach b [dict get $o benches] {
         dict set nets $b [xschem::netlist [dict get $schs $b] [file join $workdir netlist] "" $xdir]
+        if {[dict get $o edit] ne ""} { {*}[dict get $o edit] [dict get $nets $b] }
     }
     set conds [dict get $o conditions]
     if {![llength $conds]} { set conds [opampbench::conditions $s [dict get $o form]] }

@@ -1,0 +1,205 @@
+# bod.test -- the brown-out monitor: its equations, sizing, views, the
+# short form over tt, ss and ff, and planted faults that fail the rows they
+# name.
+source [file join [file dirname [info script]] helpers.tcl]
+
+lut::characterize -corners {tt ss ff} -temps 27
+set specpath [file join $::top spec bod.spec]
+set s [spec::read $specpath]
+set design [opamp7t::read_sizes [file join $::top design bod sizes.tcl]]
+
+# ---------------------------------------------------------------- equations
+test eq-divider-trips {the divider ratios give back the trip points they were made for} -body {
+    lassign [bod::divider 0.2 1.55 0.045] k r
+    # Any total resistance: Rbot/(Rtop+Rbot) = k; Rin/(Rin+Rh) = r.
+    set rbot [expr {$k * 1e6}]; set rtop [expr {1e6 - $rbot}]
+    set rh [expr {1e4 * (1 - $r) / $r}]
+    lassign [bod::trips 0.2 $rtop $rbot 1e4 $rh] vf vr
+    list [format %.6f $vf] [format %.6f [expr {$vr - $vf}]]
+} -result {1.550000 0.045000}
+
+test eq-trips-hand {trip points of a hand-worked network} -body {
+    # k = 1/8, r = 1/101: vf = (100/101) 0.2 * 8 = 1.58416;
+    # vr = (100/101) 0.2 / (1/8 - 1/101) = 1.72043.
+    lassign [bod::trips 0.2 7e5 1e5 1e4 1e6] vf vr
+    list [format %.5f $vf] [format %.5f $vr]
+} -result {1.58416 1.72043}
+
+test eq-no-hysteresis-loop {a feedback ratio above the tap ratio never releases} -body {
+    lindex [bod::trips 0.2 7e5 1e5 1e6 1e4] 1
+} -result Inf
+
+# ---------------------------------------------------------------- sizing
+test size-committed {the committed sizes are what the tool writes for the committed spec} -body {
+    set p [file join [testdir bodsize] sizes.tcl]
+    opamp7t::write_sizes [bod::size $s] $p bod.spec
+    set a [open $p]; set x [read $a]; close $a
+    set b [open [file join $::top design bod sizes.tcl]]; set y [read $b]; close $b
+    expr {$x eq $y}
+} -result 1
+
+test size-meets-spec {the predictions pass every row at tt} -body {
+    set p [bod::predict $s $design]
+    set bad {}
+    foreach r [dict get $s rows] {
+        if {![spec::pass [spec::row $s $r] [dict get $p $r]]} { lappend bad $r }
+    }
+    set bad
+} -result {}
+
+# variant name edits -- a copy of the spec with string edits; its path.
+proc variant {name edits} {
+    set f [open $::specpath]; set text [read $f]; close $f
+    foreach {old new} $edits {
+        if {[string first $old $text] < 0} { error "variant $name: '$old' not in the spec" }
+        set text [string map [list $old $new] $text]
+    }
+    set p [file join [testdir bodspec-$name] bod.spec]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+
+test err-hyst-outside {a hysteresis target outside the rows is named} -body {
+    bod::size [spec::read [variant hyst [list "choice hyst         45e-3" "choice hyst         80e-3"]]]
+} -returnCodes error -match glob -result {choice hyst 0.08 V lies outside the hysteresis rows}
+
+test err-bias-room {a trip too low for the bias diode is named} -body {
+    bod::size [spec::read [variant lowtrip [list "row trip_fall   1.55   1.58" "row trip_fall   1.1    1.58" \
+        "row trip_fall_lo 1.55  1.52" "row trip_fall_lo 1.1   1.52"]]]
+} -returnCodes error -match glob -result {bias: VSG of M7 (* V) leaves no room for Rb at the trip (1.1 V)}
+
+# ---------------------------------------------------------------- views
+test views-committed {xschem/bod.sch and .sym are what the tool writes for the design} -body {
+    set d [testdir bodviews]
+    bod::schematic $design $d
+    set out {}
+    foreach f {bod.sch bod.sym} {
+        set a [open [file join $d $f]]; set x [read $a]; close $a
+        set b [open [file join $::top xschem $f]]; set y [read $b]; close $b
+        lappend out [expr {$x eq $y}]
+    }
+    set out
+} -result {1 1}
+
+test views-no-ideal {the block's netlist holds only kit devices, its bias drawn inside} -body {
+    set d [testdir bodviews-net]
+    bod::schematic $design $d
+    xschem::symdir [file normalize $d]
+    set net [xschem::netlist [file join $d bod.sch] $d bod.spice $d 1]
+    set f [open $net]; set text [read $f]; close $f
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp {^[A-Za-z]} $line] && ![regexp {^X\S+ .* sky130_fd_pr__(nfet_01v8|pfet_01v8|res_xhigh_po_\d+p\d+) } $line]} {
+            lappend bad [lindex $line 0]
+        }
+    }
+    list $bad [regexp -line {^\.subckt bod vref out vdd vss$} $text]
+} -result {{} 1}
+
+# ---------------------------------------------------------------- short form
+set runs [bodbench::run $s $design [testdir bod-short] {form short}]
+set checks [bodbench::check $s $runs]
+
+test short-all-pass {every row passes at tt, ss and ff} -body {
+    set bad {}
+    foreach c $checks {
+        if {[dict get $c pass] ne "pass"} {
+            lappend bad "[dict get $c row] [dict get $c corner] [util::fmt [dict get $c measured] 4]"
+        }
+    }
+    set bad
+} -result {}
+
+test agree-tt {predicted trips and hysteresis agree with ngspice at tt (15 mV, 10 mV)} -body {
+    set t [lindex $runs 0]
+    set p [dict get $t predicted]
+    set r [dict get $t results ramp]
+    list [expr {abs([dict get $p trip_fall] - [dict get $r trip_fall_v]) < 0.015}] \
+        [expr {abs([dict get $p trip_rise] - [dict get $r trip_rise_v]) < 0.015}] \
+        [expr {abs([dict get $p hyst_max] - 1e3 * [dict get $r hyst_v]) < 10}]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- faults
+
+# faulted sizes name edits -- a copy of the design: edits {device {key
+#   factor ...}} scale a device's w or r (resistor lengths follow).
+proc faulted {edits} {
+    set z $::design
+    dict for {dev kv} $edits {
+        foreach {k f} $kv {
+            set d [dict get $z devices $dev]
+            dict set d $k [expr {[dict get $d $k] * $f}]
+            if {$k eq "r"} { dict set d l [lindex [opamp7t::res_size [dict get $d r] $dev [list [dict get $d w]]] 1] }
+            if {$k eq "w" && [dict get $d nf] > 1} { dict set d nf 1 }
+            dict set z devices $dev $d
+        }
+    }
+    return $z
+}
+
+# fails name sizes benches rows ?edit? -- run the benches at tt on a faulted
+#   copy; the rows among rows that fail.
+proc fails {name sizes benches rows {edit ""}} {
+    set r [bodbench::run $::s $sizes [testdir bodfault-$name] [dict create conditions {{tt 27 1.8}} benches $benches edit $edit]]
+    set out {}
+    foreach c [bodbench::check $::s $r] {
+        if {[dict get $c row] in $rows && [dict get $c pass] eq "FAIL"} { lappend out [dict get $c row] }
+    }
+    return $out
+}
+
+# short_rh path -- the hysteresis resistor of the block replaced by a short.
+proc short_rh {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set n [regsub -line {^XRh (\S+) (\S+) \S+ .*$} $text {Vshort_rh \1 \2 0} text]
+    if {$n != 1} { error "no XRh in $path" }
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+test fault-rh-short {shorting the hysteresis resistor fails the hysteresis limit} -body {
+    fails rhshort $design ramp {hyst_max hyst_min} short_rh
+} -match glob -result {hyst_*}
+
+test fault-rtop-half {halving the divider's top resistor moves the trip out of its limit} -body {
+    fails rtophalf [faulted {Rtop {r 0.5}}] ramp {trip_fall trip_fall_lo}
+} -result trip_fall_lo
+
+test fault-pair-small {the pair at 1/32 of its width fails the trip sigma and raises the noise} -body {
+    set z [faulted {M1 {w 0.03125} M2 {w 0.03125}}]
+    set f [fails pairsmall $z {mc noise} {noise trip_sigma}]
+    set r [bodbench::run $::s $z [testdir bodfault-pairsmall2] {conditions {{tt 27 1.8}} benches noise}]
+    set n [dict get [lindex $r 0] results noise noise_v]
+    list $f [expr {$n > 1.5 * [dict get [lindex $::runs 0] results noise noise_v]}]
+} -result {trip_sigma 1}
+
+test fault-noise-limit {a noise limit below the measured noise fails the noise row} -body {
+    set v [spec::read [variant tightnoise [list "row noise       3      3 " "row noise       3      0.5 "]]]
+    set out {}
+    foreach c [bodbench::check $v [list [lindex $runs 0]]] {
+        if {[dict get $c row] eq "noise"} { lappend out [dict get $c pass] }
+    }
+    set out
+} -result FAIL
+
+test fault-bias-strong {Rb at a quarter (four times the bias) fails the supply current} -body {
+    fails biasstrong [faulted {Rb {r 0.25} Rs {r 0.25}}] ramp idd
+} -result idd
+
+test fault-bias-weak {Rb eight times larger (an eighth of the bias) fails the dip delay} -body {
+    fails biasweak [faulted {Rb {r 8} Rs {r 8}}] dip delay_dip
+} -result delay_dip
+
+# rh_from_sb path -- Rh driven from sb (the first inverter's output, the
+#   same polarity as fb) instead of the third inverter.
+proc rh_from_sb {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set n [regsub -line {^(XRh \S+) fb } $text {\1 sb } text]
+    if {$n != 1} { error "no XRh on fb in $path" }
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+test fault-loaded-sb {Rh loading sb (no third inverter): out goes high during power-up} -body {
+    fails loadedsb $design ramp powerup_max rh_from_sb
+} -result powerup_max
+
+cleanupTests
