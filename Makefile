@@ -1,5 +1,5 @@
 # Adpole: spec to signed-off blocks. See README.md.
-#   make        the main job (tables, plots; later: size, schematic, sim, layout, signoff)
+#   make        the main job: tables, plots, op amp (size, schematic, sim, signoff), brown-out monitor
 #   make test   set up and run every test; ends with 'N passed, N failed'
 #   make mc     the long Monte Carlo
 #   make bench  speed benchmarks
@@ -14,9 +14,9 @@ TOOLS   := ngspice magic netgen xschem klayout tclsh
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all deps check tables plots size schematic sim layout signoff test mc bench clean
+.PHONY: all deps check tables plots size schematic sim layout signoff bod test mc bench clean
 
-all: deps tables plots size schematic sim signoff
+all: deps tables plots size schematic sim signoff bod
 
 # Install missing Debian packages, then check the tools and the PDK.
 deps:
@@ -64,13 +64,22 @@ layout: schematic
 signoff: schematic
 	$(ADPOLE) signoff opamp
 
+# The brown-out monitor: sizes (design/bod/sizes.tcl), xschem views and
+# every bench over the full range: reports/bod/datasheet.md.
+bod: tables
+	$(ADPOLE) size spec/bod.spec --design
+	$(ADPOLE) schematic bod
+	$(ADPOLE) bench bod --form full
+
 test: deps
 	tclsh tests/all.tcl
 
 # The long Monte Carlo: 500 mismatch copies at each corner of the short form,
-# and 500 process samples (the kit's mc library) of every other bench.
+# and 500 process samples (the kit's mc library) of every other op amp bench;
+# 500 copies for the monitor's trip.
 mc: tables
 	$(ADPOLE) bench opamp --form short --mc 500 --process 500 --out build/opamp/mc-report --work build/opamp/mc
+	$(ADPOLE) bench bod --form short --mc 500 --out build/bod/mc-report --work build/bod/mc
 
 bench: deps
 	tclsh bench/lut.tcl

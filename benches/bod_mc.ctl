@@ -1,7 +1,8 @@
 * bod_tb-mc: @N@ copies on the mismatch library share one slow ramp down
 * (from the nominal supply to vdd_low): each copy's falling trip is vdd
 * where its out crosses vdd/2 (0 V if it never does). Mean, sigma and the
-* largest distance from @TRIPF@ V.
+* largest distance from @TRIPF@ V. The ramp is linear, so the trip is read
+* off the crossing time.
 .control
 tran 1u 1.2m
 let tr = vector(@N@)
@@ -12,6 +13,12 @@ let w = vecmax(abs(tr - @TRIPF@))
 echo trip_mean_v $&m > results.txt
 echo trip_sigma_v $&s >> results.txt
 echo trip_worst_v $&w >> results.txt
-wrdata mc.dat tr
+echo * falling trips (V), one per copy > mc.dat
+let k = 0
+while k < @N@
+  let x = tr[k]
+  echo $&x >> mc.dat
+  let k = k + 1
+end
 echo adpole_done > done.flag
 .endc

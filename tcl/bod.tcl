@@ -130,8 +130,9 @@ proc bod::size {s} {
     set ws [dict get [tech::get passives res_xhigh_po] widths_um]
     set rs [expr {[spec::choice $s rs_ratio] * $rb}]
     foreach {name rv} [list Rtop $rtop Rbot $rbot Rin $rin Rh $rh Rb $rb Rs $rs] {
-        # The divider sets the trip: wide resistors match better.
-        lassign [opamp7t::res_size $rv $name [expr {$name in {Rtop Rbot} ? [lmap x $ws { expr {$x >= $wd ? $x : [continue]} }] : $ws}]] w l
+        # The divider and the hysteresis pair set the trips: wide resistors
+        # match better.
+        lassign [opamp7t::res_size $rv $name [expr {$name in {Rtop Rbot Rin Rh} ? [lmap x $ws { expr {$x >= $wd ? $x : [continue]} }] : $ws}]] w l
         dict set devices $name [list type res_xhigh_po w $w l $l mult 1 r $rv]
     }
     return [dict create block bod devices $devices \

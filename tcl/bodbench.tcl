@@ -93,15 +93,17 @@ proc bodbench::elements {b s {n 30}} {
                 $blk $cl]
         }
         mc {
-            set w [Pwl [list 0 0 50e-6 $vnom 100e-6 $vnom [expr {100e-6 + 1e-3 * ($vnom - $vlow) / ($vmax - $vlow)}] $vlow 1.2e-3 $vlow]]
+            # 1 ms per (vdd_max - vdd_low), as the slow ramp.
+            set slope [expr {($vmax - $vlow) / 1e-3}]
+            set w [Pwl [list 0 0 50e-6 $vnom 100e-6 $vnom [expr {100e-6 + ($vnom - $vlow) / $slope}] $vlow 1.2e-3 $vlow]]
             set e [list [list vsource.sym "name=vvdd value=\"$w\"" {p vdd m 0}] $vss $vref]
             set collect {}
             for {set k 0} {$k < $n} {incr k} {
                 lappend e [list bod.sym "name=x$k" [dict create vdd vdd vss vss vref vref out o$k]] \
                     [list capa.sym "name=cl$k value=\{cl\} m=1" [dict create p o$k m 0]]
-                lappend collect "let d$k = v(o$k) - 0.5*v(vdd)" "let t$k = 0" \
-                    "meas tran t$k when d$k=0 fall=1 from=100u" "if t$k > 0" \
-                    "meas tran v$k find v(vdd) at=t$k" "let tr\[$k\] = v$k" "end"
+                lappend collect "let dq$k = v(o$k) - 0.5*v(vdd)" "let tq$k = 0" \
+                    "meas tran tq$k when dq$k=0 fall=1 from=100u" "if tq$k > 0" \
+                    "let tr\[$k\] = $vnom - (tq$k - 100e-6) * $slope" "end"
             }
             dict set f N $n
             dict set f COLLECT [join $collect \n]

@@ -11,14 +11,16 @@ namespace eval cli {
   lut DEVICE --corner C --temp T --l L_um (--gmid G | --id_w A_per_um) [--vds V] [--vsb V]
         interpolated table quantities as key=value lines
   size [SPEC] [--design]
-        size the op amp for a spec (spec/opamp.spec); writes build/opamp/sizes.tcl
-        (and design/opamp/sizes.tcl with --design)
-  schematic [--sizes design/opamp/sizes.tcl] [--dir xschem]
-        write opamp.sch, opamp.sym and the benches opamp_tb-*.sch
+        size the block of a spec (spec/opamp.spec, spec/bod.spec); writes
+        build/<block>/sizes.tcl (and design/<block>/sizes.tcl with --design)
+  schematic [opamp|bod] [--sizes design/<block>/sizes.tcl] [--dir xschem]
+        write <block>.sch, <block>.sym and the benches <block>_tb-*.sch
   bench opamp [--form short|full] [--sizes FILE] [--mc 30] [--process 0] [--seed 1] [--out reports/opamp]
         run every bench over the corners; figures.csv, datasheet.md, plots;
         --process N adds N process Monte Carlo samples (kit's mc library):
         process.md; exits 1 if a row fails
+  bench bod [--form short|full] [--sizes FILE] [--mc 30] [--out reports/bod]
+        the brown-out monitor's benches; figures.csv, datasheet.md, plots
   plot-lut [--corner tt] [--temp 27] [--vds 0.9] [--out reports/lut]
         PNG plots of the tables
   layout opamp [--sizes FILE] [--dir build/opamp/layout] [--noring]

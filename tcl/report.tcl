@@ -23,12 +23,10 @@ proc report::figures_csv {checks path} {
 }
 
 # report::Worst checks row -- the check with the least margin for a row.
-#   Misses beyond the guarantee count only when nothing else is there.
 proc report::Worst {checks row} {
     set w ""
     foreach c $checks {
         if {[dict get $c row] ne $row || [dict get $c margin] eq ""} { continue }
-        if {[dict get $c pass] eq "beyond"} { continue }
         if {$w eq "" || [dict get $c margin] < [dict get $w margin]} { set w $c }
     }
     return $w
@@ -45,6 +43,8 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         if {![spec::guaranteed $s $r]} { append c " *"; set beyond 1 }
         lappend conds $c
     }
+    # The worst case is taken inside the guarantee.
+    set inside [lmap c $checks { expr {[spec::guaranteed $s $c] ? $c : [continue]} }]
     set md "# [dict get $s block]: datasheet\n\n"
     append md "Written by `adpole bench [dict get $s block]` from `[file tail [dict get $s path]]` and "
     append md "`design/[dict get $s block]/sizes.tcl`. Measured figures are what ngspice printed on "
@@ -66,7 +66,7 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
         set pt [PredAt $checks $row tt]
         append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt $pt 4] |"
-        set worst [Worst $checks $row]
+        set worst [Worst $inside $row]
         set allpass 1
         set pending 0
         foreach r $runs {
@@ -191,7 +191,7 @@ set grid; set xlabel 'offset (mV)'; set ylabel 'runs'; set style fill solid 0.5
 bw = [expr {max($sig * 1e3 / 3, 0.01)}]
 bin(x) = bw * floor(x / bw)
 set title sprintf('Offset, [dict get $run corner]_mm Monte Carlo: sigma %.3f mV', [expr {$sig * 1e3}])
-plot '$md' using (bin(\$2*1e3)):(1) smooth frequency with boxes notitle"
+plot '$md' using (bin(\$1*1e3)):(1) smooth frequency with boxes notitle"
         file rename -force $png.tmp $png
         lappend out $png
     }
@@ -310,7 +310,7 @@ set grid; set xlabel 'falling trip (V)'; set ylabel 'runs'; set style fill solid
 bw = [expr {max($sig / 3, 1e-4)}]
 bin(x) = bw * floor(x / bw)
 set title sprintf('Falling trip, [dict get $run corner]_mm Monte Carlo: sigma %.1f mV', [expr {$sig * 1e3}])
-plot '$md' using (bin(\$2)):(1) smooth frequency with boxes notitle"
+plot '$md' using (bin(\$1)):(1) smooth frequency with boxes notitle"
         file rename -force $png.tmp $png
         lappend out $png
     }

@@ -108,6 +108,15 @@ test fault-missing-pair {a layout without the pair's gate labels is named} -body
     dict get [layout::check $d] problems
 } -match glob -result {{input pair not found*}}
 
+test cli-check-layout-missing {check-layout without a layout names the cause} -body {
+    adpole check-layout --dir [testdir nolayout]
+} -match glob -result {1 {adpole: no layout in * (run adpole layout opamp)}}
+
+test cli-check-layout-fault {check-layout on the layout without a guard ring exits 1 naming it} -body {
+    lassign [adpole check-layout --dir [file join $::top build tests fault-noring]] code out
+    list $code [string match "*check-layout: input pair: no guard ring*" $out]
+} -result {1 1}
+
 # ---------------------------------------------------------------- post-layout
 set post [opampbench::run $s $design [testdir post-bench] [dict create form short dut [dict get $lay pexnet]]]
 set pchecks {}

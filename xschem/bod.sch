@@ -82,11 +82,11 @@ C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3000 0 0 0 {name=Rbot L=156.68 model=res_
 C {lab_pin.sym} 3000 30 0 0 {name=l_Rbot_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 -30 0 0 {name=l_Rbot_1 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2980 0 0 0 {name=l_Rbot_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3200 0 0 0 {name=Rin L=1.51 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3200 0 0 0 {name=Rin L=6.78 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 30 0 0 {name=l_Rin_0 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 3200 -30 0 0 {name=l_Rin_1 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 3180 0 0 0 {name=l_Rin_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3400 0 0 0 {name=Rh L=403.84 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3400 0 0 0 {name=Rh L=1859.69 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 30 0 0 {name=l_Rh_0 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 3400 -30 0 0 {name=l_Rh_1 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 3380 0 0 0 {name=l_Rh_2 sig_type=std_logic lab=vss}

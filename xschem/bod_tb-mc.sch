@@ -257,219 +257,190 @@ C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include co
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-mc: 30 copies on the mismatch library share one slow ramp down
 * (from the nominal supply to vdd_low): each copy's falling trip is vdd
 * where its out crosses vdd/2 (0 V if it never does). Mean, sigma and the
-* largest distance from 1.55 V.
+* largest distance from 1.55 V. The ramp is linear, so the trip is read
+* off the crossing time.
 .control
 tran 1u 1.2m
 let tr = vector(30)
-let d0 = v(o0) - 0.5*v(vdd)
-let t0 = 0
-meas tran t0 when d0=0 fall=1 from=100u
-if t0 > 0
-meas tran v0 find v(vdd) at=t0
-let tr[0] = v0
+let dq0 = v(o0) - 0.5*v(vdd)
+let tq0 = 0
+meas tran tq0 when dq0=0 fall=1 from=100u
+if tq0 > 0
+let tr[0] = 1.8 - (tq0 - 100e-6) * 580.0000000000001
 end
-let d1 = v(o1) - 0.5*v(vdd)
-let t1 = 0
-meas tran t1 when d1=0 fall=1 from=100u
-if t1 > 0
-meas tran v1 find v(vdd) at=t1
-let tr[1] = v1
+let dq1 = v(o1) - 0.5*v(vdd)
+let tq1 = 0
+meas tran tq1 when dq1=0 fall=1 from=100u
+if tq1 > 0
+let tr[1] = 1.8 - (tq1 - 100e-6) * 580.0000000000001
 end
-let d2 = v(o2) - 0.5*v(vdd)
-let t2 = 0
-meas tran t2 when d2=0 fall=1 from=100u
-if t2 > 0
-meas tran v2 find v(vdd) at=t2
-let tr[2] = v2
+let dq2 = v(o2) - 0.5*v(vdd)
+let tq2 = 0
+meas tran tq2 when dq2=0 fall=1 from=100u
+if tq2 > 0
+let tr[2] = 1.8 - (tq2 - 100e-6) * 580.0000000000001
 end
-let d3 = v(o3) - 0.5*v(vdd)
-let t3 = 0
-meas tran t3 when d3=0 fall=1 from=100u
-if t3 > 0
-meas tran v3 find v(vdd) at=t3
-let tr[3] = v3
+let dq3 = v(o3) - 0.5*v(vdd)
+let tq3 = 0
+meas tran tq3 when dq3=0 fall=1 from=100u
+if tq3 > 0
+let tr[3] = 1.8 - (tq3 - 100e-6) * 580.0000000000001
 end
-let d4 = v(o4) - 0.5*v(vdd)
-let t4 = 0
-meas tran t4 when d4=0 fall=1 from=100u
-if t4 > 0
-meas tran v4 find v(vdd) at=t4
-let tr[4] = v4
+let dq4 = v(o4) - 0.5*v(vdd)
+let tq4 = 0
+meas tran tq4 when dq4=0 fall=1 from=100u
+if tq4 > 0
+let tr[4] = 1.8 - (tq4 - 100e-6) * 580.0000000000001
 end
-let d5 = v(o5) - 0.5*v(vdd)
-let t5 = 0
-meas tran t5 when d5=0 fall=1 from=100u
-if t5 > 0
-meas tran v5 find v(vdd) at=t5
-let tr[5] = v5
+let dq5 = v(o5) - 0.5*v(vdd)
+let tq5 = 0
+meas tran tq5 when dq5=0 fall=1 from=100u
+if tq5 > 0
+let tr[5] = 1.8 - (tq5 - 100e-6) * 580.0000000000001
 end
-let d6 = v(o6) - 0.5*v(vdd)
-let t6 = 0
-meas tran t6 when d6=0 fall=1 from=100u
-if t6 > 0
-meas tran v6 find v(vdd) at=t6
-let tr[6] = v6
+let dq6 = v(o6) - 0.5*v(vdd)
+let tq6 = 0
+meas tran tq6 when dq6=0 fall=1 from=100u
+if tq6 > 0
+let tr[6] = 1.8 - (tq6 - 100e-6) * 580.0000000000001
 end
-let d7 = v(o7) - 0.5*v(vdd)
-let t7 = 0
-meas tran t7 when d7=0 fall=1 from=100u
-if t7 > 0
-meas tran v7 find v(vdd) at=t7
-let tr[7] = v7
+let dq7 = v(o7) - 0.5*v(vdd)
+let tq7 = 0
+meas tran tq7 when dq7=0 fall=1 from=100u
+if tq7 > 0
+let tr[7] = 1.8 - (tq7 - 100e-6) * 580.0000000000001
 end
-let d8 = v(o8) - 0.5*v(vdd)
-let t8 = 0
-meas tran t8 when d8=0 fall=1 from=100u
-if t8 > 0
-meas tran v8 find v(vdd) at=t8
-let tr[8] = v8
+let dq8 = v(o8) - 0.5*v(vdd)
+let tq8 = 0
+meas tran tq8 when dq8=0 fall=1 from=100u
+if tq8 > 0
+let tr[8] = 1.8 - (tq8 - 100e-6) * 580.0000000000001
 end
-let d9 = v(o9) - 0.5*v(vdd)
-let t9 = 0
-meas tran t9 when d9=0 fall=1 from=100u
-if t9 > 0
-meas tran v9 find v(vdd) at=t9
-let tr[9] = v9
+let dq9 = v(o9) - 0.5*v(vdd)
+let tq9 = 0
+meas tran tq9 when dq9=0 fall=1 from=100u
+if tq9 > 0
+let tr[9] = 1.8 - (tq9 - 100e-6) * 580.0000000000001
 end
-let d10 = v(o10) - 0.5*v(vdd)
-let t10 = 0
-meas tran t10 when d10=0 fall=1 from=100u
-if t10 > 0
-meas tran v10 find v(vdd) at=t10
-let tr[10] = v10
+let dq10 = v(o10) - 0.5*v(vdd)
+let tq10 = 0
+meas tran tq10 when dq10=0 fall=1 from=100u
+if tq10 > 0
+let tr[10] = 1.8 - (tq10 - 100e-6) * 580.0000000000001
 end
-let d11 = v(o11) - 0.5*v(vdd)
-let t11 = 0
-meas tran t11 when d11=0 fall=1 from=100u
-if t11 > 0
-meas tran v11 find v(vdd) at=t11
-let tr[11] = v11
+let dq11 = v(o11) - 0.5*v(vdd)
+let tq11 = 0
+meas tran tq11 when dq11=0 fall=1 from=100u
+if tq11 > 0
+let tr[11] = 1.8 - (tq11 - 100e-6) * 580.0000000000001
 end
-let d12 = v(o12) - 0.5*v(vdd)
-let t12 = 0
-meas tran t12 when d12=0 fall=1 from=100u
-if t12 > 0
-meas tran v12 find v(vdd) at=t12
-let tr[12] = v12
+let dq12 = v(o12) - 0.5*v(vdd)
+let tq12 = 0
+meas tran tq12 when dq12=0 fall=1 from=100u
+if tq12 > 0
+let tr[12] = 1.8 - (tq12 - 100e-6) * 580.0000000000001
 end
-let d13 = v(o13) - 0.5*v(vdd)
-let t13 = 0
-meas tran t13 when d13=0 fall=1 from=100u
-if t13 > 0
-meas tran v13 find v(vdd) at=t13
-let tr[13] = v13
+let dq13 = v(o13) - 0.5*v(vdd)
+let tq13 = 0
+meas tran tq13 when dq13=0 fall=1 from=100u
+if tq13 > 0
+let tr[13] = 1.8 - (tq13 - 100e-6) * 580.0000000000001
 end
-let d14 = v(o14) - 0.5*v(vdd)
-let t14 = 0
-meas tran t14 when d14=0 fall=1 from=100u
-if t14 > 0
-meas tran v14 find v(vdd) at=t14
-let tr[14] = v14
+let dq14 = v(o14) - 0.5*v(vdd)
+let tq14 = 0
+meas tran tq14 when dq14=0 fall=1 from=100u
+if tq14 > 0
+let tr[14] = 1.8 - (tq14 - 100e-6) * 580.0000000000001
 end
-let d15 = v(o15) - 0.5*v(vdd)
-let t15 = 0
-meas tran t15 when d15=0 fall=1 from=100u
-if t15 > 0
-meas tran v15 find v(vdd) at=t15
-let tr[15] = v15
+let dq15 = v(o15) - 0.5*v(vdd)
+let tq15 = 0
+meas tran tq15 when dq15=0 fall=1 from=100u
+if tq15 > 0
+let tr[15] = 1.8 - (tq15 - 100e-6) * 580.0000000000001
 end
-let d16 = v(o16) - 0.5*v(vdd)
-let t16 = 0
-meas tran t16 when d16=0 fall=1 from=100u
-if t16 > 0
-meas tran v16 find v(vdd) at=t16
-let tr[16] = v16
+let dq16 = v(o16) - 0.5*v(vdd)
+let tq16 = 0
+meas tran tq16 when dq16=0 fall=1 from=100u
+if tq16 > 0
+let tr[16] = 1.8 - (tq16 - 100e-6) * 580.0000000000001
 end
-let d17 = v(o17) - 0.5*v(vdd)
-let t17 = 0
-meas tran t17 when d17=0 fall=1 from=100u
-if t17 > 0
-meas tran v17 find v(vdd) at=t17
-let tr[17] = v17
+let dq17 = v(o17) - 0.5*v(vdd)
+let tq17 = 0
+meas tran tq17 when dq17=0 fall=1 from=100u
+if tq17 > 0
+let tr[17] = 1.8 - (tq17 - 100e-6) * 580.0000000000001
 end
-let d18 = v(o18) - 0.5*v(vdd)
-let t18 = 0
-meas tran t18 when d18=0 fall=1 from=100u
-if t18 > 0
-meas tran v18 find v(vdd) at=t18
-let tr[18] = v18
+let dq18 = v(o18) - 0.5*v(vdd)
+let tq18 = 0
+meas tran tq18 when dq18=0 fall=1 from=100u
+if tq18 > 0
+let tr[18] = 1.8 - (tq18 - 100e-6) * 580.0000000000001
 end
-let d19 = v(o19) - 0.5*v(vdd)
-let t19 = 0
-meas tran t19 when d19=0 fall=1 from=100u
-if t19 > 0
-meas tran v19 find v(vdd) at=t19
-let tr[19] = v19
+let dq19 = v(o19) - 0.5*v(vdd)
+let tq19 = 0
+meas tran tq19 when dq19=0 fall=1 from=100u
+if tq19 > 0
+let tr[19] = 1.8 - (tq19 - 100e-6) * 580.0000000000001
 end
-let d20 = v(o20) - 0.5*v(vdd)
-let t20 = 0
-meas tran t20 when d20=0 fall=1 from=100u
-if t20 > 0
-meas tran v20 find v(vdd) at=t20
-let tr[20] = v20
+let dq20 = v(o20) - 0.5*v(vdd)
+let tq20 = 0
+meas tran tq20 when dq20=0 fall=1 from=100u
+if tq20 > 0
+let tr[20] = 1.8 - (tq20 - 100e-6) * 580.0000000000001
 end
-let d21 = v(o21) - 0.5*v(vdd)
-let t21 = 0
-meas tran t21 when d21=0 fall=1 from=100u
-if t21 > 0
-meas tran v21 find v(vdd) at=t21
-let tr[21] = v21
+let dq21 = v(o21) - 0.5*v(vdd)
+let tq21 = 0
+meas tran tq21 when dq21=0 fall=1 from=100u
+if tq21 > 0
+let tr[21] = 1.8 - (tq21 - 100e-6) * 580.0000000000001
 end
-let d22 = v(o22) - 0.5*v(vdd)
-let t22 = 0
-meas tran t22 when d22=0 fall=1 from=100u
-if t22 > 0
-meas tran v22 find v(vdd) at=t22
-let tr[22] = v22
+let dq22 = v(o22) - 0.5*v(vdd)
+let tq22 = 0
+meas tran tq22 when dq22=0 fall=1 from=100u
+if tq22 > 0
+let tr[22] = 1.8 - (tq22 - 100e-6) * 580.0000000000001
 end
-let d23 = v(o23) - 0.5*v(vdd)
-let t23 = 0
-meas tran t23 when d23=0 fall=1 from=100u
-if t23 > 0
-meas tran v23 find v(vdd) at=t23
-let tr[23] = v23
+let dq23 = v(o23) - 0.5*v(vdd)
+let tq23 = 0
+meas tran tq23 when dq23=0 fall=1 from=100u
+if tq23 > 0
+let tr[23] = 1.8 - (tq23 - 100e-6) * 580.0000000000001
 end
-let d24 = v(o24) - 0.5*v(vdd)
-let t24 = 0
-meas tran t24 when d24=0 fall=1 from=100u
-if t24 > 0
-meas tran v24 find v(vdd) at=t24
-let tr[24] = v24
+let dq24 = v(o24) - 0.5*v(vdd)
+let tq24 = 0
+meas tran tq24 when dq24=0 fall=1 from=100u
+if tq24 > 0
+let tr[24] = 1.8 - (tq24 - 100e-6) * 580.0000000000001
 end
-let d25 = v(o25) - 0.5*v(vdd)
-let t25 = 0
-meas tran t25 when d25=0 fall=1 from=100u
-if t25 > 0
-meas tran v25 find v(vdd) at=t25
-let tr[25] = v25
+let dq25 = v(o25) - 0.5*v(vdd)
+let tq25 = 0
+meas tran tq25 when dq25=0 fall=1 from=100u
+if tq25 > 0
+let tr[25] = 1.8 - (tq25 - 100e-6) * 580.0000000000001
 end
-let d26 = v(o26) - 0.5*v(vdd)
-let t26 = 0
-meas tran t26 when d26=0 fall=1 from=100u
-if t26 > 0
-meas tran v26 find v(vdd) at=t26
-let tr[26] = v26
+let dq26 = v(o26) - 0.5*v(vdd)
+let tq26 = 0
+meas tran tq26 when dq26=0 fall=1 from=100u
+if tq26 > 0
+let tr[26] = 1.8 - (tq26 - 100e-6) * 580.0000000000001
 end
-let d27 = v(o27) - 0.5*v(vdd)
-let t27 = 0
-meas tran t27 when d27=0 fall=1 from=100u
-if t27 > 0
-meas tran v27 find v(vdd) at=t27
-let tr[27] = v27
+let dq27 = v(o27) - 0.5*v(vdd)
+let tq27 = 0
+meas tran tq27 when dq27=0 fall=1 from=100u
+if tq27 > 0
+let tr[27] = 1.8 - (tq27 - 100e-6) * 580.0000000000001
 end
-let d28 = v(o28) - 0.5*v(vdd)
-let t28 = 0
-meas tran t28 when d28=0 fall=1 from=100u
-if t28 > 0
-meas tran v28 find v(vdd) at=t28
-let tr[28] = v28
+let dq28 = v(o28) - 0.5*v(vdd)
+let tq28 = 0
+meas tran tq28 when dq28=0 fall=1 from=100u
+if tq28 > 0
+let tr[28] = 1.8 - (tq28 - 100e-6) * 580.0000000000001
 end
-let d29 = v(o29) - 0.5*v(vdd)
-let t29 = 0
-meas tran t29 when d29=0 fall=1 from=100u
-if t29 > 0
-meas tran v29 find v(vdd) at=t29
-let tr[29] = v29
+let dq29 = v(o29) - 0.5*v(vdd)
+let tq29 = 0
+meas tran tq29 when dq29=0 fall=1 from=100u
+if tq29 > 0
+let tr[29] = 1.8 - (tq29 - 100e-6) * 580.0000000000001
 end
 let m = mean(tr)
 let s = sqrt(mean((tr-m)^2)*30/(30-1))
@@ -477,7 +448,13 @@ let w = vecmax(abs(tr - 1.55))
 echo trip_mean_v $&m > results.txt
 echo trip_sigma_v $&s >> results.txt
 echo trip_worst_v $&w >> results.txt
-wrdata mc.dat tr
+echo * falling trips (V), one per copy > mc.dat
+let k = 0
+while k < 30
+  let x = tr[k]
+  echo $&x >> mc.dat
+  let k = k + 1
+end
 echo adpole_done > done.flag
 .endc
 "}

@@ -45,18 +45,23 @@ C {lab_pin.sym} 1600 -30 0 0 {name=l_cl_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1600 30 0 0 {name=l_cl_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-noise: vdd at 1.55 V (ac source), out held at vdd/2 by the
-* bench's slow servo on vref. Input-referred rms noise: the output rms from
-* 10 Hz to 10 MHz over the DC gain from vdd to out (at 10 Hz).
+* bench's slow servo on vref. Input-referred rms noise (referred to vdd):
+* the input-referred density integrated from 10 Hz to the comparator's
+* -3 dB bandwidth (from vdd to out); noise above it does not reach the
+* decision. Also the DC gain and the bandwidth.
 .control
 op
-ac lin 1 10 10
+ac dec 20 10 100Meg
 let g = abs(v(out))
-noise v(out) vvdd dec 20 10 10Meg
-let on = onoise_total
-let vn = on / ac1.g
-let gg = ac1.g
-echo gain_vv $&gg > results.txt
-echo noise_out_v $&on >> results.txt
+let g0 = g[0]
+let gdb = db(g/g0)
+let f3 = 1e8
+meas ac f3 when gdb=-3 fall=1
+echo gain_vv $&g0 > results.txt
+echo bw_hz $&f3 >> results.txt
+let fstop = f3
+noise v(out) vvdd dec 20 10 $&fstop
+let vn = inoise_total
 echo noise_v $&vn >> results.txt
 echo adpole_done > done.flag
 .endc

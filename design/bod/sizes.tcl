@@ -18,8 +18,8 @@ devices {
     MP11 {type pfet_01v8 w 1 l 0.5 nf 1 role inverter}
     Rtop {type res_xhigh_po w 1.41 l 1061.94 mult 1 r 1.56858e+06}
     Rbot {type res_xhigh_po w 1.41 l 156.68 mult 1 r 231416}
-    Rin {type res_xhigh_po w 0.35 l 1.51 mult 1 r 10000}
-    Rh {type res_xhigh_po w 0.35 l 403.84 mult 1 r 2.74694e+06}
+    Rin {type res_xhigh_po w 1.41 l 6.78 mult 1 r 10000}
+    Rh {type res_xhigh_po w 1.41 l 1859.69 mult 1 r 2.74694e+06}
     Rb {type res_xhigh_po w 0.35 l 285.45 mult 1 r 1.94157e+06}
     Rs {type res_xhigh_po w 0.35 l 428.16 mult 1 r 2.91236e+06}
 }

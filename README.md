@@ -10,7 +10,7 @@ around it. The brief is `../shared/reference/mission.md`.
 
 ## The two commands
 
-    make          # set-up, then the main job: tables, plots, op amp sizes, xschem views, benches over the full range, layout sign-off
+    make          # set-up, then the main job: tables, plots, op amp sizes, views, benches over the full range, layout sign-off; the brown-out monitor
     make test     # set-up, then every test; ends with 'N passed, N failed'
 
 Also `make mc` (long Monte Carlo), `make bench` (speed benchmarks) and
@@ -38,7 +38,7 @@ needed).
 ## Tree
 
     bin/adpole       the command line (tclsh)
-    tcl/             package adpole, one namespace per file (util, tech, ngspice, lut, mismatch, spec, xschem, bench, opamp7t, opampbench, layout, plot, report, cli)
+    tcl/             package adpole, one namespace per file (util, tech, ngspice, lut, mismatch, spec, xschem, bench, opamp7t, opampbench, bod, bodbench, layout, plot, report, cli)
     magic/           Magic Tcl layout generator (opamp.tcl) and the KLayout picture script
     tech/            technology data: corners, temperatures, devices, characterization grid
     spec/            spec tables (brief figure, limit, reason, conditions per row)
@@ -198,3 +198,34 @@ on the extracted netlist beside the schematic's, writing the post-layout
 section of `reports/opamp/datasheet.md`. `adpole check-layout` fails, naming
 the cause, when the pair is not common-centroid (centroids more than 5 nm
 apart), a dummy is missing, or the guard ring is missing or broken.
+
+## Brown-out monitor (`adpole size spec/bod.spec`, `adpole schematic bod`, `adpole bench bod`)
+
+`spec/bod.spec` holds the brief's rows (falling trip 1.55 V, hysteresis 30
+to 60 mV, input-referred rms noise below a tenth of the hysteresis, supply
+current 5 uA) and the rows a designer adds (rising trip, trip sigma and
+worst case over 30 Monte Carlo copies, delays to a dip and to 1 us ramps,
+output levels, out held low at power-up). `tcl/bod.tcl` sizes the block
+from the same gm/ID tables and mismatch coefficients as the op amp:
+
+- divider Rtop/Rbot (res_xhigh_po, at least 1.41 um wide: the trip follows
+  their ratio, and 0.35 um resistors mismatch by 1.1 %) sets tap = k vdd;
+- the reference pin vref reaches the stage through Rin, and Rh feeds the
+  decision back (positive feedback): falling trip (1 - r) vref / k, rising
+  trip (1 - r) vref / (k - r), r = Rin / (Rin + Rh);
+- a 7T stage (no compensation) compares ref (M1) with tap (M2); its bias is
+  drawn inside: M7's diode and Rb set ibias = (vdd - VSG7) / Rb;
+- three inverters: out = not not s, and the third drives Rh, so the first
+  one stays unloaded and holds out low while the supply comes up; Rs holds
+  s low while the bias is starved.
+
+Nominal vref 0.2 V (ideal and external here; the later on-chip reference
+drives it): the PMOS pair's input range at a 1.55 V supply tops out near
+0.34 V. The trip moves 7.75 V per volt of vref, and the reference's output
+resistance adds to Rin (the hysteresis). The benches (`xschem/bod_tb-*.sch`):
+slow (1 ms) and fast (1 us) ramps, a dip to 100 mV below the trip, power-up
+from 0 V, noise (out held at vdd/2 by a slow servo on vref in the bench; the
+input-referred density integrated to the comparator's bandwidth), and the
+trip Monte Carlo. `adpole bench bod` writes `reports/bod/datasheet.md`,
+`figures.csv` and plots; `make bod` runs the full form (five corners, -40,
+27 and 125 C). The monitor's layout is for a later release.
