@@ -211,17 +211,16 @@ proc bod::predict {s sizes {corner ""} {temp ""}} {
         out_low 0 out_high 0 powerup_max 0 area ""]
 }
 
-# bod::connections -- nets of each device.
+# bod::connections -- nets of each device: the op amp's 7T core (M1-M8,
+#   no Cc or Rz) with ref on M1, tap on M2, s as the stage output and ib as
+#   the bias; then the inverters and the resistors.
 proc bod::connections {} {
-    return {
-        M1 {D n1 G ref S tail B tail}
-        M2 {D n2 G tap S tail B tail}
-        M3 {D n1 G n1 S vss B vss}
-        M4 {D n2 G n1 S vss B vss}
-        M5 {D s G n2 S vss B vss}
-        M6 {D s G ib S vdd B vdd}
-        M7 {D ib G ib S vdd B vdd}
-        M8 {D tail G ib S vdd B vdd}
+    set core {}
+    dict for {name c} [opamp7t::connections] {
+        if {$name in {Cc Rz}} { continue }
+        dict set core $name [string map {inn ref inp tap out s ibias ib} $c]
+    }
+    return [dict merge $core {
         MN9 {D sb G s S vss B vss}
         MP9 {D sb G s S vdd B vdd}
         MN10 {D out G sb S vss B vss}
@@ -234,7 +233,7 @@ proc bod::connections {} {
         Rh {P fb M ref B vss}
         Rb {P ib M vss B vss}
         Rs {P s M vss B vss}
-    }
+    }]
 }
 
 # bod::pins -- the block's pins: {name dir side}.

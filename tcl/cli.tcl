@@ -205,21 +205,8 @@ proc cli::schematic {argv} {
 proc cli::bench {argv} {
     if {[lindex $argv 0] eq "bod"} { return [BenchBod [lrange $argv 1 end]] }
     if {[lindex $argv 0] ne "opamp"} { util::die "bench needs a block: opamp or bod" USAGE }
-    set opt [Options [lrange $argv 1 end] [dict create form short mc 30 seed 1 process 0 \
-        sizes [file join [util::root] design opamp sizes.tcl] \
-        spec [file join [util::root] spec opamp.spec] \
-        out [file join [util::root] reports opamp] work [util::build_dir opamp bench]]]
-    if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
+    lassign [BenchRun opamp [lrange $argv 1 end] {process 0}] opt s sizes runs checks out t0
     set np [Number $opt process]
-    set s [spec::read [dict get $opt spec]]
-    set sizes [opamp7t::read_sizes [dict get $opt sizes]]
-    set t0 [clock milliseconds]
-    set runs [opampbench::run $s $sizes [dict get $opt work] [dict create \
-        form [dict get $opt form] n [Number $opt mc] seed [Number $opt seed]]]
-    set checks [opampbench::check $s $runs]
-    set out [dict get $opt out]
-    file mkdir $out
-    report::figures_csv $checks [file join $out figures.csv]
     # Plots at the nominal condition (tt, 27 C, nominal supply) when run.
     set nom [lindex $runs 0]
     foreach r $runs {
@@ -309,20 +296,7 @@ proc cli::signoff {argv} {
 
 # cli::BenchBod argv -- the brown-out monitor's benches over the corners.
 proc cli::BenchBod {argv} {
-    set opt [Options $argv [dict create form short mc 30 seed 1 \
-        sizes [file join [util::root] design bod sizes.tcl] \
-        spec [file join [util::root] spec bod.spec] \
-        out [file join [util::root] reports bod] work [util::build_dir bod bench]]]
-    if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
-    set s [spec::read [dict get $opt spec]]
-    set sizes [opamp7t::read_sizes [dict get $opt sizes]]
-    set t0 [clock milliseconds]
-    set runs [bodbench::run $s $sizes [dict get $opt work] [dict create \
-        form [dict get $opt form] n [Number $opt mc] seed [Number $opt seed]]]
-    set checks [bodbench::check $s $runs]
-    set out [dict get $opt out]
-    file mkdir $out
-    report::figures_csv $checks [file join $out figures.csv]
+    lassign [BenchRun bod $argv] opt s sizes runs checks out t0
     set nom [lindex $runs 0]
     foreach r $runs { if {[dict get $r corner] eq "tt" && [dict get $r temp] == 27} { set nom $r } }
     set plots [report::bod_plots $s $nom $out]
@@ -330,6 +304,28 @@ proc cli::BenchBod {argv} {
         "Form: [dict get $opt form]; trip spread from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). vref [spec::param $s vref] V (ideal, external)."
     set fails [Verdict bod $checks [llength $runs] $t0 $out]
     if {$fails} { util::die "$fails figures fail their limits" SPECFAIL }
+}
+
+# cli::BenchRun block argv ?extra? -- parse a bench command's options, run
+#   the block's benches and write figures.csv. Returns {opt s sizes runs
+#   checks out t0}.
+proc cli::BenchRun {block argv {extra {}}} {
+    set opt [Options $argv [dict merge [dict create form short mc 30 seed 1 \
+        sizes [file join [util::root] design $block sizes.tcl] \
+        spec [file join [util::root] spec $block.spec] \
+        out [file join [util::root] reports $block] work [util::build_dir $block bench]] $extra]]
+    if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
+    set s [spec::read [dict get $opt spec]]
+    set sizes [opamp7t::read_sizes [dict get $opt sizes]]
+    set t0 [clock milliseconds]
+    set ns [expr {$block eq "opamp" ? "opampbench" : "bodbench"}]
+    set runs [${ns}::run $s $sizes [dict get $opt work] [dict create \
+        form [dict get $opt form] n [Number $opt mc] seed [Number $opt seed]]]
+    set checks [${ns}::check $s $runs]
+    set out [dict get $opt out]
+    file mkdir $out
+    report::figures_csv $checks [file join $out figures.csv]
+    return [list $opt $s $sizes $runs $checks $out $t0]
 }
 
 # cli::Verdict block checks nruns t0 out -- the table of figures on stdout;
