@@ -264,7 +264,7 @@ proc cli::signoff {argv} {
     set s [spec::read [dict get $opt spec]]
     set sizes [opamp7t::read_sizes [dict get $opt sizes]]
     set lay [layout::signoff $sizes [dict get $opt dir]]
-    foreach line [layout::summary $lay] { puts "signoff: $line" }
+    foreach line [layout::summary $lay $s] { puts "signoff: $line" }
     file mkdir [dict get $opt out]
     layout::png [dict get $lay gds] [file join [dict get $opt out] layout.png]
     if {![layout::clean $lay]} { util::die "layout is not clean (DRC, LVS or layout check)" SIGNOFF }

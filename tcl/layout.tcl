@@ -331,10 +331,16 @@ proc layout::clean {r} {
         [dict get $r lvs match] && ![llength [dict get $r check problems]]}]
 }
 
-# layout::summary r -- the sign-off lines a person reads.
-proc layout::summary {r} {
+# layout::summary r ?s? -- the sign-off lines a person reads (with the
+#   spec's area row when s is given).
+proc layout::summary {r {s ""}} {
     set l {}
-    lappend l [format "area: %.1f x %.1f um = %.5f mm2 (bounding box)" [dict get $r w_um] [dict get $r h_um] [expr {[dict get $r area_um2] * 1e-6}]]
+    set lim ""
+    if {$s ne "" && "area" in [dict get $s rows]} {
+        set a [spec::row $s area]
+        set lim "; limit <= [dict get $a limit] mm2, brief [dict get $a brief]"
+    }
+    lappend l [format "area: %.1f x %.1f um = %.5f mm2 (bounding box%s)" [dict get $r w_um] [dict get $r h_um] [expr {[dict get $r area_um2] * 1e-6}] $lim]
     lappend l "Magic DRC (drc(full)): [dict get $r drc count] errors[expr {[dict get $r drc count] ? " [dict get $r drc why]" : ""}]"
     lappend l "KLayout DRC (sky130A_mr.drc, feol beol offgrid; density and fill not run): [dict get $r klayout count] errors[expr {[dict get $r klayout count] ? " [dict get $r klayout why]" : ""}]"
     lappend l "LVS (netgen, sky130A_setup.tcl): [dict get $r lvs result][expr {[dict get $r lvs props] ? " ([dict get $r lvs props] property errors)" : ""}]"

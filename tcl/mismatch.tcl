@@ -19,7 +19,8 @@ proc mismatch::deck {} {
     set lines [list "* adpole mismatch deck" \
         ".lib \"[tech::lib_path]\" [dict get $m lib_corner]" \
         "vgn gn 0 [dict get $m vgs]" "vdn dn 0 [dict get $m vds]" \
-        "vgp gp 0 [expr {-[dict get $m vgs]}]" "vdp dp 0 [expr {-[dict get $m vds]}]"]
+        "vgp gp 0 [expr {-[dict get $m vgs]}]" "vdp dp 0 [expr {-[dict get $m vds]}]" \
+        ".option seed=[dict get $m seed]"]
     set ctl {}
     set names {}
     dict for {dev d} [tech::get devices] {

@@ -206,19 +206,19 @@ proc report::postlayout {s pre post lay} {
     append md "Written by `adpole signoff opamp`: the layout drawn by Magic from the sizes, checked, "
     append md "extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), "
     append md "and the benches re-run on the extraction.\n\n"
-    foreach line [layout::summary $lay] { append md "- $line\n" }
+    foreach line [layout::summary $lay $s] { append md "- $line\n" }
     set conds {}
     foreach c $post { lappend conds [list [dict get $c corner] [dict get $c temp] [dict get $c vdd]] }
     set conds [lsort -unique $conds]
-    append md "\n| row | unit | brief | limit |"
+    append md "\n| row | unit | brief | limit | predicted (tt 27C) |"
     foreach c $conds { append md " [join $c { }] pre / post |" }
-    append md " post pass |\n|---|---|---|---|"
+    append md " post pass |\n|---|---|---|---|---|"
     foreach c $conds { append md "---|" }
     append md "---|\n"
     foreach row [dict get $s rows] {
         set rd [spec::row $s $row]
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
-        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] |"
+        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt [PredAt $post $row tt] 4] |"
         set ok pass
         foreach c $conds {
             lassign $c corner temp vdd

@@ -4,27 +4,27 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=63.12 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=73.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_M1_0 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_1 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 -30 0 0 {name=l_M1_2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l_M1_3 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2 L=2 W=63.12 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2 L=2 W=73.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l_M2_0 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 180 0 0 0 {name=l_M2_1 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -30 0 0 {name=l_M2_2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l_M2_3 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=4 W=69.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=4 W=91.2 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l_M3_0 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 380 0 0 0 {name=l_M3_1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 30 0 0 {name=l_M3_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l_M3_3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=4 W=69.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=4 W=91.2 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l_M4_0 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 580 0 0 0 {name=l_M4_1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 620 30 0 0 {name=l_M4_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l_M4_3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 L=0.5 W=17.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 L=0.5 W=22.8 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l_M5_0 sig_type=std_logic lab=s}
 C {lab_pin.sym} 780 0 0 0 {name=l_M5_1 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 820 30 0 0 {name=l_M5_2 sig_type=std_logic lab=vss}

@@ -474,7 +474,13 @@ let m = mean(os)
 let s = sqrt(mean((os-m)^2)*30/(30-1))
 echo offset_mean_v $&m > results.txt
 echo offset_sigma_v $&s >> results.txt
-wrdata mc.dat os
+echo * offsets (V), one per copy > mc.dat
+let k = 0
+while k < 30
+  let x = os[k]
+  echo $&x >> mc.dat
+  let k = k + 1
+end
 echo adpole_done > done.flag
 .endc
 "}

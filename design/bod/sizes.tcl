@@ -2,11 +2,11 @@
 # Units: um for w and l, F for c, ohm for r, A for currents.
 block bod
 devices {
-    M1 {type pfet_01v8 w 63.12 l 2 nf 8 role pair}
-    M2 {type pfet_01v8 w 63.12 l 2 nf 8 role pair}
-    M3 {type nfet_01v8 w 69.6 l 4 nf 8 role load}
-    M4 {type nfet_01v8 w 69.6 l 4 nf 8 role load}
-    M5 {type nfet_01v8 w 17.4 l 0.5 nf 2 role driver}
+    M1 {type pfet_01v8 w 73.6 l 2 nf 8 role pair}
+    M2 {type pfet_01v8 w 73.6 l 2 nf 8 role pair}
+    M3 {type nfet_01v8 w 91.2 l 4 nf 10 role load}
+    M4 {type nfet_01v8 w 91.2 l 4 nf 10 role load}
+    M5 {type nfet_01v8 w 22.8 l 0.5 nf 3 role driver}
     M6 {type pfet_01v8 w 5.24 l 2 nf 2 role source2}
     M7 {type pfet_01v8 w 2.62 l 2 nf 1 role bias}
     M8 {type pfet_01v8 w 5.24 l 2 nf 2 role tail}
