@@ -153,8 +153,8 @@ test dir-cl {a larger CL raises gm5} -body {
 } -result 1
 
 test dir-offset {a tighter offset raises the pair area} -body {
-    # The roomy design's offset is about 0.7 mV (the noise sets its areas).
-    lassign [sized [variant offset [concat $roomy {{row offset      2      2 } {row offset      2      0.6 }}]]] z p
+    # The roomy design's offset is about 0.93 mV (the noise sets its areas).
+    lassign [sized [variant offset [concat $roomy {{row offset      2      2 } {row offset      2      0.75 }}]]] z p
     set a [expr {[dict get $z devices M1 w] * [dict get $z devices M1 l]}]
     set b [expr {[dict get $rbase devices M1 w] * [dict get $rbase devices M1 l]}]
     expr {$a > 1.2 * $b}
