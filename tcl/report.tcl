@@ -56,11 +56,7 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         append md "[join [dict get $g temps] /] C, [join [dict get $g vdd] /] V; the spec file gives the reason): "
         append md "figures there are characterized, and a miss is marked (x), not failed.\n\n"
     }
-    append md "| row | unit | brief | limit | predicted (tt 27C) |"
-    foreach c $conds { append md " $c |" }
-    append md " worst | pass |\n|---|---|---|---|---|"
-    foreach c $conds { append md "---|" }
-    append md "---|---|\n"
+    append md [Header $conds {} {worst pass}]
     foreach row [dict get $s rows] {
         set rd [spec::row $s $row]
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
@@ -210,11 +206,7 @@ proc report::postlayout {s pre post lay} {
     set conds {}
     foreach c $post { lappend conds [list [dict get $c corner] [dict get $c temp] [dict get $c vdd]] }
     set conds [lsort -unique $conds]
-    append md "\n| row | unit | brief | limit | predicted (tt 27C) |"
-    foreach c $conds { append md " [join $c { }] pre / post |" }
-    append md " post pass |\n|---|---|---|---|---|"
-    foreach c $conds { append md "---|" }
-    append md "---|\n"
+    append md \n[Header [lmap c $conds { join $c { } }] " pre / post" {{post pass}}]
     foreach row [dict get $s rows] {
         set rd [spec::row $s $row]
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
@@ -315,4 +307,13 @@ plot '$md' using (bin(\$1)):(1) smooth frequency with boxes notitle"
         lappend out $png
     }
     return $out
+}
+
+# report::Header conds suffix tail -- a table head: row, unit, brief, limit,
+#   prediction, one column per condition (with suffix), then the tail columns.
+proc report::Header {conds suffix tail} {
+    set cols [list row unit brief limit "predicted (tt 27C)"]
+    foreach c $conds { lappend cols $c$suffix }
+    lappend cols {*}$tail
+    return "| [join $cols { | }] |\n|[string repeat ---| [llength $cols]]\n"
 }
