@@ -13,10 +13,19 @@ DEB_PKGS := gnuplot-nox
 TOOLS   := ngspice magic netgen xschem klayout tclsh
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# A bench-run cache for one 'make' run (bench::run_all): the sign-off's
+# pre-layout benches are runs the full form has just made. Empty (no cache)
+# outside 'make'; 'make test' keeps its own (tests/all.tcl).
+ADPOLE_CACHE ?=
+export ADPOLE_CACHE
 
-.PHONY: all deps check tables plots size schematic sim layout signoff bod test mc bench clean
+.PHONY: all main deps check tables plots size schematic sim layout signoff bod test mc bench clean
 
-all: deps tables plots size schematic sim signoff bod
+all: deps
+	@c=$(CURDIR)/build/cache/make-$$$$; \
+	$(MAKE) --no-print-directory ADPOLE_CACHE=$$c main; rc=$$?; rm -rf $$c; exit $$rc
+
+main: tables plots size schematic sim signoff bod
 
 # Install missing Debian packages, then check the tools and the PDK.
 deps:
@@ -82,6 +91,7 @@ mc: tables
 	$(ADPOLE) bench bod --form short --mc 500 --out build/bod/mc-report --work build/bod/mc
 
 bench: deps
+	tclsh bench/benches.tcl
 	tclsh bench/lut.tcl
 	tclsh bench/size.tcl
 	tclsh bench/opamp.tcl

@@ -7,26 +7,110 @@
 * xin: inn = v(in2) + v(out) - 0.9, so v(out) stays at 0.9 V while vin2
 * walks the input common mode. The range ends below where the input
 * error has moved @ELIM@ V from its value at vcm, above where xin's own
-* supply current (vvddi) has fallen by 10 % of the tail current: M7 and M6
-* hold still (out_i stays at 0.9 V), so that is the tail leaving saturation.
+* supply current (vvddi) has fallen by @IDROP@ A (10 % of the tail
+* current): M7 and M6 hold still (out_i stays at 0.9 V), so that is the tail
+* leaving saturation.
 * No device is probed by name, so the extracted netlist runs the same bench.
-* Each sweep starts in the middle and goes out; the sweeps are written to
-* sw_lo.dat, sw_hi.dat, ic_lo.dat, ic_hi.dat (x, measure) and the tool
-* finds the first crossing (ngspice's meas misreads descending sweeps).
+*
+* Speed. The kit needs ngspice's HSPICE compatibility (ngbehavior=hsa),
+* and in that mode a DC sweep solves every point from scratch (a full
+* operating point: junction initialisation, then gmin stepping, some 380
+* Newton iterations here) instead of starting from the previous point. Each
+* point costs as much as an 'op', and in proportion to the number of
+* devices: the extraction has one device per finger (86 against 12), hence
+* its sweeps ran six times longer. So the bench brackets each crossing
+* with a transient ramp, where every time point starts from the last one,
+* and measures it with a DC sweep only over a window around the bracket:
+*   1. quasi-static ramps of vsh and vin2 over @TRAMP@ s, down then up
+*      (both amplifiers at once; they are separate circuits). The loop
+*      follows a ramp with an error of slope / (2 pi GB), a few uV, nearly
+*      constant, so the reference is taken at @TREF@ s, once the ramp is
+*      under way. A ramp that never crosses puts its window at the end.
+*   2. DC: the reference at the middle (op), then a sweep of @FSTEP@ V steps
+*      from @WIN@ V inside each bracket to @WIN@ V beyond it (clipped at
+*      the sweep's end). The tool finds the crossing in these sweeps
+*      (ngspice's meas misreads descending sweeps); a crossing outside a
+*      window is an error, not a figure.
+* Tolerances of the DC pass, from the 0.2 mV criterion: reltol 1e-6 puts
+* each input node within 0.4 uV (0.2 % of it), vntol 1e-9 V is far below,
+* abstol 1e-12 A is 1e-7 of the supply-current step. The ramps only bracket
+* and run at reltol 1e-4.
 .control
-option reltol=1e-6 vntol=1e-12 abstol=1e-15
-dc vsh @SHMID@ @SHLO@ -0.005
-let verr = v(inp) - v(inn_o)
-wrdata sw_lo.dat v(out_o) verr
-dc vsh @SHMID@ @SHHI@ 0.005
-let verr = v(inp) - v(inn_o)
-wrdata sw_hi.dat v(out_o) verr
-dc vin2 @VCM@ -0.4 -0.005
+option reltol=1e-4
+* ---- pass 1: ramps down (swing low, input range low)
+alter @vsh[pwl] = [ 0 @SHMID@ @TRAMP@ @SHLO@ ]
+alter @vin2[pwl] = [ 0 @VCM@ @TRAMP@ @ICLO@ ]
+tran @TSTEP@ @TRAMP@
+let eo = v(inp) - v(inn_o)
+let ei = v(in2) - v(inn_i)
+meas tran eo0 find eo at=@TREF@
+meas tran ei0 find ei at=@TREF@
+let deo = abs(eo - eo0)
+let dei = abs(ei - ei0)
+let t1 = @TRAMP@
+let t2 = @TRAMP@
+meas tran t1 when deo=@ELIM@ cross=1
+meas tran t2 when dei=@ELIM@ cross=1
+let c1 = @SHMID@ + (@SHLO@ - @SHMID@) * t1 / @TRAMP@
+let c2 = @VCM@ + (@ICLO@ - @VCM@) * t2 / @TRAMP@
+let a1 = min(c1 + @WIN@, @SHMID@)
+let b1 = max(c1 - @WIN@, @SHLO@)
+let a2 = min(c2 + @WIN@, @VCM@)
+let b2 = max(c2 - @WIN@, @ICLO@)
+set sw_lo_a = $&a1
+set sw_lo_b = $&b1
+set ic_lo_a = $&a2
+set ic_lo_b = $&b2
+* ---- pass 1: ramps up (swing high, input range high)
+alter @vsh[pwl] = [ 0 @SHMID@ @TRAMP@ @SHHI@ ]
+alter @vin2[pwl] = [ 0 @VCM@ @TRAMP@ @ICHI@ ]
+tran @TSTEP@ @TRAMP@
+let eo = v(inp) - v(inn_o)
+let it = -i(vvddi)
+meas tran eo0 find eo at=@TREF@
+meas tran it0 find it at=@TREF@
+let deo = abs(eo - eo0)
+let dit = it0 - it
+let t1 = @TRAMP@
+let t2 = @TRAMP@
+meas tran t1 when deo=@ELIM@ cross=1
+meas tran t2 when dit=@IDROP@ cross=1
+let c1 = @SHMID@ + (@SHHI@ - @SHMID@) * t1 / @TRAMP@
+let c2 = @VCM@ + (@ICHI@ - @VCM@) * t2 / @TRAMP@
+let a1 = max(c1 - @WIN@, @SHMID@)
+let b1 = min(c1 + @WIN@, @SHHI@)
+let a2 = max(c2 - @WIN@, @VCM@)
+let b2 = min(c2 + @WIN@, @ICHI@)
+set sw_hi_a = $&a1
+set sw_hi_b = $&b1
+set ic_hi_a = $&a2
+set ic_hi_b = $&b2
+* ---- pass 2: DC at the middle, then the four windows
+option reltol=1e-6 vntol=1e-9 abstol=1e-12
+op
+let eo = v(inp) - v(inn_o)
+let ei = v(in2) - v(inn_i)
+let it = -i(vvddi)
+echo ref_sw $&eo > results.txt
+echo ref_ic $&ei >> results.txt
+echo ref_it $&it >> results.txt
+echo elim @ELIM@ >> results.txt
+echo idrop @IDROP@ >> results.txt
+echo end_sw_lo @SHLO@ >> results.txt
+echo end_sw_hi @SHHI@ >> results.txt
+echo end_ic_lo @ICLO@ >> results.txt
+echo end_ic_hi @ICHI@ >> results.txt
+dc vsh $sw_lo_a $sw_lo_b -@FSTEP@
+let eo = v(inp) - v(inn_o)
+wrdata sw_lo.dat v(out_o) eo
+dc vsh $sw_hi_a $sw_hi_b @FSTEP@
+let eo = v(inp) - v(inn_o)
+wrdata sw_hi.dat v(out_o) eo
+dc vin2 $ic_lo_a $ic_lo_b -@FSTEP@
 let ei = v(in2) - v(inn_i)
 wrdata ic_lo.dat v(in2) ei
-dc vin2 @VCM@ 1.2 0.005
+dc vin2 $ic_hi_a $ic_hi_b @FSTEP@
 let it = -i(vvddi)
 wrdata ic_hi.dat v(in2) it
-echo elim @ELIM@ > results.txt
 echo adpole_done > done.flag
 .endc

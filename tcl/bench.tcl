@@ -52,26 +52,80 @@ proc bench::corner_file {corner temp params {seed ""}} {
 }
 
 # bench::run_all runs ?jobs? -- runs: list of dicts {name netlist dir corner
-#   temp params seed}. Each gets its folder with corner.spice and a copy of
-#   the netlist; all run in parallel. Returns dict name -> results dict.
+#   temp params seed fresh}. Each gets its folder with corner.spice and a
+#   copy of the netlist; all run in parallel. Returns dict name -> results
+#   dict.
+#   Within one session that names a cache folder ($ADPOLE_CACHE: 'make test'
+#   sets one for its run and empties it first), a run whose deck, corner
+#   file, init file, models and ngspice are those of a run already made
+#   takes that run's outputs instead of simulating again; a run with fresh 1
+#   always simulates. Without $ADPOLE_CACHE every run simulates.
 proc bench::run_all {runs {jobs 0}} {
     set list {}
+    set keys {}
+    set hits {}
     foreach r $runs {
         set dir [dict get $r dir]
         file delete -force $dir
         file mkdir $dir
         set seed [expr {[dict exists $r seed] ? [dict get $r seed] : ""}]
-        util::write_atomic [file join $dir corner.spice] \
-            [corner_file [dict get $r corner] [dict get $r temp] [dict get $r params] $seed]
+        set corner [corner_file [dict get $r corner] [dict get $r temp] [dict get $r params] $seed]
+        util::write_atomic [file join $dir corner.spice] $corner
         set f [open [dict get $r netlist]]; set deck [read $f]; close $f
-        lappend list [list [dict get $r name] $deck $dir]
+        set name [dict get $r name]
+        set c [CacheDir $deck $corner]
+        set fresh [expr {[dict exists $r fresh] && [dict get $r fresh]}]
+        if {$c ne "" && !$fresh && [file exists [file join $c done.flag]]} {
+            foreach p [glob -nocomplain -directory $c *] { file copy -force $p $dir }
+            lappend hits $name
+            continue
+        }
+        dict set keys $name $c
+        lappend list [list $name $deck $dir]
     }
-    ngspice::run_many $list $jobs
+    if {[llength $list]} { ngspice::run_many $list $jobs }
+    dict for {name c} $keys {
+        if {$c ne ""} { CacheStore [lindex [lsearch -index 0 -inline $list $name] 2] $c }
+    }
+    if {[llength $hits]} {
+        puts "bench: [llength $hits] of [llength $runs] runs taken from this session's cache ($::env(ADPOLE_CACHE))"
+    }
     set out {}
     foreach r $runs {
         dict set out [dict get $r name] [read_results [file join [dict get $r dir] results.txt]]
     }
     return $out
+}
+
+# bench::CacheDir deck corner -- the cache folder of a run, or "" when no
+#   cache is set. The key: the deck, the corner file, the init file, the
+#   models (lut::key) and the ngspice version.
+proc bench::CacheDir {deck corner} {
+    variable ngversion
+    if {![info exists ::env(ADPOLE_CACHE)] || $::env(ADPOLE_CACHE) eq ""} { return "" }
+    if {![info exists ngversion]} {
+        catch {exec ngspice --version} v
+        set ngversion [lindex [regexp -inline {ngspice-\S+} $v] 0]
+    }
+    set f [open [tech::spiceinit_path]]; set init [read $f]; close $f
+    # xschem's path comments name the work folder, not the circuit.
+    regsub -all -line {^\*\* (sch|sym)_path: .*$} $deck {} deck
+    set key [util::hash_string [list $deck $corner $init [lut::key] $ngversion]]
+    return [file join $::env(ADPOLE_CACHE) $key]
+}
+
+# bench::CacheStore dir cachedir -- keep a finished run's outputs (not its
+#   deck copy) under cachedir, written whole or not at all.
+proc bench::CacheStore {dir c} {
+    if {[file exists $c]} { return }
+    set tmp $c.tmp[pid]
+    file delete -force $tmp
+    file mkdir $tmp
+    foreach p [glob -nocomplain -directory $dir *] {
+        if {[file extension $p] in {.sp .log}} { continue }
+        file copy $p $tmp
+    }
+    if {[catch {file rename $tmp $c}]} { file delete -force $tmp }
 }
 
 # bench::read_results path -- dict of the 'key value' lines; a value that

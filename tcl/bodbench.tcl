@@ -113,8 +113,9 @@ proc bodbench::elements {b s {n 30}} {
     return [list $e $f]
 }
 
-# bodbench::write_benches s dir ?n? -- every bench schematic; dict b -> path.
-proc bodbench::write_benches {s dir {n 30}} {
+# bodbench::write_benches s sizes dir ?n? -- every bench schematic; dict
+#   b -> path (the monitor's benches do not depend on its sizes).
+proc bodbench::write_benches {s sizes dir {n 30}} {
     set out {}
     foreach b [benches] {
         lassign [elements $b $s $n] e f
@@ -128,14 +129,14 @@ proc bodbench::write_benches {s dir {n 30}} {
 # bodbench::run s sizes workdir ?options? -- views, benches and runs, as
 #   opampbench::run (options: form, conditions, benches, n, seed, jobs;
 #   edit: a command given each bench netlist's path after netlisting, to
-#   plant a fault in a copy).
+#   plant a fault in a copy; fresh: as opampbench::run).
 #   Returns a list of dicts {corner temp vdd results predicted}.
 proc bodbench::run {s sizes workdir {options {}}} {
-    set o [dict merge [dict create form short conditions {} benches [benches] n 30 seed 1 jobs 0 edit ""] $options]
+    set o [dict merge [dict create form short conditions {} benches [benches] n 30 seed 1 jobs 0 edit "" fresh 0] $options]
     set xdir [file join $workdir xschem]
     bod::schematic $sizes $xdir
     xschem::symdir [file normalize $xdir]
-    set schs [write_benches $s $xdir [dict get $o n]]
+    set schs [write_benches $s $sizes $xdir [dict get $o n]]
     set nets {}
     foreach b [dict get $o benches] {
         dict set nets $b [xschem::netlist [dict get $schs $b] [file join $workdir netlist] "" $xdir]
@@ -150,7 +151,8 @@ proc bodbench::run {s sizes workdir {options {}}} {
         foreach b [dict get $o benches] {
             set name [opampbench::RunName $b $c]
             set r [dict create name $name netlist [dict get $nets $b] dir [file join $workdir run $name] \
-                corner [expr {$b eq "mc" ? "${corner}_mm" : $corner}] temp $temp params $params]
+                corner [expr {$b eq "mc" ? "${corner}_mm" : $corner}] temp $temp params $params \
+                fresh [dict get $o fresh]]
             if {$b eq "mc"} { dict set r seed [dict get $o seed] }
             lappend runs $r
         }

@@ -197,7 +197,7 @@ proc cli::schematic {argv} {
     set nb [expr {$block eq "opamp" ? "opampbench" : "bodbench"}]
     puts "wrote [${ns}::schematic $sizes $dir]"
     xschem::symdir [file normalize $dir]
-    dict for {b p} [${nb}::write_benches $s $dir] { puts "wrote $p" }
+    dict for {b p} [${nb}::write_benches $s $sizes $dir] { puts "wrote $p" }
     set net [xschem::netlist [file join $dir $block.sch] [util::build_dir $block netlist] "" $dir]
     puts "netlisted $net"
 }

@@ -1,7 +1,7 @@
 # ngspice.tcl -- drive ngspice in batch mode.
 #
 # A run is a deck in a work folder. The kit's init file is copied beside it as
-# .spiceinit (ngbehavior=hsa). Decks end their control block with
+# .spiceinit (ngbehavior=hsa), with one OpenMP thread (see prepare). Decks end their control block with
 # 'echo adpole_done > done.flag'; a run without the flag, with a non-zero exit
 # or with an error line in its log has failed, and the first such line is
 # reported.
@@ -38,11 +38,19 @@ proc ngspice::check_tool {} {
 }
 
 # ngspice::prepare deck workdir ?name?
-#   Write deck text to workdir/name.sp with the kit's .spiceinit beside it.
+#   Write deck text to workdir/name.sp with .spiceinit beside it: the kit's,
+#   and one OpenMP thread per ngspice. The tool runs one ngspice per core;
+#   ngspice (built with OpenMP) otherwise starts a thread per core for its
+#   device loads, and threads of several processes sharing the cores spin
+#   at each load's barrier waiting for each other: two processes on two
+#   cores each ran 25 times slower (164 s against 6 s for one DC bench;
+#   OMP_NUM_THREADS does not reach it, ngspice's num_threads does).
 #   Returns the deck path.
 proc ngspice::prepare {deck workdir {name deck}} {
     file mkdir $workdir
-    file copy -force [tech::spiceinit_path] [file join $workdir .spiceinit]
+    set f [open [tech::spiceinit_path]]; set init [read $f]; close $f
+    append init "\n* adpole: one thread per ngspice (parallel runs are separate processes)\nset num_threads=1\n"
+    util::write_atomic [file join $workdir .spiceinit] $init
     file delete -force [file join $workdir done.flag]
     set path [file join $workdir $name.sp]
     util::write_atomic $path $deck

@@ -48,9 +48,10 @@ proc opampbench::Amp {name nets} {
     return [list opamp.sym "name=$name" $nets]
 }
 
-# opampbench::elements bench s ?n? -- the elements and the control fields of
-#   one bench for spec s (n: Monte Carlo copies).
-proc opampbench::elements {b s {n 30}} {
+# opampbench::elements bench s sizes ?n? -- the elements and the control
+#   fields of one bench for spec s and the design's sizes (n: Monte Carlo
+#   copies).
+proc opampbench::elements {b s sizes {n 30}} {
     set vcm [spec::param $s vcm]
     set amp {inp inp inn inn out out vdd vdd vss vss ibias ibias}
     set cl [list capa.sym "name=cl value=\{cl\} m=1" {p out m 0}]
@@ -115,6 +116,8 @@ proc opampbench::elements {b s {n 30}} {
         }
         dc {
             # xout: output walked by the level shift vsh; xin: input walked.
+            # The ramps of the control script replace the two pwl.
+            set shmid [expr {0.9 - $vcm}]
             set e [list \
                 [list vsource.sym "name=vvdd value=\"dc \{vdd\}\"" {p vdd m 0}] \
                 [list vsource.sym "name=vvss value=\"dc 0\"" {p vss m 0}] \
@@ -122,16 +125,26 @@ proc opampbench::elements {b s {n 30}} {
                 [list isource.sym "name=iibi value=\"dc \{ibias\}\"" {p ibi m 0}] \
                 [list vsource.sym "name=vin value=\"dc \{vcm\}\"" {p inp m 0}] \
                 [Amp xout {inp inp inn inn_o out out_o vdd vdd vss vss ibias ibo}] \
-                [list vsource.sym "name=vsh value=\"dc 0.5\"" {p out_o m inn_o}] \
-                [list vsource.sym "name=vin2 value=\"dc \{vcm\}\"" {p in2 m 0}] \
+                [list vsource.sym "name=vsh value=\"dc $shmid pwl(0 $shmid 1 $shmid)\"" {p out_o m inn_o}] \
+                [list vsource.sym "name=vin2 value=\"dc \{vcm\} pwl(0 \{vcm\} 1 \{vcm\})\"" {p in2 m 0}] \
                 [list vsource.sym "name=v09 value=\"dc 0.9\"" {p n09 m 0}] \
                 [list vsource.sym "name=vvddi value=\"dc \{vdd\}\"" {p vdd_i m 0}] \
                 [Amp xin {inp in2 inn inn_i out out_i vdd vdd_i vss vss ibias ibi}] \
                 [list vcvs.sym "name=eshift value=1" {p inn_i m out_i cp in2 cm n09}]]
-            dict set f SHMID [expr {0.9 - $vcm}]
+            # Ramps of 1 ms bracket the crossings; the DC windows of
+            # +-12 mV in 3 mV steps measure them (benches/dc.ctl).
+            dict set f SHMID $shmid
             dict set f SHLO [expr {-$vcm}]
             dict set f SHHI [expr {[spec::param $s vdd] - $vcm}]
+            dict set f ICLO -0.4
+            dict set f ICHI 1.2
             dict set f ELIM 0.0002
+            dict set f IDROP [format %.4g [expr {0.1 * [dict get $sizes bias itail]}]]
+            dict set f TRAMP 1e-3
+            dict set f TSTEP 2e-6
+            dict set f TREF 2e-5
+            dict set f WIN 0.012
+            dict set f FSTEP 0.003
         }
         default { util::die "unknown bench '$b'" NOBENCH }
     }
@@ -157,12 +170,13 @@ proc opampbench::Nodesets {s elements} {
     return [join $lines \n]
 }
 
-# opampbench::write_benches s dir ?n? -- write every bench schematic into dir
-#   (beside opamp.sch and opamp.sym). Returns dict bench -> path.
-proc opampbench::write_benches {s dir {n 30}} {
+# opampbench::write_benches s sizes dir ?n? -- write every bench schematic
+#   for the design into dir (beside opamp.sch and opamp.sym). Returns dict
+#   bench -> path.
+proc opampbench::write_benches {s sizes dir {n 30}} {
     set out {}
     foreach b [benches] {
-        lassign [elements $b $s $n] e f
+        lassign [elements $b $s $sizes $n] e f
         set p [file join $dir opamp_tb-$b.sch]
         bench::write $p $e [Nodesets $s $e]\n[bench::control $b $f]
         dict set out $b $p
@@ -191,15 +205,17 @@ proc opampbench::conditions {s form} {
 #   form or the full operating range), conditions (list of {corner temp vdd},
 #   overrides form), benches (default all), n (Monte Carlo copies), seed,
 #   jobs, dut (a netlist holding .subckt opamp, e.g. the layout's extraction,
-#   simulated in place of the schematic's). Returns a list of dicts {corner temp vdd results predicted}.
+#   simulated in place of the schematic's), fresh (1: simulate even where
+#   this session's cache holds the run, see bench::run_all). Returns a list
+#   of dicts {corner temp vdd results predicted}.
 proc opampbench::run {s sizes workdir {options {}}} {
     set o [dict merge [dict create form short conditions {} benches [benches] \
-        n 30 seed 1 jobs 0 dut ""] $options]
+        n 30 seed 1 jobs 0 dut "" fresh 0] $options]
     set bl [dict get $o benches]
     set xdir [file join $workdir xschem]
     opamp7t::schematic $sizes $xdir
     xschem::symdir [file normalize $xdir]
-    set schs [write_benches $s $xdir [dict get $o n]]
+    set schs [write_benches $s $sizes $xdir [dict get $o n]]
     set nets {}
     foreach b $bl {
         dict set nets $b [xschem::netlist [dict get $schs $b] [file join $workdir netlist] "" $xdir]
@@ -216,7 +232,8 @@ proc opampbench::run {s sizes workdir {options {}}} {
             set lib [expr {$b eq "mc" ? "${corner}_mm" : $corner}]
             set name [RunName $b $c]
             set r [dict create name $name netlist [dict get $nets $b] \
-                dir [file join $workdir run $name] corner $lib temp $temp params $params]
+                dir [file join $workdir run $name] corner $lib temp $temp params $params \
+                fresh [dict get $o fresh]]
             if {$b eq "mc"} { dict set r seed [dict get $o seed] }
             if {$seed ne ""} { dict set r seed $seed }
             lappend runs $r
@@ -227,7 +244,7 @@ proc opampbench::run {s sizes workdir {options {}}} {
     foreach r $runs {
         if {[string match dc_* [dict get $r name]]} {
             dict set res [dict get $r name] [DcLimits [dict get $r dir] \
-                [dict get $res [dict get $r name] elim] [dict get $sizes bias itail]]
+                [dict get $res [dict get $r name]]]
         }
     }
     set out {}
@@ -310,32 +327,56 @@ proc opampbench::SwapDut {netlist dut} {
     util::write_atomic $netlist $n
 }
 
-# opampbench::DcLimits dir elim itail -- swing and input range from the DC
-#   bench's sweeps: the first point (going out from the middle) where the
-#   input error has moved elim, or the supply current of the input sweep's
-#   amplifier has fallen by 10 % of the tail current itail (all else in it
-#   holds still, so that is the tail leaving saturation); the
-#   sweep's end when that never happens.
-proc opampbench::DcLimits {dir elim itail} {
-    set d {}
-    foreach {key file rule} {swing_lo_v sw_lo e swing_hi_v sw_hi e
-                             icmr_lo_v ic_lo e icmr_hi_v ic_hi i} {
-        # wrdata columns: scale x scale y
-        set rows [lut::ReadColumns [file join $dir $file.dat] 4]
-        set y0 [lindex $rows 0 3]
-        # The limit must hold at two points running: a lone point where the
-        # DC sweep jumped to a false solution and back is not a limit.
-        set hit ""
-        set prev ""
-        foreach r [lrange $rows 1 end] {
-            lassign $r - x - y
-            set out [expr {($rule eq "e" && abs($y - $y0) >= $elim) ||
-                           ($rule eq "i" && $y <= $y0 - 0.1 * $itail)}]
-            if {$out && $prev ne ""} { set hit $prev; break }
-            set prev [expr {$out ? $x : ""}]
+# opampbench::DcLimits dir results -- swing and input range from the DC
+#   bench's windows (benches/dc.ctl). Each window is a DC sweep going out
+#   from the middle across one crossing: the input error has moved elim from
+#   its value at the middle (ref_sw, ref_ic), or the supply current of the
+#   input sweep's amplifier has fallen by idrop, 10 % of the tail current,
+#   from its value at the middle (ref_it): all else in that amplifier holds
+#   still, so that is the tail leaving saturation. The limit is where the
+#   criterion is crossed, interpolated between the last point inside and
+#   the first outside; it must hold at two points running (a lone point
+#   where the sweep jumped to a false solution and back is not a limit).
+#   A window that reaches the sweep's end without a crossing gives the end
+#   (the rail); a window that starts past the criterion or ends before it
+#   is an error: the ramp's bracket missed.
+proc opampbench::DcLimits {dir results} {
+    set d $results
+    foreach {key file rule ref end} {
+        swing_lo_v sw_lo e ref_sw end_sw_lo  swing_hi_v sw_hi e ref_sw end_sw_hi
+        icmr_lo_v  ic_lo e ref_ic end_ic_lo  icmr_hi_v  ic_hi i ref_it end_ic_hi
+    } {
+        set y0 [dict get $results $ref]
+        set lim [dict get $results [expr {$rule eq "e" ? "elim" : "idrop"}]]
+        # wrdata columns: sweep value, x, sweep value, measure. dist >= 0 is
+        # outside the limit.
+        set pts {}
+        foreach r [lut::ReadColumns [file join $dir $file.dat] 4] {
+            lassign $r sw x - y
+            set dist [expr {$rule eq "e" ? abs($y - $y0) - $lim : ($y0 - $y) - $lim}]
+            lappend pts [list $sw $x $dist]
         }
-        # Not reached: the criterion holds to the end of the sweep (the rail).
-        if {$hit eq ""} { set hit [lindex $rows end 1] }
+        set path [file join $dir $file.dat]
+        if {[lindex $pts 0 2] >= 0} {
+            util::die "$path: the DC window starts past the $key criterion (the ramp's bracket missed)" NGSPICE
+        }
+        set hit ""
+        for {set k 1} {$k < [llength $pts] - 1} {incr k} {
+            if {[lindex $pts $k 2] >= 0 && [lindex $pts $k+1 2] >= 0} {
+                lassign [lindex $pts $k-1] - xa da
+                lassign [lindex $pts $k] - xb db
+                set hit [expr {$xa + ($xb - $xa) * (-$da) / ($db - $da)}]
+                break
+            }
+        }
+        if {$hit eq ""} {
+            lassign [lindex $pts end] sw x
+            if {abs($sw - [dict get $results $end]) > 1e-6} {
+                util::die "$path: no $key crossing in the DC window, which stops short of the sweep's end (the ramp's bracket missed)" NGSPICE
+            }
+            # Not reached: the criterion holds to the end of the sweep (the rail).
+            set hit $x
+        }
         dict set d $key $hit
     }
     return $d

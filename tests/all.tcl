@@ -1,6 +1,13 @@
 # all.tcl -- run every tests/*.test in its own tclsh and total the results.
-# Ends with 'N passed, N failed'; exits 1 if any test failed or a file crashed.
+# Prints each file's wall time and the whole run's (with the cores it had),
+# writes them to build/tests/times.txt (make bench shows them), and ends
+# with 'N passed, N failed'; exits 1 if any test failed or a file crashed.
+#
+# The run's simulations share one cache (build/tests/cache, emptied here
+# first): a bench run that two tests need is simulated once (see
+# bench::run_all). A test that needs a fresh run asks for it.
 set dir [file dirname [file normalize [info script]]]
+set top [file dirname $dir]
 set files [lsort [glob -directory $dir *.test]]
 if {[llength $argv]} {
     set keep {}
@@ -9,11 +16,20 @@ if {[llength $argv]} {
     }
     set files [lsort -unique $keep]
 }
+set cache [file join $top build tests cache]
+file delete -force $cache
+file mkdir $cache
+set env(ADPOLE_CACHE) $cache
+if {[catch {exec nproc} cores]} { set cores ? }
+
+set t00 [clock milliseconds]
 set passed 0; set failed 0; set crashed {}
+set times {}
 foreach f $files {
     puts "==== [file tail $f]"
     flush stdout
-    set ch [open |[list tclsh $f 2>@1] r]
+    set t0 [clock milliseconds]
+    set ch [open |[list [info nameofexecutable] $f 2>@1] r]
     set seen 0
     while {[gets $ch line] >= 0} {
         puts $line
@@ -25,7 +41,14 @@ foreach f $files {
     if {[catch {close $ch}] || !$seen} {
         if {!$seen} { lappend crashed [file tail $f]; incr failed }
     }
+    lappend times [format "%-16s %7.1f min" [file tail $f] [expr {([clock milliseconds] - $t0) / 60000.0}]]
 }
+lappend times [format "%-16s %7.1f min on %s cores" total [expr {([clock milliseconds] - $t00) / 60000.0}] $cores]
+set tf [file join $top build tests times.txt]
+set f [open $tf.tmp w]; puts $f [join $times \n]; close $f
+file rename -force $tf.tmp $tf
+puts "==== times"
+foreach line $times { puts $line }
 if {[llength $crashed]} { puts "crashed (counted as one failure each): $crashed" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

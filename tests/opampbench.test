@@ -136,4 +136,81 @@ test process-stats {the process statistics count the samples past a limit} -body
     list [dict get $g n] [dict get $g fails] [dict get $g mean] [format %.3f [dict get $g sigma]] [dict get $g min]
 } -result {3 1 21.0 2.000 19.0}
 
+# ---------------------------------------------------------------- DC bench
+# The DC bench brackets each crossing with a ramp and measures it in a DC
+# window; the limits are read from the window (opampbench::DcLimits). The
+# checks below plant faults in copies of the tt run's real output.
+set dcdir [file join $::top build tests bench-short run dc_tt_27_1.8]
+set dcres [bench::read_results [file join $dcdir results.txt]]
+
+# dccopy name edit -- a copy of the tt DC run, with sw_lo.dat's rows
+#   filtered by the command edit (given the list of rows; returns rows).
+proc dccopy {name edit} {
+    set d [testdir dc-$name]
+    foreach f [glob -directory $::dcdir *.dat results.txt] { file copy $f $d }
+    set rows [lut::ReadColumns [file join $d sw_lo.dat] 4]
+    set f [open [file join $d sw_lo.dat] w]
+    foreach r [{*}$edit $rows] { puts $f $r }
+    close $f
+    return $d
+}
+# The index of the first row of sw_lo.dat outside the swing criterion.
+proc firstout {rows} {
+    set y0 [dict get $::dcres ref_sw]
+    set k 0
+    foreach r $rows {
+        if {abs([lindex $r 3] - $y0) >= [dict get $::dcres elim]} { return $k }
+        incr k
+    }
+    error "no row outside"
+}
+
+proc DcLimitsAt {d} { opampbench::DcLimits $d $::dcres }
+
+test dc-window-crossing {swing_lo lies between the window's last point inside and first outside} -body {
+    set rows [lut::ReadColumns [file join $dcdir sw_lo.dat] 4]
+    set k [firstout $rows]
+    set lo [dict get [DcLimitsAt $dcdir] swing_lo_v]
+    list [expr {$k >= 1}] [expr {$lo <= [lindex $rows $k-1 1] && $lo >= [lindex $rows $k 1]}]
+} -result {1 1}
+
+test dc-window-late {a window that starts past the criterion is an error, not a figure} -body {
+    set d [dccopy late {apply {rows { lrange $rows [firstout $rows] end }}}]
+    list [catch {DcLimitsAt $d} m] $m
+} -match glob -result {1 {*sw_lo.dat: the DC window starts past the swing_lo_v criterion*}}
+
+test dc-window-short {a window that ends before the crossing, short of the rail, is an error} -body {
+    set d [dccopy short {apply {rows { lrange $rows 0 [firstout $rows]-1 }}}]
+    list [catch {DcLimitsAt $d} m] $m
+} -match glob -result {1 {*sw_lo.dat: no swing_lo_v crossing in the DC window, which stops short of the sweep's end*}}
+
+test dc-window-rail {a window that reaches the sweep's end without a crossing gives the rail} -body {
+    set d [dccopy rail {apply {rows { lrange $rows 0 [firstout $rows]-1 }}}]
+    # The window's last point is the sweep's end.
+    set r [dict replace $::dcres end_sw_lo [lindex [lut::ReadColumns [file join $d sw_lo.dat] 4] end 0]]
+    set v [dict get [opampbench::DcLimits $d $r] swing_lo_v]
+    expr {$v == [lindex [lut::ReadColumns [file join $d sw_lo.dat] 4] end 1]}
+} -result 1
+
+# ---------------------------------------------------------------- cache
+test cache-reuse {a run made earlier in the session is taken from the cache; fresh and a changed deck simulate} -body {
+    set keep [expr {[info exists ::env(ADPOLE_CACHE)] ? $::env(ADPOLE_CACHE) : ""}]
+    set ::env(ADPOLE_CACHE) [testdir cache-own]
+    set o {conditions {{tt 27 1.8}} benches cmrr}
+    set logs {}
+    set res {}
+    set half $design
+    dict set half devices M6 w [expr {0.5 * [dict get $design devices M6 w]}]
+    foreach {name opts sizes} [list a $o $design b $o $design \
+            c [dict merge $o {fresh 1}] $design d $o $half] {
+        set d [testdir cache-$name]
+        set r [opampbench::run $s $sizes $d $opts]
+        lappend logs [file exists [file join $d run cmrr_tt_27_1.8 cmrr_tt_27_1.8.log]]
+        lappend res [dict get [lindex $r 0] results cmrr cmrr_db]
+    }
+    set ::env(ADPOLE_CACHE) $keep
+    list $logs [expr {[lindex $res 0] == [lindex $res 1] && [lindex $res 0] == [lindex $res 2]}] \
+        [expr {[lindex $res 3] != [lindex $res 0]}]
+} -result {{1 0 1 1} 1 1}
+
 cleanupTests

@@ -26,10 +26,10 @@ C {lab_pin.sym} 900 0 0 0 {name=l_xout_2 sig_type=std_logic lab=out_o}
 C {lab_pin.sym} 800 -80 0 0 {name=l_xout_3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 80 0 0 {name=l_xout_4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 80 0 0 {name=l_xout_5 sig_type=std_logic lab=ibo}
-C {vsource.sym} 960 0 0 0 {name=vsh value="dc 0.5"}
+C {vsource.sym} 960 0 0 0 {name=vsh value="dc 0.5 pwl(0 0.5 1 0.5)"}
 C {lab_pin.sym} 960 -30 0 0 {name=l_vsh_0 sig_type=std_logic lab=out_o}
 C {lab_pin.sym} 960 30 0 0 {name=l_vsh_1 sig_type=std_logic lab=inn_o}
-C {vsource.sym} 1120 0 0 0 {name=vin2 value="dc \{vcm\}"}
+C {vsource.sym} 1120 0 0 0 {name=vin2 value="dc \{vcm\} pwl(0 \{vcm\} 1 \{vcm\})"}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_vin2_0 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 1120 30 0 0 {name=l_vin2_1 sig_type=std_logic lab=0}
 C {vsource.sym} 1280 0 0 0 {name=v09 value="dc 0.9"}
@@ -62,27 +62,111 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * xin: inn = v(in2) + v(out) - 0.9, so v(out) stays at 0.9 V while vin2
 * walks the input common mode. The range ends below where the input
 * error has moved 0.0002 V from its value at vcm, above where xin's own
-* supply current (vvddi) has fallen by 10 % of the tail current: M7 and M6
-* hold still (out_i stays at 0.9 V), so that is the tail leaving saturation.
+* supply current (vvddi) has fallen by 7e-06 A (10 % of the tail
+* current): M7 and M6 hold still (out_i stays at 0.9 V), so that is the tail
+* leaving saturation.
 * No device is probed by name, so the extracted netlist runs the same bench.
-* Each sweep starts in the middle and goes out; the sweeps are written to
-* sw_lo.dat, sw_hi.dat, ic_lo.dat, ic_hi.dat (x, measure) and the tool
-* finds the first crossing (ngspice's meas misreads descending sweeps).
+*
+* Speed. The kit needs ngspice's HSPICE compatibility (ngbehavior=hsa),
+* and in that mode a DC sweep solves every point from scratch (a full
+* operating point: junction initialisation, then gmin stepping, some 380
+* Newton iterations here) instead of starting from the previous point. Each
+* point costs as much as an 'op', and in proportion to the number of
+* devices: the extraction has one device per finger (86 against 12), hence
+* its sweeps ran six times longer. So the bench brackets each crossing
+* with a transient ramp, where every time point starts from the last one,
+* and measures it with a DC sweep only over a window around the bracket:
+*   1. quasi-static ramps of vsh and vin2 over 1e-3 s, down then up
+*      (both amplifiers at once; they are separate circuits). The loop
+*      follows a ramp with an error of slope / (2 pi GB), a few uV, nearly
+*      constant, so the reference is taken at 2e-5 s, once the ramp is
+*      under way. A ramp that never crosses puts its window at the end.
+*   2. DC: the reference at the middle (op), then a sweep of 0.003 V steps
+*      from 0.012 V inside each bracket to 0.012 V beyond it (clipped at
+*      the sweep's end). The tool finds the crossing in these sweeps
+*      (ngspice's meas misreads descending sweeps); a crossing outside a
+*      window is an error, not a figure.
+* Tolerances of the DC pass, from the 0.2 mV criterion: reltol 1e-6 puts
+* each input node within 0.4 uV (0.2 % of it), vntol 1e-9 V is far below,
+* abstol 1e-12 A is 1e-7 of the supply-current step. The ramps only bracket
+* and run at reltol 1e-4.
 .control
-option reltol=1e-6 vntol=1e-12 abstol=1e-15
-dc vsh 0.5 -0.4 -0.005
-let verr = v(inp) - v(inn_o)
-wrdata sw_lo.dat v(out_o) verr
-dc vsh 0.5 1.4 0.005
-let verr = v(inp) - v(inn_o)
-wrdata sw_hi.dat v(out_o) verr
-dc vin2 0.4 -0.4 -0.005
+option reltol=1e-4
+* ---- pass 1: ramps down (swing low, input range low)
+alter @vsh[pwl] = [ 0 0.5 1e-3 -0.4 ]
+alter @vin2[pwl] = [ 0 0.4 1e-3 -0.4 ]
+tran 2e-6 1e-3
+let eo = v(inp) - v(inn_o)
+let ei = v(in2) - v(inn_i)
+meas tran eo0 find eo at=2e-5
+meas tran ei0 find ei at=2e-5
+let deo = abs(eo - eo0)
+let dei = abs(ei - ei0)
+let t1 = 1e-3
+let t2 = 1e-3
+meas tran t1 when deo=0.0002 cross=1
+meas tran t2 when dei=0.0002 cross=1
+let c1 = 0.5 + (-0.4 - 0.5) * t1 / 1e-3
+let c2 = 0.4 + (-0.4 - 0.4) * t2 / 1e-3
+let a1 = min(c1 + 0.012, 0.5)
+let b1 = max(c1 - 0.012, -0.4)
+let a2 = min(c2 + 0.012, 0.4)
+let b2 = max(c2 - 0.012, -0.4)
+set sw_lo_a = $&a1
+set sw_lo_b = $&b1
+set ic_lo_a = $&a2
+set ic_lo_b = $&b2
+* ---- pass 1: ramps up (swing high, input range high)
+alter @vsh[pwl] = [ 0 0.5 1e-3 1.4 ]
+alter @vin2[pwl] = [ 0 0.4 1e-3 1.2 ]
+tran 2e-6 1e-3
+let eo = v(inp) - v(inn_o)
+let it = -i(vvddi)
+meas tran eo0 find eo at=2e-5
+meas tran it0 find it at=2e-5
+let deo = abs(eo - eo0)
+let dit = it0 - it
+let t1 = 1e-3
+let t2 = 1e-3
+meas tran t1 when deo=0.0002 cross=1
+meas tran t2 when dit=7e-06 cross=1
+let c1 = 0.5 + (1.4 - 0.5) * t1 / 1e-3
+let c2 = 0.4 + (1.2 - 0.4) * t2 / 1e-3
+let a1 = max(c1 - 0.012, 0.5)
+let b1 = min(c1 + 0.012, 1.4)
+let a2 = max(c2 - 0.012, 0.4)
+let b2 = min(c2 + 0.012, 1.2)
+set sw_hi_a = $&a1
+set sw_hi_b = $&b1
+set ic_hi_a = $&a2
+set ic_hi_b = $&b2
+* ---- pass 2: DC at the middle, then the four windows
+option reltol=1e-6 vntol=1e-9 abstol=1e-12
+op
+let eo = v(inp) - v(inn_o)
+let ei = v(in2) - v(inn_i)
+let it = -i(vvddi)
+echo ref_sw $&eo > results.txt
+echo ref_ic $&ei >> results.txt
+echo ref_it $&it >> results.txt
+echo elim 0.0002 >> results.txt
+echo idrop 7e-06 >> results.txt
+echo end_sw_lo -0.4 >> results.txt
+echo end_sw_hi 1.4 >> results.txt
+echo end_ic_lo -0.4 >> results.txt
+echo end_ic_hi 1.2 >> results.txt
+dc vsh $sw_lo_a $sw_lo_b -0.003
+let eo = v(inp) - v(inn_o)
+wrdata sw_lo.dat v(out_o) eo
+dc vsh $sw_hi_a $sw_hi_b 0.003
+let eo = v(inp) - v(inn_o)
+wrdata sw_hi.dat v(out_o) eo
+dc vin2 $ic_lo_a $ic_lo_b -0.003
 let ei = v(in2) - v(inn_i)
 wrdata ic_lo.dat v(in2) ei
-dc vin2 0.4 1.2 0.005
+dc vin2 $ic_hi_a $ic_hi_b 0.003
 let it = -i(vvddi)
 wrdata ic_hi.dat v(in2) it
-echo elim 0.0002 > results.txt
 echo adpole_done > done.flag
 .endc
 "}

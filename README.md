@@ -13,8 +13,11 @@ around it. The brief is `../shared/reference/mission.md`.
     make          # set-up, then the main job: tables, plots, op amp sizes, views, benches over the full range, layout sign-off; the brown-out monitor
     make test     # set-up, then every test; ends with 'N passed, N failed'
 
-Also `make mc` (long Monte Carlo), `make bench` (speed benchmarks) and
-`make clean`. Both commands install what a fresh Debian 13 `chip` machine
+Also `make mc` (long Monte Carlo), `make bench` (speed benchmarks: each
+op amp bench per condition on the schematic and the extraction, the tables,
+sizing, layout, and each test file's time from the last `make test`) and
+`make clean`. `make test` prints each test file's time and the total with
+the core count before its last line. Both commands install what a fresh Debian 13 `chip` machine
 lacks (Debian packages: `gnuplot-nox`) and stop with one line naming a
 missing tool (ngspice, magic, netgen, xschem, klayout, tclsh) or a missing
 `$PDK_ROOT/sky130A`.
@@ -154,7 +157,30 @@ kit's xschemrc, so the block the benches simulate is the schematic's netlist.
 | psrr, cmrr | unity-gain follower, AC on one supply at a time / on inp and in series with inn; at 1 kHz |
 | step | 0.5 V output step, inverting gain -1 (inputs at vcm): slew (20-80 %), 0.1 % settling, overshoot |
 | mc | offset: N copies of the follower in one netlist on the mismatch library (fixed seed); 30 in CI, 500 with `make mc` |
-| dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (error moves 0.2 mV below, tail current falls 10 % above) |
+| dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (error moves 0.2 mV below, tail current falls 10 % above): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over +-12 mV around it in 3 mV steps and interpolated |
+
+Why the DC bench ramps first: the kit needs ngspice's HSPICE compatibility
+(`ngbehavior=hsa`), and in that mode ngspice solves every point of a DC
+sweep from scratch (a full operating point, about 380 Newton iterations
+here) instead of from the previous point. A 5 mV sweep of 680 points took
+35 s per condition on the schematic and 216 s on the extraction (one device
+per finger: 86 against 12); the ramp and the windows take 6 s and 18 s, and
+the four figures moved by at most 4.6 mV (they were the first 5 mV step past
+the criterion, now the interpolated crossing).
+
+Each ngspice runs one OpenMP thread (`set num_threads=1` in the
+`.spiceinit` the tool writes beside every deck). The tool runs one ngspice
+per core; with ngspice's default of a thread per core, two processes on two
+cores spun at every device-load barrier waiting for each other and ran 25
+times slower (164 s against 6 s for one bench), which is most of what a
+2-core CI spent.
+
+Within one `make` or `make test` run, a bench run whose deck, corner file,
+models and ngspice match one already made is taken from that run's cache
+(`$ADPOLE_CACHE`; `make` and `tests/all.tcl` set and empty it) instead of
+being simulated again; the bench prints how many runs it took from there.
+Ad-hoc commands always simulate; a test that needs a fresh run passes
+`fresh 1`.
 
 `adpole bench opamp` runs every bench at each condition in parallel, writes
 `reports/opamp/figures.csv` (figure, corner, temperature, vdd, brief figure,
