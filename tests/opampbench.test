@@ -192,6 +192,14 @@ test dc-window-rail {a window that reaches the sweep's end without a crossing gi
     expr {$v == [lindex [lut::ReadColumns [file join $d sw_lo.dat] 4] end 1]}
 } -result 1
 
+test spiceinit-one-thread {each run's .spiceinit keeps the kit's compatibility mode and asks one OpenMP thread} -body {
+    set d [testdir spiceinit]
+    ngspice::prepare "* empty\n.end\n" $d
+    set f [open [file join $d .spiceinit]]
+    set text [read $f]; close $f
+    list [regexp -line {^set ngbehavior=hsa} $text] [regexp -line {^set num_threads=1$} $text]
+} -result {1 1}
+
 # ---------------------------------------------------------------- cache
 test cache-reuse {a run made earlier in the session is taken from the cache; fresh and a changed deck simulate} -body {
     set keep [expr {[info exists ::env(ADPOLE_CACHE)] ? $::env(ADPOLE_CACHE) : ""}]
