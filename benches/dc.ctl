@@ -22,29 +22,32 @@
 * with a transient ramp, where every time point starts from the last one,
 * and measures it with a DC sweep only over a window around the bracket:
 *   1. quasi-static ramps of vsh and vin2 over @TRAMP@ s, down then up
-*      (both amplifiers at once; they are separate circuits). The loop
-*      follows a ramp with an error of slope / (2 pi GB), a few uV, nearly
-*      constant, so the reference is taken at @TREF@ s, once the ramp is
-*      under way. A ramp that never crosses puts its window at the end.
+*      (both amplifiers at once; they are separate circuits), each measure
+*      held against its value at the start (the operating point at the
+*      middle, as in the DC pass). The loop follows a ramp with an error of
+*      slope / (2 pi GB), some 6 uV against the 200 uV criterion, which
+*      moves a crossing by well under a millivolt where the error grows
+*      fast. A ramp that never crosses puts its window at the end.
 *   2. DC: the reference at the middle (op), then a sweep of @FSTEP@ V steps
 *      from @WIN@ V inside each bracket to @WIN@ V beyond it (clipped at
 *      the sweep's end). The tool finds the crossing in these sweeps
 *      (ngspice's meas misreads descending sweeps); a crossing outside a
 *      window is an error, not a figure.
-* Tolerances of the DC pass, from the 0.2 mV criterion: reltol 1e-6 puts
-* each input node within 0.4 uV (0.2 % of it), vntol 1e-9 V is far below,
-* abstol 1e-12 A is 1e-7 of the supply-current step. The ramps only bracket
-* and run at reltol 1e-4.
+* Tolerances, from the 0.2 mV criterion: reltol 1e-6 puts each input node
+* within 0.4 uV (0.2 % of it), vntol 1e-9 V is far below, abstol 1e-12 A
+* is 1e-7 of the supply-current step. The ramps run at the same tolerances
+* (10 % more iterations than at reltol 1e-4): at 1e-4 their starting point
+* was 13 uV off the DC one (ss 125 C 1.62 V), which moved a bracket 13 mV.
 .control
-option reltol=1e-4
+option reltol=1e-6 vntol=1e-9 abstol=1e-12
 * ---- pass 1: ramps down (swing low, input range low)
 alter @vsh[pwl] = [ 0 @SHMID@ @TRAMP@ @SHLO@ ]
 alter @vin2[pwl] = [ 0 @VCM@ @TRAMP@ @ICLO@ ]
 tran @TSTEP@ @TRAMP@
 let eo = v(inp) - v(inn_o)
 let ei = v(in2) - v(inn_i)
-meas tran eo0 find eo at=@TREF@
-meas tran ei0 find ei at=@TREF@
+meas tran eo0 find eo at=0
+meas tran ei0 find ei at=0
 let deo = abs(eo - eo0)
 let dei = abs(ei - ei0)
 let t1 = @TRAMP@
@@ -67,8 +70,8 @@ alter @vin2[pwl] = [ 0 @VCM@ @TRAMP@ @ICHI@ ]
 tran @TSTEP@ @TRAMP@
 let eo = v(inp) - v(inn_o)
 let it = -i(vvddi)
-meas tran eo0 find eo at=@TREF@
-meas tran it0 find it at=@TREF@
+meas tran eo0 find eo at=0
+meas tran it0 find it at=0
 let deo = abs(eo - eo0)
 let dit = it0 - it
 let t1 = @TRAMP@
@@ -86,7 +89,6 @@ set sw_hi_b = $&b1
 set ic_hi_a = $&a2
 set ic_hi_b = $&b2
 * ---- pass 2: DC at the middle, then the four windows
-option reltol=1e-6 vntol=1e-9 abstol=1e-12
 op
 let eo = v(inp) - v(inn_o)
 let ei = v(in2) - v(inn_i)

@@ -142,7 +142,6 @@ proc opampbench::elements {b s sizes {n 30}} {
             dict set f IDROP [format %.4g [expr {0.1 * [dict get $sizes bias itail]}]]
             dict set f TRAMP 1e-3
             dict set f TSTEP 2e-6
-            dict set f TREF 2e-5
             dict set f WIN 0.012
             dict set f FSTEP 0.003
         }
