@@ -1,13 +1,13 @@
 # bench/lut.tcl -- wall time of the full characterization, and of the naive
 # way (one ngspice process per device and length) measured on a sample in the
-# same run and scaled to the full grid. Works in build/bench/ (tables there are
+# same run and scaled to the full grid. Works in build/bench/lut/ (tables there are
 # always rebuilt; the project's own tables are not touched).
 set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top tcl]
 package require adpole
 
 set jobs [util::nproc]
-set env(ADPOLE_BUILD) [file join $top build bench]
+set env(ADPOLE_BUILD) [file join $top build bench lut]
 file delete -force $env(ADPOLE_BUILD)
 set corners [tech::corners]
 set temps [tech::temps]
