@@ -135,7 +135,11 @@ proc opampbench::elements {b s sizes {n 30}} {
             # +-12 mV in 3 mV steps measure them (benches/dc.ctl).
             dict set f SHMID $shmid
             dict set f SHLO [expr {-$vcm}]
-            dict set f SHHI [expr {[spec::param $s vdd] - $vcm}]
+            # Up to the highest supply of the spec's conditions: the swing's
+            # sweep must pass the top rail at every supply, or it would stop
+            # before the amplifier does (at 1.98 V it stopped at 1.8 V).
+            set vmax [tcl::mathfunc::max {*}[dict get $s operating vdd] {*}[dict get $s short vdd]]
+            dict set f SHHI [expr {$vmax - $vcm}]
             dict set f ICLO -0.4
             dict set f ICHI 1.2
             dict set f ELIM 0.0002
@@ -336,9 +340,10 @@ proc opampbench::SwapDut {netlist dut} {
 #   criterion is crossed, interpolated between the last point inside and
 #   the first outside; it must hold at two points running (a lone point
 #   where the sweep jumped to a false solution and back is not a limit).
-#   A window that reaches the sweep's end without a crossing gives the end
-#   (the rail); a window that starts past the criterion or ends before it
-#   is an error: the ramp's bracket missed.
+#   A window that reaches the sweep's end without a crossing gives "no
+#   crossing", a failed measurement (not the sweep's end as a limit); a
+#   window that starts past the criterion or ends before it is an error:
+#   the ramp's bracket missed.
 proc opampbench::DcLimits {dir results} {
     set d $results
     foreach {key file rule ref end} {
@@ -373,8 +378,8 @@ proc opampbench::DcLimits {dir results} {
             if {abs($sw - [dict get $results $end]) > 1e-6} {
                 util::die "$path: no $key crossing in the DC window, which stops short of the sweep's end (the ramp's bracket missed)" NGSPICE
             }
-            # Not reached: the criterion holds to the end of the sweep (the rail).
-            set hit $x
+            # Not reached: the sweep ended first. No figure.
+            set hit "no crossing"
         }
         dict set d $key $hit
     }
@@ -394,6 +399,8 @@ proc opampbench::measured {results row} {
         settle { set v [expr {max([dict get $r settle_rise_s], [dict get $r settle_fall_s])}] }
         default { set v [dict get $r $key] }
     }
+    # A failed measurement ("no crossing") is passed on as it is.
+    if {![string is double -strict $v]} { return $v }
     return [expr {$v * $scale}]
 }
 
@@ -413,7 +420,7 @@ proc opampbench::check {s runs {measure opampbench::measured}} {
             if {$m eq ""} {
                 set margin ""; set pass pending
             } else {
-                set margin [spec::margin $rd $m]
+                set margin [expr {[string is double -strict $m] ? [spec::margin $rd $m] : ""}]
                 set pass [expr {[spec::pass $rd $m] ? "pass" : "FAIL"}]
                 if {$pass eq "FAIL" && ![spec::guaranteed $s $run]} { set pass beyond }
             }

@@ -184,13 +184,20 @@ test dc-window-short {a window that ends before the crossing, short of the rail,
     list [catch {DcLimitsAt $d} m] $m
 } -match glob -result {1 {*sw_lo.dat: no swing_lo_v crossing in the DC window, which stops short of the sweep's end*}}
 
-test dc-window-rail {a window that reaches the sweep's end without a crossing gives the rail} -body {
+test dc-window-rail {a window that reaches the sweep's end without a crossing is a failed measurement, not a limit} -body {
     set d [dccopy rail {apply {rows { lrange $rows 0 [firstout $rows]-1 }}}]
     # The window's last point is the sweep's end.
     set r [dict replace $::dcres end_sw_lo [lindex [lut::ReadColumns [file join $d sw_lo.dat] 4] end 0]]
-    set v [dict get [opampbench::DcLimits $d $r] swing_lo_v]
-    expr {$v == [lindex [lut::ReadColumns [file join $d sw_lo.dat] 4] end 1]}
-} -result 1
+    set lim [opampbench::DcLimits $d $r]
+    set v [dict get $lim swing_lo_v]
+    set pred {}
+    foreach row [dict get $::s rows] { dict set pred $row "" }
+    set run [dict create corner tt temp 27 vdd 1.8 predicted $pred results [dict create dc $lim]]
+    foreach c [opampbench::check $::s [list $run]] {
+        if {[dict get $c row] eq "swing_lo"} { set pass [dict get $c pass] }
+    }
+    list $v $pass
+} -result {{no crossing} FAIL}
 
 test spiceinit-one-thread {each run's .spiceinit keeps the kit's compatibility mode and asks one OpenMP thread} -body {
     set d [testdir spiceinit]

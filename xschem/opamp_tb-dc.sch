@@ -120,7 +120,7 @@ set sw_lo_b = $&b1
 set ic_lo_a = $&a2
 set ic_lo_b = $&b2
 * ---- pass 1: ramps up (swing high, input range high)
-alter @vsh[pwl] = [ 0 0.5 1e-3 1.4 ]
+alter @vsh[pwl] = [ 0 0.5 1e-3 1.58 ]
 alter @vin2[pwl] = [ 0 0.4 1e-3 1.2 ]
 tran 2e-6 1e-3
 let eo = v(inp) - v(inn_o)
@@ -133,10 +133,10 @@ let t1 = 1e-3
 let t2 = 1e-3
 meas tran t1 when deo=0.0002 cross=1
 meas tran t2 when dit=7e-06 cross=1
-let c1 = 0.5 + (1.4 - 0.5) * t1 / 1e-3
+let c1 = 0.5 + (1.58 - 0.5) * t1 / 1e-3
 let c2 = 0.4 + (1.2 - 0.4) * t2 / 1e-3
 let a1 = max(c1 - 0.012, 0.5)
-let b1 = min(c1 + 0.012, 1.4)
+let b1 = min(c1 + 0.012, 1.58)
 let a2 = max(c2 - 0.012, 0.4)
 let b2 = min(c2 + 0.012, 1.2)
 set sw_hi_a = $&a1
@@ -154,7 +154,7 @@ echo ref_it $&it >> results.txt
 echo elim 0.0002 >> results.txt
 echo idrop 7e-06 >> results.txt
 echo end_sw_lo -0.4 >> results.txt
-echo end_sw_hi 1.4 >> results.txt
+echo end_sw_hi 1.58 >> results.txt
 echo end_ic_lo -0.4 >> results.txt
 echo end_ic_hi 1.2 >> results.txt
 dc vsh $sw_lo_a $sw_lo_b -0.003
