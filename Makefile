@@ -49,19 +49,21 @@ tables: deps
 	$(ADPOLE) characterize
 
 plots: tables
-	$(ADPOLE) plot-lut
+	$(ADPOLE) plot-lut --out reports/lut
 
+# Only these targets write the committed views and reports (xschem/,
+# reports/, design/); the commands alone write under build/.
 # Sizes of the op amp; the committed design/opamp/sizes.tcl is rewritten.
 size: tables
 	$(ADPOLE) size spec/opamp.spec --design
 
 # xschem views of the design and the benches (committed small views).
 schematic: size
-	$(ADPOLE) schematic
+	$(ADPOLE) schematic opamp --dir xschem
 
 # Every bench over the full operating range: reports/opamp/datasheet.md.
 sim: schematic
-	$(ADPOLE) bench opamp --form full
+	$(ADPOLE) bench opamp --form full --out reports/opamp
 
 # The layout in Magic (build/opamp/layout/), then its sign-off: DRC (Magic
 # and KLayout), LVS, the layout check, extraction and the benches on the
@@ -71,14 +73,14 @@ layout: schematic
 	$(ADPOLE) layout opamp
 
 signoff: schematic
-	$(ADPOLE) signoff opamp
+	$(ADPOLE) signoff opamp --out reports/opamp
 
 # The brown-out monitor: sizes (design/bod/sizes.tcl), xschem views and
 # every bench over the full range: reports/bod/datasheet.md.
 bod: tables
 	$(ADPOLE) size spec/bod.spec --design
-	$(ADPOLE) schematic bod
-	$(ADPOLE) bench bod --form full
+	$(ADPOLE) schematic bod --dir xschem
+	$(ADPOLE) bench bod --form full --out reports/bod
 
 test: deps
 	tclsh tests/all.tcl

@@ -13,22 +13,24 @@ namespace eval cli {
   size [SPEC] [--design]
         size the block of a spec (spec/opamp.spec, spec/bod.spec); writes
         build/<block>/sizes.tcl (and design/<block>/sizes.tcl with --design)
-  schematic [opamp|bod] [--sizes design/<block>/sizes.tcl] [--dir xschem]
+  schematic [opamp|bod] [--sizes design/<block>/sizes.tcl] [--dir build/<block>/xschem]
         write <block>.sch, <block>.sym and the benches <block>_tb-*.sch
-  bench opamp [--form short|full] [--sizes FILE] [--mc 30] [--process 0] [--seed 1] [--out reports/opamp]
+        ('make schematic' writes the committed views: --dir xschem)
+  bench opamp [--form short|full] [--sizes FILE] [--mc 30] [--process 0] [--seed 1] [--out build/opamp/report]
         run every bench over the corners; figures.csv, datasheet.md, plots;
         --process N adds N process Monte Carlo samples (kit's mc library):
-        process.md; exits 1 if a row fails
-  bench bod [--form short|full] [--sizes FILE] [--mc 30] [--out reports/bod]
+        process.md; exits 1 if a row fails. Reports go under build/ unless
+        --out says otherwise ('make sim' writes reports/opamp)
+  bench bod [--form short|full] [--sizes FILE] [--mc 30] [--out build/bod/report]
         the brown-out monitor's benches; figures.csv, datasheet.md, plots
-  plot-lut [--corner tt] [--temp 27] [--vds 0.9] [--out reports/lut]
+  plot-lut [--corner tt] [--temp 27] [--vds 0.9] [--out build/lut/plots]
         PNG plots of the tables
   layout opamp [--sizes FILE] [--dir build/opamp/layout] [--noring]
         draw the op amp in Magic: opamp.mag and opamp.gds in --dir; prints the area
   check-layout [--dir build/opamp/layout]
         the pair's common centroid, dummies and guard ring on a drawn layout;
         exits 1 naming what is wrong
-  signoff opamp [--sizes FILE] [--dir build/opamp/layout] [--out reports/opamp] [--form short|full]
+  signoff opamp [--sizes FILE] [--dir build/opamp/layout] [--out build/opamp/report] [--form short|full]
         layout, Magic and KLayout DRC, LVS, layout check, extraction, and the
         benches on the extracted netlist beside the schematic's; exits 1 on
         any error}
@@ -59,6 +61,15 @@ proc cli::Number {opt name} {
     set v [dict get $opt $name]
     if {![string is double -strict $v]} {
         util::die "option --$name needs a number, got '$v'" USAGE
+    }
+    return $v
+}
+
+# cli::Count opt name least -- a whole-number option of at least least.
+proc cli::Count {opt name least} {
+    set v [dict get $opt $name]
+    if {![string is integer -strict $v] || $v < $least} {
+        util::die "option --$name needs a whole number of at least $least, got '$v'" USAGE
     }
     return $v
 }
@@ -103,7 +114,7 @@ proc cli::lut {argv} {
 
 proc cli::plot-lut {argv} {
     set opt [Options $argv [dict create corner tt temp 27 vds 0.9 \
-        out [file join [util::root] reports lut]]]
+        out [file join [util::build_dir lut] plots]]]
     foreach f [plot::lut [dict get $opt corner] [Number $opt temp] \
                    [Number $opt vds] [dict get $opt out]] {
         puts "wrote $f"
@@ -189,7 +200,7 @@ proc cli::schematic {argv} {
     if {[llength $argv] && ![string match --* [lindex $argv 0]]} { set argv [lassign $argv block] }
     if {$block ni {opamp bod}} { util::die "schematic: no block '$block' (opamp or bod)" USAGE }
     set opt [Options $argv [dict create sizes [file join [util::root] design $block sizes.tcl] \
-        dir [file join [util::root] xschem] spec [file join [util::root] spec $block.spec]]]
+        dir [util::build_dir $block xschem] spec [file join [util::root] spec $block.spec]]]
     set s [spec::read [dict get $opt spec]]
     set sizes [opamp7t::read_sizes [dict get $opt sizes]]
     set dir [dict get $opt dir]
@@ -206,7 +217,7 @@ proc cli::bench {argv} {
     if {[lindex $argv 0] eq "bod"} { return [BenchBod [lrange $argv 1 end]] }
     if {[lindex $argv 0] ne "opamp"} { util::die "bench needs a block: opamp or bod" USAGE }
     lassign [BenchRun opamp [lrange $argv 1 end] {process 0}] opt s sizes runs checks out t0
-    set np [Number $opt process]
+    set np [Count $opt process 0]
     # Plots at the nominal condition (tt, 27 C, nominal supply) when run.
     set nom [lindex $runs 0]
     foreach r $runs {
@@ -260,7 +271,9 @@ proc cli::signoff {argv} {
     set opt [Options [lrange $argv 1 end] [dict create form short mc 30 seed 1 \
         sizes [file join [util::root] design opamp sizes.tcl] \
         spec [file join [util::root] spec opamp.spec] \
-        dir [util::build_dir opamp layout] out [file join [util::root] reports opamp]]]
+        dir [util::build_dir opamp layout] out [util::build_dir opamp report]]]
+    set n [Count $opt mc 2]
+    set seed [Count $opt seed 0]
     set s [spec::read [dict get $opt spec]]
     set sizes [opamp7t::read_sizes [dict get $opt sizes]]
     set lay [layout::signoff $sizes [dict get $opt dir]]
@@ -269,7 +282,7 @@ proc cli::signoff {argv} {
     layout::png [dict get $lay gds] [file join [dict get $opt out] layout.png]
     if {![layout::clean $lay]} { util::die "layout is not clean (DRC, LVS or layout check)" SIGNOFF }
     set area [dict create layout [dict create area_mm2 [expr {[dict get $lay area_um2] * 1e-6}]]]
-    set o [dict create form [dict get $opt form] n [Number $opt mc] seed [Number $opt seed]]
+    set o [dict create form [dict get $opt form] n $n seed $seed]
     set work [util::build_dir opamp signoff]
     set t0 [clock milliseconds]
     set checks {}
@@ -313,19 +326,63 @@ proc cli::BenchRun {block argv {extra {}}} {
     set opt [Options $argv [dict merge [dict create form short mc 30 seed 1 \
         sizes [file join [util::root] design $block sizes.tcl] \
         spec [file join [util::root] spec $block.spec] \
-        out [file join [util::root] reports $block] work [util::build_dir $block bench]] $extra]]
+        out [util::build_dir $block report] work ""] $extra]]
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
+    # Every check of the options before any simulation.
+    set n [Count $opt mc 2]
+    set seed [Count $opt seed 0]
+    if {[dict exists $extra process]} { Count $opt process 0 }
     set s [spec::read [dict get $opt spec]]
     set sizes [opamp7t::read_sizes [dict get $opt sizes]]
+    set work [dict get $opt work]
+    if {$work eq ""} { set work [WorkDir $block $opt] }
+    Lock $work
+    dict set opt work $work
     set t0 [clock milliseconds]
     set ns [expr {$block eq "opamp" ? "opampbench" : "bodbench"}]
-    set runs [${ns}::run $s $sizes [dict get $opt work] [dict create \
-        form [dict get $opt form] n [Number $opt mc] seed [Number $opt seed]]]
+    set runs [${ns}::run $s $sizes $work [dict create \
+        form [dict get $opt form] n $n seed $seed]]
     set checks [${ns}::check $s $runs]
     set out [dict get $opt out]
     file mkdir $out
     report::figures_csv $checks [file join $out figures.csv]
     return [list $opt $s $sizes $runs $checks $out $t0]
+}
+
+# cli::WorkDir block opt -- the work folder of a bench run, named by a hash
+#   of what it simulates (the spec's and sizes' texts, form, copies, seed,
+#   samples): two runs of different specs or designs side by side never
+#   share one.
+proc cli::WorkDir {block opt} {
+    set parts {}
+    foreach k {spec sizes} {
+        set p [dict get $opt $k]
+        if {![file readable $p]} { util::die "$p: cannot read file" USAGE }
+        set f [open $p]; lappend parts [read $f]; close $f
+    }
+    foreach k {form mc seed process} {
+        if {[dict exists $opt $k]} { lappend parts $k=[dict get $opt $k] }
+    }
+    return [util::build_dir $block bench [string range [util::hash_string $parts] 0 11]]
+}
+
+# cli::Lock dir -- hold dir for this process until it exits: a second run
+#   of the same spec, sizes and form while the first is running is refused
+#   (they would overwrite each other's decks and results). A lock left by a
+#   process that has ended is taken over.
+proc cli::Lock {dir} {
+    file mkdir $dir
+    set lock [file join $dir LOCK]
+    if {![catch {open $lock {WRONLY CREAT EXCL}} f]} {
+        puts $f [pid]; close $f
+    } else {
+        set ch [open $lock]; set other [string trim [read $ch]]; close $ch
+        if {[string is integer -strict $other] && [file exists /proc/$other]} {
+            util::die "another run (pid $other) is working in $dir on the same spec, sizes and form; wait for it to end" BUSY
+        }
+        set f [open $lock w]; puts $f [pid]; close $f
+    }
+    set ::cli::locked $lock
 }
 
 # cli::Verdict block checks nruns t0 out -- the table of figures on stdout;
@@ -356,7 +413,9 @@ proc cli::main {argv} {
         puts stderr "adpole: unknown command '$cmd'\n$usage"
         exit 2
     }
-    if {[catch {$cmd $argv} msg opts]} {
+    set failed [catch {$cmd $argv} msg opts]
+    if {[info exists ::cli::locked]} { file delete $::cli::locked }
+    if {$failed} {
         if {[lindex [dict get $opts -errorcode] 0] eq "ADPOLE"} {
             puts stderr "adpole: $msg"
             exit 1

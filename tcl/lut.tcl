@@ -402,11 +402,11 @@ proc lut::load {device corner temp} {
             util::die "$p: stale or foreign table (its columns are not this version's): run 'adpole characterize'" BADTABLE
         }
         if {[catch {llength $line} len] || $len != $ncol} {
-            util::die "$p:$ln: expected $ncol columns" BADTABLE
+            util::die "$p:$ln: expected $ncol columns (a truncated or damaged table): re-run adpole characterize" BADTABLE
         }
         foreach x $line {
             if {![string is double -strict $x]} {
-                util::die "$p:$ln: '$x' is not a number" BADTABLE
+                util::die "$p:$ln: '$x' is not a number (a damaged table): re-run adpole characterize" BADTABLE
             }
         }
         dict lappend curves [lrange $line 0 2] $line
@@ -415,8 +415,8 @@ proc lut::load {device corner temp} {
     if {![dict exists $hdr columns] || [dict get $hdr columns] ne [join $columns]} {
         util::die "$p: not an adpole table (missing or different columns line)" BADTABLE
     }
-    if {$end < 0} { util::die "$p: truncated table (no end line)" BADTABLE }
-    if {$end != $n} { util::die "$p: truncated table ($n rows, end line says $end)" BADTABLE }
+    if {$end < 0} { util::die "$p: truncated table (no end line): re-run adpole characterize" BADTABLE }
+    if {$end != $n} { util::die "$p: truncated table ($n rows, end line says $end): re-run adpole characterize" BADTABLE }
     if {$n == 0} { util::die "$p: empty table" BADTABLE }
     if {![dict exists $hdr key] || [dict get $hdr key] ne [key]} {
         util::die "$p: stale table (model files or grid changed): run 'adpole characterize'" BADTABLE

@@ -3,19 +3,26 @@ namespace eval plot {
     namespace export gnuplot lut
 }
 
-# plot::gnuplot script -- run a gnuplot script (text); errors in one line.
-proc plot::gnuplot {script} {
+# plot::gnuplot script ?png? -- run a gnuplot script (text); errors in one
+#   line. With png, the script writes its picture to png.tmp ('set output'),
+#   which becomes png only when gnuplot succeeds and is removed when it
+#   fails: a failed plot leaves neither a half picture nor a .tmp file.
+proc plot::gnuplot {script {png ""}} {
     if {[auto_execok gnuplot] eq ""} {
         util::die "gnuplot not found on PATH (run 'make deps')" NOTOOL
     }
     set f [file tempfile tmp]
     puts $f $script
     close $f
-    if {[catch {exec gnuplot $tmp 2>@1} msg]} {
-        file delete $tmp
-        util::die "gnuplot failed: [lindex [split $msg \n] 0]" GNUPLOT
-    }
+    set failed [catch {exec gnuplot $tmp 2>@1} msg]
     file delete $tmp
+    if {$png ne "" && ($failed || ![file exists $png.tmp])} {
+        file delete $png.tmp
+        if {!$failed} { set msg "wrote no $png" }
+        set failed 1
+    }
+    if {$failed} { util::die "gnuplot failed: [lindex [split $msg \n] 0]" GNUPLOT }
+    if {$png ne ""} { file rename -force $png.tmp $png }
 }
 
 # plot::lut corner temp vds outdir -- three PNGs per device at VSB = 0:
@@ -60,8 +67,7 @@ proc plot::lut {corner temp vds outdir} {
                 incr i
             }
             append cmd "plot [join $parts {, }]\n"
-            gnuplot $cmd
-            file rename -force $png.tmp $png
+            gnuplot $cmd $png
             lappend files $png
         }
     }

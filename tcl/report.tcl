@@ -153,8 +153,7 @@ plot '$lg' using 1:2 with lines notitle
 set ylabel 'phase (deg)'; set xlabel 'f (Hz)'
 set label 1 sprintf('PM %.1f deg', $pm) at $gb, [expr {$pm - 180 + 20}]
 plot '$lg' using 1:3 with lines notitle, [expr {-180 + $pm}] with lines dt 3 notitle
-unset multiplot"
-        file rename -force $png.tmp $png
+unset multiplot" $png
         lappend out $png
     }
     set nd [file join $d noise_$tag noise.dat]
@@ -164,8 +163,7 @@ unset multiplot"
 set logscale xy; set grid; set format x '%.0e'; set format y '%.0e'
 set xlabel 'f (Hz)'; set ylabel 'input noise (V/rtHz)'
 set title 'Input-referred noise, unity-gain follower, [dict get $run corner] [dict get $run temp]C'
-plot '$nd' using 1:2 with lines notitle, 15e-9 with lines dt 2 title '15 nV/rtHz'"
-        file rename -force $png.tmp $png
+plot '$nd' using 1:2 with lines notitle, 15e-9 with lines dt 2 title '15 nV/rtHz'" $png
         lappend out $png
     }
     set sd [file join $d step_$tag step.dat]
@@ -174,8 +172,7 @@ plot '$nd' using 1:2 with lines notitle, 15e-9 with lines dt 2 title '15 nV/rtHz
         plot::gnuplot "set terminal pngcairo size 640,420\nset output '$png.tmp'
 set grid; set xlabel 't (us)'; set ylabel 'V'
 set title 'Step, inverting gain -1, [dict get $run corner] [dict get $run temp]C'
-plot '$sd' using (\$1*1e6):2 with lines title 'out', '' using (\$1*1e6):3 with lines title 'vin'"
-        file rename -force $png.tmp $png
+plot '$sd' using (\$1*1e6):2 with lines title 'out', '' using (\$1*1e6):3 with lines title 'vin'" $png
         lappend out $png
     }
     set md [file join $d mc_$tag mc.dat]
@@ -187,8 +184,7 @@ set grid; set xlabel 'offset (mV)'; set ylabel 'runs'; set style fill solid 0.5
 bw = [expr {max($sig * 1e3 / 3, 0.01)}]
 bin(x) = bw * floor(x / bw)
 set title sprintf('Offset, [dict get $run corner]_mm Monte Carlo: sigma %.3f mV', [expr {$sig * 1e3}])
-plot '$md' using (bin(\$1*1e3)):(1) smooth frequency with boxes notitle"
-        file rename -force $png.tmp $png
+plot '$md' using (bin(\$1*1e3)):(1) smooth frequency with boxes notitle" $png
         lappend out $png
     }
     return $out
@@ -278,8 +274,7 @@ proc report::bod_plots {s run outdir} {
         plot::gnuplot "set terminal pngcairo size 720,440\nset output '$png.tmp'
 set grid; set xlabel 't (ms)'; set ylabel 'V'; set key bottom right
 set title sprintf('Slow ramps (1 ms), $cond: falling trip %.4f V, rising trip %.4f V', $vf, $vr)
-plot '$rd' using (\$1*1e3):2 with lines title 'vdd', '' using (\$1*1e3):4 with lines title 'out', $vf with lines dt 2 title 'falling trip', $vr with lines dt 3 title 'rising trip'"
-        file rename -force $png.tmp $png
+plot '$rd' using (\$1*1e3):2 with lines title 'vdd', '' using (\$1*1e3):4 with lines title 'out', $vf with lines dt 2 title 'falling trip', $vr with lines dt 3 title 'rising trip'" $png
         lappend out $png
     }
     foreach {b title} {fast {Fast ramps (1 us)} dip {Dip to 100 mV below the trip}} {
@@ -289,8 +284,7 @@ plot '$rd' using (\$1*1e3):2 with lines title 'vdd', '' using (\$1*1e3):4 with l
         plot::gnuplot "set terminal pngcairo size 720,440\nset output '$png.tmp'
 set grid; set xlabel 't (us)'; set ylabel 'V'; set key bottom right; set xrange \[150:280\]
 set title '$title, $cond: delay [util::fmt [expr {[dict get $run results $b delay_s] * 1e6}] 3] us'
-plot '$f' using (\$1*1e6):2 with lines title 'vdd', '' using (\$1*1e6):4 with lines title 'out', [dict get [spec::row $s trip_fall] brief] with lines dt 2 title 'trip'"
-        file rename -force $png.tmp $png
+plot '$f' using (\$1*1e6):2 with lines title 'vdd', '' using (\$1*1e6):4 with lines title 'out', [dict get [spec::row $s trip_fall] brief] with lines dt 2 title 'trip'" $png
         lappend out $png
     }
     set md [file join $d mc_$tag mc.dat]
@@ -302,8 +296,7 @@ set grid; set xlabel 'falling trip (V)'; set ylabel 'runs'; set style fill solid
 bw = [expr {max($sig / 3, 1e-4)}]
 bin(x) = bw * floor(x / bw)
 set title sprintf('Falling trip, [dict get $run corner]_mm Monte Carlo: sigma %.1f mV', [expr {$sig * 1e3}])
-plot '$md' using (bin(\$1)):(1) smooth frequency with boxes notitle"
-        file rename -force $png.tmp $png
+plot '$md' using (bin(\$1)):(1) smooth frequency with boxes notitle" $png
         lappend out $png
     }
     return $out

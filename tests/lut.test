@@ -147,9 +147,9 @@ proc damaged {how} {
 }
 
 foreach {how pat} {
-    truncated {1 {adpole: */nfet_01v8/tt_27.lut:*}}
-    malformed {1 {adpole: */nfet_01v8/tt_27.lut:*: 'abc' is not a number}}
-    noend     {1 {adpole: */nfet_01v8/tt_27.lut: truncated table (no end line)}}
+    truncated {1 {adpole: */nfet_01v8/tt_27.lut:*: re-run adpole characterize}}
+    malformed {1 {adpole: */nfet_01v8/tt_27.lut:*: 'abc' is not a number (a damaged table): re-run adpole characterize}}
+    noend     {1 {adpole: */nfet_01v8/tt_27.lut: truncated table (no end line): re-run adpole characterize}}
 } {
     test lut-err-$how "a $how table gives a clear error" -body {
         set env(ADPOLE_BUILD) [damaged $how]

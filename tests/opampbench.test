@@ -82,6 +82,67 @@ test agree-fails-when-wrong {the agreement check fails for a prediction off by 3
     expr {abs(1.3 * [at gb tt predicted] / [at gb tt measured] - 1) <= 0.20}
 } -result 0
 
+# ---------------------------------------------------------------- command line
+# The committed reports, to show that no ad-hoc run touches them.
+proc committed {} {
+    set out {}
+    foreach f [lsort [glob -directory [file join $::top reports opamp] *]] {
+        set h [open $f]; fconfigure $h -translation binary; lappend out [read $h]; close $h
+    }
+    return $out
+}
+set before [committed]
+
+test cli-mc-refused {bench --mc of 0 or less is refused before any simulation, and writes nothing} -body {
+    set a [adpole bench opamp --mc -5]
+    set b [adpole bench opamp --mc 0]
+    set tmps [glob -nocomplain -directory [file join $::top reports opamp] *.tmp*]
+    list $a $b $tmps [expr {[committed] eq $before}]
+} -result {{1 {adpole: option --mc needs a whole number of at least 2, got '-5'}} {1 {adpole: option --mc needs a whole number of at least 2, got '0'}} {} 1}
+
+test cli-bench-default-out {an ad-hoc bench writes its reports under build/, never over the committed ones} -body {
+    set out [file join $::top build opamp report]
+    file delete -force $out
+    lassign [adpole bench opamp] code text
+    list $code [file exists [file join $out figures.csv]] [file exists [file join $out datasheet.md]] \
+        [expr {[committed] eq $before}]
+} -result {0 1 1 1}
+
+test cli-bench-lock {a second run of the same spec, sizes and form is refused while the first holds its folder} -body {
+    set opt [dict create spec [file join $::top spec opamp.spec] \
+        sizes [file join $::top design opamp sizes.tcl] form short mc 30 seed 1 process 0]
+    set w [cli::WorkDir opamp $opt]
+    set f [open [file join $w LOCK] w]; puts $f [pid]; close $f
+    set r [adpole bench opamp]
+    file delete [file join $w LOCK]
+    set r
+} -match glob -result "1 {adpole: another run (pid [pid]) is working in */build/opamp/bench/* on the same spec, sizes and form; wait for it to end}"
+
+test cli-bench-lock-stale {a lock left by a process that has ended is taken over} -body {
+    set d [testdir lock-stale]
+    set f [open [file join $d LOCK] w]; puts $f 999999999; close $f
+    cli::Lock $d
+    set f [open [file join $d LOCK]]; set who [string trim [read $f]]; close $f
+    file delete [file join $d LOCK]
+    unset ::cli::locked
+    expr {$who == [pid]}
+} -result 1
+
+test cli-workdir-per-spec {two specs benched side by side get two work folders} -body {
+    set o1 [dict create spec [file join $::top spec opamp.spec] sizes [file join $::top design opamp sizes.tcl] form short]
+    set p [file join [testdir spec-copy] opamp.spec]
+    set f [open [dict get $o1 spec]]; set t [read $f]; close $f
+    set f [open $p w]; puts $f [string map {"param cl      2e-12" "param cl      3e-12"} $t]; close $f
+    expr {[cli::WorkDir opamp $o1] ne [cli::WorkDir opamp [dict replace $o1 spec $p]]}
+} -result 1
+
+test plot-no-tmp {a failed plot leaves neither a picture nor a .tmp file} -body {
+    set d [testdir plot-fail]
+    set png [file join $d bad.png]
+    set r [catch {plot::gnuplot "set terminal pngcairo\nset output '$png.tmp'\nplot no_such_function(x)" $png} m]
+    list $r [string match "gnuplot failed:*" $m] [glob -nocomplain -directory $d *]
+} -result {1 1 {}}
+
 # ---------------------------------------------------------------- faults
 # fault name edit benches -- run the named benches at tt on a copy of the
 # design with the edit applied; returns the checks (rows at tt).

@@ -105,7 +105,7 @@ Extrapolating a 1 Hz figure as 1/f underestimated the load's 1/f noise at
 1 MHz seven times over.
 
 `adpole plot-lut` writes gm/ID vs ID/W, gm/gds vs gm/ID and fT vs gm/ID per
-length to `reports/lut/`.
+length to `build/lut/plots/` (`make plots`: `reports/lut/`).
 
 ## Op amp sizing (`adpole size [SPEC] [--design]`)
 
@@ -141,7 +141,8 @@ Sizes go to `build/opamp/sizes.tcl`; `--design` also writes the committed
 
 ## Schematic and benches (`adpole schematic`, `adpole bench opamp`)
 
-`adpole schematic` writes `xschem/opamp.sch` and `opamp.sym` from
+`adpole schematic` writes `opamp.sch` and `opamp.sym` (into
+`build/opamp/xschem/`; `make schematic` into the committed `xschem/`) from
 `design/opamp/sizes.tcl` with the kit's symbols (pins vdd, vss, inp, inn,
 out, ibias; the bias current source belongs to the benches), and the benches
 `xschem/opamp_tb-*.sch`. Each bench holds the op amp's symbol, ideal sources
@@ -182,9 +183,17 @@ being simulated again; the bench prints how many runs it took from there.
 Ad-hoc commands always simulate; a test that needs a fresh run passes
 `fresh 1`.
 
+Ad-hoc commands write under `build/`: only the `make` targets write the
+committed `xschem/`, `design/` and `reports/` (they pass `--dir`, `--design`
+and `--out`). A bench run works in `build/<block>/bench/<hash>/`, named by a
+hash of the spec, the sizes and the form, so two specs benched side by side
+do not share a folder; a second run of the same ones while the first runs
+is refused (a lock in that folder). `--mc` below 2 is refused before any
+simulation, and a failed plot leaves no `.tmp` file.
+
 `adpole bench opamp` runs every bench at each condition in parallel, writes
-`reports/opamp/figures.csv` (figure, corner, temperature, vdd, brief figure,
-limit, prediction, measurement, margin, pass), `reports/opamp/datasheet.md`
+`figures.csv` (figure, corner, temperature, vdd, brief figure,
+limit, prediction, measurement, margin, pass), `datasheet.md`
 (the table with the worst case in bold, prediction against simulation, and
 plots) and exits 1 if a row fails. `--form short` is CI's tt/ss/ff at 27 C
 and 1.8 V; `--form full` (`make sim`) all corners, temperatures and supplies.
@@ -219,9 +228,9 @@ for a finished tile and live in another deck, not run here), extracts with
 Magic (parasitic capacitance, coupling included; wiring resistance is not
 extracted), compares with netgen and the kit's `sky130A_setup.tcl` against
 the xschem netlist, runs the layout check, renders
-`reports/opamp/layout.png` (KLayout), and re-runs the benches (short form)
+`layout.png` (KLayout), and re-runs the benches (short form)
 on the extracted netlist beside the schematic's, writing the post-layout
-section of `reports/opamp/datasheet.md`. `adpole check-layout` fails, naming
+section of `datasheet.md` (`reports/opamp/` from `make signoff`). `adpole check-layout` fails, naming
 the cause, when the pair is not common-centroid (centroids more than 5 nm
 apart), a dummy is missing, or the guard ring is missing or broken.
 
@@ -252,6 +261,6 @@ resistance adds to Rin (the hysteresis). The benches (`xschem/bod_tb-*.sch`):
 slow (1 ms) and fast (1 us) ramps, a dip to 100 mV below the trip, power-up
 from 0 V, noise (out held at vdd/2 by a slow servo on vref in the bench; the
 input-referred density integrated to the comparator's bandwidth), and the
-trip Monte Carlo. `adpole bench bod` writes `reports/bod/datasheet.md`,
+trip Monte Carlo. `adpole bench bod` writes `datasheet.md`,
 `figures.csv` and plots; `make bod` runs the full form (five corners, -40,
 27 and 125 C). The monitor's layout is for a later release.
