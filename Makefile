@@ -63,7 +63,7 @@ schematic: size
 
 # Every bench over the full operating range: reports/opamp/datasheet.md.
 sim: schematic
-	$(ADPOLE) bench opamp --form full --out reports/opamp
+	$(ADPOLE) bench opamp --form full --out reports/opamp --update-gaps
 
 # The layout in Magic (build/opamp/layout/), then its sign-off: DRC (Magic
 # and KLayout), LVS, the layout check, extraction and the benches on the
@@ -80,7 +80,7 @@ signoff: schematic
 bod: tables
 	$(ADPOLE) size spec/bod.spec --design
 	$(ADPOLE) schematic bod --dir xschem
-	$(ADPOLE) bench bod --form full --out reports/bod
+	$(ADPOLE) bench bod --form full --out reports/bod --update-gaps
 
 test: deps
 	tclsh tests/all.tcl

@@ -19,7 +19,9 @@ namespace eval cli {
   bench opamp [--form short|full] [--sizes FILE] [--mc 30] [--process 0] [--seed 1] [--out build/opamp/report]
         run every bench over the corners; figures.csv, datasheet.md, plots;
         --process N adds N process Monte Carlo samples (kit's mc library):
-        process.md; exits 1 if a row fails. Reports go under build/ unless
+        process.md; exits 1 if a figure fails that KNOWN_GAPS.md does not
+        list, or a listed gap no longer misses; --update-gaps writes the
+        measured ranges into KNOWN_GAPS.md. Reports go under build/ unless
         --out says otherwise ('make sim' writes reports/opamp)
   bench bod [--form short|full] [--sizes FILE] [--mc 30] [--out build/bod/report]
         the brown-out monitor's benches; figures.csv, datasheet.md, plots
@@ -227,7 +229,7 @@ proc cli::bench {argv} {
     set plots [report::plots $nom $out]
     report::datasheet $s $checks $runs [file join $out datasheet.md] $plots \
         "Form: [dict get $opt form]; offset from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). Area: see the post-layout section (adpole signoff)."
-    set fails [Verdict opamp $checks [llength $runs] $t0 $out]
+    set fails [Verdict opamp $checks [llength $runs] $t0 $out $s [dict get $opt update-gaps]]
     if {$np > 0} {
         set t1 [clock milliseconds]
         set pruns [opampbench::process $s $sizes [file join [dict get $opt work] process] $np [Number $opt seed]]
@@ -238,7 +240,7 @@ proc cli::bench {argv} {
         puts [string trimright $md]
         puts "bench opamp: process Monte Carlo, $np samples, [expr {([clock milliseconds] - $t1) / 1000.0}] s; wrote [file join $out process.md]"
     }
-    if {$fails} { util::die "$fails figures fail their limits" SPECFAIL }
+    if {$fails} { util::die "$fails figures fail their limits (not known gaps) or known gaps no longer miss" SPECFAIL }
 }
 
 proc cli::layout {argv} {
@@ -298,7 +300,7 @@ proc cli::signoff {argv} {
     report::section [file join [dict get $opt out] datasheet.md] post-layout $md
     set fails 0
     foreach c [dict get $checks post] {
-        if {[dict get $c pass] eq "FAIL"} {
+        if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} {
             incr fails
             puts "signoff: post-layout [dict get $c row] at [dict get $c corner] [dict get $c temp] C [dict get $c vdd] V: [util::fmt [dict get $c measured] 4] against [dict get $c limit] FAIL"
         }
@@ -315,8 +317,8 @@ proc cli::BenchBod {argv} {
     set plots [report::bod_plots $s $nom $out]
     report::datasheet $s $checks $runs [file join $out datasheet.md] $plots \
         "Form: [dict get $opt form]; trip spread from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). vref [spec::param $s vref] V (ideal, external)."
-    set fails [Verdict bod $checks [llength $runs] $t0 $out]
-    if {$fails} { util::die "$fails figures fail their limits" SPECFAIL }
+    set fails [Verdict bod $checks [llength $runs] $t0 $out $s [dict get $opt update-gaps]]
+    if {$fails} { util::die "$fails figures fail their limits (not known gaps) or known gaps no longer miss" SPECFAIL }
 }
 
 # cli::BenchRun block argv ?extra? -- parse a bench command's options, run
@@ -326,7 +328,7 @@ proc cli::BenchRun {block argv {extra {}}} {
     set opt [Options $argv [dict merge [dict create form short mc 30 seed 1 \
         sizes [file join [util::root] design $block sizes.tcl] \
         spec [file join [util::root] spec $block.spec] \
-        out [util::build_dir $block report] work ""] $extra]]
+        out [util::build_dir $block report] work "" update-gaps 0] $extra] update-gaps]
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     # Every check of the options before any simulation.
     set n [Count $opt mc 2]
@@ -385,23 +387,74 @@ proc cli::Lock {dir} {
     set ::cli::locked $lock
 }
 
-# cli::Verdict block checks nruns t0 out -- the table of figures on stdout;
-#   exits 1 when a row fails inside the guarantee.
-proc cli::Verdict {block checks nruns t0 out} {
+# cli::Verdict block checks nruns t0 out ?s? ?update? -- the table of figures
+#   on stdout, then the known gaps this run touched, each with the range it
+#   measured. Returns the number of failures: misses not listed in
+#   KNOWN_GAPS.md, and listed gaps that no longer miss anywhere they cover
+#   (the list must be cut when a figure is met). update 1 writes the
+#   measured ranges into KNOWN_GAPS.md's measured column.
+proc cli::Verdict {block checks nruns t0 out {s ""} {update 0}} {
     set fails 0
-    set beyond 0
+    set known 0
     puts [format "%-13s %-8s %-6s %-5s %7s %9s %10s %10s  %s" row corner temp vdd brief limit predicted measured result]
     foreach c $checks {
         set lim "[expr {[dict get $c kind] eq "min" ? ">=" : "<="}][dict get $c limit]"
+        set res [dict get $c pass]
+        if {$res eq "FAIL" && [report::Known $c]} { set res "FAIL (known gap, issue [dict get $c known])"; incr known }
         puts [format "%-13s %-8s %-6s %-5s %7s %9s %10s %10s  %s" [dict get $c row] \
             [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $c brief] $lim \
-            [util::fmt [dict get $c predicted] 4] [util::fmt [dict get $c measured] 4] [dict get $c pass]]
-        if {[dict get $c pass] eq "FAIL"} { incr fails }
-        if {[dict get $c pass] eq "beyond"} { incr beyond }
+            [util::fmt [dict get $c predicted] 4] [util::fmt [dict get $c measured] 4] $res]
+        if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} { incr fails }
     }
     puts "bench $block: $nruns conditions, [expr {([clock milliseconds] - $t0) / 1000.0}] s; wrote [file join $out datasheet.md]"
-    if {$beyond} { puts "bench $block: $beyond figures miss their limits outside the guarantee (characterized, marked (x) in the datasheet)" }
+    if {$fails} { puts "bench $block: $fails figures fail their limits and are not in KNOWN_GAPS.md" }
+    if {$s ne ""} { incr fails [Gaps $block $s $checks $update] }
     return $fails
+}
+
+# cli::Gaps block s checks update -- each known gap of the block that this
+#   run's conditions reach: the range measured there, or a failure when it
+#   no longer misses. Returns the number of such stale gaps.
+proc cli::Gaps {block s checks update} {
+    set stale 0
+    set ranges {}
+    foreach g [spec::gaps $s] {
+        set hit {}
+        set reached 0
+        foreach c $checks {
+            if {[dict get $c row] ne [dict get $g row] || ![spec::gap_matches $g $c]} { continue }
+            set reached 1
+            if {[dict get $c pass] eq "FAIL" && [string is double -strict [dict get $c measured]]} {
+                lappend hit [dict get $c measured]
+            }
+        }
+        if {!$reached} { continue }
+        set what "[dict get $g row] at [dict get $g cond]"
+        if {![llength $hit]} {
+            puts "bench $block: known gap '$what' (KNOWN_GAPS.md line [dict get $g line]) no longer misses: take it out of the list"
+            incr stale
+            continue
+        }
+        set lo [util::fmt [tcl::mathfunc::min {*}$hit] 5]
+        set hi [util::fmt [tcl::mathfunc::max {*}$hit] 5]
+        set r [expr {$lo eq $hi ? $lo : "$lo to $hi"}]
+        puts "bench $block: known gap '$what': [llength $hit] figures miss, $r (issue [dict get $g issue])"
+        dict set ranges [dict get $g line] "$r ([llength $hit] conditions)"
+    }
+    if {$update && [dict size $ranges]} { WriteGapRanges [dict get $s gaps] $ranges }
+    return $stale
+}
+
+# cli::WriteGapRanges path ranges -- the measured column of KNOWN_GAPS.md's
+#   lines (dict line -> text), from this run; the rest of the file as it is.
+proc cli::WriteGapRanges {path ranges} {
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    dict for {n r} $ranges {
+        set cells [split [lindex $lines $n-1] |]
+        lset cells 4 " $r "
+        lset lines $n-1 [join $cells |]
+    }
+    util::write_atomic $path [join $lines \n]
 }
 
 # cli::main argv -- dispatch; user errors become one line and exit 1.

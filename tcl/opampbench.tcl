@@ -405,30 +405,38 @@ proc opampbench::measured {results row} {
 }
 
 # opampbench::check s runs -- the table of figures: list of dicts {row corner
-#   temp vdd brief limit predicted measured margin pass}. pass is pass, FAIL,
-#   pending (no bench gives it) or beyond: past the limit at a condition the
-#   spec characterizes but does not guarantee (its guarantee line). measure:
-#   the command giving a row's measured value from a run's results (the
-#   block's own, for other blocks than the op amp).
+#   temp vdd brief limit predicted measured margin pass known}. pass is pass,
+#   FAIL (every miss, wherever it is) or pending (no bench gives it); known
+#   is the issue of the known gap (KNOWN_GAPS.md, spec::gaps) that lists a
+#   miss, else "". measure: the command giving a row's measured value from a
+#   run's results (the block's own, for other blocks than the op amp).
 proc opampbench::check {s runs {measure opampbench::measured}} {
+    set gaps [spec::gaps $s]
     set out {}
     foreach run $runs {
         foreach row [dict get $s rows] {
             set rd [spec::row $s $row]
             set m [{*}$measure [dict get $run results] $row]
             set p [dict get $run predicted $row]
+            set known ""
             if {$m eq ""} {
                 set margin ""; set pass pending
             } else {
                 set margin [expr {[string is double -strict $m] ? [spec::margin $rd $m] : ""}]
                 set pass [expr {[spec::pass $rd $m] ? "pass" : "FAIL"}]
-                if {$pass eq "FAIL" && ![spec::guaranteed $s $run]} { set pass beyond }
+                if {$pass eq "FAIL"} {
+                    foreach g $gaps {
+                        if {[dict get $g row] eq $row && [spec::gap_matches $g $run]} {
+                            set known [dict get $g issue]; break
+                        }
+                    }
+                }
             }
             lappend out [dict create row $row corner [dict get $run corner] \
                 temp [dict get $run temp] vdd [dict get $run vdd] \
                 brief [dict get $rd brief] limit [dict get $rd limit] \
                 kind [dict get $rd kind] unit [dict get $rd unit] \
-                predicted $p measured $m margin $margin pass $pass]
+                predicted $p measured $m margin $margin pass $pass known $known]
         }
     }
     return $out

@@ -12,6 +12,7 @@ proc report::figures_csv {checks path} {
         foreach k {row corner temp vdd brief limit predicted measured margin pass} {
             set v [dict get $c $k]
             if {$k eq "limit"} { set v "[expr {[dict get $c kind] eq "min" ? ">=" : "<="}]$v" }
+            if {$k eq "pass" && [Known $c]} { set v "FAIL (known gap, issue [dict get $c known])" }
             if {[string is double -strict $v] && $k in {predicted measured margin}} {
                 set v [format %.5g $v]
             }
@@ -20,6 +21,11 @@ proc report::figures_csv {checks path} {
         append s [join $line ,]\n
     }
     util::write_atomic $path $s
+}
+
+# report::Known c -- 1 when a check is a miss listed in KNOWN_GAPS.md.
+proc report::Known {c} {
+    return [expr {[dict exists $c known] && [dict get $c known] ne ""}]
 }
 
 # report::Worst checks row -- the check with the least margin for a row.
@@ -37,24 +43,18 @@ proc report::Worst {checks row} {
 #   worst case bold; the agreement of prediction and simulation; plots.
 proc report::datasheet {s checks runs path {plots {}} {note ""}} {
     set conds {}
-    set beyond 0
     foreach r $runs {
-        set c "[dict get $r corner] [dict get $r temp]C [dict get $r vdd]V"
-        if {![spec::guaranteed $s $r]} { append c " *"; set beyond 1 }
-        lappend conds $c
+        lappend conds "[dict get $r corner] [dict get $r temp]C [dict get $r vdd]V"
     }
-    # The worst case is taken inside the guarantee.
-    set inside [lmap c $checks { expr {[spec::guaranteed $s $c] ? $c : [continue]} }]
     set md "# [dict get $s block]: datasheet\n\n"
     append md "Written by `adpole bench [dict get $s block]` from `[file tail [dict get $s path]]` and "
     append md "`design/[dict get $s block]/sizes.tcl`. Measured figures are what ngspice printed on "
     append md "this run; predictions are the sizing equations on the gm/ID tables at the same corner. "
     append md "Worst case in bold. $note\n\n"
-    if {$beyond} {
-        set g [dict get $s guarantee]
-        append md "Conditions marked * lie outside the guarantee (corners [dict get $g corners], "
-        append md "[join [dict get $g temps] /] C, [join [dict get $g vdd] /] V; the spec file gives the reason): "
-        append md "figures there are characterized, and a miss is marked (x), not failed.\n\n"
+    if {[llength [lsearch -all -exact [lmap c $checks { dict get $c pass }] FAIL]]} {
+        append md "Every limit holds over every condition. A miss reads FAIL; FAIL (known gap) "
+        append md "marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails "
+        append md "its row.\n\n"
     }
     append md [Header $conds {} {worst pass}]
     foreach row [dict get $s rows] {
@@ -62,8 +62,9 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
         set pt [PredAt $checks $row tt]
         append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt $pt 4] |"
-        set worst [Worst $inside $row]
+        set worst [Worst $checks $row]
         set allpass 1
+        set allknown 1
         set pending 0
         foreach r $runs {
             set c [Find $checks $row [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
@@ -71,14 +72,14 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
             if {$m eq ""} { append md " pending |"; set pending 1; continue }
             set txt [util::fmt $m 4]
             if {$worst ne "" && $c eq $worst} { set txt "**$txt**" }
-            switch -- [dict get $c pass] {
-                FAIL   { set allpass 0; append txt " FAIL" }
-                beyond { append txt " (x)" }
+            if {[dict get $c pass] eq "FAIL"} {
+                set allpass 0
+                if {[Known $c]} { append txt " FAIL (known gap)" } else { append txt " FAIL"; set allknown 0 }
             }
             append md " $txt |"
         }
         set wtxt [expr {$worst eq "" ? "-" : "[util::fmt [dict get $worst measured] 4] ([dict get $worst corner])"}]
-        set ptxt [expr {$pending ? "pending" : ($allpass ? "pass" : "FAIL")}]
+        set ptxt [expr {$allpass ? ($pending ? "pending" : "pass") : ($allknown ? "FAIL (known gap)" : "FAIL")}]
         append md " $wtxt | $ptxt |\n"
     }
     if {"a0" in [dict get $s rows]} {

@@ -6,13 +6,13 @@
 #   choice NAME VALUE {description}                a designer's choices
 #   operating {corners {...} temps {...} vdd {...}}  the full form
 #   short {corners {...} temps {...} vdd {...}}      what CI runs
-#   guarantee {corners {...} temps {...} vdd {...}}  where the limits hold
-#       (default: the whole operating range); outside it figures are
-#       characterized and reported, and a miss is marked, not failed
 #   row NAME BRIEF LIMIT UNIT KIND BENCH {CONDITIONS} {REASON}
 # KIND is min (measured >= limit) or max (measured <= limit). BRIEF is the
 # brief's figure ('-' for rows the brief does not give). REASON says why the
 # limit is what it is; a revision of the brief's figure must say it here.
+# Every limit holds over the whole operating range. A figure not yet met is
+# listed in KNOWN_GAPS.md at the top (spec::gaps), still simulated and shown
+# as FAIL (known gap).
 
 namespace eval spec {
     namespace export read row rows param choice pass margin
@@ -20,13 +20,15 @@ namespace eval spec {
 
 # spec::read path -- parse a spec file; returns a dict:
 #   block, params {name {value unit desc}}, choices {name value},
-#   operating, short, guarantee, rows (ordered list of names), row,<name> dicts.
+#   operating, short, rows (ordered list of names), row,<name> dicts, gaps
+#   (the known-gaps file, KNOWN_GAPS.md at the top).
 proc spec::read {path} {
     if {![file readable $path]} { util::die "$path: cannot read spec file" BADSPEC }
     set f [open $path r]
     set text [::read $f]
     close $f
-    set s [dict create path $path block "" params {} choices {} operating {} short {} guarantee {} rows {}]
+    set s [dict create path $path block "" params {} choices {} operating {} short {} rows {} \
+        gaps [file join [util::root] KNOWN_GAPS.md]]
     set n 0
     foreach line [split $text \n] {
         incr n
@@ -51,7 +53,7 @@ proc spec::read {path} {
                 if {[llength $args] < 2} { util::die "$path:$n: choice needs NAME VALUE" BADSPEC }
                 dict set s choices [lindex $args 0] [lindex $args 1]
             }
-            operating - short - guarantee {
+            operating - short {
                 Want $path $n $line 1
                 dict set s $kw [lindex $args 0]
             }
@@ -125,19 +127,42 @@ proc spec::require {s names} {
     foreach n $names { row $s $n }
 }
 
-# spec::guaranteed s cond -- 1 if the condition (a dict with corner, temp,
-#   vdd) lies inside the spec's guarantee (the operating range when none).
-proc spec::guaranteed {s cond} {
-    set g [dict get $s guarantee]
-    if {$g eq ""} { return 1 }
-    foreach {key ckey} {corners corner temps temp vdd vdd} {
-        if {![dict exists $g $key]} { continue }
-        set v [dict get $cond $ckey]
-        set in 0
-        foreach x [dict get $g $key] {
-            if {$x eq $v || ([string is double -strict $x] && [string is double -strict $v] && $x == $v)} { set in 1 }
+# spec::gaps s -- the known gaps of the spec's block: the rows of the table
+#   in its gaps file (KNOWN_GAPS.md: block | row | condition | measured |
+#   limit | why | issue), as dicts {row cond why issue line}. condition is
+#   'corner temp vdd', each a glob pattern ('* 125 *'). A row the spec does
+#   not have, a condition that is not three words or a gap without a reason
+#   or an issue is an error naming the file and line.
+proc spec::gaps {s} {
+    set path [dict get $s gaps]
+    if {![file exists $path]} { return {} }
+    set f [open $path]; set text [::read $f]; close $f
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {![regexp {^\|(.*)\|\s*$} $line - body]} { continue }
+        set cells [lmap c [split $body |] { string trim $c }]
+        if {[lindex $cells 0] in {block ""} || [string match -* [lindex $cells 0]]} { continue }
+        if {[llength $cells] != 7} { util::die "$path:$n: a gap needs 7 cells (block, row, condition, measured, limit, why, issue)" BADGAPS }
+        lassign $cells block row cond - - why issue
+        if {$block ne [dict get $s block]} { continue }
+        if {$row ni [dict get $s rows]} { util::die "$path:$n: block $block has no row '$row'" BADGAPS }
+        if {[llength $cond] != 3} { util::die "$path:$n: condition '$cond' is not 'corner temp vdd'" BADGAPS }
+        if {$why eq "" || ![regexp {^#?\d+$} $issue]} { util::die "$path:$n: a gap needs its reason and its issue number" BADGAPS }
+        lappend out [dict create row $row cond $cond why $why issue [string trimleft $issue #] line $n]
+    }
+    return $out
+}
+
+# spec::gap_matches gap check -- 1 if the gap's condition covers the check's
+#   (or run's) corner, temperature and supply.
+proc spec::gap_matches {gap c} {
+    foreach pat [dict get $gap cond] k {corner temp vdd} {
+        set v [dict get $c $k]
+        if {![string match $pat $v] && !([string is double -strict $pat] && [string is double -strict $v] && $pat == $v)} {
+            return 0
         }
-        if {!$in} { return 0 }
     }
     return 1
 }

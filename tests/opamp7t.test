@@ -109,8 +109,9 @@ test size-noise-fault {a quarter-width input pair fails the predicted noise limi
     expr {[dict get $p noise_1mhz] > 15}
 } -result 1
 
-test spec-guarantee {a miss inside the guarantee fails; outside it is marked beyond} -body {
-    set s [spec::read $::specpath]
+# gbchecks s -- the gb row's checks for a GB of 19 MHz at four conditions
+#   (the first three miss the 20 MHz limit, the last passes at 21 MHz).
+proc gbchecks {s} {
     set pred {}
     foreach r [dict get $s rows] { dict set pred $r "" }
     set out {}
@@ -118,15 +119,50 @@ test spec-guarantee {a miss inside the guarantee fails; outside it is marked bey
         set run [dict create corner ss temp $temp vdd $vdd predicted $pred \
             results [dict create loopgain [dict create a0_db 75 gb_hz [expr {$gb * 1e6}] pm_deg 62 idd_a 1.5e-4]]]
         foreach c [opampbench::check $s [list $run]] {
-            if {[dict get $c row] eq "gb"} { lappend out [dict get $c pass] }
+            if {[dict get $c row] eq "gb"} { lappend out [list [dict get $c pass] [dict get $c known]] }
         }
     }
-    set out
-} -result {FAIL beyond beyond pass}
+    return $out
+}
 
-test spec-guarantee-default {with no guarantee line the whole range is guaranteed} -body {
-    set p [variant noguarantee [list "\nguarantee " "\n# guarantee "]]
-    spec::guaranteed [spec::read $p] {corner ss temp 125 vdd 1.62}
+test gaps-mark {every miss is FAIL; one that KNOWN_GAPS.md lists carries its issue, one it does not list none} -body {
+    gbchecks [spec::read $::specpath]
+} -result {{FAIL {}} {FAIL 13} {FAIL 13} {pass {}}}
+
+test gaps-removed {with its line taken out of a copy of KNOWN_GAPS.md, a miss at 125 C is no longer known} -body {
+    set d [testdir gaps-cut]
+    set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
+    regsub -line {^\| opamp \| gb \| \* 125 \* \|.*$} $text {} text
+    set f [open [file join $d KNOWN_GAPS.md] w]; puts -nonewline $f $text; close $f
+    set s [spec::read $::specpath]
+    dict set s gaps [file join $d KNOWN_GAPS.md]
+    gbchecks $s
+} -result {{FAIL {}} {FAIL {}} {FAIL 13} {pass {}}}
+
+test gaps-bad-row {a known gap naming a row the block does not have is refused with file and line} -body {
+    set d [testdir gaps-badrow]
+    set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
+    set f [open [file join $d KNOWN_GAPS.md] w]
+    puts -nonewline $f [string map {"| opamp | slew |" "| opamp | slw |"} $text]; close $f
+    set s [spec::read $::specpath]
+    dict set s gaps [file join $d KNOWN_GAPS.md]
+    list [catch {spec::gaps $s} m] $m
+} -match glob -result {1 {*KNOWN_GAPS.md:*: block opamp has no row 'slw'}}
+
+test gaps-no-reason {a known gap without its reason or issue is refused} -body {
+    set d [testdir gaps-noreason]
+    set f [open [file join $d KNOWN_GAPS.md] w]
+    puts $f "| block | row | condition | measured | limit | why | issue |\n|---|---|---|---|---|---|---|\n| opamp | gb | * 125 * | - | >= 20 MHz |  |  |"
+    close $f
+    set s [spec::read $::specpath]
+    dict set s gaps [file join $d KNOWN_GAPS.md]
+    list [catch {spec::gaps $s} m] $m
+} -match glob -result {1 {*KNOWN_GAPS.md:3: a gap needs its reason and its issue number}}
+
+test gaps-stale {a listed gap that no longer misses where it reaches fails the verdict} -body {
+    set s [spec::read $::specpath]
+    set c [dict create row gb corner ss temp 125 vdd 1.8 pass pass measured 21.0 known ""]
+    cli::Gaps opamp $s [list $c] 0
 } -result 1
 
 # ---------------------------------------------------------------- directions

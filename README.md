@@ -199,12 +199,15 @@ plots) and exits 1 if a row fails. `--form short` is CI's tt/ss/ff at 27 C
 and 1.8 V; `--form full` (`make sim`) all corners, temperatures and supplies.
 The area row waits for the layout.
 
-Where the limits hold: `spec/opamp.spec`'s `guarantee` line (all five
-corners, -40 and 27 C, 1.8 and 1.98 V). The full form also characterizes
-125 C and 1.62 V, where this topology at 200 uA misses GB, PM and noise
-(125 C) and the input range at vcm = 0.4 V (1.62 V); there a miss is marked
-`beyond` in figures.csv and (x) in the datasheet, and does not fail
-`make sim`. The spec file gives the reason beside the line.
+Every limit holds over the whole operating range. A figure not yet met is
+listed in `KNOWN_GAPS.md` at the top (block, row, condition, measured range,
+limit, why, issue): it is still simulated, the datasheet shows it as
+`FAIL (known gap)` and its row's verdict is FAIL. A miss the list does not
+hold fails `make sim`, and so does a listed gap that no longer misses where
+it reaches (the list is cut as figures are met); `make sim` writes the
+measured ranges into the list (`--update-gaps`). CI prints the list after
+the tests. Today it holds the op amp's figures at 125 C and at 1.62 V
+(issue 13).
 
 ## Layout and sign-off (`adpole layout`, `adpole check-layout`, `adpole signoff`)
 
