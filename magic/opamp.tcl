@@ -2,9 +2,9 @@
 #
 # Sourced inside Magic (sky130A tech) by tcl/layout.tcl, which sets
 # the sizes dict of design/opamp/sizes.tcl with the matched rows' plan added
-# (key rows, from opamp7t::rows) and calls lay::build. Options, for the
-# layout check's planted faults: noring 1 leaves out the pair's guard ring,
-# nodummy 1 its dummy fingers, pattern AABB... sets its unit order.
+# (key rows, from opamp7t::rows) and calls lay::build. Option: pattern
+# AABB... sets the pair's unit order (ABBA ABBA ... by default). The layout
+# check's planted faults edit copies of the drawn layout, not this generator.
 #
 # Devices come from the kit's generators (magic::gencell sky130::...); the
 # placement and the routing are our own. Floorplan, bottom to top: Rz, M5,
@@ -314,23 +314,17 @@ proc lay::build {sizes opts} {
 
     # Input pair M1 (A: inn, n1), M2 (B: inp, n2); n-well and ring on tail.
     set nu [dict get $sizes rows pair units]; set fw [dict get $sizes rows pair fw]
-    set ring [expr {![Opt $opts noring]}]
-    set dum [expr {[Opt $opts nodummy] ? 0 : 1}]
-    set p [list w $fw l [dict get $M1 l] nf [expr {4 * $nu + 2 * $dum}] guard $ring viagl 100 viagr 100]
+    set p [list w $fw l [dict get $M1 l] nf [expr {4 * $nu + 2}] guard 1 viagl 100 viagr 100]
     device pair sky130_fd_pr__pfet_01v8 $x0 $y $p
     lassign [Matched $nu tail n1 n2 [expr {[dict exists $opts pattern] ? [dict get $opts pattern] : ""}]] cn pat
-    set gt [expr {$dum ? "=L" : ""}]; set gb [expr {$dum ? [list ""] : ""}]
+    set gt =L; set gb [list ""]
     foreach c [split $pat ""] {
         foreach k {1 2} {
             lappend gt [expr {$c eq "A" ? "inn" : ""}]
             lappend gb [expr {$c eq "B" ? "inp" : ""}]
         }
     }
-    if {$dum} {
-        lappend gt =R; lappend gb ""
-    } else {
-        set cn [lrange $cn 1 end-1]
-    }
+    lappend gt =R; lappend gb ""
     row pair $cn {tail n1 n2} $gt $gb tail
     set y [expr {[lindex [dict get $geo(pair) bbox] 3] + [I 3.0]}]
 
@@ -414,7 +408,3 @@ proc lay::Matched {nu src da db {pat ""}} {
     return [list $cn $pat]
 }
 
-# lay::Opt opts key -- a boolean option (0 when absent).
-proc lay::Opt {opts key} {
-    return [expr {[dict exists $opts $key] && [dict get $opts $key]}]
-}

@@ -27,7 +27,7 @@ namespace eval cli {
         the brown-out monitor's benches; figures.csv, datasheet.md, plots
   plot-lut [--corner tt] [--temp 27] [--vds 0.9] [--out build/lut/plots]
         PNG plots of the tables
-  layout opamp [--sizes FILE] [--dir build/opamp/layout] [--noring]
+  layout opamp [--sizes FILE] [--dir build/opamp/layout]
         draw the op amp in Magic: opamp.mag and opamp.gds in --dir; prints the area
   check-layout [--dir build/opamp/layout]
         the pair's common centroid, dummies and guard ring on a drawn layout;
@@ -245,11 +245,10 @@ proc cli::bench {argv} {
 
 proc cli::layout {argv} {
     if {[lindex $argv 0] ne "opamp"} { util::die "layout needs a block: opamp" USAGE }
-    set opt [Options [lrange $argv 1 end] [dict create noring 0 \
+    set opt [Options [lrange $argv 1 end] [dict create \
         sizes [file join [util::root] design opamp sizes.tcl] \
-        dir [util::build_dir opamp layout]] noring]
-    set r [layout::draw [opamp7t::read_sizes [dict get $opt sizes]] [dict get $opt dir] \
-        [dict create noring [dict get $opt noring]]]
+        dir [util::build_dir opamp layout]]]
+    set r [layout::draw [opamp7t::read_sizes [dict get $opt sizes]] [dict get $opt dir]]
     puts [format "layout opamp: %.1f x %.1f um = %.5f mm2; wrote %s" [dict get $r w_um] [dict get $r h_um] \
         [expr {[dict get $r area_um2] * 1e-6}] [file join [dict get $opt dir] opamp.mag]]
 }

@@ -33,7 +33,8 @@ proc layout::Magic {dir script {name run}} {
 
 # layout::draw sizes dir ?opts? -- draw the op amp into dir: hierarchical
 #   cells (opamp_h and the generated devices), the flat cell opamp.mag and
-#   opamp.gds. opts: noring 1 (planted fault). Returns dict {area_um2 bbox}.
+#   opamp.gds. opts: pattern (the pair's unit order). Returns dict
+#   {area_um2 bbox}.
 proc layout::draw {sizes dir {opts {}}} {
     set sizes [dict merge $sizes [dict create rows [opamp7t::rows $sizes]]]
     file delete -force $dir
@@ -138,6 +139,34 @@ proc layout::lvs {layoutnet schnet report} {
     set props [regexp -all {Property errors were found|property mismatch} $x]
     set match [expr {[string match "Circuits match uniquely*" $line] && !$props}]
     return [dict create match $match result $line props $props]
+}
+
+# layout::lvs_findings report -- what netgen's report names: the nets that
+#   do not match, as {layout schematic} pairs ("-" for no matching net), and
+#   the property errors, as {device property layout schematic}. Returns dict
+#   {nets {...} props {...}}.
+proc layout::lvs_findings {report} {
+    set f [open $report]; set x [read $f]; close $f
+    set nets {}
+    set on 0
+    foreach line [split $x \n] {
+        if {[string match "NET mismatches*" $line]} { set on 1; continue }
+        if {$on && [string match "Netlists do not match*" $line]} { set on 0 }
+        if {!$on || ![regexp {^(.*)\|(.*)$} $line - l r]} { continue }
+        set l [string trim $l]; set r [string trim $r]
+        set a [expr {[regexp {^Net: (\S+)} $l - n] ? $n : ($l eq "(no matching net)" ? "-" : "")}]
+        set b [expr {[regexp {^Net: (\S+)} $r - n] ? $n : ($r eq "(no matching net)" ? "-" : "")}]
+        if {$a ne "" && $b ne ""} { lappend nets [list $a $b] }
+    }
+    set props {}
+    set dev ""
+    foreach line [split $x \n] {
+        if {[regexp {^\S+ vs\. \S+:(\S+):$} $line - dev]} { continue }
+        if {$dev ne "" && [regexp {^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)} $line - prop a b]} {
+            lappend props [list $dev $prop $a $b]
+        }
+    }
+    return [dict create nets $nets props $props]
 }
 
 # layout::schematic_netlist sizes dir -- the xschem netlist of the block as a
@@ -297,7 +326,7 @@ proc layout::png {gds png} {
 }
 
 # layout::signoff sizes dir ?opts? -- draw, DRC (Magic and KLayout), extract,
-#   LVS and the layout check, each timed. opts: noring (planted fault).
+#   LVS and the layout check, each timed. opts: as draw.
 #   Returns dict {area_um2 w_um h_um drc klayout lvs check times lvsnet
 #   pexnet gds}.
 proc layout::signoff {sizes dir {opts {}}} {

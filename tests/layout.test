@@ -52,19 +52,44 @@ proc faulted {name script} {
 set f [open [file join $ldir routes.txt]]; set routes [read $f]; close $f
 proc riser {net} { return [dict get $::routes risers $net] }
 
-test fault-guard-ring {deleting the guard ring fails the layout check} -body {
-    set d [testdir fault-noring]
-    layout::draw $design $d {noring 1}
+# The pair's extent (um) from the drawn layout's extraction: the devices
+# with gates on inp and inn; and its two dummy fingers (gate, source and
+# drain on one net, in the pair's row, at each end).
+proc pairgeo {} {
+    set pair {}; set dummies {}
+    set devs [layout::Devices [file join $::ldir opamp.ext]]
+    foreach d $devs {
+        if {[lindex $d 5] in {inp inn}} { lappend pair [lrange $d 1 4] }
+    }
+    lassign [layout::Box $pair] x1 y1 x2 y2
+    foreach d $devs {
+        lassign $d - a b c e g s dr
+        if {$b >= $y2 || $e <= $y1 || $g in {inp inn} || !($g eq $s && $s eq $dr)} { continue }
+        if {$c <= $x1 || $a >= $x2} { lappend dummies [list $a $b $c $e] }
+    }
+    return [list [list $x1 $y1 $x2 $y2] $dummies]
+}
+# iu um -- internal units (the flat cell: 200 per um).
+proc iu {um} { return [expr {round($um * 200)}] }
+
+test fault-guard-ring {erasing the guard ring's taps from a copy of the drawn layout fails the layout check} -body {
+    lassign [lindex [pairgeo] 0] x1 y1 x2 y2
+    set d [faulted noring "box values [iu [expr {$x1 - 4}]] [iu [expr {$y1 - 4}]] [iu [expr {$x2 + 4}]] [iu [expr {$y2 + 4}]]\nerase nsubdiffcont\nerase nsubdiff"]
     layout::extract $d
     dict get [layout::check $d] problems
 } -result {{input pair: no guard ring}}
 
-test fault-dummies {a pair row without its dummy fingers fails the layout check} -body {
-    set d [testdir fault-nodummy]
-    layout::draw $design $d {nodummy 1}
+test fault-dummies {erasing the dummy fingers' gates from a copy of the drawn layout fails the layout check} -body {
+    set dum [lindex [pairgeo] 1]
+    set script ""
+    foreach r $dum {
+        lassign $r a b c e
+        append script "box values [iu $a] [iu $b] [iu $c] [iu $e]\nerase poly\n"
+    }
+    set d [faulted nodummy $script]
     layout::extract $d
-    dict get [layout::check $d] problems
-} -result {{input pair: no dummy finger at the left end of its row} {input pair: no dummy finger at the right end of its row}}
+    list [llength $dum] [dict get [layout::check $d] problems]
+} -result {2 {{input pair: no dummy finger at the left end of its row} {input pair: no dummy finger at the right end of its row}}}
 
 test fault-centroid {a pair in the order AAAA...BBBB fails the common-centroid check} -body {
     set n [expr {2 * [dict get [opamp7t::rows $design] pair units]}]
@@ -88,8 +113,10 @@ test fault-short-tail {shorting the tail node to n1 fails LVS} -body {
     set d [faulted short "box values [expr {min($xt, $xn)}] $y [expr {max($xt, $xn)}] [expr {$y + 120}]\npaint metal3"]
     lassign [layout::extract $d] net
     set r [layout::lvs $net [layout::schematic_netlist $design $d] [file join $d lvs.out]]
-    list [dict get $r match] [dict get $r result]
-} -match glob -result {0 {Netlists do not match*}}
+    set nets [dict get [layout::lvs_findings [file join $d lvs.out]] nets]
+    # netgen names the schematic's tail as the net the layout has lost.
+    list [dict get $r match] [dict get $r result] [expr {[list - tail] in $nets}]
+} -match glob -result {0 {Netlists do not match*} 1}
 
 test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body {
     lassign [riser out] x y1 y2
@@ -99,8 +126,22 @@ test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body
     set d [faulted open "box values [expr {$x - 60}] [expr {$ya + 100}] [expr {$x + 60}] [expr {$yb - 100}]\nerase metal3"]
     lassign [layout::extract $d] net
     set r [layout::lvs $net [layout::schematic_netlist $design $d] [file join $d lvs.out]]
-    list [dict get $r match] [dict get $r result]
-} -match glob -result {0 {Netlists do not match*}}
+    set nets [dict get [layout::lvs_findings [file join $d lvs.out]] nets]
+    # netgen names out: the layout's out has lost M6.
+    list [dict get $r match] [dict get $r result] [expr {[list out out] in $nets}]
+} -match glob -result {0 {Netlists do not match*} 1}
+
+test fault-missize {a finger of the pair cut to 70 % of its width in a copy of the layout fails LVS on M1's W} -body {
+    foreach dv [layout::Devices [file join $::ldir opamp.ext]] {
+        if {[lindex $dv 5] eq "inn"} { lassign $dv - x1 y1 x2 y2; break }
+    }
+    set cut [expr {$y1 + 0.3 * ($y2 - $y1)}]
+    set d [faulted missize "box values [iu $x1] [iu $y1] [iu $x2] [iu $cut]\nerase pfet"]
+    lassign [layout::extract $d] net
+    set r [layout::lvs $net [layout::schematic_netlist $design $d] [file join $d lvs.out]]
+    set props [dict get [layout::lvs_findings [file join $d lvs.out]] props]
+    list [dict get $r match] [lmap p $props { lrange $p 0 1 }]
+} -result {0 {{M1 w}}}
 
 test fault-missing-pair {a layout without the pair's gate labels is named} -body {
     set d [faulted nolabel "box values -100000 -100000 100000 100000\nerase labels"]
@@ -112,8 +153,10 @@ test cli-check-layout-missing {check-layout without a layout names the cause} -b
     adpole check-layout --dir [testdir nolayout]
 } -match glob -result {1 {adpole: no layout in * (run adpole layout opamp)}}
 
-test cli-check-layout-fault {check-layout on the layout without a guard ring exits 1 naming it} -body {
-    lassign [adpole check-layout --dir [file join $::top build tests fault-noring]] code out
+test cli-check-layout-fault {check-layout on a copy of the layout without its guard ring exits 1 naming it} -body {
+    lassign [lindex [pairgeo] 0] x1 y1 x2 y2
+    set d [faulted noring-cli "box values [iu [expr {$x1 - 4}]] [iu [expr {$y1 - 4}]] [iu [expr {$x2 + 4}]] [iu [expr {$y2 + 4}]]\nerase nsubdiffcont\nerase nsubdiff"]
+    lassign [adpole check-layout --dir $d] code out
     list $code [string match "*check-layout: input pair: no guard ring*" $out]
 } -result {1 1}
 

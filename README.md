@@ -237,6 +237,14 @@ section of `datasheet.md` (`reports/opamp/` from `make signoff`). `adpole check-
 the cause, when the pair is not common-centroid (centroids more than 5 nm
 apart), a dummy is missing, or the guard ring is missing or broken.
 
+The tests plant each layout fault in a copy of the drawn layout, through
+Magic, never through a flag of the generator: the guard ring's taps erased,
+the dummies' gates erased, a metal3 shape too close to a riser (DRC), the
+tail shorted to n1 and the output riser cut (LVS, which must name the net:
+`tail` has no match, `out` differs), and one pair finger cut to 70 % of its
+width (LVS property error on M1's `w`). `layout::lvs_findings` reads the
+nets and properties netgen names.
+
 ## Brown-out monitor (`adpole size spec/bod.spec`, `adpole schematic bod`, `adpole bench bod`)
 
 `spec/bod.spec` holds the brief's rows (falling trip 1.55 V, hysteresis 30
