@@ -531,15 +531,15 @@ proc opamp7t::Round {s d} {
 # opamp7t::res_size r ?name? ?widths? -- {w l} (um) of an res_xhigh_po of r
 #   ohm: the narrowest of the widths (default: the kit's) whose length is at
 #   least the minimum.
-#   The kit's model: R = rsh (l - dl)/weff + rhead, rhead = 188.2/(weff +
-#   1.41), weff = w - 0.056.
+#   The kit's model (tech file): R = rsh (l - dl)/weff + rhead, rhead =
+#   rhead_ohm_um/(weff + rhead_w_um), weff = w - dw.
 proc opamp7t::res_size {r {name R} {widths ""}} {
     set res [tech::get passives res_xhigh_po]
     set rsh [dict get $res rsh_ohm]
     if {$widths eq ""} { set widths [dict get $res widths_um] }
     foreach w $widths {
-        set weff [expr {$w - 0.056}]
-        set rhead [expr {188.2 / ($weff + 1.41)}]
+        set weff [expr {$w - [dict get $res dw_um]}]
+        set rhead [expr {[dict get $res rhead_ohm_um] / ($weff + [dict get $res rhead_w_um])}]
         set l [expr {($r - $rhead) * $weff / $rsh + [dict get $res dl_um]}]
         if {$l >= [dict get $res min_l_um]} { break }
     }
@@ -814,8 +814,9 @@ proc opamp7t::Props {name d} {
     set fmt {%.6g}
     switch -glob -- [dict get $d type] {
         *fet_01v8 {
-            return [format "name=%s L=%s W=%s nf=%d mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 model=%s spiceprefix=X" \
-                $name [format $fmt [dict get $d l]] [format $fmt [dict get $d w]] [dict get $d nf] [dict get $d type]]
+            set e [format %g [tech::get diff_ext_um]]
+            return [format "name=%s L=%s W=%s nf=%d mult=1 ad=\"'int((nf+1)/2) * W/nf * %s'\" pd=\"'2*int((nf+1)/2) * (W/nf + %s)'\" as=\"'int((nf+2)/2) * W/nf * %s'\" ps=\"'2*int((nf+2)/2) * (W/nf + %s)'\" nrd=\"'%s / W'\" nrs=\"'%s / W'\" sa=0 sb=0 sd=0 model=%s spiceprefix=X" \
+                $name [format $fmt [dict get $d l]] [format $fmt [dict get $d w]] [dict get $d nf] $e $e $e $e $e $e [dict get $d type]]
         }
         cap_mim_m3_1 {
             return "name=$name model=cap_mim_m3_1 W=[format $fmt [dict get $d w]] L=[format $fmt [dict get $d l]] MF=[dict get $d mult] spiceprefix=X"
