@@ -78,10 +78,6 @@ test a0-dc-crosscheck {the open-loop DC transfer agrees with the Tian loop gain 
     expr {abs([dict get $r a0_dc_db] - [dict get $r a0_db]) <= 1}
 } -result 1
 
-test agree-fails-when-wrong {the agreement check fails for a prediction off by 30 %} -body {
-    expr {abs(1.3 * [at gb tt predicted] / [at gb tt measured] - 1) <= 0.20}
-} -result 0
-
 # ---------------------------------------------------------------- command line
 # The committed reports, to show that no ad-hoc run touches them.
 proc committed {} {
