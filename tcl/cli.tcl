@@ -416,15 +416,17 @@ proc cli::Verdict {block checks nruns t0 out {s ""} {update 0}} {
 #   no longer misses. Returns the number of such stale gaps.
 proc cli::Gaps {block s checks update} {
     set stale 0
-    set ranges {}
+    set cells {}
     foreach g [spec::gaps $s] {
         set hit {}
+        set pred {}
         set reached 0
         foreach c $checks {
             if {[dict get $c row] ne [dict get $g row] || ![spec::gap_matches $g $c]} { continue }
             set reached 1
             if {[dict get $c pass] eq "FAIL" && [string is double -strict [dict get $c measured]]} {
                 lappend hit [dict get $c measured]
+                if {[string is double -strict [dict get $c predicted]]} { lappend pred [dict get $c predicted] }
             }
         }
         if {!$reached} { continue }
@@ -434,24 +436,33 @@ proc cli::Gaps {block s checks update} {
             incr stale
             continue
         }
-        set lo [util::fmt [tcl::mathfunc::min {*}$hit] 5]
-        set hi [util::fmt [tcl::mathfunc::max {*}$hit] 5]
-        set r [expr {$lo eq $hi ? $lo : "$lo to $hi"}]
-        puts "bench $block: known gap '$what': [llength $hit] figures miss, $r (issue [dict get $g issue])"
-        dict set ranges [dict get $g line] "$r ([llength $hit] conditions)"
+        set rd [spec::row $s [dict get $g row]]
+        set lim "[expr {[dict get $rd kind] eq "min" ? ">=" : "<="}] [dict get $rd limit] [dict get $rd unit] (brief [dict get $rd brief])"
+        set m "[Range $hit] ([llength $hit] conditions; predicted [expr {[llength $pred] ? [Range $pred] : "-"}])"
+        puts "bench $block: known gap '$what': measured $m against $lim (issue [dict get $g issue])"
+        dict set cells [dict get $g line] [list $m $lim]
     }
-    if {$update && [dict size $ranges]} { WriteGapRanges [dict get $s gaps] $ranges }
+    if {$update && [dict size $cells]} { WriteGapRanges [dict get $s gaps] $cells }
     return $stale
 }
 
-# cli::WriteGapRanges path ranges -- the measured column of KNOWN_GAPS.md's
-#   lines (dict line -> text), from this run; the rest of the file as it is.
-proc cli::WriteGapRanges {path ranges} {
+# cli::Range values -- "lo to hi" (or one value), 5 digits.
+proc cli::Range {values} {
+    set lo [util::fmt [tcl::mathfunc::min {*}$values] 5]
+    set hi [util::fmt [tcl::mathfunc::max {*}$values] 5]
+    return [expr {$lo eq $hi ? $lo : "$lo to $hi"}]
+}
+
+# cli::WriteGapRanges path cells -- the measured and limit columns of
+#   KNOWN_GAPS.md's lines (dict line -> {measured limit}), from this run and
+#   the spec; the rest of the file as it is.
+proc cli::WriteGapRanges {path cells} {
     set f [open $path]; set lines [split [read $f] \n]; close $f
-    dict for {n r} $ranges {
-        set cells [split [lindex $lines $n-1] |]
-        lset cells 4 " $r "
-        lset lines $n-1 [join $cells |]
+    dict for {n mc} $cells {
+        set row [split [lindex $lines $n-1] |]
+        lset row 4 " [lindex $mc 0] "
+        lset row 5 " [lindex $mc 1] "
+        lset lines $n-1 [join $row |]
     }
     util::write_atomic $path [join $lines \n]
 }

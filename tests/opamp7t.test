@@ -165,6 +165,20 @@ test gaps-stale {a listed gap that no longer misses where it reaches fails the v
     cli::Gaps opamp $s [list $c] 0
 } -result 1
 
+test gaps-write {the measured and limit columns are written from the run and the spec, over what was typed} -body {
+    set d [testdir gaps-write]
+    set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
+    regsub -line {^(\| opamp \| gb \| \* 125 \* \|)[^|]*\|[^|]*\|} $text {\1 typed 99 | >= 5 MHz |} text
+    set f [open [file join $d KNOWN_GAPS.md] w]; puts -nonewline $f $text; close $f
+    set s [spec::read $::specpath]
+    dict set s gaps [file join $d KNOWN_GAPS.md]
+    set c [dict create row gb corner ss temp 125 vdd 1.8 pass FAIL measured 19.2 predicted 19.5 known 13]
+    cli::Gaps opamp $s [list $c] 1
+    set f [open [file join $d KNOWN_GAPS.md]]; set text [read $f]; close $f
+    regexp -line {^\| opamp \| gb \| \* 125 \* \|([^|]*)\|([^|]*)\|} $text - m l
+    list [string trim $m] [string trim $l]
+} -result {{19.2 (1 conditions; predicted 19.5)} {>= 20 MHz (brief 20)}}
+
 # ---------------------------------------------------------------- directions
 # The committed design sits close to the current budget, so each direction
 # is tested from a roomy variant (300 uA) and that variant with one change.

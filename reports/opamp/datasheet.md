@@ -93,7 +93,7 @@ Written by `adpole signoff opamp`: the layout drawn by Magic from the sizes, che
 - KLayout DRC (sky130A_mr.drc, feol beol offgrid; density and fill not run): 0 errors
 - LVS (netgen, sky130A_setup.tcl): Circuits match uniquely.
 - layout check: pair common-centroid (centroids 0.000 um apart; inn 16 inp 16 fingers), dummies at both ends, guard ring closed
-- times: draw 1.7 s, drc 1.4 s, klayout 6.1 s, extract 0.6 s, lvs 0.1 s, benches 141.0 s
+- times: draw 1.5 s, drc 1.2 s, klayout 5.5 s, extract 0.5 s, lvs 0.2 s, benches 82.6 s
 
 | row | unit | brief | limit | predicted (tt 27C) | ff 27 1.8 pre / post | ss 27 1.8 pre / post | tt 27 1.8 pre / post | post pass |
 |---|---|---|---|---|---|---|---|---|
