@@ -1,20 +1,25 @@
-# bench.tcl -- xschem test benches: write, netlist, run over corners, read.
+# bench.tcl -- xschem test benches of any block: write, netlist, run over
+# the spec's conditions, read, and hold against the spec table. One runner
+# and one checker for every block; a block gives its benches through its
+# contract (block.tcl).
 #
 # A bench is an xschem schematic holding the block's symbol, ideal sources
 # and loads, a code block that includes corner.spice (written per run: model
 # library section, temperature, parameters) and a code block with the
-# ngspice control script, taken from benches/<name>.ctl with @KEY@ fields
-# filled in. The control script writes 'key value' lines to results.txt and
-# ends with 'echo adpole_done > done.flag'.
+# ngspice control script, taken from blocks/<block>/benches/<bench>.ctl with
+# @KEY@ fields filled in. The control script writes 'key value' lines to
+# results.txt and ends with 'echo adpole_done > done.flag'.
 
 namespace eval bench {
-    namespace export write run_all read_results corner_file
+    namespace export write run_all read_results corner_file run check \
+        conditions nominal process stats write_benches
 }
 
-# bench::control name subst -- the control script of benches/<name>.ctl with
-#   the @KEY@ fields of the dict subst filled in; a field left over is an error.
-proc bench::control {name subst} {
-    set p [file join [util::root] benches $name.ctl]
+# bench::control block name subst -- the control script of the block's
+#   bench name with the @KEY@ fields of the dict subst filled in; a field
+#   left over is an error.
+proc bench::control {block name subst} {
+    set p [block::path $block bench $name]
     if {![file readable $p]} { util::die "bench template not found: $p" NOBENCH }
     set f [open $p]; set text [read $f]; close $f
     set map {}
@@ -143,4 +148,246 @@ proc bench::read_results {path} {
         dict set d $k $v
     }
     return $d
+}
+
+# bench::conditions s form -- list of {corner temp vdd} for the form
+#   (short: CI; full: make).
+proc bench::conditions {s form} {
+    set c [dict get $s [expr {$form eq "short" ? "short" : "operating"}]]
+    set out {}
+    foreach corner [dict get $c corners] {
+        foreach temp [dict get $c temps] {
+            foreach vdd [dict get $c vdd] {
+                lappend out [list $corner $temp $vdd]
+            }
+        }
+    }
+    return $out
+}
+
+# bench::used s -- the benches the spec's rows name, in the block's order
+#   (the layout's figures come from the sign-off, not from a bench run).
+proc bench::used {s} {
+    set want [lsort -unique [lmap r [dict get $s rows] { dict get $s row,$r bench }]]
+    set out {}
+    foreach b [dict keys [block::call [dict get $s block] benches]] {
+        if {$b in $want && $b ne "layout"} { lappend out $b }
+    }
+    return $out
+}
+
+# bench::write_benches s sizes dir ?n? ?benches? -- the block's views
+#   (<block>.sch, .sym) and every bench schematic <block>_tb-<bench>.sch in
+#   dir. Returns dict bench -> path.
+proc bench::write_benches {s sizes dir {n 30} {benches ""}} {
+    set name [dict get $s block]
+    if {$benches eq ""} { set benches [used $s] }
+    xschem::block_views $name $sizes $dir
+    xschem::symdir [file normalize $dir]
+    set out {}
+    foreach b $benches {
+        lassign [block::call $name elements $b $s $sizes $n] e f
+        set pre [expr {[block::has $name prelude] ? "[block::call $name prelude $s $e]\n" : ""}]
+        set p [file join $dir ${name}_tb-$b.sch]
+        write $p $e $pre[control $name $b $f]
+        dict set out $b $p
+    }
+    return $out
+}
+
+# bench::run s sizes workdir ?options? -- write the views and benches into
+#   workdir/xschem, netlist them, run them at the conditions. Options
+#   (dict): form short|full (CI's short form or the full operating range),
+#   conditions (list of {corner temp vdd ?seed?}, overrides form), benches
+#   (default: those the spec's rows name), n (Monte Carlo copies), seed,
+#   jobs, dut (a netlist holding the block's .subckt, e.g. the layout's
+#   extraction, simulated in place of the schematic's), edit (a command
+#   given each bench netlist's path, to plant a fault in a copy), fresh (1:
+#   simulate even where this session's cache holds the run, see run_all).
+#   Returns a list of dicts {corner temp vdd seed results predicted dir}.
+proc bench::run {s sizes workdir {options {}}} {
+    set name [dict get $s block]
+    set o [dict merge [dict create form short conditions {} benches [used $s] \
+        n 30 seed 1 jobs 0 dut "" edit "" fresh 0] $options]
+    set bl [dict get $o benches]
+    set xdir [file join $workdir xschem]
+    set schs [write_benches $s $sizes $xdir [dict get $o n] $bl]
+    set nets {}
+    foreach b $bl {
+        dict set nets $b [xschem::netlist [dict get $schs $b] [file join $workdir netlist] "" $xdir]
+        if {[dict get $o dut] ne ""} { SwapDut [dict get $nets $b] [dict get $o dut] $name }
+        if {[dict get $o edit] ne ""} { {*}[dict get $o edit] [dict get $nets $b] }
+    }
+    set conds [dict get $o conditions]
+    if {![llength $conds]} { set conds [conditions $s [dict get $o form]] }
+    set benches [block::call $name benches]
+    set runs {}
+    foreach c $conds {
+        lassign $c corner temp vdd seed
+        set params [dict merge [dict create vdd $vdd] [block::call $name run_params $s $sizes]]
+        foreach b $bl {
+            set mm [expr {[dict exists $benches $b library] && [dict get $benches $b library] eq "mismatch"}]
+            set rn [RunName $b $c]
+            set r [dict create name $rn netlist [dict get $nets $b] \
+                dir [file join $workdir run $rn] corner [expr {$mm ? "${corner}_mm" : $corner}] \
+                temp $temp params $params fresh [dict get $o fresh]]
+            dict set r bench $b
+            if {$mm} { dict set r seed [dict get $o seed] }
+            if {$seed ne ""} { dict set r seed $seed }
+            lappend runs $r
+        }
+    }
+    set res [run_all $runs [dict get $o jobs]]
+    if {[block::has $name post]} {
+        foreach r $runs {
+            dict set res [dict get $r name] [block::call $name post [dict get $r bench] [dict get $r dir] \
+                [dict get $res [dict get $r name]]]
+        }
+    }
+    set out {}
+    foreach c $conds {
+        lassign $c corner temp vdd seed
+        set rd {}
+        foreach b $bl { dict set rd $b [dict get $res [RunName $b $c]] }
+        # A process sample (corner mc) is predicted at tt.
+        set pc [expr {$corner in [tech::corners] ? $corner : "tt"}]
+        lut::characterize -corners $pc -temps $temp
+        lappend out [dict create corner $corner temp $temp vdd $vdd seed $seed results $rd \
+            predicted [block::call $name predict $s $sizes $pc $temp] dir [file join $workdir run]]
+    }
+    return $out
+}
+
+# bench::RunName bench cond -- a run's name: bench_corner_temp_vdd, and
+#   _s<seed> for a process sample.
+proc bench::RunName {b c} {
+    lassign $c corner temp vdd seed
+    return ${b}_${corner}_${temp}_$vdd[expr {$seed eq "" ? "" : "_s$seed"}]
+}
+
+# bench::SwapDut netlist dut cell -- replace the body of .subckt cell in a
+#   bench netlist by the one in dut, keeping the bench's pin order.
+proc bench::SwapDut {netlist dut cell} {
+    set f [open $dut]; set d [read $f]; close $f
+    set re "\\n\\.subckt $cell (\[^\\n\]*)\\n(.*?)\\n\\.ends"
+    if {![regexp -nocase $re \n$d - dpins body]} {
+        util::die "$dut: no .subckt $cell" BADNET
+    }
+    set f [open $netlist]; set n [read $f]; close $f
+    if {![regexp -nocase -indices $re $n - pins b]} {
+        util::die "$netlist: no .subckt $cell to replace" BADNET
+    }
+    set bpins [string range $n {*}$pins]
+    if {[lsort [string trim $bpins]] ne [lsort [string trim $dpins]]} {
+        util::die "$dut: pins '[string trim $dpins]' differ from the bench's '[string trim $bpins]'" BADNET
+    }
+    set n [string replace $n {*}$b $body]
+    util::write_atomic $netlist $n
+}
+
+# bench::process s sizes workdir n ?seed? ?options? -- process Monte Carlo:
+#   n runs of the benches (all but the mismatch ones) on the kit's 'mc'
+#   library (global process variation), seeds seed+1 .. seed+n, at 27 C and
+#   the nominal supply. options as for run (benches may be narrowed).
+#   Returns the runs, as run does.
+proc bench::process {s sizes workdir n {seed 1} {options {}}} {
+    set conds {}
+    for {set k 1} {$k <= $n} {incr k} {
+        lappend conds [list mc 27 [spec::param $s vdd] [expr {$seed + $k}]]
+    }
+    set benches [block::call [dict get $s block] benches]
+    set bl {}
+    foreach b [used $s] {
+        if {![dict exists $benches $b library] || [dict get $benches $b library] ne "mismatch"} { lappend bl $b }
+    }
+    set o [dict merge [dict create benches $bl] $options [dict create conditions $conds]]
+    return [run $s $sizes $workdir $o]
+}
+
+# bench::stats s checks -- per row over process samples: dict row ->
+#   {n mean sigma min max fails}.
+proc bench::stats {s checks} {
+    set out {}
+    foreach row [dict get $s rows] {
+        set v {}
+        set fails 0
+        foreach c $checks {
+            if {[dict get $c row] ne $row || ![string is double -strict [dict get $c measured]]} { continue }
+            lappend v [dict get $c measured]
+            if {[dict get $c pass] eq "FAIL"} { incr fails }
+        }
+        if {![llength $v]} { continue }
+        set n [llength $v]
+        set m [expr {[tcl::mathop::+ {*}$v] / double($n)}]
+        set ss 0.0
+        foreach x $v { set ss [expr {$ss + ($x - $m) ** 2}] }
+        set sd [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]
+        dict set out $row [dict create n $n mean $m sigma $sd \
+            min [tcl::mathfunc::min {*}$v] max [tcl::mathfunc::max {*}$v] fails $fails]
+    }
+    return $out
+}
+
+# bench::measured s results row -- a row's measured value (in the row's
+#   unit) from the results of the bench its spec row names; "" when that
+#   bench was not run. A failed measurement ("no crossing") is passed on.
+proc bench::measured {s results row} {
+    set b [dict get $s row,$row bench]
+    if {![dict exists $results $b]} { return "" }
+    lassign [dict get [block::bench_rows [dict get $s block] $b] $row] key scale
+    if {![dict exists $results $b $key]} {
+        util::die "bench $b gave no '$key' for row $row" NGSPICE
+    }
+    set v [dict get $results $b $key]
+    if {![string is double -strict $v]} { return $v }
+    return [expr {$v * $scale}]
+}
+
+# bench::check s runs -- the table of figures: list of dicts {row corner
+#   temp vdd brief limit kind unit predicted measured margin pass known},
+#   one per row at each run where its conditions column judges it. pass is
+#   pass, FAIL (every miss, wherever it is) or pending (its bench was not
+#   run); known is the issue of the known gap (KNOWN_GAPS.md, spec::gaps)
+#   that lists a miss, else "".
+proc bench::check {s runs} {
+    set gaps [spec::gaps $s]
+    set out {}
+    foreach run $runs {
+        foreach row [dict get $s rows] {
+            if {![spec::judged $s $row $run]} { continue }
+            set rd [spec::row $s $row]
+            set m [measured $s [dict get $run results] $row]
+            set p [expr {[dict exists $run predicted $row] ? [dict get $run predicted $row] : ""}]
+            set known ""
+            if {$m eq ""} {
+                set margin ""; set pass pending
+            } else {
+                set margin [expr {[string is double -strict $m] ? [spec::margin $rd $m] : ""}]
+                set pass [expr {[spec::pass $rd $m] ? "pass" : "FAIL"}]
+                if {$pass eq "FAIL"} {
+                    foreach g $gaps {
+                        if {[dict get $g row] eq $row && [spec::gap_matches $g $run]} {
+                            set known [dict get $g issue]; break
+                        }
+                    }
+                }
+            }
+            lappend out [dict create row $row corner [dict get $run corner] \
+                temp [dict get $run temp] vdd [dict get $run vdd] \
+                brief [dict get $rd brief] limit [dict get $rd limit] \
+                kind [dict get $rd kind] unit [dict get $rd unit] \
+                predicted $p measured $m margin $margin pass $pass known $known]
+        }
+    }
+    return $out
+}
+
+# bench::nominal s runs -- the run at the nominal condition (tt, 27 C, the
+#   spec's vdd) when there is one, else the first.
+proc bench::nominal {s runs} {
+    foreach r $runs {
+        if {[dict get $r corner] eq "tt" && [dict get $r temp] == 27 &&
+            [dict get $r vdd] == [spec::param $s vdd]} { return $r }
+    }
+    return [lindex $runs 0]
 }

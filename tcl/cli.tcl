@@ -6,36 +6,47 @@
 namespace eval cli {
     namespace export main
     variable usage {usage: adpole <command> [options]
+BLOCK is a block's name (a folder of blocks/: opamp7t, bod) or the path of a
+spec file, whose 'block' line names its block.
   characterize [--corners "tt ss"] [--temps "27"] [--short] [--force] [--jobs N]
         build the gm/ID tables (build/lut/)
   lut DEVICE --corner C --temp T --l L_um (--gmid G | --id_w A_per_um) [--vds V] [--vsb V]
         interpolated table quantities as key=value lines
-  size [SPEC] [--design]
-        size the block of a spec (spec/opamp.spec, spec/bod.spec); writes
-        build/<block>/sizes.tcl (and design/<block>/sizes.tcl with --design)
-  schematic [opamp|bod] [--sizes design/<block>/sizes.tcl] [--dir build/<block>/xschem]
-        write <block>.sch, <block>.sym and the benches <block>_tb-*.sch
-        ('make schematic' writes the committed views: --dir xschem)
-  bench opamp [--form short|full] [--sizes FILE] [--mc 30] [--process 0] [--seed 1] [--out build/opamp/report]
-        run every bench over the corners; figures.csv, datasheet.md, plots;
-        --process N adds N process Monte Carlo samples (kit's mc library):
-        process.md; exits 1 if a figure fails that KNOWN_GAPS.md does not
-        list, or a listed gap no longer misses; --update-gaps writes the
-        measured ranges into KNOWN_GAPS.md. Reports go under build/ unless
-        --out says otherwise ('make sim' writes reports/opamp)
-  bench bod [--form short|full] [--sizes FILE] [--mc 30] [--out build/bod/report]
-        the brown-out monitor's benches; figures.csv, datasheet.md, plots
   plot-lut [--corner tt] [--temp 27] [--vds 0.9] [--out build/lut/plots]
         PNG plots of the tables
-  layout opamp [--sizes FILE] [--dir build/opamp/layout]
-        draw the op amp in Magic: opamp.mag and opamp.gds in --dir; prints the area
-  check-layout [--dir build/opamp/layout]
-        the pair's common centroid, dummies and guard ring on a drawn layout;
-        exits 1 naming what is wrong
-  signoff opamp [--sizes FILE] [--dir build/opamp/layout] [--out build/opamp/report] [--form short|full]
-        layout, Magic and KLayout DRC, LVS, layout check, extraction, and the
-        benches on the extracted netlist beside the schematic's; exits 1 on
-        any error}
+  blocks [--layout]
+        the blocks there are (with --layout: those with a layout generator)
+  size BLOCK [--design]
+        size the block for its spec; writes build/<block>/sizes.tcl (and the
+        committed blocks/<block>/sizes.tcl with --design)
+  schematic BLOCK [--sizes FILE] [--dir build/<block>/xschem]
+        write <block>.sch, <block>.sym and the benches <block>_tb-*.sch
+        ('make schematic' writes the committed views: --dir blocks/<block>/xschem)
+  bench BLOCK [--form short|full] [--sizes FILE] [--mc 30] [--process 0] [--seed 1]
+              [--out build/<block>/report] [--update-gaps]
+        run the benches the spec's rows name over its conditions; figures.csv,
+        datasheet.md, plots; --process N adds N process Monte Carlo samples
+        (process.md). Exits 1 if a figure fails that KNOWN_GAPS.md does not
+        list, or a listed gap no longer misses; --update-gaps writes the
+        measured ranges into KNOWN_GAPS.md. Sizes: the block's committed ones
+        for a block name, build/<block>/sizes.tcl (adpole size) for a spec path
+  layout BLOCK [--sizes FILE] [--dir build/<block>/layout]
+        draw the block in Magic: <block>.mag and <block>.gds; prints the area
+  drc BLOCK [--dir build/<block>/layout]
+        Magic drc(full) and the kit's KLayout deck on a drawn layout
+  lvs BLOCK [--sizes FILE] [--dir build/<block>/layout]
+        extraction, netgen LVS against the schematic, and the layout check
+  check-layout BLOCK [--dir build/<block>/layout]
+        the matched rows' common centroid, dummies and guard ring
+  pex BLOCK [--sizes FILE] [--dir build/<block>/layout] [--form short|full]
+        extraction with parasitic capacitance; the benches on it beside the
+        schematic's
+  signoff BLOCK [--sizes FILE] [--dir build/<block>/layout] [--out build/<block>/report] [--form short|full]
+        layout, DRC, LVS, layout check, extraction and the post-layout benches;
+        adds the post-layout section to the datasheet; exits 1 on any error
+  regress [--dir tests/cases/regress] [--form short]
+        size every spec in --dir (and each block's own) and bench it; a table
+        of the rows each misses; exits 1 if any misses}
 }
 
 # cli::Options argv defaults flags -- parse '--key value' (and bare --flag for
@@ -123,231 +134,300 @@ proc cli::plot-lut {argv} {
     }
 }
 
-proc cli::size {argv} {
-    set path [file join [util::root] spec opamp.spec]
-    if {[llength $argv] && ![string match --* [lindex $argv 0]]} {
-        set argv [lassign $argv path]
+
+# cli::Target cmd argv -- {block specpath argv}: the command's first word
+#   names a block or a spec file.
+proc cli::Target {cmd argv} {
+    if {![llength $argv] || [string match --* [lindex $argv 0]]} {
+        util::die "$cmd needs a block or a spec file (blocks: [join [block::names] {, }])" USAGE
     }
+    set argv [lassign $argv arg]
+    lassign [block::resolve $arg] block spec
+    return [list $block $spec $argv]
+}
+
+# cli::SizesFor block spec -- the default sizes of a command: the block's
+#   committed sizes for its own spec, build/<block>/sizes.tcl (written by
+#   'adpole size SPEC') for another spec.
+proc cli::SizesFor {block spec} {
+    if {[file normalize $spec] eq [file normalize [block::path $block spec]]} {
+        return [block::path $block sizes]
+    }
+    return [file join [util::build_dir $block] sizes.tcl]
+}
+
+# cli::Load block opt -- {s sizes} from the options spec and sizes (a
+#   missing sizes file names the command that writes it).
+proc cli::Load {block opt} {
+    set s [spec::read [dict get $opt spec]]
+    set p [dict get $opt sizes]
+    if {![file exists $p]} { util::die "$p: no sizes file (run adpole size [dict get $opt spec])" BADSIZES }
+    return [list $s [device::read_sizes $p $block]]
+}
+
+proc cli::blocks {argv} {
+    set opt [Options $argv {layout 0} layout]
+    foreach b [block::names [expr {[dict get $opt layout] ? "layout" : ""}]] { puts $b }
+}
+
+proc cli::size {argv} {
+    lassign [Target size $argv] block path argv
     set opt [Options $argv {design 0} {design}]
     set s [spec::read $path]
     set t0 [clock milliseconds]
-    if {[dict get $s block] eq "bod"} { return [SizeBod $s $path $opt $t0] }
-    set sizes [opamp7t::size $s]
-    set pred [opamp7t::predict $s $sizes]
-    set out [file join [util::build_dir opamp] sizes.tcl]
-    opamp7t::write_sizes $sizes $out $path
-    puts "adpole size: [dict get $s block] from $path at [dict get $sizes choices corner] [dict get $sizes choices temp]C"
+    set sizes [block::call $block size $s]
+    set c [dict get $sizes choices]
+    set pred [block::call $block predict $s $sizes [dict get $c corner] [dict get $c temp]]
+    puts "adpole size: $block from $path at [dict get $c corner] [dict get $c temp]C\n"
+    puts [device::table $sizes]
     puts ""
-    DeviceTable $sizes
-    set b [dict get $sizes bias]
-    set det [dict get $pred detail]
-    puts "\nibias [util::fmt [expr {[dict get $b ibias] * 1e6}]] uA, tail [util::fmt [expr {[dict get $b itail] * 1e6}]] uA, second stage [util::fmt [expr {[dict get $b i5] * 1e6}]] uA"
-    puts "gm1 [util::fmt [expr {[dict get $det gm1] * 1e6}]] uS, gm3/gm1 [util::fmt [expr {[dict get $det gm3] / [dict get $det gm1]}] 3], gm5 [util::fmt [expr {[dict get $det gm5] * 1e6}]] uS"
-    puts "poles: p1 [util::fmt [dict get $det p1_hz] 3] Hz, p2 [util::fmt [expr {[dict get $det p2_hz] / 1e6}] 3] MHz (gm5/CL [util::fmt [expr {[dict get $det p2_lecture_hz] / 1e6}] 3] MHz), mirror p3 [util::fmt [expr {[dict get $det p3_hz] / 1e6}] 3] MHz, Rz pole [expr {[dict get $det p4_hz] eq "Inf" ? "none" : "[util::fmt [expr {[dict get $det p4_hz] / 1e6}] 3] MHz"}], zero [expr {[dict get $det z_hz] eq "Inf" ? "at infinity (Rz = 1/gm5)" : "[util::fmt [expr {[dict get $det z_hz] / 1e6}] 3] MHz"}]"
-    set ccmin [dict get $sizes choices cc_min_pm]
-    set cc [dict get $det cc]
-    puts "Cc [util::fmt [expr {$cc * 1e12}] 4] pF for PM [util::fmt [expr {[spec::limit $s pm] + [spec::choice $s margin_pm]}] 3] deg; the least Cc for the [spec::limit $s pm] deg limit is [util::fmt [expr {$ccmin * 1e12}] 4] pF: chosen Cc is [format %.0f [expr {($cc / $ccmin - 1) * 100}]] % above it"
-    puts "M5 at the load's VGS: gm/ID [util::fmt [dict get $det gmid5] 3], VDS(sat) [util::fmt [dict get $det vdsat5] 3] V; systematic offset (VGS5 - VGS3)/A1 = [util::fmt [dict get $det sys_offset_mv] 2] mV"
-    foreach w [dict get $det warnings] { puts "warning: $w" }
-    puts ""
-    Written $s $sizes $pred $path $opt $t0
-}
-
-# cli::Written s sizes pred path opt t0 -- the prediction table, then the
-#   sizes written to build/<block>/ (and design/<block>/ with --design).
-proc cli::Written {s sizes pred path opt t0} {
-    puts [opamp7t::report $s $pred]
-    set out [file join [util::build_dir [dict get $s block]] sizes.tcl]
-    opamp7t::write_sizes $sizes $out $path
+    if {[block::has $block describe]} {
+        foreach line [block::call $block describe $s $sizes $pred] { puts $line }
+        puts ""
+    }
+    puts [report::prediction $s $pred]
+    set out [file join [util::build_dir $block] sizes.tcl]
+    device::write_sizes $sizes $out $path
     puts "\nwrote $out"
     if {[dict get $opt design]} {
-        set d [file join [util::root] design [dict get $s block] sizes.tcl]
-        file mkdir [file dirname $d]
-        opamp7t::write_sizes $sizes $d [file tail $path]
+        set d [block::path $block sizes]
+        device::write_sizes $sizes $d [file tail $path]
         puts "wrote $d"
     }
     puts "sized in [expr {[clock milliseconds] - $t0}] ms"
 }
 
-# cli::DeviceTable sizes -- one line per device.
-proc cli::DeviceTable {sizes} {
-    puts [format "%-4s %-13s %8s %6s %3s" dev type W(um) L(um) nf]
-    dict for {n d} [dict get $sizes devices] {
-        switch -glob -- [dict get $d type] {
-            *fet* { puts [format "%-4s %-13s %8.2f %6.2f %3d" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d nf]] }
-            cap*  { puts [format "%-4s %-13s %8.2f %6.2f  x%d  C = %s pF" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d mult] [util::fmt [expr {[dict get $d c] * 1e12}] 4]] }
-            res*  { puts [format "%-4s %-13s %8.2f %6.2f  x%d  R = %s ohm" $n [dict get $d type] [dict get $d w] [dict get $d l] [dict get $d mult] [util::fmt [dict get $d r] 4]] }
-        }
-    }
-}
-
-# cli::SizeBod s path opt t0 -- size the brown-out monitor.
-proc cli::SizeBod {s path opt t0} {
-    set sizes [bod::size $s]
-    set pred [bod::predict $s $sizes]
-    set c [dict get $sizes choices]
-    puts "adpole size: bod from $path at [dict get $c corner] [dict get $c temp]C"
-    puts ""
-    DeviceTable $sizes
-    set b [dict get $sizes bias]
-    puts "\nibias [util::fmt [expr {[dict get $b ibias] * 1e6}]] uA at the trip (VSG7 [util::fmt [dict get $c vsg7] 3] V), tail [util::fmt [expr {[dict get $b itail] * 1e6}]] uA, second stage [util::fmt [expr {[dict get $b i5] * 1e6}]] uA"
-    puts "divider k = [util::fmt [dict get $c k] 4], hysteresis ratio r = Rin/(Rin+Rh) = [util::fmt [dict get $c r] 4]"
-    puts "vref [dict get $c vref] V (nominal, external): falling trip = (1-r) vref/k, so d(trip)/d(vref) = [util::fmt [expr {(1 - [dict get $c r]) / [dict get $c k]}] 4] V/V; the reference's output resistance adds to Rin"
-    puts ""
-    Written $s $sizes $pred $path $opt $t0
-}
-
 proc cli::schematic {argv} {
-    set block opamp
-    if {[llength $argv] && ![string match --* [lindex $argv 0]]} { set argv [lassign $argv block] }
-    if {$block ni {opamp bod}} { util::die "schematic: no block '$block' (opamp or bod)" USAGE }
-    set opt [Options $argv [dict create sizes [file join [util::root] design $block sizes.tcl] \
-        dir [util::build_dir $block xschem] spec [file join [util::root] spec $block.spec]]]
-    set s [spec::read [dict get $opt spec]]
-    set sizes [opamp7t::read_sizes [dict get $opt sizes]]
+    lassign [Target schematic $argv] block spec argv
+    set opt [Options $argv [dict create sizes [SizesFor $block $spec] \
+        dir [util::build_dir $block xschem] spec $spec]]
+    lassign [Load $block $opt] s sizes
     set dir [dict get $opt dir]
-    set ns [expr {$block eq "opamp" ? "opamp7t" : "bod"}]
-    set nb [expr {$block eq "opamp" ? "opampbench" : "bodbench"}]
-    puts "wrote [${ns}::schematic $sizes $dir]"
-    xschem::symdir [file normalize $dir]
-    dict for {b p} [${nb}::write_benches $s $sizes $dir] { puts "wrote $p" }
+    dict for {b p} [bench::write_benches $s $sizes $dir] { puts "wrote $p" }
+    puts "wrote [file join $dir $block.sch] [file join $dir $block.sym]"
     set net [xschem::netlist [file join $dir $block.sch] [util::build_dir $block netlist] "" $dir]
     puts "netlisted $net"
 }
 
 proc cli::bench {argv} {
-    if {[lindex $argv 0] eq "bod"} { return [BenchBod [lrange $argv 1 end]] }
-    if {[lindex $argv 0] ne "opamp"} { util::die "bench needs a block: opamp or bod" USAGE }
-    lassign [BenchRun opamp [lrange $argv 1 end] {process 0}] opt s sizes runs checks out t0
+    lassign [Target bench $argv] block spec argv
+    set opt [Options $argv [dict create form short mc 30 seed 1 process 0 \
+        sizes [SizesFor $block $spec] spec $spec \
+        out [util::build_dir $block report] work "" update-gaps 0] update-gaps]
+    # Every check of the options before any simulation.
+    if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
+    set n [Count $opt mc 2]
+    set seed [Count $opt seed 0]
     set np [Count $opt process 0]
-    # Plots at the nominal condition (tt, 27 C, nominal supply) when run.
-    set nom [lindex $runs 0]
-    foreach r $runs {
-        if {[dict get $r corner] eq "tt" && [dict get $r temp] == 27 &&
-            [dict get $r vdd] == [spec::param $s vdd]} { set nom $r }
+    lassign [Load $block $opt] s sizes
+    set work [dict get $opt work]
+    if {$work eq ""} { set work [WorkDir $block $opt] }
+    Lock $work
+    set t0 [clock milliseconds]
+    set runs [bench::run $s $sizes $work [dict create form [dict get $opt form] n $n seed $seed]]
+    set checks [bench::check $s $runs]
+    set out [dict get $opt out]
+    file mkdir $out
+    report::figures_csv $checks [file join $out figures.csv]
+    set plots {}
+    if {[block::has $block plots]} {
+        foreach p [block::call $block plots $s [bench::nominal $s $runs]] {
+            set png [plot::draw $p $out]
+            if {$png ne ""} { lappend plots $png }
+        }
     }
-    set plots [report::plots $nom $out]
-    report::datasheet $s $checks $runs [file join $out datasheet.md] $plots \
-        "Form: [dict get $opt form]; offset from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). Area: see the post-layout section (adpole signoff)."
-    set fails [Verdict opamp $checks [llength $runs] $t0 $out $s [dict get $opt update-gaps]]
+    set note "Form: [dict get $opt form]; Monte Carlo rows from $n copies (seed $seed)."
+    if {[block::has $block note]} { append note " [block::call $block note $s]" }
+    report::datasheet $s $checks $runs [file join $out datasheet.md] $plots $note
+    set fails [Verdict $block $checks [llength $runs] $t0 $out $s [dict get $opt update-gaps]]
     if {$np > 0} {
         set t1 [clock milliseconds]
-        set pruns [opampbench::process $s $sizes [file join [dict get $opt work] process] $np [Number $opt seed]]
-        set st [opampbench::stats $s [opampbench::check $s $pruns]]
-        set md [report::process $s $st $np [Number $opt seed]]
+        set pruns [bench::process $s $sizes [file join $work process] $np $seed]
+        set st [bench::stats $s [bench::check $s $pruns]]
+        set md [report::process $s $st $np $seed]
         util::write_atomic [file join $out process.md] $md
         dict for {row v} $st { incr fails [dict get $v fails] }
         puts [string trimright $md]
-        puts "bench opamp: process Monte Carlo, $np samples, [expr {([clock milliseconds] - $t1) / 1000.0}] s; wrote [file join $out process.md]"
+        puts "bench $block: process Monte Carlo, $np samples, [expr {([clock milliseconds] - $t1) / 1000.0}] s; wrote [file join $out process.md]"
     }
     if {$fails} { util::die "$fails figures fail their limits (not known gaps) or known gaps no longer miss" SPECFAIL }
 }
 
+# cli::LayoutOpt cmd argv ?extra? -- {block opt} of a layout command (extra:
+#   more options and their defaults; out defaults to build/<block>/report).
+proc cli::LayoutOpt {cmd argv {extra {}}} {
+    lassign [Target $cmd $argv] block spec argv
+    if {$block ni [block::names layout]} { util::die "block $block has no layout generator" NOLAYOUT }
+    if {[dict exists $extra out]} { dict set extra out [util::build_dir $block report] }
+    set opt [Options $argv [dict merge [dict create sizes [SizesFor $block $spec] spec $spec \
+        dir [util::build_dir $block layout]] $extra]]
+    return [list $block $opt]
+}
+
 proc cli::layout {argv} {
-    if {[lindex $argv 0] ne "opamp"} { util::die "layout needs a block: opamp" USAGE }
-    set opt [Options [lrange $argv 1 end] [dict create \
-        sizes [file join [util::root] design opamp sizes.tcl] \
-        dir [util::build_dir opamp layout]]]
-    set r [layout::draw [opamp7t::read_sizes [dict get $opt sizes]] [dict get $opt dir]]
-    puts [format "layout opamp: %.1f x %.1f um = %.5f mm2; wrote %s" [dict get $r w_um] [dict get $r h_um] \
-        [expr {[dict get $r area_um2] * 1e-6}] [file join [dict get $opt dir] opamp.mag]]
+    lassign [LayoutOpt layout $argv] block opt
+    lassign [Load $block $opt] s sizes
+    set r [layout::draw $block $sizes [dict get $opt dir]]
+    puts [format "layout %s: %.1f x %.1f um = %.5f mm2; wrote %s" $block [dict get $r w_um] [dict get $r h_um] \
+        [expr {[dict get $r area_um2] * 1e-6}] [file join [dict get $opt dir] $block.mag]]
+}
+
+# cli::Drawn block dir -- dir holds the block's drawn layout, or an error
+#   naming the command that draws it.
+proc cli::Drawn {block dir} {
+    if {![file exists [file join $dir $block.mag]]} { util::die "no layout in $dir (run adpole layout $block)" NOLAYOUT }
+}
+
+proc cli::drc {argv} {
+    lassign [LayoutOpt drc $argv] block opt
+    set dir [dict get $opt dir]
+    Drawn $block $dir
+    set m [layout::drc $dir $block]
+    set k [layout::klayout_drc [file join $dir $block.gds] [file join $dir klayout.lyrdb] $block]
+    puts "drc $block: Magic drc(full) [dict get $m count] errors[expr {[dict get $m count] ? " [dict get $m why]" : ""}]"
+    puts "drc $block: KLayout sky130A_mr.drc (feol beol offgrid) [dict get $k count] errors[expr {[dict get $k count] ? " [dict get $k why]" : ""}]"
+    if {[dict get $m count] || [dict get $k count]} { util::die "DRC errors in $dir" DRC }
+}
+
+proc cli::lvs {argv} {
+    lassign [LayoutOpt lvs $argv] block opt
+    lassign [Load $block $opt] s sizes
+    set dir [dict get $opt dir]
+    Drawn $block $dir
+    lassign [layout::extract $dir $block] lvsnet
+    set r [layout::lvs $lvsnet [layout::schematic_netlist $block $sizes $dir] [file join $dir lvs.out] $block]
+    puts "lvs $block: [dict get $r result][expr {[dict get $r props] ? " ([dict get $r props] property errors)" : ""}]; report [file join $dir lvs.out]"
+    set f [layout::lvs_findings [file join $dir lvs.out]]
+    foreach n [dict get $f nets] { puts "lvs $block: net mismatch: layout [lindex $n 0], schematic [lindex $n 1]" }
+    foreach p [dict get $f props] { puts "lvs $block: property [lrange $p 0 1]: layout [lindex $p 2], schematic [lindex $p 3]" }
+    set c [layout::check $dir $block]
+    foreach p [dict get $c problems] { puts "lvs $block: layout check: $p" }
+    if {![dict get $r match]} { util::die "LVS: the layout does not match the schematic" LVS }
+    if {[llength [dict get $c problems]]} { util::die "[llength [dict get $c problems]] layout check failures" LAYOUTCHECK }
 }
 
 proc cli::check-layout {argv} {
-    set opt [Options $argv [dict create dir [util::build_dir opamp layout]]]
+    lassign [LayoutOpt check-layout $argv] block opt
     set dir [dict get $opt dir]
-    if {![file exists [file join $dir opamp.mag]]} { util::die "no layout in $dir (run adpole layout opamp)" NOLAYOUT }
-    layout::extract $dir
-    set c [layout::check $dir]
+    Drawn $block $dir
+    layout::extract $dir $block
+    set c [layout::check $dir $block]
     if {[llength [dict get $c problems]]} {
         foreach p [dict get $c problems] { puts "check-layout: $p" }
         util::die "[llength [dict get $c problems]] layout check failures" LAYOUTCHECK
     }
-    puts [format "check-layout: pair common-centroid (centroids %.3f um apart), dummies at both ends, guard ring closed" \
+    puts [format "check-layout: matched rows common-centroid (centroids %.3f um apart), dummies at both ends, guard ring closed" \
         [dict get $c centroid_dx_um]]
 }
 
-proc cli::signoff {argv} {
-    if {[lindex $argv 0] ne "opamp"} { util::die "signoff needs a block: opamp" USAGE }
-    set opt [Options [lrange $argv 1 end] [dict create form short mc 30 seed 1 \
-        sizes [file join [util::root] design opamp sizes.tcl] \
-        spec [file join [util::root] spec opamp.spec] \
-        dir [util::build_dir opamp layout] out [util::build_dir opamp report]]]
+# cli::PostLayout block s sizes opt pexnet area -- the benches on the
+#   schematic and on the extraction (pexnet), with the layout's area among
+#   the results. Returns {pre post seconds}: the checks of each.
+proc cli::PostLayout {block s sizes opt pexnet area} {
     set n [Count $opt mc 2]
     set seed [Count $opt seed 0]
-    set s [spec::read [dict get $opt spec]]
-    set sizes [opamp7t::read_sizes [dict get $opt sizes]]
-    set lay [layout::signoff $sizes [dict get $opt dir]]
+    set lay [dict create layout [dict create area_mm2 $area]]
+    set o [dict create form [dict get $opt form] n $n seed $seed]
+    set work [util::build_dir $block signoff]
+    set t0 [clock milliseconds]
+    set checks {}
+    foreach {k dut} [list pre "" post $pexnet] {
+        set runs [bench::run $s $sizes [file join $work $k] [dict merge $o [dict create dut $dut]]]
+        set rr {}
+        foreach r $runs { dict set r results [dict merge [dict get $r results] $lay]; lappend rr $r }
+        dict set checks $k [bench::check $s $rr]
+    }
+    return [list [dict get $checks pre] [dict get $checks post] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# cli::PostFails block checks -- the post-layout misses not listed as known
+#   gaps, printed; their number.
+proc cli::PostFails {block checks} {
+    set fails 0
+    foreach c $checks {
+        if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} {
+            incr fails
+            puts "$block: post-layout [dict get $c row] at [dict get $c corner] [dict get $c temp] C [dict get $c vdd] V: [util::fmt [dict get $c measured] 4] against [dict get $c limit] FAIL"
+        }
+    }
+    return $fails
+}
+
+proc cli::pex {argv} {
+    lassign [LayoutOpt pex $argv {form short mc 30 seed 1}] block opt
+    if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
+    lassign [Load $block $opt] s sizes
+    set dir [dict get $opt dir]
+    Drawn $block $dir
+    lassign [layout::extract $dir $block] - pexnet
+    set bb [layout::bbox $dir $block]
+    lassign [PostLayout $block $s $sizes $opt $pexnet [expr {[dict get $bb area_um2] * 1e-6}]] pre post sec
+    puts [format "%-13s %-8s %-6s %-5s %10s %10s  %s" row corner temp vdd pre post result]
+    foreach c $post {
+        set a [report::Find $pre [dict get $c row] [dict get $c corner] [dict get $c temp] [dict get $c vdd]]
+        puts [format "%-13s %-8s %-6s %-5s %10s %10s  %s" [dict get $c row] [dict get $c corner] [dict get $c temp] \
+            [dict get $c vdd] [util::fmt [dict get $a measured] 4] [util::fmt [dict get $c measured] 4] [dict get $c pass]]
+    }
+    puts "pex $block: benches (pre- and post-layout, [dict get $opt form] form) $sec s"
+    set fails [PostFails $block $post]
+    if {$fails} { util::die "$fails post-layout figures fail their limits" SPECFAIL }
+}
+
+proc cli::signoff {argv} {
+    lassign [LayoutOpt signoff $argv {form short mc 30 seed 1 out ""}] block opt
+    if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
+    Count $opt mc 2
+    Count $opt seed 0
+    lassign [Load $block $opt] s sizes
+    set lay [layout::signoff $block $sizes [dict get $opt dir]]
     foreach line [layout::summary $lay $s] { puts "signoff: $line" }
     file mkdir [dict get $opt out]
     layout::png [dict get $lay gds] [file join [dict get $opt out] layout.png]
     if {![layout::clean $lay]} { util::die "layout is not clean (DRC, LVS or layout check)" SIGNOFF }
-    set area [dict create layout [dict create area_mm2 [expr {[dict get $lay area_um2] * 1e-6}]]]
-    set o [dict create form [dict get $opt form] n $n seed $seed]
-    set work [util::build_dir opamp signoff]
-    set t0 [clock milliseconds]
-    set checks {}
-    foreach {k dut} [list pre "" post [dict get $lay pexnet]] {
-        set runs [opampbench::run $s $sizes [file join $work $k] [dict merge $o [dict create dut $dut]]]
-        set rr {}
-        foreach r $runs { dict set r results [dict merge [dict get $r results] $area]; lappend rr $r }
-        dict set checks $k [opampbench::check $s $rr]
-    }
-    set sim [expr {([clock milliseconds] - $t0) / 1000.0}]
+    lassign [PostLayout $block $s $sizes $opt [dict get $lay pexnet] [expr {[dict get $lay area_um2] * 1e-6}]] pre post sim
     dict set lay times benches $sim
-    set md [report::postlayout $s [dict get $checks pre] [dict get $checks post] $lay]
+    set md [report::postlayout $s $pre $post $lay]
     report::section [file join [dict get $opt out] datasheet.md] post-layout $md
-    set fails 0
-    foreach c [dict get $checks post] {
-        if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} {
-            incr fails
-            puts "signoff: post-layout [dict get $c row] at [dict get $c corner] [dict get $c temp] C [dict get $c vdd] V: [util::fmt [dict get $c measured] 4] against [dict get $c limit] FAIL"
-        }
-    }
+    set fails [PostFails $block $post]
     puts "signoff: benches (pre- and post-layout, [dict get $opt form] form) $sim s; wrote [file join [dict get $opt out] datasheet.md]"
     if {$fails} { util::die "$fails post-layout figures fail their limits" SPECFAIL }
 }
 
-# cli::BenchBod argv -- the brown-out monitor's benches over the corners.
-proc cli::BenchBod {argv} {
-    lassign [BenchRun bod $argv] opt s sizes runs checks out t0
-    set nom [lindex $runs 0]
-    foreach r $runs { if {[dict get $r corner] eq "tt" && [dict get $r temp] == 27} { set nom $r } }
-    set plots [report::bod_plots $s $nom $out]
-    report::datasheet $s $checks $runs [file join $out datasheet.md] $plots \
-        "Form: [dict get $opt form]; trip spread from [dict get $opt mc] Monte Carlo copies (seed [dict get $opt seed]). vref [spec::param $s vref] V (ideal, external)."
-    set fails [Verdict bod $checks [llength $runs] $t0 $out $s [dict get $opt update-gaps]]
-    if {$fails} { util::die "$fails figures fail their limits (not known gaps) or known gaps no longer miss" SPECFAIL }
-}
-
-# cli::BenchRun block argv ?extra? -- parse a bench command's options, run
-#   the block's benches and write figures.csv. Returns {opt s sizes runs
-#   checks out t0}.
-proc cli::BenchRun {block argv {extra {}}} {
-    set opt [Options $argv [dict merge [dict create form short mc 30 seed 1 \
-        sizes [file join [util::root] design $block sizes.tcl] \
-        spec [file join [util::root] spec $block.spec] \
-        out [util::build_dir $block report] work "" update-gaps 0] $extra] update-gaps]
+proc cli::regress {argv} {
+    set opt [Options $argv [dict create dir [file join [util::root] tests cases regress] form short mc 30]]
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
-    # Every check of the options before any simulation.
     set n [Count $opt mc 2]
-    set seed [Count $opt seed 0]
-    if {[dict exists $extra process]} { Count $opt process 0 }
-    set s [spec::read [dict get $opt spec]]
-    set sizes [opamp7t::read_sizes [dict get $opt sizes]]
-    set work [dict get $opt work]
-    if {$work eq ""} { set work [WorkDir $block $opt] }
-    Lock $work
-    dict set opt work $work
-    set t0 [clock milliseconds]
-    set ns [expr {$block eq "opamp" ? "opampbench" : "bodbench"}]
-    set runs [${ns}::run $s $sizes $work [dict create \
-        form [dict get $opt form] n $n seed $seed]]
-    set checks [${ns}::check $s $runs]
-    set out [dict get $opt out]
-    file mkdir $out
-    report::figures_csv $checks [file join $out figures.csv]
-    return [list $opt $s $sizes $runs $checks $out $t0]
+    set specs {}
+    foreach b [block::names] { lappend specs [block::path $b spec] }
+    lappend specs {*}[lsort [glob -nocomplain -directory [dict get $opt dir] *.spec]]
+    set bad 0
+    set lines {}
+    foreach p $specs {
+        set s [spec::read $p]
+        set block [dict get $s block]
+        set name [file rootname [file tail $p]]
+        set work [util::build_dir regress $name]
+        set t0 [clock milliseconds]
+        if {[catch {block::call $block size $s} sizes o]} {
+            if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $sizes }
+            lappend lines [list $name $block "not sized: $sizes"]
+            incr bad
+            continue
+        }
+        device::write_sizes $sizes [file join $work sizes.tcl] $p
+        set runs [bench::run $s $sizes $work [dict create form [dict get $opt form] n $n]]
+        set miss {}
+        foreach c [bench::check $s $runs] {
+            if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} { lappend miss [dict get $c row]@[dict get $c corner] }
+        }
+        if {[llength $miss]} { incr bad }
+        lappend lines [list $name $block [expr {[llength $miss] ? "misses: [join [lsort -unique $miss] { }]" : "meets every row"}] \
+            [format "%.0f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]]
+        puts "regress: [join [lindex $lines end] {: }]"
+    }
+    puts "\n[format "%-24s %-10s %s" spec block result]"
+    foreach l $lines { puts [format "%-24s %-10s %s" {*}[lrange $l 0 2]] }
+    if {$bad} { util::die "$bad of [llength $specs] specs miss a row or could not be sized" SPECFAIL }
 }
 
 # cli::WorkDir block opt -- the work folder of a bench run, named by a hash
@@ -472,7 +552,7 @@ proc cli::main {argv} {
     variable usage
     set argv [lassign $argv cmd]
     if {$cmd in {"" -h --help help}} { puts $usage; exit [expr {$cmd eq ""}] }
-    if {[info commands ::cli::$cmd] eq "" || $cmd in {main Options Number}} {
+    if {[info commands ::cli::$cmd] eq "" || ![regexp {^[a-z]} $cmd] || $cmd eq "main"} {
         puts stderr "adpole: unknown command '$cmd'\n$usage"
         exit 2
     }

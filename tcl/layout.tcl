@@ -1,8 +1,9 @@
-# layout.tcl -- the op amp's layout and its sign-off: Magic draws it
-# (magic/opamp.tcl), Magic's full DRC deck and the kit's KLayout deck check
-# it, netgen compares it with the xschem netlist, Magic extracts it with
-# parasitic capacitance for the post-layout benches, and a layout check of
-# our own looks for the pair's guard ring, dummies and common centroid.
+# layout.tcl -- a block's layout and its sign-off: Magic draws it (the
+# block's layout.tcl generator), Magic's full DRC deck and the kit's KLayout
+# deck check it, netgen compares it with the xschem netlist, Magic extracts
+# it with parasitic capacitance for the post-layout benches, and a layout
+# check of our own looks for each matched row's guard ring, dummies and
+# common centroid. Every step takes the cell name (the block's name).
 #
 # Everything is written to a folder in build/: the cells (.mag), the GDS,
 # the extraction and the reports. Nothing here is committed.
@@ -31,37 +32,52 @@ proc layout::Magic {dir script {name run}} {
     return $out
 }
 
-# layout::draw sizes dir ?opts? -- draw the op amp into dir: hierarchical
-#   cells (opamp_h and the generated devices), the flat cell opamp.mag and
-#   opamp.gds. opts: pattern (the pair's unit order). Returns dict
-#   {area_um2 bbox}.
-proc layout::draw {sizes dir {opts {}}} {
-    set sizes [dict merge $sizes [dict create rows [opamp7t::rows $sizes]]]
+# layout::draw cell sizes dir ?opts? -- draw the block into dir with its
+#   generator (lay::build cell sizes opts, in Magic): hierarchical cells
+#   (<cell>_h and the generated devices), the flat cell <cell>.mag and
+#   <cell>.gds. opts: the generator's options. Returns dict {area_um2 w_um
+#   h_um}.
+proc layout::draw {cell sizes dir {opts {}}} {
+    set src [block::path $cell layout]
+    if {![file exists $src]} { util::die "block $cell has no layout generator ($src)" NOLAYOUT }
+    if {[block::has $cell layout_sizes]} { set sizes [block::call $cell layout_sizes $sizes] }
     file delete -force $dir
     file mkdir $dir
-    set src [file join [util::root] magic opamp.tcl]
     Magic $dir [format {source %s
-lay::build {%s} {%s}
-} [list $src] $sizes $opts] draw
-    set out [Magic $dir {
-load opamp_h
+lay::build %s {%s} {%s}
+} [list $src] $cell $sizes $opts] draw
+    set out [Magic $dir [string map [list @C@ $cell] {
+load @C@_h
 select top cell
-flatten opamp
-load opamp
+flatten @C@
+load @C@
 select top cell
 puts "ADPOLE-BBOX [box values]"
 save
-gds write opamp.gds
-} flatten]
-    regexp -line {^ADPOLE-BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $out - x1 y1 x2 y2
+gds write @C@.gds
+}] flatten]
+    return [Area $out]
+}
+
+# layout::bbox dir cell -- the drawn cell's bounding box: dict {area_um2
+#   w_um h_um}.
+proc layout::bbox {dir cell} {
+    return [Area [Magic $dir "load $cell\nselect top cell\nputs \"ADPOLE-BBOX \[box values\]\"" bbox]]
+}
+
+# layout::Area out -- dict {area_um2 w_um h_um} from Magic's ADPOLE-BBOX line.
+proc layout::Area {out} {
+    if {![regexp -line {^ADPOLE-BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $out - x1 y1 x2 y2]} {
+        util::die "magic printed no bounding box" MAGIC
+    }
     set w [expr {($x2 - $x1) / 200.0}]
     set h [expr {($y2 - $y1) / 200.0}]
     return [dict create area_um2 [expr {$w * $h}] w_um $w h_um $h]
 }
 
-# layout::drc dir ?cell? -- Magic's full DRC (drc(full)) on the flat cell:
+# layout::drc dir cell -- Magic's full DRC (drc(full)) on the flat cell:
 #   dict {count N why {rule count ...}}.
-proc layout::drc {dir {cell opamp}} {
+proc layout::drc {dir cell} {
     set out [Magic $dir [format {
 load %s
 select top cell
@@ -79,16 +95,16 @@ foreach {why boxes} [drc listall why] { puts "ADPOLE-WHY [llength $boxes] $why" 
     return [dict create count $n why $why]
 }
 
-# layout::klayout_drc gds report -- the kit's KLayout deck (sky130A_mr.drc)
+# layout::klayout_drc gds report cell -- the kit's KLayout deck (sky130A_mr.drc)
 #   with FEOL, BEOL and off-grid rules; density and fill belong to a
 #   finished tile and live in another deck, not run here. Returns dict
 #   {count N why {rule count ...}}.
-proc layout::klayout_drc {gds report} {
+proc layout::klayout_drc {gds report cell} {
     if {[auto_execok klayout] eq ""} { util::die "klayout not found on PATH" NOTOOL }
     set deck [file join [tech::pdk_dir] libs.tech klayout drc sky130A_mr.drc]
     if {![file readable $deck]} { util::die "KLayout deck not found: $deck" NOPDK }
     file delete -force $report
-    catch {exec klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=opamp \
+    catch {exec klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$cell \
         -rd report=[file normalize $report] -rd feol=1 -rd beol=1 -rd offgrid=1 \
         -rd thr=[util::nproc] 2>@1} out
     if {![file exists $report]} { util::die "klayout wrote no DRC report: [lindex [split [string trim $out] \n] end]" KLAYOUT }
@@ -103,35 +119,36 @@ proc layout::klayout_drc {gds report} {
     return [dict create count $n why $c]
 }
 
-# layout::extract dir -- extract the flat cell: opamp_lvs.spice (devices
-#   only, for LVS) and opamp_pex.spice (with parasitic capacitance to
-#   substrate and between nets, for the post-layout benches).
-proc layout::extract {dir} {
-    Magic $dir {
-load opamp
+# layout::extract dir cell -- extract the flat cell: <cell>_lvs.spice
+#   (devices only, for LVS) and <cell>_pex.spice (with parasitic
+#   capacitance to substrate and between nets, for the post-layout benches).
+proc layout::extract {dir cell} {
+    if {![file exists [file join $dir $cell.mag]]} { util::die "no layout in $dir (run adpole layout $cell)" NOLAYOUT }
+    Magic $dir [string map [list @C@ $cell] {
+load @C@
 select top cell
 extract do capacitance
 extract do coupling
 extract all
 ext2spice lvs
-ext2spice -o opamp_lvs.spice
+ext2spice -o @C@_lvs.spice
 ext2spice default
 ext2spice cthresh 0
-ext2spice -o opamp_pex.spice
-} extract
-    foreach f {opamp_lvs.spice opamp_pex.spice} {
+ext2spice -o @C@_pex.spice
+}] extract
+    foreach f [list ${cell}_lvs.spice ${cell}_pex.spice] {
         if {![file exists [file join $dir $f]]} { util::die "magic wrote no $f" MAGIC }
     }
-    return [list [file join $dir opamp_lvs.spice] [file join $dir opamp_pex.spice]]
+    return [list [file join $dir ${cell}_lvs.spice] [file join $dir ${cell}_pex.spice]]
 }
 
-# layout::lvs layoutnet schnet report -- netgen with the kit's setup.
+# layout::lvs layoutnet schnet report cell -- netgen with the kit's setup.
 #   Returns dict {match 0|1 result LINE props N}.
-proc layout::lvs {layoutnet schnet report} {
+proc layout::lvs {layoutnet schnet report cell} {
     if {[auto_execok netgen] eq ""} { util::die "netgen not found on PATH" NOTOOL }
     set setup [file join [tech::pdk_dir] libs.tech netgen sky130A_setup.tcl]
     file delete -force $report
-    catch {exec netgen -batch lvs [list $layoutnet opamp] [list $schnet opamp] $setup $report 2>@1} out
+    catch {exec netgen -batch lvs [list $layoutnet $cell] [list $schnet $cell] $setup $report 2>@1} out
     if {![file exists $report]} { util::die "netgen wrote no report: [lindex [split [string trim $out] \n] end]" NETGEN }
     set f [open $report]; set x [read $f]; close $f
     set line ""
@@ -169,12 +186,12 @@ proc layout::lvs_findings {report} {
     return [dict create nets $nets props $props]
 }
 
-# layout::schematic_netlist sizes dir -- the xschem netlist of the block as a
-#   subcircuit (the LVS reference).
-proc layout::schematic_netlist {sizes dir} {
+# layout::schematic_netlist cell sizes dir -- the xschem netlist of the
+#   block as a subcircuit (the LVS reference).
+proc layout::schematic_netlist {cell sizes dir} {
     set xdir [file join $dir xschem]
-    opamp7t::schematic $sizes $xdir
-    return [xschem::netlist [file join $xdir opamp.sch] $dir opamp_sch.spice $xdir 1]
+    xschem::block_views $cell $sizes $xdir
+    return [xschem::netlist [file join $xdir $cell.sch] $dir ${cell}_sch.spice $xdir 1]
 }
 
 # layout::ReadRects path layers -- rects of the given layers in a .mag file,
@@ -213,25 +230,40 @@ proc layout::Devices {extfile} {
     return $out
 }
 
-# layout::check dir -- the layout check: the input pair (gates on inp and
-#   inn) must be common-centroid (centroids within one grid step, 5 nm), with
-#   a dummy finger at each end of its row (gate, source and drain on one
-#   net), and an unbroken n-tap guard ring around it. Needs the extraction
-#   (opamp.ext). Returns a list of problems (empty when clean) and the
-#   figures: dict {problems {...} centroid_dx_um X fingers {A nA B nB}}.
-proc layout::check {dir} {
-    set ext [file join $dir opamp.ext]
+# layout::check dir cell -- the layout check of each matched row the block
+#   names (its contract's matched: {name gates {A B}}): the devices with
+#   gates on A and on B must be common-centroid (centroids within one grid
+#   step, 5 nm), with a dummy finger at each end of their row (gate, source
+#   and drain on one net), and an unbroken n-tap guard ring around them.
+#   Needs the extraction (<cell>.ext). Returns a list of problems (empty
+#   when clean) and the figures of the first row: dict {problems {...}
+#   centroid_dx_um X fingers {A nA B nB}}.
+proc layout::check {dir cell} {
+    set ext [file join $dir $cell.ext]
     if {![file exists $ext]} { util::die "no extraction in $dir (run the extraction first)" NOLAYOUT }
     set devs [Devices $ext]
+    set out ""
+    set matched [expr {[block::has $cell matched] ? [block::call $cell matched] : {}}]
+    foreach m $matched {
+        set r [CheckRow $dir $cell $devs [dict get $m name] {*}[dict get $m gates]]
+        if {$out eq ""} { set out $r } else { dict lappend out problems {*}[dict get $r problems] }
+    }
+    if {$out eq ""} { set out [dict create problems {} centroid_dx_um "" fingers {}] }
+    return $out
+}
+
+# layout::CheckRow dir cell devs what ga gb -- the check of one matched row
+#   (gates ga and gb), named what in the problems.
+proc layout::CheckRow {dir cell devs what ga gb} {
     set a {}; set b {}
     foreach d $devs {
         lassign $d type x1 y1 x2 y2 g
-        if {$g eq "inn"} { lappend a [list $x1 $y1 $x2 $y2] }
-        if {$g eq "inp"} { lappend b [list $x1 $y1 $x2 $y2] }
+        if {$g eq $gb} { lappend a [list $x1 $y1 $x2 $y2] }
+        if {$g eq $ga} { lappend b [list $x1 $y1 $x2 $y2] }
     }
     set problems {}
     if {![llength $a] || ![llength $b]} {
-        return [dict create problems [list "input pair not found (no devices with gates on inp and inn)"] \
+        return [dict create problems [list "$what not found (no devices with gates on $ga and $gb)"] \
             centroid_dx_um "" fingers {}]
     }
     set cx [dict create]
@@ -244,23 +276,23 @@ proc layout::check {dir} {
     lassign [dict get $cx B] bx by
     set dx [expr {hypot($ax - $bx, $ay - $by)}]
     if {$dx > 0.005} {
-        lappend problems [format "input pair not common-centroid: centroids %.3f um apart (inn at %.3f, %.3f; inp at %.3f, %.3f)" $dx $ax $ay $bx $by]
+        lappend problems [format "%s not common-centroid: centroids %.3f um apart (%s at %.3f, %.3f; %s at %.3f, %.3f)" $what $dx $gb $ax $ay $ga $bx $by]
     }
-    # The pair's extent, and its row (the devices that share its y range).
+    # The row's extent, and the devices that share its y range.
     set all [concat $a $b]
     lassign [Box $all] px1 py1 px2 py2
     set left ""; set right ""
     foreach d $devs {
         lassign $d type x1 y1 x2 y2 g s dr
-        if {$y1 >= $py2 || $y2 <= $py1 || $g in {inp inn}} { continue }
+        if {$y1 >= $py2 || $y2 <= $py1 || $g in [list $ga $gb]} { continue }
         set dummy [expr {$g eq $s && $s eq $dr}]
         if {$x2 <= $px1 && $dummy} { set left $d }
         if {$x1 >= $px2 && $dummy} { set right $d }
     }
-    if {$left eq ""} { lappend problems "input pair: no dummy finger at the left end of its row" }
-    if {$right eq ""} { lappend problems "input pair: no dummy finger at the right end of its row" }
+    if {$left eq ""} { lappend problems "$what: no dummy finger at the left end of its row" }
+    if {$right eq ""} { lappend problems "$what: no dummy finger at the right end of its row" }
     # Guard ring: n-tap on all four sides, each side unbroken.
-    set taps [ReadRects [file join $dir opamp.mag] {nsubdiffcont nsubdiff}]
+    set taps [ReadRects [file join $dir $cell.mag] {nsubdiffcont nsubdiff}]
     set near {}
     foreach r $taps {
         lassign $r x1 y1 x2 y2
@@ -283,11 +315,11 @@ proc layout::check {dir} {
         if {$gap ne ""} { lappend sides "$side ($gap)" }
     }
     if {[llength $sides] == 4} {
-        lappend problems "input pair: no guard ring"
+        lappend problems "$what: no guard ring"
     } elseif {[llength $sides]} {
-        lappend problems "input pair: guard ring broken on the [join $sides {, }] side"
+        lappend problems "$what: guard ring broken on the [join $sides {, }] side"
     }
-    return [dict create problems $problems centroid_dx_um $dx fingers [list inn [llength $a] inp [llength $b]]]
+    return [dict create problems $problems centroid_dx_um $dx fingers [list $gb [llength $a] $ga [llength $b]]]
 }
 
 proc layout::Box {rects} {
@@ -317,7 +349,7 @@ proc layout::Gap {iv lo hi} {
 proc layout::png {gds png} {
     if {[auto_execok klayout] eq ""} { util::die "klayout not found on PATH" NOTOOL }
     set lyp [file join [tech::pdk_dir] libs.tech klayout tech sky130A.lyp]
-    set py [file join [util::root] magic png.py]
+    set py [file join [util::root] tcl png.py]
     set tmp $png.tmp.png
     catch {exec klayout -zz -rd gds=[file normalize $gds] -rd png=[file normalize $tmp] -rd lyp=$lyp -r $py 2>@1} out
     if {![file exists $tmp]} { util::die "klayout wrote no picture: [lindex [split [string trim $out] \n] end]" KLAYOUT }
@@ -325,32 +357,32 @@ proc layout::png {gds png} {
     return $png
 }
 
-# layout::signoff sizes dir ?opts? -- draw, DRC (Magic and KLayout), extract,
+# layout::signoff cell sizes dir ?opts? -- draw, DRC (Magic and KLayout), extract,
 #   LVS and the layout check, each timed. opts: as draw.
 #   Returns dict {area_um2 w_um h_um drc klayout lvs check times lvsnet
 #   pexnet gds}.
-proc layout::signoff {sizes dir {opts {}}} {
+proc layout::signoff {cell sizes dir {opts {}}} {
     set t [clock milliseconds]
     set times {}
-    set r [draw $sizes $dir $opts]
+    set r [draw $cell $sizes $dir $opts]
     dict set times draw [expr {([clock milliseconds] - $t) / 1000.0}]
     set t [clock milliseconds]
-    dict set r drc [drc $dir]
+    dict set r drc [drc $dir $cell]
     dict set times drc [expr {([clock milliseconds] - $t) / 1000.0}]
     set t [clock milliseconds]
-    dict set r klayout [klayout_drc [file join $dir opamp.gds] [file join $dir klayout.lyrdb]]
+    dict set r klayout [klayout_drc [file join $dir $cell.gds] [file join $dir klayout.lyrdb] $cell]
     dict set times klayout [expr {([clock milliseconds] - $t) / 1000.0}]
     set t [clock milliseconds]
-    lassign [extract $dir] lvsnet pexnet
+    lassign [extract $dir $cell] lvsnet pexnet
     dict set times extract [expr {([clock milliseconds] - $t) / 1000.0}]
     set t [clock milliseconds]
-    dict set r lvs [lvs $lvsnet [schematic_netlist $sizes $dir] [file join $dir lvs.out]]
+    dict set r lvs [lvs $lvsnet [schematic_netlist $cell $sizes $dir] [file join $dir lvs.out] $cell]
     dict set times lvs [expr {([clock milliseconds] - $t) / 1000.0}]
-    dict set r check [check $dir]
+    dict set r check [check $dir $cell]
     dict set r times $times
     dict set r lvsnet $lvsnet
     dict set r pexnet $pexnet
-    dict set r gds [file join $dir opamp.gds]
+    dict set r gds [file join $dir $cell.gds]
     return $r
 }
 
@@ -377,7 +409,7 @@ proc layout::summary {r {s ""}} {
     if {[llength [dict get $c problems]]} {
         foreach p [dict get $c problems] { lappend l "layout check: $p" }
     } else {
-        lappend l [format "layout check: pair common-centroid (centroids %.3f um apart; %s fingers), dummies at both ends, guard ring closed" \
+        lappend l [format "layout check: matched rows common-centroid (centroids %.3f um apart; %s fingers), dummies at both ends, guard ring closed" \
             [dict get $c centroid_dx_um] [dict get $c fingers]]
     }
     set t {}

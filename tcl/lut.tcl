@@ -37,7 +37,6 @@ namespace eval lut {
     array set axes {}
     variable colcache
     array set colcache {}
-    variable kB 1.380649e-23
     variable q 1.602176634e-19
 }
 
@@ -221,7 +220,7 @@ proc lut::ReadColumns {path ncols} {
 
 # lut::Rows workdir corner temp -- table rows per device from a finished run.
 proc lut::Rows {workdir temp} {
-    variable kB
+    set kB [tech::kB]
     set g [grid]
     set w [dict get $g w_um]
     set fn [dict get $g f_noise_hz]

@@ -1,6 +1,6 @@
 # plot.tcl -- PNG plots through gnuplot.
 namespace eval plot {
-    namespace export gnuplot lut
+    namespace export gnuplot lut draw
 }
 
 # plot::gnuplot script ?png? -- run a gnuplot script (text); errors in one
@@ -72,4 +72,72 @@ proc plot::lut {corner temp vds outdir} {
         }
     }
     return $files
+}
+
+# plot::draw spec outdir -- one PNG from a plot spec a block gives (its
+#   plots proc), named outdir/<name>.png; a spec whose data file is missing
+#   is skipped (returns ""). Keys: name kind data title, and by kind:
+#     lines      xlabel ylabel curves {{using title} ...} ?log x|xy?
+#                ?lines {{value title} ...}? (horizontal lines) ?key? ?xrange {lo hi}?
+#     bode       fc pm: gain and phase (columns 2, 3) against f, with the
+#                crossing and the phase margin marked
+#     histogram  xlabel x (the column expression) bin (width)
+#   Returns the file written.
+proc plot::draw {spec outdir} {
+    set data [dict get $spec data]
+    if {![file exists $data]} { return "" }
+    file mkdir $outdir
+    set png [file join $outdir [dict get $spec name].png]
+    set title [string map {' ''} [dict get $spec title]]
+    set opt [dict merge {log "" lines {} key "" xrange {}} $spec]
+    switch -- [dict get $spec kind] {
+        bode {
+            set fc [dict get $spec fc]; set pm [dict get $spec pm]
+            set g "set terminal pngcairo size 640,480\nset output '$png.tmp'
+set multiplot layout 2,1 title '$title'
+set logscale x; set grid; set format x '%.0e'; set xrange \[1:1e10\]
+set ylabel '|T| (dB)'; set arrow 1 from $fc, graph 0 to $fc, graph 1 nohead dt 2
+plot '$data' using 1:2 with lines notitle
+set ylabel 'phase (deg)'; set xlabel 'f (Hz)'
+set label 1 sprintf('PM %.1f deg', $pm) at $fc, [expr {$pm - 180 + 20}]
+plot '$data' using 1:3 with lines notitle, [expr {-180 + $pm}] with lines dt 3 notitle
+unset multiplot"
+        }
+        lines {
+            set g "set terminal pngcairo size 720,440\nset output '$png.tmp'\nset grid\n"
+            if {[dict get $opt log] ne ""} {
+                append g "set logscale [dict get $opt log]\n"
+                foreach ax [split [dict get $opt log] ""] { append g "set format $ax '%.0e'\n" }
+            }
+            if {[dict get $opt key] ne ""} { append g "set key [dict get $opt key]\n" }
+            if {[llength [dict get $opt xrange]]} { append g "set xrange \[[join [dict get $opt xrange] :]\]\n" }
+            append g "set xlabel '[dict get $spec xlabel]'; set ylabel '[dict get $spec ylabel]'\nset title '$title'\n"
+            set items {}
+            set first 1
+            foreach c [dict get $spec curves] {
+                lassign $c using ct
+                set src [expr {$first ? "'$data'" : "''"}]
+                set first 0
+                lappend items "$src using $using with lines [expr {$ct eq "" ? "notitle" : "title '$ct'"}]"
+            }
+            set dt 2
+            foreach l [dict get $opt lines] {
+                lassign $l v lt
+                lappend items "$v with lines dt $dt title '$lt'"
+                incr dt
+            }
+            append g "plot [join $items {, }]"
+        }
+        histogram {
+            set g "set terminal pngcairo size 640,420\nset output '$png.tmp'
+set grid; set xlabel '[dict get $spec xlabel]'; set ylabel 'runs'; set style fill solid 0.5
+bw = [dict get $spec bin]
+bin(x) = bw * floor(x / bw)
+set title '$title'
+plot '$data' using (bin([dict get $spec x])):(1) smooth frequency with boxes notitle"
+        }
+        default { util::die "plot [dict get $spec name]: no plot kind '[dict get $spec kind]'" BADPLOT }
+    }
+    gnuplot $g $png
+    return $png
 }

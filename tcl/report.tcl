@@ -40,7 +40,8 @@ proc report::Worst {checks row} {
 
 # report::datasheet s checks runs path ?plots? ?note? -- the datasheet: one
 #   table of brief figure, limit, prediction and measurement per condition,
-#   worst case bold; the agreement of prediction and simulation; plots.
+#   worst case bold ('-' where the row's conditions do not judge it); the
+#   agreement of prediction and simulation; plots.
 proc report::datasheet {s checks runs path {plots {}} {note ""}} {
     set conds {}
     foreach r $runs {
@@ -48,7 +49,7 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
     }
     set md "# [dict get $s block]: datasheet\n\n"
     append md "Written by `adpole bench [dict get $s block]` from `[file tail [dict get $s path]]` and "
-    append md "`design/[dict get $s block]/sizes.tcl`. Measured figures are what ngspice printed on "
+    append md "`sizes.tcl`. Measured figures are what ngspice printed on "
     append md "this run; predictions are the sizing equations on the gm/ID tables at the same corner. "
     append md "Worst case in bold. $note\n\n"
     if {[llength [lsearch -all -exact [lmap c $checks { dict get $c pass }] FAIL]]} {
@@ -67,6 +68,7 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         set allknown 1
         set pending 0
         foreach r $runs {
+            if {![spec::judged $s $row $r]} { append md " - |"; continue }
             set c [Find $checks $row [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
             set m [dict get $c measured]
             if {$m eq ""} { append md " pending |"; set pending 1; continue }
@@ -82,13 +84,15 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         set ptxt [expr {$allpass ? ($pending ? "pending" : "pass") : ($allknown ? "FAIL (known gap)" : "FAIL")}]
         append md " $wtxt | $ptxt |\n"
     }
-    if {"a0" in [dict get $s rows]} {
-        append md "\n## Prediction against simulation\n\n"
-        append md "Acceptance at tt: GB within 20 %, phase margin within 8 deg, A0 within 4 dB.\n\n"
-        append md "| condition | A0 pred / meas (dB) | GB pred / meas (MHz) | PM pred / meas (deg) |\n|---|---|---|---|\n"
+    set name [dict get $s block]
+    if {[block::has $name agreement]} {
+        set ag [block::call $name agreement]
+        set rows [dict get $ag rows]
+        append md "\n## Prediction against simulation\n\n[dict get $ag note]\n\n"
+        append md "| condition |[join [lmap k $rows { string cat " $k pred / meas ([dict get [spec::row $s $k] unit])" }] { |}] |\n|---|[string repeat ---| [llength $rows]]\n"
         foreach r $runs {
             set row "| [dict get $r corner] [dict get $r temp]C [dict get $r vdd]V |"
-            foreach k {a0 gb pm} {
+            foreach k $rows {
                 set c [Find $checks $k [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
                 append row " [util::fmt [dict get $c predicted] 4] / [util::fmt [dict get $c measured] 4] |"
             }
@@ -133,70 +137,13 @@ proc report::PredAt {checks row corner} {
     return [dict get [lindex $m 0] predicted]
 }
 
-# report::plots run outdir -- PNGs from one condition's bench data: Bode
-#   of the loop gain with PM marked, noise density, step, offset histogram.
-#   Returns the files written.
-proc report::plots {run outdir} {
-    file mkdir $outdir
-    set d [dict get $run dir]
-    set tag "[dict get $run corner]_[dict get $run temp]_[dict get $run vdd]"
-    set out {}
-    set lg [file join $d loopgain_$tag loopgain.dat]
-    if {[file exists $lg]} {
-        set gb [dict get $run results loopgain gb_hz]
-        set pm [dict get $run results loopgain pm_deg]
-        set png [file join $outdir opamp_loopgain.png]
-        plot::gnuplot "set terminal pngcairo size 640,480\nset output '$png.tmp'
-set multiplot layout 2,1 title 'Loop gain (Tian probe), [dict get $run corner] [dict get $run temp]C: GB [format %.1f [expr {$gb / 1e6}]] MHz, PM [format %.1f $pm] deg'
-set logscale x; set grid; set format x '%.0e'; set xrange \[1:1e10\]
-set ylabel '|T| (dB)'; set arrow 1 from $gb, graph 0 to $gb, graph 1 nohead dt 2
-plot '$lg' using 1:2 with lines notitle
-set ylabel 'phase (deg)'; set xlabel 'f (Hz)'
-set label 1 sprintf('PM %.1f deg', $pm) at $gb, [expr {$pm - 180 + 20}]
-plot '$lg' using 1:3 with lines notitle, [expr {-180 + $pm}] with lines dt 3 notitle
-unset multiplot" $png
-        lappend out $png
-    }
-    set nd [file join $d noise_$tag noise.dat]
-    if {[file exists $nd]} {
-        set png [file join $outdir opamp_noise.png]
-        plot::gnuplot "set terminal pngcairo size 640,420\nset output '$png.tmp'
-set logscale xy; set grid; set format x '%.0e'; set format y '%.0e'
-set xlabel 'f (Hz)'; set ylabel 'input noise (V/rtHz)'
-set title 'Input-referred noise, unity-gain follower, [dict get $run corner] [dict get $run temp]C'
-plot '$nd' using 1:2 with lines notitle, 15e-9 with lines dt 2 title '15 nV/rtHz'" $png
-        lappend out $png
-    }
-    set sd [file join $d step_$tag step.dat]
-    if {[file exists $sd]} {
-        set png [file join $outdir opamp_step.png]
-        plot::gnuplot "set terminal pngcairo size 640,420\nset output '$png.tmp'
-set grid; set xlabel 't (us)'; set ylabel 'V'
-set title 'Step, inverting gain -1, [dict get $run corner] [dict get $run temp]C'
-plot '$sd' using (\$1*1e6):2 with lines title 'out', '' using (\$1*1e6):3 with lines title 'vin'" $png
-        lappend out $png
-    }
-    set md [file join $d mc_$tag mc.dat]
-    if {[file exists $md]} {
-        set png [file join $outdir opamp_offset.png]
-        set sig [dict get $run results mc offset_sigma_v]
-        plot::gnuplot "set terminal pngcairo size 640,420\nset output '$png.tmp'
-set grid; set xlabel 'offset (mV)'; set ylabel 'runs'; set style fill solid 0.5
-bw = [expr {max($sig * 1e3 / 3, 0.01)}]
-bin(x) = bw * floor(x / bw)
-set title sprintf('Offset, [dict get $run corner]_mm Monte Carlo: sigma %.3f mV', [expr {$sig * 1e3}])
-plot '$md' using (bin(\$1*1e3)):(1) smooth frequency with boxes notitle" $png
-        lappend out $png
-    }
-    return $out
-}
 
 # report::postlayout s pre post lay path -- the sign-off page: layout
 #   figures, then each row's pre- and post-layout measurement per condition
 #   (the extracted netlist in place of the schematic's). Returns the markdown.
 proc report::postlayout {s pre post lay} {
     set md "## Post-layout (extracted)\n\n"
-    append md "Written by `adpole signoff opamp`: the layout drawn by Magic from the sizes, checked, "
+    append md "Written by `adpole signoff [dict get $s block]`: the layout drawn by Magic from the sizes, checked, "
     append md "extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), "
     append md "and the benches re-run on the extraction.\n\n"
     foreach line [layout::summary $lay $s] { append md "- $line\n" }
@@ -246,7 +193,7 @@ proc report::section {path marker text} {
 proc report::process {s stats n seed} {
     set md "# [dict get $s block]: process Monte Carlo\n\n"
     append md "$n samples of the kit's `mc` library (global process variation), seeds [expr {$seed + 1}] to [expr {$seed + $n}], "
-    append md "27 C, [spec::param $s vdd] V; every bench but the mismatch one. Written by `adpole bench opamp --process $n`.\n\n"
+    append md "27 C, [spec::param $s vdd] V; every bench but the mismatch one. Written by `adpole bench [dict get $s block] --process $n`.\n\n"
     append md "| row | unit | brief | limit | mean | sigma | min | max | fails |\n|---|---|---|---|---|---|---|---|---|\n"
     dict for {row v} $stats {
         set rd [spec::row $s $row]
@@ -258,50 +205,6 @@ proc report::process {s stats n seed} {
     return $md
 }
 
-# report::bod_plots s run outdir -- PNGs of the brown-out monitor at one
-#   condition: the slow ramp with the trip points marked, the fast ramp and
-#   the dip, and the Monte Carlo histogram of the falling trip.
-proc report::bod_plots {s run outdir} {
-    file mkdir $outdir
-    set d [dict get $run dir]
-    set tag "[dict get $run corner]_[dict get $run temp]_[dict get $run vdd]"
-    set out {}
-    set cond "[dict get $run corner] [dict get $run temp]C"
-    set rd [file join $d ramp_$tag ramp.dat]
-    if {[file exists $rd]} {
-        set vf [dict get $run results ramp trip_fall_v]
-        set vr [dict get $run results ramp trip_rise_v]
-        set png [file join $outdir bod_ramp.png]
-        plot::gnuplot "set terminal pngcairo size 720,440\nset output '$png.tmp'
-set grid; set xlabel 't (ms)'; set ylabel 'V'; set key bottom right
-set title sprintf('Slow ramps (1 ms), $cond: falling trip %.4f V, rising trip %.4f V', $vf, $vr)
-plot '$rd' using (\$1*1e3):2 with lines title 'vdd', '' using (\$1*1e3):4 with lines title 'out', $vf with lines dt 2 title 'falling trip', $vr with lines dt 3 title 'rising trip'" $png
-        lappend out $png
-    }
-    foreach {b title} {fast {Fast ramps (1 us)} dip {Dip to 100 mV below the trip}} {
-        set f [file join $d ${b}_$tag $b.dat]
-        if {![file exists $f]} { continue }
-        set png [file join $outdir bod_$b.png]
-        plot::gnuplot "set terminal pngcairo size 720,440\nset output '$png.tmp'
-set grid; set xlabel 't (us)'; set ylabel 'V'; set key bottom right; set xrange \[150:280\]
-set title '$title, $cond: delay [util::fmt [expr {[dict get $run results $b delay_s] * 1e6}] 3] us'
-plot '$f' using (\$1*1e6):2 with lines title 'vdd', '' using (\$1*1e6):4 with lines title 'out', [dict get [spec::row $s trip_fall] brief] with lines dt 2 title 'trip'" $png
-        lappend out $png
-    }
-    set md [file join $d mc_$tag mc.dat]
-    if {[file exists $md]} {
-        set sig [dict get $run results mc trip_sigma_v]
-        set png [file join $outdir bod_trip_mc.png]
-        plot::gnuplot "set terminal pngcairo size 640,420\nset output '$png.tmp'
-set grid; set xlabel 'falling trip (V)'; set ylabel 'runs'; set style fill solid 0.5
-bw = [expr {max($sig / 3, 1e-4)}]
-bin(x) = bw * floor(x / bw)
-set title sprintf('Falling trip, [dict get $run corner]_mm Monte Carlo: sigma %.1f mV', [expr {$sig * 1e3}])
-plot '$md' using (bin(\$1)):(1) smooth frequency with boxes notitle" $png
-        lappend out $png
-    }
-    return $out
-}
 
 # report::Header conds suffix tail -- a table head: row, unit, brief, limit,
 #   prediction, one column per condition (with suffix), then the tail columns.
@@ -310,4 +213,24 @@ proc report::Header {conds suffix tail} {
     foreach c $conds { lappend cols $c$suffix }
     lappend cols {*}$tail
     return "| [join $cols { | }] |\n|[string repeat ---| [llength $cols]]\n"
+}
+
+# report::prediction s pred -- the table 'adpole size' prints: row, unit,
+#   brief figure, limit, predicted, margin; FAILS on a predicted miss.
+proc report::prediction {s pred} {
+    set lines {}
+    set hdr [format "%-13s %-9s %8s %8s %10s %9s" row unit brief limit predicted margin]
+    lappend lines $hdr [string repeat - [string length $hdr]]
+    foreach name [dict get $s rows] {
+        set row [spec::row $s $name]
+        set v [expr {[dict exists $pred $name] ? [dict get $pred $name] : ""}]
+        set kind [expr {[dict get $row kind] eq "min" ? ">=" : "<="}]
+        set ok [string is double -strict $v]
+        set line [format "%-13s %-9s %8s %8s %10s %9s" $name [dict get $row unit] \
+            [dict get $row brief] "$kind[dict get $row limit]" [util::fmt $v 4] \
+            [expr {$ok ? [util::fmt [spec::margin $row $v] 3] : "-"}]]
+        if {$ok && ![spec::pass $row $v]} { append line "  FAILS" }
+        lappend lines $line
+    }
+    return [join $lines \n]
 }

@@ -7,7 +7,11 @@
 #   operating {corners {...} temps {...} vdd {...}}  the full form
 #   short {corners {...} temps {...} vdd {...}}      what CI runs
 #   row NAME BRIEF LIMIT UNIT KIND BENCH {CONDITIONS} {REASON}
-# KIND is min (measured >= limit) or max (measured <= limit). BRIEF is the
+# KIND is min (measured >= limit) or max (measured <= limit). BENCH is the
+# block's bench that measures the row. CONDITIONS say where the row is
+# judged: 'all' (every condition of the form run), 'layout' (every
+# condition, measured on the layout by the sign-off), or a dict narrowing
+# the form, e.g. {corners {tt ss} temps {27} vdd {1.8}}. BRIEF is the
 # brief's figure ('-' for rows the brief does not give). REASON says why the
 # limit is what it is; a revision of the brief's figure must say it here.
 # Every limit holds over the whole operating range. A figure not yet met is
@@ -27,7 +31,8 @@ proc spec::read {path} {
     set f [open $path r]
     set text [::read $f]
     close $f
-    set s [dict create path $path block "" params {} choices {} operating {} short {} rows {} \
+    set s [dict create path $path block "" blockline 0 params {} choices {} choiceline {} \
+        operating {} short {} rows {} \
         gaps [file join [util::root] KNOWN_GAPS.md]]
     set n 0
     foreach line [split $text \n] {
@@ -42,6 +47,7 @@ proc spec::read {path} {
             block {
                 Want $path $n $line 1
                 dict set s block [lindex $args 0]
+                dict set s blockline $n
             }
             param {
                 if {[llength $args] < 3} { util::die "$path:$n: param needs NAME VALUE UNIT" BADSPEC }
@@ -52,6 +58,7 @@ proc spec::read {path} {
             choice {
                 if {[llength $args] < 2} { util::die "$path:$n: choice needs NAME VALUE" BADSPEC }
                 dict set s choices [lindex $args 0] [lindex $args 1]
+                dict set s choiceline [lindex $args 0] $n
             }
             operating - short {
                 Want $path $n $line 1
@@ -68,6 +75,7 @@ proc spec::read {path} {
                 if {$brief ne "-" && $limit != $brief && [string trim $reason] eq ""} {
                     util::die "$path:$n: row $name: a limit that differs from the brief needs a reason" BADSPEC
                 }
+                set cond [Conditions $path $n $name $cond]
                 if {$name in [dict get $s rows]} {
                     util::die "$path:$n: row $name given twice" BADSPEC
                 }
@@ -81,7 +89,42 @@ proc spec::read {path} {
         }
     }
     if {[dict get $s block] eq ""} { util::die "$path: no 'block' line" BADSPEC }
+    foreach kw {operating short} {
+        if {![llength [dict get $s $kw]]} { util::die "$path: no '$kw' line" BADSPEC }
+        foreach k {corners temps vdd} {
+            if {![dict exists $s $kw $k]} { util::die "$path: '$kw' needs $k" BADSPEC }
+        }
+    }
+    block::check_spec $s
     return $s
+}
+
+# spec::Conditions path n row cond -- a row's conditions column: {} for
+#   every condition (all, layout), or a dict narrowing corners, temps, vdd.
+proc spec::Conditions {path n row cond} {
+    if {$cond in {all layout}} { return {} }
+    if {[llength $cond] % 2 == 0 && [llength $cond] > 0} {
+        set ok 1
+        dict for {k v} $cond { if {$k ni {corners temps vdd} || ![llength $v]} { set ok 0 } }
+        if {$ok} { return $cond }
+    }
+    util::die "$path:$n: row $row: conditions '$cond' are not all, layout or {corners {...} temps {...} vdd {...}}" BADSPEC
+}
+
+# spec::judged s row run -- 1 when the row is judged at the run's condition
+#   (its conditions column).
+proc spec::judged {s row run} {
+    set cond [dict get $s row,$row conditions]
+    foreach {k rk} {corners corner temps temp vdd vdd} {
+        if {![dict exists $cond $k]} { continue }
+        set v [dict get $run $rk]
+        set hit 0
+        foreach x [dict get $cond $k] {
+            if {$x eq $v || ([string is double -strict $x] && [string is double -strict $v] && $x == $v)} { set hit 1 }
+        }
+        if {!$hit} { return 0 }
+    }
+    return 1
 }
 
 proc spec::Want {path n line count} {

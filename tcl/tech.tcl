@@ -86,3 +86,6 @@ proc tech::corners {{short 0}} {
 proc tech::temps {{short 0}} {
     return [get [expr {$short ? "ci_temps" : "temps"}]]
 }
+
+# tech::kB -- Boltzmann's constant (J/K), for every noise equation.
+proc tech::kB {} { return 1.380649e-23 }

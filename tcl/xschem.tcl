@@ -20,7 +20,8 @@ proc xschem::symdir {args} {
     variable pins
     if {[llength $args]} {
         set symdir [lindex $args 0]
-        array unset pins opamp*
+        # Our own symbols may differ from folder to folder.
+        foreach k [array names pins] { if {![string match */* $k]} { unset pins($k) } }
     }
     if {$symdir eq ""} { return [file join [util::root] xschem] }
     return $symdir
@@ -147,6 +148,31 @@ proc xschem::write_symbol {path name pins} {
     return $path
 }
 
+# xschem::block_views name sizes dir -- a block's schematic and symbol,
+#   dir/<name>.sch and dir/<name>.sym, from its devices (block contract:
+#   devices, pins). Returns the schematic's path.
+proc xschem::block_views {name sizes dir} {
+    file mkdir $dir
+    set lines {}
+    set x 0
+    foreach dev [block::call $name devices $sizes] {
+        lassign $dev dn d nets
+        lappend lines {*}[instance sky130_fd_pr/[device::model $d].sym $x 0 [device::props $dn $d] $nets]
+        incr x 200
+    }
+    set y 200
+    set pins [block::call $name pins]
+    foreach p $pins {
+        lassign $p pn pdir
+        lappend lines {*}[pin [dict get {in ipin out opin inout iopin} $pdir] 0 $y $pn]
+        incr y 40
+    }
+    set sch [file join $dir $name.sch]
+    write_sch $sch $lines
+    write_symbol [file join $dir $name.sym] $name $pins
+    return $sch
+}
+
 # xschem::netlist sch outdir ?name? -- netlist a schematic with the kit's
 #   xschemrc; returns the netlist path. Errors name the cause in one line.
 proc xschem::netlist {sch outdir {name ""} {symdir ""} {subckt 0}} {
@@ -156,7 +182,7 @@ proc xschem::netlist {sch outdir {name ""} {symdir ""} {subckt 0}} {
     set out [file join $outdir $name]
     file delete -force $out
     set rc [file join [tech::pdk_dir] libs.tech xschem xschemrc]
-    # Our own symbols (opamp.sym) come from symdir (default: xschem/).
+    # Our own symbols (<block>.sym) come from symdir.
     if {$symdir eq ""} { set symdir [symdir] }
     set tcl "set XSCHEM_LIBRARY_PATH \"[file normalize $symdir]:\$XSCHEM_LIBRARY_PATH\""
     # As a subcircuit with its pins (the LVS reference).

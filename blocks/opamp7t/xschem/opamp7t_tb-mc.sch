@@ -16,7 +16,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
 C {isource.sym} 480 0 0 0 {name=iib0 value="dc \{ibias\}"}
 C {lab_pin.sym} 480 -30 0 0 {name=l_iib0_0 sig_type=std_logic lab=ib0}
 C {lab_pin.sym} 480 30 0 0 {name=l_iib0_1 sig_type=std_logic lab=0}
-C {opamp.sym} 640 0 0 0 {name=x0}
+C {opamp7t.sym} 640 0 0 0 {name=x0}
 C {lab_pin.sym} 540 -40 0 0 {name=l_x0_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 40 0 0 {name=l_x0_1 sig_type=std_logic lab=o0}
 C {lab_pin.sym} 740 0 0 0 {name=l_x0_2 sig_type=std_logic lab=o0}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l_cl0_1 sig_type=std_logic lab=0}
 C {isource.sym} 960 0 0 0 {name=iib1 value="dc \{ibias\}"}
 C {lab_pin.sym} 960 -30 0 0 {name=l_iib1_0 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} 960 30 0 0 {name=l_iib1_1 sig_type=std_logic lab=0}
-C {opamp.sym} 1120 0 0 0 {name=x1}
+C {opamp7t.sym} 1120 0 0 0 {name=x1}
 C {lab_pin.sym} 1020 -40 0 0 {name=l_x1_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1020 40 0 0 {name=l_x1_1 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1220 0 0 0 {name=l_x1_2 sig_type=std_logic lab=o1}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1280 30 0 0 {name=l_cl1_1 sig_type=std_logic lab=0}
 C {isource.sym} 1440 0 0 0 {name=iib2 value="dc \{ibias\}"}
 C {lab_pin.sym} 1440 -30 0 0 {name=l_iib2_0 sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 1440 30 0 0 {name=l_iib2_1 sig_type=std_logic lab=0}
-C {opamp.sym} 1600 0 0 0 {name=x2}
+C {opamp7t.sym} 1600 0 0 0 {name=x2}
 C {lab_pin.sym} 1500 -40 0 0 {name=l_x2_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1500 40 0 0 {name=l_x2_1 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 1700 0 0 0 {name=l_x2_2 sig_type=std_logic lab=o2}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1760 30 0 0 {name=l_cl2_1 sig_type=std_logic lab=0}
 C {isource.sym} 1920 0 0 0 {name=iib3 value="dc \{ibias\}"}
 C {lab_pin.sym} 1920 -30 0 0 {name=l_iib3_0 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 1920 30 0 0 {name=l_iib3_1 sig_type=std_logic lab=0}
-C {opamp.sym} 2080 0 0 0 {name=x3}
+C {opamp7t.sym} 2080 0 0 0 {name=x3}
 C {lab_pin.sym} 1980 -40 0 0 {name=l_x3_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1980 40 0 0 {name=l_x3_1 sig_type=std_logic lab=o3}
 C {lab_pin.sym} 2180 0 0 0 {name=l_x3_2 sig_type=std_logic lab=o3}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 2240 30 0 0 {name=l_cl3_1 sig_type=std_logic lab=0}
 C {isource.sym} 2400 0 0 0 {name=iib4 value="dc \{ibias\}"}
 C {lab_pin.sym} 2400 -30 0 0 {name=l_iib4_0 sig_type=std_logic lab=ib4}
 C {lab_pin.sym} 2400 30 0 0 {name=l_iib4_1 sig_type=std_logic lab=0}
-C {opamp.sym} 2560 0 0 0 {name=x4}
+C {opamp7t.sym} 2560 0 0 0 {name=x4}
 C {lab_pin.sym} 2460 -40 0 0 {name=l_x4_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2460 40 0 0 {name=l_x4_1 sig_type=std_logic lab=o4}
 C {lab_pin.sym} 2660 0 0 0 {name=l_x4_2 sig_type=std_logic lab=o4}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 2720 30 0 0 {name=l_cl4_1 sig_type=std_logic lab=0}
 C {isource.sym} 2880 0 0 0 {name=iib5 value="dc \{ibias\}"}
 C {lab_pin.sym} 2880 -30 0 0 {name=l_iib5_0 sig_type=std_logic lab=ib5}
 C {lab_pin.sym} 2880 30 0 0 {name=l_iib5_1 sig_type=std_logic lab=0}
-C {opamp.sym} 3040 0 0 0 {name=x5}
+C {opamp7t.sym} 3040 0 0 0 {name=x5}
 C {lab_pin.sym} 2940 -40 0 0 {name=l_x5_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2940 40 0 0 {name=l_x5_1 sig_type=std_logic lab=o5}
 C {lab_pin.sym} 3140 0 0 0 {name=l_x5_2 sig_type=std_logic lab=o5}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 3200 30 0 0 {name=l_cl5_1 sig_type=std_logic lab=0}
 C {isource.sym} 3360 0 0 0 {name=iib6 value="dc \{ibias\}"}
 C {lab_pin.sym} 3360 -30 0 0 {name=l_iib6_0 sig_type=std_logic lab=ib6}
 C {lab_pin.sym} 3360 30 0 0 {name=l_iib6_1 sig_type=std_logic lab=0}
-C {opamp.sym} 3520 0 0 0 {name=x6}
+C {opamp7t.sym} 3520 0 0 0 {name=x6}
 C {lab_pin.sym} 3420 -40 0 0 {name=l_x6_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 3420 40 0 0 {name=l_x6_1 sig_type=std_logic lab=o6}
 C {lab_pin.sym} 3620 0 0 0 {name=l_x6_2 sig_type=std_logic lab=o6}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 3680 30 0 0 {name=l_cl6_1 sig_type=std_logic lab=0}
 C {isource.sym} 3840 0 0 0 {name=iib7 value="dc \{ibias\}"}
 C {lab_pin.sym} 3840 -30 0 0 {name=l_iib7_0 sig_type=std_logic lab=ib7}
 C {lab_pin.sym} 3840 30 0 0 {name=l_iib7_1 sig_type=std_logic lab=0}
-C {opamp.sym} 4000 0 0 0 {name=x7}
+C {opamp7t.sym} 4000 0 0 0 {name=x7}
 C {lab_pin.sym} 3900 -40 0 0 {name=l_x7_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 3900 40 0 0 {name=l_x7_1 sig_type=std_logic lab=o7}
 C {lab_pin.sym} 4100 0 0 0 {name=l_x7_2 sig_type=std_logic lab=o7}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 4160 30 0 0 {name=l_cl7_1 sig_type=std_logic lab=0}
 C {isource.sym} 4320 0 0 0 {name=iib8 value="dc \{ibias\}"}
 C {lab_pin.sym} 4320 -30 0 0 {name=l_iib8_0 sig_type=std_logic lab=ib8}
 C {lab_pin.sym} 4320 30 0 0 {name=l_iib8_1 sig_type=std_logic lab=0}
-C {opamp.sym} 4480 0 0 0 {name=x8}
+C {opamp7t.sym} 4480 0 0 0 {name=x8}
 C {lab_pin.sym} 4380 -40 0 0 {name=l_x8_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 4380 40 0 0 {name=l_x8_1 sig_type=std_logic lab=o8}
 C {lab_pin.sym} 4580 0 0 0 {name=l_x8_2 sig_type=std_logic lab=o8}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 4640 30 0 0 {name=l_cl8_1 sig_type=std_logic lab=0}
 C {isource.sym} 4800 0 0 0 {name=iib9 value="dc \{ibias\}"}
 C {lab_pin.sym} 4800 -30 0 0 {name=l_iib9_0 sig_type=std_logic lab=ib9}
 C {lab_pin.sym} 4800 30 0 0 {name=l_iib9_1 sig_type=std_logic lab=0}
-C {opamp.sym} 4960 0 0 0 {name=x9}
+C {opamp7t.sym} 4960 0 0 0 {name=x9}
 C {lab_pin.sym} 4860 -40 0 0 {name=l_x9_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 4860 40 0 0 {name=l_x9_1 sig_type=std_logic lab=o9}
 C {lab_pin.sym} 5060 0 0 0 {name=l_x9_2 sig_type=std_logic lab=o9}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 5120 30 0 0 {name=l_cl9_1 sig_type=std_logic lab=0}
 C {isource.sym} 5280 0 0 0 {name=iib10 value="dc \{ibias\}"}
 C {lab_pin.sym} 5280 -30 0 0 {name=l_iib10_0 sig_type=std_logic lab=ib10}
 C {lab_pin.sym} 5280 30 0 0 {name=l_iib10_1 sig_type=std_logic lab=0}
-C {opamp.sym} 5440 0 0 0 {name=x10}
+C {opamp7t.sym} 5440 0 0 0 {name=x10}
 C {lab_pin.sym} 5340 -40 0 0 {name=l_x10_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 5340 40 0 0 {name=l_x10_1 sig_type=std_logic lab=o10}
 C {lab_pin.sym} 5540 0 0 0 {name=l_x10_2 sig_type=std_logic lab=o10}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 5600 30 0 0 {name=l_cl10_1 sig_type=std_logic lab=0}
 C {isource.sym} 5760 0 0 0 {name=iib11 value="dc \{ibias\}"}
 C {lab_pin.sym} 5760 -30 0 0 {name=l_iib11_0 sig_type=std_logic lab=ib11}
 C {lab_pin.sym} 5760 30 0 0 {name=l_iib11_1 sig_type=std_logic lab=0}
-C {opamp.sym} 5920 0 0 0 {name=x11}
+C {opamp7t.sym} 5920 0 0 0 {name=x11}
 C {lab_pin.sym} 5820 -40 0 0 {name=l_x11_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 5820 40 0 0 {name=l_x11_1 sig_type=std_logic lab=o11}
 C {lab_pin.sym} 6020 0 0 0 {name=l_x11_2 sig_type=std_logic lab=o11}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 6080 30 0 0 {name=l_cl11_1 sig_type=std_logic lab=0}
 C {isource.sym} 6240 0 0 0 {name=iib12 value="dc \{ibias\}"}
 C {lab_pin.sym} 6240 -30 0 0 {name=l_iib12_0 sig_type=std_logic lab=ib12}
 C {lab_pin.sym} 6240 30 0 0 {name=l_iib12_1 sig_type=std_logic lab=0}
-C {opamp.sym} 6400 0 0 0 {name=x12}
+C {opamp7t.sym} 6400 0 0 0 {name=x12}
 C {lab_pin.sym} 6300 -40 0 0 {name=l_x12_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 6300 40 0 0 {name=l_x12_1 sig_type=std_logic lab=o12}
 C {lab_pin.sym} 6500 0 0 0 {name=l_x12_2 sig_type=std_logic lab=o12}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 6560 30 0 0 {name=l_cl12_1 sig_type=std_logic lab=0}
 C {isource.sym} 6720 0 0 0 {name=iib13 value="dc \{ibias\}"}
 C {lab_pin.sym} 6720 -30 0 0 {name=l_iib13_0 sig_type=std_logic lab=ib13}
 C {lab_pin.sym} 6720 30 0 0 {name=l_iib13_1 sig_type=std_logic lab=0}
-C {opamp.sym} 6880 0 0 0 {name=x13}
+C {opamp7t.sym} 6880 0 0 0 {name=x13}
 C {lab_pin.sym} 6780 -40 0 0 {name=l_x13_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 6780 40 0 0 {name=l_x13_1 sig_type=std_logic lab=o13}
 C {lab_pin.sym} 6980 0 0 0 {name=l_x13_2 sig_type=std_logic lab=o13}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 7040 30 0 0 {name=l_cl13_1 sig_type=std_logic lab=0}
 C {isource.sym} 7200 0 0 0 {name=iib14 value="dc \{ibias\}"}
 C {lab_pin.sym} 7200 -30 0 0 {name=l_iib14_0 sig_type=std_logic lab=ib14}
 C {lab_pin.sym} 7200 30 0 0 {name=l_iib14_1 sig_type=std_logic lab=0}
-C {opamp.sym} 7360 0 0 0 {name=x14}
+C {opamp7t.sym} 7360 0 0 0 {name=x14}
 C {lab_pin.sym} 7260 -40 0 0 {name=l_x14_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 7260 40 0 0 {name=l_x14_1 sig_type=std_logic lab=o14}
 C {lab_pin.sym} 7460 0 0 0 {name=l_x14_2 sig_type=std_logic lab=o14}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 7520 30 0 0 {name=l_cl14_1 sig_type=std_logic lab=0}
 C {isource.sym} 7680 0 0 0 {name=iib15 value="dc \{ibias\}"}
 C {lab_pin.sym} 7680 -30 0 0 {name=l_iib15_0 sig_type=std_logic lab=ib15}
 C {lab_pin.sym} 7680 30 0 0 {name=l_iib15_1 sig_type=std_logic lab=0}
-C {opamp.sym} 7840 0 0 0 {name=x15}
+C {opamp7t.sym} 7840 0 0 0 {name=x15}
 C {lab_pin.sym} 7740 -40 0 0 {name=l_x15_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 7740 40 0 0 {name=l_x15_1 sig_type=std_logic lab=o15}
 C {lab_pin.sym} 7940 0 0 0 {name=l_x15_2 sig_type=std_logic lab=o15}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 8000 30 0 0 {name=l_cl15_1 sig_type=std_logic lab=0}
 C {isource.sym} 8160 0 0 0 {name=iib16 value="dc \{ibias\}"}
 C {lab_pin.sym} 8160 -30 0 0 {name=l_iib16_0 sig_type=std_logic lab=ib16}
 C {lab_pin.sym} 8160 30 0 0 {name=l_iib16_1 sig_type=std_logic lab=0}
-C {opamp.sym} 8320 0 0 0 {name=x16}
+C {opamp7t.sym} 8320 0 0 0 {name=x16}
 C {lab_pin.sym} 8220 -40 0 0 {name=l_x16_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 8220 40 0 0 {name=l_x16_1 sig_type=std_logic lab=o16}
 C {lab_pin.sym} 8420 0 0 0 {name=l_x16_2 sig_type=std_logic lab=o16}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 8480 30 0 0 {name=l_cl16_1 sig_type=std_logic lab=0}
 C {isource.sym} 8640 0 0 0 {name=iib17 value="dc \{ibias\}"}
 C {lab_pin.sym} 8640 -30 0 0 {name=l_iib17_0 sig_type=std_logic lab=ib17}
 C {lab_pin.sym} 8640 30 0 0 {name=l_iib17_1 sig_type=std_logic lab=0}
-C {opamp.sym} 8800 0 0 0 {name=x17}
+C {opamp7t.sym} 8800 0 0 0 {name=x17}
 C {lab_pin.sym} 8700 -40 0 0 {name=l_x17_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 8700 40 0 0 {name=l_x17_1 sig_type=std_logic lab=o17}
 C {lab_pin.sym} 8900 0 0 0 {name=l_x17_2 sig_type=std_logic lab=o17}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 8960 30 0 0 {name=l_cl17_1 sig_type=std_logic lab=0}
 C {isource.sym} 9120 0 0 0 {name=iib18 value="dc \{ibias\}"}
 C {lab_pin.sym} 9120 -30 0 0 {name=l_iib18_0 sig_type=std_logic lab=ib18}
 C {lab_pin.sym} 9120 30 0 0 {name=l_iib18_1 sig_type=std_logic lab=0}
-C {opamp.sym} 9280 0 0 0 {name=x18}
+C {opamp7t.sym} 9280 0 0 0 {name=x18}
 C {lab_pin.sym} 9180 -40 0 0 {name=l_x18_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 9180 40 0 0 {name=l_x18_1 sig_type=std_logic lab=o18}
 C {lab_pin.sym} 9380 0 0 0 {name=l_x18_2 sig_type=std_logic lab=o18}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 9440 30 0 0 {name=l_cl18_1 sig_type=std_logic lab=0}
 C {isource.sym} 9600 0 0 0 {name=iib19 value="dc \{ibias\}"}
 C {lab_pin.sym} 9600 -30 0 0 {name=l_iib19_0 sig_type=std_logic lab=ib19}
 C {lab_pin.sym} 9600 30 0 0 {name=l_iib19_1 sig_type=std_logic lab=0}
-C {opamp.sym} 9760 0 0 0 {name=x19}
+C {opamp7t.sym} 9760 0 0 0 {name=x19}
 C {lab_pin.sym} 9660 -40 0 0 {name=l_x19_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 9660 40 0 0 {name=l_x19_1 sig_type=std_logic lab=o19}
 C {lab_pin.sym} 9860 0 0 0 {name=l_x19_2 sig_type=std_logic lab=o19}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 9920 30 0 0 {name=l_cl19_1 sig_type=std_logic lab=0}
 C {isource.sym} 10080 0 0 0 {name=iib20 value="dc \{ibias\}"}
 C {lab_pin.sym} 10080 -30 0 0 {name=l_iib20_0 sig_type=std_logic lab=ib20}
 C {lab_pin.sym} 10080 30 0 0 {name=l_iib20_1 sig_type=std_logic lab=0}
-C {opamp.sym} 10240 0 0 0 {name=x20}
+C {opamp7t.sym} 10240 0 0 0 {name=x20}
 C {lab_pin.sym} 10140 -40 0 0 {name=l_x20_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 10140 40 0 0 {name=l_x20_1 sig_type=std_logic lab=o20}
 C {lab_pin.sym} 10340 0 0 0 {name=l_x20_2 sig_type=std_logic lab=o20}
@@ -289,7 +289,7 @@ C {lab_pin.sym} 10400 30 0 0 {name=l_cl20_1 sig_type=std_logic lab=0}
 C {isource.sym} 10560 0 0 0 {name=iib21 value="dc \{ibias\}"}
 C {lab_pin.sym} 10560 -30 0 0 {name=l_iib21_0 sig_type=std_logic lab=ib21}
 C {lab_pin.sym} 10560 30 0 0 {name=l_iib21_1 sig_type=std_logic lab=0}
-C {opamp.sym} 10720 0 0 0 {name=x21}
+C {opamp7t.sym} 10720 0 0 0 {name=x21}
 C {lab_pin.sym} 10620 -40 0 0 {name=l_x21_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 10620 40 0 0 {name=l_x21_1 sig_type=std_logic lab=o21}
 C {lab_pin.sym} 10820 0 0 0 {name=l_x21_2 sig_type=std_logic lab=o21}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 10880 30 0 0 {name=l_cl21_1 sig_type=std_logic lab=0}
 C {isource.sym} 11040 0 0 0 {name=iib22 value="dc \{ibias\}"}
 C {lab_pin.sym} 11040 -30 0 0 {name=l_iib22_0 sig_type=std_logic lab=ib22}
 C {lab_pin.sym} 11040 30 0 0 {name=l_iib22_1 sig_type=std_logic lab=0}
-C {opamp.sym} 11200 0 0 0 {name=x22}
+C {opamp7t.sym} 11200 0 0 0 {name=x22}
 C {lab_pin.sym} 11100 -40 0 0 {name=l_x22_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 11100 40 0 0 {name=l_x22_1 sig_type=std_logic lab=o22}
 C {lab_pin.sym} 11300 0 0 0 {name=l_x22_2 sig_type=std_logic lab=o22}
@@ -315,7 +315,7 @@ C {lab_pin.sym} 11360 30 0 0 {name=l_cl22_1 sig_type=std_logic lab=0}
 C {isource.sym} 11520 0 0 0 {name=iib23 value="dc \{ibias\}"}
 C {lab_pin.sym} 11520 -30 0 0 {name=l_iib23_0 sig_type=std_logic lab=ib23}
 C {lab_pin.sym} 11520 30 0 0 {name=l_iib23_1 sig_type=std_logic lab=0}
-C {opamp.sym} 11680 0 0 0 {name=x23}
+C {opamp7t.sym} 11680 0 0 0 {name=x23}
 C {lab_pin.sym} 11580 -40 0 0 {name=l_x23_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 11580 40 0 0 {name=l_x23_1 sig_type=std_logic lab=o23}
 C {lab_pin.sym} 11780 0 0 0 {name=l_x23_2 sig_type=std_logic lab=o23}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 11840 30 0 0 {name=l_cl23_1 sig_type=std_logic lab=0}
 C {isource.sym} 12000 0 0 0 {name=iib24 value="dc \{ibias\}"}
 C {lab_pin.sym} 12000 -30 0 0 {name=l_iib24_0 sig_type=std_logic lab=ib24}
 C {lab_pin.sym} 12000 30 0 0 {name=l_iib24_1 sig_type=std_logic lab=0}
-C {opamp.sym} 12160 0 0 0 {name=x24}
+C {opamp7t.sym} 12160 0 0 0 {name=x24}
 C {lab_pin.sym} 12060 -40 0 0 {name=l_x24_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 12060 40 0 0 {name=l_x24_1 sig_type=std_logic lab=o24}
 C {lab_pin.sym} 12260 0 0 0 {name=l_x24_2 sig_type=std_logic lab=o24}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 12320 30 0 0 {name=l_cl24_1 sig_type=std_logic lab=0}
 C {isource.sym} 12480 0 0 0 {name=iib25 value="dc \{ibias\}"}
 C {lab_pin.sym} 12480 -30 0 0 {name=l_iib25_0 sig_type=std_logic lab=ib25}
 C {lab_pin.sym} 12480 30 0 0 {name=l_iib25_1 sig_type=std_logic lab=0}
-C {opamp.sym} 12640 0 0 0 {name=x25}
+C {opamp7t.sym} 12640 0 0 0 {name=x25}
 C {lab_pin.sym} 12540 -40 0 0 {name=l_x25_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 12540 40 0 0 {name=l_x25_1 sig_type=std_logic lab=o25}
 C {lab_pin.sym} 12740 0 0 0 {name=l_x25_2 sig_type=std_logic lab=o25}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 12800 30 0 0 {name=l_cl25_1 sig_type=std_logic lab=0}
 C {isource.sym} 12960 0 0 0 {name=iib26 value="dc \{ibias\}"}
 C {lab_pin.sym} 12960 -30 0 0 {name=l_iib26_0 sig_type=std_logic lab=ib26}
 C {lab_pin.sym} 12960 30 0 0 {name=l_iib26_1 sig_type=std_logic lab=0}
-C {opamp.sym} 13120 0 0 0 {name=x26}
+C {opamp7t.sym} 13120 0 0 0 {name=x26}
 C {lab_pin.sym} 13020 -40 0 0 {name=l_x26_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 13020 40 0 0 {name=l_x26_1 sig_type=std_logic lab=o26}
 C {lab_pin.sym} 13220 0 0 0 {name=l_x26_2 sig_type=std_logic lab=o26}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 13280 30 0 0 {name=l_cl26_1 sig_type=std_logic lab=0}
 C {isource.sym} 13440 0 0 0 {name=iib27 value="dc \{ibias\}"}
 C {lab_pin.sym} 13440 -30 0 0 {name=l_iib27_0 sig_type=std_logic lab=ib27}
 C {lab_pin.sym} 13440 30 0 0 {name=l_iib27_1 sig_type=std_logic lab=0}
-C {opamp.sym} 13600 0 0 0 {name=x27}
+C {opamp7t.sym} 13600 0 0 0 {name=x27}
 C {lab_pin.sym} 13500 -40 0 0 {name=l_x27_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 13500 40 0 0 {name=l_x27_1 sig_type=std_logic lab=o27}
 C {lab_pin.sym} 13700 0 0 0 {name=l_x27_2 sig_type=std_logic lab=o27}
@@ -380,7 +380,7 @@ C {lab_pin.sym} 13760 30 0 0 {name=l_cl27_1 sig_type=std_logic lab=0}
 C {isource.sym} 13920 0 0 0 {name=iib28 value="dc \{ibias\}"}
 C {lab_pin.sym} 13920 -30 0 0 {name=l_iib28_0 sig_type=std_logic lab=ib28}
 C {lab_pin.sym} 13920 30 0 0 {name=l_iib28_1 sig_type=std_logic lab=0}
-C {opamp.sym} 14080 0 0 0 {name=x28}
+C {opamp7t.sym} 14080 0 0 0 {name=x28}
 C {lab_pin.sym} 13980 -40 0 0 {name=l_x28_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 13980 40 0 0 {name=l_x28_1 sig_type=std_logic lab=o28}
 C {lab_pin.sym} 14180 0 0 0 {name=l_x28_2 sig_type=std_logic lab=o28}
@@ -393,7 +393,7 @@ C {lab_pin.sym} 14240 30 0 0 {name=l_cl28_1 sig_type=std_logic lab=0}
 C {isource.sym} 14400 0 0 0 {name=iib29 value="dc \{ibias\}"}
 C {lab_pin.sym} 14400 -30 0 0 {name=l_iib29_0 sig_type=std_logic lab=ib29}
 C {lab_pin.sym} 14400 30 0 0 {name=l_iib29_1 sig_type=std_logic lab=0}
-C {opamp.sym} 14560 0 0 0 {name=x29}
+C {opamp7t.sym} 14560 0 0 0 {name=x29}
 C {lab_pin.sym} 14460 -40 0 0 {name=l_x29_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 14460 40 0 0 {name=l_x29_1 sig_type=std_logic lab=o29}
 C {lab_pin.sym} 14660 0 0 0 {name=l_x29_2 sig_type=std_logic lab=o29}

@@ -19,7 +19,7 @@ C {lab_pin.sym} 480 30 0 0 {name=l_iibi_1 sig_type=std_logic lab=0}
 C {vsource.sym} 640 0 0 0 {name=vin value="dc \{vcm\}"}
 C {lab_pin.sym} 640 -30 0 0 {name=l_vin_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 640 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
-C {opamp.sym} 800 0 0 0 {name=xout}
+C {opamp7t.sym} 800 0 0 0 {name=xout}
 C {lab_pin.sym} 700 -40 0 0 {name=l_xout_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 700 40 0 0 {name=l_xout_1 sig_type=std_logic lab=inn_o}
 C {lab_pin.sym} 900 0 0 0 {name=l_xout_2 sig_type=std_logic lab=out_o}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1280 30 0 0 {name=l_v09_1 sig_type=std_logic lab=0}
 C {vsource.sym} 1440 0 0 0 {name=vvddi value="dc \{vdd\}"}
 C {lab_pin.sym} 1440 -30 0 0 {name=l_vvddi_0 sig_type=std_logic lab=vdd_i}
 C {lab_pin.sym} 1440 30 0 0 {name=l_vvddi_1 sig_type=std_logic lab=0}
-C {opamp.sym} 1600 0 0 0 {name=xin}
+C {opamp7t.sym} 1600 0 0 0 {name=xin}
 C {lab_pin.sym} 1500 -40 0 0 {name=l_xin_0 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 1500 40 0 0 {name=l_xin_1 sig_type=std_logic lab=inn_i}
 C {lab_pin.sym} 1700 0 0 0 {name=l_xin_2 sig_type=std_logic lab=out_i}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {vsource.sym} 0 0 0 0 {name=vvdd value="dc \{vdd\} ac 1"}
+C {vsource.sym} 0 0 0 0 {name=vvdd value="dc \{vdd\} ac 0"}
 C {lab_pin.sym} 0 -30 0 0 {name=l_vvdd_0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l_vvdd_1 sig_type=std_logic lab=0}
 C {vsource.sym} 160 0 0 0 {name=vvss value="dc 0 ac 0"}
@@ -13,7 +13,7 @@ C {lab_pin.sym} 160 30 0 0 {name=l_vvss_1 sig_type=std_logic lab=0}
 C {isource.sym} 320 0 0 0 {name=iib value="dc \{ibias\}"}
 C {lab_pin.sym} 320 -30 0 0 {name=l_iib_0 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 30 0 0 {name=l_iib_1 sig_type=std_logic lab=0}
-C {opamp.sym} 480 0 0 0 {name=x1}
+C {opamp7t.sym} 480 0 0 0 {name=x1}
 C {lab_pin.sym} 380 -40 0 0 {name=l_x1_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 380 40 0 0 {name=l_x1_1 sig_type=std_logic lab=out}
 C {lab_pin.sym} 580 0 0 0 {name=l_x1_2 sig_type=std_logic lab=out}
@@ -23,26 +23,32 @@ C {lab_pin.sym} 520 80 0 0 {name=l_x1_5 sig_type=std_logic lab=ibias}
 C {capa.sym} 640 0 0 0 {name=cl value=\{cl\} m=1}
 C {lab_pin.sym} 640 -30 0 0 {name=l_cl_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 640 30 0 0 {name=l_cl_1 sig_type=std_logic lab=0}
-C {vsource.sym} 800 0 0 0 {name=vin value="dc \{vcm\} ac 0"}
+C {vsource.sym} 800 0 0 0 {name=vin value="dc \{vcm\} ac 1"}
 C {lab_pin.sym} 800 -30 0 0 {name=l_vin_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
-* opamp_tb-psrr: unity-gain follower, a 1 V AC ripple on one supply at a
-* time; closed-loop signal gain is 1, so PSRR = 1/|v(out)/v(supply)|.
+* opamp_tb-noise: input-referred noise of the unity-gain follower
+* (inoise = output noise over the closed-loop gain): the spectrum, spot
+* densities at 10 Hz, 1 kHz and 1 MHz, and the rms from 10 Hz to 100 kHz.
+* (A swept noise run leaves its integrated plot current, a one-point run
+* its spectral plot.)
 .control
-alter @vvdd[acmag] = 1
-alter @vvss[acmag] = 0
-ac dec 20 1 100Meg
-let pdd = -db(v(out)/v(vdd))
-meas ac psrr_vdd find pdd at=1k
-echo psrr_vdd_db $&psrr_vdd > results.txt
-alter @vvdd[acmag] = 0
-alter @vvss[acmag] = 1
-ac dec 20 1 100Meg
-let pss = -db(v(out)/v(vss))
-meas ac psrr_vss find pss at=1k
-echo psrr_vss_db $&psrr_vss >> results.txt
+noise v(out) vin dec 20 1 100Meg
+setplot noise1
+wrdata noise.dat inoise_spectrum
+noise v(out) vin lin 1 10 10
+let n10 = inoise_spectrum
+echo noise_10_v $&n10 > results.txt
+noise v(out) vin lin 1 1k 1k
+let n1k = inoise_spectrum
+echo noise_1k_v $&n1k >> results.txt
+noise v(out) vin lin 1 1Meg 1Meg
+let n1m = inoise_spectrum
+echo noise_1m_v $&n1m >> results.txt
+noise v(out) vin dec 20 10 100k
+let ntot = inoise_total
+echo noise_int_v $&ntot >> results.txt
 echo adpole_done > done.flag
 .endc
 "}

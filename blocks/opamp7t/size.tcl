@@ -13,8 +13,7 @@
 namespace eval opamp7t {
     namespace export a0 p1 p2 p2_full gb zero rz_for pm noise_thermal \
         noise_flicker flicker_terms flicker_at noise_integrated offset_sigma slew gm1_for_noise \
-        size predict write_sizes read_sizes report
-    variable kB 1.380649e-23
+        size predict
     variable pi [expr {acos(-1)}]
 }
 
@@ -118,14 +117,14 @@ proc opamp7t::Mag {w gb p2 p3 z p4 a0} {
 # opamp7t::noise_thermal T gamma1 gm1 gamma3 gm3 -- input-referred thermal
 #   density (V^2/Hz) of the first stage: 8kT/gm1 (gamma1 + gamma3 gm3/gm1).
 proc opamp7t::noise_thermal {T gamma1 gm1 gamma3 gm3} {
-    variable kB
+    set kB [tech::kB]
     return [expr {8.0 * $kB * $T / $gm1 * ($gamma1 + $gamma3 * $gm3 / $gm1)}]
 }
 
 # opamp7t::gm1_for_noise T gamma1 gamma3 ratio s -- the gm1 (S) whose thermal
 #   density equals s (V^2/Hz), for gm3 = ratio * gm1.
 proc opamp7t::gm1_for_noise {T gamma1 gamma3 ratio s} {
-    variable kB
+    set kB [tech::kB]
     return [expr {8.0 * $kB * $T * ($gamma1 + $gamma3 * $ratio) / $s}]
 }
 
@@ -186,44 +185,6 @@ proc opamp7t::slew {itail cc i6 cl} {
     return [expr {min($itail / $cc, ($i6 - $itail) / $cl)}]
 }
 
-# ---------------------------------------------------------------- devices
-
-# opamp7t::Dev kind corner temp l gmid vds -- table lookup of a device
-#   (kind: n or p) at gm/ID, with VDS clamped to the table.
-proc opamp7t::Dev {dev corner temp l gmid vds} {
-    variable memo
-    set vds [Clamp $vds]
-    set k [list $dev $corner $temp $l $gmid $vds]
-    if {![info exists memo($k)]} {
-        set memo($k) [lut::lookup $dev $corner $temp $l $gmid $vds 0]
-    }
-    return $memo($k)
-}
-
-proc opamp7t::Clamp {vds} {
-    set v [tech::get lut vds]
-    return [expr {min(max($vds, [lindex $v 0]), [lindex $v end])}]
-}
-
-# opamp7t::Fingers w wmax ?even? -- {nf wf}: fingers of at most wmax um on
-#   the grid, and no narrower than the tables' model bin (finger_min_um)
-#   while the width allows: the kit's models are binned in W, and noise and
-#   current density change from bin to bin. even: an even count, if that
-#   keeps the fingers in the bin.
-proc opamp7t::Fingers {w wmax {even 0}} {
-    set wmin [tech::get rules finger_min_um]
-    set nf [expr {max(1, int(ceil($w / double($wmax) - 1e-9)))}]
-    if {$even && $nf % 2 && $w / ($nf + 1) >= $wmin} { incr nf }
-    while {$nf > 1 && $w / $nf < $wmin} { incr nf -1 }
-    set wf [Grid [expr {$w / $nf}]]
-    return [list $nf $wf]
-}
-
-proc opamp7t::Grid {x} {
-    set g [tech::get grid_um]
-    return [expr {max($g, round($x / $g) * $g)}]
-}
-
 # ---------------------------------------------------------------- sizing
 
 # opamp7t::Targets spec -- the design targets (SI) with the margins applied.
@@ -244,7 +205,7 @@ proc opamp7t::Targets {s} {
 }
 
 # opamp7t::size spec -- choose the sizes for a spec (dict from spec::read).
-#   Returns a sizes dict (see write_sizes). An infeasible spec raises one line
+#   Returns a sizes dict (see device::write_sizes). An infeasible spec raises one line
 #   naming the binding constraint.
 proc opamp7t::size {s} {
     variable pi
@@ -271,12 +232,12 @@ proc opamp7t::size {s} {
       set ratio [expr {double($g3) / $g1}]
       foreach l1 [spec::choice $s l_pair] {
         foreach l3 [spec::choice $s l_load] {
-            set n3 [Dev nfet_01v8 $corner $temp $l3 $g3 0.7]
+            set n3 [device::at nfet_01v8 $corner $temp $l3 $g3 0.7]
             set vgs3 [dict get $n3 vgs]
-            set p1 [Dev pfet_01v8 $corner $temp $l1 $g1 0.7]
+            set p1 [device::at pfet_01v8 $corner $temp $l1 $g1 0.7]
             set vds1 [expr {$vcm + [dict get $p1 vgs] - $vgs3}]
-            set p1 [Dev pfet_01v8 $corner $temp $l1 $g1 $vds1]
-            set n3 [Dev nfet_01v8 $corner $temp $l3 $g3 $vgs3]
+            set p1 [device::at pfet_01v8 $corner $temp $l1 $g1 $vds1]
+            set n3 [device::at nfet_01v8 $corner $temp $l3 $g3 $vgs3]
             set gam1 [dict get $p1 gamma]; set gam3 [dict get $n3 gamma]
             # Leave a tenth of the density for flicker noise at 1 MHz.
             set gm1 [gm1_for_noise $T $gam1 $gam3 $ratio [expr {0.9 * [dict get $t s_noise]}]]
@@ -356,13 +317,13 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3} {
     set ctx [Context $s]
     dict with ctx {}
     set itail [expr {2 * $i1}]
-    set n3 [Dev nfet_01v8 $corner $temp $l3 $g3 0.7]
-    set n3 [Dev nfet_01v8 $corner $temp $l3 $g3 [dict get $n3 vgs]]
+    set n3 [device::at nfet_01v8 $corner $temp $l3 $g3 0.7]
+    set n3 [device::at nfet_01v8 $corner $temp $l3 $g3 [dict get $n3 vgs]]
     set vgs3 [dict get $n3 vgs]
     # M5 at the load's VGS (its gate is M4's drain, so M3 and M4 see the
     # same VDS): no systematic offset. At its own length l5 its current
     # density, hence gm/ID, follows.
-    if {[catch {lut::at_vgs nfet_01v8 $corner $temp $l5 $vgs3 [Clamp $vcm] 0} n5]} {
+    if {[catch {lut::at_vgs nfet_01v8 $corner $temp $l5 $vgs3 [device::clamp $vcm] 0} n5]} {
         return [dict create ok 0 why "M5 at L $l5 um cannot sit at VGS [util::fmt $vgs3 3] V: $n5"]
     }
     set g5 [dict get $n5 gm_id]
@@ -371,8 +332,8 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3} {
         [dict get $n5 vdsat] + $sm > [spec::limit $s swing_lo]} {
         return [dict create ok 0 why "output swing: M5 at the load's VGS [util::fmt $vgs3 3] V has VDS(sat) [util::fmt [dict get $n5 vdsat] 3] V, above the swing_lo limit [spec::limit $s swing_lo] V less [util::fmt $sm 2] V"]
     }
-    set p6 [Dev pfet_01v8 $corner $temp $l6 $g6 [expr {$vdd - $vcm}]]
-    set p1 [Dev pfet_01v8 $corner $temp $l1 $g1 0.7]
+    set p6 [device::at pfet_01v8 $corner $temp $l6 $g6 [expr {$vdd - $vcm}]]
+    set p1 [device::at pfet_01v8 $corner $temp $l1 $g1 0.7]
     set gm3 [expr {$g3 * $i1}]
     set cgg3 [expr {[dict get $n3 cgg_w] * $w3}]
     set p3 [expr {$gm3 / (2 * $cgg3 + $cdr * ($w1 + $w3))}]
@@ -486,17 +447,17 @@ proc opamp7t::Round {s d} {
     dict with ctx {}
     set fmax [tech::get rules finger_max_um]
     dict with d {}
-    set p7 [Dev pfet_01v8 $corner $temp $l6 $g6 0.9]
-    set wunit [Grid [expr {$ibias / [dict get $p7 id_w]}]]
+    set p7 [device::at pfet_01v8 $corner $temp $l6 $g6 0.9]
+    set wunit [device::grid [expr {$ibias / [dict get $p7 id_w]}]]
     # Round the currents up: never below what the noise and slew asked for.
     set nf8 [expr {max(2, int(ceil(2 * $i1 / $ibias - 1e-6)))}]
     set nf6 [expr {max(1, int(ceil($i5 / $ibias - 1e-6)))}]
-    lassign [Fingers $w1 $fmax 1] nf1 wf1
-    lassign [Fingers $w3 $fmax 1] nf3 wf3
+    lassign [device::fingers $w1 $fmax 1] nf1 wf1
+    lassign [device::fingers $w3 $fmax 1] nf3 wf3
     # The tail's rounding up must not eat the second stage's slew current.
     set nf6 [expr {max($nf6, int(ceil(($i5 + $nf8 * $ibias - 2 * $i1) / $ibias - 1e-6)))}]
     set i5r [expr {$nf6 * $ibias}]
-    lassign [Fingers [expr {$w5 * $i5r / $i5}] $fmax] nf5 wf5
+    lassign [device::fingers [expr {$w5 * $i5r / $i5}] $fmax] nf5 wf5
     set devices [dict create \
         M1 [list type pfet_01v8 w [expr {$nf1 * $wf1}] l $l1 nf $nf1 role pair] \
         M2 [list type pfet_01v8 w [expr {$nf1 * $wf1}] l $l1 nf $nf1 role pair] \
@@ -515,56 +476,22 @@ proc opamp7t::Round {s d} {
         incr mult
         set side [expr {sqrt($cc / $mult / $ca) - $dw}]
     }
-    set side [Grid $side]
+    set side [device::grid $side]
     dict set devices Cc [list type cap_mim_m3_1 w $side l $side mult $mult \
         c [expr {$mult * $ca * ($side + $dw) * ($side + $dw)}]]
     if {$rz > 0} {
-        lassign [res_size $rz Rz] w l
+        lassign [device::res_size $rz Rz] w l
         dict set devices Rz [list type res_xhigh_po w $w l $l mult 1 r $rz]
     }
-    return [dict create block opamp devices $devices \
+    return [dict create block opamp7t devices $devices \
         bias [dict create ibias $ibias itail [expr {$nf8 * $ibias}] i5 $i5r] \
         choices [dict create rz [spec::choice $s rz] corner $corner temp $temp \
             cc_min_pm $cc_min_pm gmid_load $g3 gmid_drv $g5]]
 }
 
-# opamp7t::res_size r ?name? ?widths? -- {w l} (um) of an res_xhigh_po of r
-#   ohm: the narrowest of the widths (default: the kit's) whose length is at
-#   least the minimum.
-#   The kit's model (tech file): R = rsh (l - dl)/weff + rhead, rhead =
-#   rhead_ohm_um/(weff + rhead_w_um), weff = w - dw.
-proc opamp7t::res_size {r {name R} {widths ""}} {
-    set res [tech::get passives res_xhigh_po]
-    set rsh [dict get $res rsh_ohm]
-    if {$widths eq ""} { set widths [dict get $res widths_um] }
-    foreach w $widths {
-        set weff [expr {$w - [dict get $res dw_um]}]
-        set rhead [expr {[dict get $res rhead_ohm_um] / ($weff + [dict get $res rhead_w_um])}]
-        set l [expr {($r - $rhead) * $weff / $rsh + [dict get $res dl_um]}]
-        if {$l >= [dict get $res min_l_um]} { break }
-    }
-    if {$l < [dict get $res min_l_um]} {
-        util::die "$name [util::fmt $r 3] ohm is too small for res_xhigh_po" INFEASIBLE
-    }
-    return [list $w [Grid $l]]
-}
 
 # ---------------------------------------------------------------- predict
 
-# opamp7t::Op sizes name corner temp vds -- a device's table point at its
-#   actual current density.
-proc opamp7t::Op {sizes name id corner temp vds} {
-    set d [dict get $sizes devices $name]
-    set w [dict get $d w]
-    set r [lut::inverse [dict get $d type] $corner $temp [dict get $d l] \
-        [expr {$id / $w}] [Clamp $vds] 0]
-    dict set r gm [expr {[dict get $r gm_id] * $id}]
-    dict set r go [expr {[dict get $r gm_id] * $id / [dict get $r gm_gds]}]
-    dict set r cgg [expr {[dict get $r cgg_w] * $w}]
-    dict set r a [expr {$w * [dict get $d l]}]
-    dict set r w $w
-    return $r
-}
 
 # opamp7t::predict spec sizes ?corner? ?temp? -- every spec row's predicted
 #   value, in the row's unit, from the sizes through the tables. Returns a
@@ -584,15 +511,15 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""}} {
     set itail [dict get $sizes bias itail]
     set i5 [dict get $sizes bias i5]
     set i1 [expr {$itail / 2.0}]
-    set M3 [Op $sizes M3 $i1 $corner $temp 0.7]
-    set M1 [Op $sizes M1 $i1 $corner $temp [expr {$vcm + 1.0 - [dict get $M3 vgs]}]]
-    set M1 [Op $sizes M1 $i1 $corner $temp [expr {$vcm + [dict get $M1 vgs] - [dict get $M3 vgs]}]]
-    set M3 [Op $sizes M3 $i1 $corner $temp [dict get $M3 vgs]]
-    set M5 [Op $sizes M5 $i5 $corner $temp $vcm]
-    set M6 [Op $sizes M6 $i5 $corner $temp [expr {$vdd - $vcm}]]
-    set M8 [Op $sizes M8 $itail $corner $temp [expr {$vdd - $vcm - [dict get $M1 vgs]}]]
-    set M7 [Op $sizes M7 $ibias $corner $temp 0.9]
-    set M7 [Op $sizes M7 $ibias $corner $temp [dict get $M7 vgs]]
+    set M3 [device::op $sizes M3 $i1 $corner $temp 0.7]
+    set M1 [device::op $sizes M1 $i1 $corner $temp [expr {$vcm + 1.0 - [dict get $M3 vgs]}]]
+    set M1 [device::op $sizes M1 $i1 $corner $temp [expr {$vcm + [dict get $M1 vgs] - [dict get $M3 vgs]}]]
+    set M3 [device::op $sizes M3 $i1 $corner $temp [dict get $M3 vgs]]
+    set M5 [device::op $sizes M5 $i5 $corner $temp $vcm]
+    set M6 [device::op $sizes M6 $i5 $corner $temp [expr {$vdd - $vcm}]]
+    set M8 [device::op $sizes M8 $itail $corner $temp [expr {$vdd - $vcm - [dict get $M1 vgs]}]]
+    set M7 [device::op $sizes M7 $ibias $corner $temp 0.9]
+    set M7 [device::op $sizes M7 $ibias $corner $temp [dict get $M7 vgs]]
     set gm1 [dict get $M1 gm]; set gm3 [dict get $M3 gm]; set gm5 [dict get $M5 gm]
     set go2 [dict get $M1 go]; set go4 [dict get $M3 go]
     set go5 [dict get $M5 go]; set go6 [dict get $M6 go]; set go8 [dict get $M8 go]
@@ -691,186 +618,4 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""}} {
         sys_offset_mv [expr {([dict get $M5 vgs] - [dict get $M3 vgs]) * ($go2 + $go4) / $gm1 * 1e3}] \
         vdsat5 [dict get $M5 vdsat]]
     return $out
-}
-
-# ---------------------------------------------------------------- files
-
-# opamp7t::write_sizes sizes path ?specpath? -- the sizes as a Tcl data file.
-proc opamp7t::write_sizes {sizes path {specpath ""}} {
-    set s "# Sizes of block [dict get $sizes block], written by 'adpole size $specpath'.\n"
-    append s "# Units: um for w and l, F for c, ohm for r, A for currents.\n"
-    append s "block [dict get $sizes block]\n"
-    append s "devices {\n"
-    dict for {n d} [dict get $sizes devices] {
-        set fd {}
-        dict for {k v} $d {
-            if {[string is double -strict $v] && ![string is integer -strict $v]} {
-                set v [format %.6g $v]
-            }
-            lappend fd $k $v
-        }
-        append s "    $n {$fd}\n"
-    }
-    append s "}\n"
-    foreach k {bias choices} {
-        set fd {}
-        dict for {kk v} [dict get $sizes $k] {
-            if {[string is double -strict $v]} { set v [format %.6g $v] }
-            lappend fd $kk $v
-        }
-        append s "$k {$fd}\n"
-    }
-    util::write_atomic $path $s
-}
-
-# opamp7t::read_sizes path -- the sizes dict of a file written above.
-proc opamp7t::read_sizes {path} {
-    set d [util::read_data $path]
-    foreach k {block devices bias choices} {
-        if {![dict exists $d $k]} { util::die "$path: no '$k' in sizes file" BADSIZES }
-    }
-    return $d
-}
-
-# opamp7t::report spec sizes pred ?measured? -- the table adpole size prints:
-#   row, brief figure, limit, predicted, margin (and measured when given).
-proc opamp7t::report {s pred {measured {}}} {
-    set lines {}
-    set hdr [format "%-11s %-9s %8s %8s %10s %9s" row unit brief limit predicted margin]
-    if {[dict size $measured]} { append hdr [format " %10s" measured] }
-    lappend lines $hdr [string repeat - [string length $hdr]]
-    foreach name [dict get $s rows] {
-        set row [spec::row $s $name]
-        set v [dict get $pred $name]
-        set kind [expr {[dict get $row kind] eq "min" ? ">=" : "<="}]
-        set line [format "%-11s %-9s %8s %8s %10s %9s" $name [dict get $row unit] \
-            [dict get $row brief] "$kind[dict get $row limit]" [util::fmt $v 4] \
-            [util::fmt [spec::margin $row $v] 3]]
-        if {![spec::pass $row $v]} { append line "  FAILS" }
-        lappend lines $line
-    }
-    return [join $lines \n]
-}
-
-# ---------------------------------------------------------------- views
-
-# opamp7t::connections -- each device's pins and nets (the topology).
-#   M1's gate is the inverting input: its drain is the mirror's diode side.
-proc opamp7t::connections {} {
-    return {
-        M1 {D n1 G inn S tail B tail}
-        M2 {D n2 G inp S tail B tail}
-        M3 {D n1 G n1 S vss B vss}
-        M4 {D n2 G n1 S vss B vss}
-        M5 {D out G n2 S vss B vss}
-        M6 {D out G ibias S vdd B vdd}
-        M7 {D ibias G ibias S vdd B vdd}
-        M8 {D tail G ibias S vdd B vdd}
-        Rz {P n2 M nz B vss}
-        Cc {c0 nz c1 out}
-    }
-}
-
-# opamp7t::rows sizes -- the layout's matched rows, which the schematic
-#   mirrors with their dummies: dict pair|load -> {device units fw l type
-#   net}: units of two fingers per device (an even number, for ABBA), the
-#   finger width, and the net the end dummies are tied to (the row's
-#   common source).
-proc opamp7t::rows {sizes} {
-    set out {}
-    foreach {row name net} {pair M1 tail load M3 vss} {
-        set d [dict get $sizes devices $name]
-        # ABBA needs an even number of units per device: fingers in fours.
-        set nf [expr {4 * int(ceil([dict get $d nf] / 4.0))}]
-        dict set out $row [dict create device $name units [expr {$nf / 2}] \
-            fw [expr {[dict get $d w] / $nf}] l [dict get $d l] type [dict get $d type] net $net]
-    }
-    return $out
-}
-
-# opamp7t::dummies sizes -- the dummy devices of the matched rows, as sized
-#   devices with their connections: dict name -> {device conn}. The two end
-#   fingers of a row sit in parallel (gate, source, drain and bulk on the
-#   row's common source).
-proc opamp7t::dummies {sizes} {
-    set out {}
-    foreach {row name} {pair MD1 load MD2} {
-        set r [dict get [rows $sizes] $row]
-        set n [dict get $r net]
-        dict set out $name [list [dict create type [dict get $r type] w [expr {2 * [dict get $r fw]}] \
-            l [dict get $r l] nf 2 role dummy] [list D $n G $n S $n B $n]]
-    }
-    return $out
-}
-
-# opamp7t::pins -- the block's pins: {name dir side}.
-proc opamp7t::pins {} {
-    return {{inp in left} {inn in left} {out out right} {vdd inout top}
-            {vss inout bottom} {ibias inout bottom}}
-}
-
-# opamp7t::Props name d -- the xschem property string of a device.
-proc opamp7t::Props {name d} {
-    set fmt {%.6g}
-    switch -glob -- [dict get $d type] {
-        *fet_01v8 {
-            set e [format %g [tech::get diff_ext_um]]
-            return [format "name=%s L=%s W=%s nf=%d mult=1 ad=\"'int((nf+1)/2) * W/nf * %s'\" pd=\"'2*int((nf+1)/2) * (W/nf + %s)'\" as=\"'int((nf+2)/2) * W/nf * %s'\" ps=\"'2*int((nf+2)/2) * (W/nf + %s)'\" nrd=\"'%s / W'\" nrs=\"'%s / W'\" sa=0 sb=0 sd=0 model=%s spiceprefix=X" \
-                $name [format $fmt [dict get $d l]] [format $fmt [dict get $d w]] [dict get $d nf] $e $e $e $e $e $e [dict get $d type]]
-        }
-        cap_mim_m3_1 {
-            return "name=$name model=cap_mim_m3_1 W=[format $fmt [dict get $d w]] L=[format $fmt [dict get $d l]] MF=[dict get $d mult] spiceprefix=X"
-        }
-        res_xhigh_po {
-            return "name=$name L=[format $fmt [dict get $d l]] model=[Model $d] spiceprefix=X mult=[dict get $d mult]"
-        }
-    }
-    util::die "no schematic symbol for device type [dict get $d type]" BADSIZES
-}
-
-# opamp7t::Model d -- the kit's device (and symbol) name of a sized device:
-#   an xhigh_po resistor names its fixed width (res_xhigh_po_2p85), as the
-#   layout extracts it.
-proc opamp7t::Model {d} {
-    set t [dict get $d type]
-    if {$t eq "res_xhigh_po"} {
-        return ${t}_[string map {. p} [format %.2f [dict get $d w]]]
-    }
-    return $t
-}
-
-# opamp7t::schematic sizes dir -- write dir/opamp.sch and dir/opamp.sym.
-#   Returns the schematic's path.
-proc opamp7t::schematic {sizes dir} {
-    file mkdir $dir
-    set lines {}
-    set x 0
-    set conn [connections]
-    foreach name {M1 M2 M3 M4 M5 M6 M7 M8 Rz Cc} {
-        if {![dict exists $sizes devices $name]} { continue }
-        set d [dict get $sizes devices $name]
-        set sym sky130_fd_pr/[Model $d].sym
-        lappend lines {*}[xschem::instance $sym $x 0 [Props $name $d] [dict get $conn $name]]
-        incr x 200
-    }
-    dict for {name dc} [dummies $sizes] {
-        lassign $dc d c
-        lappend lines {*}[xschem::instance sky130_fd_pr/[Model $d].sym $x 0 [Props $name $d] $c]
-        incr x 200
-    }
-    if {![dict exists $sizes devices Rz]} {
-        # Without a nulling resistor Cc joins n2 directly.
-        set lines [string map {{lab=nz} {lab=n2}} $lines]
-    }
-    set y 200
-    foreach p [pins] {
-        lassign $p pn pdir
-        set kind [dict get {in ipin out opin inout iopin} $pdir]
-        lappend lines {*}[xschem::pin $kind 0 $y $pn]
-        incr y 40
-    }
-    set sch [file join $dir opamp.sch]
-    xschem::write_sch $sch $lines
-    xschem::write_symbol [file join $dir opamp.sym] opamp [pins]
-    return $sch
 }

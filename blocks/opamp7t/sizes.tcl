@@ -1,6 +1,6 @@
-# Sizes of block opamp, written by 'adpole size opamp.spec'.
+# Sizes of block opamp7t, written by 'adpole size opamp7t.spec'.
 # Units: um for w and l, F for c, ohm for r, A for currents.
-block opamp
+block opamp7t
 devices {
     M1 {type pfet_01v8 w 122.22 l 1.4 nf 14 role pair}
     M2 {type pfet_01v8 w 122.22 l 1.4 nf 14 role pair}

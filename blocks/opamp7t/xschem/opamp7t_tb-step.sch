@@ -13,7 +13,7 @@ C {lab_pin.sym} 160 30 0 0 {name=l_vvss_1 sig_type=std_logic lab=0}
 C {isource.sym} 320 0 0 0 {name=iib value="dc \{ibias\}"}
 C {lab_pin.sym} 320 -30 0 0 {name=l_iib_0 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 30 0 0 {name=l_iib_1 sig_type=std_logic lab=0}
-C {opamp.sym} 480 0 0 0 {name=x1}
+C {opamp7t.sym} 480 0 0 0 {name=x1}
 C {lab_pin.sym} 380 -40 0 0 {name=l_x1_0 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 380 40 0 0 {name=l_x1_1 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l_x1_2 sig_type=std_logic lab=out}

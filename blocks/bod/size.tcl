@@ -23,8 +23,7 @@
 # is held low until the comparator decides.
 
 namespace eval bod {
-    namespace export size predict schematic connections
-    variable kB 1.380649e-23
+    namespace export size predict divider trips
 }
 
 # bod::divider vref vf h -- {k r}: the tap ratio and the hysteresis ratio for
@@ -68,8 +67,8 @@ proc bod::size {s} {
     # Bias: M7 at gm/ID gmid_src; Rb sets ibias at the falling trip.
     set ib [spec::choice $s ibias]
     set ls [spec::choice $s l_src]
-    set p7 [opamp7t::Dev pfet_01v8 $corner $temp $ls [spec::choice $s gmid_src] 0.9]
-    set wunit [opamp7t::Grid [expr {$ib / [dict get $p7 id_w]}]]
+    set p7 [device::at pfet_01v8 $corner $temp $ls [spec::choice $s gmid_src] 0.9]
+    set wunit [device::grid [expr {$ib / [dict get $p7 id_w]}]]
     set p7 [lut::inverse pfet_01v8 $corner $temp $ls [expr {$ib / $wunit}] 0.9]
     set vsg7 [dict get $p7 vgs]
     if {$vf - $vsg7 < 0.1} {
@@ -89,8 +88,8 @@ proc bod::size {s} {
     set l3 [spec::choice $s l_load]
     set a1 [mismatch::avt pfet_01v8]
     set a3 [mismatch::avt nfet_01v8]
-    set p1 [opamp7t::Dev pfet_01v8 $corner $temp $l1 [spec::choice $s gmid_pair] 0.9]
-    set n3 [opamp7t::Dev nfet_01v8 $corner $temp $l3 [spec::choice $s gmid_load] 0.6]
+    set p1 [device::at pfet_01v8 $corner $temp $l1 [spec::choice $s gmid_pair] 0.9]
+    set n3 [device::at nfet_01v8 $corner $temp $l3 [spec::choice $s gmid_load] 0.6]
     set w1 [expr {max($i1 / [dict get $p1 id_w], 2 * $a1 * $a1 / (0.7 * $sig * $sig * $l1))}]
     set w3 [expr {$i1 / [dict get $n3 id_w]}]
     # Widening moves both towards weak inversion, which raises gm3/gm1 (the
@@ -102,14 +101,14 @@ proc bod::size {s} {
         set w3 [expr {max($i1 / [dict get $n3 id_w], $w3, 2 * $a3 * $a3 * $ratio * $ratio / (0.3 * $sig * $sig * $l3))}]
     }
     set fmax [tech::get rules finger_max_um]
-    lassign [opamp7t::Fingers $w1 $fmax 1] nf1 wf1
-    lassign [opamp7t::Fingers $w3 $fmax 1] nf3 wf3
+    lassign [device::fingers $w1 $fmax 1] nf1 wf1
+    lassign [device::fingers $w3 $fmax 1] nf3 wf3
     set w3r [expr {$nf3 * $wf3}]
     # M5 at the load's current density per square (W/L): little systematic
     # offset; short (l_drv), so n2 carries little capacitance and the stage
     # decides fast.
     set l5 [spec::choice $s l_drv]
-    lassign [opamp7t::Fingers [expr {$w3r * $i5 / $i1 * $l5 / $l3}] $fmax] nf5 wf5
+    lassign [device::fingers [expr {$w3r * $i5 / $i1 * $l5 / $l3}] $fmax] nf5 wf5
     set inv [spec::choice $s inv]
     set devices [dict create \
         M1 [list type pfet_01v8 w [expr {$nf1 * $wf1}] l $l1 nf $nf1 role pair] \
@@ -132,7 +131,7 @@ proc bod::size {s} {
     foreach {name rv} [list Rtop $rtop Rbot $rbot Rin $rin Rh $rh Rb $rb Rs $rs] {
         # The divider and the hysteresis pair set the trips: wide resistors
         # match better.
-        lassign [opamp7t::res_size $rv $name [expr {$name in {Rtop Rbot Rin Rh} ? [lmap x $ws { expr {$x >= $wd ? $x : [continue]} }] : $ws}]] w l
+        lassign [device::res_size $rv $name [expr {$name in {Rtop Rbot Rin Rh} ? [lmap x $ws { expr {$x >= $wd ? $x : [continue]} }] : $ws}]] w l
         dict set devices $name [list type res_xhigh_po w $w l $l mult 1 r $rv]
     }
     return [dict create block bod devices $devices \
@@ -140,11 +139,9 @@ proc bod::size {s} {
         choices [dict create corner $corner temp $temp k $k r $r vref $vref vsg7 $vsg7]]
 }
 
-# bod::Op sizes name id corner temp vds -- a device's table point at its
-#   current (dict with gm, go, vgs, w, cgg).
-proc bod::Op {sizes name id corner temp vds} {
-    return [opamp7t::Op $sizes $name $id $corner $temp $vds]
-}
+# bod::Op sizes name id corner temp vds -- device::op (a device's table
+#   point at its current).
+interp alias {} bod::Op {} device::op
 
 # bod::R sizes name -- a resistor's value (ohm) as sized.
 proc bod::R {sizes name} { return [dict get $sizes devices $name r] }
@@ -152,7 +149,7 @@ proc bod::R {sizes name} { return [dict get $sizes devices $name r] }
 # bod::predict s sizes ?corner? ?temp? -- dict row -> predicted value (in
 #   the rows' units).
 proc bod::predict {s sizes {corner ""} {temp ""}} {
-    variable kB
+    set kB [tech::kB]
     if {$corner eq ""} { set corner [dict get $sizes choices corner] }
     if {$temp eq ""} { set temp [dict get $sizes choices temp] }
     set T [expr {$temp + 273.15}]
@@ -192,7 +189,9 @@ proc bod::predict {s sizes {corner ""} {temp ""}} {
     set fn2 [expr {([dict get $M1 go] + [dict get $M3 go]) / (2 * acos(-1) * $cn2)}]
     set fs [expr {([dict get $M5 go] + [dict get $M6 go] + 1.0 / [R $sizes Rs]) / (2 * acos(-1) * $cs)}]
     set bw [expr {acos(-1) / 2 * min($fn2, $fs)}]
-    set sth [opamp7t::noise_thermal $T [dict get $M1 gamma] [dict get $M1 gm] [dict get $M3 gamma] [dict get $M3 gm]]
+    # The first stage's input-referred thermal density: 8kT/gm1 (gamma1 +
+    # gamma3 gm3/gm1).
+    set sth [expr {8.0 * $kB * $T / [dict get $M1 gm] * ([dict get $M1 gamma] + [dict get $M3 gamma] * [dict get $M3 gm] / [dict get $M1 gm])}]
     set vn [expr {sqrt(2 * $kB * $T / $cg + $sth * $bw) / $k}]
     # Delay after the supply crosses a trip by an overdrive dv: the pair's
     # current step gm1 k dv (small signal, at most the tail current) moves
@@ -209,57 +208,4 @@ proc bod::predict {s sizes {corner ""} {temp ""}} {
         trip_rise $vr trip_sigma [expr {$sin / $k * 1e3}] trip_mc_worst [expr {3 * $sin / $k * 1e3}] \
         delay_dip [lindex $delay 0] delay_fast [lindex $delay 1] release_fast [lindex $delay 2] \
         out_low 0 out_high 0 powerup_max 0 area ""]
-}
-
-# bod::connections -- nets of each device: the op amp's 7T core (M1-M8,
-#   no Cc or Rz) with ref on M1, tap on M2, s as the stage output and ib as
-#   the bias; then the inverters and the resistors.
-proc bod::connections {} {
-    set core {}
-    dict for {name c} [opamp7t::connections] {
-        if {$name in {Cc Rz}} { continue }
-        dict set core $name [string map {inn ref inp tap out s ibias ib} $c]
-    }
-    return [dict merge $core {
-        MN9 {D sb G s S vss B vss}
-        MP9 {D sb G s S vdd B vdd}
-        MN10 {D out G sb S vss B vss}
-        MP10 {D out G sb S vdd B vdd}
-        MN11 {D fb G out S vss B vss}
-        MP11 {D fb G out S vdd B vdd}
-        Rtop {P vdd M tap B vss}
-        Rbot {P tap M vss B vss}
-        Rin {P vref M ref B vss}
-        Rh {P fb M ref B vss}
-        Rb {P ib M vss B vss}
-        Rs {P s M vss B vss}
-    }]
-}
-
-# bod::pins -- the block's pins: {name dir side}.
-proc bod::pins {} {
-    return {{vref in left} {out out right} {vdd inout top} {vss inout bottom}}
-}
-
-# bod::schematic sizes dir -- write dir/bod.sch and dir/bod.sym.
-proc bod::schematic {sizes dir} {
-    file mkdir $dir
-    set lines {}
-    set x 0
-    set conn [connections]
-    dict for {name d} [dict get $sizes devices] {
-        set sym sky130_fd_pr/[opamp7t::Model $d].sym
-        lappend lines {*}[xschem::instance $sym $x 0 [opamp7t::Props $name $d] [dict get $conn $name]]
-        incr x 200
-    }
-    set y 200
-    foreach p [pins] {
-        lassign $p pn pdir
-        lappend lines {*}[xschem::pin [dict get {in ipin out opin inout iopin} $pdir] 0 $y $pn]
-        incr y 40
-    }
-    set sch [file join $dir bod.sch]
-    xschem::write_sch $sch $lines
-    xschem::write_symbol [file join $dir bod.sym] bod [pins]
-    return $sch
 }

@@ -1,8 +1,9 @@
-# opamp.tcl -- Magic Tcl: draw the 7T op amp from its sizes.
+# layout.tcl -- Magic Tcl: draw the 7T op amp from its sizes.
 #
 # Sourced inside Magic (sky130A tech) by tcl/layout.tcl, which sets
-# the sizes dict of design/opamp/sizes.tcl with the matched rows' plan added
-# (key rows, from opamp7t::rows) and calls lay::build. Option: pattern
+# the sizes dict of blocks/opamp7t/sizes.tcl with the matched rows' plan added
+# (key rows, from opamp7t::layout_sizes) and calls lay::build with the cell
+# name. Option: pattern
 # AABB... sets the pair's unit order (ABBA ABBA ... by default). The layout
 # check's planted faults edit copies of the drawn layout, not this generator.
 #
@@ -263,9 +264,10 @@ proc lay::risers {order x0} {
     return $rx
 }
 
-# lay::build sizes opts -- the whole op amp in cell 'opamp'.
-proc lay::build {sizes opts} {
-    variable top opamp_h
+# lay::build cell sizes opts -- the whole op amp in cell <cell>_h (the
+#   caller flattens it into <cell>).
+proc lay::build {cell sizes opts} {
+    variable top ${cell}_h
     variable geo
     variable conn {}
     load $top

@@ -1,0 +1,394 @@
+# block.tcl -- the 7T op amp's contract with the core (tcl/block.tcl): pins,
+# benches and the rows each measures, spec terms, bench elements, views,
+# plots, and the layout's inputs. The sizing and the equations are in
+# size.tcl; the Magic layout generator in layout.tcl.
+#
+# Benches (xschem/opamp7t_tb-<name>.sch): loopgain (Tian probe; A0, GB, PM,
+# supply current, DC cross-check of A0), noise, psrr, cmrr, step (inverting
+# gain -1: slew, settling, overshoot), mc (offset: N copies in one netlist on
+# the mismatch library), dc (output swing, input common-mode range).
+
+source [file join [file dirname [info script]] size.tcl]
+
+namespace eval opamp7t {
+    namespace export pins benches terms elements run_params devices prelude \
+        post plots agreement note describe layout_sizes matched rows
+}
+
+# opamp7t::pins -- the block's pins: {name dir side}.
+proc opamp7t::pins {} {
+    return {{inp in left} {inn in left} {out out right} {vdd inout top}
+            {vss inout bottom} {ibias inout bottom}}
+}
+
+# opamp7t::benches -- each bench and the rows it measures: row -> {result
+#   key, factor to the row's unit}.
+proc opamp7t::benches {} {
+    return {
+        loopgain {rows {a0 {a0_db 1} gb {gb_hz 1e-6} pm {pm_deg 1} idd {idd_a 1e6}}}
+        noise    {rows {noise_1mhz {noise_1m_v 1e9} noise_int {noise_int_v 1e6}}}
+        psrr     {rows {psrr_vdd {psrr_vdd_db 1} psrr_vss {psrr_vss_db 1}}}
+        cmrr     {rows {cmrr {cmrr_db 1}}}
+        step     {rows {slew {slew_vps 1e-6} settle {settle_s 1e9}}}
+        mc       {library mismatch rows {offset {offset_sigma_v 1e3}}}
+        dc       {rows {swing_lo {swing_lo_v 1} swing_hi {swing_hi_v 1} icmr_lo {icmr_lo_v 1} icmr_hi {icmr_hi_v 1}}}
+        layout   {rows {area {area_mm2 1}}}
+    }
+}
+
+# opamp7t::terms -- the spec's params this block needs, and its choices.
+proc opamp7t::terms {} {
+    return {
+        params {vdd cl beta vcm step settle_tol}
+        choices {
+            gmid_pair number gmid_load numbers gmid_src number
+            l_pair numbers l_load numbers l_drv numbers l_src numbers
+            ibias number p2_over_gb number p3_over_gb number rz {none cancel lhp}
+            margin_noise number margin_gb number margin_pm number margin_a0 number
+            margin_other number area_overhead number corner {tt ss ff sf fs} temp number
+        }
+    }
+}
+
+# opamp7t::run_params s sizes -- the .param values of every run.
+proc opamp7t::run_params {s sizes} {
+    return [dict create vcm [spec::param $s vcm] ibias [dict get $sizes bias ibias] cl [spec::param $s cl]]
+}
+
+# opamp7t::Supplies ?tag? -- the bench's supply and bias elements.
+proc opamp7t::Supplies {{tag ""}} {
+    return [list \
+        [list vsource.sym "name=vvdd$tag value=\"dc \{vdd\} ac 0\"" [dict create p vdd m 0]] \
+        [list vsource.sym "name=vvss$tag value=\"dc 0 ac 0\"" [dict create p vss m 0]] \
+        [list isource.sym "name=iib$tag value=\"dc \{ibias\}\"" [dict create p ibias$tag m 0]]]
+}
+
+# opamp7t::Amp name nets -- the op amp instance.
+proc opamp7t::Amp {name nets} {
+    return [list opamp7t.sym "name=$name" $nets]
+}
+
+# opamp7t::elements bench s sizes ?n? -- the elements and the control
+#   fields of one bench for spec s and the design's sizes (n: Monte Carlo
+#   copies).
+proc opamp7t::elements {b s sizes {n 30}} {
+    set vcm [spec::param $s vcm]
+    set amp {inp inp inn inn out out vdd vdd vss vss ibias ibias}
+    set cl [list capa.sym "name=cl value=\{cl\} m=1" {p out m 0}]
+    set vin [list vsource.sym "name=vin value=\"dc \{vcm\} ac 0\"" {p inp m 0}]
+    set e [Supplies]
+    set f [dict create PPD 20 VCM $vcm]
+    switch -- $b {
+        loopgain {
+            lappend e [Amp x1 $amp] $cl \
+                [list vsource.sym "name=vin value=\"dc \{vcm\}\"" {p inp m 0}] \
+                [list vsource.sym "name=vprobe value=\"dc 0 ac 1\"" {p inn m out}] \
+                [list isource.sym "name=iprobe value=\"dc 0 ac 0\"" {p 0 m inn}]
+        }
+        noise {
+            lappend e [Amp x1 [dict replace $amp inn out]] $cl \
+                [list vsource.sym "name=vin value=\"dc \{vcm\} ac 1\"" {p inp m 0}]
+        }
+        psrr {
+            set e [list \
+                [list vsource.sym "name=vvdd value=\"dc \{vdd\} ac 1\"" {p vdd m 0}] \
+                [list vsource.sym "name=vvss value=\"dc 0 ac 0\"" {p vss m 0}] \
+                [list isource.sym "name=iib value=\"dc \{ibias\}\"" {p ibias m 0}]]
+            lappend e [Amp x1 [dict replace $amp inn out]] $cl $vin
+        }
+        cmrr {
+            lappend e [Amp x1 $amp] $cl \
+                [list vsource.sym "name=vin value=\"dc \{vcm\} ac 1\"" {p inp m 0}] \
+                [list vsource.sym "name=vcmfb value=\"dc 0 ac 1\"" {p inn m out}]
+        }
+        step {
+            set lo 0.35; set hi [expr {$lo + [spec::param $s step]}]
+            # Inverting gain -1 about vcm: v(out) = 2 vcm - v(vin).
+            set vinlo [expr {2 * $vcm - $lo}]; set vinhi [expr {2 * $vcm - $hi}]
+            lappend e [Amp x1 [dict replace $amp inp ref]] $cl \
+                [list vsource.sym "name=vref value=\"dc \{vcm\}\"" {p ref m 0}] \
+                [list vsource.sym "name=vin value=\"pulse($vinlo $vinhi 100n 1n 1n 1u 2u)\"" {p vin m 0}] \
+                [list res.sym "name=rin value=10k m=1" {P vin M inn}] \
+                [list res.sym "name=rf value=10k m=1" {P inn M out}]
+            dict set f VOLO $lo
+            dict set f VOHI $hi
+            dict set f TOL [spec::param $s settle_tol]
+            dict set f TSTEP 0.5n
+            dict set f TSTOP 2.1u
+            dict set f TEDGE1 100n
+            dict set f TMIDM 1.09u
+            dict set f TEDGE2 1.101u
+            dict set f TENDM 2.09u
+        }
+        mc {
+            set e [list [list vsource.sym "name=vvdd value=\"dc \{vdd\}\"" {p vdd m 0}] \
+                [list vsource.sym "name=vvss value=\"dc 0\"" {p vss m 0}] \
+                [list vsource.sym "name=vin value=\"dc \{vcm\}\"" {p inp m 0}]]
+            set collect {}
+            for {set k 0} {$k < $n} {incr k} {
+                lappend e [list isource.sym "name=iib$k value=\"dc \{ibias\}\"" [dict create p ib$k m 0]] \
+                    [Amp x$k [dict create inp inp inn o$k out o$k vdd vdd vss vss ibias ib$k]] \
+                    [list capa.sym "name=cl$k value=\{cl\} m=1" [dict create p o$k m 0]]
+                lappend collect "let os\[$k\] = v(o$k) - v(inp)"
+            }
+            dict set f N $n
+            dict set f COLLECT [join $collect \n]
+        }
+        dc {
+            # xout: output walked by the level shift vsh; xin: input walked.
+            # The ramps of the control script replace the two pwl.
+            set shmid [expr {0.9 - $vcm}]
+            set e [list \
+                [list vsource.sym "name=vvdd value=\"dc \{vdd\}\"" {p vdd m 0}] \
+                [list vsource.sym "name=vvss value=\"dc 0\"" {p vss m 0}] \
+                [list isource.sym "name=iibo value=\"dc \{ibias\}\"" {p ibo m 0}] \
+                [list isource.sym "name=iibi value=\"dc \{ibias\}\"" {p ibi m 0}] \
+                [list vsource.sym "name=vin value=\"dc \{vcm\}\"" {p inp m 0}] \
+                [Amp xout {inp inp inn inn_o out out_o vdd vdd vss vss ibias ibo}] \
+                [list vsource.sym "name=vsh value=\"dc $shmid pwl(0 $shmid 1 $shmid)\"" {p out_o m inn_o}] \
+                [list vsource.sym "name=vin2 value=\"dc \{vcm\} pwl(0 \{vcm\} 1 \{vcm\})\"" {p in2 m 0}] \
+                [list vsource.sym "name=v09 value=\"dc 0.9\"" {p n09 m 0}] \
+                [list vsource.sym "name=vvddi value=\"dc \{vdd\}\"" {p vdd_i m 0}] \
+                [Amp xin {inp in2 inn inn_i out out_i vdd vdd_i vss vss ibias ibi}] \
+                [list vcvs.sym "name=eshift value=1" {p inn_i m out_i cp in2 cm n09}]]
+            # Ramps of 1 ms bracket the crossings; the DC windows of
+            # +-12 mV in 3 mV steps measure them (benches/dc.ctl).
+            dict set f SHMID $shmid
+            dict set f SHLO [expr {-$vcm}]
+            # Up to the highest supply of the spec's conditions: the swing's
+            # sweep must pass the top rail at every supply, or it would stop
+            # before the amplifier does (at 1.98 V it stopped at 1.8 V).
+            set vmax [tcl::mathfunc::max {*}[dict get $s operating vdd] {*}[dict get $s short vdd]]
+            dict set f SHHI [expr {$vmax - $vcm}]
+            dict set f ICLO -0.4
+            dict set f ICHI 1.2
+            dict set f ELIM 0.0002
+            dict set f IDROP [format %.4g [expr {0.1 * [dict get $sizes bias itail]}]]
+            dict set f TRAMP 1e-3
+            dict set f TSTEP 2e-6
+            dict set f WIN 0.012
+            dict set f FSTEP 0.003
+        }
+        default { util::die "opamp7t has no bench '$b'" NOBENCH }
+    }
+    return [list $e $f]
+}
+
+# opamp7t::prelude s elements -- text before the control script: .nodeset hints for each op amp
+#   instance's internal nodes: without them ngspice can settle on a false
+#   solution above the rails (seen at VDD = 1.98 V). The hints only start the
+#   Newton iteration; they do not hold the nodes.
+proc opamp7t::prelude {s elements} {
+    set vcm [spec::param $s vcm]
+    set tail [format %.3g [expr {$vcm + 1.1}]]
+    set sets {}
+    foreach e $elements {
+        lassign $e sym props
+        if {$sym ne "opamp7t.sym"} { continue }
+        regexp {name=(\S+)} $props - inst
+        lappend sets "v($inst.tail)=$tail v($inst.n1)=0.8 v($inst.n2)=0.8"
+    }
+    set lines {}
+    foreach g $sets { lappend lines ".nodeset $g" }
+    return [join $lines \n]
+}
+
+# opamp7t::post bench dir results -- the figures a bench's files give: the
+#   DC bench's limits from its sweeps; the step's slew (the slower edge) and
+#   settling (the later edge).
+proc opamp7t::post {b dir results} {
+    switch -- $b {
+        dc { return [DcLimits $dir $results] }
+        step {
+            dict set results slew_vps [expr {min([dict get $results slew_rise_vps], [dict get $results slew_fall_vps])}]
+            dict set results settle_s [expr {max([dict get $results settle_rise_s], [dict get $results settle_fall_s])}]
+        }
+    }
+    return $results
+}
+
+# opamp7t::DcLimits dir results -- swing and input range from the DC
+#   bench's windows (benches/dc.ctl). Each window is a DC sweep going out
+#   from the middle across one crossing: the input error has moved elim from
+#   its value at the middle (ref_sw, ref_ic), or the supply current of the
+#   input sweep's amplifier has fallen by idrop, 10 % of the tail current,
+#   from its value at the middle (ref_it): all else in that amplifier holds
+#   still, so that is the tail leaving saturation. The limit is where the
+#   criterion is crossed, interpolated between the last point inside and
+#   the first outside; it must hold at two points running (a lone point
+#   where the sweep jumped to a false solution and back is not a limit).
+#   A window that reaches the sweep's end without a crossing gives "no
+#   crossing", a failed measurement (not the sweep's end as a limit); a
+#   window that starts past the criterion or ends before it is an error:
+#   the ramp's bracket missed.
+proc opamp7t::DcLimits {dir results} {
+    set d $results
+    foreach {key file rule ref end} {
+        swing_lo_v sw_lo e ref_sw end_sw_lo  swing_hi_v sw_hi e ref_sw end_sw_hi
+        icmr_lo_v  ic_lo e ref_ic end_ic_lo  icmr_hi_v  ic_hi i ref_it end_ic_hi
+    } {
+        set y0 [dict get $results $ref]
+        set lim [dict get $results [expr {$rule eq "e" ? "elim" : "idrop"}]]
+        # wrdata columns: sweep value, x, sweep value, measure. dist >= 0 is
+        # outside the limit.
+        set pts {}
+        foreach r [lut::ReadColumns [file join $dir $file.dat] 4] {
+            lassign $r sw x - y
+            set dist [expr {$rule eq "e" ? abs($y - $y0) - $lim : ($y0 - $y) - $lim}]
+            lappend pts [list $sw $x $dist]
+        }
+        set path [file join $dir $file.dat]
+        if {[lindex $pts 0 2] >= 0} {
+            util::die "$path: the DC window starts past the $key criterion (the ramp's bracket missed)" NGSPICE
+        }
+        set hit ""
+        for {set k 1} {$k < [llength $pts] - 1} {incr k} {
+            if {[lindex $pts $k 2] >= 0 && [lindex $pts $k+1 2] >= 0} {
+                lassign [lindex $pts $k-1] - xa da
+                lassign [lindex $pts $k] - xb db
+                set hit [expr {$xa + ($xb - $xa) * (-$da) / ($db - $da)}]
+                break
+            }
+        }
+        if {$hit eq ""} {
+            lassign [lindex $pts end] sw x
+            if {abs($sw - [dict get $results $end]) > 1e-6} {
+                util::die "$path: no $key crossing in the DC window, which stops short of the sweep's end (the ramp's bracket missed)" NGSPICE
+            }
+            # Not reached: the sweep ended first. No figure.
+            set hit "no crossing"
+        }
+        dict set d $key $hit
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------- views
+
+# opamp7t::devices sizes -- each device of the schematic with its nets:
+#   {name device nets}. M1's gate is the inverting input: its drain is the
+#   mirror's diode side. The matched rows' dummies follow (see rows).
+proc opamp7t::devices {sizes} {
+    set nz [expr {[dict exists $sizes devices Rz] ? "nz" : "n2"}]
+    set conn [dict create \
+        M1 {D n1 G inn S tail B tail} \
+        M2 {D n2 G inp S tail B tail} \
+        M3 {D n1 G n1 S vss B vss} \
+        M4 {D n2 G n1 S vss B vss} \
+        M5 {D out G n2 S vss B vss} \
+        M6 {D out G ibias S vdd B vdd} \
+        M7 {D ibias G ibias S vdd B vdd} \
+        M8 {D tail G ibias S vdd B vdd} \
+        Rz {P n2 M nz B vss} \
+        Cc [list c0 $nz c1 out]]
+    set out {}
+    foreach name {M1 M2 M3 M4 M5 M6 M7 M8 Rz Cc} {
+        if {![dict exists $sizes devices $name]} { continue }
+        lappend out [list $name [dict get $sizes devices $name] [dict get $conn $name]]
+    }
+    # The two end fingers of a matched row sit in parallel (gate, source,
+    # drain and bulk on the row's common source).
+    foreach {row name} {pair MD1 load MD2} {
+        set r [dict get [rows $sizes] $row]
+        set n [dict get $r net]
+        lappend out [list $name [dict create type [dict get $r type] w [expr {2 * [dict get $r fw]}] \
+            l [dict get $r l] nf 2 role dummy] [list D $n G $n S $n B $n]]
+    }
+    return $out
+}
+
+# opamp7t::rows sizes -- the layout's matched rows, which the schematic
+#   mirrors with their dummies: dict pair|load -> {device units fw l type
+#   net}: units of two fingers per device (an even number, for ABBA), the
+#   finger width, and the net the end dummies are tied to (the row's
+#   common source).
+proc opamp7t::rows {sizes} {
+    set out {}
+    foreach {row name net} {pair M1 tail load M3 vss} {
+        set d [dict get $sizes devices $name]
+        # ABBA needs an even number of units per device: fingers in fours.
+        set nf [expr {4 * int(ceil([dict get $d nf] / 4.0))}]
+        dict set out $row [dict create device $name units [expr {$nf / 2}] \
+            fw [expr {[dict get $d w] / $nf}] l [dict get $d l] type [dict get $d type] net $net]
+    }
+    return $out
+}
+
+# opamp7t::layout_sizes sizes -- what layout.tcl's generator receives: the
+#   sizes with the matched rows' plan (key rows).
+proc opamp7t::layout_sizes {sizes} {
+    return [dict merge $sizes [dict create rows [rows $sizes]]]
+}
+
+# opamp7t::matched -- the layout check's matched row: the input pair (gates
+#   inp and inn), common-centroid, with a dummy at each end and a guard ring.
+proc opamp7t::matched {} {
+    return {{name {input pair} gates {inp inn}}}
+}
+
+# ---------------------------------------------------------------- reports
+
+# opamp7t::plots s run -- the plots of one condition's bench data (specs for
+#   plot::draw): Bode of the loop gain with PM marked, noise density, step,
+#   offset histogram.
+proc opamp7t::plots {s run} {
+    set d [dict get $run dir]
+    set tag "[dict get $run corner]_[dict get $run temp]_[dict get $run vdd]"
+    set cond "[dict get $run corner] [dict get $run temp]C"
+    set r [dict get $run results]
+    set out {}
+    if {[dict exists $r loopgain]} {
+        set gb [dict get $r loopgain gb_hz]
+        set pm [dict get $r loopgain pm_deg]
+        lappend out [dict create name opamp7t_loopgain kind bode data [file join $d loopgain_$tag loopgain.dat] \
+            title "Loop gain (Tian probe), $cond: GB [format %.1f [expr {$gb / 1e6}]] MHz, PM [format %.1f $pm] deg" \
+            fc $gb pm $pm]
+    }
+    if {[dict exists $r noise]} {
+        set lim [expr {[spec::limit $s noise_1mhz] * 1e-9}]
+        lappend out [dict create name opamp7t_noise kind lines data [file join $d noise_$tag noise.dat] \
+            title "Input-referred noise, unity-gain follower, $cond" log xy \
+            xlabel {f (Hz)} ylabel {input noise (V/rtHz)} curves {{1:2 {}}} \
+            lines [list [list $lim "[spec::limit $s noise_1mhz] nV/rtHz"]]]
+    }
+    if {[dict exists $r step]} {
+        lappend out [dict create name opamp7t_step kind lines data [file join $d step_$tag step.dat] \
+            title "Step, inverting gain -1, $cond" xlabel {t (us)} ylabel V \
+            curves {{($1*1e6):2 out} {($1*1e6):3 vin}}]
+    }
+    if {[dict exists $r mc]} {
+        set sig [dict get $r mc offset_sigma_v]
+        lappend out [dict create name opamp7t_offset kind histogram data [file join $d mc_$tag mc.dat] \
+            title [format "Offset, %s_mm Monte Carlo: sigma %.3f mV" [dict get $run corner] [expr {$sig * 1e3}]] \
+            xlabel {offset (mV)} x {$1*1e3} bin [expr {max($sig * 1e3 / 3, 0.01)}]]
+    }
+    return $out
+}
+
+# opamp7t::agreement -- the rows whose prediction the datasheet sets beside
+#   ngspice at each condition, and the acceptance it states.
+proc opamp7t::agreement {} {
+    return {rows {a0 gb pm} note {Acceptance at tt: GB within 20 %, phase margin within 8 deg, A0 within 4 dB.}}
+}
+
+# opamp7t::note s -- the datasheet's note.
+proc opamp7t::note {s} {
+    return "Area: see the post-layout section (adpole signoff)."
+}
+
+# opamp7t::describe s sizes pred -- what 'adpole size' prints about the
+#   design beside the device table: currents, gm, poles, Cc, M5.
+proc opamp7t::describe {s sizes pred} {
+    set b [dict get $sizes bias]
+    set det [dict get $pred detail]
+    set l {}
+    lappend l "ibias [util::fmt [expr {[dict get $b ibias] * 1e6}]] uA, tail [util::fmt [expr {[dict get $b itail] * 1e6}]] uA, second stage [util::fmt [expr {[dict get $b i5] * 1e6}]] uA"
+    lappend l "gm1 [util::fmt [expr {[dict get $det gm1] * 1e6}]] uS, gm3/gm1 [util::fmt [expr {[dict get $det gm3] / [dict get $det gm1]}] 3], gm5 [util::fmt [expr {[dict get $det gm5] * 1e6}]] uS"
+    lappend l "poles: p1 [util::fmt [dict get $det p1_hz] 3] Hz, p2 [util::fmt [expr {[dict get $det p2_hz] / 1e6}] 3] MHz (gm5/CL [util::fmt [expr {[dict get $det p2_lecture_hz] / 1e6}] 3] MHz), mirror p3 [util::fmt [expr {[dict get $det p3_hz] / 1e6}] 3] MHz, Rz pole [expr {[dict get $det p4_hz] eq "Inf" ? "none" : "[util::fmt [expr {[dict get $det p4_hz] / 1e6}] 3] MHz"}], zero [expr {[dict get $det z_hz] eq "Inf" ? "at infinity (Rz = 1/gm5)" : "[util::fmt [expr {[dict get $det z_hz] / 1e6}] 3] MHz"}]"
+    set ccmin [dict get $sizes choices cc_min_pm]
+    set cc [dict get $det cc]
+    lappend l "Cc [util::fmt [expr {$cc * 1e12}] 4] pF for PM [util::fmt [expr {[spec::limit $s pm] + [spec::choice $s margin_pm]}] 3] deg; the least Cc for the [spec::limit $s pm] deg limit is [util::fmt [expr {$ccmin * 1e12}] 4] pF: chosen Cc is [format %.0f [expr {($cc / $ccmin - 1) * 100}]] % above it"
+    lappend l "M5 at the load's VGS: gm/ID [util::fmt [dict get $det gmid5] 3], VDS(sat) [util::fmt [dict get $det vdsat5] 3] V; systematic offset (VGS5 - VGS3)/A1 = [util::fmt [dict get $det sys_offset_mv] 2] mV"
+    foreach w [dict get $det warnings] { lappend l "warning: $w" }
+    return $l
+}
