@@ -6,8 +6,8 @@
 namespace eval cli {
     namespace export main
     variable usage {usage: adpole <command> [options]
-BLOCK is a block's name (a folder of blocks/: opamp7t, bod) or the path of a
-spec file, whose 'block' line names its block.
+BLOCK is a block's name (a folder of blocks/; 'adpole blocks' lists them) or
+the path of a spec file, whose 'block' line names its block.
   characterize [--corners "tt ss"] [--temps "27"] [--short] [--force] [--jobs N]
         build the gm/ID tables (build/lut/)
   lut DEVICE --corner C --temp T --l L_um (--gmid G | --id_w A_per_um) [--vds V] [--vsb V]

@@ -4,9 +4,9 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
 lut::characterize -corners {tt ss ff} -temps 27
-set specpath [file join $::top spec bod.spec]
+set specpath [specpath bod]
 set s [spec::read $specpath]
-set design [opamp7t::read_sizes [file join $::top design bod sizes.tcl]]
+set design [device::read_sizes [sizespath bod]]
 
 # ---------------------------------------------------------------- equations
 test eq-divider-trips {the divider ratios give back the trip points they were made for} -body {
@@ -32,9 +32,9 @@ test eq-no-hysteresis-loop {a feedback ratio above the tap ratio never releases}
 # ---------------------------------------------------------------- sizing
 test size-committed {the committed sizes are what the tool writes for the committed spec} -body {
     set p [file join [testdir bodsize] sizes.tcl]
-    opamp7t::write_sizes [bod::size $s] $p bod.spec
+    device::write_sizes [bod::size $s] $p bod.spec
     set a [open $p]; set x [read $a]; close $a
-    set b [open [file join $::top design bod sizes.tcl]]; set y [read $b]; close $b
+    set b [open [sizespath bod]]; set y [read $b]; close $b
     expr {$x eq $y}
 } -result 1
 
@@ -47,43 +47,32 @@ test size-meets-spec {the predictions pass every row at tt} -body {
     set bad
 } -result {}
 
-# variant name edits -- a copy of the spec with string edits; its path.
-proc variant {name edits} {
-    set f [open $::specpath]; set text [read $f]; close $f
-    foreach {old new} $edits {
-        if {[string first $old $text] < 0} { error "variant $name: '$old' not in the spec" }
-        set text [string map [list $old $new] $text]
-    }
-    set p [file join [testdir bodspec-$name] bod.spec]
-    set f [open $p w]; puts -nonewline $f $text; close $f
-    return $p
-}
 
 test err-hyst-outside {a hysteresis target outside the rows is named} -body {
-    bod::size [spec::read [variant hyst [list "choice hyst         45e-3" "choice hyst         80e-3"]]]
+    bod::size [spec::read [variant $::specpath hyst [list "choice hyst         45e-3" "choice hyst         80e-3"]]]
 } -returnCodes error -match glob -result {choice hyst 0.08 V lies outside the hysteresis rows}
 
 test err-bias-room {a trip too low for the bias diode is named} -body {
-    bod::size [spec::read [variant lowtrip [list "row trip_fall   1.55   1.58" "row trip_fall   1.1    1.58" \
+    bod::size [spec::read [variant $::specpath lowtrip [list "row trip_fall   1.55   1.58" "row trip_fall   1.1    1.58" \
         "row trip_fall_lo 1.55  1.52" "row trip_fall_lo 1.1   1.52"]]]
 } -returnCodes error -match glob -result {bias: VSG of M7 (* V) leaves no room for Rb at the trip (1.1 V)}
 
 # ---------------------------------------------------------------- views
-test views-committed {xschem/bod.sch and .sym are what the tool writes for the design} -body {
+test views-committed {blocks/bod/xschem holds what the tool writes for the design: the block and every bench} -body {
     set d [testdir bodviews]
-    bod::schematic $design $d
+    bench::write_benches $s $design $d
     set out {}
-    foreach f {bod.sch bod.sym} {
+    foreach f [lsort [glob -tails -directory [file join $::top blocks bod xschem] *]] {
         set a [open [file join $d $f]]; set x [read $a]; close $a
-        set b [open [file join $::top xschem $f]]; set y [read $b]; close $b
+        set b [open [file join $::top blocks bod xschem $f]]; set y [read $b]; close $b
         lappend out [expr {$x eq $y}]
     }
     set out
-} -result {1 1}
+} -result {1 1 1 1 1 1 1}
 
 test views-no-ideal {the block's netlist holds only kit devices, its bias drawn inside} -body {
     set d [testdir bodviews-net]
-    bod::schematic $design $d
+    xschem::block_views bod $design $d
     xschem::symdir [file normalize $d]
     set net [xschem::netlist [file join $d bod.sch] $d bod.spice $d 1]
     set f [open $net]; set text [read $f]; close $f
@@ -97,8 +86,8 @@ test views-no-ideal {the block's netlist holds only kit devices, its bias drawn 
 } -result {{} 1}
 
 # ---------------------------------------------------------------- short form
-set runs [bodbench::run $s $design [testdir bod-short] {form short}]
-set checks [bodbench::check $s $runs]
+set runs [bench::run $s $design [testdir bod-short] {form short}]
+set checks [bench::check $s $runs]
 
 test short-all-pass {every row passes at tt, ss and ff} -body {
     set bad {}
@@ -129,7 +118,7 @@ proc faulted {edits} {
         foreach {k f} $kv {
             set d [dict get $z devices $dev]
             dict set d $k [expr {[dict get $d $k] * $f}]
-            if {$k eq "r"} { dict set d l [lindex [opamp7t::res_size [dict get $d r] $dev [list [dict get $d w]]] 1] }
+            if {$k eq "r"} { dict set d l [lindex [device::res_size [dict get $d r] $dev [list [dict get $d w]]] 1] }
             if {$k eq "w" && [dict get $d nf] > 1} { dict set d nf 1 }
             dict set z devices $dev $d
         }
@@ -140,21 +129,16 @@ proc faulted {edits} {
 # fails name sizes benches rows ?edit? -- run the benches at tt on a faulted
 #   copy; the rows among rows that fail.
 proc fails {name sizes benches rows {edit ""}} {
-    set r [bodbench::run $::s $sizes [testdir bodfault-$name] [dict create conditions {{tt 27 1.8}} benches $benches edit $edit]]
+    set r [bench::run $::s $sizes [testdir bodfault-$name] [dict create conditions {{tt 27 1.8}} benches $benches edit $edit]]
     set out {}
-    foreach c [bodbench::check $::s $r] {
+    foreach c [bench::check $::s $r] {
         if {[dict get $c row] in $rows && [dict get $c pass] eq "FAIL"} { lappend out [dict get $c row] }
     }
     return $out
 }
 
 # short_rh path -- the hysteresis resistor of the block replaced by a short.
-proc short_rh {path} {
-    set f [open $path]; set text [read $f]; close $f
-    set n [regsub -line {^XRh (\S+) (\S+) \S+ .*$} $text {Vshort_rh \1 \2 0} text]
-    if {$n != 1} { error "no XRh in $path" }
-    set f [open $path w]; puts -nonewline $f $text; close $f
-}
+proc short_rh {path} { patch $path {^XRh (\S+) (\S+) \S+ .*$} {Vshort_rh \1 \2 0} }
 
 test fault-rh-short {shorting the hysteresis resistor fails the hysteresis limit} -body {
     fails rhshort $design ramp {hyst_max hyst_min} short_rh
@@ -167,15 +151,15 @@ test fault-rtop-half {halving the divider's top resistor moves the trip out of i
 test fault-pair-small {the pair at 1/32 of its width fails the trip sigma and raises the noise} -body {
     set z [faulted {M1 {w 0.03125} M2 {w 0.03125}}]
     set f [fails pairsmall $z {mc noise} {noise trip_sigma}]
-    set r [bodbench::run $::s $z [testdir bodfault-pairsmall2] {conditions {{tt 27 1.8}} benches noise}]
+    set r [bench::run $::s $z [testdir bodfault-pairsmall2] {conditions {{tt 27 1.8}} benches noise}]
     set n [dict get [lindex $r 0] results noise noise_v]
     list $f [expr {$n > 1.5 * [dict get [lindex $::runs 0] results noise noise_v]}]
 } -result {trip_sigma 1}
 
 test fault-noise-limit {a noise limit below the measured noise fails the noise row} -body {
-    set v [spec::read [variant tightnoise [list "row noise       3      3 " "row noise       3      0.5 "]]]
+    set v [spec::read [variant $::specpath tightnoise [list "row noise       3      3 " "row noise       3      0.5 "]]]
     set out {}
-    foreach c [bodbench::check $v [list [lindex $runs 0]]] {
+    foreach c [bench::check $v [list [lindex $runs 0]]] {
         if {[dict get $c row] eq "noise"} { lappend out [dict get $c pass] }
     }
     set out
@@ -191,12 +175,7 @@ test fault-bias-weak {Rb eight times larger (an eighth of the bias) fails the di
 
 # rh_from_sb path -- Rh driven from sb (the first inverter's output, the
 #   same polarity as fb) instead of the third inverter.
-proc rh_from_sb {path} {
-    set f [open $path]; set text [read $f]; close $f
-    set n [regsub -line {^(XRh \S+) fb } $text {\1 sb } text]
-    if {$n != 1} { error "no XRh on fb in $path" }
-    set f [open $path w]; puts -nonewline $f $text; close $f
-}
+proc rh_from_sb {path} { patch $path {^(XRh \S+) fb } {\1 sb } }
 
 test fault-loaded-sb {Rh loading sb (no third inverter): out goes high during power-up} -body {
     fails loadedsb $design ramp powerup_max rh_from_sb

@@ -32,3 +32,31 @@ proc adpole {args} {
     }
     return [list $code $out]
 }
+
+# specpath block -- the committed spec of a block; sizespath block, its sizes.
+proc specpath {block} { return [file join $::top blocks $block $block.spec] }
+proc sizespath {block} { return [file join $::top blocks $block sizes.tcl] }
+
+# variant path name edits -- a copy of the spec file path with string edits
+#   ({old new ...}; each old must be there) in a test folder; its path.
+proc variant {path name edits} {
+    set f [open $path]; set text [read $f]; close $f
+    foreach {old new} $edits {
+        set i [string first $old $text]
+        if {$i < 0} { error "variant $name: '$old' not in [file tail $path]" }
+        set text [string replace $text $i [expr {$i + [string length $old] - 1}] $new]
+    }
+    set p [file join [testdir spec-$name] [file tail $path]]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+
+# patch path re sub -- plant a fault in a copy of a real netlist: replace the
+#   one line matching re (regsub -line) by sub; an re that matches no line,
+#   or more than one, is an error.
+proc patch {path re sub} {
+    set f [open $path]; set text [read $f]; close $f
+    set n [regsub -all -line $re $text $sub text]
+    if {$n != 1} { error "patch: '$re' matches $n lines of $path" }
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}

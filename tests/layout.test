@@ -3,10 +3,10 @@
 # extracted netlist meets the spec at tt, ss and ff.
 source [file join [file dirname [info script]] helpers.tcl]
 
-set s [spec::read [file join $::top spec opamp.spec]]
-set design [opamp7t::read_sizes [file join $::top design opamp sizes.tcl]]
+set s [spec::read [specpath opamp7t]]
+set design [device::read_sizes [sizespath opamp7t]]
 set ldir [testdir layout]
-set lay [layout::signoff $design $ldir]
+set lay [layout::signoff opamp7t $design $ldir]
 
 test layout-drc-magic {zero errors on Magic's full DRC deck} -body {
     dict get $lay drc count
@@ -46,7 +46,7 @@ test layout-no-ideal {the extracted netlist holds only kit devices and parasitic
 proc faulted {name script} {
     set d [testdir fault-$name]
     foreach f [glob -directory $::ldir *.mag routes.txt] { file copy -force $f $d }
-    layout::Magic $d "load opamp\nsnap internal\n$script\nsave opamp" edit
+    layout::Magic $d "load opamp7t\nsnap internal\n$script\nsave opamp7t" edit
     return $d
 }
 set f [open [file join $ldir routes.txt]]; set routes [read $f]; close $f
@@ -57,7 +57,7 @@ proc riser {net} { return [dict get $::routes risers $net] }
 # drain on one net, in the pair's row, at each end).
 proc pairgeo {} {
     set pair {}; set dummies {}
-    set devs [layout::Devices [file join $::ldir opamp.ext]]
+    set devs [layout::Devices [file join $::ldir opamp7t.ext]]
     foreach d $devs {
         if {[lindex $d 5] in {inp inn}} { lappend pair [lrange $d 1 4] }
     }
@@ -75,8 +75,8 @@ proc iu {um} { return [expr {round($um * 200)}] }
 test fault-guard-ring {erasing the guard ring's taps from a copy of the drawn layout fails the layout check} -body {
     lassign [lindex [pairgeo] 0] x1 y1 x2 y2
     set d [faulted noring "box values [iu [expr {$x1 - 4}]] [iu [expr {$y1 - 4}]] [iu [expr {$x2 + 4}]] [iu [expr {$y2 + 4}]]\nerase nsubdiffcont\nerase nsubdiff"]
-    layout::extract $d
-    dict get [layout::check $d] problems
+    layout::extract $d opamp7t
+    dict get [layout::check $d opamp7t] problems
 } -result {{input pair: no guard ring}}
 
 test fault-dummies {erasing the dummy fingers' gates from a copy of the drawn layout fails the layout check} -body {
@@ -87,22 +87,22 @@ test fault-dummies {erasing the dummy fingers' gates from a copy of the drawn la
         append script "box values [iu $a] [iu $b] [iu $c] [iu $e]\nerase poly\n"
     }
     set d [faulted nodummy $script]
-    layout::extract $d
-    list [llength $dum] [dict get [layout::check $d] problems]
+    layout::extract $d opamp7t
+    list [llength $dum] [dict get [layout::check $d opamp7t] problems]
 } -result {2 {{input pair: no dummy finger at the left end of its row} {input pair: no dummy finger at the right end of its row}}}
 
 test fault-centroid {a pair in the order AAAA...BBBB fails the common-centroid check} -body {
     set n [expr {2 * [dict get [opamp7t::rows $design] pair units]}]
     set d [testdir fault-centroid]
-    layout::draw $design $d [list pattern [string repeat A [expr {$n / 2}]][string repeat B [expr {$n / 2}]]]
-    layout::extract $d
-    dict get [layout::check $d] problems
+    layout::draw opamp7t $design $d [list pattern [string repeat A [expr {$n / 2}]][string repeat B [expr {$n / 2}]]]
+    layout::extract $d opamp7t
+    dict get [layout::check $d opamp7t] problems
 } -match glob -result {{input pair not common-centroid: centroids * um apart*}}
 
 test fault-spacing {a metal3 shape 0.2 um from a riser (rule 0.3) fails DRC} -body {
     lassign [riser nz] x y1 y2
     set d [faulted spacing "box values [expr {$x - 60 - 40 - 120}] $y1 [expr {$x - 60 - 40}] [expr {$y1 + 200}]\npaint metal3"]
-    set r [layout::drc $d]
+    set r [layout::drc $d opamp7t]
     list [expr {[dict get $r count] > 0}] [string match "*Metal3 spacing*" [dict get $r why]]
 } -result {1 1}
 
@@ -111,8 +111,8 @@ test fault-short-tail {shorting the tail node to n1 fails LVS} -body {
     lassign [riser n1] xn ny1 ny2
     set y [expr {max($ty1, $ny1) + 100}]
     set d [faulted short "box values [expr {min($xt, $xn)}] $y [expr {max($xt, $xn)}] [expr {$y + 120}]\npaint metal3"]
-    lassign [layout::extract $d] net
-    set r [layout::lvs $net [layout::schematic_netlist $design $d] [file join $d lvs.out]]
+    lassign [layout::extract $d opamp7t] net
+    set r [layout::lvs $net [layout::schematic_netlist opamp7t $design $d] [file join $d lvs.out] opamp7t]
     set nets [dict get [layout::lvs_findings [file join $d lvs.out]] nets]
     # netgen names the schematic's tail as the net the layout has lost.
     list [dict get $r match] [dict get $r result] [expr {[list - tail] in $nets}]
@@ -124,49 +124,49 @@ test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body
     # The two lowest links are M5's drain track and M6's; cut between them.
     set ya [lindex $ys 0]; set yb [lindex $ys 1]
     set d [faulted open "box values [expr {$x - 60}] [expr {$ya + 100}] [expr {$x + 60}] [expr {$yb - 100}]\nerase metal3"]
-    lassign [layout::extract $d] net
-    set r [layout::lvs $net [layout::schematic_netlist $design $d] [file join $d lvs.out]]
+    lassign [layout::extract $d opamp7t] net
+    set r [layout::lvs $net [layout::schematic_netlist opamp7t $design $d] [file join $d lvs.out] opamp7t]
     set nets [dict get [layout::lvs_findings [file join $d lvs.out]] nets]
     # netgen names out: the layout's out has lost M6.
     list [dict get $r match] [dict get $r result] [expr {[list out out] in $nets}]
 } -match glob -result {0 {Netlists do not match*} 1}
 
 test fault-missize {a finger of the pair cut to 70 % of its width in a copy of the layout fails LVS on M1's W} -body {
-    foreach dv [layout::Devices [file join $::ldir opamp.ext]] {
+    foreach dv [layout::Devices [file join $::ldir opamp7t.ext]] {
         if {[lindex $dv 5] eq "inn"} { lassign $dv - x1 y1 x2 y2; break }
     }
     set cut [expr {$y1 + 0.3 * ($y2 - $y1)}]
     set d [faulted missize "box values [iu $x1] [iu $y1] [iu $x2] [iu $cut]\nerase pfet"]
-    lassign [layout::extract $d] net
-    set r [layout::lvs $net [layout::schematic_netlist $design $d] [file join $d lvs.out]]
+    lassign [layout::extract $d opamp7t] net
+    set r [layout::lvs $net [layout::schematic_netlist opamp7t $design $d] [file join $d lvs.out] opamp7t]
     set props [dict get [layout::lvs_findings [file join $d lvs.out]] props]
     list [dict get $r match] [lmap p $props { lrange $p 0 1 }]
 } -result {0 {{M1 w}}}
 
 test fault-missing-pair {a layout without the pair's gate labels is named} -body {
     set d [faulted nolabel "box values -100000 -100000 100000 100000\nerase labels"]
-    layout::extract $d
-    dict get [layout::check $d] problems
+    layout::extract $d opamp7t
+    dict get [layout::check $d opamp7t] problems
 } -match glob -result {{input pair not found*}}
 
 test cli-check-layout-missing {check-layout without a layout names the cause} -body {
-    adpole check-layout --dir [testdir nolayout]
-} -match glob -result {1 {adpole: no layout in * (run adpole layout opamp)}}
+    adpole check-layout opamp7t --dir [testdir nolayout]
+} -match glob -result {1 {adpole: no layout in * (run adpole layout opamp7t)}}
 
 test cli-check-layout-fault {check-layout on a copy of the layout without its guard ring exits 1 naming it} -body {
     lassign [lindex [pairgeo] 0] x1 y1 x2 y2
     set d [faulted noring-cli "box values [iu [expr {$x1 - 4}]] [iu [expr {$y1 - 4}]] [iu [expr {$x2 + 4}]] [iu [expr {$y2 + 4}]]\nerase nsubdiffcont\nerase nsubdiff"]
-    lassign [adpole check-layout --dir $d] code out
+    lassign [adpole check-layout opamp7t --dir $d] code out
     list $code [string match "*check-layout: input pair: no guard ring*" $out]
 } -result {1 1}
 
 # ---------------------------------------------------------------- post-layout
-set post [opampbench::run $s $design [testdir post-bench] [dict create form short dut [dict get $lay pexnet]]]
+set post [bench::run $s $design [testdir post-bench] [dict create form short dut [dict get $lay pexnet]]]
 set pchecks {}
 foreach r $post {
     dict set r results [dict merge [dict get $r results] \
         [dict create layout [dict create area_mm2 [expr {[dict get $lay area_um2] * 1e-6}]]]]
-    lappend pchecks {*}[opampbench::check $s [list $r]]
+    lappend pchecks {*}[bench::check $s [list $r]]
 }
 
 test post-all-pass {the extracted layout meets every row at tt, ss and ff} -body {

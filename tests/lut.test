@@ -74,7 +74,7 @@ foreach dev {nfet_01v8 pfet_01v8} {
         foreach temp [tech::temps] {
             test lut-gmid-limit-$dev-$corner-$temp "$dev $corner ${temp}C: gm/ID below q/kT" -body {
                 set t [lut::load $dev $corner $temp]
-                set lim [expr {$lut::q / ($lut::kB * ($temp + 273.15))}]
+                set lim [expr {$lut::q / ([tech::kB] * ($temp + 273.15))}]
                 set worst 0
                 dict for {k rows} [dict get $t curves] {
                     foreach r $rows { set worst [expr {max($worst, [lindex $r 5])}] }

@@ -2,7 +2,8 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
 lut::characterize -corners tt -temps 27
-set specpath [file join $::top spec opamp.spec]
+block::load opamp7t
+set specpath [specpath opamp7t]
 
 # ---------------------------------------------------------------- equations
 set f [open [file join $::top tests cases opamp-equations cases.txt]]
@@ -28,25 +29,12 @@ test eq-rz-bad {an unknown Rz mode is an error} -body {
 
 # ---------------------------------------------------------------- spec
 
-# variant name edits -- a copy of the committed spec with string edits
-# ({old new ...}) in a test folder; returns its path.
-proc variant {name edits} {
-    set f [open $::specpath]; set text [read $f]; close $f
-    foreach {old new} $edits {
-        set i [string first $old $text]
-        if {$i < 0} { error "variant $name: '$old' not in the spec" }
-        set text [string replace $text $i [expr {$i + [string length $old] - 1}] $new]
-    }
-    set p [file join [testdir spec-$name] opamp.spec]
-    set f [open $p w]; puts -nonewline $f $text; close $f
-    return $p
-}
 
 # sized path -- {sizes prediction} for a spec file.
 proc sized {path} {
     set s [spec::read $path]
-    set z [opamp7t::size $s]
-    return [list $z [opamp7t::predict $s $z]]
+    set z [block::call opamp7t size $s]
+    return [list $z [block::call opamp7t predict $s $z tt 27]]
 }
 
 test spec-rows {the committed spec holds every row of the brief's table} -body {
@@ -81,11 +69,11 @@ test size-meets-spec {the committed spec's predictions pass every row at tt} -bo
     set bad
 } -result {}
 
-test size-design-file {design/opamp/sizes.tcl is what the tool writes for the committed spec} -body {
-    set d [opamp7t::read_sizes [file join $::top design opamp sizes.tcl]]
+test size-design-file {blocks/opamp7t/sizes.tcl is what the tool writes for the committed spec} -body {
+    set d [device::read_sizes [sizespath opamp7t]]
     set out [file join [testdir size-design] sizes.tcl]
-    opamp7t::write_sizes $base $out opamp.spec
-    set e [opamp7t::read_sizes $out]
+    device::write_sizes $base $out opamp7t.spec
+    set e [device::read_sizes $out]
     expr {[dict get $d devices] eq [dict get $e devices]}
 } -result 1
 
@@ -98,14 +86,14 @@ test size-cc-above-min {Cc comes from the phase margin: above the 60 deg minimum
 test size-pm-fault {halving Cc drops the predicted phase margin below the limit} -body {
     set z $base
     dict set z devices Cc c [expr {[dict get $base devices Cc c] / 2}]
-    set p [opamp7t::predict [spec::read $specpath] $z]
+    set p [block::call opamp7t predict [spec::read $specpath] $z tt 27]
     expr {[dict get $p pm] < 60}
 } -result 1
 
 test size-noise-fault {a quarter-width input pair fails the predicted noise limit} -body {
     set z $base
     foreach m {M1 M2} { dict set z devices $m w [expr {[dict get $base devices $m w] / 4}] }
-    set p [opamp7t::predict [spec::read $specpath] $z]
+    set p [block::call opamp7t predict [spec::read $specpath] $z tt 27]
     expr {[dict get $p noise_1mhz] > 15}
 } -result 1
 
@@ -118,7 +106,7 @@ proc gbchecks {s} {
     foreach {temp vdd gb} {27 1.8 19.0 125 1.8 19.0 27 1.62 19.0 -40 1.98 21.0} {
         set run [dict create corner ss temp $temp vdd $vdd predicted $pred \
             results [dict create loopgain [dict create a0_db 75 gb_hz [expr {$gb * 1e6}] pm_deg 62 idd_a 1.5e-4]]]
-        foreach c [opampbench::check $s [list $run]] {
+        foreach c [bench::check $s [list $run]] {
             if {[dict get $c row] eq "gb"} { lappend out [list [dict get $c pass] [dict get $c known]] }
         }
     }
@@ -132,7 +120,7 @@ test gaps-mark {every miss is FAIL; one that KNOWN_GAPS.md lists carries its iss
 test gaps-removed {with its line taken out of a copy of KNOWN_GAPS.md, a miss at 125 C is no longer known} -body {
     set d [testdir gaps-cut]
     set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
-    regsub -line {^\| opamp \| gb \| \* 125 \* \|.*$} $text {} text
+    regsub -line {^\| opamp7t \| gb \| \* 125 \* \|.*$} $text {} text
     set f [open [file join $d KNOWN_GAPS.md] w]; puts -nonewline $f $text; close $f
     set s [spec::read $::specpath]
     dict set s gaps [file join $d KNOWN_GAPS.md]
@@ -143,16 +131,16 @@ test gaps-bad-row {a known gap naming a row the block does not have is refused w
     set d [testdir gaps-badrow]
     set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
     set f [open [file join $d KNOWN_GAPS.md] w]
-    puts -nonewline $f [string map {"| opamp | slew |" "| opamp | slw |"} $text]; close $f
+    puts -nonewline $f [string map {"| opamp7t | slew |" "| opamp7t | slw |"} $text]; close $f
     set s [spec::read $::specpath]
     dict set s gaps [file join $d KNOWN_GAPS.md]
     list [catch {spec::gaps $s} m] $m
-} -match glob -result {1 {*KNOWN_GAPS.md:*: block opamp has no row 'slw'}}
+} -match glob -result {1 {*KNOWN_GAPS.md:*: block opamp7t has no row 'slw'}}
 
 test gaps-no-reason {a known gap without its reason or issue is refused} -body {
     set d [testdir gaps-noreason]
     set f [open [file join $d KNOWN_GAPS.md] w]
-    puts $f "| block | row | condition | measured | limit | why | issue |\n|---|---|---|---|---|---|---|\n| opamp | gb | * 125 * | - | >= 20 MHz |  |  |"
+    puts $f "| block | row | condition | measured | limit | why | issue |\n|---|---|---|---|---|---|---|\n| opamp7t | gb | * 125 * | - | >= 20 MHz |  |  |"
     close $f
     set s [spec::read $::specpath]
     dict set s gaps [file join $d KNOWN_GAPS.md]
@@ -162,20 +150,20 @@ test gaps-no-reason {a known gap without its reason or issue is refused} -body {
 test gaps-stale {a listed gap that no longer misses where it reaches fails the verdict} -body {
     set s [spec::read $::specpath]
     set c [dict create row gb corner ss temp 125 vdd 1.8 pass pass measured 21.0 known ""]
-    cli::Gaps opamp $s [list $c] 0
+    cli::Gaps opamp7t $s [list $c] 0
 } -result 1
 
 test gaps-write {the measured and limit columns are written from the run and the spec, over what was typed} -body {
     set d [testdir gaps-write]
     set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
-    regsub -line {^(\| opamp \| gb \| \* 125 \* \|)[^|]*\|[^|]*\|} $text {\1 typed 99 | >= 5 MHz |} text
+    regsub -line {^(\| opamp7t \| gb \| \* 125 \* \|)[^|]*\|[^|]*\|} $text {\1 typed 99 | >= 5 MHz |} text
     set f [open [file join $d KNOWN_GAPS.md] w]; puts -nonewline $f $text; close $f
     set s [spec::read $::specpath]
     dict set s gaps [file join $d KNOWN_GAPS.md]
     set c [dict create row gb corner ss temp 125 vdd 1.8 pass FAIL measured 19.2 predicted 19.5 known 13]
-    cli::Gaps opamp $s [list $c] 1
+    cli::Gaps opamp7t $s [list $c] 1
     set f [open [file join $d KNOWN_GAPS.md]]; set text [read $f]; close $f
-    regexp -line {^\| opamp \| gb \| \* 125 \* \|([^|]*)\|([^|]*)\|} $text - m l
+    regexp -line {^\| opamp7t \| gb \| \* 125 \* \|([^|]*)\|([^|]*)\|} $text - m l
     list [string trim $m] [string trim $l]
 } -result {{19.2 (1 conditions; predicted 19.5)} {>= 20 MHz (brief 20)}}
 
@@ -183,28 +171,28 @@ test gaps-write {the measured and limit columns are written from the run and the
 # The committed design sits close to the current budget, so each direction
 # is tested from a roomy variant (300 uA) and that variant with one change.
 proc gm1 {pred} { dict get $pred detail gm1 }
-set roomy {{row idd         200    200    uA        max  dc        {all corners}         {brief; whole block, bias branch included}}
-           {row idd         200    300    uA        max  dc        {all corners}         {test: room to move}}}
-lassign [sized [variant roomy $roomy]] rbase rpred
+set roomy {{row idd         200    200    uA        max  loopgain  all                   {brief; whole block, bias branch included}}
+           {row idd         200    300    uA        max  loopgain  all                   {test: room to move}}}
+lassign [sized [variant $::specpath roomy $roomy]] rbase rpred
 
 test dir-gb {a higher GB target raises gm1 or lowers Cc} -body {
-    lassign [sized [variant gb [concat $roomy {{row gb          20     20 } {row gb          20     28 }}]]] z p
+    lassign [sized [variant $::specpath gb [concat $roomy {{row gb          20     20 } {row gb          20     28 }}]]] z p
     expr {[gm1 $p] > [gm1 $rpred] || [dict get $z devices Cc c] < 0.9 * [dict get $rbase devices Cc c]}
 } -result 1
 
 test dir-noise {a lower noise target raises gm1} -body {
-    lassign [sized [variant noise [concat $roomy {{row noise_1mhz  15     15 } {row noise_1mhz  15     13 }}]]] z p
+    lassign [sized [variant $::specpath noise [concat $roomy {{row noise_1mhz  15     15 } {row noise_1mhz  15     13 }}]]] z p
     expr {[gm1 $p] > 1.1 * [gm1 $rpred]}
 } -result 1
 
 test dir-cl {a larger CL raises gm5} -body {
-    lassign [sized [variant cl [concat $roomy {{param cl      2e-12} {param cl      3e-12}}]]] z p
+    lassign [sized [variant $::specpath cl [concat $roomy {{param cl      2e-12} {param cl      3e-12}}]]] z p
     expr {[dict get $p detail gm5] > 1.1 * [dict get $rpred detail gm5]}
 } -result 1
 
 test dir-offset {a tighter offset raises the pair area} -body {
     # The roomy design's offset is about 0.93 mV (the noise sets its areas).
-    lassign [sized [variant offset [concat $roomy {{row offset      2      2 } {row offset      2      0.75 }}]]] z p
+    lassign [sized [variant $::specpath offset [concat $roomy {{row offset      2      2 } {row offset      2      0.75 }}]]] z p
     set a [expr {[dict get $z devices M1 w] * [dict get $z devices M1 l]}]
     set b [expr {[dict get $rbase devices M1 w] * [dict get $rbase devices M1 l]}]
     expr {$a > 1.2 * $b}
@@ -212,32 +200,32 @@ test dir-offset {a tighter offset raises the pair area} -body {
 
 # ---------------------------------------------------------------- errors
 test err-infeasible-gb {a GB the current budget cannot give names the binding constraint} -body {
-    adpole size [variant gb200 {{row gb          20     20 } {row gb          20     200 }}]
+    adpole size [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}]
 } -match glob -result {1 {adpole: infeasible: *GB*}}
 
 test err-infeasible-noise {a noise floor beyond the current budget is named} -body {
-    adpole size [variant noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}]
+    adpole size [variant $::specpath noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}]
 } -match glob -result {1 {adpole: infeasible: *input pair alone*}}
 
 test err-missing-row {a missing row is named with the file} -body {
-    adpole size [variant norow {{row slew} {#row slew}}]
-} -match glob -result {1 {adpole: */opamp.spec: missing row 'slew'}}
+    adpole size [variant $::specpath norow {{row slew} {#row slew}}]
+} -match glob -result {1 {adpole: */opamp7t.spec: missing row 'slew'}}
 
 test err-negative-load {a negative load is refused} -body {
-    adpole size [variant negcl {{param cl      2e-12} {param cl      -2e-12}}]
-} -match glob -result {1 {adpole: */opamp.spec: load capacitance cl must be positive, got -2e-12}}
+    adpole size [variant $::specpath negcl {{param cl      2e-12} {param cl      -2e-12}}]
+} -match glob -result {1 {adpole: */opamp7t.spec: load capacitance cl must be positive, got -2e-12}}
 
 test err-malformed {a malformed spec names the file and line} -body {
-    adpole size [file join $::top tests cases spec-malformed opamp.spec]
-} -match glob -result {1 {adpole: */spec-malformed/opamp.spec:5: unbalanced braces or quotes}}
+    adpole size [file join $::top tests cases spec-malformed opamp7t.spec]
+} -match glob -result {1 {adpole: */spec-malformed/opamp7t.spec:5: unbalanced braces or quotes}}
 
 test err-moved-limit {a limit moved from the brief without a reason is refused} -body {
-    set p [variant noreason {{row pm          60     60     deg       min  loopgain  {all corners}         {brief}} {row pm          60     55     deg       min  loopgain  {all corners}         {}}}]
+    set p [variant $::specpath noreason {{row pm          60     60     deg       min  loopgain  all                   {brief}} {row pm          60     55     deg       min  loopgain  all                   {}}}]
     adpole size $p
-} -match glob -result {1 {adpole: */opamp.spec:*: row pm: a limit that differs from the brief needs a reason}}
+} -match glob -result {1 {adpole: */opamp7t.spec:*: row pm: a limit that differs from the brief needs a reason}}
 
 test err-no-file {a missing spec file is named} -body {
-    adpole size /nonexistent/opamp.spec
-} -result {1 {adpole: /nonexistent/opamp.spec: cannot read spec file}}
+    adpole size /nonexistent/opamp7t.spec
+} -result {1 {adpole: /nonexistent/opamp7t.spec: cannot read spec file}}
 
 cleanupTests

@@ -1,4 +1,4 @@
-* opamp_tb-cmrr: unity-gain follower with the same AC source at inp and in
+* opamp7t_tb-cmrr: unity-gain follower with the same AC source at inp and in
 * series between out and inn (vcmfb): both inputs move together and
 * v(out)/v(cm) = Acm/(1 + Adm), so CMRR = 1/|v(out)/v(cm)|.
 .control

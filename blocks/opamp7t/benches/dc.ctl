@@ -1,4 +1,4 @@
-* opamp_tb-dc: output swing and input common-mode range.
+* opamp7t_tb-dc: output swing and input common-mode range.
 * xout: inp at vcm, inn = v(out) - vsh (ideal level shift), so the loop
 * sets v(out) = vcm + vsh with the inputs held at vcm: sweeping vsh walks
 * the output to each rail. The swing ends where the input error

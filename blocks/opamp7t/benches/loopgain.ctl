@@ -1,4 +1,4 @@
-* opamp_tb-loopgain: loop gain at unity feedback by a Tian probe.
+* opamp7t_tb-loopgain: loop gain at unity feedback by a Tian probe.
 * vprobe (voltage injection) sits between out (a side) and inn (b side),
 * iprobe injects current into inn. Tv = -v(out)/v(inn) with the voltage
 * injected, Ti = i(vprobe)/(1 - i(vprobe)) with the current injected, and

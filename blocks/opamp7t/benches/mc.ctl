@@ -1,4 +1,4 @@
-* opamp_tb-mc: @N@ copies of the follower in one netlist; the mismatch
+* opamp7t_tb-mc: @N@ copies of the follower in one netlist; the mismatch
 * library draws each copy's devices independently (fixed seed), so one op
 * point gives @N@ offsets: v(out_k) - v(inp).
 .control

@@ -1,4 +1,4 @@
-* opamp_tb-noise: input-referred noise of the unity-gain follower
+* opamp7t_tb-noise: input-referred noise of the unity-gain follower
 * (inoise = output noise over the closed-loop gain): the spectrum, spot
 * densities at 10 Hz, 1 kHz and 1 MHz, and the rms from 10 Hz to 100 kHz.
 * (A swept noise run leaves its integrated plot current, a one-point run

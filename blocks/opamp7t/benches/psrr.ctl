@@ -1,4 +1,4 @@
-* opamp_tb-psrr: unity-gain follower, a 1 V AC ripple on one supply at a
+* opamp7t_tb-psrr: unity-gain follower, a 1 V AC ripple on one supply at a
 * time; closed-loop signal gain is 1, so PSRR = 1/|v(out)/v(supply)|.
 .control
 alter @vvdd[acmag] = 1

@@ -1,4 +1,4 @@
-* opamp_tb-step: inverting gain -1 (rin = rf), inputs at vcm; vin steps so
+* opamp7t_tb-step: inverting gain -1 (rin = rf), inputs at vcm; vin steps so
 * that v(out) goes from @VOLO@ V to @VOHI@ V and back. Slew between 20 %
 * and 80 % of the step; settling to @TOL@ of the step from the input edge.
 .control

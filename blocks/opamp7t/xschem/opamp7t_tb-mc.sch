@@ -434,7 +434,7 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 .nodeset v(x27.tail)=1.5 v(x27.n1)=0.8 v(x27.n2)=0.8
 .nodeset v(x28.tail)=1.5 v(x28.n1)=0.8 v(x28.n2)=0.8
 .nodeset v(x29.tail)=1.5 v(x29.n1)=0.8 v(x29.n2)=0.8
-* opamp_tb-mc: 30 copies of the follower in one netlist; the mismatch
+* opamp7t_tb-mc: 30 copies of the follower in one netlist; the mismatch
 * library draws each copy's devices independently (fixed seed), so one op
 * point gives 30 offsets: v(out_k) - v(inp).
 .control

@@ -1,29 +1,29 @@
-# opampbench.test -- the op amp's views and benches: the short form over
+# opamp7t_bench.test -- the op amp's views and benches: the short form over
 # tt, ss and ff holds every row, predictions agree with ngspice, and planted
 # faults fail the rows they should.
 source [file join [file dirname [info script]] helpers.tcl]
 
-set s [spec::read [file join $::top spec opamp.spec]]
-set design [opamp7t::read_sizes [file join $::top design opamp sizes.tcl]]
+set s [spec::read [specpath opamp7t]]
+set design [device::read_sizes [sizespath opamp7t]]
 
 # ---------------------------------------------------------------- views
-test views-committed {xschem/opamp.sch and .sym are what the tool writes for the design} -body {
+test views-committed {blocks/opamp7t/xschem holds what the tool writes for the design: the block and every bench} -body {
     set d [testdir views]
-    opamp7t::schematic $design $d
+    bench::write_benches $s $design $d
     set out {}
-    foreach f {opamp.sch opamp.sym} {
+    foreach f [lsort [glob -tails -directory [file join $::top blocks opamp7t xschem] *]] {
         set a [open [file join $d $f]]; set x [read $a]; close $a
-        set b [open [file join $::top xschem $f]]; set y [read $b]; close $b
+        set b [open [file join $::top blocks opamp7t xschem $f]]; set y [read $b]; close $b
         lappend out [expr {$x eq $y}]
     }
     set out
-} -result {1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test views-no-ideal {the block's netlist holds only kit devices (no ideal element)} -body {
     set d [testdir views-net]
-    opamp7t::schematic $design $d
+    xschem::block_views opamp7t $design $d
     xschem::symdir [file normalize $d]
-    set net [xschem::netlist [file join $d opamp.sch] $d opamp.spice $d]
+    set net [xschem::netlist [file join $d opamp7t.sch] $d opamp7t.spice $d]
     set f [open $net]; set text [read $f]; close $f
     set bad {}
     foreach line [split $text \n] {
@@ -35,8 +35,8 @@ test views-no-ideal {the block's netlist holds only kit devices (no ideal elemen
 } -result {}
 
 # ---------------------------------------------------------------- short form
-set runs [opampbench::run $s $design [testdir bench-short] {form short}]
-set checks [opampbench::check $s $runs]
+set runs [bench::run $s $design [testdir bench-short] {form short}]
+set checks [bench::check $s $runs]
 
 test short-conditions {the short form runs tt, ss and ff at 27 C and 1.8 V} -body {
     set c {}
@@ -82,7 +82,7 @@ test a0-dc-crosscheck {the open-loop DC transfer agrees with the Tian loop gain 
 # The committed reports, to show that no ad-hoc run touches them.
 proc committed {} {
     set out {}
-    foreach f [lsort [glob -directory [file join $::top reports opamp] *]] {
+    foreach f [lsort [glob -directory [file join $::top blocks opamp7t reports] *]] {
         set h [open $f]; fconfigure $h -translation binary; lappend out [read $h]; close $h
     }
     return $out
@@ -90,29 +90,29 @@ proc committed {} {
 set before [committed]
 
 test cli-mc-refused {bench --mc of 0 or less is refused before any simulation, and writes nothing} -body {
-    set a [adpole bench opamp --mc -5]
-    set b [adpole bench opamp --mc 0]
-    set tmps [glob -nocomplain -directory [file join $::top reports opamp] *.tmp*]
+    set a [adpole bench opamp7t --mc -5]
+    set b [adpole bench opamp7t --mc 0]
+    set tmps [glob -nocomplain -directory [file join $::top blocks opamp7t reports] *.tmp*]
     list $a $b $tmps [expr {[committed] eq $before}]
 } -result {{1 {adpole: option --mc needs a whole number of at least 2, got '-5'}} {1 {adpole: option --mc needs a whole number of at least 2, got '0'}} {} 1}
 
 test cli-bench-default-out {an ad-hoc bench writes its reports under build/, never over the committed ones} -body {
-    set out [file join $::top build opamp report]
+    set out [file join $::top build opamp7t report]
     file delete -force $out
-    lassign [adpole bench opamp] code text
+    lassign [adpole bench opamp7t] code text
     list $code [file exists [file join $out figures.csv]] [file exists [file join $out datasheet.md]] \
         [expr {[committed] eq $before}]
 } -result {0 1 1 1}
 
 test cli-bench-lock {a second run of the same spec, sizes and form is refused while the first holds its folder} -body {
-    set opt [dict create spec [file join $::top spec opamp.spec] \
-        sizes [file join $::top design opamp sizes.tcl] form short mc 30 seed 1 process 0]
-    set w [cli::WorkDir opamp $opt]
+    set opt [dict create spec [specpath opamp7t] \
+        sizes [sizespath opamp7t] form short mc 30 seed 1 process 0]
+    set w [cli::WorkDir opamp7t $opt]
     set f [open [file join $w LOCK] w]; puts $f [pid]; close $f
-    set r [adpole bench opamp]
+    set r [adpole bench opamp7t]
     file delete [file join $w LOCK]
     set r
-} -match glob -result "1 {adpole: another run (pid [pid]) is working in */build/opamp/bench/* on the same spec, sizes and form; wait for it to end}"
+} -match glob -result "1 {adpole: another run (pid [pid]) is working in */build/opamp7t/bench/* on the same spec, sizes and form; wait for it to end}"
 
 test cli-bench-lock-stale {a lock left by a process that has ended is taken over} -body {
     set d [testdir lock-stale]
@@ -125,11 +125,11 @@ test cli-bench-lock-stale {a lock left by a process that has ended is taken over
 } -result 1
 
 test cli-workdir-per-spec {two specs benched side by side get two work folders} -body {
-    set o1 [dict create spec [file join $::top spec opamp.spec] sizes [file join $::top design opamp sizes.tcl] form short]
-    set p [file join [testdir spec-copy] opamp.spec]
+    set o1 [dict create spec [specpath opamp7t] sizes [sizespath opamp7t] form short]
+    set p [file join [testdir spec-copy] opamp7t.spec]
     set f [open [dict get $o1 spec]]; set t [read $f]; close $f
     set f [open $p w]; puts $f [string map {"param cl      2e-12" "param cl      3e-12"} $t]; close $f
-    expr {[cli::WorkDir opamp $o1] ne [cli::WorkDir opamp [dict replace $o1 spec $p]]}
+    expr {[cli::WorkDir opamp7t $o1] ne [cli::WorkDir opamp7t [dict replace $o1 spec $p]]}
 } -result 1
 
 test plot-no-tmp {a failed plot leaves neither a picture nor a .tmp file} -body {
@@ -148,9 +148,9 @@ proc fault {name edit benches} {
         dict set z devices $dev $key [expr {[dict get $z devices $dev $key] * $factor}]
     }
     set d [testdir fault-$name]
-    opamp7t::write_sizes $z [file join $d sizes.tcl]
-    set r [opampbench::run $::s $z $d [dict create conditions {{tt 27 1.8}} benches $benches]]
-    return [opampbench::check $::s $r]
+    device::write_sizes $z [file join $d sizes.tcl]
+    set r [bench::run $::s $z $d [dict create conditions {{tt 27 1.8}} benches $benches]]
+    return [bench::check $::s $r]
 }
 proc fails {checks row} {
     foreach c $checks {
@@ -179,14 +179,14 @@ test fault-m6-quarter {the second-stage source at a quarter width fails the slew
 } -result 1
 
 test process-mc-varies {process samples differ from each other and from tt, and are named by seed} -body {
-    set pr [opampbench::process $s $design [testdir process] 3 1 {benches loopgain}]
+    set pr [bench::process $s $design [testdir process] 3 1 {benches loopgain}]
     set gbs [lmap r $pr { dict get $r results loopgain gb_hz }]
     set tt [dict get [lindex $runs 0] results loopgain gb_hz]
     list [lmap r $pr { dict get $r seed }] [llength [lsort -unique -real $gbs]] [expr {$tt ni $gbs}]
 } -result {{2 3 4} 3 1}
 
 test process-stats {the process statistics count the samples past a limit} -body {
-    set st [opampbench::stats $s [list \
+    set st [bench::stats $s [list \
         [dict create row gb measured 19.0 pass FAIL] [dict create row gb measured 21.0 pass pass] \
         [dict create row gb measured 23.0 pass pass]]]
     set g [dict get $st gb]
@@ -195,7 +195,7 @@ test process-stats {the process statistics count the samples past a limit} -body
 
 # ---------------------------------------------------------------- DC bench
 # The DC bench brackets each crossing with a ramp and measures it in a DC
-# window; the limits are read from the window (opampbench::DcLimits). The
+# window; the limits are read from the window (opamp7t::DcLimits). The
 # checks below plant faults in copies of the tt run's real output.
 set dcdir [file join $::top build tests bench-short run dc_tt_27_1.8]
 set dcres [bench::read_results [file join $dcdir results.txt]]
@@ -222,7 +222,7 @@ proc firstout {rows} {
     error "no row outside"
 }
 
-proc DcLimitsAt {d} { opampbench::DcLimits $d $::dcres }
+proc DcLimitsAt {d} { opamp7t::DcLimits $d $::dcres }
 
 test dc-window-crossing {swing_lo lies between the window's last point inside and first outside} -body {
     set rows [lut::ReadColumns [file join $dcdir sw_lo.dat] 4]
@@ -245,12 +245,12 @@ test dc-window-rail {a window that reaches the sweep's end without a crossing is
     set d [dccopy rail {apply {rows { lrange $rows 0 [firstout $rows]-1 }}}]
     # The window's last point is the sweep's end.
     set r [dict replace $::dcres end_sw_lo [lindex [lut::ReadColumns [file join $d sw_lo.dat] 4] end 0]]
-    set lim [opampbench::DcLimits $d $r]
+    set lim [opamp7t::DcLimits $d $r]
     set v [dict get $lim swing_lo_v]
     set pred {}
     foreach row [dict get $::s rows] { dict set pred $row "" }
     set run [dict create corner tt temp 27 vdd 1.8 predicted $pred results [dict create dc $lim]]
-    foreach c [opampbench::check $::s [list $run]] {
+    foreach c [bench::check $::s [list $run]] {
         if {[dict get $c row] eq "swing_lo"} { set pass [dict get $c pass] }
     }
     list $v $pass
@@ -276,7 +276,7 @@ test cache-reuse {a run made earlier in the session is taken from the cache; fre
     foreach {name opts sizes} [list a $o $design b $o $design \
             c [dict merge $o {fresh 1}] $design d $o $half] {
         set d [testdir cache-$name]
-        set r [opampbench::run $s $sizes $d $opts]
+        set r [bench::run $s $sizes $d $opts]
         lappend logs [file exists [file join $d run cmrr_tt_27_1.8 cmrr_tt_27_1.8.log]]
         lappend res [dict get [lindex $r 0] results cmrr cmrr_db]
     }

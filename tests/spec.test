@@ -1,0 +1,184 @@
+# spec.test -- the spec file drives the benches: every bad input a spec can
+# hold is refused when it is read, naming the file and line; the block
+# registry and its contract; a throw-away block added in a copy of the
+# repository runs through the core untouched.
+source [file join [file dirname [info script]] helpers.tcl]
+
+set op [specpath opamp7t]
+set bd [specpath bod]
+
+# ---------------------------------------------------------------- read-time
+test spec-unknown-bench {a row whose bench the block does not have is refused at read, with file and line} -body {
+    list [catch {spec::read [variant $op nobench {{max  step      all} {max  stepp     all}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: row settle: block opamp7t has no bench 'stepp' (benches: loopgain, noise, psrr, cmrr, step, mc, dc, layout)}}
+
+test spec-unknown-row {a row no bench of the block measures is refused at read (not after two minutes of simulation)} -body {
+    set t0 [clock milliseconds]
+    set r [adpole bench [variant $op norow {{row settle } {row settled }}]]
+    list {*}$r [expr {[clock milliseconds] - $t0 < 20000}]
+} -match glob -result {1 {adpole: */opamp7t.spec:*: row settled: bench step does not measure row 'settled' (it measures: slew, settle)} 1}
+
+test spec-wrong-bench {a row given to a bench that does not measure it is refused} -body {
+    list [catch {spec::read [variant $op wrongbench {{uVrms     max  noise } {uVrms     max  cmrr  }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: row noise_int: bench cmrr does not measure row 'noise_int' (it measures: cmrr)}}
+
+test spec-choice-not-number {a non-numeric choice is refused at read with its line} -body {
+    list [catch {spec::read [variant $op choice {{choice gmid_pair    14 } {choice gmid_pair    fourteen }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: choice gmid_pair: 'fourteen' is not a number}}
+
+test spec-choice-list {a list of numbers with a word in it is refused} -body {
+    list [catch {spec::read [variant $op choices {{choice l_pair       {0.5 0.7 1 1.4 2}} {choice l_pair       {0.5 0.7 one 1.4 2}}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: choice l_pair: '0.5 0.7 one 1.4 2' is not a list of numbers}}
+
+test spec-choice-word {a choice outside its words is refused} -body {
+    list [catch {spec::read [variant $op rz {{choice rz           cancel} {choice rz           cancle}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: choice rz: 'cancle' is not one of: none, cancel, lhp}}
+
+test spec-choice-unknown {a choice the block does not know (a misspelt name) is refused} -body {
+    list [catch {spec::read [variant $op chname {{choice gmid_pair    14 } {choice gmid_piar    14 }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: choice gmid_piar: block opamp7t has no such choice*}}
+
+test spec-param-not-number {a non-numeric param is refused at read with its line} -body {
+    list [catch {spec::read [variant $bd param {{param vref     0.2 } {param vref     0.2V }}]} m] $m
+} -match glob -result {1 {*/bod.spec:*: vref: '0.2V' is not a number}}
+
+test spec-param-missing {a param the block needs is refused at read when missing} -body {
+    list [catch {spec::read [variant $bd noparam {{param vdd_low } {#param vdd_low }}]} m] $m
+} -match glob -result {1 {*/bod.spec: block bod needs param 'vdd_low'}}
+
+test spec-unknown-keyword {an unknown keyword is refused with its line} -body {
+    list [catch {spec::read [variant $op kw {{param vdd } {parm vdd }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: unknown keyword 'parm'}}
+
+test spec-bad-conditions {conditions that are not all, layout or a narrowing dict are refused} -body {
+    list [catch {spec::read [variant $op cond {{max  step      all} {max  step      {all corners}}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: row settle: conditions 'all corners' are not all, layout or {corners {...} temps {...} vdd {...}}}}
+
+test spec-unknown-block {a spec of a block there is not is refused with its line} -body {
+    list [catch {spec::read [variant $op block {{block opamp7t} {block opamp9t}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: no block 'opamp9t' (blocks: bod, opamp7t)}}
+
+test cli-unknown-block {a command on a block there is not names the blocks there are} -body {
+    adpole bench opamp9t
+} -result {1 {adpole: no block 'opamp9t' (blocks: bod, opamp7t)}}
+
+# ---------------------------------------------------------------- conditions
+test conditions-judged {a row is judged only where its conditions column says} -body {
+    set s [spec::read [variant $op narrow {{max  step      all} {max  step      {corners {tt ff} vdd {1.8}}}}]]
+    set out {}
+    foreach {corner vdd} {tt 1.8 ss 1.8 ff 1.8 tt 1.62} {
+        set run [dict create corner $corner temp 27 vdd $vdd predicted {} \
+            results [dict create step [dict create slew_vps 1.5e7 settle_s 3e-7]]]
+        set judged {}
+        foreach c [bench::check $s [list $run]] {
+            if {[dict get $c pass] ne "pending"} { lappend judged [dict get $c row] }
+        }
+        lappend out [lsort $judged]
+    }
+    set out
+} -result {{settle slew} slew {settle slew} slew}
+
+test conditions-datasheet {the datasheet shows '-' where a row is not judged} -body {
+    set s [spec::read [variant $op narrow2 {{max  step      all} {max  step      {corners {tt}}}}]]
+    set runs {}
+    foreach corner {tt ss} {
+        lappend runs [dict create corner $corner temp 27 vdd 1.8 predicted {} dir "" \
+            results [dict create step [dict create slew_vps 1.5e7 settle_s 3e-7]]]
+    }
+    set p [file join [testdir narrow-ds] datasheet.md]
+    report::datasheet $s [bench::check $s $runs] $runs $p
+    set f [open $p]; set text [read $f]; close $f
+    regexp -line {^\| settle \|.*$} $text line
+    lrange [split $line |] end-4 end-1
+} -result {{ **300** FAIL } { - } { 300 (tt) } { FAIL }}
+
+# ---------------------------------------------------------------- registry
+test registry-blocks {the registry lists the block folders, and those with a layout} -body {
+    list [block::names] [block::names layout]
+} -result {{bod opamp7t} opamp7t}
+
+test registry-contract {a block that lacks a proc of the contract is refused, naming its file and the proc} -body {
+    set d [testdir contract]
+    foreach f {bin tcl tech} { file copy [file join $::top $f] $d }
+    file mkdir [file join $d blocks half]
+    set f [open [file join $d blocks half block.tcl] w]
+    puts $f "namespace eval half {}\nproc half::pins {} { return {} }"
+    close $f
+    catch {exec tclsh [file join $d bin adpole] bench half 2>@1} m
+    set m
+} -match glob -result {adpole: */blocks/half/block.tcl: block half does not define 'benches' (the contract: tcl/block.tcl)*}
+
+test core-names-no-block {no core file names a block} -body {
+    set hits {}
+    foreach f [glob -directory [file join $::top tcl] *.tcl] {
+        set h [open $f]; set text [read $h]; close $h
+        foreach b [block::names] {
+            if {[regexp "\\m${b}(::|\\M)" $text]} { lappend hits "[file tail $f]: $b" }
+        }
+    }
+    set hits
+} -result {}
+
+# throwaway -- a copy of the repository's code (no blocks but a new one:
+#   a resistor divider with one row and one bench), its tables borrowed.
+proc throwaway {} {
+    set d [testdir throwaway]
+    foreach f {bin tcl tech KNOWN_GAPS.md} { file copy [file join $::top $f] $d }
+    file mkdir [file join $d build]
+    file link -symbolic [file join $d build lut] [file join $::top build lut]
+    set b [file join $d blocks divider]
+    file mkdir [file join $b benches]
+    set f [open [file join $b block.tcl] w]
+    puts $f {# A throw-away block: two res_xhigh_po in series across the supply.
+namespace eval divider {}
+proc divider::pins {} { return {{top in left} {mid out right} {bot inout bottom}} }
+proc divider::benches {} { return {op {rows {ratio {ratio 1}}}} }
+proc divider::terms {} { return {params {vdd} choices {corner {tt} temp number}} }
+proc divider::elements {b s sizes n} {
+    return [list [list [list vsource.sym "name=vtop value=\"dc \{vdd\}\"" {p top m 0}] \
+        [list divider.sym name=x1 {top top mid mid bot 0}]] {}]
+}
+proc divider::run_params {s sizes} { return {} }
+proc divider::devices {sizes} {
+    return [list [list R1 [dict get $sizes devices R1] {P top M mid B bot}] \
+                 [list R2 [dict get $sizes devices R2] {P mid M bot B bot}]]
+}
+proc divider::size {s} { util::die "divider: sized by hand" INFEASIBLE }
+proc divider::predict {s sizes corner temp} {
+    set r1 [dict get $sizes devices R1 r]; set r2 [dict get $sizes devices R2 r]
+    return [dict create ratio [expr {double($r2) / ($r1 + $r2)}]]
+}}
+    close $f
+    set f [open [file join $b benches op.ctl] w]
+    puts $f ".control\nop\nlet r = v(mid)/v(top)\necho ratio \$&r > results.txt\necho adpole_done > done.flag\n.endc"
+    close $f
+    set f [open [file join $b divider.spec] w]
+    puts $f "block divider\nparam vdd 1.8 V {supply}\noperating {corners {tt} temps {27} vdd {1.8}}\nshort {corners {tt} temps {27} vdd {1.8}}"
+    puts $f "row ratio - 0.3 - min op all {the tap at least 0.3 of the supply}"
+    close $f
+    set devs {}
+    foreach {n r} {R1 20e3 R2 10e3} {
+        lassign [device::res_size $r $n {1.41}] w l
+        dict set devs $n [dict create type res_xhigh_po w $w l $l mult 1 r $r]
+    }
+    device::write_sizes [dict create block divider devices $devs bias {} choices {corner tt temp 27}] [file join $b sizes.tcl]
+    return $d
+}
+
+test throwaway-block {a block folder added to a copy runs 'bench' through the registry, and its row fails as ngspice says} -body {
+    set d [throwaway]
+    set core [util::hash_files [glob -directory [file join $d tcl] *]]
+    catch {exec tclsh [file join $d bin adpole] bench divider 2>@1} out
+    set row [lsearch -inline -regexp [split $out \n] {^ratio }]
+    # ngspice gives about 1/3 (the resistors' heads aside): the limit 0.3 passes.
+    set ok [regexp {^ratio\s+tt\s+27\s+1.8\s+-\s+>=0.3\s+0.3333\s+(\S+)\s+pass$} $row - m]
+    set f [open [file join $d blocks divider divider.spec] a]; puts $f ""; close $f
+    # The same block with a limit above what ngspice measures fails.
+    set f [open [file join $d blocks divider divider.spec]]; set t [read $f]; close $f
+    set f [open [file join $d blocks divider divider.spec] w]; puts -nonewline $f [string map {{min op all} {min op all} { - 0.3 - } { - 0.4 - }} $t]; close $f
+    set rc [catch {exec tclsh [file join $d bin adpole] bench divider 2>@1} out2]
+    list $ok [expr {abs($m - 1/3.0) < 0.01}] [expr {$core eq [util::hash_files [glob -directory [file join $::top tcl] *]]}] \
+        $rc [string match "*ratio *0.3333 * FAIL*" $out2]
+} -result {1 1 1 1 1}
+
+cleanupTests
