@@ -1,9 +1,14 @@
 # Adpole: spec to signed-off blocks. See README.md.
-#   make        the main job: tables, plots, op amp (size, schematic, sim, signoff), brown-out monitor
+#   make        the main job: tables and plots, then for every block (blocks/):
+#               size, schematic, sim over the full range, and the layout
+#               sign-off of the blocks that have a layout
 #   make test   set up and run every test; ends with 'N passed, N failed'
 #   make mc     the long Monte Carlo
 #   make bench  speed benchmarks
+#   make regress  size and bench every spec of tests/cases/regress and the blocks'
 #   make clean  remove build/
+# The flow's steps, each a call of bin/adpole per block: tables size
+# schematic sim layout drc lvs pex signoff.
 
 SHELL   := /bin/bash
 ADPOLE  := tclsh bin/adpole
@@ -19,13 +24,17 @@ export PDK_ROOT
 ADPOLE_CACHE ?=
 export ADPOLE_CACHE
 
-.PHONY: all main deps check tables plots size schematic sim layout signoff bod test mc bench clean
+# The blocks (folders of blocks/), and those with a layout generator.
+BLOCKS        = $(shell tclsh bin/adpole blocks)
+LAYOUT_BLOCKS = $(shell tclsh bin/adpole blocks --layout)
+
+.PHONY: all main deps check tables plots size schematic sim layout drc lvs pex signoff test mc bench regress clean
 
 all: deps
 	@c=$(CURDIR)/build/cache/make-$$$$; \
 	$(MAKE) --no-print-directory ADPOLE_CACHE=$$c main; rc=$$?; rm -rf $$c; exit $$rc
 
-main: tables plots size schematic sim signoff bod
+main: tables plots size schematic sim signoff
 
 # Install missing Debian packages, then check the tools and the PDK.
 deps:
@@ -51,53 +60,60 @@ tables: deps
 plots: tables
 	$(ADPOLE) plot-lut --out reports/lut
 
-# Only these targets write the committed views and reports (xschem/,
-# reports/, design/); the commands alone write under build/.
-# Sizes of the op amp; the committed design/opamp/sizes.tcl is rewritten.
+# Only these targets write the committed views and reports (blocks/<block>/
+# sizes.tcl, xschem/, reports/); the commands alone write under build/.
 size: tables
-	$(ADPOLE) size spec/opamp.spec --design
+	@for b in $(BLOCKS); do echo "$(ADPOLE) size $$b --design"; $(ADPOLE) size $$b --design || exit 1; done
 
-# xschem views of the design and the benches (committed small views).
 schematic: size
-	$(ADPOLE) schematic opamp --dir xschem
+	@for b in $(BLOCKS); do echo "$(ADPOLE) schematic $$b --dir blocks/$$b/xschem"; \
+	  $(ADPOLE) schematic $$b --dir blocks/$$b/xschem || exit 1; done
 
-# Every bench over the full operating range: reports/opamp/datasheet.md.
+# Every bench over the full operating range: blocks/<block>/reports/datasheet.md;
+# the measured ranges of the known gaps into KNOWN_GAPS.md.
 sim: schematic
-	$(ADPOLE) bench opamp --form full --out reports/opamp --update-gaps
+	@for b in $(BLOCKS); do echo "$(ADPOLE) bench $$b --form full --out blocks/$$b/reports --update-gaps"; \
+	  $(ADPOLE) bench $$b --form full --out blocks/$$b/reports --update-gaps || exit 1; done
 
-# The layout in Magic (build/opamp/layout/), then its sign-off: DRC (Magic
-# and KLayout), LVS, the layout check, extraction and the benches on the
-# extracted netlist; adds the post-layout section to the datasheet and
-# reports/opamp/layout.png.
+# The layout steps (build/<block>/layout/), one at a time.
 layout: schematic
-	$(ADPOLE) layout opamp
+	@for b in $(LAYOUT_BLOCKS); do echo "$(ADPOLE) layout $$b"; $(ADPOLE) layout $$b || exit 1; done
 
+drc: layout
+	@for b in $(LAYOUT_BLOCKS); do echo "$(ADPOLE) drc $$b"; $(ADPOLE) drc $$b || exit 1; done
+
+lvs: layout
+	@for b in $(LAYOUT_BLOCKS); do echo "$(ADPOLE) lvs $$b"; $(ADPOLE) lvs $$b || exit 1; done
+
+pex: lvs
+	@for b in $(LAYOUT_BLOCKS); do echo "$(ADPOLE) pex $$b"; $(ADPOLE) pex $$b || exit 1; done
+
+# All the layout steps, then the post-layout section of the datasheet and
+# blocks/<block>/reports/layout.png.
 signoff: schematic
-	$(ADPOLE) signoff opamp --out reports/opamp
-
-# The brown-out monitor: sizes (design/bod/sizes.tcl), xschem views and
-# every bench over the full range: reports/bod/datasheet.md.
-bod: tables
-	$(ADPOLE) size spec/bod.spec --design
-	$(ADPOLE) schematic bod --dir xschem
-	$(ADPOLE) bench bod --form full --out reports/bod --update-gaps
+	@for b in $(LAYOUT_BLOCKS); do echo "$(ADPOLE) signoff $$b --out blocks/$$b/reports"; \
+	  $(ADPOLE) signoff $$b --out blocks/$$b/reports || exit 1; done
 
 test: deps
 	tclsh tests/all.tcl
 
 # The long Monte Carlo: 500 mismatch copies at each corner of the short form,
-# and 500 process samples (the kit's mc library) of every other op amp bench;
-# 500 copies for the monitor's trip.
+# and 500 process samples (the kit's mc library) of every other bench.
 mc: tables
-	$(ADPOLE) bench opamp --form short --mc 500 --process 500 --out build/opamp/mc-report --work build/opamp/mc
-	$(ADPOLE) bench bod --form short --mc 500 --out build/bod/mc-report --work build/bod/mc
+	@for b in $(BLOCKS); do echo "$(ADPOLE) bench $$b --form short --mc 500 --process 500"; \
+	  $(ADPOLE) bench $$b --form short --mc 500 --process 500 --out build/$$b/mc-report --work build/$$b/mc || exit 1; done
 
 bench: deps
 	tclsh bench/benches.tcl
 	tclsh bench/lut.tcl
 	tclsh bench/size.tcl
-	tclsh bench/opamp.tcl
+	tclsh bench/forms.tcl
 	tclsh bench/layout.tcl
+
+# The long regression: every spec of tests/cases/regress and each block's
+# own, sized and benched (short form).
+regress: tables
+	$(ADPOLE) regress
 
 clean:
 	rm -rf build

@@ -1,45 +1,50 @@
-# bench/benches.tcl -- wall time of each op amp bench at each condition of
-# the short form (tt, ss, ff at 27 C), on the schematic and on the layout's
-# extraction, one ngspice at a time (so each time is one run's own), into
+# bench/benches.tcl -- wall time of each block's benches at each condition
+# of its short form, on the schematic and (for a laid-out block) on the
+# layout's extraction, one ngspice at a time (so each time is one run's own), into
 # build/bench/benches. Then the time of each test file, from the last
 # 'make test' (build/tests/times.txt, written by tests/all.tcl).
 set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top tcl]
 package require adpole
-set s [spec::read [file join $top spec opamp.spec]]
-set z [opamp7t::read_sizes [file join $top design opamp sizes.tcl]]
-set work [file join $top build bench benches]
-file delete -force $work
 lut::characterize -corners {tt ss ff} -temps 27
-set lay [file join $work layout]
-layout::draw $z $lay
-lassign [layout::extract $lay] - pex
-
-set conds [opampbench::conditions $s short]
-set rows {}
-foreach view {schematic extracted} {
-    set dut [expr {$view eq "extracted" ? $pex : ""}]
-    foreach b [opampbench::benches] {
-        foreach c $conds {
-            set d [file join $work $view-$b-[join $c _]]
-            set t0 [clock milliseconds]
-            opampbench::run $s $z $d [dict create conditions [list $c] benches $b jobs 1 dut $dut]
-            set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-            puts [format "bench benches: %-9s %-8s %-14s %6.1f s" $view $b [join $c " "] $dt]
-            flush stdout
-            dict lappend rows $view,$b $dt
+foreach blk [block::names] {
+    set s [spec::read [block::path $blk spec]]
+    set z [device::read_sizes [block::path $blk sizes] $blk]
+    set work [file join $top build bench benches $blk]
+    file delete -force $work
+    set views schematic
+    if {$blk in [block::names layout]} {
+        set lay [file join $work layout]
+        layout::draw $blk $z $lay
+        lassign [layout::extract $lay $blk] - pex
+        lappend views extracted
+    }
+    set conds [bench::conditions $s short]
+    set rows {}
+    foreach view $views {
+        set dut [expr {$view eq "extracted" ? $pex : ""}]
+        foreach b [bench::used $s] {
+            foreach c $conds {
+                set d [file join $work $view-$b-[join $c _]]
+                set t0 [clock milliseconds]
+                bench::run $s $z $d [dict create conditions [list $c] benches $b jobs 1 dut $dut]
+                set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+                puts [format "bench benches: %-8s %-9s %-8s %-14s %6.1f s" $blk $view $b [join $c " "] $dt]
+                flush stdout
+                dict lappend rows $view,$b $dt
+            }
         }
     }
-}
-puts "bench benches: seconds per condition (one ngspice at a time, [llength $conds] conditions)"
-puts [format "bench benches: %-9s %10s %10s" bench schematic extracted]
-foreach b [opampbench::benches] {
-    set m {}
-    foreach view {schematic extracted} {
-        set v [dict get $rows $view,$b]
-        lappend m [format %.1f [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]]
+    puts "bench benches: $blk, seconds per condition (one ngspice at a time, [llength $conds] conditions)"
+    puts [format "bench benches: %-9s %10s %10s" bench {*}$views]
+    foreach b [bench::used $s] {
+        set m {}
+        foreach view $views {
+            set v [dict get $rows $view,$b]
+            lappend m [format %.1f [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]]
+        }
+        puts [format "bench benches: %-9s %10s %10s" $b {*}$m]
     }
-    puts [format "bench benches: %-9s %10s %10s" $b {*}$m]
 }
 set tf [file join $top build tests times.txt]
 if {[file readable $tf]} {
