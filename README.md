@@ -10,12 +10,16 @@ around it. The brief is `../shared/reference/mission.md`.
 
 ## The two commands
 
-    make          # set-up, then the main job: tables, plots, op amp sizes, views, benches over the full range, layout sign-off; the brown-out monitor
+    make          # set-up, then the main job: tables, plots; for every block: sizes, views, benches over the full range, layout sign-off
     make test     # set-up, then every test; ends with 'N passed, N failed'
 
-Also `make mc` (long Monte Carlo), `make bench` (speed benchmarks: each
-op amp bench per condition on the schematic and the extraction, the tables,
-sizing, layout, and each test file's time from the last `make test`) and
+The flow's steps are targets too, each a call of `bin/adpole` for every
+block (`adpole blocks` lists them): `make tables size schematic sim layout
+drc lvs pex signoff`. Also `make mc` (long Monte Carlo), `make bench` (speed
+benchmarks: each block's benches per condition on the schematic and the
+extraction, the tables, sizing, the short and full forms, layout, and each
+test file's time from the last `make test`), `make regress` (every spec of
+`tests/cases/regress/` and each block's own, sized and benched) and
 `make clean`. `make test` prints each test file's time and the total with
 the core count before its last line. Both commands install what a fresh Debian 13 `chip` machine
 lacks (Debian packages: `gnuplot-nox`) and stop with one line naming a
@@ -41,17 +45,47 @@ needed).
 ## Tree
 
     bin/adpole       the command line (tclsh)
-    tcl/             package adpole, one namespace per file (util, tech, ngspice, lut, mismatch, spec, xschem, bench, opamp7t, opampbench, bod, bodbench, layout, plot, report, cli)
-    magic/           Magic Tcl layout generator (opamp.tcl) and the KLayout picture script
-    tech/            technology data: corners, temperatures, devices, characterization grid
-    spec/            spec tables (brief figure, limit, reason, conditions per row)
-    design/          sizes of the signed-off designs
-    xschem/          schematics, symbols and benches written by the tool
-    benches/         ngspice control-script templates
+    tcl/             the generic core, package adpole, one namespace per file: util, tech, ngspice, lut, mismatch, spec, device, block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
+    blocks/opamp7t/  the 7T op amp: opamp7t.spec, sizes.tcl, block.tcl (contract), size.tcl (equations, search, prediction), layout.tcl (Magic), benches/*.ctl, xschem/, reports/
+    blocks/bod/      the brown-out monitor: bod.spec, sizes.tcl, block.tcl, size.tcl, benches/*.ctl, xschem/, reports/
+    tech/            technology data: corners, temperatures, devices, characterization grid, constants
     bench/           speed benchmarks (make bench)
     tests/           tcltest suites; cases/ (our inputs), fixtures/ (from elsewhere)
-    reports/         datasheets, figures, plots (reports/lut: gm/ID plots)
+    reports/lut/     gm/ID plots of the tables
     build/           everything generated (git-ignored)
+
+## Blocks (`blocks/<block>/`, `tcl/block.tcl`)
+
+Everything that is one block's lives in its folder; the core in `tcl/`
+reaches it only through the registry, which finds `blocks/*/block.tcl` and
+checks the contract before any work (a missing proc is refused naming the
+file). A block declares its pins, its benches with the rows each can
+measure (result key and the factor to the row's unit), its spec terms
+(params it needs, its choices and their kinds), each bench's elements, the
+run parameters, its devices with their nets (the core writes the schematic
+and symbol from them), its sizing and prediction, and optionally its plots,
+a bench prelude, a post-processing of a bench's files, the rows whose
+prediction the datasheet sets beside ngspice, and its layout generator's
+inputs and matched rows. No core file names a block (a test reads them). A
+new block is a new folder; a test adds a throw-away one (a resistor divider,
+one row, one bench) to a copy of the code and benches it.
+
+Commands take a block's name or a spec file's path: `adpole size|schematic|
+bench|layout|drc|lvs|pex|check-layout|signoff BLOCK`.
+
+## The spec file drives the benches
+
+Each row's `bench` column names the bench that measures it, and the bench
+set of a run is the benches the rows name; each row's `conditions` column
+says where it is judged: `all` (every condition of the form), `layout`
+(measured on the layout by the sign-off) or a dict narrowing the form
+(`{corners {tt ss} temps {27} vdd {1.8}}`); the datasheet shows `-` where a
+row is not judged. When the spec is read, before any simulation, these are
+refused with the file and line: a row whose bench the block does not have,
+a row its bench does not measure, an unknown keyword, a non-numeric param,
+a choice the block does not know or of the wrong kind (number, list of
+numbers, one of a set of words), conditions in another form, a param the
+block needs that is missing, a block there is not.
 
 ## gm/ID tables (`adpole characterize`, `adpole lut`, `adpole plot-lut`)
 
@@ -107,16 +141,16 @@ Extrapolating a 1 Hz figure as 1/f underestimated the load's 1/f noise at
 `adpole plot-lut` writes gm/ID vs ID/W, gm/gds vs gm/ID and fT vs gm/ID per
 length to `build/lut/plots/` (`make plots`: `reports/lut/`).
 
-## Op amp sizing (`adpole size [SPEC] [--design]`)
+## Op amp sizing (`adpole size opamp7t [--design]`)
 
-`spec/opamp.spec` is the datasheet and the test plan: one `row` per figure
+`blocks/opamp7t/opamp7t.spec` is the datasheet and the test plan: one `row` per figure
 with the brief's figure, the limit in force, unit, kind (min/max), bench,
 conditions and reason; `param` lines for the conditions (VDD, CL, vcm...),
 `choice` lines for the designer's choices (gm/ID of each device, lengths to
-try, margins, Rz mode). Milestone 1 (`reports/opamp/milestone1.md`) fixed the
+try, margins, Rz mode). Milestone 1 (`blocks/opamp7t/reports/milestone1.md`) fixed the
 table: no brief figure was revised.
 
-`tcl/opamp7t.tcl` holds the lecture's equations as procs (A0, p1, p2, GB,
+`blocks/opamp7t/size.tcl` holds the lecture's equations as procs (A0, p1, p2, GB,
 the zero with and without Rz, phase margin with the mirror pole, thermal and
 flicker input noise, offset, slew) and the sizing engine:
 
@@ -136,19 +170,19 @@ flicker input noise, offset, slew) and the sizing engine:
 It prints each device, the poles and zero, how far Cc sits above the least
 Cc for the PM limit, and a table of row, brief figure, limit, prediction and
 margin. An infeasible spec fails with one line naming the binding constraint.
-Sizes go to `build/opamp/sizes.tcl`; `--design` also writes the committed
-`design/opamp/sizes.tcl`.
+Sizes go to `build/opamp7t/sizes.tcl`; `--design` also writes the committed
+`blocks/opamp7t/sizes.tcl`.
 
-## Schematic and benches (`adpole schematic`, `adpole bench opamp`)
+## Schematic and benches (`adpole schematic opamp7t`, `adpole bench opamp7t`)
 
-`adpole schematic` writes `opamp.sch` and `opamp.sym` (into
-`build/opamp/xschem/`; `make schematic` into the committed `xschem/`) from
-`design/opamp/sizes.tcl` with the kit's symbols (pins vdd, vss, inp, inn,
-out, ibias; the bias current source belongs to the benches), and the benches
-`xschem/opamp_tb-*.sch`. Each bench holds the op amp's symbol, ideal sources
+`adpole schematic opamp7t` writes `opamp7t.sch` and `opamp7t.sym` (into
+`build/opamp7t/xschem/`; `make schematic` into the committed
+`blocks/opamp7t/xschem/`) from `blocks/opamp7t/sizes.tcl` with the kit's
+symbols (pins vdd, vss, inp, inn, out, ibias; the bias current source
+belongs to the benches), and the benches `opamp7t_tb-*.sch`. Each bench holds the op amp's symbol, ideal sources
 and loads, a code block `.include corner.spice` (written per run: model
 section, temperature, parameters) and the control script from
-`benches/<name>.ctl`; they are netlisted with `xschem -n -s -q -x` and the
+`blocks/opamp7t/benches/<name>.ctl`; they are netlisted with `xschem -n -s -q -x` and the
 kit's xschemrc, so the block the benches simulate is the schematic's netlist.
 
 | bench | what it measures |
@@ -184,14 +218,14 @@ Ad-hoc commands always simulate; a test that needs a fresh run passes
 `fresh 1`.
 
 Ad-hoc commands write under `build/`: only the `make` targets write the
-committed `xschem/`, `design/` and `reports/` (they pass `--dir`, `--design`
-and `--out`). A bench run works in `build/<block>/bench/<hash>/`, named by a
+committed `blocks/<block>/xschem/`, `sizes.tcl` and `reports/` (they pass
+`--dir`, `--design` and `--out`). A bench run works in `build/<block>/bench/<hash>/`, named by a
 hash of the spec, the sizes and the form, so two specs benched side by side
 do not share a folder; a second run of the same ones while the first runs
 is refused (a lock in that folder). `--mc` below 2 is refused before any
 simulation, and a failed plot leaves no `.tmp` file.
 
-`adpole bench opamp` runs every bench at each condition in parallel, writes
+`adpole bench opamp7t` runs every bench at each condition in parallel, writes
 `figures.csv` (figure, corner, temperature, vdd, brief figure,
 limit, prediction, measurement, margin, pass), `datasheet.md`
 (the table with the worst case in bold, prediction against simulation, and
@@ -209,9 +243,9 @@ measured ranges into the list (`--update-gaps`). CI prints the list after
 the tests. Today it holds the op amp's figures at 125 C and at 1.62 V
 (issue 13).
 
-## Layout and sign-off (`adpole layout`, `adpole check-layout`, `adpole signoff`)
+## Layout and sign-off (`adpole layout|drc|lvs|pex|check-layout|signoff opamp7t`)
 
-`magic/opamp.tcl` draws the op amp inside Magic from the sizes, with the
+`blocks/opamp7t/layout.tcl` draws the op amp inside Magic from the sizes, with the
 kit's device generators (`magic::gencell sky130::...`) and its own placement
 and routing: rows stacked bottom to top (Rz, M5, the NMOS load, the input
 pair, M6, M8, M7), source/drain nets on metal2 tracks across each row,
@@ -224,8 +258,8 @@ tail (the pair's own n-well); the load row is built the same way (ABBA,
 dummies on vss). The schematic carries the dummies (MD1, MD2), so LVS
 compares like with like.
 
-`adpole signoff opamp` (`make signoff`, part of `make`) draws into
-`build/opamp/layout/`, runs Magic's `drc(full)` and the kit's KLayout deck
+`adpole signoff opamp7t` (`make signoff`, part of `make`) draws into
+`build/opamp7t/layout/`, runs Magic's `drc(full)` and the kit's KLayout deck
 (`sky130A_mr.drc` with feol, beol and offgrid; density and fill rules are
 for a finished tile and live in another deck, not run here), extracts with
 Magic (parasitic capacitance, coupling included; wiring resistance is not
@@ -233,7 +267,10 @@ extracted), compares with netgen and the kit's `sky130A_setup.tcl` against
 the xschem netlist, runs the layout check, renders
 `layout.png` (KLayout), and re-runs the benches (short form)
 on the extracted netlist beside the schematic's, writing the post-layout
-section of `datasheet.md` (`reports/opamp/` from `make signoff`). `adpole check-layout` fails, naming
+section of `datasheet.md` (`blocks/opamp7t/reports/` from `make signoff`).
+The steps run one at a time too: `adpole layout`, `drc` (both decks), `lvs`
+(extraction, netgen, the layout check; it prints the nets and properties
+netgen names), `pex` (extraction with capacitance and the benches on it). `adpole check-layout` fails, naming
 the cause, when the pair is not common-centroid (centroids more than 5 nm
 apart), a dummy is missing, or the guard ring is missing or broken.
 
@@ -245,13 +282,13 @@ tail shorted to n1 and the output riser cut (LVS, which must name the net:
 width (LVS property error on M1's `w`). `layout::lvs_findings` reads the
 nets and properties netgen names.
 
-## Brown-out monitor (`adpole size spec/bod.spec`, `adpole schematic bod`, `adpole bench bod`)
+## Brown-out monitor (`adpole size bod`, `adpole schematic bod`, `adpole bench bod`)
 
-`spec/bod.spec` holds the brief's rows (falling trip 1.55 V, hysteresis 30
+`blocks/bod/bod.spec` holds the brief's rows (falling trip 1.55 V, hysteresis 30
 to 60 mV, input-referred rms noise below a tenth of the hysteresis, supply
 current 5 uA) and the rows a designer adds (rising trip, trip sigma and
 worst case over 30 Monte Carlo copies, delays to a dip and to 1 us ramps,
-output levels, out held low at power-up). `tcl/bod.tcl` sizes the block
+output levels, out held low at power-up). `blocks/bod/size.tcl` sizes the block
 from the same gm/ID tables and mismatch coefficients as the op amp:
 
 - divider Rtop/Rbot (res_xhigh_po, at least 1.41 um wide: the trip follows
@@ -268,10 +305,10 @@ from the same gm/ID tables and mismatch coefficients as the op amp:
 Nominal vref 0.2 V (ideal and external here; the later on-chip reference
 drives it): the PMOS pair's input range at a 1.55 V supply tops out near
 0.34 V. The trip moves 7.75 V per volt of vref, and the reference's output
-resistance adds to Rin (the hysteresis). The benches (`xschem/bod_tb-*.sch`):
+resistance adds to Rin (the hysteresis). The benches (`blocks/bod/xschem/bod_tb-*.sch`):
 slow (1 ms) and fast (1 us) ramps, a dip to 100 mV below the trip, power-up
 from 0 V, noise (out held at vdd/2 by a slow servo on vref in the bench; the
 input-referred density integrated to the comparator's bandwidth), and the
 trip Monte Carlo. `adpole bench bod` writes `datasheet.md`,
-`figures.csv` and plots; `make bod` runs the full form (five corners, -40,
+`figures.csv` and plots; `make sim` runs the full form (five corners, -40,
 27 and 125 C). The monitor's layout is for a later release.

@@ -1,6 +1,6 @@
 # bod: datasheet
 
-Written by `adpole bench bod` from `bod.spec` and `design/bod/sizes.tcl`. Measured figures are what ngspice printed on this run; predictions are the sizing equations on the gm/ID tables at the same corner. Worst case in bold. Form: full; trip spread from 30 Monte Carlo copies (seed 1). vref 0.2 V (ideal, external).
+Written by `adpole bench bod` from `bod.spec` and `sizes.tcl`. Measured figures are what ngspice printed on this run; predictions are the sizing equations on the gm/ID tables at the same corner. Worst case in bold. Form: full; Monte Carlo rows from 30 copies (seed 1). vref 0.2 V (ideal, external).
 
 | row | unit | brief | limit | predicted (tt 27C) | tt -40C 1.8V | tt 27C 1.8V | tt 125C 1.8V | ss -40C 1.8V | ss 27C 1.8V | ss 125C 1.8V | ff -40C 1.8V | ff 27C 1.8V | ff 125C 1.8V | sf -40C 1.8V | sf 27C 1.8V | sf 125C 1.8V | fs -40C 1.8V | fs 27C 1.8V | fs 125C 1.8V | worst | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

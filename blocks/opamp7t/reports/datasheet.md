@@ -1,6 +1,6 @@
-# opamp: datasheet
+# opamp7t: datasheet
 
-Written by `adpole bench opamp` from `opamp.spec` and `design/opamp/sizes.tcl`. Measured figures are what ngspice printed on this run; predictions are the sizing equations on the gm/ID tables at the same corner. Worst case in bold. Form: full; offset from 30 Monte Carlo copies (seed 1). Area: see the post-layout section (adpole signoff).
+Written by `adpole bench opamp7t` from `opamp7t.spec` and `sizes.tcl`. Measured figures are what ngspice printed on this run; predictions are the sizing equations on the gm/ID tables at the same corner. Worst case in bold. Form: full; Monte Carlo rows from 30 copies (seed 1). Area: see the post-layout section (adpole signoff).
 
 Every limit holds over every condition. A miss reads FAIL; FAIL (known gap) marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails its row.
 
@@ -28,7 +28,7 @@ Every limit holds over every condition. A miss reads FAIL; FAIL (known gap) mark
 
 Acceptance at tt: GB within 20 %, phase margin within 8 deg, A0 within 4 dB.
 
-| condition | A0 pred / meas (dB) | GB pred / meas (MHz) | PM pred / meas (deg) |
+| condition | a0 pred / meas (dB) | gb pred / meas (MHz) | pm pred / meas (deg) |
 |---|---|---|---|
 | tt -40C 1.62V | 76.73 / 77.93 | 30.93 / 18.02 | 70.19 / 69.84 |
 | tt -40C 1.8V | 76.73 / 77.89 | 30.93 / 28.06 | 70.19 / 66.62 |
@@ -78,22 +78,22 @@ Acceptance at tt: GB within 20 %, phase margin within 8 deg, A0 within 4 dB.
 
 ## Plots (tt)
 
-![opamp_loopgain](opamp_loopgain.png)
-![opamp_noise](opamp_noise.png)
-![opamp_step](opamp_step.png)
-![opamp_offset](opamp_offset.png)
+![opamp7t_loopgain](opamp7t_loopgain.png)
+![opamp7t_noise](opamp7t_noise.png)
+![opamp7t_step](opamp7t_step.png)
+![opamp7t_offset](opamp7t_offset.png)
 
 <!-- post-layout -->
 ## Post-layout (extracted)
 
-Written by `adpole signoff opamp`: the layout drawn by Magic from the sizes, checked, extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), and the benches re-run on the extraction.
+Written by `adpole signoff opamp7t`: the layout drawn by Magic from the sizes, checked, extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), and the benches re-run on the extraction.
 
 - area: 101.2 x 92.5 um = 0.00936 mm2 (bounding box; limit <= 0.02 mm2, brief 0.02)
 - Magic DRC (drc(full)): 0 errors
 - KLayout DRC (sky130A_mr.drc, feol beol offgrid; density and fill not run): 0 errors
 - LVS (netgen, sky130A_setup.tcl): Circuits match uniquely.
-- layout check: pair common-centroid (centroids 0.000 um apart; inn 16 inp 16 fingers), dummies at both ends, guard ring closed
-- times: draw 1.5 s, drc 1.2 s, klayout 5.5 s, extract 0.5 s, lvs 0.2 s, benches 82.6 s
+- layout check: matched rows common-centroid (centroids 0.000 um apart; inn 16 inp 16 fingers), dummies at both ends, guard ring closed
+- times: draw 1.1 s, drc 0.8 s, klayout 4.1 s, extract 0.4 s, lvs 0.1 s, benches 48.3 s
 
 | row | unit | brief | limit | predicted (tt 27C) | ff 27 1.8 pre / post | ss 27 1.8 pre / post | tt 27 1.8 pre / post | post pass |
 |---|---|---|---|---|---|---|---|---|

@@ -1,9 +1,9 @@
 # Op amp, milestone 1: the spec table from hand analysis
 
 Block: PMOS-input Miller-compensated two-stage (7T) op amp, 1.8 V, CL = 2 pF,
-unity feedback. Equations of the EE 435 lecture (`tcl/opamp7t.tcl`),
+unity feedback. Equations of the EE 435 lecture (`blocks/opamp7t/size.tcl`),
 evaluated on the gm/ID tables at tt 27 C (`adpole size`, 2026-12-16). The
-spec file `spec/opamp.spec` is fixed from here on.
+spec file `blocks/opamp7t/opamp7t.spec` is fixed from here on.
 
 ## Device facts that set the table (tables, tt 27 C)
 
@@ -67,7 +67,7 @@ GB to 115 %, PM 4 deg above, current to 95 %.
   1.98 V (make). CI's short form: tt, ss and ff at 27 C and 1.8 V, 30-run
   Monte Carlo for offset.
 
-## Sizes (design/opamp/sizes.tcl)
+## Sizes (blocks/opamp7t/sizes.tcl)
 
 M1/M2 pfet 102.36/1.4 (12 fingers), M3/M4 nfet 11.96/4 (1), M5 nfet
 9.56/0.25 (at the load's VGS: gm/ID 11.6), M6 pfet 84.87/0.5 (23 unit
@@ -75,5 +75,5 @@ fingers), M7 pfet 3.69/0.5 (the unit, fed by ibias = 5 uA), M8 pfet
 44.28/0.5 (12), Cc 2 x MiM 24.8 x 24.8 um = 2.50 pF (21 % above the least Cc
 for 60 deg), Rz res_xhigh_po 2.85/1.08 = 772 ohm.
 
-Measured figures are not copied here: they are in `reports/opamp/datasheet.md`
+Measured figures are not copied here: they are in `blocks/opamp7t/reports/datasheet.md`
 and `figures.csv`, written by `adpole bench opamp` on each run.
