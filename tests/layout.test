@@ -143,6 +143,20 @@ test fault-missize {a finger of the pair cut to 70 % of its width in a copy of t
     list [dict get $r match] [lmap p $props { lrange $p 0 1 }]
 } -result {0 {{M1 w}}}
 
+test cli-lvs-missize {adpole lvs on a copy of the layout with one pair finger cut exits 1 naming M1's w} -body {
+    foreach dv [layout::Devices [file join $::ldir opamp7t.ext]] {
+        if {[lindex $dv 5] eq "inn"} { lassign $dv - x1 y1 x2 y2; break }
+    }
+    set cut [expr {$y1 + 0.3 * ($y2 - $y1)}]
+    set d [faulted missize-cli "box values [iu $x1] [iu $y1] [iu $x2] [iu $cut]\nerase pfet"]
+    lassign [adpole lvs opamp7t --dir $d] code out
+    list $code [regexp -line {^lvs opamp7t: property M1 w: layout } $out] [string match "*adpole: LVS: the layout does not match the schematic" $out]
+} -result {1 1 1}
+
+test cli-layout-steps-refused {the layout steps refuse a block without a layout and a folder without one} -body {
+    list [adpole drc bod] [adpole lvs opamp7t --dir [testdir nolayout-lvs]]
+} -match glob -result {{1 {adpole: block bod has no layout generator}} {1 {adpole: no layout in * (run adpole layout opamp7t)}}}
+
 test fault-missing-pair {a layout without the pair's gate labels is named} -body {
     set d [faulted nolabel "box values -100000 -100000 100000 100000\nerase labels"]
     layout::extract $d opamp7t
