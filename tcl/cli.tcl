@@ -411,11 +411,18 @@ proc cli::regress {argv} {
         if {[catch {block::call $block size $s} sizes o]} {
             if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $sizes }
             lappend lines [list $name $block "not sized: $sizes"]
+            puts "regress: [join [lindex $lines end] {: }]"
             incr bad
             continue
         }
         device::write_sizes $sizes [file join $work sizes.tcl] $p
-        set runs [bench::run $s $sizes $work [dict create form [dict get $opt form] n $n]]
+        if {[catch {bench::run $s $sizes $work [dict create form [dict get $opt form] n $n]} runs o]} {
+            if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $runs }
+            lappend lines [list $name $block "bench failed: $runs"]
+            puts "regress: [join [lindex $lines end] {: }]"
+            incr bad
+            continue
+        }
         set miss {}
         foreach c [bench::check $s $runs] {
             if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} { lappend miss [dict get $c row]@[dict get $c corner] }
