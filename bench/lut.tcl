@@ -1,6 +1,8 @@
 # bench/lut.tcl -- wall time of the full characterization, and of the naive
-# way (one ngspice process per device and length) measured on a sample in the
-# same run and scaled to the full grid. Works in build/bench/lut/ (tables there are
+# way (one ngspice process per point: device, length, corner and
+# temperature) measured on a sample in the same run and scaled to the full
+# grid; and what reading the model costs a process with '.lib' against the
+# library section the decks hold. Works in build/bench/lut/ (tables there are
 # always rebuilt; the project's own tables are not touched).
 set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top tcl]
@@ -32,8 +34,26 @@ set st [expr {([clock milliseconds] - $t0) / 1000.0}]
 set nfull [expr {[llength $devices] * [llength $lengths] * [llength $corners] * [llength $temps]}]
 set naive [expr {$st / [llength $sample] * $nfull}]
 
-puts [format "bench lut: full characterization (%d devices x %d corners x %d temperatures, %d lengths) on %d jobs: %.1f s (goal < 120 s on 2 cores)" \
-    [llength $devices] [llength $corners] [llength $temps] [llength $lengths] $jobs $full]
-puts [format "bench lut: naive way, one ngspice per device and length: %d processes sampled in %.1f s, scaled to %d processes: %.1f s" \
+# Reading the model: the first sample deck alone, with its library section
+# and with '.lib' in its place.
+lassign [lindex $sample 0] - deck
+set section [join [lut::LibSection tt] \n]
+if {[string first $section $deck] < 0} { error "bench lut: the deck does not hold the tt section" }
+set read {}
+foreach {how text} [list section $deck lib [string map [list $section ".lib \"[tech::lib_path]\" tt"] $deck]] {
+    set t0 [clock milliseconds]
+    ngspice::run $text [util::build_dir bench read $how] read_$how
+    dict set read $how [expr {([clock milliseconds] - $t0) / 1000.0}]
+}
+
+puts [format "bench lut: full characterization (%d devices x %d corners x %d temperatures, %d lengths, %d VDS) on %d jobs: %.1f s (goal < 60 s on 2 cores)" \
+    [llength $devices] [llength $corners] [llength $temps] [llength $lengths] \
+    [llength [tech::get lut vds]] $jobs $full]
+puts [format "bench lut: naive way, one ngspice per point (device, length, corner, temperature): %d processes sampled in %.1f s, scaled to %d processes: %.1f s" \
     [llength $sample] $st $nfull $naive]
-puts [format "bench lut: naive / one-process-per-corner = %.1f" [expr {$naive / $full}]]
+puts [format "bench lut: naive / characterize = %.1f" [expr {$naive / $full}]]
+puts [format "bench lut: one sample deck with the library section %.1f s, with '.lib' %.1f s (ngspice reads every section of a .lib file)" \
+    [dict get $read section] [dict get $read lib]]
+set naivelib [expr {$naive + $nfull * ([dict get $read lib] - [dict get $read section]) / $jobs}]
+puts [format "bench lut: naive way with '.lib' (the model read as the decks read it before): %.0f s, / characterize = %.0f" \
+    $naivelib [expr {$naivelib / $full}]]

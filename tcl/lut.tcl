@@ -1,12 +1,25 @@
 # lut.tcl -- gm/ID lookup tables for the kit's 1.8 V MOSFETs.
 #
-# One ngspice process per (corner, temperature) holds every device, length,
-# VDS and VSB of the grid, so the models are parsed once per corner. It runs
+# An ngspice process holds the devices, lengths, VDS and VSB of the grid (all
+# of them, or a share: see characterize) at one corner and runs every
+# temperature in turn ('option temp' in the control block; the results equal
+# a run with '.temp' alone). At each temperature it runs
 #   - a DC sweep of VGS, saving the devices' operating-point quantities;
 #   - at each VGS of the sweep, an AC analysis at f_ac_hz (the gate current of
 #     each device gives Cgg including overlap and fringe capacitance, which the
-#     operating-point cgg leaves out) and a noise analysis at f_noise_hz (each
-#     device's channel thermal and flicker drain-current densities).
+#     operating-point cgg leaves out) and one noise analysis at f_noise_hz
+#     and f_noise2_hz (each device's channel thermal and flicker drain-current
+#     densities).
+# The deck holds the model library's section of the corner, its include paths
+# made absolute, instead of '.lib file corner': ngspice reads every section
+# of a .lib file (some 30 corners, each including the 2 MB FET models), 4.5 s
+# per process; the one section reads in 0.3 s and gives the same numbers.
+#
+# The table device is one finger of w_um carrying the schematics' diffusion
+# geometry (tech diff_ext_um e: ad = as = w e, pd = ps = 2 (w + e),
+# nrd = nrs = e / w, as the kit's xschem symbols compute them for nf = 1), so
+# its junction capacitances and source/drain resistance are the benches'.
+#
 # A table file holds one device at one corner and temperature:
 #   build/lut/<device>/<corner>_<temp>.lut
 # Format: '# key value' header lines, a '# columns ...' line, whitespace
@@ -23,20 +36,72 @@
 #   kf_area ef           gate-referred flicker: Svg(f) = kf_area/(W L f^ef)
 #                        (V^2 um^2 at 1 Hz); ef from the flicker density at
 #                        f_noise_hz and f_noise2_hz
+#   cgs_w cgd_w          gate-source and gate-drain capacitance per width,
+#                        overlap and fringe included (F/um)
+#   cdb_w csb_w          drain-bulk and source-bulk capacitance per width:
+#                        junction (of the diffusion above) plus intrinsic
+#   gmt_gm               the transconductance seen at the terminals (the AC
+#                        drain current over the gate voltage, at f_ac_hz)
+#                        over the operating point's gm: below 1 where the
+#                        source/drain series resistance degenerates a short
+#                        device (a 7T's M5 sets its Miller zero with it)
+#   cm_w                 the transcapacitance per width, Cm = Cdg - Cgd
+#                        (BSIM4's cgd - cdg, intrinsic: the overlaps are
+#                        reciprocal): the drain charge follows the gate more
+#                        than the gate charge follows the drain, so the drain
+#                        current is (gm - j w Cm) vgs; in saturation Cm is a
+#                        third of Cgg, a lag of w Cm/gm (degrees at GB for a
+#                        long mirror or pair)
+#
+# The four capacitances are the reciprocal two-terminal capacitances of a
+# small-signal model, each the charge on one terminal moved by the voltage of
+# the other: Cgs = -dQg/dVs, Cgd = -dQg/dVd, Cdb = -dQb/dVd, Csb = -dQb/dVs.
+# They come from BSIM4's operating-point quantities of the DC sweep (no
+# analysis added), as ngspice 45 exposes them for the kit's models (capmod 2,
+# rbodymod 1, no gate current):
+#   cgs = dQg/dVs, cgd = dQg/dVd, cbs, cbd  intrinsic only (signed);
+#   cgso, cgdo     the overlap capacitances (fringe included, bias-dependent
+#                  where the model's cgsl/cgdl are set);
+#   capbs, capbd   the source and drain junctions (area and perimeter);
+# so cgs_w = (cgso - cgs)/W, cgd_w = (cgdo - cgd)/W, cdb_w = (capbd - cbd)/W,
+# csb_w = (capbs - cbs)/W. (cgg, cdd and css alone would not do: cgg leaves
+# the overlaps out, and in saturation the channel-charge partition makes
+# css - cgs negative, no capacitor.) An AC analysis that drives the drain or
+# the source and reads the gate and bulk currents gives the same within 0.1 %
+# in weak and moderate inversion and 2 % in strong inversion (there the
+# terminals see the channel through the source/drain series resistance, which
+# the op quantities leave out); tests/lut.test checks the tables that way.
+# Cgd is not signed by hand: where the model's intrinsic Cgd is negative
+# (the short pfet in saturation at high VDS: the gate charge grows with
+# |VDS|) it cancels the overlap, and the column holds the small, possibly
+# negative, sum (within 0.5 % of Cgg of zero there; the AC gate current
+# agrees to that). The diffusion is one finger's: a device of nf > 1 fingers shares inner
+# diffusions, so its drain junction per width is smaller (about half for an
+# even nf).
 
 namespace eval lut {
     namespace export characterize lookup inverse load table_path plot
-    variable version 2
+    variable version 5
     variable columns {l_um vds vsb vgs id_w gm_id gds_id gm_gds ft vth vdsat
-        cgg_w cggop_w gmb_gm gamma kf_area ef}
+        cgg_w cggop_w gmb_gm gamma kf_area ef cgs_w cgd_w cdb_w csb_w gmt_gm cm_w}
     # Columns interpolated on a log scale (they vary exponentially).
     variable logcols {id_w ft}
+    # The DC sweep's operating-point quantities, in the order of the dc files.
+    variable opq {id gm gds gmbs vth vdsat cgg cgs cgd cbs cbd cgso cgdo capbs capbd cdg}
     variable cache
     array set cache {}
     variable axes
     array set axes {}
     variable colcache
     array set colcache {}
+    variable libsec
+    array set libsec {}
+    # Instances per ngspice process. ngspice's time per instance grows with
+    # the instances of the deck (name look-ups of saved vectors and device
+    # quantities): the 117 of one corner took 10.3 s for one temperature in
+    # one process, 5.7 s in four, 5.4 s in eight (one core, ngspice 45); a
+    # process costs 0.3 to 0.6 s to read the model and set up.
+    variable share_insts 20
     variable q 1.602176634e-19
 }
 
@@ -60,13 +125,15 @@ proc lut::vgs_points {} {
     return $pts
 }
 
-# lut::key -- what a table depends on: the model files, the grid, the devices
-# and this file's deck version. Tables with another key are rebuilt.
+# lut::key -- what a table depends on: the model files, the grid, the devices,
+# the diffusion geometry and this file's deck version. Tables with another
+# key are rebuilt.
 proc lut::key {} {
     variable version
     variable key
     if {![info exists key]} {
-        set key [util::hash_string [list $version [tech::models_hash] [grid] [tech::get devices]]]
+        set key [util::hash_string [list $version [tech::models_hash] [grid] \
+            [tech::get devices] [tech::get diff_ext_um]]]
     }
     return $key
 }
@@ -103,19 +170,73 @@ proc lut::Instances {{only {}}} {
     return $out
 }
 
-# lut::deck corner temp ?only? -- the characterization deck (text); only as
-# for lut::Instances (the benchmark's one-process-per-device-and-length way).
-proc lut::deck {corner temp {only {}}} {
+# lut::Groups insts -- dict group -> instance names: the instances of one
+# device type and length (one data file per group and analysis).
+proc lut::Groups {insts} {
+    set groups {}
+    foreach inst $insts {
+        lassign $inst x dev t li
+        dict lappend groups $t$li $x
+    }
+    return $groups
+}
+
+# lut::LibSection corner -- the lines of the model library's section for
+# corner, its .include and .lib paths made absolute (cached).
+proc lut::LibSection {corner} {
+    variable libsec
+    if {[info exists libsec($corner)]} { return $libsec($corner) }
+    set lib [tech::lib_path]
+    set dir [file dirname $lib]
+    set f [open $lib r]; set text [read $f]; close $f
+    set in 0
+    set out {}
+    foreach line [split $text \n] {
+        if {!$in} {
+            if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line - s] && $s eq $corner} { set in 1 }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.endl} $line]} { set in 2; break }
+        if {[regexp -nocase {^\s*(\.include|\.inc|\.lib)\s+"?([^"\s]+)"?(.*)$} $line - cmd p rest]} {
+            set line "$cmd \"[file join $dir $p]\"$rest"
+        }
+        lappend out $line
+    }
+    if {$in != 2} { util::die "$lib: no section '$corner' (or no .endl)" NOPDK }
+    set libsec($corner) $out
+    return $out
+}
+
+# lut::Geometry w -- the instance parameters of a finger of w um with the
+# schematics' diffusion geometry (see the header).
+proc lut::Geometry {w} {
+    set e [tech::get diff_ext_um]
+    set a [format %.6g [expr {$w * $e}]]
+    set p [format %.6g [expr {2 * ($w + $e)}]]
+    set n [format %.6g [expr {$e / double($w)}]]
+    return "ad=$a as=$a pd=$p ps=$p nrd=$n nrs=$n"
+}
+
+# lut::deck corner temps ?only? ?insts? -- the characterization deck (text):
+# every temperature of temps in turn, file names prefixed t<index>_. only as
+# for lut::Instances (the benchmark's one-process-per-point way); insts: the
+# instances themselves (a share of the grid), overriding only.
+proc lut::deck {corner temps {only {}} {insts {}}} {
+    variable opq
     set g [grid]
     set w [dict get $g w_um]
     set fac [dict get $g f_ac_hz]
     set fn [dict get $g f_noise_hz]
     set fn2 [dict get $g f_noise2_hz]
+    if {$fn2 <= $fn} { util::die "lut grid: f_noise2_hz must lie above f_noise_hz" BADTECH }
     set devs [tech::get devices]
+    if {![llength $insts]} { set insts [Instances $only] }
+    set groups [Groups $insts]
     set lines {}
-    lappend lines "* adpole lut deck: corner $corner, temperature $temp C"
-    lappend lines ".lib \"[tech::lib_path]\" $corner"
-    lappend lines ".temp $temp" ".option savecurrents=0"
+    lappend lines "* adpole lut deck: corner $corner, temperatures [join $temps {, }] C"
+    lappend lines "* the library's '$corner' section (see lut.tcl)"
+    lappend lines {*}[LibSection $corner]
+    lappend lines ".temp [lindex $temps 0]" ".option savecurrents=0"
     lappend lines "vgn gn 0 0 ac 1" "egp gp 0 gn 0 -1"
     # Shared drain and bulk nodes; pfet nodes are negative (source at 0).
     dict for {dev d} $devs {
@@ -132,65 +253,73 @@ proc lut::deck {corner temp {only {}}} {
             incr bi
         }
     }
-    set saves {}
-    foreach inst [Instances $only] {
+    set geo [Geometry $w]
+    set model {}
+    foreach inst $insts {
         lassign $inst x dev t li vi bi l vds vsb
-        set model [dict get $devs $dev model]
-        lappend lines "$x dd$x gg$x 0 b${t}$bi $model w=$w l=$l nf=1"
+        set mod [dict get $devs $dev model]
+        dict set model $x $mod
+        lappend lines "$x dd$x gg$x 0 b${t}$bi $mod w=$w l=$l nf=1 $geo"
         lappend lines "vg$x g$t gg$x 0" "vm$x d${t}$vi dd$x 0" "f$x nout 0 vm$x 1"
-        set m @m.$x.m$model
-        foreach p {id gm gds gmbs vth vdsat cgg} { lappend saves "$m\[$p\]" }
     }
     lappend lines "rout nout 0 1"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
-    # ngspice control lines have a length limit: save in chunks.
-    lappend lines "save all"
-    for {set i 0} {$i < [llength $saves]} {incr i 7} {
-        lappend lines "save [join [lrange $saves $i [expr {$i + 6}]]]"
+    set k 0
+    foreach temp $temps {
+        set p t${k}_
+        lappend lines "* temperature $temp C" "option temp=$temp"
+        if {$k} { lappend lines "destroy all" "delete all" }
+        # ngspice control lines have a length limit: save in chunks.
+        foreach inst $insts {
+            set x [lindex $inst 0]
+            set m @m.$x.m[dict get $model $x]
+            set saves {}
+            foreach q $opq { lappend saves "$m\[$q\]" }
+            lappend lines "save [join $saves]"
+        }
+        lappend lines "dc vgn [dict get $g vgs_min] [dict get $g vgs_max] [dict get $g vgs_step]"
+        dict for {gr xs} $groups {
+            foreach x $xs {
+                set m @m.$x.m[dict get $model $x]
+                set vecs {}
+                foreach q $opq { lappend vecs "$m\[$q\]" }
+                lappend lines "wrdata ${p}dc_$x.txt [join $vecs]"
+            }
+        }
+        # Keep only what the loop reads: the analyses then hold a few hundred
+        # vectors instead of thousands, and name lookups stay fast.
+        lappend lines "destroy all" "delete all" "save nout onoise_spectrum onoise_total"
+        foreach inst $insts {
+            set x [lindex $inst 0]
+            set n onoise.m.$x.m[dict get $model $x]
+            lappend lines "save vg$x#branch vm$x#branch $n.id $n.1overf"
+        }
+        lappend lines "set appendwrite"
+        lappend lines "foreach v [vgs_points]"
+        lappend lines "  alter vgn dc = \$v" "  ac lin 1 $fac $fac"
+        # The gate currents as they are (complex; Cgg from their imaginary
+        # parts in Rows): a 'let' per device cost more than the analysis.
+        dict for {gr xs} $groups {
+            set vecs {}
+            foreach x $xs { lappend vecs vg$x#branch vm$x#branch }
+            lappend lines "  wrdata ${p}ac_$gr.txt [join $vecs]"
+        }
+        # One noise analysis at both frequencies: the flicker density's slope
+        # between them gives the exponent ef.
+        # (Two points: ngspice also integrates, into plot noise2, which needs
+        # onoise_total saved; the densities are in noise1.)
+        lappend lines "  noise v(nout) vgn lin 2 $fn $fn2 1" "  setplot noise1"
+        dict for {gr xs} $groups {
+            set vecs {}
+            foreach x $xs {
+                set n onoise.m.$x.m[dict get $model $x]
+                lappend vecs $n.id $n.1overf
+            }
+            lappend lines "  wrdata ${p}ns_$gr.txt [join $vecs]"
+        }
+        lappend lines "  destroy all" "end"
+        incr k
     }
-    lappend lines "dc vgn [dict get $g vgs_min] [dict get $g vgs_max] [dict get $g vgs_step]"
-    foreach inst [Instances $only] {
-        lassign $inst x dev
-        set m @m.$x.m[dict get $devs $dev model]
-        lappend lines "wrdata dc_$x.txt $m\[id\] $m\[gm\] $m\[gds\] $m\[gmbs\] $m\[vth\] $m\[vdsat\] $m\[cgg\]"
-    }
-    # One wrdata per VGS and length (file writes are the slow part).
-    # Keep only what the loop reads: the analyses then hold a few hundred
-    # vectors instead of thousands, and name lookups stay fast.
-    lappend lines "destroy all" "delete all" "save nout onoise_spectrum"
-    foreach inst [Instances $only] {
-        lassign $inst x dev
-        set n onoise.m.$x.m[dict get $devs $dev model]
-        lappend lines "save vg$x#branch $n.id $n.1overf"
-    }
-    lappend lines "set appendwrite"
-    lappend lines "foreach v [vgs_points]"
-    lappend lines "  alter vgn dc = \$v" "  ac lin 1 $fac $fac"
-    foreach inst [Instances $only] {
-        set x [lindex $inst 0]
-        lappend lines "  let cg_$x = abs(imag(i(vg$x)))/(2*pi*$fac)"
-    }
-    lappend lines "  noise v(nout) vgn lin 1 $fn $fn 1" "  setplot noise1"
-    set groups {}
-    foreach inst [Instances $only] {
-        lassign $inst x dev t li
-        set n onoise.m.$x.m[dict get $devs $dev model]
-        dict lappend groups $t$li ac1.cg_$x $n.id $n.1overf
-    }
-    dict for {g vecs} $groups {
-        lappend lines "  wrdata ac_$g.txt [join $vecs]"
-    }
-    # Flicker again at f_noise2_hz: its slope gives the exponent ef.
-    lappend lines "  noise v(nout) vgn lin 1 $fn2 $fn2 1" "  setplot noise2"
-    set groups {}
-    foreach inst [Instances $only] {
-        lassign $inst x dev t li
-        dict lappend groups $t$li onoise.m.$x.m[dict get $devs $dev model].1overf
-    }
-    dict for {g vecs} $groups {
-        lappend lines "  wrdata fl_$g.txt [join $vecs]"
-    }
-    lappend lines "  destroy all" "end"
     lappend lines "echo adpole_done > done.flag" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -218,52 +347,64 @@ proc lut::ReadColumns {path ncols} {
     return $rows
 }
 
-# lut::Rows workdir corner temp -- table rows per device from a finished run.
-proc lut::Rows {workdir temp} {
+# lut::Rows workdir k temp insts -- table rows per instance (dict x -> list
+# of lines, the columns formatted) from the files of temperature index k of
+# a finished run.
+proc lut::Rows {workdir k temp insts} {
+    variable opq
     set kB [tech::kB]
     set g [grid]
     set w [dict get $g w_um]
+    set fac [dict get $g f_ac_hz]
     set fn [dict get $g f_noise_hz]
     set fn2 [dict get $g f_noise2_hz]
     set vgs [vgs_points]
+    set nv [llength $vgs]
     set T [expr {$temp + 273.15}]
-    # AC/noise files: one per device type and length, one row per VGS,
-    # holding {cg th fl} for each instance of the group in deck order.
-    set groups {}
-    foreach inst [Instances] {
-        lassign $inst x dev t li
-        dict lappend groups $t$li $x
-    }
-    set acdata {}
-    set fldata {}
-    dict for {g xs} $groups {
-        set rows [ReadColumns [file join $workdir ac_$g.txt] [expr {1 + 3 * [llength $xs]}]]
+    set twopi [expr {2 * acos(-1)}]
+    set p t${k}_
+    variable columns
+    set fmt [join [lrepeat [llength $columns] %.6g]]
+    # AC files: one row per VGS, the frequency and each device's gate and
+    # drain currents (re, im each).
+    # Noise files: two rows per VGS (f_noise_hz, f_noise2_hz), the scale and
+    # each device's thermal and flicker densities.
+    set cgdata {}
+    set nsdata {}
+    dict for {gr xs} [Groups $insts] {
+        set rows [ReadColumns [file join $workdir ${p}ac_$gr.txt] [expr {1 + 4 * [llength $xs]}]]
         foreach r $rows {
             set i 1
             foreach x $xs {
-                dict lappend acdata $x [linsert [lrange $r $i [expr {$i + 2}]] 0 0]
-                incr i 3
+                # Gate current (re im), then drain current (re im).
+                dict lappend cgdata $x [list [expr {abs([lindex $r $i+1]) / ($twopi * $fac)}] \
+                    [expr {abs([lindex $r $i+2])}]]
+                incr i 4
             }
         }
-        set rows [ReadColumns [file join $workdir fl_$g.txt] [expr {1 + [llength $xs]}]]
-        foreach r $rows {
+        set rows [ReadColumns [file join $workdir ${p}ns_$gr.txt] [expr {1 + 2 * [llength $xs]}]]
+        foreach {r1 r2} $rows {
             set i 1
-            foreach x $xs { dict lappend fldata $x [lindex $r $i]; incr i }
+            foreach x $xs {
+                dict lappend nsdata $x [list [lindex $r1 $i] [lindex $r1 $i+1] [lindex $r2 $i+1]]
+                incr i 2
+            }
         }
     }
     set out {}
-    foreach inst [Instances] {
+    foreach inst $insts {
         lassign $inst x dev t li vi bi l vds vsb
-        set dc [ReadColumns [file join $workdir dc_$x.txt] 8]
-        set ac [dict get $acdata $x]
-        set fl2 [dict get $fldata $x]
-        if {[llength $dc] != [llength $vgs] || [llength $ac] != [llength $vgs] ||
-            [llength $fl2] != [llength $vgs]} {
-            util::die "ngspice run in $workdir: $x has [llength $dc] DC and [llength $ac] AC points, expected [llength $vgs]" NGSPICE
+        set dc [ReadColumns [file join $workdir ${p}dc_$x.txt] [expr {1 + [llength $opq]}]]
+        set cgs [expr {[dict exists $cgdata $x] ? [dict get $cgdata $x] : {}}]
+        set ns [expr {[dict exists $nsdata $x] ? [dict get $nsdata $x] : {}}]
+        if {[llength $dc] != $nv || [llength $cgs] != $nv || [llength $ns] != $nv} {
+            util::die "ngspice run in $workdir: $x at ${temp}C has [llength $dc] DC, [llength $cgs] AC and [llength $ns] noise points, expected $nv" NGSPICE
         }
-        foreach drow $dc arow $ac sfl2 $fl2 v $vgs {
-            lassign $drow vg id gm gds gmbs vth vdsat cggop
-            lassign $arow - cg sth sfl
+        set rows {}
+        foreach drow $dc cgt $cgs nrow $ns v $vgs {
+            lassign $cgt cg gmt
+            lassign $drow - id gm gds gmbs vth vdsat cggop cgsi cgdi cbs cbd cgso cgdo capbs capbd cdgi
+            lassign $nrow sth sfl sfl2
             # Flicker density falls as 1/f^ef (ef is not 1 in these models).
             set ef [expr {$sfl > 0 && $sfl2 > 0 ? 2 * log($sfl / $sfl2) / log(double($fn2) / $fn) : 1.0}]
             set id [expr {abs($id)}]; set gm [expr {abs($gm)}]
@@ -271,19 +412,31 @@ proc lut::Rows {workdir temp} {
             if {$id <= 0 || $gm <= 0 || $gds <= 0 || $cg <= 0} {
                 util::die "ngspice run in $workdir: $x at VGS=$v gave a non-positive ID, gm, gds or Cgg" NGSPICE
             }
-            dict lappend out $dev [list $l $vds $vsb $v \
+            # Signs as ngspice gives them for both types (see the header).
+            set caps [list [expr {$cgso - $cgsi}] [expr {$cgdo - $cgdi}] \
+                [expr {$capbd - $cbd}] [expr {$capbs - $cbs}]]
+            # Only Cgs must be positive: see the header for Cgd, and without
+            # junctions the intrinsic Csb dips below zero in deep triode.
+            if {[lindex $caps 0] <= 0} {
+                util::die "ngspice run in $workdir: $x at VGS=$v gave a non-positive Cgs ($caps)" NGSPICE
+            }
+            lappend rows [format $fmt $l $vds $vsb $v \
                 [expr {$id / $w}] [expr {$gm / $id}] [expr {$gds / $id}] \
-                [expr {$gm / $gds}] [expr {$gm / (2 * acos(-1) * $cg)}] \
+                [expr {$gm / $gds}] [expr {$gm / ($twopi * $cg)}] \
                 [expr {abs($vth)}] [expr {abs($vdsat)}] [expr {$cg / $w}] \
                 [expr {abs($cggop) / $w}] [expr {$gmbs / $gm}] \
                 [expr {$sth * $sth / (4 * $kB * $T * $gm)}] \
-                [expr {$sfl * $sfl * pow($fn, $ef) * $w * $l / ($gm * $gm)}] $ef]
+                [expr {$sfl * $sfl * pow($fn, $ef) * $w * $l / ($gm * $gm)}] $ef \
+                {*}[lmap c $caps { expr {$c / $w} }] [expr {$gmt / $gm}] \
+                [expr {($cgdi - $cdgi) / $w}]]
         }
+        dict set out $x $rows
     }
     return $out
 }
 
-# lut::Format device corner temp rows key -- table file text.
+# lut::Format device corner temp rows key -- table file text; rows: the
+# formatted lines of lut::Rows.
 proc lut::Format {device corner temp rows key} {
     variable columns
     set g [grid]
@@ -292,56 +445,127 @@ proc lut::Format {device corner temp rows key} {
     append s "# corner $corner\n# temp $temp\n# w_um [dict get $g w_um]\n"
     append s "# key $key\n"
     append s "# columns [join $columns]\n"
-    foreach r $rows {
-        set fr {}
-        foreach x $r { lappend fr [format %.6g $x] }
-        append s [join $fr " "] \n
-    }
+    append s [join $rows \n] \n
     append s "# end [llength $rows]\n"
     return $s
 }
 
 # ---------------------------------------------------------------- characterize
 
+# lut::Shares insts n -- the instances split into at most n shares of about
+# equal size, a group (device type and length) never split.
+proc lut::Shares {insts n} {
+    set groups [Groups $insts]
+    set n [expr {max(1, min($n, [dict size $groups]))}]
+    # Largest group first onto the least loaded share.
+    set sizes {}
+    dict for {gr xs} $groups { lappend sizes [list $gr [llength $xs]] }
+    set load [lrepeat $n 0]
+    set share [lrepeat $n {}]
+    foreach gs [lsort -integer -decreasing -index 1 $sizes] {
+        lassign $gs gr sz
+        set best 0
+        for {set i 1} {$i < $n} {incr i} {
+            if {[lindex $load $i] < [lindex $load $best]} { set best $i }
+        }
+        lset load $best [expr {[lindex $load $best] + $sz}]
+        lset share $best [concat [lindex $share $best] [dict get $groups $gr]]
+    }
+    # Each share in grid order.
+    set out {}
+    foreach s $share {
+        set keep {}
+        foreach inst $insts {
+            if {[lindex $inst 0] in $s} { lappend keep $inst }
+        }
+        lappend out $keep
+    }
+    return $out
+}
+
+# lut::SharesPerCorner ninst ncorners jobs -- how many processes each
+# corner's grid of ninst instances is split into: shares of about
+# share_insts instances, and at least one process per job slot.
+proc lut::SharesPerCorner {ninst ncorners jobs} {
+    variable share_insts
+    return [expr {max(int(ceil($ninst / double($share_insts))),
+        int(ceil($jobs / double($ncorners))))}]
+}
+
 # lut::characterize ?-corners list? ?-temps list? ?-force 0|1? ?-jobs N?
-#   Build the tables for every device at each corner and temperature, one
-#   ngspice per (corner, temperature), up to N at once. Tables whose key
-#   matches are reused. Returns the list of table files.
+#   Build the tables for every device at each corner and temperature. Each
+#   ngspice process runs one corner's temperatures in turn (the model read
+#   once) for a share of the grid of about share_insts instances (more
+#   shares when the corners alone would leave job slots idle); up to N
+#   processes at once (default: the cores). Tables whose key matches are
+#   reused; a corner runs the temperatures whose tables are not. Returns
+#   the list of table files. Writes build/lut/<device>/<corner>_<temp>.lut
+#   and the processes' folders build/lut/work/lut_<corner>_<temps>_p<i>/.
 proc lut::characterize {args} {
     set opt [dict merge [dict create -corners [tech::corners] \
         -temps [tech::temps] -force 0 -jobs 0] $args]
     ngspice::check_tool
     set key [key]
     set devices [dict keys [tech::get devices]]
-    set jobs {}
+    set jobs [dict get $opt -jobs]
+    if {$jobs <= 0} { set jobs [util::nproc] }
     set tables {}
+    set todo {}
     foreach c [dict get $opt -corners] {
         tech::corner $c
         foreach t [dict get $opt -temps] {
             if {![string is double -strict $t]} {
                 util::die "temperature '$t' is not a number" BADTEMP
             }
-            set fresh 1
             foreach d $devices {
                 set p [table_path $d $c $t]
                 lappend tables $p
-                if {[dict get $opt -force] || [TableKey $p] ne $key} { set fresh 0 }
-            }
-            if {!$fresh} {
-                # A fresh folder: the deck appends to its data files.
-                set wd [util::build_dir lut work ${c}_$t]
-                file delete -force $wd
-                lappend jobs [list lut_${c}_$t [deck $c $t] $wd]
+                if {[dict get $opt -force] || [TableKey $p] ne $key} {
+                    if {![dict exists $todo $c] || $t ni [dict get $todo $c]} {
+                        dict lappend todo $c $t
+                    }
+                }
             }
         }
     }
-    if {[llength $jobs]} {
-        ngspice::run_many $jobs [dict get $opt -jobs]
+    if {![dict size $todo]} { return $tables }
+    set insts [Instances]
+    set shares [Shares $insts [SharesPerCorner [llength $insts] [dict size $todo] $jobs]]
+    set runs {}
+    dict for {c temps} $todo {
+        set i 0
+        foreach share $shares {
+            set name lut_${c}_[join $temps _]
+            if {[llength $shares] > 1} { append name _p$i }
+            # A fresh folder: the deck appends to its data files.
+            set wd [util::build_dir lut work $name]
+            file delete -force $wd
+            lappend runs [list $name [deck $c $temps {} $share] $wd]
+            dict set meta $name [list $c $temps $share]
+            incr i
+        }
     }
-    foreach job $jobs {
-        lassign $job name - workdir
-        regexp {^lut_(.+)_(-?[0-9.]+)$} $name - c t
-        set rows [Rows $workdir $t]
+    ngspice::run_many $runs $jobs
+    # Rows per (corner, temperature): the shares' instances, in grid order.
+    set byct {}
+    foreach run $runs {
+        lassign $run name - workdir
+        lassign [dict get $meta $name] c temps share
+        set k 0
+        foreach t $temps {
+            dict for {x rows} [Rows $workdir $k $t $share] {
+                dict set byct [list $c $t] $x $rows
+            }
+            incr k
+        }
+    }
+    dict for {ct byx} $byct {
+        lassign $ct c t
+        set rows {}
+        foreach inst $insts {
+            lassign $inst x dev
+            dict lappend rows $dev {*}[dict get $byx $x]
+        }
         foreach d $devices {
             util::write_atomic [table_path $d $c $t] \
                 [Format $d $c $t [dict get $rows $d] $key]

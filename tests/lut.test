@@ -2,19 +2,21 @@
 # sanity, and the error paths (bad tables, names, failing ngspice).
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Every table (reused when up to date; about 90 s on 2 cores when not).
+# Every table (reused when up to date; about 40 s on 2 cores when not).
 lut::characterize
 
-# direct dev corner l vgs ?vds? -- simulate a sized device (two 10 um fingers)
-# in a deck of its own: op point and the AC gate current. Returns a dict
-# id_w gm_id gm_gds ft.
+# direct dev corner l vgs ?vds? -- simulate a sized device (two 10 um fingers,
+# the diffusion geometry the schematics give two fingers) in a deck of its
+# own: op point and the AC gate current. Returns a dict id_w gm_id gm_gds ft.
 proc direct {dev corner l vgs {vds 0.9}} {
     set model [tech::get devices $dev model]
     set s [expr {[tech::get devices $dev type] eq "n" ? 1 : -1}]
     set wd [testdir direct_${dev}_${corner}_$l]
     set deck "* direct check\n.lib \"[tech::lib_path]\" $corner\n.temp 27\n"
     append deck "vg g 0 [expr {$s * $vgs}] ac 1\nvd d 0 [expr {$s * $vds}]\n"
-    append deck "vsense g gi 0\nxm d gi 0 0 $model w=20 l=$l nf=2\n"
+    set e [tech::get diff_ext_um]
+    set geo "ad=[expr {10 * $e}] as=[expr {2 * 10 * $e}] pd=[expr {2 * (10 + $e)}] ps=[expr {4 * (10 + $e)}] nrd=[expr {$e / 20}] nrs=[expr {$e / 20}]"
+    append deck "vsense g gi 0\nxm d gi 0 0 $model w=20 l=$l nf=2 $geo\n"
     append deck ".control\nsave all @m.xm.m$model\[id\] @m.xm.m$model\[gm\] @m.xm.m$model\[gds\]\n"
     append deck "op\nwrdata op.txt @m.xm.m$model\[id\] @m.xm.m$model\[gm\] @m.xm.m$model\[gds\]\n"
     append deck "ac lin 1 1e6 1e6\nlet cg = abs(imag(i(vsense)))/(2*pi*1e6)\nwrdata cg.txt cg\n"
@@ -54,6 +56,205 @@ test lut-agree-planted {a table of the wrong corner fails the ID/W check} -body 
     set d [direct nfet_01v8 tt 0.5 [dict get $r vgs]]
     expr {abs([dict get $d id_w] / [dict get $r id_w] - 1) > 0.03}
 } -result 1
+
+# ---------------------------------------------------------------- capacitances
+
+# Capacitance check: one netlist per corner, a device per check point (7 um,
+# one finger, the schematics' diffusion geometry: not the table's 10 um),
+# the model read with '.lib' as the benches do. Its AC currents give the
+# capacitances directly: the drain driven, the gate current is Cgd and the
+# bulk current Cdb; the source driven, Cgs and Csb. points: list of
+# {dev l vgs vds}. Returns one dict per point: cgs_w cgd_w cdb_w csb_w (F/um).
+proc direct_caps {corner points {w 7}} {
+    set e [tech::get diff_ext_um]
+    set geo "ad=[expr {$w * $e}] as=[expr {$w * $e}] pd=[expr {2 * ($w + $e)}] ps=[expr {2 * ($w + $e)}] nrd=[expr {$e / $w}] nrs=[expr {$e / $w}]"
+    set deck "* capacitance check\n.lib \"[tech::lib_path]\" $corner\n.temp 27\n"
+    set k 0
+    foreach p $points {
+        lassign $p dev l vgs vds
+        set s [expr {[tech::get devices $dev type] eq "n" ? 1 : -1}]
+        append deck "vg$k g$k 0 [expr {$s * $vgs}]\nvd$k d$k 0 [expr {$s * $vds}] ac 1\n"
+        append deck "vs$k s$k 0 0\nvb$k b$k 0 0\n"
+        append deck "xm$k d$k g$k s$k b$k [tech::get devices $dev model] w=$w l=$l nf=1 $geo\n"
+        incr k
+    }
+    set f 1e6
+    append deck ".control\nset wr_singlescale\nac lin 1 $f $f\n"
+    set swap {}
+    for {set i 0} {$i < $k} {incr i} {
+        append deck "wrdata d$i.txt i(vg$i) i(vb$i)\n"
+        append swap "alter vd$i ac = 0\nalter vs$i ac = 1\n"
+    }
+    append deck $swap "ac lin 1 $f $f\n"
+    for {set i 0} {$i < $k} {incr i} { append deck "wrdata s$i.txt i(vg$i) i(vb$i)\n" }
+    append deck "echo adpole_done > done.flag\n.endc\n.end\n"
+    set wd [testdir direct_caps_$corner]
+    ngspice::run $deck $wd caps
+    set out {}
+    for {set i 0} {$i < $k} {incr i} {
+        set d {}
+        foreach {file g b} [list d$i.txt cgd_w cdb_w s$i.txt cgs_w csb_w] {
+            set h [open [file join $wd $file]]
+            set r [lindex [split [string trim [read $h]] \n] end]
+            close $h
+            # Columns: frequency, then re and im of each current. A source's
+            # current (into its + node) is minus the device terminal's: the
+            # drain (source) driven, it is +j w Cgd (Cgs) at the gate and
+            # +j w Cdb (Csb) at the bulk.
+            dict set d $g [expr {[lindex $r 2] / (2 * acos(-1) * $f * $w)}]
+            dict set d $b [expr {[lindex $r 4] / (2 * acos(-1) * $f * $w)}]
+        }
+        lappend out $d
+    }
+    return $out
+}
+
+# Capacitance matcher: -result {table reltol floor}: within reltol of the
+# direct value, or within floor (F/um) of it (for a Cgd near zero).
+proc capmatch {expected actual} {
+    lassign $expected want tol floor
+    if {![string is double -strict $actual]} { return 0 }
+    return [expr {abs($want - $actual) <= max($tol * abs($actual), $floor)}]
+}
+customMatch cap capmatch
+
+# Tolerance: 5 % (the op-point quantities leave out the source/drain series
+# resistance, which the terminals see: up to 4.2 % on Cgs at L = 0.15 and
+# gm/ID = 8), or 0.004 fF/um where the short pfet's Cgd is near zero (0.0085
+# fF/um at L = 0.15, gm/ID = 8 in tt, 0.003 fF/um from the AC value; its
+# Cgg is 2.7 fF/um).
+set captol 0.05
+set capfloor 4e-18
+set capq {cgs_w cgd_w cdb_w csb_w}
+set cappoints {}
+foreach dev {nfet_01v8 pfet_01v8} {
+    foreach l {0.15 0.5 2} {
+        foreach gmid {8 14} { lappend cappoints [list $dev $l $gmid] }
+    }
+}
+proc cap_lookups {corner} {
+    set out {}
+    foreach p $::cappoints {
+        lassign $p dev l gmid
+        lappend out [lut::lookup $dev $corner 27 $l $gmid 0.9]
+    }
+    return $out
+}
+proc cap_direct {corner tables} {
+    set pts {}
+    foreach p $::cappoints r $tables {
+        lappend pts [list [lindex $p 0] [lindex $p 1] [dict get $r vgs] 0.9]
+    }
+    return [direct_caps $corner $pts]
+}
+foreach corner {tt ss} {
+    set tables [cap_lookups $corner]
+    set directs [cap_direct $corner $tables]
+    foreach p $cappoints r $tables d $directs {
+        lassign $p dev l gmid
+        foreach q $capq {
+            test lut-cap-$dev-$corner-$l-$gmid-$q \
+                "$dev $corner L=$l gm/ID=$gmid: table $q agrees with a 7 um device's AC currents" \
+                -body [list dict get $d $q] -match cap \
+                -result [list [dict get $r $q] $captol $capfloor]
+        }
+    }
+}
+
+# The check can fail: a copy of the tt tables with one column scaled by 1.25
+# misses at every point (the same matcher, the same direct values) but where
+# the column lies within the floor (the short pfet's Cgd at gm/ID = 8).
+proc scaled_tables {col factor} {
+    set b [testdir lut-scaled-$col]
+    foreach dev {nfet_01v8 pfet_01v8} {
+        set src [lut::table_path $dev tt 27]
+        set dst [file join $b lut $dev tt_27.lut]
+        file mkdir [file dirname $dst]
+        set ci [lsearch -exact $lut::columns $col]
+        set f [open $src]; set lines [split [read $f] \n]; close $f
+        set out {}
+        foreach line $lines {
+            if {$line ne "" && ![string match #* $line]} {
+                lset line $ci [expr {[lindex $line $ci] * $factor}]
+            }
+            lappend out $line
+        }
+        set f [open $dst w]; puts -nonewline $f [join $out \n]; close $f
+    }
+    return $b
+}
+set ttdirect [cap_direct tt [cap_lookups tt]]
+foreach col {cgd_w cdb_w} {
+    test lut-cap-planted-$col "a table copy with $col scaled by 1.25 fails the capacitance check at every point" -body {
+        set env(ADPOLE_BUILD) [scaled_tables $col 1.25]
+        lut::forget
+        try {
+            set pass {}
+            foreach p $cappoints r [cap_lookups tt] d $ttdirect {
+                if {[capmatch [list [dict get $r $col] $captol $capfloor] [dict get $d $col]]} {
+                    lappend pass $p
+                }
+            }
+        } finally { unset env(ADPOLE_BUILD); lut::forget }
+        set pass
+    } -result [dict get {cgd_w {{pfet_01v8 0.15 8}} cdb_w {}} $col]
+}
+
+# ---------------------------------------------------------------- one process, every temperature
+
+# The tables were built one process per corner share, the temperatures in
+# turn ('option temp'). A run at 125 C alone gives the same table, and the
+# temperature does reach the model (ID/W at 125 C is not the 27 C one).
+test lut-temps-one-process {the 125 C table of a three-temperature run equals a 125 C run alone} -body {
+    set b [testdir lut-temp-alone]
+    set env(ADPOLE_BUILD) $b
+    try { lut::characterize -corners ff -temps 125 } finally { unset env(ADPOLE_BUILD) }
+    # The worst relative difference over every number of the two tables.
+    set worst 0.0
+    foreach p [list [lut::table_path nfet_01v8 ff 125] [file join $b lut nfet_01v8 ff_125.lut]] v {all alone} {
+        set f [open $p]; set $v [lsearch -all -inline -not -glob [split [read $f] \n] #*]; close $f
+    }
+    if {[llength $all] != [llength $alone]} { return "[llength $all] rows against [llength $alone]" }
+    foreach ra $all rb $alone {
+        foreach a $ra b $rb {
+            if {$a != $b} { set worst [expr {max($worst, abs($a - $b) / max(abs($a), abs($b)))}] }
+        }
+    }
+    set worst
+} -match rel -result {0 1e-5}
+
+test lut-temps-differ {the temperature reaches the model: ID/W at 125 C differs from 27 C by over 10 %} -body {
+    set a [dict get [lut::at_vgs nfet_01v8 ff 27 1 0.5] id_w]
+    set b [dict get [lut::at_vgs nfet_01v8 ff 125 1 0.5] id_w]
+    expr {abs($b / $a - 1) > 0.1}
+} -result 1
+
+# ---------------------------------------------------------------- the library section
+
+# The decks hold the corner's section of the model library instead of
+# '.lib': the same device gives the same operating point both ways, and the
+# check tells two corners apart.
+proc op_with {libtext} {
+    set model [tech::get devices nfet_01v8 model]
+    set m @m.xm.m$model
+    set deck "* library check\n$libtext\n.temp 27\nvg g 0 0.7\nvd d 0 0.9\n"
+    append deck "xm d g 0 0 $model w=10 l=0.5 nf=1\n"
+    append deck ".control\nop\nwrdata op.txt $m\[id\] $m\[gm\] $m\[cgg\]\necho adpole_done > done.flag\n.endc\n.end\n"
+    set wd [testdir lut-libsection-[util::hash_string $libtext]]
+    ngspice::run $deck $wd op
+    set f [open [file join $wd op.txt]]; set r [lindex [split [string trim [read $f]] \n] end]; close $f
+    return [list [lindex $r 1] [lindex $r 3] [lindex $r 5]]
+}
+set oplib [op_with ".lib \"[tech::lib_path]\" tt"]
+test lut-libsection {the tt section as the decks hold it gives the op point of '.lib ... tt'} -body {
+    op_with [join [lut::LibSection tt] \n]
+} -result $oplib
+test lut-libsection-planted {the ss section does not} -body {
+    expr {[op_with [join [lut::LibSection ss] \n]] eq $oplib}
+} -result 0
+test lut-libsection-missing {a corner the library does not hold is named} -body {
+    lut::LibSection xx
+} -returnCodes error -match glob -result {*sky130.lib.spice: no section 'xx'*}
 
 # Interpolation between grid lengths lands between the neighbours.
 test lut-interp-l {fT at L=0.7 lies between L=0.5 and L=1} -body {
@@ -159,8 +360,8 @@ foreach {how pat} {
 
 # A failing ngspice (stand-ins on PATH): one line, no table left behind.
 foreach {case pat} {
-    fake-ngspice-fail   {1 {adpole: ngspice run 'lut_tt_27' failed: ngspice exited with status 1}}
-    fake-ngspice-noconv {1 {adpole: ngspice run 'lut_tt_27' failed: *no convergence}}
+    fake-ngspice-fail   {1 {adpole: ngspice run 'lut_tt_27_p0' failed: ngspice exited with status 1}}
+    fake-ngspice-noconv {1 {adpole: ngspice run 'lut_tt_27_p0' failed: *no convergence}}
 } {
     test lut-err-$case "characterize with $case fails cleanly" -body {
         set b [testdir lut-$case]
