@@ -5,7 +5,7 @@
 #   make test   set up and run every test; ends with 'N passed, N failed'
 #   make mc     the long Monte Carlo
 #   make bench  speed benchmarks
-#   make regress  size and bench every spec of tests/cases/regress and the blocks'
+#   make regress  size (verified in ngspice) and bench every spec of tests/cases/specs and the blocks'
 #   make clean  remove build/
 # The flow's steps, each a call of bin/adpole per block: tables size
 # schematic sim layout drc lvs pex signoff.
@@ -110,8 +110,9 @@ bench: deps
 	tclsh bench/forms.tcl
 	tclsh bench/layout.tcl
 
-# The long regression: every spec of tests/cases/regress and each block's
-# own, sized and benched (short form).
+# The long regression: every spec of tests/cases/specs and each block's
+# own, sized with --verify and benched at every condition (full form);
+# writes reports/regress.md.
 regress: tables
 	$(ADPOLE) regress
 

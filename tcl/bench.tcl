@@ -253,7 +253,7 @@ proc bench::run {s sizes workdir {options {}}} {
         set pc [expr {$corner in [tech::corners] ? $corner : "tt"}]
         lut::characterize -corners $pc -temps $temp
         lappend out [dict create corner $corner temp $temp vdd $vdd seed $seed results $rd \
-            predicted [block::call $name predict $s $sizes $pc $temp] dir [file join $workdir run]]
+            predicted [block::call $name predict $s $sizes $pc $temp $vdd] dir [file join $workdir run]]
     }
     return $out
 }

@@ -24,8 +24,9 @@
 #   run_params s sizes        .param values of every run (vdd comes from
 #                             the condition)
 #   devices sizes             {{name device nets} ...}: the schematic
-#   size s                    the sizes dict for a spec
-#   predict s sizes corner temp   dict row -> predicted value
+#   size s ?opts?             the sizes dict for a spec (opts: corrections
+#                             from simulation, row -> {measured predicted})
+#   predict s sizes corner temp vdd   dict row -> predicted value at a condition
 # and may define:
 #   describe s sizes pred     lines 'adpole size' prints above the table
 #   prelude s elements        text put before a bench's control script

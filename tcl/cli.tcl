@@ -16,9 +16,17 @@ the path of a spec file, whose 'block' line names its block.
         PNG plots of the tables
   blocks [--layout]
         the blocks there are (with --layout: those with a layout generator)
-  size BLOCK [--design]
-        size the block for its spec; writes build/<block>/sizes.tcl (and the
-        committed blocks/<block>/sizes.tcl with --design)
+  size BLOCK [--design] [--verify] [--rounds 3]
+        size the block for its spec over its whole operating range; writes
+        build/<block>/sizes.tcl (and the committed blocks/<block>/sizes.tcl
+        with --design); exits 1 if a predicted row fails. --verify simulates
+        the loop-gain, noise and step benches at the worst conditions and
+        re-sizes with ngspice's corrections until they pass
+  explore BLOCK --sweep idd|cl|gb [--points 7] [--span 4] [--out build/<block>/explore]
+        the frontier: the best noise at 1 MHz against the supply-current
+        limit (idd), or the least supply current against the load (cl) or
+        GB, over span times either side of the spec's figure; a table and
+        a PNG, infeasible points marked
   schematic BLOCK [--sizes FILE] [--dir build/<block>/xschem]
         write <block>.sch, <block>.sym and the benches <block>_tb-*.sch
         ('make schematic' writes the committed views: --dir blocks/<block>/xschem)
@@ -44,9 +52,11 @@ the path of a spec file, whose 'block' line names its block.
   signoff BLOCK [--sizes FILE] [--dir build/<block>/layout] [--out build/<block>/report] [--form short|full]
         layout, DRC, LVS, layout check, extraction and the post-layout benches;
         adds the post-layout section to the datasheet; exits 1 on any error
-  regress [--dir tests/cases/regress] [--form short]
-        size every spec in --dir (and each block's own) and bench it; a table
-        of the rows each misses; exits 1 if any misses}
+  regress [--dir tests/cases/specs] [--form full] [--verify 1] [--out reports/regress.md]
+        size every spec in --dir (and each block's own; with --verify 1,
+        verified in ngspice) and bench it over its form; an infeasible spec
+        must be refused on the row its '# expect:' line names. Writes the
+        table of prediction errors and passes; exits 1 if any spec misses}
 }
 
 # cli::Options argv defaults flags -- parse '--key value' (and bare --flag for
@@ -172,10 +182,13 @@ proc cli::blocks {argv} {
 
 proc cli::size {argv} {
     lassign [Target size $argv] block path argv
-    set opt [Options $argv {design 0} {design}]
+    set opt [Options $argv {design 0 verify 0 rounds 3} {design verify}]
     set s [spec::read $path]
     set t0 [clock milliseconds]
     set sizes [block::call $block size $s]
+    if {[dict get $opt verify]} {
+        set sizes [Verify $block $s $sizes [Number $opt rounds]]
+    }
     set c [dict get $sizes choices]
     set pred [block::call $block predict $s $sizes [dict get $c corner] [dict get $c temp]]
     puts "adpole size: $block from $path at [dict get $c corner] [dict get $c temp]C\n"
@@ -185,7 +198,20 @@ proc cli::size {argv} {
         foreach line [block::call $block describe $s $sizes $pred] { puts $line }
         puts ""
     }
-    puts [report::prediction $s $pred]
+    set fails {}
+    if {[dict exists $sizes worst]} {
+        lassign [report::worst $s $pred [dict get $sizes worst]] text fails
+        puts "Every row predicted at every condition it is judged at ([dict get $c rounds] sizing rounds):\n"
+        puts $text
+    } else {
+        puts [report::prediction $s $pred]
+        foreach r [dict get $s rows] {
+            if {[dict exists $pred $r] && ![spec::pass [spec::row $s $r] [dict get $pred $r]]} { lappend fails $r }
+        }
+    }
+    if {[llength $fails]} {
+        util::die "$block: predicted rows fail: [join $fails {, }] (no sizes written)" PREDFAIL
+    }
     set out [file join [util::build_dir $block] sizes.tcl]
     device::write_sizes $sizes $out $path
     puts "\nwrote $out"
@@ -195,6 +221,148 @@ proc cli::size {argv} {
         puts "wrote $d"
     }
     puts "sized in [expr {[clock milliseconds] - $t0}] ms"
+}
+
+# cli::explore argv -- the frontier of a spec: each point of the swept
+#   figure is sized (with the model, over the whole operating range). For
+#   idd the figure is the best noise at 1 MHz within that current (a
+#   bisection on the noise limit); for cl and gb, the least supply current
+#   (the current limit lifted). Writes <out>/explore-<sweep>.dat and .png.
+proc cli::explore {argv} {
+    lassign [Target explore $argv] block path argv
+    set opt [Options $argv [dict create sweep "" points 7 span 4 \
+        out [file join [util::build_dir $block] explore]]]
+    set s [spec::read $path]
+    set sweep [dict get $opt sweep]
+    set n [expr {int([Number $opt points])}]
+    set span [Number $opt span]
+    if {$n < 2 || $span <= 1} { util::die "explore: --points must be 2 or more and --span above 1" USAGE }
+    switch -- $sweep {
+        idd { set need {idd noise_1mhz}; set x0 [spec::limit $s idd] }
+        gb  { set need {gb idd}; set x0 [spec::limit $s gb] }
+        cl  { set need {idd}; set x0 [spec::param $s cl] }
+        default { util::die "explore: --sweep must be idd, cl or gb, not '$sweep'" USAGE }
+    }
+    spec::require $s $need
+    set unit [expr {$sweep eq "cl" ? "F" : [dict get $s row,$sweep unit]}]
+    set fig [expr {$sweep eq "idd" ? "noise_1mhz" : "idd"}]
+    set funit [dict get $s row,$fig unit]
+    puts [format "%-12s %-14s %s" "$sweep ($unit)" "$fig ($funit)" "worst at"]
+    set dat ""
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x0 / $span * pow($span * $span, $i / double($n - 1))}]
+        set t [Vary $s $sweep $x]
+        if {$sweep eq "idd"} {
+            lassign [BestNoise $block $t] v where
+        } else {
+            dict set t row,idd limit [expr {100 * [spec::limit $s idd]}]
+            set v ""; set where ""
+            if {![catch {block::call $block size $t} z o]} {
+                set w [dict get $z worst idd]
+                set v [dict get $w value]; set where "[dict get $w corner] [dict get $w temp]C [dict get $w vdd]V"
+            } elseif {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE"} {
+                return -options $o $z
+            }
+        }
+        puts [format "%-12s %-14s %s" [util::fmt $x 4] [expr {$v eq "" ? "infeasible" : [util::fmt $v 4]}] $where]
+        append dat "$x [expr {$v eq "" ? "NaN" : $v}] [expr {$v eq "" ? 1 : "NaN"}]\n"
+    }
+    file mkdir [dict get $opt out]
+    set d [file join [dict get $opt out] explore-$sweep.dat]
+    util::write_atomic $d "# $sweep $fig infeasible\n$dat"
+    # Infeasible points sit on the x axis's line at the spec's limit.
+    set lim [spec::limit $s $fig]
+    set png [plot::draw [dict create name explore-$sweep kind lines data $d log x \
+        title "[dict get $s block]: $fig against $sweep ([file tail $path]; worst over the operating range)" \
+        xlabel "$sweep ($unit)" ylabel "$fig ($funit)" \
+        curves [list [list 1:2 "feasible: best $fig" linespoints] [list "1:(\$3*$lim)" "infeasible: no design" points]] \
+        lines [list [list $lim "$fig limit [expr {[dict get $s row,$fig kind] eq "min" ? ">=" : "<="}] $lim $funit (brief [dict get $s row,$fig brief])"]]] \
+        [dict get $opt out]]
+    puts "wrote $d\nwrote $png"
+}
+
+# cli::Vary s sweep x -- the spec with the swept figure set to x.
+proc cli::Vary {s sweep x} {
+    if {$sweep eq "cl"} {
+        dict set s params cl [lreplace [dict get $s params cl] 0 0 $x]
+    } else {
+        dict set s row,$sweep limit $x
+    }
+    return $s
+}
+
+# cli::BestNoise block s -- {noise where}: the least noise_1mhz limit the
+#   block can be sized for within the spec's current, by bisection in log
+#   between an eighth and eight times the spec's limit ({"" ""} if none).
+proc cli::BestNoise {block s} {
+    set lim [spec::limit $s noise_1mhz]
+    set lo [expr {$lim / 8.0}]; set hi [expr {$lim * 8.0}]
+    set best ""
+    for {set k 0} {$k < 7} {incr k} {
+        set mid [expr {$k == 0 ? $hi : sqrt($lo * $hi)}]
+        dict set s row,noise_1mhz limit $mid
+        if {[catch {block::call $block size $s} z o]} {
+            if {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE"} { return -options $o $z }
+            if {$k == 0} { return {"" ""} }
+            set lo $mid
+        } else {
+            set best $z
+            set hi $mid
+        }
+    }
+    set w [dict get $best worst noise_1mhz]
+    return [list [dict get $w value] "[dict get $w corner] [dict get $w temp]C [dict get $w vdd]V"]
+}
+
+# cli::Verify block s sizes rounds -- simulate the model's design: the
+#   loop-gain, noise and step benches at the condition where each of their
+#   rows is predicted worst (and tt 27C at the spec's supply). Rows that
+#   miss in simulation are handed back to the block's sizing as
+#   corrections ({measured predicted} at the miss) and the design is sized
+#   again, at most rounds times; each round is printed. Returns the sizes;
+#   a row still missing is an error naming it.
+proc cli::Verify {block s sizes rounds} {
+    set want {loopgain noise step}
+    set benches [lmap b $want { expr {$b in [bench::used $s] ? $b : [continue]} }]
+    set rows [lmap r [dict get $s rows] { expr {[dict get $s row,$r bench] in $benches ? $r : [continue]} }]
+    set corr {}
+    for {set round 1} {1} {incr round} {
+        set conds [list [list tt 27 [spec::param $s vdd]]]
+        foreach r $rows {
+            if {![dict exists $sizes worst $r]} { continue }
+            set w [dict get $sizes worst $r]
+            lappend conds [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+        }
+        set conds [lsort -unique $conds]
+        set work [file join [util::build_dir $block verify] round$round]
+        file delete -force $work
+        puts "verify round $round: [join $benches {, }] at [llength $conds] conditions ([join [lmap c $conds { join $c / }] {, }])"
+        set runs [bench::run $s $sizes $work [dict create conditions $conds benches $benches]]
+        set miss {}
+        foreach c [bench::check $s $runs] {
+            set r [dict get $c row]
+            if {$r ni $rows} { continue }
+            set m [dict get $c measured]; set p [dict get $c predicted]
+            puts [format "  %-11s %-16s predicted %10s simulated %10s  %s" $r \
+                "[dict get $c corner] [dict get $c temp]C [dict get $c vdd]V" [util::fmt $p 4] [util::fmt $m 4] [dict get $c pass]]
+            if {[dict get $c pass] eq "FAIL" && ![dict get $c known] && [string is double -strict $m] && [string is double -strict $p]} {
+                # The worst miss of the row sets its correction.
+                if {![dict exists $miss $r] || [spec::margin [spec::row $s $r] $m] < [dict get $miss $r margin]} {
+                    dict set miss $r [dict create margin [spec::margin [spec::row $s $r] $m] mp [list $m $p]]
+                }
+            }
+        }
+        if {![dict size $miss]} {
+            puts "verify: every row of [join $benches {, }] passes in simulation (round $round)\n"
+            return $sizes
+        }
+        if {$round >= $rounds} {
+            util::die "verify: [join [dict keys $miss] {, }] still miss in simulation after $rounds rounds" VERIFY
+        }
+        dict for {r x} $miss { dict set corr $r [dict get $x mp] }
+        puts "  corrections: [join [lmap {r x} $corr { format "%s x%.3g" $r [expr {[lindex $x 0] / double([lindex $x 1])}] }] {, }]"
+        set sizes [block::call $block size $s [dict create corrections $corr]]
+    }
 }
 
 proc cli::schematic {argv} {
@@ -394,7 +562,8 @@ proc cli::signoff {argv} {
 }
 
 proc cli::regress {argv} {
-    set opt [Options $argv [dict create dir [file join [util::root] tests cases regress] form short mc 30]]
+    set opt [Options $argv [dict create dir [file join [util::root] tests cases specs] form full mc 30 \
+        verify 1 out [file join [util::root] reports regress.md]]]
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     set n [Count $opt mc 2]
     set specs {}
@@ -402,39 +571,97 @@ proc cli::regress {argv} {
     lappend specs {*}[lsort [glob -nocomplain -directory [dict get $opt dir] *.spec]]
     set bad 0
     set lines {}
+    set table {}
     foreach p $specs {
         set s [spec::read $p]
         set block [dict get $s block]
         set name [file rootname [file tail $p]]
         set work [util::build_dir regress $name]
         set t0 [clock milliseconds]
+        set expect [SpecExpect $p]
         if {[catch {block::call $block size $s} sizes o]} {
             if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $sizes }
-            lappend lines [list $name $block "not sized: $sizes"]
+            set ok [expr {[lindex $expect 0] eq "infeasible" && [regexp "^infeasible: [lindex $expect 1] " $sizes]}]
+            lappend lines [list $name $block "[expr {$ok ? "refused as expected" : "not sized"}]: $sizes"]
+            lappend table [list $name "-" "refused: $sizes" [expr {$ok ? "as expected" : "UNEXPECTED"}]]
             puts "regress: [join [lindex $lines end] {: }]"
-            incr bad
+            if {!$ok} { incr bad }
             continue
+        }
+        if {[lindex $expect 0] eq "infeasible"} {
+            incr bad
+            lappend lines [list $name $block "sized, but expected to be refused on [lindex $expect 1]"]
+            lappend table [list $name "-" "sized" "UNEXPECTED: expected refused on [lindex $expect 1]"]
+            continue
+        }
+        if {[dict get $opt verify] && [block::has $block predict] && [catch {Verify $block $s $sizes 3} v o]} {
+            if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $v }
+            puts "regress: $name: $v"
+        } elseif {[dict get $opt verify]} {
+            set sizes $v
         }
         device::write_sizes $sizes [file join $work sizes.tcl] $p
         if {[catch {bench::run $s $sizes $work [dict create form [dict get $opt form] n $n]} runs o]} {
             if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $runs }
             lappend lines [list $name $block "bench failed: $runs"]
+            lappend table [list $name "-" "bench failed: $runs" FAIL]
             puts "regress: [join [lindex $lines end] {: }]"
             incr bad
             continue
         }
         set miss {}
-        foreach c [bench::check $s $runs] {
+        set checks [bench::check $s $runs]
+        set npass 0; set nall 0
+        foreach c $checks {
+            if {[dict get $c pass] in {pass FAIL}} { incr nall }
+            if {[dict get $c pass] eq "pass"} { incr npass }
             if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} { lappend miss [dict get $c row]@[dict get $c corner] }
         }
         if {[llength $miss]} { incr bad }
         lappend lines [list $name $block [expr {[llength $miss] ? "misses: [join [lsort -unique $miss] { }]" : "meets every row"}] \
             [format "%.0f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]]
+        lappend table [list $name [Agreement $checks] "$npass of $nall" [expr {[llength $miss] ? "misses [join [lsort -unique $miss] {, }]" : "meets every row"}]]
         puts "regress: [join [lindex $lines end] {: }]"
     }
     puts "\n[format "%-24s %-10s %s" spec block result]"
     foreach l $lines { puts [format "%-24s %-10s %s" {*}[lrange $l 0 2]] }
-    if {$bad} { util::die "$bad of [llength $specs] specs miss a row or could not be sized" SPECFAIL }
+    set md "# Regression over the specification suite\n\nWritten by `adpole regress` (make regress): every spec of [file tail [dict get $opt dir]]/ and each block's own, sized"
+    append md "[expr {[dict get $opt verify] ? " with --verify" : ""}] and benched at every condition of its [dict get $opt form] form. "
+    append md "Model / ngspice: the worst prediction error of the full model over the conditions (GB and noise in %, PM in deg, A0 in dB), and the worst-case figures.\n\n"
+    append md "| spec | model vs ngspice | checks passing | result |\n|---|---|---|---|\n"
+    foreach t $table { append md "| [join $t { | }] |\n" }
+    util::write_atomic [dict get $opt out] $md
+    puts "wrote [dict get $opt out]"
+    if {$bad} { util::die "$bad of [llength $specs] specs miss a row, could not be sized or were not refused as expected" SPECFAIL }
+}
+
+# cli::SpecExpect path -- a suite spec's '# expect:' line ({feasible} or
+#   {infeasible row}); {feasible} when it has none (a block's own spec).
+proc cli::SpecExpect {path} {
+    set f [open $path]; set text [read $f]; close $f
+    if {[regexp -line {^# expect: (.*)$} $text - e]} { return [string trim $e] }
+    return feasible
+}
+
+# cli::Agreement checks -- the worst error of the prediction against the
+#   measurement for gb, pm, a0 and noise_1mhz over the checks, and their
+#   worst simulated figures, as text.
+proc cli::Agreement {checks} {
+    set out {}
+    foreach {row how} {gb pct pm diff a0 diff noise_1mhz pct} {
+        set e ""; set worst ""
+        foreach c $checks {
+            if {[dict get $c row] ne $row} { continue }
+            set p [dict get $c predicted]; set m [dict get $c measured]
+            if {![string is double -strict $p] || ![string is double -strict $m] || $m == 0} { continue }
+            set x [expr {$how eq "pct" ? 100.0 * ($p / $m - 1) : $p - $m}]
+            if {$e eq "" || abs($x) > abs($e)} { set e $x }
+            if {$worst eq "" || ([dict get $c kind] eq "min" ? $m < $worst : $m > $worst)} { set worst $m }
+        }
+        if {$e eq ""} { continue }
+        lappend out "$row [format %+.3g $e][expr {$how eq "pct" ? "%" : ""}] (worst [util::fmt $worst 4])"
+    }
+    return [join $out "; "]
 }
 
 # cli::WorkDir block opt -- the work folder of a bench run, named by a hash

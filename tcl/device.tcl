@@ -118,8 +118,12 @@ proc device::model {d} {
     return $t
 }
 
-# device::write_sizes sizes path ?specpath? -- the sizes as a Tcl data file.
+# device::write_sizes sizes path ?specpath? -- the sizes as a Tcl data file
+#   (written atomically); a MOSFET outside every bin of the kit's model
+#   (bins::check_sizes) is an error and nothing is written.
 proc device::write_sizes {sizes path {specpath ""}} {
+    # Every MOSFET in a bin of the kit's model, or nothing is written.
+    bins::check_sizes $sizes
     set s "# Sizes of block [dict get $sizes block], written by 'adpole size $specpath'.\n"
     append s "# Units: um for w and l, F for c, ohm for r, A for currents.\n"
     append s "block [dict get $sizes block]\n"

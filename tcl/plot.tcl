@@ -77,7 +77,8 @@ proc plot::lut {corner temp vds outdir} {
 # plot::draw spec outdir -- one PNG from a plot spec a block gives (its
 #   plots proc), named outdir/<name>.png; a spec whose data file is missing
 #   is skipped (returns ""). Keys: name kind data title, and by kind:
-#     lines      xlabel ylabel curves {{using title} ...} ?log x|xy?
+#     lines      xlabel ylabel curves {{using title ?style?} ...} ?log x|xy?
+#                (style: lines, points, linespoints)
 #                ?lines {{value title} ...}? (horizontal lines) ?key? ?xrange {lo hi}?
 #     bode       fc pm: gain and phase (columns 2, 3) against f, with the
 #                crossing and the phase margin marked
@@ -115,10 +116,11 @@ unset multiplot"
             set items {}
             set first 1
             foreach c [dict get $spec curves] {
-                lassign $c using ct
+                lassign $c using ct style
+                if {$style eq ""} { set style lines }
                 set src [expr {$first ? "'$data'" : "''"}]
                 set first 0
-                lappend items "$src using $using with lines [expr {$ct eq "" ? "notitle" : "title '$ct'"}]"
+                lappend items "$src using $using with $style [expr {$ct eq "" ? "notitle" : "title '$ct'"}]"
             }
             set dt 2
             foreach l [dict get $opt lines] {

@@ -89,12 +89,14 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         set ag [block::call $name agreement]
         set rows [dict get $ag rows]
         append md "\n## Prediction against simulation\n\n[dict get $ag note]\n\n"
-        append md "| condition |[join [lmap k $rows { string cat " $k pred / meas ([dict get [spec::row $s $k] unit])" }] { |}] |\n|---|[string repeat ---| [llength $rows]]\n"
+        append md "| condition |[join [lmap k $rows { string cat " $k lecture / model / ngspice ([dict get [spec::row $s $k] unit])" }] { |}] |\n|---|[string repeat ---| [llength $rows]]\n"
         foreach r $runs {
             set row "| [dict get $r corner] [dict get $r temp]C [dict get $r vdd]V |"
             foreach k $rows {
                 set c [Find $checks $k [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
-                append row " [util::fmt [dict get $c predicted] 4] / [util::fmt [dict get $c measured] 4] |"
+                set lec -
+                if {[dict exists $r predicted detail lecture $k]} { set lec [util::fmt [dict get $r predicted detail lecture $k] 4] }
+                append row " $lec / [util::fmt [dict get $c predicted] 4] / [util::fmt [dict get $c measured] 4] |"
             }
             append md $row\n
         }
@@ -213,6 +215,40 @@ proc report::Header {conds suffix tail} {
     foreach c $conds { lappend cols $c$suffix }
     lappend cols {*}$tail
     return "| [join $cols { | }] |\n|[string repeat ---| [llength $cols]]\n"
+}
+
+# report::worst s pred worst -- the table 'adpole size' prints for a design
+#   sized over the operating range: row, unit, brief figure, limit, the
+#   prediction at the design corner, the worst prediction over the row's
+#   conditions and where, its margin and verdict (FAIL, or FAIL (known gap)
+#   for a miss listed in KNOWN_GAPS.md). worst: row -> {value corner temp
+#   vdd pass known}. Returns {text fails}: fails, the rows that miss and
+#   are not known gaps.
+proc report::worst {s pred worst} {
+    set lines {}
+    set hdr [format "%-11s %-8s %7s %8s %10s %10s  %-16s %8s  %s" row unit brief limit design worst "worst at" margin verdict]
+    lappend lines $hdr [string repeat - [string length $hdr]]
+    set fails {}
+    foreach name [dict get $s rows] {
+        set row [spec::row $s $name]
+        set kind [expr {[dict get $row kind] eq "min" ? ">=" : "<="}]
+        set p [expr {[dict exists $pred $name] ? [dict get $pred $name] : ""}]
+        if {![dict exists $worst $name]} {
+            lappend lines [format "%-11s %-8s %7s %8s %10s %10s  %-16s %8s  %s" $name [dict get $row unit] \
+                [dict get $row brief] $kind[dict get $row limit] [util::fmt $p 4] - - - "not predicted"]
+            continue
+        }
+        set w [dict get $worst $name]
+        set v [dict get $w value]
+        set verdict pass
+        if {![dict get $w pass]} {
+            if {[dict get $w known]} { set verdict "FAIL (known gap)" } else { set verdict FAIL; lappend fails $name }
+        }
+        lappend lines [format "%-11s %-8s %7s %8s %10s %10s  %-16s %8s  %s" $name [dict get $row unit] \
+            [dict get $row brief] $kind[dict get $row limit] [util::fmt $p 4] [util::fmt $v 4] \
+            "[dict get $w corner] [dict get $w temp]C [dict get $w vdd]V" [util::fmt [spec::margin $row $v] 3] $verdict]
+    }
+    return [list [join $lines \n] $fails]
 }
 
 # report::prediction s pred -- the table 'adpole size' prints: row, unit,

@@ -25,7 +25,9 @@ namespace eval spec {
 # spec::read path -- parse a spec file; returns a dict:
 #   block, params {name {value unit desc}}, choices {name value},
 #   operating, short, rows (ordered list of names), row,<name> dicts, gaps
-#   (the known-gaps file, KNOWN_GAPS.md at the top).
+#   (the known-gaps file, KNOWN_GAPS.md at the top, for a block's own spec
+#   blocks/<block>/<block>.spec only: the gaps are those of the committed
+#   design, and a user's spec for the same block has none).
 proc spec::read {path} {
     if {![file readable $path]} { util::die "$path: cannot read spec file" BADSPEC }
     set f [open $path r]
@@ -95,6 +97,8 @@ proc spec::read {path} {
             if {![dict exists $s $kw $k]} { util::die "$path: '$kw' needs $k" BADSPEC }
         }
     }
+    set own [file join [util::root] blocks [dict get $s block] [dict get $s block].spec]
+    if {[file normalize $path] ne [file normalize $own]} { dict set s gaps "" }
     block::check_spec $s
     return $s
 }

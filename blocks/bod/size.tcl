@@ -45,8 +45,10 @@ proc bod::trips {vref rtop rbot rin rh} {
     return [list [expr {(1 - $r) * $vref / $k}] [expr {(1 - $r) * $vref / ($k - $r)}]]
 }
 
-# bod::size s -- sizes dict {block devices bias choices} for spec s.
-proc bod::size {s} {
+# bod::size s ?opts? -- sizes dict {block devices bias choices} for spec s
+#   (opts, the corrections of adpole size --verify, are not used: the
+#   monitor's equations take no corrections).
+proc bod::size {s {opts {}}} {
     spec::require $s {trip_fall hyst_min hyst_max idd noise trip_sigma}
     set corner [spec::choice $s corner]
     set temp [spec::choice $s temp]
@@ -146,9 +148,10 @@ interp alias {} bod::Op {} device::op
 # bod::R sizes name -- a resistor's value (ohm) as sized.
 proc bod::R {sizes name} { return [dict get $sizes devices $name r] }
 
-# bod::predict s sizes ?corner? ?temp? -- dict row -> predicted value (in
-#   the rows' units).
-proc bod::predict {s sizes {corner ""} {temp ""}} {
+# bod::predict s sizes ?corner? ?temp? ?vdd? -- dict row -> predicted value
+#   (in the rows' units). The monitor's equations do not depend on the
+#   supply (the trip is set by vref and the divider), so vdd is not used.
+proc bod::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     set kB [tech::kB]
     if {$corner eq ""} { set corner [dict get $sizes choices corner] }
     if {$temp eq ""} { set temp [dict get $sizes choices temp] }

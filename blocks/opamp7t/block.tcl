@@ -41,11 +41,12 @@ proc opamp7t::terms {} {
     return {
         params {vdd cl beta vcm step settle_tol}
         choices {
-            gmid_pair number gmid_load numbers gmid_src number
+            gmid_pair numbers gmid_load numbers gmid_src numbers
             l_pair numbers l_load numbers l_drv numbers l_src numbers
             ibias number p2_over_gb number p3_over_gb number rz {none cancel lhp}
             margin_noise number margin_gb number margin_pm number margin_a0 number
             margin_other number area_overhead number corner {tt ss ff sf fs} temp number
+            rounds number
         }
     }
 }
@@ -105,20 +106,25 @@ proc opamp7t::elements {b s sizes {n 30}} {
             set lo 0.35; set hi [expr {$lo + [spec::param $s step]}]
             # Inverting gain -1 about vcm: v(out) = 2 vcm - v(vin).
             set vinlo [expr {2 * $vcm - $lo}]; set vinhi [expr {2 * $vcm - $hi}]
+            # Each level is held h: 1 us, or five times the settling limit
+            # for a slower amplifier, so both edges settle inside the run.
+            set h 1e-6
+            if {[dict exists $s row,settle]} { set h [expr {max($h, 5e-9 * [spec::limit $s settle])}] }
+            set ns [expr {$h * 1e9}]
             lappend e [Amp x1 [dict replace $amp inp ref]] $cl \
                 [list vsource.sym "name=vref value=\"dc \{vcm\}\"" {p ref m 0}] \
-                [list vsource.sym "name=vin value=\"pulse($vinlo $vinhi 100n 1n 1n 1u 2u)\"" {p vin m 0}] \
+                [list vsource.sym "name=vin value=\"pulse($vinlo $vinhi 100n 1n 1n [Ns $ns] [Ns [expr {2 * $ns}]])\"" {p vin m 0}] \
                 [list res.sym "name=rin value=10k m=1" {P vin M inn}] \
                 [list res.sym "name=rf value=10k m=1" {P inn M out}]
             dict set f VOLO $lo
             dict set f VOHI $hi
             dict set f TOL [spec::param $s settle_tol]
-            dict set f TSTEP 0.5n
-            dict set f TSTOP 2.1u
+            dict set f TSTEP [Ns [expr {$ns / 2000}]]
+            dict set f TSTOP [Ns [expr {100 + 2 * $ns}]]
             dict set f TEDGE1 100n
-            dict set f TMIDM 1.09u
-            dict set f TEDGE2 1.101u
-            dict set f TENDM 2.09u
+            dict set f TMIDM [Ns [expr {100 + $ns - 10}]]
+            dict set f TEDGE2 [Ns [expr {101 + $ns}]]
+            dict set f TENDM [Ns [expr {100 + 2 * $ns - 10}]]
         }
         mc {
             set e [list [list vsource.sym "name=vvdd value=\"dc \{vdd\}\"" {p vdd m 0}] \
@@ -172,6 +178,12 @@ proc opamp7t::elements {b s sizes {n 30}} {
         default { util::die "opamp7t has no bench '$b'" NOBENCH }
     }
     return [list $e $f]
+}
+
+# opamp7t::Ns ns -- a time in ns as SPICE text: 1.09u for 1090, 0.5n for 0.5.
+proc opamp7t::Ns {ns} {
+    if {$ns >= 1000} { return [format %gu [expr {$ns / 1000.0}]] }
+    return [format %gn $ns]
 }
 
 # opamp7t::prelude s elements -- text before the control script: .nodeset hints for each op amp
@@ -368,7 +380,7 @@ proc opamp7t::plots {s run} {
 # opamp7t::agreement -- the rows whose prediction the datasheet sets beside
 #   ngspice at each condition, and the acceptance it states.
 proc opamp7t::agreement {} {
-    return {rows {a0 gb pm} note {Acceptance at tt: GB within 20 %, phase margin within 8 deg, A0 within 4 dB.}}
+    return {rows {a0 gb pm noise_1mhz slew} note {The lecture's equations (two poles, GB = gm1/Cc), the full small-signal model (every device's gm, gds, gmb and capacitances, solved over frequency) and ngspice. The full model's acceptance: GB within 5 %, phase margin within 2 deg, A0 within 1.5 dB, noise at 1 MHz within 5 %, slew (the bench's 20-80 % figure) within 10 %.}}
 }
 
 # opamp7t::note s -- the datasheet's note.

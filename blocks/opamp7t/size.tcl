@@ -93,7 +93,7 @@ proc opamp7t::pm {gb p2 {p3 Inf} {z Inf} {p4 Inf}} {
 #   Returns {wc pm}: wc in rad/s (below gb when p2, p3 are near), pm in deg.
 proc opamp7t::crossing {gb p2 {p3 Inf} {z Inf} {p4 Inf} {a0 1e5}} {
     set lo [expr {$gb / 1e3}]; set hi [expr {$gb * 10}]
-    for {set i 0} {$i < 24} {incr i} {
+    for {set i 0} {$i < 16} {incr i} {
         set w [expr {sqrt($lo * $hi)}]
         if {[Mag $w $gb $p2 $p3 $z $p4 $a0] > 1} { set lo $w } else { set hi $w }
     }
@@ -188,39 +188,277 @@ proc opamp7t::slew {itail cc i6 cl} {
 # ---------------------------------------------------------------- sizing
 
 # opamp7t::Targets spec -- the design targets (SI) with the margins applied.
-proc opamp7t::Targets {s} {
-    set mo [spec::choice $s margin_other]
+proc opamp7t::Targets {s {bare 0}} {
+    # The spec's margins start the search; bare: the limits with the small
+    # margin the corner rounds build on (they measure the rest).
+    if {$bare} {
+        lassign {0.98 0.98 1.02 0.5 0.5} mo mn mg mp ma
+    } else {
+        set mo [spec::choice $s margin_other]; set mn [spec::choice $s margin_noise]
+        set mg [spec::choice $s margin_gb]; set mp [spec::choice $s margin_pm]
+        set ma [spec::choice $s margin_a0]
+    }
     set t [dict create]
-    dict set t s_noise [expr {pow([spec::choice $s margin_noise] * [spec::limit $s noise_1mhz] * 1e-9, 2)}]
+    dict set t s_noise [expr {pow($mn * [spec::limit $s noise_1mhz] * 1e-9, 2)}]
     dict set t noise_int [expr {$mo * [spec::limit $s noise_int] * 1e-6}]
     dict set t offset [expr {$mo * [spec::limit $s offset] * 1e-3}]
-    dict set t gb [expr {2 * acos(-1) * [spec::choice $s margin_gb] * [spec::limit $s gb] * 1e6}]
-    dict set t pm [expr {[spec::limit $s pm] + [spec::choice $s margin_pm]}]
-    dict set t a0 [expr {[spec::limit $s a0] + [spec::choice $s margin_a0]}]
+    dict set t gb [expr {2 * acos(-1) * $mg * [spec::limit $s gb] * 1e6}]
+    dict set t pm [expr {[spec::limit $s pm] + $mp}]
+    dict set t a0 [expr {[spec::limit $s a0] + $ma}]
+    dict set t at_a0 ""
     dict set t slew [expr {[spec::limit $s slew] * 1e6 / $mo}]
     dict set t idd [expr {$mo * [spec::limit $s idd] * 1e-6}]
     dict set t p2_over_gb [spec::choice $s p2_over_gb 0]
     dict set t p3_over_gb [spec::choice $s p3_over_gb 2]
+    # The voltage rows a designer adds (swing, input range), where present.
+    # They are checked at the design corner until a round finds where
+    # each is worst (at_<row>: {corner temp vdd}): their gap between
+    # conditions is the supply's and the thresholds', which no size moves.
+    foreach r {swing_lo swing_hi icmr_lo icmr_hi} {
+        dict set t $r [expr {[dict exists $s row,$r] ? [spec::limit $s $r] : ([dict get {swing_lo 1 swing_hi 0 icmr_lo 1 icmr_hi 0} $r] ? 1e9 : -1e9)}]
+        dict set t at_$r [list [spec::choice $s corner] [spec::choice $s temp] [spec::param $s vdd]]
+    }
     return $t
 }
 
-# opamp7t::size spec -- choose the sizes for a spec (dict from spec::read).
-#   Returns a sizes dict (see device::write_sizes). An infeasible spec raises one line
-#   naming the binding constraint.
-proc opamp7t::size {s} {
-    variable pi
+# opamp7t::size spec -- choose the sizes for a spec (dict from spec::read)
+#   over its whole operating range. The search (Search) sizes at the design
+#   corner to targets; every row is then predicted at every condition it is
+#   judged at (Evaluate), and the targets of the rows that miss somewhere are
+#   tightened by the miss, up to a few rounds. Returns a sizes dict (see
+#   device::write_sizes) whose choices hold the worst case of each row
+#   (worst: row -> {value corner temp vdd pass known}). An infeasible spec
+#   raises one line naming the binding row, its condition and the best
+#   figure reached. opts: corrections, row -> {measured predicted} from a
+#   simulation (adpole size --verify): the model's figure for that row is
+#   corrected by their ratio (their difference for dB and degrees) at
+#   every condition before it is judged.
+proc opamp7t::size {s {opts {}}} {
     spec::require $s {a0 gb pm noise_1mhz noise_int offset cmrr psrr_vdd psrr_vss slew idd area}
     set vdd [spec::param $s vdd]
     set cl [spec::param $s cl]
-    set vcm [spec::param $s vcm]
     if {$cl <= 0} { util::die "[dict get $s path]: load capacitance cl must be positive, got $cl" BADSPEC }
     if {$vdd <= 0} { util::die "[dict get $s path]: vdd must be positive, got $vdd" BADSPEC }
+    set conds [Conditions $s]
+    set t0 [Targets $s]
+    set t $t0
+    set corr [expr {[dict exists $opts corrections] ? [dict get $opts corrections] : {}}]
+    set best {}
+    set rounds [spec::choice $s rounds 6]
+    for {set round 1} {$round <= $rounds} {incr round} {
+        if {[catch {Search $s $t} sizes o]} {
+            if {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE" || $round == 1} { return -options $o $sizes }
+            # The row the search gave up on (its targets were tightened by
+            # the earlier rounds' worst cases), with the best any round had.
+            regexp {^infeasible: (\S+) at} $sizes - row
+            Infeasible $s $best $sizes [expr {[info exists row] && [dict exists $best $row] ? $row : ""}]
+        }
+        set worst [Evaluate $s $sizes $conds $corr]
+        set miss [Misses $s $worst]
+        dict for {row w} $worst {
+            if {$row eq "_range"} { dict set best _range $w; continue }
+            if {![dict exists $best $row] || [Better $s $row [dict get $w value] [dict get $best $row value]]} {
+                dict set best $row $w
+            }
+        }
+        if {![llength $miss]} {
+            dict set sizes choices rounds $round
+            dict set sizes worst $worst
+            return $sizes
+        }
+        # The design corner's estimates in the search's own terms.
+        set p [predict $s $sizes [spec::choice $s corner] [spec::choice $s temp] $vdd]
+        set est [dict merge $p [dict get $p detail lecture]]
+        set t [Tighten $s [Targets $s 1] $t $worst $miss $est]
+    }
+    Infeasible $s $best "still missing after $rounds rounds"
+}
+
+# opamp7t::Conditions s -- {corner temp vdd} of the spec's operating range
+#   (the conditions the rows are judged at; the design is sized for all).
+proc opamp7t::Conditions {s} {
+    return [bench::conditions $s full]
+}
+
+# opamp7t::Evaluate s sizes conds -- the worst predicted value of every row
+#   over the conditions it is judged at: row -> {value corner temp vdd pass
+#   known} (known: the miss is listed in KNOWN_GAPS.md).
+proc opamp7t::Evaluate {s sizes conds {corr {}}} {
+    set gaps [spec::gaps $s]
+    set worst {}
+    foreach c $conds {
+        lassign $c corner temp vdd
+        set run [dict create corner $corner temp $temp vdd $vdd]
+        # A device that cannot carry its current inside the tables' VGS at
+        # a condition (M5 pressed into triode, a load at its limit) makes
+        # the design fail there: every row misses at that condition.
+        if {[catch {predict $s $sizes $corner $temp $vdd} p o]} {
+            if {[lindex [dict get $o -errorcode] 1] ne "RANGE"} { return -options $o $p }
+            dict set worst _range [dict merge $run [dict create value $p pass 0 known 0]]
+            continue
+        }
+        set p [Correct $p $corr]
+        foreach row [dict get $s rows] {
+            if {![dict exists $p $row] || ![spec::judged $s $row $run]} { continue }
+            set v [dict get $p $row]
+            if {[dict exists $worst $row] && ![Better $s $row [dict get $worst $row value] $v]} { continue }
+            set r [spec::row $s $row]
+            set known 0
+            foreach g $gaps {
+                if {[dict get $g row] eq $row && [spec::gap_matches $g $run]} { set known 1 }
+            }
+            dict set worst $row [dict merge $run [dict create value $v pass [spec::pass $r $v] known $known]]
+        }
+    }
+    return $worst
+}
+
+# opamp7t::Correct pred corr -- the prediction with each corrected row
+#   moved by simulation's word: corr row -> {measured predicted}; rows in
+#   dB and degrees by the difference, the others by the ratio.
+proc opamp7t::Correct {pred corr} {
+    dict for {row mp} $corr {
+        if {![dict exists $pred $row]} { continue }
+        lassign $mp m p
+        set v [dict get $pred $row]
+        if {$row in {a0 pm cmrr psrr_vdd psrr_vss}} {
+            dict set pred $row [expr {$v + $m - $p}]
+        } elseif {$p != 0} {
+            dict set pred $row [expr {$v * $m / $p}]
+        }
+    }
+    return $pred
+}
+
+# opamp7t::StepTime v sr w frac -- the time (s) a step of v (V) takes until
+#   its error is frac of v: slewing at sr (V/s) while the error exceeds
+#   sr/w, then exponential at the closed loop's w (rad/s).
+proc opamp7t::StepTime {v sr w frac} {
+    set vlin [expr {$sr / $w}]
+    set e [expr {$frac * $v}]
+    if {$e >= $vlin} { return [expr {($v - $e) / $sr}] }
+    set t1 [expr {max(0.0, $v - $vlin) / $sr}]
+    return [expr {$t1 + log(min($v, $vlin) / $e) / $w}]
+}
+
+# opamp7t::Better s row a b -- 1 if a is a better (closer to passing) value
+#   of the row than b.
+proc opamp7t::Better {s row a b} {
+    if {[dict get $s row,$row kind] eq "min"} { return [expr {$a > $b}] }
+    return [expr {$a < $b}]
+}
+
+# opamp7t::Misses s worst -- the rows whose worst case fails and is not a
+#   known gap.
+proc opamp7t::Misses {s worst} {
+    set out {}
+    dict for {row w} $worst {
+        if {![dict get $w pass] && ![dict get $w known]} { lappend out $row }
+    }
+    return $out
+}
+
+# opamp7t::Tighten s t0 t worst miss est -- the targets with each missing
+#   row's target moved so that the next design's worst case lands on the
+#   limit: the search meets its targets in its own terms (the lecture's
+#   equations at the design corner), so a row's target becomes the first
+#   target moved by the design's gap between that estimate (est, at the
+#   design corner) and its worst case over the conditions (a ratio for
+#   figures that scale with current, a difference for dB, degrees and
+#   volts), never looser than before. A row with no knob in the search is
+#   left for Infeasible to name.
+proc opamp7t::Tighten {s t0 t worst miss est} {
+    foreach row $miss {
+        set v [dict get $worst $row value]
+        set lim [spec::limit $s $row]
+        set e [expr {[dict exists $est $row] ? [dict get $est $row] : $v}]
+        set r [expr {$v != 0 ? $e / double($v) : 1.0}]
+        switch -- $row {
+            noise_1mhz { Tight t min s_noise [expr {[dict get $t0 s_noise] * $r * $r * 0.98}] }
+            noise_int - offset { Tight t min $row [expr {[dict get $t0 $row] * $r * 0.98}] }
+            gb - slew  { Tight t max $row [expr {[dict get $t0 $row] * $r * 1.02}] }
+            idd        { Tight t min idd [expr {[dict get $t0 idd] * $r * 0.98}] }
+            pm         { Tight t max pm [expr {[dict get $t0 pm] + $e - $v + 0.5}] }
+            a0         {
+                # Checked where it was worst; again there, by the miss.
+                set at [list [dict get $worst a0 corner] [dict get $worst a0 temp] [dict get $worst a0 vdd]]
+                if {$at eq [dict get $t at_a0]} {
+                    dict set t a0 [expr {[dict get $t a0] + $lim - $v + 0.5}]
+                } else {
+                    dict set t at_a0 $at
+                    dict set t a0 [dict get $t0 a0]
+                }
+            }
+            cmrr - psrr_vdd - psrr_vss { Tight t max a0 [expr {[dict get $t a0] + $lim - $v + 0.5}] }
+            swing_lo - icmr_lo - swing_hi - icmr_hi {
+                # Check the row where it was worst; again there, by the miss.
+                set at [list [dict get $worst $row corner] [dict get $worst $row temp] [dict get $worst $row vdd]]
+                set sg [expr {$row in {swing_lo icmr_lo} ? -1 : 1}]
+                if {$at eq [dict get $t at_$row]} {
+                    dict set t $row [expr {[dict get $t $row] + $sg * (abs($lim - $v) + 0.005)}]
+                } else {
+                    dict set t at_$row $at
+                    dict set t $row [expr {[dict get $t0 $row] + $sg * 0.005}]
+                }
+            }
+            _range     {
+                # Give M5 room: a lower VDS(sat) target at the design corner.
+                Tight t min swing_lo [expr {min([dict get $t swing_lo], [spec::param $s vcm]) - 0.05}]
+            }
+            settle     {
+                Tight t max gb [expr {[dict get $t gb] * $v / $lim * 1.02}]
+                Tight t max slew [expr {[dict get $t slew] * $v / $lim * 1.02}]
+            }
+            default { dict lappend t noknob $row }
+        }
+    }
+    if {[dict exists $t noknob]} {
+        Infeasible $s $worst "no sizing choice moves [join [lsort -unique [dict get $t noknob]] {, }]" [lindex [dict get $t noknob] 0]
+    }
+    return $t
+}
+
+# opamp7t::Tight var how key x -- set key of the dict in var to x if that
+#   is tighter (how: min or max) than its value.
+proc opamp7t::Tight {var how key x} {
+    upvar 1 $var t
+    set old [dict get $t $key]
+    dict set t $key [expr {$how eq "min" ? min($old, $x) : max($old, $x)}]
+}
+
+# opamp7t::Infeasible s best why ?row? -- die naming the binding row (the
+#   given one, or the first failing row of best), its worst condition and
+#   the best figure any round reached.
+proc opamp7t::Infeasible {s best why {row ""}} {
+    if {$row eq ""} {
+        foreach r [dict get $s rows] {
+            if {[dict exists $best $r] && ![dict get $best $r pass] && ![dict get $best $r known]} { set row $r; break }
+        }
+    }
+    if {$row eq "" && [dict exists $best _range]} {
+        set w [dict get $best _range]
+        util::die "infeasible: bias at [dict get $w corner] [dict get $w temp]C [dict get $w vdd]V: [dict get $w value] ($why)" INFEASIBLE
+    }
+    if {$row eq "" || ![dict exists $best $row]} {
+        util::die [expr {[string match infeasible:* $why] ? $why : "infeasible: $why"}] INFEASIBLE
+    }
+    set w [dict get $best $row]
+    set r [spec::row $s $row]
+    util::die "infeasible: $row at [dict get $w corner] [dict get $w temp]C [dict get $w vdd]V: best [util::fmt [dict get $w value] 4] [dict get $r unit] against [expr {[dict get $r kind] eq "min" ? ">=" : "<="}] [dict get $r limit] within idd <= [spec::limit $s idd] uA ($why)" INFEASIBLE
+}
+
+# opamp7t::Search s t -- the sizes that meet the targets t (see Targets) at
+#   the design corner: the lecture's equations on the tables. Raises
+#   INFEASIBLE naming the binding constraint.
+proc opamp7t::Search {s t} {
+    variable pi
+    set vcm [spec::param $s vcm]
     set corner [spec::choice $s corner]
     set temp [spec::choice $s temp]
     set T [expr {$temp + 273.15}]
-    set g1 [spec::choice $s gmid_pair]
+    set g1list [spec::choice $s gmid_pair]
     set g3list [spec::choice $s gmid_load]
-    set t [Targets $s]
+    set sm [tech::get rules swing_margin_v]
     set avt_p [mismatch::avt pfet_01v8]
     set avt_n [mismatch::avt nfet_01v8]
 
@@ -228,7 +466,8 @@ proc opamp7t::size {s} {
     # the thermal floor, then the gate areas from flicker noise and offset.
     set stage1 {}
     set why1 ""
-    foreach g3 $g3list {
+    foreach g1 $g1list {
+     foreach g3 $g3list {
       set ratio [expr {double($g3) / $g1}]
       foreach l1 [spec::choice $s l_pair] {
         foreach l3 [spec::choice $s l_load] {
@@ -238,6 +477,16 @@ proc opamp7t::size {s} {
             set vds1 [expr {$vcm + [dict get $p1 vgs] - $vgs3}]
             set p1 [device::at pfet_01v8 $corner $temp $l1 $g1 $vds1]
             set n3 [device::at nfet_01v8 $corner $temp $l3 $g3 $vgs3]
+            # The input range's bottom: VGS3 + VDS(sat)1 - VSG1, where it
+            # is checked (at_icmr_lo).
+            lassign [dict get $t at_icmr_lo] xc xt
+            set p1c [device::at pfet_01v8 $xc $xt $l1 $g1 $vds1]
+            set n3c [device::at nfet_01v8 $xc $xt $l3 $g3 $vgs3]
+            set iclo [expr {[dict get $n3c vgs] + [dict get $p1c vdsat] + $sm - [dict get $p1c vgs]}]
+            if {$iclo > [dict get $t icmr_lo]} {
+                set why1 "the input range's bottom [util::fmt $iclo 3] V lies above [util::fmt [dict get $t icmr_lo] 3] V"
+                continue
+            }
             set gam1 [dict get $p1 gamma]; set gam3 [dict get $n3 gamma]
             # Leave a tenth of the density for flicker noise at 1 MHz.
             set gm1 [gm1_for_noise $T $gam1 $gam3 $ratio [expr {0.9 * [dict get $t s_noise]}]]
@@ -259,9 +508,10 @@ proc opamp7t::size {s} {
             set gm1 [expr {$gm1 * $k}]; set i1 [expr {$i1 * $k}]
             set w1 [expr {$w1 * $k}]; set w3 [expr {$w3 * $k}]
             set a1 [expr {$a1 * $k}]; set a3 [expr {$a3 * $k}]
-            lappend stage1 [list [expr {$a1 + $a3}] $l1 $l3 $gm1 $i1 $w1 $w3 $g3]
+            lappend stage1 [list [expr {$a1 + $a3}] $l1 $l3 $gm1 $i1 $w1 $w3 $g3 $g1]
         }
       }
+     }
     }
     if {![llength $stage1]} {
         util::die "infeasible: no pair and load length meets the noise and offset targets ($why1)" INFEASIBLE
@@ -275,23 +525,41 @@ proc opamp7t::size {s} {
     # meets GB; keep the first that also meets A0 and the current budget.
     set why2 {}
     foreach c1 $stage1 {
-        lassign $c1 - l1 l3 gm1 i1 w1 w3 g3
-        foreach l6 [spec::choice $s l_src] {
-            foreach l5 [spec::choice $s l_drv $l3] {
-                set r [Stage2 $s $t $l1 $l3 $l5 $l6 $gm1 $i1 $w1 $w3 $g3]
+        lassign $c1 - l1 l3 gm1 i1 w1 w3 g3 g1
+        # A miss that does not depend on the inner lengths ends their loop
+        # (scope: stage1 for the mirror pole, l5 for M5's own limits).
+        foreach l5 [spec::choice $s l_drv $l3] {
+            foreach l6 [spec::choice $s l_src] {
+              foreach g6 [spec::choice $s gmid_src] {
+                set r [Stage2 $s $t $l1 $l3 $l5 $l6 $gm1 $i1 $w1 $w3 $g3 $g1 $g6]
                 if {[dict get $r ok]} {
                     set sizes [Round $s [dict get $r design]]
                     return $sizes
                 }
-                lappend why2 [dict get $r why]
+                lappend why2 [list [dict get $r row] [dict get $r why]]
+                if {[dict exists $r scope]} { break }
+              }
+              if {[dict exists $r scope]} { break }
             }
+            if {[dict exists $r scope] && [dict get $r scope] eq "stage1"} { break }
         }
     }
-    # Name the constraint that bound the most candidates.
+    # Name the constraint met last in the order the checks run (the one the
+    # candidates that got furthest hit), the most frequent among those.
+    set ranks {swing_lo swing_hi icmr_hi noise_1mhz pm gb a0}
     set count {}
-    foreach w $why2 { regsub -all {[0-9.]+} $w # k; dict incr count $k; dict set first $k $w }
-    set best [lindex [lsort -stride 2 -index 1 -integer -decreasing $count] 0]
-    util::die "infeasible: [dict get $first $best]" INFEASIBLE
+    foreach w $why2 {
+        lassign $w row text
+        regsub -all {[0-9.]+} $text # k
+        set key [list [lsearch $ranks $row] $row $k]
+        dict incr count $key
+        dict set first $key $text
+    }
+    set keys {}
+    dict for {k n} $count { lappend keys [list [lindex $k 0] $n $k] }
+    set keys [lsort -index 0 -integer -decreasing [lsort -index 1 -integer -decreasing $keys]]
+    set row [lindex $keys 0 2 1]
+    util::die "infeasible: $row at the design corner $corner ${temp}C [spec::param $s vdd]V: [dict get $first [lindex $keys 0 2]]" INFEASIBLE
 }
 
 proc opamp7t::ByCost {a b} {
@@ -301,18 +569,18 @@ proc opamp7t::ByCost {a b} {
 }
 
 # opamp7t::Context s -- the spec's conditions and choices the sizing steps
-#   share: vdd cl vcm corner temp g1 g6 ibias rzmode cdr.
+#   share: vdd cl vcm corner temp ibias rzmode cdr (the gm/ID of the pair
+#   and the sources are searched: see Search).
 proc opamp7t::Context {s} {
     return [dict create vdd [spec::param $s vdd] cl [spec::param $s cl] \
         vcm [spec::param $s vcm] corner [spec::choice $s corner] \
-        temp [spec::choice $s temp] g1 [spec::choice $s gmid_pair] \
-        g6 [spec::choice $s gmid_src] ibias [spec::choice $s ibias] \
+        temp [spec::choice $s temp] ibias [spec::choice $s ibias] \
         rzmode [spec::choice $s rz] cdr [tech::get rules cdrain_f_um]]
 }
 
 # opamp7t::Stage2 ... -- the second stage and Cc for one choice of lengths.
 #   Returns {ok 0 why ...} or {ok 1 design {...}}.
-proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3} {
+proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     variable pi
     set ctx [Context $s]
     dict with ctx {}
@@ -323,17 +591,41 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3} {
     # M5 at the load's VGS (its gate is M4's drain, so M3 and M4 see the
     # same VDS): no systematic offset. At its own length l5 its current
     # density, hence gm/ID, follows.
-    if {[catch {lut::at_vgs nfet_01v8 $corner $temp $l5 $vgs3 [device::clamp $vcm] 0} n5]} {
-        return [dict create ok 0 why "M5 at L $l5 um cannot sit at VGS [util::fmt $vgs3 3] V: $n5"]
+    if {[catch {AtVgs nfet_01v8 $corner $temp $l5 $vgs3 [device::clamp $vcm]} n5]} {
+        return [dict create ok 0 scope l5 row swing_lo why "M5 at L $l5 um cannot sit at VGS [util::fmt $vgs3 3] V: $n5"]
     }
     set g5 [dict get $n5 gm_id]
     set sm [tech::get rules swing_margin_v]
-    if {[dict exists $s row,swing_lo] &&
-        [dict get $n5 vdsat] + $sm > [spec::limit $s swing_lo]} {
-        return [dict create ok 0 why "output swing: M5 at the load's VGS [util::fmt $vgs3 3] V has VDS(sat) [util::fmt [dict get $n5 vdsat] 3] V, above the swing_lo limit [spec::limit $s swing_lo] V less [util::fmt $sm 2] V"]
+    # The output's bottom, M5's VDS(sat), where it is checked (at_swing_lo).
+    lassign [dict get $t at_swing_lo] xc xt
+    set n5c $n5
+    if {"$xc $xt" ne "$corner $temp"} {
+        set n3c [device::at nfet_01v8 $xc $xt $l3 $g3 $vgs3]
+        if {[catch {AtVgs nfet_01v8 $xc $xt $l5 [dict get $n3c vgs] [device::clamp $vcm]} n5c]} {
+            return [dict create ok 0 scope l5 row swing_lo why "M5 at L $l5 um cannot sit at the load's VGS at $xc ${xt}C: $n5c"]
+        }
+    }
+    if {[dict get $n5c vdsat] + $sm > [dict get $t swing_lo]} {
+        return [dict create ok 0 scope l5 row swing_lo why "output swing: M5 at the load's VGS has VDS(sat) [util::fmt [dict get $n5c vdsat] 3] V at $xc ${xt}C, above the swing_lo target [util::fmt [dict get $t swing_lo] 3] V less [util::fmt $sm 2] V"]
     }
     set p6 [device::at pfet_01v8 $corner $temp $l6 $g6 [expr {$vdd - $vcm}]]
+    # The pair at its own VSD in unity feedback: vcm + VSG1 - VGS3.
     set p1 [device::at pfet_01v8 $corner $temp $l1 $g1 0.7]
+    set p1 [device::at pfet_01v8 $corner $temp $l1 $g1 [expr {$vcm + [dict get $p1 vgs] - $vgs3}]]
+    # The output's top and the input range's top: M6 and the tail M8 share
+    # the sources' length and gm/ID.
+    foreach {row lbl} {swing_hi "the output's top" icmr_hi "the input range's top"} {
+        lassign [dict get $t at_$row] xc xt xv
+        set p6c [device::at pfet_01v8 $xc $xt $l6 $g6 [expr {$xv - $vcm}]]
+        set x [expr {$xv - [dict get $p6c vdsat] - $sm}]
+        if {$row eq "icmr_hi"} {
+            set p1c [device::at pfet_01v8 $xc $xt $l1 $g1 [dict get $p1 vds]]
+            set x [expr {$x - [dict get $p1c vgs]}]
+        }
+        if {$x < [dict get $t $row]} {
+            return [dict create ok 0 row $row why "the sources' VSD(sat) [util::fmt [dict get $p6c vdsat] 3] V (gm/ID $g6, L $l6 um) leaves $lbl at [util::fmt $x 3] V at $xc ${xt}C ${xv}V, under [util::fmt [dict get $t $row] 3] V"]
+        }
+    }
     set gm3 [expr {$g3 * $i1}]
     set cgg3 [expr {[dict get $n3 cgg_w] * $w3}]
     set p3 [expr {$gm3 / (2 * $cgg3 + $cdr * ($w1 + $w3))}]
@@ -345,7 +637,7 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3} {
     set itail [expr {$ibias * ceil($itail / $ibias - 1e-6)}]
     set imax [expr {$ibias * floor(([dict get $t idd] - $itail - $ibias) / $ibias + 1e-6)}]
     if {$imax <= 0} {
-        return [dict create ok 0 why "the input pair alone (2 x [util::fmt [expr {$i1 * 1e6}] 3] uA for the noise target) exceeds the supply-current budget"]
+        return [dict create ok 0 row noise_1mhz why "the input pair alone (2 x [util::fmt [expr {$i1 * 1e6}] 3] uA for the noise target) exceeds the supply-current budget"]
     }
     set gbt [dict get $t gb]
     set p2need [expr {$gbt / tan((90.0 - [dict get $t pm]) * $pi / 180)}]
@@ -353,15 +645,15 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3} {
     # With p2 out of the way the mirror pole alone may leave too little; and
     # a mirror pole near GB makes PM hang on its doublet: keep it above.
     if {$p3 < [dict get $t p3_over_gb] * $gbt} {
-        return [dict create ok 0 why "the mirror pole at [util::fmt [expr {$p3 / 2 / $pi / 1e6}] 3] MHz (load W [util::fmt $w3 3] um, L $l3 um) is below [dict get $t p3_over_gb] x GB"]
+        return [dict create ok 0 scope stage1 row pm why "the mirror pole at [util::fmt [expr {$p3 / 2 / $pi / 1e6}] 3] MHz (load W [util::fmt $w3 3] um, L $l3 um) is below [dict get $t p3_over_gb] x GB"]
     }
     if {[pm $gbt Inf $p3] < [dict get $t pm]} {
-        return [dict create ok 0 why "the mirror pole at [util::fmt [expr {$p3 / 2 / $pi / 1e6}] 3] MHz (load W [util::fmt $w3 3] um, L $l3 um) leaves less than [dict get $t pm] deg at GB [util::fmt [expr {$gbt / 2 / $pi / 1e6}] 3] MHz"]
+        return [dict create ok 0 scope stage1 row pm why "the mirror pole at [util::fmt [expr {$p3 / 2 / $pi / 1e6}] 3] MHz (load W [util::fmt $w3 3] um, L $l3 um) leaves less than [dict get $t pm] deg at GB [util::fmt [expr {$gbt / 2 / $pi / 1e6}] 3] MHz"]
     }
     # The least second-stage current that fits, by bisection (more current
     # only raises p2): between the slew minimum and the budget.
     if {$i5 > $imax || ![Stage2Fits $t $gm1 $imax $g5 $n5 $p6 $w1 $w3 $cl $cdr $p3 $rzmode $gbt]} {
-        return [dict create ok 0 why $gbwhy]
+        return [dict create ok 0 row gb why $gbwhy]
     }
     if {![Stage2Fits $t $gm1 $i5 $g5 $n5 $p6 $w1 $w3 $cl $cdr $p3 $rzmode $gbt]} {
         set lo $i5; set hi $imax
@@ -373,15 +665,61 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3} {
     }
     lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cl $cdr] gm5 w5 w6 c1 c2
     set cc [CcForPm $t $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode]
+    if {$cc eq ""} { return [dict create ok 0 row pm why "no Cc up to 50 pF gives [util::fmt [dict get $t pm] 3] deg"] }
     set go5 [expr {$gm5 / [dict get $n5 gm_gds]}]
     set go6 [expr {$g6 * $i5 / [dict get $p6 gm_gds]}]
     set a0 [expr {20 * log10([a0 $gm1 $go2 $go4 $gm5 $go5 $go6])}]
+    set where "$corner ${temp}C"
+    if {[dict get $t at_a0] ne ""} {
+        # Where a round found A0 worst: the devices at their current
+        # densities there (M5 nearer triode, the gds up at 125 C).
+        lassign [dict get $t at_a0] xc xt xv
+        set where "$xc ${xt}C ${xv}V"
+        if {[catch {A0At $xc $xt $xv $vcm $l1 $w1 $l3 $w3 $l5 $w5 $l6 $w6 $i1 $i5} a0]} {
+            return [dict create ok 0 row a0 why "A0 cannot be had at $where: $a0"]
+        }
+    }
     if {$a0 < [dict get $t a0]} {
-        return [dict create ok 0 why "A0 [util::fmt $a0 3] dB below [dict get $t a0] dB at the longest lengths"]
+        return [dict create ok 0 row a0 why "A0 [util::fmt $a0 3] dB at $where below [util::fmt [dict get $t a0] 3] dB"]
     }
     set rz [rz_for $rzmode $gm5 $cc $cl]
-    return [dict create ok 1 design [dict create l1 $l1 l3 $l3 l5 $l5 l6 $l6 i1 $i1 g3 $g3 g5 $g5 \
+    return [dict create ok 1 design [dict create l1 $l1 l3 $l3 l5 $l5 l6 $l6 i1 $i1 g1 $g1 g3 $g3 g5 $g5 g6 $g6 \
         i5 $i5 w1 $w1 w3 $w3 w5 $w5 cc $cc rz $rz cc_min_pm [CcForPm $t $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode [spec::limit $s pm]]]]
+}
+
+# opamp7t::AtVgs dev corner temp l vgs vds -- lut::at_vgs, memoized (the
+#   search asks for the same M5 point for every source length).
+proc opamp7t::AtVgs {dev corner temp l vgs vds} {
+    variable atvgs
+    set k [list $dev $corner $temp $l $vgs $vds]
+    if {![info exists atvgs($k)]} {
+        if {[catch {lut::at_vgs $dev $corner $temp $l $vgs $vds 0} r o]} {
+            set atvgs($k) [list error $r $o]
+        } else {
+            set atvgs($k) [list ok $r]
+        }
+    }
+    lassign $atvgs($k) how r o
+    if {$how eq "error"} { return -options $o $r }
+    return $r
+}
+
+# opamp7t::A0At corner temp vdd vcm l1 w1 l3 w3 l5 w5 l6 w6 i1 i5 -- the
+#   lecture's A0 (dB) of a candidate at another condition: each device at
+#   its current density there, the pair and load at their VDS in unity
+#   feedback, M5 at vcm, M6 at vdd - vcm.
+proc opamp7t::A0At {corner temp vdd vcm l1 w1 l3 w3 l5 w5 l6 w6 i1 i5} {
+    set n3 [lut::inverse nfet_01v8 $corner $temp $l3 [expr {$i1 / $w3}] 0.7 0]
+    set n3 [lut::inverse nfet_01v8 $corner $temp $l3 [expr {$i1 / $w3}] [device::clamp [dict get $n3 vgs]] 0]
+    set p1 [lut::inverse pfet_01v8 $corner $temp $l1 [expr {$i1 / $w1}] 0.7 0]
+    set p1 [lut::inverse pfet_01v8 $corner $temp $l1 [expr {$i1 / $w1}] \
+        [device::clamp [expr {$vcm + [dict get $p1 vgs] - [dict get $n3 vgs]}]] 0]
+    set n5 [lut::inverse nfet_01v8 $corner $temp $l5 [expr {$i5 / $w5}] [device::clamp $vcm] 0]
+    set p6 [lut::inverse pfet_01v8 $corner $temp $l6 [expr {$i5 / $w6}] [device::clamp [expr {$vdd - $vcm}]] 0]
+    set gm1 [expr {[dict get $p1 gm_id] * $i1}]; set gm3 [expr {[dict get $n3 gm_id] * $i1}]
+    set gm5 [expr {[dict get $n5 gm_id] * $i5}]; set gm6 [expr {[dict get $p6 gm_id] * $i5}]
+    return [expr {20 * log10([a0 $gm1 [expr {$gm1 / [dict get $p1 gm_gds]}] [expr {$gm3 / [dict get $n3 gm_gds]}] \
+        $gm5 [expr {$gm5 / [dict get $n5 gm_gds]}] [expr {$gm6 / [dict get $p6 gm_gds]}]])}]
 }
 
 # opamp7t::Stage2Nodes i5 g5 n5 p6 w1 w3 cl cdr -- {gm5 w5 w6 c1 c2}: the
@@ -414,7 +752,7 @@ proc opamp7t::CcForPm {t gm1 gm5 c1 c2 cl p3 rzmode {pmt ""}} {
     }
     set lo 1e-15; set hi 50e-12
     if {![CcOk $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $hi $pmt $ratio]} { return "" }
-    for {set i 0} {$i < 24} {incr i} {
+    for {set i 0} {$i < 16} {incr i} {
         set mid [expr {sqrt($lo * $hi)}]
         if {[CcOk $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $mid $pmt $ratio]} { set hi $mid } else { set lo $mid }
     }
@@ -480,46 +818,227 @@ proc opamp7t::Round {s d} {
     dict set devices Cc [list type cap_mim_m3_1 w $side l $side mult $mult \
         c [expr {$mult * $ca * ($side + $dw) * ($side + $dw)}]]
     if {$rz > 0} {
-        lassign [device::res_size $rz Rz] w l
-        dict set devices Rz [list type res_xhigh_po w $w l $l mult 1 r $rz]
+        # Below what one xhigh_po strip can be (a fast second stage's
+        # 1/gm5), strips of m times the value in parallel.
+        set mult 1
+        while {[catch {device::res_size [expr {$rz * $mult}] Rz} wl]} {
+            if {[incr mult] > 20} { util::die "infeasible: Rz [util::fmt $rz 3] ohm needs more than 20 xhigh_po strips in parallel" INFEASIBLE }
+        }
+        lassign $wl w l
+        dict set devices Rz [list type res_xhigh_po w $w l $l mult $mult r $rz]
     }
     return [dict create block opamp7t devices $devices \
         bias [dict create ibias $ibias itail [expr {$nf8 * $ibias}] i5 $i5r] \
         choices [dict create rz [spec::choice $s rz] corner $corner temp $temp \
-            cc_min_pm $cc_min_pm gmid_load $g3 gmid_drv $g5]]
+            cc_min_pm $cc_min_pm gmid_pair $g1 gmid_load $g3 gmid_src $g6 gmid_drv $g5]]
 }
 
 
 # ---------------------------------------------------------------- predict
 
 
-# opamp7t::predict spec sizes ?corner? ?temp? -- every spec row's predicted
-#   value, in the row's unit, from the sizes through the tables. Returns a
-#   dict row -> value, plus internals under 'detail'.
-proc opamp7t::predict {s sizes {corner ""} {temp ""}} {
+# opamp7t::Src sizes name vsg vsd corner temp -- the current (A) of a PMOS
+#   source of the bias mirror at its gate voltage vsg and its VSD. Under the
+#   tables' VDS range (the tail at a low supply leaves saturation) the
+#   current at the lowest VDS is scaled by the triode factor
+#   1 - (1 - VSD/VDSsat)^2, so a starved tail shows in every row.
+proc opamp7t::Src {sizes name vsg vsd corner temp} {
+    set d [dict get $sizes devices $name]
+    set r [lut::at_vgs pfet_01v8 $corner $temp [dict get $d l] $vsg [device::clamp $vsd] 0]
+    set i [expr {[dict get $r id_w] * [dict get $d w]}]
+    set vmin [lindex [tech::get lut vds] 0]
+    if {$vsd < $vmin} {
+        set vds [dict get $r vdsat]
+        set x [expr {max(0.0, min(1.0, $vsd / $vds))}]
+        set i [expr {$i * min(1.0, (1 - pow(1 - $x, 2)) / (1 - pow(1 - min(1.0, $vmin / $vds), 2)))}]
+    }
+    return $i
+}
+
+# opamp7t::Bias s sizes corner temp vdd -- the DC operating point at one
+#   condition, in unity feedback with both inputs at vcm: the bias diode M7
+#   at ibias, the tail M8 and the second-stage source M6 mirrored at their
+#   own VSD (the tail's VSD is VDD - vcm - VSG1, so the tail current falls
+#   with the supply), the pair at half the tail current, the load at its VGS,
+#   M5 at the second stage's current with the output at vcm. Returns a dict
+#   of device operating points (see device::op) and itail, i5, vtail, vsg.
+proc opamp7t::Bias {s sizes corner temp vdd} {
+    set vcm [spec::param $s vcm]
+    set ibias [dict get $sizes bias ibias]
+    set M7 [device::op $sizes M7 $ibias $corner $temp 0.9]
+    set M7 [device::op $sizes M7 $ibias $corner $temp [dict get $M7 vgs]]
+    set M7 [device::op $sizes M7 $ibias $corner $temp [dict get $M7 vgs]]
+    set vsg [dict get $M7 vgs]
+    set i5 [Src $sizes M6 $vsg [expr {$vdd - $vcm}] $corner $temp]
+    set itail [Src $sizes M8 $vsg [expr {$vdd - $vcm - 1.0}] $corner $temp]
+    set vgs3 0.7; set vsd1 0.7
+    for {set k 0} {$k < 6} {incr k} {
+        set i1 [expr {$itail / 2.0}]
+        set M3 [device::op $sizes M3 $i1 $corner $temp $vgs3]
+        set vgs3 [dict get $M3 vgs]
+        set M1 [device::op $sizes M1 $i1 $corner $temp $vsd1]
+        set vtail [expr {$vcm + [dict get $M1 vgs]}]
+        set vsd1 [expr {$vtail - $vgs3}]
+        set new [Src $sizes M8 $vsg [expr {$vdd - $vtail}] $corner $temp]
+        set itail [expr {0.5 * ($itail + $new)}]
+    }
+    set i1 [expr {$itail / 2.0}]
+    set M8 [device::op $sizes M8 $itail $corner $temp [expr {$vdd - $vtail}]]
+    # Under the tables' VDS the tail's output conductance is the triode
+    # slope of Src's factor: 2 Isat (1 - VSD/VDSsat)/VDSsat.
+    set vsd8 [expr {$vdd - $vtail}]
+    if {$vsd8 < [lindex [tech::get lut vds] 0]} {
+        set vds [dict get $M8 vdsat]
+        set x [expr {max(0.0, min(1.0, $vsd8 / $vds))}]
+        set isat [expr {$itail / max(1e-3, 1 - pow(1 - $x, 2))}]
+        dict set M8 go [expr {max([dict get $M8 go], 2 * $isat * (1 - $x) / $vds)}]
+    }
+    return [dict create M1 $M1 M3 $M3 M7 $M7 M8 $M8 \
+        M5 [device::op $sizes M5 $i5 $corner $temp $vcm] \
+        M6 [device::op $sizes M6 $i5 $corner $temp [expr {$vdd - $vcm}]] \
+        itail $itail i1 $i1 i5 $i5 vtail $vtail vsg $vsg vsd8 $vsd8]
+}
+
+# ---------------------------------------------------------------- full model
+
+# opamp7t::Circuit sizes b cl -- the small-signal circuit of the sized
+#   amplifier at the operating point b (see Bias), wired as the loop-gain
+#   bench is (a Tian probe between out and inn: vprobe from inn to out,
+#   iprobe into inn), with vin on inp and the supplies as sources, every ac
+#   value 0 (ssm::solve overrides them): each device's gm, gds, gmb, Cgs,
+#   Cgd, Cgb (Cgg less the two), Cdb and Csb from the tables (per width,
+#   times its width), Cc, Rz and CL. Returns the ssm element list.
+proc opamp7t::Circuit {sizes b cl} {
+    set conn {M1 {n1 inn tail tail} M2 {n2 inp tail tail} M3 {n1 n1 vss vss}
+              M4 {n2 n1 vss vss} M5 {out n2 vss vss} M6 {out bias vdd vdd}
+              M7 {bias bias vdd vdd} M8 {tail bias vdd vdd}}
+    set e {}
+    dict for {m nodes} $conn {
+        lassign $nodes d g so bu
+        set op [dict get $b [expr {$m eq "M2" ? "M1" : $m eq "M4" ? "M3" : $m}]]
+        set w [dict get $op w]
+        # The terminals' gm (series resistance degenerates short devices).
+        lappend e [list vccs gm$m $d $so $g $so [expr {[dict get $op gm] * [dict get $op gmt_gm]}]] \
+                  [list g gds$m $d $so [dict get $op go]]
+        if {$bu ne $so} {
+            lappend e [list vccs gmb$m $d $so $bu $so [expr {[dict get $op gmb_gm] * [dict get $op gm]}]]
+        }
+        # The transcapacitance Cm (the drain charge follows the gate): a
+        # drain current j w Cm vgs, from s to d. Built of capacitors from a
+        # node a that copies vgs (a 1 S load held by a unit VCCS), less
+        # their own terminals' share (the negative capacitors to ground).
+        set cm [expr {[dict get $op cm_w] * $w}]
+        if {$cm > 0} {
+            lappend e [list vccs va$m 0 a$m $g $so 1.0] [list g ga$m a$m 0 1.0] \
+                [list c cmd$m a$m $d $cm] [list c cmdx$m $d 0 [expr {-$cm}]]
+            if {$so ni {vdd vss}} {
+                lappend e [list c cms$m a$m $so [expr {-$cm}]] [list c cmsx$m $so 0 $cm]
+            }
+        }
+        # Cgb is what Cgg (the AC gate capacitance) holds beyond Cgs and Cgd.
+        dict set op cgb_w [expr {max(0.0, [dict get $op cgg_w] - [dict get $op cgs_w] - [dict get $op cgd_w])}]
+        # The tables' junctions are one finger's; nf fingers share the inner
+        # diffusions (the schematic's ad, as: int((nf+1)/2) and int((nf+2)/2)
+        # of nf finger widths).
+        set nf [dict get $sizes devices $m nf]
+        dict set op cdb_w [expr {[dict get $op cdb_w] * int(($nf + 1) / 2) / double($nf)}]
+        dict set op csb_w [expr {[dict get $op csb_w] * int(($nf + 2) / 2) / double($nf)}]
+        foreach {col a z} {cgs_w g so cgd_w g d cgb_w g bu cdb_w d bu csb_w so bu} {
+            set x [expr {[dict get $op $col] * $w}]
+            if {[set $a] ne [set $z] && $x > 0} { lappend e [list c c$col$m [set $a] [set $z] $x] }
+        }
+    }
+    set cc [dict get $sizes devices Cc c]
+    if {[dict exists $sizes devices Rz]} {
+        lappend e [list r rz n2 nz [dict get $sizes devices Rz r]] [list c cc nz out $cc]
+    } else {
+        lappend e [list c cc n2 out $cc]
+    }
+    lappend e [list c cl out 0 $cl] \
+        [list v vin inp 0 0 0] [list v vprobe inn out 0 0] [list i iprobe 0 inn 0] \
+        [list v vvdd vdd 0 0 0] [list v vvss vss 0 0 0] [list i iib bias 0 0]
+    return $e
+}
+
+# opamp7t::Full s sizes b T -- the full model's figures at one condition:
+#   dict a0 (dB), gb_hz, pm (deg), noise_1mhz (V/rtHz), noise_int (Vrms,
+#   10 Hz to 100 kHz), cmrr, psrr_vdd, psrr_vss (dB at 1 kHz), as the
+#   benches measure them (loop gain by the Tian probe; noise of the
+#   follower, input-referred; rejection of the follower). fgb: the
+#   lecture's GB (Hz), to bracket the crossing (0: search 1 kHz to 10 GHz).
+proc opamp7t::Full {s sizes b T {fgb 0}} {
+    set ckt [ssm::compile [Circuit $sizes $b [spec::param $s cl]]]
+    set lg [list ssm::loop_gain $ckt vprobe iprobe]
+    set a0 [ssm::db [{*}$lg 1.0]]
+    set u ""
+    if {$fgb > 0} { catch {ssm::unity_of $lg [expr {$fgb / 8}] [expr {$fgb * 8}]} u }
+    if {![dict exists $u f_hz]} { set u [ssm::unity_of $lg 1e3 1e10] }
+    set out [dict create a0 $a0 gb_hz [dict get $u f_hz] pm [expr {180 + [dict get $u phase_deg]}]]
+    # Rejection at 1 kHz, the benches' way: 1/|v(out)| per unit source.
+    set cm [ssm::solve $ckt 1e3 {vin 1 vprobe 1}]
+    dict set out cmrr [expr {-[ssm::db [dict get $cm out]]}]
+    dict set out psrr_vdd [expr {-[ssm::db [dict get [ssm::solve $ckt 1e3 {vvdd 1}] out]]}]
+    dict set out psrr_vss [expr {-[ssm::db [dict get [ssm::solve $ckt 1e3 {vvss 1}] out]]}]
+    # Noise of the follower: every device's drain current noise (thermal
+    # 4kT gamma gm, flicker gm^2 kf_area/(W L f^ef)) and Rz's 4kT/R, to the
+    # output, over the gain from vin.
+    set kT [expr {[tech::kB] * $T}]
+    set src {}
+    foreach {m d so} {M1 n1 tail M2 n2 tail M3 n1 vss M4 n2 vss M5 out vss M6 out vdd M7 bias vdd M8 tail vdd} {
+        set op [dict get $b [expr {$m eq "M2" ? "M1" : $m eq "M4" ? "M3" : $m}]]
+        set gm [dict get $op gm]
+        lappend src [list $d $so [expr {4 * $kT * [dict get $op gamma] * $gm}] \
+            [expr {$gm * $gm * [dict get $op kf_area] / [dict get $op a]}] [dict get $op ef]]
+    }
+    if {[dict exists $sizes devices Rz]} {
+        lappend src [list n2 nz [expr {4 * $kT / [dict get $sizes devices Rz r]}] 0 1]
+    }
+    set inoise [list apply {{ckt src f} {
+        set fact [ssm::factor $ckt $f]
+        set g [ssm::mag [dict get [ssm::solve_rhs $fact {vin 1}] out]]
+        set sum 0.0
+        foreach x $src {
+            lassign $x np nn th fl ef
+            set h [ssm::mag [dict get [ssm::solve_rhs $fact [list $np -1 $nn 1]] out]]
+            set sum [expr {$sum + $h * $h * ($th + $fl / pow($f, $ef))}]
+        }
+        return [expr {$sum / ($g * $g)}]
+    }} $ckt $src]
+    dict set out noise_1mhz [expr {sqrt([{*}$inoise 1e6])}]
+    # 10 Hz to 100 kHz: trapezoids in log f, 3 points a decade.
+    set p 0.0
+    set f0 10.0; set s0 [{*}$inoise $f0]
+    for {set k 1} {$k <= 12} {incr k} {
+        set f1 [expr {10.0 * pow(10, $k / 3.0)}]
+        set s1 [{*}$inoise $f1]
+        set p [expr {$p + 0.5 * ($s0 * $f0 + $s1 * $f1) * log($f1 / $f0)}]
+        set f0 $f1; set s0 $s1
+    }
+    dict set out noise_int [expr {sqrt($p)}]
+    return $out
+}
+
+# opamp7t::predict spec sizes ?corner? ?temp? ?vdd? -- every spec row's
+#   predicted value, in the row's unit, from the sizes through the tables at
+#   one condition (default: the design corner and temperature, the spec's
+#   vdd). Returns a dict row -> value, plus internals under 'detail'.
+proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     variable pi
     if {$corner eq ""} { set corner [dict get $sizes choices corner] }
     if {$temp eq ""} { set temp [dict get $sizes choices temp] }
+    if {$vdd eq ""} { set vdd [spec::param $s vdd] }
     set T [expr {$temp + 273.15}]
-    set vdd [spec::param $s vdd]
     set cl [spec::param $s cl]
     set vcm [spec::param $s vcm]
     set beta [spec::param $s beta]
     set cdr [tech::get rules cdrain_f_um]
     set sm [tech::get rules swing_margin_v]
     set ibias [dict get $sizes bias ibias]
-    set itail [dict get $sizes bias itail]
-    set i5 [dict get $sizes bias i5]
-    set i1 [expr {$itail / 2.0}]
-    set M3 [device::op $sizes M3 $i1 $corner $temp 0.7]
-    set M1 [device::op $sizes M1 $i1 $corner $temp [expr {$vcm + 1.0 - [dict get $M3 vgs]}]]
-    set M1 [device::op $sizes M1 $i1 $corner $temp [expr {$vcm + [dict get $M1 vgs] - [dict get $M3 vgs]}]]
-    set M3 [device::op $sizes M3 $i1 $corner $temp [dict get $M3 vgs]]
-    set M5 [device::op $sizes M5 $i5 $corner $temp $vcm]
-    set M6 [device::op $sizes M6 $i5 $corner $temp [expr {$vdd - $vcm}]]
-    set M8 [device::op $sizes M8 $itail $corner $temp [expr {$vdd - $vcm - [dict get $M1 vgs]}]]
-    set M7 [device::op $sizes M7 $ibias $corner $temp 0.9]
-    set M7 [device::op $sizes M7 $ibias $corner $temp [dict get $M7 vgs]]
+    set b [Bias $s $sizes $corner $temp $vdd]
+    foreach n {M1 M3 M5 M6 M7 M8} { set $n [dict get $b $n] }
+    set itail [dict get $b itail]
+    set i5 [dict get $b i5]
+    set i1 [dict get $b i1]
     set gm1 [dict get $M1 gm]; set gm3 [dict get $M3 gm]; set gm5 [dict get $M5 gm]
     set go2 [dict get $M1 go]; set go4 [dict get $M3 go]
     set go5 [dict get $M5 go]; set go6 [dict get $M6 go]; set go8 [dict get $M8 go]
@@ -569,22 +1088,25 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""}} {
     set ares 0
     if {$rz > 0} {
         set dr [dict get $sizes devices Rz]
-        set ares [expr {([dict get $dr w] + 2) * ([dict get $dr l] + 4)}]
+        set ares [expr {[dict get $dr mult] * ([dict get $dr w] + 2) * ([dict get $dr l] + 4)}]
     }
     set area [expr {[spec::choice $s area_overhead 4] * ($ag + $amim + $ares) * 1e-6}]
-    set swlo [expr {[dict get $M5 vdsat] + $sm}]
-    set swhi [expr {$vdd - [dict get $M6 vdsat] - $sm}]
-    set iclo [expr {[dict get $M3 vgs] + [dict get $M1 vdsat] + $sm - [dict get $M1 vgs]}]
-    set ichi [expr {$vdd - [dict get $M8 vdsat] - $sm - [dict get $M1 vgs]}]
+    # The swing and the input range where the device leaves saturation
+    # (the search keeps swing_margin_v inside them; the prediction does not).
+    set swlo [dict get $M5 vdsat]
+    set swhi [expr {$vdd - [dict get $M6 vdsat]}]
+    set iclo [expr {[dict get $M3 vgs] + [dict get $M1 vdsat] - [dict get $M1 vgs]}]
+    set ichi [expr {$vdd - [dict get $M8 vdsat] - [dict get $M1 vgs]}]
     set step [spec::param $s step]
     set tol [spec::param $s settle_tol]
     # Settling in the step bench's feedback (beta_step): slew until the
     # error is within SR/w, then exponential at w = beta_step GB.
     set bstep [expr {[dict exists $s params beta_step] ? [spec::param $s beta_step] : $beta}]
     set wst [expr {$bstep * [gb $gm1 $cc]}]
-    set vlin [expr {$sr / $wst}]
-    set tsl [expr {max(0.0, $step - $vlin) / $sr}]
-    set tset [expr {$tsl + log(min($step, $vlin) / ($tol * $step)) / $wst}]
+    set tset [StepTime $step $sr $wst $tol]
+    # The bench's slew is 60 % of the step over the 20 %-80 % time, which
+    # at these GBs is mostly the linear tail.
+    set srb [expr {0.6 * $step / ([StepTime $step $sr $wst 0.2] - [StepTime $step $sr $wst 0.8])}]
     set out [dict create \
         a0 [expr {20 * log10($a0v)}] \
         gb [expr {$wgb / 2 / $pi / 1e6}] \
@@ -595,17 +1117,32 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""}} {
         cmrr [expr {20 * log10($cmrr)}] \
         psrr_vdd [expr {20 * log10($psp)}] \
         psrr_vss [expr {20 * log10($psn)}] \
-        slew [expr {$sr / 1e6}] \
+        slew [expr {$srb / 1e6}] \
         idd [expr {$idd * 1e6}] \
         area $area \
         swing_lo $swlo swing_hi $swhi icmr_lo $iclo icmr_hi $ichi \
         settle [expr {$tset * 1e9}]]
+    # The full model replaces the lecture's figures where it has its own;
+    # the lecture's stay in detail (the datasheet prints both).
+    set lecture {}
+    set full [Full $s $sizes $b $T [expr {$wgb_lecture / 2 / $pi}]]
+    foreach {row key k} {a0 a0 1 gb gb_hz 1e-6 pm pm 1 noise_1mhz noise_1mhz 1e9
+                         noise_int noise_int 1e6 cmrr cmrr 1 psrr_vdd psrr_vdd 1 psrr_vss psrr_vss 1} {
+        dict set lecture $row [dict get $out $row]
+        dict set out $row [expr {[dict get $full $key] * $k}]
+    }
+    dict set lecture slew [expr {$sr / 1e6}]
+    dict set lecture settle [dict get $out settle]
+    # The step at the full model's crossing (beta_step of it).
+    set wst [expr {$bstep * 2 * $pi * [dict get $full gb_hz]}]
+    dict set out settle [expr {[StepTime $step $sr $wst $tol] * 1e9}]
+    dict set out slew [expr {0.6 * $step / ([StepTime $step $sr $wst 0.2] - [StepTime $step $sr $wst 0.8]) / 1e6}]
     set warn {}
     foreach n {M1 M3 M5 M6 M7 M8} {
         set w [dict get [set $n] warning]
         if {$w ne ""} { lappend warn "$n: $w" }
     }
-    dict set out detail [dict create gm1 $gm1 gm3 $gm3 gm5 $gm5 go2 $go2 go4 $go4 \
+    dict set out detail [dict create lecture $lecture gm1 $gm1 gm3 $gm3 gm5 $gm5 go2 $go2 go4 $go4 \
         go5 $go5 go6 $go6 go8 $go8 c1 $c1 c2 $c2 cc $cc rz $rz \
         p1_hz [expr {$wp1 / 2 / $pi}] p2_hz [expr {$wp2 / 2 / $pi}] \
         p2_lecture_hz [expr {[p2 $gm5 $cl] / 2 / $pi}] gb_lecture_hz [expr {$wgb_lecture / 2 / $pi}] \

@@ -1,0 +1,91 @@
+# suite.test -- the sizing engine on a suite of specifications
+# (tests/cases/specs/, one README line each): every spec is sized with the
+# model over its whole operating range; a feasible one must predict every
+# row passing at every condition, an infeasible one must name the row its
+# '# expect:' line gives. The feasible designs' loop gain is simulated at
+# tt 27 C 1.8 V and set beside the full model's prediction: GB within 5 %,
+# PM within 2 deg, A0 within 1.5 dB (make regress runs every bench at
+# every condition).
+source [file join [file dirname [info script]] helpers.tcl]
+
+lut::characterize
+block::load opamp7t
+set suite [file join $::top tests cases specs]
+
+# expect path -- the spec's '# expect:' line: {feasible} or {infeasible row}.
+proc expect {path} {
+    set f [open $path]; set text [read $f]; close $f
+    if {![regexp -line {^# expect: (.*)$} $text - e]} { error "$path: no '# expect:' line" }
+    return [string trim $e]
+}
+
+# Size every spec once; keep {sizes} or {error message}.
+set sized {}
+foreach path [lsort [glob -directory $suite *.spec]] {
+    set name [file rootname [file tail $path]]
+    set s [spec::read $path]
+    if {[catch {block::call opamp7t size $s} z o]} {
+        dict set sized $name [list error $z [dict get $o -errorcode]]
+    } else {
+        dict set sized $name [list ok $z]
+    }
+}
+
+test suite-size {the suite has at least ten specs, some infeasible on purpose} -body {
+    set n 0; set bad 0
+    dict for {name r} $sized {
+        incr n
+        if {[lindex [expect [file join $suite $name.spec]] 0] eq "infeasible"} { incr bad }
+    }
+    expr {$n >= 10 && $bad >= 2}
+} -result 1
+
+dict for {name r} $sized {
+    set want [expect [file join $suite $name.spec]]
+    if {[lindex $want 0] eq "feasible"} {
+        test suite-$name-feasible "$name: sized, every row predicted passing at every condition" -body {
+            lassign $r how z
+            if {$how ne "ok"} { return "not sized: $z" }
+            set bad {}
+            dict for {row w} [dict get $z worst] {
+                if {![dict get $w pass]} { lappend bad "$row [util::fmt [dict get $w value] 4] at [dict get $w corner] [dict get $w temp] [dict get $w vdd]" }
+            }
+            set bad
+        } -result {}
+    } else {
+        test suite-$name-infeasible "$name: refused, naming [lindex $want 1] as the binding row" -body {
+            lassign $r how msg code
+            list $how [lindex $code 1] [regexp -inline {^infeasible: \S+} $msg]
+        } -result [list error INFEASIBLE [list "infeasible: [lindex $want 1]"]]
+    }
+}
+
+test suite-bins {every sized device lies in a bin of the kit's model} -body {
+    set bad {}
+    dict for {name r} $sized {
+        lassign $r how z
+        if {$how eq "ok" && [catch {bins::check_sizes $z} m]} { lappend bad "$name: $m" }
+    }
+    set bad
+} -result {}
+
+# The loop-gain bench of every feasible design at tt 27 C 1.8 V.
+set cond {tt 27 1.8}
+dict for {name r} $sized {
+    lassign $r how z
+    if {$how ne "ok"} { continue }
+    set s [spec::read [file join $suite $name.spec]]
+    test suite-$name-loopgain "$name: the full model predicts ngspice's loop gain at tt 27C 1.8V (GB 5 %, PM 2 deg, A0 1.5 dB)" -body {
+        set run [lindex [bench::run $s $z [testdir suite-$name] [dict create conditions [list $cond] benches loopgain]] 0]
+        set m [dict get $run results loopgain]
+        set p [dict get $run predicted]
+        set out {}
+        set gbm [expr {[dict get $m gb_hz] * 1e-6}]
+        if {abs([dict get $p gb] / $gbm - 1) > 0.05} { lappend out "GB [util::fmt [dict get $p gb] 4] / [util::fmt $gbm 4] MHz" }
+        if {abs([dict get $p pm] - [dict get $m pm_deg]) > 2} { lappend out "PM [util::fmt [dict get $p pm] 4] / [util::fmt [dict get $m pm_deg] 4] deg" }
+        if {abs([dict get $p a0] - [dict get $m a0_db]) > 1.5} { lappend out "A0 [util::fmt [dict get $p a0] 4] / [util::fmt [dict get $m a0_db] 4] dB" }
+        set out
+    } -result {}
+}
+
+cleanupTests

@@ -19,7 +19,8 @@ drc lvs pex signoff`. Also `make mc` (long Monte Carlo), `make bench` (speed
 benchmarks: each block's benches per condition on the schematic and the
 extraction, the tables, sizing, the short and full forms, layout, and each
 test file's time from the last `make test`), `make regress` (every spec of
-`tests/cases/regress/` and each block's own, sized and benched) and
+`tests/cases/specs/` and each block's own, sized with `--verify` and benched
+at every condition; `reports/regress.md`) and
 `make clean`. `make test` prints each test file's time and the total with
 the core count before its last line. Both commands install what a fresh Debian 13 `chip` machine
 lacks (Debian packages: `gnuplot-nox`) and stop with one line naming a
