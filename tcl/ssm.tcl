@@ -9,6 +9,8 @@
 #   {vccs name np nn cp cn gm}  SPICE G-element: a current gm (v(cp) - v(cn))
 #                               flows from np through the element to nn (out
 #                               of node np, into node nn)
+#   {tcap name np nn cp cn C}   transcapacitance: as vccs with gm = j w C (a
+#                               MOSFET's non-reciprocal Cdg - Cgd)
 #   {v name np nn dc ac}        independent voltage source, v(np) - v(nn) =
 #                               ac (dc is ignored); its branch current is an
 #                               unknown, SPICE's i(V): from np through the
@@ -51,7 +53,7 @@ namespace eval ssm {
 #   index (name -> unknown), G and C (flat n*n row-major lists), src (name ->
 #   {kind rows ac ?np nn?}), elements). Errors (util::die, code SSM) name the element.
 proc ssm::compile {elements} {
-    set arity {r 5 g 5 c 5 vccs 7 v 6 i 5}
+    set arity {r 5 g 5 c 5 vccs 7 tcap 7 v 6 i 5}
     set index {}
     set names {}
     set seen {}
@@ -59,14 +61,14 @@ proc ssm::compile {elements} {
     foreach e $elements {
         lassign $e kind name
         if {![dict exists $arity $kind]} {
-            util::die "ssm: element '$e': unknown kind '$kind' (r g c vccs v i)" SSM
+            util::die "ssm: element '$e': unknown kind '$kind' (r g c vccs tcap v i)" SSM
         }
         if {[llength $e] != [dict get $arity $kind]} {
             util::die "ssm: element '$e': $kind needs [expr {[dict get $arity $kind] - 2}] fields after the name" SSM
         }
         if {[dict exists $seen $name]} { util::die "ssm: element name '$name' used twice" SSM }
         dict set seen $name $kind
-        set nodes [lrange $e 2 [expr {$kind eq "vccs" ? 5 : 3}]]
+        set nodes [lrange $e 2 [expr {$kind in {vccs tcap} ? 5 : 3}]]
         foreach nd $nodes {
             if {$nd ne "0" && ![dict exists $index $nd]} {
                 dict set index $nd [llength $names]
@@ -90,7 +92,7 @@ proc ssm::compile {elements} {
     foreach e $elements {
         lassign $e kind name
         set ix {}
-        foreach nd [lrange $e 2 [expr {$kind eq "vccs" ? 5 : 3}]] {
+        foreach nd [lrange $e 2 [expr {$kind in {vccs tcap} ? 5 : 3}]] {
             lappend ix [expr {$nd eq "0" ? -1 : [dict get $index $nd]}]
         }
         set val [lindex $e end]
@@ -106,12 +108,13 @@ proc ssm::compile {elements} {
             }
             g { Stamp2 G {*}$ix $val }
             c { Stamp2 C {*}$ix $val }
-            vccs {
+            vccs - tcap {
                 lassign $ix np nn cp cn
+                set M [expr {$kind eq "vccs" ? "G" : "C"}]
                 foreach {r s} [list $np 1.0 $nn -1.0] {
                     if {$r < 0} { continue }
-                    Add G $r $cp $n [expr {$s * $val}]
-                    Add G $r $cn $n [expr {-$s * $val}]
+                    Add $M $r $cp $n [expr {$s * $val}]
+                    Add $M $r $cn $n [expr {-$s * $val}]
                 }
             }
             v {

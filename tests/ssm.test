@@ -325,7 +325,7 @@ test ssm-bad-element {an unknown element kind, a wrong field count, a non-number
         lappend out $msg
     }
     set out
-} -result {{ssm: element 'l l1 a 0 1e-9': unknown kind 'l' (r g c vccs v i)} {ssm: element 'r r1 a 0': r needs 3 fields after the name} {ssm: element 'c c1 a 0 1p': value '1p' is not a number}}
+} -result {{ssm: element 'l l1 a 0 1e-9': unknown kind 'l' (r g c vccs tcap v i)} {ssm: element 'r r1 a 0': r needs 3 fields after the name} {ssm: element 'c c1 a 0 1p': value '1p' is not a number}}
 
 test ssm-no-crossing {unity without a crossing in the range is refused} -body {
     ssm::unity [ssm::compile [rc 1e3 1e-9]] vin out 1 1e9
@@ -467,5 +467,16 @@ test ssm-ngspice-fault {planted fault: Cc 1 % larger in the copy fed to ssm is c
     set bad [compare_spice $faulty $amp $runs [testdir ssm-ngspice-fault]]
     list [expr {[llength $bad] > 0}] [expr {[lsearch -glob $bad "1 out *"] >= 0}]
 } -result {1 1}
+
+test ssm-tcap {a transcapacitance C: the current j w C v(in), as a VCCS of that value would give at one frequency} -body {
+    set f 3e6
+    set w [expr {2 * acos(-1) * $f}]
+    set a [ssm::compile {{v vin in 0 0 1} {tcap t1 out 0 in 0 2e-12} {r rl out 0 1e3}}]
+    set b [ssm::compile {{v vin in 0 0 1} {r rl out 0 1e3}}]
+    # -j w C R: magnitude w C R, phase -90 deg.
+    set h [ssm::transfer $a $f vin out]
+    list [expr {abs([ssm::mag $h] / ($w * 2e-12 * 1e3) - 1) < 1e-9}] [expr {abs([ssm::phase_deg $h] + 90) < 1e-6}] \
+        [ssm::mag [ssm::transfer $b $f vin out]]
+} -result {1 1 0.0}
 
 cleanupTests

@@ -206,6 +206,7 @@ proc opamp7t::Targets {s {bare 0}} {
     dict set t pm [expr {[spec::limit $s pm] + $mp}]
     dict set t a0 [expr {[spec::limit $s a0] + $ma}]
     dict set t at_a0 ""
+    dict set t prevmiss {}
     dict set t slew [expr {[spec::limit $s slew] * 1e6 / $mo}]
     dict set t idd [expr {$mo * [spec::limit $s idd] * 1e-6}]
     dict set t p2_over_gb [spec::choice $s p2_over_gb 0]
@@ -255,6 +256,23 @@ proc opamp7t::size {s {opts {}}} {
         }
         set worst [Evaluate $s $sizes $conds $corr]
         set miss [Misses $s $worst]
+        # Cc for the phase margin where it is worst, by the full model.
+        if {"pm" in $miss} {
+            set z [TrimCc $s $sizes $worst $corr]
+            if {$z ne $sizes} {
+                # The search's own Cc was too small: its phase-margin target
+                # moves by the gap, so its GB check sees the larger Cc.
+                if {![catch {predict $s $sizes [spec::choice $s corner] [spec::choice $s temp] $vdd} p]} {
+                    Tight t max pm [expr {[dict get [Targets $s 1] pm] + [dict get $p detail lecture pm] - [dict get $worst pm value]}]
+                }
+                set sizes $z
+                set worst [Evaluate $s $sizes $conds $corr]
+                set miss [Misses $s $worst]
+            }
+        }
+        if {[dict exists $opts trace] && [dict get $opts trace]} {
+            puts "round $round: idd [util::fmt [expr {[dict get $sizes bias itail] * 1e6}] 3]+[util::fmt [expr {[dict get $sizes bias i5] * 1e6}] 3] uA; misses: [join [lmap r $miss { format "%s %s at %s %sC %sV" $r [util::fmt [dict get $worst $r value] 4] [dict get $worst $r corner] [dict get $worst $r temp] [dict get $worst $r vdd] }] {; }]"
+        }
         dict for {row w} $worst {
             if {$row eq "_range"} { dict set best _range $w; continue }
             if {![dict exists $best $row] || [Better $s $row [dict get $w value] [dict get $best $row value]]} {
@@ -266,9 +284,12 @@ proc opamp7t::size {s {opts {}}} {
             dict set sizes worst $worst
             return $sizes
         }
-        # The design corner's estimates in the search's own terms.
-        set p [predict $s $sizes [spec::choice $s corner] [spec::choice $s temp] $vdd]
-        set est [dict merge $p [dict get $p detail lecture]]
+        # The design corner's estimates in the search's own terms (none
+        # when a device cannot carry its current there: no gap then).
+        set est {}
+        if {![catch {predict $s $sizes [spec::choice $s corner] [spec::choice $s temp] $vdd} p]} {
+            set est [dict merge $p [dict get $p detail lecture]]
+        }
         set t [Tighten $s [Targets $s 1] $t $worst $miss $est]
     }
     Infeasible $s $best "still missing after $rounds rounds"
@@ -286,6 +307,7 @@ proc opamp7t::Conditions {s} {
 proc opamp7t::Evaluate {s sizes conds {corr {}}} {
     set gaps [spec::gaps $s]
     set worst {}
+    set skipped {}
     foreach c $conds {
         lassign $c corner temp vdd
         set run [dict create corner $corner temp $temp vdd $vdd]
@@ -300,14 +322,17 @@ proc opamp7t::Evaluate {s sizes conds {corr {}}} {
         set p [Correct $p $corr]
         foreach row [dict get $s rows] {
             if {![dict exists $p $row] || ![spec::judged $s $row $run]} { continue }
-            set v [dict get $p $row]
-            if {[dict exists $worst $row] && ![Better $s $row [dict get $worst $row value] $v]} { continue }
-            set r [spec::row $s $row]
+            # A known gap's conditions are not sized for: the list says the
+            # design misses there, and why (its figure is still simulated).
             set known 0
             foreach g $gaps {
                 if {[dict get $g row] eq $row && [spec::gap_matches $g $run]} { set known 1 }
             }
-            dict set worst $row [dict merge $run [dict create value $v pass [spec::pass $r $v] known $known]]
+            if {$known} { dict lappend skipped $row "$corner $temp $vdd"; continue }
+            set v [dict get $p $row]
+            if {[dict exists $worst $row] && ![Better $s $row [dict get $worst $row value] $v]} { continue }
+            set r [spec::row $s $row]
+            dict set worst $row [dict merge $run [dict create value $v pass [spec::pass $r $v] known 0]]
         }
     }
     return $worst
@@ -328,6 +353,22 @@ proc opamp7t::Correct {pred corr} {
         }
     }
     return $pred
+}
+
+# opamp7t::SlewTail s sizes b corner temp vdd -- the tail current (A) while
+#   one side of the pair carries all of it at vcm: VSG1 at the whole tail
+#   current, the tail's VSD what is left (see Src).
+proc opamp7t::SlewTail {s sizes b corner temp vdd} {
+    set vcm [spec::param $s vcm]
+    set i [dict get $b itail]
+    set vsd 0.7
+    for {set k 0} {$k < 5} {incr k} {
+        set p [device::op $sizes M1 $i $corner $temp $vsd]
+        set vtail [expr {$vcm + [dict get $p vgs]}]
+        set vsd [expr {$vtail - [dict get $b M3 vgs]}]
+        set i [expr {0.5 * ($i + [Src $sizes M8 [dict get $b vsg] [expr {$vdd - $vtail}] $corner $temp])}]
+    }
+    return $i
 }
 
 # opamp7t::StepTime v sr w frac -- the time (s) a step of v (V) takes until
@@ -379,6 +420,21 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
             gb - slew  { Tight t max $row [expr {[dict get $t0 $row] * $r * 1.02}] }
             idd        { Tight t min idd [expr {[dict get $t0 idd] * $r * 0.98}] }
             pm         { Tight t max pm [expr {[dict get $t0 pm] + $e - $v + 0.5}] }
+        }
+        # A row that missed the round before as well: its target moves on
+        # from where it is, by the miss (the gap to the estimate did not
+        # move the design).
+        if {$row in [dict get $t prevmiss]} {
+            set q [expr {$lim / double($v)}]
+            switch -- $row {
+                noise_1mhz { Tight t min s_noise [expr {[dict get $t s_noise] * $q * $q * 0.98}] }
+                noise_int - offset - idd { Tight t min $row [expr {[dict get $t $row] * $q * 0.98}] }
+                gb - slew  { Tight t max $row [expr {[dict get $t $row] * $q * 1.02}] }
+                pm         { Tight t max pm [expr {[dict get $t pm] + $lim - $v + 0.5}] }
+            }
+        }
+        switch -- $row {
+            noise_1mhz - noise_int - offset - gb - slew - idd - pm {}
             a0         {
                 # Checked where it was worst; again there, by the miss.
                 set at [list [dict get $worst a0 corner] [dict get $worst a0 temp] [dict get $worst a0 vdd]]
@@ -406,8 +462,9 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
                 Tight t min swing_lo [expr {min([dict get $t swing_lo], [spec::param $s vcm]) - 0.05}]
             }
             settle     {
-                Tight t max gb [expr {[dict get $t gb] * $v / $lim * 1.02}]
+                # Faster slewing first; the linear tail's GB by the root.
                 Tight t max slew [expr {[dict get $t slew] * $v / $lim * 1.02}]
+                Tight t max gb [expr {[dict get $t gb] * sqrt($v / $lim)}]
             }
             default { dict lappend t noknob $row }
         }
@@ -415,6 +472,7 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
     if {[dict exists $t noknob]} {
         Infeasible $s $worst "no sizing choice moves [join [lsort -unique [dict get $t noknob]] {, }]" [lindex [dict get $t noknob] 0]
     }
+    dict set t prevmiss $miss
     return $t
 }
 
@@ -534,7 +592,10 @@ proc opamp7t::Search {s t} {
                 set r [Stage2 $s $t $l1 $l3 $l5 $l6 $gm1 $i1 $w1 $w3 $g3 $g1 $g6]
                 if {[dict get $r ok]} {
                     set sizes [Round $s [dict get $r design]]
-                    return $sizes
+                    # A finger outside every bin of the kit's model is no
+                    # design (ngspice could not simulate it).
+                    if {![catch {bins::check_sizes $sizes} m]} { return $sizes }
+                    set r [dict create ok 0 row bins why $m]
                 }
                 lappend why2 [list [dict get $r row] [dict get $r why]]
                 if {[dict exists $r scope]} { break }
@@ -546,7 +607,7 @@ proc opamp7t::Search {s t} {
     }
     # Name the constraint met last in the order the checks run (the one the
     # candidates that got furthest hit), the most frequent among those.
-    set ranks {swing_lo swing_hi icmr_hi noise_1mhz pm gb a0}
+    set ranks {swing_lo swing_hi icmr_hi noise_1mhz pm gb a0 bins}
     set count {}
     foreach w $why2 {
         lassign $w row text
@@ -652,19 +713,22 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     }
     # The least second-stage current that fits, by bisection (more current
     # only raises p2): between the slew minimum and the budget.
-    if {$i5 > $imax || ![Stage2Fits $t $gm1 $imax $g5 $n5 $p6 $w1 $w3 $cl $cdr $p3 $rzmode $gbt]} {
+    # The output also carries the pair's gate (inn is the output at unity
+    # gain): half its Cgg, the other half swinging with the tail.
+    set cle [expr {$cl + 0.5 * [dict get $p1 cgg_w] * $w1}]
+    if {$i5 > $imax || ![Stage2Fits $t $gm1 $imax $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} {
         return [dict create ok 0 row gb why $gbwhy]
     }
-    if {![Stage2Fits $t $gm1 $i5 $g5 $n5 $p6 $w1 $w3 $cl $cdr $p3 $rzmode $gbt]} {
+    if {![Stage2Fits $t $gm1 $i5 $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} {
         set lo $i5; set hi $imax
         while {$hi - $lo > 0.02 * $ibias} {
             set mid [expr {($lo + $hi) / 2}]
-            if {[Stage2Fits $t $gm1 $mid $g5 $n5 $p6 $w1 $w3 $cl $cdr $p3 $rzmode $gbt]} { set hi $mid } else { set lo $mid }
+            if {[Stage2Fits $t $gm1 $mid $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} { set hi $mid } else { set lo $mid }
         }
         set i5 $hi
     }
-    lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cl $cdr] gm5 w5 w6 c1 c2
-    set cc [CcForPm $t $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode]
+    lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cle $cdr] gm5 w5 w6 c1 c2
+    set cc [CcForPm $t $gm1 $gm5 $c1 $c2 $cle $p3 $rzmode]
     if {$cc eq ""} { return [dict create ok 0 row pm why "no Cc up to 50 pF gives [util::fmt [dict get $t pm] 3] deg"] }
     set go5 [expr {$gm5 / [dict get $n5 gm_gds]}]
     set go6 [expr {$g6 * $i5 / [dict get $p6 gm_gds]}]
@@ -684,7 +748,7 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     }
     set rz [rz_for $rzmode $gm5 $cc $cl]
     return [dict create ok 1 design [dict create l1 $l1 l3 $l3 l5 $l5 l6 $l6 i1 $i1 g1 $g1 g3 $g3 g5 $g5 g6 $g6 \
-        i5 $i5 w1 $w1 w3 $w3 w5 $w5 cc $cc rz $rz cc_min_pm [CcForPm $t $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode [spec::limit $s pm]]]]
+        i5 $i5 w1 $w1 w3 $w3 w5 $w5 cc $cc rz $rz cc_min_pm [CcForPm $t $gm1 $gm5 $c1 $c2 $cle $p3 $rzmode [spec::limit $s pm]]]]
 }
 
 # opamp7t::AtVgs dev corner temp l vgs vds -- lut::at_vgs, memoized (the
@@ -777,6 +841,52 @@ proc opamp7t::LoopAt {gm1 gm5 c1 c2 cl p3 rzmode cc} {
     return [crossing [gb $gm1 $cc] [p2_full $gm5 $cc $c1 $c2] $p3 [zero $gm5 $cc $rz] $p4]
 }
 
+# opamp7t::CcDevice cc -- Cc (F) as a square MiM, or several in parallel
+#   when larger than the largest; the device dict.
+proc opamp7t::CcDevice {cc} {
+    set mim [tech::get passives cap_mim_m3_1]
+    set ca [dict get $mim ca_f_um2]; set dw [dict get $mim dw_um]
+    set side [expr {sqrt($cc / $ca) - $dw}]
+    set mult 1
+    while {$side > [dict get $mim max_w_um]} {
+        incr mult
+        set side [expr {sqrt($cc / $mult / $ca) - $dw}]
+    }
+    set side [expr {max([device::grid $side], [dict get $mim min_w_um])}]
+    return [list type cap_mim_m3_1 w $side l $side mult $mult \
+        c [expr {$mult * $ca * ($side + $dw) * ($side + $dw)}]]
+}
+
+# opamp7t::TrimCc s sizes worst corr -- Cc raised until the full model's
+#   phase margin at the condition where it was worst meets the limit (by
+#   bisection on Cc, up to four times it); the sizes unchanged if it is met
+#   already or Cc cannot do it (the mirror pole or Rz's pole sets it then).
+#   Rz stays 1/gm5 (cancel) or 0; with lhp it follows Cc.
+proc opamp7t::TrimCc {s sizes worst corr} {
+    set w [dict get $worst pm]
+    set want [expr {[spec::limit $s pm] + 0.5}]
+    if {[dict get $w value] >= $want} { return $sizes }
+    set cond [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+    set cc0 [dict get $sizes devices Cc c]
+    set pmAt [list apply {{s sizes cc cond corr} {
+        dict set sizes devices Cc [opamp7t::CcDevice $cc]
+        if {[dict get $sizes choices rz] eq "lhp" && [dict exists $sizes devices Rz]} {
+            return [list $sizes ""]
+        }
+        if {[catch {opamp7t::Correct [opamp7t::predict $s $sizes {*}$cond] $corr} p]} { return [list $sizes ""] }
+        return [list $sizes [dict get $p pm]]
+    }}]
+    lassign [{*}$pmAt $s $sizes [expr {4 * $cc0}] $cond $corr] hi pm
+    if {$pm eq "" || $pm < $want} { return $sizes }
+    set lo 1.0; set up 4.0
+    for {set k 0} {$k < 8} {incr k} {
+        set m [expr {sqrt($lo * $up)}]
+        lassign [{*}$pmAt $s $sizes [expr {$m * $cc0}] $cond $corr] z pm
+        if {$pm ne "" && $pm >= $want} { set up $m; set hi $z } else { set lo $m }
+    }
+    return $hi
+}
+
 # opamp7t::Round s design -- devices on the grid, fingers and multipliers.
 #   PMOS sources share one unit finger carrying ibias: nf7 = 1, nf8 and nf6
 #   the current ratios. Returns the sizes dict.
@@ -805,18 +915,7 @@ proc opamp7t::Round {s d} {
         M6 [list type pfet_01v8 w [expr {$nf6 * $wunit}] l $l6 nf $nf6 role source2] \
         M7 [list type pfet_01v8 w $wunit l $l6 nf 1 role bias] \
         M8 [list type pfet_01v8 w [expr {$nf8 * $wunit}] l $l6 nf $nf8 role tail]]
-    # Cc: a square MiM (or several in parallel when larger than the maximum).
-    set mim [tech::get passives cap_mim_m3_1]
-    set ca [dict get $mim ca_f_um2]; set dw [dict get $mim dw_um]
-    set side [expr {sqrt($cc / $ca) - $dw}]
-    set mult 1
-    while {$side > [dict get $mim max_w_um]} {
-        incr mult
-        set side [expr {sqrt($cc / $mult / $ca) - $dw}]
-    }
-    set side [device::grid $side]
-    dict set devices Cc [list type cap_mim_m3_1 w $side l $side mult $mult \
-        c [expr {$mult * $ca * ($side + $dw) * ($side + $dw)}]]
+    dict set devices Cc [CcDevice $cc]
     if {$rz > 0} {
         # Below what one xhigh_po strip can be (a fast second stage's
         # 1/gm5), strips of m times the value in parallel.
@@ -905,9 +1004,10 @@ proc opamp7t::Bias {s sizes corner temp vdd} {
 #   amplifier at the operating point b (see Bias), wired as the loop-gain
 #   bench is (a Tian probe between out and inn: vprobe from inn to out,
 #   iprobe into inn), with vin on inp and the supplies as sources, every ac
-#   value 0 (ssm::solve overrides them): each device's gm, gds, gmb, Cgs,
-#   Cgd, Cgb (Cgg less the two), Cdb and Csb from the tables (per width,
-#   times its width), Cc, Rz and CL. Returns the ssm element list.
+#   value 0 (ssm::solve overrides them): each device's gm (at the
+#   terminals), gds, gmb, Cgs, Cgd, Cgb (Cgg less the two), Cdb and Csb
+#   (junctions shared by the fingers), its transcapacitance Cm, from the
+#   tables (per width, times its width), Cc, Rz and CL. Returns the ssm element list.
 proc opamp7t::Circuit {sizes b cl} {
     set conn {M1 {n1 inn tail tail} M2 {n2 inp tail tail} M3 {n1 n1 vss vss}
               M4 {n2 n1 vss vss} M5 {out n2 vss vss} M6 {out bias vdd vdd}
@@ -923,18 +1023,10 @@ proc opamp7t::Circuit {sizes b cl} {
         if {$bu ne $so} {
             lappend e [list vccs gmb$m $d $so $bu $so [expr {[dict get $op gmb_gm] * [dict get $op gm]}]]
         }
-        # The transcapacitance Cm (the drain charge follows the gate): a
-        # drain current j w Cm vgs, from s to d. Built of capacitors from a
-        # node a that copies vgs (a 1 S load held by a unit VCCS), less
-        # their own terminals' share (the negative capacitors to ground).
+        # The transcapacitance Cm (the drain charge follows the gate): the
+        # drain current is (gm - j w Cm) vgs.
         set cm [expr {[dict get $op cm_w] * $w}]
-        if {$cm > 0} {
-            lappend e [list vccs va$m 0 a$m $g $so 1.0] [list g ga$m a$m 0 1.0] \
-                [list c cmd$m a$m $d $cm] [list c cmdx$m $d 0 [expr {-$cm}]]
-            if {$so ni {vdd vss}} {
-                lappend e [list c cms$m a$m $so [expr {-$cm}]] [list c cmsx$m $so 0 $cm]
-            }
-        }
+        if {$cm != 0} { lappend e [list tcap tc$m $d $so $g $so [expr {-$cm}]] }
         # Cgb is what Cgg (the AC gate capacitance) holds beyond Cgs and Cgd.
         dict set op cgb_w [expr {max(0.0, [dict get $op cgg_w] - [dict get $op cgs_w] - [dict get $op cgd_w])}]
         # The tables' junctions are one finger's; nf fingers share the inner
@@ -1046,7 +1138,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
     set w1 [dict get $M1 w]; set w3 [dict get $M3 w]
     set c1 [expr {[dict get $M5 cgg] + $cdr * ($w1 + $w3)}]
-    set c2 [expr {$cl + $cdr * ([dict get $M5 w] + [dict get $M6 w])}]
+    set c2 [expr {$cl + $cdr * ([dict get $M5 w] + [dict get $M6 w]) + 0.5 * [dict get $M1 cgg]}]
     set p3 [expr {$gm3 / (2 * [dict get $M3 cgg] + $cdr * ($w1 + $w3))}]
     set a02 [expr {$gm5 / ($go5 + $go6)}]
     set a0v [a0 $gm1 $go2 $go4 $gm5 $go5 $go6]
@@ -1074,6 +1166,11 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     set psp [expr {$a0v * ($go5 + $go6) / $go6 / $roll}]
     set psn [expr {$a0v * ($go5 + $go6) / $go5 / $roll}]
     set sr [slew $itail $cc $i5 $cl]
+    # While slewing one side of the pair carries the whole tail: its VSG
+    # rises and the tail's VSD falls (out of saturation at -40 C), so the
+    # current that charges Cc is what the tail gives there.
+    set isl [SlewTail $s $sizes $b $corner $temp $vdd]
+    set srl [slew $isl $cc $i5 $cl]
     set idd [expr {$itail + $i5 + $ibias}]
     # Area: gates, MiM and resistor, times the layout overhead.
     set ag 0
@@ -1096,7 +1193,10 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     set swlo [dict get $M5 vdsat]
     set swhi [expr {$vdd - [dict get $M6 vdsat]}]
     set iclo [expr {[dict get $M3 vgs] + [dict get $M1 vdsat] - [dict get $M1 vgs]}]
-    set ichi [expr {$vdd - [dict get $M8 vdsat] - [dict get $M1 vgs]}]
+    # The dc bench ends the range where the tail's current has fallen 10 %:
+    # a little inside saturation's edge (3/4 of VDS(sat) against the bench
+    # over the corners).
+    set ichi [expr {$vdd - 0.75 * [dict get $M8 vdsat] - [dict get $M1 vgs]}]
     set step [spec::param $s step]
     set tol [spec::param $s settle_tol]
     # Settling in the step bench's feedback (beta_step): slew until the
@@ -1135,8 +1235,8 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     dict set lecture settle [dict get $out settle]
     # The step at the full model's crossing (beta_step of it).
     set wst [expr {$bstep * 2 * $pi * [dict get $full gb_hz]}]
-    dict set out settle [expr {[StepTime $step $sr $wst $tol] * 1e9}]
-    dict set out slew [expr {0.6 * $step / ([StepTime $step $sr $wst 0.2] - [StepTime $step $sr $wst 0.8]) / 1e6}]
+    dict set out settle [expr {[StepTime $step $srl $wst $tol] * 1e9}]
+    dict set out slew [expr {0.6 * $step / ([StepTime $step $srl $wst 0.2] - [StepTime $step $srl $wst 0.8]) / 1e6}]
     set warn {}
     foreach n {M1 M3 M5 M6 M7 M8} {
         set w [dict get [set $n] warning]
