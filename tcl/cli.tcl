@@ -203,6 +203,10 @@ proc cli::size {argv} {
         lassign [report::worst $s $pred [dict get $sizes worst]] text fails
         puts "Every row predicted at every condition it is judged at ([dict get $c rounds] sizing rounds):\n"
         puts $text
+        set gaps [spec::gaps $s]
+        if {[llength $gaps]} {
+            puts "\nNot sized for, as KNOWN_GAPS.md lists (still simulated): [join [lmap g $gaps { format "%s at %s (issue %s)" [dict get $g row] [dict get $g cond] [dict get $g issue] }] {; }]"
+        }
     } else {
         puts [report::prediction $s $pred]
         foreach r [dict get $s rows] {

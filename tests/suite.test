@@ -88,4 +88,15 @@ dict for {name r} $sized {
     } -result {}
 }
 
+test suite-explore {adpole explore sweeps CL over a spec, marks infeasible points and draws the frontier} -body {
+    set d [testdir suite-explore]
+    lassign [adpole explore [file join $suite cl10p.spec] --sweep cl --points 3 --span 8 --out $d] code out
+    list $code [llength [regexp -all -inline -line {^[0-9.e+-]+ +([0-9.]+|infeasible) } $out]] \
+        [file exists [file join $d explore-cl.png]] [file exists [file join $d explore-cl.dat]]
+} -result {0 3 1 1}
+
+test suite-explore-bad {explore refuses an unknown sweep in one line} -body {
+    adpole explore [file join $suite cl10p.spec] --sweep vdd
+} -result {1 {adpole: explore: --sweep must be idd, cl or gb, not 'vdd'}}
+
 cleanupTests

@@ -93,7 +93,7 @@ proc opamp7t::pm {gb p2 {p3 Inf} {z Inf} {p4 Inf}} {
 #   Returns {wc pm}: wc in rad/s (below gb when p2, p3 are near), pm in deg.
 proc opamp7t::crossing {gb p2 {p3 Inf} {z Inf} {p4 Inf} {a0 1e5}} {
     set lo [expr {$gb / 1e3}]; set hi [expr {$gb * 10}]
-    for {set i 0} {$i < 16} {incr i} {
+    for {set i 0} {$i < 13} {incr i} {
         set w [expr {sqrt($lo * $hi)}]
         if {[Mag $w $gb $p2 $p3 $z $p4 $a0] > 1} { set lo $w } else { set hi $w }
     }
@@ -409,6 +409,9 @@ proc opamp7t::Misses {s worst} {
 #   volts), never looser than before. A row with no knob in the search is
 #   left for Infeasible to name.
 proc opamp7t::Tighten {s t0 t worst miss est} {
+    # A0's own miss and the rejections' each move its target from where it
+    # was at the round's start, not one after the other.
+    set a0in [dict get $t a0]
     foreach row $miss {
         set v [dict get $worst $row value]
         set lim [spec::limit $s $row]
@@ -421,6 +424,8 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
             idd        { Tight t min idd [expr {[dict get $t0 idd] * $r * 0.98}] }
             pm         { Tight t max pm [expr {[dict get $t0 pm] + $e - $v + 0.5}] }
         }
+        # The bench's slew is half the closed loop's linear tail: GB too.
+        if {$row eq "slew"} { Tight t max gb [expr {[dict get $t gb] * sqrt($lim / double($v))}] }
         # A row that missed the round before as well: its target moves on
         # from where it is, by the miss (the gap to the estimate did not
         # move the design).
@@ -439,13 +444,15 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
                 # Checked where it was worst; again there, by the miss.
                 set at [list [dict get $worst a0 corner] [dict get $worst a0 temp] [dict get $worst a0 vdd]]
                 if {$at eq [dict get $t at_a0]} {
-                    dict set t a0 [expr {[dict get $t a0] + $lim - $v + 0.5}]
+                    # At most 3 dB a round: a collapsed A0 (a device out of
+                    # saturation there) is the other rows' to mend.
+                    Tight t max a0 [expr {$a0in + min(3.0, $lim - $v + 0.5)}]
                 } else {
                     dict set t at_a0 $at
                     dict set t a0 [dict get $t0 a0]
                 }
             }
-            cmrr - psrr_vdd - psrr_vss { Tight t max a0 [expr {[dict get $t a0] + $lim - $v + 0.5}] }
+            cmrr - psrr_vdd - psrr_vss { Tight t max a0 [expr {$a0in + min(3.0, $lim - $v + 0.5)}] }
             swing_lo - icmr_lo - swing_hi - icmr_hi {
                 # Check the row where it was worst; again there, by the miss.
                 set at [list [dict get $worst $row corner] [dict get $worst $row temp] [dict get $worst $row vdd]]
@@ -607,7 +614,7 @@ proc opamp7t::Search {s t} {
     }
     # Name the constraint met last in the order the checks run (the one the
     # candidates that got furthest hit), the most frequent among those.
-    set ranks {swing_lo swing_hi icmr_hi noise_1mhz pm gb a0 bins}
+    set ranks {swing_lo swing_hi icmr_hi noise_1mhz pm a0 gb bins}
     set count {}
     foreach w $why2 {
         lassign $w row text
@@ -711,25 +718,9 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     if {[pm $gbt Inf $p3] < [dict get $t pm]} {
         return [dict create ok 0 scope stage1 row pm why "the mirror pole at [util::fmt [expr {$p3 / 2 / $pi / 1e6}] 3] MHz (load W [util::fmt $w3 3] um, L $l3 um) leaves less than [dict get $t pm] deg at GB [util::fmt [expr {$gbt / 2 / $pi / 1e6}] 3] MHz"]
     }
-    # The least second-stage current that fits, by bisection (more current
-    # only raises p2): between the slew minimum and the budget.
-    # The output also carries the pair's gate (inn is the output at unity
-    # gain): half its Cgg, the other half swinging with the tail.
-    set cle [expr {$cl + 0.5 * [dict get $p1 cgg_w] * $w1}]
-    if {$i5 > $imax || ![Stage2Fits $t $gm1 $imax $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} {
-        return [dict create ok 0 row gb why $gbwhy]
-    }
-    if {![Stage2Fits $t $gm1 $i5 $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} {
-        set lo $i5; set hi $imax
-        while {$hi - $lo > 0.02 * $ibias} {
-            set mid [expr {($lo + $hi) / 2}]
-            if {[Stage2Fits $t $gm1 $mid $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} { set hi $mid } else { set lo $mid }
-        }
-        set i5 $hi
-    }
-    lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cle $cdr] gm5 w5 w6 c1 c2
-    set cc [CcForPm $t $gm1 $gm5 $c1 $c2 $cle $p3 $rzmode]
-    if {$cc eq ""} { return [dict create ok 0 row pm why "no Cc up to 50 pF gives [util::fmt [dict get $t pm] 3] deg"] }
+    # A0 first (the cheap check): at fixed current densities it does not
+    # depend on the second stage's current, so the slew minimum tells.
+    lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cl $cdr] gm5 w5 w6
     set go5 [expr {$gm5 / [dict get $n5 gm_gds]}]
     set go6 [expr {$g6 * $i5 / [dict get $p6 gm_gds]}]
     set a0 [expr {20 * log10([a0 $gm1 $go2 $go4 $gm5 $go5 $go6])}]
@@ -746,6 +737,25 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     if {$a0 < [dict get $t a0]} {
         return [dict create ok 0 row a0 why "A0 [util::fmt $a0 3] dB at $where below [util::fmt [dict get $t a0] 3] dB"]
     }
+    # The least second-stage current that fits, by bisection (more current
+    # only raises p2): between the slew minimum and the budget.
+    # The output also carries the pair's gate (inn is the output at unity
+    # gain): half its Cgg, the other half swinging with the tail.
+    set cle [expr {$cl + 0.5 * [dict get $p1 cgg_w] * $w1}]
+    if {$i5 > $imax || ![Stage2Fits $t $gm1 $imax $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} {
+        return [dict create ok 0 row gb why $gbwhy]
+    }
+    if {![Stage2Fits $t $gm1 $i5 $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} {
+        set lo $i5; set hi $imax
+        while {$hi - $lo > max(0.02 * $ibias, 0.02 * $lo)} {
+            set mid [expr {($lo + $hi) / 2}]
+            if {[Stage2Fits $t $gm1 $mid $g5 $n5 $p6 $w1 $w3 $cle $cdr $p3 $rzmode $gbt]} { set hi $mid } else { set lo $mid }
+        }
+        set i5 $hi
+    }
+    lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cle $cdr] gm5 w5 w6 c1 c2
+    set cc [CcForPm $t $gm1 $gm5 $c1 $c2 $cle $p3 $rzmode]
+    if {$cc eq ""} { return [dict create ok 0 row pm why "no Cc up to 50 pF gives [util::fmt [dict get $t pm] 3] deg"] }
     set rz [rz_for $rzmode $gm5 $cc $cl]
     return [dict create ok 1 design [dict create l1 $l1 l3 $l3 l5 $l5 l6 $l6 i1 $i1 g1 $g1 g3 $g3 g5 $g5 g6 $g6 \
         i5 $i5 w1 $w1 w3 $w3 w5 $w5 cc $cc rz $rz cc_min_pm [CcForPm $t $gm1 $gm5 $c1 $c2 $cle $p3 $rzmode [spec::limit $s pm]]]]
@@ -816,7 +826,7 @@ proc opamp7t::CcForPm {t gm1 gm5 c1 c2 cl p3 rzmode {pmt ""}} {
     }
     set lo 1e-15; set hi 50e-12
     if {![CcOk $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $hi $pmt $ratio]} { return "" }
-    for {set i 0} {$i < 16} {incr i} {
+    for {set i 0} {$i < 13} {incr i} {
         set mid [expr {sqrt($lo * $hi)}]
         if {[CcOk $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $mid $pmt $ratio]} { set hi $mid } else { set lo $mid }
     }

@@ -90,11 +90,11 @@ C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3400 0 0 0 {name=Rh L=1859.69 model=res_x
 C {lab_pin.sym} 3400 30 0 0 {name=l_Rh_0 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 3400 -30 0 0 {name=l_Rh_1 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 3380 0 0 0 {name=l_Rh_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 0 0 0 {name=Rb L=285.45 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 0 0 0 {name=Rb L=285.44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 30 0 0 {name=l_Rb_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3600 -30 0 0 {name=l_Rb_1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 3580 0 0 0 {name=l_Rb_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3800 0 0 0 {name=Rs L=428.16 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3800 0 0 0 {name=Rs L=428.14 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 30 0 0 {name=l_Rs_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 -30 0 0 {name=l_Rs_1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 3780 0 0 0 {name=l_Rs_2 sig_type=std_logic lab=vss}

@@ -46,10 +46,10 @@ needed).
 ## Tree
 
     bin/adpole       the command line (tclsh)
-    tcl/             the generic core, package adpole, one namespace per file: util, tech, ngspice, lut, mismatch, spec, device, block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
+    tcl/             the generic core, package adpole, one namespace per file: util, tech, bins (the kit's model bins), ngspice, lut, mismatch, spec, device, ssm (small-signal circuits), block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
     blocks/opamp7t/  the 7T op amp: opamp7t.spec, sizes.tcl, block.tcl (contract), size.tcl (equations, search, prediction), layout.tcl (Magic), benches/*.ctl, xschem/, reports/
     blocks/bod/      the brown-out monitor: bod.spec, sizes.tcl, block.tcl, size.tcl, benches/*.ctl, xschem/, reports/
-    tech/            technology data: corners, temperatures, devices, characterization grid, constants
+    tech/            technology data: corners, temperatures, devices, characterization grid, constants; sky130a_bins.tcl (the model bins, generated from the kit)
     bench/           speed benchmarks (make bench)
     tests/           tcltest suites; cases/ (our inputs), fixtures/ (from elsewhere)
     reports/lut/     gm/ID plots of the tables
@@ -90,12 +90,14 @@ block needs that is missing, a block there is not.
 
 ## gm/ID tables (`adpole characterize`, `adpole lut`, `adpole plot-lut`)
 
-`adpole characterize` writes one ngspice deck per (corner, temperature) that
-holds every device, length, VDS and VSB of the grid in `tech/sky130a.tech`
-(13 lengths 0.15 to 8 um; VGS 0 to 1.8 V in 25 mV steps; VDS 0.3, 0.9,
-1.5 V; VSB 0 and 0.4 V for the nfet), so the models are parsed once per corner.
-The decks run in parallel up to `nproc` (`ADPOLE_JOBS` overrides). Corners
-tt ss ff sf fs at -40, 27 and 125 C; `--short` runs 27 C alone. Each deck:
+`adpole characterize` writes ngspice decks per corner that hold the grid in
+`tech/sky130a.tech` (12 lengths 0.15 to 8 um; VGS 0 to 1.8 V in 25 mV
+steps; VDS 0.25, 0.5, 0.9, 1.5 V; VSB 0 and 0.4 V for the nfet), in shares
+of about 20 devices, each running the corner's three temperatures
+(`option temp`) on the library's corner section alone (reading the whole
+`.lib` cost 4.5 s a process). About 55 s on 2 cores; `make bench` prints it
+beside one process per point. Corners tt ss ff sf fs at -40, 27 and 125 C;
+`--short` runs 27 C alone. Each deck:
 
 - a DC sweep of VGS saving each device's id, gm, gds, gmbs, vth, vdsat, cgg;
 - at each VGS, an AC analysis at 1 MHz: the imaginary part of each gate's
@@ -114,8 +116,15 @@ tt ss ff sf fs at -40, 27 and 125 C; `--short` runs 27 C alone. Each deck:
 Tables: `build/lut/<device>/<corner>_<temp>.lut`, plain text: `# key value`
 header lines (device, corner, temp, w_um, key, columns), one row per point
 with columns `l_um vds vsb vgs id_w gm_id gds_id gm_gds ft vth vdsat cgg_w
-cggop_w gmb_gm gamma kf_area` (magnitudes, pfet too; per width of the 10 um
-finger), and a final `# end <rows>` line. Written through a temporary file
+cggop_w gmb_gm gamma kf_area ef cgs_w cgd_w cdb_w csb_w gmt_gm cm_w`
+(magnitudes, pfet too; per width of the 10 um finger), and a final
+`# end <rows>` line. The capacitances for the small-signal model come from
+BSIM4's operating point (Cgs and Cgd with overlaps, Cdb and Csb with the
+junctions of the schematic's diffusion), `gmt_gm` is the gm seen at the
+terminals over the operating point's (the series resistance of a short
+device), `cm_w` the transcapacitance Cdg - Cgd (the drain current is
+(gm - j w Cm) vgs: a third of Cgg in saturation). `tests/lut.test` checks
+the capacitances against AC currents of separate decks. Written through a temporary file
 and a rename. The key is a hash of the model files, the grid and the deck
 version: tables with the same key are reused, stale ones refused.
 
@@ -142,7 +151,7 @@ Extrapolating a 1 Hz figure as 1/f underestimated the load's 1/f noise at
 `adpole plot-lut` writes gm/ID vs ID/W, gm/gds vs gm/ID and fT vs gm/ID per
 length to `build/lut/plots/` (`make plots`: `reports/lut/`).
 
-## Op amp sizing (`adpole size opamp7t [--design]`)
+## Op amp sizing (`adpole size BLOCK-or-SPEC [--design] [--verify]`, `adpole explore`)
 
 `blocks/opamp7t/opamp7t.spec` is the datasheet and the test plan: one `row` per figure
 with the brief's figure, the limit in force, unit, kind (min/max), bench,
@@ -168,9 +177,40 @@ flicker input noise, offset, slew) and the sizing engine:
 3. devices rounded to the grid, PMOS sources as multiples of one unit
    finger fed by ibias; every row predicted again from the rounded sizes.
 
-It prints each device, the poles and zero, how far Cc sits above the least
-Cc for the PM limit, and a table of row, brief figure, limit, prediction and
-margin. An infeasible spec fails with one line naming the binding constraint.
+The search sizes at the design corner; the design is then judged over the
+spec's whole operating range (corners x temperatures x supplies, a table at
+each): each condition's DC operating point (the tail and the second stage
+mirrored at their own VSD, so a starved tail at a low supply shows), the
+**full model**, and every row. The full model is the sized amplifier's
+small-signal circuit (every device's terminal gm, gds, gmb, Cgs, Cgd, Cgb,
+Cdb, Csb and transcapacitance, Cc, Rz, CL, wired as the loop-gain bench with
+its Tian probe) solved by `tcl/ssm.tcl` over frequency: A0, GB and PM of
+the loop gain, CMRR and PSRR of the follower, the input noise from every
+device's noise current through the same matrix. Against ngspice on the
+committed op amp over its 45 conditions: GB within 3 %, PM within 2 deg,
+A0 within 1.1 dB, noise at 1 MHz within 4 % (away from 1.62 V, where the
+bench's vcm starves the tail). Slew and settling model the step the bench
+measures (slewing, then the closed loop's exponential).
+
+Rows that miss somewhere move their targets (the voltage rows and A0 are
+checked where they were worst; Cc is raised by the full model until the
+worst phase margin meets its limit), up to `choice rounds` (6). The
+conditions KNOWN_GAPS.md lists for the block's own spec are not sized for.
+It prints each device, the poles, and for every row the prediction at the
+design corner, the worst over the range and where, and the verdict. An
+infeasible spec exits 1 naming the binding row, its condition and the best
+figure reached; `adpole size` never exits 0 while a predicted row fails.
+Every device lies in a bin of the kit's model (`tech/sky130a_bins.tcl`,
+`bins::check`), checked before sizes are written.
+
+`--verify` simulates the loop-gain, noise and step benches at the worst
+conditions, hands the misses back as corrections (simulated over predicted)
+and sizes again, at most `--rounds` (3) times, printing each round.
+`adpole explore SPEC --sweep idd|cl|gb` prints and plots the frontier (best
+noise against the current limit, least current against CL or GB),
+infeasible points marked. The suite `tests/cases/specs/` (a README line
+each) is sized in CI; `make regress` verifies, benches and tabulates it in
+`reports/regress.md`.
 Sizes go to `build/opamp7t/sizes.tcl`; `--design` also writes the committed
 `blocks/opamp7t/sizes.tcl`.
 
