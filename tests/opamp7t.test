@@ -170,10 +170,10 @@ test gaps-write {the measured and limit columns are written from the run and the
 
 # ---------------------------------------------------------------- directions
 # The committed design sits close to the current budget, so each direction
-# is tested from a roomy variant (300 uA) and that variant with one change.
+# is tested from a roomy variant (400 uA) and that variant with one change.
 proc gm1 {pred} { dict get $pred detail gm1 }
 set roomy {{row idd         200    200    uA        max  loopgain  all                   {brief; whole block, bias branch included}}
-           {row idd         200    300    uA        max  loopgain  all                   {test: room to move}}}
+           {row idd         200    400    uA        max  loopgain  all                   {test: room to move}}}
 lassign [sized [variant $::specpath roomy $roomy]] rbase rpred
 
 test dir-gb {a higher GB target raises gm1 or lowers Cc} -body {
@@ -192,8 +192,9 @@ test dir-cl {a larger CL raises gm5} -body {
 } -result 1
 
 test dir-offset {a tighter offset raises the pair area} -body {
-    # The roomy design's offset is about 0.93 mV (the noise sets its areas).
-    lassign [sized [variant $::specpath offset [concat $roomy {{row offset      2      2 } {row offset      2      0.75 }}]]] z p
+    # Four fifths of the roomy design's worst offset (the noise sets its areas).
+    set o [format %.3g [expr {0.8 * [dict get $rbase worst offset value]}]]
+    lassign [sized [variant $::specpath offset [concat $roomy [list {row offset      2      2 } "row offset      2      $o "]]]] z p
     set a [expr {[dict get $z devices M1 w] * [dict get $z devices M1 l]}]
     set b [expr {[dict get $rbase devices M1 w] * [dict get $rbase devices M1 l]}]
     expr {$a > 1.2 * $b}

@@ -103,6 +103,7 @@ proc opamp7t::elements {b s sizes {n 30}} {
                 [list vsource.sym "name=vcmfb value=\"dc 0 ac 1\"" {p inn m out}]
         }
         step {
+            variable rstep
             set lo 0.35; set hi [expr {$lo + [spec::param $s step]}]
             # Inverting gain -1 about vcm: v(out) = 2 vcm - v(vin).
             set vinlo [expr {2 * $vcm - $lo}]; set vinhi [expr {2 * $vcm - $hi}]
@@ -114,8 +115,8 @@ proc opamp7t::elements {b s sizes {n 30}} {
             lappend e [Amp x1 [dict replace $amp inp ref]] $cl \
                 [list vsource.sym "name=vref value=\"dc \{vcm\}\"" {p ref m 0}] \
                 [list vsource.sym "name=vin value=\"pulse($vinlo $vinhi 100n 1n 1n [Ns $ns] [Ns [expr {2 * $ns}]])\"" {p vin m 0}] \
-                [list res.sym "name=rin value=10k m=1" {P vin M inn}] \
-                [list res.sym "name=rf value=10k m=1" {P inn M out}]
+                [list res.sym "name=rin value=$rstep m=1" {P vin M inn}] \
+                [list res.sym "name=rf value=$rstep m=1" {P inn M out}]
             dict set f VOLO $lo
             dict set f VOHI $hi
             dict set f TOL [spec::param $s settle_tol]

@@ -15,6 +15,9 @@ namespace eval opamp7t {
         noise_flicker flicker_terms flicker_at noise_integrated offset_sigma slew gm1_for_noise \
         size predict
     variable pi [expr {acos(-1)}]
+    # The step bench's input and feedback resistors (ohm), each: the
+    # output drives them while it slews.
+    variable rstep 10e3
 }
 
 # ---------------------------------------------------------------- equations
@@ -371,6 +374,89 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
     return $i
 }
 
+# opamp7t::StepSim s sizes b corner temp vdd -- the step bench in the large
+#   signal: the inverting gain -1 (rin = rf = 10 k, inputs at vcm), both
+#   edges of the output step integrated in time. Two nodes: n2 (C1, with
+#   Cc to the output) driven by the pair, -Itail tanh(gm1 vd/Itail) with vd
+#   the inputs' difference, and the output (CL, Cc, the feedback
+#   resistors) driven by M6's current less M5's at the n2 voltage (M5's
+#   current from the table along VGS). Returns {slew settle overshoot}:
+#   the slower edge's 20-80 % slew (V/s), the later edge's settling (s) to
+#   the spec's band, the larger overshoot (fraction).
+proc opamp7t::StepSim {s sizes b corner temp vdd} {
+    set vcm [spec::param $s vcm]
+    set step [spec::param $s step]
+    set tol [spec::param $s settle_tol]
+    set cl [spec::param $s cl]
+    set cc [dict get $sizes devices Cc c]
+    set itail [SlewTail $s $sizes $b $corner $temp $vdd]
+    set gm1 [dict get $b M1 gm]
+    set i6 [dict get $b i5]
+    set c1 [expr {[dict get $b M5 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
+    set c2 [expr {$cl + 0.5 * [dict get $b M1 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M5 w] + [dict get $b M6 w])}]
+    variable rstep
+    set r [expr {2 * $rstep}]
+    # M5's current against its VGS (at VDS = vcm), 40 points.
+    set d5 [dict get $sizes devices M5]
+    set v5 [dict get $b M5 vgs]
+    set vg {}; set ig {}
+    for {set k 0} {$k <= 40} {incr k} {
+        set v [expr {$v5 * (0.3 + 1.2 * $k / 40.0)}]
+        if {[catch {lut::at_vgs nfet_01v8 $corner $temp [dict get $d5 l] $v [device::clamp $vcm] 0} p]} { continue }
+        lappend vg $v; lappend ig [expr {[dict get $p id_w] * [dict get $d5 w]}]
+    }
+    # M5 carries I6 at rest: its table current at v5 scales the curve so.
+    set i50 [Interp $vg $ig $v5]
+    set ig [lmap x $ig { expr {$x * $i6 / $i50} }]
+    set lo 0.35; set hi [expr {$lo + $step}]
+    # Time step from the closed loop's speed; a run of 12 time constants.
+    set tau [expr {$cc / ($gm1 * 0.5)}]
+    set dt [expr {min($tau / 15.0, 1e-9)}]
+    set out {}
+    foreach {y0 y1} [list $lo $hi $hi $lo] {
+        set vin [expr {2 * $vcm - $y1}]
+        set vo $y0; set vn $v5
+        set t 0.0; set t20 ""; set t80 ""; set ts 0.0; set peak 0.0
+        set tend [expr {max(60 * $tau, 4 * $step * $cc / $itail)}]
+        while {$t < $tend} {
+            set vinn [expr {0.5 * ($vin + $vo)}]
+            set vd [expr {$vcm - $vinn}]
+            set i1 [expr {-$itail * tanh($gm1 * $vd / $itail)}]
+            set iout [expr {$i6 - [Interp $vg $ig $vn] - ($vo - $vin) / $r}]
+            # [C1+Cc -Cc; -Cc CL+Cc] d/dt [vn vo] = [i1 iout]
+            set det [expr {($c1 + $cc) * ($c2 + $cc) - $cc * $cc}]
+            set dn [expr {(($c2 + $cc) * $i1 + $cc * $iout) / $det}]
+            set dO [expr {($cc * $i1 + ($c1 + $cc) * $iout) / $det}]
+            set vn [expr {max(0.0, min($vdd, $vn + $dn * $dt))}]
+            set vo [expr {max(0.0, min($vdd, $vo + $dO * $dt))}]
+            set t [expr {$t + $dt}]
+            set f [expr {($vo - $y0) / ($y1 - $y0)}]
+            if {$t20 eq "" && $f >= 0.2} { set t20 $t }
+            if {$t80 eq "" && $f >= 0.8} { set t80 $t }
+            if {abs($f - 1) > $tol} { set ts $t }
+            set peak [expr {max($peak, $f - 1)}]
+        }
+        if {$t80 eq ""} { return [list 0.0 $tend $peak] }
+        lappend out [expr {0.6 * $step / ($t80 - $t20)}] $ts $peak
+    }
+    lassign $out sr1 ts1 p1 sr2 ts2 p2
+    return [list [expr {min($sr1, $sr2)}] [expr {max($ts1, $ts2)}] [expr {max($p1, $p2)}]]
+}
+
+# opamp7t::Interp xs ys x -- linear interpolation in a sorted table (ends
+#   held).
+proc opamp7t::Interp {xs ys x} {
+    if {$x <= [lindex $xs 0]} { return [lindex $ys 0] }
+    if {$x >= [lindex $xs end]} { return [lindex $ys end] }
+    set i 0; set j [expr {[llength $xs] - 1}]
+    while {$j - $i > 1} {
+        set m [expr {($i + $j) / 2}]
+        if {[lindex $xs $m] <= $x} { set i $m } else { set j $m }
+    }
+    set a [lindex $xs $i]; set b [lindex $xs $j]
+    return [expr {[lindex $ys $i] + ([lindex $ys $j] - [lindex $ys $i]) * ($x - $a) / ($b - $a)}]
+}
+
 # opamp7t::StepTime v sr w frac -- the time (s) a step of v (V) takes until
 #   its error is frac of v: slewing at sr (V/s) while the error exceeds
 #   sr/w, then exponential at the closed loop's w (rad/s).
@@ -424,8 +510,6 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
             idd        { Tight t min idd [expr {[dict get $t0 idd] * $r * 0.98}] }
             pm         { Tight t max pm [expr {[dict get $t0 pm] + $e - $v + 0.5}] }
         }
-        # The bench's slew is half the closed loop's linear tail: GB too.
-        if {$row eq "slew"} { Tight t max gb [expr {[dict get $t gb] * sqrt($lim / double($v))}] }
         # A row that missed the round before as well: its target moves on
         # from where it is, by the miss (the gap to the estimate did not
         # move the design).
@@ -699,8 +783,13 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     set p3 [expr {$gm3 / (2 * $cgg3 + $cdr * ($w1 + $w3))}]
     set go2 [expr {$gm1 / [dict get $p1 gm_gds]}]
     set go4 [expr {$gm3 / [dict get $n3 gm_gds]}]
-    # Slew sets the least second-stage current.
-    set i5 [expr {$itail + [dict get $t slew] * $cl}]
+    # Slew sets the least second-stage current: M6 charges CL and feeds the
+    # step bench's resistors (2 rstep from the output to the input, with
+    # 2 (v(out) - vcm) across them, taken mid-edge) beside the tail's
+    # current through Cc.
+    variable rstep
+    set ifb [expr {2 * (0.35 + 0.5 * [spec::param $s step] - $vcm) / (2 * $rstep)}]
+    set i5 [expr {$itail + [dict get $t slew] * $cl + max(0.0, $ifb)}]
     # Budget with the currents as Round will make them (multiples of ibias).
     set itail [expr {$ibias * ceil($itail / $ibias - 1e-6)}]
     set imax [expr {$ibias * floor(([dict get $t idd] - $itail - $ibias) / $ibias + 1e-6)}]
@@ -1243,10 +1332,11 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     }
     dict set lecture slew [expr {$sr / 1e6}]
     dict set lecture settle [dict get $out settle]
-    # The step at the full model's crossing (beta_step of it).
-    set wst [expr {$bstep * 2 * $pi * [dict get $full gb_hz]}]
-    dict set out settle [expr {[StepTime $step $srl $wst $tol] * 1e9}]
-    dict set out slew [expr {0.6 * $step / ([StepTime $step $srl $wst 0.2] - [StepTime $step $srl $wst 0.8]) / 1e6}]
+    # The step bench in the large signal (StepSim): M5 must first let go of
+    # the output while the pair swings n2 through Cc, and overshoots.
+    lassign [StepSim $s $sizes $b $corner $temp $vdd] sr2 ts2
+    dict set out slew [expr {$sr2 / 1e6}]
+    dict set out settle [expr {$ts2 * 1e9}]
     set warn {}
     foreach n {M1 M3 M5 M6 M7 M8} {
         set w [dict get [set $n] warning]

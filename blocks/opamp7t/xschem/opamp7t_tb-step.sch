@@ -29,10 +29,10 @@ C {lab_pin.sym} 800 30 0 0 {name=l_vref_1 sig_type=std_logic lab=0}
 C {vsource.sym} 960 0 0 0 {name=vin value="pulse(0.45000000000000007 -0.04999999999999993 100n 1n 1n 1u 2u)"}
 C {lab_pin.sym} 960 -30 0 0 {name=l_vin_0 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 960 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
-C {res.sym} 1120 0 0 0 {name=rin value=10k m=1}
+C {res.sym} 1120 0 0 0 {name=rin value=10e3 m=1}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_rin_0 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1120 30 0 0 {name=l_rin_1 sig_type=std_logic lab=inn}
-C {res.sym} 1280 0 0 0 {name=rf value=10k m=1}
+C {res.sym} 1280 0 0 0 {name=rf value=10e3 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l_rf_0 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1280 30 0 0 {name=l_rf_1 sig_type=std_logic lab=out}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
