@@ -103,7 +103,7 @@ proc opamp7t::elements {b s sizes {n 30}} {
                 [list vsource.sym "name=vcmfb value=\"dc 0 ac 1\"" {p inn m out}]
         }
         step {
-            variable rstep
+            set rstep [Rstep $s]
             set lo 0.35; set hi [expr {$lo + [spec::param $s step]}]
             # Inverting gain -1 about vcm: v(out) = 2 vcm - v(vin).
             set vinlo [expr {2 * $vcm - $lo}]; set vinhi [expr {2 * $vcm - $hi}]

@@ -15,9 +15,16 @@ namespace eval opamp7t {
         noise_flicker flicker_terms flicker_at noise_integrated offset_sigma slew gm1_for_noise \
         size predict
     variable pi [expr {acos(-1)}]
-    # The step bench's input and feedback resistors (ohm), each: the
-    # output drives them while it slews.
+    # The step bench's input and feedback resistors (ohm), each, unless the
+    # spec's param rstep says: the output drives them while it slews.
     variable rstep 10e3
+}
+
+# opamp7t::Rstep s -- the step bench's resistors (ohm): param rstep, or 10 k.
+proc opamp7t::Rstep {s} {
+    variable rstep
+    if {[dict exists $s params rstep]} { return [spec::param $s rstep] }
+    return $rstep
 }
 
 # ---------------------------------------------------------------- equations
@@ -394,8 +401,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd} {
     set i6 [dict get $b i5]
     set c1 [expr {[dict get $b M5 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
     set c2 [expr {$cl + 0.5 * [dict get $b M1 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M5 w] + [dict get $b M6 w])}]
-    variable rstep
-    set r [expr {2 * $rstep}]
+    set r [expr {2 * [Rstep $s]}]
     # M5's current against its VGS (at VDS = vcm), 40 points.
     set d5 [dict get $sizes devices M5]
     set v5 [dict get $b M5 vgs]
@@ -502,7 +508,9 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
         set v [dict get $worst $row value]
         set lim [spec::limit $s $row]
         set e [expr {[dict exists $est $row] ? [dict get $est $row] : $v}]
-        set r [expr {$v != 0 ? $e / double($v) : 1.0}]
+        # Ratios capped at 2 (or 1/2) a round: a collapsed figure (a step
+        # that never reaches its level) moves its target by no more.
+        set r [expr {$v > 0 && $e > 0 ? min(2.0, max(0.5, $e / double($v))) : 2.0}]
         switch -- $row {
             noise_1mhz { Tight t min s_noise [expr {[dict get $t0 s_noise] * $r * $r * 0.98}] }
             noise_int - offset { Tight t min $row [expr {[dict get $t0 $row] * $r * 0.98}] }
@@ -510,11 +518,19 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
             idd        { Tight t min idd [expr {[dict get $t0 idd] * $r * 0.98}] }
             pm         { Tight t max pm [expr {[dict get $t0 pm] + $e - $v + 0.5}] }
         }
+        # Slew held by Itail/Cc (the tail's current through Cc): that ratio
+        # is 2 GB/(gm/ID of the pair), so GB moves, not the second stage.
+        if {$row eq "slew" && [dict exists $est detail itail]} {
+            set d [dict get $est detail]
+            if {[dict get $d itail] / [dict get $d cc] < ([dict get $d i5] - [dict get $d itail]) / [spec::param $s cl]} {
+                Tight t max gb [expr {[dict get $t gb] * min(2.0, $lim / double(max($v, 1e-9)))}]
+            }
+        }
         # A row that missed the round before as well: its target moves on
         # from where it is, by the miss (the gap to the estimate did not
         # move the design).
         if {$row in [dict get $t prevmiss]} {
-            set q [expr {$lim / double($v)}]
+            set q [expr {$v > 0 ? min(2.0, max(0.5, $lim / double($v))) : ([dict get $s row,$row kind] eq "min" ? 2.0 : 0.5)}]
             switch -- $row {
                 noise_1mhz { Tight t min s_noise [expr {[dict get $t s_noise] * $q * $q * 0.98}] }
                 noise_int - offset - idd { Tight t min $row [expr {[dict get $t $row] * $q * 0.98}] }
@@ -787,8 +803,7 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     # step bench's resistors (2 rstep from the output to the input, with
     # 2 (v(out) - vcm) across them, taken mid-edge) beside the tail's
     # current through Cc.
-    variable rstep
-    set ifb [expr {2 * (0.35 + 0.5 * [spec::param $s step] - $vcm) / (2 * $rstep)}]
+    set ifb [expr {2 * (0.35 + 0.5 * [spec::param $s step] - $vcm) / (2 * [Rstep $s])}]
     set i5 [expr {$itail + [dict get $t slew] * $cl + max(0.0, $ifb)}]
     # Budget with the currents as Round will make them (multiples of ibias).
     set itail [expr {$ibias * ceil($itail / $ibias - 1e-6)}]
@@ -810,6 +825,9 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     # A0 first (the cheap check): at fixed current densities it does not
     # depend on the second stage's current, so the slew minimum tells.
     lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cl $cdr] gm5 w5 w6
+    if {$gm5 <= 0 || [dict get $n5 gm_gds] <= 0 || [dict get $p6 gm_gds] <= 0} {
+        return [dict create ok 0 row a0 why "M5 at L $l5 um has no gain at the load's VGS"]
+    }
     set go5 [expr {$gm5 / [dict get $n5 gm_gds]}]
     set go6 [expr {$g6 * $i5 / [dict get $p6 gm_gds]}]
     set a0 [expr {20 * log10([a0 $gm1 $go2 $go4 $gm5 $go5 $go6])}]
@@ -1342,7 +1360,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
         set w [dict get [set $n] warning]
         if {$w ne ""} { lappend warn "$n: $w" }
     }
-    dict set out detail [dict create lecture $lecture gm1 $gm1 gm3 $gm3 gm5 $gm5 go2 $go2 go4 $go4 \
+    dict set out detail [dict create lecture $lecture itail $itail i5 $i5 gm1 $gm1 gm3 $gm3 gm5 $gm5 go2 $go2 go4 $go4 \
         go5 $go5 go6 $go6 go8 $go8 c1 $c1 c2 $c2 cc $cc rz $rz \
         p1_hz [expr {$wp1 / 2 / $pi}] p2_hz [expr {$wp2 / 2 / $pi}] \
         p2_lecture_hz [expr {[p2 $gm5 $cl] / 2 / $pi}] gb_lecture_hz [expr {$wgb_lecture / 2 / $pi}] \
