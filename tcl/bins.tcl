@@ -17,7 +17,7 @@
 # bins::check_sizes use it.
 
 namespace eval bins {
-    namespace export generate load check fit check_sizes gaps
+    namespace export generate load check fit check_sizes gaps min_width
     variable data {}
     # The file data came from ("" until read).
     variable from {}
@@ -272,6 +272,18 @@ proc bins::check {device wf_um l_um} {
     lassign [Range $bins] lmin lmax wmin wmax
     return "W/nf [util::fmt $wf_um] um L [util::fmt $l_um] um lies in no bin of $model\
         (L $lmin to below $lmax um, W/nf $wmin to below $wmax um): nearest [join $near {, }]"
+}
+
+# bins::min_width device l_um -- the least finger width (um) a bin of the
+#   device's model holds at l_um; dies (NOBIN) when no bin holds l_um.
+proc bins::min_width {device l_um} {
+    lassign [Bins $device] model card bins
+    set ws {}
+    foreach b $bins {
+        if {[In $l_um [lindex $b 0] [lindex $b 1]]} { lappend ws [lindex $b 2] }
+    }
+    if {![llength $ws]} { util::die "$model: L [util::fmt $l_um] um lies in no bin" NOBIN }
+    return [tcl::mathfunc::min {*}$ws]
 }
 
 # bins::Range bins -- {lmin lmax wmin wmax} (um) over all bins.

@@ -10,7 +10,7 @@ BLOCK is a block's name (a folder of blocks/; 'adpole blocks' lists them) or
 the path of a spec file, whose 'block' line names its block.
   characterize [--corners "tt ss"] [--temps "27"] [--short] [--force] [--jobs N]
         build the gm/ID tables (build/lut/)
-  lut DEVICE --corner C --temp T --l L_um (--gmid G | --id_w A_per_um) [--vds V] [--vsb V]
+  lut DEVICE --corner C --temp T --l L_um (--gmid G | --id_w A_per_um) [--vds V] [--vsb V] [--w finger_um]
         interpolated table quantities as key=value lines
   plot-lut [--corner tt] [--temp 27] [--vds 0.9] [--out build/lut/plots]
         PNG plots of the tables
@@ -116,15 +116,18 @@ proc cli::lut {argv} {
         util::die "lut needs a device name first (nfet_01v8 or pfet_01v8)" USAGE
     }
     set argv [lassign $argv dev]
-    set opt [Options $argv {corner tt temp 27 l {} gmid {} id_w {} vds 0.9 vsb 0}]
+    set opt [Options $argv {corner tt temp 27 l {} gmid {} id_w {} vds 0.9 vsb 0 w {}}]
     if {[dict get $opt l] eq ""} { util::die "lut needs --l (um)" USAGE }
     set have [expr {([dict get $opt gmid] ne "") + ([dict get $opt id_w] ne "")}]
     if {$have != 1} { util::die "lut needs exactly one of --gmid and --id_w" USAGE }
     set args [list $dev [dict get $opt corner] [Number $opt temp] [Number $opt l]]
+    # --w: a finger width (um) other than the table finger's.
+    set wf [expr {[dict get $opt w] eq "" ? "" : [Number $opt w]}]
+    if {$wf ne "" && $wf <= 0} { util::die "lut: --w must be a positive finger width (um)" USAGE }
     if {[dict get $opt gmid] ne ""} {
-        set r [lut::lookup {*}$args [Number $opt gmid] [Number $opt vds] [Number $opt vsb]]
+        set r [lut::lookup {*}$args [Number $opt gmid] [Number $opt vds] [Number $opt vsb] $wf]
     } else {
-        set r [lut::inverse {*}$args [Number $opt id_w] [Number $opt vds] [Number $opt vsb]]
+        set r [lut::inverse {*}$args [Number $opt id_w] [Number $opt vds] [Number $opt vsb] $wf]
     }
     dict for {k v} $r {
         if {$k eq "warning"} { continue }
@@ -269,7 +272,8 @@ proc cli::explore {argv} {
             }
         }
         puts [format "%-12s %-14s %s" [util::fmt $x 4] [expr {$v eq "" ? "infeasible" : [util::fmt $v 4]}] $where]
-        append dat "$x [expr {$v eq "" ? "NaN" : $v}] [expr {$v eq "" ? 1 : "NaN"}]\n"
+        # (expr cannot give NaN: the words are written as they are.)
+        append dat [expr {$v eq "" ? "$x NaN 1\n" : "$x $v NaN\n"}]
     }
     file mkdir [dict get $opt out]
     set d [file join [dict get $opt out] explore-$sweep.dat]

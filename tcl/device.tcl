@@ -7,7 +7,7 @@
 # bias {...} choices {...}}; w and l in um, c in F, r in ohm.
 
 namespace eval device {
-    namespace export at clamp fingers grid op res_size props model \
+    namespace export at clamp fingers matched_fingers grid op res_size props model \
         write_sizes read_sizes table
     variable memo
     array set memo {}
@@ -45,6 +45,28 @@ proc device::fingers {w wmax {even 0}} {
     return [list $nf $wf]
 }
 
+# device::matched_fingers type w l wmax unit -- {nf wf} of a matched row's
+#   device (common-centroid: nf a multiple of unit, 4 for ABBA with two
+#   fingers a unit): device::fingers' count rounded up to the multiple, the
+#   finger width on the grid; where that finger lies in no bin of the
+#   kit's model (too narrow), fewer fingers (at least unit), then the least
+#   finger width a bin holds at l (the device grows: the prediction uses
+#   the rounded sizes).
+proc device::matched_fingers {type w l wmax unit} {
+    lassign [fingers $w $wmax] nf
+    set nf [expr {$unit * int(ceil($nf / double($unit) - 1e-9))}]
+    set wf [grid [expr {$w / $nf}]]
+    while {$nf > $unit && [bins::check $type $wf $l] ne ""} {
+        incr nf -$unit
+        set wf [grid [expr {$w / $nf}]]
+    }
+    if {[bins::check $type $wf $l] ne ""} {
+        set wmin [bins::min_width $type $l]
+        if {$wf < $wmin} { set wf [expr {[tech::get grid_um] * ceil($wmin / [tech::get grid_um] - 1e-9)}] }
+    }
+    return [list $nf $wf]
+}
+
 # device::grid x -- x (um) on the layout grid, at least one grid step.
 proc device::grid {x} {
     set g [tech::get grid_um]
@@ -73,13 +95,14 @@ proc device::res_size {r {name R} {widths ""}} {
 }
 
 # device::op sizes name id corner temp vds -- a sized device's table point
-#   at its current id: the table's quantities plus gm, go, cgg, a (gate
-#   area, um2) and w.
+#   at its current id, for its finger width (w/nf: see lut::Point): the
+#   table's quantities plus gm, go, cgg, a (gate area, um2) and w.
 proc device::op {sizes name id corner temp vds} {
     set d [dict get $sizes devices $name]
     set w [dict get $d w]
+    set nf [expr {[dict exists $d nf] ? [dict get $d nf] : 1}]
     set r [lut::inverse [dict get $d type] $corner $temp [dict get $d l] \
-        [expr {$id / $w}] [clamp $vds] 0]
+        [expr {$id / $w}] [clamp $vds] 0 [expr {double($w) / $nf}]]
     dict set r gm [expr {[dict get $r gm_id] * $id}]
     dict set r go [expr {[dict get $r gm_id] * $id / [dict get $r gm_gds]}]
     dict set r cgg [expr {[dict get $r cgg_w] * $w}]

@@ -81,15 +81,32 @@
 
 namespace eval lut {
     namespace export characterize lookup inverse load table_path plot
-    variable version 5
+    variable version 6
     variable columns {l_um vds vsb vgs id_w gm_id gds_id gm_gds ft vth vdsat
         cgg_w cggop_w gmb_gm gamma kf_area ef cgs_w cgd_w cdb_w csb_w gmt_gm cm_w}
+    # The narrow fingers' tables (DC sweep only): the operating point's
+    # quantities; the rest comes from the table finger (see lut::Point).
+    variable dccolumns {l_um vds vsb vgs id_w gm_id gds_id gm_gds vth vdsat gmb_gm}
+    # ... from these operating-point quantities alone (each one saved
+    # costs the DC sweep time: 0.5 s against 0.9 s for 48 fingers).
+    variable opq_narrow {id gm gds gmbs vth vdsat}
+    variable dcflags
     # Columns interpolated on a log scale (they vary exponentially).
     variable logcols {id_w ft}
+    # 1 per column of columns kept on a log scale (lut::Mix).
+    variable logflags [lmap c $columns { expr {$c in $logcols} }]
+    set dcflags [lmap c $dccolumns { expr {$c in $logcols} }]
     # The DC sweep's operating-point quantities, in the order of the dc files.
     variable opq {id gm gds gmbs vth vdsat cgg cgs cgd cbs cbd cgso cgdo capbs capbd cdg}
     variable cache
     array set cache {}
+    # Interpolated points already asked for (lut::Point).
+    variable memo
+    array set memo {}
+    # Per device: the margin below Vth under which a point is warned about
+    # ("" for none: lut::Result).
+    variable weak
+    array set weak {}
     variable axes
     array set axes {}
     variable colcache
@@ -102,6 +119,8 @@ namespace eval lut {
     # one process, 5.7 s in four, 5.4 s in eight (one core, ngspice 45); a
     # process costs 0.3 to 0.6 s to read the model and set up.
     variable share_insts 20
+    # Narrow fingers per DC-only process.
+    variable share_narrow 96
     variable q 1.602176634e-19
 }
 
@@ -138,17 +157,24 @@ proc lut::key {} {
     return $key
 }
 
-# lut::table_path device corner temp
-proc lut::table_path {device corner temp} {
-    return [file join [util::build_dir lut $device] ${corner}_${temp}.lut]
+# lut::table_path device corner temp ?wn? -- a table's file; wn: a narrow
+#   finger's width (um), that finger's table.
+proc lut::table_path {device corner temp {wn ""}} {
+    set w [expr {$wn eq "" ? "" : "_w[string map {. p} [format %g $wn]]"}]
+    return [file join [util::build_dir lut $device] ${corner}_${temp}$w.lut]
 }
 
 # ---------------------------------------------------------------- deck
 
-# lut::Instances ?only? -- list of {inst device type li vi bi l vds vsb} for
-# the grid; only: list of {device l_um} pairs to keep (empty: all).
+# lut::Instances ?only? -- list of {inst device type li vi bi l vds vsb w wi}
+# for the grid: the table finger w_um (wi "") and, at VSB 0, each narrow
+# finger of w_narrow_um (wi its index: DC only); only: list of {device l_um}
+# pairs to keep (empty: all).
 proc lut::Instances {{only {}}} {
     set g [grid]
+    set ws [list [list [dict get $g w_um] ""]]
+    set k 0
+    foreach wn [Narrow] { lappend ws [list $wn $k]; incr k }
     set out {}
     dict for {dev d} [tech::get devices] {
         set t [dict get $d type]
@@ -159,7 +185,14 @@ proc lut::Instances {{only {}}} {
                 set bi 0
                 foreach vsb [dict get $d vsb] {
                     if {[llength $only] && [list $dev $l] ni $only} { incr bi; continue }
-                    lappend out [list x${t}_${li}_${vi}_${bi} $dev $t $li $vi $bi $l $vds $vsb]
+                    foreach wk $ws {
+                        lassign $wk w wi
+                        # Narrow fingers at VSB 0 only (sized devices'
+                        # sources sit on their bulk).
+                        if {$wi ne "" && $vsb != 0} { continue }
+                        set x x${t}_${li}_${vi}_${bi}[expr {$wi eq "" ? "" : "_w$wi"}]
+                        lappend out [list $x $dev $t $li $vi $bi $l $vds $vsb $w $wi]
+                    }
                     incr bi
                 }
                 incr vi
@@ -170,12 +203,31 @@ proc lut::Instances {{only {}}} {
     return $out
 }
 
-# lut::Groups insts -- dict group -> instance names: the instances of one
-# device type and length (one data file per group and analysis).
-proc lut::Groups {insts} {
+# lut::Quantities inst -- the operating-point quantities the DC sweep
+#   saves of an instance (lut::Instances): opq, or opq_narrow for a narrow
+#   finger.
+proc lut::Quantities {inst} {
+    variable opq
+    variable opq_narrow
+    return [expr {[lindex $inst 10] eq "" ? $opq : $opq_narrow}]
+}
+
+# lut::Narrow -- the narrow fingers' widths (um) of the grid (w_narrow_um:
+#   the lower edges of the model's narrower W bins), below w_um.
+proc lut::Narrow {} {
+    set g [grid]
+    if {![dict exists $g w_narrow_um]} { return {} }
+    return [lsort -real [dict get $g w_narrow_um]]
+}
+
+# lut::Groups insts ?main? -- dict group -> instance names: the instances of
+# one device type and length (one data file per group and analysis); main:
+# the table fingers only (the AC and noise analyses'), not the narrow ones.
+proc lut::Groups {insts {main 0}} {
     set groups {}
     foreach inst $insts {
-        lassign $inst x dev t li
+        lassign $inst x dev t li - - - - - - wi
+        if {$main && $wi ne ""} { continue }
         dict lappend groups $t$li $x
     }
     return $groups
@@ -232,6 +284,7 @@ proc lut::deck {corner temps {only {}} {insts {}}} {
     set devs [tech::get devices]
     if {![llength $insts]} { set insts [Instances $only] }
     set groups [Groups $insts]
+    set mains [Groups $insts 1]
     set lines {}
     lappend lines "* adpole lut deck: corner $corner, temperatures [join $temps {, }] C"
     lappend lines "* the library's '$corner' section (see lut.tcl)"
@@ -253,14 +306,15 @@ proc lut::deck {corner temps {only {}} {insts {}}} {
             incr bi
         }
     }
-    set geo [Geometry $w]
     set model {}
     foreach inst $insts {
-        lassign $inst x dev t li vi bi l vds vsb
+        lassign $inst x dev t li vi bi l vds vsb wx wi
+        if {$wx eq ""} { set wx $w }
         set mod [dict get $devs $dev model]
         dict set model $x $mod
-        lappend lines "$x dd$x gg$x 0 b${t}$bi $mod w=$w l=$l nf=1 $geo"
-        lappend lines "vg$x g$t gg$x 0" "vm$x d${t}$vi dd$x 0" "f$x nout 0 vm$x 1"
+        lappend lines "$x dd$x gg$x 0 b${t}$bi $mod w=$wx l=$l nf=1 [Geometry $wx]"
+        lappend lines "vg$x g$t gg$x 0" "vm$x d${t}$vi dd$x 0"
+        if {$wi eq ""} { lappend lines "f$x nout 0 vm$x 1" }
     }
     lappend lines "rout nout 0 1"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
@@ -274,23 +328,27 @@ proc lut::deck {corner temps {only {}} {insts {}}} {
             set x [lindex $inst 0]
             set m @m.$x.m[dict get $model $x]
             set saves {}
-            foreach q $opq { lappend saves "$m\[$q\]" }
+            foreach q [Quantities $inst] { lappend saves "$m\[$q\]" }
             lappend lines "save [join $saves]"
         }
         lappend lines "dc vgn [dict get $g vgs_min] [dict get $g vgs_max] [dict get $g vgs_step]"
-        dict for {gr xs} $groups {
-            foreach x $xs {
-                set m @m.$x.m[dict get $model $x]
-                set vecs {}
-                foreach q $opq { lappend vecs "$m\[$q\]" }
-                lappend lines "wrdata ${p}dc_$x.txt [join $vecs]"
-            }
+        foreach inst $insts {
+            set x [lindex $inst 0]
+            set m @m.$x.m[dict get $model $x]
+            set vecs {}
+            foreach q [Quantities $inst] { lappend vecs "$m\[$q\]" }
+            lappend lines "wrdata ${p}dc_$x.txt [join $vecs]"
+        }
+        # A deck of narrow fingers alone: the DC sweep is all.
+        if {![dict size $mains]} {
+            lappend lines "destroy all"
+            incr k
+            continue
         }
         # Keep only what the loop reads: the analyses then hold a few hundred
         # vectors instead of thousands, and name lookups stay fast.
         lappend lines "destroy all" "delete all" "save nout onoise_spectrum onoise_total"
-        foreach inst $insts {
-            set x [lindex $inst 0]
+        foreach x [concat {*}[dict values $mains]] {
             set n onoise.m.$x.m[dict get $model $x]
             lappend lines "save vg$x#branch vm$x#branch $n.id $n.1overf"
         }
@@ -299,7 +357,7 @@ proc lut::deck {corner temps {only {}} {insts {}}} {
         lappend lines "  alter vgn dc = \$v" "  ac lin 1 $fac $fac"
         # The gate currents as they are (complex; Cgg from their imaginary
         # parts in Rows): a 'let' per device cost more than the analysis.
-        dict for {gr xs} $groups {
+        dict for {gr xs} $mains {
             set vecs {}
             foreach x $xs { lappend vecs vg$x#branch vm$x#branch }
             lappend lines "  wrdata ${p}ac_$gr.txt [join $vecs]"
@@ -309,7 +367,7 @@ proc lut::deck {corner temps {only {}} {insts {}}} {
         # (Two points: ngspice also integrates, into plot noise2, which needs
         # onoise_total saved; the densities are in noise1.)
         lappend lines "  noise v(nout) vgn lin 2 $fn $fn2 1" "  setplot noise1"
-        dict for {gr xs} $groups {
+        dict for {gr xs} $mains {
             set vecs {}
             foreach x $xs {
                 set n onoise.m.$x.m[dict get $model $x]
@@ -371,7 +429,7 @@ proc lut::Rows {workdir k temp insts} {
     # each device's thermal and flicker densities.
     set cgdata {}
     set nsdata {}
-    dict for {gr xs} [Groups $insts] {
+    dict for {gr xs} [Groups $insts 1] {
         set rows [ReadColumns [file join $workdir ${p}ac_$gr.txt] [expr {1 + 4 * [llength $xs]}]]
         foreach r $rows {
             set i 1
@@ -393,7 +451,11 @@ proc lut::Rows {workdir k temp insts} {
     }
     set out {}
     foreach inst $insts {
-        lassign $inst x dev t li vi bi l vds vsb
+        lassign $inst x dev t li vi bi l vds vsb wx wi
+        if {$wi ne ""} {
+            dict set out $x [NarrowRows $workdir $p $x $temp $l $vds $vsb $wx]
+            continue
+        }
         set dc [ReadColumns [file join $workdir ${p}dc_$x.txt] [expr {1 + [llength $opq]}]]
         set cgs [expr {[dict exists $cgdata $x] ? [dict get $cgdata $x] : {}}]
         set ns [expr {[dict exists $nsdata $x] ? [dict get $nsdata $x] : {}}]
@@ -435,16 +497,44 @@ proc lut::Rows {workdir k temp insts} {
     return $out
 }
 
-# lut::Format device corner temp rows key -- table file text; rows: the
-# formatted lines of lut::Rows.
-proc lut::Format {device corner temp rows key} {
+# lut::NarrowRows workdir p x temp l vds vsb w -- the rows (formatted lines
+#   of dccolumns) of a narrow finger x of w um: its DC sweep's operating
+#   points alone.
+proc lut::NarrowRows {workdir p x temp l vds vsb w} {
+    variable opq_narrow
+    variable dccolumns
+    set fmt [join [lrepeat [llength $dccolumns] %.6g]]
+    set vgs [vgs_points]
+    set dc [ReadColumns [file join $workdir ${p}dc_$x.txt] [expr {1 + [llength $opq_narrow]}]]
+    if {[llength $dc] != [llength $vgs]} {
+        util::die "ngspice run in $workdir: $x at ${temp}C has [llength $dc] DC points, expected [llength $vgs]" NGSPICE
+    }
+    set rows {}
+    foreach drow $dc v $vgs {
+        lassign $drow - id gm gds gmbs vth vdsat
+        set id [expr {abs($id)}]; set gm [expr {abs($gm)}]
+        set gds [expr {abs($gds)}]; set gmbs [expr {abs($gmbs)}]
+        if {$id <= 0 || $gm <= 0 || $gds <= 0} {
+            util::die "ngspice run in $workdir: $x at VGS=$v gave a non-positive ID, gm or gds" NGSPICE
+        }
+        lappend rows [format $fmt $l $vds $vsb $v \
+            [expr {$id / $w}] [expr {$gm / $id}] [expr {$gds / $id}] [expr {$gm / $gds}] \
+            [expr {abs($vth)}] [expr {abs($vdsat)}] [expr {$gmbs / $gm}]]
+    }
+    return $rows
+}
+
+# lut::Format device corner temp rows key ?wn? -- table file text; rows: the
+# formatted lines of lut::Rows; wn: a narrow finger's table (dccolumns).
+proc lut::Format {device corner temp rows key {wn ""}} {
     variable columns
+    variable dccolumns
     set g [grid]
     set s "# adpole lut\n"
     append s "# device [tech::get devices $device model]\n"
-    append s "# corner $corner\n# temp $temp\n# w_um [dict get $g w_um]\n"
+    append s "# corner $corner\n# temp $temp\n# w_um [expr {$wn eq "" ? [dict get $g w_um] : $wn}]\n"
     append s "# key $key\n"
-    append s "# columns [join $columns]\n"
+    append s "# columns [join [expr {$wn eq "" ? $columns : $dccolumns}]]\n"
     append s [join $rows \n] \n
     append s "# end [llength $rows]\n"
     return $s
@@ -518,11 +608,13 @@ proc lut::characterize {args} {
                 util::die "temperature '$t' is not a number" BADTEMP
             }
             foreach d $devices {
-                set p [table_path $d $c $t]
-                lappend tables $p
-                if {[dict get $opt -force] || [TableKey $p] ne $key} {
-                    if {![dict exists $todo $c] || $t ni [dict get $todo $c]} {
-                        dict lappend todo $c $t
+                foreach wn [concat [list ""] [Narrow]] {
+                    set p [table_path $d $c $t $wn]
+                    if {$wn eq ""} { lappend tables $p }
+                    if {[dict get $opt -force] || [TableKey $p] ne $key} {
+                        if {![dict exists $todo $c] || $t ni [dict get $todo $c]} {
+                            dict lappend todo $c $t
+                        }
                     }
                 }
             }
@@ -530,7 +622,18 @@ proc lut::characterize {args} {
     }
     if {![dict size $todo]} { return $tables }
     set insts [Instances]
-    set shares [Shares $insts [SharesPerCorner [llength $insts] [dict size $todo] $jobs]]
+    # The table fingers in shares (their AC and noise loops are the work);
+    # the narrow fingers in decks of their own, a DC sweep each: in the
+    # table fingers' decks they would enlarge every AC and noise analysis.
+    set mains {}; set narrows {}
+    foreach inst $insts {
+        if {[lindex $inst 10] eq ""} { lappend mains $inst } else { lappend narrows $inst }
+    }
+    set shares [Shares $mains [SharesPerCorner [llength $mains] [dict size $todo] $jobs]]
+    if {[llength $narrows]} {
+        variable share_narrow
+        lappend shares {*}[Shares $narrows [expr {int(ceil([llength $narrows] / double($share_narrow)))}]]
+    }
     set runs {}
     dict for {c temps} $todo {
         set i 0
@@ -545,30 +648,34 @@ proc lut::characterize {args} {
             incr i
         }
     }
-    ngspice::run_many $runs $jobs
-    # Rows per (corner, temperature): the shares' instances, in grid order.
-    set byct {}
-    foreach run $runs {
-        lassign $run name - workdir
+    # Rows per (corner, temperature): each run's read as it ends, while the
+    # others simulate.
+    variable rowsread {}
+    set read [list apply {{meta runs name} {
+        variable rowsread
+        set workdir [lindex [lsearch -inline -index 0 $runs $name] 2]
         lassign [dict get $meta $name] c temps share
         set k 0
         foreach t $temps {
             dict for {x rows} [Rows $workdir $k $t $share] {
-                dict set byct [list $c $t] $x $rows
+                dict set rowsread [list $c $t] $x $rows
             }
             incr k
         }
-    }
+    } lut} $meta $runs]
+    ngspice::run_many $runs $jobs $read
+    set byct $rowsread
+    set rowsread {}
     dict for {ct byx} $byct {
         lassign $ct c t
         set rows {}
         foreach inst $insts {
-            lassign $inst x dev
-            dict lappend rows $dev {*}[dict get $byx $x]
+            lassign $inst x dev - - - - - - - wx wi
+            dict lappend rows [list $dev [expr {$wi eq "" ? "" : $wx}]] {*}[dict get $byx $x]
         }
-        foreach d $devices {
-            util::write_atomic [table_path $d $c $t] \
-                [Format $d $c $t [dict get $rows $d] $key]
+        dict for {dw r} $rows {
+            lassign $dw d wn
+            util::write_atomic [table_path $d $c $t $wn] [Format $d $c $t $r $key $wn]
         }
     }
     return $tables
@@ -589,21 +696,49 @@ proc lut::TableKey {path} {
 
 # ---------------------------------------------------------------- load
 
-# lut::load device corner temp
+# lut::load device corner temp ?wn?
 #   Read and check a table (cached). Returns a dict: device corner temp w_um
-#   and curves: {l vds vsb} -> list of rows (sorted by VGS).
-proc lut::load {device corner temp} {
+#   and curves: {l vds vsb} -> list of rows (sorted by VGS); wn: the narrow
+#   finger's table of that width (columns dccolumns).
+#   The first read of a table file checks every field and writes the parsed
+#   table beside it (<table>.parsed, keyed by the file's size and time);
+#   later processes read that (8 ms against 170 ms a table: a sizing reads
+#   all 30).
+proc lut::load {device corner temp {wn ""}} {
     variable cache
     variable columns
-    if {[info exists cache([list $device $corner $temp])]} {
-        return $cache([list $device $corner $temp])
-    }
+    variable dccolumns
+    set ck [list $device $corner $temp $wn]
+    if {[info exists cache($ck)]} { return $cache($ck) }
     set device [tech::device $device]
     tech::corner $corner
-    set p [table_path $device $corner $temp]
+    set p [table_path $device $corner $temp $wn]
     if {![file exists $p]} {
-        util::die "no table for $device at $corner ${temp}C: run 'adpole characterize' first ($p)" NOTABLE
+        util::die "no table for $device[expr {$wn eq "" ? "" : " (finger $wn um)"}] at $corner ${temp}C: run 'adpole characterize' first ($p)" NOTABLE
     }
+    set stamp [list [file size $p] [file mtime $p]]
+    if {![file exists $p.parsed] || [catch {
+        set f [open $p.parsed r]; set data [read $f]; close $f
+        lassign $data st hdr curves
+        if {$st ne $stamp || [dict size $curves] == 0} { error stale }
+    }]} {
+        lassign [Parse $p [expr {$wn eq "" ? $columns : $dccolumns}]] hdr curves
+        util::write_atomic $p.parsed [list $stamp $hdr $curves]
+    }
+    if {![dict exists $hdr key] || [dict get $hdr key] ne [key]} {
+        util::die "$p: stale table (model files or grid changed): run 'adpole characterize'" BADTABLE
+    }
+    set cols [expr {$wn eq "" ? $columns : $dccolumns}]
+    set t [dict create device $device corner $corner temp $temp \
+        w_um [dict get $hdr w_um] curves $curves path $p \
+        columns $cols flags [Flags $cols]]
+    set cache($ck) $t
+    return $t
+}
+
+# lut::Parse p columns -- {hdr curves} of a table file of those columns,
+#   every line and field checked (a truncated or damaged table names the fix).
+proc lut::Parse {p columns} {
     set f [open $p r]
     set text [read $f]
     close $f
@@ -616,7 +751,7 @@ proc lut::load {device corner temp} {
     foreach line [split $text \n] {
         incr ln
         if {$line eq ""} { continue }
-        if {[regexp {^# (\S+) ?(.*)$} $line - k v]} {
+        if {[string index $line 0] eq "#" && [regexp {^# (\S+) ?(.*)$} $line - k v]} {
             if {$k eq "end"} { set end $v } else { dict set hdr $k $v }
             continue
         }
@@ -641,13 +776,7 @@ proc lut::load {device corner temp} {
     if {$end < 0} { util::die "$p: truncated table (no end line): re-run adpole characterize" BADTABLE }
     if {$end != $n} { util::die "$p: truncated table ($n rows, end line says $end): re-run adpole characterize" BADTABLE }
     if {$n == 0} { util::die "$p: empty table" BADTABLE }
-    if {![dict exists $hdr key] || [dict get $hdr key] ne [key]} {
-        util::die "$p: stale table (model files or grid changed): run 'adpole characterize'" BADTABLE
-    }
-    set t [dict create device $device corner $corner temp $temp \
-        w_um [dict get $hdr w_um] curves $curves path $p]
-    set cache([list $device $corner $temp]) $t
-    return $t
+    return [list $hdr $curves]
 }
 
 # lut::forget -- drop cached tables (after a rebuild).
@@ -655,19 +784,29 @@ proc lut::forget {} {
     variable cache
     variable axes
     variable colcache
+    variable memo
     array unset cache
     array unset axes
     array unset colcache
+    array unset memo
 }
 
 # ---------------------------------------------------------------- lookup
 
-# lut::Col name -- index of a column.
-proc lut::Col {name} {
+# lut::Col name ?columns? -- index of a column (of the table finger's
+#   columns unless given).
+proc lut::Col {name {cols ""}} {
     variable columns
-    set i [lsearch -exact $columns $name]
+    if {$cols eq ""} { set cols $columns }
+    set i [lsearch -exact $cols $name]
     if {$i < 0} { util::die "unknown table quantity '$name'" BADARG }
     return $i
+}
+
+# lut::Flags columns -- 1 per column kept on a log scale (lut::Mix).
+proc lut::Flags {cols} {
+    variable logcols
+    return [lmap c $cols { expr {$c in $logcols} }]
 }
 
 # lut::Axis table index -- sorted distinct values of column index (0..2).
@@ -699,13 +838,16 @@ proc lut::Bracket {axis x name} {
     return [list $hi $hi 0.0]
 }
 
-# lut::Mix r0 r1 frac -- interpolate two rows (log scale where needed).
-proc lut::Mix {r0 r1 frac} {
-    variable columns
-    variable logcols
+# lut::Mix r0 r1 frac ?flags? -- interpolate two rows (log scale where
+#   flags, default the table finger's columns' lut::Flags, say). At frac 0
+#   the first row itself.
+proc lut::Mix {r0 r1 frac {flags ""}} {
+    variable logflags
+    if {$frac == 0} { return $r0 }
+    if {$flags eq ""} { set flags $logflags }
     set out {}
-    foreach a $r0 b $r1 c $columns {
-        if {$c in $logcols && $a > 0 && $b > 0} {
+    foreach a $r0 b $r1 lg $flags {
+        if {$lg && $a > 0 && $b > 0} {
             lappend out [expr {exp(log($a) + $frac * (log($b) - log($a)))}]
         } else {
             lappend out [expr {$a + $frac * ($b - $a)}]
@@ -714,14 +856,15 @@ proc lut::Mix {r0 r1 frac} {
     return $out
 }
 
-# lut::OnCurve rows col target what -- the row at which column col takes
+# lut::OnCurve rows col target what ?cols? ?flags? -- the row at which column col takes
 # target, interpolated along VGS. Where the curve takes the value more than
 # once (gm/ID falls with VGS in moderate and strong inversion, and the pfet
 # model's gm/ID is not monotonic in weak inversion), the crossing at the
 # highest VGS is taken: the one a designer means.
-proc lut::OnCurve {rows col target what} {
+proc lut::OnCurve {rows col target what {cols ""} {flags ""}} {
     variable colcache
-    set ci [Col $col]
+    set ci [Col $col $cols]
+    if {$flags eq "" && $cols ne ""} { set flags [Flags $cols] }
     set ck [list $what $ci]
     if {![info exists colcache($ck)]} {
         set vals {}
@@ -762,7 +905,7 @@ proc lut::OnCurve {rows col target what} {
         } else {
             set f [expr {($target - $a) / double($b - $a)}]
         }
-        return [Mix [lindex $rows $i] [lindex $rows $j] $f]
+        return [Mix [lindex $rows $i] [lindex $rows $j] $f $flags]
     }
     for {set i [expr {[llength $rows] - 2}]} {$i >= 0} {incr i -1} {
         set a [lindex $vals $i]; set b [lindex $vals $i+1]
@@ -773,7 +916,7 @@ proc lut::OnCurve {rows col target what} {
         } else {
             set f [expr {($target - $a) / double($b - $a)}]
         }
-        return [Mix [lindex $rows $i] [lindex $rows $i+1] $f]
+        return [Mix [lindex $rows $i] [lindex $rows $i+1] $f $flags]
     }
     util::die "$col = $target not found at $what" RANGE
 }
@@ -781,67 +924,250 @@ proc lut::OnCurve {rows col target what} {
 # lut::At table l vds vsb col target -- interpolate over the grid in L, VDS
 # and VSB around the point where col = target.
 proc lut::At {table l vds vsb col target} {
+    variable columns
     set curves [dict get $table curves]
+    set cols [dict get $table columns]
+    set flags [dict get $table flags]
     lassign [Bracket [Axis $table 0] $l "L (um)"] l0 l1 fl
-    lassign [Bracket [Axis $table 1] $vds "VDS (V)"] v0 v1 fv
+    set vaxis [Axis $table 1]
+    lassign [Bracket $vaxis $vds "VDS (V)"] v0 v1 fv
     lassign [Bracket [Axis $table 2] $vsb "VSB (V)"] b0 b1 fb
+    # A coordinate on a grid point (frac 0) needs one side only; off the
+    # VDS grid, every VDS of the grid (a monotone cubic along VDS: gds
+    # falls steeply out of triode, and a straight line between two grid
+    # points overstates it, 4 % for M5 at 0.3 V against 2 %).
+    set ls [expr {$fl == 0 ? [list $l0] : [list $l0 $l1]}]
+    set vs [expr {$fv == 0 ? [list $v0] : $vaxis}]
+    set bs [expr {$fb == 0 ? [list $b0] : [list $b0 $b1]}]
+    set dev [dict get $table device]
+    if {$cols ne $columns} { append dev " W=[dict get $table w_um]" }
     set byl {}
-    foreach ll [list $l0 $l1] {
+    foreach ll $ls {
         set byv {}
-        foreach vv [list $v0 $v1] {
+        foreach vv $vs {
             set byb {}
-            foreach bb [list $b0 $b1] {
-                set what "[dict get $table device] L=$ll VDS=$vv VSB=$bb ([dict get $table corner] [dict get $table temp]C)"
-                lappend byb [OnCurve [dict get $curves [list $ll $vv $bb]] $col $target $what]
+            foreach bb $bs {
+                set what "$dev L=$ll VDS=$vv VSB=$bb ([dict get $table corner] [dict get $table temp]C)"
+                lappend byb [OnCurve [dict get $curves [list $ll $vv $bb]] $col $target $what $cols $flags]
             }
-            lappend byv [Mix {*}$byb $fb]
+            lappend byv [Mix [lindex $byb 0] [lindex $byb end] $fb $flags]
         }
-        lappend byl [Mix {*}$byv $fv]
+        lappend byl [expr {$fv == 0 ? [lindex $byv 0] : [AlongVds $vs $byv $vds $flags]}]
     }
-    set row [Mix {*}$byl $fl]
+    set row [Mix [lindex $byl 0] [lindex $byl end] $fl $flags]
     lset row 0 $l
     return $row
+}
+
+# lut::AlongVds xs rows x flags -- the row at x from rows at the grid's
+#   VDS values xs: each column by a monotone cubic (Fritsch-Carlson, as
+#   MATLAB's pchip) through its values, on a log scale where flags say.
+proc lut::AlongVds {xs rows x flags} {
+    set n [llength $xs]
+    if {$n == 4} { return [Along4 $xs $rows $x $flags] }
+    if {$n < 3} {
+        lassign [Bracket $xs $x "VDS (V)"] a b f
+        return [Mix [lindex $rows [lsearch -exact -real $xs $a]] [lindex $rows [lsearch -exact -real $xs $b]] $f $flags]
+    }
+    set out {}
+    set ci 0
+    foreach lg $flags {
+        set ys [lmap r $rows { lindex $r $ci }]
+        set logy [expr {$lg && [tcl::mathfunc::min {*}$ys] > 0}]
+        if {$logy} { set ys [lmap y $ys { expr {log($y)} }] }
+        set y [Pchip $xs $ys $x]
+        lappend out [expr {$logy ? exp($y) : $y}]
+        incr ci
+    }
+    return $out
+}
+
+# lut::Along4 xs rows x flags -- AlongVds for a grid of four VDS values
+#   (the tables'), every column in one pass: the same interpolant as Pchip,
+#   with the segment and its Hermite basis shared by the columns.
+proc lut::Along4 {xs rows x flags} {
+    lassign $xs x0 x1 x2 x3
+    set h0 [expr {$x1 - $x0}]; set h1 [expr {$x2 - $x1}]; set h2 [expr {$x3 - $x2}]
+    set k [expr {$x <= $x1 ? 0 : ($x <= $x2 ? 1 : 2)}]
+    set hk [lindex [list $h0 $h1 $h2] $k]
+    set s [expr {($x - [lindex $xs $k]) / $hk}]
+    set b00 [expr {2*$s*$s*$s - 3*$s*$s + 1}]; set b10 [expr {($s*$s*$s - 2*$s*$s + $s) * $hk}]
+    set b01 [expr {-2*$s*$s*$s + 3*$s*$s}]; set b11 [expr {($s*$s*$s - $s*$s) * $hk}]
+    # Interior slopes' weights (Fritsch-Carlson) at x1 and x2.
+    set a1 [expr {2 * $h1 + $h0}]; set c1 [expr {$h1 + 2 * $h0}]
+    set a2 [expr {2 * $h2 + $h1}]; set c2 [expr {$h2 + 2 * $h1}]
+    lassign $rows r0 r1 r2 r3
+    set out {}
+    foreach y0 $r0 y1 $r1 y2 $r2 y3 $r3 lg $flags {
+        set logy [expr {$lg && $y0 > 0 && $y1 > 0 && $y2 > 0 && $y3 > 0}]
+        if {$logy} {
+            set y0 [expr {log($y0)}]; set y1 [expr {log($y1)}]
+            set y2 [expr {log($y2)}]; set y3 [expr {log($y3)}]
+        }
+        set d0 [expr {($y1 - $y0) / $h0}]; set d1 [expr {($y2 - $y1) / $h1}]; set d2 [expr {($y3 - $y2) / $h2}]
+        set m1 [expr {$d0 * $d1 <= 0 ? 0.0 : ($a1 + $c1) / ($a1 / $d0 + $c1 / $d1)}]
+        set m2 [expr {$d1 * $d2 <= 0 ? 0.0 : ($a2 + $c2) / ($a2 / $d1 + $c2 / $d2)}]
+        switch $k {
+            0 {
+                set e [expr {((2 * $h0 + $h1) * $d0 - $h0 * $d1) / ($h0 + $h1)}]
+                if {$e * $d0 <= 0} { set e 0.0 } elseif {$d0 * $d1 < 0 && abs($e) > abs(3 * $d0)} { set e [expr {3 * $d0}] }
+                set y [expr {$b00 * $y0 + $b10 * $e + $b01 * $y1 + $b11 * $m1}]
+            }
+            1 { set y [expr {$b00 * $y1 + $b10 * $m1 + $b01 * $y2 + $b11 * $m2}] }
+            2 {
+                set e [expr {((2 * $h2 + $h1) * $d2 - $h2 * $d1) / ($h2 + $h1)}]
+                if {$e * $d2 <= 0} { set e 0.0 } elseif {$d2 * $d1 < 0 && abs($e) > abs(3 * $d2)} { set e [expr {3 * $d2}] }
+                set y [expr {$b00 * $y2 + $b10 * $m2 + $b01 * $y3 + $b11 * $e}]
+            }
+        }
+        lappend out [expr {$logy ? exp($y) : $y}]
+    }
+    return $out
+}
+
+# lut::Pchip xs ys x -- the monotone piecewise-cubic Hermite interpolant
+#   through (xs, ys) at x (xs increasing, at least 3 points): slopes the
+#   weighted harmonic mean of the neighbouring secants (0 where they differ
+#   in sign), the ends' by the three-point rule, kept shape-preserving.
+proc lut::Pchip {xs ys x} {
+    set n [llength $xs]
+    set h {}; set d {}
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set hk [expr {[lindex $xs $k+1] - [lindex $xs $k]}]
+        lappend h $hk
+        lappend d [expr {([lindex $ys $k+1] - [lindex $ys $k]) / $hk}]
+    }
+    set m [lrepeat $n 0.0]
+    for {set k 1} {$k < $n - 1} {incr k} {
+        set d0 [lindex $d $k-1]; set d1 [lindex $d $k]
+        if {$d0 * $d1 <= 0} { continue }
+        set h0 [lindex $h $k-1]; set h1 [lindex $h $k]
+        set w1 [expr {2 * $h1 + $h0}]; set w2 [expr {$h1 + 2 * $h0}]
+        lset m $k [expr {($w1 + $w2) / ($w1 / $d0 + $w2 / $d1)}]
+    }
+    foreach {k h0 h1 d0 d1} [list 0 [lindex $h 0] [lindex $h 1] [lindex $d 0] [lindex $d 1] \
+        [expr {$n - 1}] [lindex $h end] [lindex $h end-1] [lindex $d end] [lindex $d end-1]] {
+        set e [expr {((2 * $h0 + $h1) * $d0 - $h0 * $d1) / ($h0 + $h1)}]
+        if {$e * $d0 <= 0} {
+            set e 0.0
+        } elseif {$d0 * $d1 < 0 && abs($e) > abs(3 * $d0)} {
+            set e [expr {3 * $d0}]
+        }
+        lset m $k $e
+    }
+    set k 0
+    while {$k < $n - 2 && $x > [lindex $xs $k+1]} { incr k }
+    set hk [lindex $h $k]
+    set s [expr {($x - [lindex $xs $k]) / $hk}]
+    return [expr {(2*$s*$s*$s - 3*$s*$s + 1) * [lindex $ys $k] + ($s*$s*$s - 2*$s*$s + $s) * $hk * [lindex $m $k]
+        + (-2*$s*$s*$s + 3*$s*$s) * [lindex $ys $k+1] + ($s*$s*$s - $s*$s) * $hk * [lindex $m $k+1]}]
 }
 
 # lut::Result table row -- dict of a row, plus warnings.
 proc lut::Result {table row} {
     variable columns
-    set d {}
-    foreach c $columns x $row { dict set d $c $x }
+    variable weak
     set dev [dict get $table device]
-    set d [dict merge [dict create device $dev corner [dict get $table corner] \
-        temp [dict get $table temp]] $d]
+    set d [dict create device $dev corner [dict get $table corner] temp [dict get $table temp]]
+    foreach c $columns x $row { dict set d $c $x }
+    if {![info exists weak($dev)]} {
+        set weak($dev) [expr {[dict exists [tech::get devices $dev] weak_warn] ? [tech::get weak_warn_v] : ""}]
+    }
     set warn ""
-    if {[dict exists [tech::get devices $dev] weak_warn]} {
-        set margin [tech::get weak_warn_v]
-        if {[dict get $d vgs] < [dict get $d vth] - $margin} {
-            set warn "$dev model is not physical in deep weak inversion: VGS [util::fmt [dict get $d vgs]] V lies more than $margin V below Vth [util::fmt [dict get $d vth]] V"
-        }
+    set margin $weak($dev)
+    if {$margin ne "" && [dict get $d vgs] < [dict get $d vth] - $margin} {
+        set warn "$dev model is not physical in deep weak inversion: VGS [util::fmt [dict get $d vgs]] V lies more than $margin V below Vth [util::fmt [dict get $d vth]] V"
     }
     dict set d warning $warn
     return $d
 }
 
-# lut::lookup device corner temp l_um gm_id ?vds? ?vsb?
+# lut::lookup device corner temp l_um gm_id ?vds? ?vsb? ?wf?
 #   Quantities at the given gm/ID (1/V), interpolated. Returns a dict with the
 #   table's columns plus 'warning' (empty unless the point is suspect).
-proc lut::lookup {device corner temp l_um gm_id {vds 0.9} {vsb 0}} {
-    set t [load $device $corner $temp]
-    return [Result $t [At $t $l_um $vds $vsb gm_id $gm_id]]
+#   wf: the finger width (um) of a sized device (default: the table
+#   finger's, w_um); see lut::Point.
+proc lut::lookup {device corner temp l_um gm_id {vds 0.9} {vsb 0} {wf ""}} {
+    return [Point gm_id $device $corner $temp $l_um $gm_id $vds $vsb $wf]
 }
 
-# lut::inverse device corner temp l_um id_w ?vds? ?vsb?
+# lut::inverse device corner temp l_um id_w ?vds? ?vsb? ?wf?
 #   Quantities at the given ID/W (A/um), interpolated.
-proc lut::inverse {device corner temp l_um id_w {vds 0.9} {vsb 0}} {
-    set t [load $device $corner $temp]
-    return [Result $t [At $t $l_um $vds $vsb id_w $id_w]]
+proc lut::inverse {device corner temp l_um id_w {vds 0.9} {vsb 0} {wf ""}} {
+    return [Point id_w $device $corner $temp $l_um $id_w $vds $vsb $wf]
 }
 
-# lut::at_vgs device corner temp l_um vgs ?vds? ?vsb?
+# lut::at_vgs device corner temp l_um vgs ?vds? ?vsb? ?wf?
 #   Quantities at the given VGS (V), interpolated.
-proc lut::at_vgs {device corner temp l_um vgs {vds 0.9} {vsb 0}} {
+proc lut::at_vgs {device corner temp l_um vgs {vds 0.9} {vsb 0} {wf ""}} {
+    return [Point vgs $device $corner $temp $l_um $vgs $vds $vsb $wf]
+}
+
+# lut::Point col device corner temp l_um x vds vsb ?wf? -- the interpolated
+#   point where column col takes x; memoized (a sizing search asks for the
+#   same points round after round; lut::forget empties the memo).
+#   A finger narrower than the table finger (wf below w_um) lies in another
+#   of the model's W bins: its operating-point quantities (dccolumns) come
+#   from the narrow fingers' tables that bracket wf, interpolated in 1/W
+#   (the model's bin parameters are linear in 1/W, and continuous at the
+#   bins' edges, where the narrow tables sit: 0.2 % from ngspice at W = 2
+#   between 1 and 3); the capacitances per width, the noise and the
+#   terminals' gm from the table finger at the same gm/ID (VSB 0 only:
+#   elsewhere the table finger's).
+proc lut::Point {col device corner temp l_um x vds vsb {wf ""}} {
+    variable memo
+    variable dccolumns
+    variable dcflags
+    set k [list $col $device $corner $temp $l_um $x $vds $vsb $wf]
+    if {[info exists memo($k)]} { return $memo($k) }
     set t [load $device $corner $temp]
-    return [Result $t [At $t $l_um $vds $vsb vgs $vgs]]
+    set wt [dict get $t w_um]
+    set narrow [Narrow]
+    if {$wf eq "" || $wf >= $wt * (1 - 1e-9) || ![llength $narrow] || $vsb != 0} {
+        return [set memo($k) [Result $t [At $t $l_um $vds $vsb $col $x]]]
+    }
+    # The two widths around wf (the smallest table below it: clamped).
+    set ws [concat $narrow [list $wt]]
+    set wa [lindex $ws 0]; set wb $wa
+    foreach w $ws {
+        if {$w <= $wf * (1 + 1e-9)} { set wa $w } else { set wb $w; break }
+    }
+    if {$wb < $wa} { set wb $wa }
+    set ra [DcRow $device $corner $temp $wa $l_um $vds $vsb $col $x]
+    set f 0.0
+    if {$wb != $wa} {
+        set rb [DcRow $device $corner $temp $wb $l_um $vds $vsb $col $x]
+        set f [expr {(1.0 / $wf - 1.0 / $wa) / (1.0 / $wb - 1.0 / $wa)}]
+        set ra [Mix $ra $rb $f $dcflags]
+    }
+    set dc {}
+    foreach c $dccolumns v $ra { dict set dc $c $v }
+    # The rest at the narrow finger's gm/ID (its VGS where the table finger
+    # does not reach that gm/ID).
+    if {[catch {At $t $l_um $vds $vsb gm_id [dict get $dc gm_id]} row]} {
+        set row [At $t $l_um $vds $vsb vgs [dict get $dc vgs]]
+    }
+    set r [dict merge [Result $t $row] $dc]
+    dict set r ft [expr {[dict get $r gm_id] * [dict get $r id_w] / (2 * acos(-1) * [dict get $r cgg_w])}]
+    # Result's warning, from the narrow finger's VGS and Vth.
+    set rr [Result $t [lmap c [dict get $t columns] { dict get $r $c }]]
+    dict set r warning [dict get $rr warning]
+    return [set memo($k) $r]
+}
+
+# lut::DcRow device corner temp w l vds vsb col x -- the operating-point
+#   row (dccolumns) of a finger of w um (a narrow table's, or the table
+#   finger's columns of those names) where col takes x.
+proc lut::DcRow {device corner temp w l vds vsb col x} {
+    variable dccolumns
+    set t [load $device $corner $temp]
+    if {$w == [dict get $t w_um]} {
+        set row [At $t $l $vds $vsb $col $x]
+        set cols [dict get $t columns]
+        return [lmap c $dccolumns { lindex $row [lsearch -exact $cols $c] }]
+    }
+    set tn [load $device $corner $temp $w]
+    return [At $tn $l $vds $vsb $col $x]
 }
 
 # lut::curve device corner temp l vds vsb -- the rows of one grid curve.

@@ -65,11 +65,14 @@ proc ngspice::run {deck workdir {name deck}} {
     return [dict get $res $name]
 }
 
-# ngspice::run_many jobs ?maxpar?
+# ngspice::run_many jobs ?maxpar? ?done?
 #   jobs: list of {name deck workdir}. Runs up to maxpar ngspice processes at
 #   once. Returns a dict name -> log path. If any run fails, raises the first
-#   failure (by job order) as a one-line error.
-proc ngspice::run_many {jobs {maxpar 0}} {
+#   failure (by job order) as a one-line error. done: a command prefix called
+#   with the name of each run that ends well, as it ends, while the others
+#   go on (its outputs read while the cores simulate); an error it raises
+#   ends the whole after the running ones finish.
+proc ngspice::run_many {jobs {maxpar 0} {done ""}} {
     variable jobs_state
     check_tool
     if {$maxpar <= 0} { set maxpar [util::nproc] }
@@ -92,7 +95,18 @@ proc ngspice::run_many {jobs {maxpar 0}} {
             Start $name $path $workdir
         }
         vwait [namespace current]::jobs_state(running)
+        if {$done ne ""} {
+            foreach name $order {
+                if {[info exists jobs_state(err,$name)] && ![info exists jobs_state(done,$name)]} {
+                    set jobs_state(done,$name) 1
+                    if {$jobs_state(err,$name) eq "" && ![info exists failed]} {
+                        if {[catch {{*}$done $name} m o]} { set failed [list $m $o]; set queue {} }
+                    }
+                }
+            }
+        }
     }
+    if {[info exists failed]} { return -options [lindex $failed 1] [lindex $failed 0] }
     foreach name $order {
         if {$jobs_state(err,$name) ne ""} {
             util::die "ngspice run '$name' failed: $jobs_state(err,$name)" NGSPICE

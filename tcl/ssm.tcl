@@ -33,7 +33,7 @@
 # neither needed nor installed.
 
 namespace eval ssm {
-    namespace export compile factor solve_rhs solve transfer noise_gain \
+    namespace export compile factor solve_rhs solve_at adjoint solve transfer noise_gain \
         loop_gain sweep sweep_of unity unity_of mag db phase_deg \
         cadd csub cmul cdiv
     variable pi [expr {acos(-1)}]
@@ -45,6 +45,9 @@ namespace eval ssm {
     # Generated factor and substitution code, by circuit structure.
     variable code
     array set code {}
+    # loop_gain's excitations, by circuit sources and probes.
+    variable probes
+    array set probes {}
 }
 
 # ssm::compile elements
@@ -315,7 +318,42 @@ proc ssm::Generate {n rows gpat cpat} {
     set xr {}; set xi {}
     foreach i $idx { lappend xr "\$xr$i"; lappend xi "\$xi$i" }
     append s "return \[list \[list [join $xr]\] \[list [join $xi]\]\]\n"
-    return [list [list {w g c gc cc} $f ssm] [list {v br bi} $s ssm]]
+    # Transposed: Y^T x = b with P Y = L U is U^T L^T (P x) = b: forward
+    # through U^T (U's column i, times the pivot's inverse), back through
+    # L^T (unit diagonal), then x(rows(i)) = z(i).
+    set a "lassign \$v [join $names]\nlassign \$br b[join $idx { b}]\nlassign \$bi c[join $idx { c}]\n"
+    for {set i 0} {$i < $n} {incr i} {
+        set er "\$b$i"; set ei "\$c$i"
+        for {set j 0} {$j < $i} {incr j} {
+            set e ${j}_$i
+            if {![dict exists $ent $e]} { continue }
+            append er " - \$R$e * \$wr$j"; append ei " - \$R$e * \$wi$j"
+            if {[dict get $ent $e]} { append er " + \$I$e * \$wi$j"; append ei " - \$I$e * \$wr$j" }
+        }
+        if {[dict get $ent ${i}_$i]} {
+            append a "set sr \[expr {$er}\]\nset si \[expr {$ei}\]\n"
+            append a "set wr$i \[expr {\$sr * \$P$i - \$si * \$Q$i}\]\n"
+            append a "set wi$i \[expr {\$sr * \$Q$i + \$si * \$P$i}\]\n"
+        } else {
+            append a "set wr$i \[expr {($er) * \$P$i}\]\nset wi$i \[expr {($ei) * \$P$i}\]\n"
+        }
+    }
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set er "\$wr$i"; set ei "\$wi$i"
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set e ${j}_$i
+            if {![dict exists $ent $e]} { continue }
+            append er " - \$R$e * \$zr$j"; append ei " - \$R$e * \$zi$j"
+            if {[dict get $ent $e]} { append er " + \$I$e * \$zi$j"; append ei " - \$I$e * \$zr$j" }
+        }
+        append a "set zr$i \[expr {$er}\]\nset zi$i \[expr {$ei}\]\n"
+    }
+    set zr [lrepeat $n ""]; set zi [lrepeat $n ""]
+    foreach i $idx {
+        lset zr [lindex $rows $i] "\$zr$i"; lset zi [lindex $rows $i] "\$zi$i"
+    }
+    append a "return \[list \[list [join $zr]\] \[list [join $zi]\]\]\n"
+    return [list [list {w g c gc cc} $f ssm] [list {v br bi} $s ssm] [list {v br bi} $a ssm]]
 }
 
 # ssm::Terms ent i js y er ei -- {er ei}: the expressions er and ei less
@@ -375,11 +413,11 @@ proc ssm::factor {ckt f_hz} {
     variable pi
     variable fast
     if {$fast && [dict exists $ckt lu]} {
-        lassign [dict get $ckt lu] flam slam
+        lassign [dict get $ckt lu] flam slam tlam
         set v [apply $flam [expr {2.0 * $pi * $f_hz}] [dict get $ckt gval] \
             [dict get $ckt cval] [dict get $ckt gcol] [dict get $ckt ccol]]
         if {[llength $v]} {
-            return [dict create mode fast n [dict get $ckt n] sub $slam v $v \
+            return [dict create mode fast n [dict get $ckt n] sub $slam tsub $tlam v $v \
                 names [dict get $ckt names] index [dict get $ckt index] f_hz $f_hz]
         }
     }
@@ -473,6 +511,31 @@ proc ssm::Factor_full {ckt f_hz} {
 #   solution dict (node -> voltage, voltage source -> branch current, and
 #   "0" -> {0.0 0.0}). An unknown name is refused.
 proc ssm::solve_rhs {fact rhs} {
+    lassign [Vectors $fact $rhs] xr xi
+    set res [dict create 0 {0.0 0.0}]
+    foreach name [dict get $fact names] r $xr i $xi {
+        dict set res $name [list $r $i]
+    }
+    return $res
+}
+
+# ssm::solve_at fact rhs name -- one value {re im} of solve_rhs's solution
+#   (a node's voltage or a voltage source's branch current), without the
+#   whole dict: for the many solves of a noise integration.
+proc ssm::solve_at {fact rhs name} {
+    if {$name eq "0"} { return {0.0 0.0} }
+    set index [dict get $fact index]
+    if {![dict exists $index $name]} {
+        util::die "ssm: no node or voltage source '$name' in the circuit" SSM
+    }
+    set k [dict get $index $name]
+    lassign [Vectors $fact $rhs] xr xi
+    return [list [lindex $xr $k] [lindex $xi $k]]
+}
+
+# ssm::Vectors fact rhs -- {xr xi}: the solution's real and imaginary
+#   parts, in the order of the unknowns (see solve_rhs for rhs).
+proc ssm::Vectors {fact rhs} {
     set n [dict get $fact n]
     set index [dict get $fact index]
     set br [lrepeat $n 0.0]
@@ -488,15 +551,79 @@ proc ssm::solve_rhs {fact rhs} {
         lset bi $k [expr {[lindex $bi $k] + $xi}]
     }
     if {[dict get $fact mode] eq "fast"} {
-        lassign [apply [dict get $fact sub] [dict get $fact v] $br $bi] xr xi
+        return [apply [dict get $fact sub] [dict get $fact v] $br $bi]
+    }
+    return [Substitute $fact $br $bi]
+}
+
+# ssm::adjoint fact name -- the solution of the transposed system Y^T x =
+#   e(name) at the factor's frequency: x(k) is the transfer from unit
+#   excitation k (a current injected into node k, or voltage source k at
+#   1 V) to the value of name (a node's voltage or a source's branch
+#   current). One solve gives what solve_rhs would need one solve per
+#   excitation for (every device's noise to one output: the transfer of
+#   {np -1 nn 1} is x(nn) - x(np)). Returns a dict unknown -> {re im},
+#   "0" -> {0.0 0.0}.
+proc ssm::adjoint {fact name} {
+    set index [dict get $fact index]
+    if {![dict exists $index $name]} {
+        util::die "ssm: no node or voltage source '$name' in the circuit" SSM
+    }
+    set n [dict get $fact n]
+    set br [lrepeat $n 0.0]
+    set bi $br
+    lset br [dict get $index $name] 1.0
+    if {[dict get $fact mode] eq "fast"} {
+        lassign [apply [dict get $fact tsub] [dict get $fact v] $br $bi] xr xi
     } else {
-        lassign [Substitute $fact $br $bi] xr xi
+        lassign [Transposed $fact $br $bi] xr xi
     }
     set res [dict create 0 {0.0 0.0}]
-    foreach name [dict get $fact names] r $xr i $xi {
-        dict set res $name [list $r $i]
+    foreach nm [dict get $fact names] r $xr i $xi {
+        dict set res $nm [list $r $i]
     }
     return $res
+}
+
+# ssm::Transposed fact br bi -- {xr xi}: the solution of (P^T L U)^T x = b
+#   by the general routine's factor (see Substitute): forward through U^T,
+#   back through L^T, then the row swaps undone in reverse order.
+proc ssm::Transposed {fact br bi} {
+    dict with fact {}
+    for {set i 0} {$i < $n} {incr i} {
+        set sr [lindex $br $i]; set si [lindex $bi $i]
+        for {set j 0} {$j < $i} {incr j} {
+            set ur [lindex $ar [expr {$j * $n + $i}]]; set ui [lindex $ai [expr {$j * $n + $i}]]
+            if {$ur == 0.0 && $ui == 0.0} { continue }
+            set yr [lindex $br $j]; set yi [lindex $bi $j]
+            set sr [expr {$sr - ($ur * $yr - $ui * $yi)}]
+            set si [expr {$si - ($ur * $yi + $ui * $yr)}]
+        }
+        set pr [lindex $inv [expr {2 * $i}]]
+        set pv [lindex $inv [expr {2 * $i + 1}]]
+        lset br $i [expr {$sr * $pr - $si * $pv}]
+        lset bi $i [expr {$sr * $pv + $si * $pr}]
+    }
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sr [lindex $br $i]; set si [lindex $bi $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set lr [lindex $ar [expr {$j * $n + $i}]]; set li [lindex $ai [expr {$j * $n + $i}]]
+            if {$lr == 0.0 && $li == 0.0} { continue }
+            set yr [lindex $br $j]; set yi [lindex $bi $j]
+            set sr [expr {$sr - ($lr * $yr - $li * $yi)}]
+            set si [expr {$si - ($lr * $yi + $li * $yr)}]
+        }
+        lset br $i $sr
+        lset bi $i $si
+    }
+    for {set k [expr {[llength $perm] - 1}]} {$k >= 0} {incr k -1} {
+        set p [lindex $perm $k]
+        if {$p != $k} {
+            set t [lindex $br $k]; lset br $k [lindex $br $p]; lset br $p $t
+            set t [lindex $bi $k]; lset bi $k [lindex $bi $p]; lset bi $p $t
+        }
+    }
+    return [list $br $bi]
 }
 
 # ssm::Substitute fact br bi -- {xr xi}: the solution of LU x = P b.
@@ -639,17 +766,26 @@ proc ssm::noise_gain {ckt f_hz np nn node} {
 #   180 + phase at |T| = 1). f_hz comes last so that
 #   [list ssm::loop_gain $ckt vprobe iprobe] is a function for unity_of.
 proc ssm::loop_gain {ckt vprobe iprobe f_hz} {
-    foreach {s kind} [list $vprobe v $iprobe i] {
-        if {![dict exists $ckt src $s] || [lindex [dict get $ckt src $s] 0] ne $kind} {
-            util::die "ssm: loop_gain: '$s' is not a $kind source of the circuit" SSM
+    variable probes
+    # The two excitations, made once per circuit structure and probe pair.
+    set key [list [dict get $ckt names] [dict get $ckt src] $vprobe $iprobe]
+    if {![info exists probes($key)]} {
+        foreach {s kind} [list $vprobe v $iprobe i] {
+            if {![dict exists $ckt src $s] || [lindex [dict get $ckt src $s] 0] ne $kind} {
+                util::die "ssm: loop_gain: '$s' is not a $kind source of the circuit" SSM
+            }
         }
+        lassign [dict get $ckt src $vprobe] - - - b a
+        set probes($key) [list $a $b [Rhs $ckt [Only $ckt $vprobe]] [Rhs $ckt [Only $ckt $iprobe]]]
     }
+    lassign $probes($key) a b rhsv rhsi
     set fact [factor $ckt $f_hz]
-    lassign [dict get $ckt src $vprobe] - - - b a
-    set rv [solve_rhs $fact [Rhs $ckt [Only $ckt $vprobe]]]
-    set ri [solve_rhs $fact [Rhs $ckt [Only $ckt $iprobe]]]
-    set tv [cdiv [csub {0.0 0.0} [dict get $rv $a]] [dict get $rv $b]]
-    set i [dict get $ri $vprobe]
+    lassign [Vectors $fact $rhsv] xr xi
+    set index [dict get $fact index]
+    set ka [dict get $index $a]; set kb [dict get $index $b]
+    set tv [cdiv [list [expr {-[lindex $xr $ka]}] [expr {-[lindex $xi $ka]}]] \
+        [list [lindex $xr $kb] [lindex $xi $kb]]]
+    set i [solve_at $fact $rhsi $vprobe]
     set ti [cdiv $i [csub {1.0 0.0} $i]]
     return [cdiv [csub [cmul $tv $ti] {1.0 0.0}] [cadd [cadd $tv $ti] {2.0 0.0}]]
 }
@@ -712,8 +848,8 @@ proc ssm::unity {ckt source node fmin fmax} {
 #   Where |fn(f)| first crosses 1 between fmin and fmax (Hz); fn is a
 #   command prefix that, given f_hz, returns a complex {re im} (e.g.
 #   [list ssm::loop_gain $ckt vprobe iprobe]). A scan at 10 points per
-#   decade brackets the first crossing, bisection on log f narrows it to
-#   0.1 %. Returns a dict f_hz and phase_deg (continuous from fmin along
+#   decade brackets the first crossing, regula falsi (Illinois) on log|fn|
+#   against log f narrows it to 0.01 %. Returns a dict f_hz and phase_deg (continuous from fmin along
 #   the scan, so a phase past -180 stays below -180). No crossing is
 #   refused.
 proc ssm::unity_of {fn fmin fmax} {
@@ -724,18 +860,34 @@ proc ssm::unity_of {fn fmin fmax} {
         set above [expr {[mag $z] >= 1.0}]
         set ph [Unwrap [phase_deg $z] $ph]
         if {$prev ne "" && $above != [lindex $prev 1]} {
-            set lo [lindex $prev 0]
-            set hi $f
-            set side [lindex $prev 1]
+            # Regula falsi (Illinois) on log|fn| against log f: |fn| is
+            # near a power of f there, so a few steps narrow the bracket.
             set ph0 [lindex $prev 2]
-            while {$hi / $lo > 1.001} {
-                set mid [expr {sqrt($lo * $hi)}]
-                if {([mag [{*}$fn $mid]] >= 1.0) == $side} { set lo $mid } else { set hi $mid }
+            set xa [expr {log([lindex $prev 0])}]; set ya [expr {log(max([lindex $prev 3], 1e-300))}]
+            set xb [expr {log($f)}]; set yb [expr {log(max([mag $z], 1e-300))}]
+            set keep 0
+            for {set it 0} {$it < 60 && $xb - $xa > 1e-4} {incr it} {
+                set x [expr {$xa - $ya * ($xb - $xa) / ($yb - $ya)}]
+                # Inside the bracket, and no closer to an end than it allows.
+                set x [expr {min(max($x, $xa + 1e-6 * ($xb - $xa)), $xb - 1e-6 * ($xb - $xa))}]
+                set zx [{*}$fn [expr {exp($x)}]]
+                set y [expr {log(max([mag $zx], 1e-300))}]
+                if {abs($y) < 1e-7} { set xa $x; set xb $x; set ya $y; set yb $y; break }
+                if {($y >= 0) == ($ya >= 0)} {
+                    set xa $x; set ya $y
+                    if {$keep == -1} { set yb [expr {$yb / 2}] }
+                    set keep -1
+                } else {
+                    set xb $x; set yb $y
+                    if {$keep == 1} { set ya [expr {$ya / 2}] }
+                    set keep 1
+                }
             }
-            set f [expr {sqrt($lo * $hi)}]
+            set f [expr {exp($xa - $ya * ($xb - $xa) / (($yb - $ya) == 0 ? 1 : ($yb - $ya)))}]
+            if {$xb == $xa} { set f [expr {exp($xa)}] }
             return [dict create f_hz $f phase_deg [Unwrap [phase_deg [{*}$fn $f]] $ph0]]
         }
-        set prev [list $f $above $ph]
+        set prev [list $f $above $ph [mag $z]]
     }
     util::die "ssm: the magnitude does not cross 1 between [util::fmt $fmin] and [util::fmt $fmax] Hz" NOCROSS
 }

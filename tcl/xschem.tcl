@@ -157,8 +157,20 @@ proc xschem::block_views {name sizes dir} {
     set x 0
     foreach dev [block::call $name devices $sizes] {
         lassign $dev dn d nets
-        lappend lines {*}[instance sky130_fd_pr/[device::model $d].sym $x 0 [device::props $dn $d] $nets]
-        incr x 200
+        # A device whose multiplier ngspice ignores (tech: m_ignored) is
+        # written as mult instances in parallel: dn, dn_2, ...
+        set copies 1
+        set pass [tech::get passives]
+        if {[dict exists $d mult] && [dict get $d mult] > 1 && [dict exists $pass [dict get $d type] m_ignored]
+            && [dict get $pass [dict get $d type] m_ignored]} {
+            set copies [dict get $d mult]
+            dict set d mult 1
+        }
+        for {set k 1} {$k <= $copies} {incr k} {
+            set nm [expr {$k == 1 ? $dn : "${dn}_$k"}]
+            lappend lines {*}[instance sky130_fd_pr/[device::model $d].sym $x 0 [device::props $nm $d] $nets]
+            incr x 200
+        }
     }
     set y 200
     set pins [block::call $name pins]

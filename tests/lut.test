@@ -200,6 +200,103 @@ foreach col {cgd_w cdb_w} {
     } -result [dict get {cgd_w {{pfet_01v8 0.15 8}} cdb_w {}} $col]
 }
 
+# ---------------------------------------------------------------- narrow fingers
+
+# A sized finger narrower than the table's lies in another W bin of the
+# model: its operating point comes from the narrow tables, interpolated in
+# 1/W between the bin edges. Checked against a deck of its own (one finger
+# per point, the schematics' diffusion geometry) at widths inside the bins,
+# off the VDS grid (0.3 and 0.7 V): ID/W and gm/ID within 2 %, gm/gds within
+# 10 % (the monotone cubic along VDS between 0.25, 0.5, 0.9 and 1.5 V: 9 %
+# for the 4 um nfet at L = 4 um and 0.3 V, where gds falls steeply out of
+# triode; 2 % or better at the others).
+proc direct_op {corner points} {
+    set e [tech::get diff_ext_um]
+    set deck "* narrow-finger check\n.lib \"[tech::lib_path]\" $corner\n.temp 27\n"
+    set k 0
+    set saves {}
+    foreach p $points {
+        lassign $p dev l w vgs vds
+        set s [expr {[tech::get devices $dev type] eq "n" ? 1 : -1}]
+        set model [tech::get devices $dev model]
+        set geo "ad=[expr {$w * $e}] as=[expr {$w * $e}] pd=[expr {2 * ($w + $e)}] ps=[expr {2 * ($w + $e)}] nrd=[expr {$e / $w}] nrs=[expr {$e / $w}]"
+        append deck "vg$k g$k 0 [expr {$s * $vgs}]\nvd$k d$k 0 [expr {$s * $vds}]\n"
+        append deck "xm$k d$k g$k 0 0 $model w=$w l=$l nf=1 $geo\n"
+        foreach q {id gm gds} { lappend saves "@m.xm$k.m$model\[$q\]" }
+        incr k
+    }
+    append deck ".control\nsave [join $saves]\nop\nwrdata op.txt [join $saves]\n"
+    append deck "echo adpole_done > done.flag\n.endc\n.end\n"
+    set wd [testdir direct_op_$corner]
+    ngspice::run $deck $wd op
+    set f [open [file join $wd op.txt]]; set r [lindex [split [string trim [read $f]] \n] end]; close $f
+    set out {}
+    set i 1
+    foreach p $points {
+        lassign $p dev l w
+        set id [expr {abs([lindex $r $i])}]; set gm [expr {abs([lindex $r $i+2])}]; set gds [expr {abs([lindex $r $i+4])}]
+        lappend out [dict create id_w [expr {$id / $w}] gm_id [expr {$gm / $id}] gm_gds [expr {$gm / $gds}]]
+        incr i 6
+    }
+    return $out
+}
+set narrowpoints {}
+foreach dev {nfet_01v8 pfet_01v8} {
+    foreach {l w} {0.5 0.5 0.5 2 4 4 1 8 0.25 3.5} {
+        foreach {vgs vds} {0.75 0.3 0.9 0.7} { lappend narrowpoints [list $dev $l $w $vgs $vds] }
+    }
+}
+set narrowdirect [direct_op tt $narrowpoints]
+# narrow_misses points direct ?wf? -- the points whose lookup (at the
+#   finger's width, or at wf for every point: "" is the table finger) misses
+#   ngspice's: {dev l w vgs vds quantity table ngspice} each.
+proc narrow_misses {points direct {wf -}} {
+    set out {}
+    foreach p $points d $direct {
+        lassign $p dev l w vgs vds
+        set r [lut::at_vgs $dev tt 27 $l $vgs $vds 0 [expr {$wf eq "-" ? $w : $wf}]]
+        foreach {q tol} {id_w 0.02 gm_id 0.02 gm_gds 0.1} {
+            if {abs([dict get $r $q] / [dict get $d $q] - 1) > $tol} {
+                lappend out [list $dev $l $w $vgs $vds $q [util::fmt [dict get $r $q] 4] [util::fmt [dict get $d $q] 4]]
+            }
+        }
+    }
+    return $out
+}
+
+test lut-narrow-agree {a narrow finger's lookup agrees with ngspice (ID/W, gm/ID 2 %, gm/gds 10 %; 0.5 to 8 um, VDS off the grid)} -body {
+    narrow_misses $narrowpoints $narrowdirect
+} -result {}
+
+test lut-narrow-planted-wide {the table finger's figures (10 um) miss the narrow fingers' (the check can fail)} -body {
+    expr {[llength [narrow_misses $narrowpoints $narrowdirect ""]] >= 8}
+} -result 1
+
+test lut-narrow-planted-table {a 3 um table copy with ID/W scaled by 1.1 fails the check where it is used} -body {
+    set b [testdir lut-narrow-scaled]
+    foreach dev {nfet_01v8 pfet_01v8} {
+        file mkdir [file join $b lut $dev]
+        foreach f [glob -directory [file dirname [lut::table_path $dev tt 27]] tt_27*.lut] {
+            set tail [file tail $f]
+            set h [open $f]; set lines [split [read $h] \n]; close $h
+            if {$tail eq "tt_27_w3.lut"} {
+                set lines [lmap line $lines {
+                    expr {$line eq "" || [string match #* $line] ? $line : [lreplace $line 4 4 [expr {[lindex $line 4] * 1.1}]]}
+                }]
+            }
+            set h [open [file join $b lut $dev $tail] w]; puts -nonewline $h [join $lines \n]; close $h
+        }
+    }
+    set env(ADPOLE_BUILD) $b
+    lut::forget
+    try {
+        set miss [narrow_misses $narrowpoints $narrowdirect]
+    } finally { unset env(ADPOLE_BUILD); lut::forget }
+    # The 2 um finger (between 1 and 3), 3.5 and 4 (between 3 and 5) use
+    # the 3 um table; the 0.5 and 8 um ones do not.
+    lsort -unique -real [lmap m $miss { lindex $m 2 }]
+} -result {2 3.5 4}
+
 # ---------------------------------------------------------------- one process, every temperature
 
 # The tables were built one process per corner share, the temperatures in

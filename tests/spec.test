@@ -23,8 +23,8 @@ test spec-wrong-bench {a row given to a bench that does not measure it is refuse
 } -match glob -result {1 {*/opamp7t.spec:*: row noise_int: bench cmrr does not measure row 'noise_int' (it measures: cmrr)}}
 
 test spec-choice-not-number {a non-numeric choice is refused at read with its line} -body {
-    list [catch {spec::read [variant $op choice {{choice gmid_pair    14 } {choice gmid_pair    fourteen }}]} m] $m
-} -match glob -result {1 {*/opamp7t.spec:*: choice gmid_pair: 'fourteen' is not a number}}
+    list [catch {spec::read [variant $op choice {{choice ibias        5e-6 } {choice ibias        five }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: choice ibias: 'five' is not a number}}
 
 test spec-choice-list {a list of numbers with a word in it is refused} -body {
     list [catch {spec::read [variant $op choices {{choice l_pair       {0.5 0.7 1 1.4 2}} {choice l_pair       {0.5 0.7 one 1.4 2}}}]} m] $m
@@ -144,7 +144,7 @@ proc divider::devices {sizes} {
                  [list R2 [dict get $sizes devices R2] {P mid M bot B bot}]]
 }
 proc divider::size {s} { util::die "divider: sized by hand" INFEASIBLE }
-proc divider::predict {s sizes corner temp} {
+proc divider::predict {s sizes corner temp vdd} {
     set r1 [dict get $sizes devices R1 r]; set r2 [dict get $sizes devices R2 r]
     return [dict create ratio [expr {double($r2) / ($r1 + $r2)}]]
 }}

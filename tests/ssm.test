@@ -246,6 +246,41 @@ test ssm-factor-reuse {one factor serves every device's injection (solve_rhs {np
     set bad
 } -result {}
 
+# adjoint_vs_direct fast -- every excitation's transfer to out (each node's
+# injected current, each voltage source) by the transposed solve against one
+# direct solve each; the worst relative difference over 10 Hz to 1 GHz.
+proc adjoint_vs_direct {fast} {
+    set ssm::fast $fast
+    set worst 0.0
+    try {
+        foreach f {10 1e4 1e6 1e8 1e9} {
+            set fact [ssm::factor $::ampc_ $f]
+            set x [ssm::adjoint $fact out]
+            foreach name [dict get $fact names] {
+                set want [dict get [ssm::solve_rhs $fact [list $name 1]] out]
+                set d [ssm::mag [ssm::csub [dict get $x $name] $want]]
+                set worst [expr {max($worst, $d / max([ssm::mag $want], 1e-30))}]
+            }
+        }
+    } finally { set ssm::fast 1 }
+    return $worst
+}
+set ampc_ $ampc
+
+test ssm-adjoint {the transposed solve gives every excitation's transfer to out, as one direct solve each does (generated and general routines)} -body {
+    list [expr {[adjoint_vs_direct 1] < 1e-9}] [expr {[adjoint_vs_direct 0] < 1e-9}] \
+        [dict get [ssm::adjoint [ssm::factor $ampc 1e6] out] 0]
+} -result {1 1 {0.0 0.0}}
+
+test ssm-adjoint-name {the transposed solve refuses a name the circuit does not have} -body {
+    ssm::adjoint [ssm::factor $ampc 1e6] nowhere
+} -returnCodes error -result {ssm: no node or voltage source 'nowhere' in the circuit}
+
+test ssm-solve-at {solve_at gives one value of solve_rhs's solution} -body {
+    set fact [ssm::factor $ampc 3e6]
+    near [ssm::solve_at $fact {n1 -1 tail 1} out] [dict get [ssm::solve_rhs $fact {n1 -1 tail 1}] out] 1e-15
+} -result 1
+
 test ssm-override {source overrides: solve with vin 0 and vprobe 1 equals the transfer from vprobe} -body {
     set r [ssm::solve $ampc 1e6 {vin 0 vprobe 1}]
     near [dict get $r out] [ssm::transfer $ampc 1e6 vprobe out] 1e-12

@@ -91,9 +91,13 @@ dict for {name r} $sized {
 test suite-explore {adpole explore sweeps CL over a spec, marks infeasible points and draws the frontier} -body {
     set d [testdir suite-explore]
     lassign [adpole explore [file join $suite cl10p.spec] --sweep cl --points 3 --span 8 --out $d] code out
-    list $code [llength [regexp -all -inline -line {^[0-9.e+-]+ +([0-9.]+|infeasible) } $out]] \
-        [file exists [file join $d explore-cl.png]] [file exists [file join $d explore-cl.dat]]
-} -result {0 3 1 1}
+    # 80 pF (8 x 10 pF) is beyond the current limit: marked, in the table
+    # and in the data file (NaN figure, 1 in the infeasible column).
+    set f [open [file join $d explore-cl.dat]]; set dat [read $f]; close $f
+    list $code [regexp -all -line {^[0-9.e+-]+ +([0-9.]+|infeasible) } $out] \
+        [regexp -all -line {^[0-9.e+-]+ +infeasible} $out] [regexp -all -line {^\S+ NaN 1$} $dat] \
+        [file exists [file join $d explore-cl.png]]
+} -result {0 3 1 1 1}
 
 test suite-explore-bad {explore refuses an unknown sweep in one line} -body {
     adpole explore [file join $suite cl10p.spec] --sweep vdd

@@ -102,26 +102,55 @@ proc opamp7t::pm {gb p2 {p3 Inf} {z Inf} {p4 Inf}} {
 #   ((1 + s A0/gb)(1 + s/p2)(1 + s/p3)(1 + s/p4)) at beta = 1 (gb = A0 p1).
 #   Returns {wc pm}: wc in rad/s (below gb when p2, p3 are near), pm in deg.
 proc opamp7t::crossing {gb p2 {p3 Inf} {z Inf} {p4 Inf} {a0 1e5}} {
-    set lo [expr {$gb / 1e3}]; set hi [expr {$gb * 10}]
-    for {set i 0} {$i < 13} {incr i} {
-        set w [expr {sqrt($lo * $hi)}]
-        if {[Mag $w $gb $p2 $p3 $z $p4 $a0] > 1} { set lo $w } else { set hi $w }
+    # Regula falsi (Illinois) on log|A| against log w, to 0.01 %: between
+    # gb/4 and 2 gb, where the poles leave it, else between gb/1e3 and
+    # 10 gb.
+    set xa [expr {log($gb / 4)}]; set xb [expr {log($gb * 2)}]
+    set ya [LogMag [expr {exp($xa)}] $gb $p2 $p3 $z $p4 $a0]
+    set yb [LogMag [expr {exp($xb)}] $gb $p2 $p3 $z $p4 $a0]
+    if {$ya <= 0} {
+        set xb $xa; set yb $ya
+        set xa [expr {log($gb / 1e3)}]
+        set ya [LogMag [expr {exp($xa)}] $gb $p2 $p3 $z $p4 $a0]
+    } elseif {$yb >= 0} {
+        set xa $xb; set ya $yb
+        set xb [expr {log($gb * 10)}]
+        set yb [LogMag [expr {exp($xb)}] $gb $p2 $p3 $z $p4 $a0]
     }
-    set w [expr {sqrt($lo * $hi)}]
-    set r2d [expr {180.0 / acos(-1)}]
-    set ph [expr {-atan($w * $a0 / $gb) - atan($w / $p2)}]
-    if {$p3 ne "Inf"} { set ph [expr {$ph - atan($w / $p3) + atan($w / (2.0 * $p3))}] }
-    if {$z ne "Inf"} { set ph [expr {$ph - atan($w / $z)}] }
-    if {$p4 ne "Inf"} { set ph [expr {$ph - atan($w / $p4)}] }
-    return [list $w [expr {180.0 + $ph * $r2d}]]
+    if {$ya <= 0} {
+        set w [expr {exp($xa)}]
+    } elseif {$yb >= 0} {
+        set w [expr {exp($xb)}]
+    } else {
+        set keep 0
+        for {set i 0} {$i < 60 && $xb - $xa > 1e-4} {incr i} {
+            set x [expr {$xa - $ya * ($xb - $xa) / ($yb - $ya)}]
+            set x [expr {min(max($x, $xa + 1e-6 * ($xb - $xa)), $xb - 1e-6 * ($xb - $xa))}]
+            set y [LogMag [expr {exp($x)}] $gb $p2 $p3 $z $p4 $a0]
+            if {abs($y) < 1e-7} { set xa $x; set xb $x; break }
+            if {$y > 0} {
+                set xa $x; set ya $y
+                if {$keep == -1} { set yb [expr {$yb / 2}] }
+                set keep -1
+            } else {
+                set xb $x; set yb $y
+                if {$keep == 1} { set ya [expr {$ya / 2}] }
+                set keep 1
+            }
+        }
+        set w [expr {$xb == $xa ? exp($xa) : exp($xa - $ya * ($xb - $xa) / ($yb - $ya))}]
+    }
+    # An Inf pole or zero drops its term (w/Inf is 0).
+    set ph [expr {-atan($w * $a0 / $gb) - atan($w / $p2) - atan($w / $p3)
+        + atan($w / (2.0 * $p3)) - atan($w / $z) - atan($w / $p4)}]
+    return [list $w [expr {180.0 + $ph * 180.0 / acos(-1)}]]
 }
 
-proc opamp7t::Mag {w gb p2 p3 z p4 a0} {
-    set m [expr {$a0 / sqrt(1 + pow($w * $a0 / $gb, 2)) / sqrt(1 + pow($w / $p2, 2))}]
-    if {$p3 ne "Inf"} { set m [expr {$m * sqrt(1 + pow($w / (2.0 * $p3), 2)) / sqrt(1 + pow($w / $p3, 2))}] }
-    if {$z ne "Inf"} { set m [expr {$m * sqrt(1 + pow($w / $z, 2))}] }
-    if {$p4 ne "Inf"} { set m [expr {$m / sqrt(1 + pow($w / $p4, 2))}] }
-    return $m
+# opamp7t::LogMag w gb p2 p3 z p4 a0 -- log |A(j w)| of crossing's A(s).
+proc opamp7t::LogMag {w gb p2 p3 z p4 a0} {
+    return [expr {log($a0) - 0.5 * (log(1 + pow($w * $a0 / $gb, 2)) + log(1 + pow($w / $p2, 2))
+        - log(1 + pow($w / (2.0 * $p3), 2)) + log(1 + pow($w / $p3, 2))
+        - log(1 + pow($w / $z, 2)) + log(1 + pow($w / $p4, 2)))}]
 }
 
 # opamp7t::noise_thermal T gamma1 gm1 gamma3 gm3 -- input-referred thermal
@@ -251,10 +280,16 @@ proc opamp7t::size {s {opts {}}} {
     if {$cl <= 0} { util::die "[dict get $s path]: load capacitance cl must be positive, got $cl" BADSPEC }
     if {$vdd <= 0} { util::die "[dict get $s path]: vdd must be positive, got $vdd" BADSPEC }
     set conds [Conditions $s]
+    # Worker processes for the predictions over the range start now.
+    par::warm {block::load opamp7t}
     set t0 [Targets $s]
     set t $t0
     set corr [expr {[dict exists $opts corrections] ? [dict get $opts corrections] : {}}]
     set best {}
+    # The conditions where some row was worst so far: a round judges its
+    # design there first, and over the whole range only when it passes
+    # there (the whole range decides; the active set only spares work).
+    set active {}
     set rounds [spec::choice $s rounds 6]
     for {set round 1} {$round <= $rounds} {incr round} {
         if {[catch {Search $s $t} sizes o]} {
@@ -264,7 +299,7 @@ proc opamp7t::size {s {opts {}}} {
             regexp {^infeasible: (\S+) at} $sizes - row
             Infeasible $s $best $sizes [expr {[info exists row] && [dict exists $best $row] ? $row : ""}]
         }
-        set worst [Evaluate $s $sizes $conds $corr]
+        set worst [Screen $s $sizes $conds active $corr]
         set miss [Misses $s $worst]
         # Cc for the phase margin where it is worst, by the full model.
         if {"pm" in $miss} {
@@ -276,7 +311,7 @@ proc opamp7t::size {s {opts {}}} {
                     Tight t max pm [expr {[dict get [Targets $s 1] pm] + [dict get $p detail lecture pm] - [dict get $worst pm value]}]
                 }
                 set sizes $z
-                set worst [Evaluate $s $sizes $conds $corr]
+                set worst [Screen $s $sizes $conds active $corr]
                 set miss [Misses $s $worst]
             }
         }
@@ -311,6 +346,34 @@ proc opamp7t::Conditions {s} {
     return [bench::conditions $s full]
 }
 
+# opamp7t::Screen s sizes conds activeVar corr -- Evaluate over conds, the
+#   conditions of the list in activeVar first: when a row misses there,
+#   that is the answer (the rest is not evaluated); otherwise the rest too,
+#   and the worst of both. Every row's worst condition joins the list.
+proc opamp7t::Screen {s sizes conds activeVar {corr {}}} {
+    upvar 1 $activeVar active
+    set rest [lmap c $conds { expr {$c in $active ? [continue] : $c} }]
+    set worst {}
+    if {[llength $active]} {
+        set worst [Evaluate $s $sizes $active $corr]
+    }
+    if {![llength [Misses $s $worst]] && [llength $rest]} {
+        set more [Evaluate $s $sizes $rest $corr]
+        dict for {row w} $more {
+            if {$row eq "_range"} {
+                if {![dict exists $worst _range]} { dict set worst _range $w }
+            } elseif {![dict exists $worst $row] || [Better $s $row [dict get $worst $row value] [dict get $w value]]} {
+                dict set worst $row $w
+            }
+        }
+    }
+    dict for {row w} $worst {
+        set c [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+        if {$c ni $active} { lappend active $c }
+    }
+    return $worst
+}
+
 # opamp7t::Evaluate s sizes conds -- the worst predicted value of every row
 #   over the conditions it is judged at: row -> {value corner temp vdd pass
 #   known} (known: the miss is listed in KNOWN_GAPS.md).
@@ -318,14 +381,18 @@ proc opamp7t::Evaluate {s sizes conds {corr {}}} {
     set gaps [spec::gaps $s]
     set worst {}
     set skipped {}
-    foreach c $conds {
+    # The predictions are independent: shared with worker processes.
+    set preds [par::map {block::load opamp7t} \
+        [lmap c $conds { list opamp7t::predict $s $sizes {*}$c }]]
+    foreach c $conds pr $preds {
         lassign $c corner temp vdd
+        lassign $pr code p ec
         set run [dict create corner $corner temp $temp vdd $vdd]
         # A device that cannot carry its current inside the tables' VGS at
         # a condition (M5 pressed into triode, a load at its limit) makes
         # the design fail there: every row misses at that condition.
-        if {[catch {predict $s $sizes $corner $temp $vdd} p o]} {
-            if {[lindex [dict get $o -errorcode] 1] ne "RANGE"} { return -options $o $p }
+        if {$code} {
+            if {[lindex $ec 1] ne "RANGE"} { return -code error -errorcode $ec $p }
             dict set worst _range [dict merge $run [dict create value $p pass 0 known 0]]
             continue
         }
@@ -381,7 +448,7 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
     return $i
 }
 
-# opamp7t::StepSim s sizes b corner temp vdd -- the step bench in the large
+# opamp7t::StepSim s sizes b corner temp vdd ?itail? -- the step bench in the large
 #   signal: the inverting gain -1 (rin = rf = 10 k, inputs at vcm), both
 #   edges of the output step integrated in time. Two nodes: n2 (C1, with
 #   Cc to the output) driven by the pair, -Itail tanh(gm1 vd/Itail) with vd
@@ -389,14 +456,15 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
 #   resistors) driven by M6's current less M5's at the n2 voltage (M5's
 #   current from the table along VGS). Returns {slew settle overshoot}:
 #   the slower edge's 20-80 % slew (V/s), the later edge's settling (s) to
-#   the spec's band, the larger overshoot (fraction).
-proc opamp7t::StepSim {s sizes b corner temp vdd} {
+#   the spec's band, the larger overshoot (fraction). itail: the tail current
+#   while slewing (default: SlewTail's).
+proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     set vcm [spec::param $s vcm]
     set step [spec::param $s step]
     set tol [spec::param $s settle_tol]
     set cl [spec::param $s cl]
     set cc [dict get $sizes devices Cc c]
-    set itail [SlewTail $s $sizes $b $corner $temp $vdd]
+    if {$itail eq ""} { set itail [SlewTail $s $sizes $b $corner $temp $vdd] }
     set gm1 [dict get $b M1 gm]
     set i6 [dict get $b i5]
     set c1 [expr {[dict get $b M5 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
@@ -408,7 +476,8 @@ proc opamp7t::StepSim {s sizes b corner temp vdd} {
     set vg {}; set ig {}
     for {set k 0} {$k <= 40} {incr k} {
         set v [expr {$v5 * (0.3 + 1.2 * $k / 40.0)}]
-        if {[catch {lut::at_vgs nfet_01v8 $corner $temp [dict get $d5 l] $v [device::clamp $vcm] 0} p]} { continue }
+        if {[catch {lut::at_vgs nfet_01v8 $corner $temp [dict get $d5 l] $v [device::clamp $vcm] 0 \
+            [expr {double([dict get $d5 w]) / [dict get $d5 nf]}]} p]} { continue }
         lappend vg $v; lappend ig [expr {[dict get $p id_w] * [dict get $d5 w]}]
     }
     # M5 carries I6 at rest: its table current at v5 scales the curve so.
@@ -418,29 +487,56 @@ proc opamp7t::StepSim {s sizes b corner temp vdd} {
     # Time step from the closed loop's speed; a run of 12 time constants.
     set tau [expr {$cc / ($gm1 * 0.5)}]
     set dt [expr {min($tau / 15.0, 1e-9)}]
+    # [C1+Cc -Cc; -Cc CL+Cc] d/dt [vn vo] = [i1 iout]: the inverse's terms
+    # times dt.
+    set det [expr {($c1 + $cc) * ($c2 + $cc) - $cc * $cc}]
+    set knn [expr {($c2 + $cc) * $dt / $det}]
+    set kc [expr {$cc * $dt / $det}]
+    set koo [expr {($c1 + $cc) * $dt / $det}]
+    set last [expr {[llength $vg] - 1}]
     set out {}
     foreach {y0 y1} [list $lo $hi $hi $lo] {
         set vin [expr {2 * $vcm - $y1}]
         set vo $y0; set vn $v5
         set t 0.0; set t20 ""; set t80 ""; set ts 0.0; set peak 0.0
         set tend [expr {max(60 * $tau, 4 * $step * $cc / $itail)}]
+        # Once the output has stayed inside half the band for 10 time
+        # constants it has settled: the run ends there.
+        set quiet [expr {10 * $tau}]
+        set tin ""
+        set span [expr {$y1 - $y0}]
+        set k 0
         while {$t < $tend} {
-            set vinn [expr {0.5 * ($vin + $vo)}]
-            set vd [expr {$vcm - $vinn}]
-            set i1 [expr {-$itail * tanh($gm1 * $vd / $itail)}]
-            set iout [expr {$i6 - [Interp $vg $ig $vn] - ($vo - $vin) / $r}]
-            # [C1+Cc -Cc; -Cc CL+Cc] d/dt [vn vo] = [i1 iout]
-            set det [expr {($c1 + $cc) * ($c2 + $cc) - $cc * $cc}]
-            set dn [expr {(($c2 + $cc) * $i1 + $cc * $iout) / $det}]
-            set dO [expr {($cc * $i1 + ($c1 + $cc) * $iout) / $det}]
-            set vn [expr {max(0.0, min($vdd, $vn + $dn * $dt))}]
-            set vo [expr {max(0.0, min($vdd, $vo + $dO * $dt))}]
+            set i1 [expr {-$itail * tanh($gm1 * ($vcm - 0.5 * ($vin + $vo)) / $itail)}]
+            # M5's current at vn: linear between the curve's points, the
+            # index walked from the last step's (vn moves little a step).
+            if {$vn <= [lindex $vg 0]} {
+                set i5 [lindex $ig 0]; set k 0
+            } elseif {$vn >= [lindex $vg $last]} {
+                set i5 [lindex $ig $last]; set k [expr {$last - 1}]
+            } else {
+                while {$k > 0 && [lindex $vg $k] > $vn} { incr k -1 }
+                while {$k < $last - 1 && [lindex $vg $k+1] <= $vn} { incr k }
+                set a [lindex $vg $k]
+                set i5 [expr {[lindex $ig $k] + ([lindex $ig $k+1] - [lindex $ig $k]) * ($vn - $a) / ([lindex $vg $k+1] - $a)}]
+            }
+            set iout [expr {$i6 - $i5 - ($vo - $vin) / $r}]
+            set dvn [expr {$knn * $i1 + $kc * $iout}]
+            set vo [expr {max(0.0, min($vdd, $vo + $kc * $i1 + $koo * $iout))}]
+            set vn [expr {max(0.0, min($vdd, $vn + $dvn))}]
             set t [expr {$t + $dt}]
-            set f [expr {($vo - $y0) / ($y1 - $y0)}]
+            set f [expr {($vo - $y0) / $span}]
             if {$t20 eq "" && $f >= 0.2} { set t20 $t }
             if {$t80 eq "" && $f >= 0.8} { set t80 $t }
             if {abs($f - 1) > $tol} { set ts $t }
-            set peak [expr {max($peak, $f - 1)}]
+            if {$f - 1 > $peak} { set peak [expr {$f - 1}] }
+            if {abs($f - 1) > 0.5 * $tol} {
+                set tin ""
+            } elseif {$tin eq ""} {
+                set tin $t
+            } elseif {$t80 ne "" && $t - $tin > $quiet} {
+                break
+            }
         }
         if {$t80 eq ""} { return [list 0.0 $tend $peak] }
         lappend out [expr {0.6 * $step / ($t80 - $t20)}] $ts $peak
@@ -668,8 +764,11 @@ proc opamp7t::Search {s t} {
             # At fixed gm/ID and lengths, the thermal density, the flicker
             # (areas grow with the current) and the offset variance all fall
             # as 1/I1: scale the current up to the most demanding of the three.
+            # The matched rows are drawn in fours of fingers no narrower
+            # than the model's bins allow: at least that width, by current.
             set k [expr {max(1.0, ($sth + $fl1m) / [dict get $t s_noise],
-                pow($nint / [dict get $t noise_int], 2), pow($os / [dict get $t offset], 2))}]
+                pow($nint / [dict get $t noise_int], 2), pow($os / [dict get $t offset], 2),
+                4 * [bins::min_width pfet_01v8 $l1] / $w1, 4 * [bins::min_width nfet_01v8 $l3] / $w3)}]
             set gm1 [expr {$gm1 * $k}]; set i1 [expr {$i1 * $k}]
             set w1 [expr {$w1 * $k}]; set w3 [expr {$w3 * $k}]
             set a1 [expr {$a1 * $k}]; set a3 [expr {$a3 * $k}]
@@ -701,7 +800,7 @@ proc opamp7t::Search {s t} {
                     set sizes [Round $s [dict get $r design]]
                     # A finger outside every bin of the kit's model is no
                     # design (ngspice could not simulate it).
-                    if {![catch {bins::check_sizes $sizes} m]} { return $sizes }
+                    if {![catch {bins::check_sizes [Schematic $sizes]} m]} { return $sizes }
                     set r [dict create ok 0 row bins why $m]
                 }
                 lappend why2 [list [dict get $r row] [dict get $r why]]
@@ -728,6 +827,16 @@ proc opamp7t::Search {s t} {
     set keys [lsort -index 0 -integer -decreasing [lsort -index 1 -integer -decreasing $keys]]
     set row [lindex $keys 0 2 1]
     util::die "infeasible: $row at the design corner $corner ${temp}C [spec::param $s vdd]V: [dict get $first [lindex $keys 0 2]]" INFEASIBLE
+}
+
+# opamp7t::Schematic sizes -- the sizes with every device the schematic
+#   holds (the matched rows' dummies too), for the model-bin check.
+proc opamp7t::Schematic {sizes} {
+    foreach dev [devices $sizes] {
+        lassign $dev name d
+        dict set sizes devices $name $d
+    }
+    return $sizes
 }
 
 proc opamp7t::ByCost {a b} {
@@ -933,11 +1042,48 @@ proc opamp7t::CcForPm {t gm1 gm5 c1 c2 cl p3 rzmode {pmt ""}} {
     }
     set lo 1e-15; set hi 50e-12
     if {![CcOk $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $hi $pmt $ratio]} { return "" }
-    for {set i 0} {$i < 13} {incr i} {
-        set mid [expr {sqrt($lo * $hi)}]
-        if {[CcOk $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $mid $pmt $ratio]} { set hi $mid } else { set lo $mid }
+    if {[CcOk $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $lo $pmt $ratio]} { return $lo }
+    # Both conditions rise with Cc: the least Cc is the larger of their
+    # roots (regula falsi on log Cc), a hair above it.
+    set cc [Root [list apply {{gm1 gm5 c1 c2 cl p3 rzmode pmt cc} {
+        expr {[opamp7t::PmAt $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $cc] - $pmt}
+    }} $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $pmt] $lo $hi]
+    if {$ratio > 0} {
+        set cc [expr {max($cc, [Root [list apply {{gm1 gm5 c1 c2 ratio cc} {
+            expr {log([opamp7t::p2_full $gm5 $cc $c1 $c2] / ($ratio * [opamp7t::gb $gm1 $cc]))}
+        }} $gm1 $gm5 $c1 $c2 $ratio] $lo $hi])}]
     }
-    return $hi
+    set cc [expr {min($hi, $cc * 1.0002)}]
+    while {![CcOk $gm1 $gm5 $c1 $c2 $cl $p3 $rzmode $cc $pmt $ratio] && $cc < $hi} {
+        set cc [expr {min($hi, $cc * 1.001)}]
+    }
+    return $cc
+}
+
+# opamp7t::Root fn lo hi -- where fn (a command prefix taking x last) rises
+#   through zero between lo and hi (positive), by regula falsi (Illinois)
+#   on log x, to 0.01 %; lo or hi when fn does not change sign there.
+proc opamp7t::Root {fn lo hi} {
+    set xa [expr {log($lo)}]; set xb [expr {log($hi)}]
+    set ya [{*}$fn $lo]; set yb [{*}$fn $hi]
+    if {$ya >= 0} { return $lo }
+    if {$yb <= 0} { return $hi }
+    set keep 0
+    for {set i 0} {$i < 80 && $xb - $xa > 1e-4} {incr i} {
+        set x [expr {$xa - $ya * ($xb - $xa) / ($yb - $ya)}]
+        set x [expr {min(max($x, $xa + 1e-6 * ($xb - $xa)), $xb - 1e-6 * ($xb - $xa))}]
+        set y [{*}$fn [expr {exp($x)}]]
+        if {$y < 0} {
+            set xa $x; set ya $y
+            if {$keep == -1} { set yb [expr {$yb / 2}] }
+            set keep -1
+        } else {
+            set xb $x; set yb $y
+            if {$keep == 1} { set ya [expr {$ya / 2}] }
+            set keep 1
+        }
+    }
+    return [expr {exp($xb)}]
 }
 
 # opamp7t::CcOk ... -- Cc gives the phase margin and keeps p2 at least ratio
@@ -1017,8 +1163,11 @@ proc opamp7t::Round {s d} {
     # Round the currents up: never below what the noise and slew asked for.
     set nf8 [expr {max(2, int(ceil(2 * $i1 / $ibias - 1e-6)))}]
     set nf6 [expr {max(1, int(ceil($i5 / $ibias - 1e-6)))}]
-    lassign [device::fingers $w1 $fmax 1] nf1 wf1
-    lassign [device::fingers $w3 $fmax 1] nf3 wf3
+    # The pair and the load are the layout's matched rows (ABBA, units of
+    # two fingers): fingers in fours, each inside a bin of the model, as
+    # the layout draws them (rows), so sizes, schematic and layout agree.
+    lassign [device::matched_fingers pfet_01v8 $w1 $l1 $fmax 4] nf1 wf1
+    lassign [device::matched_fingers nfet_01v8 $w3 $l3 $fmax 4] nf3 wf3
     # The tail's rounding up must not eat the second stage's slew current.
     set nf6 [expr {max($nf6, int(ceil(($i5 + $nf8 * $ibias - 2 * $i1) / $ibias - 1e-6)))}]
     set i5r [expr {$nf6 * $ibias}]
@@ -1060,7 +1209,8 @@ proc opamp7t::Round {s d} {
 #   1 - (1 - VSD/VDSsat)^2, so a starved tail shows in every row.
 proc opamp7t::Src {sizes name vsg vsd corner temp} {
     set d [dict get $sizes devices $name]
-    set r [lut::at_vgs pfet_01v8 $corner $temp [dict get $d l] $vsg [device::clamp $vsd] 0]
+    set r [lut::at_vgs pfet_01v8 $corner $temp [dict get $d l] $vsg [device::clamp $vsd] 0 \
+        [expr {double([dict get $d w]) / [dict get $d nf]}]]
     set i [expr {[dict get $r id_w] * [dict get $d w]}]
     set vmin [lindex [tech::get lut vds] 0]
     if {$vsd < $vmin} {
@@ -1203,12 +1353,13 @@ proc opamp7t::Full {s sizes b T {fgb 0}} {
         lappend src [list n2 nz [expr {4 * $kT / [dict get $sizes devices Rz r]}] 0 1]
     }
     set inoise [list apply {{ckt src f} {
-        set fact [ssm::factor $ckt $f]
-        set g [ssm::mag [dict get [ssm::solve_rhs $fact {vin 1}] out]]
+        # One transposed solve gives every source's transfer to out.
+        set x [ssm::adjoint [ssm::factor $ckt $f] out]
+        set g [ssm::mag [dict get $x vin]]
         set sum 0.0
-        foreach x $src {
-            lassign $x np nn th fl ef
-            set h [ssm::mag [dict get [ssm::solve_rhs $fact [list $np -1 $nn 1]] out]]
+        foreach s $src {
+            lassign $s np nn th fl ef
+            set h [ssm::mag [ssm::csub [dict get $x $nn] [dict get $x $np]]]
             set sum [expr {$sum + $h * $h * ($th + $fl / pow($f, $ef))}]
         }
         return [expr {$sum / ($g * $g)}]
@@ -1352,7 +1503,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     dict set lecture settle [dict get $out settle]
     # The step bench in the large signal (StepSim): M5 must first let go of
     # the output while the pair swings n2 through Cc, and overshoots.
-    lassign [StepSim $s $sizes $b $corner $temp $vdd] sr2 ts2
+    lassign [StepSim $s $sizes $b $corner $temp $vdd $isl] sr2 ts2
     dict set out slew [expr {$sr2 / 1e6}]
     dict set out settle [expr {$ts2 * 1e9}]
     set warn {}

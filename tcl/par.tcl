@@ -1,0 +1,167 @@
+# par.tcl -- independent Tcl work shared with worker processes: tclsh
+# children that load this package (parworker.tcl) and run the commands they
+# are sent. A sizing predicts its design at every condition of the spec's
+# range (45 of them), each prediction independent of the others: with two
+# cores, half go to a worker while this process does the other half.
+#
+# Workers live as long as this process (their stdin is a pipe from it: they
+# end when it does) and are started on first use. Messages are a byte count
+# on a line, then that many bytes of UTF-8: a Tcl list.
+
+namespace eval par {
+    namespace export map warm workers
+    # Live workers (channels), and the setup scripts each has run.
+    variable pool {}
+    variable done
+    array set done {}
+    # Setup scripts sent to a worker whose answers are still to be read.
+    variable pending
+    array set pending {}
+    variable nworkers ""
+}
+
+# par::workers -- how many worker processes map uses: one less than the
+#   processors (util::nproc, which $ADPOLE_JOBS sets), at most 7.
+proc par::workers {} {
+    variable nworkers
+    if {$nworkers eq ""} { set nworkers [expr {min(7, max(0, [util::nproc] - 1))}] }
+    return $nworkers
+}
+
+# par::map setup cmds -- run every command of cmds (each a list, run at the
+#   global level) and return one {code result errorcode} per command, in
+#   order (code: 0 or 1, as catch gives it). setup: a script every worker
+#   runs once before its first command of this kind (e.g. loading a block);
+#   this process must have run it already. The commands are shared round
+#   robin among this process and the workers; with no worker (one
+#   processor) or one command they all run here.
+proc par::map {setup cmds} {
+    set k [expr {min([workers], [llength $cmds] - 1)}]
+    if {$k <= 0} { return [Run $cmds] }
+    # The workers see this process's tables and kit (they may have been
+    # started under other settings).
+    set chans [Pool $k [Setup $setup]]
+    # Contiguous shares (neighbouring commands tend to share data: the
+    # conditions of one corner its tables), this process's first.
+    set n [expr {$k + 1}]
+    set m [llength $cmds]
+    set parts {}
+    for {set j 0} {$j < $n} {incr j} {
+        lappend parts [lrange $cmds [expr {$j * $m / $n}] [expr {($j + 1) * $m / $n - 1}]]
+    }
+    set j 0
+    foreach ch $chans { Send $ch [list par::Run [lindex $parts [incr j]]] }
+    set out [Run [lindex $parts 0]]
+    foreach ch $chans {
+        lassign [Receive $ch] code r
+        if {$code} { util::die "par: a worker failed: $r" PAR }
+        lappend out {*}$r
+    }
+    return $out
+}
+
+# par::warm setup -- start the workers map will use and send them setup
+#   without waiting (their start and setup overlap this process's work).
+proc par::warm {setup} {
+    variable pool
+    variable pending
+    set setup [Setup $setup]
+    while {[llength $pool] < [workers]} { lappend pool [Start] }
+    foreach ch $pool {
+        if {[Has $ch $setup]} { continue }
+        Send $ch $setup
+        lappend pending($ch) $setup
+    }
+}
+
+# par::Setup setup -- setup after the environment the workers must share.
+proc par::Setup {setup} {
+    set env {}
+    foreach v {ADPOLE_BUILD PDK_ROOT} {
+        lappend env $v [expr {[info exists ::env($v)] ? $::env($v) : ""}]
+    }
+    return [list par::Env $env]\n$setup
+}
+
+# par::Has ch setup -- the worker has run setup, or has it pending.
+proc par::Has {ch setup} {
+    variable done
+    variable pending
+    return [expr {([info exists done($ch)] && $setup in $done($ch)) ||
+                  ([info exists pending($ch)] && $setup in $pending($ch))}]
+}
+
+# par::Run cmds -- {code result errorcode} of each command, here.
+proc par::Run {cmds} {
+    set out {}
+    foreach c $cmds {
+        set code [catch {uplevel #0 $c} r o]
+        lappend out [list [expr {$code ? 1 : 0}] $r \
+            [expr {[dict exists $o -errorcode] ? [dict get $o -errorcode] : ""}]]
+    }
+    return $out
+}
+
+# par::Env vars -- set (or, when empty, unset) the environment variables of
+#   the dict vars; the cached tables and points are dropped when one changes.
+proc par::Env {vars} {
+    set changed 0
+    foreach {k v} $vars {
+        set now [expr {[info exists ::env($k)] ? $::env($k) : ""}]
+        if {$now eq $v} { continue }
+        if {$v eq ""} { unset ::env($k) } else { set ::env($k) $v }
+        set changed 1
+    }
+    if {$changed} {
+        lut::forget
+        array unset ::device::memo
+    }
+}
+
+# par::Pool k setup -- k live workers that have run setup.
+proc par::Pool {k setup} {
+    variable pool
+    variable done
+    variable pending
+    while {[llength $pool] < $k} { lappend pool [Start] }
+    set chans [lrange $pool 0 [expr {$k - 1}]]
+    foreach ch $chans {
+        if {![Has $ch $setup]} {
+            Send $ch $setup
+            lappend pending($ch) $setup
+        }
+    }
+    # The answers of every setup sent (in the order sent).
+    foreach ch $chans {
+        if {![info exists pending($ch)]} { continue }
+        foreach p $pending($ch) {
+            lassign [Receive $ch] code r
+            if {$code} { util::die "par: a worker's setup failed: $r" PAR }
+            lappend done($ch) $p
+        }
+        unset pending($ch)
+    }
+    return $chans
+}
+
+# par::Start -- a new worker's channel.
+proc par::Start {} {
+    set script [file join $::adpole::dir parworker.tcl]
+    set ch [open |[list [info nameofexecutable] $script 2>@stderr] r+]
+    fconfigure $ch -translation binary -buffering full
+    return $ch
+}
+
+# par::Send ch msg / par::Receive ch -- one message each way.
+proc par::Send {ch msg} {
+    set b [encoding convertto utf-8 $msg]
+    puts -nonewline $ch "[string length $b]\n$b"
+    flush $ch
+}
+
+proc par::Receive {ch} {
+    if {[gets $ch n] < 0 || ![string is integer -strict $n]} {
+        util::die "par: a worker ended without an answer" PAR
+    }
+    return [encoding convertfrom utf-8 [read $ch $n]]
+}
