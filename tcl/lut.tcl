@@ -323,22 +323,17 @@ proc lut::deck {corner temps {only {}} {insts {}}} {
         set p t${k}_
         lappend lines "* temperature $temp C" "option temp=$temp"
         if {$k} { lappend lines "destroy all" "delete all" }
-        # ngspice control lines have a length limit: save in chunks.
+        # ngspice control lines have a length limit: save in chunks, one
+        # line an instance, and its data file after the sweep.
+        set writes {}
         foreach inst $insts {
             set x [lindex $inst 0]
             set m @m.$x.m[dict get $model $x]
-            set saves {}
-            foreach q [Quantities $inst] { lappend saves "$m\[$q\]" }
-            lappend lines "save [join $saves]"
+            set vecs [lmap q [Quantities $inst] { string cat $m "\[$q\]" }]
+            lappend lines "save [join $vecs]"
+            lappend writes "wrdata ${p}dc_$x.txt [join $vecs]"
         }
-        lappend lines "dc vgn [dict get $g vgs_min] [dict get $g vgs_max] [dict get $g vgs_step]"
-        foreach inst $insts {
-            set x [lindex $inst 0]
-            set m @m.$x.m[dict get $model $x]
-            set vecs {}
-            foreach q [Quantities $inst] { lappend vecs "$m\[$q\]" }
-            lappend lines "wrdata ${p}dc_$x.txt [join $vecs]"
-        }
+        lappend lines "dc vgn [dict get $g vgs_min] [dict get $g vgs_max] [dict get $g vgs_step]" {*}$writes
         # A deck of narrow fingers alone: the DC sweep is all.
         if {![dict size $mains]} {
             lappend lines "destroy all"

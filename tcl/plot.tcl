@@ -1,6 +1,6 @@
 # plot.tcl -- PNG plots through gnuplot.
 namespace eval plot {
-    namespace export gnuplot lut draw
+    namespace export gnuplot lut draw run_parts
 }
 
 # plot::gnuplot script ?png? -- run a gnuplot script (text); errors in one
@@ -142,4 +142,14 @@ plot '$data' using (bin([dict get $spec x])):(1) smooth frequency with boxes not
     }
     gnuplot $g $png
     return $png
+}
+
+# plot::run_parts run -- what a block's plots of one bench run (bench::run's
+#   dict) are made of: {dir tag cond results}: its folder, the condition's
+#   tag in the runs' folder names (corner_temp_vdd), the condition as a
+#   title says it (corner and temperature), the measured results.
+proc plot::run_parts {run} {
+    return [list [dict get $run dir] \
+        "[dict get $run corner]_[dict get $run temp]_[dict get $run vdd]" \
+        "[dict get $run corner] [dict get $run temp]C" [dict get $run results]]
 }

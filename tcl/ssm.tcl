@@ -307,13 +307,7 @@ proc ssm::Generate {n rows gpat cpat} {
         set js {}
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} { lappend js $j }
         lassign [Terms $ent $i $js x "\$yr$i" "\$yi$i"] er ei
-        if {[dict get $ent ${i}_$i]} {
-            append s "set sr \[expr {$er}\]\nset si \[expr {$ei}\]\n"
-            append s "set xr$i \[expr {\$sr * \$P$i - \$si * \$Q$i}\]\n"
-            append s "set xi$i \[expr {\$sr * \$Q$i + \$si * \$P$i}\]\n"
-        } else {
-            append s "set xr$i \[expr {($er) * \$P$i}\]\nset xi$i \[expr {($ei) * \$P$i}\]\n"
-        }
+        append s [Pivot $ent $i $er $ei x]
     }
     set xr {}; set xi {}
     foreach i $idx { lappend xr "\$xr$i"; lappend xi "\$xi$i" }
@@ -330,13 +324,7 @@ proc ssm::Generate {n rows gpat cpat} {
             append er " - \$R$e * \$wr$j"; append ei " - \$R$e * \$wi$j"
             if {[dict get $ent $e]} { append er " + \$I$e * \$wi$j"; append ei " - \$I$e * \$wr$j" }
         }
-        if {[dict get $ent ${i}_$i]} {
-            append a "set sr \[expr {$er}\]\nset si \[expr {$ei}\]\n"
-            append a "set wr$i \[expr {\$sr * \$P$i - \$si * \$Q$i}\]\n"
-            append a "set wi$i \[expr {\$sr * \$Q$i + \$si * \$P$i}\]\n"
-        } else {
-            append a "set wr$i \[expr {($er) * \$P$i}\]\nset wi$i \[expr {($ei) * \$P$i}\]\n"
-        }
+        append a [Pivot $ent $i $er $ei w]
     }
     for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
         set er "\$wr$i"; set ei "\$wi$i"
@@ -354,6 +342,16 @@ proc ssm::Generate {n rows gpat cpat} {
     }
     append a "return \[list \[list [join $zr]\] \[list [join $zi]\]\]\n"
     return [list [list {w g c gc cc} $f ssm] [list {v br bi} $s ssm] [list {v br bi} $a ssm]]
+}
+
+# ssm::Pivot ent i er ei v -- code setting v r$i and v i$i (real and
+#   imaginary) to (er + j ei) times the pivot's inverse P$i + j Q$i (Q$i
+#   only where the pivot may be complex).
+proc ssm::Pivot {ent i er ei v} {
+    if {[dict get $ent ${i}_$i]} {
+        return "set sr \[expr {$er}\]\nset si \[expr {$ei}\]\nset ${v}r$i \[expr {\$sr * \$P$i - \$si * \$Q$i}\]\nset ${v}i$i \[expr {\$sr * \$Q$i + \$si * \$P$i}\]\n"
+    }
+    return "set ${v}r$i \[expr {($er) * \$P$i}\]\nset ${v}i$i \[expr {($ei) * \$P$i}\]\n"
 }
 
 # ssm::Terms ent i js y er ei -- {er ei}: the expressions er and ei less
@@ -865,24 +863,9 @@ proc ssm::unity_of {fn fmin fmax} {
             set ph0 [lindex $prev 2]
             set xa [expr {log([lindex $prev 0])}]; set ya [expr {log(max([lindex $prev 3], 1e-300))}]
             set xb [expr {log($f)}]; set yb [expr {log(max([mag $z], 1e-300))}]
-            set keep 0
-            for {set it 0} {$it < 60 && $xb - $xa > 1e-4} {incr it} {
-                set x [expr {$xa - $ya * ($xb - $xa) / ($yb - $ya)}]
-                # Inside the bracket, and no closer to an end than it allows.
-                set x [expr {min(max($x, $xa + 1e-6 * ($xb - $xa)), $xb - 1e-6 * ($xb - $xa))}]
-                set zx [{*}$fn [expr {exp($x)}]]
-                set y [expr {log(max([mag $zx], 1e-300))}]
-                if {abs($y) < 1e-7} { set xa $x; set xb $x; set ya $y; set yb $y; break }
-                if {($y >= 0) == ($ya >= 0)} {
-                    set xa $x; set ya $y
-                    if {$keep == -1} { set yb [expr {$yb / 2}] }
-                    set keep -1
-                } else {
-                    set xb $x; set yb $y
-                    if {$keep == 1} { set ya [expr {$ya / 2}] }
-                    set keep 1
-                }
-            }
+            lassign [util::falsi [list apply {{fn x} {
+                expr {log(max([ssm::mag [{*}$fn [expr {exp($x)}]]], 1e-300))}
+            }} $fn] $xa $ya $xb $yb] xa ya xb yb
             set f [expr {exp($xa - $ya * ($xb - $xa) / (($yb - $ya) == 0 ? 1 : ($yb - $ya)))}]
             if {$xb == $xa} { set f [expr {exp($xa)}] }
             return [dict create f_hz $f phase_deg [Unwrap [phase_deg [{*}$fn $f]] $ph0]]

@@ -5,7 +5,7 @@
 
 namespace eval util {
     namespace export die root read_data write_atomic hash_files hash_string \
-        build_dir nproc fmt
+        build_dir nproc fmt falsi
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -110,4 +110,32 @@ proc util::nproc {} {
 proc util::fmt {x {digits 4}} {
     if {![string is double -strict $x]} { return $x }
     return [format %.${digits}g $x]
+}
+
+# util::falsi fn xa ya xb yb ?tol? -- narrow a bracket of a sign change of
+#   fn (a command prefix taking x last; ya = fn(xa) and yb = fn(xb) of
+#   opposite signs) by regula falsi with the Illinois step (the end kept
+#   twice has its value halved), to tol in x or an exact zero. Returns the
+#   bracket {xa ya xb yb}, each end with the sign it began with; at a zero
+#   both ends are that x.
+proc util::falsi {fn xa ya xb yb {tol 1e-4}} {
+    set keep 0
+    for {set i 0} {$i < 80 && abs($xb - $xa) > $tol} {incr i} {
+        set x [expr {$xa - $ya * ($xb - $xa) / ($yb - $ya)}]
+        # Inside the bracket, and not on an end.
+        set e [expr {1e-6 * ($xb - $xa)}]
+        set x [expr {$e > 0 ? min(max($x, $xa + $e), $xb - $e) : min(max($x, $xb - $e), $xa + $e)}]
+        set y [{*}$fn $x]
+        if {$y == 0} { return [list $x $y $x $y] }
+        if {($y > 0) == ($ya > 0)} {
+            set xa $x; set ya $y
+            if {$keep == -1} { set yb [expr {$yb / 2}] }
+            set keep -1
+        } else {
+            set xb $x; set yb $y
+            if {$keep == 1} { set ya [expr {$ya / 2}] }
+            set keep 1
+        }
+    }
+    return [list $xa $ya $xb $yb]
 }

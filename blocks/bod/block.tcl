@@ -166,10 +166,7 @@ proc bod::devices {sizes} {
 #   slow ramp with the trip points marked, the fast ramp and the dip, and the
 #   Monte Carlo histogram of the falling trip.
 proc bod::plots {s run} {
-    set d [dict get $run dir]
-    set tag "[dict get $run corner]_[dict get $run temp]_[dict get $run vdd]"
-    set cond "[dict get $run corner] [dict get $run temp]C"
-    set r [dict get $run results]
+    lassign [plot::run_parts $run] d tag cond r
     set out {}
     if {[dict exists $r ramp]} {
         set vf [dict get $r ramp trip_fall_v]

@@ -345,10 +345,7 @@ proc opamp7t::matched {} {
 #   plot::draw): Bode of the loop gain with PM marked, noise density, step,
 #   offset histogram.
 proc opamp7t::plots {s run} {
-    set d [dict get $run dir]
-    set tag "[dict get $run corner]_[dict get $run temp]_[dict get $run vdd]"
-    set cond "[dict get $run corner] [dict get $run temp]C"
-    set r [dict get $run results]
+    lassign [plot::run_parts $run] d tag cond r
     set out {}
     if {[dict exists $r loopgain]} {
         set gb [dict get $r loopgain gb_hz]

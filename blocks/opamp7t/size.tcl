@@ -122,22 +122,9 @@ proc opamp7t::crossing {gb p2 {p3 Inf} {z Inf} {p4 Inf} {a0 1e5}} {
     } elseif {$yb >= 0} {
         set w [expr {exp($xb)}]
     } else {
-        set keep 0
-        for {set i 0} {$i < 60 && $xb - $xa > 1e-4} {incr i} {
-            set x [expr {$xa - $ya * ($xb - $xa) / ($yb - $ya)}]
-            set x [expr {min(max($x, $xa + 1e-6 * ($xb - $xa)), $xb - 1e-6 * ($xb - $xa))}]
-            set y [LogMag [expr {exp($x)}] $gb $p2 $p3 $z $p4 $a0]
-            if {abs($y) < 1e-7} { set xa $x; set xb $x; break }
-            if {$y > 0} {
-                set xa $x; set ya $y
-                if {$keep == -1} { set yb [expr {$yb / 2}] }
-                set keep -1
-            } else {
-                set xb $x; set yb $y
-                if {$keep == 1} { set ya [expr {$ya / 2}] }
-                set keep 1
-            }
-        }
+        lassign [util::falsi [list apply {{gb p2 p3 z p4 a0 x} {
+            opamp7t::LogMag [expr {exp($x)}] $gb $p2 $p3 $z $p4 $a0
+        }} $gb $p2 $p3 $z $p4 $a0] $xa $ya $xb $yb] xa ya xb yb
         set w [expr {$xb == $xa ? exp($xa) : exp($xa - $ya * ($xb - $xa) / ($yb - $ya))}]
     }
     # An Inf pole or zero drops its term (w/Inf is 0).
@@ -1068,21 +1055,7 @@ proc opamp7t::Root {fn lo hi} {
     set ya [{*}$fn $lo]; set yb [{*}$fn $hi]
     if {$ya >= 0} { return $lo }
     if {$yb <= 0} { return $hi }
-    set keep 0
-    for {set i 0} {$i < 80 && $xb - $xa > 1e-4} {incr i} {
-        set x [expr {$xa - $ya * ($xb - $xa) / ($yb - $ya)}]
-        set x [expr {min(max($x, $xa + 1e-6 * ($xb - $xa)), $xb - 1e-6 * ($xb - $xa))}]
-        set y [{*}$fn [expr {exp($x)}]]
-        if {$y < 0} {
-            set xa $x; set ya $y
-            if {$keep == -1} { set yb [expr {$yb / 2}] }
-            set keep -1
-        } else {
-            set xb $x; set yb $y
-            if {$keep == 1} { set ya [expr {$ya / 2}] }
-            set keep 1
-        }
-    }
+    lassign [util::falsi [list apply {{fn x} { {*}$fn [expr {exp($x)}] }} $fn] $xa $ya $xb $yb] xa ya xb yb
     return [expr {exp($xb)}]
 }
 

@@ -46,7 +46,7 @@ needed).
 ## Tree
 
     bin/adpole       the command line (tclsh)
-    tcl/             the generic core, package adpole, one namespace per file: util, tech, bins (the kit's model bins), ngspice, lut, mismatch, spec, device, ssm (small-signal circuits), block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
+    tcl/             the generic core, package adpole, one namespace per file: util, par (worker processes; parworker.tcl), tech, bins (the kit's model bins), ngspice, lut, mismatch, spec, device, ssm (small-signal circuits), block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
     blocks/opamp7t/  the 7T op amp: opamp7t.spec, sizes.tcl, block.tcl (contract), size.tcl (equations, search, prediction), layout.tcl (Magic), benches/*.ctl, xschem/, reports/
     blocks/bod/      the brown-out monitor: bod.spec, sizes.tcl, block.tcl, size.tcl, benches/*.ctl, xschem/, reports/
     tech/            technology data: corners, temperatures, devices, characterization grid, constants; sky130a_bins.tcl (the model bins, generated from the kit)
@@ -95,9 +95,12 @@ block needs that is missing, a block there is not.
 steps; VDS 0.25, 0.5, 0.9, 1.5 V; VSB 0 and 0.4 V for the nfet), in shares
 of about 20 devices, each running the corner's three temperatures
 (`option temp`) on the library's corner section alone (reading the whole
-`.lib` cost 4.5 s a process). About 55 s on 2 cores; `make bench` prints it
-beside one process per point. Corners tt ss ff sf fs at -40, 27 and 125 C;
-`--short` runs 27 C alone. Each deck:
+`.lib` cost 4.5 s a process), and the narrow fingers (below) in DC-only
+decks of 96. About 55 to 60 s on 2 cores (42 s without the narrow fingers);
+each run's data files are read as it ends, while the others simulate
+(reading them after all ended took 16 s). `make bench` prints it beside one
+process per point. Corners tt ss ff sf fs at -40, 27 and 125 C; `--short`
+runs 27 C alone. Each deck:
 
 - a DC sweep of VGS saving each device's id, gm, gds, gmbs, vth, vdsat, cgg;
 - at each VGS, an AC analysis at 1 MHz: the imaginary part of each gate's
@@ -130,11 +133,32 @@ version: tables with the same key are reused, stale ones refused.
 
 The table device is one 10 um finger: sky130's models are binned in W and a
 finger of 7 um or more stays in the widest bin, so sized devices use fingers
-of at least 7 um where they can.
+of at least 7 um where they can. Where they cannot (a micro-power design's
+load and second stage, a matched row split in fours), the finger lies in a
+narrower bin, whose parameters differ: a 0.61 um load finger at L = 6 um
+sat 37 mV higher in VGS than the 10 um table said, and M5's gds of a 3 um
+finger was 22 % lower (A0 1.8 dB off). So the grid also holds **narrow
+fingers** at the lower edges of the narrower bins (`w_narrow_um`: 0.42,
+0.55, 1, 3, 5, 7 um), a DC sweep each at VSB 0 saving id, gm, gds, gmbs,
+vth, vdsat: `build/lut/<device>/<corner>_<temp>_w<W>.lut`, columns `l_um
+vds vsb vgs id_w gm_id gds_id gm_gds vth vdsat gmb_gm`. A sized device's
+operating point (`device::op`, at its finger width w/nf) interpolates them
+in 1/W between the two edges around the finger: the model's bin parameters
+are linear in 1/W and continuous at the edges (0.04 % at W = 3 um), and a
+2 um finger lands within 0.2 % of ngspice between the 1 and 3 um tables;
+its capacitances per width, noise and terminal gm come from the 10 um
+table at the same gm/ID. `tests/lut.test` checks fingers of 0.5 to 8 um
+against decks of their own, and plants a scaled 3 um table.
 
-`adpole lut DEVICE --corner C --temp T --l L --gmid G [--vds V --vsb V]`
-prints `key=value` lines, interpolated (linear in L, VDS, VSB; log scale for
-ID/W and fT); `--id_w X` is the inverse. Where gm/ID is reached more than
+`adpole lut DEVICE --corner C --temp T --l L --gmid G [--vds V --vsb V --w W]`
+prints `key=value` lines, interpolated (linear in L and VSB; along VDS a
+monotone cubic through the four grid values, Fritsch-Carlson: gds falls
+steeply out of triode and a straight line between 0.25 and 0.5 V overstated
+M5's gds by 4 %, the load's by 5 %, which put A0 0.8 dB low on every design;
+log scale for ID/W and fT); `--id_w X` is the inverse; `--w` a finger
+width other than the table's. The first read of a table file checks every
+field and writes the parsed table beside it (`<table>.parsed`, keyed by the
+file's size and time): a sizing reads 30 tables in 0.3 s instead of 5 s. Where gm/ID is reached more than
 once along VGS, the crossing at the highest VGS is used. **The pfet_01v8
 model is not physical in deep weak inversion** (its gm/ID is not monotonic
 there; its thermal noise collapses): a pfet request whose VGS lies more than
@@ -175,7 +199,11 @@ flicker input noise, offset, slew) and the sizing engine:
    (bisection on the full PM expression, not worst-case overcompensation)
    still meets GB; then A0 and the output swing;
 3. devices rounded to the grid, PMOS sources as multiples of one unit
-   finger fed by ibias; every row predicted again from the rounded sizes.
+   finger fed by ibias, the pair and the load in fours of fingers (the
+   layout's ABBA rows, so sizes, schematic and layout have the same
+   fingers) inside a bin of the model (the first stage's current is raised
+   until the rows are that wide); every row predicted again from the
+   rounded sizes.
 
 The search sizes at the design corner; the design is then judged over the
 spec's whole operating range (corners x temperatures x supplies, a table at
@@ -194,7 +222,16 @@ measures (slewing, then the closed loop's exponential).
 
 Rows that miss somewhere move their targets (the voltage rows and A0 are
 checked where they were worst; Cc is raised by the full model until the
-worst phase margin meets its limit), up to `choice rounds` (6). The
+worst phase margin meets its limit), up to `choice rounds` (6). A round
+judges its design first where some row was worst so far, and over the
+whole range only when it passes there. The predictions at the conditions
+are independent and run in worker processes beside the sizing (`tcl/par.tcl`:
+tclsh children of the package, one per core less one, started as the
+sizing starts). `adpole size` of the committed spec took 14.6 s; now about
+2 s on 8 cores and 3.5 s on 2 (`make bench`): the tables read once parsed,
+interpolated points memoized, the crossings by regula falsi instead of
+bisection, the noise of every device at a frequency by one transposed
+solve (`ssm::adjoint`), the step simulation ending once settled. The
 conditions KNOWN_GAPS.md lists for the block's own spec are not sized for.
 It prints each device, the poles, and for every row the prediction at the
 design corner, the worst over the range and where, and the verdict. An
@@ -225,6 +262,13 @@ and loads, a code block `.include corner.spice` (written per run: model
 section, temperature, parameters) and the control script from
 `blocks/opamp7t/benches/<name>.ctl`; they are netlisted with `xschem -n -s -q -x` and the
 kit's xschemrc, so the block the benches simulate is the schematic's netlist.
+Parallel res_xhigh_po strips (a fast second stage's Rz = 1/gm5 is below
+what one strip can be) are written as instances of their own (`Rz`,
+`Rz_2`, ...): ngspice leaves out the multiplier `m` on the kit's
+behavioural resistors (a 444 ohm strip with m=4 read 444 ohm), so a
+design with Rz in four strips simulated with four times its Rz and an LHP
+zero near GB (phase margin 98 deg measured against 65 predicted); netgen
+joins the parallel strips in LVS (`tech` `m_ignored`).
 
 | bench | what it measures |
 |---|---|
