@@ -280,7 +280,12 @@ proc cli::explore {argv} {
     util::write_atomic $d "# $sweep $fig infeasible\n$dat"
     # Infeasible points sit on the x axis's line at the spec's limit.
     set lim [spec::limit $s $fig]
+    # The figure's axis from zero to past the limit, so the limit line and
+    # the infeasible points on it show.
+    set ys [list $lim]
+    foreach line [split $dat \n] { if {[string is double -strict [lindex $line 1]] && [lindex $line 1] ne "NaN"} { lappend ys [lindex $line 1] } }
     set png [plot::draw [dict create name explore-$sweep kind lines data $d log x \
+        yrange [list 0 [expr {1.15 * [tcl::mathfunc::max {*}$ys]}]] \
         title "[dict get $s block]: $fig against $sweep ([file tail $path]; worst over the operating range)" \
         xlabel "$sweep ($unit)" ylabel "$fig ($funit)" \
         curves [list [list 1:2 "feasible: best $fig" linespoints] [list "1:(\$3*$lim)" "infeasible: no design" points]] \

@@ -90,7 +90,7 @@ proc plot::draw {spec outdir} {
     file mkdir $outdir
     set png [file join $outdir [dict get $spec name].png]
     set title [string map {' ''} [dict get $spec title]]
-    set opt [dict merge {log "" lines {} key "" xrange {}} $spec]
+    set opt [dict merge {log "" lines {} key "" xrange {} yrange {}} $spec]
     switch -- [dict get $spec kind] {
         bode {
             set fc [dict get $spec fc]; set pm [dict get $spec pm]
@@ -111,7 +111,9 @@ unset multiplot"
                 foreach ax [split [dict get $opt log] ""] { append g "set format $ax '%.0e'\n" }
             }
             if {[dict get $opt key] ne ""} { append g "set key [dict get $opt key]\n" }
-            if {[llength [dict get $opt xrange]]} { append g "set xrange \[[join [dict get $opt xrange] :]\]\n" }
+            foreach ax {x y} {
+                if {[llength [dict get $opt ${ax}range]]} { append g "set ${ax}range \[[join [dict get $opt ${ax}range] :]\]\n" }
+            }
             append g "set xlabel '[dict get $spec xlabel]'; set ylabel '[dict get $spec ylabel]'\nset title '$title'\n"
             set items {}
             set first 1

@@ -88,16 +88,23 @@ dict for {name r} $sized {
     } -result {}
 }
 
-test suite-explore {adpole explore sweeps CL over a spec, marks infeasible points and draws the frontier} -body {
+test suite-explore {adpole explore sweeps CL over a spec and draws the frontier; the table and the data file agree on which points are infeasible} -body {
     set d [testdir suite-explore]
     lassign [adpole explore [file join $suite cl10p.spec] --sweep cl --points 3 --span 8 --out $d] code out
-    # 80 pF (8 x 10 pF) is beyond the current limit: marked, in the table
-    # and in the data file (NaN figure, 1 in the infeasible column).
     set f [open [file join $d explore-cl.dat]]; set dat [read $f]; close $f
     list $code [regexp -all -line {^[0-9.e+-]+ +([0-9.]+|infeasible) } $out] \
-        [regexp -all -line {^[0-9.e+-]+ +infeasible} $out] [regexp -all -line {^\S+ NaN 1$} $dat] \
+        [expr {[regexp -all -line {^[0-9.e+-]+ +infeasible} $out] == [regexp -all -line {^\S+ NaN 1$} $dat]}] \
+        [regexp -all -line {^[0-9.e+-]+ \S+ \S+$} $dat] [file exists [file join $d explore-cl.png]]
+} -result {0 3 1 3 1}
+
+test suite-explore-infeasible {explore marks the points no design meets: an output bottom of 10 mV (M5's VDS(sat) alone is more) is infeasible at every CL} -body {
+    set d [testdir suite-explore-infeasible]
+    set p [variant [file join $suite cl10p.spec] swing10m {{row swing_lo    -      0.25 } {row swing_lo    -      0.01 }}]
+    lassign [adpole explore $p --sweep cl --points 2 --span 2 --out $d] code out
+    set f [open [file join $d explore-cl.dat]]; set dat [read $f]; close $f
+    list $code [regexp -all -line {^[0-9.e+-]+ +infeasible} $out] [regexp -all -line {^\S+ NaN 1$} $dat] \
         [file exists [file join $d explore-cl.png]]
-} -result {0 3 1 1 1}
+} -result {0 2 2 1}
 
 test suite-explore-bad {explore refuses an unknown sweep in one line} -body {
     adpole explore [file join $suite cl10p.spec] --sweep vdd
