@@ -80,7 +80,7 @@
 # even nf).
 
 namespace eval lut {
-    namespace export characterize lookup inverse load table_path plot
+    namespace export characterize lookup inverse at_vgs dc_at_vgs load table_path plot
     variable version 6
     variable columns {l_um vds vsb vgs id_w gm_id gds_id gm_gds ft vth vdsat
         cgg_w cggop_w gmb_gm gamma kf_area ef cgs_w cgd_w cdb_w csb_w gmt_gm cm_w}
@@ -1122,18 +1122,10 @@ proc lut::Point {col device corner temp l_um x vds vsb {wf ""}} {
         return [set memo($k) [Result $t [At $t $l_um $vds $vsb $col $x]]]
     }
     # The two widths around wf (the smallest table below it: clamped).
-    set ws [concat $narrow [list $wt]]
-    set wa [lindex $ws 0]; set wb $wa
-    foreach w $ws {
-        if {$w <= $wf * (1 + 1e-9)} { set wa $w } else { set wb $w; break }
-    }
-    if {$wb < $wa} { set wb $wa }
+    lassign [Widths $wf $narrow $wt] wa wb f
     set ra [DcRow $device $corner $temp $wa $l_um $vds $vsb $col $x]
-    set f 0.0
     if {$wb != $wa} {
-        set rb [DcRow $device $corner $temp $wb $l_um $vds $vsb $col $x]
-        set f [expr {(1.0 / $wf - 1.0 / $wa) / (1.0 / $wb - 1.0 / $wa)}]
-        set ra [Mix $ra $rb $f $dcflags]
+        set ra [Mix $ra [DcRow $device $corner $temp $wb $l_um $vds $vsb $col $x] $f $dcflags]
     }
     set dc {}
     foreach c $dccolumns v $ra { dict set dc $c $v }
@@ -1148,6 +1140,47 @@ proc lut::Point {col device corner temp l_um x vds vsb {wf ""}} {
     set rr [Result $t [lmap c [dict get $t columns] { dict get $r $c }]]
     dict set r warning [dict get $rr warning]
     return [set memo($k) $r]
+}
+
+# lut::dc_at_vgs device corner temp l_um vgs vds vsb wf -- the operating
+#   point's quantities alone (dccolumns: ID/W, gm/ID, gds, Vth, VDS(sat),
+#   ...) at the given VGS, for a finger of wf um (see lut::Point): what a
+#   current source or a large-signal curve needs, without the AC and noise
+#   quantities' lookup. Memoized.
+proc lut::dc_at_vgs {device corner temp l_um vgs vds vsb wf} {
+    variable memo
+    variable dccolumns
+    variable dcflags
+    set k [list dc $device $corner $temp $l_um $vgs $vds $vsb $wf]
+    if {[info exists memo($k)]} { return $memo($k) }
+    set t [load $device $corner $temp]
+    set wt [dict get $t w_um]
+    set narrow [Narrow]
+    if {$wf eq "" || $wf >= $wt * (1 - 1e-9) || ![llength $narrow] || $vsb != 0} {
+        set row [DcRow $device $corner $temp $wt $l_um $vds $vsb vgs $vgs]
+    } else {
+        lassign [Widths $wf $narrow $wt] wa wb f
+        set row [DcRow $device $corner $temp $wa $l_um $vds $vsb vgs $vgs]
+        if {$wb != $wa} {
+            set row [Mix $row [DcRow $device $corner $temp $wb $l_um $vds $vsb vgs $vgs] $f $dcflags]
+        }
+    }
+    set d {}
+    foreach c $dccolumns v $row { dict set d $c $v }
+    return [set memo($k) $d]
+}
+
+# lut::Widths wf narrow wt -- {wa wb f}: the tables' finger widths around
+#   wf (the narrow ones, then the table finger's wt; below the narrowest,
+#   that one alone) and wf's place between them in 1/W.
+proc lut::Widths {wf narrow wt} {
+    set ws [concat $narrow [list $wt]]
+    set wa [lindex $ws 0]; set wb $wa
+    foreach w $ws {
+        if {$w <= $wf * (1 + 1e-9)} { set wa $w } else { set wb $w; break }
+    }
+    if {$wb <= $wa} { return [list $wa $wa 0.0] }
+    return [list $wa $wb [expr {(1.0 / $wf - 1.0 / $wa) / (1.0 / $wb - 1.0 / $wa)}]]
 }
 
 # lut::DcRow device corner temp w l vds vsb col x -- the operating-point

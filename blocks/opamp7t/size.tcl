@@ -463,7 +463,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     set vg {}; set ig {}
     for {set k 0} {$k <= 40} {incr k} {
         set v [expr {$v5 * (0.3 + 1.2 * $k / 40.0)}]
-        if {[catch {lut::at_vgs nfet_01v8 $corner $temp [dict get $d5 l] $v [device::clamp $vcm] 0 \
+        if {[catch {lut::dc_at_vgs nfet_01v8 $corner $temp [dict get $d5 l] $v [device::clamp $vcm] 0 \
             [expr {double([dict get $d5 w]) / [dict get $d5 nf]}]} p]} { continue }
         lappend vg $v; lappend ig [expr {[dict get $p id_w] * [dict get $d5 w]}]
     }
@@ -1182,7 +1182,7 @@ proc opamp7t::Round {s d} {
 #   1 - (1 - VSD/VDSsat)^2, so a starved tail shows in every row.
 proc opamp7t::Src {sizes name vsg vsd corner temp} {
     set d [dict get $sizes devices $name]
-    set r [lut::at_vgs pfet_01v8 $corner $temp [dict get $d l] $vsg [device::clamp $vsd] 0 \
+    set r [lut::dc_at_vgs pfet_01v8 $corner $temp [dict get $d l] $vsg [device::clamp $vsd] 0 \
         [expr {double([dict get $d w]) / [dict get $d nf]}]]
     set i [expr {[dict get $r id_w] * [dict get $d w]}]
     set vmin [lindex [tech::get lut vds] 0]
