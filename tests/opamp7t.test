@@ -169,11 +169,14 @@ test gaps-write {the measured and limit columns are written from the run and the
 } -result {{19.2 (1 conditions; predicted 19.5)} {>= 20 MHz (brief 20)}}
 
 # ---------------------------------------------------------------- directions
-# The committed design sits close to the current budget, so each direction
-# is tested from a roomy variant (400 uA) and that variant with one change.
+# The committed design sits close to the current budget and, at sf -40 C
+# 1.62 V (the tail starved), to the settling limit, so each direction is
+# tested from a roomy variant (400 uA, 300 ns) and that variant with one
+# change.
 proc gm1 {pred} { dict get $pred detail gm1 }
 set roomy {{row idd         200    200    uA        max  loopgain  all                   {brief; whole block, bias branch included}}
-           {row idd         200    400    uA        max  loopgain  all                   {test: room to move}}}
+           {row idd         200    400    uA        max  loopgain  all                   {test: room to move}}
+           {row settle      -      200    ns} {row settle      -      300    ns}}
 lassign [sized [variant $::specpath roomy $roomy]] rbase rpred
 
 test dir-gb {a higher GB target raises gm1 or lowers Cc} -body {
@@ -199,6 +202,14 @@ test dir-offset {a tighter offset raises the pair area} -body {
     set b [expr {[dict get $rbase devices M1 w] * [dict get $rbase devices M1 l]}]
     expr {$a > 1.2 * $b}
 } -result 1
+
+test binding-row {a refusal after the first round names a row that missed, not one the search gave up on that passed} -body {
+    set s [spec::read $::specpath]
+    set best [dict create gb {value 24.5 pass 1} settle {value 224 pass 0} a0 {value 65 pass 0}]
+    list [opamp7t::Binding $s $best gb {settle}] [opamp7t::Binding $s $best a0 {settle}] \
+        [opamp7t::Binding $s $best gb {_range settle}] [opamp7t::Binding $s $best gb {}] \
+        [opamp7t::Binding $s $best "" {}]
+} -result {settle a0 settle gb {}}
 
 # ---------------------------------------------------------------- errors
 test err-infeasible-gb {a GB the current budget cannot give names the binding constraint} -body {

@@ -283,8 +283,9 @@ proc opamp7t::size {s {opts {}}} {
             if {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE" || $round == 1} { return -options $o $sizes }
             # The row the search gave up on (its targets were tightened by
             # the earlier rounds' worst cases), with the best any round had.
+            set row ""
             regexp {^infeasible: (\S+) at} $sizes - row
-            Infeasible $s $best $sizes [expr {[info exists row] && [dict exists $best $row] ? $row : ""}]
+            Infeasible $s $best $sizes [Binding $s $best $row $miss]
         }
         set worst [Screen $s $sizes $conds active $corr]
         set miss [Misses $s $worst]
@@ -677,6 +678,19 @@ proc opamp7t::Tight {var how key x} {
 # opamp7t::Infeasible s best why ?row? -- die naming the binding row (the
 #   given one, or the first failing row of best), its worst condition and
 #   the best figure any round reached.
+# opamp7t::Binding s best row miss -- the row to name when a round's search
+#   gives up: the row it gave up on, unless that row passed in some round
+#   (best: row -> its best figure of the rounds), when the search gave up
+#   while chasing another: then the first row the last round missed (miss).
+#   "" when there is none.
+proc opamp7t::Binding {s best row miss} {
+    if {[dict exists $best $row] && ![dict get $best $row pass]} { return $row }
+    foreach r $miss {
+        if {$r in [dict get $s rows] && [dict exists $best $r]} { return $r }
+    }
+    return [expr {[dict exists $best $row] ? $row : ""}]
+}
+
 proc opamp7t::Infeasible {s best why {row ""}} {
     if {$row eq ""} {
         foreach r [dict get $s rows] {
