@@ -351,20 +351,13 @@ proc cli::Verify {block s sizes rounds} {
         file delete -force $work
         puts "verify round $round: [join $benches {, }] at [llength $conds] conditions ([join [lmap c $conds { join $c / }] {, }])"
         set runs [bench::run $s $sizes $work [dict create conditions $conds benches $benches]]
-        set miss {}
-        foreach c [bench::check $s $runs] {
-            set r [dict get $c row]
-            if {$r ni $rows} { continue }
-            set m [dict get $c measured]; set p [dict get $c predicted]
-            puts [format "  %-11s %-16s predicted %10s simulated %10s  %s" $r \
-                "[dict get $c corner] [dict get $c temp]C [dict get $c vdd]V" [util::fmt $p 4] [util::fmt $m 4] [dict get $c pass]]
-            if {[dict get $c pass] eq "FAIL" && ![dict get $c known] && [string is double -strict $m] && [string is double -strict $p]} {
-                # The worst miss of the row sets its correction.
-                if {![dict exists $miss $r] || [spec::margin [spec::row $s $r] $m] < [dict get $miss $r margin]} {
-                    dict set miss $r [dict create margin [spec::margin [spec::row $s $r] $m] mp [list $m $p]]
-                }
-            }
+        set checks [lmap c [bench::check $s $runs] { expr {[dict get $c row] in $rows ? $c : [continue]} }]
+        foreach c $checks {
+            puts [format "  %-11s %-16s predicted %10s simulated %10s  %s" [dict get $c row] \
+                "[dict get $c corner] [dict get $c temp]C [dict get $c vdd]V" [util::fmt [dict get $c predicted] 4] \
+                [util::fmt [dict get $c measured] 4] [dict get $c pass]]
         }
+        set miss [VerifyMisses $s $checks]
         if {![dict size $miss]} {
             puts "verify: every row of [join $benches {, }] passes in simulation (round $round)\n"
             return $sizes
@@ -646,6 +639,25 @@ proc cli::regress {argv} {
     util::write_atomic [dict get $opt out] $md
     puts "wrote [dict get $opt out]"
     if {$bad} { util::die "$bad of [llength $specs] specs miss a row, could not be sized or were not refused as expected" SPECFAIL }
+}
+
+# cli::VerifyMisses s checks -- the misses of simulated checks (bench::check)
+#   that --verify corrects: row -> {margin mp {measured predicted}}, the
+#   worst miss of each row; a known gap's miss and a figure that is not a
+#   number are left out.
+proc cli::VerifyMisses {s checks} {
+    set miss {}
+    foreach c $checks {
+        set r [dict get $c row]
+        set m [dict get $c measured]; set p [dict get $c predicted]
+        if {[dict get $c pass] ne "FAIL" || [report::Known $c] || ![string is double -strict $m]
+            || ![string is double -strict $p]} { continue }
+        set margin [spec::margin [spec::row $s $r] $m]
+        if {![dict exists $miss $r] || $margin < [dict get $miss $r margin]} {
+            dict set miss $r [dict create margin $margin mp [list $m $p]]
+        }
+    }
+    return $miss
 }
 
 # cli::SpecExpect path -- a suite spec's '# expect:' line ({feasible} or

@@ -211,6 +211,14 @@ test binding-row {a refusal after the first round names a row that missed, not o
         [opamp7t::Binding $s $best "" {}]
 } -result {settle a0 settle gb {}}
 
+test verify-misses {--verify corrects a row's worst simulated miss, not a known gap's nor a pass} -body {
+    set s [spec::read $::specpath]
+    set c {row settle corner fs temp 125 vdd 1.71 pass FAIL measured 312.5 predicted 65.2 known ""}
+    set checks [list $c [dict merge $c {measured 250.0}] [dict merge $c {row gb measured 19.2 predicted 19.5 known 13}] \
+        [dict merge $c {row slew pass pass measured 16.6 predicted 18.6}]]
+    cli::VerifyMisses $s $checks
+} -result {settle {margin -112.5 mp {312.5 65.2}}}
+
 # ---------------------------------------------------------------- errors
 test err-infeasible-gb {a GB the current budget cannot give names the binding constraint} -body {
     adpole size [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}]

@@ -285,7 +285,13 @@ proc opamp7t::size {s {opts {}}} {
             # the earlier rounds' worst cases), with the best any round had.
             set row ""
             regexp {^infeasible: (\S+) at} $sizes - row
-            Infeasible $s $best $sizes [Binding $s $best $row $miss]
+            set row [Binding $s $best $row $miss]
+            # A row some round met, but not with the others: the last
+            # round's figure tells.
+            if {$row ne "" && [dict get $best $row pass] && [dict exists $worst $row]} {
+                dict set best $row [dict get $worst $row]
+            }
+            Infeasible $s $best $sizes $row
         }
         set worst [Screen $s $sizes $conds active $corr]
         set miss [Misses $s $worst]
@@ -437,12 +443,13 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
 }
 
 # opamp7t::StepSim s sizes b corner temp vdd ?itail? -- the step bench in the large
-#   signal: the inverting gain -1 (rin = rf = 10 k, inputs at vcm), both
-#   edges of the output step integrated in time. Two nodes: n2 (C1, with
+#   signal: the inverting gain -1 (rin = rf = rstep, inputs at vcm), both
+#   edges of the output step integrated in time. Three nodes: n2 (C1, with
 #   Cc to the output) driven by the pair, -Itail tanh(gm1 vd/Itail) with vd
-#   the inputs' difference, and the output (CL, Cc, the feedback
-#   resistors) driven by M6's current less M5's at the n2 voltage (M5's
-#   current from the table along VGS). Returns {slew settle overshoot}:
+#   the inputs' difference; the output (CL, Cc, rf) driven by M6's current
+#   less M5's at the n2 voltage (M5's current from the table along VGS);
+#   the inverting input between rin and rf with the pair's gate
+#   capacitance. Returns {slew settle overshoot}:
 #   the slower edge's 20-80 % slew (V/s), the later edge's settling (s) to
 #   the spec's band, the larger overshoot (fraction). itail: the tail current
 #   while slewing (default: SlewTail's).
@@ -456,8 +463,14 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     set gm1 [dict get $b M1 gm]
     set i6 [dict get $b i5]
     set c1 [expr {[dict get $b M5 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
-    set c2 [expr {$cl + 0.5 * [dict get $b M1 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M5 w] + [dict get $b M6 w])}]
-    set r [expr {2 * [Rstep $s]}]
+    set c2 [expr {$cl + [tech::get rules cdrain_f_um] * ([dict get $b M5 w] + [dict get $b M6 w])}]
+    # The inverting input: rin from vin, rf from the output, the pair's
+    # gate capacitance: with a large pair and light resistors its pole sits
+    # near the closed loop's (100 k and 0.3 pF: 10 MHz) and the step rings.
+    set r [Rstep $s]
+    # Its Cgs is to the tail, which follows half the input's swing (the
+    # other gate sits at vcm): half of it counts.
+    set cin [expr {[dict get $b M1 cgg] - 0.5 * [dict get $b M1 cgs_w] * [dict get $b M1 w]}]
     # M5's current against its VGS (at VDS = vcm), 40 points.
     set d5 [dict get $sizes devices M5]
     set v5 [dict get $b M5 vgs]
@@ -481,11 +494,14 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     set knn [expr {($c2 + $cc) * $dt / $det}]
     set kc [expr {$cc * $dt / $det}]
     set koo [expr {($c1 + $cc) * $dt / $det}]
+    # The input node relaxes towards (vin + vout)/2 with r/2 Cin, stepped
+    # exactly (a light Cin is faster than dt).
+    set ain [expr {$cin > 0 ? exp(-$dt / (0.5 * $r * $cin)) : 0.0}]
     set last [expr {[llength $vg] - 1}]
     set out {}
     foreach {y0 y1} [list $lo $hi $hi $lo] {
         set vin [expr {2 * $vcm - $y1}]
-        set vo $y0; set vn $v5
+        set vo $y0; set vn $v5; set vinn $vcm
         set t 0.0; set t20 ""; set t80 ""; set ts 0.0; set peak 0.0
         set tend [expr {max(60 * $tau, 4 * $step * $cc / $itail)}]
         # Once the output has stayed inside half the band for 10 time
@@ -495,7 +511,9 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
         set span [expr {$y1 - $y0}]
         set k 0
         while {$t < $tend} {
-            set i1 [expr {-$itail * tanh($gm1 * ($vcm - 0.5 * ($vin + $vo)) / $itail)}]
+            set vt [expr {0.5 * ($vin + $vo)}]
+            set vinn [expr {$vt + ($vinn - $vt) * $ain}]
+            set i1 [expr {-$itail * tanh($gm1 * ($vcm - $vinn) / $itail)}]
             # M5's current at vn: linear between the curve's points, the
             # index walked from the last step's (vn moves little a step).
             if {$vn <= [lindex $vg 0]} {
@@ -508,7 +526,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
                 set a [lindex $vg $k]
                 set i5 [expr {[lindex $ig $k] + ([lindex $ig $k+1] - [lindex $ig $k]) * ($vn - $a) / ([lindex $vg $k+1] - $a)}]
             }
-            set iout [expr {$i6 - $i5 - ($vo - $vin) / $r}]
+            set iout [expr {$i6 - $i5 - ($vo - $vinn) / $r}]
             set dvn [expr {$knn * $i1 + $kc * $iout}]
             set vo [expr {max(0.0, min($vdd, $vo + $kc * $i1 + $koo * $iout))}]
             set vn [expr {max(0.0, min($vdd, $vn + $dvn))}]
