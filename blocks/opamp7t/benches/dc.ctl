@@ -29,8 +29,11 @@
 *      moves a crossing by well under a millivolt where the error grows
 *      fast. A ramp that never crosses puts its window at the end.
 *   2. DC: the reference at the middle (op), then a sweep of @FSTEP@ V steps
-*      from @WIN@ V inside each bracket to @WIN@ V beyond it (clipped at
-*      the sweep's end). The tool finds the crossing in these sweeps
+*      from @WIN@ V inside each bracket to twice @WIN@ V beyond it (clipped
+*      at the sweep's end): near the rail the ramp's output lags its DC
+*      value and the DC crossing lies beyond the bracket (10.5 mV on a
+*      10 pF design's swing top at tt -40 C, where a window of @WIN@ V
+*      beyond held one point past the criterion, not the two it needs). The tool finds the crossing in these sweeps
 *      (ngspice's meas misreads descending sweeps); a crossing outside a
 *      window is an error, not a figure.
 * Tolerances, from the 0.2 mV criterion: reltol 1e-6 puts each input node
@@ -57,9 +60,9 @@ meas tran t2 when dei=@ELIM@ cross=1
 let c1 = @SHMID@ + (@SHLO@ - @SHMID@) * t1 / @TRAMP@
 let c2 = @VCM@ + (@ICLO@ - @VCM@) * t2 / @TRAMP@
 let a1 = min(c1 + @WIN@, @SHMID@)
-let b1 = max(c1 - @WIN@, @SHLO@)
+let b1 = max(c1 - 2*@WIN@, @SHLO@)
 let a2 = min(c2 + @WIN@, @VCM@)
-let b2 = max(c2 - @WIN@, @ICLO@)
+let b2 = max(c2 - 2*@WIN@, @ICLO@)
 set sw_lo_a = $&a1
 set sw_lo_b = $&b1
 set ic_lo_a = $&a2
@@ -81,9 +84,9 @@ meas tran t2 when dit=@IDROP@ cross=1
 let c1 = @SHMID@ + (@SHHI@ - @SHMID@) * t1 / @TRAMP@
 let c2 = @VCM@ + (@ICHI@ - @VCM@) * t2 / @TRAMP@
 let a1 = max(c1 - @WIN@, @SHMID@)
-let b1 = min(c1 + @WIN@, @SHHI@)
+let b1 = min(c1 + 2*@WIN@, @SHHI@)
 let a2 = max(c2 - @WIN@, @VCM@)
-let b2 = min(c2 + @WIN@, @ICHI@)
+let b2 = min(c2 + 2*@WIN@, @ICHI@)
 set sw_hi_a = $&a1
 set sw_hi_b = $&b1
 set ic_hi_a = $&a2
