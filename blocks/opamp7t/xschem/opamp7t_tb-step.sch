@@ -46,10 +46,13 @@ let vl = 0.35
 let vh = 0.85
 let v20 = vl + 0.2*(vh - vl)
 let v80 = vl + 0.8*(vh - vl)
-meas tran tr20 when v(out)=v20 rise=1
-meas tran tr80 when v(out)=v80 rise=1
-meas tran tf80 when v(out)=v80 fall=1
-meas tran tf20 when v(out)=v20 fall=1
+* Each edge's crossings after its own input edge: a ringing rise can
+* fall back through v80 before the falling edge (40 % overshoot did, and
+* the falling slew read 0.3 V/us).
+meas tran tr20 when v(out)=v20 rise=1 from=100n
+meas tran tr80 when v(out)=v80 rise=1 from=100n
+meas tran tf80 when v(out)=v80 fall=1 from=1.101u
+meas tran tf20 when v(out)=v20 fall=1 from=1.101u
 let sr_rise = 0.6*(vh - vl)/(tr80 - tr20)
 let sr_fall = 0.6*(vh - vl)/(tf20 - tf80)
 echo slew_rise_vps $&sr_rise > results.txt
