@@ -444,12 +444,13 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
 
 # opamp7t::StepSim s sizes b corner temp vdd ?itail? -- the step bench in the large
 #   signal: the inverting gain -1 (rin = rf = rstep, inputs at vcm), both
-#   edges of the output step integrated in time. Three nodes: n2 (C1, with
-#   Cc to the output) driven by the pair, -Itail tanh(gm1 vd/Itail) with vd
-#   the inputs' difference; the output (CL, Cc, rf) driven by M6's current
-#   less M5's at the n2 voltage (M5's current from the table along VGS);
-#   the inverting input between rin and rf with the pair's gate
-#   capacitance. Returns {slew settle overshoot}:
+#   edges of the output step integrated in time. The pair splits the tail,
+#   Itail (1 +- tanh(gm1 vd/Itail))/2 with vd the inputs' difference; n1
+#   (the mirror's diode, both gates) takes M1's share against M3's current
+#   along its table curve; n2 (C1) takes M2's less M4's copy and feeds Cc
+#   through Rz; the output (CL, rf) takes M6's current less M5's at the n2
+#   voltage (from the table along VGS) and Cc's; the inverting input sits
+#   between rin and rf with the pair's gate capacitance. Returns {slew settle overshoot}:
 #   the slower edge's 20-80 % slew (V/s), the later edge's settling (s) to
 #   the spec's band, the larger overshoot (fraction). itail: the tail current
 #   while slewing (default: SlewTail's).
@@ -484,16 +485,33 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     # M5 carries I6 at rest: its table current at v5 scales the curve so.
     set i50 [Interp $vg $ig $v5]
     set ig [lmap x $ig { expr {$x * $i6 / $i50} }]
+    # The mirror: M3's diode current against its VGS (at its bias VDS),
+    # scaled to half the tail's current at rest, on n1 (both gates and
+    # the drains); M4 copies it to n2. Its pole and the zero at twice it
+    # leave a slow tail in the settling.
+    set d3 [dict get $sizes devices M3]
+    set v3 [dict get $b M3 vgs]
+    set wg {}; set jg {}
+    for {set k 0} {$k <= 40} {incr k} {
+        set v [expr {$v3 * (0.3 + 1.2 * $k / 40.0)}]
+        if {[catch {lut::dc_at_vgs nfet_01v8 $corner $temp [dict get $d3 l] $v [device::clamp $v3] 0 \
+            [expr {double([dict get $d3 w]) / [dict get $d3 nf]}]} p]} { continue }
+        lappend wg $v; lappend jg [expr {[dict get $p id_w] * [dict get $d3 w]}]
+    }
+    set j30 [Interp $wg $jg $v3]
+    set jg [lmap x $jg { expr {$x * [dict get $b i1] / $j30} }]
+    set cn1 [expr {2 * [dict get $b M3 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
+    set l3 [expr {[llength $wg] - 1}]
     set lo 0.35; set hi [expr {$lo + $step}]
     # Time step from the closed loop's speed; a run of 12 time constants.
     set tau [expr {$cc / ($gm1 * 0.5)}]
     set dt [expr {min($tau / 15.0, 1e-9)}]
-    # [C1+Cc -Cc; -Cc CL+Cc] d/dt [vn vo] = [i1 iout]: the inverse's terms
-    # times dt.
-    set det [expr {($c1 + $cc) * ($c2 + $cc) - $cc * $cc}]
-    set knn [expr {($c2 + $cc) * $dt / $det}]
-    set kc [expr {$cc * $dt / $det}]
-    set koo [expr {($c1 + $cc) * $dt / $det}]
+    # Cc's branch through Rz: its current iz = (vn - vo - q)/Rz, q the
+    # voltage on Cc; the three states stepped with iz implicit (Rz C1 is
+    # tens of ps, far below the step): iz = (vn - vo - q + dt (i1/C1 -
+    # iout/C2)) / (Rz + dt (1/C1 + 1/C2 + 1/Cc)).
+    set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
+    set kz [expr {1.0 / ($rz + $dt * (1.0 / $c1 + 1.0 / $c2 + 1.0 / $cc))}]
     # The input node relaxes towards (vin + vout)/2 with r/2 Cin, stepped
     # exactly (a light Cin is faster than dt).
     set ain [expr {$cin > 0 ? exp(-$dt / (0.5 * $r * $cin)) : 0.0}]
@@ -501,7 +519,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     set out {}
     foreach {y0 y1} [list $lo $hi $hi $lo] {
         set vin [expr {2 * $vcm - $y1}]
-        set vo $y0; set vn $v5; set vinn $vcm
+        set vo $y0; set vn $v5; set vinn $vcm; set q [expr {$v5 - $y0}]; set v1 $v3; set k3 0
         set t 0.0; set t20 ""; set t80 ""; set ts 0.0; set peak 0.0
         set tend [expr {max(60 * $tau, 4 * $step * $cc / $itail)}]
         # Once the output has stayed inside half the band for 10 time
@@ -513,7 +531,23 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
         while {$t < $tend} {
             set vt [expr {0.5 * ($vin + $vo)}]
             set vinn [expr {$vt + ($vinn - $vt) * $ain}]
-            set i1 [expr {-$itail * tanh($gm1 * ($vcm - $vinn) / $itail)}]
+            # The pair splits the tail (M1 on inn, to the mirror's diode);
+            # n2 takes M2's current less M4's, M3's copy at n1.
+            set th [expr {tanh($gm1 * ($vcm - $vinn) / $itail)}]
+            if {$v1 <= [lindex $wg 0]} {
+                set i3 [lindex $jg 0]; set g3 0.0; set k3 0
+            } elseif {$v1 >= [lindex $wg $l3]} {
+                set i3 [lindex $jg $l3]; set g3 0.0; set k3 [expr {$l3 - 1}]
+            } else {
+                while {$k3 > 0 && [lindex $wg $k3] > $v1} { incr k3 -1 }
+                while {$k3 < $l3 - 1 && [lindex $wg $k3+1] <= $v1} { incr k3 }
+                set a [lindex $wg $k3]
+                set g3 [expr {([lindex $jg $k3+1] - [lindex $jg $k3]) / ([lindex $wg $k3+1] - $a)}]
+                set i3 [expr {[lindex $jg $k3] + $g3 * ($v1 - $a)}]
+            }
+            set i1 [expr {0.5 * $itail * (1 - $th) - $i3}]
+            # n1 stepped backward (its pole can be faster than the step).
+            set v1 [expr {max(0.0, $v1 + (0.5 * $itail * (1 + $th) - $i3) * $dt / ($cn1 + $g3 * $dt))}]
             # M5's current at vn: linear between the curve's points, the
             # index walked from the last step's (vn moves little a step).
             if {$vn <= [lindex $vg 0]} {
@@ -527,9 +561,10 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
                 set i5 [expr {[lindex $ig $k] + ([lindex $ig $k+1] - [lindex $ig $k]) * ($vn - $a) / ([lindex $vg $k+1] - $a)}]
             }
             set iout [expr {$i6 - $i5 - ($vo - $vinn) / $r}]
-            set dvn [expr {$knn * $i1 + $kc * $iout}]
-            set vo [expr {max(0.0, min($vdd, $vo + $kc * $i1 + $koo * $iout))}]
-            set vn [expr {max(0.0, min($vdd, $vn + $dvn))}]
+            set iz [expr {($vn - $vo - $q + $dt * ($i1 / $c1 - $iout / $c2)) * $kz}]
+            set vn [expr {max(0.0, min($vdd, $vn + $dt * ($i1 - $iz) / $c1))}]
+            set vo [expr {max(0.0, min($vdd, $vo + $dt * ($iout + $iz) / $c2))}]
+            set q [expr {$q + $dt * $iz / $cc}]
             set t [expr {$t + $dt}]
             set f [expr {($vo - $y0) / $span}]
             if {$t20 eq "" && $f >= 0.2} { set t20 $t }

@@ -217,8 +217,15 @@ the loop gain, CMRR and PSRR of the follower, the input noise from every
 device's noise current through the same matrix. Against ngspice on the
 committed op amp over its 45 conditions: GB within 3 %, PM within 2 deg,
 A0 within 1.1 dB, noise at 1 MHz within 4 % (away from 1.62 V, where the
-bench's vcm starves the tail). Slew and settling model the step the bench
-measures (slewing, then the closed loop's exponential).
+bench's vcm starves the tail). Slew and settling come from the step bench
+simulated in the large signal (`StepSim`): the pair's tanh split of the
+tail, the mirror's diode node (its pole-zero doublet is the slow tail of a
+0.1 % settling), n2 and the output with Cc through Rz, M5 and M3 along
+their table curves, the inverting input between the two feedback
+resistors with the pair's gate capacitance (a light network's pole near
+the closed loop's rings: 100 k put it at 10 MHz on a 20 MHz design, 30 %
+overshoot). Against ngspice on the committed op amp: settling within 4 %,
+slew within 15 % (at 1.62 V, the starved tail), overshoot within 0.09.
 
 Rows that miss somewhere move their targets (the voltage rows and A0 are
 checked where they were worst; Cc is raised by the full model until the
