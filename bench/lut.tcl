@@ -20,11 +20,13 @@ set t0 [clock milliseconds]
 lut::characterize -force 1 -jobs $jobs
 set full [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# Naive sample: every device at three lengths, tt 27 C, one process each.
+# Naive sample: every device at three lengths, tt 27 C, one process each
+# (the table fingers; the narrow ones' DC decks are left out of the count).
 set sample {}
 foreach dev $devices {
     foreach l [list [lindex $lengths 0] [lindex $lengths 6] [lindex $lengths end]] {
-        lappend sample [list naive_${dev}_$l [lut::deck tt 27 [list [list $dev $l]]] \
+        set insts [lmap i [lut::Instances [list [list $dev $l]]] { expr {[lindex $i 10] eq "" ? $i : [continue]} }]
+        lappend sample [list naive_${dev}_$l [lut::deck tt 27 {} $insts] \
             [util::build_dir bench naive ${dev}_$l]]
     }
 }
@@ -46,9 +48,9 @@ foreach {how text} [list section $deck lib [string map [list $section ".lib \"[t
     dict set read $how [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
 
-puts [format "bench lut: full characterization (%d devices x %d corners x %d temperatures, %d lengths, %d VDS) on %d jobs: %.1f s (goal < 60 s on 2 cores)" \
+puts [format "bench lut: full characterization (%d devices x %d corners x %d temperatures, %d lengths, %d VDS; %d narrow fingers DC only) on %d jobs: %.1f s (goal < 60 s on 2 cores)" \
     [llength $devices] [llength $corners] [llength $temps] [llength $lengths] \
-    [llength [tech::get lut vds]] $jobs $full]
+    [llength [tech::get lut vds]] [llength [lut::Narrow]] $jobs $full]
 puts [format "bench lut: naive way, one ngspice per point (device, length, corner, temperature): %d processes sampled in %.1f s, scaled to %d processes: %.1f s" \
     [llength $sample] $st $nfull $naive]
 puts [format "bench lut: naive / characterize = %.1f" [expr {$naive / $full}]]
