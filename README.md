@@ -224,8 +224,10 @@ tail, the mirror's diode node (its pole-zero doublet is the slow tail of a
 their table curves, the inverting input between the two feedback
 resistors with the pair's gate capacitance (a light network's pole near
 the closed loop's rings: 100 k put it at 10 MHz on a 20 MHz design, 30 %
-overshoot). Against ngspice on the committed op amp: settling within 4 %,
-slew within 15 % (at 1.62 V, the starved tail), overshoot within 0.09.
+overshoot). Against ngspice on the committed op amp over its 45
+conditions: slew within 10 % at 43 (all within 15 %), settling within
+10 % at 37 and within 15 % at 42; the rest at 1.62 V, where the tail is
+starved (settling 32 % short at fs -40 C).
 
 Rows that miss somewhere move their targets (the voltage rows and A0 are
 checked where they were worst; Cc is raised by the full model until the
