@@ -61,7 +61,7 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
     foreach row [dict get $s rows] {
         set rd [spec::row $s $row]
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
-        set pt [PredAt $checks $row tt]
+        set pt [PredAt $checks $row tt [spec::param $s vdd]]
         append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt $pt 4] |"
         set worst [Worst $checks $row]
         set allpass 1
@@ -130,10 +130,12 @@ proc report::Find {checks row corner temp vdd} {
     return [dict create measured "" predicted "" pass pending margin ""]
 }
 
-# report::PredAt checks row corner -- the prediction at the corner's
-#   nominal condition (27 C when run, else the first).
-proc report::PredAt {checks row corner} {
-    set m [Match $checks $row $corner 27]
+# report::PredAt checks row corner ?vdd? -- the prediction at the corner's
+#   nominal condition: 27 C at the nominal supply vdd when run, else 27 C,
+#   else the first (the supply was left out: the column showed 1.62 V's).
+proc report::PredAt {checks row corner {vdd ""}} {
+    set m [Match $checks $row $corner 27 $vdd]
+    if {![llength $m]} { set m [Match $checks $row $corner 27] }
     if {![llength $m]} { set m [Match $checks $row $corner] }
     if {![llength $m]} { return "" }
     return [dict get [lindex $m 0] predicted]
@@ -156,7 +158,7 @@ proc report::postlayout {s pre post lay} {
     foreach row [dict get $s rows] {
         set rd [spec::row $s $row]
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
-        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt [PredAt $post $row tt] 4] |"
+        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt [PredAt $post $row tt [spec::param $s vdd]] 4] |"
         set ok pass
         foreach c $conds {
             lassign $c corner temp vdd
@@ -211,7 +213,7 @@ proc report::process {s stats n seed} {
 # report::Header conds suffix tail -- a table head: row, unit, brief, limit,
 #   prediction, one column per condition (with suffix), then the tail columns.
 proc report::Header {conds suffix tail} {
-    set cols [list row unit brief limit "predicted (tt 27C)"]
+    set cols [list row unit brief limit "predicted (tt 27C, nominal supply)"]
     foreach c $conds { lappend cols $c$suffix }
     lappend cols {*}$tail
     return "| [join $cols { | }] |\n|[string repeat ---| [llength $cols]]\n"
