@@ -219,6 +219,14 @@ test verify-misses {--verify corrects a row's worst simulated miss, not a known 
     cli::VerifyMisses $s $checks
 } -result {settle {margin -112.5 mp {312.5 65.2}}}
 
+test report-pred-nominal {the datasheet's predicted column is tt 27 C at the nominal supply, not the first supply run} -body {
+    set checks {}
+    foreach {v p} {1.62 59.0 1.8 79.5 1.98 86.0} {
+        lappend checks [dict create row cmrr corner tt temp 27 vdd $v predicted $p]
+    }
+    list [report::PredAt $checks cmrr tt 1.8] [report::PredAt $checks cmrr tt] [report::PredAt $checks cmrr tt 2.5]
+} -result {79.5 59.0 59.0}
+
 # ---------------------------------------------------------------- errors
 test err-infeasible-gb {a GB the current budget cannot give names the binding constraint} -body {
     adpole size [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}]
