@@ -159,7 +159,7 @@ proc opamp7t::elements {b s sizes {n 30}} {
                 [Amp xin {inp in2 inn inn_i out out_i vdd vdd_i vss vss ibias ibi}] \
                 [list vcvs.sym "name=eshift value=1" {p inn_i m out_i cp in2 cm n09}]]
             # Ramps of 1 ms bracket the crossings; the DC windows of
-            # 12 mV before and 24 mV past the bracket, 3 mV steps, measure them (benches/dc.ctl).
+            # 24 mV either side of the bracket, 3 mV steps, measure them (benches/dc.ctl).
             dict set f SHMID $shmid
             dict set f SHLO [expr {-$vcm}]
             # Up to the highest supply of the spec's conditions: the swing's

@@ -29,11 +29,12 @@
 *      moves a crossing by well under a millivolt where the error grows
 *      fast. A ramp that never crosses puts its window at the end.
 *   2. DC: the reference at the middle (op), then a sweep of @FSTEP@ V steps
-*      from @WIN@ V inside each bracket to twice @WIN@ V beyond it (clipped
-*      at the sweep's end): near the rail the ramp's output lags its DC
-*      value and the DC crossing lies beyond the bracket (10.5 mV on a
-*      10 pF design's swing top at tt -40 C, where a window of @WIN@ V
-*      beyond held one point past the criterion, not the two it needs). The tool finds the crossing in these sweeps
+*      from twice @WIN@ V inside each bracket to twice @WIN@ V beyond it
+*      (clipped at the sweep's end): near the rail the ramp's output lags
+*      its DC value and the DC crossing can lie 10 mV or more from the
+*      bracket, either way (a 10 pF design's swing top 10.5 mV beyond at
+*      tt -40 C, a 1 mA design's input range top before it at tt -40 C,
+*      where windows of @WIN@ V missed). The tool finds the crossing in these sweeps
 *      (ngspice's meas misreads descending sweeps); a crossing outside a
 *      window is an error, not a figure.
 * Tolerances, from the 0.2 mV criterion: reltol 1e-6 puts each input node
@@ -59,9 +60,9 @@ meas tran t1 when deo=@ELIM@ cross=1
 meas tran t2 when dei=@ELIM@ cross=1
 let c1 = @SHMID@ + (@SHLO@ - @SHMID@) * t1 / @TRAMP@
 let c2 = @VCM@ + (@ICLO@ - @VCM@) * t2 / @TRAMP@
-let a1 = min(c1 + @WIN@, @SHMID@)
+let a1 = min(c1 + 2*@WIN@, @SHMID@)
 let b1 = max(c1 - 2*@WIN@, @SHLO@)
-let a2 = min(c2 + @WIN@, @VCM@)
+let a2 = min(c2 + 2*@WIN@, @VCM@)
 let b2 = max(c2 - 2*@WIN@, @ICLO@)
 set sw_lo_a = $&a1
 set sw_lo_b = $&b1
@@ -83,9 +84,9 @@ meas tran t1 when deo=@ELIM@ cross=1
 meas tran t2 when dit=@IDROP@ cross=1
 let c1 = @SHMID@ + (@SHHI@ - @SHMID@) * t1 / @TRAMP@
 let c2 = @VCM@ + (@ICHI@ - @VCM@) * t2 / @TRAMP@
-let a1 = max(c1 - @WIN@, @SHMID@)
+let a1 = max(c1 - 2*@WIN@, @SHMID@)
 let b1 = min(c1 + 2*@WIN@, @SHHI@)
-let a2 = max(c2 - @WIN@, @VCM@)
+let a2 = max(c2 - 2*@WIN@, @VCM@)
 let b2 = min(c2 + 2*@WIN@, @ICHI@)
 set sw_hi_a = $&a1
 set sw_hi_b = $&b1

@@ -84,11 +84,12 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 *      moves a crossing by well under a millivolt where the error grows
 *      fast. A ramp that never crosses puts its window at the end.
 *   2. DC: the reference at the middle (op), then a sweep of 0.003 V steps
-*      from 0.012 V inside each bracket to twice 0.012 V beyond it (clipped
-*      at the sweep's end): near the rail the ramp's output lags its DC
-*      value and the DC crossing lies beyond the bracket (10.5 mV on a
-*      10 pF design's swing top at tt -40 C, where a window of 0.012 V
-*      beyond held one point past the criterion, not the two it needs). The tool finds the crossing in these sweeps
+*      from twice 0.012 V inside each bracket to twice 0.012 V beyond it
+*      (clipped at the sweep's end): near the rail the ramp's output lags
+*      its DC value and the DC crossing can lie 10 mV or more from the
+*      bracket, either way (a 10 pF design's swing top 10.5 mV beyond at
+*      tt -40 C, a 1 mA design's input range top before it at tt -40 C,
+*      where windows of 0.012 V missed). The tool finds the crossing in these sweeps
 *      (ngspice's meas misreads descending sweeps); a crossing outside a
 *      window is an error, not a figure.
 * Tolerances, from the 0.2 mV criterion: reltol 1e-6 puts each input node
@@ -114,9 +115,9 @@ meas tran t1 when deo=0.0002 cross=1
 meas tran t2 when dei=0.0002 cross=1
 let c1 = 0.5 + (-0.4 - 0.5) * t1 / 1e-3
 let c2 = 0.4 + (-0.4 - 0.4) * t2 / 1e-3
-let a1 = min(c1 + 0.012, 0.5)
+let a1 = min(c1 + 2*0.012, 0.5)
 let b1 = max(c1 - 2*0.012, -0.4)
-let a2 = min(c2 + 0.012, 0.4)
+let a2 = min(c2 + 2*0.012, 0.4)
 let b2 = max(c2 - 2*0.012, -0.4)
 set sw_lo_a = $&a1
 set sw_lo_b = $&b1
@@ -138,9 +139,9 @@ meas tran t1 when deo=0.0002 cross=1
 meas tran t2 when dit=7e-06 cross=1
 let c1 = 0.5 + (1.58 - 0.5) * t1 / 1e-3
 let c2 = 0.4 + (1.2 - 0.4) * t2 / 1e-3
-let a1 = max(c1 - 0.012, 0.5)
+let a1 = max(c1 - 2*0.012, 0.5)
 let b1 = min(c1 + 2*0.012, 1.58)
-let a2 = max(c2 - 0.012, 0.4)
+let a2 = max(c2 - 2*0.012, 0.4)
 let b2 = min(c2 + 2*0.012, 1.2)
 set sw_hi_a = $&a1
 set sw_hi_b = $&b1

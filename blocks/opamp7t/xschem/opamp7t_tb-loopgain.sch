@@ -71,8 +71,14 @@ option reltol=1e-9 vntol=1e-14 abstol=1e-18
 dc vprobe -0.02 0.02 0.01
 let verr = v(inp) - v(inn)
 let a0dc = (v(out)[length(verr)-1] - v(out)[0])/(verr[length(verr)-1] - verr[0])
-let a0dcdb = db(a0dc)
-echo a0_dc_db $&a0dcdb >> results.txt
+* A walk whose points land on different solutions (gmin stepping at each,
+* a 5 pF design at tt 125 C) gives no gain and no a0_dc_db line (db of it
+* stopped the run, and the loop gain's figures with it; this check of the
+* probe's A0 is no row of the spec).
+if a0dc > 0
+  let a0dcdb = db(a0dc)
+  echo a0_dc_db $&a0dcdb >> results.txt
+end
 echo adpole_done > done.flag
 .endc
 "}

@@ -2,7 +2,7 @@
 
 Written by `adpole bench bod` from `bod.spec` and `sizes.tcl`. Measured figures are what ngspice printed on this run; predictions are the sizing equations on the gm/ID tables at the same corner. Worst case in bold. Form: full; Monte Carlo rows from 30 copies (seed 1). vref 0.2 V (ideal, external).
 
-| row | unit | brief | limit | predicted (tt 27C) | tt -40C 1.8V | tt 27C 1.8V | tt 125C 1.8V | ss -40C 1.8V | ss 27C 1.8V | ss 125C 1.8V | ff -40C 1.8V | ff 27C 1.8V | ff 125C 1.8V | sf -40C 1.8V | sf 27C 1.8V | sf 125C 1.8V | fs -40C 1.8V | fs 27C 1.8V | fs 125C 1.8V | worst | pass |
+| row | unit | brief | limit | predicted (tt 27C, nominal supply) | tt -40C 1.8V | tt 27C 1.8V | tt 125C 1.8V | ss -40C 1.8V | ss 27C 1.8V | ss 125C 1.8V | ff -40C 1.8V | ff 27C 1.8V | ff 125C 1.8V | sf -40C 1.8V | sf 27C 1.8V | sf 125C 1.8V | fs -40C 1.8V | fs 27C 1.8V | fs 125C 1.8V | worst | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | trip_fall | V | 1.55 | <=1.58 | 1.55 | **1.543** | 1.542 | 1.542 | 1.543 | 1.542 | 1.542 | 1.543 | 1.543 | 1.543 | 1.543 | 1.542 | 1.542 | 1.543 | 1.542 | 1.542 | 1.543 (tt) | pass |
 | trip_fall_lo | V | 1.55 | >=1.52 | 1.55 | 1.543 | **1.542** | 1.542 | 1.543 | 1.542 | 1.542 | 1.543 | 1.543 | 1.543 | 1.543 | 1.542 | 1.542 | 1.543 | 1.542 | 1.542 | 1.542 (tt) | pass |
