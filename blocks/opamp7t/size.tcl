@@ -842,8 +842,16 @@ proc opamp7t::Search {s t} {
     # length, raise the second-stage current until the phase-margin Cc also
     # meets GB; keep the first that also meets A0 and the current budget.
     set why2 {}
+    set ibias [spec::choice $s ibias]
     foreach c1 $stage1 {
         lassign $c1 - l1 l3 gm1 i1 w1 w3 g3 g1
+        # The candidates come least current first: once the pair alone
+        # leaves the budget no room, no later one does either.
+        set itr [expr {$ibias * ceil(2 * $i1 / $ibias - 1e-6)}]
+        if {[dict get $t idd] - $itr - $ibias < $ibias * (1 - 1e-6)} {
+            lappend why2 [list noise_1mhz "the input pair alone (2 x [util::fmt [expr {$i1 * 1e6}] 3] uA for the noise target) exceeds the supply-current budget"]
+            break
+        }
         # A miss that does not depend on the inner lengths ends their loop
         # (scope: stage1 for the mirror pole, l5 for M5's own limits).
         foreach l5 [spec::choice $s l_drv $l3] {
