@@ -263,4 +263,17 @@ test bins-no-section {generating from a library without the section is refused, 
     errline { bins::Includes $p tt }
 } -match glob -result {{*/lib.spice: no section 'tt' with .include lines} {ADPOLE NOBINS}}
 
+test bins-min-width {the least finger width a bin holds at a length (the narrowest bin's edge)} -body {
+    list [bins::min_width nfet_01v8 6] [bins::min_width pfet_01v8 0.5]
+} -result {0.42 0.42}
+
+test matched-fingers {a matched row's device in fours of fingers inside a bin: wide ones rounded up to four, a narrow one widened to the narrowest bin} -body {
+    set out {}
+    foreach {type w l} {pfet_01v8 122.22 1.4 nfet_01v8 9.91 2.8 nfet_01v8 0.47 6} {
+        lassign [device::matched_fingers $type $w $l 10 4] nf wf
+        lappend out [list $nf [format %.2f $wf] [bins::check $type $wf $l]]
+    }
+    set out
+} -result {{16 7.64 {}} {4 2.48 {}} {4 0.42 {}}}
+
 cleanupTests

@@ -264,6 +264,11 @@ proc narrow_misses {points direct {wf -}} {
     return $out
 }
 
+test lut-widths {a finger's place between the tables' widths, in 1/W: 2 um is three quarters of the way from 1 to 3; wider than the table finger or narrower than the narrowest, that table alone} -body {
+    set n {0.42 0.55 1 3 5 7}
+    list [lmap x [lut::Widths 2 $n 10] { format %.4g $x }] [lut::Widths 12 $n 10] [lut::Widths 0.3 $n 10]
+} -result {{1 3 0.75} {10 10 0.0} {0.42 0.42 0.0}}
+
 test lut-narrow-agree {a narrow finger's lookup agrees with ngspice (ID/W, gm/ID 2 %, gm/gds 10 %; 0.5 to 8 um, VDS off the grid)} -body {
     narrow_misses $narrowpoints $narrowdirect
 } -result {}
