@@ -236,11 +236,16 @@ judges its design first where some row was worst so far, and over the
 whole range only when it passes there. The predictions at the conditions
 are independent and run in worker processes beside the sizing (`tcl/par.tcl`:
 tclsh children of the package, one per core less one, started as the
-sizing starts). `adpole size` of the committed spec took 14.6 s; now about
-2 s on 8 cores and 3.5 s on 2 (`make bench`): the tables read once parsed,
-interpolated points memoized, the crossings by regula falsi instead of
-bisection, the noise of every device at a frequency by one transposed
-solve (`ssm::adjoint`), the step simulation ending once settled. The
+sizing starts). `adpole size` of the committed spec took 14.6 s; now 2.4 s
+on 8 cores and 5.5 s on 2 (pinned, the other six cores simulating; suite
+specs 6 to 13 s there, refusals 1 to 3.5 s; `make bench`): the tables read
+once parsed, interpolated points memoized, the crossings by regula falsi
+instead of bisection, the noise of every device at a frequency by one
+transposed solve (`ssm::adjoint`), the step simulation ending once
+settled; the search stops at the first stage-1 candidate whose pair alone
+leaves the budget no room (they come least current first). The goal of
+2 s on 2 cores is not met: the search's second-stage loops (11000 calls
+for hs1m) and 20 ms a prediction remain. The
 conditions KNOWN_GAPS.md lists for the block's own spec are not sized for.
 It prints each device, the poles, and for every row the prediction at the
 design corner, the worst over the range and where, and the verdict. An
