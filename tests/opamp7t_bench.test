@@ -236,6 +236,11 @@ test dc-window-late {a window that starts past the criterion is an error, not a 
     list [catch {DcLimitsAt $d} m] $m
 } -match glob -result {1 {*sw_lo.dat: the DC window starts past the swing_lo_v criterion*}}
 
+test dc-window-lone-first {a lone false solution at the window's first point is passed over: the crossing is the same} -body {
+    set d [dccopy lonefirst {apply {rows { lset rows 0 3 0.89; set rows }}}]
+    expr {[dict get [DcLimitsAt $d] swing_lo_v] == [dict get [DcLimitsAt $::dcdir] swing_lo_v]}
+} -result 1
+
 test dc-window-short {a window that ends before the crossing, short of the rail, is an error} -body {
     set d [dccopy short {apply {rows { lrange $rows 0 [firstout $rows]-1 }}}]
     list [catch {DcLimitsAt $d} m] $m

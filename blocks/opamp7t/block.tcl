@@ -251,7 +251,11 @@ proc opamp7t::DcLimits {dir results} {
             lappend pts [list $sw $x $dist]
         }
         set path [file join $dir $file.dat]
-        if {[lindex $pts 0 2] >= 0} {
+        # Past the criterion at its first two points: the window began
+        # beyond the crossing. (The first alone is a lone false solution,
+        # as at any other point: a 1 mA design at ff 125 C read 0.89 V of
+        # input error there, then 0.48 mV.)
+        if {[lindex $pts 0 2] >= 0 && ([llength $pts] < 2 || [lindex $pts 1 2] >= 0)} {
             util::die "$path: the DC window starts past the $key criterion (the ramp's bracket missed)" NGSPICE
         }
         set hit ""
