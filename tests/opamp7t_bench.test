@@ -241,6 +241,11 @@ test dc-window-lone-first {a lone false solution at the window's first point is 
     expr {[dict get [DcLimitsAt $d] swing_lo_v] == [dict get [DcLimitsAt $::dcdir] swing_lo_v]}
 } -result 1
 
+test dc-window-false-start {two false solutions at a window's start, then the sweep inside: passed over, the crossing the same} -body {
+    set d [dccopy falsestart {apply {rows { lset rows 0 3 -1.64; lset rows 1 3 0.23; set rows }}}]
+    expr {[dict get [DcLimitsAt $d] swing_lo_v] == [dict get [DcLimitsAt $::dcdir] swing_lo_v]}
+} -result 1
+
 test dc-window-short {a window that ends before the crossing, short of the rail, is an error} -body {
     set d [dccopy short {apply {rows { lrange $rows 0 [firstout $rows]-1 }}}]
     list [catch {DcLimitsAt $d} m] $m

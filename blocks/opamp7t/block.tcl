@@ -251,11 +251,17 @@ proc opamp7t::DcLimits {dir results} {
             lappend pts [list $sw $x $dist]
         }
         set path [file join $dir $file.dat]
-        # Past the criterion at its first two points: the window began
-        # beyond the crossing. (The first alone is a lone false solution,
-        # as at any other point: a 1 mA design at ff 125 C read 0.89 V of
-        # input error there, then 0.48 mV.)
-        if {[lindex $pts 0 2] >= 0 && ([llength $pts] < 2 || [lindex $pts 1 2] >= 0)} {
+        # The sweep runs outward from inside the range: a first point or
+        # two past the criterion followed by two inside are false
+        # solutions of a DC point solved afresh (a 1 mA design at ff 125 C
+        # read 0.89 V of input error at the first, then 0.48 mV; a 2 mA one
+        # at sf 125 C put its output at 1.89 V, then 0.01 V, then 0.24 V)
+        # and are passed over. Past the criterion from the start, with no
+        # two points inside after: the window began beyond the crossing.
+        set j 0
+        while {$j < [llength $pts] - 1 && ([lindex $pts $j 2] >= 0 || [lindex $pts $j+1 2] >= 0)} { incr j }
+        if {$j > 0 && $j < [llength $pts] - 1} { set pts [lrange $pts $j end] }
+        if {[lindex $pts 0 2] >= 0} {
             util::die "$path: the DC window starts past the $key criterion (the ramp's bracket missed)" NGSPICE
         }
         set hit ""
