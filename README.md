@@ -291,7 +291,7 @@ joins the parallel strips in LVS (`tech` `m_ignored`).
 | psrr, cmrr | unity-gain follower, AC on one supply at a time / on inp and in series with inn; at 1 kHz |
 | step | 0.5 V output step, inverting gain -1 (inputs at vcm): slew (20-80 %), 0.1 % settling, overshoot |
 | mc | offset: N copies of the follower in one netlist on the mismatch library (fixed seed); 30 in CI, 500 with `make mc` |
-| dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (error moves 0.2 mV below, tail current falls 10 % above): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated; the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
+| dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (error moves 0.2 mV below, tail current falls 10 % above): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated (a crossing holds at two points running; false solutions at a window's first points, followed by two inside, are passed over); the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
 
 Why the DC bench ramps first: the kit needs ngspice's HSPICE compatibility
 (`ngbehavior=hsa`), and in that mode ngspice solves every point of a DC
