@@ -472,34 +472,15 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     # Its Cgs is to the tail, which follows half the input's swing (the
     # other gate sits at vcm): half of it counts.
     set cin [expr {[dict get $b M1 cgg] - 0.5 * [dict get $b M1 cgs_w] * [dict get $b M1 w]}]
-    # M5's current against its VGS (at VDS = vcm), 40 points.
-    set d5 [dict get $sizes devices M5]
+    # M5's current against its VGS (at VDS = vcm), carrying I6 at rest.
     set v5 [dict get $b M5 vgs]
-    set vg {}; set ig {}
-    for {set k 0} {$k <= 40} {incr k} {
-        set v [expr {$v5 * (0.3 + 1.2 * $k / 40.0)}]
-        if {[catch {lut::dc_at_vgs nfet_01v8 $corner $temp [dict get $d5 l] $v [device::clamp $vcm] 0 \
-            [expr {double([dict get $d5 w]) / [dict get $d5 nf]}]} p]} { continue }
-        lappend vg $v; lappend ig [expr {[dict get $p id_w] * [dict get $d5 w]}]
-    }
-    # M5 carries I6 at rest: its table current at v5 scales the curve so.
-    set i50 [Interp $vg $ig $v5]
-    set ig [lmap x $ig { expr {$x * $i6 / $i50} }]
+    lassign [IvCurve $sizes M5 $v5 $vcm $i6 $corner $temp] vg ig
     # The mirror: M3's diode current against its VGS (at its bias VDS),
-    # scaled to half the tail's current at rest, on n1 (both gates and
-    # the drains); M4 copies it to n2. Its pole and the zero at twice it
-    # leave a slow tail in the settling.
-    set d3 [dict get $sizes devices M3]
+    # half the tail's current at rest, on n1 (both gates and the drains);
+    # M4 copies it to n2. Its pole and the zero at twice it leave a slow
+    # tail in the settling.
     set v3 [dict get $b M3 vgs]
-    set wg {}; set jg {}
-    for {set k 0} {$k <= 40} {incr k} {
-        set v [expr {$v3 * (0.3 + 1.2 * $k / 40.0)}]
-        if {[catch {lut::dc_at_vgs nfet_01v8 $corner $temp [dict get $d3 l] $v [device::clamp $v3] 0 \
-            [expr {double([dict get $d3 w]) / [dict get $d3 nf]}]} p]} { continue }
-        lappend wg $v; lappend jg [expr {[dict get $p id_w] * [dict get $d3 w]}]
-    }
-    set j30 [Interp $wg $jg $v3]
-    set jg [lmap x $jg { expr {$x * [dict get $b i1] / $j30} }]
+    lassign [IvCurve $sizes M3 $v3 $v3 [dict get $b i1] $corner $temp] wg jg
     set cn1 [expr {2 * [dict get $b M3 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
     set l3 [expr {[llength $wg] - 1}]
     set lo 0.35; set hi [expr {$lo + $step}]
@@ -584,6 +565,23 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     }
     lassign $out sr1 ts1 p1 sr2 ts2 p2
     return [list [expr {min($sr1, $sr2)}] [expr {max($ts1, $ts2)}] [expr {max($p1, $p2)}]]
+}
+
+# opamp7t::IvCurve sizes name v0 vds i0 corner temp -- {vgs ids}: an NMOS
+#   device's current against its VGS from 0.3 to 1.5 times v0 (41 points,
+#   at VDS vds, from the tables at its finger width), scaled so that it
+#   carries i0 at v0 (its current at rest in the circuit).
+proc opamp7t::IvCurve {sizes name v0 vds i0 corner temp} {
+    set d [dict get $sizes devices $name]
+    set wf [expr {double([dict get $d w]) / [dict get $d nf]}]
+    set vg {}; set ig {}
+    for {set k 0} {$k <= 40} {incr k} {
+        set v [expr {$v0 * (0.3 + 1.2 * $k / 40.0)}]
+        if {[catch {lut::dc_at_vgs nfet_01v8 $corner $temp [dict get $d l] $v [device::clamp $vds] 0 $wf} p]} { continue }
+        lappend vg $v; lappend ig [expr {[dict get $p id_w] * [dict get $d w]}]
+    }
+    set s [expr {$i0 / [Interp $vg $ig $v0]}]
+    return [list $vg [lmap x $ig { expr {$x * $s} }]]
 }
 
 # opamp7t::Interp xs ys x -- linear interpolation in a sorted table (ends
