@@ -12,7 +12,7 @@
 
 namespace eval bench {
     namespace export write run_all read_results corner_file run check \
-        conditions nominal process stats write_benches
+        conditions nominal process stats write_benches agreement gap_status mc_count
 }
 
 # bench::control block name subst -- the control script of the block's
@@ -178,10 +178,12 @@ proc bench::used {s} {
 
 # bench::write_benches s sizes dir ?n? ?benches? -- the block's views
 #   (<block>.sch, .sym) and every bench schematic <block>_tb-<bench>.sch in
-#   dir. Returns dict bench -> path.
-proc bench::write_benches {s sizes dir {n 30} {benches ""}} {
+#   dir (n Monte Carlo copies: default the spec's mc_copies). Returns dict
+#   bench -> path.
+proc bench::write_benches {s sizes dir {n ""} {benches ""}} {
     set name [dict get $s block]
     if {$benches eq ""} { set benches [used $s] }
+    if {$n eq ""} { set n [lindex [mc_count $s $benches "" ""] 0] }
     xschem::block_views $name $sizes $dir
     xschem::symdir [file normalize $dir]
     set out {}
@@ -199,7 +201,8 @@ proc bench::write_benches {s sizes dir {n 30} {benches ""}} {
 #   workdir/xschem, netlist them, run them at the conditions. Options
 #   (dict): form short|full (CI's short form or the full operating range),
 #   conditions (list of {corner temp vdd ?seed?}, overrides form), benches
-#   (default: those the spec's rows name), n (Monte Carlo copies), seed,
+#   (default: those the spec's rows name), n (Monte Carlo copies; default
+#   the spec's param mc_copies), seed (default the spec's mc_seed),
 #   jobs, dut (a netlist holding the block's .subckt, e.g. the layout's
 #   extraction, simulated in place of the schematic's), edit (a command
 #   given each bench netlist's path, to plant a fault in a copy), fresh (1:
@@ -208,8 +211,11 @@ proc bench::write_benches {s sizes dir {n 30} {benches ""}} {
 proc bench::run {s sizes workdir {options {}}} {
     set name [dict get $s block]
     set o [dict merge [dict create form short conditions {} benches [used $s] \
-        n 30 seed 1 jobs 0 dut "" edit "" fresh 0] $options]
+        n "" seed "" jobs 0 dut "" edit "" fresh 0] $options]
     set bl [dict get $o benches]
+    lassign [mc_count $s $bl [dict get $o n] [dict get $o seed]] n seed
+    dict set o n $n
+    dict set o seed $seed
     set xdir [file join $workdir xschem]
     set schs [write_benches $s $sizes $xdir [dict get $o n] $bl]
     set nets {}
@@ -256,6 +262,21 @@ proc bench::run {s sizes workdir {options {}}} {
             predicted [block::call $name predict $s $sizes $pc $temp $vdd] dir [file join $workdir run]]
     }
     return $out
+}
+
+# bench::mc_count s benches n seed -- {copies seed} of the Monte Carlo
+#   benches: n and seed where given, else the spec's params mc_copies and
+#   mc_seed (the brief's fixed-seed count, written once in the spec). A run
+#   with no mismatch bench needs neither ({30 1} stand in, unused).
+proc bench::mc_count {s benches n seed} {
+    set all [block::call [dict get $s block] benches]
+    set mm 0
+    foreach b $benches {
+        if {[dict exists $all $b library] && [dict get $all $b library] eq "mismatch"} { set mm 1 }
+    }
+    if {$n eq ""} { set n [expr {$mm ? [spec::param $s mc_copies] : 30}] }
+    if {$seed eq ""} { set seed [expr {$mm ? [spec::param $s mc_seed] : 1}] }
+    return [list [expr {int($n)}] [expr {int($seed)}]]
 }
 
 # bench::RunName bench cond -- a run's name: bench_corner_temp_vdd, and
@@ -378,6 +399,78 @@ proc bench::check {s runs} {
                 kind [dict get $rd kind] unit [dict get $rd unit] \
                 predicted $p measured $m margin $margin pass $pass known $known]
         }
+    }
+    return $out
+}
+
+# bench::agreement s runs -- the spec's prediction tolerances (agree lines)
+#   at each run their conditions reach: list of dicts {row corner temp vdd
+#   predicted measured error tol unit pass}. error is |predicted/measured
+#   - 1| in % for a tolerance in %, else |predicted - measured| in the
+#   row's unit; pass is pass, FAIL (past the tolerance, or no prediction
+#   where ngspice measured) or pending (the bench was not run).
+proc bench::agreement {s runs} {
+    set out {}
+    foreach run $runs {
+        dict for {row a} [dict get $s agree] {
+            if {![spec::within [dict get $a conditions] $run]} { continue }
+            set m [measured $s [dict get $run results] $row]
+            set p [expr {[dict exists $run predicted $row] ? [dict get $run predicted $row] : ""}]
+            set err ""
+            if {$m eq ""} {
+                set pass pending
+            } elseif {![string is double -strict $m] || ![string is double -strict $p]} {
+                set pass FAIL
+            } else {
+                if {[dict get $a unit] eq "%"} {
+                    set err [expr {$m == 0 ? Inf : 100.0 * abs($p / $m - 1)}]
+                } else {
+                    set err [expr {abs($p - $m)}]
+                }
+                set pass [expr {$err <= [dict get $a tol] ? "pass" : "FAIL"}]
+            }
+            lappend out [dict create row $row corner [dict get $run corner] temp [dict get $run temp] \
+                vdd [dict get $run vdd] predicted $p measured $m error $err \
+                tol [dict get $a tol] unit [dict get $a unit] pass $pass]
+        }
+    }
+    return $out
+}
+
+# bench::gap_status s checks -- each known gap of the spec's block against
+#   a run's checks: list of dicts {gap reached misses predicted stale}.
+#   A gap is judged only at the checks it covers alone: a check that
+#   another gap of the same row covers too (overlapping patterns: 125 C and
+#   1.62 V both reach 125 C at 1.62 V) cannot keep it alive, since the other
+#   gap may be why it misses there. reached: some check lies in that
+#   region; misses: the measured figures that fail there (predictions
+#   beside); stale: reached and none fails, so the list must be cut.
+proc bench::gap_status {s checks} {
+    set gaps [spec::gaps $s]
+    set out {}
+    foreach g $gaps {
+        set reached 0
+        set alive 0
+        set hit {}
+        set pred {}
+        foreach c $checks {
+            if {[dict get $c row] ne [dict get $g row] || ![spec::gap_matches $g $c]} { continue }
+            set shared 0
+            foreach o $gaps {
+                if {$o ne $g && [dict get $o row] eq [dict get $g row] && [spec::gap_matches $o $c]} { set shared 1 }
+            }
+            if {$shared || [dict get $c pass] eq "pending"} { continue }
+            set reached 1
+            if {[dict get $c pass] ne "FAIL"} { continue }
+            # A failed measurement ("no crossing") is a miss without a figure.
+            set alive 1
+            if {[string is double -strict [dict get $c measured]]} {
+                lappend hit [dict get $c measured]
+                if {[string is double -strict [dict get $c predicted]]} { lappend pred [dict get $c predicted] }
+            }
+        }
+        lappend out [dict create gap $g reached $reached misses $hit predicted $pred \
+            stale [expr {$reached && !$alive}]]
     }
     return $out
 }

@@ -30,7 +30,7 @@ the path of a spec file, whose 'block' line names its block.
   schematic BLOCK [--sizes FILE] [--dir build/<block>/xschem]
         write <block>.sch, <block>.sym and the benches <block>_tb-*.sch
         ('make schematic' writes the committed views: --dir blocks/<block>/xschem)
-  bench BLOCK [--form short|full] [--sizes FILE] [--mc 30] [--process 0] [--seed 1]
+  bench BLOCK [--form short|full] [--sizes FILE] [--mc N] [--process 0] [--seed S]
               [--out build/<block>/report] [--update-gaps]
         run the benches the spec's rows name over its conditions; figures.csv,
         datasheet.md, plots; --process N adds N process Monte Carlo samples
@@ -89,6 +89,18 @@ proc cli::Number {opt name} {
 }
 
 # cli::Count opt name least -- a whole-number option of at least least.
+# cli::McOpt opt s -- {copies seed} of the Monte Carlo benches: --mc and
+#   --seed where given (whole numbers, at least 2 and 0), else the spec's
+#   mc_copies and mc_seed.
+proc cli::McOpt {opt s} {
+    foreach {k least} {mc 2 seed 0} {
+        if {[dict exists $opt $k] && [dict get $opt $k] ne ""} { Count $opt $k $least }
+    }
+    set n [expr {[dict exists $opt mc] ? [dict get $opt mc] : ""}]
+    set seed [expr {[dict exists $opt seed] ? [dict get $opt seed] : ""}]
+    return [bench::mc_count $s [bench::used $s] $n $seed]
+}
+
 proc cli::Count {opt name least} {
     set v [dict get $opt $name]
     if {![string is integer -strict $v] || $v < $least} {
@@ -385,15 +397,16 @@ proc cli::schematic {argv} {
 
 proc cli::bench {argv} {
     lassign [Target bench $argv] block spec argv
-    set opt [Options $argv [dict create form short mc 30 seed 1 process 0 \
+    set opt [Options $argv [dict create form short mc "" seed "" process 0 \
         sizes [SizesFor $block $spec] spec $spec \
         out [util::build_dir $block report] work "" update-gaps 0] update-gaps]
     # Every check of the options before any simulation.
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
-    set n [Count $opt mc 2]
-    set seed [Count $opt seed 0]
     set np [Count $opt process 0]
     lassign [Load $block $opt] s sizes
+    lassign [McOpt $opt $s] n seed
+    dict set opt mc $n
+    dict set opt seed $seed
     set work [dict get $opt work]
     if {$work eq ""} { set work [WorkDir $block $opt] }
     Lock $work
@@ -413,7 +426,7 @@ proc cli::bench {argv} {
     set note "Form: [dict get $opt form]; Monte Carlo rows from $n copies (seed $seed)."
     if {[block::has $block note]} { append note " [block::call $block note $s]" }
     report::datasheet $s $checks $runs [file join $out datasheet.md] $plots $note
-    set fails [Verdict $block $checks [llength $runs] $t0 $out $s [dict get $opt update-gaps]]
+    set fails [Verdict $block $checks [llength $runs] $t0 $out $s [dict get $opt update-gaps] [bench::agreement $s $runs]]
     if {$np > 0} {
         set t1 [clock milliseconds]
         set pruns [bench::process $s $sizes [file join $work process] $np $seed]
@@ -498,8 +511,7 @@ proc cli::check-layout {argv} {
 #   schematic and on the extraction (pexnet), with the layout's area among
 #   the results. Returns {pre post seconds}: the checks of each.
 proc cli::PostLayout {block s sizes opt pexnet area} {
-    set n [Count $opt mc 2]
-    set seed [Count $opt seed 0]
+    lassign [McOpt $opt $s] n seed
     set lay [dict create layout [dict create area_mm2 $area]]
     set o [dict create form [dict get $opt form] n $n seed $seed]
     set work [util::build_dir $block signoff]
@@ -528,9 +540,10 @@ proc cli::PostFails {block checks} {
 }
 
 proc cli::pex {argv} {
-    lassign [LayoutOpt pex $argv {form short mc 30 seed 1}] block opt
+    lassign [LayoutOpt pex $argv {form short mc "" seed ""}] block opt
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     lassign [Load $block $opt] s sizes
+    McOpt $opt $s
     set dir [dict get $opt dir]
     Drawn $block $dir
     lassign [layout::extract $dir $block] - pexnet
@@ -548,11 +561,10 @@ proc cli::pex {argv} {
 }
 
 proc cli::signoff {argv} {
-    lassign [LayoutOpt signoff $argv {form short mc 30 seed 1 out ""}] block opt
+    lassign [LayoutOpt signoff $argv {form short mc "" seed "" out ""}] block opt
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
-    Count $opt mc 2
-    Count $opt seed 0
     lassign [Load $block $opt] s sizes
+    McOpt $opt $s
     set lay [layout::signoff $block $sizes [dict get $opt dir]]
     foreach line [layout::summary $lay $s] { puts "signoff: $line" }
     file mkdir [dict get $opt out]
@@ -568,10 +580,10 @@ proc cli::signoff {argv} {
 }
 
 proc cli::regress {argv} {
-    set opt [Options $argv [dict create dir [file join [util::root] tests cases specs] form full mc 30 \
+    set opt [Options $argv [dict create dir [file join [util::root] tests cases specs] form full mc "" \
         verify 1 out [file join [util::root] reports regress.md]]]
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
-    set n [Count $opt mc 2]
+    if {[dict get $opt mc] ne ""} { Count $opt mc 2 }
     set specs {}
     foreach b [block::names] { lappend specs [block::path $b spec] }
     lappend specs {*}[lsort [glob -nocomplain -directory [dict get $opt dir] *.spec]]
@@ -607,6 +619,7 @@ proc cli::regress {argv} {
             set sizes $v
         }
         device::write_sizes $sizes [file join $work sizes.tcl] $p
+        set n [lindex [McOpt $opt $s] 0]
         if {[catch {bench::run $s $sizes $work [dict create form [dict get $opt form] n $n]} runs o]} {
             if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $runs }
             lappend lines [list $name $block "bench failed: $runs"]
@@ -725,13 +738,14 @@ proc cli::Lock {dir} {
     set ::cli::locked $lock
 }
 
-# cli::Verdict block checks nruns t0 out ?s? ?update? -- the table of figures
-#   on stdout, then the known gaps this run touched, each with the range it
-#   measured. Returns the number of failures: misses not listed in
-#   KNOWN_GAPS.md, and listed gaps that no longer miss anywhere they cover
-#   (the list must be cut when a figure is met). update 1 writes the
-#   measured ranges into KNOWN_GAPS.md's measured column.
-proc cli::Verdict {block checks nruns t0 out {s ""} {update 0}} {
+# cli::Verdict block checks nruns t0 out ?s? ?update? ?agree? -- the table
+#   of figures on stdout, the prediction tolerances (bench::agreement),
+#   then the known gaps this run touched, each with the range it measured.
+#   Returns the number of failures: misses not listed in KNOWN_GAPS.md,
+#   predictions past their tolerance, and listed gaps that no longer miss
+#   where they reach (the list must be cut when a figure is met). update 1
+#   writes the measured ranges into KNOWN_GAPS.md's measured column.
+proc cli::Verdict {block checks nruns t0 out {s ""} {update 0} {agree {}}} {
     set fails 0
     set known 0
     puts [format "%-13s %-8s %-6s %-5s %7s %9s %10s %10s  %s" row corner temp vdd brief limit predicted measured result]
@@ -746,35 +760,42 @@ proc cli::Verdict {block checks nruns t0 out {s ""} {update 0}} {
     }
     puts "bench $block: $nruns conditions, [expr {([clock milliseconds] - $t0) / 1000.0}] s; wrote [file join $out datasheet.md]"
     if {$fails} { puts "bench $block: $fails figures fail their limits and are not in KNOWN_GAPS.md" }
+    if {[llength $agree]} {
+        set bad 0
+        puts [format "%-13s %-8s %-6s %-5s %10s %10s %9s %9s  %s" "prediction" corner temp vdd predicted measured error tolerance result]
+        foreach a $agree {
+            puts [format "%-13s %-8s %-6s %-5s %10s %10s %9s %9s  %s" [dict get $a row] [dict get $a corner] \
+                [dict get $a temp] [dict get $a vdd] [util::fmt [dict get $a predicted] 4] \
+                [util::fmt [dict get $a measured] 4] [util::fmt [dict get $a error] 3] \
+                "[dict get $a tol] [dict get $a unit]" [dict get $a pass]]
+            if {[dict get $a pass] eq "FAIL"} { incr bad }
+        }
+        if {$bad} { puts "bench $block: $bad predictions lie past their tolerance (the spec's agree lines)" }
+        incr fails $bad
+    }
     if {$s ne ""} { incr fails [Gaps $block $s $checks $update] }
     return $fails
 }
 
 # cli::Gaps block s checks update -- each known gap of the block that this
-#   run's conditions reach: the range measured there, or a failure when it
-#   no longer misses. Returns the number of such stale gaps.
+#   run's conditions reach (bench::gap_status: where it alone covers them):
+#   the range measured there, or a failure when it no longer misses.
+#   Returns the number of such stale gaps.
 proc cli::Gaps {block s checks update} {
     set stale 0
     set cells {}
-    foreach g [spec::gaps $s] {
-        set hit {}
-        set pred {}
-        set reached 0
-        foreach c $checks {
-            if {[dict get $c row] ne [dict get $g row] || ![spec::gap_matches $g $c]} { continue }
-            set reached 1
-            if {[dict get $c pass] eq "FAIL" && [string is double -strict [dict get $c measured]]} {
-                lappend hit [dict get $c measured]
-                if {[string is double -strict [dict get $c predicted]]} { lappend pred [dict get $c predicted] }
-            }
-        }
-        if {!$reached} { continue }
+    foreach st [bench::gap_status $s $checks] {
+        if {![dict get $st reached]} { continue }
+        set g [dict get $st gap]
         set what "[dict get $g row] at [dict get $g cond]"
-        if {![llength $hit]} {
-            puts "bench $block: known gap '$what' (KNOWN_GAPS.md line [dict get $g line]) no longer misses: take it out of the list"
+        if {[dict get $st stale]} {
+            puts "bench $block: known gap '$what' (KNOWN_GAPS.md line [dict get $g line]) no longer misses where it alone reaches: take it out of the list"
             incr stale
             continue
         }
+        set hit [dict get $st misses]
+        if {![llength $hit]} { continue }
+        set pred [dict get $st predicted]
         set rd [spec::row $s [dict get $g row]]
         set lim "[expr {[dict get $rd kind] eq "min" ? ">=" : "<="}] [dict get $rd limit] [dict get $rd unit] (brief [dict get $rd brief])"
         set m "[Range $hit] ([llength $hit] conditions; predicted [expr {[llength $pred] ? [Range $pred] : "-"}])"

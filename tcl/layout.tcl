@@ -9,7 +9,7 @@
 # the extraction and the reports. Nothing here is committed.
 
 namespace eval layout {
-    namespace export draw drc klayout_drc extract lvs check png
+    namespace export draw drc klayout_drc extract extracts_resistance lvs check png
 }
 
 # layout::Magic dir script ?name? -- run a Magic Tcl script in dir, batch,
@@ -119,12 +119,12 @@ proc layout::klayout_drc {gds report cell} {
     return [dict create count $n why $c]
 }
 
-# layout::extract dir cell -- extract the flat cell: <cell>_lvs.spice
-#   (devices only, for LVS) and <cell>_pex.spice (with parasitic
-#   capacitance to substrate and between nets, for the post-layout benches).
-proc layout::extract {dir cell} {
-    if {![file exists [file join $dir $cell.mag]]} { util::die "no layout in $dir (run adpole layout $cell)" NOLAYOUT }
-    Magic $dir [string map [list @C@ $cell] {
+# layout::ExtractScript -- the Magic script of the extraction (@C@ is the
+#   cell): devices for LVS, then parasitic capacitance to substrate and
+#   between nets for the post-layout benches. No wiring resistance yet
+#   (extresist): see layout::extracts_resistance and KNOWN_GAPS.md.
+proc layout::ExtractScript {} {
+    return {
 load @C@
 select top cell
 extract do capacitance
@@ -135,7 +135,21 @@ ext2spice -o @C@_lvs.spice
 ext2spice default
 ext2spice cthresh 0
 ext2spice -o @C@_pex.spice
-}] extract
+}
+}
+
+# layout::extracts_resistance -- 1 when the sign-off's extraction takes
+#   the wiring resistance (Magic's extresist in the extraction script).
+proc layout::extracts_resistance {} {
+    return [regexp -line {^\s*extresist\M} [ExtractScript]]
+}
+
+# layout::extract dir cell -- extract the flat cell: <cell>_lvs.spice
+#   (devices only, for LVS) and <cell>_pex.spice (with parasitic
+#   capacitance to substrate and between nets, for the post-layout benches).
+proc layout::extract {dir cell} {
+    if {![file exists [file join $dir $cell.mag]]} { util::die "no layout in $dir (run adpole layout $cell)" NOLAYOUT }
+    Magic $dir [string map [list @C@ $cell] [ExtractScript]] extract
     foreach f [list ${cell}_lvs.spice ${cell}_pex.spice] {
         if {![file exists [file join $dir $f]]} { util::die "magic wrote no $f" MAGIC }
     }

@@ -84,6 +84,23 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         set ptxt [expr {$allpass ? ($pending ? "pending" : "pass") : ($allknown ? "FAIL (known gap)" : "FAIL")}]
         append md " $wtxt | $ptxt |\n"
     }
+    set ag [bench::agreement $s $runs]
+    if {[llength $ag]} {
+        append md "\n## Prediction tolerances\n\nThe spec's agree lines: each row's prediction against ngspice wherever the line's conditions reach; past its tolerance, the run fails.\n\n"
+        append md "| row | tolerance | conditions | worst error | at | predicted / measured there | pass |\n|---|---|---|---|---|---|---|\n"
+        dict for {row a} [dict get $s agree] {
+            set worst ""; set allpass 1
+            foreach x $ag {
+                if {[dict get $x row] ne $row} { continue }
+                if {[dict get $x pass] eq "FAIL"} { set allpass 0 }
+                if {![string is double -strict [dict get $x error]]} { if {[dict get $x pass] eq "FAIL"} { set worst $x }; continue }
+                if {$worst eq "" || ([string is double -strict [dict get $worst error]] && [dict get $x error] > [dict get $worst error])} { set worst $x }
+            }
+            set cond [expr {[dict get $a conditions] eq "" ? "all" : [dict get $a conditions]}]
+            if {$worst eq ""} { append md "| $row | [dict get $a tol] [dict get $a unit] | $cond | - | - | - | pending |\n"; continue }
+            append md "| $row | [dict get $a tol] [dict get $a unit] | $cond | [util::fmt [dict get $worst error] 3] [dict get $a unit] | [dict get $worst corner] [dict get $worst temp]C [dict get $worst vdd]V | [util::fmt [dict get $worst predicted] 4] / [util::fmt [dict get $worst measured] 4] | [expr {$allpass ? "pass" : "FAIL"}] |\n"
+        }
+    }
     set name [dict get $s block]
     if {[block::has $name agreement]} {
         set ag [block::call $name agreement]

@@ -7,6 +7,8 @@
 #   operating {corners {...} temps {...} vdd {...}}  the full form
 #   short {corners {...} temps {...} vdd {...}}      what CI runs
 #   row NAME BRIEF LIMIT UNIT KIND BENCH {CONDITIONS} {REASON}
+#   agree ROW TOL UNIT {CONDITIONS} {REASON}       a prediction tolerance
+#   gapconds {{corner temp vdd} ...}               CI's conditions inside the known gaps
 # KIND is min (measured >= limit) or max (measured <= limit). BENCH is the
 # block's bench that measures the row. CONDITIONS say where the row is
 # judged: 'all' (every condition of the form run), 'layout' (every
@@ -17,6 +19,12 @@
 # Every limit holds over the whole operating range. A figure not yet met is
 # listed in KNOWN_GAPS.md at the top (spec::gaps), still simulated and shown
 # as FAIL (known gap).
+# An agree line is a tolerance on the prediction of a row against ngspice,
+# enforced by 'adpole bench' wherever its conditions column reaches: UNIT %
+# is relative (|predicted / measured - 1| * 100), any other unit must be the
+# row's and is absolute (|predicted - measured|). gapconds names the
+# conditions CI simulates beside the short form, at least one inside each of
+# the block's known gaps, so that a gap that no longer misses fails CI.
 
 namespace eval spec {
     namespace export read row rows param choice pass margin
@@ -34,7 +42,7 @@ proc spec::read {path} {
     set text [::read $f]
     close $f
     set s [dict create path $path block "" blockline 0 params {} choices {} choiceline {} \
-        operating {} short {} rows {} \
+        operating {} short {} rows {} agree {} gapconds {} \
         gaps [file join [util::root] KNOWN_GAPS.md]]
     set n 0
     foreach line [split $text \n] {
@@ -85,6 +93,25 @@ proc spec::read {path} {
                 dict set s row,$name [dict create name $name brief $brief limit $limit \
                     unit $unit kind $kind bench $bench conditions $cond reason $reason line $n]
             }
+            agree {
+                Want $path $n $line 5
+                lassign $args name tol unit cond reason
+                Number $path $n "agree $name tolerance" $tol
+                if {$tol <= 0} { util::die "$path:$n: agree $name: the tolerance must be above 0" BADSPEC }
+                if {[dict exists $s agree $name]} { util::die "$path:$n: agree $name given twice" BADSPEC }
+                dict set s agree $name [dict create row $name tol $tol unit $unit \
+                    conditions [Conditions $path $n "agree $name" $cond] reason $reason line $n]
+            }
+            gapconds {
+                Want $path $n $line 1
+                foreach c [lindex $args 0] {
+                    if {[llength $c] != 3 || ![string is double -strict [lindex $c 1]] || ![string is double -strict [lindex $c 2]]} {
+                        util::die "$path:$n: gapconds: '$c' is not 'corner temp vdd'" BADSPEC
+                    }
+                }
+                dict set s gapconds [lindex $args 0]
+                dict set s gapline $n
+            }
             default {
                 util::die "$path:$n: unknown keyword '$kw'" BADSPEC
             }
@@ -95,6 +122,14 @@ proc spec::read {path} {
         if {![llength [dict get $s $kw]]} { util::die "$path: no '$kw' line" BADSPEC }
         foreach k {corners temps vdd} {
             if {![dict exists $s $kw $k]} { util::die "$path: '$kw' needs $k" BADSPEC }
+        }
+    }
+    dict for {name a} [dict get $s agree] {
+        set where "$path:[dict get $a line]: agree $name"
+        if {$name ni [dict get $s rows]} { util::die "$where: no row '$name'" BADSPEC }
+        set ru [dict get $s row,$name unit]
+        if {[dict get $a unit] ni [list % $ru]} {
+            util::die "$where: unit '[dict get $a unit]' is neither % nor the row's ($ru)" BADSPEC
         }
     }
     set own [file join [util::root] blocks [dict get $s block] [dict get $s block].spec]
@@ -118,7 +153,12 @@ proc spec::Conditions {path n row cond} {
 # spec::judged s row run -- 1 when the row is judged at the run's condition
 #   (its conditions column).
 proc spec::judged {s row run} {
-    set cond [dict get $s row,$row conditions]
+    return [within [dict get $s row,$row conditions] $run]
+}
+
+# spec::within cond run -- 1 when the run's corner, temp and vdd lie inside
+#   a conditions dict ({} is everywhere).
+proc spec::within {cond run} {
     foreach {k rk} {corners corner temps temp vdd vdd} {
         if {![dict exists $cond $k]} { continue }
         set v [dict get $run $rk]
@@ -175,23 +215,17 @@ proc spec::require {s names} {
 }
 
 # spec::gaps s -- the known gaps of the spec's block: the rows of the table
-#   in its gaps file (KNOWN_GAPS.md: block | row | condition | measured |
-#   limit | why | issue), as dicts {row cond why issue line}. condition is
-#   'corner temp vdd', each a glob pattern ('* 125 *'). A row the spec does
-#   not have, a condition that is not three words or a gap without a reason
-#   or an issue is an error naming the file and line.
+#   under '## Figures not met' in its gaps file (KNOWN_GAPS.md: block | row |
+#   condition | measured | limit | why | issue), as dicts {row cond why
+#   issue line}. condition is 'corner temp vdd', each a glob pattern
+#   ('* 125 *'). A row the spec does not have, a condition that is not
+#   three words or a gap without a reason or an issue is an error naming
+#   the file and line.
 proc spec::gaps {s} {
     set path [dict get $s gaps]
-    if {![file exists $path]} { return {} }
-    set f [open $path]; set text [::read $f]; close $f
+    if {$path eq "" || ![file exists $path]} { return {} }
     set out {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        if {![regexp {^\|(.*)\|\s*$} $line - body]} { continue }
-        set cells [lmap c [split $body |] { string trim $c }]
-        if {[lindex $cells 0] in {block ""} || [string match -* [lindex $cells 0]]} { continue }
-        if {[llength $cells] != 7} { util::die "$path:$n: a gap needs 7 cells (block, row, condition, measured, limit, why, issue)" BADGAPS }
+    foreach {n cells} [GapTable $path "Figures not met" 7 "block, row, condition, measured, limit, why, issue"] {
         lassign $cells block row cond - - why issue
         if {$block ne [dict get $s block]} { continue }
         if {$row ni [dict get $s rows]} { util::die "$path:$n: block $block has no row '$row'" BADGAPS }
@@ -199,6 +233,56 @@ proc spec::gaps {s} {
         if {$why eq "" || ![regexp {^#?\d+$} $issue]} { util::die "$path:$n: a gap needs its reason and its issue number" BADGAPS }
         lappend out [dict create row $row cond $cond why $why issue [string trimleft $issue #] line $n]
     }
+    return $out
+}
+
+# spec::unbuilt path -- the entries under '## Not built yet' in a gaps file
+#   (KNOWN_GAPS.md: kind | block | item | what is missing | issue): every
+#   block, bench, check or fault of the brief that is not built yet, as
+#   dicts {kind block item missing issue line}. kind is block, layout,
+#   extraction, check, bench or fault. A malformed entry is an error naming
+#   the file and line.
+proc spec::unbuilt {path} {
+    set out {}
+    foreach {n cells} [GapTable $path "Not built yet" 5 "kind, block, item, what is missing, issue"] {
+        lassign $cells kind block item missing issue
+        if {$kind ni {block layout extraction check bench fault}} {
+            util::die "$path:$n: kind '$kind' is not block, layout, extraction, check, bench or fault" BADGAPS
+        }
+        if {$block eq "" || $item eq "" || $missing eq "" || ![regexp {^#?\d+$} $issue]} {
+            util::die "$path:$n: an entry needs its block, item, what is missing and its issue number" BADGAPS
+        }
+        lappend out [dict create kind $kind block $block item $item missing $missing \
+            issue [string trimleft $issue #] line $n]
+    }
+    return $out
+}
+
+# spec::GapTable path heading ncells what -- {line cells ...} of the table
+#   under '## heading' of a gaps file (header and rule lines left out); a
+#   file without that section, or a line with another number of cells, is
+#   an error naming the file and line.
+proc spec::GapTable {path heading ncells what} {
+    if {![file readable $path]} { util::die "$path: cannot read the gaps file" BADGAPS }
+    set f [open $path]; set text [::read $f]; close $f
+    set out {}
+    set in 0; set seen 0; set n 0; set head 1
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {^##\s+(.*?)\s*$} $line - h]} {
+            set in [expr {$h eq $heading}]
+            if {$in} { set seen 1; set head 1 }
+            continue
+        }
+        if {!$in || ![regexp {^\|(.*)\|\s*$} $line - body]} { continue }
+        set cells [lmap c [split $body |] { string trim $c }]
+        # The table's header line, then its rule.
+        if {$head} { set head 0; continue }
+        if {[regexp {^-+$} [lindex $cells 0]]} { continue }
+        if {[llength $cells] != $ncells} { util::die "$path:$n: an entry of '$heading' needs $ncells cells ($what)" BADGAPS }
+        lappend out $n $cells
+    }
+    if {!$seen} { util::die "$path: no '## $heading' section" BADGAPS }
     return $out
 }
 

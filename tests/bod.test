@@ -99,14 +99,9 @@ test short-all-pass {every row passes at tt, ss and ff} -body {
     set bad
 } -result {}
 
-test agree-tt {predicted trips and hysteresis agree with ngspice at tt (15 mV, 10 mV)} -body {
-    set t [lindex $runs 0]
-    set p [dict get $t predicted]
-    set r [dict get $t results ramp]
-    list [expr {abs([dict get $p trip_fall] - [dict get $r trip_fall_v]) < 0.015}] \
-        [expr {abs([dict get $p trip_rise] - [dict get $r trip_rise_v]) < 0.015}] \
-        [expr {abs([dict get $p hyst_max] - 1e3 * [dict get $r hyst_v]) < 10}]
-} -result {1 1 1}
+test agree-tt {predicted trips and hysteresis agree with ngspice at tt within the spec's tolerances (agree lines: 15 mV, 15 mV, 10 mV)} -body {
+    lmap a [bench::agreement $s $runs] { list [dict get $a row] [dict get $a corner] [dict get $a tol] [dict get $a pass] }
+} -result {{trip_fall tt 0.015 pass} {trip_rise tt 0.015 pass} {hyst_max tt 10 pass}}
 
 # ---------------------------------------------------------------- faults
 

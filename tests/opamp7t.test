@@ -116,7 +116,7 @@ proc gbchecks {s} {
 
 test gaps-mark {every miss is FAIL; one that KNOWN_GAPS.md lists carries its issue, one it does not list none} -body {
     gbchecks [spec::read $::specpath]
-} -result {{FAIL {}} {FAIL 13} {FAIL 13} {pass {}}}
+} -result {{FAIL {}} {FAIL 23} {FAIL 23} {pass {}}}
 
 test gaps-removed {with its line taken out of a copy of KNOWN_GAPS.md, a miss at 125 C is no longer known} -body {
     set d [testdir gaps-cut]
@@ -126,7 +126,7 @@ test gaps-removed {with its line taken out of a copy of KNOWN_GAPS.md, a miss at
     set s [spec::read $::specpath]
     dict set s gaps [file join $d KNOWN_GAPS.md]
     gbchecks $s
-} -result {{FAIL {}} {FAIL {}} {FAIL 13} {pass {}}}
+} -result {{FAIL {}} {FAIL {}} {FAIL 23} {pass {}}}
 
 test gaps-bad-row {a known gap naming a row the block does not have is refused with file and line} -body {
     set d [testdir gaps-badrow]
@@ -141,12 +141,22 @@ test gaps-bad-row {a known gap naming a row the block does not have is refused w
 test gaps-no-reason {a known gap without its reason or issue is refused} -body {
     set d [testdir gaps-noreason]
     set f [open [file join $d KNOWN_GAPS.md] w]
-    puts $f "| block | row | condition | measured | limit | why | issue |\n|---|---|---|---|---|---|---|\n| opamp7t | gb | * 125 * | - | >= 20 MHz |  |  |"
+    puts $f "## Figures not met\n\n| block | row | condition | measured | limit | why | issue |\n|---|---|---|---|---|---|---|\n| opamp7t | gb | * 125 * | - | >= 20 MHz |  |  |"
     close $f
     set s [spec::read $::specpath]
     dict set s gaps [file join $d KNOWN_GAPS.md]
     list [catch {spec::gaps $s} m] $m
-} -match glob -result {1 {*KNOWN_GAPS.md:3: a gap needs its reason and its issue number}}
+} -match glob -result {1 {*KNOWN_GAPS.md:5: a gap needs its reason and its issue number}}
+
+test gaps-no-section {a gaps file without its '## Figures not met' section is refused} -body {
+    set d [testdir gaps-nosection]
+    set f [open [file join $d KNOWN_GAPS.md] w]
+    puts $f "| block | row | condition | measured | limit | why | issue |\n|---|---|---|---|---|---|---|"
+    close $f
+    set s [spec::read $::specpath]
+    dict set s gaps [file join $d KNOWN_GAPS.md]
+    list [catch {spec::gaps $s} m] $m
+} -match glob -result {1 {*KNOWN_GAPS.md: no '## Figures not met' section}}
 
 test gaps-stale {a listed gap that no longer misses where it reaches fails the verdict} -body {
     set s [spec::read $::specpath]
@@ -161,7 +171,7 @@ test gaps-write {the measured and limit columns are written from the run and the
     set f [open [file join $d KNOWN_GAPS.md] w]; puts -nonewline $f $text; close $f
     set s [spec::read $::specpath]
     dict set s gaps [file join $d KNOWN_GAPS.md]
-    set c [dict create row gb corner ss temp 125 vdd 1.8 pass FAIL measured 19.2 predicted 19.5 known 13]
+    set c [dict create row gb corner ss temp 125 vdd 1.8 pass FAIL measured 19.2 predicted 19.5 known 23]
     cli::Gaps opamp7t $s [list $c] 1
     set f [open [file join $d KNOWN_GAPS.md]]; set text [read $f]; close $f
     regexp -line {^\| opamp7t \| gb \| \* 125 \* \|([^|]*)\|([^|]*)\|} $text - m l

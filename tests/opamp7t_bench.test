@@ -61,17 +61,23 @@ proc at {row corner what} {
     error "no $row at $corner"
 }
 
-test agree-gb {tt: GB predicted within 20 % of ngspice} -body {
-    expr {abs([at gb tt predicted] / [at gb tt measured] - 1) <= 0.20}
-} -result 1
+test agree-tt {tt: every prediction tolerance of the spec (GB 20 %, PM 8 deg, A0 4 dB: the brief's acceptance) holds} -body {
+    lmap a [bench::agreement $s $runs] { list [dict get $a row] [dict get $a corner] [dict get $a pass] }
+} -result {{gb tt pass} {pm tt pass} {a0 tt pass}}
 
-test agree-pm {tt: phase margin predicted within 8 deg of ngspice} -body {
-    expr {abs([at pm tt predicted] - [at pm tt measured]) <= 8}
-} -result 1
+# planted run row factor add -- the tt run with its prediction of row set
+#   to the measured figure times factor plus add; the agreement's verdict.
+proc planted {row factor add} {
+    set r [lindex $::runs 0]
+    set m [bench::measured $::s [dict get $r results] $row]
+    dict set r predicted $row [expr {$m * $factor + $add}]
+    foreach a [bench::agreement $::s [list $r]] { if {[dict get $a row] eq $row} { return [dict get $a pass] } }
+}
 
-test agree-a0 {tt: A0 predicted within 4 dB of ngspice} -body {
-    expr {abs([at a0 tt predicted] - [at a0 tt measured]) <= 4}
-} -result 1
+test agree-edges {a prediction just past each tolerance fails, just inside passes} -body {
+    list [planted gb 1.201 0] [planted gb 1.199 0] [planted gb 0.799 0] \
+        [planted pm 1 8.01] [planted pm 1 -7.99] [planted a0 1 -4.01] [planted a0 1 3.99]
+} -result {FAIL pass FAIL FAIL pass FAIL pass}
 
 test a0-dc-crosscheck {the open-loop DC transfer agrees with the Tian loop gain within 1 dB} -body {
     set r [dict get [lindex $runs 0] results loopgain]

@@ -6,6 +6,9 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 set op [specpath opamp7t]
 set bd [specpath bod]
+# The throw-away block below borrows this checkout's tables (tt, 27 C):
+# build them here, so the file runs alone on a fresh clone too.
+lut::characterize -corners tt -temps 27
 
 # ---------------------------------------------------------------- read-time
 test spec-unknown-bench {a row whose bench the block does not have is refused at read, with file and line} -body {
@@ -53,6 +56,26 @@ test spec-unknown-keyword {an unknown keyword is refused with its line} -body {
 test spec-bad-conditions {conditions that are not all, layout or a narrowing dict are refused} -body {
     list [catch {spec::read [variant $op cond {{max  step      all} {max  step      {all corners}}}]} m] $m
 } -match glob -result {1 {*/opamp7t.spec:*: row settle: conditions 'all corners' are not all, layout or {corners {...} temps {...} vdd {...}}}}
+
+test spec-agree-unit {a tolerance in neither % nor the row's unit is refused with its line} -body {
+    list [catch {spec::read [variant $op agreeunit {{agree pm   8   deg} {agree pm   8   dB }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: agree pm: unit 'dB' is neither % nor the row's (deg)}}
+
+test spec-agree-row {a tolerance on a row the spec does not have is refused} -body {
+    list [catch {spec::read [variant $op agreerow {{agree a0   4   dB} {agree a1   4   dB}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: agree a1: no row 'a1'}}
+
+test spec-agree-zero {a tolerance of 0 or below is refused} -body {
+    list [catch {spec::read [variant $op agreezero {{agree gb   20  %} {agree gb   0   %}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: agree gb: the tolerance must be above 0}}
+
+test spec-gapconds-bad {a gap condition that is not 'corner temp vdd' is refused} -body {
+    list [catch {spec::read [variant $op gapbad {{{tt 27 1.62}} {{tt 27}}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: gapconds: 'tt 27' is not 'corner temp vdd'}}
+
+test spec-mc-missing {a spec without its Monte Carlo count is refused at read} -body {
+    list [catch {spec::read [variant $op nomc {{param mc_copies } {#param mc_copies }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec: block opamp7t needs param 'mc_copies'}}
 
 test spec-unknown-block {a spec of a block there is not is refused with its line} -body {
     list [catch {spec::read [variant $op block {{block opamp7t} {block opamp9t}}]} m] $m

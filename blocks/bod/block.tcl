@@ -3,10 +3,10 @@
 # views and plots. The sizing and the equations are in size.tcl.
 #
 # Benches (xschem/bod_tb-<name>.sch):
-#   ramp   power-up from 0 V (100 us), then slow ramps (1 ms) from vdd_max
+#   ramp   power-up from 0 V (t_powerup), then slow ramps (t_slow) from vdd_max
 #          down to vdd_low and back: trip points, hysteresis, supply current
 #          in both states, output levels, out held low during power-up
-#   fast   the same with 1 us ramps: delay of the assertion and the release
+#   fast   the same with fast ramps (t_fast): delay of the assertion and the release
 #   dip    a 1 us dip to 100 mV below the trip and back: assertion delay
 #   noise  out held at vdd/2 by a slow servo on vref (bench only), vdd at
 #          the trip: output rms noise 10 Hz - 10 MHz over the DC gain from vdd
@@ -44,7 +44,7 @@ proc bod::benches {} {
 # bod::terms -- the spec's params this block needs, and its choices.
 proc bod::terms {} {
     return {
-        params {vdd vdd_max vdd_low vref dip cl}
+        params {vdd vdd_max vdd_low vref dip cl t_slow t_fast t_powerup mc_copies mc_seed}
         choices {
             hyst number idiv number rin number ibias number tail_units number
             stage2_units number gmid_pair number gmid_load number gmid_src number
@@ -80,13 +80,30 @@ proc bod::elements {b s sizes {n 30}} {
     set f [dict create TRIPF $trip TRIPR $tripr VMAX $vmax]
     switch -- $b {
         ramp {
-            set w [Pwl [list 0 0 100e-6 $vmax 300e-6 $vmax 1.3e-3 $vlow 1.4e-3 $vlow 2.4e-3 $vmax 2.5e-3 $vmax]]
+            # Power-up in t_powerup, 200 us at vdd_max, down to vdd_low in
+            # t_slow, 100 us there, up in t_slow, 100 us at vdd_max.
+            set tpu [spec::param $s t_powerup]
+            set ts [spec::param $s t_slow]
+            set t1 [expr {$tpu + 200e-6}]; set t2 [expr {$t1 + $ts}]
+            set t3 [expr {$t2 + 100e-6}]; set t4 [expr {$t3 + $ts}]; set t5 [expr {$t4 + 100e-6}]
+            set w [Pwl [list 0 0 $tpu $vmax $t1 $vmax $t2 $vlow $t3 $vlow $t4 $vmax $t5 $vmax]]
             set e [list [list vsource.sym "name=vvdd value=\"$w\"" {p vdd m 0}] $vss $vref $blk $cl]
-            dict set f TPU [expr {100e-6 * $trip / $vmax}]
+            dict set f TPU [expr {$tpu * $trip / $vmax}]
+            foreach {k t} [list TSTOP $t5 TDOWN $t1 TUP $t2 TGA [expr {$t1 - 50e-6}] TGB [expr {$t1 - 10e-6}] \
+                    TBA [expr {$t2 + 20e-6}] TBB [expr {$t2 + 80e-6}] TLOW [expr {$t2 + 50e-6}] THIGH [expr {$t1 - 20e-6}]] {
+                dict set f $k [format %.6g $t]
+            }
         }
         fast {
-            set w [Pwl [list 0 0 100e-6 $vmax 200e-6 $vmax 201e-6 $vlow 230e-6 $vlow 231e-6 $vmax 280e-6 $vmax]]
+            # Power-up, 100 us at vdd_max, down to vdd_low in t_fast, 29 us
+            # there, up in t_fast, 49 us at vdd_max.
+            set tpu [spec::param $s t_powerup]
+            set tf [spec::param $s t_fast]
+            set ta [expr {$tpu + 100e-6}]; set tb [expr {$ta + $tf}]
+            set tc [expr {$tb + 29e-6}]; set td [expr {$tc + $tf}]; set te [expr {$td + 49e-6}]
+            set w [Pwl [list 0 0 $tpu $vmax $ta $vmax $tb $vlow $tc $vlow $td $vmax $te $vmax]]
             set e [list [list vsource.sym "name=vvdd value=\"$w\"" {p vdd m 0}] $vss $vref $blk $cl]
+            foreach {k t} [list TSTOP $te TFROM [expr {$tpu + 50e-6}] TUPEND $td] { dict set f $k [format %.6g $t] }
         }
         dip {
             set lo [expr {$trip - [spec::param $s dip]}]
@@ -109,8 +126,8 @@ proc bod::elements {b s sizes {n 30}} {
                 $blk $cl]
         }
         mc {
-            # 1 ms per (vdd_max - vdd_low), as the slow ramp.
-            set slope [expr {($vmax - $vlow) / 1e-3}]
+            # t_slow per (vdd_max - vdd_low), as the slow ramp.
+            set slope [expr {($vmax - $vlow) / [spec::param $s t_slow]}]
             set w [Pwl [list 0 0 50e-6 $vnom 100e-6 $vnom [expr {100e-6 + ($vnom - $vlow) / $slope}] $vlow 1.2e-3 $vlow]]
             set e [list [list vsource.sym "name=vvdd value=\"$w\"" {p vdd m 0}] $vss $vref]
             set collect {}

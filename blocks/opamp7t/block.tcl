@@ -39,7 +39,7 @@ proc opamp7t::benches {} {
 # opamp7t::terms -- the spec's params this block needs, and its choices.
 proc opamp7t::terms {} {
     return {
-        params {vdd cl beta vcm step settle_tol}
+        params {vdd cl beta vcm step settle_tol f_spot f_int_lo f_int_hi f_rr mc_copies mc_seed}
         choices {
             gmid_pair numbers gmid_load numbers gmid_src numbers
             l_pair numbers l_load numbers l_drv numbers l_src numbers
@@ -78,7 +78,8 @@ proc opamp7t::elements {b s sizes {n 30}} {
     set cl [list capa.sym "name=cl value=\{cl\} m=1" {p out m 0}]
     set vin [list vsource.sym "name=vin value=\"dc \{vcm\} ac 0\"" {p inp m 0}]
     set e [Supplies]
-    set f [dict create PPD 20 VCM $vcm]
+    set f [dict create PPD 20 VCM $vcm FSPOT [spec::param $s f_spot] \
+        FLO [spec::param $s f_int_lo] FHI [spec::param $s f_int_hi] FRR [spec::param $s f_rr]]
     switch -- $b {
         loopgain {
             lappend e [Amp x1 $amp] $cl \

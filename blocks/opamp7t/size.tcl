@@ -809,9 +809,9 @@ proc opamp7t::Search {s t} {
             set a1 [expr {$w1 * $l1}]; set a3 [expr {$w3 * $l3}]
             set kfl [flicker_terms [dict get $p1 kf_area] $a1 [dict get $p1 ef] \
                 [dict get $n3 kf_area] $a3 [dict get $n3 ef] $ratio]
-            set fl1m [flicker_at $kfl 1e6]
+            set fl1m [flicker_at $kfl [spec::param $s f_spot]]
             set sth [noise_thermal $T $gam1 $gm1 $gam3 [expr {$ratio * $gm1}]]
-            set nint [noise_integrated $sth $kfl 10 1e5]
+            set nint [noise_integrated $sth $kfl [spec::param $s f_int_lo] [spec::param $s f_int_hi]]
             set os [offset_sigma $avt_p $a1 $avt_n $a3 $ratio]
             # At fixed gm/ID and lengths, the thermal density, the flicker
             # (areas grow with the current) and the offset variance all fall
@@ -1379,11 +1379,12 @@ proc opamp7t::Full {s sizes b T {fgb 0}} {
     if {$fgb > 0} { catch {ssm::unity_of $lg [expr {$fgb / 8}] [expr {$fgb * 8}]} u }
     if {![dict exists $u f_hz]} { set u [ssm::unity_of $lg 1e3 1e10] }
     set out [dict create a0 $a0 gb_hz [dict get $u f_hz] pm [expr {180 + [dict get $u phase_deg]}]]
-    # Rejection at 1 kHz, the benches' way: 1/|v(out)| per unit source.
-    set cm [ssm::solve $ckt 1e3 {vin 1 vprobe 1}]
+    # Rejection at the spec's f_rr, the benches' way: 1/|v(out)| per unit source.
+    set frr [spec::param $s f_rr]
+    set cm [ssm::solve $ckt $frr {vin 1 vprobe 1}]
     dict set out cmrr [expr {-[ssm::db [dict get $cm out]]}]
-    dict set out psrr_vdd [expr {-[ssm::db [dict get [ssm::solve $ckt 1e3 {vvdd 1}] out]]}]
-    dict set out psrr_vss [expr {-[ssm::db [dict get [ssm::solve $ckt 1e3 {vvss 1}] out]]}]
+    dict set out psrr_vdd [expr {-[ssm::db [dict get [ssm::solve $ckt $frr {vvdd 1}] out]]}]
+    dict set out psrr_vss [expr {-[ssm::db [dict get [ssm::solve $ckt $frr {vvss 1}] out]]}]
     # Noise of the follower: every device's drain current noise (thermal
     # 4kT gamma gm, flicker gm^2 kf_area/(W L f^ef)) and Rz's 4kT/R, to the
     # output, over the gain from vin.
@@ -1410,12 +1411,15 @@ proc opamp7t::Full {s sizes b T {fgb 0}} {
         }
         return [expr {$sum / ($g * $g)}]
     }} $ckt $src]
-    dict set out noise_1mhz [expr {sqrt([{*}$inoise 1e6])}]
-    # 10 Hz to 100 kHz: trapezoids in log f, 3 points a decade.
+    dict set out noise_1mhz [expr {sqrt([{*}$inoise [spec::param $s f_spot]])}]
+    # The spec's band f_int_lo to f_int_hi: trapezoids in log f, 3 points
+    # a decade (12 over the brief's four decades).
     set p 0.0
-    set f0 10.0; set s0 [{*}$inoise $f0]
-    for {set k 1} {$k <= 12} {incr k} {
-        set f1 [expr {10.0 * pow(10, $k / 3.0)}]
+    set flo [expr {double([spec::param $s f_int_lo])}]
+    set nk [expr {max(1, int(ceil(3 * log10([spec::param $s f_int_hi] / $flo) - 1e-9)))}]
+    set f0 $flo; set s0 [{*}$inoise $f0]
+    for {set k 1} {$k <= $nk} {incr k} {
+        set f1 [expr {$flo * pow([spec::param $s f_int_hi] / $flo, double($k) / $nk)}]
         set s1 [{*}$inoise $f1]
         set p [expr {$p + 0.5 * ($s0 * $f0 + $s1 * $f1) * log($f1 / $f0)}]
         set f0 $f1; set s0 $s1
@@ -1470,12 +1474,12 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     set sth [noise_thermal $T [dict get $M1 gamma] $gm1 [dict get $M3 gamma] $gm3]
     set kfl [flicker_terms [dict get $M1 kf_area] [dict get $M1 a] [dict get $M1 ef] \
         [dict get $M3 kf_area] [dict get $M3 a] [dict get $M3 ef] $ratio]
-    set n1m [expr {sqrt($sth + [flicker_at $kfl 1e6])}]
-    set nint [noise_integrated $sth $kfl 10 1e5]
+    set n1m [expr {sqrt($sth + [flicker_at $kfl [spec::param $s f_spot]])}]
+    set nint [noise_integrated $sth $kfl [spec::param $s f_int_lo] [spec::param $s f_int_hi]]
     set os [offset_sigma [mismatch::avt pfet_01v8] [dict get $M1 a] [mismatch::avt nfet_01v8] [dict get $M3 a] $ratio]
-    # Rejection at 1 kHz: the differential gain rolls off past p1, the
+    # Rejection at f_rr: the differential gain rolls off past p1, the
     # common-mode and supply gains are taken flat (estimates).
-    set roll [expr {sqrt(1 + pow(1e3 * 2 * $pi / $wp1, 2))}]
+    set roll [expr {sqrt(1 + pow([spec::param $s f_rr] * 2 * $pi / $wp1, 2))}]
     set cmrr [expr {$gm1 / ($go2 + $go4) * 2 * $gm3 / $go8 / $roll}]
     set psp [expr {$a0v * ($go5 + $go6) / $go6 / $roll}]
     set psn [expr {$a0v * ($go5 + $go6) / $go5 / $roll}]

@@ -1,18 +1,18 @@
-* bod_tb-fast: power-up, then a 1 us ramp from @VMAX@ V down to vdd_low,
-* 29 us there, and a 1 us ramp back. Delay: from vdd crossing @TRIPF@ V
+* bod_tb-fast: power-up, then a fast ramp (the spec's t_fast) from @VMAX@ V
+* down to vdd_low, 29 us there, and a fast ramp back (ending at @TUPEND@ s). Delay: from vdd crossing @TRIPF@ V
 * (falling) to out below vdd/2; release: from vdd crossing @TRIPR@ V
 * (rising, on the way back) to out above vdd/2. Never: 1 s.
 .control
-tran 20n 280u
+tran 20n @TSTOP@
 let d = v(out) - 0.5*v(vdd)
 let tvf = 0
 let tof = 1
 let tvr = 0
 let tor = 1
 meas tran tvf when v(vdd)=@TRIPF@ fall=1
-meas tran tof when d=0 fall=1 from=150u
-meas tran tvr when v(vdd)=@TRIPR@ rise=1 from=150u
-meas tran tor when d=0 rise=1 from=231u
+meas tran tof when d=0 fall=1 from=@TFROM@
+meas tran tvr when v(vdd)=@TRIPR@ rise=1 from=@TFROM@
+meas tran tor when d=0 rise=1 from=@TUPEND@
 let dl = tof - tvf
 let rl = tor - tvr
 echo delay_s $&dl > results.txt

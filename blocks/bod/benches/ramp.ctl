@@ -1,18 +1,19 @@
-* bod_tb-ramp: power-up from 0 V in 100 us to @VMAX@ V, then slow ramps
-* (1 ms) down to vdd_low and back. out crosses vdd/2: falling trip (first
-* fall after power-up), rising trip (first rise on the way back up).
+* bod_tb-ramp: power-up from 0 V to @VMAX@ V, then slow ramps (the spec's
+* t_slow) down to vdd_low (from @TDOWN@ s) and back (from @TUP@ s). out
+* crosses vdd/2: falling trip (first fall after power-up), rising trip
+* (first rise on the way back up).
 * Supply current averaged in the good state (at @VMAX@ V) and in
 * the brown-out state (at vdd_low); out levels there; the largest out before
 * vdd reaches @TRIPF@ V on the way up.
 .control
-tran 0.5u 2.5m
+tran 0.5u @TSTOP@
 let d = v(out) - 0.5*v(vdd)
 let tf = 0
 let tr = 0
 let vf = 0
 let vr = 10
-meas tran tf when d=0 fall=1 from=300u
-meas tran tr when d=0 rise=1 from=1.3m
+meas tran tf when d=0 fall=1 from=@TDOWN@
+meas tran tr when d=0 rise=1 from=@TUP@
 if tf > 0
   meas tran vf find v(vdd) at=tf
 end
@@ -23,12 +24,12 @@ let hy = vr - vf
 echo trip_fall_v $&vf > results.txt
 echo trip_rise_v $&vr >> results.txt
 echo hyst_v $&hy >> results.txt
-meas tran ig avg i(vvdd) from=250u to=290u
-meas tran ib avg i(vvdd) from=1.32m to=1.38m
+meas tran ig avg i(vvdd) from=@TGA@ to=@TGB@
+meas tran ib avg i(vvdd) from=@TBA@ to=@TBB@
 let idd = max(-ig, -ib)
 echo idd_a $&idd >> results.txt
-meas tran ol find v(out) at=1.35m
-meas tran oh find v(out) at=280u
+meas tran ol find v(out) at=@TLOW@
+meas tran oh find v(out) at=@THIGH@
 let ohd = @VMAX@ - oh
 echo out_low_v $&ol >> results.txt
 echo out_high_v $&ohd >> results.txt

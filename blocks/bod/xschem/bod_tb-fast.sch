@@ -22,21 +22,21 @@ C {capa.sym} 640 0 0 0 {name=cl value=\{cl\} m=1}
 C {lab_pin.sym} 640 -30 0 0 {name=l_cl_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 640 30 0 0 {name=l_cl_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-fast: power-up, then a 1 us ramp from 1.98 V down to vdd_low,
-* 29 us there, and a 1 us ramp back. Delay: from vdd crossing 1.55 V
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-fast: power-up, then a fast ramp (the spec's t_fast) from 1.98 V
+* down to vdd_low, 29 us there, and a fast ramp back (ending at 0.000231 s). Delay: from vdd crossing 1.55 V
 * (falling) to out below vdd/2; release: from vdd crossing 1.595 V
 * (rising, on the way back) to out above vdd/2. Never: 1 s.
 .control
-tran 20n 280u
+tran 20n 0.00028
 let d = v(out) - 0.5*v(vdd)
 let tvf = 0
 let tof = 1
 let tvr = 0
 let tor = 1
 meas tran tvf when v(vdd)=1.55 fall=1
-meas tran tof when d=0 fall=1 from=150u
-meas tran tvr when v(vdd)=1.595 rise=1 from=150u
-meas tran tor when d=0 rise=1 from=231u
+meas tran tof when d=0 fall=1 from=0.00015
+meas tran tvr when v(vdd)=1.595 rise=1 from=0.00015
+meas tran tor when d=0 rise=1 from=0.000231
 let dl = tof - tvf
 let rl = tor - tvr
 echo delay_s $&dl > results.txt

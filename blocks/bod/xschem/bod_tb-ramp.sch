@@ -22,21 +22,22 @@ C {capa.sym} 640 0 0 0 {name=cl value=\{cl\} m=1}
 C {lab_pin.sym} 640 -30 0 0 {name=l_cl_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 640 30 0 0 {name=l_cl_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-ramp: power-up from 0 V in 100 us to 1.98 V, then slow ramps
-* (1 ms) down to vdd_low and back. out crosses vdd/2: falling trip (first
-* fall after power-up), rising trip (first rise on the way back up).
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-ramp: power-up from 0 V to 1.98 V, then slow ramps (the spec's
+* t_slow) down to vdd_low (from 0.0003 s) and back (from 0.0013 s). out
+* crosses vdd/2: falling trip (first fall after power-up), rising trip
+* (first rise on the way back up).
 * Supply current averaged in the good state (at 1.98 V) and in
 * the brown-out state (at vdd_low); out levels there; the largest out before
 * vdd reaches 1.55 V on the way up.
 .control
-tran 0.5u 2.5m
+tran 0.5u 0.0025
 let d = v(out) - 0.5*v(vdd)
 let tf = 0
 let tr = 0
 let vf = 0
 let vr = 10
-meas tran tf when d=0 fall=1 from=300u
-meas tran tr when d=0 rise=1 from=1.3m
+meas tran tf when d=0 fall=1 from=0.0003
+meas tran tr when d=0 rise=1 from=0.0013
 if tf > 0
   meas tran vf find v(vdd) at=tf
 end
@@ -47,12 +48,12 @@ let hy = vr - vf
 echo trip_fall_v $&vf > results.txt
 echo trip_rise_v $&vr >> results.txt
 echo hyst_v $&hy >> results.txt
-meas tran ig avg i(vvdd) from=250u to=290u
-meas tran ib avg i(vvdd) from=1.32m to=1.38m
+meas tran ig avg i(vvdd) from=0.00025 to=0.00029
+meas tran ib avg i(vvdd) from=0.00132 to=0.00138
 let idd = max(-ig, -ib)
 echo idd_a $&idd >> results.txt
-meas tran ol find v(out) at=1.35m
-meas tran oh find v(out) at=280u
+meas tran ol find v(out) at=0.00135
+meas tran oh find v(out) at=0.00028
 let ohd = 1.98 - oh
 echo out_low_v $&ol >> results.txt
 echo out_high_v $&ohd >> results.txt

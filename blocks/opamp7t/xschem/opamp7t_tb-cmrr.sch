@@ -33,11 +33,12 @@ C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include co
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
 * opamp7t_tb-cmrr: unity-gain follower with the same AC source at inp and in
 * series between out and inn (vcmfb): both inputs move together and
-* v(out)/v(cm) = Acm/(1 + Adm), so CMRR = 1/|v(out)/v(cm)|.
+* v(out)/v(cm) = Acm/(1 + Adm), so CMRR = 1/|v(out)/v(cm)|, at the spec's
+* f_rr (1e3 Hz).
 .control
 ac dec 20 1 100Meg
 let c = -db(v(out)/v(inp))
-meas ac cmrr find c at=1k
+meas ac cmrr find c at=1e3
 echo cmrr_db $&cmrr > results.txt
 echo adpole_done > done.flag
 .endc

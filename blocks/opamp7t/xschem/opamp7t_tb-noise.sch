@@ -30,7 +30,8 @@ C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include co
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
 * opamp7t_tb-noise: input-referred noise of the unity-gain follower
 * (inoise = output noise over the closed-loop gain): the spectrum, spot
-* densities at 10 Hz, 1 kHz and 1 MHz, and the rms from 10 Hz to 100 kHz.
+* densities at 10 Hz, 1 kHz and the spec's f_spot (1e6 Hz), and the rms
+* over the spec's band f_int_lo to f_int_hi (10 to 100e3 Hz).
 * (A swept noise run leaves its integrated plot current, a one-point run
 * its spectral plot.)
 .control
@@ -43,10 +44,10 @@ echo noise_10_v $&n10 > results.txt
 noise v(out) vin lin 1 1k 1k
 let n1k = inoise_spectrum
 echo noise_1k_v $&n1k >> results.txt
-noise v(out) vin lin 1 1Meg 1Meg
+noise v(out) vin lin 1 1e6 1e6
 let n1m = inoise_spectrum
 echo noise_1m_v $&n1m >> results.txt
-noise v(out) vin dec 20 10 100k
+noise v(out) vin dec 20 10 100e3
 let ntot = inoise_total
 echo noise_int_v $&ntot >> results.txt
 echo adpole_done > done.flag

@@ -29,19 +29,20 @@ C {lab_pin.sym} 800 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
 * opamp7t_tb-psrr: unity-gain follower, a 1 V AC ripple on one supply at a
-* time; closed-loop signal gain is 1, so PSRR = 1/|v(out)/v(supply)|.
+* time; closed-loop signal gain is 1, so PSRR = 1/|v(out)/v(supply)|, at
+* the spec's f_rr (1e3 Hz).
 .control
 alter @vvdd[acmag] = 1
 alter @vvss[acmag] = 0
 ac dec 20 1 100Meg
 let pdd = -db(v(out)/v(vdd))
-meas ac psrr_vdd find pdd at=1k
+meas ac psrr_vdd find pdd at=1e3
 echo psrr_vdd_db $&psrr_vdd > results.txt
 alter @vvdd[acmag] = 0
 alter @vvss[acmag] = 1
 ac dec 20 1 100Meg
 let pss = -db(v(out)/v(vss))
-meas ac psrr_vss find pss at=1k
+meas ac psrr_vss find pss at=1e3
 echo psrr_vss_db $&psrr_vss >> results.txt
 echo adpole_done > done.flag
 .endc

@@ -1,0 +1,97 @@
+# gaps.test -- KNOWN_GAPS.md held in CI. Each block's spec names, in
+# gapconds, conditions inside its known gaps, one at least where each gap
+# alone reaches (no other gap of the same row covers it: overlapping
+# patterns cannot keep a met gap alive). CI simulates every bench of the
+# block there and fails when a gap no longer misses there (the list must be
+# cut), when a miss there is not listed, or when a prediction lies past its
+# tolerance (the spec's agree lines).
+source [file join [file dirname [info script]] helpers.tcl]
+
+# alone gap gaps cond -- 1 when the gap covers the condition {corner temp
+#   vdd} and no other gap of its row does.
+proc alone {g gaps cond} {
+    lassign $cond corner temp vdd
+    set run [dict create corner $corner temp $temp vdd $vdd]
+    if {![spec::gap_matches $g $run]} { return 0 }
+    foreach o $gaps {
+        if {$o ne $g && [dict get $o row] eq [dict get $g row] && [spec::gap_matches $o $run]} { return 0 }
+    }
+    return 1
+}
+
+foreach block [block::names] {
+    set s [spec::read [specpath $block]]
+    set gaps [spec::gaps $s]
+
+    test gapconds-$block-cover "$block: every known gap has a CI condition that it alone covers" -body {
+        set out {}
+        foreach g $gaps {
+            set ok 0
+            foreach c [dict get $s gapconds] { if {[alone $g $gaps $c]} { set ok 1 } }
+            if {!$ok} { lappend out "[dict get $g row] at [dict get $g cond]" }
+        }
+        set out
+    } -result {}
+
+    if {![llength [dict get $s gapconds]]} { continue }
+    set sizes [device::read_sizes [sizespath $block]]
+    set runs [bench::run $s $sizes [testdir gaps-$block] [dict create conditions [dict get $s gapconds]]]
+    set checks [bench::check $s $runs]
+
+    test gapconds-$block-listed "$block: every miss at the gap conditions is listed in KNOWN_GAPS.md" -body {
+        set out {}
+        foreach c $checks {
+            if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} {
+                lappend out "[dict get $c row] at [dict get $c corner] [dict get $c temp] [dict get $c vdd]: [util::fmt [dict get $c measured] 4]"
+            }
+        }
+        set out
+    } -result {}
+
+    test gapconds-$block-live "$block: every known gap still misses where it alone reaches, at the gap conditions" -body {
+        set out {}
+        foreach st [bench::gap_status $s $checks] {
+            set g [dict get $st gap]
+            if {![dict get $st reached]} { lappend out "[dict get $g row] at [dict get $g cond]: not reached"; continue }
+            if {[dict get $st stale]} { lappend out "[dict get $g row] at [dict get $g cond]: no longer misses" }
+        }
+        set out
+    } -result {}
+
+    test gapconds-$block-agree "$block: predictions within the spec's tolerances at the gap conditions" -body {
+        set out {}
+        foreach a [bench::agreement $s $runs] {
+            if {[dict get $a pass] eq "FAIL"} {
+                lappend out "[dict get $a row] at [dict get $a corner] [dict get $a temp] [dict get $a vdd]: [util::fmt [dict get $a error] 3] [dict get $a unit]"
+            }
+        }
+        set out
+    } -result {}
+}
+
+# ---------------------------------------------------------------- the rule
+# check row corner temp vdd pass -- a check as bench::check makes them.
+proc check {row corner temp vdd pass {m 19.0}} {
+    dict create row $row corner $corner temp $temp vdd $vdd pass $pass measured $m predicted $m known ""
+}
+set s [spec::read [specpath opamp7t]]
+
+test overlap-met {gb met at 125 C and 1.8 V, missed at 125 C and 1.62 V (the 1.62 V gap covers it too): the 125 C gap is stale} -body {
+    lmap st [bench::gap_status $s [list [check gb tt 125 1.8 pass 21.0] [check gb tt 125 1.62 FAIL]]] {
+        if {[dict get [dict get $st gap] row] ne "gb"} { continue }
+        list [dict get [dict get $st gap] cond] [dict get $st reached] [dict get $st stale]
+    }
+} -result {{{* 125 *} 1 1} {{* * 1.62} 0 0}}
+
+test overlap-alive {gb missed at 125 C and 1.8 V: the 125 C gap is alive} -body {
+    lmap st [bench::gap_status $s [list [check gb tt 125 1.8 FAIL] [check gb tt 125 1.62 FAIL]]] {
+        if {[dict get [dict get $st gap] row] ne "gb"} { continue }
+        list [dict get [dict get $st gap] cond] [dict get $st reached] [dict get $st stale]
+    }
+} -result {{{* 125 *} 1 0} {{* * 1.62} 0 0}}
+
+test overlap-verdict {the verdict counts the stale gap, once} -body {
+    cli::Gaps opamp7t $s [list [check gb tt 125 1.8 pass 21.0] [check gb tt 125 1.62 FAIL] [check gb tt 27 1.62 FAIL]] 0
+} -result 1
+
+cleanupTests

@@ -1,25 +1,55 @@
 # Known gaps
 
-The one list of figures not yet met. Every limit in a spec holds over the
-whole operating range; a figure listed here is still simulated, and the
-datasheet shows it as FAIL (known gap) and fails its row. A miss that is not
-listed fails `make sim`; a listed gap that no longer misses fails it too, so
-the list is cut as figures are met. No release while a row stands.
+The one list of what is not met or not built. CI prints it; it is empty
+only when every row, block, bench, check and fault of the brief is built
+and met. No release while it holds a line.
+
+## Figures not met
+
+Every limit in a spec holds over the whole operating range; a figure listed
+here is still simulated, and the datasheet shows it as FAIL (known gap) and
+fails its row. A miss that is not listed fails `make sim`; a listed gap that
+no longer misses fails it too, and so does it in CI (`make test` simulates
+the spec's `gapconds`, one condition inside each gap), so the list is cut as
+figures are met. A gap is judged only where no other gap of the same row
+reaches too: overlapping patterns do not keep a met gap alive.
 
 condition is `corner temperature supply`, each a pattern (`*` is any). The
-measured column is written by `make sim` / `make bod` (`--update-gaps`): the
-range measured on that run where the gap's condition reaches, with the predictions there, and the limit column the spec's limit with the brief's figure.
+measured column is written by `make sim` (`--update-gaps`): the range
+measured on that run where the gap alone reaches, with the predictions
+there, and the limit column the spec's limit with the brief's figure.
+Issues 12 to 16 were ended and their work refiled: each line names the open
+issue that now carries it.
 
 | block | row | condition | measured | limit | why | issue |
 |---|---|---|---|---|---|---|
-| opamp7t | gb | * 125 * | 19.133 to 19.996 (15 conditions; predicted 19.055 to 19.902) | >= 20 MHz (brief 20) | at 125 C gm/ID falls at a fixed current: GB = gm1/Cc at 20 MHz with the 15 nV/rtHz floor needs about 1.4x the pair's gm, and the sizing engine finds no design for it inside 200 uA | 13 |
-| opamp7t | noise_1mhz | * 125 * | 17.314 to 17.725 (15 conditions; predicted 17.356 to 17.789) | <= 15 nV/rtHz (brief 15) | thermal noise 4kT gamma/gm rises with T while gm/ID falls at a fixed current; the design is sized at 27 C | 13 |
-| opamp7t | icmr_lo | * 125 * | 0.10136 to 0.18825 (15 conditions; predicted -0.085344 to 0.058618) | <= 0.1 V (brief -) | the pfet's threshold falls with temperature, so the lowest input common mode rises above 0.1 V | 13 |
-| opamp7t | gb | * * 1.62 | 12.934 to 19.669 (10 conditions; predicted 13.468 to 21.023) | >= 20 MHz (brief 20) | at 1.62 V the PMOS pair's input range tops out under the benches' vcm = 0.4 V: the tail source leaves saturation | 13 |
-| opamp7t | noise_1mhz | * * 1.62 | 15.105 to 17.725 (10 conditions; predicted 14.683 to 17.789) | <= 15 nV/rtHz (brief 15) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it): less pair current, less gm | 13 |
-| opamp7t | cmrr | * * 1.62 | 47.209 to 57.989 (7 conditions; predicted 48.374 to 59.014) | >= 60 dB (brief 60) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it) | 13 |
-| opamp7t | psrr_vdd | * * 1.62 | 47.015 to 57.8 (7 conditions; predicted 48.395 to 59.131) | >= 60 dB (brief 60) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it) | 13 |
-| opamp7t | slew | * * 1.62 | 4.7657 to 8.8044 (4 conditions; predicted 4.0541 to 9.5794) | >= 10 V/us (brief 10) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it): less current to charge Cc | 13 |
-| opamp7t | icmr_lo | * -40 1.62 | 0.29129 to 0.34191 (3 conditions; predicted -0.4188 to -0.32643) | <= 0.1 V (brief -) | at -40 C and 1.62 V the pair's range collapses (the tail is starved) | 13 |
-| opamp7t | icmr_hi | * * 1.62 | 0.42211 to 0.44756 (9 conditions; predicted 0.36391 to 0.42756) | >= 0.45 V (brief -) | the input range's top is VDD - VSD(tail) - VSG(pair), which at 1.62 V lies under 0.45 V | 13 |
-| opamp7t | swing_hi | * * 1.62 | 1.5025 to 1.5481 (10 conditions; predicted 1.452 to 1.4799) | >= 1.55 V (brief -) | the 1.55 V limit is VDD less VSD(sat) of M6 and 50 mV at 1.8 V; at 1.62 V that leaves less than 1.55 V | 13 |
+| opamp7t | gb | * 125 * | 19.133 to 19.996 (15 conditions; predicted 19.055 to 19.902) | >= 20 MHz (brief 20) | at 125 C gm/ID falls at a fixed current: GB = gm1/Cc at 20 MHz with the 15 nV/rtHz floor needs about 1.4x the pair's gm, and the sizing engine finds no design for it inside 200 uA | 23 |
+| opamp7t | noise_1mhz | * 125 * | 17.314 to 17.725 (15 conditions; predicted 17.356 to 17.789) | <= 15 nV/rtHz (brief 15) | thermal noise 4kT gamma/gm rises with T while gm/ID falls at a fixed current; the design is sized at 27 C | 23 |
+| opamp7t | icmr_lo | * 125 * | 0.10136 to 0.18825 (15 conditions; predicted -0.085344 to 0.058618) | <= 0.1 V (brief -) | the pfet's threshold falls with temperature, so the lowest input common mode rises above 0.1 V | 23 |
+| opamp7t | gb | * * 1.62 | 12.934 to 19.669 (10 conditions; predicted 13.468 to 21.023) | >= 20 MHz (brief 20) | at 1.62 V the PMOS pair's input range tops out under the benches' vcm = 0.4 V: the tail source leaves saturation | 23 |
+| opamp7t | noise_1mhz | * * 1.62 | 15.105 to 17.725 (10 conditions; predicted 14.683 to 17.789) | <= 15 nV/rtHz (brief 15) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it): less pair current, less gm | 23 |
+| opamp7t | cmrr | * * 1.62 | 47.209 to 57.989 (7 conditions; predicted 48.374 to 59.014) | >= 60 dB (brief 60) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it) | 23 |
+| opamp7t | psrr_vdd | * * 1.62 | 47.015 to 57.8 (7 conditions; predicted 48.395 to 59.131) | >= 60 dB (brief 60) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it) | 23 |
+| opamp7t | slew | * * 1.62 | 4.7657 to 8.8044 (4 conditions; predicted 4.0541 to 9.5794) | >= 10 V/us (brief 10) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it): less current to charge Cc | 23 |
+| opamp7t | icmr_lo | * -40 1.62 | 0.29129 to 0.34191 (3 conditions; predicted -0.4188 to -0.32643) | <= 0.1 V (brief -) | at -40 C and 1.62 V the pair's range collapses (the tail is starved) | 23 |
+| opamp7t | icmr_hi | * * 1.62 | 0.42211 to 0.44756 (9 conditions; predicted 0.36391 to 0.42756) | >= 0.45 V (brief -) | the input range's top is VDD - VSD(tail) - VSG(pair), which at 1.62 V lies under 0.45 V | 23 |
+| opamp7t | swing_hi | * * 1.62 | 1.5025 to 1.5481 (10 conditions; predicted 1.452 to 1.4799) | >= 1.55 V (brief -) | the 1.55 V limit is VDD less VSD(sat) of M6 and 50 mV at 1.8 V; at 1.62 V that leaves less than 1.55 V | 23 |
+
+## Not built yet
+
+Every block, bench, check and fault of the brief (`../shared/reference/mission.md`)
+that has no implementation yet. `tests/brief.test` fails when the brief
+names one that is neither built nor listed here, and when a listed one has
+been built (take its line out).
+
+| kind | block | item | what is missing | issue |
+|---|---|---|---|---|
+| layout | bod | monitor layout | the brown-out monitor laid out in Magic Tcl (pair common-centroid with dummies and guard ring, the trip resistors interleaved), DRC zero on both decks, LVS with pins and sizes, its layout check | 30 |
+| extraction | bod | monitor after extraction | every monitor bench re-run on the extracted netlist (capacitance and wiring resistance) over its range | 31 |
+| fault | bod | monitor layout faults | the planted layout faults on the monitor (a net shorted and one opened fail LVS, a spacing cut fails DRC, the ring erased fails the layout check) | 31 |
+| block | vref | on-chip reference | the monitor's on-chip reference: topology, spec, sizing and benches | 32 |
+| layout | vref | reference layout | the reference laid out and signed off beside the monitor, the monitor with its reference inside | 33 |
+| block | opamp_fc | folded-cascode first stage | the tool's second topology: a folded-cascode first stage, sized and benched | 34 |
+| layout | opamp_fc | folded-cascode layout | the folded-cascode op amp laid out and signed off | 35 |
+| check | opamp7t | Cc beside the output stage | a layout check that fails when Cc's MiM lies farther from the output stage (M5, M6) than a stated distance (brief, requirement 5); nothing checks it today | 26 |
+| extraction | opamp7t | wiring resistance | the op amp's sign-off extracts parasitic capacitance only: the post-layout figures with wiring resistance | 26 |

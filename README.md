@@ -51,7 +51,7 @@ needed).
     blocks/bod/      the brown-out monitor: bod.spec, sizes.tcl, block.tcl, size.tcl, benches/*.ctl, xschem/, reports/
     tech/            technology data: corners, temperatures, devices, characterization grid, constants; sky130a_bins.tcl (the model bins, generated from the kit)
     bench/           speed benchmarks (make bench)
-    tests/           tcltest suites; cases/ (our inputs), fixtures/ (from elsewhere)
+    tests/           tcltest suites (brief.tcl: the brief's reader for brief.test); cases/ (our inputs), fixtures/ (from elsewhere)
     reports/lut/     gm/ID plots of the tables
     build/           everything generated (git-ignored)
 
@@ -87,6 +87,43 @@ a row its bench does not measure, an unknown keyword, a non-numeric param,
 a choice the block does not know or of the wrong kind (number, list of
 numbers, one of a set of words), conditions in another form, a param the
 block needs that is missing, a block there is not.
+
+The conditions the rows are measured at are params, written once and read
+by the benches (as `@FIELD@`s of their control scripts) and by the
+predictions alike: the op amp's `f_spot` (noise density, 1 MHz),
+`f_int_lo`/`f_int_hi` (integrated noise, 10 Hz to 100 kHz), `f_rr` (CMRR
+and PSRR, 1 kHz); the monitor's `t_slow`, `t_fast` (ramps of 1 ms and
+1 us) and `t_powerup`; and for both `mc_copies` and `mc_seed` (30 copies,
+seed 1: the brief's fixed-seed Monte Carlo; `--mc`/`--seed` override them,
+`make mc` runs 500). Two more kinds of line:
+
+- `agree ROW TOL UNIT CONDITIONS REASON`: a tolerance on the row's
+  prediction against ngspice (`%` relative, else absolute in the row's
+  unit), enforced by `adpole bench` wherever the conditions reach: a
+  prediction past it fails the run, beside the figures' verdict, and the
+  datasheet tabulates the worst error. The op amp holds the brief's
+  acceptance at tt (GB 20 %, PM 8 deg, A0 4 dB); the monitor its trips
+  (15 mV) and hysteresis (10 mV) at tt 27 C.
+- `gapconds {{corner temp vdd} ...}`: the conditions CI simulates beside
+  the short form, at least one inside each known gap where no other gap of
+  the same row reaches (`tests/gaps.test`).
+
+`tests/brief.test` reads the brief itself (`../shared/reference/mission.md`,
+its quoted lines; `tests/brief.tcl`) and holds every block's spec and the
+bench decks the tool writes against it: each row of the brief's tables with
+its figure, kind (>= min, <= max, "x to y" two rows, "at x" a band around
+it), unit and a limit as strict or stricter; CL 2 pF alone on the output
+at unity feedback in every bench of a brief row, VDD 1.8 V; the noise deck's
+spot frequency and band and the rejection decks' frequency as the decks
+run them; the monitor's ramp times, dip and power-up in its decks; CI's
+corners tt, ss and ff; 30 fixed-seed Monte Carlo copies for offset and trip
+in the spec and in the written deck; the agree lines at least as tight as
+the brief's acceptance. Each easing (GB 19.9 MHz, a 10 Hz to 50 kHz band,
+CMRR at 100 Hz, CL 1.9 pF, 29 copies, hysteresis 25 to 60 mV, a 21 %
+tolerance, and more) is planted in a copy of the spec or of a written deck
+and fails naming its item. It also fails when a block, bench, check or
+fault the brief names has neither an implementation nor a line in
+KNOWN_GAPS.md's Not built yet table, or a listed one has been built.
 
 ## gm/ID tables (`adpole characterize`, `adpole lut`, `adpole plot-lut`)
 
@@ -332,15 +369,22 @@ plots) and exits 1 if a row fails. `--form short` is CI's tt/ss/ff at 27 C
 and 1.8 V; `--form full` (`make sim`) all corners, temperatures and supplies.
 The area row waits for the layout.
 
-Every limit holds over the whole operating range. A figure not yet met is
-listed in `KNOWN_GAPS.md` at the top (block, row, condition, measured range,
-limit, why, issue): it is still simulated, the datasheet shows it as
-`FAIL (known gap)` and its row's verdict is FAIL. A miss the list does not
-hold fails `make sim`, and so does a listed gap that no longer misses where
-it reaches (the list is cut as figures are met); `make sim` writes the
-measured ranges into the list (`--update-gaps`). CI prints the list after
-the tests. Today it holds the op amp's figures at 125 C and at 1.62 V
-(issue 13).
+Every limit holds over the whole operating range. `KNOWN_GAPS.md` is the one
+list of what is not met or not built. A figure not yet met is listed under
+Figures not met (block, row, condition, measured range, limit, why, issue):
+it is still simulated, the datasheet shows it as `FAIL (known gap)` and its
+row's verdict is FAIL. A miss the list does not hold fails `make sim`, and
+so does a listed gap that no longer misses where it alone reaches (a
+condition that another gap of the same row covers too cannot keep it
+alive); `make sim` writes the measured ranges into the list
+(`--update-gaps`). CI simulates each block's `gapconds` and fails on the
+same two counts (`tests/gaps.test`). Every block, bench, check or fault of
+the brief not built yet is listed under Not built yet (kind, block, item,
+what is missing, issue). CI prints the list after the tests. Today it holds
+the op amp's figures at 125 C and at 1.62 V, the monitor's layout and
+extraction, the on-chip reference, the folded-cascode topology, the check
+that Cc sits beside the output stage and the sign-off with wiring
+resistance.
 
 ## Layout and sign-off (`adpole layout|drc|lvs|pex|check-layout|signoff opamp7t`)
 
