@@ -99,6 +99,60 @@ test short-all-pass {every row passes at tt, ss and ff} -body {
     set bad
 } -result {}
 
+# noise_band netlist -- the noise bench's bands as its netlist runs them:
+#   {ac-start ac-stop noise-start noise-stop}, the AC sweep and the first
+#   noise analysis (the figure's).
+proc noise_band {netlist} {
+    set f [open $netlist]; set text [read $f]; close $f
+    if {![regexp -line {^ac dec \d+ (\S+) (\S+)$} $text - a1 a2]} { error "$netlist: no AC sweep" }
+    if {![regexp -line {^noise v\(out\) vvdd dec \d+ (\S+) (\S+)$} $text - n1 n2]} { error "$netlist: no noise analysis" }
+    return [list $a1 $a2 $n1 $n2]
+}
+
+# same_numbers a b -- 1 when two lists of numbers agree (1e-9 relative).
+proc same_numbers {a b} {
+    foreach x $a y $b {
+        if {![string is double -strict $x] || abs($x - $y) > 1e-9 * abs($y)} { return 0 }
+    }
+    return 1
+}
+
+test noise-band-spec {the noise bench runs the spec's band (noise_flo to noise_fhi), read from its netlist; a spec with another band moves it} -body {
+    set lo [spec::param $s noise_flo]; set hi [spec::param $s noise_fhi]
+    set ok [same_numbers [noise_band [file join $::top build tests bod-short netlist bod_tb-noise.spice]] [list $lo $hi $lo $hi]]
+    # Another band: the bench must follow the spec, not a typed figure.
+    set v [spec::read [variant $::specpath noiseband [list "param noise_flo 10 " "param noise_flo 20 " \
+        "param noise_fhi 10e6 " "param noise_fhi 5e6 "]]]
+    set d [testdir bodnoiseband]
+    set sch [dict get [bench::write_benches $v $design $d 30 noise] noise]
+    set net [xschem::netlist $sch [file join $d netlist] "" $d]
+    list $ok [same_numbers [noise_band $net] {20 5e6 20 5e6}]
+} -result {1 1}
+
+test noise-definition {noise_v is the output's rms over the band over the gain at the band's bottom, from the same run (1e-6), at each condition} -body {
+    set bad {}
+    foreach r $runs {
+        set x [dict get $r results noise]
+        set want [expr {[dict get $x vout_rms_v] / [dict get $x gain_vv]}]
+        if {abs([dict get $x noise_v] - $want) > 1e-6 * $want} {
+            lappend bad "[dict get $r corner]: [dict get $x noise_v] vs $want"
+        }
+    }
+    set bad
+} -result {}
+
+test noise-servo {the servo holds out at vdd/2 (5 mV) and leaves the band's bottom alone (its reply under 1e-4 of the signal)} -body {
+    set half [expr {[dict get [spec::row $s trip_fall] brief] / 2.0}]
+    set bad {}
+    foreach r $runs {
+        set x [dict get $r results noise]
+        if {abs([dict get $x out_v] - $half) > 5e-3 || [dict get $x servo_rel] > 1e-4} {
+            lappend bad "[dict get $r corner]: out [dict get $x out_v] V, servo [dict get $x servo_rel]"
+        }
+    }
+    set bad
+} -result {}
+
 test agree-tt {predicted trips and hysteresis agree with ngspice at tt (15 mV, 10 mV)} -body {
     set t [lindex $runs 0]
     set p [dict get $t predicted]
@@ -156,8 +210,9 @@ test fault-pair-small {the pair at 1/32 of its width fails the trip sigma and ra
     list $f [expr {$n > 1.5 * [dict get [lindex $::runs 0] results noise noise_v]}]
 } -result {trip_sigma 1}
 
-test fault-noise-limit {a noise limit below the measured noise fails the noise row} -body {
-    set v [spec::read [variant $::specpath tightnoise [list "row noise       3      3 " "row noise       3      0.5 "]]]
+test fault-noise-limit {a noise limit below the measured noise (half of it) fails the noise row} -body {
+    set lim [format %.3g [expr {0.5e3 * [dict get [lindex $runs 0] results noise noise_v]}]]
+    set v [spec::read [variant $::specpath tightnoise [list "row noise       3      3 " "row noise       3      $lim "]]]
     set out {}
     foreach c [bench::check $v [list [lindex $runs 0]]] {
         if {[dict get $c row] eq "noise"} { lappend out [dict get $c pass] }

@@ -8,8 +8,11 @@
 #          in both states, output levels, out held low during power-up
 #   fast   the same with 1 us ramps: delay of the assertion and the release
 #   dip    a 1 us dip to 100 mV below the trip and back: assertion delay
-#   noise  out held at vdd/2 by a slow servo on vref (bench only), vdd at
-#          the trip: output rms noise 10 Hz - 10 MHz over the DC gain from vdd
+#   noise  vdd at the trip, out held at vdd/2 by a slow servo on vref and
+#          fb low (the hysteresis' state at the falling trip; bench only):
+#          the spec row noise as its reason defines it, the output's rms
+#          noise over the band noise_flo - noise_fhi (params) over the DC
+#          gain from vdd (benches/noise.ctl says why fb is held)
 #   mc     30 copies on the mismatch library sharing one slow ramp down:
 #          the falling trips' mean, sigma and worst distance from 1.55 V
 # An event that never happens (no trip) leaves a preset result that fails
@@ -19,7 +22,7 @@
 source [file join [file dirname [info script]] size.tcl]
 
 namespace eval bod {
-    namespace export pins benches terms elements run_params devices plots note
+    namespace export pins benches terms elements run_params devices plots note post
 }
 
 # bod::pins -- the block's pins: {name dir side}.
@@ -44,7 +47,7 @@ proc bod::benches {} {
 # bod::terms -- the spec's params this block needs, and its choices.
 proc bod::terms {} {
     return {
-        params {vdd vdd_max vdd_low vref dip cl}
+        params {vdd vdd_max vdd_low vref dip cl noise_flo noise_fhi}
         choices {
             hyst number idiv number rin number ibias number tail_units number
             stage2_units number gmid_pair number gmid_load number gmid_src number
@@ -94,9 +97,14 @@ proc bod::elements {b s sizes {n 30}} {
             set e [list [list vsource.sym "name=vvdd value=\"$w\"" {p vdd m 0}] $vss $vref $blk $cl]
         }
         noise {
-            # Servo (bench only): vref = vref0 + 0.01 lp(v(out) - vdd/2),
-            # with a pole far below 10 Hz, so it sets the operating point
-            # and leaves the noise band alone.
+            # Servo (bench only): vref = vref0 + lp(v(out) - vdd/2), lp a
+            # pole far below the band's bottom (noise.ctl), so it sets the
+            # operating point and leaves the noise band alone. vfb holds
+            # the hysteresis in its state at the falling trip (fb low) on
+            # the block's net fb (ngspice names it x1.fb): with out at
+            # vdd/2 the third inverter would close the latch's loop.
+            dict set f FLO [spec::param $s noise_flo]
+            dict set f FHI [spec::param $s noise_fhi]
             set e [list \
                 [list vsource.sym "name=vvdd value=\"dc $trip ac 1\"" {p vdd m 0}] $vss \
                 [list vsource.sym "name=vref0 value=\"dc \{vref\}\"" {p vr0 m 0}] \
@@ -104,8 +112,9 @@ proc bod::elements {b s sizes {n 30}} {
                 [list res.sym "name=rm2 value=1G m=1" {P mid M 0}] \
                 [list vcvs.sym "name=eerr value=1" {p err m 0 cp out cm mid}] \
                 [list res.sym "name=rlp value=1G m=1" {P err M lp}] \
-                [list capa.sym "name=clp value=1 m=1" {p lp m 0}] \
-                [list vcvs.sym "name=eref value=0.01" {p vref m vr0 cp lp cm 0}] \
+                [list capa.sym "name=clp value=1k m=1" {p lp m 0}] \
+                [list vcvs.sym "name=eref value=1" {p vref m vr0 cp lp cm 0}] \
+                [list vsource.sym "name=vfb value=\"dc 0\"" {p x1.fb m 0}] \
                 $blk $cl]
         }
         mc {
@@ -196,6 +205,23 @@ proc bod::plots {s run} {
 # bod::note s -- the datasheet's note.
 proc bod::note {s} {
     return "vref [spec::param $s vref] V (ideal, external)."
+}
+
+# bod::post b dir results -- the noise bench's figures at the 12 digits of
+#   its noise.txt ('[plot.]name = value' lines of ngspice's print) in place
+#   of the 6 that echo writes to results.txt; other benches as they are.
+proc bod::post {b dir results} {
+    if {$b ne "noise"} { return $results }
+    set path [file join $dir noise.txt]
+    if {![file readable $path]} { util::die "bench noise wrote no $path" NGSPICE }
+    set f [open $path]; set text [read $f]; close $f
+    foreach key {noise_v vout_rms_v gain_vv} {
+        if {![regexp -line "^(?:\\S+\\.)?$key = (\\S+)\$" $text - v] || ![string is double -strict $v]} {
+            util::die "$path: no number for '$key': its measurement failed" NGSPICE
+        }
+        dict set results $key $v
+    }
+    return $results
 }
 
 # bod::describe s sizes pred -- what 'adpole size' prints about the design
