@@ -162,6 +162,12 @@ test agree-tt {predicted trips and hysteresis agree with ngspice at tt (15 mV, 1
         [expr {abs([dict get $p hyst_max] - 1e3 * [dict get $r hyst_v]) < 10}]
 } -result {1 1 1}
 
+test agree-noise-tt {the predicted noise agrees with ngspice at tt within 15 % (the prediction holds the resistors' thermal noise, which the kit's models leave out)} -body {
+    set t [lindex $runs 0]
+    set m [expr {1e3 * [dict get $t results noise noise_v]}]
+    expr {abs([dict get $t predicted noise] / $m - 1) < 0.15}
+} -result 1
+
 # ---------------------------------------------------------------- faults
 
 # faulted sizes name edits -- a copy of the design: edits {device {key

@@ -148,6 +148,67 @@ interp alias {} bod::Op {} device::op
 # bod::R sizes name -- a resistor's value (ohm) as sized.
 proc bod::R {sizes name} { return [dict get $sizes devices $name r] }
 
+# bod::BandPower white flicker poles f1_hz f2_hz -- the power (V^2) of a
+#   density white + sum K/f^ef (flicker: {{K ef} ...}, V^2/Hz at 1 Hz)
+#   through real poles (Hz) of unit gain at DC, integrated from f1_hz to
+#   f2_hz: the trapezoid rule in log f, 200 points a decade.
+proc bod::BandPower {white flicker poles f1 f2} {
+    set n [expr {max(2, int(ceil(200 * log10(double($f2) / $f1))))}]
+    set step [expr {log(double($f2) / $f1) / $n}]
+    set sum 0.0
+    for {set i 0} {$i <= $n} {incr i} {
+        set f [expr {$f1 * exp($i * $step)}]
+        set d $white
+        foreach term $flicker {
+            lassign $term kfl ef
+            set d [expr {$d + $kfl / pow($f, $ef)}]
+        }
+        foreach p $poles { set d [expr {$d / (1.0 + ($f / $p) ** 2)}] }
+        # The integrand in log f: S(f) f.
+        set y [expr {$d * $f * (($i == 0 || $i == $n) ? 0.5 : 1.0)}]
+        set sum [expr {$sum + $y}]
+    }
+    return [expr {$sum * $step}]
+}
+
+# bod::NoiseBias sizes corner temp vdd -- the noise bench's operating
+#   point, by hand: dict ib (A), vs (V) and the output inverters' small
+#   signal at vs (gm, g: their sum over the nfet and the pfet, S; cgg, cgd,
+#   cdb: F). vdd is at the trip there, so the bias follows from the loop
+#   ib = (vdd - VSG7(ib))/Rb (a few rounds of substitution), not from the
+#   design's ibias. out is held at vdd/2, so each inverter sits at its
+#   threshold vs, where its nfet and pfet currents are equal, both at VDS
+#   vdd/2 (bisection on the tables' DC quantities): s is at vs, and Rs draws
+#   vs/Rs of M6's current.
+proc bod::NoiseBias {sizes corner temp vdd} {
+    set ib [dict get $sizes bias ibias]
+    set rb [R $sizes Rb]
+    for {set it 0} {$it < 6} {incr it} {
+        set vsg7 [dict get [Op $sizes M7 $ib $corner $temp 1.0] vgs]
+        set ib [expr {max(1e-9, ($vdd - $vsg7) / $rb)}]
+    }
+    set n [dict get $sizes devices MN9]
+    set p [dict get $sizes devices MP9]
+    set vds [device::clamp [expr {$vdd / 2.0}]]
+    set lo 0.0; set hi $vdd
+    for {set it 0} {$it < 40} {incr it} {
+        set vs [expr {($lo + $hi) / 2.0}]
+        set in [expr {[dict get [lut::dc_at_vgs nfet_01v8 $corner $temp [dict get $n l] $vs $vds 0 [dict get $n w]] id_w] * [dict get $n w]}]
+        set ip [expr {[dict get [lut::dc_at_vgs pfet_01v8 $corner $temp [dict get $p l] [expr {$vdd - $vs}] $vds 0 [dict get $p w]] id_w] * [dict get $p w]}]
+        if {$in > $ip} { set hi $vs } else { set lo $vs }
+    }
+    set out [dict create ib $ib vs $vs gm 0.0 g 0.0 cgg 0.0 cgd 0.0 cdb 0.0]
+    foreach {type d vgs} [list nfet_01v8 $n $vs pfet_01v8 $p [expr {$vdd - $vs}]] {
+        set q [lut::at_vgs $type $corner $temp [dict get $d l] $vgs $vds 0 [dict get $d w]]
+        set w [dict get $d w]
+        set id [expr {[dict get $q id_w] * $w}]
+        dict set out gm [expr {[dict get $out gm] + [dict get $q gm_id] * $id}]
+        dict set out g [expr {[dict get $out g] + [dict get $q gds_id] * $id}]
+        foreach c {cgg cgd cdb} { dict set out $c [expr {[dict get $out $c] + [dict get $q ${c}_w] * $w}] }
+    }
+    return $out
+}
+
 # bod::predict s sizes ?corner? ?temp? ?vdd? -- dict row -> predicted value
 #   (in the rows' units). The monitor's equations do not depend on the
 #   supply (the trip is set by vref and the divider), so vdd is not used.
@@ -179,23 +240,61 @@ proc bod::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     set ratio [expr {[dict get $M3 gm] / [dict get $M1 gm]}]
     set sin [expr {sqrt(2 * ([mismatch::avt pfet_01v8] ** 2) / ([dict get $d1 w] * [dict get $d1 l]) +
                         2 * ([mismatch::avt nfet_01v8] ** 2) * $ratio * $ratio / ([dict get $d3 w] * [dict get $d3 l]))}]
-    # Noise, referred to vdd through k: the resistors' kT/C on the two
-    # inputs (the pair's gate capacitance bounds their bandwidth), and the
-    # stage's thermal noise over its noise bandwidth (pi/2 times the
-    # dominant pole, at n2 or at s); flicker noise is left out.
-    set cg [expr {[dict get $M1 cgg_w] * [dict get $d1 w]}]
+    # Noise: the spec row's definition (output rms over the band noise_flo
+    # to noise_fhi, over the DC gain from vdd), as the bench takes it: vdd
+    # at the falling trip, out held at vdd/2, the hysteresis held in its
+    # state at the falling trip (fb low), so Rh returns to ground and no
+    # loop closes. The output's noise over the DC gain is the input-referred
+    # density shaped by the response from the input to out: S(f)
+    # |H(f)/H(0)|^2 integrated over the band, S referred to vdd through k.
+    # The devices at the bench's operating point (NoiseBias: the bias at the
+    # trip; M5's current less what Rs draws at the inverters' threshold).
+    # S: the first stage at the pair's gates, thermal 8kT/gm1 (gamma1 +
+    # gamma3 gm3/gm1) and flicker 2 kf1/(W1 L1 f^ef1) + 2 (gm3/gm1)^2
+    # kf3/(W3 L3 f^ef3) (kf_area and ef from the tables), and the
+    # resistors' thermal noise at the two gates, 4kT (Rtop || Rbot) and 4kT
+    # (Rin || Rh) (real, though ngspice gives the kit's res_xhigh_po body,
+    # a voltage-dependent resistance, none: the benches read some 8 % below
+    # this, the first stage's part alone within 4 %). H: four poles, at n2 (M5's gate-drain capacitance
+    # multiplied by the second stage's gain, Miller), at s (the first
+    # inverter's, likewise), at sb (the second inverter's) and at out (cl
+    # and the third inverter's gates). The inverters at their threshold run
+    # on little current when cold: at -40 C their poles (tens of kHz) narrow
+    # the band as much as n2's. The tail, the bias and the later stages add
+    # under 1 % of the noise (ngspice's per-device contributions, tt 27 C).
     set cdr [tech::get rules cdrain_f_um]
-    set M6 [Op $sizes M6 $i5 $corner $temp 0.9]
     set cn2 [expr {[dict get $M5 cgg_w] * [dict get $sizes devices M5 w] + $cdr * ([dict get $d1 w] + [dict get $d3 w])}]
     set cs [expr {8e-15 * ([dict get $sizes devices MN9 w] + [dict get $sizes devices MP9 w]) * [dict get $sizes devices MN9 l] +
                   $cdr * ([dict get $sizes devices M5 w] + [dict get $sizes devices M6 w])}]
-    set fn2 [expr {([dict get $M1 go] + [dict get $M3 go]) / (2 * acos(-1) * $cn2)}]
-    set fs [expr {([dict get $M5 go] + [dict get $M6 go] + 1.0 / [R $sizes Rs]) / (2 * acos(-1) * $cs)}]
-    set bw [expr {acos(-1) / 2 * min($fn2, $fs)}]
-    # The first stage's input-referred thermal density: 8kT/gm1 (gamma1 +
-    # gamma3 gm3/gm1).
-    set sth [expr {8.0 * $kB * $T / [dict get $M1 gm] * ([dict get $M1 gamma] + [dict get $M3 gamma] * [dict get $M3 gm] / [dict get $M1 gm])}]
-    set vn [expr {sqrt(2 * $kB * $T / $cg + $sth * $bw) / $k}]
+    set nb [NoiseBias $sizes $corner $temp $vf]
+    set ibn [dict get $nb ib]
+    set vsn [dict get $nb vs]
+    set in1 [expr {[dict get $sizes bias itail] / $ib * $ibn / 2.0}]
+    set in6 [expr {$i5 / $ib * $ibn}]
+    set in5 [expr {max(0.05 * $in6, $in6 - $vsn / [R $sizes Rs])}]
+    set N1 [Op $sizes M1 $in1 $corner $temp 0.9]
+    set N3 [Op $sizes M3 $in1 $corner $temp 0.6]
+    set N5 [Op $sizes M5 $in5 $corner $temp $vsn]
+    set N6 [Op $sizes M6 $in6 $corner $temp [expr {$vf - $vsn}]]
+    set gs [expr {[dict get $N5 go] + [dict get $N6 go] + 1.0 / [R $sizes Rs]}]
+    set cmil [expr {[dict get $N5 cgd_w] * [dict get $sizes devices M5 w] * [dict get $N5 gm] / $gs}]
+    set ainv [expr {[dict get $nb gm] / [dict get $nb g]}]
+    set twopi [expr {2 * acos(-1)}]
+    set poles [list \
+        [expr {([dict get $N1 go] + [dict get $N3 go]) / ($twopi * ($cn2 + $cmil))}] \
+        [expr {$gs / ($twopi * ($cs + [dict get $nb cgd] * $ainv))}] \
+        [expr {[dict get $nb g] / ($twopi * ([dict get $nb cgg] + [dict get $nb cgd] * $ainv + [dict get $nb cdb]))}] \
+        [expr {[dict get $nb g] / ($twopi * ([spec::param $s cl] + [dict get $nb cgg] + [dict get $nb cdb]))}]]
+    set r13 [expr {[dict get $N3 gm] / [dict get $N1 gm]}]
+    set sth [expr {8.0 * $kB * $T / [dict get $N1 gm] * ([dict get $N1 gamma] + [dict get $N3 gamma] * $r13)}]
+    set rtap [expr {1.0 / (1.0 / [R $sizes Rtop] + 1.0 / [R $sizes Rbot])}]
+    set rref [expr {1.0 / (1.0 / [R $sizes Rin] + 1.0 / [R $sizes Rh])}]
+    set white [expr {$sth + 4 * $kB * $T * ($rtap + $rref)}]
+    set flicker [list \
+        [list [expr {2 * [dict get $N1 kf_area] / ([dict get $d1 w] * [dict get $d1 l])}] [dict get $N1 ef]] \
+        [list [expr {2 * $r13 ** 2 * [dict get $N3 kf_area] / ([dict get $d3 w] * [dict get $d3 l])}] [dict get $N3 ef]]]
+    set vn [expr {sqrt([BandPower $white $flicker $poles \
+        [spec::param $s noise_flo] [spec::param $s noise_fhi]]) / $k}]
     # Delay after the supply crosses a trip by an overdrive dv: the pair's
     # current step gm1 k dv (small signal, at most the tail current) moves
     # n2 across M5's VGS, then the second stage moves s over half the
