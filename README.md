@@ -406,8 +406,30 @@ drives it): the PMOS pair's input range at a 1.55 V supply tops out near
 0.34 V. The trip moves 7.75 V per volt of vref, and the reference's output
 resistance adds to Rin (the hysteresis). The benches (`blocks/bod/xschem/bod_tb-*.sch`):
 slow (1 ms) and fast (1 us) ramps, a dip to 100 mV below the trip, power-up
-from 0 V, noise (out held at vdd/2 by a slow servo on vref in the bench; the
-input-referred density integrated to the comparator's bandwidth), and the
-trip Monte Carlo. `adpole bench bod` writes `datasheet.md`,
-`figures.csv` and plots; `make sim` runs the full form (five corners, -40,
-27 and 125 C). The monitor's layout is for a later release.
+from 0 V, noise, and the trip Monte Carlo. `adpole bench bod` writes
+`datasheet.md`, `figures.csv` and plots; `make sim` runs the full form (five
+corners, -40, 27 and 125 C). The monitor's layout is for a later release.
+
+The noise row has one definition, in its reason in `bod.spec`: the output's
+rms noise integrated over the band `noise_flo` to `noise_fhi` (params: 10 Hz
+to 10 MHz) over the DC gain from vdd to out. The noise bench
+(`benches/noise.ctl`, its band filled in from the params) sets vdd at the
+falling trip, holds out at vdd/2 by a slow servo on vref, and holds fb low,
+the hysteresis' state at the falling trip. Left free, the third inverter at
+out = vdd/2 closes the hysteresis loop through Rh at a loop gain in the
+thousands: the bench's balance point is then a latch's unstable one (out
+runs to a rail within 10 us in a transient), its AC gain is set by that
+inverter's leakage, and the figure moved from 1 to 84 mV with where the
+inverter's threshold fell. The gain is the AC gain at the band's bottom,
+where the servo's loop gain is 5e-7 (a DC transfer would hold the servo).
+The bench also writes the output rms, the gain and the figure of earlier
+releases (the input-referred density integrated up to the gain's -3 dB
+point, 12-25 kHz); `bod::predict` integrates the first stage's thermal and
+flicker density and the resistors' thermal noise through the poles at n2,
+s and the two inverters at their threshold (which narrow the band when
+cold), at the bench's operating point. It reads 7-11 % above ngspice over
+the full form: the kit writes the res_xhigh_po body as a resistance that
+depends on its voltage, and ngspice gives it no thermal noise (Rbot, 231
+kohm, alone shows 1.5 nV/rtHz against 62 for 4kTR), so ngspice leaves out
+the divider's and Rin/Rh's part; the first stage's part alone comes within
+4 %.
