@@ -16,9 +16,11 @@ test spec-unknown-bench {a row whose bench the block does not have is refused at
 } -match glob -result {1 {*/opamp7t.spec:*: row settle: block opamp7t has no bench 'stepp' (benches: loopgain, noise, psrr, cmrr, step, mc, dc, layout)}}
 
 test spec-unknown-row {a row no bench of the block measures is refused at read (not after two minutes of simulation)} -body {
-    set t0 [clock milliseconds]
+    # No bench work folder appears: nothing was simulated.
+    set w [file join $::top build opamp7t bench]
+    set before [lsort [glob -nocomplain -directory $w *]]
     set r [adpole bench [variant $op norow {{row settle } {row settled }}]]
-    list {*}$r [expr {[clock milliseconds] - $t0 < 20000}]
+    list {*}$r [expr {[lsort [glob -nocomplain -directory $w *]] eq $before}]
 } -match glob -result {1 {adpole: */opamp7t.spec:*: row settled: bench step does not measure row 'settled' (it measures: slew, settle)} 1}
 
 test spec-wrong-bench {a row given to a bench that does not measure it is refused} -body {
