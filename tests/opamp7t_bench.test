@@ -17,7 +17,7 @@ test views-committed {blocks/opamp7t/xschem holds what the tool writes for the d
         lappend out [expr {$x eq $y}]
     }
     set out
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test views-no-ideal {the block's netlist holds only kit devices (no ideal element)} -body {
     set d [testdir views-net]

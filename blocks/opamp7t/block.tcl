@@ -4,9 +4,11 @@
 # size.tcl; the Magic layout generator in layout.tcl.
 #
 # Benches (xschem/opamp7t_tb-<name>.sch): loopgain (Tian probe; A0, GB, PM,
-# supply current, DC cross-check of A0), noise, psrr, cmrr, step (inverting
-# gain -1: slew, settling, overshoot), mc (offset: N copies in one netlist on
-# the mismatch library), dc (output swing, input common-mode range).
+# supply current, DC cross-check of A0), noise, psrr, cmrr, slew (the
+# unity-gain follower driving CL, a step on inp between slew_lo and slew_hi:
+# the brief's condition), step (inverting gain -1: settling, overshoot, and
+# its own slew beside the follower's), mc (offset: N copies in one netlist
+# on the mismatch library), dc (output swing, input common-mode range).
 
 source [file join [file dirname [info script]] size.tcl]
 
@@ -29,7 +31,8 @@ proc opamp7t::benches {} {
         noise    {rows {noise_1mhz {noise_1m_v 1e9} noise_int {noise_int_v 1e6}}}
         psrr     {rows {psrr_vdd {psrr_vdd_db 1} psrr_vss {psrr_vss_db 1}}}
         cmrr     {rows {cmrr {cmrr_db 1}}}
-        step     {rows {slew {slew_vps 1e-6} settle {settle_s 1e9}}}
+        slew     {rows {slew {slew_vps 1e-6}}}
+        step     {rows {settle {settle_s 1e9}}}
         mc       {library mismatch rows {offset {offset_sigma_v 1e3}}}
         dc       {rows {swing_lo {swing_lo_v 1} swing_hi {swing_hi_v 1} icmr_lo {icmr_lo_v 1} icmr_hi {icmr_hi_v 1}}}
         layout   {rows {area {area_mm2 1}}}
@@ -39,7 +42,7 @@ proc opamp7t::benches {} {
 # opamp7t::terms -- the spec's params this block needs, and its choices.
 proc opamp7t::terms {} {
     return {
-        params {vdd cl beta vcm step settle_tol}
+        params {vdd cl beta vcm step settle_tol slew_lo slew_hi}
         choices {
             gmid_pair numbers gmid_load numbers gmid_src numbers
             l_pair numbers l_load numbers l_drv numbers l_src numbers
@@ -101,6 +104,26 @@ proc opamp7t::elements {b s sizes {n 30}} {
             lappend e [Amp x1 $amp] $cl \
                 [list vsource.sym "name=vin value=\"dc \{vcm\} ac 1\"" {p inp m 0}] \
                 [list vsource.sym "name=vcmfb value=\"dc 0 ac 1\"" {p inn m out}]
+        }
+        slew {
+            # The unity-gain follower (inn is the output) with CL; inp steps
+            # from slew_lo to slew_hi and back, each level held h: 1 us,
+            # five times the settling limit for a slower amplifier, or ten
+            # times the step's time at the slew limit, so both edges
+            # settle inside the run.
+            set lo [spec::param $s slew_lo]; set hi [spec::param $s slew_hi]
+            set h 1e-6
+            if {[dict exists $s row,settle]} { set h [expr {max($h, 5e-9 * [spec::limit $s settle])}] }
+            set h [expr {max($h, 10 * ($hi - $lo) / (1e6 * [spec::limit $s slew]))}]
+            set ns [expr {$h * 1e9}]
+            lappend e [Amp x1 [dict replace $amp inn out]] $cl \
+                [list vsource.sym "name=vin value=\"pulse($lo $hi 100n 1n 1n [Ns $ns] [Ns [expr {2 * $ns}]])\"" {p inp m 0}]
+            dict set f VOLO $lo
+            dict set f VOHI $hi
+            dict set f TSTEP [Ns [expr {$ns / 4000}]]
+            dict set f TSTOP [Ns [expr {100 + 2 * $ns}]]
+            dict set f TEDGE1 100n
+            dict set f TEDGE2 [Ns [expr {101 + $ns}]]
         }
         step {
             set rstep [Rstep $s]
@@ -207,11 +230,15 @@ proc opamp7t::prelude {s elements} {
 }
 
 # opamp7t::post bench dir results -- the figures a bench's files give: the
-#   DC bench's limits from its sweeps; the step's slew (the slower edge) and
-#   settling (the later edge).
+#   DC bench's limits from its sweeps; the slew bench's slew (the slower
+#   edge); the step's slew (the slower edge, a figure beside the slew
+#   bench's, no row) and settling (the later edge).
 proc opamp7t::post {b dir results} {
     switch -- $b {
         dc { return [DcLimits $dir $results] }
+        slew {
+            dict set results slew_vps [expr {min([dict get $results slew_rise_vps], [dict get $results slew_fall_vps])}]
+        }
         step {
             dict set results slew_vps [expr {min([dict get $results slew_rise_vps], [dict get $results slew_fall_vps])}]
             dict set results settle_s [expr {max([dict get $results settle_rise_s], [dict get $results settle_fall_s])}]

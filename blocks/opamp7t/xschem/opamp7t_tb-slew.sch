@@ -1,0 +1,64 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {vsource.sym} 0 0 0 0 {name=vvdd value="dc \{vdd\} ac 0"}
+C {lab_pin.sym} 0 -30 0 0 {name=l_vvdd_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l_vvdd_1 sig_type=std_logic lab=0}
+C {vsource.sym} 160 0 0 0 {name=vvss value="dc 0 ac 0"}
+C {lab_pin.sym} 160 -30 0 0 {name=l_vvss_0 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 30 0 0 {name=l_vvss_1 sig_type=std_logic lab=0}
+C {isource.sym} 320 0 0 0 {name=iib value="dc \{ibias\}"}
+C {lab_pin.sym} 320 -30 0 0 {name=l_iib_0 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 320 30 0 0 {name=l_iib_1 sig_type=std_logic lab=0}
+C {opamp7t.sym} 480 0 0 0 {name=x1}
+C {lab_pin.sym} 380 -40 0 0 {name=l_x1_0 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 380 40 0 0 {name=l_x1_1 sig_type=std_logic lab=out}
+C {lab_pin.sym} 580 0 0 0 {name=l_x1_2 sig_type=std_logic lab=out}
+C {lab_pin.sym} 480 -80 0 0 {name=l_x1_3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 80 0 0 {name=l_x1_4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 80 0 0 {name=l_x1_5 sig_type=std_logic lab=ibias}
+C {capa.sym} 640 0 0 0 {name=cl value=\{cl\} m=1}
+C {lab_pin.sym} 640 -30 0 0 {name=l_cl_0 sig_type=std_logic lab=out}
+C {lab_pin.sym} 640 30 0 0 {name=l_cl_1 sig_type=std_logic lab=0}
+C {vsource.sym} 800 0 0 0 {name=vin value="pulse(0.21 0.45 100n 1n 1n 1u 2u)"}
+C {lab_pin.sym} 800 -30 0 0 {name=l_vin_0 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 800 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
+C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
+* opamp7t_tb-slew: the unity-gain follower (inn tied to out) driving CL, as
+* the brief judges the op amp; inp steps from 0.21 V to 0.45 V and back.
+* Slew between 20 % and 80 % of the step on each edge; each edge's peak
+* dV/dt beside it.
+.control
+tran 0.25n 2.1u
+let vl = 0.21
+let vh = 0.45
+let v20 = vl + 0.2*(vh - vl)
+let v80 = vl + 0.8*(vh - vl)
+* Each edge's crossings after its own input edge (a ringing rise can fall
+* back through v80 before the falling edge).
+meas tran tr20 when v(out)=v20 rise=1 from=100n
+meas tran tr80 when v(out)=v80 rise=1 from=100n
+meas tran tf80 when v(out)=v80 fall=1 from=1.101u
+meas tran tf20 when v(out)=v20 fall=1 from=1.101u
+let sr_rise = 0.6*(vh - vl)/(tr80 - tr20)
+let sr_fall = 0.6*(vh - vl)/(tf20 - tf80)
+echo slew_rise_vps $&sr_rise > results.txt
+echo slew_fall_vps $&sr_fall >> results.txt
+* The steepest dV/dt of each edge between its 20 % and 80 % crossings: the
+* input edge itself couples through the pair's gate capacitance into the
+* output (22 mV in 1 ns at tt, 37 V/us), which is no slew.
+let dvdt = deriv(v(out))
+meas tran pk_r max dvdt from=tr20 to=tr80
+meas tran pk_f min dvdt from=tf80 to=tf20
+let pkr = pk_r
+let pkf = -pk_f
+echo slew_rise_peak_vps $&pkr >> results.txt
+echo slew_fall_peak_vps $&pkf >> results.txt
+wrdata slew.dat v(out) v(inp)
+echo adpole_done > done.flag
+.endc
+"}
