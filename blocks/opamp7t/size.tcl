@@ -442,19 +442,25 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
     return $i
 }
 
-# opamp7t::StepSim s sizes b corner temp vdd ?itail? -- the step bench in the large
-#   signal: the inverting gain -1 (rin = rf = rstep, inputs at vcm), both
-#   edges of the output step integrated in time. The pair splits the tail,
-#   Itail (1 +- tanh(gm1 vd/Itail))/2 with vd the inputs' difference; n1
-#   (the mirror's diode, both gates) takes M1's share against M3's current
-#   along its table curve; n2 (C1) takes M2's less M4's copy and feeds Cc
-#   through Rz; the output (CL, rf) takes M6's current less M5's at the n2
-#   voltage (from the table along VGS) and Cc's; the inverting input sits
-#   between rin and rf with the pair's gate capacitance. Returns {slew settle overshoot}:
-#   the slower edge's 20-80 % slew (V/s), the later edge's settling (s) to
-#   the spec's band, the larger overshoot (fraction). itail: the tail current
-#   while slewing (default: SlewTail's).
-proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
+# opamp7t::StepSim s sizes b corner temp vdd ?itail? ?mode? -- a step bench
+#   in the large signal, both edges of the output step integrated in time.
+#   mode invert (the step bench): the inverting gain -1 (rin = rf = rstep,
+#   inputs at vcm), the output stepping by the spec's step from 0.35 V;
+#   the pair splits the tail, Itail (1 +- tanh(gm1 vd/Itail))/2 with vd the
+#   inputs' difference; the inverting input sits between rin and rf with
+#   the pair's gate capacitance. mode follower (the slew bench): the
+#   unity-gain follower, inn the output, inp stepping between slew_lo and
+#   slew_hi, no resistors (see FollowerEdge). In both, n1 (the mirror's
+#   diode, both gates) takes M1's current against M3's along its table
+#   curve; n2 (C1) takes M2's less M4's copy and feeds Cc through Rz; the
+#   output takes M6's current less M5's at the n2 voltage (from the table
+#   along VGS) and Cc's. Returns a dict: slew (the slower edge's 20-80 %
+#   slew, V/s), slew_rise, slew_fall, and for invert settle (the later
+#   edge's settling to the spec's band, s) and overshoot (the larger,
+#   fraction); for follower peak_rise and peak_fall (each edge's steepest
+#   dV/dt between its 20 % and 80 % crossings, V/s). itail: the tail
+#   current while slewing in the invert mode (default: SlewTail's).
+proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""} {mode invert}} {
     set vcm [spec::param $s vcm]
     set step [spec::param $s step]
     set tol [spec::param $s settle_tol]
@@ -483,6 +489,18 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     lassign [IvCurve $sizes M3 $v3 $v3 [dict get $b i1] $corner $temp] wg jg
     set cn1 [expr {2 * [dict get $b M3 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
     set l3 [expr {[llength $wg] - 1}]
+    set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
+    if {$mode eq "follower"} {
+        set lo [spec::param $s slew_lo]; set hi [spec::param $s slew_hi]
+        set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz i6 $i6 vdd $vdd]
+        set out {}
+        foreach {y0 y1} [list $lo $hi $hi $lo] {
+            lappend out {*}[FollowerEdge $s $sizes $b $corner $temp $nodes [list $wg $jg] $y0 $y1]
+        }
+        lassign $out sr1 pk1 sr2 pk2
+        return [dict create slew [expr {min($sr1, $sr2)}] slew_rise $sr1 slew_fall $sr2 \
+            peak_rise $pk1 peak_fall $pk2]
+    }
     set lo 0.35; set hi [expr {$lo + $step}]
     # Time step from the closed loop's speed; a run of 12 time constants.
     set tau [expr {$cc / ($gm1 * 0.5)}]
@@ -491,7 +509,6 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
     # voltage on Cc; the three states stepped with iz implicit (Rz C1 is
     # tens of ps, far below the step): iz = (vn - vo - q + dt (i1/C1 -
     # iout/C2)) / (Rz + dt (1/C1 + 1/C2 + 1/Cc)).
-    set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
     set kz [expr {1.0 / ($rz + $dt * (1.0 / $c1 + 1.0 / $c2 + 1.0 / $cc))}]
     # The input node relaxes towards (vin + vout)/2 with r/2 Cin, stepped
     # exactly (a light Cin is faster than dt).
@@ -560,24 +577,182 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""}} {
                 break
             }
         }
-        if {$t80 eq ""} { return [list 0.0 $tend $peak] }
+        if {$t80 eq ""} {
+            return [dict create slew 0.0 slew_rise 0.0 slew_fall 0.0 settle $tend overshoot $peak]
+        }
         lappend out [expr {0.6 * $step / ($t80 - $t20)}] $ts $peak
     }
     lassign $out sr1 ts1 p1 sr2 ts2 p2
-    return [list [expr {min($sr1, $sr2)}] [expr {max($ts1, $ts2)}] [expr {max($p1, $p2)}]]
+    return [dict create slew [expr {min($sr1, $sr2)}] slew_rise $sr1 slew_fall $sr2 \
+        settle [expr {max($ts1, $ts2)}] overshoot [expr {max($p1, $p2)}]]
 }
 
-# opamp7t::IvCurve sizes name v0 vds i0 corner temp -- {vgs ids}: an NMOS
+# opamp7t::FollowerEdge s sizes b corner temp nodes mirror y0 y1 -- one edge
+#   of the slew bench in the large signal: the unity-gain follower (inn is
+#   the output) at rest at y0, inp stepped to y1 at t = 0. Returns {sr pk}:
+#   the 20-80 % slew (V/s; 0 when the output never reaches 80 %) and the
+#   steepest dV/dt between the two crossings. nodes: c1 c2 cc cn1 rz i6 vdd
+#   (see StepSim); mirror: M3's {vgs ids} curve.
+#   The tail is a node of its own: M8's current at its VSD (Src, so a
+#   starved tail shows) against M1's and M2's, each along the pair's table
+#   curve at its VSG (not tanh: the pair's gates move apart by the whole
+#   step, a few tenths of a volt). Each gate couples to the tail through
+#   its Cgs and Cgb: the output (M1's gate) carries M1's, and when the tail
+#   follows the output (rising: M1 conducts) the tail's junctions and M2's
+#   gate charge from the tail current, which Cc then lacks; when it stays
+#   (falling: M2 at the fixed input conducts) M1's gate charge does. Its
+#   junctions are M8's drain and the pair's drains (the pair's bulk is the
+#   tail). The pair's drain currents lag by their transcapacitance; M4
+#   copies M3 at its own VDS; M5's curve is taken at VDS the step's middle
+#   (the output is its drain), M5 and M6 move with the output by their
+#   output conductance; the bias node (the gates of M6, M7, M8) is pushed
+#   by the output and the tail through M6's and M8's Cgd. Against ngspice
+#   on the committed design over the full form: within 8.6 % away from
+#   1.62 V (the falling edge, the slower; the rising one 3 to 9 % fast).
+proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
+    dict with nodes {}
+    lassign $mirror wg jg
+    set M1 [dict get $b M1]
+    set v3 [dict get $b M3 vgs]
+    # The pair's curve at its VSD at rest, carrying half the tail at rest.
+    set v0 [dict get $M1 vgs]
+    lassign [IvCurve $sizes M1 $v0 [expr {[dict get $b vtail] - $v3}] [dict get $b i1] $corner $temp] pg pc
+    # M8 against the tail's voltage, over the tail's reach.
+    set tg {}; set tc {}
+    set a [expr {min($y0, $y1) + 0.6 * $v0}]
+    set z [expr {max($y0, $y1) + 1.4 * $v0}]
+    for {set k 0} {$k <= 16} {incr k} {
+        set x [expr {$a + ($z - $a) * $k / 16.0}]
+        lappend tg $x; lappend tc [Src $sizes M8 [dict get $b vsg] [expr {$vdd - $x}] $corner $temp]
+    }
+    # M5 along VGS at the step's middle; the output's swing moves M5's and
+    # M6's currents by their output conductance (M6 carries I6 with the
+    # output at vcm), and n2's against n1 moves M4's copy by M4's.
+    set v5 [dict get $b M5 vgs]
+    set ym [expr {0.5 * ($y0 + $y1)}]
+    lassign [IvCurve $sizes M5 $v5 $ym $i6 $corner $temp] vg ig
+    set l5 [expr {[dict get $b M5 go] / $i6}]
+    set go6 [dict get $b M6 go]
+    set vcm [spec::param $s vcm]
+    set l4 [expr {[dict get $b M3 go] / [dict get $b i1]}]
+    # The bias node (M7's diode, the gates of M6, M7 and M8): the output
+    # and the tail move it through M6's and M8's Cgd, and it relaxes
+    # through M7 (tens of ns): a rising output lowers I6 and the tail
+    # current while it moves, a falling one raises them.
+    set cb 0.0
+    foreach n {M6 M7 M8} { set cb [expr {$cb + [dict get $b $n cgg]}] }
+    set cd6 [expr {[dict get $b M6 cgd_w] * [dict get $b M6 w]}]
+    set cd8 [expr {[dict get $b M8 cgd_w] * [dict get $b M8 w]}]
+    set g7 [expr {[dict get $b M7 gm] + [dict get $b M7 go]}]
+    set gm6 [dict get $b M6 gm]; set gm8 [dict get $b M8 gm]
+    # The capacitances at the tail: each gate's Cgs + Cgb (its Cgg less
+    # Cgd), the junctions (inner diffusions shared by the fingers).
+    set cgt [expr {[dict get $M1 cgg] - [dict get $M1 cgd_w] * [dict get $M1 w]}]
+    set ct 0.0
+    foreach {n m} {M8 1 M1 2} {
+        set nf [dict get $sizes devices $n nf]
+        set ct [expr {$ct + $m * [dict get $b $n cdb_w] * [dict get $b $n w] * int(($nf + 1) / 2) / double($nf)}]
+    }
+    set ctot [expr {$ct + 2 * $cgt}]
+    # The pair's transcapacitance: a drain's current lags its VSG by Cm
+    # dVSG/dt (M1 turning on as the output falls gives n1 less at first).
+    set cm [expr {[dict get $M1 cm_w] * [dict get $M1 w]}]
+    set c2f [expr {$c2 + $cgt}]
+    # Rest at y0: the tail where the pair carries M8's current, n1 where M3
+    # carries M1's half, n2 where M5 carries I6.
+    set vt [expr {$y0 + $v0}]
+    for {set k 0} {$k < 6} {incr k} {
+        set vt [expr {$y0 + [Interp $pc $pg [expr {0.5 * [Interp $tg $tc $vt]}]]}]
+    }
+    set v1 [Interp $jg $wg [expr {0.5 * [Interp $tg $tc $vt]}]]
+    set vn [Interp $ig $vg [expr {($i6 - $go6 * ($y0 - $vcm)) / (1 + $l5 * ($y0 - $ym))}]]
+    set vo $y0; set q [expr {$vn - $vo}]
+    # The input's edge shares its charge over the tail's capacitance, and
+    # the tail's jump reaches the output through M1's gate (n2 follows it
+    # through Cc).
+    set vin $y1
+    set jt [expr {$cgt / $ctot * ($y1 - $y0)}]
+    set vt [expr {$vt + $jt}]
+    set jo [expr {$cgt / $c2f * $jt}]
+    set vo [expr {$vo + $jo}]
+    set vn [expr {$vo + $q}]
+    set vb [expr {($cd6 * $jo + $cd8 * $jt) / $cb}]
+    # Time step from the closed loop's speed, fine enough for the 20-80 %
+    # window (the crossings interpolated between steps).
+    set gm1 [dict get $M1 gm]
+    set tau [expr {$cc / ($gm1 * 0.5)}]
+    set dt [expr {min($tau / 50.0, 0.25e-9)}]
+    set kz [expr {1.0 / ($rz + $dt * (1.0 / $c1 + 1.0 / $c2f + 1.0 / $cc))}]
+    set tend [expr {max(60 * $tau, 4 * abs($y1 - $y0) * $cc / [Interp $tg $tc $vt])}]
+    set span [expr {$y1 - $y0}]
+    set t 0.0; set f 0.0; set t20 ""; set t80 ""; set pk 0.0; set dvo 0.0
+    set ka 0; set kb 0; set kt 0; set k3 0; set k5 0
+    while {$t < $tend} {
+        # The tail stepped backward: its pole (Ct over the pair's gm) is
+        # faster than the step.
+        lassign [OnCurve $pg $pc [expr {$vt - $vo}] ka] ia ga
+        lassign [OnCurve $pg $pc [expr {$vt - $vin}] kb] ib gb
+        lassign [OnCurve $tg $tc $vt kt] i8 g8
+        set i8 [expr {$i8 - $gm8 * $vb}]
+        set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * $dvo) / ($ctot + $dt * ($ga + $gb - $g8))}]
+        set dvt [expr {($vtn - $vt) / $dt}]
+        set vt $vtn
+        lassign [OnCurve $pg $pc [expr {$vt - $vo}] ka] ia
+        lassign [OnCurve $pg $pc [expr {$vt - $vin}] kb] ib
+        set ia [expr {$ia - $cm * ($dvt - $dvo)}]
+        set ib [expr {$ib - $cm * $dvt}]
+        # n1 stepped backward; n2 takes M2's current less M4's copy.
+        lassign [OnCurve $wg $jg $v1 k3] i3 g3
+        set in2 [expr {$ib - $i3 * (1 + $l4 * ($vn - $v1))}]
+        set v1 [expr {max(0.0, $v1 + ($ia - $i3) * $dt / ($cn1 + $g3 * $dt))}]
+        lassign [OnCurve $vg $ig $vn k5] i5
+        # The output: M6 less M5, and M1's gate charge as the tail moves.
+        set iout [expr {$i6 - $go6 * ($vo - $vcm) - $gm6 * $vb - $i5 * (1 + $l5 * ($vo - $ym)) + $cgt * $dvt}]
+        set iz [expr {($vn - $vo - $q + $dt * ($in2 / $c1 - $iout / $c2f)) * $kz}]
+        set vn [expr {max(0.0, min($vdd, $vn + $dt * ($in2 - $iz) / $c1))}]
+        set von [expr {max(0.0, min($vdd, $vo + $dt * ($iout + $iz) / $c2f))}]
+        set dvo [expr {($von - $vo) / $dt}]
+        set vo $von
+        set vb [expr {($vb + $dt * ($cd6 * $dvo + $cd8 * $dvt) / $cb) / (1 + $dt * $g7 / $cb)}]
+        set q [expr {$q + $dt * $iz / $cc}]
+        set t [expr {$t + $dt}]
+        set fp $f
+        set f [expr {($vo - $y0) / $span}]
+        if {$t20 eq "" && $f >= 0.2} { set t20 [expr {$t - $dt * ($f - 0.2) / ($f - $fp)}] }
+        if {$t20 ne "" && $t80 eq "" && $fp >= 0.2} { set pk [expr {max($pk, $dvo / $span)}] }
+        if {$f >= 0.8} { set t80 [expr {$t - $dt * ($f - 0.8) / ($f - $fp)}]; break }
+    }
+    if {$t80 eq ""} { return {0.0 0.0} }
+    return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] [expr {$pk * abs($span)}]]
+}
+
+# opamp7t::OnCurve xs ys x kVar -- {y dy/dx} on a piecewise-linear curve
+#   (ends held, slope 0 there); the segment's index kept in kVar and walked
+#   from there (a state moves little a step).
+proc opamp7t::OnCurve {xs ys x kVar} {
+    upvar 1 $kVar k
+    set last [expr {[llength $xs] - 1}]
+    if {$x <= [lindex $xs 0]} { set k 0; return [list [lindex $ys 0] 0.0] }
+    if {$x >= [lindex $xs $last]} { set k [expr {$last - 1}]; return [list [lindex $ys $last] 0.0] }
+    while {$k > 0 && [lindex $xs $k] > $x} { incr k -1 }
+    while {$k < $last - 1 && [lindex $xs $k+1] <= $x} { incr k }
+    set a [lindex $xs $k]
+    set g [expr {([lindex $ys $k+1] - [lindex $ys $k]) / ([lindex $xs $k+1] - $a)}]
+    return [list [expr {[lindex $ys $k] + $g * ($x - $a)}] $g]
+}
+
+# opamp7t::IvCurve sizes name v0 vds i0 corner temp -- {vgs ids}: a
 #   device's current against its VGS from 0.3 to 1.5 times v0 (41 points,
-#   at VDS vds, from the tables at its finger width), scaled so that it
-#   carries i0 at v0 (its current at rest in the circuit).
+#   at VDS vds, from the tables of its type at its finger width; magnitudes
+#   for the pfet), scaled so that it carries i0 at v0 (its current at rest
+#   in the circuit).
 proc opamp7t::IvCurve {sizes name v0 vds i0 corner temp} {
     set d [dict get $sizes devices $name]
     set wf [expr {double([dict get $d w]) / [dict get $d nf]}]
     set vg {}; set ig {}
     for {set k 0} {$k <= 40} {incr k} {
         set v [expr {$v0 * (0.3 + 1.2 * $k / 40.0)}]
-        if {[catch {lut::dc_at_vgs nfet_01v8 $corner $temp [dict get $d l] $v [device::clamp $vds] 0 $wf} p]} { continue }
+        if {[catch {lut::dc_at_vgs [dict get $d type] $corner $temp [dict get $d l] $v [device::clamp $vds] 0 $wf} p]} { continue }
         lappend vg $v; lappend ig [expr {[dict get $p id_w] * [dict get $d w]}]
     }
     set s [expr {$i0 / [Interp $vg $ig $v0]}]
@@ -971,7 +1146,8 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     # Slew sets the least second-stage current: M6 charges CL and feeds the
     # step bench's resistors (2 rstep from the output to the input, with
     # 2 (v(out) - vcm) across them, taken mid-edge) beside the tail's
-    # current through Cc.
+    # current through Cc. (The slew row is the slew bench's, which has no
+    # resistors; the settle row's step still slews through them.)
     set ifb [expr {2 * (0.35 + 0.5 * [spec::param $s step] - $vcm) / (2 * [Rstep $s])}]
     set i5 [expr {$itail + [dict get $t slew] * $cl + max(0.0, $ifb)}]
     # Budget with the currents as Round will make them (multiples of ibias).
@@ -1548,10 +1724,13 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     dict set lecture slew [expr {$sr / 1e6}]
     dict set lecture settle [dict get $out settle]
     # The step bench in the large signal (StepSim): M5 must first let go of
-    # the output while the pair swings n2 through Cc, and overshoots.
-    lassign [StepSim $s $sizes $b $corner $temp $vdd $isl] sr2 ts2
-    dict set out slew [expr {$sr2 / 1e6}]
-    dict set out settle [expr {$ts2 * 1e9}]
+    # the output while the pair swings n2 through Cc, and overshoots. Its
+    # settling is the settle row's; the slew row's is the slew bench's, the
+    # follower's step between slew_lo and slew_hi.
+    set st [StepSim $s $sizes $b $corner $temp $vdd $isl]
+    set sf [StepSim $s $sizes $b $corner $temp $vdd "" follower]
+    dict set out slew [expr {[dict get $sf slew] / 1e6}]
+    dict set out settle [expr {[dict get $st settle] * 1e9}]
     set warn {}
     foreach n {M1 M3 M5 M6 M7 M8} {
         set w [dict get [set $n] warning]
@@ -1568,6 +1747,10 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
         gmid6 [dict get $M6 gm_id] gamma1 [dict get $M1 gamma] gamma3 [dict get $M3 gamma] \
         sth $sth kfl $kfl warnings $warn \
         sys_offset_mv [expr {([dict get $M5 vgs] - [dict get $M3 vgs]) * ($go2 + $go4) / $gm1 * 1e3}] \
-        vdsat5 [dict get $M5 vdsat]]
+        vdsat5 [dict get $M5 vdsat] \
+        slew_rise [expr {[dict get $sf slew_rise] / 1e6}] slew_fall [expr {[dict get $sf slew_fall] / 1e6}] \
+        slew_peak_rise [expr {[dict get $sf peak_rise] / 1e6}] slew_peak_fall [expr {[dict get $sf peak_fall] / 1e6}] \
+        step_slew [expr {[dict get $st slew] / 1e6}] step_slew_rise [expr {[dict get $st slew_rise] / 1e6}] \
+        step_slew_fall [expr {[dict get $st slew_fall] / 1e6}]]
     return $out
 }
