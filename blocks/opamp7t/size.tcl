@@ -814,6 +814,9 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
     # A0's own miss and the rejections' each move its target from where it
     # was at the round's start, not one after the other.
     set a0in [dict get $t a0]
+    # GB as the round began: the slew's move of GB is from there, not on
+    # top of the gb row's own (both scale with GB: the larger tells).
+    set gbin [dict get $t gb]
     foreach row $miss {
         set v [dict get $worst $row value]
         set lim [spec::limit $s $row]
@@ -821,20 +824,30 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
         # Ratios capped at 2 (or 1/2) a round: a collapsed figure (a step
         # that never reaches its level) moves its target by no more.
         set r [expr {$v > 0 && $e > 0 ? min(2.0, max(0.5, $e / double($v))) : 2.0}]
+        # Slew held by Itail/Cc (the tail's current through Cc): that ratio
+        # is 2 GB/(gm/ID of the pair), so GB moves, not the second stage
+        # (whose current the slew target sets: raised only when the output
+        # stage holds the slew). The slew bench's 20-80 % of a step of a
+        # few tenths of a volt is partly the closed loop's linear response,
+        # which scales with GB too, and far below the lecture's Itail/Cc:
+        # GB moves from where the round began (not on top of the gb row's
+        # own move) by the root of the miss, the other rows' moves (more
+        # pair current for the noise) giving the rest.
+        set bytail 0
+        if {$row eq "slew" && [dict exists $est detail itail]} {
+            set d [dict get $est detail]
+            set bytail [expr {[dict get $d itail] / [dict get $d cc] < ([dict get $d i5] - [dict get $d itail]) / [spec::param $s cl]}]
+        }
         switch -- $row {
             noise_1mhz { Tight t min s_noise [expr {[dict get $t0 s_noise] * $r * $r * 0.98}] }
             noise_int - offset { Tight t min $row [expr {[dict get $t0 $row] * $r * 0.98}] }
-            gb - slew  { Tight t max $row [expr {[dict get $t0 $row] * $r * 1.02}] }
+            gb         { Tight t max gb [expr {[dict get $t0 gb] * $r * 1.02}] }
+            slew       { if {!$bytail} { Tight t max slew [expr {[dict get $t0 slew] * $r * 1.02}] } }
             idd        { Tight t min idd [expr {[dict get $t0 idd] * $r * 0.98}] }
             pm         { Tight t max pm [expr {[dict get $t0 pm] + $e - $v + 0.5}] }
         }
-        # Slew held by Itail/Cc (the tail's current through Cc): that ratio
-        # is 2 GB/(gm/ID of the pair), so GB moves, not the second stage.
-        if {$row eq "slew" && [dict exists $est detail itail]} {
-            set d [dict get $est detail]
-            if {[dict get $d itail] / [dict get $d cc] < ([dict get $d i5] - [dict get $d itail]) / [spec::param $s cl]} {
-                Tight t max gb [expr {[dict get $t gb] * min(2.0, $lim / double(max($v, 1e-9)))}]
-            }
+        if {$bytail} {
+            Tight t max gb [expr {$gbin * sqrt(min(2.0, $lim / double(max($v, 1e-9))))}]
         }
         # A row that missed the round before as well: its target moves on
         # from where it is, by the miss (the gap to the estimate did not
@@ -844,7 +857,8 @@ proc opamp7t::Tighten {s t0 t worst miss est} {
             switch -- $row {
                 noise_1mhz { Tight t min s_noise [expr {[dict get $t s_noise] * $q * $q * 0.98}] }
                 noise_int - offset - idd { Tight t min $row [expr {[dict get $t $row] * $q * 0.98}] }
-                gb - slew  { Tight t max $row [expr {[dict get $t $row] * $q * 1.02}] }
+                gb         { Tight t max gb [expr {[dict get $t gb] * $q * 1.02}] }
+                slew       { if {!$bytail} { Tight t max slew [expr {[dict get $t slew] * $q * 1.02}] } }
                 pm         { Tight t max pm [expr {[dict get $t pm] + $lim - $v + 0.5}] }
             }
         }
