@@ -398,10 +398,12 @@ proc opamp7t::plots {s run} {
             xlabel {f (Hz)} ylabel {input noise (V/rtHz)} curves {{1:2 {}}} \
             lines [list [list $lim "[spec::limit $s noise_1mhz] nV/rtHz"]]]
     }
+    # wrdata writes time and value for each vector: v(out) in column 2,
+    # the input in column 4.
     if {[dict exists $r step]} {
         lappend out [dict create name opamp7t_step kind lines data [file join $d step_$tag step.dat] \
             title "Step, inverting gain -1, $cond" xlabel {t (us)} ylabel V \
-            curves {{($1*1e6):2 out} {($1*1e6):3 vin}}]
+            curves {{($1*1e6):2 out} {($1*1e6):4 vin}}]
     }
     if {[dict exists $r mc]} {
         set sig [dict get $r mc offset_sigma_v]
