@@ -379,8 +379,8 @@ proc opamp7t::matched {} {
 # ---------------------------------------------------------------- reports
 
 # opamp7t::plots s run -- the plots of one condition's bench data (specs for
-#   plot::draw): Bode of the loop gain with PM marked, noise density, step,
-#   offset histogram.
+#   plot::draw): Bode of the loop gain with PM marked, noise density, the
+#   follower's slew step, the inverting step, offset histogram.
 proc opamp7t::plots {s run} {
     lassign [plot::run_parts $run] d tag cond r
     set out {}
@@ -400,6 +400,14 @@ proc opamp7t::plots {s run} {
     }
     # wrdata writes time and value for each vector: v(out) in column 2,
     # the input in column 4.
+    if {[dict exists $r slew]} {
+        set m [dict get $r slew]
+        lappend out [dict create name opamp7t_slew kind lines data [file join $d slew_$tag slew.dat] \
+            title [format "Slew, unity-gain follower, CL %g pF, %s: rising %.1f, falling %.1f V/us (20-80 %%)" \
+                [expr {[spec::param $s cl] * 1e12}] $cond [expr {[dict get $m slew_rise_vps] / 1e6}] \
+                [expr {[dict get $m slew_fall_vps] / 1e6}]] xlabel {t (us)} ylabel V \
+            curves {{($1*1e6):2 out} {($1*1e6):4 inp}}]
+    }
     if {[dict exists $r step]} {
         lappend out [dict create name opamp7t_step kind lines data [file join $d step_$tag step.dat] \
             title "Step, inverting gain -1, $cond" xlabel {t (us)} ylabel V \
@@ -417,7 +425,7 @@ proc opamp7t::plots {s run} {
 # opamp7t::agreement -- the rows whose prediction the datasheet sets beside
 #   ngspice at each condition, and the acceptance it states.
 proc opamp7t::agreement {} {
-    return {rows {a0 gb pm noise_1mhz slew} note {The lecture's equations (two poles, GB = gm1/Cc), the full small-signal model (every device's gm, gds, gmb and capacitances, solved over frequency) and ngspice. The full model's acceptance: GB within 5 %, phase margin within 2 deg, A0 within 1.5 dB, noise at 1 MHz within 5 %, slew (the bench's 20-80 % figure) within 10 %.}}
+    return {rows {a0 gb pm noise_1mhz slew} note {The lecture's equations (two poles, GB = gm1/Cc), the full small-signal model (every device's gm, gds, gmb and capacitances, solved over frequency) and ngspice. The full model's acceptance: GB within 5 %, phase margin within 2 deg, A0 within 1.5 dB, noise at 1 MHz within 5 %, slew (the slew bench's 20-80 % figure: the unity-gain follower with CL, a step between slew_lo and slew_hi, the slower edge; the lecture's column is min(Itail/Cc, (I6 - Itail)/CL)) within 10 %.}}
 }
 
 # opamp7t::note s -- the datasheet's note.
