@@ -73,6 +73,24 @@ test agree-a0 {tt: A0 predicted within 4 dB of ngspice} -body {
     expr {abs([at a0 tt predicted] - [at a0 tt measured]) <= 4}
 } -result 1
 
+test agree-slew {tt, ss, ff: slew at unity feedback (the slew bench) predicted within 10 % of ngspice} -body {
+    set bad {}
+    foreach corner {tt ss ff} {
+        set p [at slew $corner predicted]; set m [at slew $corner measured]
+        if {abs($p / $m - 1) > 0.10} { lappend bad "$corner [util::fmt $p 4] / [util::fmt $m 4] V/us" }
+    }
+    set bad
+} -result {}
+
+test slew-both-benches {the slew row is the slew bench's slower edge; the step bench still writes its own slew beside it} -body {
+    set r [dict get [lindex $runs 0] results]
+    set sl [dict get $r slew]
+    list [expr {[dict get $sl slew_vps] == min([dict get $sl slew_rise_vps], [dict get $sl slew_fall_vps])}] \
+        [expr {abs([at slew tt measured] - [dict get $sl slew_vps] * 1e-6) < 1e-9}] \
+        [llength [lmap k {slew_rise_peak_vps slew_fall_peak_vps} { expr {[dict get $sl $k] > 0 ? 1 : [continue]} }]] \
+        [llength [lmap k {slew_rise_vps slew_fall_vps settle_rise_s settle_fall_s} { expr {[dict exists $r step $k] ? 1 : [continue]} }]]
+} -result {1 1 2 4}
+
 test a0-dc-crosscheck {the open-loop DC transfer agrees with the Tian loop gain within 1 dB} -body {
     set r [dict get [lindex $runs 0] results loopgain]
     expr {abs([dict get $r a0_dc_db] - [dict get $r a0_db]) <= 1}
@@ -173,8 +191,11 @@ test fault-pair-narrow {shrinking the input pair to a quarter width fails the no
     fails $c noise_1mhz
 } -result 1
 
-test fault-m6-quarter {the second-stage source at a quarter width fails the slew limit} -body {
-    set c [fault m6-quarter [list M6 w 0.25] {loopgain step}]
+# At unity feedback no feedback resistors load the output: a quarter-width
+# M6 still gives 10.8 V/us (ngspice, tt), so the slew fault is in the tail:
+# the slew is held by Itail/Cc.
+test fault-m8-quarter {the tail source at a quarter width fails the slew limit at unity feedback} -body {
+    set c [fault m8-quarter [list M8 w 0.25] {loopgain slew}]
     fails $c slew
 } -result 1
 
