@@ -217,7 +217,7 @@ the loop gain, CMRR and PSRR of the follower, the input noise from every
 device's noise current through the same matrix. Against ngspice on the
 committed op amp over its 45 conditions: GB within 3 %, PM within 2 deg,
 A0 within 1.1 dB, noise at 1 MHz within 4 % (away from 1.62 V, where the
-bench's vcm starves the tail). Slew and settling come from the step bench
+bench's vcm starves the tail). Settling comes from the step bench
 simulated in the large signal (`StepSim`): the pair's tanh split of the
 tail, the mirror's diode node (its pole-zero doublet is the slow tail of a
 0.1 % settling), n2 and the output with Cc through Rz, M5 and M3 along
@@ -225,9 +225,27 @@ their table curves, the inverting input between the two feedback
 resistors with the pair's gate capacitance (a light network's pole near
 the closed loop's rings: 100 k put it at 10 MHz on a 20 MHz design, 30 %
 overshoot). Against ngspice on the committed op amp over its 45
-conditions: slew within 10 % at 43 (all within 15 %), settling within
-10 % at 37 and within 15 % at 42; the rest at 1.62 V, where the tail is
-starved (settling 32 % short at fs -40 C).
+conditions: settling within 10 % at 37 and within 15 % at 42; the rest
+at 1.62 V, where the tail is starved (settling 32 % short at fs -40 C).
+Slew comes from the slew bench, the unity-gain follower the brief judges,
+simulated by `StepSim`'s follower mode (`FollowerEdge`): inp steps between
+slew_lo and slew_hi, the tail is a node of its own (M8 at its VSD against
+M1 and M2 along the pair's table curve, not tanh), each gate couples to
+the tail through its Cgs and Cgb (the output carries M1's gate; a rising
+output drags the tail and its charge from the tail current, which Cc then
+lacks), the pair's drains lag by their transcapacitance, M4 copies M3 at
+its own VDS, M5 and M6 move with the output, and the bias node (the gates
+of M6 and M8) is pushed by the output and the tail through their Cgd (a
+rising output lowers I6 and Itail while it moves). Against ngspice on the
+committed op amp over its 45 conditions (0.21 to 0.45 V): slew within
+10 % at 44 and within 5 % at 37, within 8.6 % at every 1.8 V and 1.98 V
+condition; the one beyond is sf 27 C 1.62 V (10.4 %), where the step's
+top leaves the input range. The rising edge is predicted 3 to 9 % fast
+(the falling edge is the slower one away from 1.62 V). On the suite's
+eight feasible designs at five conditions each (tt 27 C; 125 C and
+-40 C at the supply's ends): within 10 % at 37 of 40, within 11.3 % at
+all; cl10p reads 2.8 V/us at fs and ss 125 C 1.71 V, predicted 3.05
+and 3.04, against its 3 V/us limit.
 
 Rows that miss somewhere move their targets (the voltage rows and A0 are
 checked where they were worst; Cc is raised by the full model until the
@@ -289,7 +307,8 @@ joins the parallel strips in LVS (`tech` `m_ignored`).
 | loopgain | Tian probe at unity feedback: A0, GB (unity loop gain), PM; A0 again from an open-loop DC transfer (the probe's DC value walks the output while the inputs stay at vcm); supply current |
 | noise | input-referred density at 10 Hz, 1 kHz, 1 MHz; rms from 10 Hz to 100 kHz |
 | psrr, cmrr | unity-gain follower, AC on one supply at a time / on inp and in series with inn; at 1 kHz |
-| step | 0.5 V output step, inverting gain -1 (inputs at vcm): slew (20-80 %), 0.1 % settling, overshoot |
+| slew | unity-gain follower (inn on out) with CL, inp stepped from slew_lo to slew_hi and back, each held until settled: slew (20-80 % of each edge, crossings after its own input edge; the row is the slower edge) and each edge's peak dV/dt between its 20 % and 80 % crossings |
+| step | 0.5 V output step, inverting gain -1 (inputs at vcm): 0.1 % settling, overshoot, and its own slew (20-80 %) beside the slew bench's (no row) |
 | mc | offset: N copies of the follower in one netlist on the mismatch library (fixed seed); 30 in CI, 500 with `make mc` |
 | dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (error moves 0.2 mV below, tail current falls 10 % above): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated (a crossing holds at two points running; false solutions at a window's first points, followed by two inside, are passed over); the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
 
