@@ -20,7 +20,7 @@ the path of a spec file, whose 'block' line names its block.
         size the block for its spec over its whole operating range; writes
         build/<block>/sizes.tcl (and the committed blocks/<block>/sizes.tcl
         with --design); exits 1 if a predicted row fails. --verify simulates
-        the loop-gain, noise and step benches at the worst conditions and
+        the loop-gain, noise, slew and step benches at the worst conditions and
         re-sizes with ngspice's corrections until they pass
   explore BLOCK --sweep idd|cl|gb [--points 7] [--span 4] [--out build/<block>/explore]
         the frontier: the best noise at 1 MHz against the supply-current
@@ -340,14 +340,14 @@ proc cli::BestNoise {block s} {
 }
 
 # cli::Verify block s sizes rounds -- simulate the model's design: the
-#   loop-gain, noise and step benches at the condition where each of their
+#   loop-gain, noise, slew and step benches at the condition where each of their
 #   rows is predicted worst (and tt 27C at the spec's supply). Rows that
 #   miss in simulation are handed back to the block's sizing as
 #   corrections ({measured predicted} at the miss) and the design is sized
 #   again, at most rounds times; each round is printed. Returns the sizes;
 #   a row still missing is an error naming it.
 proc cli::Verify {block s sizes rounds} {
-    set want {loopgain noise step}
+    set want {loopgain noise slew step}
     set benches [lmap b $want { expr {$b in [bench::used $s] ? $b : [continue]} }]
     set rows [lmap r [dict get $s rows] { expr {[dict get $s row,$r bench] in $benches ? $r : [continue]} }]
     set corr {}

@@ -132,11 +132,11 @@ test gaps-bad-row {a known gap naming a row the block does not have is refused w
     set d [testdir gaps-badrow]
     set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
     set f [open [file join $d KNOWN_GAPS.md] w]
-    puts -nonewline $f [string map {"| opamp7t | slew |" "| opamp7t | slw |"} $text]; close $f
+    puts -nonewline $f [string map {"| opamp7t | gb | * 125 *" "| opamp7t | gbx | * 125 *"} $text]; close $f
     set s [spec::read $::specpath]
     dict set s gaps [file join $d KNOWN_GAPS.md]
     list [catch {spec::gaps $s} m] $m
-} -match glob -result {1 {*KNOWN_GAPS.md:*: block opamp7t has no row 'slw'}}
+} -match glob -result {1 {*KNOWN_GAPS.md:*: block opamp7t has no row 'gbx'}}
 
 test gaps-no-reason {a known gap without its reason or issue is refused} -body {
     set d [testdir gaps-noreason]

@@ -13,7 +13,7 @@ lut::characterize -corners tt -temps 27
 # ---------------------------------------------------------------- read-time
 test spec-unknown-bench {a row whose bench the block does not have is refused at read, with file and line} -body {
     list [catch {spec::read [variant $op nobench {{max  step      all} {max  stepp     all}}]} m] $m
-} -match glob -result {1 {*/opamp7t.spec:*: row settle: block opamp7t has no bench 'stepp' (benches: loopgain, noise, psrr, cmrr, step, mc, dc, layout)}}
+} -match glob -result {1 {*/opamp7t.spec:*: row settle: block opamp7t has no bench 'stepp' (benches: loopgain, noise, psrr, cmrr, slew, step, mc, dc, layout)}}
 
 test spec-unknown-row {a row no bench of the block measures is refused at read (not after two minutes of simulation)} -body {
     # No bench work folder appears: nothing was simulated.
@@ -21,7 +21,7 @@ test spec-unknown-row {a row no bench of the block measures is refused at read (
     set before [lsort [glob -nocomplain -directory $w *]]
     set r [adpole bench [variant $op norow {{row settle } {row settled }}]]
     list {*}$r [expr {[lsort [glob -nocomplain -directory $w *]] eq $before}]
-} -match glob -result {1 {adpole: */opamp7t.spec:*: row settled: bench step does not measure row 'settled' (it measures: slew, settle)} 1}
+} -match glob -result {1 {adpole: */opamp7t.spec:*: row settled: bench step does not measure row 'settled' (it measures: settle)} 1}
 
 test spec-wrong-bench {a row given to a bench that does not measure it is refused} -body {
     list [catch {spec::read [variant $op wrongbench {{uVrms     max  noise } {uVrms     max  cmrr  }}]} m] $m
@@ -93,7 +93,7 @@ test conditions-judged {a row is judged only where its conditions column says} -
     set out {}
     foreach {corner vdd} {tt 1.8 ss 1.8 ff 1.8 tt 1.62} {
         set run [dict create corner $corner temp 27 vdd $vdd predicted {} \
-            results [dict create step [dict create slew_vps 1.5e7 settle_s 3e-7]]]
+            results [dict create slew [dict create slew_vps 1.5e7] step [dict create settle_s 3e-7]]]
         set judged {}
         foreach c [bench::check $s [list $run]] {
             if {[dict get $c pass] ne "pending"} { lappend judged [dict get $c row] }

@@ -4,9 +4,11 @@
 # size.tcl; the Magic layout generator in layout.tcl.
 #
 # Benches (xschem/opamp7t_tb-<name>.sch): loopgain (Tian probe; A0, GB, PM,
-# supply current, DC cross-check of A0), noise, psrr, cmrr, step (inverting
-# gain -1: slew, settling, overshoot), mc (offset: N copies in one netlist on
-# the mismatch library), dc (output swing, input common-mode range).
+# supply current, DC cross-check of A0), noise, psrr, cmrr, slew (the
+# unity-gain follower driving CL, a step on inp between slew_lo and slew_hi:
+# the brief's condition), step (inverting gain -1: settling, overshoot, and
+# its own slew beside the follower's), mc (offset: N copies in one netlist
+# on the mismatch library), dc (output swing, input common-mode range).
 
 source [file join [file dirname [info script]] size.tcl]
 
@@ -29,7 +31,8 @@ proc opamp7t::benches {} {
         noise    {rows {noise_1mhz {noise_1m_v 1e9} noise_int {noise_int_v 1e6}}}
         psrr     {rows {psrr_vdd {psrr_vdd_db 1} psrr_vss {psrr_vss_db 1}}}
         cmrr     {rows {cmrr {cmrr_db 1}}}
-        step     {rows {slew {slew_vps 1e-6} settle {settle_s 1e9}}}
+        slew     {rows {slew {slew_vps 1e-6}}}
+        step     {rows {settle {settle_s 1e9}}}
         mc       {library mismatch rows {offset {offset_sigma_v 1e3}}}
         dc       {rows {swing_lo {swing_lo_v 1} swing_hi {swing_hi_v 1} icmr_lo {icmr_lo_v 1} icmr_hi {icmr_hi_v 1}}}
         layout   {rows {area {area_mm2 1}}}
@@ -39,7 +42,7 @@ proc opamp7t::benches {} {
 # opamp7t::terms -- the spec's params this block needs, and its choices.
 proc opamp7t::terms {} {
     return {
-        params {vdd cl beta vcm step settle_tol f_spot f_int_lo f_int_hi f_rr mc_copies mc_seed}
+        params {vdd cl beta vcm step settle_tol slew_lo slew_hi f_spot f_int_lo f_int_hi f_rr mc_copies mc_seed}
         choices {
             gmid_pair numbers gmid_load numbers gmid_src numbers
             l_pair numbers l_load numbers l_drv numbers l_src numbers
@@ -102,6 +105,26 @@ proc opamp7t::elements {b s sizes {n 30}} {
             lappend e [Amp x1 $amp] $cl \
                 [list vsource.sym "name=vin value=\"dc \{vcm\} ac 1\"" {p inp m 0}] \
                 [list vsource.sym "name=vcmfb value=\"dc 0 ac 1\"" {p inn m out}]
+        }
+        slew {
+            # The unity-gain follower (inn is the output) with CL; inp steps
+            # from slew_lo to slew_hi and back, each level held h: 1 us,
+            # five times the settling limit for a slower amplifier, or ten
+            # times the step's time at the slew limit, so both edges
+            # settle inside the run.
+            set lo [spec::param $s slew_lo]; set hi [spec::param $s slew_hi]
+            set h 1e-6
+            if {[dict exists $s row,settle]} { set h [expr {max($h, 5e-9 * [spec::limit $s settle])}] }
+            set h [expr {max($h, 10 * ($hi - $lo) / (1e6 * [spec::limit $s slew]))}]
+            set ns [expr {$h * 1e9}]
+            lappend e [Amp x1 [dict replace $amp inn out]] $cl \
+                [list vsource.sym "name=vin value=\"pulse($lo $hi 100n 1n 1n [Ns $ns] [Ns [expr {2 * $ns}]])\"" {p inp m 0}]
+            dict set f VOLO $lo
+            dict set f VOHI $hi
+            dict set f TSTEP [Ns [expr {$ns / 4000}]]
+            dict set f TSTOP [Ns [expr {100 + 2 * $ns}]]
+            dict set f TEDGE1 100n
+            dict set f TEDGE2 [Ns [expr {101 + $ns}]]
         }
         step {
             set rstep [Rstep $s]
@@ -208,11 +231,15 @@ proc opamp7t::prelude {s elements} {
 }
 
 # opamp7t::post bench dir results -- the figures a bench's files give: the
-#   DC bench's limits from its sweeps; the step's slew (the slower edge) and
-#   settling (the later edge).
+#   DC bench's limits from its sweeps; the slew bench's slew (the slower
+#   edge); the step's slew (the slower edge, a figure beside the slew
+#   bench's, no row) and settling (the later edge).
 proc opamp7t::post {b dir results} {
     switch -- $b {
         dc { return [DcLimits $dir $results] }
+        slew {
+            dict set results slew_vps [expr {min([dict get $results slew_rise_vps], [dict get $results slew_fall_vps])}]
+        }
         step {
             dict set results slew_vps [expr {min([dict get $results slew_rise_vps], [dict get $results slew_fall_vps])}]
             dict set results settle_s [expr {max([dict get $results settle_rise_s], [dict get $results settle_fall_s])}]
@@ -353,8 +380,8 @@ proc opamp7t::matched {} {
 # ---------------------------------------------------------------- reports
 
 # opamp7t::plots s run -- the plots of one condition's bench data (specs for
-#   plot::draw): Bode of the loop gain with PM marked, noise density, step,
-#   offset histogram.
+#   plot::draw): Bode of the loop gain with PM marked, noise density, the
+#   follower's slew step, the inverting step, offset histogram.
 proc opamp7t::plots {s run} {
     lassign [plot::run_parts $run] d tag cond r
     set out {}
@@ -372,10 +399,20 @@ proc opamp7t::plots {s run} {
             xlabel {f (Hz)} ylabel {input noise (V/rtHz)} curves {{1:2 {}}} \
             lines [list [list $lim "[spec::limit $s noise_1mhz] nV/rtHz"]]]
     }
+    # wrdata writes time and value for each vector: v(out) in column 2,
+    # the input in column 4.
+    if {[dict exists $r slew]} {
+        set m [dict get $r slew]
+        lappend out [dict create name opamp7t_slew kind lines data [file join $d slew_$tag slew.dat] \
+            title [format "Slew, unity-gain follower, CL %g pF, %s: rising %.1f, falling %.1f V/us (20-80 %%)" \
+                [expr {[spec::param $s cl] * 1e12}] $cond [expr {[dict get $m slew_rise_vps] / 1e6}] \
+                [expr {[dict get $m slew_fall_vps] / 1e6}]] xlabel {t (us)} ylabel V \
+            curves {{($1*1e6):2 out} {($1*1e6):4 inp}}]
+    }
     if {[dict exists $r step]} {
         lappend out [dict create name opamp7t_step kind lines data [file join $d step_$tag step.dat] \
             title "Step, inverting gain -1, $cond" xlabel {t (us)} ylabel V \
-            curves {{($1*1e6):2 out} {($1*1e6):3 vin}}]
+            curves {{($1*1e6):2 out} {($1*1e6):4 vin}}]
     }
     if {[dict exists $r mc]} {
         set sig [dict get $r mc offset_sigma_v]
@@ -389,7 +426,7 @@ proc opamp7t::plots {s run} {
 # opamp7t::agreement -- the rows whose prediction the datasheet sets beside
 #   ngspice at each condition, and the acceptance it states.
 proc opamp7t::agreement {} {
-    return {rows {a0 gb pm noise_1mhz slew} note {The lecture's equations (two poles, GB = gm1/Cc), the full small-signal model (every device's gm, gds, gmb and capacitances, solved over frequency) and ngspice. The full model's acceptance: GB within 5 %, phase margin within 2 deg, A0 within 1.5 dB, noise at 1 MHz within 5 %, slew (the bench's 20-80 % figure) within 10 %.}}
+    return {rows {a0 gb pm noise_1mhz slew} note {The lecture's equations (two poles, GB = gm1/Cc), the full small-signal model (every device's gm, gds, gmb and capacitances, solved over frequency) and ngspice. The full model's acceptance: GB within 5 %, phase margin within 2 deg, A0 within 1.5 dB, noise at 1 MHz within 5 %, slew (the slew bench's 20-80 % figure: the unity-gain follower with CL, a step between slew_lo and slew_hi, the slower edge; the lecture's column is min(Itail/Cc, (I6 - Itail)/CL)) within 10 %.}}
 }
 
 # opamp7t::note s -- the datasheet's note.

@@ -30,7 +30,6 @@ issue that now carries it.
 | opamp7t | noise_1mhz | * * 1.62 | 15.105 to 17.725 (10 conditions; predicted 14.683 to 17.789) | <= 15 nV/rtHz (brief 15) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it): less pair current, less gm | 23 |
 | opamp7t | cmrr | * * 1.62 | 47.209 to 57.989 (7 conditions; predicted 48.374 to 59.014) | >= 60 dB (brief 60) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it) | 23 |
 | opamp7t | psrr_vdd | * * 1.62 | 47.015 to 57.8 (7 conditions; predicted 48.395 to 59.131) | >= 60 dB (brief 60) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it) | 23 |
-| opamp7t | slew | * * 1.62 | 4.7657 to 8.8044 (4 conditions; predicted 4.0541 to 9.5794) | >= 10 V/us (brief 10) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it): less current to charge Cc | 23 |
 | opamp7t | icmr_lo | * -40 1.62 | 0.29129 to 0.34191 (3 conditions; predicted -0.4188 to -0.32643) | <= 0.1 V (brief -) | at -40 C and 1.62 V the pair's range collapses (the tail is starved) | 23 |
 | opamp7t | icmr_hi | * * 1.62 | 0.42211 to 0.44756 (9 conditions; predicted 0.36391 to 0.42756) | >= 0.45 V (brief -) | the input range's top is VDD - VSD(tail) - VSG(pair), which at 1.62 V lies under 0.45 V | 23 |
 | opamp7t | swing_hi | * * 1.62 | 1.5025 to 1.5481 (10 conditions; predicted 1.452 to 1.4799) | >= 1.55 V (brief -) | the 1.55 V limit is VDD less VSD(sat) of M6 and 50 mV at 1.8 V; at 1.62 V that leaves less than 1.55 V | 23 |
