@@ -630,7 +630,7 @@ proc brief::items {} {
         {{faults deleting the guard ring*} {{{brief::Test fault-guard-ring} {fault opamp7t {guard ring deleted}}}}}
         {{faults a cut spacing fails DRC} {{{brief::Test fault-spacing} {fault opamp7t {spacing cut}}}}}
         {{faults a shorted tail node fails LVS} {{{brief::Test fault-short-tail} {fault opamp7t {tail shorted}}}}}
-        {{ci a key device mis-sized} {{{brief::Test fault-m6-quarter} {fault opamp7t {device mis-sized}}}}}
+        {{ci a key device mis-sized} {{{expr {[brief::Test fault-m8-quarter] && [brief::Test fault-missize]}} {fault opamp7t {device mis-sized}}}}}
         {{ci a net shorted or opened in the layout} {
             {{expr {[brief::Test fault-short-tail] && [brief::Test fault-open-out]}} {fault opamp7t {net shorted, net opened}}}
             {{expr {"bod" in [block::names layout]}} {fault bod {monitor layout faults}}}}}
