@@ -42,6 +42,20 @@ namespace eval brief {
     variable fractions {half 2 third 3 quarter 4 fifth 5 tenth 10}
 }
 
+# brief::locate top -- the brief's path: shared/reference/mission.md beside
+#   the checkout (as CI lays it out), else beside the repository this one
+#   was cloned from (a clean clone made on the workplace for a check). An
+#   error naming both places when neither holds it.
+proc brief::locate {top} {
+    set rel [file join shared reference mission.md]
+    set tried [list [file join [file dirname $top] $rel]]
+    if {![catch {exec git -C $top config --get remote.origin.url} url] && [file isdirectory $url]} {
+        lappend tried [file join [file dirname [file normalize $url]] $rel]
+    }
+    foreach p $tried { if {[file readable $p]} { return $p } }
+    error "brief: no mission.md at [join $tried { or }]"
+}
+
 # brief::lines path -- the brief's quoted lines ('> ' taken off), read as UTF-8.
 proc brief::lines {path} {
     set f [open $path]

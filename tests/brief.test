@@ -11,7 +11,7 @@
 source [file join [file dirname [info script]] helpers.tcl]
 source [file join [file dirname [info script]] brief.tcl]
 
-set briefpath [file join [file dirname $::top] shared reference mission.md]
+set briefpath [brief::locate $::top]
 set b [brief::parse $briefpath]
 set op [specpath opamp7t]
 set bd [specpath bod]
@@ -59,6 +59,13 @@ test brief-read-unknown {a brief target the reader cannot parse is an error nami
     puts -nonewline $f [string map [list "> - GB \u2265 20 MHz" "> - GB somewhere near 20 MHz"] $t]; close $f
     list [catch {brief::parse $p} m] $m
 } -result {1 {brief: cannot read the target 'GB somewhere near 20 MHz'}}
+
+test brief-missing {no brief beside the checkout nor beside its origin is an error naming both places} -body {
+    set d [testdir brief-none]
+    # A repository of its own, with no origin.
+    exec git init -q [file join $d c]
+    list [catch {brief::locate [file join $d c]} m] $m
+} -match glob -result {1 {brief: no mission.md at */brief-none/shared/reference/mission.md}}
 
 # ---------------------------------------------------------------- the committed blocks
 test brief-opamp {the op amp's spec and bench decks hold every row and condition of the brief} -body {
