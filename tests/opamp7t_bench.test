@@ -97,6 +97,18 @@ test slew-both-benches {the slew row is the slew bench's slower edge; the step b
         [llength [lmap k {slew_rise_vps slew_fall_vps settle_rise_s settle_fall_s} { expr {[dict exists $r step $k] ? 1 : [continue]} }]]
 } -result {1 1 2 4}
 
+test slew-step-inside {the slew bench's step lies inside the ranges the DC bench measures at tt, ss and ff: above the output swing's bottom and the input range's, at or under the input range's top} -body {
+    set bad {}
+    foreach r $runs {
+        set dc [dict get $r results dc]
+        set lo [spec::param $s slew_lo]; set hi [spec::param $s slew_hi]
+        if {$lo <= [dict get $dc swing_lo_v] || $lo <= [dict get $dc icmr_lo_v] || $hi > [dict get $dc icmr_hi_v]} {
+            lappend bad "[dict get $r corner]: $lo-$hi V against swing_lo [dict get $dc swing_lo_v], input [dict get $dc icmr_lo_v] to [dict get $dc icmr_hi_v]"
+        }
+    }
+    set bad
+} -result {}
+
 test a0-dc-crosscheck {the open-loop DC transfer agrees with the Tian loop gain within 1 dB} -body {
     set r [dict get [lindex $runs 0] results loopgain]
     expr {abs([dict get $r a0_dc_db] - [dict get $r a0_db]) <= 1}
