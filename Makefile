@@ -63,12 +63,13 @@ plots: tables
 # Only these targets write the committed views and reports (blocks/<block>/
 # sizes.tcl, xschem/, reports/); the commands alone write under build/.
 # size: each block sized from its spec over the whole operating range into
-# build/<block>/sizes.tcl (exits 1 if a predicted row fails). The committed
+# build/<block>/sizes.tcl (--listed: exits 1 if the committed design misses,
+# by the model, where KNOWN_GAPS.md does not list it). The committed
 # blocks/<block>/sizes.tcl is the signed-off design the later steps use;
 # 'adpole size BLOCK --design' replaces it (a designer's act: the views,
 # layout and reports follow on the next make).
 size: tables
-	@for b in $(BLOCKS); do echo "$(ADPOLE) size $$b"; $(ADPOLE) size $$b || exit 1; done
+	@for b in $(BLOCKS); do echo "$(ADPOLE) size $$b --listed"; $(ADPOLE) size $$b --listed || exit 1; done
 
 schematic: size
 	@for b in $(BLOCKS); do echo "$(ADPOLE) schematic $$b --dir blocks/$$b/xschem"; \

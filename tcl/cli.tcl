@@ -16,12 +16,18 @@ the path of a spec file, whose 'block' line names its block.
         PNG plots of the tables
   blocks [--layout]
         the blocks there are (with --layout: those with a layout generator)
-  size BLOCK [--design] [--verify] [--rounds 3]
-        size the block for its spec over its whole operating range; writes
-        build/<block>/sizes.tcl (and the committed blocks/<block>/sizes.tcl
-        with --design); exits 1 if a predicted row fails. --verify simulates
-        the loop-gain, noise, slew and step benches at the worst conditions and
-        re-sizes with ngspice's corrections until they pass
+  size BLOCK [--design] [--verify] [--rounds 3] [--trace] [--listed] [--from FILE]
+        size the block for its spec: every row at every condition of its
+        operating range; writes build/<block>/sizes.tcl (and the committed
+        blocks/<block>/sizes.tcl with --design). A row out of reach: the
+        design that meets every other row it can is still written (build/
+        only), each row, its conditions, its best figure and the bound that
+        stops it printed, exit 1. --listed (make size): exit 0 when the
+        block's committed design misses, by the model over the range, only
+        where KNOWN_GAPS.md lists it, else 1 naming the misses. --verify simulates the
+        loop-gain, noise, slew and step benches at the worst conditions and
+        re-sizes with ngspice's corrections until they pass; --trace prints
+        the search's rounds; --from starts the search at a sized design
   explore BLOCK --sweep idd|cl|gb [--points 7] [--span 4] [--out build/<block>/explore]
         the frontier: the best noise at 1 MHz against the supply-current
         limit (idd), or the least supply current against the load (cl) or
@@ -197,11 +203,25 @@ proc cli::blocks {argv} {
 
 proc cli::size {argv} {
     lassign [Target size $argv] block path argv
-    set opt [Options $argv {design 0 verify 0 rounds 3} {design verify}]
+    set opt [Options $argv {design 0 verify 0 rounds 3 trace 0 listed 0 from ""} {design verify trace listed}]
     set s [spec::read $path]
     set t0 [clock milliseconds]
-    set sizes [block::call $block size $s]
-    if {[dict get $opt verify]} {
+    set sopt [dict create trace [dict get $opt trace]]
+    if {[dict get $opt from] ne ""} {
+        if {![file exists [dict get $opt from]]} { util::die "[dict get $opt from]: no sizes file to start from" BADSIZES }
+        dict set sopt from [device::read_sizes [dict get $opt from] $block]
+    }
+    # A row out of reach still gives the design that meets every other row
+    # with the least shortfall on it: written under build/, exit 1.
+    set reach ""
+    set misses {}
+    if {[catch {block::call $block size $s $sopt} sizes o]} {
+        if {[lindex [dict get $o -errorcode] 1] ne "OUTOFREACH"} { return -options $o $sizes }
+        set reach $sizes
+        set misses [dict get $o -misses]
+        set sizes [dict get $o -design]
+    }
+    if {[dict get $opt verify] && $reach eq ""} {
         set sizes [Verify $block $s $sizes [Number $opt rounds]]
     }
     set c [dict get $sizes choices]
@@ -216,30 +236,78 @@ proc cli::size {argv} {
     set fails {}
     if {[dict exists $sizes worst]} {
         lassign [report::worst $s $pred [dict get $sizes worst]] text fails
-        puts "Every row predicted at every condition it is judged at ([dict get $c rounds] sizing rounds):\n"
+        puts "Every row predicted at every condition it is judged at ([dict get $c rounds] search rounds):\n"
         puts $text
-        set gaps [spec::gaps $s]
-        if {[llength $gaps]} {
-            puts "\nNot sized for, as KNOWN_GAPS.md lists (still simulated): [join [lmap g $gaps { format "%s at %s (issue %s)" [dict get $g row] [dict get $g cond] [dict get $g issue] }] {; }]"
-        }
     } else {
         puts [report::prediction $s $pred]
         foreach r [dict get $s rows] {
             if {[dict exists $pred $r] && ![spec::pass [spec::row $s $r] [dict get $pred $r]]} { lappend fails $r }
         }
     }
-    if {[llength $fails]} {
+    if {[llength $fails] && $reach eq ""} {
         util::die "$block: predicted rows fail: [join $fails {, }] (no sizes written)" PREDFAIL
     }
     set out [file join [util::build_dir $block] sizes.tcl]
     device::write_sizes $sizes $out $path
     puts "\nwrote $out"
+    puts "sized in [expr {[clock milliseconds] - $t0}] ms"
+    if {[dict get $opt listed]} {
+        # make size: the committed design's predicted misses over the range
+        # are those KNOWN_GAPS.md, the one list of unmet figures, lists.
+        set un [Unlisted $s [CommittedMisses $block $s]]
+        if {[llength $un]} {
+            util::die "$block: the committed design misses where KNOWN_GAPS.md does not list it: [join $un {, }]" OUTOFREACH
+        }
+        puts "\n$block: the committed design ([block::path $block sizes]) misses, by the model, only where KNOWN_GAPS.md lists"
+        if {$reach ne ""} { puts "the search's design: $reach" }
+        return
+    }
+    if {$reach ne ""} {
+        util::die "$reach (the design that meets every other row it can is $out)" OUTOFREACH
+    }
     if {[dict get $opt design]} {
         set d [block::path $block sizes]
         device::write_sizes $sizes $d [file tail $path]
         puts "wrote $d"
     }
-    puts "sized in [expr {[clock milliseconds] - $t0}] ms"
+}
+
+# cli::CommittedMisses block s -- the block's committed design predicted at
+#   every condition of the spec's range: row -> the conditions where it
+#   misses its limit.
+proc cli::CommittedMisses {block s} {
+    set z [device::read_sizes [block::path $block sizes] $block]
+    set out {}
+    foreach c [bench::conditions $s full] {
+        set run [dict create corner [lindex $c 0] temp [lindex $c 1] vdd [lindex $c 2]]
+        if {[catch {block::call $block predict $s $z {*}$c} p]} {
+            foreach row [dict get $s rows] { dict lappend out $row $c }
+            continue
+        }
+        foreach row [dict get $s rows] {
+            if {![dict exists $p $row] || ![spec::judged $s $row $run]} { continue }
+            if {![spec::pass [spec::row $s $row] [dict get $p $row]]} { dict lappend out $row $c }
+        }
+    }
+    return $out
+}
+
+# cli::Unlisted s misses -- the misses (row -> conditions) that no known gap
+#   of KNOWN_GAPS.md covers: list of 'row corner temp vdd'.
+proc cli::Unlisted {s misses} {
+    set gaps [spec::gaps $s]
+    set out {}
+    dict for {row conds} $misses {
+        foreach c $conds {
+            set run [dict create corner [lindex $c 0] temp [lindex $c 1] vdd [lindex $c 2]]
+            set hit 0
+            foreach g $gaps {
+                if {[dict get $g row] eq $row && [spec::gap_matches $g $run]} { set hit 1; break }
+            }
+            if {!$hit} { lappend out "$row [join $c { }]" }
+        }
+    }
+    return $out
 }
 
 # cli::explore argv -- the frontier of a spec: each point of the swept
@@ -279,7 +347,7 @@ proc cli::explore {argv} {
             if {![catch {block::call $block size $t} z o]} {
                 set w [dict get $z worst idd]
                 set v [dict get $w value]; set where "[dict get $w corner] [dict get $w temp]C [dict get $w vdd]V"
-            } elseif {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE"} {
+            } elseif {[lindex [dict get $o -errorcode] 1] ni {INFEASIBLE OUTOFREACH}} {
                 return -options $o $z
             }
         }
@@ -327,7 +395,7 @@ proc cli::BestNoise {block s} {
         set mid [expr {$k == 0 ? $hi : sqrt($lo * $hi)}]
         dict set s row,noise_1mhz limit $mid
         if {[catch {block::call $block size $s} z o]} {
-            if {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE"} { return -options $o $z }
+            if {[lindex [dict get $o -errorcode] 1] ni {INFEASIBLE OUTOFREACH}} { return -options $o $z }
             if {$k == 0} { return {"" ""} }
             set lo $mid
         } else {
@@ -404,6 +472,9 @@ proc cli::bench {argv} {
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     set np [Count $opt process 0]
     lassign [Load $block $opt] s sizes
+    # KNOWN_GAPS.md lists the committed design's misses: another design's
+    # are plain misses.
+    if {[file normalize [dict get $opt sizes]] ne [file normalize [block::path $block sizes]]} { dict set s gaps "" }
     lassign [McOpt $opt $s] n seed
     dict set opt mc $n
     dict set opt seed $seed
@@ -595,11 +666,20 @@ proc cli::regress {argv} {
         set block [dict get $s block]
         set name [file rootname [file tail $p]]
         set work [util::build_dir regress $name]
+        # KNOWN_GAPS.md lists the blocks' own specs' misses only.
+        if {[file normalize $p] ne [file normalize [block::path $block spec]]} { dict set s gaps "" }
         set t0 [clock milliseconds]
         set expect [SpecExpect $p]
-        if {[catch {block::call $block size $s} sizes o]} {
+        set reach ""
+        if {[catch {block::call $block size $s} sizes o] && [lindex [dict get $o -errorcode] 1] eq "OUTOFREACH" &&
+            [lindex $expect 0] ne "infeasible"} {
+            # Out of reach where the spec expects a design: its best design
+            # is benched (its misses count).
+            set reach $sizes
+            set sizes [dict get $o -design]
+        } elseif {[info exists o] && [dict get $o -code]} {
             if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $sizes }
-            set ok [expr {[lindex $expect 0] eq "infeasible" && [regexp "^infeasible: [lindex $expect 1] " $sizes]}]
+            set ok [expr {[lindex $expect 0] eq "infeasible" && [regexp "^(infeasible|out of reach): [lindex $expect 1] " $sizes]}]
             lappend lines [list $name $block "[expr {$ok ? "refused as expected" : "not sized"}]: $sizes"]
             lappend table [list $name "-" "refused: $sizes" [expr {$ok ? "as expected" : "UNEXPECTED"}]]
             puts "regress: [join [lindex $lines end] {: }]"
@@ -612,7 +692,9 @@ proc cli::regress {argv} {
             lappend table [list $name "-" "sized" "UNEXPECTED: expected refused on [lindex $expect 1]"]
             continue
         }
-        if {[dict get $opt verify] && [block::has $block predict] && [catch {Verify $block $s $sizes 3} v o]} {
+        if {$reach ne ""} {
+            puts "regress: $name: $reach"
+        } elseif {[dict get $opt verify] && [block::has $block predict] && [catch {Verify $block $s $sizes 3} v o]} {
             if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $v }
             puts "regress: $name: $v"
         } elseif {[dict get $opt verify]} {

@@ -33,9 +33,10 @@ namespace eval spec {
 # spec::read path -- parse a spec file; returns a dict:
 #   block, params {name {value unit desc}}, choices {name value},
 #   operating, short, rows (ordered list of names), row,<name> dicts, gaps
-#   (the known-gaps file, KNOWN_GAPS.md at the top, for a block's own spec
-#   blocks/<block>/<block>.spec only: the gaps are those of the committed
-#   design, and a user's spec for the same block has none).
+#   (the known-gaps file, KNOWN_GAPS.md at the top). The gaps are the
+#   committed designs' measured misses: the benches mark them on a block's
+#   committed sizes only (cli::bench), and sizing never reads them (every
+#   row is sized for at every condition, whatever the spec's path).
 proc spec::read {path} {
     if {![file readable $path]} { util::die "$path: cannot read spec file" BADSPEC }
     set f [open $path r]
@@ -132,8 +133,6 @@ proc spec::read {path} {
             util::die "$where: unit '[dict get $a unit]' is neither % nor the row's ($ru)" BADSPEC
         }
     }
-    set own [file join [util::root] blocks [dict get $s block] [dict get $s block].spec]
-    if {[file normalize $path] ne [file normalize $own]} { dict set s gaps "" }
     block::check_spec $s
     return $s
 }

@@ -31,12 +31,16 @@ test eq-rz-bad {an unknown Rz mode is an error} -body {
 # ---------------------------------------------------------------- spec
 
 
-# sized path -- {sizes prediction} for a spec file.
+# sized path -- {sizes prediction} for a spec file: the design, or where a
+#   row is out of reach the design that meets every other row (sizing reads
+#   no known gap: a row the committed spec cannot meet at 1.62 V is out of
+#   reach there).
 proc sized {path} {
     set s [spec::read $path]
-    # A variant of the committed spec keeps the committed design's known gaps.
-    dict set s gaps [file join $::top KNOWN_GAPS.md]
-    set z [block::call opamp7t size $s]
+    if {[catch {block::call opamp7t size $s} z o]} {
+        if {![dict exists $o -design]} { return -options $o $z }
+        set z [dict get $o -design]
+    }
     return [list $z [block::call opamp7t predict $s $z tt 27]]
 }
 
@@ -213,14 +217,6 @@ test dir-offset {a tighter offset raises the pair area} -body {
     expr {$a > 1.2 * $b}
 } -result 1
 
-test binding-row {a refusal after the first round names a row that missed, not one the search gave up on that passed} -body {
-    set s [spec::read $::specpath]
-    set best [dict create gb {value 24.5 pass 1} settle {value 224 pass 0} a0 {value 65 pass 0}]
-    list [opamp7t::Binding $s $best gb {settle}] [opamp7t::Binding $s $best a0 {settle}] \
-        [opamp7t::Binding $s $best gb {_range settle}] [opamp7t::Binding $s $best gb {}] \
-        [opamp7t::Binding $s $best "" {}]
-} -result {settle a0 settle gb {}}
-
 test verify-misses {--verify corrects a row's worst simulated miss, not a known gap's nor a pass} -body {
     set s [spec::read $::specpath]
     set c {row settle corner fs temp 125 vdd 1.71 pass FAIL measured 312.5 predicted 65.2 known ""}
@@ -238,13 +234,13 @@ test report-pred-nominal {the datasheet's predicted column is tt 27 C at the nom
 } -result {79.5 59.0 59.0}
 
 # ---------------------------------------------------------------- errors
-test err-infeasible-gb {a GB the current budget cannot give names the binding constraint} -body {
+test err-infeasible-gb {a GB the current budget cannot give is out of reach, named first with p2 = gm5/CL as its bound} -body {
     adpole size [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}]
-} -match glob -result {1 {adpole: infeasible: *GB*}}
+} -match glob -result {1 {*adpole: out of reach: gb at *bound: p2 = gm5/CL*}}
 
-test err-infeasible-noise {a noise floor beyond the current budget is named} -body {
+test err-infeasible-noise {a noise floor beyond the current budget is out of reach, named first with the pair's thermal noise as its bound} -body {
     adpole size [variant $::specpath noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}]
-} -match glob -result {1 {adpole: infeasible: *input pair alone*}}
+} -match glob -result {1 {*adpole: out of reach: noise_1mhz at *bound: thermal noise 4kT gamma/gm of the pair*}}
 
 test err-missing-row {a missing row is named with the file} -body {
     adpole size [variant $::specpath norow {{row slew} {#row slew}}]

@@ -53,10 +53,12 @@ dict for {name r} $sized {
             set bad
         } -result {}
     } else {
-        test suite-$name-infeasible "$name: refused, naming [lindex $want 1] as the binding row" -body {
+        test suite-$name-infeasible "$name: refused, naming [lindex $want 1] first (out of reach with the design that meets the other rows, or no design at all)" -body {
             lassign $r how msg code
-            list $how [lindex $code 1] [regexp -inline {^infeasible: \S+} $msg]
-        } -result [list error INFEASIBLE [list "infeasible: [lindex $want 1]"]]
+            set row ""
+            regexp {^(?:infeasible|out of reach): (\S+)} $msg - row
+            list $how [expr {[lindex $code 1] in {INFEASIBLE OUTOFREACH}}] $row
+        } -result [list error 1 [lindex $want 1]]
     }
 }
 

@@ -213,17 +213,12 @@ proc opamp7t::slew {itail cc i6 cl} {
 
 # ---------------------------------------------------------------- sizing
 
-# opamp7t::Targets spec -- the design targets (SI) with the margins applied.
-proc opamp7t::Targets {s {bare 0}} {
-    # The spec's margins start the search; bare: the limits with the small
-    # margin the corner rounds build on (they measure the rest).
-    if {$bare} {
-        lassign {0.98 0.98 1.02 0.5 0.5} mo mn mg mp ma
-    } else {
-        set mo [spec::choice $s margin_other]; set mn [spec::choice $s margin_noise]
-        set mg [spec::choice $s margin_gb]; set mp [spec::choice $s margin_pm]
-        set ma [spec::choice $s margin_a0]
-    }
+# opamp7t::Targets spec -- the hand sizing's targets at the design corner
+#   (SI), the limits with the spec's margins (Search: the search's start).
+proc opamp7t::Targets {s} {
+    set mo [spec::choice $s margin_other]; set mn [spec::choice $s margin_noise]
+    set mg [spec::choice $s margin_gb]; set mp [spec::choice $s margin_pm]
+    set ma [spec::choice $s margin_a0]
     set t [dict create]
     dict set t s_noise [expr {pow($mn * [spec::limit $s noise_1mhz] * 1e-9, 2)}]
     dict set t noise_int [expr {$mo * [spec::limit $s noise_int] * 1e-6}]
@@ -232,15 +227,13 @@ proc opamp7t::Targets {s {bare 0}} {
     dict set t pm [expr {[spec::limit $s pm] + $mp}]
     dict set t a0 [expr {[spec::limit $s a0] + $ma}]
     dict set t at_a0 ""
-    dict set t prevmiss {}
     dict set t slew [expr {[spec::limit $s slew] * 1e6 / $mo}]
-    dict set t idd [expr {$mo * [spec::limit $s idd] * 1e-6}]
+    dict set t idd [expr {[spec::limit $s idd] * 1e-6}]
     dict set t p2_over_gb [spec::choice $s p2_over_gb 0]
     dict set t p3_over_gb [spec::choice $s p3_over_gb 2]
     # The voltage rows a designer adds (swing, input range), where present.
-    # They are checked at the design corner until a round finds where
-    # each is worst (at_<row>: {corner temp vdd}): their gap between
-    # conditions is the supply's and the thresholds', which no size moves.
+    # They are checked at the design corner (at_<row>: {corner temp vdd});
+    # the search judges them everywhere.
     foreach r {swing_lo swing_hi icmr_lo icmr_hi} {
         dict set t $r [expr {[dict exists $s row,$r] ? [spec::limit $s $r] : ([dict get {swing_lo 1 swing_hi 0 icmr_lo 1 icmr_hi 0} $r] ? 1e9 : -1e9)}]
         dict set t at_$r [list [spec::choice $s corner] [spec::choice $s temp] [spec::param $s vdd]]
@@ -248,90 +241,110 @@ proc opamp7t::Targets {s {bare 0}} {
     return $t
 }
 
-# opamp7t::size spec -- choose the sizes for a spec (dict from spec::read)
-#   over its whole operating range. The search (Search) sizes at the design
-#   corner to targets; every row is then predicted at every condition it is
-#   judged at (Evaluate), and the targets of the rows that miss somewhere are
-#   tightened by the miss, up to a few rounds. Returns a sizes dict (see
-#   device::write_sizes) whose choices hold the worst case of each row
-#   (worst: row -> {value corner temp vdd pass known}). An infeasible spec
-#   raises one line naming the binding row, its condition and the best
-#   figure reached. opts: corrections, row -> {measured predicted} from a
-#   simulation (adpole size --verify): the model's figure for that row is
-#   corrected by their ratio (their difference for dB and degrees) at
-#   every condition before it is judged.
+# opamp7t::size spec ?opts? -- choose the sizes for a spec (dict from
+#   spec::read) over its whole operating range: every row at every
+#   condition it is judged at, whatever KNOWN_GAPS.md lists (search::run).
+#   The hand sizing (Search: the lecture's equations at the design corner)
+#   gives the start; the search moves the designer's free variables (Moves:
+#   the pair's and the load's gm/ID and L, M5's L, the sources' gm/ID and
+#   L, the tail's and the second stage's currents, Cc, Rz's mode) until
+#   every row meets its goal (Goals: the limit with the spec's margin) at
+#   every condition by the full model, then lowers the supply current (or
+#   the area: choice cost). Returns a sizes dict (see device::write_sizes)
+#   whose worst holds each row's worst case (row -> {value corner temp vdd
+#   pass known}). A row out of reach raises OUTOFREACH naming it, the
+#   conditions where it misses, the best figure and the bound that stops it;
+#   the error's options carry the design (-design), which meets every
+#   other row with the least shortfall on it. No design at all to start
+#   from raises INFEASIBLE. opts: corrections, row -> {measured predicted}
+#   from a simulation (adpole size --verify): the model's figure for that
+#   row is corrected by their ratio (their difference for dB and degrees)
+#   at every condition before it is judged; trace 1 prints each round; from,
+#   a sizes dict to start from instead of the hand sizing (its point:
+#   FromSizes).
 proc opamp7t::size {s {opts {}}} {
     spec::require $s {a0 gb pm noise_1mhz noise_int offset cmrr psrr_vdd psrr_vss slew idd area}
     set vdd [spec::param $s vdd]
     set cl [spec::param $s cl]
     if {$cl <= 0} { util::die "[dict get $s path]: load capacitance cl must be positive, got $cl" BADSPEC }
     if {$vdd <= 0} { util::die "[dict get $s path]: vdd must be positive, got $vdd" BADSPEC }
+    if {[spec::choice $s cost current] ni {current area}} {
+        util::die "[dict get $s path]: choice cost is current or area, not '[spec::choice $s cost]'" BADSPEC
+    }
     set conds [Conditions $s]
     # Worker processes for the predictions over the range start now.
     par::warm {block::load opamp7t}
-    set t0 [Targets $s]
-    set t $t0
     set corr [expr {[dict exists $opts corrections] ? [dict get $opts corrections] : {}}]
-    set best {}
-    # The conditions where some row was worst so far: a round judges its
-    # design there first, and over the whole range only when it passes
-    # there (the whole range decides; the active set only spares work).
-    set active {}
-    set rounds [spec::choice $s rounds 6]
-    for {set round 1} {$round <= $rounds} {incr round} {
-        if {[catch {Search $s $t} sizes o]} {
-            if {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE" || $round == 1} { return -options $o $sizes }
-            # The row the search gave up on (its targets were tightened by
-            # the earlier rounds' worst cases), with the best any round had.
-            set row ""
-            regexp {^infeasible: (\S+) at} $sizes - row
-            set row [Binding $s $best $row $miss]
-            # A row some round met, but not with the others: the last
-            # round's figure tells.
-            if {$row ne "" && [dict get $best $row pass] && [dict exists $worst $row]} {
-                dict set best $row [dict get $worst $row]
-            }
-            Infeasible $s $best $sizes $row
+    set trace [expr {[dict exists $opts trace] && [dict get $opts trace]}]
+    # The hand sizing starts the search; where the search stalls short of a
+    # row, the hand sizing's targets move by the shortfall the full model
+    # found (Retarget) and it starts again from there, a few times; the
+    # best end is kept (the fewest rows missing over the range, then the
+    # least shortfall: Score): where a row is out of reach, the design that
+    # meets the most rows, nearest on the rest.
+    set goals [Goals $s $conds]
+    set t [Targets $s]
+    set restarts [spec::choice $s restarts 3]
+    set r ""
+    set used 0
+    for {set n 0} {$n <= $restarts} {incr n} {
+        # A start the moved targets leave the hand sizing no design for
+        # ends the restarts (the first start's refusal is the spec's).
+        if {$n == 0 && [dict exists $opts from]} {
+            # A design to start from (adpole size --from): its point.
+            set x0 [FromSizes $s [dict get $opts from]]
+        } elseif {[catch {Start $s $t} x0 o]} {
+            if {$r eq "" || [lindex [dict get $o -errorcode] 1] ne "INFEASIBLE"} { return -options $o $x0 }
+            break
         }
-        set worst [Screen $s $sizes $conds active $corr]
-        set miss [Misses $s $worst]
-        # Cc for the phase margin where it is worst, by the full model.
-        if {"pm" in $miss} {
-            set z [TrimCc $s $sizes $worst $corr]
-            if {$z ne $sizes} {
-                # The search's own Cc was too small: its phase-margin target
-                # moves by the gap, so its GB check sees the larger Cc.
-                if {![catch {predict $s $sizes [spec::choice $s corner] [spec::choice $s temp] $vdd} p]} {
-                    Tight t max pm [expr {[dict get [Targets $s 1] pm] + [dict get $p detail lecture pm] - [dict get $worst pm value]}]
-                }
-                set sizes $z
-                set worst [Screen $s $sizes $conds active $corr]
-                set miss [Misses $s $worst]
-            }
-        }
-        if {[dict exists $opts trace] && [dict get $opts trace]} {
-            puts "round $round: idd [util::fmt [expr {[dict get $sizes bias itail] * 1e6}] 3]+[util::fmt [expr {[dict get $sizes bias i5] * 1e6}] 3] uA; misses: [join [lmap r $miss { format "%s %s at %s %sC %sV" $r [util::fmt [dict get $worst $r value] 4] [dict get $worst $r corner] [dict get $worst $r temp] [dict get $worst $r vdd] }] {; }]"
-        }
-        dict for {row w} $worst {
-            if {$row eq "_range"} { dict set best _range $w; continue }
-            if {![dict exists $best $row] || [Better $s $row [dict get $w value] [dict get $best $row value]]} {
-                dict set best $row $w
-            }
-        }
-        if {![llength $miss]} {
-            dict set sizes choices rounds $round
-            dict set sizes worst $worst
-            return $sizes
-        }
-        # The design corner's estimates in the search's own terms (none
-        # when a device cannot carry its current there: no gap then).
-        set est {}
-        if {![catch {predict $s $sizes [spec::choice $s corner] [spec::choice $s temp] $vdd} p]} {
-            set est [dict merge $p [dict get $p detail lecture]]
-        }
-        set t [Tighten $s [Targets $s 1] $t $worst $miss $est]
+        set space [Space $s $x0]
+        set first [list [spec::choice $s corner] [spec::choice $s temp] $vdd]
+        if {$first ni $conds} { set first [lindex $conds 0] }
+        set aside [Unreachable $s $conds $space]
+        if {$trace} { puts "start [expr {$n + 1}]: $x0" }
+        set r2 [search::run [dict create goals $goals conds $conds start $x0 aside $aside \
+            giveup 0 \
+            realize [list opamp7t::Realize $s] moves [list opamp7t::Moves $space] \
+            predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t} \
+            cost [list opamp7t::Cost $s] rounds [spec::choice $s rounds 30] trace $trace first $first]]
+        incr used [dict get $r2 rounds]
+        if {$r eq "" || [Score $r2 $aside] < [Score $r $aside]} { set r $r2 }
+        if {![llength [dict get $r out]]} { break }
+        set t [Retarget $s $t [dict remove [dict get $r2 eval worst] {*}$aside]]
     }
-    Infeasible $s $best "still missing after $rounds rounds"
+    dict set r rounds $used
+    set z [dict get $r sizes]
+    set worst {}
+    set fails {}
+    dict for {row w} [dict get $r eval worst] {
+        if {[string match _* $row]} { continue }
+        set pass [expr {[string is double -strict [dict get $w value]] && [spec::pass [spec::row $s $row] [dict get $w value]]}]
+        dict set worst $row [dict create value [dict get $w value] corner [dict get $w corner] \
+            temp [dict get $w temp] vdd [dict get $w vdd] pass $pass known 0 goal [expr {[dict get $w sh] <= 0}]]
+        if {!$pass} { lappend fails $row }
+    }
+    # The vcm rows: the benches' common mode inside the input range.
+    foreach row {_vcm_lo _vcm_hi} {
+        if {[dict exists $r eval worst $row] && [dict get $r eval worst $row sh] > 0} { lappend fails vcm }
+    }
+    dict set z worst $worst
+    dict set z choices rounds [dict get $r rounds]
+    dict set z choices cc_min_pm [CcMinPm $s $z $worst $corr]
+    dict set z choices point [dict get $r point]
+    if {[llength $fails]} {
+        # The row that falls shortest first.
+        set fails [lsort -unique $fails]
+        set fails [lmap p [lsort -real -decreasing -index 1 [lmap f $fails {
+            list $f [expr {$f eq "vcm" ? 0.0 : [dict get $r eval worst $f sh]}] }]] { lindex $p 0 }]
+        set conds_of [MissConds $s $r $conds]
+        set msg {}
+        foreach row $fails {
+            lappend msg [OutOfReach $s $z $row [dict get $conds_of $row] [expr {$row eq "vcm" ? "" : [dict get $worst $row]}]]
+        }
+        return -code error -errorcode {ADPOLE OUTOFREACH} -design $z -misses $conds_of \
+            "out of reach: [join $msg {; }]"
+    }
+    return $z
 }
 
 # opamp7t::Conditions s -- {corner temp vdd} of the spec's operating range
@@ -340,73 +353,447 @@ proc opamp7t::Conditions {s} {
     return [bench::conditions $s full]
 }
 
-# opamp7t::Screen s sizes conds activeVar corr -- Evaluate over conds, the
-#   conditions of the list in activeVar first: when a row misses there,
-#   that is the answer (the rest is not evaluated); otherwise the rest too,
-#   and the worst of both. Every row's worst condition joins the list.
-proc opamp7t::Screen {s sizes conds activeVar {corr {}}} {
-    upvar 1 $activeVar active
-    set rest [lmap c $conds { expr {$c in $active ? [continue] : $c} }]
-    set worst {}
-    if {[llength $active]} {
-        set worst [Evaluate $s $sizes $active $corr]
-    }
-    if {![llength [Misses $s $worst]] && [llength $rest]} {
-        set more [Evaluate $s $sizes $rest $corr]
-        dict for {row w} $more {
-            if {$row eq "_range"} {
-                if {![dict exists $worst _range]} { dict set worst _range $w }
-            } elseif {![dict exists $worst $row] || [Better $s $row [dict get $worst $row value] [dict get $w value]]} {
-                dict set worst $row $w
+# opamp7t::Goals s conds -- each row's goal for the search (search::run):
+#   the limit with the spec's margin at every condition the row is judged
+#   at (its conditions column): margin_noise on noise_1mhz, margin_gb on
+#   gb (a multiple), margin_pm on pm (degrees), margin_a0 on a0 and the
+#   other rows in dB, margin_other on the other rows that scale (a
+#   fraction of a max row's limit, over it for a min row); the supply
+#   current (predicted as the bench measures it) and the volt rows at their
+#   limits. And the benches' input common mode (param vcm) inside
+#   the input range at every condition, by the swing margin each side:
+#   _vcm_lo (icmr_lo at most vcm less it), _vcm_hi (icmr_hi at least vcm
+#   plus it).
+proc opamp7t::Goals {s conds} {
+    set mo [spec::choice $s margin_other]
+    set g {}
+    foreach row [dict get $s rows] {
+        set r [spec::row $s $row]
+        lassign [list [dict get $r limit] [dict get $r kind] [dict get $r unit]] lim kind unit
+        set u [expr {$unit in {dB deg V} ? $unit : "x"}]
+        switch -- $row {
+            noise_1mhz { set t [expr {$lim * [spec::choice $s margin_noise]}] }
+            gb         { set t [expr {$lim * [spec::choice $s margin_gb]}] }
+            pm         { set t [expr {$lim + [spec::choice $s margin_pm]}] }
+            idd        { set t $lim }
+            default {
+                if {$u eq "V"} {
+                    set t $lim
+                } elseif {$u eq "dB"} {
+                    set t [expr {$kind eq "min" ? $lim + [spec::choice $s margin_a0] : $lim - [spec::choice $s margin_a0]}]
+                } else {
+                    set t [expr {$kind eq "min" ? $lim / $mo : $lim * $mo}]
+                }
             }
         }
+        set on [lmap c $conds { expr {[spec::judged $s $row [dict create corner [lindex $c 0] temp [lindex $c 1] vdd [lindex $c 2]]] ? $c : [continue]} }]
+        dict set g $row [dict create goal [search::goal $kind $t $u] conds $on]
     }
-    dict for {row w} $worst {
-        set c [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
-        if {$c ni $active} { lappend active $c }
-    }
-    return $worst
+    set vcm [spec::param $s vcm]
+    set sm [tech::get rules swing_margin_v]
+    dict set g _vcm_lo [dict create goal [search::goal max [expr {$vcm - $sm}] V]]
+    dict set g _vcm_hi [dict create goal [search::goal min [expr {$vcm + $sm}] V]]
+    return $g
 }
 
-# opamp7t::Evaluate s sizes conds -- the worst predicted value of every row
-#   over the conditions it is judged at: row -> {value corner temp vdd pass
-#   known} (known: the miss is listed in KNOWN_GAPS.md).
-proc opamp7t::Evaluate {s sizes conds {corr {}}} {
-    set gaps [spec::gaps $s]
-    set worst {}
-    set skipped {}
-    # The predictions are independent: shared with worker processes.
-    set preds [par::map {block::load opamp7t} \
-        [lmap c $conds { list opamp7t::predict $s $sizes {*}$c }]]
-    foreach c $conds pr $preds {
-        lassign $c corner temp vdd
-        lassign $pr code p ec
-        set run [dict create corner $corner temp $temp vdd $vdd]
-        # A device that cannot carry its current inside the tables' VGS at
-        # a condition (M5 pressed into triode, a load at its limit) makes
-        # the design fail there: every row misses at that condition.
-        if {$code} {
-            if {[lindex $ec 1] ne "RANGE"} { return -code error -errorcode $ec $p }
-            dict set worst _range [dict merge $run [dict create value $p pass 0 known 0]]
-            continue
+# opamp7t::Predicted s corr sizes corner temp vdd full -- the prediction the
+#   search judges: the full model (full 1) or the fast one (the lecture's
+#   equations, slew and settling from the slewing current), corrected by
+#   simulation's word (Correct), with _vcm_lo and _vcm_hi (the input
+#   range's ends, for the benches' common mode), without the details.
+proc opamp7t::Predicted {s corr sizes corner temp vdd full} {
+    set p [predict $s $sizes $corner $temp $vdd [expr {$full ? "full" : "fast"}]]
+    dict unset p detail
+    set p [Correct $p $corr]
+    dict set p _vcm_lo [dict get $p icmr_lo]
+    dict set p _vcm_hi [dict get $p icmr_hi]
+    return $p
+}
+
+# opamp7t::Score r aside -- how far a search's design falls short over the
+#   range (lower is better): the number of rows (not set aside from the
+#   start) that miss their goals, then a fifth of their worst shortfall and
+#   a fiftieth of the sum, then (a thousandth) the rows set aside.
+proc opamp7t::Score {r aside} {
+    set n 0; set phi 0.0; set sum 0.0; set off 0.0
+    dict for {row w} [dict get $r eval worst] {
+        set sh [expr {max(0.0, [dict get $w sh])}]
+        if {$row in $aside} { set off [expr {$off + $sh}]; continue }
+        if {$sh > 0} { incr n }
+        set phi [expr {max($phi, $sh)}]
+        set sum [expr {$sum + $sh}]
+    }
+    return [expr {$n + 0.2 * ($phi + 0.1 * $sum) + 1e-3 * $off}]
+}
+
+# opamp7t::Retarget s t worst -- the hand sizing's targets moved by the
+#   shortfalls a search ended with (worst: row -> {value sh ...}, sh in
+#   natural-log units, search::shortfall): GB by the miss of gb, of the
+#   slew (the slew bench's 20-80 % is mostly the closed loop's bandwidth)
+#   and half that of the settling; the noise density's square, the
+#   integrated noise and the offset by theirs (the current is the
+#   search's to lower: the hand sizing keeps the limit); the phase
+#   margin by its degrees; A0 by the worst of A0's, the rejections' dB; the
+#   volt rows by theirs. A row that met its goal moves nothing.
+proc opamp7t::Retarget {s t worst} {
+    set e [dict create]
+    dict for {row w} $worst { dict set e $row [expr {max(0.0, [dict get $w sh]) * 1.1}] }
+    set g [expr {max([Sh $e gb], [Sh $e slew], 0.5 * [Sh $e settle])}]
+    dict set t gb [expr {[dict get $t gb] * exp($g)}]
+    dict set t slew [expr {[dict get $t slew] * exp([Sh $e slew])}]
+    dict set t s_noise [expr {[dict get $t s_noise] * exp(-2 * [Sh $e noise_1mhz])}]
+    foreach row {noise_int offset} { dict set t $row [expr {[dict get $t $row] * exp(-[Sh $e $row])}] }
+    dict set t pm [expr {[dict get $t pm] + 10 * [Sh $e pm]}]
+    dict set t a0 [expr {[dict get $t a0] + 8.686 * max([Sh $e a0], [Sh $e cmrr], [Sh $e psrr_vdd], [Sh $e psrr_vss])}]
+    foreach {row sg} {swing_lo -1 icmr_lo -1 swing_hi 1 icmr_hi 1} {
+        dict set t $row [expr {[dict get $t $row] + $sg * 0.1 * [Sh $e $row]}]
+    }
+    dict set t icmr_hi [expr {[dict get $t icmr_hi] + 0.1 * [Sh $e _vcm_hi]}]
+    dict set t icmr_lo [expr {[dict get $t icmr_lo] - 0.1 * [Sh $e _vcm_lo]}]
+    return $t
+}
+
+proc opamp7t::Sh {e row} { return [expr {[dict exists $e $row] ? [dict get $e $row] : 0.0}] }
+
+# opamp7t::Start s t -- the search's start point: the hand sizing (Search)
+#   at the design corner to the targets t (Targets: the spec's limits with
+#   their margins; Retarget moves them). Where
+#   the hand sizing finds no design, the target it names is eased (for
+#   the start only: the search judges the limits) until it does, a few
+#   times; none at all raises INFEASIBLE naming the target.
+proc opamp7t::Start {s t} {
+    for {set n 0} {$n < 8} {incr n} {
+        if {![catch {Search $s $t} z o]} { return [Point $z [expr {round([dict get $t pm])}]] }
+        if {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE"} { return -options $o $z }
+        set row ""
+        regexp {^infeasible: (\S+)} $z - row
+        switch -- $row {
+            noise_1mhz { dict set t s_noise [expr {[dict get $t s_noise] * 4}] }
+            gb         { dict set t gb [expr {[dict get $t gb] / 1.5}] }
+            pm         { dict set t pm [expr {[dict get $t pm] - 5}] }
+            a0         { dict set t a0 [expr {[dict get $t a0] - 6}] }
+            no - icmr_lo { dict set t icmr_lo [expr {[dict get $t icmr_lo] + 0.05}] }
+            icmr_hi    { dict set t icmr_hi [expr {[dict get $t icmr_hi] - 0.05}] }
+            swing_lo   { dict set t swing_lo [expr {[dict get $t swing_lo] + 0.05}] }
+            swing_hi   { dict set t swing_hi [expr {[dict get $t swing_hi] - 0.05}] }
+            default    { return -options $o $z }
         }
-        set p [Correct $p $corr]
-        foreach row [dict get $s rows] {
-            if {![dict exists $p $row] || ![spec::judged $s $row $run]} { continue }
-            # A known gap's conditions are not sized for: the list says the
-            # design misses there, and why (its figure is still simulated).
-            set known 0
-            foreach g $gaps {
-                if {[dict get $g row] eq $row && [spec::gap_matches $g $run]} { set known 1 }
+        dict set t idd [expr {[dict get $t idd] * 1.25}]
+    }
+    return -options $o $z
+}
+
+# opamp7t::Unreachable s conds space -- the rows no point of the space can
+#   meet at some condition, from the devices' tables alone: swing_hi (VDD
+#   less M6's VSD(sat), the least over the sources' gm/ID and L) and
+#   icmr_hi (VDD less the tail's VSD(sat) and the pair's VSG, each the
+#   least over its choices), as predict takes them. The search sets them
+#   aside from the start.
+proc opamp7t::Unreachable {s conds space} {
+    set vcm [spec::param $s vcm]
+    set out {}
+    foreach row {swing_hi icmr_hi} {
+        if {![dict exists $s row,$row]} { continue }
+        set lim [spec::limit $s $row]
+        foreach c $conds {
+            lassign $c corner temp vdd
+            if {![spec::judged $s $row [dict create corner $corner temp $temp vdd $vdd]]} { continue }
+            set v6 Inf
+            foreach g [dict get $space g6] {
+                foreach l [dict get $space l6] {
+                    if {![catch {device::at pfet_01v8 $corner $temp $l $g [expr {$vdd - $vcm}]} p]} {
+                        set v6 [expr {min($v6, [dict get $p vdsat])}]
+                    }
+                }
             }
-            if {$known} { dict lappend skipped $row "$corner $temp $vdd"; continue }
-            set v [dict get $p $row]
-            if {[dict exists $worst $row] && ![Better $s $row [dict get $worst $row value] $v]} { continue }
-            set r [spec::row $s $row]
-            dict set worst $row [dict merge $run [dict create value $v pass [spec::pass $r $v] known 0]]
+            if {$row eq "swing_hi"} {
+                set best [expr {$vdd - $v6}]
+            } else {
+                set v1 Inf
+                foreach g [dict get $space g1] {
+                    foreach l [dict get $space l1] {
+                        if {![catch {device::at pfet_01v8 $corner $temp $l $g 0.7} p]} {
+                            set v1 [expr {min($v1, [dict get $p vgs])}]
+                        }
+                    }
+                }
+                set best [expr {$vdd - 0.75 * $v6 - $v1}]
+            }
+            if {$best < $lim} { lappend out $row; break }
         }
     }
-    return $worst
+    return $out
+}
+
+# opamp7t::FromSizes s sizes -- the point of a sized design (a sizes file
+#   read back): its lengths, currents and Rz mode; the gm/ID of the pair,
+#   the load and the sources from its choices (the spec's first value where
+#   the file has none), and the phase margin its Cc gives at the design
+#   corner by the lecture's poles (the margin Realize sizes Cc for).
+proc opamp7t::FromSizes {s z} {
+    set c [dict get $z choices]
+    foreach {key ch} {gmid_pair gmid_pair gmid_load gmid_load gmid_src gmid_src} {
+        if {![dict exists $c $key]} { dict set z choices $key [lindex [spec::choice $s $ch] 0] }
+    }
+    set p [predict $s $z [spec::choice $s corner] [spec::choice $s temp] [spec::param $s vdd] fast]
+    return [Point $z [expr {int(floor([dict get $p pm]))}]]
+}
+
+# opamp7t::Point sizes pmt -- the free variables of a design (see Realize);
+#   pmt the phase margin its Cc was sized for.
+proc opamp7t::Point {z pmt} {
+    set ib [dict get $z bias ibias]
+    set c [dict get $z choices]
+    return [dict create g1 [dict get $c gmid_pair] l1 [dict get $z devices M1 l] \
+        g3 [dict get $c gmid_load] l3 [dict get $z devices M3 l] l5 [dict get $z devices M5 l] \
+        g6 [dict get $c gmid_src] l6 [dict get $z devices M6 l] rz [dict get $c rz] \
+        k [expr {int(round([dict get $z bias itail] / $ib))}] \
+        m [expr {int(round([dict get $z bias i5] / $ib))}] pmt $pmt]
+}
+
+# opamp7t::Space s x0 -- the values each free variable may take: a choice
+#   given as a list is the range searched; one value is a starting point,
+#   the range around it tech's (search section). rz: the modes the choice
+#   lists.
+proc opamp7t::Space {s x0} {
+    set sp {}
+    foreach {v ch} {g1 gmid_pair g3 gmid_load g6 gmid_src l1 l_pair l3 l_load l5 l_drv l6 l_src} {
+        set vals [spec::choice $s $ch [tech::get search $ch]]
+        if {[llength $vals] == 1} { set vals [concat [tech::get search $ch] $vals] }
+        lappend vals [dict get $x0 $v]
+        dict set sp $v [lsort -real -unique $vals]
+    }
+    dict set sp rz [spec::choice $s rz]
+    return $sp
+}
+
+# opamp7t::Moves space x -- the moves from a point: the tail's and the
+#   second stage's currents (in ibias units) up and down by a small and a
+#   large step, both together, their split, the phase margin Cc is sized
+#   for by 1 and 4 degrees, each
+#   other variable to its neighbours in its range, Rz to its other modes.
+#   list of {label point}.
+proc opamp7t::Moves {space x} {
+    set out {}
+    foreach {v lo} {k 2 m 1} {
+        set n [dict get $x $v]
+        set seen {}
+        foreach f {1.08 1.35} {
+            foreach n2 [list [expr {max($n + 1, int(round($n * $f)))}] [expr {min($n - 1, int(round($n / $f)))}]] {
+                if {$n2 < $lo || $n2 in $seen} { continue }
+                lappend seen $n2
+                lappend out [list "$v $n -> $n2" [dict replace $x $v $n2]]
+            }
+        }
+    }
+    # Both stages' currents together (up and down by the two steps), and
+    # their split (a tenth of the tail moved to or from the second stage).
+    set k [dict get $x k]; set m [dict get $x m]
+    foreach f {1.08 1.35} {
+        set ku [expr {max($k + 1, int(round($k * $f)))}]; set mu [expr {max($m + 1, int(round($m * $f)))}]
+        set kd [expr {min($k - 1, int(round($k / $f)))}]; set md [expr {min($m - 1, int(round($m / $f)))}]
+        lappend out [list "k m $k $m -> $ku $mu" [dict replace $x k $ku m $mu]]
+        if {$kd >= 2 && $md >= 1} { lappend out [list "k m $k $m -> $kd $md" [dict replace $x k $kd m $md]] }
+    }
+    set d [expr {max(1, int(round(0.1 * ($k + $m))))}]
+    if {$m - $d >= 1} { lappend out [list "split $k $m -> [expr {$k + $d}] [expr {$m - $d}]" [dict replace $x k [expr {$k + $d}] m [expr {$m - $d}]]] }
+    if {$k - $d >= 2} { lappend out [list "split $k $m -> [expr {$k - $d}] [expr {$m + $d}]" [dict replace $x k [expr {$k - $d}] m [expr {$m + $d}]]] }
+    # Cc by the phase margin at the design corner (Cc follows gm1 and p2).
+    set p [dict get $x pmt]
+    foreach d {1 4 -1 -4} {
+        set p2 [expr {$p + $d}]
+        if {$p2 >= 30 && $p2 <= 85} { lappend out [list "pmt $p -> $p2 deg" [dict replace $x pmt $p2]] }
+    }
+    foreach v {g1 l1 g3 l3 l5 l6 g6} {
+        set vals [dict get $space $v]
+        set i [lsearch -real $vals [dict get $x $v]]
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j < 0 || $j >= [llength $vals]} { continue }
+            lappend out [list "$v [dict get $x $v] -> [lindex $vals $j]" [dict replace $x $v [lindex $vals $j]]]
+        }
+    }
+    foreach mode [dict get $space rz] {
+        if {$mode ne [dict get $x rz]} { lappend out [list "rz [dict get $x rz] -> $mode" [dict replace $x rz $mode]] }
+    }
+    return $out
+}
+
+# opamp7t::Realize s x -- the sizes of a point: the tail k x ibias (the pair
+#   carries half each), the second stage m x ibias, each device at its
+#   gm/ID and L at the design corner (M5 at the load's VGS, so no
+#   systematic offset), Cc for the phase margin pmt there, and Rz by its
+#   mode; rounded to fingers as the
+#   layout draws them (Round). A device that cannot be drawn there (M5
+#   unable to sit at the load's VGS, a finger outside the model's bins) is
+#   an error: no design at that point.
+proc opamp7t::Realize {s x} {
+    variable realized
+    set key [list [dict get $s path] $x]
+    if {[info exists realized($key)]} {
+        lassign $realized($key) code r
+        if {$code} { util::die $r RANGE }
+        return $r
+    }
+    set code [catch {RealizeNew $s $x} r o]
+    if {$code && [lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $r }
+    set realized($key) [list $code $r]
+    if {$code} { util::die $r RANGE }
+    return $r
+}
+
+proc opamp7t::RealizeNew {s x} {
+    set ctx [Context $s]
+    dict with ctx {}
+    dict with x {}
+    set i1 [expr {$k * $ibias / 2.0}]
+    set n3 [device::at nfet_01v8 $corner $temp $l3 $g3 0.7]
+    set n3 [device::at nfet_01v8 $corner $temp $l3 $g3 [dict get $n3 vgs]]
+    set vgs3 [dict get $n3 vgs]
+    set p1 [device::at pfet_01v8 $corner $temp $l1 $g1 0.7]
+    set p1 [device::at pfet_01v8 $corner $temp $l1 $g1 [device::clamp [expr {$vcm + [dict get $p1 vgs] - $vgs3}]]]
+    set w1 [expr {$i1 / [dict get $p1 id_w]}]
+    set w3 [expr {$i1 / [dict get $n3 id_w]}]
+    set n5 [AtVgs nfet_01v8 $corner $temp $l5 $vgs3 [device::clamp $vcm]]
+    set g5 [dict get $n5 gm_id]
+    set i5 [expr {$m * $ibias}]
+    # Cc: the least that gives the phase margin pmt at the design corner by
+    # the lecture's poles (the mirror's, p2 with the nodes' capacitance,
+    # the zero, Rz's pole), as the hand sizing takes it.
+    set p6 [device::at pfet_01v8 $corner $temp $l6 $g6 [expr {$vdd - $vcm}]]
+    set gm1 [expr {$g1 * $i1}]
+    set gm3 [expr {$g3 * $i1}]
+    set p3 [expr {$gm3 / (2 * [dict get $n3 cgg_w] * $w3 + $cdr * ($w1 + $w3))}]
+    set cle [expr {$cl + 0.5 * [dict get $p1 cgg_w] * $w1}]
+    lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cle $cdr] gm5 w5 w6 c1 c2
+    set cc [CcForPm [dict create p2_over_gb [spec::choice $s p2_over_gb 0] pm $pmt] $gm1 $gm5 $c1 $c2 $cle $p3 $rz]
+    if {$cc eq ""} { util::die "no Cc up to 50 pF gives $pmt deg" RANGE }
+    set rzv [rz_for $rz $gm5 $cc $cl]
+    set z [Round $s [dict create l1 $l1 l3 $l3 l5 $l5 l6 $l6 i1 $i1 g1 $g1 g3 $g3 g5 $g5 g6 $g6 \
+        i5 $i5 w1 $w1 w3 $w3 w5 $w5 cc $cc rz $rzv cc_min_pm 0 rzmode $rz]]
+    bins::check_sizes [Schematic $z]
+    return $z
+}
+
+# opamp7t::Cost s sizes -- {current area} of a design (choice cost area:
+#   {area current}): the supply current at the design corner (the tail,
+#   the second stage and ibias) and the area predicted (Area).
+proc opamp7t::Cost {s z} {
+    set b [dict get $z bias]
+    set c [list [expr {[dict get $b itail] + [dict get $b i5] + [dict get $b ibias]}] [Area $s $z]]
+    if {[spec::choice $s cost current] eq "area"} { return [lreverse $c] }
+    return $c
+}
+
+# opamp7t::CcMinPm s sizes worst corr -- the least Cc (F) that keeps the
+#   phase margin's limit where it is worst, by the full model (bisection
+#   between a fifth of Cc and Cc, 8 steps); the design's Cc if it misses
+#   there already.
+proc opamp7t::CcMinPm {s z worst corr} {
+    if {![dict exists $worst pm]} { return [dict get $z devices Cc c] }
+    set w [dict get $worst pm]
+    set cond [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+    set lim [spec::limit $s pm]
+    set cc [dict get $z devices Cc c]
+    if {[dict get $w value] < $lim} { return $cc }
+    set lo [expr {$cc / 5}]; set hi $cc
+    for {set n 0} {$n < 8} {incr n} {
+        set mid [expr {sqrt($lo * $hi)}]
+        dict set z devices Cc c $mid
+        if {[dict get $z choices rz] eq "lhp" && [dict exists $z devices Rz]} {
+            dict set z devices Rz r [rz_for lhp [dict get [Bias $s $z {*}$cond] M5 gm] $mid [spec::param $s cl]]
+        }
+        if {![catch {Predicted $s $corr $z {*}$cond 1} p] && [dict get $p pm] >= $lim} { set hi $mid } else { set lo $mid }
+    }
+    return $hi
+}
+
+# opamp7t::MissConds s r conds -- for every row the search's design misses
+#   (its limit; vcm: the common mode outside the input range), the
+#   conditions where it does: row -> list of {corner temp vdd}.
+proc opamp7t::MissConds {s r conds} {
+    set out {}
+    foreach cp [dict get $r preds] {
+        lassign $cp c p
+        if {[lindex $p 0] eq "error"} {
+            foreach row [dict get $s rows] { dict lappend out $row $c }
+            continue
+        }
+        foreach row [dict get $s rows] {
+            if {![dict exists $p $row] || ![spec::judged $s $row [dict create corner [lindex $c 0] temp [lindex $c 1] vdd [lindex $c 2]]]} { continue }
+            if {![spec::pass [spec::row $s $row] [dict get $p $row]]} { dict lappend out $row $c }
+        }
+        set vcm [spec::param $s vcm]
+        set sm [tech::get rules swing_margin_v]
+        if {[dict get $p _vcm_lo] > $vcm - $sm || [dict get $p _vcm_hi] < $vcm + $sm} { dict lappend out vcm $c }
+    }
+    return $out
+}
+
+# opamp7t::Pattern conds -- a list of conditions as few 'corner temp vdd'
+#   patterns ('*' for every value the list shares): '* * 1.62' when every
+#   corner and temperature at 1.62 V misses, else the conditions themselves.
+proc opamp7t::Pattern {conds} {
+    set c [lsort -unique [lmap x $conds { lindex $x 0 }]]
+    set t [lsort -unique [lmap x $conds { lindex $x 1 }]]
+    set v [lsort -unique [lmap x $conds { lindex $x 2 }]]
+    if {[llength $c] * [llength $t] * [llength $v] == [llength [lsort -unique $conds]]} {
+        return [list [list [join $c /] [join $t /] [join $v /]]]
+    }
+    return $conds
+}
+
+# opamp7t::OutOfReach s sizes row conds worst -- one clause of the
+#   out-of-reach line: the row, where it misses, the best figure (the
+#   design's worst case) against the limit with the brief's figure, and the
+#   bound that stops it (Bound).
+proc opamp7t::OutOfReach {s z row conds worst} {
+    set where "[llength $conds] conditions ([join [lmap p [Pattern $conds] { join $p { } }] {, }])"
+    if {$row eq "vcm"} {
+        return "vcm: the benches' common mode [spec::param $s vcm] V lies outside the input range (with [tech::get rules swing_margin_v] V each side) at $where"
+    }
+    set r [spec::row $s $row]
+    set cond [list [dict get $worst corner] [dict get $worst temp] [dict get $worst vdd]]
+    return "$row at $where: best [util::fmt [dict get $worst value] 4] [dict get $r unit] at [join $cond { }] against [expr {[dict get $r kind] eq "min" ? ">=" : "<="}] [dict get $r limit] (brief [dict get $r brief]); [Bound $s $z $row $cond]"
+}
+
+# opamp7t::Bound s sizes row cond -- what stops a row at a condition, from
+#   the design's operating point there: the output's top (VDD less M6's
+#   VSD(sat) and the criterion's margin), its bottom, the input range's
+#   ends, the step bench's resistors against the output stage's current
+#   (settle), the noise floor of the pair's current, p2 = gm5/CL against
+#   GB; else the best the search reached.
+proc opamp7t::Bound {s z row cond} {
+    lassign $cond corner temp vdd
+    if {[catch {Bias $s $z $corner $temp $vdd} b]} { return "no operating point there: $b" }
+    set sm [tech::get rules swing_margin_v]
+    set f {util::fmt}
+    switch -- $row {
+        swing_hi {
+            set v6 [dict get $b M6 vdsat]
+            return "bound: VDD $vdd V less M6's VSD(sat) [{*}$f $v6 3] V and the criterion's margin $sm V is [{*}$f [expr {$vdd - $v6 - $sm}] 4] V"
+        }
+        swing_lo {
+            return "bound: M5's VDS(sat) [{*}$f [dict get $b M5 vdsat] 3] V at the load's VGS [{*}$f [dict get $b M3 vgs] 3] V"
+        }
+        icmr_hi {
+            return "bound: VDD $vdd V less the tail's VSD(sat) [{*}$f [dict get $b M8 vdsat] 3] V and the pair's VSG [{*}$f [dict get $b M1 vgs] 3] V"
+        }
+        icmr_lo {
+            return "bound: the load's VGS [{*}$f [dict get $b M3 vgs] 3] V plus the pair's VSD(sat) [{*}$f [dict get $b M1 vdsat] 3] V less its VSG [{*}$f [dict get $b M1 vgs] 3] V"
+        }
+        settle {
+            set r [Rstep $s]
+            set ifb [expr {2 * (0.35 + [spec::param $s step] - [spec::param $s vcm]) / (2 * $r)}]
+            return "bound: the step bench's input and feedback resistors ([{*}$f $r 3] ohm each, param rstep) draw up to [{*}$f [expr {$ifb * 1e6}] 3] uA from the output, which M6 sources with [{*}$f [expr {[dict get $b i5] * 1e6}] 3] uA"
+        }
+        noise_1mhz - noise_int {
+            return "bound: thermal noise 4kT gamma/gm of the pair at gm1 [{*}$f [expr {[dict get $b M1 gm] * 1e3}] 3] mS ([{*}$f [expr {[dict get $b i1] * 1e6}] 3] uA a side at gm/ID [{*}$f [dict get $b M1 gm_id] 3]) within idd <= [spec::limit $s idd] uA"
+        }
+        gb - pm {
+            return "bound: p2 = gm5/CL at gm5 [{*}$f [expr {[dict get $b M5 gm] * 1e3}] 3] mS into CL [{*}$f [spec::param $s cl] 3] F, within idd <= [spec::limit $s idd] uA"
+        }
+        default { return "the best the search reached in [dict get $z choices rounds] rounds" }
+    }
 }
 
 # opamp7t::Correct pred corr -- the prediction with each corrected row
@@ -784,171 +1171,6 @@ proc opamp7t::StepTime {v sr w frac} {
     return [expr {$t1 + log(min($v, $vlin) / $e) / $w}]
 }
 
-# opamp7t::Better s row a b -- 1 if a is a better (closer to passing) value
-#   of the row than b.
-proc opamp7t::Better {s row a b} {
-    if {[dict get $s row,$row kind] eq "min"} { return [expr {$a > $b}] }
-    return [expr {$a < $b}]
-}
-
-# opamp7t::Misses s worst -- the rows whose worst case fails and is not a
-#   known gap.
-proc opamp7t::Misses {s worst} {
-    set out {}
-    dict for {row w} $worst {
-        if {![dict get $w pass] && ![dict get $w known]} { lappend out $row }
-    }
-    return $out
-}
-
-# opamp7t::Tighten s t0 t worst miss est -- the targets with each missing
-#   row's target moved so that the next design's worst case lands on the
-#   limit: the search meets its targets in its own terms (the lecture's
-#   equations at the design corner), so a row's target becomes the first
-#   target moved by the design's gap between that estimate (est, at the
-#   design corner) and its worst case over the conditions (a ratio for
-#   figures that scale with current, a difference for dB, degrees and
-#   volts), never looser than before. A row with no knob in the search is
-#   left for Infeasible to name.
-proc opamp7t::Tighten {s t0 t worst miss est} {
-    # A0's own miss and the rejections' each move its target from where it
-    # was at the round's start, not one after the other.
-    set a0in [dict get $t a0]
-    # GB as the round began: the slew's move of GB is from there, not on
-    # top of the gb row's own (both scale with GB: the larger tells).
-    set gbin [dict get $t gb]
-    foreach row $miss {
-        set v [dict get $worst $row value]
-        set lim [spec::limit $s $row]
-        set e [expr {[dict exists $est $row] ? [dict get $est $row] : $v}]
-        # Ratios capped at 2 (or 1/2) a round: a collapsed figure (a step
-        # that never reaches its level) moves its target by no more.
-        set r [expr {$v > 0 && $e > 0 ? min(2.0, max(0.5, $e / double($v))) : 2.0}]
-        # Slew held by Itail/Cc (the tail's current through Cc): that ratio
-        # is 2 GB/(gm/ID of the pair), so GB moves, not the second stage
-        # (whose current the slew target sets: raised only when the output
-        # stage holds the slew). The slew bench's 20-80 % of a step of a
-        # few tenths of a volt is partly the closed loop's linear response,
-        # which scales with GB too, and far below the lecture's Itail/Cc:
-        # GB moves from where the round began (not on top of the gb row's
-        # own move) by the root of the miss, the other rows' moves (more
-        # pair current for the noise) giving the rest.
-        set bytail 0
-        if {$row eq "slew" && [dict exists $est detail itail]} {
-            set d [dict get $est detail]
-            set bytail [expr {[dict get $d itail] / [dict get $d cc] < ([dict get $d i5] - [dict get $d itail]) / [spec::param $s cl]}]
-        }
-        switch -- $row {
-            noise_1mhz { Tight t min s_noise [expr {[dict get $t0 s_noise] * $r * $r * 0.98}] }
-            noise_int - offset { Tight t min $row [expr {[dict get $t0 $row] * $r * 0.98}] }
-            gb         { Tight t max gb [expr {[dict get $t0 gb] * $r * 1.02}] }
-            slew       { if {!$bytail} { Tight t max slew [expr {[dict get $t0 slew] * $r * 1.02}] } }
-            idd        { Tight t min idd [expr {[dict get $t0 idd] * $r * 0.98}] }
-            pm         { Tight t max pm [expr {[dict get $t0 pm] + $e - $v + 0.5}] }
-        }
-        if {$bytail} {
-            Tight t max gb [expr {$gbin * sqrt(min(2.0, $lim / double(max($v, 1e-9))))}]
-        }
-        # A row that missed the round before as well: its target moves on
-        # from where it is, by the miss (the gap to the estimate did not
-        # move the design).
-        if {$row in [dict get $t prevmiss]} {
-            set q [expr {$v > 0 ? min(2.0, max(0.5, $lim / double($v))) : ([dict get $s row,$row kind] eq "min" ? 2.0 : 0.5)}]
-            switch -- $row {
-                noise_1mhz { Tight t min s_noise [expr {[dict get $t s_noise] * $q * $q * 0.98}] }
-                noise_int - offset - idd { Tight t min $row [expr {[dict get $t $row] * $q * 0.98}] }
-                gb         { Tight t max gb [expr {[dict get $t gb] * $q * 1.02}] }
-                slew       { if {!$bytail} { Tight t max slew [expr {[dict get $t slew] * $q * 1.02}] } }
-                pm         { Tight t max pm [expr {[dict get $t pm] + $lim - $v + 0.5}] }
-            }
-        }
-        switch -- $row {
-            noise_1mhz - noise_int - offset - gb - slew - idd - pm {}
-            a0         {
-                # Checked where it was worst; again there, by the miss.
-                set at [list [dict get $worst a0 corner] [dict get $worst a0 temp] [dict get $worst a0 vdd]]
-                if {$at eq [dict get $t at_a0]} {
-                    # At most 3 dB a round: a collapsed A0 (a device out of
-                    # saturation there) is the other rows' to mend.
-                    Tight t max a0 [expr {$a0in + min(3.0, $lim - $v + 0.5)}]
-                } else {
-                    dict set t at_a0 $at
-                    dict set t a0 [dict get $t0 a0]
-                }
-            }
-            cmrr - psrr_vdd - psrr_vss { Tight t max a0 [expr {$a0in + min(3.0, $lim - $v + 0.5)}] }
-            swing_lo - icmr_lo - swing_hi - icmr_hi {
-                # Check the row where it was worst; again there, by the miss.
-                set at [list [dict get $worst $row corner] [dict get $worst $row temp] [dict get $worst $row vdd]]
-                set sg [expr {$row in {swing_lo icmr_lo} ? -1 : 1}]
-                if {$at eq [dict get $t at_$row]} {
-                    dict set t $row [expr {[dict get $t $row] + $sg * (abs($lim - $v) + 0.005)}]
-                } else {
-                    dict set t at_$row $at
-                    dict set t $row [expr {[dict get $t0 $row] + $sg * 0.005}]
-                }
-            }
-            _range     {
-                # Give M5 room: a lower VDS(sat) target at the design corner.
-                Tight t min swing_lo [expr {min([dict get $t swing_lo], [spec::param $s vcm]) - 0.05}]
-            }
-            settle     {
-                # Faster slewing first; the linear tail's GB by the root.
-                Tight t max slew [expr {[dict get $t slew] * $v / $lim * 1.02}]
-                Tight t max gb [expr {[dict get $t gb] * sqrt($v / $lim)}]
-            }
-            default { dict lappend t noknob $row }
-        }
-    }
-    if {[dict exists $t noknob]} {
-        Infeasible $s $worst "no sizing choice moves [join [lsort -unique [dict get $t noknob]] {, }]" [lindex [dict get $t noknob] 0]
-    }
-    dict set t prevmiss $miss
-    return $t
-}
-
-# opamp7t::Tight var how key x -- set key of the dict in var to x if that
-#   is tighter (how: min or max) than its value.
-proc opamp7t::Tight {var how key x} {
-    upvar 1 $var t
-    set old [dict get $t $key]
-    dict set t $key [expr {$how eq "min" ? min($old, $x) : max($old, $x)}]
-}
-
-# opamp7t::Infeasible s best why ?row? -- die naming the binding row (the
-#   given one, or the first failing row of best), its worst condition and
-#   the best figure any round reached.
-# opamp7t::Binding s best row miss -- the row to name when a round's search
-#   gives up: the row it gave up on, unless that row passed in some round
-#   (best: row -> its best figure of the rounds), when the search gave up
-#   while chasing another: then the first row the last round missed (miss).
-#   "" when there is none.
-proc opamp7t::Binding {s best row miss} {
-    if {[dict exists $best $row] && ![dict get $best $row pass]} { return $row }
-    foreach r $miss {
-        if {$r in [dict get $s rows] && [dict exists $best $r]} { return $r }
-    }
-    return [expr {[dict exists $best $row] ? $row : ""}]
-}
-
-proc opamp7t::Infeasible {s best why {row ""}} {
-    if {$row eq ""} {
-        foreach r [dict get $s rows] {
-            if {[dict exists $best $r] && ![dict get $best $r pass] && ![dict get $best $r known]} { set row $r; break }
-        }
-    }
-    if {$row eq "" && [dict exists $best _range]} {
-        set w [dict get $best _range]
-        util::die "infeasible: bias at [dict get $w corner] [dict get $w temp]C [dict get $w vdd]V: [dict get $w value] ($why)" INFEASIBLE
-    }
-    if {$row eq "" || ![dict exists $best $row]} {
-        util::die [expr {[string match infeasible:* $why] ? $why : "infeasible: $why"}] INFEASIBLE
-    }
-    set w [dict get $best $row]
-    set r [spec::row $s $row]
-    util::die "infeasible: $row at [dict get $w corner] [dict get $w temp]C [dict get $w vdd]V: best [util::fmt [dict get $w value] 4] [dict get $r unit] against [expr {[dict get $r kind] eq "min" ? ">=" : "<="}] [dict get $r limit] within idd <= [spec::limit $s idd] uA ($why)" INFEASIBLE
-}
-
 # opamp7t::Search s t -- the sizes that meet the targets t (see Targets) at
 #   the design corner: the lecture's equations on the tables. Raises
 #   INFEASIBLE naming the binding constraint.
@@ -1101,7 +1323,7 @@ proc opamp7t::Context {s} {
     return [dict create vdd [spec::param $s vdd] cl [spec::param $s cl] \
         vcm [spec::param $s vcm] corner [spec::choice $s corner] \
         temp [spec::choice $s temp] ibias [spec::choice $s ibias] \
-        rzmode [spec::choice $s rz] cdr [tech::get rules cdrain_f_um]]
+        rzmode [lindex [spec::choice $s rz] 0] cdr [tech::get rules cdrain_f_um]]
 }
 
 # opamp7t::Stage2 ... -- the second stage and Cc for one choice of lengths.
@@ -1157,13 +1379,11 @@ proc opamp7t::Stage2 {s t l1 l3 l5 l6 gm1 i1 w1 w3 g3 g1 g6} {
     set p3 [expr {$gm3 / (2 * $cgg3 + $cdr * ($w1 + $w3))}]
     set go2 [expr {$gm1 / [dict get $p1 gm_gds]}]
     set go4 [expr {$gm3 / [dict get $n3 gm_gds]}]
-    # Slew sets the least second-stage current: M6 charges CL and feeds the
-    # step bench's resistors (2 rstep from the output to the input, with
-    # 2 (v(out) - vcm) across them, taken mid-edge) beside the tail's
-    # current through Cc. (The slew row is the slew bench's, which has no
-    # resistors; the settle row's step still slews through them.)
-    set ifb [expr {2 * (0.35 + 0.5 * [spec::param $s step] - $vcm) / (2 * [Rstep $s])}]
-    set i5 [expr {$itail + [dict get $t slew] * $cl + max(0.0, $ifb)}]
+    # Slew sets the least second-stage current: M6 charges CL beside the
+    # tail's current through Cc (the slew row is the slew bench's follower,
+    # which has no resistors; the step bench's resistors are the settle
+    # row's, which the search judges).
+    set i5 [expr {$itail + [dict get $t slew] * $cl}]
     # Budget with the currents as Round will make them (multiples of ibias).
     set itail [expr {$ibias * ceil($itail / $ibias - 1e-6)}]
     set imax [expr {$ibias * floor(([dict get $t idd] - $itail - $ibias) / $ibias + 1e-6)}]
@@ -1356,36 +1576,6 @@ proc opamp7t::CcDevice {cc} {
         c [expr {$mult * $ca * ($side + $dw) * ($side + $dw)}]]
 }
 
-# opamp7t::TrimCc s sizes worst corr -- Cc raised until the full model's
-#   phase margin at the condition where it was worst meets the limit (by
-#   bisection on Cc, up to four times it); the sizes unchanged if it is met
-#   already or Cc cannot do it (the mirror pole or Rz's pole sets it then).
-#   Rz stays 1/gm5 (cancel) or 0; with lhp it follows Cc.
-proc opamp7t::TrimCc {s sizes worst corr} {
-    set w [dict get $worst pm]
-    set want [expr {[spec::limit $s pm] + 0.5}]
-    if {[dict get $w value] >= $want} { return $sizes }
-    set cond [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
-    set cc0 [dict get $sizes devices Cc c]
-    set pmAt [list apply {{s sizes cc cond corr} {
-        dict set sizes devices Cc [opamp7t::CcDevice $cc]
-        if {[dict get $sizes choices rz] eq "lhp" && [dict exists $sizes devices Rz]} {
-            return [list $sizes ""]
-        }
-        if {[catch {opamp7t::Correct [opamp7t::predict $s $sizes {*}$cond] $corr} p]} { return [list $sizes ""] }
-        return [list $sizes [dict get $p pm]]
-    }}]
-    lassign [{*}$pmAt $s $sizes [expr {4 * $cc0}] $cond $corr] hi pm
-    if {$pm eq "" || $pm < $want} { return $sizes }
-    set lo 1.0; set up 4.0
-    for {set k 0} {$k < 8} {incr k} {
-        set m [expr {sqrt($lo * $up)}]
-        lassign [{*}$pmAt $s $sizes [expr {$m * $cc0}] $cond $corr] z pm
-        if {$pm ne "" && $pm >= $want} { set up $m; set hi $z } else { set lo $m }
-    }
-    return $hi
-}
-
 # opamp7t::Round s design -- devices on the grid, fingers and multipliers.
 #   PMOS sources share one unit finger carrying ibias: nf7 = 1, nf8 and nf6
 #   the current ratios. Returns the sizes dict.
@@ -1430,7 +1620,7 @@ proc opamp7t::Round {s d} {
     }
     return [dict create block opamp7t devices $devices \
         bias [dict create ibias $ibias itail [expr {$nf8 * $ibias}] i5 $i5r] \
-        choices [dict create rz [spec::choice $s rz] corner $corner temp $temp \
+        choices [dict create rz [expr {[dict exists $d rzmode] ? [dict get $d rzmode] : $rzmode}] corner $corner temp $temp \
             cc_min_pm $cc_min_pm gmid_pair $g1 gmid_load $g3 gmid_src $g6 gmid_drv $g5]]
 }
 
@@ -1618,11 +1808,35 @@ proc opamp7t::Full {s sizes b T {fgb 0}} {
     return $out
 }
 
+# opamp7t::Area s sizes -- the predicted area (mm2): gates, MiM and
+#   resistor, times the layout overhead (choice area_overhead).
+proc opamp7t::Area {s sizes} {
+    set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
+    set ag 0
+    foreach n {M1 M2 M3 M4 M5 M6 M7 M8} {
+        set d [dict get $sizes devices $n]
+        set ag [expr {$ag + [dict get $d w] * [dict get $d l]}]
+    }
+    set mim [tech::get passives cap_mim_m3_1]
+    set dwc [dict get $mim dw_um]
+    set dcc [dict get $sizes devices Cc]
+    set amim [expr {[dict get $dcc mult] * pow([dict get $dcc w] + $dwc + 2, 2)}]
+    set ares 0
+    if {$rz > 0} {
+        set dr [dict get $sizes devices Rz]
+        set ares [expr {[dict get $dr mult] * ([dict get $dr w] + 2) * ([dict get $dr l] + 4)}]
+    }
+    set area [expr {[spec::choice $s area_overhead 4] * ($ag + $amim + $ares) * 1e-6}]
+    return $area
+}
+
 # opamp7t::predict spec sizes ?corner? ?temp? ?vdd? -- every spec row's
 #   predicted value, in the row's unit, from the sizes through the tables at
 #   one condition (default: the design corner and temperature, the spec's
 #   vdd). Returns a dict row -> value, plus internals under 'detail'.
-proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
+#   mode fast: the lecture's figures alone, no details (the search's fast
+#   model: no small-signal circuit, no large-signal steps).
+proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     variable pi
     if {$corner eq ""} { set corner [dict get $sizes choices corner] }
     if {$temp eq ""} { set temp [dict get $sizes choices temp] }
@@ -1680,22 +1894,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     set isl [SlewTail $s $sizes $b $corner $temp $vdd]
     set srl [slew $isl $cc $i5 $cl]
     set idd [expr {$itail + $i5 + $ibias}]
-    # Area: gates, MiM and resistor, times the layout overhead.
-    set ag 0
-    foreach n {M1 M2 M3 M4 M5 M6 M7 M8} {
-        set d [dict get $sizes devices $n]
-        set ag [expr {$ag + [dict get $d w] * [dict get $d l]}]
-    }
-    set mim [tech::get passives cap_mim_m3_1]
-    set dwc [dict get $mim dw_um]
-    set dcc [dict get $sizes devices Cc]
-    set amim [expr {[dict get $dcc mult] * pow([dict get $dcc w] + $dwc + 2, 2)}]
-    set ares 0
-    if {$rz > 0} {
-        set dr [dict get $sizes devices Rz]
-        set ares [expr {[dict get $dr mult] * ([dict get $dr w] + 2) * ([dict get $dr l] + 4)}]
-    }
-    set area [expr {[spec::choice $s area_overhead 4] * ($ag + $amim + $ares) * 1e-6}]
+    set area [Area $s $sizes]
     # The swing and the input range where the device leaves saturation
     # (the search keeps swing_margin_v inside them; the prediction does not).
     set swlo [dict get $M5 vdsat]
@@ -1730,6 +1929,13 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
         area $area \
         swing_lo $swlo swing_hi $swhi icmr_lo $iclo icmr_hi $ichi \
         settle [expr {$tset * 1e9}]]
+    if {$mode eq "fast"} {
+        # The fast model (the search ranks its moves by it): the lecture's
+        # figures, the slew from the slewing tail current, settling by
+        # StepTime.
+        dict set out slew [expr {$srl / 1e6}]
+        return $out
+    }
     # The full model replaces the lecture's figures where it has its own;
     # the lecture's stay in detail (the datasheet prints both).
     set lecture {}

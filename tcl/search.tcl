@@ -1,0 +1,383 @@
+# search.tcl -- a sizing search over a block's free variables, every row
+# judged by the block's own prediction at every condition of its operating
+# range (no condition is exempt, whatever KNOWN_GAPS.md says).
+#
+# The block gives a start point (its hand sizing), the moves from a point
+# (one free variable a step), how a point becomes sizes, its prediction
+# (the full model, and a fast one: the lecture's equations, cheap enough to
+# rank every move) and the cost to lower. The search:
+#   1. descends on the worst shortfall: the moves are ranked by the fast
+#      model corrected, row by row and condition by condition, by the full
+#      model's word at the current point; the best are judged by the full
+#      model at the active conditions (where some row was worst so far), and
+#      a move that does not lower the objective there (the rows missing
+#      their goals, then their shortfalls: Key) is undone. When
+#      the active conditions pass, the whole range is judged and every row's
+#      worst condition joins them.
+#   2. once every row passes everywhere, lowers the cost (supply current,
+#      then area) by moves that keep every row passing everywhere.
+#   3. when no move lowers the worst shortfall, the row that falls shortest
+#      is out of reach: it is set aside, the other rows are met first, and
+#      the design with the least shortfall on it is kept.
+# Rounds are a count. Shortfalls are in natural-log units: a ratio for
+# figures that scale, a difference for dB (8.686 dB a neper), degrees (10
+# deg a unit) and volts (0.1 V a unit); positive misses, zero meets.
+
+namespace eval search {
+    namespace export goal shortfall run judge
+    # Predictions of the running search: command -> {code result errorcode}.
+    variable cache
+    array set cache {}
+}
+
+# search::goal kind target unit -- a goal {kind target unit}.
+proc search::goal {kind target unit} { return [list $kind $target $unit] }
+
+# search::shortfall goal v -- how far v falls short of goal (see above):
+#   positive a miss, <= 0 met. A value that is not a number misses by 5.
+proc search::shortfall {goal v} {
+    lassign $goal kind t unit
+    if {![string is double -strict $v]} { return 5.0 }
+    switch -- $unit {
+        dB      { set d [expr {($t - $v) / 8.686}] }
+        deg     { set d [expr {($t - $v) / 10.0}] }
+        V       { set d [expr {($t - $v) / 0.1}] }
+        default {
+            if {$t > 0 && $v > 0} {
+                set d [expr {log(double($t) / $v)}]
+            } elseif {$t > 0} {
+                set d [expr {$kind eq "min" ? 5.0 : -5.0}]
+            } else {
+                set d [expr {$t - $v}]
+            }
+        }
+    }
+    return [expr {$kind eq "min" ? $d : -$d}]
+}
+
+# search::judge goals preds ?omit? -- the worst shortfall of a design over
+#   its predictions (list of {cond pred}; pred a row -> value dict, or
+#   {error msg} when the design has no operating point there). Returns a
+#   dict: phi (the worst shortfall of the rows not in omit), off (the sum
+#   of the worst shortfalls of the rows in omit, each at least 0), worst
+#   (row -> {value sh corner temp vdd}) and cond (the condition of phi).
+proc search::judge {goals preds {omit {}}} {
+    set worst {}
+    foreach cp $preds {
+        lassign $cp cond pred
+        lassign $cond corner temp vdd
+        if {[lindex $pred 0] eq "error"} {
+            # No operating point: every row misses there.
+            dict for {row g} $goals {
+                if {![dict exists $g conds] || $cond in [dict get $g conds]} {
+                    Worse worst $row [dict create value [lindex $pred 1] sh 5.0 corner $corner temp $temp vdd $vdd]
+                }
+            }
+            continue
+        }
+        dict for {row g} $goals {
+            if {[dict exists $g conds] && $cond ni [dict get $g conds]} { continue }
+            if {![dict exists $pred $row]} { continue }
+            set v [dict get $pred $row]
+            Worse worst $row [dict create value $v sh [shortfall [dict get $g goal] $v] corner $corner temp $temp vdd $vdd]
+        }
+    }
+    set phi -Inf; set off 0.0; set at {}
+    dict for {row w} $worst {
+        set sh [dict get $w sh]
+        if {$row in $omit} {
+            set off [expr {$off + max(0.0, $sh)}]
+        } elseif {$sh > $phi} {
+            set phi $sh; set at [list $row [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+        }
+    }
+    if {$phi eq "-Inf"} { set phi -5.0 }
+    return [dict create phi $phi off $off worst $worst at $at]
+}
+
+proc search::Worse {var row w} {
+    upvar 1 $var worst
+    if {![dict exists $worst $row] || [dict get $w sh] > [dict get $worst $row sh]} {
+        dict set worst $row $w
+    }
+}
+
+# search::run ctx -- the search (see the file's head). ctx, a dict:
+#   goals    row -> {goal {kind target unit} ?conds {{corner temp vdd} ...}?}
+#            (conds: where the row is judged; absent: everywhere)
+#   conds    every condition of the range, {corner temp vdd} each
+#   start    the start point (a dict of the free variables)
+#   realize  command prefix: point -> sizes (an error: no design there)
+#   moves    command prefix: point -> list of {label point}
+#   predict  command prefix: sizes corner temp vdd full -> row -> value
+#            (full 1: the full model; 0: the fast one); run in workers too
+#   setup    the workers' setup script (par::map)
+#   cost     command prefix: sizes -> {current area} (lower first)
+#   rounds   the most moves judged by the full model
+#   trace    1: print each round
+#   first    the condition judged first (the design corner)
+#   aside    rows out of reach from the start (the block's bounds show it)
+#   giveup   1: when no move lowers the worst shortfall, set its row aside
+#            and go on (0: return there, for the block to start again)
+# Returns a dict: point, sizes, eval (judge's dict over every condition),
+#   out (the rows that miss their goals, worst first; empty: every row met
+#   everywhere), rounds (rounds used), active (the conditions judged
+#   first), preds (the design's predictions at every condition).
+proc search::run {ctx} {
+    variable cache
+    variable t0
+    array unset cache
+    set t0 [expr {[clock milliseconds] / 1000.0}]
+    dict with ctx {}
+    set omit [expr {[info exists aside] ? $aside : {}}]
+    set x $start
+    set z [{*}$realize $x]
+    set active [list $first]
+    set cur [lindex [Eval $ctx [list $z] $active 1] 0]
+    set full 0
+    set best ""
+    for {set round 1} {$round <= $rounds} {incr round} {
+        if {[dict get $cur phi] <= 0 && !$full} {
+            # The active conditions pass: the whole range.
+            set cur [Range $ctx $z $cur active $omit]
+            set full 1
+            if {$trace} { Trace $round "judged over the range" $cur $omit }
+            if {[dict get $cur phi] <= 0 && ![llength $omit]} {
+                set best [list $x $z $cur]
+                break
+            }
+            continue
+        }
+        # Rank every move by the fast model corrected by the full one here.
+        set ranked [Rank $ctx $x $z $active $omit]
+        set took 0
+        foreach cand [lrange $ranked 0 2] {
+            lassign $cand key label x2 z2 worstc
+            if {$key >= [Key $cur $omit] - 1e-4} { break }
+            # First where the fast model puts the move's worst rows: a
+            # move that already falls short there is undone at once.
+            set e2 [lindex [Eval $ctx [list $z2] $worstc 1 $omit] 0]
+            if {[Key $e2 $omit] >= [Key $cur $omit] - 1e-4} { continue }
+            set e2 [lindex [Eval $ctx [list $z2] $active 1 $omit] 0]
+            if {[Key $e2 $omit] < [Key $cur $omit] - 1e-4} {
+                set x $x2; set z $z2; set cur $e2; set full 0; set took 1
+                if {$trace} { Trace $round $label $cur $omit }
+                break
+            }
+        }
+        if {$took} { continue }
+        if {$trace} { Trace $round "no move lowers it" $cur $omit }
+        # No move lowers the worst shortfall: with the other rows met, the
+        # rows set aside are out of reach; else the row that falls
+        # shortest is set aside (three at most).
+        set at [dict get $cur at]
+        if {[dict get $cur phi] <= 0 || ![llength $at] || [llength $omit] >= 3 || !$giveup} { break }
+        lappend omit [lindex $at 0]
+        set cur [Rejudge $cur $omit]
+        set full 0
+    }
+    if {$best eq ""} {
+        # Out of reach: the last design, judged over the whole range.
+        if {!$full} { set cur [Range $ctx $z $cur active $omit] }
+        set out {}
+        dict for {row w} [dict get $cur worst] {
+            if {[dict get $w sh] > 0} { lappend out [list $row [dict get $w sh]] }
+        }
+        set out [lmap r [lsort -real -decreasing -index 1 $out] { lindex $r 0 }]
+        return [dict create point $x sizes $z eval $cur out $out rounds [expr {min($round, $rounds)}] \
+            active $active preds [dict get [lindex [Eval $ctx [list $z] $conds 1 $omit] 0] preds]]
+    }
+    # Lower the cost, every row passing everywhere.
+    lassign $best x z cur
+    set c0 [{*}$cost $z]
+    for {} {$round <= $rounds} {incr round} {
+        set cheaper {}
+        foreach m [{*}$moves $x] {
+            lassign $m label x2
+            if {[catch {{*}$realize $x2} z2]} { continue }
+            set c2 [{*}$cost $z2]
+            if {[Less $c2 $c0]} { lappend cheaper [list $c2 $label $x2 $z2] }
+        }
+        set cheaper [lsort -command search::ByCost $cheaper]
+        set took 0
+        foreach cand [lrange $cheaper 0 3] {
+            lassign $cand c2 label x2 z2
+            set e2 [lindex [Eval $ctx [list $z2] $active 1] 0]
+            if {[dict get $e2 phi] > 0} { continue }
+            set e2 [Range $ctx $z2 $e2 active {}]
+            if {[dict get $e2 phi] > 0} { continue }
+            set x $x2; set z $z2; set cur $e2; set c0 $c2; set took 1
+            if {$trace} { Trace $round "cheaper: $label ([util::fmt [lindex $c2 0] 4] A)" $cur {} }
+            break
+        }
+        if {!$took} { break }
+    }
+    return [dict create point $x sizes $z eval $cur out {} rounds [expr {min($round, $rounds)}] \
+        active $active preds [dict get [lindex [Eval $ctx [list $z] $conds 1] 0] preds]]
+}
+
+# search::Range ctx z e activeVar omit -- the judgement e of sizes z at the
+#   active conditions completed over the whole range; every row's worst
+#   condition joins the active ones.
+proc search::Range {ctx z e activeVar omit} {
+    upvar 1 $activeVar active
+    set rest [lmap c [dict get $ctx conds] { expr {$c in $active ? [continue] : $c} }]
+    set e [Merge [lindex [Eval $ctx [list $z] $rest 1 $omit] 0] $e $omit]
+    dict for {row w} [dict get $e worst] {
+        set c [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+        if {$c ni $active} { lappend active $c }
+    }
+    return $e
+}
+
+# search::Key e omit -- the objective, lower is better: the number of rows
+#   in play that miss their goals (a move never trades a met row for
+#   another), then a fifth of their worst shortfall and a fiftieth of the
+#   sum of their misses; with every row met, the worst shortfall (below
+#   zero); with rows set aside, that first, then the sum of theirs.
+proc search::Key {e omit} {
+    set n 0; set sum 0.0
+    dict for {row w} [dict get $e worst] {
+        if {$row in $omit} { continue }
+        set sh [dict get $w sh]
+        if {$sh > 0} { incr n; set sum [expr {$sum + $sh}] }
+    }
+    set k [expr {$n + 0.2 * (max(0.0, [dict get $e phi]) + 0.1 * $sum)}]
+    if {![llength $omit]} { return [expr {$n ? $k : [dict get $e phi]}] }
+    return [expr {1000.0 * $k + [dict get $e off]}]
+}
+
+proc search::ByCost {a b} {
+    foreach i {0 1} {
+        set p [lindex $a 0 $i]; set q [lindex $b 0 $i]
+        if {$p < $q} { return -1 }
+        if {$p > $q} { return 1 }
+    }
+    return 0
+}
+
+# search::Less a b -- 1 when cost a ({current area}) is lower than b: less
+#   current, or the same current (within 0.1 %) and less area.
+proc search::Less {a b} {
+    lassign $a ia aa; lassign $b ib ab
+    if {$ia < $ib * 0.999} { return 1 }
+    if {$ia > $ib * 1.001} { return 0 }
+    return [expr {$aa < $ab * 0.999}]
+}
+
+# search::Rejudge e omit -- judge's dict recomputed from its worst
+#   entries with another set of rows set aside.
+proc search::Rejudge {e omit} {
+    set phi -Inf; set off 0.0; set at {}
+    dict for {row w} [dict get $e worst] {
+        set sh [dict get $w sh]
+        if {$row in $omit} {
+            set off [expr {$off + max(0.0, $sh)}]
+        } elseif {$sh > $phi} {
+            set phi $sh; set at [list $row [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+        }
+    }
+    if {$phi eq "-Inf"} { set phi -5.0 }
+    dict set e phi $phi; dict set e off $off; dict set e at $at
+    return $e
+}
+
+# search::Merge a b omit -- two judgements of one design (over
+#   different conditions) as one.
+proc search::Merge {a b omit} {
+    set worst [dict get $b worst]
+    dict for {row w} [dict get $a worst] { Worse worst $row $w }
+    return [Rejudge [dict create worst $worst] $omit]
+}
+
+# search::Eval ctx designs conds ?full? ?omit? -- judge every design (sizes)
+#   over conds by the full model (full 1) or the fast one; one judge dict
+#   per design, with its predictions under preds.
+proc search::Eval {ctx designs conds {full 1} {omit {}}} {
+    variable cache
+    # Each prediction once a run (the same design is judged again as the
+    # active conditions grow, and at the point every move starts from).
+    set cmds {}
+    foreach z $designs {
+        foreach c $conds {
+            set cmd [list {*}[dict get $ctx predict] $z {*}$c $full]
+            if {![info exists cache($cmd)]} { lappend cmds $cmd }
+        }
+    }
+    set cmds [lsort -unique $cmds]
+    if {[llength $cmds]} {
+        foreach cmd $cmds r [par::map [dict get $ctx setup] $cmds] { set cache($cmd) $r }
+    }
+    set out {}
+    foreach z $designs {
+        set preds {}
+        foreach c $conds {
+            lassign $cache([list {*}[dict get $ctx predict] $z {*}$c $full]) code p ec
+            if {$code} {
+                if {[lindex $ec 0] ne "ADPOLE"} { return -code error -errorcode $ec $p }
+                set p [list error $p]
+            }
+            lappend preds [list $c $p]
+        }
+        set e [judge [dict get $ctx goals] $preds $omit]
+        dict set e preds $preds
+        lappend out $e
+    }
+    return $out
+}
+
+# search::Rank ctx x z active omit -- every move from x, ranked by the fast
+#   model at the active conditions, each row corrected by the full model's
+#   word at x there (a difference for dB, degrees and volts, a ratio
+#   otherwise): list of {objective label point sizes}, best first.
+proc search::Rank {ctx x z active omit} {
+    set goals [dict get $ctx goals]
+    set moves {}
+    foreach m [{*}[dict get $ctx moves] $x] {
+        lassign $m label x2
+        if {[catch {{*}[dict get $ctx realize] $x2} z2]} { continue }
+        lappend moves [list $label $x2 $z2]
+    }
+    set fullx [lindex [Eval $ctx [list $z] $active 1 $omit] 0]
+    set fastx [lindex [Eval $ctx [list $z] $active 0 $omit] 0]
+    set fm [Eval $ctx [lmap m $moves { lindex $m 2 }] $active 0 $omit]
+    set out {}
+    foreach m $moves e $fm {
+        set preds {}
+        foreach cp [dict get $e preds] fcp [dict get $fullx preds] scp [dict get $fastx preds] {
+            lassign $cp c p
+            lassign $fcp - pf
+            lassign $scp - ps
+            if {[lindex $p 0] ne "error" && [lindex $pf 0] ne "error" && [lindex $ps 0] ne "error"} {
+                dict for {row v} $p {
+                    if {![dict exists $pf $row] || ![dict exists $ps $row] || ![dict exists $goals $row]} { continue }
+                    set a [dict get $pf $row]; set b [dict get $ps $row]
+                    if {![string is double -strict $a] || ![string is double -strict $b] || ![string is double -strict $v]} { continue }
+                    if {[lindex [dict get $goals $row goal] 2] in {dB deg V} || $b == 0 || $a / $b <= 0} {
+                        dict set p $row [expr {$v + $a - $b}]
+                    } else {
+                        dict set p $row [expr {$v * $a / $b}]
+                    }
+                }
+            }
+            lappend preds [list $c $p]
+        }
+        set j [judge $goals $preds $omit]
+        # The conditions of its three worst rows.
+        set wc {}
+        set rows [lsort -real -decreasing -index 1 [lmap {r w} [dict get $j worst] { list [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]] [dict get $w sh] }]]
+        foreach rw $rows {
+            set c [lindex $rw 0]
+            if {$c ni $wc} { lappend wc $c }
+            if {[llength $wc] >= 3} { break }
+        }
+        lappend out [list [Key $j $omit] {*}$m $wc]
+    }
+    return [lsort -real -index 0 $out]
+}
+
+proc search::Trace {round label e omit} {
+    set at [dict get $e at]
+    puts [format "round %2d %6.1f s %-34s worst %-11s %+.4f at %s%s" $round [expr {[clock milliseconds] / 1000.0 - $::search::t0}] $label [lindex $at 0] \
+        [dict get $e phi] [lrange $at 1 end] [expr {[llength $omit] ? " (set aside: $omit)" : ""}]]
+}

@@ -1,0 +1,161 @@
+# search.test -- the sizing search (tcl/search.tcl) and the op amp's use of
+# it (blocks/opamp7t/size.tcl): shortfalls at and just past each goal, the
+# goals with the spec's margins at every condition, no condition exempt
+# whatever KNOWN_GAPS.md says, a row out of reach named with its bound and
+# its design still written, make size's --listed, and monotonicity: a
+# relaxed limit never turns a sized spec away, a tightened one never sizes
+# a refused one.
+source [file join [file dirname [info script]] helpers.tcl]
+
+lut::characterize
+block::load opamp7t
+set suite [file join $::top tests cases specs]
+
+# ---------------------------------------------------------------- shortfall
+# A goal and its two neighbours, for each kind and unit class: at the goal
+# 0 (met), one step past it positive, one step inside negative.
+foreach {name kind t unit past inside} {
+    min-x    min 20   MHz   19.99  20.01
+    max-x    max 15   nV    15.01  14.99
+    min-dB   min 70   dB    69.99  70.01
+    max-dB   max 70   dB    70.01  69.99
+    min-deg  min 60   deg   59.99  60.01
+    min-V    min 1.55 V     1.549  1.551
+    max-V    max 0.1  V     0.101  0.099
+} {
+    test shortfall-$name "shortfall of a $kind goal in $unit: 0 at it, a miss just past, met just inside" -body {
+        set g [search::goal $kind $t $unit]
+        list [expr {[search::shortfall $g $t] == 0}] [expr {[search::shortfall $g $past] > 0}] \
+            [expr {[search::shortfall $g $inside] < 0}]
+    } -result {1 1 1}
+}
+
+test shortfall-scale {a ratio row misses by the log of the ratio; dB by 8.686 a neper, degrees by 10, volts by 0.1} -body {
+    list [format %.4f [search::shortfall {min 20 MHz} 10]] [format %.4f [search::shortfall {max 15 nV} 30]] \
+        [format %.4f [search::shortfall {min 70 dB} 61.314]] [format %.4f [search::shortfall {min 60 deg} 55]] \
+        [format %.4f [search::shortfall {min 1.55 V} 1.5]] [search::shortfall {min 20 MHz} "no crossing"]
+} -result {0.6931 0.6931 1.0000 0.5000 0.5000 5.0}
+
+test judge-worst {judge takes each row's worst condition, sets aside what it is told, and a condition without an operating point misses every row} -body {
+    set goals [dict create gb {goal {min 20 MHz}} pm {goal {min 60 deg} conds {{tt 27 1.8}}}]
+    set preds [list [list {tt 27 1.8} {gb 22 pm 61}] [list {ss 125 1.8} {gb 19 pm 50}]]
+    set j [search::judge $goals $preds]
+    set j2 [search::judge $goals $preds gb]
+    set j3 [search::judge $goals [list [list {tt 27 1.8} {error "M5 in triode"}]]]
+    list [lindex [dict get $j at] 0] [dict get $j worst pm value] [format %.3f [dict get $j2 off]] \
+        [dict get $j2 at] [dict get $j3 phi]
+} -result {gb 61 0.051 {pm tt 27 1.8} 5.0}
+
+# ---------------------------------------------------------------- goals
+test goals-margins {the goals are the limits with the spec's margins, at every condition each row is judged at; idd and the volt rows at their limits; vcm inside the input range} -body {
+    set s [spec::read [specpath opamp7t]]
+    set conds [bench::conditions $s full]
+    set g [opamp7t::Goals $s $conds]
+    set out {}
+    foreach row {gb pm noise_1mhz a0 cmrr idd offset slew swing_hi _vcm_lo _vcm_hi} {
+        lappend out [lrange [dict get $g $row goal] 0 1]
+    }
+    lappend out [llength [dict get $g gb conds]] [llength $conds]
+    set out
+} -match glob -result {{min 20.6*} {min 62} {max 14.55} {min 71} {min 61} {max 200} {max 1.94} {min 10.3*} {min 1.55} {max 0.35*} {min 0.45*} 45 45}
+
+# ---------------------------------------------------------------- no exemption
+test no-exemption {sizing reads no known gap: the committed spec sizes to the same outcome at its own path and copied elsewhere} -body {
+    set a [spec::read [specpath opamp7t]]
+    set p [variant [specpath opamp7t] copy {{block opamp7t} {block opamp7t}}]
+    set b [spec::read $p]
+    set ra [list [catch {block::call opamp7t size $a} za oa] [regsub -all {/[^ ]*opamp7t.spec} $za X]]
+    set rb [list [catch {block::call opamp7t size $b} zb ob] [regsub -all {/[^ ]*opamp7t.spec} $zb X]]
+    set da [expr {[dict exists $oa -design] ? [dict get $oa -design devices] : [dict get $za devices]}]
+    set db [expr {[dict exists $ob -design] ? [dict get $ob -design devices] : [dict get $zb devices]}]
+    list [expr {$ra eq $rb}] [expr {$da eq $db}] [expr {[llength [spec::gaps $a]] > 0}]
+} -result {1 1 1}
+
+test no-exemption-code {no sizing code reads KNOWN_GAPS.md} -body {
+    set hits {}
+    foreach f [list [file join $::top tcl search.tcl] [file join $::top blocks opamp7t size.tcl]] {
+        set fh [open $f]; set text [read $fh]; close $fh
+        if {[regexp {spec::gaps|KNOWN_GAPS|known_gaps} [regsub -all -line {^\s*#.*$} $text {}]]} { lappend hits [file tail $f] }
+    }
+    set hits
+} -result {}
+
+# ---------------------------------------------------------------- out of reach
+# The step bench's load: 30 uA, 5 pF, 2 MHz. With the default 10 kohm step
+# resistors the output stage cannot drive the settle row's step; the
+# refusal names the settle row and the resistors, and with 1 Mohm (a
+# micro-power application's feedback) the settle row is met.
+set rload [list {param cl      2e-12} {param cl      5e-12} \
+    {row gb          3      3 } {row gb          2      2 } \
+    {row idd         50     50 } {row idd         30     30 } \
+    {row slew        2      2 } {row slew        1      1 }]
+test reach-step-load {a spec whose step bench's 10 kohm resistors take the output stage's current is refused on settle, naming the resistors; the design is still written} -body {
+    set p [variant [file join $suite lp50u.spec] rload10k [concat $rload {{param rstep   1e6 } {param rstep   10e3 }}]]
+    set d [testdir reach-step-load]
+    set ::env(ADPOLE_BUILD) $d
+    lassign [adpole size $p] code out
+    unset ::env(ADPOLE_BUILD)
+    list $code [regexp {adpole: out of reach: settle at [^;]*; bound: the step bench's input and feedback resistors \(10[.0-9e+]* ohm each, param rstep\) draw up to} $out] \
+        [file exists [file join $d opamp7t sizes.tcl]]
+} -result {1 1 1}
+
+test reach-step-load-1meg {with the step resistors at 1 Mohm the same spec's settle row is met} -body {
+    set p [variant [file join $suite lp50u.spec] rload1m $rload]
+    set s [spec::read $p]
+    if {[catch {block::call opamp7t size $s} z o]} {
+        if {![dict exists $o -design]} { return $z }
+        set z [dict get $o -design]
+    }
+    dict get $z worst settle pass
+} -result 1
+
+test reach-listed {make size's --listed: a miss KNOWN_GAPS.md lists is no error, one it does not list is named} -body {
+    set s [spec::read [specpath opamp7t]]
+    set listed [cli::Unlisted $s {swing_hi {{tt 27 1.62} {ss 125 1.62}} gb {{ss 125 1.8}}}]
+    set unlisted [cli::Unlisted $s {swing_hi {{tt 27 1.8}} pm {{ss 27 1.62}}}]
+    list $listed $unlisted
+} -result {{} {{swing_hi tt 27 1.8} {pm ss 27 1.62}}}
+
+test reach-vcm {a bench common mode above the input range's top is out of reach, named} -body {
+    set p [variant [file join $suite lp50u.spec] vcmhigh {{param vcm     0.3 } {param vcm     0.9 }}]
+    set s [spec::read $p]
+    list [catch {block::call opamp7t size $s} z o] [lindex [dict get $o -errorcode] 1] [regexp {vcm: the benches' common mode 0.9 V lies outside the input range} $z]
+} -result {1 OUTOFREACH 1}
+
+# ---------------------------------------------------------------- monotonic
+# Each row of the brief's table on lp50u relaxed a step (it still sizes),
+# and x-idd's binding rows tightened a step (it is still refused).
+proc feasible {s} { expr {![catch {block::call opamp7t size $s}]} }
+proc step {s row dir} {
+    # dir 1 relaxes, -1 tightens: 20 % on a ratio row, 3 dB, 5 deg.
+    set r [spec::row $s $row]
+    set lim [dict get $r limit]
+    set up [expr {([dict get $r kind] eq "max") == ($dir > 0)}]
+    switch -- [dict get $r unit] {
+        dB      { set lim [expr {$lim + ($up ? 3 : -3)}] }
+        deg     { set lim [expr {$lim + ($up ? 5 : -5)}] }
+        default { set lim [expr {$lim * ($up ? 1.2 : 1 / 1.2)}] }
+    }
+    dict set s row,$row limit $lim
+    return $s
+}
+set walk {a0 gb pm noise_1mhz noise_int offset cmrr psrr_vdd psrr_vss slew idd}
+set sa [spec::read [file join $suite lp50u.spec]]
+set sb [spec::read [file join $suite x-idd.spec]]
+test monotonic-bases {the walk's two specs: lp50u sizes, x-idd is refused} -body {
+    list [feasible $sa] [feasible $sb]
+} -result {1 0}
+foreach row $walk {
+    test monotonic-relax-$row "relaxing $row alone keeps lp50u sized" -body {
+        feasible [step $sa $row 1]
+    } -result 1
+}
+# The refused spec, tightened on the rows that bind it and their neighbours
+# (a tightened limit that sized it would be the search's fault).
+foreach row {noise_1mhz gb idd slew pm} {
+    test monotonic-tighten-$row "tightening $row alone keeps x-idd refused" -body {
+        feasible [step $sb $row -1]
+    } -result 0
+}
+
+cleanupTests

@@ -8,6 +8,31 @@ re-simulation. The blocks that prove it: a PMOS-input Miller-compensated
 two-stage (7T) op amp for low input noise, and a brown-out monitor built
 around it. The brief is `../shared/reference/mission.md`.
 
+## Size your own op amp
+
+From a clean clone (the first command builds the gm/ID tables, about a
+minute):
+
+    make tables
+    cp blocks/opamp7t/opamp7t.spec my.spec
+    # edit my.spec: the rows' limits, the params (cl the load, vdd, vcm the
+    # benches' common mode, the benches' frequencies), the operating range
+    tclsh bin/adpole size my.spec --trace
+    tclsh bin/adpole bench my.spec --form short
+
+`adpole size` judges every row at every condition of the spec's operating
+range (five corners x -40/27/125 C x the supplies) by the full model and
+writes `build/opamp7t/sizes.tcl`; `adpole bench` simulates that design in
+ngspice and writes `build/opamp7t/report/datasheet.md` (`--form full`: the
+whole range). A row out of reach is printed with the conditions where it
+misses, the best figure and the bound that stops it (for the output's top
+at 1.62 V: VDD less M6's VSD(sat) and the criterion's margin); the design
+that meets every other row is still written, and the command exits 1.
+`--verify` simulates the worst conditions and sizes again with ngspice's
+corrections. The spec's `choice` lines are the search's ranges (a list) or
+starting points (one value: tech's range around it); `cost area` lowers
+the area before the current.
+
 ## The two commands
 
     make          # set-up, then the main job: tables, plots; for every block: sizes, views, benches over the full range, layout sign-off
@@ -46,7 +71,7 @@ needed).
 ## Tree
 
     bin/adpole       the command line (tclsh)
-    tcl/             the generic core, package adpole, one namespace per file: util, par (worker processes; parworker.tcl), tech, bins (the kit's model bins), ngspice, lut, mismatch, spec, device, ssm (small-signal circuits), block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
+    tcl/             the generic core, package adpole, one namespace per file: util, par (worker processes; parworker.tcl), tech, bins (the kit's model bins), ngspice, lut, mismatch, spec, device, ssm (small-signal circuits), search (the sizing search over a block's free variables), block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
     blocks/opamp7t/  the 7T op amp: opamp7t.spec, sizes.tcl, block.tcl (contract), size.tcl (equations, search, prediction), layout.tcl (Magic), benches/*.ctl, xschem/, reports/
     blocks/bod/      the brown-out monitor: bod.spec, sizes.tcl, block.tcl, size.tcl, benches/*.ctl, xschem/, reports/
     tech/            technology data: corners, temperatures, devices, characterization grid, constants; sky130a_bins.tcl (the model bins, generated from the kit)
@@ -284,28 +309,63 @@ eight feasible designs at five conditions each (tt 27 C; 125 C and
 all; cl10p reads 2.8 V/us at fs and ss 125 C 1.71 V, predicted 3.05
 and 3.04, against its 3 V/us limit.
 
-Rows that miss somewhere move their targets (the voltage rows and A0 are
-checked where they were worst; Cc is raised by the full model until the
-worst phase margin meets its limit), up to `choice rounds` (6). A round
-judges its design first where some row was worst so far, and over the
-whole range only when it passes there. The predictions at the conditions
-are independent and run in worker processes beside the sizing (`tcl/par.tcl`:
-tclsh children of the package, one per core less one, started as the
-sizing starts). `adpole size` of the committed spec took 14.6 s; now 2.4 s
-on 8 cores and 5.5 s on 2 (pinned, the other six cores simulating; suite
-specs 6 to 13 s there, refusals 1 to 3.5 s; `make bench`): the tables read
-once parsed, interpolated points memoized, the crossings by regula falsi
-instead of bisection, the noise of every device at a frequency by one
-transposed solve (`ssm::adjoint`), the step simulation ending once
-settled; the search stops at the first stage-1 candidate whose pair alone
-leaves the budget no room (they come least current first). The goal of
-2 s on 2 cores is not met: the search's second-stage loops (11000 calls
-for hs1m) and 20 ms a prediction remain. The
-conditions KNOWN_GAPS.md lists for the block's own spec are not sized for.
+The hand sizing above is the start of the **search** (`tcl/search.tcl`,
+the op amp's side in `size.tcl`: `Goals`, `Moves`, `Realize`). Its point
+is the designer's free variables: the pair's and the load's gm/ID and L,
+M5's L, the sources' gm/ID and L, the tail's and the second stage's
+currents (in ibias units), the phase margin Cc is sized for at the design
+corner (Cc follows gm1 and p2), and Rz's mode. A spec's choice given as a
+list is the range searched; one value is a starting point, the range
+around it tech's (`search` in `tech/sky130a.tech`). Every row is judged at
+every condition of the range, whatever KNOWN_GAPS.md lists (sizing never
+reads it), against its goal: the limit with the spec's margin kept at the
+worst condition (`margin_gb`, `margin_pm`, `margin_noise`, `margin_a0` for
+the dB rows, `margin_other`; the supply current and the volt rows at their
+limits), and the benches' common mode `vcm` inside the predicted input
+range with the swing margin each side (`_vcm_lo`, `_vcm_hi`). A round ranks
+every move (each variable a step either way, both currents together, their
+split) by the fast model (the lecture's equations) corrected row by row
+and condition by condition by the full model at the current point, judges
+the best three by the full model where some row was worst so far, and
+takes the first that lowers the objective (the number of rows missing
+their goals, so that no move trades a met row for another, then their
+worst shortfall and the sum); a move that does not is undone. When the
+conditions judged pass, the whole range is judged and every row's worst
+condition joins them. Once every row meets its goal everywhere, moves that
+lower the supply current (choice `cost area`: the area) and keep every row
+met everywhere are taken. Where no move helps, the hand sizing starts
+again with its targets moved by the shortfalls the full model found
+(`Retarget`, choice `restarts`, 3); the best end is kept (the fewest rows
+missing over the range, then the least shortfall), so that a row out of
+reach still gives the design that meets every other row it can, nearest
+on the rest.
+Rows that no point can meet (the output's top and
+the input range's top from the tables alone, `Unreachable`) are set aside
+from the start. Rounds are a count (choice `rounds`, 30 a start). The
+predictions at the conditions run in worker processes beside the sizing
+(`tcl/par.tcl`).
+
+An out-of-reach row exits 1 after writing the design to build/, naming
+each row that misses (the shortest first), the conditions where it
+misses, its best figure against the limit and the brief's figure, and the
+bound that stops it: the output's top (VDD less M6's VSD(sat) and the
+criterion's margin), the input range's ends, the step bench's resistors
+against the output stage's current (the settle row), the pair's thermal
+floor within the current limit, p2 = gm5/CL. `make size` passes `--listed`:
+the search's design is written to build/ as always, and the step holds
+the committed design (`blocks/<block>/sizes.tcl`), predicted at every
+condition, to missing only where KNOWN_GAPS.md lists. Slew is the slew bench's (the follower, no
+resistors): the step bench's resistors load the output only in the settle
+row's step, which the search judges (a 30 uA, 5 pF design with the default
+10 k resistors is refused on settle, naming them; with 1 Mohm it sizes).
+Relaxing one limit does not turn a sized spec away, and tightening one
+does not size a refused one: `tests/search.test` walks each row of the
+brief's table on lp50u (relaxed) and x-idd (tightened).
 It prints each device, the poles, and for every row the prediction at the
-design corner, the worst over the range and where, and the verdict. An
-infeasible spec exits 1 naming the binding row, its condition and the best
-figure reached; `adpole size` never exits 0 while a predicted row fails.
+design corner, the worst over the range and where, and the verdict; with
+`--trace`, each round. A spec with no design at all to start from (the hand
+sizing finds none even with its targets eased) exits 1 naming the target;
+`adpole size` never exits 0 while a predicted row fails.
 Every device lies in a bin of the kit's model (`tech/sky130a_bins.tcl`,
 `bins::check`), checked before sizes are written.
 
