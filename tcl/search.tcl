@@ -10,8 +10,8 @@
 #      model corrected, row by row and condition by condition, by the full
 #      model's word at the current point; the best are judged by the full
 #      model at the active conditions (where some row was worst so far), and
-#      a move that does not lower the objective there (the rows missing
-#      their goals, then their shortfalls: Key) is undone. When
+#      a move that does not lower the objective there (the worst shortfall
+#      and a tenth of the sum of the misses: Key) is undone. When
 #      the active conditions pass, the whole range is judged and every row's
 #      worst condition joins them.
 #   2. once every row passes everywhere, lowers the cost (supply current,
@@ -230,21 +230,17 @@ proc search::Range {ctx z e activeVar omit} {
     return $e
 }
 
-# search::Key e omit -- the objective, lower is better: the number of rows
-#   in play that miss their goals (a move never trades a met row for
-#   another), then a fifth of their worst shortfall and a fiftieth of the
-#   sum of their misses; with every row met, the worst shortfall (below
-#   zero); with rows set aside, that first, then the sum of theirs.
+# search::Key e omit -- the objective, lower is better: the worst shortfall
+#   of the rows in play and a tenth of the sum of their misses (a move that
+#   mends another row while the worst holds counts); with rows set aside,
+#   that first, then the sum of theirs.
 proc search::Key {e omit} {
-    set n 0; set sum 0.0
+    set sum 0.0
     dict for {row w} [dict get $e worst] {
-        if {$row in $omit} { continue }
-        set sh [dict get $w sh]
-        if {$sh > 0} { incr n; set sum [expr {$sum + $sh}] }
+        if {$row ni $omit} { set sum [expr {$sum + max(0.0, [dict get $w sh])}] }
     }
-    set k [expr {$n + 0.2 * (max(0.0, [dict get $e phi]) + 0.1 * $sum)}]
-    if {![llength $omit]} { return [expr {$n ? $k : [dict get $e phi]}] }
-    return [expr {1000.0 * $k + [dict get $e off]}]
+    if {![llength $omit]} { return [expr {[dict get $e phi] + 0.1 * $sum}] }
+    return [expr {1000.0 * (max(0.0, [dict get $e phi]) + 0.1 * $sum) + [dict get $e off]}]
 }
 
 proc search::ByCost {a b} {

@@ -279,9 +279,9 @@ proc opamp7t::size {s {opts {}}} {
     # The hand sizing starts the search; where the search stalls short of a
     # row, the hand sizing's targets move by the shortfall the full model
     # found (Retarget) and it starts again from there, a few times; the
-    # best end is kept (the fewest rows missing over the range, then the
-    # least shortfall: Score): where a row is out of reach, the design that
-    # meets the most rows, nearest on the rest.
+    # best end is kept (the least worst shortfall over the range and a
+    # tenth of the sum of the misses: Score): where a row is out of reach,
+    # the design that comes nearest meeting every row.
     set goals [Goals $s $conds]
     set t [Targets $s]
     set restarts [spec::choice $s restarts 3]
@@ -411,19 +411,18 @@ proc opamp7t::Predicted {s corr sizes corner temp vdd full} {
 }
 
 # opamp7t::Score r aside -- how far a search's design falls short over the
-#   range (lower is better): the number of rows (not set aside from the
-#   start) that miss their goals, then a fifth of their worst shortfall and
-#   a fiftieth of the sum, then (a thousandth) the rows set aside.
+#   range (lower is better): the worst shortfall of the rows not set aside
+#   from the start and a tenth of the sum of their misses, then (a
+#   thousandth) the rows set aside.
 proc opamp7t::Score {r aside} {
-    set n 0; set phi 0.0; set sum 0.0; set off 0.0
+    set phi 0.0; set sum 0.0; set off 0.0
     dict for {row w} [dict get $r eval worst] {
         set sh [expr {max(0.0, [dict get $w sh])}]
         if {$row in $aside} { set off [expr {$off + $sh}]; continue }
-        if {$sh > 0} { incr n }
         set phi [expr {max($phi, $sh)}]
         set sum [expr {$sum + $sh}]
     }
-    return [expr {$n + 0.2 * ($phi + 0.1 * $sum) + 1e-3 * $off}]
+    return [expr {$phi + 0.1 * $sum + 1e-3 * $off}]
 }
 
 # opamp7t::Retarget s t worst -- the hand sizing's targets moved by the

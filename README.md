@@ -327,18 +327,16 @@ every move (each variable a step either way, both currents together, their
 split) by the fast model (the lecture's equations) corrected row by row
 and condition by condition by the full model at the current point, judges
 the best three by the full model where some row was worst so far, and
-takes the first that lowers the objective (the number of rows missing
-their goals, so that no move trades a met row for another, then their
-worst shortfall and the sum); a move that does not is undone. When the
+takes the first that lowers the objective (the worst shortfall and a tenth
+of the sum of the misses); a move that does not is undone. When the
 conditions judged pass, the whole range is judged and every row's worst
 condition joins them. Once every row meets its goal everywhere, moves that
 lower the supply current (choice `cost area`: the area) and keep every row
 met everywhere are taken. Where no move helps, the hand sizing starts
 again with its targets moved by the shortfalls the full model found
-(`Retarget`, choice `restarts`, 3); the best end is kept (the fewest rows
-missing over the range, then the least shortfall), so that a row out of
-reach still gives the design that meets every other row it can, nearest
-on the rest.
+(`Retarget`, choice `restarts`, 3); the best end is kept (the least worst
+shortfall over the range and a tenth of the sum), so that a row out of
+reach still gives the design that comes nearest meeting every row.
 Rows that no point can meet (the output's top and
 the input range's top from the tables alone, `Unreachable`) are set aside
 from the start. Rounds are a count (choice `rounds`, 30 a start). The
