@@ -82,17 +82,7 @@ proc search::judge {goals preds {omit {}}} {
             Worse worst $row [dict create value $v sh [shortfall [dict get $g goal] $v] corner $corner temp $temp vdd $vdd]
         }
     }
-    set phi -Inf; set off 0.0; set at {}
-    dict for {row w} $worst {
-        set sh [dict get $w sh]
-        if {$row in $omit} {
-            set off [expr {$off + max(0.0, $sh)}]
-        } elseif {$sh > $phi} {
-            set phi $sh; set at [list $row [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
-        }
-    }
-    if {$phi eq "-Inf"} { set phi -5.0 }
-    return [dict create phi $phi off $off worst $worst at $at]
+    return [Rejudge [dict create worst $worst] $omit]
 }
 
 proc search::Worse {var row w} {
