@@ -53,11 +53,12 @@ test goals-margins {the goals are the limits with the spec's margins, at every c
     set g [opamp7t::Goals $s $conds]
     set out {}
     foreach row {gb pm noise_1mhz a0 cmrr idd offset slew swing_hi _vcm_lo _vcm_hi} {
-        lappend out [lrange [dict get $g $row goal] 0 1]
+        lassign [dict get $g $row goal] kind t
+        lappend out [list $kind [format %.4g $t]]
     }
     lappend out [llength [dict get $g gb conds]] [llength $conds]
     set out
-} -match glob -result {{min 20.6*} {min 62} {max 14.55} {min 71} {min 61} {max 200} {max 1.94} {min 10.3*} {min 1.55} {max 0.35*} {min 0.45*} 45 45}
+} -result {{min 20.6} {min 62} {max 14.55} {min 71} {min 61} {max 200} {max 1.94} {min 10.31} {min 1.55} {max 0.35} {min 0.45} 45 45}
 
 # ---------------------------------------------------------------- no exemption
 test no-exemption {sizing reads no known gap: the committed spec sizes to the same outcome at its own path and copied elsewhere} -body {
