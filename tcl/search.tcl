@@ -21,7 +21,7 @@
 #      the design with the least shortfall on it is kept.
 # Rounds are a count. Shortfalls are in natural-log units: a ratio for
 # figures that scale, a difference for dB (8.686 dB a neper), degrees (10
-# deg a unit) and volts (0.1 V a unit); positive misses, zero meets.
+# deg a unit) and volts (0.2 V a unit); positive misses, zero meets.
 
 namespace eval search {
     namespace export goal shortfall run judge
@@ -41,7 +41,7 @@ proc search::shortfall {goal v} {
     switch -- $unit {
         dB      { set d [expr {($t - $v) / 8.686}] }
         deg     { set d [expr {($t - $v) / 10.0}] }
-        V       { set d [expr {($t - $v) / 0.1}] }
+        V       { set d [expr {($t - $v) / 0.2}] }
         default {
             if {$t > 0 && $v > 0} {
                 set d [expr {log(double($t) / $v)}]
@@ -107,8 +107,10 @@ proc search::Worse {var row w} {
 #   trace    1: print each round
 #   first    the condition judged first (the design corner)
 #   aside    rows out of reach from the start (the block's bounds show it)
-#   giveup   1: when no move lowers the worst shortfall, set its row aside
-#            and go on (0: return there, for the block to start again)
+#   giveup   1: when no move lowers the worst shortfall, set aside the row
+#            that falls shortest over the range and go on (0: return
+#            there, for the block to start again)
+#   keep     rows never set aside (the budget)
 # Returns a dict: point, sizes, eval (judge's dict over every condition),
 #   out (the rows that miss their goals, worst first; empty: every row met
 #   everywhere), rounds (rounds used), active (the conditions judged
@@ -138,37 +140,44 @@ proc search::run {ctx} {
             }
             continue
         }
-        # Rank every move by the fast model corrected by the full one here.
-        set ranked [Rank $ctx $x $z $active $omit]
-        set took 0
-        foreach cand [lrange $ranked 0 2] {
-            lassign $cand key label x2 z2 worstc
-            if {$key >= [Key $cur $omit] - 1e-4} { break }
-            # First where the fast model puts the move's worst rows: a
-            # move that already falls short there is undone at once.
-            set e2 [lindex [Eval $ctx [list $z2] $worstc 1 $omit] 0]
-            if {[Key $e2 $omit] >= [Key $cur $omit] - 1e-4} { continue }
-            set e2 [lindex [Eval $ctx [list $z2] $active 1 $omit] 0]
-            if {[Key $e2 $omit] < [Key $cur $omit] - 1e-4} {
-                set x $x2; set z $z2; set cur $e2; set full 0; set took 1
-                if {$trace} { Trace $round $label $cur $omit }
-                break
-            }
+        # Rank every move by the fast model corrected by the full one here,
+        # at the conditions of the rows that fall shortest; then, if no
+        # single move lowers the objective, pairs of the best few.
+        set bind [Binding $cur]
+        set single [{*}$moves $x]
+        set ranked [Rank $ctx $x $z $bind $omit $single]
+        lassign [Try $ctx $ranked $cur $active $omit] took x2 z2 e2 label
+        if {!$took} {
+            set ranked [Rank $ctx $x $z $bind $omit [Pairs $x [lrange $ranked 0 5]]]
+            lassign [Try $ctx $ranked $cur $active $omit] took x2 z2 e2 label
+        }
+        if {$took} {
+            set x $x2; set z $z2; set cur $e2; set full 0
+            if {$trace} { Trace $round $label $cur $omit }
         }
         if {$took} { continue }
         if {$trace} { Trace $round "no move lowers it" $cur $omit }
         # No move lowers the worst shortfall: with the other rows met, the
-        # rows set aside are out of reach; else the row that falls
+        # rows set aside are out of reach; else (giveup) the row that falls
         # shortest is set aside (three at most).
-        set at [dict get $cur at]
-        if {[dict get $cur phi] <= 0 || ![llength $at] || [llength $omit] >= 3 || !$giveup} { break }
-        lappend omit [lindex $at 0]
+        if {!$giveup || [llength $omit] >= 3} { break }
+        # The row to set aside is the one that falls shortest over the
+        # whole range, not only where the rounds have looked.
+        if {!$full} { set cur [Range $ctx $z $cur active $omit 0]; set full 1 }
+        if {[dict get $cur phi] <= 0} { break }
+        set row ""; set sh 0.0
+        dict for {r w} [dict get $cur worst] {
+            if {$r in $omit || ([info exists keep] && $r in $keep)} { continue }
+            if {[dict get $w sh] > $sh} { set row $r; set sh [dict get $w sh] }
+        }
+        if {$row eq ""} { break }
+        lappend omit $row
         set cur [Rejudge $cur $omit]
         set full 0
     }
     if {$best eq ""} {
         # Out of reach: the last design, judged over the whole range.
-        if {!$full} { set cur [Range $ctx $z $cur active $omit] }
+        set cur [Range $ctx $z $cur active $omit 0]
         set out {}
         dict for {row w} [dict get $cur worst] {
             if {[dict get $w sh] > 0} { lappend out [list $row [dict get $w sh]] }
@@ -206,13 +215,79 @@ proc search::run {ctx} {
         active $active preds [dict get [lindex [Eval $ctx [list $z] $conds 1] 0] preds]]
 }
 
-# search::Range ctx z e activeVar omit -- the judgement e of sizes z at the
-#   active conditions completed over the whole range; every row's worst
-#   condition joins the active ones.
-proc search::Range {ctx z e activeVar omit} {
+# search::Binding e -- the conditions of the four rows that fall shortest
+#   in a judgement (the moves are ranked there).
+proc search::Binding {e} {
+    set rows [lsort -real -decreasing -index 1 [lmap {r w} [dict get $e worst] {
+        list [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]] [dict get $w sh] }]]
+    set out {}
+    foreach rw $rows {
+        set c [lindex $rw 0]
+        if {$c ni $out} { lappend out $c }
+        if {[llength $out] >= 4} { break }
+    }
+    return $out
+}
+
+# search::Try ctx ranked cur active omit -- the first of the three best
+#   ranked moves that lowers the objective by the full model: judged first
+#   at the conditions of its worst rows (a move already no better there is
+#   undone at once: the objective only rises with more conditions), then at
+#   the active ones. {1 point sizes judgement label}, or {0}.
+proc search::Try {ctx ranked cur active omit} {
+    set k0 [Key $cur $omit]
+    foreach cand [lrange $ranked 0 2] {
+        lassign $cand key label x2 z2 worstc
+        if {$key >= $k0 - 1e-4} { break }
+        set e2 [lindex [Eval $ctx [list $z2] $worstc 1 $omit] 0]
+        if {[Key $e2 $omit] >= $k0 - 1e-4} { continue }
+        set e2 [lindex [Eval $ctx [list $z2] $active 1 $omit] 0]
+        if {[Key $e2 $omit] < $k0 - 1e-4} { return [list 1 $x2 $z2 $e2 $label] }
+    }
+    return {0}
+}
+
+# search::Pairs x ranked -- moves made of two ranked moves (each a point
+#   that differs from x in some variables) that change different
+#   variables: list of {label point}.
+proc search::Pairs {x ranked} {
+    set out {}
+    set n [llength $ranked]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $ranked $i] - la xa
+            lassign [lindex $ranked $j] - lb xb
+            set p $xa
+            set clash 0
+            dict for {v val} $xb {
+                if {$val eq [dict get $x $v]} { continue }
+                if {[dict get $xa $v] ne [dict get $x $v]} { set clash 1; break }
+                dict set p $v $val
+            }
+            if {!$clash} { lappend out [list "$la + $lb" $p] }
+        }
+    }
+    return $out
+}
+
+# search::Range ctx z e activeVar omit ?failfast? -- the judgement e of
+#   sizes z at the active conditions completed over the whole range (with
+#   failfast, only until a row misses: the extremes are judged first);
+#   every row's worst condition joins the active ones.
+proc search::Range {ctx z e activeVar omit {failfast 1}} {
     upvar 1 $activeVar active
     set rest [lmap c [dict get $ctx conds] { expr {$c in $active ? [continue] : $c} }]
-    set e [Merge [lindex [Eval $ctx [list $z] $rest 1 $omit] 0] $e $omit]
+    # The extremes first (off the nominal corner, temperature and supply),
+    # in chunks of twice the processes: a chunk that misses ends it.
+    set nom [dict get $ctx first]
+    set rest [lsort -integer -decreasing -index 0 [lmap c $rest {
+        list [expr {([lindex $c 0] ne [lindex $nom 0]) + ([lindex $c 1] != [lindex $nom 1]) + ([lindex $c 2] != [lindex $nom 2])}] $c }]]
+    set rest [lmap r $rest { lindex $r 1 }]
+    set n [expr {$failfast ? 2 * ([par::workers] + 1) : [llength $rest]}]
+    for {set i 0} {$i < [llength $rest]} {incr i $n} {
+        set e [Merge [lindex [Eval $ctx [list $z] [lrange $rest $i [expr {$i + $n - 1}]] 1 $omit] 0] $e $omit]
+        if {[dict get $e phi] > 0} { break }
+    }
     dict for {row w} [dict get $e worst] {
         set c [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
         if {$c ni $active} { lappend active $c }
@@ -312,14 +387,14 @@ proc search::Eval {ctx designs conds {full 1} {omit {}}} {
     return $out
 }
 
-# search::Rank ctx x z active omit -- every move from x, ranked by the fast
-#   model at the active conditions, each row corrected by the full model's
+# search::Rank ctx x z conds omit candidates -- the candidate moves from x
+#   ({label point} each), ranked by the fast model at conds, each row corrected by the full model's
 #   word at x there (a difference for dB, degrees and volts, a ratio
 #   otherwise): list of {objective label point sizes}, best first.
-proc search::Rank {ctx x z active omit} {
+proc search::Rank {ctx x z active omit candidates} {
     set goals [dict get $ctx goals]
     set moves {}
-    foreach m [{*}[dict get $ctx moves] $x] {
+    foreach m $candidates {
         lassign $m label x2
         if {[catch {{*}[dict get $ctx realize] $x2} z2]} { continue }
         lappend moves [list $label $x2 $z2]

@@ -30,10 +30,10 @@ foreach {name kind t unit past inside} {
     } -result {1 1 1}
 }
 
-test shortfall-scale {a ratio row misses by the log of the ratio; dB by 8.686 a neper, degrees by 10, volts by 0.1} -body {
+test shortfall-scale {a ratio row misses by the log of the ratio; dB by 8.686 a neper, degrees by 10, volts by 0.2} -body {
     list [format %.4f [search::shortfall {min 20 MHz} 10]] [format %.4f [search::shortfall {max 15 nV} 30]] \
         [format %.4f [search::shortfall {min 70 dB} 61.314]] [format %.4f [search::shortfall {min 60 deg} 55]] \
-        [format %.4f [search::shortfall {min 1.55 V} 1.5]] [search::shortfall {min 20 MHz} "no crossing"]
+        [format %.4f [search::shortfall {min 1.55 V} 1.45]] [search::shortfall {min 20 MHz} "no crossing"]
 } -result {0.6931 0.6931 1.0000 0.5000 0.5000 5.0}
 
 test judge-worst {judge takes each row's worst condition, sets aside what it is told, and a condition without an operating point misses every row} -body {
@@ -96,7 +96,7 @@ test reach-step-load {a spec whose step bench's 10 kohm resistors take the outpu
     set ::env(ADPOLE_BUILD) $d
     lassign [adpole size $p] code out
     unset ::env(ADPOLE_BUILD)
-    list $code [regexp {adpole: out of reach: settle at [^;]*; bound: the step bench's input and feedback resistors \(10[.0-9e+]* ohm each, param rstep\) draw up to} $out] \
+    list $code [regexp {adpole: out of reach: settle at [^;]*; bound: the step bench's input and feedback resistors \(1e\+04 ohm each, param rstep\) draw up to} $out] \
         [file exists [file join $d opamp7t sizes.tcl]]
 } -result {1 1 1}
 
@@ -117,11 +117,11 @@ test reach-listed {make size's --listed: a miss KNOWN_GAPS.md lists is no error,
     list $listed $unlisted
 } -result {{} {{swing_hi tt 27 1.8} {pm ss 27 1.62}}}
 
-test reach-vcm {a bench common mode above the input range's top is out of reach, named} -body {
+test reach-vcm {a bench common mode above every input range's top is refused before any search, in one line naming vcm} -body {
     set p [variant [file join $suite lp50u.spec] vcmhigh {{param vcm     0.3 } {param vcm     0.9 }}]
-    set s [spec::read $p]
-    list [catch {block::call opamp7t size $s} z o] [lindex [dict get $o -errorcode] 1] [regexp {vcm: the benches' common mode 0.9 V lies outside the input range} $z]
-} -result {1 OUTOFREACH 1}
+    lassign [adpole size $p] code out
+    list $code [llength [split $out \n]] [regexp {^adpole: infeasible: vcm 0.9 V \(param vcm, the benches' common mode\) with the 0.05 V margin lies above the input range's top at \S+ \S+ \S+: at most 0.[0-9]+ V} $out]
+} -result {1 1 1}
 
 # ---------------------------------------------------------------- monotonic
 # Each row of the brief's table on lp50u relaxed a step (it still sizes),

@@ -272,6 +272,7 @@ proc opamp7t::size {s {opts {}}} {
         util::die "[dict get $s path]: choice cost is current or area, not '[spec::choice $s cost]'" BADSPEC
     }
     set conds [Conditions $s]
+    VcmCheck $s $conds
     # Worker processes for the predictions over the range start now.
     par::warm {block::load opamp7t}
     set corr [expr {[dict exists $opts corrections] ? [dict get $opts corrections] : {}}]
@@ -287,16 +288,21 @@ proc opamp7t::size {s {opts {}}} {
     set restarts [spec::choice $s restarts 3]
     set r ""
     set used 0
+    set starts {}
+    set binding {}
     for {set n 0} {$n <= $restarts} {incr n} {
         # A start the moved targets leave the hand sizing no design for
         # ends the restarts (the first start's refusal is the spec's).
         if {$n == 0 && [dict exists $opts from]} {
             # A design to start from (adpole size --from): its point.
             set x0 [FromSizes $s [dict get $opts from]]
-        } elseif {[catch {Start $s $t} x0 o]} {
+        } elseif {[catch {Start $s $t why} x0 o]} {
             if {$r eq "" || [lindex [dict get $o -errorcode] 1] ne "INFEASIBLE"} { return -options $o $x0 }
             break
         }
+        if {$n == 0 && [info exists why]} { set binding $why }
+        if {$x0 in $starts} { break }
+        lappend starts $x0
         set space [Space $s $x0]
         set first [list [spec::choice $s corner] [spec::choice $s temp] $vdd]
         if {$first ni $conds} { set first [lindex $conds 0] }
@@ -311,6 +317,19 @@ proc opamp7t::size {s {opts {}}} {
         if {$r eq "" || [Score $r2 $aside] < [Score $r $aside]} { set r $r2 }
         if {![llength [dict get $r out]]} { break }
         set t [Retarget $s $t [dict remove [dict get $r2 eval worst] {*}$aside]]
+    }
+    if {[llength [dict get $r out]]} {
+        # Rows still short: from the best end, the row that falls shortest
+        # when no move helps is set aside and the others are met (three at
+        # most; the supply current, the budget, never); kept when it leaves
+        # fewer rows missing their limits.
+        set r2 [search::run [dict create goals $goals conds $conds start [dict get $r point] \
+            aside [Unreachable $s $conds [Space $s [dict get $r point]]] giveup 1 keep {idd} \
+            realize [list opamp7t::Realize $s] moves [list opamp7t::Moves [Space $s [dict get $r point]]] \
+            predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t} \
+            cost [list opamp7t::Cost $s] rounds [spec::choice $s rounds 30] trace $trace first $first]]
+        incr used [dict get $r2 rounds]
+        if {[Missing $s $r2] < [Missing $s $r]} { set r $r2 }
     }
     dict set r rounds $used
     set z [dict get $r sizes]
@@ -336,10 +355,17 @@ proc opamp7t::size {s {opts {}}} {
         set fails [lsort -unique $fails]
         set fails [lmap p [lsort -real -decreasing -index 1 [lmap f $fails {
             list $f [expr {$f eq "vcm" ? 0.0 : [dict get $r eval worst $f sh]}] }]] { lindex $p 0 }]
+        # The hand sizing's binding constraint, where it names a row that
+        # misses, comes first, with the hand analysis' reason.
+        lassign $binding brow bwhy
+        if {$brow in $fails} { set fails [concat [list $brow] [lsearch -all -inline -not -exact $fails $brow]] }
         set conds_of [MissConds $s $r $conds]
         set msg {}
         foreach row $fails {
-            lappend msg [OutOfReach $s $z $row [dict get $conds_of $row] [expr {$row eq "vcm" ? "" : [dict get $worst $row]}]]
+            set clause [OutOfReach $s $z $row [expr {[dict exists $conds_of $row] ? [dict get $conds_of $row] : {}}] \
+                [expr {$row eq "vcm" ? "" : [dict get $worst $row]}]]
+            if {$row eq $brow} { append clause " (hand analysis: [regsub {^infeasible: } $bwhy {}])" }
+            lappend msg $clause
         }
         return -code error -errorcode {ADPOLE OUTOFREACH} -design $z -misses $conds_of \
             "out of reach: [join $msg {; }]"
@@ -425,6 +451,20 @@ proc opamp7t::Score {r aside} {
     return [expr {$phi + 0.1 * $sum + 1e-3 * $off}]
 }
 
+# opamp7t::Missing s r -- how many rows a search's design misses by their
+#   limits over the range (the common mode's range counts as one).
+proc opamp7t::Missing {s r} {
+    set n 0
+    dict for {row w} [dict get $r eval worst] {
+        if {$row in {_vcm_lo _vcm_hi}} { continue }
+        if {![string is double -strict [dict get $w value]] || ![spec::pass [spec::row $s $row] [dict get $w value]]} { incr n }
+    }
+    foreach row {_vcm_lo _vcm_hi} {
+        if {[dict exists $r eval worst $row] && [dict get $r eval worst $row sh] > 0} { incr n; break }
+    }
+    return $n
+}
+
 # opamp7t::Retarget s t worst -- the hand sizing's targets moved by the
 #   shortfalls a search ended with (worst: row -> {value sh ...}, sh in
 #   natural-log units, search::shortfall): GB by the miss of gb, of the
@@ -433,7 +473,9 @@ proc opamp7t::Score {r aside} {
 #   integrated noise and the offset by theirs (the current is the
 #   search's to lower: the hand sizing keeps the limit); the phase
 #   margin by its degrees; A0 by the worst of A0's, the rejections' dB; the
-#   volt rows by theirs. A row that met its goal moves nothing.
+#   volt rows and A0 are checked where they missed (at_<row>), the input
+#   range's top at least vcm and the swing margin when the common mode
+#   left it. A row that met its goal moves nothing.
 proc opamp7t::Retarget {s t worst} {
     set e [dict create]
     dict for {row w} $worst { dict set e $row [expr {max(0.0, [dict get $w sh]) * 1.1}] }
@@ -444,11 +486,17 @@ proc opamp7t::Retarget {s t worst} {
     foreach row {noise_int offset} { dict set t $row [expr {[dict get $t $row] * exp(-[Sh $e $row])}] }
     dict set t pm [expr {[dict get $t pm] + 10 * [Sh $e pm]}]
     dict set t a0 [expr {[dict get $t a0] + 8.686 * max([Sh $e a0], [Sh $e cmrr], [Sh $e psrr_vdd], [Sh $e psrr_vss])}]
-    foreach {row sg} {swing_lo -1 icmr_lo -1 swing_hi 1 icmr_hi 1} {
-        dict set t $row [expr {[dict get $t $row] + $sg * 0.1 * [Sh $e $row]}]
+    # The volt rows and A0: the hand sizing checks them where the search
+    # found them worst (at_<row>), the common mode's ends with the input
+    # range's.
+    foreach {row at} {swing_lo swing_lo icmr_lo icmr_lo swing_hi swing_hi icmr_hi icmr_hi
+                      _vcm_hi icmr_hi _vcm_lo icmr_lo a0 a0} {
+        if {[Sh $e $row] > 0} {
+            set w [dict get $worst $row]
+            dict set t at_$at [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+        }
     }
-    dict set t icmr_hi [expr {[dict get $t icmr_hi] + 0.1 * [Sh $e _vcm_hi]}]
-    dict set t icmr_lo [expr {[dict get $t icmr_lo] - 0.1 * [Sh $e _vcm_lo]}]
+    dict set t icmr_hi [expr {max([dict get $t icmr_hi], [spec::param $s vcm] + [tech::get rules swing_margin_v] * ([Sh $e _vcm_hi] > 0))}]
     return $t
 }
 
@@ -459,13 +507,18 @@ proc opamp7t::Sh {e row} { return [expr {[dict exists $e $row] ? [dict get $e $r
 #   their margins; Retarget moves them). Where
 #   the hand sizing finds no design, the target it names is eased (for
 #   the start only: the search judges the limits) until it does, a few
-#   times; none at all raises INFEASIBLE naming the target.
-proc opamp7t::Start {s t} {
+#   times; none at all raises INFEASIBLE naming the target. whyVar: the
+#   row and the reason the hand sizing gave first ({} when it needed no
+#   easing): the hand analysis' binding constraint.
+proc opamp7t::Start {s t {whyVar ""}} {
+    if {$whyVar ne ""} { upvar 1 $whyVar why }
+    set why {}
     for {set n 0} {$n < 8} {incr n} {
         if {![catch {Search $s $t} z o]} { return [Point $z [expr {round([dict get $t pm])}]] }
         if {[lindex [dict get $o -errorcode] 1] ne "INFEASIBLE"} { return -options $o $z }
         set row ""
         regexp {^infeasible: (\S+)} $z - row
+        if {$n == 0} { set why [list $row $z] }
         switch -- $row {
             noise_1mhz { dict set t s_noise [expr {[dict get $t s_noise] * 4}] }
             gb         { dict set t gb [expr {[dict get $t gb] / 1.5}] }
@@ -482,46 +535,68 @@ proc opamp7t::Start {s t} {
     return -options $o $z
 }
 
-# opamp7t::Unreachable s conds space -- the rows no point of the space can
-#   meet at some condition, from the devices' tables alone: swing_hi (VDD
-#   less M6's VSD(sat), the least over the sources' gm/ID and L) and
-#   icmr_hi (VDD less the tail's VSD(sat) and the pair's VSG, each the
-#   least over its choices), as predict takes them. The search sets them
-#   aside from the start.
-proc opamp7t::Unreachable {s conds space} {
+# opamp7t::Tops s conds space -- at each condition the highest output top
+#   and input-range top any point of the space gives, from the devices'
+#   tables alone, as predict takes them: VDD less M6's VSD(sat) (the least
+#   over the sources' gm/ID and L), and VDD less 3/4 of the tail's VSD(sat)
+#   and the pair's VSG (the least over its gm/ID and L). cond -> {swing_hi
+#   icmr_hi}.
+proc opamp7t::Tops {s conds space} {
     set vcm [spec::param $s vcm]
+    set out {}
+    foreach c $conds {
+        lassign $c corner temp vdd
+        set v6 Inf
+        foreach g [dict get $space g6] {
+            foreach l [dict get $space l6] {
+                if {![catch {device::at pfet_01v8 $corner $temp $l $g [expr {$vdd - $vcm}]} p]} {
+                    set v6 [expr {min($v6, [dict get $p vdsat])}]
+                }
+            }
+        }
+        set v1 Inf
+        foreach g [dict get $space g1] {
+            foreach l [dict get $space l1] {
+                if {![catch {device::at pfet_01v8 $corner $temp $l $g 0.7} p]} {
+                    set v1 [expr {min($v1, [dict get $p vgs])}]
+                }
+            }
+        }
+        dict set out $c [dict create swing_hi [expr {$vdd - $v6}] icmr_hi [expr {$vdd - 0.75 * $v6 - $v1}]]
+    }
+    return $out
+}
+
+# opamp7t::Unreachable s conds space -- the rows no point of the space can
+#   meet at some condition (Tops): swing_hi and icmr_hi. The search sets
+#   them aside from the start.
+proc opamp7t::Unreachable {s conds space} {
+    set tops [Tops $s $conds $space]
     set out {}
     foreach row {swing_hi icmr_hi} {
         if {![dict exists $s row,$row]} { continue }
-        set lim [spec::limit $s $row]
         foreach c $conds {
             lassign $c corner temp vdd
             if {![spec::judged $s $row [dict create corner $corner temp $temp vdd $vdd]]} { continue }
-            set v6 Inf
-            foreach g [dict get $space g6] {
-                foreach l [dict get $space l6] {
-                    if {![catch {device::at pfet_01v8 $corner $temp $l $g [expr {$vdd - $vcm}]} p]} {
-                        set v6 [expr {min($v6, [dict get $p vdsat])}]
-                    }
-                }
-            }
-            if {$row eq "swing_hi"} {
-                set best [expr {$vdd - $v6}]
-            } else {
-                set v1 Inf
-                foreach g [dict get $space g1] {
-                    foreach l [dict get $space l1] {
-                        if {![catch {device::at pfet_01v8 $corner $temp $l $g 0.7} p]} {
-                            set v1 [expr {min($v1, [dict get $p vgs])}]
-                        }
-                    }
-                }
-                set best [expr {$vdd - 0.75 * $v6 - $v1}]
-            }
-            if {$best < $lim} { lappend out $row; break }
+            if {[dict get $tops $c $row] < [spec::limit $s $row]} { lappend out $row; break }
         }
     }
     return $out
+}
+
+# opamp7t::VcmCheck s conds -- refuse, before any search, a bench common
+#   mode that no point of the space holds inside the input range: vcm and
+#   the swing margin above the highest input-range top (Tops) at some
+#   condition. One line naming vcm, the condition and the top.
+proc opamp7t::VcmCheck {s conds} {
+    set vcm [spec::param $s vcm]
+    set sm [tech::get rules swing_margin_v]
+    dict for {c t} [Tops $s $conds [Space $s]] {
+        set top [dict get $t icmr_hi]
+        if {$vcm + $sm > $top} {
+            util::die "infeasible: vcm [util::fmt $vcm 3] V (param vcm, the benches' common mode) with the [util::fmt $sm 2] V margin lies above the input range's top at [join $c { }]: at most [util::fmt $top 3] V (VDD less the tail's least VSD(sat) and the pair's least VSG over the choices)" INFEASIBLE
+        }
+    }
 }
 
 # opamp7t::FromSizes s sizes -- the point of a sized design (a sizes file
@@ -550,16 +625,17 @@ proc opamp7t::Point {z pmt} {
         m [expr {int(round([dict get $z bias i5] / $ib))}] pmt $pmt]
 }
 
-# opamp7t::Space s x0 -- the values each free variable may take: a choice
+# opamp7t::Space s ?x0? -- the values each free variable may take (with x0's,
+#   a start's, among them): a choice
 #   given as a list is the range searched; one value is a starting point,
 #   the range around it tech's (search section). rz: the modes the choice
 #   lists.
-proc opamp7t::Space {s x0} {
+proc opamp7t::Space {s {x0 ""}} {
     set sp {}
     foreach {v ch} {g1 gmid_pair g3 gmid_load g6 gmid_src l1 l_pair l3 l_load l5 l_drv l6 l_src} {
         set vals [spec::choice $s $ch [tech::get search $ch]]
         if {[llength $vals] == 1} { set vals [concat [tech::get search $ch] $vals] }
-        lappend vals [dict get $x0 $v]
+        if {$x0 ne ""} { lappend vals [dict get $x0 $v] }
         dict set sp $v [lsort -real -unique $vals]
     }
     dict set sp rz [spec::choice $s rz]
@@ -714,7 +790,7 @@ proc opamp7t::MissConds {s r conds} {
     foreach cp [dict get $r preds] {
         lassign $cp c p
         if {[lindex $p 0] eq "error"} {
-            foreach row [dict get $s rows] { dict lappend out $row $c }
+            foreach row [concat [dict get $s rows] vcm] { dict lappend out $row $c }
             continue
         }
         foreach row [dict get $s rows] {
