@@ -183,35 +183,39 @@ test gaps-write {the measured and limit columns are written from the run and the
 } -result {{19.2 (1 conditions; predicted 19.5)} {>= 20 MHz (brief 20)}}
 
 # ---------------------------------------------------------------- directions
-# The committed design sits close to the current budget and, at sf -40 C
-# 1.62 V (the tail starved), to the settling limit, so each direction is
-# tested from a roomy variant (400 uA, 300 ns) and that variant with one
-# change.
+# Each direction from a spec the search meets everywhere (lp50u of the
+# suite with room in its current, 100 uA) and that spec with one change;
+# each design must meet every row everywhere (a design out of reach says
+# nothing of a direction).
 proc gm1 {pred} { dict get $pred detail gm1 }
-set roomy {{row idd         200    200    uA        max  loopgain  all                   {brief; whole block, bias branch included}}
-           {row idd         200    400    uA        max  loopgain  all                   {test: room to move}}
-           {row settle      -      200    ns} {row settle      -      300    ns}}
-lassign [sized [variant $::specpath roomy $roomy]] rbase rpred
+set lp50u [file join $::top tests cases specs lp50u.spec]
+set roomy {{row idd         50     50 } {row idd         50     100 }}
+proc met {path} {
+    set s [spec::read $path]
+    set z [block::call opamp7t size $s]
+    return [list $z [block::call opamp7t predict $s $z tt 27]]
+}
+lassign [met [variant $lp50u roomy $roomy]] rbase rpred
 
 test dir-gb {a higher GB target raises gm1 or lowers Cc} -body {
-    lassign [sized [variant $::specpath gb [concat $roomy {{row gb          20     20 } {row gb          20     28 }}]]] z p
+    lassign [met [variant $lp50u gb [concat $roomy {{row gb          3      3 } {row gb          3      4.5 }}]]] z p
     expr {[gm1 $p] > [gm1 $rpred] || [dict get $z devices Cc c] < 0.9 * [dict get $rbase devices Cc c]}
 } -result 1
 
 test dir-noise {a lower noise target raises gm1} -body {
-    lassign [sized [variant $::specpath noise [concat $roomy {{row noise_1mhz  15     15 } {row noise_1mhz  15     13 }}]]] z p
+    lassign [met [variant $lp50u noise [concat $roomy {{row noise_1mhz  60     60 } {row noise_1mhz  60     45 }}]]] z p
     expr {[gm1 $p] > 1.1 * [gm1 $rpred]}
 } -result 1
 
 test dir-cl {a larger CL raises gm5} -body {
-    lassign [sized [variant $::specpath cl [concat $roomy {{param cl      2e-12} {param cl      3e-12}}]]] z p
+    lassign [met [variant $lp50u cl [concat $roomy {{param cl      2e-12} {param cl      4e-12}}]]] z p
     expr {[dict get $p detail gm5] > 1.1 * [dict get $rpred detail gm5]}
 } -result 1
 
 test dir-offset {a tighter offset raises the pair area} -body {
-    # Four fifths of the roomy design's worst offset (the noise sets its areas).
+    # Four fifths of the roomy design's worst offset.
     set o [format %.3g [expr {0.8 * [dict get $rbase worst offset value]}]]
-    lassign [sized [variant $::specpath offset [concat $roomy [list {row offset      2      2 } "row offset      2      $o "]]]] z p
+    lassign [met [variant $lp50u offset [concat $roomy [list {row offset      4      4 } "row offset      4      $o "]]]] z p
     set a [expr {[dict get $z devices M1 w] * [dict get $z devices M1 l]}]
     set b [expr {[dict get $rbase devices M1 w] * [dict get $rbase devices M1 l]}]
     expr {$a > 1.2 * $b}

@@ -60,6 +60,43 @@ test goals-margins {the goals are the limits with the spec's margins, at every c
     set out
 } -result {{min 20.6} {min 62} {max 14.55} {min 71} {min 61} {max 200} {max 1.94} {min 10.31} {min 1.55} {max 0.35} {min 0.45} 45 45}
 
+
+# The two bounds the search takes from the tables alone, each at its edge.
+proc lowtop {s row} {
+    set top Inf
+    dict for {c t} [opamp7t::Tops $s [bench::conditions $s full] [opamp7t::Space $s]] {
+        set top [expr {min($top, [dict get $t $row])}]
+    }
+    return $top
+}
+test vcm-edges {vcm one millivolt under the lowest highest-input-range top less the margin is taken, one over is refused before any search} -body {
+    set s [spec::read [file join $suite lp50u.spec]]
+    set sm [tech::get rules swing_margin_v]
+    # The top moves a little with vcm (M8's VSD): settle the edge first.
+    set v [spec::param $s vcm]
+    for {set i 0} {$i < 4} {incr i} {
+        dict set s params vcm [lreplace [dict get $s params vcm] 0 0 $v]
+        set v [expr {[lowtop $s icmr_hi] - $sm}]
+    }
+    set out {}
+    foreach d {-0.001 0.001} {
+        dict set s params vcm [lreplace [dict get $s params vcm] 0 0 [expr {$v + $d}]]
+        lappend out [catch {opamp7t::VcmCheck $s [bench::conditions $s full]}]
+    }
+    set out
+} -result {0 1}
+
+test unreachable-edges {a swing_hi limit a millivolt above the highest output top any point gives is set aside from the start, one below is not} -body {
+    set s [spec::read [file join $suite lp50u.spec]]
+    set top [lowtop $s swing_hi]
+    set out {}
+    foreach d {0.001 -0.001} {
+        dict set s row,swing_hi limit [expr {$top + $d}]
+        lappend out [opamp7t::Unreachable $s [bench::conditions $s full] [opamp7t::Space $s]]
+    }
+    set out
+} -result {swing_hi {}}
+
 # ---------------------------------------------------------------- no exemption
 test no-exemption {sizing reads no known gap: the committed spec sizes to the same outcome at its own path and copied elsewhere} -body {
     set a [spec::read [specpath opamp7t]]
@@ -93,6 +130,8 @@ set rload [list {param cl      2e-12} {param cl      5e-12} \
 test reach-step-load {a spec whose step bench's 10 kohm resistors take the output stage's current is refused on settle, naming the resistors; the design is still written} -body {
     set p [variant [file join $suite lp50u.spec] rload10k [concat $rload {{param rstep   1e6 } {param rstep   10e3 }}]]
     set d [testdir reach-step-load]
+    # The run's own build folder, the tables linked in.
+    file link -symbolic [file join $d lut] [file join $::top build lut]
     set ::env(ADPOLE_BUILD) $d
     lassign [adpole size $p] code out
     unset ::env(ADPOLE_BUILD)

@@ -549,7 +549,7 @@ proc opamp7t::Tops {s conds space} {
         set v6 Inf
         foreach g [dict get $space g6] {
             foreach l [dict get $space l6] {
-                if {![catch {device::at pfet_01v8 $corner $temp $l $g [expr {$vdd - $vcm}]} p]} {
+                if {![Reach {device::at pfet_01v8 $corner $temp $l $g [expr {$vdd - $vcm}]} p]} {
                     set v6 [expr {min($v6, [dict get $p vdsat])}]
                 }
             }
@@ -557,7 +557,7 @@ proc opamp7t::Tops {s conds space} {
         set v1 Inf
         foreach g [dict get $space g1] {
             foreach l [dict get $space l1] {
-                if {![catch {device::at pfet_01v8 $corner $temp $l $g 0.7} p]} {
+                if {![Reach {device::at pfet_01v8 $corner $temp $l $g 0.7} p]} {
                     set v1 [expr {min($v1, [dict get $p vgs])}]
                 }
             }
@@ -565,6 +565,19 @@ proc opamp7t::Tops {s conds space} {
         dict set out $c [dict create swing_hi [expr {$vdd - $v6}] icmr_hi [expr {$vdd - 0.75 * $v6 - $v1}]]
     }
     return $out
+}
+
+# opamp7t::Reach script resVar -- 1 when the table lookup in script (run in
+#   the caller) finds the point outside what the device reaches (a gm/ID
+#   or length the tables do not give), 0 with its result in resVar; any
+#   other error (no tables) is raised.
+proc opamp7t::Reach {script resVar} {
+    upvar 1 $resVar r
+    if {[catch {uplevel 1 $script} r o]} {
+        if {[lindex [dict get $o -errorcode] 1] ne "RANGE"} { return -options $o $r }
+        return 1
+    }
+    return 0
 }
 
 # opamp7t::Unreachable s conds space -- the rows no point of the space can

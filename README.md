@@ -27,7 +27,11 @@ ngspice and writes `build/opamp7t/report/datasheet.md` (`--form full`: the
 whole range). A row out of reach is printed with the conditions where it
 misses, the best figure and the bound that stops it (for the output's top
 at 1.62 V: VDD less M6's VSD(sat) and the criterion's margin); the design
-that meets every other row is still written, and the command exits 1.
+that meets every other row it can is still written, and the command exits
+1. The committed spec copied as it is does that: its output top of 1.55 V,
+input-range top of 0.45 V and rejections at sf -40 C 1.62 V are out of
+reach (KNOWN_GAPS.md), and its design benches as the datasheet shows
+(tried from a clean clone: size 40 s, bench 53 s on 2 cores).
 `--verify` simulates the worst conditions and sizes again with ngspice's
 corrections. The spec's `choice` lines are the search's ranges (a list) or
 starting points (one value: tech's range around it); `cost area` lowers
@@ -267,7 +271,7 @@ flicker input noise, offset, slew) and the sizing engine:
    until the rows are that wide); every row predicted again from the
    rounded sizes.
 
-The search sizes at the design corner; the design is then judged over the
+The hand sizing works at the design corner; every design is judged over the
 spec's whole operating range (corners x temperatures x supplies, a table at
 each): each condition's DC operating point (the tail and the second stage
 mirrored at their own VSD, so a starved tail at a low supply shows), the
@@ -450,7 +454,10 @@ Every limit holds over the whole operating range. `KNOWN_GAPS.md` is the one
 list of what is not met or not built. A figure not yet met is listed under
 Figures not met (block, row, condition, measured range, limit, why, issue):
 it is still simulated, the datasheet shows it as `FAIL (known gap)` and its
-row's verdict is FAIL. A miss the list does not hold fails `make sim`, and
+row's verdict is FAIL. The list describes the committed designs: a bench
+of a block's committed sizes marks its gaps; any other design's misses
+(`adpole bench SPEC` of `build/<block>/sizes.tcl`) are plain FAILs, and
+sizing never reads the list. A miss the list does not hold fails `make sim`, and
 so does a listed gap that no longer misses where it alone reaches (a
 condition that another gap of the same row covers too cannot keep it
 alive); `make sim` writes the measured ranges into the list
