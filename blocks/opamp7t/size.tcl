@@ -216,19 +216,18 @@ proc opamp7t::slew {itail cc i6 cl} {
 # opamp7t::Targets spec -- the hand sizing's targets at the design corner
 #   (SI), the limits with the spec's margins (Search: the search's start).
 proc opamp7t::Targets {s} {
-    set mo [spec::choice $s margin_other]; set mn [spec::choice $s margin_noise]
-    set mg [spec::choice $s margin_gb]; set mp [spec::choice $s margin_pm]
-    set ma [spec::choice $s margin_a0]
+    # The rows' goals (Goal: the limits with the margins), in SI.
+    foreach row {noise_1mhz noise_int offset gb pm a0 slew idd} { set $row [lindex [Goal $s $row] 1] }
     set t [dict create]
-    dict set t s_noise [expr {pow($mn * [spec::limit $s noise_1mhz] * 1e-9, 2)}]
-    dict set t noise_int [expr {$mo * [spec::limit $s noise_int] * 1e-6}]
-    dict set t offset [expr {$mo * [spec::limit $s offset] * 1e-3}]
-    dict set t gb [expr {2 * acos(-1) * $mg * [spec::limit $s gb] * 1e6}]
-    dict set t pm [expr {[spec::limit $s pm] + $mp}]
-    dict set t a0 [expr {[spec::limit $s a0] + $ma}]
+    dict set t s_noise [expr {pow($noise_1mhz * 1e-9, 2)}]
+    dict set t noise_int [expr {$noise_int * 1e-6}]
+    dict set t offset [expr {$offset * 1e-3}]
+    dict set t gb [expr {2 * acos(-1) * $gb * 1e6}]
+    dict set t pm $pm
+    dict set t a0 $a0
     dict set t at_a0 ""
-    dict set t slew [expr {[spec::limit $s slew] * 1e6 / $mo}]
-    dict set t idd [expr {[spec::limit $s idd] * 1e-6}]
+    dict set t slew [expr {$slew * 1e6}]
+    dict set t idd [expr {$idd * 1e-6}]
     dict set t p2_over_gb [spec::choice $s p2_over_gb 0]
     dict set t p3_over_gb [spec::choice $s p3_over_gb 2]
     # The voltage rows a designer adds (swing, input range), where present.
@@ -391,35 +390,42 @@ proc opamp7t::Conditions {s} {
 #   _vcm_lo (icmr_lo at most vcm less it), _vcm_hi (icmr_hi at least vcm
 #   plus it).
 proc opamp7t::Goals {s conds} {
-    set mo [spec::choice $s margin_other]
     set g {}
     foreach row [dict get $s rows] {
-        set r [spec::row $s $row]
-        lassign [list [dict get $r limit] [dict get $r kind] [dict get $r unit]] lim kind unit
-        set u [expr {$unit in {dB deg V} ? $unit : "x"}]
-        switch -- $row {
-            noise_1mhz { set t [expr {$lim * [spec::choice $s margin_noise]}] }
-            gb         { set t [expr {$lim * [spec::choice $s margin_gb]}] }
-            pm         { set t [expr {$lim + [spec::choice $s margin_pm]}] }
-            idd        { set t $lim }
-            default {
-                if {$u eq "V"} {
-                    set t $lim
-                } elseif {$u eq "dB"} {
-                    set t [expr {$kind eq "min" ? $lim + [spec::choice $s margin_a0] : $lim - [spec::choice $s margin_a0]}]
-                } else {
-                    set t [expr {$kind eq "min" ? $lim / $mo : $lim * $mo}]
-                }
-            }
-        }
         set on [lmap c $conds { expr {[spec::judged $s $row [dict create corner [lindex $c 0] temp [lindex $c 1] vdd [lindex $c 2]]] ? $c : [continue]} }]
-        dict set g $row [dict create goal [search::goal $kind $t $u] conds $on]
+        dict set g $row [dict create goal [Goal $s $row] conds $on]
     }
     set vcm [spec::param $s vcm]
     set sm [tech::get rules swing_margin_v]
     dict set g _vcm_lo [dict create goal [search::goal max [expr {$vcm - $sm}] V]]
     dict set g _vcm_hi [dict create goal [search::goal min [expr {$vcm + $sm}] V]]
     return $g
+}
+
+# opamp7t::Goal s row -- one row's goal {kind target unit} (see Goals):
+#   the target in the row's unit; unit dB, deg, V or x (a figure that
+#   scales).
+proc opamp7t::Goal {s row} {
+    set r [spec::row $s $row]
+    lassign [list [dict get $r limit] [dict get $r kind] [dict get $r unit]] lim kind unit
+    set u [expr {$unit in {dB deg V} ? $unit : "x"}]
+    set mo [spec::choice $s margin_other]
+    switch -- $row {
+        noise_1mhz { set t [expr {$lim * [spec::choice $s margin_noise]}] }
+        gb         { set t [expr {$lim * [spec::choice $s margin_gb]}] }
+        pm         { set t [expr {$lim + [spec::choice $s margin_pm]}] }
+        idd        { set t $lim }
+        default {
+            if {$u eq "V"} {
+                set t $lim
+            } elseif {$u eq "dB"} {
+                set t [expr {$kind eq "min" ? $lim + [spec::choice $s margin_a0] : $lim - [spec::choice $s margin_a0]}]
+            } else {
+                set t [expr {$kind eq "min" ? $lim / $mo : $lim * $mo}]
+            }
+        }
+    }
+    return [search::goal $kind $t $u]
 }
 
 # opamp7t::Predicted s corr sizes corner temp vdd full -- the prediction the
