@@ -345,7 +345,13 @@ Rows that no point can meet (the output's top and
 the input range's top from the tables alone, `Unreachable`) are set aside
 from the start. Rounds are a count (choice `rounds`, 30 a start). The
 predictions at the conditions run in worker processes beside the sizing
-(`tcl/par.tcl`).
+(`tcl/par.tcl`). `adpole size` took (`make bench`, 2 cores, tables built)
+7 to 60 s on the suite's feasible specs (lp20u 7 s, cl0p5 60 s), 52 s on
+the committed spec (out of reach) and 74 s on x-gb. The goal of 2 s is not
+met: a full prediction takes 35 to 90 ms (the step bench's large-signal
+simulation in Tcl is half of it), a round judges 10 to 15 conditions, a
+whole-range judgement 45, and a spec out of reach runs every restart and
+the last run that sets rows aside.
 
 An out-of-reach row exits 1 after writing the design to build/, naming
 each row that misses (the shortest first), the conditions where it
