@@ -278,12 +278,13 @@ proc search::Range {ctx z e activeVar omit {failfast 1}} {
     upvar 1 $activeVar active
     set rest [lmap c [dict get $ctx conds] { expr {$c in $active ? [continue] : $c} }]
     # The extremes first (off the nominal corner, temperature and supply),
-    # in chunks of twice the processes: a chunk that misses ends it.
+    # in chunks of eight (a count, not the cores: the search takes the same
+    # path on any machine): a chunk that misses ends it.
     set nom [dict get $ctx first]
     set rest [lsort -integer -decreasing -index 0 [lmap c $rest {
         list [expr {([lindex $c 0] ne [lindex $nom 0]) + ([lindex $c 1] != [lindex $nom 1]) + ([lindex $c 2] != [lindex $nom 2])}] $c }]]
     set rest [lmap r $rest { lindex $r 1 }]
-    set n [expr {$failfast ? 2 * ([par::workers] + 1) : [llength $rest]}]
+    set n [expr {$failfast ? 8 : [llength $rest]}]
     for {set i 0} {$i < [llength $rest]} {incr i $n} {
         set e [Merge [lindex [Eval $ctx [list $z] [lrange $rest $i [expr {$i + $n - 1}]] 1 $omit] 0] $e $omit]
         if {[dict get $e phi] > 0} { break }

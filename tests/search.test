@@ -118,6 +118,26 @@ test no-exemption-code {no sizing code reads KNOWN_GAPS.md} -body {
     set hits
 } -result {}
 
+
+test same-path-any-cores {the search takes the same path on any machine: lp20u sized with one process and with four gives the same devices} -body {
+    set out {}
+    foreach jobs {1 4} {
+        set d [testdir same-path-$jobs]
+        file link -symbolic [file join $d lut] [file join $::top build lut]
+        set ::env(ADPOLE_BUILD) $d
+        set ::env(ADPOLE_JOBS) $jobs
+        try {
+            lassign [adpole size [file join $suite lp20u.spec]] code
+        } finally {
+            unset ::env(ADPOLE_BUILD) ::env(ADPOLE_JOBS)
+        }
+        set f [open [file join $d opamp7t sizes.tcl]]; set text [read $f]; close $f
+        regexp {devices \{.*?\n\}} $text devs
+        lappend out $code $devs
+    }
+    list [lindex $out 0] [lindex $out 2] [expr {[lindex $out 1] eq [lindex $out 3]}]
+} -result {0 0 1}
+
 # ---------------------------------------------------------------- out of reach
 # The step bench's load: 30 uA, 5 pF, 2 MHz. With the default 10 kohm step
 # resistors the output stage cannot drive the settle row's step; the
