@@ -88,10 +88,10 @@ test vcm-edges {vcm one millivolt under the lowest highest-input-range top less 
 
 test unreachable-edges {a swing_hi limit a millivolt above the highest output top any point gives is set aside from the start, one below is not} -body {
     set s [spec::read [file join $suite lp50u.spec]]
-    set top [lowtop $s swing_hi]
+    set hi [lowtop $s swing_hi]
     set out {}
     foreach d {0.001 -0.001} {
-        dict set s row,swing_hi limit [expr {$top + $d}]
+        dict set s row,swing_hi limit [expr {$hi + $d}]
         lappend out [opamp7t::Unreachable $s [bench::conditions $s full] [opamp7t::Space $s]]
     }
     set out
