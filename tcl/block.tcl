@@ -18,7 +18,8 @@
 #   terms                     {params {name ...} choices {name kind ...}}:
 #                             the spec's params the block needs and its
 #                             choices, kind number, numbers, word, dict or
-#                             the list of the words allowed
+#                             the list of the words allowed (one of them, or a
+#                             list of them: a range the sizing searches)
 #   elements bench s sizes n  {elements fields}: the bench's xschem elements
 #                             ({sym props nets}) and its control fields
 #   run_params s sizes        .param values of every run (vdd comes from
@@ -174,7 +175,12 @@ proc block::check_spec {s} {
                 foreach {k x} $v { if {![string is double -strict $x]} { set ok 0 } }
             }
             word { set ok [expr {[llength $v] == 1}] }
-            default { set ok [expr {$v in $kind}] }
+            default {
+                # One of the set's words, or a list of them (a range the
+                # sizing searches).
+                set ok [expr {[llength $v] > 0}]
+                foreach x $v { if {$x ni $kind} { set ok 0 } }
+            }
         }
         if {!$ok} {
             set want [expr {[dict exists {number 1 numbers 1 dict 1 word 1} $kind]

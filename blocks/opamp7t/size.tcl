@@ -383,9 +383,9 @@ proc opamp7t::Conditions {s} {
 #   at (its conditions column): margin_noise on noise_1mhz, margin_gb on
 #   gb (a multiple), margin_pm on pm (degrees), margin_a0 on a0 and the
 #   other rows in dB, margin_other on the other rows that scale (a
-#   fraction of a max row's limit, over it for a min row); the supply
-#   current (predicted as the bench measures it) and the volt rows at their
-#   limits. And the benches' input common mode (param vcm) inside
+#   fraction of a max row's limit, over it for a min row), margin_idd on
+#   the supply current (margin_other when the spec has none); the volt rows
+#   at their limits. And the benches' input common mode (param vcm) inside
 #   the input range at every condition, by the swing margin each side:
 #   _vcm_lo (icmr_lo at most vcm less it), _vcm_hi (icmr_hi at least vcm
 #   plus it).
@@ -414,7 +414,7 @@ proc opamp7t::Goal {s row} {
         noise_1mhz { set t [expr {$lim * [spec::choice $s margin_noise]}] }
         gb         { set t [expr {$lim * [spec::choice $s margin_gb]}] }
         pm         { set t [expr {$lim + [spec::choice $s margin_pm]}] }
-        idd        { set t $lim }
+        idd        { set t [expr {$lim * [spec::choice $s margin_idd $mo]}] }
         default {
             if {$u eq "V"} {
                 set t $lim

@@ -324,8 +324,8 @@ around it tech's (`search` in `tech/sky130a.tech`). Every row is judged at
 every condition of the range, whatever KNOWN_GAPS.md lists (sizing never
 reads it), against its goal: the limit with the spec's margin kept at the
 worst condition (`margin_gb`, `margin_pm`, `margin_noise`, `margin_a0` for
-the dB rows, `margin_other`; the supply current and the volt rows at their
-limits), and the benches' common mode `vcm` inside the predicted input
+the dB rows, `margin_idd` on the supply current (the model reads 1 to
+1.5 % under the bench), `margin_other`; the volt rows at their limits), and the benches' common mode `vcm` inside the predicted input
 range with the swing margin each side (`_vcm_lo`, `_vcm_hi`). A round ranks
 every move (each variable a step either way, both currents together, their
 split) by the fast model (the lecture's equations) corrected row by row
