@@ -238,6 +238,8 @@ proc cli::size {argv} {
         lassign [report::worst $s $pred [dict get $sizes worst]] text fails
         puts "Every row predicted at every condition it is judged at ([dict get $c rounds] search rounds):\n"
         puts $text
+        set thin [lmap {r w} [dict get $sizes worst] { expr {[dict exists $w goal] && [dict get $w pass] && ![dict get $w goal] ? $r : [continue]} }]
+        if {[llength $thin]} { puts "\nMet, but inside the spec's margin at the worst condition: [join $thin {, }]" }
     } else {
         puts [report::prediction $s $pred]
         foreach r [dict get $s rows] {

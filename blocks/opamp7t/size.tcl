@@ -253,8 +253,9 @@ proc opamp7t::Targets {s} {
 #   whose worst holds each row's worst case (row -> {value corner temp vdd
 #   pass known}). A row out of reach raises OUTOFREACH naming it, the
 #   conditions where it misses, the best figure and the bound that stops it;
-#   the error's options carry the design (-design), which meets every
-#   other row with the least shortfall on it. No design at all to start
+#   the error's options carry the design (-design): the search's best end
+#   (the fewest rows missing, nearest on the rest). A row's worst case
+#   carries goal 1 when it keeps the spec's margin there too. No design at all to start
 #   from raises INFEASIBLE. opts: corrections, row -> {measured predicted}
 #   from a simulation (adpole size --verify): the model's figure for that
 #   row is corrected by their ratio (their difference for dB and degrees)
