@@ -184,7 +184,7 @@ test reach-vcm {a bench common mode above every input range's top is refused bef
 
 # ---------------------------------------------------------------- monotonic
 # Each row of the brief's table on lp50u relaxed a step (it still sizes),
-# and x-idd's binding rows tightened a step (it is still refused).
+# and on x-idd tightened a step (it is still refused).
 proc feasible {s} { expr {![catch {block::call opamp7t size $s}]} }
 proc step {s row dir} {
     # dir 1 relaxes, -1 tightens: 20 % on a ratio row, 3 dB, 5 deg.
@@ -210,9 +210,9 @@ foreach row $walk {
         feasible [step $sa $row 1]
     } -result 1
 }
-# The refused spec, tightened on the rows that bind it and their neighbours
-# (a tightened limit that sized it would be the search's fault).
-foreach row {noise_1mhz gb idd slew pm} {
+# The refused spec, each row tightened (a tightened limit that sized it
+# would be the search's fault).
+foreach row $walk {
     test monotonic-tighten-$row "tightening $row alone keeps x-idd refused" -body {
         feasible [step $sb $row -1]
     } -result 0

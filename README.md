@@ -368,7 +368,10 @@ row's step, which the search judges (a 30 uA, 5 pF design with the default
 10 k resistors is refused on settle, naming them; with 1 Mohm it sizes).
 Relaxing one limit does not turn a sized spec away, and tightening one
 does not size a refused one: `tests/search.test` walks each row of the
-brief's table on lp50u (relaxed) and x-idd (tightened).
+brief's table on lp50u (relaxed a step: 20 %, 3 dB or 5 deg) and x-idd
+(tightened a step). The search takes the same path on any machine (its
+chunks are counts, not cores; a test sizes lp20u with one process and
+with four).
 It prints each device, the poles, and for every row the prediction at the
 design corner, the worst over the range and where, and the verdict; with
 `--trace`, each round. A spec with no design at all to start from (the hand
