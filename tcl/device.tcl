@@ -199,3 +199,131 @@ proc device::table {sizes} {
     }
     return [join $lines \n]
 }
+
+# device::iv sizes name corner temp -- the large-signal curve of a sized
+#   device: the I-V tables (lut::iv) of the two finger widths around its
+#   own (the model's W bins differ in the triode region), interpolated in
+#   1/W as lut::Point does, times its width. A dict: vg0 dvg n (the VGS
+#   grid), vds (the axis), id and gds (per VDS, lists along VGS; A, S).
+#   Magnitudes (the pfet's VSG and VSD). Memoized. See device::ids.
+proc device::iv {sizes name corner temp} {
+    variable memo
+    set d [dict get $sizes devices $name]
+    set k [list iv [dict get $d type] [dict get $d l] [dict get $d w] [dict get $d nf] $corner $temp]
+    if {[info exists memo($k)]} { return $memo($k) }
+    set type [dict get $d type]
+    set w [dict get $d w]
+    set wf [expr {double($w) / [dict get $d nf]}]
+    set wt [tech::get lut w_um]
+    lassign [lut::Widths $wf [lut::Narrow] $wt] wa wb f
+    set ta [lut::iv $type $corner $temp [dict get $d l] [expr {$wa == $wt ? "" : $wa}]]
+    set vg [dict get $ta vgs]
+    if {$wb == $wa || $f == 0} {
+        foreach q {id gds gm} {
+            set $q [lmap col [dict get $ta $q] { lmap x $col { expr {$x * $w} } }]
+        }
+    } else {
+        set tb [lut::iv $type $corner $temp [dict get $d l] [expr {$wb == $wt ? "" : $wb}]]
+        set id {}; set gds {}; set gm {}
+        foreach ia [dict get $ta id] ib [dict get $tb id] ga [dict get $ta gds] gb [dict get $tb gds] \
+                ma [dict get $ta gm] mb [dict get $tb gm] {
+            set ci {}; set cg {}; set cm {}
+            foreach x $ia y $ib p $ga q $gb u $ma v $mb {
+                set i [expr {exp(log($x) + $f * (log($y) - log($x)))}]
+                lappend ci [expr {$i * $w}]
+                lappend cg [expr {$i * $w * ((1 - $f) * $p / $x + $f * $q / $y)}]
+                lappend cm [expr {$i * $w * ((1 - $f) * $u / $x + $f * $v / $y)}]
+            }
+            lappend id $ci; lappend gds $cg; lappend gm $cm
+        }
+    }
+    set c [dict create vg0 [lindex $vg 0] dvg [expr {([lindex $vg end] - [lindex $vg 0]) / ([llength $vg] - 1)}] \
+        n [llength $vg] vds [dict get $ta vds] id $id gds $gds gm $gm vsh [vshift $sizes $name $corner]]
+    return [set memo($k) $c]
+}
+
+# device::vshift sizes name corner -- the VGS (V, magnitude) the tables'
+#   finger needs to carry what a sized device carries at its own: the
+#   kit's threshold shift at a corner scales with the device's total width
+#   (tech::delvto), the tables' finger is one finger of the device's.
+proc device::vshift {sizes name corner} {
+    set d [dict get $sizes devices $name]
+    set w [dict get $d w]
+    set nf [expr {[dict exists $d nf] ? [dict get $d nf] : 1}]
+    if {$nf == 1} { return 0.0 }
+    set type [dict get $d type]
+    set l [dict get $d l]
+    set dv [expr {[tech::delvto $type $corner $w $l] - [tech::delvto $type $corner [expr {double($w) / $nf}] $l]}]
+    # The pfet's threshold is negative: a larger delvto lowers |Vth|.
+    return [expr {[dict get [tech::get devices [tech::device $type]] type] eq "p" ? $dv : -$dv}]
+}
+
+# device::ids c vgs vds -- {id gm gds} of the curve c (device::iv) at
+#   VGS and VDS (magnitudes; a negative VDS swaps drain and source): along
+#   VDS a cubic through the table's points with their own gds (Hermite:
+#   the model's derivative at each point, so the triode region's curve is
+#   the model's between points 30 to 400 mV apart), along VGS a cubic in
+#   log ID with the tables' gm/ID (gm linear along VDS between the
+#   points); below the first VDS point straight to zero, past the last
+#   straight on with its gds. A VGS off the sweep: linear in log ID.
+proc device::ids {c vg vd} {
+    if {$vd < 0} {
+        lassign [ids $c [expr {$vg - $vd}] [expr {-$vd}]] i gm gd
+        return [list [expr {-$i}] [expr {-$gm}] [expr {$gm + $gd}]]
+    }
+    dict with c {}
+    set x [expr {($vg + $vsh - $vg0) / $dvg}]
+    set k [expr {min($n - 2, max(0, int(floor($x))))}]
+    set f [expr {$x - $k}]
+    set last [expr {[llength $vds] - 1}]
+    set res {}
+    if {$vd <= [lindex $vds 0]} {
+        set v0 [lindex $vds 0]
+        foreach kk [list $k [expr {$k + 1}]] {
+            set y [lindex $id 0 $kk]
+            lappend res [expr {$y * $vd / $v0}] [expr {$y / $v0}] [expr {[lindex $gm 0 $kk] * $vd / $v0}]
+        }
+    } elseif {$vd >= [lindex $vds $last]} {
+        set v0 [lindex $vds $last]
+        foreach kk [list $k [expr {$k + 1}]] {
+            set g [lindex $gds $last $kk]
+            lappend res [expr {[lindex $id $last $kk] + $g * ($vd - $v0)}] $g [lindex $gm $last $kk]
+        }
+    } else {
+        set j 0
+        while {[lindex $vds $j+1] < $vd} { incr j }
+        set a [lindex $vds $j]
+        set h [expr {[lindex $vds $j+1] - $a}]
+        set s [expr {($vd - $a) / $h}]
+        set s2 [expr {$s * $s}]; set s3 [expr {$s2 * $s}]
+        set h00 [expr {2*$s3 - 3*$s2 + 1}]; set h10 [expr {($s3 - 2*$s2 + $s) * $h}]
+        set h01 [expr {-2*$s3 + 3*$s2}]; set h11 [expr {($s3 - $s2) * $h}]
+        set d00 [expr {(6*$s2 - 6*$s) / $h}]; set d10 [expr {3*$s2 - 4*$s + 1}]
+        set d01 [expr {(-6*$s2 + 6*$s) / $h}]; set d11 [expr {3*$s2 - 2*$s}]
+        foreach kk [list $k [expr {$k + 1}]] {
+            set ya [lindex $id $j $kk]; set yb [lindex $id $j+1 $kk]
+            set ga [lindex $gds $j $kk]; set gb [lindex $gds $j+1 $kk]
+            lappend res [expr {$h00 * $ya + $h10 * $ga + $h01 * $yb + $h11 * $gb}] \
+                [expr {$d00 * $ya + $d10 * $ga + $d01 * $yb + $d11 * $gb}] \
+                [expr {[lindex $gm $j $kk] + $s * ([lindex $gm $j+1 $kk] - [lindex $gm $j $kk])}]
+        }
+    }
+    lassign $res i0 g0 m0 i1 g1 m1
+    if {$i0 > 0 && $i1 > 0 && $m0 > 0 && $m1 > 0 && $f >= 0 && $f <= 1} {
+        # Along VGS a cubic in log ID through both points with their own
+        # gm/ID (exact in weak inversion, where log ID is a line).
+        set y0 [expr {log($i0)}]; set y1 [expr {log($i1)}]
+        set s1 [expr {$m0 / $i0 * $dvg}]; set s2 [expr {$m1 / $i1 * $dvg}]
+        set f2 [expr {$f * $f}]; set f3 [expr {$f2 * $f}]
+        set y [expr {(2*$f3 - 3*$f2 + 1) * $y0 + ($f3 - 2*$f2 + $f) * $s1 + (-2*$f3 + 3*$f2) * $y1 + ($f3 - $f2) * $s2}]
+        set dy [expr {((6*$f2 - 6*$f) * $y0 + (3*$f2 - 4*$f + 1) * $s1 + (-6*$f2 + 6*$f) * $y1 + (3*$f2 - 2*$f) * $s2) / $dvg}]
+        set i [expr {exp($y)}]
+        return [list $i [expr {$i * $dy}] [expr {$i * ((1 - $f) * $g0 / $i0 + $f * $g1 / $i1)}]]
+    }
+    if {$i0 > 0 && $i1 > 0} {
+        set r [expr {log($i1 / $i0)}]
+        set i [expr {$i0 * exp($f * $r)}]
+        return [list $i [expr {$i * ((1 - $f) * $m0 / $i0 + $f * $m1 / $i1)}] [expr {$i * ((1 - $f) * $g0 / $i0 + $f * $g1 / $i1)}]]
+    }
+    return [list [expr {$i0 + $f * ($i1 - $i0)}] [expr {$m0 + $f * ($m1 - $m0)}] [expr {$g0 + $f * ($g1 - $g0)}]]
+}

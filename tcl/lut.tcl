@@ -160,7 +160,12 @@ proc lut::key {} {
 # lut::table_path device corner temp ?wn? -- a table's file; wn: a narrow
 #   finger's width (um), that finger's table.
 proc lut::table_path {device corner temp {wn ""}} {
-    set w [expr {$wn eq "" ? "" : "_w[string map {. p} [format %g $wn]]"}]
+    set w ""
+    if {[string match iv* $wn]} {
+        set w _iv
+        set wn [string range $wn 2 end]
+    }
+    if {$wn ne ""} { append w "_w[string map {. p} [format %g $wn]]" }
     return [file join [util::build_dir lut $device] ${corner}_${temp}$w.lut]
 }
 
@@ -176,10 +181,27 @@ proc lut::Instances {{only {}}} {
     set k 0
     foreach wn [Narrow] { lappend ws [list $wn $k]; incr k }
     set out {}
+    set wt [dict get $g w_um]
     dict for {dev d} [tech::get devices] {
         set t [dict get $d type]
         set li 0
         foreach l [dict get $g l_um] {
+            # The I-V table's points (wi iv): the table finger at VSB 0
+            # over vds_iv (DC only), each drain on a source of its own.
+            # Every finger width of the grid, as the model's W bins differ
+            # in the triode region (a 5 um finger's gds at VDS 0.16 V is
+            # 1.4 times the 10 um one's per width, its current 1.14).
+            if {![llength $only] || [list $dev $l] in $only} {
+                foreach wk $ws {
+                    lassign $wk w wn
+                    set tag [expr {$wn eq "" ? "iv" : "iv[lindex [Narrow] $wn]"}]
+                    set vi 0
+                    foreach vds [IvVds] {
+                        lappend out [list x${t}_${li}_iv${vi}[expr {$wn eq "" ? "" : "_w$wn"}] $dev $t $li iv$vi 0 $l $vds 0 $w $tag]
+                        incr vi
+                    }
+                }
+            }
             set vi 0
             foreach vds [dict get $g vds] {
                 set bi 0
@@ -201,6 +223,15 @@ proc lut::Instances {{only {}}} {
         }
     }
     return $out
+}
+
+# lut::IvVds -- the I-V table's VDS values (grid vds_iv: down into the
+#   triode region, where the main grid's vds does not reach; none, no
+#   I-V table).
+proc lut::IvVds {} {
+    set g [grid]
+    if {![dict exists $g vds_iv]} { return {} }
+    return [lsort -real [dict get $g vds_iv]]
 }
 
 # lut::Quantities inst -- the operating-point quantities the DC sweep
@@ -298,6 +329,11 @@ proc lut::deck {corner temps {only {}} {insts {}}} {
         set vi 0
         foreach vds [dict get $g vds] {
             lappend lines "vd${t}$vi d${t}$vi 0 [expr {$s * $vds}]"
+            incr vi
+        }
+        set vi 0
+        foreach vds [IvVds] {
+            lappend lines "vd${t}iv$vi d${t}iv$vi 0 [expr {$s * $vds}]"
             incr vi
         }
         set bi 0
@@ -527,7 +563,8 @@ proc lut::Format {device corner temp rows key {wn ""}} {
     set g [grid]
     set s "# adpole lut\n"
     append s "# device [tech::get devices $device model]\n"
-    append s "# corner $corner\n# temp $temp\n# w_um [expr {$wn eq "" ? [dict get $g w_um] : $wn}]\n"
+    set wx [expr {[string match iv* $wn] ? [string range $wn 2 end] : $wn}]
+    append s "# corner $corner\n# temp $temp\n# w_um [expr {$wx eq "" ? [dict get $g w_um] : $wx}]\n"
     append s "# key $key\n"
     append s "# columns [join [expr {$wn eq "" ? $columns : $dccolumns}]]\n"
     append s [join $rows \n] \n
@@ -603,7 +640,7 @@ proc lut::characterize {args} {
                 util::die "temperature '$t' is not a number" BADTEMP
             }
             foreach d $devices {
-                foreach wn [concat [list ""] [Narrow]] {
+                foreach wn [concat [list ""] [Narrow] [expr {[llength [IvVds]] ? [concat iv [lmap w [Narrow] { string cat iv $w }]] : ""}]] {
                     set p [table_path $d $c $t $wn]
                     if {$wn eq ""} { lappend tables $p }
                     if {[dict get $opt -force] || [TableKey $p] ne $key} {
@@ -666,7 +703,7 @@ proc lut::characterize {args} {
         set rows {}
         foreach inst $insts {
             lassign $inst x dev - - - - - - - wx wi
-            dict lappend rows [list $dev [expr {$wi eq "" ? "" : $wx}]] {*}[dict get $byx $x]
+            dict lappend rows [list $dev [expr {$wi eq "" ? "" : [string match iv* $wi] ? $wi : $wx}]] {*}[dict get $byx $x]
         }
         dict for {dw r} $rows {
             lassign $dw d wn
@@ -1209,4 +1246,49 @@ proc lut::curve {device corner temp l vds vsb} {
         }
     }
     util::die "no curve L=$l VDS=$vds VSB=$vsb in the $device table" RANGE
+}
+
+# ---------------------------------------------------------------- I-V
+
+# lut::iv device corner temp l ?wn? -- the I-V table (grid vds_iv, VSB 0)
+#   of the table finger (wn: of the narrow finger of wn um) at length l
+#   (um; between the grid's lengths, log ID and gds/ID interpolated in L):
+#   a dict vgs (the sweep's values), vds (the axis) and, per VDS, id, gds
+#   and gm (lists along VGS, per um of width). Memoized.
+proc lut::iv {device corner temp l {wn ""}} {
+    variable memo
+    variable dccolumns
+    set k [list iv $device $corner $temp $l $wn]
+    if {[info exists memo($k)]} { return $memo($k) }
+    if {![llength [IvVds]]} { util::die "the technology's lut grid has no vds_iv: no I-V table" BADTECH }
+    set t [load $device $corner $temp iv$wn]
+    lassign [Bracket [Axis $t 0] $l "L (um)"] l0 l1 fl
+    set ci [Col id_w $dccolumns]; set cg [Col gds_id $dccolumns]; set cv [Col vgs $dccolumns]
+    set cm [Col gm_id $dccolumns]
+    set vds [Axis $t 1]
+    set ids {}; set gds {}; set gms {}
+    set vg {}
+    foreach v $vds {
+        set ya {}; set ga {}; set ma {}
+        foreach ll [lsort -unique -real [list $l0 $l1]] {
+            set rows [dict get $t curves [list $ll $v 0]]
+            lappend ya [lmap r $rows { lindex $r $ci }]
+            lappend ga [lmap r $rows { lindex $r $cg }]
+            lappend ma [lmap r $rows { lindex $r $cm }]
+            set vg [lmap r $rows { lindex $r $cv }]
+        }
+        # ID in log between the lengths, gds and gm as fractions of it.
+        if {[llength $ya] == 1} {
+            set y [lindex $ya 0]; set g [lindex $ga 0]; set m [lindex $ma 0]
+        } else {
+            lassign $ya a b
+            set y [lmap x $a z $b { expr {exp(log($x) + $fl * (log($z) - log($x)))} }]
+            set g [lmap x [lindex $ga 0] z [lindex $ga 1] { expr {$x + $fl * ($z - $x)} }]
+            set m [lmap x [lindex $ma 0] z [lindex $ma 1] { expr {$x + $fl * ($z - $x)} }]
+        }
+        lappend ids $y
+        lappend gds [lmap i $y x $g { expr {$i * $x} }]
+        lappend gms [lmap i $y x $m { expr {$i * $x} }]
+    }
+    return [set memo($k) [dict create vgs $vg vds $vds id $ids gds $gds gm $gms]]
 }

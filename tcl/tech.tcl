@@ -89,3 +89,60 @@ proc tech::temps {{short 0}} {
 
 # tech::kB -- Boltzmann's constant (J/K), for every noise equation.
 proc tech::kB {} { return 1.380649e-23 }
+
+# tech::delvto device corner w l -- the threshold shift (V) the kit's
+#   subcircuit of device (its model) adds at corner for a device of total
+#   width w and length l (um): its 'delvto' expression, the corner's
+#   sw_vth0 of that model times three geometry factors in l, w and w l
+#   (the mismatch terms are zero outside Monte Carlo). The tables are
+#   characterized on one finger, whose w is not a sized device's total: a
+#   14-finger pfet at sf carries 2.8 % more than 14 single fingers. 0 where
+#   the kit has no such expression. Memoized.
+proc tech::delvto {device corner w l} {
+    variable dvcache
+    set model [dict get [tech::get devices [device $device]] model]
+    if {![info exists dvcache($model,$corner)]} {
+        set dvcache($model,$corner) [DelvtoTerms $model $corner]
+    }
+    set t $dvcache($model,$corner)
+    if {![llength $t]} { return 0.0 }
+    lassign $t sw a1 a2 a3 b1 b2 b3 c1 c2 c3
+    return [expr {$sw * ($a1 * $a2 / $l + $a3) * ($b1 * $b2 / $w + $b3) * ($c1 * $c2 / ($w * $l) + $c3)}]
+}
+
+# tech::DelvtoTerms model corner -- {sw a1 a2 a3 b1 b2 b3 c1 c2 c3} of the
+#   kit's delvto expression for model at corner (see tech::delvto), read
+#   from the model files the corner's library section includes; {} if
+#   there is none.
+proc tech::DelvtoTerms {model corner} {
+    set files {}
+    set cf 1.0
+    foreach line [lut::LibSection $corner] {
+        if {[regexp -nocase {^\s*\.include\s+"([^"]+)"} $line - p]} { lappend files $p }
+        regexp -nocase {^\s*\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)} $line - cf
+    }
+    set geo ""; set sw ""
+    foreach p $files {
+        if {![file readable $p]} { continue }
+        set f [open $p r]; set text [read $f]; close $f
+        if {$geo eq ""} {
+            set i [string first ".subckt  $model " $text]
+            if {$i < 0} { set i [string first ".subckt $model " $text] }
+            if {$i >= 0} {
+                set j [string first ".ends" $text $i]
+                set body [string range $text $i $j]
+                set re {delvto\s*=\s*\{[^*]*\*\(N\*N/l\+N\)\*\(N\*N/w\+N\)\*\(N\*N/\((?:w\*l|l\*w)\)\+N\)}
+                set re [string map {N {([-+0-9.eE]+)}} $re]
+                if {[regexp $re $body - a1 a2 a3 b1 b2 b3 c1 c2 c3]} {
+                    set geo [list $a1 $a2 $a3 $b1 $b2 $b3 $c1 $c2 $c3]
+                }
+            }
+        }
+        set re {\.param\s+sw_vth0_M\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}
+        if {$sw eq "" && [regexp [string map [list M $model] $re] $text - s0 s1]} {
+            set sw [expr {$s0 + $cf * $s1}]
+        }
+    }
+    if {$geo eq "" || $sw eq ""} { return {} }
+    return [list $sw {*}$geo]
+}

@@ -1730,6 +1730,7 @@ proc opamp7t::Round {s d} {
 #   1 - (1 - VSD/VDSsat)^2, so a starved tail shows in every row.
 proc opamp7t::Src {sizes name vsg vsd corner temp} {
     set d [dict get $sizes devices $name]
+    set vsg [expr {$vsg + [device::vshift $sizes $name $corner]}]
     set r [lut::dc_at_vgs pfet_01v8 $corner $temp [dict get $d l] $vsg [device::clamp $vsd] 0 \
         [expr {double([dict get $d w]) / [dict get $d nf]}]]
     set i [expr {[dict get $r id_w] * [dict get $d w]}]
@@ -1786,6 +1787,242 @@ proc opamp7t::Bias {s sizes corner temp vdd} {
         itail $itail i1 $i1 i5 $i5 vtail $vtail vsg $vsg vsd8 $vsd8]
 }
 
+# ---------------------------------------------------------------- DC transfer
+
+# opamp7t::Dc s sizes corner temp vdd -- the DC bench's circuits solved on
+#   the devices' I-V curves (device::iv: the tables' points down into
+#   triode), each figure by the bench's own criterion (benches/dc.ctl):
+#   swing_lo and swing_hi where the output's input error (xout: inp at vcm,
+#   inn the output less a level shift) has moved elim from its value with
+#   the output at 0.9 V; icmr_lo where the input error of xin (the output
+#   held at 0.9 V, the input walked) has moved elim from its value at vcm;
+#   icmr_hi where xin's supply current has fallen by idrop (10 % of the
+#   sized tail current). Also the follower at vcm (inn on out, as the
+#   loop-gain, rejection and noise benches hold it): op, a dict of the node
+#   voltages (vb vt v1 v2 out) and currents (i1 i2 i5 i6 i8). A figure the
+#   walk does not reach by the bench's sweep's end is that end, and named
+#   in 'open'.
+proc opamp7t::Dc {s sizes corner temp vdd} {
+    set vcm [spec::param $s vcm]
+    set c [dict create vdd $vdd]
+    foreach n {M1 M2 M3 M4 M5 M6 M7 M8} { dict set c $n [device::iv $sizes $n $corner $temp] }
+    # The bias diode at ibias.
+    set ib [dict get $sizes bias ibias]
+    set vb 0.8
+    for {set k 0} {$k < 60} {incr k} {
+        lassign [device::ids [dict get $c M7] $vb $vb] i g d
+        set dv [expr {($ib - $i) / ($g + $d)}]
+        set dv [expr {max(-0.1, min(0.1, $dv))}]
+        set vb [expr {$vb + $dv}]
+        if {abs($dv) < 1e-10} { break }
+    }
+    dict set c vb $vb
+    set elim 0.0002
+    set idrop [expr {0.1 * [dict get $sizes bias itail]}]
+    # The follower at vcm.
+    set x [list [expr {$vcm + 1.0}] 0.6 $vcm]
+    set op [DcHold $c $vcm $vcm 1 x]
+    dict set op vb $vb
+    dict set op vip $vcm
+    # xout: the output walked from 0.9 V; xin: the input walked from vcm.
+    set x0 [list [expr {$vcm + 1.0}] 0.6 $vcm]
+    set x $x0
+    set ref [DcOut $c $vcm 0.9 x]
+    set xr $x
+    set out [dict create op $op open {}]
+    foreach {row end} [list swing_lo 0.0 swing_hi $vdd] {
+        set ::opamp7t::dcx $xr
+        set fn [list apply {{c vcm ref elim v} {
+            return [expr {abs([dict get [opamp7t::DcOut $c $vcm $v ::opamp7t::dcx] e] - [dict get $ref e]) - $elim}]
+        }} $c $vcm $ref $elim]
+        lassign [DcEdge $fn 0.9 $end] v hit
+        dict set out $row $v
+        if {!$hit} { dict lappend out open $row }
+    }
+    set x $x0
+    set ref [DcHold $c $vcm -0.9 0 x]
+    set xr $x
+    foreach {row end} [list icmr_lo -0.4 icmr_hi [expr {min(1.2, $vdd)}]] {
+        set ::opamp7t::dcx $xr
+        if {$row eq "icmr_lo"} {
+            set fn [list apply {{c ref elim v} {
+                return [expr {abs([dict get [opamp7t::DcHold $c $v -0.9 0 ::opamp7t::dcx] e] - [dict get $ref e]) - $elim}]
+            }} $c $ref $elim]
+        } else {
+            set fn [list apply {{c ref idrop v} {
+                return [expr {[dict get $ref idd] - [dict get [opamp7t::DcHold $c $v -0.9 0 ::opamp7t::dcx] idd] - $idrop}]
+            }} $c $ref $idrop]
+        }
+        lassign [DcEdge $fn $vcm $end] v hit
+        dict set out $row $v
+        if {!$hit} { dict lappend out open $row }
+    }
+    return $out
+}
+
+# opamp7t::DcBias sizes op corner temp vdd -- the operating points (as
+#   Bias gives them) at the follower's DC solution op (Dc): each device
+#   from the tables at its own current and VDS there (M2 and M4 at n2's
+#   voltage, the tail's current where M8 meets the pair); its output
+#   conductance go the I-V curve's slope at its own VGS and VDS (the
+#   tail's in triode at the supply's bottom, beyond the tables' VDS), and
+#   its gm the curve's too where its VDS lies under the tables'. M2's and
+#   M4's gm are M1's and M3's times the curves' ratio of gm at the two
+#   points: their difference sets the common-mode gain with the tail's go,
+#   and the tables' gm at each current alone differ by 1 to 2 % where
+#   ngspice's agree to 0.1 %.
+proc opamp7t::DcBias {sizes op corner temp vdd} {
+    dict with op {}
+    set ib [dict get $sizes bias ibias]
+    set pts [list M1 $i1 [expr {$vt - $out}] [expr {$vt - $v1}] M2 $i2 [expr {$vt - $vip}] [expr {$vt - $v2}] \
+                  M3 $i1 $v1 $v1 M4 $i2 $v1 $v2 M5 $i6 $v2 $out M6 $i6 $vb [expr {$vdd - $out}] \
+                  M7 $ib $vb $vb M8 $i8 $vb [expr {$vdd - $vt}]]
+    set vmin [lindex [tech::get lut vds] 0]
+    set b {}
+    foreach {n i vg vd} $pts {
+        set c [device::iv $sizes [expr {$n eq "M2" ? "M1" : $n eq "M4" ? "M3" : $n}] $corner $temp]
+        set iv($n) [device::ids $c $vg $vd]
+        if {$n ni {M2 M4}} {
+            set r [device::op $sizes $n $i $corner $temp $vd]
+            if {$vd < $vmin} { dict set r gm [lindex $iv($n) 1] }
+            dict set b $n $r
+        }
+    }
+    foreach {n m} {M2 M1 M4 M3} {
+        set r [dict get $b $m]
+        dict set r gm [expr {[dict get $r gm] * [lindex $iv($n) 1] / [lindex $iv($m) 1]}]
+        dict set b $n $r
+    }
+    foreach {n i vg vd} $pts { dict set b $n go [lindex $iv($n) 2] }
+    dict set b itail $i8
+    dict set b i1 [expr {0.5 * $i8}]
+    dict set b i5 $i6
+    dict set b vtail $vt
+    dict set b vsg $vb
+    dict set b vsd8 [expr {$vdd - $vt}]
+    return $b
+}
+
+# opamp7t::DcEdge fn x0 end -- {x hit}: walking from x0 towards end in
+#   steps of 50 mV, the first x where fn (the criterion, negative inside)
+#   reaches 0, found to 0.4 mV between the last step inside and the first
+#   outside (bisection, then the line between them); {end 0} if fn stays
+#   negative. fn takes x; its state (the last solution, a start for the
+#   next) is its own.
+proc opamp7t::DcEdge {fn x0 end} {
+    set dir [expr {$end > $x0 ? 1 : -1}]
+    set a $x0; set fa [{*}$fn $x0]
+    set b ""
+    set n [expr {int(ceil(abs($end - $x0) / 0.05))}]
+    for {set k 1} {$k <= $n} {incr k} {
+        set v [expr {$k == $n ? $end : $x0 + $dir * 0.05 * $k}]
+        set fv [{*}$fn $v]
+        if {$fv >= 0} { set b $v; set fb $fv; break }
+        set a $v; set fa $fv
+    }
+    if {$b eq ""} { return [list $end 0] }
+    while {abs($b - $a) > 4e-4} {
+        set m [expr {0.5 * ($a + $b)}]
+        set fm [{*}$fn $m]
+        if {$fm >= 0} { set b $m; set fb $fm } else { set a $m; set fa $fm }
+    }
+    return [list [expr {$a + ($b - $a) * (-$fa) / ($fb - $fa)}] 1]
+}
+
+# opamp7t::DcOut c vip vout xVar -- xout at output vout (inp at vip): n2
+#   where M5 carries M6's current, then the first stage (DcS1) with n2
+#   there. Returns a dict: e (inp less inn) and the node voltages.
+proc opamp7t::DcOut {c vip vout xVar} {
+    upvar 1 $xVar x
+    set v2 [DcV2 $c $vout [lindex $x 1]]
+    set r [DcS1 $c $vip $v2 x]
+    dict set r out $vout
+    dict set r v2 $v2
+    dict set r e [expr {$vip - [lindex $x 2]}]
+    return $r
+}
+
+# opamp7t::DcHold c vip off follow xVar -- the amplifier in a loop that
+#   holds inn at vip + off + ... : follow 1, inn is the output (off 0: the
+#   follower); follow 0, inn = vip + out + off (xin: off = -0.9 holds the
+#   output at 0.9 V less the input error). Returns DcOut's dict plus idd
+#   (M6, M7 and M8's currents).
+proc opamp7t::DcHold {c vip off follow xVar} {
+    upvar 1 $xVar x
+    # The output's share of the input error is its change over both
+    # stages' gain: the last solution's error places it (a second pass
+    # where it moved more than 10 uV).
+    set e [expr {[llength $x] > 3 ? [lindex $x 3] : 0.0}]
+    for {set k 0} {$k < 4} {incr k} {
+        set vout [expr {$follow ? $vip - $e : -$off - $e}]
+        set r [DcOut $c $vip $vout x]
+        set de [expr {[dict get $r e] - $e}]
+        set e [dict get $r e]
+        if {abs($de) < 1e-5} { break }
+    }
+    lset x 3 $e
+    set vdd [dict get $c vdd]
+    set i6 [lindex [device::ids [dict get $c M6] [dict get $c vb] [expr {$vdd - $vout}]] 0]
+    dict set r i6 $i6
+    dict set r idd [expr {$i6 + [dict get $r i8] + [lindex [device::ids [dict get $c M7] [dict get $c vb] [dict get $c vb]] 0]}]
+    return $r
+}
+
+# opamp7t::DcV2 c vout v0 -- n2's voltage where M5 (at VDS vout) carries
+#   M6's current (its VSD vdd - vout), by Newton from v0.
+proc opamp7t::DcV2 {c vout v0} {
+    set vdd [dict get $c vdd]
+    set i6 [lindex [device::ids [dict get $c M6] [dict get $c vb] [expr {$vdd - $vout}]] 0]
+    set v $v0
+    for {set k 0} {$k < 60} {incr k} {
+        lassign [device::ids [dict get $c M5] $v $vout] i g
+        set dv [expr {max(-0.1, min(0.1, ($i6 - $i) / $g))}]
+        set v [expr {$v + $dv}]
+        if {abs($dv) < 1e-10} { return $v }
+    }
+    return $v
+}
+
+# opamp7t::DcS1 c vip v2 xVar -- the first stage with inp at vip and n2 at
+#   v2: Newton on x = {vt v1 vinn} (the tail, the mirror's diode, the
+#   inverting input) from x: the tail's KCL (M8 against M1 and M2), n1's
+#   (M1 against M3's diode), n2's (M2 against M4's copy). Returns a dict of
+#   vt v1 and the currents i1 i2 i8.
+proc opamp7t::DcS1 {c vip v2 xVar} {
+    upvar 1 $xVar x
+    lassign $x vt v1 vn
+    set vdd [dict get $c vdd]
+    set vb [dict get $c vb]
+    foreach n {M1 M2 M3 M4 M8} { set $n [dict get $c $n] }
+    for {set k 0} {$k < 80} {incr k} {
+        lassign [device::ids $M8 $vb [expr {$vdd - $vt}]] i8 - d8
+        lassign [device::ids $M1 [expr {$vt - $vn}] [expr {$vt - $v1}]] i1 g1 d1
+        lassign [device::ids $M2 [expr {$vt - $vip}] [expr {$vt - $v2}]] i2 g2 d2
+        lassign [device::ids $M3 $v1 $v1] i3 g3 d3
+        lassign [device::ids $M4 $v1 $v2] i4 g4
+        set f1 [expr {$i8 - $i1 - $i2}]
+        set f2 [expr {$i1 - $i3}]
+        set f3 [expr {$i2 - $i4}]
+        # J dx = -f.
+        set a11 [expr {-$d8 - $g1 - $d1 - $g2 - $d2}]; set a12 $d1; set a13 $g1
+        set a21 [expr {$g1 + $d1}]; set a22 [expr {-$d1 - $g3 - $d3}]; set a23 [expr {-$g1}]
+        set a31 [expr {$g2 + $d2}]; set a32 [expr {-$g4}]; set a33 0.0
+        set det [expr {$a11 * ($a22 * $a33 - $a23 * $a32) - $a12 * ($a21 * $a33 - $a23 * $a31) + $a13 * ($a21 * $a32 - $a22 * $a31)}]
+        set b1 [expr {-$f1}]; set b2 [expr {-$f2}]; set b3 [expr {-$f3}]
+        set dx1 [expr {($b1 * ($a22 * $a33 - $a23 * $a32) - $a12 * ($b2 * $a33 - $a23 * $b3) + $a13 * ($b2 * $a32 - $a22 * $b3)) / $det}]
+        set dx2 [expr {($a11 * ($b2 * $a33 - $a23 * $b3) - $b1 * ($a21 * $a33 - $a23 * $a31) + $a13 * ($a21 * $b3 - $b2 * $a31)) / $det}]
+        set dx3 [expr {($a11 * ($a22 * $b3 - $b2 * $a32) - $a12 * ($a21 * $b3 - $b2 * $a31) + $b1 * ($a21 * $a32 - $a22 * $a31)) / $det}]
+        set m [expr {max(abs($dx1), abs($dx2), abs($dx3))}]
+        set damp [expr {$m > 0.1 ? 0.1 / $m : ($k > 40 ? 0.5 : 1.0)}]
+        set vt [expr {$vt + $damp * $dx1}]
+        set v1 [expr {$v1 + $damp * $dx2}]
+        set vn [expr {$vn + $damp * $dx3}]
+        if {$m < 1e-10} { break }
+    }
+    set x [lreplace $x 0 2 $vt $v1 $vn]
+    return [dict create vt $vt v1 $v1 i1 $i1 i2 $i2 i8 $i8 iters $k]
+}
+
 # ---------------------------------------------------------------- full model
 
 # opamp7t::Circuit sizes b cl -- the small-signal circuit of the sized
@@ -1803,7 +2040,7 @@ proc opamp7t::Circuit {sizes b cl} {
     set e {}
     dict for {m nodes} $conn {
         lassign $nodes d g so bu
-        set op [dict get $b [expr {$m eq "M2" ? "M1" : $m eq "M4" ? "M3" : $m}]]
+        set op [dict get $b [expr {[dict exists $b $m] ? $m : $m eq "M2" ? "M1" : "M3"}]]
         set w [dict get $op w]
         # The terminals' gm (series resistance degenerates short devices).
         lappend e [list vccs gm$m $d $so $g $so [expr {[dict get $op gm] * [dict get $op gmt_gm]}]] \
@@ -1866,7 +2103,7 @@ proc opamp7t::Full {s sizes b T {fgb 0}} {
     set kT [expr {[tech::kB] * $T}]
     set src {}
     foreach {m d so} {M1 n1 tail M2 n2 tail M3 n1 vss M4 n2 vss M5 out vss M6 out vdd M7 bias vdd M8 tail vdd} {
-        set op [dict get $b [expr {$m eq "M2" ? "M1" : $m eq "M4" ? "M3" : $m}]]
+        set op [dict get $b [expr {[dict exists $b $m] ? $m : $m eq "M2" ? "M1" : "M3"}]]
         set gm [dict get $op gm]
         lappend src [list $d $so [expr {4 * $kT * [dict get $op gamma] * $gm}] \
             [expr {$gm * $gm * [dict get $op kf_area] / [dict get $op a]}] [dict get $op ef]]
@@ -1943,7 +2180,14 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     set cdr [tech::get rules cdrain_f_um]
     set sm [tech::get rules swing_margin_v]
     set ibias [dict get $sizes bias ibias]
-    set b [Bias $s $sizes $corner $temp $vdd]
+    if {$mode eq "fast"} {
+        set b [Bias $s $sizes $corner $temp $vdd]
+    } else {
+        # The full model's operating point: the DC bench's circuits solved
+        # on the devices' I-V curves (Dc), the devices at the follower's.
+        set dc [Dc $s $sizes $corner $temp $vdd]
+        set b [DcBias $sizes [dict get $dc op] $corner $temp $vdd]
+    }
     foreach n {M1 M3 M5 M6 M7 M8} { set $n [dict get $b $n] }
     set itail [dict get $b itail]
     set i5 [dict get $b i5]
@@ -2034,6 +2278,9 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     # The full model replaces the lecture's figures where it has its own;
     # the lecture's stay in detail (the datasheet prints both).
     set lecture {}
+    # The swing and the input range from the DC bench's circuits by its
+    # criteria (Dc).
+    foreach row {swing_lo swing_hi icmr_lo icmr_hi} { dict set out $row [dict get $dc $row] }
     set full [Full $s $sizes $b $T [expr {$wgb_lecture / 2 / $pi}]]
     foreach {row key k} {a0 a0 1 gb gb_hz 1e-6 pm pm 1 noise_1mhz noise_1mhz 1e9
                          noise_int noise_int 1e6 cmrr cmrr 1 psrr_vdd psrr_vdd 1 psrr_vss psrr_vss 1} {
