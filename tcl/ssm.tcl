@@ -916,3 +916,112 @@ proc ssm::cdiv {a b} {
     set d [expr {$br * $br + $bi * $bi}]
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
+
+# ssm::tran ckt source tstop dt ?node? -- the circuit's response in time to
+#   a unit step of source (a voltage or current source's value going from
+#   0 to 1 at t = 0, the circuit at rest before), by the trapezoidal rule
+#   at a fixed step dt (s) up to tstop: (G + 2C/dt) x' = (2C/dt - G) x +
+#   b + b' with b' = b = the source's stamp after the step (the first step
+#   backward Euler, as a step's start is not smooth). Returns the node's
+#   voltage at each step (node default: every unknown, a list per step).
+proc ssm::tran {ckt source tstop dt {node ""}} {
+    set n [dict get $ckt n]
+    set G [dict get $ckt G]; set C [dict get $ckt C]
+    lassign [dict get $ckt src $source] kind rows
+    set b [lrepeat $n 0.0]
+    if {$kind eq "v"} {
+        lset b $rows 1.0
+    } else {
+        lassign $rows np nn
+        if {$np >= 0} { lset b $np -1.0 }
+        if {$nn >= 0} { lset b $nn 1.0 }
+    }
+    set out {}
+    set x [lrepeat $n 0.0]
+    set k -1
+    if {$node ne ""} { set k [dict get $ckt index $node] }
+    # Backward Euler for the first step, then the trapezoidal rule.
+    foreach {a mode} [list 1.0 be 2.0 tr] {
+        set A {}; set B {}
+        for {set i 0} {$i < $n * $n} {incr i} {
+            set c [expr {$a * [lindex $C $i] / $dt}]
+            lappend A [expr {[lindex $G $i] + $c}]
+            lappend B [expr {$mode eq "be" ? $c : $c - [lindex $G $i]}]
+        }
+        set lu($mode) [LuFactor $A $n]
+        set rhs($mode) $B
+    }
+    set nsteps [expr {int(ceil($tstop / $dt))}]
+    for {set s 0} {$s < $nsteps} {incr s} {
+        set mode [expr {$s == 0 ? "be" : "tr"}]
+        set B $rhs($mode)
+        set r {}
+        for {set i 0} {$i < $n} {incr i} {
+            set acc [expr {$mode eq "be" ? [lindex $b $i] : 2.0 * [lindex $b $i]}]
+            set o [expr {$i * $n}]
+            for {set j 0} {$j < $n} {incr j} {
+                set m [lindex $B $o+$j]
+                if {$m != 0.0} { set acc [expr {$acc + $m * [lindex $x $j]}] }
+            }
+            lappend r $acc
+        }
+        set x [LuSolve $lu($mode) $r $n]
+        lappend out [expr {$k >= 0 ? [lindex $x $k] : $x}]
+    }
+    return $out
+}
+
+# ssm::LuFactor A n -- {LU perm} of a real n x n matrix (flat, row-major)
+#   by Gaussian elimination with partial pivoting.
+proc ssm::LuFactor {A n} {
+    set perm {}
+    for {set i 0} {$i < $n} {incr i} { lappend perm $i }
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c; set best [expr {abs([lindex $A [expr {$c * $n + $c}]])}]
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            set v [expr {abs([lindex $A [expr {$r * $n + $c}]])}]
+            if {$v > $best} { set best $v; set p $r }
+        }
+        if {$best == 0.0} { util::die "ssm: singular circuit in the time step" SSM }
+        if {$p != $c} {
+            for {set j 0} {$j < $n} {incr j} {
+                set a [lindex $A [expr {$c * $n + $j}]]
+                lset A [expr {$c * $n + $j}] [lindex $A [expr {$p * $n + $j}]]
+                lset A [expr {$p * $n + $j}] $a
+            }
+            set t [lindex $perm $c]; lset perm $c [lindex $perm $p]; lset perm $p $t
+        }
+        set d [lindex $A [expr {$c * $n + $c}]]
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            set f [expr {[lindex $A [expr {$r * $n + $c}]] / $d}]
+            if {$f == 0.0} { continue }
+            lset A [expr {$r * $n + $c}] $f
+            for {set j [expr {$c + 1}]} {$j < $n} {incr j} {
+                lset A [expr {$r * $n + $j}] [expr {[lindex $A [expr {$r * $n + $j}]] - $f * [lindex $A [expr {$c * $n + $j}]]}]
+            }
+        }
+    }
+    return [list $A $perm]
+}
+
+# ssm::LuSolve lu b n -- x with A x = b (lu from ssm::LuFactor).
+proc ssm::LuSolve {lu b n} {
+    lassign $lu A perm
+    set y {}
+    for {set i 0} {$i < $n} {incr i} {
+        set acc [lindex $b [lindex $perm $i]]
+        for {set j 0} {$j < $i} {incr j} {
+            set acc [expr {$acc - [lindex $A [expr {$i * $n + $j}]] * [lindex $y $j]}]
+        }
+        lappend y $acc
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set acc [lindex $y $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set acc [expr {$acc - [lindex $A [expr {$i * $n + $j}]] * [lindex $x $j]}]
+        }
+        lset x $i [expr {$acc / [lindex $A [expr {$i * $n + $i}]]}]
+    }
+    return $x
+}

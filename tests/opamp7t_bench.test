@@ -61,23 +61,62 @@ proc at {row corner what} {
     error "no $row at $corner"
 }
 
-test agree-tt {tt: every prediction tolerance of the spec (GB 20 %, PM 8 deg, A0 4 dB: the brief's acceptance) holds} -body {
+test agree-tt {tt 27 C: every prediction tolerance of the spec holds (GB 20 %, PM 8 deg, A0 4 dB: the brief's acceptance; the swing's and input range's edges 20 mV, CMRR and PSRR 3 dB, slew 10 %, settling 15 %)} -body {
     lmap a [bench::agreement $s $runs] { list [dict get $a row] [dict get $a corner] [dict get $a pass] }
-} -result {{gb tt pass} {pm tt pass} {a0 tt pass}}
+} -result {{gb tt pass} {pm tt pass} {a0 tt pass} {swing_lo tt pass} {swing_hi tt pass} {icmr_lo tt pass} {icmr_hi tt pass} {cmrr tt pass} {psrr_vdd tt pass} {psrr_vss tt pass} {slew tt pass} {settle tt pass}}
 
-# planted run row factor add -- the tt run with its prediction of row set
-#   to the measured figure times factor plus add; the agreement's verdict.
-proc planted {row factor add} {
-    set r [lindex $::runs 0]
-    set m [bench::measured $::s [dict get $r results] $row]
+# planted row factor add ?run? ?spec? -- a run (default the tt run) with its
+#   prediction of row set to the measured figure times factor plus add; the
+#   agreement's verdict (spec default the block's).
+proc planted {row factor add {r ""} {s ""}} {
+    if {$r eq ""} { set r [lindex $::runs 0] }
+    if {$s eq ""} { set s $::s }
+    set m [bench::measured $s [dict get $r results] $row]
     dict set r predicted $row [expr {$m * $factor + $add}]
-    foreach a [bench::agreement $::s [list $r]] { if {[dict get $a row] eq $row} { return [dict get $a pass] } }
+    foreach a [bench::agreement $s [list $r]] { if {[dict get $a row] eq $row} { return [dict get $a pass] } }
 }
 
 test agree-edges {a prediction just past each tolerance fails, just inside passes} -body {
     list [planted gb 1.201 0] [planted gb 1.199 0] [planted gb 0.799 0] \
         [planted pm 1 8.01] [planted pm 1 -7.99] [planted a0 1 -4.01] [planted a0 1 3.99]
 } -result {FAIL pass FAIL FAIL pass FAIL pass}
+
+test agree-edges-dc-large {the DC and large-signal rows: a prediction just past each tolerance fails on each side, just inside passes} -body {
+    set out {}
+    foreach row {swing_lo swing_hi icmr_lo icmr_hi} {
+        lappend out $row [planted $row 1 0.0201] [planted $row 1 -0.0201] [planted $row 1 0.0199] [planted $row 1 -0.0199]
+    }
+    foreach row {cmrr psrr_vdd psrr_vss} {
+        lappend out $row [planted $row 1 3.01] [planted $row 1 -3.01] [planted $row 1 2.99] [planted $row 1 -2.99]
+    }
+    lappend out slew [planted slew 1.101 0] [planted slew 0.899 0] [planted slew 1.099 0] [planted slew 0.901 0]
+    lappend out settle [planted settle 1.151 0] [planted settle 0.849 0] [planted settle 1.149 0] [planted settle 0.851 0]
+} -result {swing_lo FAIL FAIL pass pass swing_hi FAIL FAIL pass pass icmr_lo FAIL FAIL pass pass icmr_hi FAIL FAIL pass pass cmrr FAIL FAIL pass pass psrr_vdd FAIL FAIL pass pass psrr_vss FAIL FAIL pass pass slew FAIL FAIL pass pass settle FAIL FAIL pass pass}
+
+# ---------------------------------------------------------------- an extreme condition
+# sf -40 C at 1.62 V: the tail leaves saturation (in triode at vcm), the
+# pair's range collapses; the DC, rejection, slew and step benches there.
+set xbenches {dc cmrr psrr slew step}
+set xruns [bench::run $s $design [testdir bench-sf-40] [dict create conditions {{sf -40 1.62}} benches $xbenches]]
+# The spec with every agree line reaching every condition.
+set xs $s
+dict for {row a} [dict get $s agree] { dict set xs agree $row conditions {} }
+
+test agree-extreme {sf -40 C 1.62 V: the DC and large-signal rows' predictions within the agree lines' tolerances (20 mV, 3 dB, slew 10 %, settling 15 %)} -body {
+    set out {}
+    foreach a [bench::agreement $xs $xruns] {
+        if {[dict get $a pass] eq "pending"} { continue }
+        lappend out [list [dict get $a row] [dict get $a pass]]
+    }
+    set out
+} -result {{swing_lo pass} {swing_hi pass} {icmr_lo pass} {icmr_hi pass} {cmrr pass} {psrr_vdd pass} {psrr_vss pass} {slew pass} {settle pass}}
+
+test agree-extreme-edges {sf -40 C 1.62 V: a prediction just past each tolerance fails there} -body {
+    set r [lindex $xruns 0]
+    list [planted swing_hi 1 -0.0201 $r $xs] [planted icmr_lo 1 0.0201 $r $xs] [planted cmrr 1 3.01 $r $xs] \
+        [planted psrr_vdd 1 -3.01 $r $xs] [planted slew 1.101 0 $r $xs] [planted settle 0.849 0 $r $xs] \
+        [planted icmr_hi 1 0.0199 $r $xs]
+} -result {FAIL FAIL FAIL FAIL FAIL FAIL pass}
 
 test agree-slew {tt, ss, ff: slew at unity feedback (the slew bench) predicted within 10 % of ngspice} -body {
     set bad {}

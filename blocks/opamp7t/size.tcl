@@ -893,13 +893,14 @@ proc opamp7t::Bound {s z row cond} {
 
 # opamp7t::Correct pred corr -- the prediction with each corrected row
 #   moved by simulation's word: corr row -> {measured predicted}; rows in
-#   dB and degrees by the difference, the others by the ratio.
+#   dB, degrees and volts (the swing and the input range) by the
+#   difference, the others by the ratio.
 proc opamp7t::Correct {pred corr} {
     dict for {row mp} $corr {
         if {![dict exists $pred $row]} { continue }
         lassign $mp m p
         set v [dict get $pred $row]
-        if {$row in {a0 pm cmrr psrr_vdd psrr_vss}} {
+        if {$row in {a0 pm cmrr psrr_vdd psrr_vss swing_lo swing_hi icmr_lo icmr_hi}} {
             dict set pred $row [expr {$v + $m - $p}]
         } elseif {$p != 0} {
             dict set pred $row [expr {$v * $m / $p}]
@@ -984,6 +985,34 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""} {mode invert}} {
             peak_rise $pk1 peak_fall $pk2]
     }
     set lo 0.35; set hi [expr {$lo + $step}]
+    # The tail as a node of its own (see FollowerEdge): M8's current at its
+    # VSD (Src: in triode at the supply's bottom, where the tail no longer
+    # holds the pair's current and the input's swing reaches the mirror's
+    # side alone, slowing the settling by its pole), the pair along its
+    # table curve at each side's VSG.
+    set M1 [dict get $b M1]
+    set v0 [dict get $M1 vgs]
+    lassign [IvCurve $sizes M1 $v0 [expr {[dict get $b vtail] - $v3}] [dict get $b i1] $corner $temp] pg pc
+    set tg {}; set tc {}
+    set ta [expr {$vcm + 0.5 * $v0}]
+    set tz [expr {$vcm + 1.5 * $v0}]
+    for {set k 0} {$k <= 24} {incr k} {
+        set x [expr {$ta + ($tz - $ta) * $k / 24.0}]
+        lappend tg $x; lappend tc [Src $sizes M8 [dict get $b vsg] [expr {$vdd - $x}] $corner $temp]
+    }
+    set cgt [expr {[dict get $M1 cgg] - [dict get $M1 cgd_w] * [dict get $M1 w]}]
+    set ctot 0.0
+    foreach {n m} {M8 1 M1 2} {
+        set nf [dict get $sizes devices $n nf]
+        set ctot [expr {$ctot + $m * [dict get $b $n cdb_w] * [dict get $b $n w] * int(($nf + 1) / 2) / double($nf)}]
+    }
+    set ctot [expr {$ctot + 2 * $cgt}]
+    # The tail at rest where each side carries i1 (M8's curve scaled to
+    # carry twice that there, as the pair's and the mirror's are to carry
+    # it at rest: no offset from the curves' differences).
+    set vt0 [expr {$vcm + $v0}]
+    set k8 [expr {2 * [dict get $b i1] / [Interp $tg $tc $vt0]}]
+    set tc [lmap x $tc { expr {$x * $k8} }]
     # Time step from the closed loop's speed; a run of 12 time constants.
     set tau [expr {$cc / ($gm1 * 0.5)}]
     set dt [expr {min($tau / 15.0, 1e-9)}]
@@ -1000,6 +1029,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""} {mode invert}} {
     foreach {y0 y1} [list $lo $hi $hi $lo] {
         set vin [expr {2 * $vcm - $y1}]
         set vo $y0; set vn $v5; set vinn $vcm; set q [expr {$v5 - $y0}]; set v1 $v3; set k3 0
+        set vtl $vt0; set ka 0; set kb 0; set kt 0
         set t 0.0; set t20 ""; set t80 ""; set ts 0.0; set peak 0.0
         set tend [expr {max(60 * $tau, 4 * $step * $cc / $itail)}]
         # Once the output has stayed inside half the band for 10 time
@@ -1011,9 +1041,16 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""} {mode invert}} {
         while {$t < $tend} {
             set vt [expr {0.5 * ($vin + $vo)}]
             set vinn [expr {$vt + ($vinn - $vt) * $ain}]
-            # The pair splits the tail (M1 on inn, to the mirror's diode);
-            # n2 takes M2's current less M4's, M3's copy at n1.
-            set th [expr {tanh($gm1 * ($vcm - $vinn) / $itail)}]
+            # The pair shares the tail's current (M1 on inn, to the
+            # mirror's diode); the tail stepped backward (its pole, Ct over
+            # the pair's gm, is faster than the step). n2 takes M2's
+            # current less M4's, M3's copy at n1.
+            lassign [OnCurve $pg $pc [expr {$vtl - $vinn}] ka] ia ga
+            lassign [OnCurve $pg $pc [expr {$vtl - $vcm}] kb] ib gb
+            lassign [OnCurve $tg $tc $vtl kt] i8 g8
+            set vtl [expr {$vtl + $dt * ($i8 - $ia - $ib) / ($ctot + $dt * ($ga + $gb - $g8))}]
+            lassign [OnCurve $pg $pc [expr {$vtl - $vinn}] ka] ia
+            lassign [OnCurve $pg $pc [expr {$vtl - $vcm}] kb] ib
             if {$v1 <= [lindex $wg 0]} {
                 set i3 [lindex $jg 0]; set g3 0.0; set k3 0
             } elseif {$v1 >= [lindex $wg $l3]} {
@@ -1025,9 +1062,9 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""} {mode invert}} {
                 set g3 [expr {([lindex $jg $k3+1] - [lindex $jg $k3]) / ([lindex $wg $k3+1] - $a)}]
                 set i3 [expr {[lindex $jg $k3] + $g3 * ($v1 - $a)}]
             }
-            set i1 [expr {0.5 * $itail * (1 - $th) - $i3}]
+            set i1 [expr {$ib - $i3}]
             # n1 stepped backward (its pole can be faster than the step).
-            set v1 [expr {max(0.0, $v1 + (0.5 * $itail * (1 + $th) - $i3) * $dt / ($cn1 + $g3 * $dt))}]
+            set v1 [expr {max(0.0, $v1 + ($ia - $i3) * $dt / ($cn1 + $g3 * $dt))}]
             # M5's current at vn: linear between the curve's points, the
             # index walked from the last step's (vn moves little a step).
             if {$vn <= [lindex $vg 0]} {
@@ -2280,7 +2317,10 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     set lecture {}
     # The swing and the input range from the DC bench's circuits by its
     # criteria (Dc).
-    foreach row {swing_lo swing_hi icmr_lo icmr_hi} { dict set out $row [dict get $dc $row] }
+    foreach row {swing_lo swing_hi icmr_lo icmr_hi} {
+        dict set lecture $row [dict get $out $row]
+        dict set out $row [dict get $dc $row]
+    }
     set full [Full $s $sizes $b $T [expr {$wgb_lecture / 2 / $pi}]]
     foreach {row key k} {a0 a0 1 gb gb_hz 1e-6 pm pm 1 noise_1mhz noise_1mhz 1e9
                          noise_int noise_int 1e6 cmrr cmrr 1 psrr_vdd psrr_vdd 1 psrr_vss psrr_vss 1} {
