@@ -925,55 +925,40 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
     return $i
 }
 
-# opamp7t::StepSim s sizes b corner temp vdd ?itail? ?mode? -- a step bench
-#   in the large signal, both edges of the output step integrated in time.
-#   mode invert (the step bench): the inverting gain -1 (rin = rf = rstep,
-#   inputs at vcm), the output stepping by the spec's step from 0.35 V;
-#   the pair splits the tail, Itail (1 +- tanh(gm1 vd/Itail))/2 with vd the
-#   inputs' difference; the inverting input sits between rin and rf with
-#   the pair's gate capacitance. mode follower (the slew bench): the
-#   unity-gain follower, inn the output, inp stepping between slew_lo and
-#   slew_hi, no resistors (see FollowerEdge). In both, n1 (the mirror's
-#   diode, both gates) takes M1's current against M3's along its table
-#   curve; n2 (C1) takes M2's less M4's copy and feeds Cc through Rz; the
-#   output takes M6's current less M5's at the n2 voltage (from the table
-#   along VGS) and Cc's. Returns a dict: slew (the slower edge's 20-80 %
-#   slew, V/s), slew_rise, slew_fall, and for invert settle (the later
-#   edge's settling to the spec's band, s) and overshoot (the larger,
-#   fraction); for follower peak_rise and peak_fall (each edge's steepest
-#   dV/dt between its 20 % and 80 % crossings, V/s). itail: the tail
-#   current while slewing in the invert mode (default: SlewTail's).
-proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""} {mode invert}} {
+# opamp7t::StepSim s sizes b corner temp vdd ?mode? -- a step bench in the
+#   large signal, both edges of the output step integrated in time. mode
+#   invert (the step bench): the inverting gain -1 (rin = rf = rstep, inp
+#   at vcm), the output stepping by the spec's step from 0.35 V (see
+#   InvertEdge). mode follower (the slew bench): the unity-gain follower,
+#   inn the output, inp stepping between slew_lo and slew_hi, no resistors
+#   (see FollowerEdge). In both, n1 (the mirror's diode, both gates) takes
+#   M1's current against M3's along its table curve; n2 (C1) takes M2's
+#   less M4's copy and feeds Cc through Rz; the output takes M6's current
+#   less M5's at the n2 voltage (from the table along VGS) and Cc's.
+#   Returns a dict: slew (the slower edge's 20-80 % slew, V/s), slew_rise,
+#   slew_fall, and for invert settle (the later edge's settling to the
+#   spec's band, s) and overshoot (the larger, fraction); for follower
+#   peak_rise and peak_fall (each edge's steepest dV/dt between its 20 %
+#   and 80 % crossings, V/s).
+proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert}} {
     set vcm [spec::param $s vcm]
     set step [spec::param $s step]
-    set tol [spec::param $s settle_tol]
     set cl [spec::param $s cl]
     set cc [dict get $sizes devices Cc c]
-    if {$itail eq ""} { set itail [SlewTail $s $sizes $b $corner $temp $vdd] }
-    set gm1 [dict get $b M1 gm]
     set i6 [dict get $b i5]
     set c1 [expr {[dict get $b M5 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
     set c2 [expr {$cl + [tech::get rules cdrain_f_um] * ([dict get $b M5 w] + [dict get $b M6 w])}]
-    # The inverting input: rin from vin, rf from the output, the pair's
-    # gate capacitance: with a large pair and light resistors its pole sits
-    # near the closed loop's (100 k and 0.3 pF: 10 MHz) and the step rings.
+    # The inverting input: rin from vin, rf from the output (InvertEdge).
     set r [Rstep $s]
-    # Its Cgs is to the tail, which follows half the input's swing (the
-    # other gate sits at vcm): half of it counts.
-    set cin [expr {[dict get $b M1 cgg] - 0.5 * [dict get $b M1 cgs_w] * [dict get $b M1 w]}]
-    # M5's current against its VGS (at VDS = vcm), carrying I6 at rest.
-    set v5 [dict get $b M5 vgs]
-    lassign [IvCurve $sizes M5 $v5 $vcm $i6 $corner $temp] vg ig
-    # The mirror: M3's diode current against its VGS (at its bias VDS),
-    # half the tail's current at rest, on n1 (both gates and the drains);
-    # M4 copies it to n2. Its pole and the zero at twice it leave a slow
-    # tail in the settling.
-    set v3 [dict get $b M3 vgs]
-    lassign [IvCurve $sizes M3 $v3 $v3 [dict get $b i1] $corner $temp] wg jg
+    # n1: the mirror's diode, both gates and the drains. Its pole and the
+    # zero at twice it leave a slow tail in the settling.
     set cn1 [expr {2 * [dict get $b M3 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
-    set l3 [expr {[llength $wg] - 1}]
     set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
     if {$mode eq "follower"} {
+        # M3's diode current against its VGS (at its bias VDS), half the
+        # tail's current at rest; M4 copies it to n2.
+        set v3 [dict get $b M3 vgs]
+        lassign [IvCurve $sizes M3 $v3 $v3 [dict get $b i1] $corner $temp] wg jg
         set lo [spec::param $s slew_lo]; set hi [spec::param $s slew_hi]
         set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz i6 $i6 vdd $vdd]
         set out {}
@@ -984,122 +969,12 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {itail ""} {mode invert}} {
         return [dict create slew [expr {min($sr1, $sr2)}] slew_rise $sr1 slew_fall $sr2 \
             peak_rise $pk1 peak_fall $pk2]
     }
+    set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz vdd $vdd r $r]
     set lo 0.35; set hi [expr {$lo + $step}]
-    # The tail as a node of its own (see FollowerEdge): M8's current at its
-    # VSD (Src: in triode at the supply's bottom, where the tail no longer
-    # holds the pair's current and the input's swing reaches the mirror's
-    # side alone, slowing the settling by its pole), the pair along its
-    # table curve at each side's VSG.
-    set M1 [dict get $b M1]
-    set v0 [dict get $M1 vgs]
-    lassign [IvCurve $sizes M1 $v0 [expr {[dict get $b vtail] - $v3}] [dict get $b i1] $corner $temp] pg pc
-    set tg {}; set tc {}
-    set ta [expr {$vcm + 0.5 * $v0}]
-    set tz [expr {$vcm + 1.5 * $v0}]
-    for {set k 0} {$k <= 24} {incr k} {
-        set x [expr {$ta + ($tz - $ta) * $k / 24.0}]
-        lappend tg $x; lappend tc [Src $sizes M8 [dict get $b vsg] [expr {$vdd - $x}] $corner $temp]
-    }
-    set cgt [expr {[dict get $M1 cgg] - [dict get $M1 cgd_w] * [dict get $M1 w]}]
-    set ctot 0.0
-    foreach {n m} {M8 1 M1 2} {
-        set nf [dict get $sizes devices $n nf]
-        set ctot [expr {$ctot + $m * [dict get $b $n cdb_w] * [dict get $b $n w] * int(($nf + 1) / 2) / double($nf)}]
-    }
-    set ctot [expr {$ctot + 2 * $cgt}]
-    # The tail at rest where each side carries i1 (M8's curve scaled to
-    # carry twice that there, as the pair's and the mirror's are to carry
-    # it at rest: no offset from the curves' differences).
-    set vt0 [expr {$vcm + $v0}]
-    set k8 [expr {2 * [dict get $b i1] / [Interp $tg $tc $vt0]}]
-    set tc [lmap x $tc { expr {$x * $k8} }]
-    # Time step from the closed loop's speed; a run of 12 time constants.
-    set tau [expr {$cc / ($gm1 * 0.5)}]
-    set dt [expr {min($tau / 15.0, 1e-9)}]
-    # Cc's branch through Rz: its current iz = (vn - vo - q)/Rz, q the
-    # voltage on Cc; the three states stepped with iz implicit (Rz C1 is
-    # tens of ps, far below the step): iz = (vn - vo - q + dt (i1/C1 -
-    # iout/C2)) / (Rz + dt (1/C1 + 1/C2 + 1/Cc)).
-    set kz [expr {1.0 / ($rz + $dt * (1.0 / $c1 + 1.0 / $c2 + 1.0 / $cc))}]
-    # The input node relaxes towards (vin + vout)/2 with r/2 Cin, stepped
-    # exactly (a light Cin is faster than dt).
-    set ain [expr {$cin > 0 ? exp(-$dt / (0.5 * $r * $cin)) : 0.0}]
-    set last [expr {[llength $vg] - 1}]
     set out {}
+    set grids [StepGrids $sizes $b $corner $temp $vdd $vcm $lo $hi]
     foreach {y0 y1} [list $lo $hi $hi $lo] {
-        set vin [expr {2 * $vcm - $y1}]
-        set vo $y0; set vn $v5; set vinn $vcm; set q [expr {$v5 - $y0}]; set v1 $v3; set k3 0
-        set vtl $vt0; set ka 0; set kb 0; set kt 0
-        set t 0.0; set t20 ""; set t80 ""; set ts 0.0; set peak 0.0
-        set tend [expr {max(60 * $tau, 4 * $step * $cc / $itail)}]
-        # Once the output has stayed inside half the band for 10 time
-        # constants it has settled: the run ends there.
-        set quiet [expr {10 * $tau}]
-        set tin ""
-        set span [expr {$y1 - $y0}]
-        set k 0
-        while {$t < $tend} {
-            set vt [expr {0.5 * ($vin + $vo)}]
-            set vinn [expr {$vt + ($vinn - $vt) * $ain}]
-            # The pair shares the tail's current (M1 on inn, to the
-            # mirror's diode); the tail stepped backward (its pole, Ct over
-            # the pair's gm, is faster than the step). n2 takes M2's
-            # current less M4's, M3's copy at n1.
-            lassign [OnCurve $pg $pc [expr {$vtl - $vinn}] ka] ia ga
-            lassign [OnCurve $pg $pc [expr {$vtl - $vcm}] kb] ib gb
-            lassign [OnCurve $tg $tc $vtl kt] i8 g8
-            set vtl [expr {$vtl + $dt * ($i8 - $ia - $ib) / ($ctot + $dt * ($ga + $gb - $g8))}]
-            lassign [OnCurve $pg $pc [expr {$vtl - $vinn}] ka] ia
-            lassign [OnCurve $pg $pc [expr {$vtl - $vcm}] kb] ib
-            if {$v1 <= [lindex $wg 0]} {
-                set i3 [lindex $jg 0]; set g3 0.0; set k3 0
-            } elseif {$v1 >= [lindex $wg $l3]} {
-                set i3 [lindex $jg $l3]; set g3 0.0; set k3 [expr {$l3 - 1}]
-            } else {
-                while {$k3 > 0 && [lindex $wg $k3] > $v1} { incr k3 -1 }
-                while {$k3 < $l3 - 1 && [lindex $wg $k3+1] <= $v1} { incr k3 }
-                set a [lindex $wg $k3]
-                set g3 [expr {([lindex $jg $k3+1] - [lindex $jg $k3]) / ([lindex $wg $k3+1] - $a)}]
-                set i3 [expr {[lindex $jg $k3] + $g3 * ($v1 - $a)}]
-            }
-            set i1 [expr {$ib - $i3}]
-            # n1 stepped backward (its pole can be faster than the step).
-            set v1 [expr {max(0.0, $v1 + ($ia - $i3) * $dt / ($cn1 + $g3 * $dt))}]
-            # M5's current at vn: linear between the curve's points, the
-            # index walked from the last step's (vn moves little a step).
-            if {$vn <= [lindex $vg 0]} {
-                set i5 [lindex $ig 0]; set k 0
-            } elseif {$vn >= [lindex $vg $last]} {
-                set i5 [lindex $ig $last]; set k [expr {$last - 1}]
-            } else {
-                while {$k > 0 && [lindex $vg $k] > $vn} { incr k -1 }
-                while {$k < $last - 1 && [lindex $vg $k+1] <= $vn} { incr k }
-                set a [lindex $vg $k]
-                set i5 [expr {[lindex $ig $k] + ([lindex $ig $k+1] - [lindex $ig $k]) * ($vn - $a) / ([lindex $vg $k+1] - $a)}]
-            }
-            set iout [expr {$i6 - $i5 - ($vo - $vinn) / $r}]
-            set iz [expr {($vn - $vo - $q + $dt * ($i1 / $c1 - $iout / $c2)) * $kz}]
-            set vn [expr {max(0.0, min($vdd, $vn + $dt * ($i1 - $iz) / $c1))}]
-            set vo [expr {max(0.0, min($vdd, $vo + $dt * ($iout + $iz) / $c2))}]
-            set q [expr {$q + $dt * $iz / $cc}]
-            set t [expr {$t + $dt}]
-            set f [expr {($vo - $y0) / $span}]
-            if {$t20 eq "" && $f >= 0.2} { set t20 $t }
-            if {$t80 eq "" && $f >= 0.8} { set t80 $t }
-            if {abs($f - 1) > $tol} { set ts $t }
-            if {$f - 1 > $peak} { set peak [expr {$f - 1}] }
-            if {abs($f - 1) > 0.5 * $tol} {
-                set tin ""
-            } elseif {$tin eq ""} {
-                set tin $t
-            } elseif {$t80 ne "" && $t - $tin > $quiet} {
-                break
-            }
-        }
-        if {$t80 eq ""} {
-            return [dict create slew 0.0 slew_rise 0.0 slew_fall 0.0 settle $tend overshoot $peak]
-        }
-        lappend out [expr {0.6 * $step / ($t80 - $t20)}] $ts $peak
+        lappend out {*}[InvertEdge $s $sizes $b $corner $temp $nodes $grids $y0 $y1]
     }
     lassign $out sr1 ts1 p1 sr2 ts2 p2
     return [dict create slew [expr {min($sr1, $sr2)}] slew_rise $sr1 slew_fall $sr2 \
@@ -1243,6 +1118,236 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     }
     if {$t80 eq ""} { return {0.0 0.0} }
     return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] [expr {$pk * abs($span)}]]
+}
+
+# opamp7t::StepGrids sizes b corner temp vdd vcm lo hi -- the devices'
+#   large-signal curves for the step bench between output levels lo and
+#   hi, from their I-V tables (device::iv): a dict of grids (see On2) for
+#   the pair (M1, M2) and M4 and M5 along VGS at several VDS, and of
+#   curves {x i} for M3's diode (along its VGS), M8 (along the tail's
+#   voltage, at the bias node's rest) and M6 (along the output's).
+proc opamp7t::StepGrids {sizes b corner temp vdd vcm lo hi} {
+    set vb [dict get $b vsg]
+    set g {}
+    set v0 [dict get $b M1 vgs]
+    set c [device::iv $sizes M1 $corner $temp]
+    dict set g pair [Grid2 $c [Span 0.3 1.5 $v0 41] {0.0 0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
+    set v3 [dict get $b M3 vgs]
+    set c [device::iv $sizes M3 $corner $temp]
+    set xs [Span 0.3 1.5 $v3 41]
+    dict set g m3 [list $xs [lmap v $xs { lindex [device::ids $c $v $v] 0 }]]
+    dict set g m4 [Grid2 $c $xs {0.0 0.1 0.2 0.35 0.5 0.65 0.8 0.95 1.1 1.3}]
+    set c [device::iv $sizes M5 $corner $temp]
+    set x5 [list 0.0 0.05 0.1 [expr {max(0.15, $lo - 0.1)}] $lo [expr {0.5 * ($lo + $hi)}] $hi [expr {$hi + 0.1}] [expr {$hi + 0.3}]]
+    dict set g m5 [Grid2 $c [Span 0.3 1.5 [dict get $b M5 vgs] 41] [lsort -real -unique $x5]]
+    set c [device::iv $sizes M8 $corner $temp]
+    set xs [Span 0.3 1.3 [dict get $b vtail] 41]
+    dict set g m8 [list $xs [lmap x $xs { lindex [device::ids $c $vb [expr {$vdd - $x}]] 0 }]]
+    set c [device::iv $sizes M6 $corner $temp]
+    set xs [Span 0.0 1.0 $vdd 41]
+    dict set g m6 [list $xs [lmap x $xs { lindex [device::ids $c $vb [expr {$vdd - $x}]] 0 }]]
+    dict set g c [DcCurves $sizes $corner $temp $vdd $vb]
+    return $g
+}
+
+# opamp7t::Span a z v n -- n values from a v to z v.
+proc opamp7t::Span {a z v n} {
+    set out {}
+    for {set k 0} {$k < $n} {incr k} { lappend out [expr {$v * ($a + ($z - $a) * $k / ($n - 1.0))}] }
+    return $out
+}
+
+# opamp7t::Grid2 c vgs vds -- {vgs vds ids}: the curve c (device::iv) along
+#   vgs at each VDS of vds (ids: a list of currents per VDS).
+proc opamp7t::Grid2 {c vgs vds} {
+    set ids {}
+    foreach x $vds { lappend ids [lmap v $vgs { lindex [device::ids $c $v $x] 0 }] }
+    return [list $vgs $vds $ids]
+}
+
+# opamp7t::On2 g vg vd kVar -- {i di/dvgs di/dvds} on a Grid2: along VGS
+#   by OnCurve (its segment index in kVar), linear in VDS between the
+#   curves around vd (straight on past the last).
+proc opamp7t::On2 {g vg vd kVar} {
+    upvar 1 $kVar k
+    lassign $g vgs vds ids
+    set n [llength $vds]
+    set j 0
+    while {$j < $n - 2 && [lindex $vds $j+1] < $vd} { incr j }
+    set xa [lindex $vds $j]; set xb [lindex $vds $j+1]
+    set f [expr {max(0.0, ($vd - $xa) / ($xb - $xa))}]
+    lassign [OnCurve $vgs [lindex $ids $j] $vg k] ia ga
+    lassign [OnCurve $vgs [lindex $ids $j+1] $vg k] ib gb
+    return [list [expr {$ia + $f * ($ib - $ia)}] [expr {$ga + $f * ($gb - $ga)}] [expr {($ib - $ia) / ($xb - $xa)}]]
+}
+
+# opamp7t::DcCurves sizes corner temp vdd vb -- the dict Dc's solvers take:
+#   each device's I-V curve, the supply and the bias node's VSG vb.
+proc opamp7t::DcCurves {sizes corner temp vdd vb} {
+    set c [dict create vdd $vdd vb $vb]
+    foreach n {M1 M2 M3 M4 M5 M6 M7 M8} { dict set c $n [device::iv $sizes $n $corner $temp] }
+    return $c
+}
+
+# opamp7t::InvertEdge s sizes b corner temp nodes grids y0 y1 -- one edge
+#   of the step bench in the large signal: inverting gain -1, rin from the
+#   input and rf from the output to inn (M1's gate), inp (M2's) at vcm;
+#   the output at rest at y0 (the circuit's DC solution there on the I-V
+#   curves, the input where rin and rf balance), the input stepped at
+#   t = 0 (in 1 ns, as the bench's pulse) by the step. Returns {sr ts pk}:
+#   the 20-80 % slew (V/s), the settling time to the spec's band about the
+#   output's final value (s, as the bench measures it; the run's end where
+#   it does not settle) and the overshoot (a fraction of the step). nodes:
+#   c1 c2 cc cn1 rz vdd r (see StepSim); grids: StepGrids'. Every device
+#   along its I-V curves at its own VGS and VDS (the pair in triode as
+#   one side takes the tail, M8 at the tail's VSD: in triode at the
+#   supply's bottom, where the tail no longer holds the pair's current and
+#   the input's swing reaches the mirror's side alone); the tail and inn
+#   nodes of their own (inn: the two resistors and M1's gate capacitance,
+#   its Cgs and Cgb to the tail), the pair's transcapacitance, the bias
+#   node pushed through M6's and M8's Cgd; n2, the output and Cc through Rz
+#   stepped backward together.
+proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
+    dict with nodes {}
+    set vcm [spec::param $s vcm]
+    set tol [spec::param $s settle_tol]
+    set M1 [dict get $b M1]
+    foreach n {pair m4 m5} { set $n [dict get $grids $n] }
+    lassign [dict get $grids m3] w3 j3
+    lassign [dict get $grids m8] t8 j8
+    lassign [dict get $grids m6] t6 j6
+    # Rest: n2 where M5 carries M6's current less rf's, then the first
+    # stage on the curves (DcS1) with inp at vcm; the input where rin and
+    # rf balance at inn.
+    set c [dict get $grids c]
+    set vb0 [dict get $c vb]
+    set x [list [dict get $b vtail] [dict get $b M3 vgs] $vcm]
+    set vn [dict get $b M5 vgs]
+    for {set k 0} {$k < 3} {incr k} {
+        set r0 [DcS1 $c $vcm $vn x]
+        set vi [lindex $x 2]
+        set i6 [lindex [device::ids [dict get $c M6] $vb0 [expr {$vdd - $y0}]] 0]
+        set want [expr {$i6 - ($y0 - $vi) / $r}]
+        for {set m 0} {$m < 40} {incr m} {
+            lassign [device::ids [dict get $c M5] $vn $y0] i5 g5
+            set dv [expr {max(-0.1, min(0.1, ($want - $i5) / $g5))}]
+            set vn [expr {$vn + $dv}]
+            if {abs($dv) < 1e-9} { break }
+        }
+    }
+    lassign $x vt v1 vi
+    set vo $y0; set q [expr {$vn - $vo}]; set vb 0.0
+    set u0 [expr {2 * $vi - $y0}]; set u1 [expr {$u0 - ($y1 - $y0)}]
+    # The bias node (M7's diode and the gates of M6, M7, M8).
+    set cb 0.0
+    foreach n {M6 M7 M8} { set cb [expr {$cb + [dict get $b $n cgg]}] }
+    set cd6 [expr {[dict get $b M6 cgd_w] * [dict get $b M6 w]}]
+    set cd8 [expr {[dict get $b M8 cgd_w] * [dict get $b M8 w]}]
+    set g7 [expr {[dict get $b M7 gm] + [dict get $b M7 go]}]
+    set gm6 [dict get $b M6 gm]; set gm8 [dict get $b M8 gm]
+    # The tail's capacitance: each gate's Cgs + Cgb, the junctions.
+    set cgt [expr {[dict get $M1 cgg] - [dict get $M1 cgd_w] * [dict get $M1 w]}]
+    set cgd1 [expr {[dict get $M1 cgd_w] * [dict get $M1 w]}]
+    set ct 0.0
+    foreach {n m} {M8 1 M1 2} {
+        set nf [dict get $sizes devices $n nf]
+        set ct [expr {$ct + $m * [dict get $b $n cdb_w] * [dict get $b $n w] * int(($nf + 1) / 2) / double($nf)}]
+    }
+    set ctot [expr {$ct + 2 * $cgt}]
+    set cm [expr {[dict get $M1 cm_w] * [dict get $M1 w]}]
+    set cin [expr {$cgt + $cgd1}]
+    # The pair's drains couple to the tail (its bulk) by their junctions,
+    # M1's to inn by its Cgd: n1 and n2 follow the tail's and inn's swings
+    # in part.
+    set nf1 [dict get $sizes devices M1 nf]
+    set cdb1 [expr {[dict get $M1 cdb_w] * [dict get $M1 w] * int(($nf1 + 1) / 2) / double($nf1)}]
+    set cgd1c $cgd1
+    set gm1 [dict get $M1 gm]
+    set tau [expr {$cc / ($gm1 * 0.5)}]
+    set dt [expr {min($tau / 40.0, 0.25e-9)}]
+    # n2, the output and Cc (through Rz) stepped backward together, M5
+    # linearized about the last step: Rz C1 is tens of ps and gm5/C1 far
+    # faster than the step. Ge: Rz and Cc in series over one step.
+    set a1 [expr {($c1 + $cdb1) / $dt}]; set a2 [expr {$c2 / $dt}]; set a3 [expr {$cc / $dt}]
+    set gz [expr {1.0 / max($rz, 1e-3)}]
+    set ge [expr {$gz * $a3 / ($a3 + $gz)}]
+    set span [expr {$y1 - $y0}]
+    set tend [expr {max(60 * $tau, 4 * abs($span) * $cc / (2 * [dict get $b i1]))}]
+    set quiet [expr {10 * $tau}]
+    set t 0.0; set f 0.0; set t20 ""; set t80 ""
+    set ys {}; set nq [expr {max(10, int($quiet / $dt))}]
+    set band [expr {$tol * abs($span)}]
+    set dvi 0.0; set dvt 0.0
+    set ka 0; set kb 0; set kt 0; set k3 0; set k4 0; set k5 0; set k6 0
+    while {$t < $tend} {
+        set u [expr {$t >= 1e-9 ? $u1 : $u0 + ($u1 - $u0) * $t / 1e-9}]
+        # The tail stepped backward (its pole is faster than the step);
+        # M1's gate moving brings its charge.
+        lassign [On2 $pair [expr {$vt - $vi}] [expr {$vt - $v1}] ka] ia ga
+        lassign [On2 $pair [expr {$vt - $vcm}] [expr {$vt - $vn}] kb] ib gb
+        lassign [OnCurve $t8 $j8 $vt kt] i8 g8
+        set i8 [expr {$i8 - $gm8 * $vb}]
+        set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * $dvi) / ($ctot + $dt * ($ga + $gb - $g8))}]
+        set dvt [expr {($vtn - $vt) / $dt}]
+        set vt $vtn
+        # inn: the resistors against M1's gate capacitance (its Cgs and
+        # Cgb to the moving tail), stepped backward.
+        set vin [expr {($cin * $vi / $dt + $cgt * $dvt + ($u + $vo) / $r) / ($cin / $dt + 2.0 / $r)}]
+        set dvi [expr {($vin - $vi) / $dt}]
+        set vi $vin
+        lassign [On2 $pair [expr {$vt - $vi}] [expr {$vt - $v1}] ka] ia
+        lassign [On2 $pair [expr {$vt - $vcm}] [expr {$vt - $vn}] kb] ib
+        set ia [expr {$ia - $cm * ($dvt - $dvi)}]
+        set ib [expr {$ib - $cm * $dvt}]
+        # n1 stepped backward; n2 takes M2's current less M4's.
+        lassign [OnCurve $w3 $j3 $v1 k3] i3 g3
+        lassign [On2 $m4 $v1 $vn k4] i4
+        set in2 [expr {$ib - $i4 + $cdb1 * $dvt}]
+        set v1 [expr {max(0.0, $v1 + ($ia - $i3 + $cdb1 * $dvt + $cgd1c * $dvi) * $dt / ($cn1 + $cdb1 + $cgd1c + $g3 * $dt))}]
+        # The output: M6 less M5, and rf's current.
+        lassign [On2 $m5 $vn $vo k5] i5 g5m g5d
+        lassign [OnCurve $t6 $j6 $vo k6] i6 g6
+        set iout [expr {$i6 - $gm6 * $vb - $i5 - ($vo - $vi) / $r}]
+        set g5o [expr {$g5d - $g6 + 1.0 / $r}]
+        set m11 [expr {$a1 + $ge}]; set m12 [expr {-$ge}]
+        set m21 [expr {$g5m - $ge}]; set m22 [expr {$a2 + $g5o + $ge}]
+        set r1 [expr {$a1 * $vn + $in2 + $ge * $q}]
+        set r2 [expr {($a2 + $g5o) * $vo + $iout + $g5m * $vn - $ge * $q}]
+        set det [expr {$m11 * $m22 - $m12 * $m21}]
+        set vnn [expr {($r1 * $m22 - $m12 * $r2) / $det}]
+        set von [expr {($m11 * $r2 - $m21 * $r1) / $det}]
+        set iz [expr {$ge * ($vnn - $von - $q)}]
+        set vn [expr {max(0.0, min($vdd, $vnn))}]
+        set von [expr {max(0.0, min($vdd, $von))}]
+        set dvo [expr {($von - $vo) / $dt}]
+        set vo $von
+        set vb [expr {($vb + $dt * ($cd6 * $dvo + $cd8 * $dvt) / $cb) / (1 + $dt * $g7 / $cb)}]
+        set q [expr {$q + $dt * $iz / $cc}]
+        set t [expr {$t + $dt}]
+        set fp $f
+        set f [expr {($vo - $y0) / $span}]
+        if {$t20 eq "" && $f >= 0.2} { set t20 [expr {$t - $dt * ($f - 0.2) / ($f - $fp)}] }
+        if {$t80 eq "" && $f >= 0.8} { set t80 [expr {$t - $dt * ($f - 0.8) / ($f - $fp)}] }
+        lappend ys $vo
+        # Still within a quarter of the band over the last ten time
+        # constants: settled (the bench's final value, as it measures the
+        # settling, is the output's own, offset included).
+        if {$t80 ne "" && [llength $ys] % ($nq / 4) == 0 && [llength $ys] >= $nq} {
+            set w [lrange $ys end-[expr {$nq - 1}] end]
+            if {[tcl::mathfunc::max {*}$w] - [tcl::mathfunc::min {*}$w] < 0.25 * $band} { break }
+        }
+    }
+    if {$t80 eq ""} { return [list 0.0 $tend 0.0] }
+    set fin [lindex $ys end]
+    set ts 0.0; set peak 0.0
+    set k 0
+    foreach y $ys {
+        incr k
+        if {abs($y - $fin) > $band} { set ts [expr {$k * $dt}] }
+        set p [expr {($y - $fin) / $span}]
+        if {$p > $peak} { set peak $p }
+    }
+    return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] $ts $peak]
 }
 
 # opamp7t::OnCurve xs ys x kVar -- {y dy/dx} on a piecewise-linear curve
@@ -2333,8 +2438,8 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     # the output while the pair swings n2 through Cc, and overshoots. Its
     # settling is the settle row's; the slew row's is the slew bench's, the
     # follower's step between slew_lo and slew_hi.
-    set st [StepSim $s $sizes $b $corner $temp $vdd $isl]
-    set sf [StepSim $s $sizes $b $corner $temp $vdd "" follower]
+    set st [StepSim $s $sizes $b $corner $temp $vdd]
+    set sf [StepSim $s $sizes $b $corner $temp $vdd follower]
     dict set out slew [expr {[dict get $sf slew] / 1e6}]
     dict set out settle [expr {[dict get $st settle] * 1e9}]
     set warn {}
