@@ -79,7 +79,9 @@ proc search::judge {goals preds {omit {}}} {
             if {[dict exists $g conds] && $cond ni [dict get $g conds]} { continue }
             if {![dict exists $pred $row]} { continue }
             set v [dict get $pred $row]
-            Worse worst $row [dict create value $v sh [shortfall [dict get $g goal] $v] corner $corner temp $temp vdd $vdd]
+            set sh [shortfall [dict get $g goal] $v]
+            if {[dict exists $g weight]} { set sh [expr {$sh * [dict get $g weight]}] }
+            Worse worst $row [dict create value $v sh $sh corner $corner temp $temp vdd $vdd]
         }
     }
     return [Rejudge [dict create worst $worst] $omit]
@@ -93,8 +95,9 @@ proc search::Worse {var row w} {
 }
 
 # search::run ctx -- the search (see the file's head). ctx, a dict:
-#   goals    row -> {goal {kind target unit} ?conds {{corner temp vdd} ...}?}
-#            (conds: where the row is judged; absent: everywhere)
+#   goals    row -> {goal {kind target unit} ?conds {{corner temp vdd} ...}?
+#            ?weight w?} (conds: where the row is judged; absent:
+#            everywhere; weight: the row's shortfall counts w times)
 #   conds    every condition of the range, {corner temp vdd} each
 #   start    the start point (a dict of the free variables)
 #   realize  command prefix: point -> sizes (an error: no design there)

@@ -302,6 +302,97 @@ test lut-narrow-planted-table {a 3 um table copy with ID/W scaled by 1.1 fails t
     lsort -unique -real [lmap m $miss { lindex $m 2 }]
 } -result {2 3.5 4}
 
+# ---------------------------------------------------------------- I-V tables
+
+# The large-signal curves (lut::iv, device::iv, device::ids): a sized
+# device's current and output conductance at its own VGS and VDS, down into
+# triode, against a deck of the devices themselves (their fingers and the
+# schematics' geometry, nf > 1 included) at VDS off the I-V grid. ID within
+# 1 % (0.36 % seen: tt 27 C and sf -40 C, where the kit's threshold shift
+# scales with the total width, tech::delvto), gds within 20 % (the cubic's
+# slope between the grid's points: 3 to 15 % low in triode).
+proc direct_iv {corner temp points} {
+    set e [tech::get diff_ext_um]
+    set deck "* I-V check\n.lib \"[tech::lib_path]\" $corner\n.temp $temp\n"
+    set k 0
+    set saves {}
+    foreach p $points {
+        lassign $p dev l w nf vgs vds
+        set s [expr {[tech::get devices $dev type] eq "n" ? 1 : -1}]
+        set model [tech::get devices $dev model]
+        set wf [expr {double($w) / $nf}]
+        set geo "ad=[expr {int(($nf + 1) / 2) * $wf * $e}] as=[expr {int(($nf + 2) / 2) * $wf * $e}] pd=[expr {2 * int(($nf + 1) / 2) * ($wf + $e)}] ps=[expr {2 * int(($nf + 2) / 2) * ($wf + $e)}] nrd=[expr {$e / $w}] nrs=[expr {$e / $w}]"
+        append deck "vg$k g$k 0 [expr {$s * $vgs}]\nvd$k d$k 0 [expr {$s * $vds}]\n"
+        append deck "xm$k d$k g$k 0 0 $model w=$w l=$l nf=$nf $geo\n"
+        foreach q {id gds} { lappend saves "@m.xm$k.m$model\[$q\]" }
+        incr k
+    }
+    append deck ".control\nsave [join $saves]\nop\nwrdata op.txt [join $saves]\n"
+    append deck "echo adpole_done > done.flag\n.endc\n.end\n"
+    set wd [testdir direct_iv_${corner}_$temp]
+    ngspice::run $deck $wd op
+    set f [open [file join $wd op.txt]]; set r [lindex [split [string trim [read $f]] \n] end]; close $f
+    set out {}
+    set i 1
+    foreach p $points {
+        lappend out [list [expr {abs([lindex $r $i])}] [expr {abs([lindex $r $i+2])}]]
+        incr i 4
+    }
+    return $out
+}
+set ivpoints {}
+foreach dev {nfet_01v8 pfet_01v8} {
+    foreach {l w nf} {0.5 10 1  1 3 1  0.7 71.54 14  2.8 9.91 1  0.25 8.97 1  1.4 122.22 14} {
+        foreach {vgs vds} {0.8 0.03 0.9 0.08 1.1 0.12 0.75 0.3 1.0 0.6} { lappend ivpoints [list $dev $l $w $nf $vgs $vds] }
+    }
+}
+set ivdirect {}
+foreach {c t} {tt 27 sf -40} { dict set ivdirect $c [direct_iv $c $t $ivpoints] }
+# iv_misses corner temp ?edit? -- the points whose curve misses ngspice's
+#   (ID 1 %, gds 20 %): {dev l w nf vgs vds quantity curve ngspice}; edit: a
+#   command applied to each device's curve first (a planted fault).
+proc iv_misses {corner temp {edit ""}} {
+    set out {}
+    foreach p $::ivpoints d [dict get $::ivdirect $corner] {
+        lassign $p dev l w nf vgs vds
+        set sizes [dict create devices [dict create X [dict create type $dev w $w l $l nf $nf]]]
+        set c [device::iv $sizes X $corner $temp]
+        if {$edit ne ""} { set c [{*}$edit $c] }
+        lassign [device::ids $c $vgs $vds] i - g
+        foreach q {id gds} m $d v [list $i $g] tol {0.01 0.2} {
+            if {abs($v / $m - 1) > $tol} { lappend out [list $dev $l $w $nf $vgs $vds $q [util::fmt $v 4] [util::fmt $m 4]] }
+        }
+    }
+    return $out
+}
+
+test lut-iv-agree {the devices' I-V curves agree with ngspice at tt 27 C and sf -40 C (ID 1 %, gds 20 %; triode to saturation, VDS off the grid, 3 to 122 um, nf up to 14)} -body {
+    concat [iv_misses tt 27] [iv_misses sf -40]
+} -result {}
+
+test lut-iv-planted-corner {the tt curves for sf devices at -40 C miss (the check can fail)} -body {
+    set n 0
+    foreach p $ivpoints d [dict get $ivdirect sf] {
+        lassign $p dev l w nf vgs vds
+        set sizes [dict create devices [dict create X [dict create type $dev w $w l $l nf $nf]]]
+        lassign [device::ids [device::iv $sizes X tt -40] $vgs $vds] i
+        if {abs($i / [lindex $d 0] - 1) > 0.01} { incr n }
+    }
+    expr {$n >= 20}
+} -result 1
+
+test lut-iv-planted-delvto {without the kit's width-scaled threshold shift the 14-finger devices miss at sf (ID 2 to 3 % off)} -body {
+    set miss [iv_misses sf -40 {apply {{c} { dict set c vsh 0.0; return $c }}}]
+    lsort -unique [lmap m $miss { expr {[lindex $m 6] eq "id" ? [lindex $m 3] : [continue]} }]
+} -result 14
+
+test lut-delvto-kit {tech::delvto reads the kit's threshold shift: zero at tt, the pfet's sf shift -37 mV times its geometry factors, the sign of ss opposite to ff's} -body {
+    list [tech::delvto pfet_01v8 tt 71.54 0.7] \
+        [format %.5f [tech::delvto pfet_01v8 sf 71.54 0.7]] \
+        [format %.5f [expr {-0.037 * (0.0230 * 8 / 0.7 + 0.9770) * (0.028 * 7 / 71.54 + 0.972) * (0.0005 * 56 / (71.54 * 0.7) + 0.9995)}]] \
+        [expr {[tech::delvto nfet_01v8 ss 10 1] == -[tech::delvto nfet_01v8 ff 10 1] && [tech::delvto nfet_01v8 ss 10 1] > 0}]
+} -result {0.0 -0.04472 -0.04472 1}
+
 # ---------------------------------------------------------------- one process, every temperature
 
 # The tables were built one process per corner share, the temperatures in

@@ -247,7 +247,7 @@ test err-infeasible-noise {a noise floor beyond the current budget is out of rea
 } -match glob -result {1 {*adpole: out of reach: noise_1mhz at *bound: thermal noise 4kT gamma/gm of the pair*}}
 
 test err-missing-row {a missing row is named with the file} -body {
-    adpole size [variant $::specpath norow {{row slew} {#row slew}}]
+    adpole size [variant $::specpath norow {{row slew} {#row slew} {agree slew} {#agree slew}}]
 } -match glob -result {1 {adpole: */opamp7t.spec: missing row 'slew'}}
 
 test err-negative-load {a negative load is refused} -body {

@@ -284,6 +284,9 @@ proc opamp7t::size {s {opts {}}} {
     # tenth of the sum of the misses: Score): where a row is out of reach,
     # the design that comes nearest meeting every row.
     set goals [Goals $s $conds]
+    # The budget first: the supply current's shortfall weighs ten times
+    # another row's (a design past it is no design).
+    if {[dict exists $goals idd]} { dict set goals idd weight 10.0 }
     set t [Targets $s]
     set restarts [spec::choice $s restarts 3]
     set r ""
@@ -329,7 +332,10 @@ proc opamp7t::size {s {opts {}}} {
             predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t} \
             cost [list opamp7t::Cost $s] rounds [spec::choice $s rounds 30] trace $trace first $first]]
         incr used [dict get $r2 rounds]
-        if {[Missing $s $r2] < [Missing $s $r]} { set r $r2 }
+        # The budget first: a design within it wins over one past it,
+        # then the fewer rows missing.
+        set b1 [Missing $s $r {idd}]; set b2 [Missing $s $r2 {idd}]
+        if {$b2 < $b1 || ($b2 == $b1 && [Missing $s $r2] < [Missing $s $r])} { set r $r2 }
     }
     dict set r rounds $used
     set z [dict get $r sizes]
@@ -460,12 +466,14 @@ proc opamp7t::Score {r aside} {
 
 # opamp7t::Missing s r -- how many rows a search's design misses by their
 #   limits over the range (the common mode's range counts as one).
-proc opamp7t::Missing {s r} {
+proc opamp7t::Missing {s r {only ""}} {
     set n 0
     dict for {row w} [dict get $r eval worst] {
         if {$row in {_vcm_lo _vcm_hi}} { continue }
+        if {$only ne "" && $row ni $only} { continue }
         if {![string is double -strict [dict get $w value]] || ![spec::pass [spec::row $s $row] [dict get $w value]]} { incr n }
     }
+    if {$only ne ""} { return $n }
     foreach row {_vcm_lo _vcm_hi} {
         if {[dict exists $r eval worst $row] && [dict get $r eval worst $row sh] > 0} { incr n; break }
     }
