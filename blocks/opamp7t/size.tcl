@@ -1139,15 +1139,15 @@ proc opamp7t::StepGrids {sizes b corner temp vdd vcm lo hi} {
     set g {}
     set v0 [dict get $b M1 vgs]
     set c [device::iv $sizes M1 $corner $temp]
-    dict set g pair [Grid2 $c [Span 0.3 1.5 $v0 41] {0.0 0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
+    dict set g pair [Grid2 $c [Axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
     set v3 [dict get $b M3 vgs]
     set c [device::iv $sizes M3 $corner $temp]
-    set xs [Span 0.3 1.5 $v3 41]
+    set xs [Axis $v3]
     dict set g m3 [list $xs [lmap v $xs { lindex [device::ids $c $v $v] 0 }]]
-    dict set g m4 [Grid2 $c $xs {0.0 0.1 0.2 0.35 0.5 0.65 0.8 0.95 1.1 1.3}]
+    dict set g m4 [Grid2 $c $xs {0.0 0.1 0.25 0.45 0.65 0.85 1.1 1.4}]
     set c [device::iv $sizes M5 $corner $temp]
     set x5 [list 0.0 0.05 0.1 [expr {max(0.15, $lo - 0.1)}] $lo [expr {0.5 * ($lo + $hi)}] $hi [expr {$hi + 0.1}] [expr {$hi + 0.3}]]
-    dict set g m5 [Grid2 $c [Span 0.3 1.5 [dict get $b M5 vgs] 41] [lsort -real -unique $x5]]
+    dict set g m5 [Grid2 $c [Axis [dict get $b M5 vgs]] [lsort -real -unique $x5]]
     set c [device::iv $sizes M8 $corner $temp]
     set xs [Span 0.3 1.3 [dict get $b vtail] 41]
     dict set g m8 [list $xs [lmap x $xs { lindex [device::ids $c $vb [expr {$vdd - $x}]] 0 }]]
@@ -1156,6 +1156,14 @@ proc opamp7t::StepGrids {sizes b corner temp vdd vcm lo hi} {
     dict set g m6 [list $xs [lmap x $xs { lindex [device::ids $c $vb [expr {$vdd - $x}]] 0 }]]
     dict set g c [DcCurves $sizes $corner $temp $vdd $vb]
     return $g
+}
+
+# opamp7t::Axis v0 -- a device's VGS axis about its rest v0: 0.3 to 1.5
+#   times it in 21 steps, and 4 mV apart within 6 % of it (the small
+#   signal's gm at rest is the curve's slope between two points: 30 mV
+#   apart it was 30 % off in moderate inversion, and the settling rang).
+proc opamp7t::Axis {v0} {
+    return [lsort -real -unique [concat [Span 0.3 1.5 $v0 21] [Span 0.94 1.06 $v0 25]]]
 }
 
 # opamp7t::Span a z v n -- n values from a v to z v.
@@ -1281,7 +1289,7 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     set ge [expr {$gz * $a3 / ($a3 + $gz)}]
     set span [expr {$y1 - $y0}]
     set tend [expr {max(60 * $tau, 4 * abs($span) * $cc / (2 * [dict get $b i1]))}]
-    set quiet [expr {10 * $tau}]
+    set quiet [expr {5 * $tau}]
     set t 0.0; set f 0.0; set t20 ""; set t80 ""
     set ys {}; set nq [expr {max(10, int($quiet / $dt))}]
     set band [expr {$tol * abs($span)}]
@@ -1291,8 +1299,8 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set u [expr {$t >= 1e-9 ? $u1 : $u0 + ($u1 - $u0) * $t / 1e-9}]
         # The tail stepped backward (its pole is faster than the step);
         # M1's gate moving brings its charge.
-        lassign [On2 $pair [expr {$vt - $vi}] [expr {$vt - $v1}] ka] ia ga
-        lassign [On2 $pair [expr {$vt - $vcm}] [expr {$vt - $vn}] kb] ib gb
+        lassign [On2 $pair [expr {$vt - $vi}] [expr {$vt - $v1}] ka] ia ga da
+        lassign [On2 $pair [expr {$vt - $vcm}] [expr {$vt - $vn}] kb] ib gb db
         lassign [OnCurve $t8 $j8 $vt kt] i8 g8
         set i8 [expr {$i8 - $gm8 * $vb}]
         set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * $dvi) / ($ctot + $dt * ($ga + $gb - $g8))}]
@@ -1303,10 +1311,10 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set vin [expr {($cin * $vi / $dt + $cgt * $dvt + ($u + $vo) / $r) / ($cin / $dt + 2.0 / $r)}]
         set dvi [expr {($vin - $vi) / $dt}]
         set vi $vin
-        lassign [On2 $pair [expr {$vt - $vi}] [expr {$vt - $v1}] ka] ia
-        lassign [On2 $pair [expr {$vt - $vcm}] [expr {$vt - $vn}] kb] ib
-        set ia [expr {$ia - $cm * ($dvt - $dvi)}]
-        set ib [expr {$ib - $cm * $dvt}]
+        # The pair at the new tail and inn, linearized (their VSG and VSD
+        # moved by a step), less the transcapacitance's lag.
+        set ia [expr {$ia + ($ga + $da) * $dvt * $dt - $ga * $dvi * $dt - $cm * ($dvt - $dvi)}]
+        set ib [expr {$ib + ($gb + $db) * $dvt * $dt - $cm * $dvt}]
         # n1 stepped backward; n2 takes M2's current less M4's.
         lassign [OnCurve $w3 $j3 $v1 k3] i3 g3
         lassign [On2 $m4 $v1 $vn k4] i4
@@ -1337,7 +1345,7 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         if {$t20 eq "" && $f >= 0.2} { set t20 [expr {$t - $dt * ($f - 0.2) / ($f - $fp)}] }
         if {$t80 eq "" && $f >= 0.8} { set t80 [expr {$t - $dt * ($f - 0.8) / ($f - $fp)}] }
         lappend ys $vo
-        # Still within a quarter of the band over the last ten time
+        # Still within a quarter of the band over the last five time
         # constants: settled (the bench's final value, as it measures the
         # settling, is the output's own, offset included).
         if {$t80 ne "" && [llength $ys] % ($nq / 4) == 0 && [llength $ys] >= $nq} {

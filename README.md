@@ -232,6 +232,25 @@ there; its thermal noise collapses): a pfet request whose VGS lies more than
 noise (`gamma`) is large for the short nfet (about 2 at L = 1 um) and falls
 towards zero in weak inversion: the tables report what the model gives.
 
+**I-V tables** (`vds_iv` in the grid: 0.02 to 1.8 V, twelve values, seven
+of them at or under 0.35 V) carry each device into triode, where the DC
+bench's edges, a starved tail and a step's slewing take it: a DC sweep per
+length, VDS and finger width (the 10 um finger and every narrow one, VSB
+0) saving id, gm, gds and the rest of the operating point,
+`build/lut/<device>/<corner>_<temp>_iv[_w<W>].lut`. A sized device's
+curve (`device::iv`) interpolates them in 1/W around its finger and
+scales by its width; `device::ids` gives its current, gm and gds at any
+VGS and VDS: along VDS a cubic through the points with the model's own
+gds, along VGS a cubic in log ID with its gm/ID. The kit shifts each
+corner's threshold by a factor of the device's total width and length
+(its subcircuit's `delvto`, read by `tech::delvto` from the model files):
+a table finger is one finger, so a 14-finger pfet at sf carried 2.8 %
+more than fourteen of its fingers; the curve's VGS moves by the
+difference (`device::vshift`). Against ngspice (`tests/lut.test`, tt 27 C
+and sf -40 C, 3 to 122 um, nf up to 14, VDS 0.03 to 0.6 V off the grid):
+ID within 0.36 %, gds within 15 % (the cubic's slope between points).
+The I-V decks add about a minute on 2 cores to `make tables`.
+
 Flicker noise in these models does not fall as 1/f: the nfet's exponent is
 about 0.84, so the table also holds `ef`, taken from the flicker density at
 1 Hz and 1 MHz, and the gate-referred flicker is `kf_area / (W L f^ef)`.
@@ -273,26 +292,44 @@ flicker input noise, offset, slew) and the sizing engine:
 
 The hand sizing works at the design corner; every design is judged over the
 spec's whole operating range (corners x temperatures x supplies, a table at
-each): each condition's DC operating point (the tail and the second stage
-mirrored at their own VSD, so a starved tail at a low supply shows), the
-**full model**, and every row. The full model is the sized amplifier's
-small-signal circuit (every device's terminal gm, gds, gmb, Cgs, Cgd, Cgb,
-Cdb, Csb and transcapacitance, Cc, Rz, CL, wired as the loop-gain bench with
-its Tian probe) solved by `tcl/ssm.tcl` over frequency: A0, GB and PM of
-the loop gain, CMRR and PSRR of the follower, the input noise from every
-device's noise current through the same matrix. Against ngspice on the
-committed op amp over its 45 conditions: GB within 3 %, PM within 2 deg,
-A0 within 1.1 dB, noise at 1 MHz within 4 % (away from 1.62 V, where the
-bench's vcm starves the tail). Settling comes from the step bench
-simulated in the large signal (`StepSim`): the pair's tanh split of the
-tail, the mirror's diode node (its pole-zero doublet is the slow tail of a
-0.1 % settling), n2 and the output with Cc through Rz, M5 and M3 along
-their table curves, the inverting input between the two feedback
-resistors with the pair's gate capacitance (a light network's pole near
-the closed loop's rings: 100 k put it at 10 MHz on a 20 MHz design, 30 %
-overshoot). Against ngspice on the committed op amp over its 45
-conditions: settling within 10 % at 37 and within 15 % at 42; the rest
-at 1.62 V, where the tail is starved (settling 32 % short at fs -40 C).
+each) by the **full model**, every row. Its first part is the DC bench's
+own circuits solved on the devices' I-V curves (`Dc`): the follower at
+vcm (the operating point of the loop-gain, noise and rejection benches:
+every node by Newton on the first stage's KCL, n2 where M5 carries M6's
+current), and the bench's two amplifiers walked by its criteria: the
+swing's ends where the input error has moved 0.2 mV from its value with
+the output at 0.9 V, the input range's bottom likewise with the output held
+at 0.9 V, its top where the supply current has fallen by a tenth of the
+tail's (the tail leaving saturation). Each device then sits at its own
+current and VDS there (`DcBias`: M2 and M4 at n2's voltage, not M1's and
+M3's; every output conductance the curve's slope at its own point, the
+tail's in triode at the supply's bottom). The second part is the sized
+amplifier's small-signal circuit at that point (every device's terminal
+gm, gds, gmb, Cgs, Cgd, Cgb, Cdb, Csb and transcapacitance, Cc, Rz, CL,
+wired as the loop-gain bench with its Tian probe) solved by `tcl/ssm.tcl`
+over frequency: A0, GB and PM of the loop gain, CMRR and PSRR of the
+follower, the input noise from every device's noise current through the
+same matrix. Against ngspice on the committed op amp over its 45
+conditions: GB within 2.1 %, PM within 2.5 deg, A0 within 0.6 dB, noise
+at 1 MHz within 0.6 %, the swing's and input range's edges within 5.5 mV,
+PSRR from vss within 1.4 dB, CMRR and PSRR from vdd within 3 dB at 40 of
+45 (the rest where the rejection is a cancellation ngspice's own DC
+transfer does not reproduce: at ff -40 C 1.62 V its AC reads 66 dB where
+the slope of its DC sweep gives 51, the model 51; and above 85 dB).
+Settling comes from the step bench simulated in the large signal
+(`StepSim`, `InvertEdge`): every device along its I-V curves at its own VGS
+and VDS, the rest state the circuit's DC solution (rf's current included),
+the tail and inn nodes of their own (M8 at its VSD: a tail in triode lets
+the input's swing reach the mirror's side alone), the pair's
+transcapacitance and drain junctions to the tail, the mirror's diode node
+(its pole-zero doublet is the slow tail of a 0.1 % settling), n2, the
+output and Cc through Rz stepped backward together (Rz C1 is tens of ps),
+the inverting input between the two feedback resistors with the pair's
+gate capacitance (a light network's pole near the closed loop's rings).
+Against ngspice on the committed op amp over its 45 conditions: settling
+within 8.3 % at 36, within 14 % at 37 and 21 % long at the rest, all at
+-40 C and 1.8 or 1.98 V (its overshoot past the slewing reads 31 % where
+ngspice's is 27 %; the ringing after it takes one more band crossing).
 Slew comes from the slew bench, the unity-gain follower the brief judges,
 simulated by `StepSim`'s follower mode (`FollowerEdge`): inp steps between
 slew_lo and slew_hi, the tail is a node of its own (M8 at its VSD against
@@ -324,9 +361,13 @@ around it tech's (`search` in `tech/sky130a.tech`). Every row is judged at
 every condition of the range, whatever KNOWN_GAPS.md lists (sizing never
 reads it), against its goal: the limit with the spec's margin kept at the
 worst condition (`margin_gb`, `margin_pm`, `margin_noise`, `margin_a0` for
-the dB rows, `margin_idd` on the supply current (the model reads 1 to
-1.5 % under the bench), `margin_other`; the volt rows at their limits), and the benches' common mode `vcm` inside the predicted input
-range with the swing margin each side (`_vcm_lo`, `_vcm_hi`). A round ranks
+the dB rows, `margin_idd` on the supply current (the model within 0.3 %
+of the bench since the I-V tables), `margin_other`; the volt rows at their
+limits), and the benches' common mode `vcm` inside the predicted input
+range with the swing margin each side (`_vcm_lo`, `_vcm_hi`). The supply
+current is the budget: its shortfall weighs ten times another row's (a
+goal's `weight`), so the search never trades it for a row it cannot
+reach (a 224 uA design that met noise at 125 C was its end before). A round ranks
 every move (each variable a step either way, both currents together, their
 split) by the fast model (the lecture's equations) corrected row by row
 and condition by condition by the full model at the current point, judges
