@@ -954,14 +954,31 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert}} {
     set cl [spec::param $s cl]
     set cc [dict get $sizes devices Cc c]
     set i6 [dict get $b i5]
-    set c1 [expr {[dict get $b M5 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
-    set c2 [expr {$cl + [tech::get rules cdrain_f_um] * ([dict get $b M5 w] + [dict get $b M6 w])}]
     # The inverting input: rin from vin, rf from the output (InvertEdge).
     set r [Rstep $s]
-    # n1: the mirror's diode, both gates and the drains. Its pole and the
-    # zero at twice it leave a slow tail in the settling.
-    set cn1 [expr {2 * [dict get $b M3 cgg] + [tech::get rules cdrain_f_um] * ([dict get $b M1 w] + [dict get $b M3 w])}]
     set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
+    # The nodes' capacitances from the tables (a rule of thumb, 2 Cgg3 and
+    # 0.6 fF/um of junction, put n1's 20 % high: the diode's Cgd counted,
+    # the fingers' shared junctions not; the settling rang 20 % long at
+    # -40 C): n1 (the mirror's diode: its pole and the zero at twice it
+    # leave the slow tail of a 0.1 % settling) the mirror's Cgs and Cgb,
+    # M4's Cgd, M3's junction (M1's to the tail and its Cgd to inn are the
+    # edges' own); n2 M5's Cgs and Cgb, M4's junction, M2's and M4's Cgd
+    # and M5's; the output CL, M5's and M6's junctions and M6's Cgd.
+    set cap [list apply {{b sizes n col} {
+        set nf [dict get $sizes devices $n nf]
+        if {$col eq "cgb_w"} {
+            return [expr {max(0.0, ([dict get $b $n cgg_w] - [dict get $b $n cgs_w] - [dict get $b $n cgd_w]) * [dict get $b $n w])}]
+        }
+        set x [expr {[dict get $b $n $col] * [dict get $b $n w]}]
+        if {$col eq "cdb_w"} { set x [expr {$x * int(($nf + 1) / 2) / double($nf)}] }
+        return $x
+    }} $b $sizes]
+    set cn1 [expr {[{*}$cap M3 cgs_w] + [{*}$cap M3 cgb_w] + [{*}$cap M4 cgs_w] + [{*}$cap M4 cgb_w] \
+        + [{*}$cap M4 cgd_w] + [{*}$cap M3 cdb_w]}]
+    set c1 [expr {[{*}$cap M5 cgs_w] + [{*}$cap M5 cgb_w] + [{*}$cap M4 cdb_w] + [{*}$cap M2 cgd_w] \
+        + [{*}$cap M4 cgd_w] + [{*}$cap M5 cgd_w]}]
+    set c2 [expr {$cl + [{*}$cap M5 cdb_w] + [{*}$cap M6 cdb_w] + [{*}$cap M6 cgd_w]}]
     if {$mode eq "follower"} {
         # M3's diode current against its VGS (at its bias VDS), half the
         # tail's current at rest; M4 copies it to n2.
