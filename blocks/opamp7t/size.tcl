@@ -1036,21 +1036,36 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     # The pair's curve at its VSD at rest, carrying half the tail at rest.
     set v0 [dict get $M1 vgs]
     lassign [IvCurve $sizes M1 $v0 [expr {[dict get $b vtail] - $v3}] [dict get $b i1] $corner $temp] pg pc
+    # ... and along its I-V curves at its own VSD while the edge runs (n2
+    # cannot rise past the tail: at 125 C the pair's VSG is low, M2 leaves
+    # saturation as n2 rises, and M5's drive on a falling edge is cut).
+    set pair [Grid2 [device::iv $sizes M1 $corner $temp] [Axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
+    set ka 0
+    set k1s [expr {[dict get $b i1] / [lindex [On2 $pair $v0 [expr {[dict get $b vtail] - $v3}] ka] 0]}]
     # M8 against the tail's voltage, over the tail's reach.
     set tg {}; set tc {}
+    set c8 [device::iv $sizes M8 $corner $temp]
     set a [expr {min($y0, $y1) + 0.6 * $v0}]
     set z [expr {max($y0, $y1) + 1.4 * $v0}]
     for {set k 0} {$k <= 16} {incr k} {
         set x [expr {$a + ($z - $a) * $k / 16.0}]
-        lappend tg $x; lappend tc [Src $sizes M8 [dict get $b vsg] [expr {$vdd - $x}] $corner $temp]
+        lappend tg $x; lappend tc [lindex [device::ids $c8 [dict get $b vsg] [expr {$vdd - $x}]] 0]
     }
     # M5 along VGS at the step's middle; the output's swing moves M5's and
     # M6's currents by their output conductance (M6 carries I6 with the
     # output at vcm), and n2's against n1 moves M4's copy by M4's.
     set v5 [dict get $b M5 vgs]
     set ym [expr {0.5 * ($y0 + $y1)}]
-    lassign [IvCurve $sizes M5 $v5 $ym $i6 $corner $temp] vg ig
-    set l5 [expr {[dict get $b M5 go] / $i6}]
+    # M5 along its I-V curves at several VDS (the output): near the swing's
+    # bottom it leaves saturation, and the falling edge slows (a 0.5 pF
+    # design's step ended 14 mV above it: 40 % slower at 125 C).
+    set lo5 [expr {min($y0, $y1)}]; set hi5 [expr {max($y0, $y1)}]
+    set x5 [lsort -real -unique [list 0.0 0.03 0.06 0.1 0.15 0.2 [expr {max(0.02, $lo5 - 0.05)}] $lo5 $ym $hi5 [expr {$hi5 + 0.1}] [expr {$hi5 + 0.3}]]]
+    set m5 [Grid2 [device::iv $sizes M5 $corner $temp] [Axis $v5] $x5]
+    # Scaled to carry I6 at rest at vcm (the curves' current and the
+    # operating point's agree to a fraction of a percent).
+    set k5 0
+    set k5s [expr {$i6 / [lindex [On2 $m5 $v5 [spec::param $s vcm] k5] 0]}]
     set go6 [dict get $b M6 go]
     set vcm [spec::param $s vcm]
     set l4 [expr {[dict get $b M3 go] / [dict get $b i1]}]
@@ -1084,7 +1099,13 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
         set vt [expr {$y0 + [Interp $pc $pg [expr {0.5 * [Interp $tg $tc $vt]}]]}]
     }
     set v1 [Interp $jg $wg [expr {0.5 * [Interp $tg $tc $vt]}]]
-    set vn [Interp $ig $vg [expr {($i6 - $go6 * ($y0 - $vcm)) / (1 + $l5 * ($y0 - $ym))}]]
+    set vn $v5
+    for {set k 0} {$k < 30} {incr k} {
+        lassign [On2 $m5 $vn $y0 k5] i5 g5
+        set dv [expr {($i6 - $go6 * ($y0 - $vcm) - $k5s * $i5) / max($k5s * $g5, 1e-9)}]
+        set vn [expr {$vn + max(-0.05, min(0.05, $dv))}]
+        if {abs($dv) < 1e-7} { break }
+    }
     set vo $y0; set q [expr {$vn - $vo}]
     # The input's edge shares its charge over the tail's capacitance, and
     # the tail's jump reaches the output through M1's gate (n2 follows it
@@ -1101,7 +1122,11 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     set gm1 [dict get $M1 gm]
     set tau [expr {$cc / ($gm1 * 0.5)}]
     set dt [expr {min($tau / 50.0, 0.25e-9)}]
-    set kz [expr {1.0 / ($rz + $dt * (1.0 / $c1 + 1.0 / $c2f + 1.0 / $cc))}]
+    # n2, the output and Cc (through Rz) stepped backward together, M5
+    # linearized about the last step (see InvertEdge).
+    set a1 [expr {$c1 / $dt}]; set a2 [expr {$c2f / $dt}]; set a3 [expr {$cc / $dt}]
+    set gz [expr {1.0 / max($rz, 1e-3)}]
+    set ge [expr {$gz * $a3 / ($a3 + $gz)}]
     set tend [expr {max(60 * $tau, 4 * abs($y1 - $y0) * $cc / [Interp $tg $tc $vt])}]
     set span [expr {$y1 - $y0}]
     set t 0.0; set f 0.0; set t20 ""; set t80 ""; set pk 0.0; set dvo 0.0
@@ -1109,27 +1134,38 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     while {$t < $tend} {
         # The tail stepped backward: its pole (Ct over the pair's gm) is
         # faster than the step.
-        lassign [OnCurve $pg $pc [expr {$vt - $vo}] ka] ia ga
-        lassign [OnCurve $pg $pc [expr {$vt - $vin}] kb] ib gb
+        lassign [On2 $pair [expr {$vt - $vo}] [expr {$vt - $v1}] ka] ia ga
+        lassign [On2 $pair [expr {$vt - $vin}] [expr {$vt - $vn}] kb] ib gb
+        set ia [expr {$k1s * $ia}]; set ga [expr {$k1s * $ga}]
+        set ib [expr {$k1s * $ib}]; set gb [expr {$k1s * $gb}]
         lassign [OnCurve $tg $tc $vt kt] i8 g8
         set i8 [expr {$i8 - $gm8 * $vb}]
         set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * $dvo) / ($ctot + $dt * ($ga + $gb - $g8))}]
         set dvt [expr {($vtn - $vt) / $dt}]
         set vt $vtn
-        lassign [OnCurve $pg $pc [expr {$vt - $vo}] ka] ia
-        lassign [OnCurve $pg $pc [expr {$vt - $vin}] kb] ib
+        set ia [expr {$k1s * [lindex [On2 $pair [expr {$vt - $vo}] [expr {$vt - $v1}] ka] 0]}]
+        set ib [expr {$k1s * [lindex [On2 $pair [expr {$vt - $vin}] [expr {$vt - $vn}] kb] 0]}]
         set ia [expr {$ia - $cm * ($dvt - $dvo)}]
         set ib [expr {$ib - $cm * $dvt}]
         # n1 stepped backward; n2 takes M2's current less M4's copy.
         lassign [OnCurve $wg $jg $v1 k3] i3 g3
         set in2 [expr {$ib - $i3 * (1 + $l4 * ($vn - $v1))}]
         set v1 [expr {max(0.0, $v1 + ($ia - $i3) * $dt / ($cn1 + $g3 * $dt))}]
-        lassign [OnCurve $vg $ig $vn k5] i5
+        lassign [On2 $m5 $vn $vo k5] i5 g5m g5d
+        set i5 [expr {$k5s * $i5}]; set g5m [expr {$k5s * $g5m}]
+        set g5o [expr {$k5s * $g5d + $go6}]
         # The output: M6 less M5, and M1's gate charge as the tail moves.
-        set iout [expr {$i6 - $go6 * ($vo - $vcm) - $gm6 * $vb - $i5 * (1 + $l5 * ($vo - $ym)) + $cgt * $dvt}]
-        set iz [expr {($vn - $vo - $q + $dt * ($in2 / $c1 - $iout / $c2f)) * $kz}]
-        set vn [expr {max(0.0, min($vdd, $vn + $dt * ($in2 - $iz) / $c1))}]
-        set von [expr {max(0.0, min($vdd, $vo + $dt * ($iout + $iz) / $c2f))}]
+        set iout [expr {$i6 - $go6 * ($vo - $vcm) - $gm6 * $vb - $i5 + $cgt * $dvt}]
+        set m11 [expr {$a1 + $ge}]; set m12 [expr {-$ge}]
+        set m21 [expr {$g5m - $ge}]; set m22 [expr {$a2 + $g5o + $ge}]
+        set r1 [expr {$a1 * $vn + $in2 + $ge * $q}]
+        set r2 [expr {($a2 + $g5o) * $vo + $iout + $g5m * $vn - $ge * $q}]
+        set det [expr {$m11 * $m22 - $m12 * $m21}]
+        set vnn [expr {($r1 * $m22 - $m12 * $r2) / $det}]
+        set von [expr {($m11 * $r2 - $m21 * $r1) / $det}]
+        set iz [expr {$ge * ($vnn - $von - $q)}]
+        set vn [expr {max(0.0, min($vdd, $vnn))}]
+        set von [expr {max(0.0, min($vdd, $von))}]
         set dvo [expr {($von - $vo) / $dt}]
         set vo $von
         set vb [expr {($vb + $dt * ($cd6 * $dvo + $cd8 * $dvt) / $cb) / (1 + $dt * $g7 / $cb)}]
@@ -1330,8 +1366,13 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set vi $vin
         # The pair at the new tail and inn, linearized (their VSG and VSD
         # moved by a step), less the transcapacitance's lag.
-        set ia [expr {$ia + ($ga + $da) * $dvt * $dt - $ga * $dvi * $dt - $cm * ($dvt - $dvi)}]
-        set ib [expr {$ib + ($gb + $db) * $dvt * $dt - $cm * $dvt}]
+        set ia [expr {$ia + ($ga + $da) * $dvt * $dt - $ga * $dvi * $dt}]
+        set ib [expr {$ib + ($gb + $db) * $dvt * $dt}]
+        # The transcapacitance follows the channel's charge: none in a
+        # side the step has turned off.
+        set i0 [dict get $b i1]
+        set ia [expr {$ia - $cm * max(0.0, min(1.0, $ia / $i0)) * ($dvt - $dvi)}]
+        set ib [expr {$ib - $cm * max(0.0, min(1.0, $ib / $i0)) * $dvt}]
         # n1 stepped backward; n2 takes M2's current less M4's.
         lassign [OnCurve $w3 $j3 $v1 k3] i3 g3
         lassign [On2 $m4 $v1 $vn k4] i4
