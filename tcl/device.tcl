@@ -239,6 +239,9 @@ proc device::iv {sizes name corner temp} {
     }
     set c [dict create vg0 [lindex $vg 0] dvg [expr {([lindex $vg end] - [lindex $vg 0]) / ([llength $vg] - 1)}] \
         n [llength $vg] vds [dict get $ta vds] id $id gds $gds gm $gm vsh [vshift $sizes $name $corner]]
+    # The same, in one list for device::ids.
+    dict set c grid [list [dict get $c vg0] [dict get $c dvg] [dict get $c n] [dict get $c vsh] \
+        [dict get $c vds] $id $gds $gm]
     return [set memo($k) $c]
 }
 
@@ -271,7 +274,7 @@ proc device::ids {c vg vd} {
         lassign [ids $c [expr {$vg - $vd}] [expr {-$vd}]] i gm gd
         return [list [expr {-$i}] [expr {-$gm}] [expr {$gm + $gd}]]
     }
-    dict with c {}
+    lassign [dict get $c grid] vg0 dvg n vsh vds id gds gm
     set x [expr {($vg + $vsh - $vg0) / $dvg}]
     set k [expr {min($n - 2, max(0, int(floor($x))))}]
     set f [expr {$x - $k}]

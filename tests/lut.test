@@ -382,7 +382,7 @@ test lut-iv-planted-corner {the tt curves for sf devices at -40 C miss (the chec
 } -result 1
 
 test lut-iv-planted-delvto {without the kit's width-scaled threshold shift the 14-finger devices miss at sf (ID 2 to 3 % off)} -body {
-    set miss [iv_misses sf -40 {apply {{c} { dict set c vsh 0.0; return $c }}}]
+    set miss [iv_misses sf -40 {apply {{c} { dict set c grid [lreplace [dict get $c grid] 3 3 0.0]; return $c }}}]
     lsort -unique [lmap m $miss { expr {[lindex $m 6] eq "id" ? [lindex $m 3] : [continue]} }]
 } -result 14
 

@@ -1039,7 +1039,7 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     # ... and along its I-V curves at its own VSD while the edge runs (n2
     # cannot rise past the tail: at 125 C the pair's VSG is low, M2 leaves
     # saturation as n2 rises, and M5's drive on a falling edge is cut).
-    set pair [Grid2 [device::iv $sizes M1 $corner $temp] [Axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
+    set pair [Grid2Memo pair [list [dict get $sizes devices M1] $corner $temp] [device::iv $sizes M1 $corner $temp] [Axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
     set ka 0
     set k1s [expr {[dict get $b i1] / [lindex [On2 $pair $v0 [expr {[dict get $b vtail] - $v3}] ka] 0]}]
     # M8 against the tail's voltage, over the tail's reach.
@@ -1061,7 +1061,7 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     # design's step ended 14 mV above it: 40 % slower at 125 C).
     set lo5 [expr {min($y0, $y1)}]; set hi5 [expr {max($y0, $y1)}]
     set x5 [lsort -real -unique [list 0.0 0.03 0.06 0.1 0.15 0.2 [expr {max(0.02, $lo5 - 0.05)}] $lo5 $ym $hi5 [expr {$hi5 + 0.1}] [expr {$hi5 + 0.3}]]]
-    set m5 [Grid2 [device::iv $sizes M5 $corner $temp] [Axis $v5] $x5]
+    set m5 [Grid2Memo m5 [list [dict get $sizes devices M5] $corner $temp] [device::iv $sizes M5 $corner $temp] [Axis $v5] $x5]
     # Scaled to carry I6 at rest at vcm (the curves' current and the
     # operating point's agree to a fraction of a percent).
     set k5 0
@@ -1232,6 +1232,18 @@ proc opamp7t::Grid2 {c vgs vds} {
     set ids {}
     foreach x $vds { lappend ids [lmap v $vgs { lindex [device::ids $c $v $x] 0 }] }
     return [list $vgs $vds $ids]
+}
+
+# opamp7t::Grid2Memo tag key c vgs vds -- Grid2, the last one of each tag
+#   kept with its key (the device and condition: the slew bench's two
+#   edges share their devices' grids).
+proc opamp7t::Grid2Memo {tag key c vgs vds} {
+    variable g2memo
+    set k [list $key $vgs $vds]
+    if {[info exists g2memo($tag)] && [lindex $g2memo($tag) 0] eq $k} { return [lindex $g2memo($tag) 1] }
+    set g [Grid2 $c $vgs $vds]
+    set g2memo($tag) [list $k $g]
+    return $g
 }
 
 # opamp7t::On2 g vg vd kVar -- {i di/dvgs di/dvds} on a Grid2: along VGS
