@@ -184,12 +184,17 @@ test gaps-write {the measured and limit columns are written from the run and the
 
 # ---------------------------------------------------------------- directions
 # Each direction from a spec the search meets everywhere (lp50u of the
-# suite with room in its current, 100 uA) and that spec with one change;
-# each design must meet every row everywhere (a design out of reach says
-# nothing of a direction).
+# suite with room in its current, 100 uA, and in its settling, 3 us) and
+# that spec with one change; each design must meet every row everywhere (a
+# design out of reach says nothing of a direction). The settling's room:
+# with 1 Mohm step resistors a larger pair's gate capacitance slows the
+# inverting input's pole, and the offset direction's design (four fifths
+# of the offset) settles in 1.67 to 1.91 us in ngspice (fs and tt, -40 and
+# 27 C, 1.71 V), past lp50u's 1.5 us (the step model before issue 22 read
+# it under).
 proc gm1 {pred} { dict get $pred detail gm1 }
 set lp50u [file join $::top tests cases specs lp50u.spec]
-set roomy {{row idd         50     50 } {row idd         50     100 }}
+set roomy {{row idd         50     50 } {row idd         50     100 } {row settle      1500      1500 } {row settle      1500      3000 }}
 proc met {path} {
     set s [spec::read $path]
     set z [block::call opamp7t size $s]

@@ -1121,7 +1121,7 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     # window (the crossings interpolated between steps).
     set gm1 [dict get $M1 gm]
     set tau [expr {$cc / ($gm1 * 0.5)}]
-    set dt [expr {min($tau / 50.0, 0.25e-9)}]
+    set dt [expr {min($tau / 50.0, 1e-9)}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step (see InvertEdge).
     set a1 [expr {$c1 / $dt}]; set a2 [expr {$c2f / $dt}]; set a3 [expr {$cc / $dt}]
@@ -1345,7 +1345,16 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     set cgd1c $cgd1
     set gm1 [dict get $M1 gm]
     set tau [expr {$cc / ($gm1 * 0.5)}]
-    set dt [expr {min($tau / 40.0, 0.25e-9)}]
+    # The step: an eightieth of the closed loop's time constant (a
+    # fortieth read a 10 pF design's settling 15 % long, the committed op
+    # amp's at -40 C 20 % long: the ringing's band crossings), and a third
+    # of the fastest node's the loop goes through (inn between the
+    # resistors, the mirror's diode, the output against M5's gm), at most
+    # 1 ns (a 20 uA design's microseconds in a thousand steps, not four).
+    set tin [expr {0.5 * $r * $cin}]
+    set t3 [expr {$cn1 / [dict get $b M3 gm]}]
+    set t2 [expr {$c2 / [dict get $b M5 gm]}]
+    set dt [expr {min($tau / 80.0, min($tin, $t3, $t2) / 3.0, 1e-9)}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step: Rz C1 is tens of ps and gm5/C1 far
     # faster than the step. Ge: Rz and Cc in series over one step.
