@@ -131,8 +131,11 @@ seed 1: the brief's fixed-seed Monte Carlo; `--mc`/`--seed` override them,
   unit), enforced by `adpole bench` wherever the conditions reach: a
   prediction past it fails the run, beside the figures' verdict, and the
   datasheet tabulates the worst error. The op amp holds the brief's
-  acceptance at tt (GB 20 %, PM 8 deg, A0 4 dB); the monitor its trips
-  (15 mV) and hysteresis (10 mV) at tt 27 C.
+  acceptance at tt (GB 20 %, PM 8 deg, A0 4 dB) and, at tt 27 C 1.8 V,
+  its DC and large-signal rows' (the swing's and input range's edges
+  20 mV, CMRR and PSRR 3 dB, slew 10 %, settling 15 %;
+  `tests/opamp7t_bench.test` holds them at sf -40 C 1.62 V too); the
+  monitor its trips (15 mV) and hysteresis (10 mV) at tt 27 C.
 - `gapconds {{corner temp vdd} ...}`: the conditions CI simulates beside
   the short form, at least one inside each known gap where no other gap of
   the same row reaches (`tests/gaps.test`).
@@ -311,44 +314,46 @@ over frequency: A0, GB and PM of the loop gain, CMRR and PSRR of the
 follower, the input noise from every device's noise current through the
 same matrix. Against ngspice on the committed op amp over its 45
 conditions: GB within 2.1 %, PM within 2.5 deg, A0 within 0.6 dB, noise
-at 1 MHz within 0.6 %, the swing's and input range's edges within 5.5 mV,
-PSRR from vss within 1.4 dB, CMRR and PSRR from vdd within 3 dB at 40 of
-45 (the rest where the rejection is a cancellation ngspice's own DC
-transfer does not reproduce: at ff -40 C 1.62 V its AC reads 66 dB where
-the slope of its DC sweep gives 51, the model 51; and above 85 dB).
+at 1 MHz within 0.6 %, the supply current within 0.3 %, the swing's and
+input range's edges within 5.5 mV (they were 27 to 761 mV off at VDS(sat)
+alone), PSRR from vss within 1.4 dB, CMRR and PSRR from vdd within 3 dB at
+42 and 41 of 45. On four designs of the suite (cl0p5, cl10p, cl20p, hs2m,
+every condition of their full forms) the edges within 4.8 mV and the
+rejections within 3 dB wherever ngspice reads under 86 dB; above it (the
+limit is 60) they are a cancellation a few percent of a conductance moves
+by 10 dB, and at ff -40 C 1.62 V, where the tail sits in deep triode,
+ngspice's AC reads 66 dB where the slope of its own DC sweep (the model's
+51 dB) gives 51.
 Settling comes from the step bench simulated in the large signal
 (`StepSim`, `InvertEdge`): every device along its I-V curves at its own VGS
 and VDS, the rest state the circuit's DC solution (rf's current included),
 the tail and inn nodes of their own (M8 at its VSD: a tail in triode lets
 the input's swing reach the mirror's side alone), the pair's
-transcapacitance and drain junctions to the tail, the mirror's diode node
-(its pole-zero doublet is the slow tail of a 0.1 % settling), n2, the
-output and Cc through Rz stepped backward together (Rz C1 is tens of ps),
-the inverting input between the two feedback resistors with the pair's
-gate capacitance (a light network's pole near the closed loop's rings).
-Against ngspice on the committed op amp over its 45 conditions: settling
-within 8.3 % at 36, within 14 % at 37 and 21 % long at the rest, all at
--40 C and 1.8 or 1.98 V (its overshoot past the slewing reads 31 % where
-ngspice's is 27 %; the ringing after it takes one more band crossing).
+transcapacitance (none in a side the step turned off) and drain junctions
+to the tail, the nodes' capacitances from the tables, n2, the output and
+Cc through Rz stepped backward together (Rz C1 is tens of ps; an explicit
+step rang), the inverting input between the two feedback resistors with
+the pair's gate capacitance (a light network's pole near the closed
+loop's rings), a time step of an eightieth of the closed loop's time
+constant. Against ngspice: the committed op amp within 4 % at its 45
+conditions (it was 32 % short at fs -40 C 1.62 V), the four suite designs
+within 3.8 %, lp50u within 1.4 % (tt and ss, -40 and 27 C).
 Slew comes from the slew bench, the unity-gain follower the brief judges,
 simulated by `StepSim`'s follower mode (`FollowerEdge`): inp steps between
-slew_lo and slew_hi, the tail is a node of its own (M8 at its VSD against
-M1 and M2 along the pair's table curve, not tanh), each gate couples to
+slew_lo and slew_hi, the tail is a node of its own (M8 along its I-V curve
+against M1 and M2 along theirs at their own VSD), each gate couples to
 the tail through its Cgs and Cgb (the output carries M1's gate; a rising
 output drags the tail and its charge from the tail current, which Cc then
 lacks), the pair's drains lag by their transcapacitance, M4 copies M3 at
-its own VDS, M5 and M6 move with the output, and the bias node (the gates
-of M6 and M8) is pushed by the output and the tail through their Cgd (a
-rising output lowers I6 and Itail while it moves). Against ngspice on the
-committed op amp over its 45 conditions (0.21 to 0.45 V): slew within
-10 % at 44 and within 5 % at 37, within 8.6 % at every 1.8 V and 1.98 V
-condition; the one beyond is sf 27 C 1.62 V (10.4 %), where the step's
-top leaves the input range. The rising edge is predicted 3 to 9 % fast
-(the falling edge is the slower one away from 1.62 V). On the suite's
-eight feasible designs at five conditions each (tt 27 C; 125 C and
--40 C at the supply's ends): within 10 % at 37 of 40, within 11.3 % at
-all; cl10p reads 2.8 V/us at fs and ss 125 C 1.71 V, predicted 3.05
-and 3.04, against its 3 V/us limit.
+its own VDS, M5 along its I-V curves at the output's VDS (near the swing's
+bottom it leaves saturation), n2, the output and Cc through Rz stepped
+backward together (the explicit step it had read a 0.5 pF design's
+falling edge 40 % fast), and the bias node (the gates of M6 and M8) is
+pushed by the output and the tail through their Cgd. Against ngspice: the
+four suite designs within 4.6 % at all 45 conditions (cl0p5 was 41 % off
+at 125 C), lp50u within 5.4 %; the committed op amp within 10 % at 39 of
+45, 5 to 7 % low at 1.8 and 1.98 V, and 10 to 15 % low at five 1.62 V
+conditions, where the step's top lies above the input range's.
 
 The hand sizing above is the start of the **search** (`tcl/search.tcl`,
 the op amp's side in `size.tcl`: `Goals`, `Moves`, `Realize`). Its point
@@ -389,8 +394,9 @@ predictions at the conditions run in worker processes beside the sizing
 (`tcl/par.tcl`). `adpole size` took (`make bench`, 2 cores, tables built)
 7 to 60 s on the suite's feasible specs (lp20u 7 s, cl0p5 60 s), 52 s on
 the committed spec (out of reach) and 74 s on x-gb. The goal of 2 s is not
-met: a full prediction takes 35 to 90 ms (the step bench's large-signal
-simulation in Tcl is half of it), a round judges 10 to 15 conditions, a
+met: a full prediction takes about 0.2 s (the DC solution 40 ms, the step
+bench's large-signal simulation 100 ms; 35 to 90 ms before the I-V model),
+a round judges 10 to 15 conditions, a
 whole-range judgement 45, and a spec out of reach runs every restart and
 the last run that sets rows aside.
 
