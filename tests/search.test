@@ -58,7 +58,7 @@ test goals-margins {the goals are the limits with the spec's margins, at every c
     }
     lappend out [llength [dict get $g gb conds]] [llength $conds]
     set out
-} -result {{min 20.6} {min 62} {max 14.55} {min 71} {min 61} {max 196} {max 1.94} {min 10.31} {min 1.55} {max 0.35} {min 0.45} 45 45}
+} -result {{min 20.6} {min 62} {max 14.55} {min 71} {min 61} {max 198} {max 1.94} {min 10.31} {min 1.55} {max 0.35} {min 0.45} 45 45}
 
 
 # The two bounds the search takes from the tables alone, each at its edge.

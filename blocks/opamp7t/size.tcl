@@ -1121,7 +1121,7 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     # window (the crossings interpolated between steps).
     set gm1 [dict get $M1 gm]
     set tau [expr {$cc / ($gm1 * 0.5)}]
-    set dt [expr {min($tau / 50.0, 1e-9)}]
+    set dt [expr {min($tau / 50.0, 0.25e-9)}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step (see InvertEdge).
     set a1 [expr {$c1 / $dt}]; set a2 [expr {$c2f / $dt}]; set a3 [expr {$cc / $dt}]
@@ -1247,13 +1247,16 @@ proc opamp7t::Grid2Memo {tag key c vgs vds} {
 }
 
 # opamp7t::On2 g vg vd kVar -- {i di/dvgs di/dvds} on a Grid2: along VGS
-#   by OnCurve (its segment index in kVar), linear in VDS between the
-#   curves around vd (straight on past the last).
+#   by OnCurve (its segment index in kVar, the VDS segment's in kVar's
+#   name with j), linear in VDS between the curves around vd (straight on
+#   past the last).
 proc opamp7t::On2 {g vg vd kVar} {
-    upvar 1 $kVar k
+    upvar 1 $kVar k ${kVar}j j
     lassign $g vgs vds ids
     set n [llength $vds]
-    set j 0
+    # The VDS segment walked from the last one (kVar's j).
+    if {![info exists j] || $j > $n - 2} { set j 0 }
+    while {$j > 0 && [lindex $vds $j] > $vd} { incr j -1 }
     while {$j < $n - 2 && [lindex $vds $j+1] < $vd} { incr j }
     set xa [lindex $vds $j]; set xb [lindex $vds $j+1]
     set f [expr {max(0.0, ($vd - $xa) / ($xb - $xa))}]
@@ -1354,22 +1357,32 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     set tin [expr {0.5 * $r * $cin}]
     set t3 [expr {$cn1 / [dict get $b M3 gm]}]
     set t2 [expr {$c2 / [dict get $b M5 gm]}]
-    set dt [expr {min($tau / 80.0, min($tin, $t3, $t2) / 3.0, 1e-9)}]
+    # Twice that while the output slews (to 80 % of the step), where no
+    # band is crossed.
+    set dtf [expr {min($tau / 80.0, min($tin, $t3, $t2) / 3.0, 1e-9)}]
+    set dt [expr {2 * $dtf}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step: Rz C1 is tens of ps and gm5/C1 far
     # faster than the step. Ge: Rz and Cc in series over one step.
-    set a1 [expr {($c1 + $cdb1) / $dt}]; set a2 [expr {$c2 / $dt}]; set a3 [expr {$cc / $dt}]
     set gz [expr {1.0 / max($rz, 1e-3)}]
-    set ge [expr {$gz * $a3 / ($a3 + $gz)}]
+    set steps [list apply {{dt c1 c2 cc gz} {
+        set a3 [expr {$cc / $dt}]
+        list [expr {$c1 / $dt}] [expr {$c2 / $dt}] $a3 [expr {$gz * $a3 / ($a3 + $gz)}]
+    }}]
+    lassign [{*}$steps $dt [expr {$c1 + $cdb1}] $c2 $cc $gz] a1 a2 a3 ge
     set span [expr {$y1 - $y0}]
     set tend [expr {max(60 * $tau, 4 * abs($span) * $cc / (2 * [dict get $b i1]))}]
     set quiet [expr {5 * $tau}]
     set t 0.0; set f 0.0; set t20 ""; set t80 ""
-    set ys {}; set nq [expr {max(10, int($quiet / $dt))}]
+    set ys {}; set nq [expr {max(10, int($quiet / $dtf))}]; set nf 0
     set band [expr {$tol * abs($span)}]
     set dvi 0.0; set dvt 0.0
     set ka 0; set kb 0; set kt 0; set k3 0; set k4 0; set k5 0; set k6 0
     while {$t < $tend} {
+        if {$t80 ne "" && $dt > $dtf} {
+            set dt $dtf
+            lassign [{*}$steps $dt [expr {$c1 + $cdb1}] $c2 $cc $gz] a1 a2 a3 ge
+        }
         set u [expr {$t >= 1e-9 ? $u1 : $u0 + ($u1 - $u0) * $t / 1e-9}]
         # The tail stepped backward (its pole is faster than the step);
         # M1's gate moving brings its charge.
@@ -1423,24 +1436,30 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set f [expr {($vo - $y0) / $span}]
         if {$t20 eq "" && $f >= 0.2} { set t20 [expr {$t - $dt * ($f - 0.2) / ($f - $fp)}] }
         if {$t80 eq "" && $f >= 0.8} { set t80 [expr {$t - $dt * ($f - 0.8) / ($f - $fp)}] }
-        lappend ys $vo
+        # The fine steps' outputs (the coarse ones are all outside the
+        # band: the slewing).
+        if {$dt == $dtf} {
+            if {$nf == 0} { set t0f $t }
+            lappend ys $vo
+            incr nf
+        }
         # Still within a quarter of the band over the last five time
         # constants: settled (the bench's final value, as it measures the
         # settling, is the output's own, offset included).
-        if {$t80 ne "" && [llength $ys] % ($nq / 4) == 0 && [llength $ys] >= $nq} {
+        if {$nf >= $nq && $nf % ($nq / 4) == 0} {
             set w [lrange $ys end-[expr {$nq - 1}] end]
             if {[tcl::mathfunc::max {*}$w] - [tcl::mathfunc::min {*}$w] < 0.25 * $band} { break }
         }
     }
-    if {$t80 eq ""} { return [list 0.0 $tend 0.0] }
+    if {$t80 eq "" || !$nf} { return [list 0.0 $tend 0.0] }
     set fin [lindex $ys end]
-    set ts 0.0; set peak 0.0
+    set ts $t0f; set peak 0.0
     set k 0
     foreach y $ys {
-        incr k
-        if {abs($y - $fin) > $band} { set ts [expr {$k * $dt}] }
+        if {abs($y - $fin) > $band} { set ts [expr {$t0f + $k * $dtf}] }
         set p [expr {($y - $fin) / $span}]
         if {$p > $peak} { set peak $p }
+        incr k
     }
     return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] $ts $peak]
 }
