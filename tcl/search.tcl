@@ -103,7 +103,9 @@ proc search::Worse {var row w} {
 #   realize  command prefix: point -> sizes (an error: no design there)
 #   moves    command prefix: point -> list of {label point}
 #   predict  command prefix: sizes corner temp vdd full -> row -> value
-#            (full 1: the full model; 0: the fast one); run in workers too
+#            (full 1: the full model; 0: the fast one; a block may take 2
+#            for a judgement finer than its rounds', which the search
+#            never asks); run in workers too
 #   setup    the workers' setup script (par::map)
 #   cost     command prefix: sizes -> {current area} (lower first)
 #   rounds   the most moves judged by the full model

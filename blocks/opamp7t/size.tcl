@@ -338,6 +338,15 @@ proc opamp7t::size {s {opts {}}} {
         if {$b2 < $b1 || ($b2 == $b1 && [Missing $s $r2] < [Missing $s $r])} { set r $r2 }
     }
     dict set r rounds $used
+    # The design judged again by the full model (the rounds settle in
+    # coarser time steps): what it prints and what it names out of reach.
+    set fe [search::Eval [dict create goals $goals predict [list opamp7t::Predicted $s $corr] \
+        setup {block::load opamp7t}] [list [dict get $r sizes]] $conds 2]
+    dict set r eval [lindex $fe 0]
+    dict set r preds [dict get [lindex $fe 0] preds]
+    set r [dict replace $r out [lmap {row w} [dict get $r eval worst] {
+        expr {[dict get $w sh] > 0 ? $row : [continue]}
+    }]]
     set z [dict get $r sizes]
     set worst {}
     set fails {}
@@ -436,12 +445,14 @@ proc opamp7t::Goal {s row} {
 }
 
 # opamp7t::Predicted s corr sizes corner temp vdd full -- the prediction the
-#   search judges: the full model (full 1) or the fast one (the lecture's
-#   equations, slew and settling from the slewing current), corrected by
+#   search judges: the full model (full 2), the full model with the step
+#   bench's settling in coarser time steps (full 1, predict's mode search:
+#   the rounds), or the fast one (full 0: the lecture's equations, slew and
+#   settling from the slewing current), corrected by
 #   simulation's word (Correct), with _vcm_lo and _vcm_hi (the input
 #   range's ends, for the benches' common mode), without the details.
 proc opamp7t::Predicted {s corr sizes corner temp vdd full} {
-    set p [predict $s $sizes $corner $temp $vdd [expr {$full ? "full" : "fast"}]]
+    set p [predict $s $sizes $corner $temp $vdd [lindex {fast search full} $full]]
     dict unset p detail
     set p [Correct $p $corr]
     dict set p _vcm_lo [dict get $p icmr_lo]
@@ -948,7 +959,7 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
 #   spec's band, s) and overshoot (the larger, fraction); for follower
 #   peak_rise and peak_fall (each edge's steepest dV/dt between its 20 %
 #   and 80 % crossings, V/s).
-proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert}} {
+proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
     set vcm [spec::param $s vcm]
     set step [spec::param $s step]
     set cl [spec::param $s cl]
@@ -994,7 +1005,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert}} {
         return [dict create slew [expr {min($sr1, $sr2)}] slew_rise $sr1 slew_fall $sr2 \
             peak_rise $pk1 peak_fall $pk2]
     }
-    set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz vdd $vdd r $r]
+    set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz vdd $vdd r $r res $res]
     set lo 0.35; set hi [expr {$lo + $step}]
     set out {}
     set grids [StepGrids $sizes $b $corner $temp $vdd $vcm $lo $hi]
@@ -1359,7 +1370,10 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     set t2 [expr {$c2 / [dict get $b M5 gm]}]
     # Twice that while the output slews (to 80 % of the step), where no
     # band is crossed.
-    set dtf [expr {min($tau / 80.0, min($tin, $t3, $t2) / 3.0, 1e-9)}]
+    # (The search's rounds, res 30: the fastest node's whole time
+    # constant, four time constants quiet.)
+    set fine [expr {$res >= 80}]
+    set dtf [expr {min($tau / double($res), min($tin, $t3, $t2) / ($fine ? 3.0 : 1.0), 1e-9)}]
     set dt [expr {2 * $dtf}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step: Rz C1 is tens of ps and gm5/C1 far
@@ -1372,7 +1386,7 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     lassign [{*}$steps $dt [expr {$c1 + $cdb1}] $c2 $cc $gz] a1 a2 a3 ge
     set span [expr {$y1 - $y0}]
     set tend [expr {max(60 * $tau, 4 * abs($span) * $cc / (2 * [dict get $b i1]))}]
-    set quiet [expr {5 * $tau}]
+    set quiet [expr {($fine ? 5 : 4) * $tau}]
     set t 0.0; set f 0.0; set t20 ""; set t80 ""
     set ys {}; set nq [expr {max(10, int($quiet / $dtf))}]; set nf 0
     set band [expr {$tol * abs($span)}]
@@ -2423,7 +2437,12 @@ proc opamp7t::Area {s sizes} {
 #   one condition (default: the design corner and temperature, the spec's
 #   vdd). Returns a dict row -> value, plus internals under 'detail'.
 #   mode fast: the lecture's figures alone, no details (the search's fast
-#   model: no small-signal circuit, no large-signal steps).
+#   model: no small-signal circuit, no large-signal steps); mode search:
+#   the full model with the step bench's settling in steps of a thirtieth
+#   of the closed loop's time constant (an eightieth in full: within 4 %
+#   of ngspice where a thirtieth read 15 %), for the search's rounds.
+#   InvertEdge and FollowerEdge in the time domain, Dc and Full: see
+#   there.
 proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     variable pi
     if {$corner eq ""} { set corner [dict get $sizes choices corner] }
@@ -2436,6 +2455,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     set cdr [tech::get rules cdrain_f_um]
     set sm [tech::get rules swing_margin_v]
     set ibias [dict get $sizes bias ibias]
+    if {$mode ni {fast search full}} { util::die "predict: mode is fast, search or full, not '$mode'" BADARG }
     if {$mode eq "fast"} {
         set b [Bias $s $sizes $corner $temp $vdd]
     } else {
@@ -2552,7 +2572,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     # the output while the pair swings n2 through Cc, and overshoots. Its
     # settling is the settle row's; the slew row's is the slew bench's, the
     # follower's step between slew_lo and slew_hi.
-    set st [StepSim $s $sizes $b $corner $temp $vdd]
+    set st [StepSim $s $sizes $b $corner $temp $vdd invert [expr {$mode eq "search" ? 30 : 80}]]
     set sf [StepSim $s $sizes $b $corner $temp $vdd follower]
     dict set out slew [expr {[dict get $sf slew] / 1e6}]
     dict set out settle [expr {[dict get $st settle] * 1e9}]
