@@ -102,3 +102,37 @@ The lecture's equations (two poles, GB = gm1/Cc; the swing and input range at th
 ![opamp7t_slew](opamp7t_slew.png)
 ![opamp7t_step](opamp7t_step.png)
 ![opamp7t_offset](opamp7t_offset.png)
+
+<!-- post-layout -->
+## Post-layout (extracted)
+
+Written by `adpole signoff opamp7t`: the layout drawn by Magic from the sizes, checked, extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), and the benches re-run on the extraction.
+
+- area: 101.2 x 92.5 um = 0.00936 mm2 (bounding box; limit <= 0.02 mm2, brief 0.02)
+- Magic DRC (drc(full)): 0 errors
+- KLayout DRC (sky130A_mr.drc, feol beol offgrid; density and fill not run): 0 errors
+- LVS (netgen, sky130A_setup.tcl): Circuits match uniquely.
+- layout check: matched rows common-centroid (centroids 0.000 um apart; inn 16 inp 16 fingers), dummies at both ends, guard ring closed
+- times: draw 1.2 s, drc 1.1 s, klayout 5.3 s, extract 0.6 s, lvs 0.2 s, benches 142.4 s
+
+| row | unit | brief | limit | predicted (tt 27C, nominal supply) | ff 27 1.8 pre / post | ss 27 1.8 pre / post | tt 27 1.8 pre / post | post pass |
+|---|---|---|---|---|---|---|---|---|
+| a0 | dB | 70 | >=70 | 75.64 | 75.32 / 75.45 | 75.58 / 75.79 | 75.44 / 75.61 | pass |
+| gb | MHz | 20 | >=20 | 23.62 | 23.69 / 22.5 | 23.61 / 22.2 | 23.65 / 22.35 | pass |
+| pm | deg | 60 | >=60 | 63.49 | 65.11 / 64.3 | 63.67 / 62.69 | 64.39 / 63.5 | pass |
+| noise_1mhz | nV/rtHz | 15 | <=15 | 14.53 | 14.54 / 14.26 | 14.52 / 14.28 | 14.53 / 14.27 | pass |
+| noise_int | uVrms | 25 | <=25 | 16.05 | 16 / 15.69 | 16.02 / 15.78 | 16.01 / 15.73 | pass |
+| offset | mV | 2 | <=2 | 0.9564 | 0.8245 / 0.6911 | 0.8239 / 0.6885 | 0.8242 / 0.6898 | pass |
+| cmrr | dB | 60 | >=60 | 80.85 | 82.32 / 78.23 | 80.24 / 76.12 | 80.92 / 77.11 | pass |
+| psrr_vdd | dB | 60 | >=60 | 81.43 | 83.18 / 82.14 | 80.79 / 80.4 | 81.73 / 81.35 | pass |
+| psrr_vss | dB | 60 | >=60 | 75.69 | 75.45 / 77.66 | 75.64 / 79.19 | 75.61 / 78.47 | pass |
+| slew | V/us | 10 | >=10 | 14.6 | 15.39 / 14.8 | 15.56 / 14.79 | 15.47 / 14.79 | pass |
+| idd | uA | 200 | <=200 | 187.6 | 186.7 / 187.9 | 188.6 / 187.4 | 187.7 / 187.7 | pass |
+| area | mm2 | 0.02 | <=0.02 | 0.008791 | 0.009362 / 0.009362 | 0.009362 / 0.009362 | 0.009362 / 0.009362 | pass |
+| swing_lo | V | - | <=0.3 | 0.1225 | 0.1232 / 0.1208 | 0.1254 / 0.1219 | 0.1243 / 0.1213 | pass |
+| swing_hi | V | - | >=1.55 | 1.722 | 1.722 / 1.724 | 1.721 / 1.724 | 1.722 / 1.724 | pass |
+| icmr_lo | V | - | <=0.1 | -0.08739 | -0.09552 / -0.04057 | -0.08327 / -0.01224 | -0.08779 / -0.02539 | pass |
+| icmr_hi | V | - | >=0.45 | 0.5824 | 0.5958 / 0.5963 | 0.5696 / 0.5714 | 0.5826 / 0.5838 | pass |
+| settle | ns | - | <=200 | 96.9 | 96.49 / 102.4 | 96.24 / 103.8 | 96.36 / 103.1 | pass |
+
+<!-- /post-layout -->
