@@ -335,9 +335,11 @@ Cc through Rz stepped backward together (Rz C1 is tens of ps; an explicit
 step rang), the inverting input between the two feedback resistors with
 the pair's gate capacitance (a light network's pole near the closed
 loop's rings), a time step of an eightieth of the closed loop's time
-constant. Against ngspice: the committed op amp within 4 % at its 45
+constant (a thirtieth in the search's rounds, `predict`'s mode `search`;
+the design is judged again by the full model before `adpole size` prints
+it). Against ngspice: the committed op amp within 2.6 % at its 45
 conditions (it was 32 % short at fs -40 C 1.62 V), the four suite designs
-within 3.8 %, lp50u within 1.4 % (tt and ss, -40 and 27 C).
+within 3.4 %, lp50u within 1.5 % (tt and ss, -40 and 27 C).
 Slew comes from the slew bench, the unity-gain follower the brief judges,
 simulated by `StepSim`'s follower mode (`FollowerEdge`): inp steps between
 slew_lo and slew_hi, the tail is a node of its own (M8 along its I-V curve
@@ -351,7 +353,7 @@ backward together (the explicit step it had read a 0.5 pF design's
 falling edge 40 % fast), and the bias node (the gates of M6 and M8) is
 pushed by the output and the tail through their Cgd. Against ngspice: the
 four suite designs within 4.6 % at all 45 conditions (cl0p5 was 41 % off
-at 125 C), lp50u within 5.4 %; the committed op amp within 10 % at 39 of
+at 125 C), lp50u within 5.4 %; the committed op amp within 10 % at 40 of
 45, 5 to 7 % low at 1.8 and 1.98 V, and 10 to 15 % low at five 1.62 V
 conditions, where the step's top lies above the input range's.
 
