@@ -335,7 +335,7 @@ Cc through Rz stepped backward together (Rz C1 is tens of ps; an explicit
 step rang), the inverting input between the two feedback resistors with
 the pair's gate capacitance (a light network's pole near the closed
 loop's rings), a time step of an eightieth of the closed loop's time
-constant (a thirtieth in the search's rounds, `predict`'s mode `search`;
+constant (a twentieth, on coarser device grids, in the search's rounds: `predict`'s mode `search`;
 the design is judged again by the full model before `adpole size` prints
 it). Against ngspice: the committed op amp within 2.6 % at its 45
 conditions (it was 32 % short at fs -40 C 1.62 V), the four suite designs
