@@ -2061,7 +2061,7 @@ proc opamp7t::Bias {s sizes corner temp vdd} {
 
 # ---------------------------------------------------------------- DC transfer
 
-# opamp7t::Dc s sizes corner temp vdd -- the DC bench's circuits solved on
+# opamp7t::Dc s sizes corner temp vdd ?fine? -- the DC bench's circuits solved on
 #   the devices' I-V curves (device::iv: the tables' points down into
 #   triode), each figure by the bench's own criterion (benches/dc.ctl):
 #   swing_lo and swing_hi where the output's input error (xout: inp at vcm,
@@ -2074,7 +2074,7 @@ proc opamp7t::Bias {s sizes corner temp vdd} {
 #   voltages (vb vt v1 v2 out) and currents (i1 i2 i5 i6 i8). A figure the
 #   walk does not reach by the bench's sweep's end is that end, and named
 #   in 'open'.
-proc opamp7t::Dc {s sizes corner temp vdd} {
+proc opamp7t::Dc {s sizes corner temp vdd {fine 1}} {
     set vcm [spec::param $s vcm]
     set c [dict create vdd $vdd]
     foreach n {M1 M2 M3 M4 M5 M6 M7 M8} { dict set c $n [device::iv $sizes $n $corner $temp] }
@@ -2107,7 +2107,7 @@ proc opamp7t::Dc {s sizes corner temp vdd} {
         set fn [list apply {{c vcm ref elim v} {
             return [expr {abs([dict get [opamp7t::DcOut $c $vcm $v ::opamp7t::dcx] e] - [dict get $ref e]) - $elim}]
         }} $c $vcm $ref $elim]
-        lassign [DcEdge $fn 0.9 $end] v hit
+        lassign [DcEdge $fn 0.9 $end $fine] v hit
         dict set out $row $v
         if {!$hit} { dict lappend out open $row }
     }
@@ -2125,7 +2125,7 @@ proc opamp7t::Dc {s sizes corner temp vdd} {
                 return [expr {[dict get $ref idd] - [dict get [opamp7t::DcHold $c $v -0.9 0 ::opamp7t::dcx] idd] - $idrop}]
             }} $c $ref $idrop]
         }
-        lassign [DcEdge $fn $vcm $end] v hit
+        lassign [DcEdge $fn $vcm $end $fine] v hit
         dict set out $row $v
         if {!$hit} { dict lappend out open $row }
     }
@@ -2175,25 +2175,27 @@ proc opamp7t::DcBias {sizes op corner temp vdd} {
     return $b
 }
 
-# opamp7t::DcEdge fn x0 end -- {x hit}: walking from x0 towards end in
-#   steps of 50 mV, the first x where fn (the criterion, negative inside)
-#   reaches 0, found to 0.4 mV between the last step inside and the first
-#   outside (bisection, then the line between them); {end 0} if fn stays
-#   negative. fn takes x; its state (the last solution, a start for the
-#   next) is its own.
-proc opamp7t::DcEdge {fn x0 end} {
+# opamp7t::DcEdge fn x0 end ?fine? -- {x hit}: walking from x0 towards end
+#   in steps of 50 mV, the first x where fn (the criterion, negative
+#   inside) reaches 0, found to 0.4 mV between the last step inside and
+#   the first outside (bisection, then the line between them); {end 0} if
+#   fn stays negative (fine 0, the search's rounds: 100 mV steps, 2 mV).
+#   fn takes x; its state (the last solution, a start for the next) is
+#   its own.
+proc opamp7t::DcEdge {fn x0 end {fine 1}} {
     set dir [expr {$end > $x0 ? 1 : -1}]
     set a $x0; set fa [{*}$fn $x0]
     set b ""
-    set n [expr {int(ceil(abs($end - $x0) / 0.05))}]
+    set st [expr {$fine ? 0.05 : 0.1}]
+    set n [expr {int(ceil(abs($end - $x0) / $st))}]
     for {set k 1} {$k <= $n} {incr k} {
-        set v [expr {$k == $n ? $end : $x0 + $dir * 0.05 * $k}]
+        set v [expr {$k == $n ? $end : $x0 + $dir * $st * $k}]
         set fv [{*}$fn $v]
         if {$fv >= 0} { set b $v; set fb $fv; break }
         set a $v; set fa $fv
     }
     if {$b eq ""} { return [list $end 0] }
-    while {abs($b - $a) > 4e-4} {
+    while {abs($b - $a) > ($fine ? 4e-4 : 2e-3)} {
         set m [expr {0.5 * ($a + $b)}]
         set fm [{*}$fn $m]
         if {$fm >= 0} { set b $m; set fb $fm } else { set a $m; set fa $fm }
@@ -2464,7 +2466,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     } else {
         # The full model's operating point: the DC bench's circuits solved
         # on the devices' I-V curves (Dc), the devices at the follower's.
-        set dc [Dc $s $sizes $corner $temp $vdd]
+        set dc [Dc $s $sizes $corner $temp $vdd [expr {$mode ne "search"}]]
         set b [DcBias $sizes [dict get $dc op] $corner $temp $vdd]
     }
     foreach n {M1 M3 M5 M6 M7 M8} { set $n [dict get $b $n] }
