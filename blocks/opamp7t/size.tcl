@@ -1167,16 +1167,7 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
         set g5o [expr {$k5s * $g5d + $go6}]
         # The output: M6 less M5, and M1's gate charge as the tail moves.
         set iout [expr {$i6 - $go6 * ($vo - $vcm) - $gm6 * $vb - $i5 + $cgt * $dvt}]
-        set m11 [expr {$a1 + $ge}]; set m12 [expr {-$ge}]
-        set m21 [expr {$g5m - $ge}]; set m22 [expr {$a2 + $g5o + $ge}]
-        set r1 [expr {$a1 * $vn + $in2 + $ge * $q}]
-        set r2 [expr {($a2 + $g5o) * $vo + $iout + $g5m * $vn - $ge * $q}]
-        set det [expr {$m11 * $m22 - $m12 * $m21}]
-        set vnn [expr {($r1 * $m22 - $m12 * $r2) / $det}]
-        set von [expr {($m11 * $r2 - $m21 * $r1) / $det}]
-        set iz [expr {$ge * ($vnn - $von - $q)}]
-        set vn [expr {max(0.0, min($vdd, $vnn))}]
-        set von [expr {max(0.0, min($vdd, $von))}]
+        lassign [BackStep $a1 $a2 $ge $g5m $g5o $vn $vo $q $in2 $iout $vdd] vn von iz
         set dvo [expr {($von - $vo) / $dt}]
         set vo $von
         set vb [expr {($vb + $dt * ($cd6 * $dvo + $cd8 * $dvt) / $cb) / (1 + $dt * $g7 / $cb)}]
@@ -1245,6 +1236,23 @@ proc opamp7t::Grid2 {c vgs vds} {
     set ids {}
     foreach x $vds { lappend ids [lmap v $vgs { lindex [device::ids $c $v $x] 0 }] }
     return [list $vgs $vds $ids]
+}
+
+# opamp7t::BackStep a1 a2 ge g5m g5o vn vo q in2 iout vdd -- {vn vo iz}: n2,
+#   the output and Cc (through Rz) stepped backward together (FollowerEdge,
+#   InvertEdge): a1 = C1/dt, a2 = C2/dt, ge Rz and Cc in series over the
+#   step, M5 linearized (g5m along VGS, g5o the output's own conductance),
+#   in2 and iout the currents into n2 and the output at the last step;
+#   the nodes held between the rails, iz Cc's current.
+proc opamp7t::BackStep {a1 a2 ge g5m g5o vn vo q in2 iout vdd} {
+    set m11 [expr {$a1 + $ge}]; set m12 [expr {-$ge}]
+    set m21 [expr {$g5m - $ge}]; set m22 [expr {$a2 + $g5o + $ge}]
+    set r1 [expr {$a1 * $vn + $in2 + $ge * $q}]
+    set r2 [expr {($a2 + $g5o) * $vo + $iout + $g5m * $vn - $ge * $q}]
+    set det [expr {$m11 * $m22 - $m12 * $m21}]
+    set x [expr {($r1 * $m22 - $m12 * $r2) / $det}]
+    set y [expr {($m11 * $r2 - $m21 * $r1) / $det}]
+    return [list [expr {max(0.0, min($vdd, $x))}] [expr {max(0.0, min($vdd, $y))}] [expr {$ge * ($x - $y - $q)}]]
 }
 
 # opamp7t::Grid2Memo tag key c vgs vds -- Grid2, the last one of each tag
@@ -1433,16 +1441,7 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         lassign [OnCurve $t6 $j6 $vo k6] i6 g6
         set iout [expr {$i6 - $gm6 * $vb - $i5 - ($vo - $vi) / $r}]
         set g5o [expr {$g5d - $g6 + 1.0 / $r}]
-        set m11 [expr {$a1 + $ge}]; set m12 [expr {-$ge}]
-        set m21 [expr {$g5m - $ge}]; set m22 [expr {$a2 + $g5o + $ge}]
-        set r1 [expr {$a1 * $vn + $in2 + $ge * $q}]
-        set r2 [expr {($a2 + $g5o) * $vo + $iout + $g5m * $vn - $ge * $q}]
-        set det [expr {$m11 * $m22 - $m12 * $m21}]
-        set vnn [expr {($r1 * $m22 - $m12 * $r2) / $det}]
-        set von [expr {($m11 * $r2 - $m21 * $r1) / $det}]
-        set iz [expr {$ge * ($vnn - $von - $q)}]
-        set vn [expr {max(0.0, min($vdd, $vnn))}]
-        set von [expr {max(0.0, min($vdd, $von))}]
+        lassign [BackStep $a1 $a2 $ge $g5m $g5o $vn $vo $q $in2 $iout $vdd] vn von iz
         set dvo [expr {($von - $vo) / $dt}]
         set vo $von
         set vb [expr {($vb + $dt * ($cd6 * $dvo + $cd8 * $dvt) / $cb) / (1 + $dt * $g7 / $cb)}]
