@@ -17,17 +17,17 @@ namespace eval device {
 #   gm/ID (VSB 0), VDS clamped to the table; memoized.
 proc device::at {dev corner temp l gmid vds} {
     variable memo
-    set vds [clamp $vds]
+    # Keyed by the VDS asked for (the hand sizing asks a million times).
     set k [list $dev $corner $temp $l $gmid $vds]
     if {![info exists memo($k)]} {
-        set memo($k) [lut::lookup $dev $corner $temp $l $gmid $vds 0]
+        set memo($k) [lut::lookup $dev $corner $temp $l $gmid [clamp $vds] 0]
     }
     return $memo($k)
 }
 
 # device::clamp vds -- vds within the tables' VDS range.
 proc device::clamp {vds} {
-    set v [tech::get lut vds]
+    set v [dict get [tech::load] lut vds]
     return [expr {min(max($vds, [lindex $v 0]), [lindex $v end])}]
 }
 

@@ -147,14 +147,22 @@ proc search::run {ctx} {
         }
         # Rank every move by the fast model corrected by the full one here,
         # at the conditions of the rows that fall shortest; then, if no
-        # single move lowers the objective, pairs of the best few.
+        # single move lowers the objective, pairs of the best few, then
+        # the next few single moves.
         set bind [Binding $cur]
         set single [{*}$moves $x]
         set ranked [Rank $ctx $x $z $bind $omit $single]
         lassign [Try $ctx $ranked $cur $active $omit] took x2 z2 e2 label
         if {!$took} {
-            set ranked [Rank $ctx $x $z $bind $omit [Pairs $x [lrange $ranked 0 5]]]
-            lassign [Try $ctx $ranked $cur $active $omit] took x2 z2 e2 label
+            set pairs [Rank $ctx $x $z $bind $omit [Pairs $x [lrange $ranked 0 5]]]
+            lassign [Try $ctx $pairs $cur $active $omit] took x2 z2 e2 label
+        }
+        if {!$took} {
+            # Then the next five single moves: the fast model's ranking,
+            # corrected at one point, misorders moves whose gains are a
+            # few percent (a 1 mA spec's noise stalled with the fourth
+            # move lowering it).
+            lassign [Try $ctx [lrange $ranked 3 7] $cur $active $omit 5] took x2 z2 e2 label
         }
         if {$took} {
             set x $x2; set z $z2; set cur $e2; set full 0
@@ -234,14 +242,14 @@ proc search::Binding {e} {
     return $out
 }
 
-# search::Try ctx ranked cur active omit -- the first of the three best
-#   ranked moves that lowers the objective by the full model: judged first
+# search::Try ctx ranked cur active omit ?n? -- the first of the first n
+#   (three) ranked moves that lowers the objective by the full model: judged first
 #   at the conditions of its worst rows (a move already no better there is
 #   undone at once: the objective only rises with more conditions), then at
 #   the active ones. {1 point sizes judgement label}, or {0}.
-proc search::Try {ctx ranked cur active omit} {
+proc search::Try {ctx ranked cur active omit {n 3}} {
     set k0 [Key $cur $omit]
-    foreach cand [lrange $ranked 0 2] {
+    foreach cand [lrange $ranked 0 [expr {$n - 1}]] {
         lassign $cand key label x2 z2 worstc
         if {$key >= $k0 - 1e-4} { break }
         set e2 [lindex [Eval $ctx [list $z2] $worstc 1 $omit] 0]

@@ -51,6 +51,27 @@ proc variant {path name edits} {
     return $p
 }
 
+# shortform s -- a spec (read) judged over its short form alone (the
+#   conditions CI simulates): the tests of the search's logic (its
+#   monotonic walk, its directions) and of explore size over it; the
+#   suite sizes every spec over its whole operating range.
+proc shortform {s} {
+    dict set s operating [dict get $s short]
+    return $s
+}
+
+# shortpath path name -- shortform on a spec file: a copy whose operating
+#   line is its short one.
+proc shortpath {path name} {
+    set f [open $path]; set text [read $f]; close $f
+    if {![regexp -line {^short\s+(.*)$} $text - short] || ![regsub -line {^operating\s+.*$} $text "operating $short" text]} {
+        error "shortpath $name: no operating and short lines in [file tail $path]"
+    }
+    set p [file join [testdir spec-$name] [file tail $path]]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+
 # patch path re sub -- plant a fault in a copy of a real netlist: replace the
 #   one line matching re (regsub -line) by sub; an re that matches no line,
 #   or more than one, is an error.

@@ -191,24 +191,29 @@ test gaps-write {the measured and limit columns are written from the run and the
 # inverting input's pole, and the offset direction's design (four fifths
 # of the offset) settles in 1.67 to 1.91 us in ngspice (fs and tt, -40 and
 # 27 C, 1.71 V), past lp50u's 1.5 us (the step model before issue 22 read
-# it under).
+# it under). Each sized over lp50u's short form (tt, ss, ff at 27 C, 1.8
+# V: a direction is the search's; suite.test sizes lp50u over its range).
 proc gm1 {pred} { dict get $pred detail gm1 }
 set lp50u [file join $::top tests cases specs lp50u.spec]
 set roomy {{row idd         50     50 } {row idd         50     100 } {row settle      1500      1500 } {row settle      1500      3000 }}
 proc met {path} {
-    set s [spec::read $path]
+    set s [shortform [spec::read $path]]
     set z [block::call opamp7t size $s]
     return [list $z [block::call opamp7t predict $s $z tt 27]]
 }
 lassign [met [variant $lp50u roomy $roomy]] rbase rpred
 
 test dir-gb {a higher GB target raises gm1 or lowers Cc} -body {
-    lassign [met [variant $lp50u gb [concat $roomy {{row gb          3      3 } {row gb          3      4.5 }}]]] z p
+    # Half again the roomy design's worst GB.
+    set g [format %.3g [expr {1.5 * [dict get $rbase worst gb value]}]]
+    lassign [met [variant $lp50u gb [concat $roomy [list {row gb          3      3 } "row gb          3      $g "]]]] z p
     expr {[gm1 $p] > [gm1 $rpred] || [dict get $z devices Cc c] < 0.9 * [dict get $rbase devices Cc c]}
 } -result 1
 
 test dir-noise {a lower noise target raises gm1} -body {
-    lassign [met [variant $lp50u noise [concat $roomy {{row noise_1mhz  60     60 } {row noise_1mhz  60     45 }}]]] z p
+    # Three quarters of the roomy design's worst noise.
+    set n [format %.3g [expr {0.75 * [dict get $rbase worst noise_1mhz value]}]]
+    lassign [met [variant $lp50u noise [concat $roomy [list {row noise_1mhz  60     60 } "row noise_1mhz  60     $n "]]]] z p
     expr {[gm1 $p] > 1.1 * [gm1 $rpred]}
 } -result 1
 

@@ -184,7 +184,9 @@ test reach-vcm {a bench common mode above every input range's top is refused bef
 
 # ---------------------------------------------------------------- monotonic
 # Each row of the brief's table on lp50u relaxed a step (it still sizes),
-# and on x-idd tightened a step (it is still refused).
+# and on x-idd tightened a step (it is still refused); both over their
+# short form (tt, ss, ff at 27 C, 1.8 V: the walk is the search's logic;
+# suite.test sizes them over the whole range, each in a minute or two).
 proc feasible {s} { expr {![catch {block::call opamp7t size $s}]} }
 proc step {s row dir} {
     # dir 1 relaxes, -1 tightens: 20 % on a ratio row, 3 dB, 5 deg.
@@ -200,8 +202,8 @@ proc step {s row dir} {
     return $s
 }
 set walk {a0 gb pm noise_1mhz noise_int offset cmrr psrr_vdd psrr_vss slew idd}
-set sa [spec::read [file join $suite lp50u.spec]]
-set sb [spec::read [file join $suite x-idd.spec]]
+set sa [shortform [spec::read [file join $suite lp50u.spec]]]
+set sb [shortform [spec::read [file join $suite x-idd.spec]]]
 test monotonic-bases {the walk's two specs: lp50u sizes, x-idd is refused} -body {
     list [feasible $sa] [feasible $sb]
 } -result {1 0}

@@ -19,7 +19,7 @@ test spec-unknown-row {a row no bench of the block measures is refused at read (
     # No bench work folder appears: nothing was simulated.
     set w [file join $::top build opamp7t bench]
     set before [lsort [glob -nocomplain -directory $w *]]
-    set r [adpole bench [variant $op norow {{row settle } {row settled }}]]
+    set r [adpole bench [variant $op norow {{row settle } {row settled } {agree settle } {agree settled }}]]
     list {*}$r [expr {[lsort [glob -nocomplain -directory $w *]] eq $before}]
 } -match glob -result {1 {adpole: */opamp7t.spec:*: row settled: bench step does not measure row 'settled' (it measures: settle)} 1}
 

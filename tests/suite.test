@@ -90,9 +90,10 @@ dict for {name r} $sized {
     } -result {}
 }
 
+# explore over cl10p's short form (see shortform).
 test suite-explore {adpole explore sweeps CL over a spec and draws the frontier; the table and the data file agree on which points are infeasible} -body {
     set d [testdir suite-explore]
-    lassign [adpole explore [file join $suite cl10p.spec] --sweep cl --points 3 --span 8 --out $d] code out
+    lassign [adpole explore [shortpath [file join $suite cl10p.spec] cl10p-short] --sweep cl --points 3 --span 8 --out $d] code out
     set f [open [file join $d explore-cl.dat]]; set dat [read $f]; close $f
     list $code [regexp -all -line {^[0-9.e+-]+ +([0-9.]+|infeasible) } $out] \
         [expr {[regexp -all -line {^[0-9.e+-]+ +infeasible} $out] == [regexp -all -line {^\S+ NaN 1$} $dat]}] \
@@ -101,7 +102,7 @@ test suite-explore {adpole explore sweeps CL over a spec and draws the frontier;
 
 test suite-explore-infeasible {explore marks the points no design meets: an output bottom of 10 mV (M5's VDS(sat) alone is more) is infeasible at every CL} -body {
     set d [testdir suite-explore-infeasible]
-    set p [variant [file join $suite cl10p.spec] swing10m {{row swing_lo    -      0.25 } {row swing_lo    -      0.01 }}]
+    set p [variant [shortpath [file join $suite cl10p.spec] cl10p-short] swing10m {{row swing_lo    -      0.25 } {row swing_lo    -      0.01 }}]
     lassign [adpole explore $p --sweep cl --points 2 --span 2 --out $d] code out
     set f [open [file join $d explore-cl.dat]]; set dat [read $f]; close $f
     list $code [regexp -all -line {^[0-9.e+-]+ +infeasible} $out] [regexp -all -line {^\S+ NaN 1$} $dat] \

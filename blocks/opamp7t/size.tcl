@@ -996,7 +996,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
         set v3 [dict get $b M3 vgs]
         lassign [IvCurve $sizes M3 $v3 $v3 [dict get $b i1] $corner $temp] wg jg
         set lo [spec::param $s slew_lo]; set hi [spec::param $s slew_hi]
-        set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz i6 $i6 vdd $vdd]
+        set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz i6 $i6 vdd $vdd res $res]
         set out {}
         foreach {y0 y1} [list $lo $hi $hi $lo] {
             lappend out {*}[FollowerEdge $s $sizes $b $corner $temp $nodes [list $wg $jg] $y0 $y1]
@@ -1008,7 +1008,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
     set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz vdd $vdd r $r res $res]
     set lo 0.35; set hi [expr {$lo + $step}]
     set out {}
-    set grids [StepGrids $sizes $b $corner $temp $vdd $vcm $lo $hi [expr {$res >= 80}]]
+    set grids [StepGrids $sizes $b $corner $temp $vdd $vcm $lo $hi]
     foreach {y0 y1} [list $lo $hi $hi $lo] {
         lappend out {*}[InvertEdge $s $sizes $b $corner $temp $nodes $grids $y0 $y1]
     }
@@ -1129,10 +1129,11 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     set vn [expr {$vo + $q}]
     set vb [expr {($cd6 * $jo + $cd8 * $jt) / $cb}]
     # Time step from the closed loop's speed, fine enough for the 20-80 %
-    # window (the crossings interpolated between steps).
+    # window (the crossings interpolated between steps); the search's
+    # rounds (res 50) a fiftieth (within 2 % of the full model's step).
     set gm1 [dict get $M1 gm]
     set tau [expr {$cc / ($gm1 * 0.5)}]
-    set dt [expr {min($tau / 50.0, max(0.25e-9, $tau / 150.0))}]
+    set dt [expr {$res >= 80 ? min($tau / 50.0, max(0.25e-9, $tau / 150.0)) : $tau / double($res)}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step (see InvertEdge).
     set a1 [expr {$c1 / $dt}]; set a2 [expr {$c2f / $dt}]; set a3 [expr {$cc / $dt}]
@@ -1183,26 +1184,27 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] [expr {$pk * abs($span)}]]
 }
 
-# opamp7t::StepGrids sizes b corner temp vdd vcm lo hi ?dense? -- the devices'
+# opamp7t::StepGrids sizes b corner temp vdd vcm lo hi -- the devices'
 #   large-signal curves for the step bench between output levels lo and
 #   hi, from their I-V tables (device::iv): a dict of grids (see On2) for
 #   the pair (M1, M2) and M4 and M5 along VGS at several VDS, and of
 #   curves {x i} for M3's diode (along its VGS), M8 (along the tail's
 #   voltage, at the bias node's rest) and M6 (along the output's).
-proc opamp7t::StepGrids {sizes b corner temp vdd vcm lo hi {dense 1}} {
+proc opamp7t::StepGrids {sizes b corner temp vdd vcm lo hi} {
     set vb [dict get $b vsg]
     set g {}
     set v0 [dict get $b M1 vgs]
     set c [device::iv $sizes M1 $corner $temp]
-    dict set g pair [Grid2 $c [Axis $v0 $dense] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
+    # (The slew model's pair grid is the same one: Grid2Memo.)
+    dict set g pair [Grid2Memo pair [list [dict get $sizes devices M1] $corner $temp] $c [Axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
     set v3 [dict get $b M3 vgs]
     set c [device::iv $sizes M3 $corner $temp]
-    set xs [Axis $v3 $dense]
+    set xs [Axis $v3]
     dict set g m3 [list $xs [lmap v $xs { lindex [device::ids $c $v $v] 0 }]]
     dict set g m4 [Grid2 $c $xs {0.0 0.1 0.25 0.45 0.65 0.85 1.1 1.4}]
     set c [device::iv $sizes M5 $corner $temp]
     set x5 [list 0.0 0.05 0.1 [expr {max(0.15, $lo - 0.1)}] $lo [expr {0.5 * ($lo + $hi)}] $hi [expr {$hi + 0.1}] [expr {$hi + 0.3}]]
-    dict set g m5 [Grid2 $c [Axis [dict get $b M5 vgs] $dense] [lsort -real -unique $x5]]
+    dict set g m5 [Grid2 $c [Axis [dict get $b M5 vgs]] [lsort -real -unique $x5]]
     set c [device::iv $sizes M8 $corner $temp]
     set xs [Span 0.3 1.3 [dict get $b vtail] 41]
     dict set g m8 [list $xs [lmap x $xs { lindex [device::ids $c $vb [expr {$vdd - $x}]] 0 }]]
@@ -1213,13 +1215,11 @@ proc opamp7t::StepGrids {sizes b corner temp vdd vcm lo hi {dense 1}} {
     return $g
 }
 
-# opamp7t::Axis v0 ?dense? -- a device's VGS axis about its rest v0: 0.3 to
-#   1.5 times it in 21 steps, and 4 mV apart within 6 % of it (dense 0, the
-#   search's rounds: 31 steps alone; the small
+# opamp7t::Axis v0 -- a device's VGS axis about its rest v0: 0.3 to 1.5
+#   times it in 21 steps, and 4 mV apart within 6 % of it (the small
 #   signal's gm at rest is the curve's slope between two points: 30 mV
 #   apart it was 30 % off in moderate inversion, and the settling rang).
-proc opamp7t::Axis {v0 {dense 1}} {
-    if {!$dense} { return [Span 0.3 1.5 $v0 31] }
+proc opamp7t::Axis {v0} {
     return [lsort -real -unique [concat [Span 0.3 1.5 $v0 21] [Span 0.94 1.06 $v0 25]]]
 }
 
@@ -1380,10 +1380,12 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     set t2 [expr {$c2 / [dict get $b M5 gm]}]
     # Twice that while the output slews (to 80 % of the step), where no
     # band is crossed.
-    # (The search's rounds, res 20: the closed loop's alone, four time
-    # constants quiet.)
+    # (The search's rounds, res 40: the closed loop's alone, four time
+    # constants quiet; within 16 % of the full model over seven designs
+    # at five extreme conditions, long rather than short. A twentieth on
+    # coarse device grids read 23 % short.)
     set fine [expr {$res >= 80}]
-    set dtf [expr {min($tau / double($res), $fine ? min($tin, $t3, $t2) / 3.0 : 1e-9, 1e-9)}]
+    set dtf [expr {$fine ? min($tau / double($res), min($tin, $t3, $t2) / 3.0, 1e-9) : $tau / double($res)}]
     set dt [expr {2 * $dtf}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step: Rz C1 is tens of ps and gm5/C1 far
@@ -2441,10 +2443,11 @@ proc opamp7t::Area {s sizes} {
 #   vdd). Returns a dict row -> value, plus internals under 'detail'.
 #   mode fast: the lecture's figures alone, no details (the search's fast
 #   model: no small-signal circuit, no large-signal steps); mode search:
-#   the full model with the step bench's settling in steps of a twentieth
-#   of the closed loop's time constant (an eightieth and a third of the
-#   fastest node's in full: within 3 % of ngspice where a thirtieth read
-#   15 %), for the search's rounds.
+#   the full model with the step bench's settling in steps of a fortieth
+#   of the closed loop's time constant (an eightieth, a third of the
+#   fastest node's and at most 1 ns in full: within 3 % of ngspice where
+#   a thirtieth read 15 %) and the slew bench's in fiftieths, for the
+#   search's rounds.
 #   InvertEdge and FollowerEdge in the time domain, Dc and Full: see
 #   there.
 proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
@@ -2576,8 +2579,8 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
     # the output while the pair swings n2 through Cc, and overshoots. Its
     # settling is the settle row's; the slew row's is the slew bench's, the
     # follower's step between slew_lo and slew_hi.
-    set st [StepSim $s $sizes $b $corner $temp $vdd invert [expr {$mode eq "search" ? 20 : 80}]]
-    set sf [StepSim $s $sizes $b $corner $temp $vdd follower]
+    set st [StepSim $s $sizes $b $corner $temp $vdd invert [expr {$mode eq "search" ? 40 : 80}]]
+    set sf [StepSim $s $sizes $b $corner $temp $vdd follower [expr {$mode eq "search" ? 50 : 80}]]
     dict set out slew [expr {[dict get $sf slew] / 1e6}]
     dict set out settle [expr {[dict get $st settle] * 1e9}]
     set warn {}

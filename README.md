@@ -335,9 +335,11 @@ Cc through Rz stepped backward together (Rz C1 is tens of ps; an explicit
 step rang), the inverting input between the two feedback resistors with
 the pair's gate capacitance (a light network's pole near the closed
 loop's rings), a time step of an eightieth of the closed loop's time
-constant (a twentieth, on coarser device grids, in the search's rounds: `predict`'s mode `search`;
-the design is judged again by the full model before `adpole size` prints
-it). Against ngspice: the committed op amp within 2.6 % at its 45
+constant (in the search's rounds a fortieth, with no floor of its own:
+`predict`'s mode `search`, within 16 % of the full model over seven
+designs at five extreme conditions, long rather than short; the slew
+bench's in fiftieths; the design is judged again by the full model before
+`adpole size` prints it). Against ngspice: the committed op amp within 2.6 % at its 45
 conditions (it was 32 % short at fs -40 C 1.62 V), the four suite designs
 within 3.4 %, lp50u within 1.5 % (tt and ss, -40 and 27 C).
 Slew comes from the slew bench, the unity-gain follower the brief judges,
@@ -380,7 +382,10 @@ split) by the fast model (the lecture's equations) corrected row by row
 and condition by condition by the full model at the current point, judges
 the best three by the full model where some row was worst so far, and
 takes the first that lowers the objective (the worst shortfall and a tenth
-of the sum of the misses); a move that does not is undone. When the
+of the sum of the misses); a move that does not is undone. Where none of
+the three does, pairs of the best six, then the next five single moves
+(the corrected fast model misorders moves whose gains are a few percent:
+a 1 mA spec's noise stalled with the fourth lowering it). When the
 conditions judged pass, the whole range is judged and every row's worst
 condition joins them. Once every row meets its goal everywhere, moves that
 lower the supply current (choice `cost area`: the area) and keep every row
@@ -418,7 +423,8 @@ row's step, which the search judges (a 30 uA, 5 pF design with the default
 Relaxing one limit does not turn a sized spec away, and tightening one
 does not size a refused one: `tests/search.test` walks each row of the
 brief's table on lp50u (relaxed a step: 20 %, 3 dB or 5 deg) and x-idd
-(tightened a step). The search takes the same path on any machine (its
+(tightened a step), both over their short form (the walk is the search's
+logic; `tests/suite.test` sizes every suite spec over its whole range). The search takes the same path on any machine (its
 chunks are counts, not cores; a test sizes lp20u with one process and
 with four).
 It prints each device, the poles, and for every row the prediction at the
