@@ -72,6 +72,61 @@ proc shortpath {path name} {
     return $p
 }
 
+# sizeall specs -- size each spec (spec dicts) in a process of its own,
+#   one process per core (util::nproc) at a time, each with one worker
+#   (the search takes the same path on any machine: search.test); a list
+#   of {code result errorcode design} in the specs' order (code 0: result
+#   the sizes; else the error's message, its errorcode and the design
+#   written for an out-of-reach row, or "").
+proc sizeall {specs} {
+    set d [testdir sizeall-[incr ::sizeall_n]]
+    set n [util::nproc]
+    set todo {}
+    set i 0
+    foreach s $specs {
+        set f [open [file join $d $i.spec] w]; puts -nonewline $f $s; close $f
+        lappend todo $i
+        incr i
+    }
+    set ::sizeall_run 0
+    set out {}
+    set saved [expr {[info exists ::env(ADPOLE_JOBS)] ? $::env(ADPOLE_JOBS) : ""}]
+    set ::env(ADPOLE_JOBS) 1
+    try {
+        while {[llength $todo] || $::sizeall_run} {
+            while {[llength $todo] && $::sizeall_run < $n} {
+                set todo [lassign $todo k]
+                set ch [open |[list [info nameofexecutable] [file join $::top tests size_one.tcl] \
+                    [file join $d $k.spec] [file join $d $k.res] 2>@1] r]
+                fconfigure $ch -blocking 0
+                set ::sizeall_log($k) ""
+                fileevent $ch readable [list sizeall_read $ch $k]
+                incr ::sizeall_run
+            }
+            vwait ::sizeall_run
+        }
+    } finally {
+        if {$saved eq ""} { unset ::env(ADPOLE_JOBS) } else { set ::env(ADPOLE_JOBS) $saved }
+    }
+    for {set k 0} {$k < $i} {incr k} {
+        set r [file join $d $k.res]
+        if {![file exists $r]} {
+            lappend out [list 1 "sizing process failed: [string trim $::sizeall_log($k)]" {ADPOLE CRASH} ""]
+            continue
+        }
+        set f [open $r]; lappend out [read $f]; close $f
+    }
+    return $out
+}
+proc sizeall_read {ch k} {
+    append ::sizeall_log($k) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        catch {close $ch}
+        incr ::sizeall_run -1
+    }
+}
+
 # patch path re sub -- plant a fault in a copy of a real netlist: replace the
 #   one line matching re (regsub -line) by sub; an re that matches no line,
 #   or more than one, is an error.

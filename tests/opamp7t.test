@@ -202,30 +202,42 @@ proc met {path} {
     return [list $z [block::call opamp7t predict $s $z tt 27]]
 }
 lassign [met [variant $lp50u roomy $roomy]] rbase rpred
+# The four changes from the roomy spec, sized at once (sizeall): GB half
+# again the roomy design's worst, three quarters of its worst noise, twice
+# the load, four fifths of its worst offset.
+set dirs {}
+foreach {name row k} {gb gb 1.5 noise noise_1mhz 0.75 offset offset 0.8} {
+    set v [format %.3g [expr {$k * [dict get $rbase worst $row value]}]]
+    set r [spec::row [spec::read $lp50u] $row]
+    set old [format "row %-11s %-6s %-6s " $row [dict get $r brief] [dict get $r limit]]
+    set new [format "row %-11s %-6s %-6s " $row [dict get $r brief] $v]
+    dict set dirs $name [variant $lp50u $name [concat $roomy [list $old $new]]]
+}
+dict set dirs cl [variant $lp50u cl [concat $roomy {{param cl      2e-12} {param cl      4e-12}}]]
+set dirspecs [lmap p [dict values $dirs] { shortform [spec::read $p] }]
+set dirmet {}
+foreach name [dict keys $dirs] s $dirspecs r [sizeall $dirspecs] {
+    lassign $r code z
+    dict set dirmet $name [expr {$code ? [list $z {}] : [list $z [block::call opamp7t predict $s $z tt 27]]}]
+}
 
 test dir-gb {a higher GB target raises gm1 or lowers Cc} -body {
-    # Half again the roomy design's worst GB.
-    set g [format %.3g [expr {1.5 * [dict get $rbase worst gb value]}]]
-    lassign [met [variant $lp50u gb [concat $roomy [list {row gb          3      3 } "row gb          3      $g "]]]] z p
+    lassign [dict get $dirmet gb] z p
     expr {[gm1 $p] > [gm1 $rpred] || [dict get $z devices Cc c] < 0.9 * [dict get $rbase devices Cc c]}
 } -result 1
 
 test dir-noise {a lower noise target raises gm1} -body {
-    # Three quarters of the roomy design's worst noise.
-    set n [format %.3g [expr {0.75 * [dict get $rbase worst noise_1mhz value]}]]
-    lassign [met [variant $lp50u noise [concat $roomy [list {row noise_1mhz  60     60 } "row noise_1mhz  60     $n "]]]] z p
+    lassign [dict get $dirmet noise] z p
     expr {[gm1 $p] > 1.1 * [gm1 $rpred]}
 } -result 1
 
 test dir-cl {a larger CL raises gm5} -body {
-    lassign [met [variant $lp50u cl [concat $roomy {{param cl      2e-12} {param cl      4e-12}}]]] z p
+    lassign [dict get $dirmet cl] z p
     expr {[dict get $p detail gm5] > 1.1 * [dict get $rpred detail gm5]}
 } -result 1
 
 test dir-offset {a tighter offset raises the pair area} -body {
-    # Four fifths of the roomy design's worst offset.
-    set o [format %.3g [expr {0.8 * [dict get $rbase worst offset value]}]]
-    lassign [met [variant $lp50u offset [concat $roomy [list {row offset      4      4 } "row offset      4      $o "]]]] z p
+    lassign [dict get $dirmet offset] z p
     set a [expr {[dict get $z devices M1 w] * [dict get $z devices M1 l]}]
     set b [expr {[dict get $rbase devices M1 w] * [dict get $rbase devices M1 l]}]
     expr {$a > 1.2 * $b}

@@ -187,7 +187,6 @@ test reach-vcm {a bench common mode above every input range's top is refused bef
 # and on x-idd tightened a step (it is still refused); both over their
 # short form (tt, ss, ff at 27 C, 1.8 V: the walk is the search's logic;
 # suite.test sizes them over the whole range, each in a minute or two).
-proc feasible {s} { expr {![catch {block::call opamp7t size $s}]} }
 proc step {s row dir} {
     # dir 1 relaxes, -1 tightens: 20 % on a ratio row, 3 dB, 5 deg.
     set r [spec::row $s $row]
@@ -204,20 +203,29 @@ proc step {s row dir} {
 set walk {a0 gb pm noise_1mhz noise_int offset cmrr psrr_vdd psrr_vss slew idd}
 set sa [shortform [spec::read [file join $suite lp50u.spec]]]
 set sb [shortform [spec::read [file join $suite x-idd.spec]]]
+# Every sizing of the walk at once (a process each, one per core:
+# sizeall), then each judged.
+set specs [list $sa $sb]
+foreach row $walk { lappend specs [step $sa $row 1] }
+foreach row $walk { lappend specs [step $sb $row -1] }
+# 1 sized, 0 refused (infeasible or out of reach), else the error.
+set walked [lmap r [sizeall $specs] {
+    lassign $r code z ec
+    expr {!$code ? 1 : [lindex $ec 1] in {INFEASIBLE OUTOFREACH} ? 0 : $z}
+}]
 test monotonic-bases {the walk's two specs: lp50u sizes, x-idd is refused} -body {
-    list [feasible $sa] [feasible $sb]
+    lrange $walked 0 1
 } -result {1 0}
+set i 2
 foreach row $walk {
-    test monotonic-relax-$row "relaxing $row alone keeps lp50u sized" -body {
-        feasible [step $sa $row 1]
-    } -result 1
+    test monotonic-relax-$row "relaxing $row alone keeps lp50u sized" -body [list lindex $walked $i] -result 1
+    incr i
 }
 # The refused spec, each row tightened (a tightened limit that sized it
 # would be the search's fault).
 foreach row $walk {
-    test monotonic-tighten-$row "tightening $row alone keeps x-idd refused" -body {
-        feasible [step $sb $row -1]
-    } -result 0
+    test monotonic-tighten-$row "tightening $row alone keeps x-idd refused" -body [list lindex $walked $i] -result 0
+    incr i
 }
 
 cleanupTests

@@ -19,13 +19,15 @@ proc expect {path} {
     return [string trim $e]
 }
 
-# Size every spec once; keep {sizes} or {error message}.
+# Size every spec once (a process each, one per core: sizeall); keep
+# {sizes} or {error message}.
 set sized {}
-foreach path [lsort [glob -directory $suite *.spec]] {
+set paths [lsort [glob -directory $suite *.spec]]
+foreach path $paths r [sizeall [lmap path $paths { spec::read $path }]] {
     set name [file rootname [file tail $path]]
-    set s [spec::read $path]
-    if {[catch {block::call opamp7t size $s} z o]} {
-        dict set sized $name [list error $z [dict get $o -errorcode]]
+    lassign $r code z ec
+    if {$code} {
+        dict set sized $name [list error $z $ec]
     } else {
         dict set sized $name [list ok $z]
     }

@@ -399,13 +399,17 @@ the input range's top from the tables alone, `Unreachable`) are set aside
 from the start. Rounds are a count (choice `rounds`, 30 a start). The
 predictions at the conditions run in worker processes beside the sizing
 (`tcl/par.tcl`). `adpole size` took (`make bench`, 2 cores, tables built)
-7 to 60 s on the suite's feasible specs (lp20u 7 s, cl0p5 60 s), 52 s on
-the committed spec (out of reach) and 74 s on x-gb. The goal of 2 s is not
-met: a full prediction takes about 0.2 s (the DC solution 40 ms, the step
-bench's large-signal simulation 100 ms; 35 to 90 ms before the I-V model),
-a round judges 10 to 15 conditions, a
-whole-range judgement 45, and a spec out of reach runs every restart and
-the last run that sets rows aside.
+37 to 204 s on the suite's feasible specs (lp20u 37 s, lp50u 52 s, cl10p
+55 s, cl0p5 204 s), 116 s on the committed spec (out of reach), 113 s on
+x-idd and 213 s on x-gb. The goal of 2 s is not met: a prediction in the
+search's rounds takes 0.1 to 0.3 s (the DC solution 50 to 100 ms, the step
+and slew benches' large-signal simulations 100 to 200 ms; 35 to 90 ms
+before the I-V model), the full model's twice that; a round judges 3 to
+15 conditions, a whole-range judgement 45, the design is judged again by
+the full model at all 45, and a spec out of reach runs every restart, the
+hand sizing again at each, and the last run that sets rows aside. The
+tests size several specs at once, a process each with one worker, one per
+core (`sizeall` in tests/helpers.tcl).
 
 An out-of-reach row exits 1 after writing the design to build/, naming
 each row that misses (the shortest first), the conditions where it
