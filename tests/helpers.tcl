@@ -33,6 +33,24 @@ proc adpole {args} {
     return [list $code $out]
 }
 
+# adpole_start name args -- the command line started in the background in
+#   a build folder of its own (build/tests/<name>, the tables linked in);
+#   adpole_finish gives its {exitcode output}, as adpole does.
+proc adpole_start {name args} {
+    set d [testdir $name]
+    file link -symbolic [file join $d lut] [file join $::top build lut]
+    return [open |[list env ADPOLE_BUILD=$d [info nameofexecutable] [file join $::top bin adpole] {*}$args 2>@1] r]
+}
+proc adpole_finish {ch} {
+    set out [string trimright [read $ch] \n]
+    set code 0
+    if {[catch {close $ch} err opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $code $out]
+}
+
 # specpath block -- the committed spec of a block; sizespath block, its sizes.
 proc specpath {block} { return [file join $::top blocks $block $block.spec] }
 proc sizespath {block} { return [file join $::top blocks $block sizes.tcl] }

@@ -260,12 +260,15 @@ test report-pred-nominal {the datasheet's predicted column is tt 27 C at the nom
 } -result {79.5 59.0 59.0}
 
 # ---------------------------------------------------------------- errors
+# The two out-of-reach sizings run side by side (adpole_start).
+set chgb [adpole_start err-gb200 size [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}]]
+set chnoise [adpole_start err-noise3 size [variant $::specpath noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}]]
 test err-infeasible-gb {a GB the current budget cannot give is out of reach, named first with p2 = gm5/CL as its bound} -body {
-    adpole size [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}]
+    adpole_finish $chgb
 } -match glob -result {1 {*adpole: out of reach: gb at *bound: p2 = gm5/CL*}}
 
 test err-infeasible-noise {a noise floor beyond the current budget is out of reach, named first with the pair's thermal noise as its bound} -body {
-    adpole size [variant $::specpath noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}]
+    adpole_finish $chnoise
 } -match glob -result {1 {*adpole: out of reach: noise_1mhz at *bound: thermal noise 4kT gamma/gm of the pair*}}
 
 test err-missing-row {a missing row is named with the file} -body {

@@ -102,11 +102,15 @@ test no-exemption {sizing reads no known gap: the committed spec sizes to the sa
     set a [spec::read [specpath opamp7t]]
     set p [variant [specpath opamp7t] copy {{block opamp7t} {block opamp7t}}]
     set b [spec::read $p]
-    set ra [list [catch {block::call opamp7t size $a} za oa] [regsub -all {/[^ ]*opamp7t.spec} $za X]]
-    set rb [list [catch {block::call opamp7t size $b} zb ob] [regsub -all {/[^ ]*opamp7t.spec} $zb X]]
-    set da [expr {[dict exists $oa -design] ? [dict get $oa -design devices] : [dict get $za devices]}]
-    set db [expr {[dict exists $ob -design] ? [dict get $ob -design devices] : [dict get $zb devices]}]
-    list [expr {$ra eq $rb}] [expr {$da eq $db}] [expr {[llength [spec::gaps $a]] > 0}]
+    # Both at once (sizeall: a process each).
+    set out {}
+    foreach r [sizeall [list $a $b]] {
+        lassign $r code z ec design
+        lappend out [list $code [regsub -all {/[^ ]*opamp7t.spec} $z X]] \
+            [expr {$code && $design ne "" ? [dict get $design devices] : !$code ? [dict get $z devices] : ""}]
+    }
+    lassign $out ra da rb db
+    list [expr {$ra eq $rb}] [expr {$da eq $db && $da ne ""}] [expr {[llength [spec::gaps $a]] > 0}]
 } -result {1 1 1}
 
 test no-exemption-code {no sizing code reads KNOWN_GAPS.md} -body {
