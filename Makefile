@@ -112,6 +112,7 @@ mc: tables
 bench: deps
 	tclsh bench/benches.tcl
 	tclsh bench/lut.tcl
+	tclsh bench/profile.tcl
 	tclsh bench/size.tcl
 	tclsh bench/forms.tcl
 	tclsh bench/layout.tcl

@@ -8,9 +8,47 @@
 
 namespace eval device {
     namespace export at clamp fingers matched_fingers grid op res_size props model \
-        write_sizes read_sizes table
+        write_sizes read_sizes table forget
+    # The table points of device::at, and the sized devices' curves of
+    # device::iv (about 150 kB each).
     variable memo
     array set memo {}
+    variable ivmemo
+    array set ivmemo {}
+    # Both are keyed by continuous values (a search's lengths, widths, VDS)
+    # and emptied when they hold more than their count of entries
+    # (device::Keep; held: the entries each holds). An entry is a pure
+    # function of its key and the tables, so an emptied memo only costs
+    # the points again, never a different number (see lut.tcl's header).
+    variable keep_max
+    array set keep_max {memo 20000 ivmemo 40}
+    variable held
+    array set held {}
+}
+
+# device::forget -- empty the memos (the tables or the kit changed).
+proc device::forget {} {
+    variable memo
+    variable ivmemo
+    variable held
+    array unset memo
+    array unset ivmemo
+    array unset held
+}
+
+# device::Keep var key value -- value, stored in the memo var (memo or
+#   ivmemo) under key (a key it does not hold); the memo is emptied first
+#   when it holds keep_max of var entries.
+proc device::Keep {var key value} {
+    variable $var
+    variable held
+    variable keep_max
+    if {![info exists held($var)] || $held($var) >= $keep_max($var)} {
+        array unset $var
+        set held($var) 0
+    }
+    incr held($var)
+    return [set ${var}($key) $value]
 }
 
 # device::at dev corner temp l gmid vds -- the table point of a device at a
@@ -19,10 +57,8 @@ proc device::at {dev corner temp l gmid vds} {
     variable memo
     # Keyed by the VDS asked for (the hand sizing asks a million times).
     set k [list $dev $corner $temp $l $gmid $vds]
-    if {![info exists memo($k)]} {
-        set memo($k) [lut::lookup $dev $corner $temp $l $gmid [clamp $vds] 0]
-    }
-    return $memo($k)
+    if {[info exists memo($k)]} { return $memo($k) }
+    return [Keep memo $k [lut::lookup $dev $corner $temp $l $gmid [clamp $vds] 0]]
 }
 
 # device::clamp vds -- vds within the tables' VDS range.
@@ -207,10 +243,10 @@ proc device::table {sizes} {
 #   grid), vds (the axis), id and gds (per VDS, lists along VGS; A, S).
 #   Magnitudes (the pfet's VSG and VSD). Memoized. See device::ids.
 proc device::iv {sizes name corner temp} {
-    variable memo
+    variable ivmemo
     set d [dict get $sizes devices $name]
-    set k [list iv [dict get $d type] [dict get $d l] [dict get $d w] [dict get $d nf] $corner $temp]
-    if {[info exists memo($k)]} { return $memo($k) }
+    set k [list [dict get $d type] [dict get $d l] [dict get $d w] [dict get $d nf] $corner $temp]
+    if {[info exists ivmemo($k)]} { return $ivmemo($k) }
     set type [dict get $d type]
     set w [dict get $d w]
     set wf [expr {double($w) / [dict get $d nf]}]
@@ -242,7 +278,7 @@ proc device::iv {sizes name corner temp} {
     # The same, in one list for device::ids.
     dict set c grid [list [dict get $c vg0] [dict get $c dvg] [dict get $c n] [dict get $c vsh] \
         [dict get $c vds] $id $gds $gm]
-    return [set memo($k) $c]
+    return [Keep ivmemo $k $c]
 }
 
 # device::vshift sizes name corner -- the VGS (V, magnitude) the tables'

@@ -80,7 +80,8 @@
 # even nf).
 
 namespace eval lut {
-    namespace export characterize lookup inverse at_vgs dc_at_vgs load table_path plot
+    namespace export characterize lookup inverse at_vgs dc_at_vgs load table_path plot \
+        curve_keys curve_rows
     variable version 6
     variable columns {l_um vds vsb vgs id_w gm_id gds_id gm_gds ft vth vdsat
         cgg_w cggop_w gmb_gm gamma kf_area ef cgs_w cgd_w cdb_w csb_w gmt_gm cm_w}
@@ -100,9 +101,33 @@ namespace eval lut {
     variable opq {id gm gds gmbs vth vdsat cgg cgs cgd cbs cbd cgso cgdo capbs capbd cdg}
     variable cache
     array set cache {}
-    # Interpolated points already asked for (lut::Point).
+    # Interpolated points already asked for (lut::Point, lut::dc_at_vgs),
+    # and the I-V curves (lut::iv, about 150 kB each).
     variable memo
     array set memo {}
+    variable ivmemo
+    array set ivmemo {}
+    # The memos are keyed by continuous values (a search's lengths, VDS,
+    # gm/ID): each is emptied when it holds more than its count of entries
+    # (lut::Keep; held: the entries each holds). An entry is a pure
+    # function of its key and the tables, so a memo emptied only costs the
+    # points again, never a different number (tests/search.test,
+    # same-sizes-any-process: the same sizes after other specs filled them). The
+    # committed op amp's sizing, unbounded, reached memo 15.6k entries (2 to
+    # 3 kB each), colcache 3.2k (a curve's column), ivmemo 194, and
+    # device::memo 3.8k points and device::ivmemo 90 curves: the counts
+    # below hold its peak near 360 MB with the same time.
+    variable keep_max
+    array set keep_max {memo 6000 colcache 1500 ivmemo 60}
+    variable held
+    array set held {}
+    # The first bytes of a packed table file (lut::WritePacked); another
+    # version of the format has other ones.
+    variable packmagic "adpole packed 2\n"
+    # The columns an I-V table is packed with (lut::iv reads these alone;
+    # the key's three first: lut::ReadPacked checks each curve's first row
+    # on its key): 7 of its 11, a third less memory.
+    variable ivcolumns {l_um vds vsb vgs id_w gm_id gds_id}
     # Per device: the margin below Vth under which a point is warned about
     # ("" for none: lut::Result).
     variable weak
@@ -621,8 +646,9 @@ proc lut::SharesPerCorner {ninst ncorners jobs} {
 #   shares when the corners alone would leave job slots idle); up to N
 #   processes at once (default: the cores). Tables whose key matches are
 #   reused; a corner runs the temperatures whose tables are not. Returns
-#   the list of table files. Writes build/lut/<device>/<corner>_<temp>.lut
-#   and the processes' folders build/lut/work/lut_<corner>_<temps>_p<i>/.
+#   the list of table files. Writes build/lut/<device>/<corner>_<temp>.lut;
+#   the processes' folders build/lut/work/lut_<corner>_<temps>_p<i>/ are
+#   emptied out once every table is written (kept when a run fails).
 proc lut::characterize {args} {
     set opt [dict merge [dict create -corners [tech::corners] \
         -temps [tech::temps] -force 0 -jobs 0] $args]
@@ -710,6 +736,13 @@ proc lut::characterize {args} {
             util::write_atomic [table_path $d $c $t $wn] [Format $d $c $t $r $key $wn]
         }
     }
+    # Every table written from rows checked as they were read (lut::Rows):
+    # the runs' raw output (590 MB for the whole grid), this build's and
+    # any earlier one's, is read no more. (A failed run's folder stays,
+    # for its log: util::die above returns before this.)
+    foreach d [glob -nocomplain -types d -directory [util::build_dir lut work] lut_*] {
+        file delete -force $d
+    }
     return $tables
 }
 
@@ -730,12 +763,19 @@ proc lut::TableKey {path} {
 
 # lut::load device corner temp ?wn?
 #   Read and check a table (cached). Returns a dict: device corner temp w_um
-#   and curves: {l vds vsb} -> list of rows (sorted by VGS); wn: the narrow
-#   finger's table of that width (columns dccolumns).
-#   The first read of a table file checks every field and writes the parsed
+#   path columns (those packed: an I-V table's, ivcolumns) flags, and the
+#   curves packed: blob (a byte string: every
+#   curve's rows, sorted by VGS, one row after another, each row's columns
+#   as doubles, binary format d*), ncol (columns a row) and index: {l vds
+#   vsb} (as the file writes them) -> {offset rows}, offset in bytes into
+#   blob. lut::curve_keys, lut::curve_rows, lut::Row and lut::Columns read
+#   them. wn: the narrow finger's table of that width (columns dccolumns).
+#   (As lists of numbers a table took about 80 bytes a number, every
+#   table 600 MB; packed, 8.)
+#   The first read of a table file checks every field and writes the packed
 #   table beside it (<table>.parsed, keyed by the file's size and time);
-#   later processes read that (8 ms against 170 ms a table: a sizing reads
-#   all 30).
+#   later processes read that (ReadPacked: a .parsed of another format, or
+#   damaged, is read from the table again).
 proc lut::load {device corner temp {wn ""}} {
     variable cache
     variable columns
@@ -748,24 +788,118 @@ proc lut::load {device corner temp {wn ""}} {
     if {![file exists $p]} {
         util::die "no table for $device[expr {$wn eq "" ? "" : " (finger $wn um)"}] at $corner ${temp}C: run 'adpole characterize' first ($p)" NOTABLE
     }
+    variable ivcolumns
+    set fcols [expr {$wn eq "" ? $columns : $dccolumns}]
+    set cols [expr {[string match iv* $wn] ? $ivcolumns : $fcols}]
     set stamp [list [file size $p] [file mtime $p]]
-    if {![file exists $p.parsed] || [catch {
-        set f [open $p.parsed r]; set data [read $f]; close $f
-        lassign $data st hdr curves
-        if {$st ne $stamp || [dict size $curves] == 0} { error stale }
-    }]} {
-        lassign [Parse $p [expr {$wn eq "" ? $columns : $dccolumns}]] hdr curves
-        util::write_atomic $p.parsed [list $stamp $hdr $curves]
+    if {![file exists $p.parsed] || [catch {ReadPacked $p.parsed $stamp $fcols $cols} packed]} {
+        lassign [Parse $p $fcols] hdr curves
+        lassign [Pack $curves [lmap c $cols { Col $c $fcols }]] index blob
+        unset curves
+        WritePacked $p.parsed $stamp $hdr $cols $index $blob
+    } else {
+        lassign $packed hdr index blob
+        unset packed
     }
     if {![dict exists $hdr key] || [dict get $hdr key] ne [key]} {
         util::die "$p: stale table (model files or grid changed): run 'adpole characterize'" BADTABLE
     }
-    set cols [expr {$wn eq "" ? $columns : $dccolumns}]
     set t [dict create device $device corner $corner temp $temp \
-        w_um [dict get $hdr w_um] curves $curves path $p \
-        columns $cols flags [Flags $cols]]
+        w_um [dict get $hdr w_um] path $p columns $cols flags [Flags $cols] \
+        ncol [llength $cols] index $index blob $blob]
     set cache($ck) $t
     return $t
+}
+
+# lut::Pack curves cis -- {index blob} (see lut::load) of the curves of
+#   lut::Parse ({l vds vsb} -> list of rows), in their order, each row's
+#   columns of indices cis alone.
+proc lut::Pack {curves cis} {
+    set index {}
+    set all {}
+    set off 0
+    set ncol [llength $cis]
+    dict for {k rows} $curves {
+        dict set index $k [list $off [llength $rows]]
+        foreach r $rows { foreach c $cis { lappend all [lindex $r $c] } }
+        incr off [expr {8 * $ncol * [llength $rows]}]
+    }
+    return [list $index [binary format d* $all]]
+}
+
+# lut::WritePacked path stamp hdr cols index blob -- the packed table file
+#   (written through a temporary file and a rename): packmagic, one line
+#   (UTF-8) with the Tcl list {stamp hdr cols rows crc index} (stamp: the
+#   table file's size and time; cols: the columns packed; rows: the rows
+#   in blob; crc: blob's CRC-32), then blob as it is.
+proc lut::WritePacked {path stamp hdr cols index blob} {
+    variable packmagic
+    set rows [expr {[string length $blob] / (8 * [llength $cols])}]
+    # (cols as a list of its own: columns' value spans lines.)
+    set line [list $stamp $hdr [list {*}$cols] $rows [zlib crc32 $blob] $index]
+    set tmp $path.tmp[pid]
+    if {[catch {
+        set f [open $tmp w]
+        fconfigure $f -translation binary
+        puts -nonewline $f [encoding convertto utf-8 "$packmagic$line\n"]
+        puts -nonewline $f $blob
+        close $f
+    } err]} {
+        catch {close $f}
+        file delete -force $tmp
+        util::die "$path: cannot write: $err"
+    }
+    file rename -force $tmp $path
+    return $path
+}
+
+# lut::ReadPacked path stamp fcols cols -- {hdr index blob} of a packed
+#   table file (lut::WritePacked) of the table whose size and time are
+#   stamp and whose columns are fcols, packed with the columns cols. An
+#   error (caught by lut::load, which reads the table itself then) unless
+#   every part holds: the format's first bytes, the stamp, the columns
+#   (the file's and those packed), the blob's length and CRC-32, an index whose
+#   curves follow one another through the whole blob, each curve's first
+#   row on its key. Nothing in the file is trusted before that.
+proc lut::ReadPacked {path stamp fcols cols} {
+    variable packmagic
+    set f [open $path r]
+    try {
+        fconfigure $f -translation binary
+        if {[read $f [string length $packmagic]] ne $packmagic} { error "not a packed table" }
+        if {[gets $f line] < 0} { error "no header line" }
+        set blob [read $f]
+    } finally {
+        close $f
+    }
+    set line [encoding convertfrom utf-8 $line]
+    if {[catch {llength $line} n] || $n != 6} { error "bad header line" }
+    lassign $line st hdr pcols rows crc index
+    if {$st ne $stamp} { error "stale" }
+    set nc [llength $cols]
+    if {$pcols ne [list {*}$cols] || ![string is integer -strict $rows] || $rows <= 0} {
+        error "bad counts"
+    }
+    if {[catch {dict get $hdr columns} hc] || $hc ne [join $fcols] || ![dict exists $hdr w_um]} {
+        error "bad header"
+    }
+    if {[string length $blob] != 8 * $nc * $rows || [zlib crc32 $blob] != $crc} { error "bad data" }
+    if {[catch {dict size $index} nk] || $nk == 0} { error "bad index" }
+    set at 0
+    dict for {k v} $index {
+        if {[catch {llength $k} kn] || $kn != 3 || [catch {lassign $v off n}] || [llength $v] != 2
+            || ![string is integer -strict $off] || ![string is integer -strict $n]
+            || $off != $at || $n <= 0} {
+            error "bad index"
+        }
+        binary scan $blob @${off}d3 first
+        foreach a $first b $k {
+            if {![string is double -strict $b] || $a != $b} { error "bad index" }
+        }
+        incr at [expr {8 * $nc * $n}]
+    }
+    if {$at != [string length $blob]} { error "bad index" }
+    return [list $hdr $index $blob]
 }
 
 # lut::Parse p columns -- {hdr curves} of a table file of those columns,
@@ -811,16 +945,87 @@ proc lut::Parse {p columns} {
     return [list $hdr $curves]
 }
 
-# lut::forget -- drop cached tables (after a rebuild).
+# lut::forget -- drop cached tables and every memo (after a rebuild).
 proc lut::forget {} {
     variable cache
     variable axes
     variable colcache
     variable memo
+    variable ivmemo
+    variable held
     array unset cache
     array unset axes
     array unset colcache
     array unset memo
+    array unset ivmemo
+    array unset held
+}
+
+# lut::Keep var key value -- value, stored in the memo var (an array of
+#   this namespace) under key (a key it does not hold); the memo is
+#   emptied first when it holds keep_max of var entries (see the
+#   namespace's header: the results stay the same).
+proc lut::Keep {var key value} {
+    variable $var
+    variable held
+    variable keep_max
+    if {![info exists held($var)] || $held($var) >= $keep_max($var)} {
+        array unset $var
+        set held($var) 0
+    }
+    incr held($var)
+    return [set ${var}($key) $value]
+}
+
+# ---------------------------------------------------------------- packed curves
+
+# lut::curve_keys table -- the {l vds vsb} of every curve of a table (lut::load).
+proc lut::curve_keys {table} {
+    return [dict keys [dict get $table index]]
+}
+
+# lut::curve_rows table key -- the rows (lists of numbers, by VGS) of the
+#   curve key of a table (lut::load), from one scan of the curve.
+proc lut::curve_rows {table key} {
+    lassign [dict get $table index $key] off n
+    set nc [dict get $table ncol]
+    binary scan [dict get $table blob] @${off}d[expr {$n * $nc}] all
+    set rows {}
+    for {set i 0} {$i < $n * $nc} {incr i $nc} {
+        lappend rows [lrange $all $i [expr {$i + $nc - 1}]]
+    }
+    return $rows
+}
+
+# lut::Row table key i -- row i (0: the lowest VGS) of the curve key.
+proc lut::Row {table key i} {
+    lassign [dict get $table index $key] off
+    set nc [dict get $table ncol]
+    binary scan [dict get $table blob] @[expr {$off + 8 * $nc * $i}]d$nc row
+    return $row
+}
+
+# lut::Pair table key i -- rows i and i + 1 of the curve key, in one scan.
+proc lut::Pair {table key i} {
+    lassign [dict get $table index $key] off
+    set nc [dict get $table ncol]
+    binary scan [dict get $table blob] @[expr {$off + 8 * $nc * $i}]d${nc}d$nc a b
+    return [list $a $b]
+}
+
+# lut::Columns table key cis -- the columns of indices cis (a list of
+#   lists along VGS) of the curve key, from one scan of the curve.
+proc lut::Columns {table key cis} {
+    lassign [dict get $table index $key] off n
+    set nc [dict get $table ncol]
+    binary scan [dict get $table blob] @${off}d[expr {$n * $nc}] all
+    set out {}
+    foreach ci $cis {
+        set col {}
+        for {set i $ci} {$i < $n * $nc} {incr i $nc} { lappend col [lindex $all $i] }
+        lappend out $col
+    }
+    return $out
 }
 
 # ---------------------------------------------------------------- lookup
@@ -847,7 +1052,7 @@ proc lut::Axis {table index} {
     set k [list [dict get $table path] $index]
     if {[info exists axes($k)]} { return $axes($k) }
     set vals {}
-    foreach c [dict keys [dict get $table curves]] { lappend vals [lindex $c $index] }
+    foreach c [curve_keys $table] { lappend vals [lindex $c $index] }
     set axes($k) [lsort -real -unique $vals]
     return $axes($k)
 }
@@ -888,19 +1093,22 @@ proc lut::Mix {r0 r1 frac {flags ""}} {
     return $out
 }
 
-# lut::OnCurve rows col target what ?cols? ?flags? -- the row at which column col takes
-# target, interpolated along VGS. Where the curve takes the value more than
+# lut::OnCurve table key col target what ?cols? ?flags? -- the row at
+# which column col takes target, interpolated along VGS, on the curve key
+# of the table (what: the curve's name, for messages and the column's
+# memo). Where the curve takes the value more than
 # once (gm/ID falls with VGS in moderate and strong inversion, and the pfet
 # model's gm/ID is not monotonic in weak inversion), the crossing at the
 # highest VGS is taken: the one a designer means.
-proc lut::OnCurve {rows col target what {cols ""} {flags ""}} {
+proc lut::OnCurve {table key col target what {cols ""} {flags ""}} {
     variable colcache
     set ci [Col $col $cols]
     if {$flags eq "" && $cols ne ""} { set flags [Flags $cols] }
     set ck [list $what $ci]
-    if {![info exists colcache($ck)]} {
-        set vals {}
-        foreach r $rows { lappend vals [lindex $r $ci] }
+    if {[info exists colcache($ck)]} {
+        lassign $colcache($ck) vals lo hi s
+    } else {
+        set vals [lindex [Columns $table $key [list $ci]] 0]
         # The monotonic run that ends at the highest VGS: searched by
         # bisection (the crossing at the highest VGS lies in it if anywhere).
         set n [llength $vals]
@@ -913,10 +1121,9 @@ proc lut::OnCurve {rows col target what {cols ""} {flags ""}} {
                 incr s -1
             }
         }
-        set colcache($ck) [list $vals [tcl::mathfunc::min {*}$vals] \
-            [tcl::mathfunc::max {*}$vals] $s]
+        lassign [Keep colcache $ck [list $vals [tcl::mathfunc::min {*}$vals] \
+            [tcl::mathfunc::max {*}$vals] $s]] vals lo hi s
     }
-    lassign $colcache($ck) vals lo hi s
     if {$target < $lo || $target > $hi} {
         util::die "$col = $target is outside what the device reaches at $what ([util::fmt $lo] to [util::fmt $hi])" RANGE
     }
@@ -931,24 +1138,25 @@ proc lut::OnCurve {rows col target what {cols ""} {flags ""}} {
             if {($up && $v <= $target) || (!$up && $v >= $target)} { set i $m } else { set j $m }
         }
         set a [lindex $vals $i]; set b [lindex $vals $j]
-        if {$a == $b} { return [lindex $rows $i] }
+        if {$a == $b} { return [Row $table $key $i] }
         if {$col eq "id_w" && $a > 0 && $b > 0} {
             set f [expr {(log($target) - log($a)) / (log($b) - log($a))}]
         } else {
             set f [expr {($target - $a) / double($b - $a)}]
         }
-        return [Mix [lindex $rows $i] [lindex $rows $j] $f $flags]
+        # (j is i + 1: the bisection ends on neighbours.)
+        return [Mix {*}[Pair $table $key $i] $f $flags]
     }
-    for {set i [expr {[llength $rows] - 2}]} {$i >= 0} {incr i -1} {
+    for {set i [expr {[llength $vals] - 2}]} {$i >= 0} {incr i -1} {
         set a [lindex $vals $i]; set b [lindex $vals $i+1]
         if {$target < min($a, $b) || $target > max($a, $b)} { continue }
-        if {$a == $b} { return [lindex $rows $i] }
+        if {$a == $b} { return [Row $table $key $i] }
         if {$col eq "id_w" && $a > 0 && $b > 0} {
             set f [expr {(log($target) - log($a)) / (log($b) - log($a))}]
         } else {
             set f [expr {($target - $a) / double($b - $a)}]
         }
-        return [Mix [lindex $rows $i] [lindex $rows $i+1] $f $flags]
+        return [Mix {*}[Pair $table $key $i] $f $flags]
     }
     util::die "$col = $target not found at $what" RANGE
 }
@@ -957,7 +1165,6 @@ proc lut::OnCurve {rows col target what {cols ""} {flags ""}} {
 # and VSB around the point where col = target.
 proc lut::At {table l vds vsb col target} {
     variable columns
-    set curves [dict get $table curves]
     set cols [dict get $table columns]
     set flags [dict get $table flags]
     lassign [Bracket [Axis $table 0] $l "L (um)"] l0 l1 fl
@@ -980,7 +1187,7 @@ proc lut::At {table l vds vsb col target} {
             set byb {}
             foreach bb $bs {
                 set what "$dev L=$ll VDS=$vv VSB=$bb ([dict get $table corner] [dict get $table temp]C)"
-                lappend byb [OnCurve [dict get $curves [list $ll $vv $bb]] $col $target $what $cols $flags]
+                lappend byb [OnCurve $table [list $ll $vv $bb] $col $target $what $cols $flags]
             }
             lappend byv [Mix [lindex $byb 0] [lindex $byb end] $fb $flags]
         }
@@ -1137,7 +1344,8 @@ proc lut::at_vgs {device corner temp l_um vgs {vds 0.9} {vsb 0} {wf ""}} {
 
 # lut::Point col device corner temp l_um x vds vsb ?wf? -- the interpolated
 #   point where column col takes x; memoized (a sizing search asks for the
-#   same points round after round; lut::forget empties the memo).
+#   same points round after round; lut::Keep bounds the memo, lut::forget
+#   empties it).
 #   A finger narrower than the table finger (wf below w_um) lies in another
 #   of the model's W bins: its operating-point quantities (dccolumns) come
 #   from the narrow fingers' tables that bracket wf, interpolated in 1/W
@@ -1156,7 +1364,7 @@ proc lut::Point {col device corner temp l_um x vds vsb {wf ""}} {
     set wt [dict get $t w_um]
     set narrow [Narrow]
     if {$wf eq "" || $wf >= $wt * (1 - 1e-9) || ![llength $narrow] || $vsb != 0} {
-        return [set memo($k) [Result $t [At $t $l_um $vds $vsb $col $x]]]
+        return [Keep memo $k [Result $t [At $t $l_um $vds $vsb $col $x]]]
     }
     # The two widths around wf (the smallest table below it: clamped).
     lassign [Widths $wf $narrow $wt] wa wb f
@@ -1176,7 +1384,7 @@ proc lut::Point {col device corner temp l_um x vds vsb {wf ""}} {
     # Result's warning, from the narrow finger's VGS and Vth.
     set rr [Result $t [lmap c [dict get $t columns] { dict get $r $c }]]
     dict set r warning [dict get $rr warning]
-    return [set memo($k) $r]
+    return [Keep memo $k $r]
 }
 
 # lut::dc_at_vgs device corner temp l_um vgs vds vsb wf -- the operating
@@ -1204,7 +1412,7 @@ proc lut::dc_at_vgs {device corner temp l_um vgs vds vsb wf} {
     }
     set d {}
     foreach c $dccolumns v $row { dict set d $c $v }
-    return [set memo($k) $d]
+    return [Keep memo $k $d]
 }
 
 # lut::Widths wf narrow wt -- {wa wb f}: the tables' finger widths around
@@ -1235,14 +1443,14 @@ proc lut::DcRow {device corner temp w l vds vsb col x} {
     return [At $tn $l $vds $vsb $col $x]
 }
 
-# lut::curve device corner temp l vds vsb -- the rows of one grid curve.
+# lut::curve device corner temp l vds vsb -- the rows of one grid curve
+#   (lists of numbers, by VGS).
 proc lut::curve {device corner temp l vds vsb} {
     set t [load $device $corner $temp]
-    set k [list $l $vds $vsb]
-    foreach key [dict keys [dict get $t curves]] {
+    foreach key [curve_keys $t] {
         if {abs([lindex $key 0] - $l) < 1e-9 && abs([lindex $key 1] - $vds) < 1e-9
             && abs([lindex $key 2] - $vsb) < 1e-9} {
-            return [dict get $t curves $key]
+            return [curve_rows $t $key]
         }
     }
     util::die "no curve L=$l VDS=$vds VSB=$vsb in the $device table" RANGE
@@ -1256,26 +1464,23 @@ proc lut::curve {device corner temp l vds vsb} {
 #   a dict vgs (the sweep's values), vds (the axis) and, per VDS, id, gds
 #   and gm (lists along VGS, per um of width). Memoized.
 proc lut::iv {device corner temp l {wn ""}} {
-    variable memo
-    variable dccolumns
-    set k [list iv $device $corner $temp $l $wn]
-    if {[info exists memo($k)]} { return $memo($k) }
+    variable ivmemo
+    set k [list $device $corner $temp $l $wn]
+    if {[info exists ivmemo($k)]} { return $ivmemo($k) }
     if {![llength [IvVds]]} { util::die "the technology's lut grid has no vds_iv: no I-V table" BADTECH }
     set t [load $device $corner $temp iv$wn]
     lassign [Bracket [Axis $t 0] $l "L (um)"] l0 l1 fl
-    set ci [Col id_w $dccolumns]; set cg [Col gds_id $dccolumns]; set cv [Col vgs $dccolumns]
-    set cm [Col gm_id $dccolumns]
+    set tc [dict get $t columns]
+    set ci [Col id_w $tc]; set cg [Col gds_id $tc]; set cv [Col vgs $tc]
+    set cm [Col gm_id $tc]
     set vds [Axis $t 1]
     set ids {}; set gds {}; set gms {}
     set vg {}
     foreach v $vds {
         set ya {}; set ga {}; set ma {}
         foreach ll [lsort -unique -real [list $l0 $l1]] {
-            set rows [dict get $t curves [list $ll $v 0]]
-            lappend ya [lmap r $rows { lindex $r $ci }]
-            lappend ga [lmap r $rows { lindex $r $cg }]
-            lappend ma [lmap r $rows { lindex $r $cm }]
-            set vg [lmap r $rows { lindex $r $cv }]
+            lassign [Columns $t [list $ll $v 0] [list $ci $cg $cm $cv]] yc gc mc vg
+            lappend ya $yc; lappend ga $gc; lappend ma $mc
         }
         # ID in log between the lengths, gds and gm as fractions of it.
         if {[llength $ya] == 1} {
@@ -1290,5 +1495,5 @@ proc lut::iv {device corner temp l {wn ""}} {
         lappend gds [lmap i $y x $g { expr {$i * $x} }]
         lappend gms [lmap i $y x $m { expr {$i * $x} }]
     }
-    return [set memo($k) [dict create vgs $vg vds $vds id $ids gds $gds gm $gms]]
+    return [Keep ivmemo $k [dict create vgs $vg vds $vds id $ids gds $gds gm $gms]]
 }

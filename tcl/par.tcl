@@ -18,14 +18,42 @@ namespace eval par {
     variable pending
     array set pending {}
     variable nworkers ""
+    # Memory (MB) the machine must have available per worker: a worker is
+    # a process like the sizing's own, which peaks under 400 MB (the
+    # packed tables its conditions read and its bounded memos: lut.tcl,
+    # device.tcl); the rest is headroom for the ngspice and tool processes
+    # beside it.
+    variable worker_mb 500
 }
 
 # par::workers -- how many worker processes map uses: one less than the
-#   processors (util::nproc, which $ADPOLE_JOBS sets), at most 7.
+#   processors (util::nproc), at most 7, and at most one per worker_mb of
+#   the memory available (MemAvailable of /proc/meminfo; unreadable: the
+#   processors alone). $ADPOLE_JOBS sets the processors, and then the
+#   count, alone.
 proc par::workers {} {
     variable nworkers
-    if {$nworkers eq ""} { set nworkers [expr {min(7, max(0, [util::nproc] - 1))}] }
+    variable worker_mb
+    if {$nworkers eq ""} {
+        set n [expr {min(7, max(0, [util::nproc] - 1))}]
+        set jobs [expr {[info exists ::env(ADPOLE_JOBS)] && [string is integer -strict $::env(ADPOLE_JOBS)]}]
+        if {!$jobs && [set mb [AvailableMB]] ne ""} {
+            set n [expr {min($n, int($mb / $worker_mb))}]
+        }
+        set nworkers $n
+    }
     return $nworkers
+}
+
+# par::AvailableMB ?path? -- the memory available for new processes (MB:
+#   MemAvailable of path, default /proc/meminfo), "" if it cannot be read.
+proc par::AvailableMB {{path /proc/meminfo}} {
+    if {[catch {
+        set f [open $path r]
+        try { set text [read $f] } finally { close $f }
+    }]} { return "" }
+    if {![regexp -line {^MemAvailable:\s+(\d+)\s+kB\s*$} $text - kb]} { return "" }
+    return [expr {$kb / 1024.0}]
 }
 
 # par::map setup cmds -- run every command of cmds (each a list, run at the
@@ -114,7 +142,7 @@ proc par::Env {vars} {
     }
     if {$changed} {
         lut::forget
-        array unset ::device::memo
+        device::forget
     }
 }
 

@@ -116,6 +116,9 @@ proc search::Worse {var row w} {
 #            that falls shortest over the range and go on (0: return
 #            there, for the block to start again)
 #   keep     rows never set aside (the budget)
+#   keepcache 1: keep the predictions of the runs before (a block's
+#            restarts of one spec: a prediction is a function of its
+#            command alone); default 0
 # Returns a dict: point, sizes, eval (judge's dict over every condition),
 #   out (the rows that miss their goals, worst first; empty: every row met
 #   everywhere), rounds (rounds used), active (the conditions judged
@@ -123,7 +126,7 @@ proc search::Worse {var row w} {
 proc search::run {ctx} {
     variable cache
     variable t0
-    array unset cache
+    if {![dict exists $ctx keepcache] || ![dict get $ctx keepcache]} { array unset cache }
     set t0 [expr {[clock milliseconds] / 1000.0}]
     dict with ctx {}
     set omit [expr {[info exists aside] ? $aside : {}}]

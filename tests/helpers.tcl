@@ -93,17 +93,32 @@ proc shortpath {path name} {
 # sizeall specs -- size each spec (spec dicts) in a process of its own,
 #   one process per core (util::nproc) at a time, each with one worker
 #   (the search takes the same path on any machine: search.test); a list
-#   of {code result errorcode design} in the specs' order (code 0: result
-#   the sizes; else the error's message, its errorcode and the design
-#   written for an out-of-reach row, or "").
+#   of {code result errorcode design sizes} in the specs' order (code 0:
+#   result the sizes; else the error's message, its errorcode and the
+#   design written for an out-of-reach row, or ""; sizes: the text of the
+#   design's sizes file as tests/size_one.tcl writes it, or ""). Size once, judge many: within
+#   one run of the tests (the cache folder $ADPOLE_CACHE, emptied by
+#   tests/all.tcl), a spec dict sized before (the same text, its path
+#   included) is not sized again: its result is read from the cache.
 proc sizeall {specs} {
     set d [testdir sizeall-[incr ::sizeall_n]]
+    # One process per core, and no more than the memory holds (par's
+    # worker_mb each: a sizing is one such process).
     set n [util::nproc]
+    if {[set mb [par::AvailableMB]] ne ""} { set n [expr {max(1, min($n, int($mb / $::par::worker_mb)))}] }
     set todo {}
     set i 0
+    set cached {}
     foreach s $specs {
         set f [open [file join $d $i.spec] w]; puts -nonewline $f $s; close $f
-        lappend todo $i
+        set c [SizeCache $s]
+        if {$c ne "" && [file exists $c]} {
+            file copy -force $c [file join $d $i.res]
+            if {[file exists $c.sizes]} { file copy -force $c.sizes [file join $d $i.res.sizes] }
+        } else {
+            lappend todo $i
+            if {$c ne ""} { dict set cached $i $c }
+        }
         incr i
     }
     set ::sizeall_run 0
@@ -132,9 +147,26 @@ proc sizeall {specs} {
             lappend out [list 1 "sizing process failed: [string trim $::sizeall_log($k)]" {ADPOLE CRASH} ""]
             continue
         }
-        set f [open $r]; lappend out [read $f]; close $f
+        if {[dict exists $cached $k]} {
+            if {[file exists $r.sizes]} { file copy -force $r.sizes [dict get $cached $k].sizes }
+            file copy -force $r [dict get $cached $k]
+        }
+        set f [open $r]; set res [read $f]; close $f
+        set sizes ""
+        if {[file exists $r.sizes]} { set f [open $r.sizes]; set sizes [read $f]; close $f }
+        lappend out [list {*}$res $sizes]
     }
     return $out
+}
+
+# SizeCache s -- the cache file of a spec dict's sizing result in this
+#   run's cache folder ($ADPOLE_CACHE/sizes, keyed by the dict's text), or
+#   "" without one.
+proc SizeCache {s} {
+    if {![info exists ::env(ADPOLE_CACHE)] || $::env(ADPOLE_CACHE) eq ""} { return "" }
+    set dir [file join $::env(ADPOLE_CACHE) sizes]
+    file mkdir $dir
+    return [file join $dir [util::hash_string $s].res]
 }
 proc sizeall_read {ch k} {
     append ::sizeall_log($k) [read $ch]

@@ -470,8 +470,8 @@ foreach dev {nfet_01v8 pfet_01v8} {
                 set t [lut::load $dev $corner $temp]
                 set lim [expr {$lut::q / ([tech::kB] * ($temp + 273.15))}]
                 set worst 0
-                dict for {k rows} [dict get $t curves] {
-                    foreach r $rows { set worst [expr {max($worst, [lindex $r 5])}] }
+                foreach k [lut::curve_keys $t] {
+                    foreach r [lut::curve_rows $t $k] { set worst [expr {max($worst, [lindex $r 5])}] }
                 }
                 expr {$worst > 0.5 * $lim && $worst <= $lim}
             } -result 1
@@ -523,6 +523,67 @@ test lut-cli {the command line prints key=value lines} -body {
     list $code [regexp -line {^gm_id=15$} $out] [regexp -line {^ft=[0-9.e+]+$} $out] \
         [regexp -line {^gamma=} $out] [regexp -line {^kf_area=} $out]
 } -result {0 1 1 1 1}
+
+# The packed copy beside a table (<table>.parsed): one of another format
+# (the lists of before), or damaged, is read from the table again and
+# rewritten; the numbers are the table's. Each case damages the copy a
+# first load wrote, in a build folder of its own.
+proc packed_case {how} {
+    set b [testdir lut-packed-$how]
+    set dst [file join $b lut nfet_01v8 tt_27.lut]
+    file mkdir [file dirname $dst]
+    file copy [lut::table_path nfet_01v8 tt 27] $dst
+    set ::env(ADPOLE_BUILD) $b
+    lut::forget
+    try {
+        lut::load nfet_01v8 tt 27
+        set f [open $dst.parsed rb]; set data [read $f]; close $f
+        set n [string length $data]
+        switch $how {
+            lists     { set data [list [list [file size $dst] [file mtime $dst]] {} {{0.15 0.25 0} {{0.15 0.25 0 0}}}] }
+            byte      { set data [string replace $data end-100 end-100 [binary format c [expr {([scan [string index $data end-100] %c] + 1) % 256}]]] }
+            truncated { set data [string range $data 0 [expr {$n - 9}]] }
+            index     { regsub {\{(\d+) 73\}} $data "{\\1 72}" data }
+            stamp     { regsub {^(adpole packed 2\n\{)\d+} $data {\1 1} data }
+            empty     { set data "" }
+        }
+        set f [open $dst.parsed wb]; puts -nonewline $f $data; close $f
+        set detected [catch {lut::ReadPacked $dst.parsed [list [file size $dst] [file mtime $dst]] $lut::columns $lut::columns}]
+        lut::forget
+        set r [lut::lookup nfet_01v8 tt 27 0.5 12 0.7]
+        set again [catch {lut::ReadPacked $dst.parsed [list [file size $dst] [file mtime $dst]] $lut::columns $lut::columns}]
+    } finally { unset ::env(ADPOLE_BUILD); lut::forget }
+    return [list $detected $again [expr {$r eq [lut::lookup nfet_01v8 tt 27 0.5 12 0.7]}]]
+}
+foreach how {lists byte truncated index stamp empty} {
+    test lut-packed-$how "a .parsed copy damaged ($how) is detected, rebuilt from the table, and the numbers are the table's" -body {
+        packed_case $how
+    } -result {1 0 1}
+}
+
+test lut-packed-rows {the packed table holds the table file's numbers, row by row (a curve read back equals its lines)} -body {
+    set p [lut::table_path pfet_01v8 ss 125 3]
+    set f [open $p]; set lines [lsearch -all -inline -regexp [split [read $f] \n] {^0\.7 0\.5 0 }]; close $f
+    set rows [lut::curve_rows [lut::load pfet_01v8 ss 125 3] {0.7 0.5 0}]
+    list [llength $rows] [expr {[llength $lines] == [llength $rows]}] \
+        [llength [lmap a [concat {*}$lines] b [concat {*}$rows] { expr {$a == $b ? [continue] : "$a $b"} }]]
+} -result {73 1 0}
+
+test lut-packed-iv-rows {an I-V table is packed with the columns lut::iv reads (ivcolumns), each the table file's number} -body {
+    set p [lut::table_path nfet_01v8 ff -40 iv]
+    set f [open $p]; set text [read $f]; close $f
+    regexp -line {^# columns (.*)$} $text - fcols
+    set t [lut::load nfet_01v8 ff -40 iv]
+    set key [lindex [lut::curve_keys $t] end]
+    set lines [lsearch -all -inline -regexp [split $text \n] "^[join $key { }] "]
+    set rows [lut::curve_rows $t $key]
+    set cis [lmap c $lut::ivcolumns { lsearch -exact $fcols $c }]
+    set bad 0
+    foreach l $lines r $rows {
+        foreach c $cis v $r { if {[lindex $l $c] != $v} { incr bad } }
+    }
+    list [dict get $t columns] [expr {[llength $lines] == [llength $rows] && [llength $rows] > 10}] $bad
+} -result [list $lut::ivcolumns 1 0]
 
 # A copy of a good table, damaged, in a build folder of its own.
 proc damaged {how} {

@@ -35,11 +35,14 @@ test eq-rz-bad {an unknown Rz mode is an error} -body {
 #   row is out of reach the design that meets every other row (sizing reads
 #   no known gap: a row the committed spec cannot meet at 1.62 V is out of
 #   reach there).
+#   Sized through sizeall: search.test's no-exemption sizes the same spec
+#   at its own path, and takes this run's result (size once, judge many).
 proc sized {path} {
     set s [spec::read $path]
-    if {[catch {block::call opamp7t size $s} z o]} {
-        if {![dict exists $o -design]} { return -options $o $z }
-        set z [dict get $o -design]
+    lassign [lindex [sizeall [list $s]] 0] code z ec design
+    if {$code} {
+        if {$design eq ""} { return -code error -errorcode $ec $z }
+        set z $design
     }
     return [list $z [block::call opamp7t predict $s $z tt 27]]
 }

@@ -123,24 +123,87 @@ test no-exemption-code {no sizing code reads KNOWN_GAPS.md} -body {
 } -result {}
 
 
-test same-path-any-cores {the search takes the same path on any machine: lp20u sized with one process and with four gives the same devices} -body {
-    set out {}
-    foreach jobs {1 4} {
-        set d [testdir same-path-$jobs]
-        file link -symbolic [file join $d lut] [file join $::top build lut]
-        set ::env(ADPOLE_BUILD) $d
-        set ::env(ADPOLE_JOBS) $jobs
-        try {
-            lassign [adpole size [file join $suite lp20u.spec]] code
-        } finally {
-            unset ::env(ADPOLE_BUILD) ::env(ADPOLE_JOBS)
-        }
-        set f [open [file join $d opamp7t sizes.tcl]]; set text [read $f]; close $f
-        regexp {devices \{.*?\n\}} $text devs
-        lappend out $code $devs
+test same-path-any-cores {the search takes the same path on any machine: lp20u sized with one worker (sizeall's process, shared with suite.test) and by adpole size with four gives the same devices} -body {
+    lassign [lindex [sizeall [list [spec::read [file join $suite lp20u.spec]]]] 0] code1 - - - text1
+    set d [testdir same-path-4]
+    file link -symbolic [file join $d lut] [file join $::top build lut]
+    set ::env(ADPOLE_BUILD) $d
+    set ::env(ADPOLE_JOBS) 4
+    try {
+        lassign [adpole size [file join $suite lp20u.spec]] code4
+    } finally {
+        unset ::env(ADPOLE_BUILD) ::env(ADPOLE_JOBS)
     }
-    list [lindex $out 0] [lindex $out 2] [expr {[lindex $out 1] eq [lindex $out 3]}]
+    set f [open [file join $d opamp7t sizes.tcl]]; set text4 [read $f]; close $f
+    set devs {}
+    foreach text [list $text1 $text4] {
+        lappend devs [expr {[regexp {devices \{.*?\n\}} $text m] ? $m : "no devices in the sizes file"}]
+    }
+    list $code1 $code4 [expr {[lindex $devs 0] eq [lindex $devs 1]}]
 } -result {0 0 1}
+
+# ---------------------------------------------------------------- determinism
+# The same spec gives the same sizes in a fresh process and after other
+# specs in the same process, in either order (tests/size_one.tcl sizes its
+# specs one after another in one process): lp20u over its whole range
+# alone (sizeall: the process suite.test's lp20u shares); then after
+# cl10p's and x-idd's short forms (a feasible one and a refused one); then
+# before them, in the other order (these two sequences at once, a process
+# each). The sizes files (as adpole size writes them) and the results
+# (the sizes dict, every figure at full precision) are compared byte for
+# byte, and so are the two other specs' between the two orders.
+proc sizeseqs {seqs} {
+    set saved [expr {[info exists ::env(ADPOLE_JOBS)] ? $::env(ADPOLE_JOBS) : ""}]
+    set ::env(ADPOLE_JOBS) 1
+    set chans {}
+    set dirs {}
+    try {
+        dict for {name specs} $seqs {
+            set d [testdir det-$name]
+            set args {}
+            set i 0
+            foreach s $specs {
+                set f [open [file join $d $i.spec] w]; puts -nonewline $f $s; close $f
+                lappend args [file join $d $i.spec] [file join $d $i.res]
+                incr i
+            }
+            lappend chans [open |[list [info nameofexecutable] [file join $::top tests size_one.tcl] {*}$args 2>@1] r]
+            lappend dirs $d $i
+        }
+    } finally {
+        if {$saved eq ""} { unset ::env(ADPOLE_JOBS) } else { set ::env(ADPOLE_JOBS) $saved }
+    }
+    # Each sequence's log read to its end; a process that fails leaves its
+    # results missing (compared as "": they differ from the spec alone's).
+    foreach ch $chans { read $ch; catch {close $ch} }
+    # Per sequence, each spec's {result sizes-file}, as read.
+    set out {}
+    foreach {d n} $dirs {
+        set seq {}
+        for {set k 0} {$k < $n} {incr k} {
+            set r {}
+            foreach p [list [file join $d $k.res] [file join $d $k.res.sizes]] {
+                if {![file exists $p]} { lappend r ""; continue }
+                set f [open $p]; lappend r [read $f]; close $f
+            }
+            lappend seq $r
+        }
+        lappend out $seq
+    }
+    return $out
+}
+set det_a [spec::read [file join $suite lp20u.spec]]
+set det_b [shortform [spec::read [file join $suite cl10p.spec]]]
+set det_c [shortform [spec::read [file join $suite x-idd.spec]]]
+test same-sizes-any-process {lp20u sized alone, after two other specs in one process, and before them in the other order: the same sizes file and result byte for byte; the other two the same in both orders} -body {
+    lassign [lindex [sizeall [list $det_a]] 0] code z ec design sizes
+    set alone [list [list $code $z $ec $design] $sizes]
+    lassign [sizeseqs [dict create after [list $det_b $det_c $det_a] before [list $det_a $det_c $det_b]]] after before
+    lassign $after b1 c1 a1
+    lassign $before a2 c2 b2
+    list [expr {$sizes ne "" && !$code}] [expr {$a1 eq $alone}] [expr {$a2 eq $alone}] \
+        [expr {$b1 eq $b2 && [lindex $b1 0] ne ""}] [expr {$c1 eq $c2 && [lindex $c1 0] ne ""}]
+} -result {1 1 1 1 1}
 
 # ---------------------------------------------------------------- out of reach
 # The step bench's load: 30 uA, 5 pF, 2 MHz. With the default 10 kohm step

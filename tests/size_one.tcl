@@ -1,15 +1,21 @@
-# size_one.tcl in out -- size one spec (a spec dict, as spec::read gives
-# it, in file in) with one process, and write {code result errorcode
-# design} to out (design: the out-of-reach design, or ""). tests/helpers.tcl
-# (sizeall) runs several at once, one per core.
+# size_one.tcl in out ?in out ...? -- size specs (each a spec dict, as
+# spec::read gives it, in file in) one after another in this one process,
+# and write {code result errorcode design} to each out (design: the
+# out-of-reach design, or ""), and the sizes file of the design (the one
+# sized, or the out-of-reach one) to out.sizes, as adpole size writes it.
+# tests/helpers.tcl (sizeall) runs several at once, one per core; the
+# determinism test sizes several in one process.
 set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top tcl]
 package require adpole
-lassign $argv in out
-set f [open $in]; set s [read $f]; close $f
 block::load opamp7t
-set code [catch {block::call [dict get $s block] size $s} z o]
-set ec [expr {$code ? [dict get $o -errorcode] : ""}]
-set design [expr {$code && [dict exists $o -design] ? [dict get $o -design] : ""}]
-set f [open $out.tmp w]; puts -nonewline $f [list $code $z $ec $design]; close $f
-file rename -force $out.tmp $out
+foreach {in out} $argv {
+    set f [open $in]; set s [read $f]; close $f
+    set code [catch {block::call [dict get $s block] size $s} z o]
+    set ec [expr {$code ? [dict get $o -errorcode] : ""}]
+    set design [expr {$code && [dict exists $o -design] ? [dict get $o -design] : ""}]
+    set sizes [expr {$code ? $design : $z}]
+    if {$sizes ne ""} { device::write_sizes $sizes $out.sizes [dict get $s path] }
+    set f [open $out.tmp w]; puts -nonewline $f [list $code $z $ec $design]; close $f
+    file rename -force $out.tmp $out
+}

@@ -312,7 +312,7 @@ proc opamp7t::size {s {opts {}}} {
         set aside [Unreachable $s $conds $space]
         if {$trace} { puts "start [expr {$n + 1}]: $x0" }
         set r2 [search::run [dict create goals $goals conds $conds start $x0 aside $aside \
-            giveup 0 \
+            giveup 0 keepcache [expr {$n > 0}] \
             realize [list opamp7t::Realize $s] moves [list opamp7t::Moves $space] \
             predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t} \
             cost [list opamp7t::Cost $s] rounds [spec::choice $s rounds 30] trace $trace first $first]]
@@ -327,7 +327,7 @@ proc opamp7t::size {s {opts {}}} {
         # most; the supply current, the budget, never); kept when it leaves
         # fewer rows missing their limits.
         set r2 [search::run [dict create goals $goals conds $conds start [dict get $r point] \
-            aside [Unreachable $s $conds [Space $s [dict get $r point]]] giveup 1 keep {idd} \
+            aside [Unreachable $s $conds [Space $s [dict get $r point]]] giveup 1 keep {idd} keepcache 1 \
             realize [list opamp7t::Realize $s] moves [list opamp7t::Moves [Space $s [dict get $r point]]] \
             predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t} \
             cost [list opamp7t::Cost $s] rounds [spec::choice $s rounds 30] trace $trace first $first]]
@@ -742,7 +742,10 @@ proc opamp7t::Moves {space x} {
 #   an error: no design at that point.
 proc opamp7t::Realize {s x} {
     variable realized
-    set key [list [dict get $s path] $x]
+    # Keyed by what the sizes depend on (the spec's conditions and choices
+    # that Context and Round read, and the point), not by the spec's path:
+    # two specs at one path (a copy edited in memory, a sweep) differ.
+    set key [list [Context $s] [spec::choice $s p2_over_gb 0] $x]
     if {[info exists realized($key)]} {
         lassign $realized($key) code r
         if {$code} { util::die $r RANGE }
@@ -1281,8 +1284,26 @@ proc opamp7t::On2 {g vg vd kVar} {
     while {$j < $n - 2 && [lindex $vds $j+1] < $vd} { incr j }
     set xa [lindex $vds $j]; set xb [lindex $vds $j+1]
     set f [expr {max(0.0, ($vd - $xa) / ($xb - $xa))}]
-    lassign [OnCurve $vgs [lindex $ids $j] $vg k] ia ga
-    lassign [OnCurve $vgs [lindex $ids $j+1] $vg k] ib gb
+    # Both curves along VGS as OnCurve takes each (they share the VGS
+    # axis, so the segment is found once): ends held, slope 0 there.
+    set ya [lindex $ids $j]; set yb [lindex $ids $j+1]
+    set last [expr {[llength $vgs] - 1}]
+    if {$vg <= [lindex $vgs 0]} {
+        set k 0
+        set ia [lindex $ya 0]; set ib [lindex $yb 0]; set ga 0.0; set gb 0.0
+    } elseif {$vg >= [lindex $vgs $last]} {
+        set k [expr {$last - 1}]
+        set ia [lindex $ya $last]; set ib [lindex $yb $last]; set ga 0.0; set gb 0.0
+    } else {
+        while {$k > 0 && [lindex $vgs $k] > $vg} { incr k -1 }
+        while {$k < $last - 1 && [lindex $vgs $k+1] <= $vg} { incr k }
+        set a [lindex $vgs $k]
+        set h [expr {[lindex $vgs $k+1] - $a}]
+        set ga [expr {([lindex $ya $k+1] - [lindex $ya $k]) / $h}]
+        set gb [expr {([lindex $yb $k+1] - [lindex $yb $k]) / $h}]
+        set ia [expr {[lindex $ya $k] + $ga * ($vg - $a)}]
+        set ib [expr {[lindex $yb $k] + $gb * ($vg - $a)}]
+    }
     return [list [expr {$ia + $f * ($ib - $ia)}] [expr {$ga + $f * ($gb - $ga)}] [expr {($ib - $ia) / ($xb - $xa)}]]
 }
 
