@@ -114,6 +114,7 @@ bench: deps
 	tclsh bench/lut.tcl
 	tclsh bench/profile.tcl
 	tclsh bench/size.tcl
+	tclsh bench/designs.tcl this
 	tclsh bench/forms.tcl
 	tclsh bench/layout.tcl
 

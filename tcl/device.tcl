@@ -310,24 +310,29 @@ proc device::ids {c vg vd} {
         lassign [ids $c [expr {$vg - $vd}] [expr {-$vd}]] i gm gd
         return [list [expr {-$i}] [expr {-$gm}] [expr {$gm + $gd}]]
     }
+    # (The inner loop of every large-signal solution: written out, each
+    # number from the same expression as a loop over the two VGS points.)
     lassign [dict get $c grid] vg0 dvg n vsh vds id gds gm
     set x [expr {($vg + $vsh - $vg0) / $dvg}]
-    set k [expr {min($n - 2, max(0, int(floor($x))))}]
+    set k [expr {int(floor($x))}]
+    if {$k < 0} { set k 0 } elseif {$k > $n - 2} { set k [expr {$n - 2}] }
+    set k1 [expr {$k + 1}]
     set f [expr {$x - $k}]
     set last [expr {[llength $vds] - 1}]
-    set res {}
     if {$vd <= [lindex $vds 0]} {
         set v0 [lindex $vds 0]
-        foreach kk [list $k [expr {$k + 1}]] {
-            set y [lindex $id 0 $kk]
-            lappend res [expr {$y * $vd / $v0}] [expr {$y / $v0}] [expr {[lindex $gm 0 $kk] * $vd / $v0}]
-        }
+        set ra [lindex $id 0]; set rm [lindex $gm 0]
+        set y [lindex $ra $k]
+        set i0 [expr {$y * $vd / $v0}]; set g0 [expr {$y / $v0}]; set m0 [expr {[lindex $rm $k] * $vd / $v0}]
+        set y [lindex $ra $k1]
+        set i1 [expr {$y * $vd / $v0}]; set g1 [expr {$y / $v0}]; set m1 [expr {[lindex $rm $k1] * $vd / $v0}]
     } elseif {$vd >= [lindex $vds $last]} {
         set v0 [lindex $vds $last]
-        foreach kk [list $k [expr {$k + 1}]] {
-            set g [lindex $gds $last $kk]
-            lappend res [expr {[lindex $id $last $kk] + $g * ($vd - $v0)}] $g [lindex $gm $last $kk]
-        }
+        set ra [lindex $id $last]; set rg [lindex $gds $last]; set rm [lindex $gm $last]
+        set g0 [lindex $rg $k]
+        set i0 [expr {[lindex $ra $k] + $g0 * ($vd - $v0)}]; set m0 [lindex $rm $k]
+        set g1 [lindex $rg $k1]
+        set i1 [expr {[lindex $ra $k1] + $g1 * ($vd - $v0)}]; set m1 [lindex $rm $k1]
     } else {
         set j 0
         while {[lindex $vds $j+1] < $vd} { incr j }
@@ -339,15 +344,19 @@ proc device::ids {c vg vd} {
         set h01 [expr {-2*$s3 + 3*$s2}]; set h11 [expr {($s3 - $s2) * $h}]
         set d00 [expr {(6*$s2 - 6*$s) / $h}]; set d10 [expr {3*$s2 - 4*$s + 1}]
         set d01 [expr {(-6*$s2 + 6*$s) / $h}]; set d11 [expr {3*$s2 - 2*$s}]
-        foreach kk [list $k [expr {$k + 1}]] {
-            set ya [lindex $id $j $kk]; set yb [lindex $id $j+1 $kk]
-            set ga [lindex $gds $j $kk]; set gb [lindex $gds $j+1 $kk]
-            lappend res [expr {$h00 * $ya + $h10 * $ga + $h01 * $yb + $h11 * $gb}] \
-                [expr {$d00 * $ya + $d10 * $ga + $d01 * $yb + $d11 * $gb}] \
-                [expr {[lindex $gm $j $kk] + $s * ([lindex $gm $j+1 $kk] - [lindex $gm $j $kk])}]
-        }
+        lassign [lrange $id $j $j+1] ia ib
+        lassign [lrange $gds $j $j+1] ga gb
+        lassign [lrange $gm $j $j+1] ma mb
+        lassign [lrange $ia $k $k1] ya0 ya1; lassign [lrange $ib $k $k1] yb0 yb1
+        lassign [lrange $ga $k $k1] ga0 ga1; lassign [lrange $gb $k $k1] gb0 gb1
+        lassign [lrange $ma $k $k1] ma0 ma1; lassign [lrange $mb $k $k1] mb0 mb1
+        set i0 [expr {$h00 * $ya0 + $h10 * $ga0 + $h01 * $yb0 + $h11 * $gb0}]
+        set g0 [expr {$d00 * $ya0 + $d10 * $ga0 + $d01 * $yb0 + $d11 * $gb0}]
+        set m0 [expr {$ma0 + $s * ($mb0 - $ma0)}]
+        set i1 [expr {$h00 * $ya1 + $h10 * $ga1 + $h01 * $yb1 + $h11 * $gb1}]
+        set g1 [expr {$d00 * $ya1 + $d10 * $ga1 + $d01 * $yb1 + $d11 * $gb1}]
+        set m1 [expr {$ma1 + $s * ($mb1 - $ma1)}]
     }
-    lassign $res i0 g0 m0 i1 g1 m1
     if {$i0 > 0 && $i1 > 0 && $m0 > 0 && $m1 > 0 && $f >= 0 && $f <= 1} {
         # Along VGS a cubic in log ID through both points with their own
         # gm/ID (exact in weak inversion, where log ID is a line).

@@ -123,11 +123,10 @@ namespace eval lut {
     array set held {}
     # The first bytes of a packed table file (lut::WritePacked); another
     # version of the format has other ones.
-    variable packmagic "adpole packed 2\n"
-    # The columns an I-V table is packed with (lut::iv reads these alone;
-    # the key's three first: lut::ReadPacked checks each curve's first row
-    # on its key): 7 of its 11, a third less memory.
-    variable ivcolumns {l_um vds vsb vgs id_w gm_id gds_id}
+    variable packmagic "adpole packed 3\n"
+    # The columns an I-V table is packed with (lut::iv reads these alone):
+    # 4 of its 11.
+    variable ivcolumns {vgs id_w gm_id gds_id}
     # Per device: the margin below Vth under which a point is warned about
     # ("" for none: lut::Result).
     variable weak
@@ -831,12 +830,12 @@ proc lut::Pack {curves cis} {
 #   (written through a temporary file and a rename): packmagic, one line
 #   (UTF-8) with the Tcl list {stamp hdr cols rows crc index} (stamp: the
 #   table file's size and time; cols: the columns packed; rows: the rows
-#   in blob; crc: blob's CRC-32), then blob as it is.
+#   in blob; crc: the CRC-32 of blob, then of index), then blob as it is.
 proc lut::WritePacked {path stamp hdr cols index blob} {
     variable packmagic
     set rows [expr {[string length $blob] / (8 * [llength $cols])}]
     # (cols as a list of its own: columns' value spans lines.)
-    set line [list $stamp $hdr [list {*}$cols] $rows [zlib crc32 $blob] $index]
+    set line [list $stamp $hdr [list {*}$cols] $rows [Crc $blob $index] $index]
     set tmp $path.tmp[pid]
     if {[catch {
         set f [open $tmp w]
@@ -853,14 +852,21 @@ proc lut::WritePacked {path stamp hdr cols index blob} {
     return $path
 }
 
+# lut::Crc blob index -- the CRC-32 of a packed table's blob, then of its
+#   index (as UTF-8).
+proc lut::Crc {blob index} {
+    return [zlib crc32 [encoding convertto utf-8 $index] [zlib crc32 $blob]]
+}
+
 # lut::ReadPacked path stamp fcols cols -- {hdr index blob} of a packed
 #   table file (lut::WritePacked) of the table whose size and time are
 #   stamp and whose columns are fcols, packed with the columns cols. An
 #   error (caught by lut::load, which reads the table itself then) unless
 #   every part holds: the format's first bytes, the stamp, the columns
-#   (the file's and those packed), the blob's length and CRC-32, an index whose
-#   curves follow one another through the whole blob, each curve's first
-#   row on its key. Nothing in the file is trusted before that.
+#   (the file's and those packed), the blob's length, the CRC-32 of blob
+#   and index, an index whose curves follow one another through the whole
+#   blob, each curve's first row on its key where the key's columns are
+#   packed. Nothing in the file is trusted before that.
 proc lut::ReadPacked {path stamp fcols cols} {
     variable packmagic
     set f [open $path r]
@@ -883,7 +889,8 @@ proc lut::ReadPacked {path stamp fcols cols} {
     if {[catch {dict get $hdr columns} hc] || $hc ne [join $fcols] || ![dict exists $hdr w_um]} {
         error "bad header"
     }
-    if {[string length $blob] != 8 * $nc * $rows || [zlib crc32 $blob] != $crc} { error "bad data" }
+    if {[string length $blob] != 8 * $nc * $rows || [catch {Crc $blob $index} c] || $c != $crc} { error "bad data" }
+    set keyed [expr {[lrange $cols 0 2] eq {l_um vds vsb}}]
     if {[catch {dict size $index} nk] || $nk == 0} { error "bad index" }
     set at 0
     dict for {k v} $index {
@@ -892,9 +899,10 @@ proc lut::ReadPacked {path stamp fcols cols} {
             || $off != $at || $n <= 0} {
             error "bad index"
         }
-        binary scan $blob @${off}d3 first
-        foreach a $first b $k {
-            if {![string is double -strict $b] || $a != $b} { error "bad index" }
+        foreach b $k { if {![string is double -strict $b]} { error "bad index" } }
+        if {$keyed} {
+            binary scan $blob @${off}d3 first
+            foreach a $first b $k { if {$a != $b} { error "bad index" } }
         }
         incr at [expr {8 * $nc * $n}]
     }

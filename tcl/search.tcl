@@ -25,9 +25,11 @@
 
 namespace eval search {
     namespace export goal shortfall run judge
-    # Predictions of the running search: command -> {code result errorcode}.
+    # Predictions of the running search: {design condition model} ->
+    # {code result errorcode}, for the predict command cachefor (see Eval).
     variable cache
     array set cache {}
+    variable cachefor
 }
 
 # search::goal kind target unit -- a goal {kind target unit}.
@@ -375,22 +377,32 @@ proc search::Eval {ctx designs conds {full 1} {omit {}}} {
     variable cache
     # Each prediction once a run (the same design is judged again as the
     # active conditions grow, and at the point every move starts from).
-    set cmds {}
+    # Keyed by the design, condition and model; the predict command's own
+    # part (the spec, its corrections: tens of kB a key) names the cache
+    # (cachefor), emptied when it changes.
+    variable cachefor
+    set pre [dict get $ctx predict]
+    if {![info exists cachefor] || $cachefor ne $pre} {
+        array unset cache
+        set cachefor $pre
+    }
+    set keys {}
     foreach z $designs {
         foreach c $conds {
-            set cmd [list {*}[dict get $ctx predict] $z {*}$c $full]
-            if {![info exists cache($cmd)]} { lappend cmds $cmd }
+            set k [list $z {*}$c $full]
+            if {![info exists cache($k)]} { lappend keys $k }
         }
     }
-    set cmds [lsort -unique $cmds]
-    if {[llength $cmds]} {
-        foreach cmd $cmds r [par::map [dict get $ctx setup] $cmds] { set cache($cmd) $r }
+    set keys [lsort -unique $keys]
+    if {[llength $keys]} {
+        set cmds [lmap k $keys { list {*}$pre {*}$k }]
+        foreach k $keys r [par::map [dict get $ctx setup] $cmds] { set cache($k) $r }
     }
     set out {}
     foreach z $designs {
         set preds {}
         foreach c $conds {
-            lassign $cache([list {*}[dict get $ctx predict] $z {*}$c $full]) code p ec
+            lassign $cache([list $z {*}$c $full]) code p ec
             if {$code} {
                 if {[lindex $ec 0] ne "ADPOLE"} { return -code error -errorcode $ec $p }
                 set p [list error $p]

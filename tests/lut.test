@@ -527,16 +527,23 @@ test lut-cli {the command line prints key=value lines} -body {
 # The packed copy beside a table (<table>.parsed): one of another format
 # (the lists of before), or damaged, is read from the table again and
 # rewritten; the numbers are the table's. Each case damages the copy a
-# first load wrote, in a build folder of its own.
+# first load wrote, in a build folder of its own; the iv cases an I-V
+# table's (packed without the key's columns: its curves' keys are held by
+# the CRC alone).
 proc packed_case {how} {
+    set wn [expr {[string match iv* $how] ? "iv" : ""}]
     set b [testdir lut-packed-$how]
-    set dst [file join $b lut nfet_01v8 tt_27.lut]
+    set dst [file join $b lut nfet_01v8 [file tail [lut::table_path nfet_01v8 tt 27 $wn]]]
     file mkdir [file dirname $dst]
-    file copy [lut::table_path nfet_01v8 tt 27] $dst
+    file copy [lut::table_path nfet_01v8 tt 27 $wn] $dst
+    set fcols [expr {$wn eq "" ? $lut::columns : $lut::dccolumns}]
+    set cols [expr {$wn eq "" ? $lut::columns : $lut::ivcolumns}]
+    # What a reader sees: a point of the table, or an I-V curve.
+    set probe [expr {$wn eq "" ? {lut::lookup nfet_01v8 tt 27 0.5 12 0.7} : {lut::iv nfet_01v8 tt 27 0.5}}]
     set ::env(ADPOLE_BUILD) $b
     lut::forget
     try {
-        lut::load nfet_01v8 tt 27
+        lut::load nfet_01v8 tt 27 $wn
         set f [open $dst.parsed rb]; set data [read $f]; close $f
         set n [string length $data]
         switch $how {
@@ -544,18 +551,20 @@ proc packed_case {how} {
             byte      { set data [string replace $data end-100 end-100 [binary format c [expr {([scan [string index $data end-100] %c] + 1) % 256}]]] }
             truncated { set data [string range $data 0 [expr {$n - 9}]] }
             index     { regsub {\{(\d+) 73\}} $data "{\\1 72}" data }
-            stamp     { regsub {^(adpole packed 2\n\{)\d+} $data {\1 1} data }
+            stamp     { regsub {^(adpole packed 3\n\{)\d+} $data {\1 1} data }
             empty     { set data "" }
+            ivkey     { if {![regsub {\{0\.15 0\.02 0\}} $data {{0.15 0.03 0}} data]} { error "no key to rename" } }
+            ivbyte    { set data [string replace $data end-100 end-100 [binary format c [expr {([scan [string index $data end-100] %c] + 1) % 256}]]] }
         }
         set f [open $dst.parsed wb]; puts -nonewline $f $data; close $f
-        set detected [catch {lut::ReadPacked $dst.parsed [list [file size $dst] [file mtime $dst]] $lut::columns $lut::columns}]
+        set detected [catch {lut::ReadPacked $dst.parsed [list [file size $dst] [file mtime $dst]] $fcols $cols}]
         lut::forget
-        set r [lut::lookup nfet_01v8 tt 27 0.5 12 0.7]
-        set again [catch {lut::ReadPacked $dst.parsed [list [file size $dst] [file mtime $dst]] $lut::columns $lut::columns}]
+        set r [eval $probe]
+        set again [catch {lut::ReadPacked $dst.parsed [list [file size $dst] [file mtime $dst]] $fcols $cols}]
     } finally { unset ::env(ADPOLE_BUILD); lut::forget }
-    return [list $detected $again [expr {$r eq [lut::lookup nfet_01v8 tt 27 0.5 12 0.7]}]]
+    return [list $detected $again [expr {$r eq [eval $probe]}]]
 }
-foreach how {lists byte truncated index stamp empty} {
+foreach how {lists byte truncated index stamp empty ivkey ivbyte} {
     test lut-packed-$how "a .parsed copy damaged ($how) is detected, rebuilt from the table, and the numbers are the table's" -body {
         packed_case $how
     } -result {1 0 1}

@@ -263,9 +263,11 @@ test report-pred-nominal {the datasheet's predicted column is tt 27 C at the nom
 } -result {79.5 59.0 59.0}
 
 # ---------------------------------------------------------------- errors
-# The two out-of-reach sizings run side by side (adpole_start).
-set chgb [adpole_start err-gb200 size [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}]]
-set chnoise [adpole_start err-noise3 size [variant $::specpath noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}]]
+# The two out-of-reach sizings run side by side (adpole_start), each over
+# the committed spec's short form (tt, ss, ff at 27 C, 1.8 V: the refusal
+# and its bound are the search's and the hand analysis's at any range).
+set chgb [adpole_start err-gb200 size [shortpath [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}] gb200-short]]
+set chnoise [adpole_start err-noise3 size [shortpath [variant $::specpath noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}] noise3-short]]
 test err-infeasible-gb {a GB the current budget cannot give is out of reach, named first with p2 = gm5/CL as its bound} -body {
     adpole_finish $chgb
 } -match glob -result {1 {*adpole: out of reach: gb at *bound: p2 = gm5/CL*}}

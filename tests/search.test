@@ -214,25 +214,20 @@ set rload [list {param cl      2e-12} {param cl      5e-12} \
     {row gb          3      3 } {row gb          2      2 } \
     {row idd         50     50 } {row idd         30     30 } \
     {row slew        2      2 } {row slew        1      1 }]
+# Both sizings at once: the command line's in the background
+# (adpole_start: its own build folder), the 1 Mohm one in a process of its
+# own (sizeall).
+set ch10k [adpole_start reach-step-load size [variant [file join $suite lp50u.spec] rload10k [concat $rload {{param rstep   1e6 } {param rstep   10e3 }}]]]
+lassign [lindex [sizeall [list [spec::read [variant [file join $suite lp50u.spec] rload1m $rload]]]] 0] code1m z1m - design1m
 test reach-step-load {a spec whose step bench's 10 kohm resistors take the output stage's current is refused on settle, naming the resistors; the design is still written} -body {
-    set p [variant [file join $suite lp50u.spec] rload10k [concat $rload {{param rstep   1e6 } {param rstep   10e3 }}]]
-    set d [testdir reach-step-load]
-    # The run's own build folder, the tables linked in.
-    file link -symbolic [file join $d lut] [file join $::top build lut]
-    set ::env(ADPOLE_BUILD) $d
-    lassign [adpole size $p] code out
-    unset ::env(ADPOLE_BUILD)
+    lassign [adpole_finish $ch10k] code out
     list $code [regexp {adpole: out of reach: settle at [^;]*; bound: the step bench's input and feedback resistors \(1e\+04 ohm each, param rstep\) draw up to} $out] \
-        [file exists [file join $d opamp7t sizes.tcl]]
+        [file exists [file join $::top build tests reach-step-load opamp7t sizes.tcl]]
 } -result {1 1 1}
 
 test reach-step-load-1meg {with the step resistors at 1 Mohm the same spec's settle row is met} -body {
-    set p [variant [file join $suite lp50u.spec] rload1m $rload]
-    set s [spec::read $p]
-    if {[catch {block::call opamp7t size $s} z o]} {
-        if {![dict exists $o -design]} { return $z }
-        set z [dict get $o -design]
-    }
+    set z [expr {$code1m ? $design1m : $z1m}]
+    if {$z eq ""} { return $z1m }
     dict get $z worst settle pass
 } -result 1
 

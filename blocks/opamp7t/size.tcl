@@ -1116,8 +1116,9 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     set vn $v5
     for {set k 0} {$k < 30} {incr k} {
         lassign [On2 $m5 $vn $y0 k5] i5 g5
-        set dv [expr {($i6 - $go6 * ($y0 - $vcm) - $k5s * $i5) / max($k5s * $g5, 1e-9)}]
-        set vn [expr {$vn + max(-0.05, min(0.05, $dv))}]
+        set gk [expr {$k5s * $g5}]
+        set dv [expr {($i6 - $go6 * ($y0 - $vcm) - $k5s * $i5) / ($gk > 1e-9 ? $gk : 1e-9)}]
+        set vn [expr {$vn + ($dv > 0.05 ? 0.05 : $dv < -0.05 ? -0.05 : $dv)}]
         if {abs($dv) < 1e-7} { break }
     }
     set vo $y0; set q [expr {$vn - $vo}]
@@ -1165,7 +1166,8 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
         # n1 stepped backward; n2 takes M2's current less M4's copy.
         lassign [OnCurve $wg $jg $v1 k3] i3 g3
         set in2 [expr {$ib - $i3 * (1 + $l4 * ($vn - $v1))}]
-        set v1 [expr {max(0.0, $v1 + ($ia - $i3) * $dt / ($cn1 + $g3 * $dt))}]
+        set v1 [expr {$v1 + ($ia - $i3) * $dt / ($cn1 + $g3 * $dt)}]
+        if {!($v1 > 0.0)} { set v1 0.0 }
         lassign [On2 $m5 $vn $vo k5] i5 g5m g5d
         set i5 [expr {$k5s * $i5}]; set g5m [expr {$k5s * $g5m}]
         set g5o [expr {$k5s * $g5d + $go6}]
@@ -1180,7 +1182,7 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
         set fp $f
         set f [expr {($vo - $y0) / $span}]
         if {$t20 eq "" && $f >= 0.2} { set t20 [expr {$t - $dt * ($f - 0.2) / ($f - $fp)}] }
-        if {$t20 ne "" && $t80 eq "" && $fp >= 0.2} { set pk [expr {max($pk, $dvo / $span)}] }
+        if {$t20 ne "" && $t80 eq "" && $fp >= 0.2 && $dvo / $span > $pk} { set pk [expr {$dvo / $span}] }
         if {$f >= 0.8} { set t80 [expr {$t - $dt * ($f - 0.8) / ($f - $fp)}]; break }
     }
     if {$t80 eq ""} { return {0.0 0.0} }
@@ -1255,7 +1257,8 @@ proc opamp7t::BackStep {a1 a2 ge g5m g5o vn vo q in2 iout vdd} {
     set det [expr {$m11 * $m22 - $m12 * $m21}]
     set x [expr {($r1 * $m22 - $m12 * $r2) / $det}]
     set y [expr {($m11 * $r2 - $m21 * $r1) / $det}]
-    return [list [expr {max(0.0, min($vdd, $x))}] [expr {max(0.0, min($vdd, $y))}] [expr {$ge * ($x - $y - $q)}]]
+    # (Each held between 0 and vdd.)
+    return [list [expr {$x > $vdd ? $vdd : $x > 0.0 ? $x : 0.0}] [expr {$y > $vdd ? $vdd : $y > 0.0 ? $y : 0.0}] [expr {$ge * ($x - $y - $q)}]]
 }
 
 # opamp7t::Grid2Memo tag key c vgs vds -- Grid2, the last one of each tag
@@ -1283,7 +1286,8 @@ proc opamp7t::On2 {g vg vd kVar} {
     while {$j > 0 && [lindex $vds $j] > $vd} { incr j -1 }
     while {$j < $n - 2 && [lindex $vds $j+1] < $vd} { incr j }
     set xa [lindex $vds $j]; set xb [lindex $vds $j+1]
-    set f [expr {max(0.0, ($vd - $xa) / ($xb - $xa))}]
+    set f [expr {($vd - $xa) / ($xb - $xa)}]
+    if {!($f > 0.0)} { set f 0.0 }
     # Both curves along VGS as OnCurve takes each (they share the VGS
     # axis, so the segment is found once): ends held, slope 0 there.
     set ya [lindex $ids $j]; set yb [lindex $ids $j+1]
@@ -1356,7 +1360,8 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set want [expr {$i6 - ($y0 - $vi) / $r}]
         for {set m 0} {$m < 40} {incr m} {
             lassign [device::ids [dict get $c M5] $vn $y0] i5 g5
-            set dv [expr {max(-0.1, min(0.1, ($want - $i5) / $g5))}]
+            set dv [expr {($want - $i5) / $g5}]
+            set dv [expr {$dv > 0.1 ? 0.1 : $dv < -0.1 ? -0.1 : $dv}]
             set vn [expr {$vn + $dv}]
             if {abs($dv) < 1e-9} { break }
         }
@@ -1452,13 +1457,16 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         # The transcapacitance follows the channel's charge: none in a
         # side the step has turned off.
         set i0 [dict get $b i1]
-        set ia [expr {$ia - $cm * max(0.0, min(1.0, $ia / $i0)) * ($dvt - $dvi)}]
-        set ib [expr {$ib - $cm * max(0.0, min(1.0, $ib / $i0)) * $dvt}]
+        # (The share of the channel's charge held between 0 and 1.)
+        set ra [expr {$ia / $i0}]; set rb [expr {$ib / $i0}]
+        set ia [expr {$ia - $cm * ($ra > 1.0 ? 1.0 : $ra > 0.0 ? $ra : 0.0) * ($dvt - $dvi)}]
+        set ib [expr {$ib - $cm * ($rb > 1.0 ? 1.0 : $rb > 0.0 ? $rb : 0.0) * $dvt}]
         # n1 stepped backward; n2 takes M2's current less M4's.
         lassign [OnCurve $w3 $j3 $v1 k3] i3 g3
         lassign [On2 $m4 $v1 $vn k4] i4
         set in2 [expr {$ib - $i4 + $cdb1 * $dvt}]
-        set v1 [expr {max(0.0, $v1 + ($ia - $i3 + $cdb1 * $dvt + $cgd1c * $dvi) * $dt / ($cn1 + $cdb1 + $cgd1c + $g3 * $dt))}]
+        set v1 [expr {$v1 + ($ia - $i3 + $cdb1 * $dvt + $cgd1c * $dvi) * $dt / ($cn1 + $cdb1 + $cgd1c + $g3 * $dt)}]
+        if {!($v1 > 0.0)} { set v1 0.0 }
         # The output: M6 less M5, and rf's current.
         lassign [On2 $m5 $vn $vo k5] i5 g5m g5d
         lassign [OnCurve $t6 $j6 $vo k6] i6 g6
@@ -2272,7 +2280,8 @@ proc opamp7t::DcV2 {c vout v0} {
     set v $v0
     for {set k 0} {$k < 60} {incr k} {
         lassign [device::ids [dict get $c M5] $v $vout] i g
-        set dv [expr {max(-0.1, min(0.1, ($i6 - $i) / $g))}]
+        set dv [expr {($i6 - $i) / $g}]
+        set dv [expr {$dv > 0.1 ? 0.1 : $dv < -0.1 ? -0.1 : $dv}]
         set v [expr {$v + $dv}]
         if {abs($dv) < 1e-10} { return $v }
     }
@@ -2308,7 +2317,9 @@ proc opamp7t::DcS1 {c vip v2 xVar} {
         set dx1 [expr {($b1 * ($a22 * $a33 - $a23 * $a32) - $a12 * ($b2 * $a33 - $a23 * $b3) + $a13 * ($b2 * $a32 - $a22 * $b3)) / $det}]
         set dx2 [expr {($a11 * ($b2 * $a33 - $a23 * $b3) - $b1 * ($a21 * $a33 - $a23 * $a31) + $a13 * ($a21 * $b3 - $b2 * $a31)) / $det}]
         set dx3 [expr {($a11 * ($a22 * $b3 - $b2 * $a32) - $a12 * ($a21 * $b3 - $b2 * $a31) + $b1 * ($a21 * $a32 - $a22 * $a31)) / $det}]
-        set m [expr {max(abs($dx1), abs($dx2), abs($dx3))}]
+        set m [expr {abs($dx1)}]
+        if {abs($dx2) > $m} { set m [expr {abs($dx2)}] }
+        if {abs($dx3) > $m} { set m [expr {abs($dx3)}] }
         set damp [expr {$m > 0.1 ? 0.1 / $m : ($k > 40 ? 0.5 : 1.0)}]
         set vt [expr {$vt + $damp * $dx1}]
         set v1 [expr {$v1 + $damp * $dx2}]

@@ -226,8 +226,16 @@ steeply out of triode and a straight line between 0.25 and 0.5 V overstated
 M5's gds by 4 %, the load's by 5 %, which put A0 0.8 dB low on every design;
 log scale for ID/W and fT); `--id_w X` is the inverse; `--w` a finger
 width other than the table's. The first read of a table file checks every
-field and writes the parsed table beside it (`<table>.parsed`, keyed by the
-file's size and time): a sizing reads 30 tables in 0.3 s instead of 5 s. Where gm/ID is reached more than
+field and writes the table packed beside it (`<table>.parsed`, keyed by the
+file's size and time, its data checked by a CRC): the numbers as doubles,
+8 bytes each (as Tcl lists of numbers they took about 80; a sizing over
+the whole range held 1.7 GB of tables), an I-V table with only the seven
+columns the I-V curves read. A table is read when first asked for; every
+table of every corner takes 250 MB packed. The memos of interpolated
+points and curves are bounded by count (emptied when full: an entry is a
+function of its key, so the numbers stay the same). A sizing peaks at 240
+to 360 MB resident (`make bench`), and `build/lut/work`, the runs' raw
+output (590 MB), is emptied once every table is written. Where gm/ID is reached more than
 once along VGS, the crossing at the highest VGS is used. **The pfet_01v8
 model is not physical in deep weak inversion** (its gm/ID is not monotonic
 there; its thermal noise collapses): a pfet request whose VGS lies more than
