@@ -1171,10 +1171,13 @@ proc lut::OnCurve {table key col target what {cols ""} {flags ""}} {
 
 # lut::At table l vds vsb col target -- interpolate over the grid in L, VDS
 # and VSB around the point where col = target.
-proc lut::At {table l vds vsb col target} {
+proc lut::At {table l vds vsb col target {keep ""}} {
     variable columns
     set cols [dict get $table columns]
     set flags [dict get $table flags]
+    # keep: the indices of the columns wanted alone (each column is
+    # interpolated on its own: the same numbers as in the whole row).
+    set mflags [expr {$keep eq "" ? $flags : [lmap i $keep { lindex $flags $i }]}]
     lassign [Bracket [Axis $table 0] $l "L (um)"] l0 l1 fl
     set vaxis [Axis $table 1]
     lassign [Bracket $vaxis $vds "VDS (V)"] v0 v1 fv
@@ -1195,12 +1198,14 @@ proc lut::At {table l vds vsb col target} {
             set byb {}
             foreach bb $bs {
                 set what "$dev L=$ll VDS=$vv VSB=$bb ([dict get $table corner] [dict get $table temp]C)"
-                lappend byb [OnCurve $table [list $ll $vv $bb] $col $target $what $cols $flags]
+                set r [OnCurve $table [list $ll $vv $bb] $col $target $what $cols $flags]
+                lappend byb [expr {$keep eq "" ? $r : [lmap i $keep { lindex $r $i }]}]
             }
-            lappend byv [Mix [lindex $byb 0] [lindex $byb end] $fb $flags]
+            lappend byv [Mix [lindex $byb 0] [lindex $byb end] $fb $mflags]
         }
-        lappend byl [expr {$fv == 0 ? [lindex $byv 0] : [AlongVds $vs $byv $vds $flags]}]
+        lappend byl [expr {$fv == 0 ? [lindex $byv 0] : [AlongVds $vs $byv $vds $mflags]}]
     }
+    if {$keep ne ""} { return [Mix [lindex $byl 0] [lindex $byl end] $fl $mflags] }
     set row [Mix [lindex $byl 0] [lindex $byl end] $fl $flags]
     lset row 0 $l
     return $row
@@ -1421,6 +1426,39 @@ proc lut::dc_at_vgs {device corner temp l_um vgs vds vsb wf} {
     set d {}
     foreach c $dccolumns v $row { dict set d $c $v }
     return [Keep memo $k $d]
+}
+
+# lut::id_at_vgs device corner temp l_um vgs vds vsb wf -- ID/W alone at
+#   the given VGS: dc_at_vgs's id_w (the same number: each column is
+#   interpolated on its own), without the other columns' work (a
+#   large-signal curve asks for 41 points). Memoized.
+proc lut::id_at_vgs {device corner temp l_um vgs vds vsb wf} {
+    variable memo
+    variable dccolumns
+    variable dcflags
+    set k [list id $device $corner $temp $l_um $vgs $vds $vsb $wf]
+    if {[info exists memo($k)]} { return $memo($k) }
+    set t [load $device $corner $temp]
+    set wt [dict get $t w_um]
+    set narrow [Narrow]
+    set fl [lindex $dcflags [Col id_w $dccolumns]]
+    if {$wf eq "" || $wf >= $wt * (1 - 1e-9) || ![llength $narrow] || $vsb != 0} {
+        set y [IdRow $device $corner $temp $wt $l_um $vds $vsb $vgs]
+    } else {
+        lassign [Widths $wf $narrow $wt] wa wb f
+        set y [IdRow $device $corner $temp $wa $l_um $vds $vsb $vgs]
+        if {$wb != $wa} {
+            set y [lindex [Mix [list $y] [list [IdRow $device $corner $temp $wb $l_um $vds $vsb $vgs]] $f [list $fl]] 0]
+        }
+    }
+    return [Keep memo $k $y]
+}
+
+# lut::IdRow device corner temp w l vds vsb vgs -- DcRow's id_w at a VGS.
+proc lut::IdRow {device corner temp w l vds vsb vgs} {
+    set t [load $device $corner $temp]
+    if {$w != [dict get $t w_um]} { set t [load $device $corner $temp $w] }
+    return [lindex [At $t $l $vds $vsb vgs $vgs [list [Col id_w [dict get $t columns]]]] 0]
 }
 
 # lut::Widths wf narrow wt -- {wa wb f}: the tables' finger widths around

@@ -1536,8 +1536,8 @@ proc opamp7t::IvCurve {sizes name v0 vds i0 corner temp} {
     set vg {}; set ig {}
     for {set k 0} {$k <= 40} {incr k} {
         set v [expr {$v0 * (0.3 + 1.2 * $k / 40.0)}]
-        if {[catch {lut::dc_at_vgs [dict get $d type] $corner $temp [dict get $d l] $v [device::clamp $vds] 0 $wf} p]} { continue }
-        lappend vg $v; lappend ig [expr {[dict get $p id_w] * [dict get $d w]}]
+        if {[catch {lut::id_at_vgs [dict get $d type] $corner $temp [dict get $d l] $v [device::clamp $vds] 0 $wf} p]} { continue }
+        lappend vg $v; lappend ig [expr {$p * [dict get $d w]}]
     }
     set s [expr {$i0 / [Interp $vg $ig $v0]}]
     return [list $vg [lmap x $ig { expr {$x * $s} }]]
