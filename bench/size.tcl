@@ -1,4 +1,4 @@
-# bench/size.tcl -- time and peak memory of sizing each block's committed
+# bench/size.tcl ?spec ...? -- time and peak memory of sizing each block's committed
 # spec and every spec of the suite (tests/cases/specs), one process each
 # on one core (taskset to the first processor this process may use; no
 # worker), tables already built. Goal: 30 s and 400 MB a spec. With
@@ -21,6 +21,14 @@ set base [expr {[info exists ::env(ADPOLE_BASE)] ? $::env(ADPOLE_BASE) : ""}]
 set dir [util::build_dir bench size]
 set targets [lmap b [block::names] { expr {[block::has $b size] ? [block::path $b spec] : [continue]} }]
 lappend targets {*}[lsort [glob -directory [file join $top tests cases specs] *.spec]]
+# Arguments: the specs to size alone (names: opamp7t, lp20u, ...).
+if {[llength $argv]} {
+    set targets [lmap p $targets { expr {[file rootname [file tail $p]] in $argv ? $p : [continue]} }]
+    if {[llength $targets] != [llength [lsort -unique $argv]]} {
+        puts stderr "bench size: no spec named [join $argv {, }] (block specs and tests/cases/specs)"
+        exit 1
+    }
+}
 # run code path tag -- {seconds MB outcome} of one sizing by the code at
 #   code; its result in $dir/<tag>/<spec>.res.
 proc run {code path tag} {

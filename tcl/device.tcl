@@ -7,7 +7,7 @@
 # bias {...} choices {...}}; w and l in um, c in F, r in ohm.
 
 namespace eval device {
-    namespace export at clamp fingers matched_fingers grid op res_size props model \
+    namespace export at clamp fingers matched_fingers grid op res_size props model ids_vgs \
         write_sizes read_sizes table forget
     # The table points of device::at, and the sized devices' curves of
     # device::iv (about 150 kB each).
@@ -295,6 +295,60 @@ proc device::vshift {sizes name corner} {
     set dv [expr {[tech::delvto $type $corner $w $l] - [tech::delvto $type $corner [expr {double($w) / $nf}] $l]}]
     # The pfet's threshold is negative: a larger delvto lowers |Vth|.
     return [expr {[dict get [tech::get devices [tech::device $type]] type] eq "p" ? $dv : -$dv}]
+}
+
+# device::ids_vgs c vgs vd -- the currents of device::ids (its first
+#   number) at each VGS of the list vgs and one VDS vd: a curve's grid
+#   along VGS (the same numbers, the VDS's part worked out once).
+proc device::ids_vgs {c vgs vd} {
+    if {$vd < 0} { return [lmap v $vgs { lindex [ids $c $v $vd] 0 }] }
+    lassign [dict get $c grid] vg0 dvg n vsh vds id gds gm
+    set last [expr {[llength $vds] - 1}]
+    # Each VGS point's current and gm at vd, as device::ids has them.
+    if {$vd <= [lindex $vds 0]} {
+        set v0 [lindex $vds 0]
+        set ys [lmap y [lindex $id 0] { expr {$y * $vd / $v0} }]
+        set ms [lmap y [lindex $gm 0] { expr {$y * $vd / $v0} }]
+    } elseif {$vd >= [lindex $vds $last]} {
+        set v0 [lindex $vds $last]
+        set ys [lmap y [lindex $id $last] g [lindex $gds $last] { expr {$y + $g * ($vd - $v0)} }]
+        set ms [lindex $gm $last]
+    } else {
+        set j 0
+        while {[lindex $vds $j+1] < $vd} { incr j }
+        set a [lindex $vds $j]
+        set h [expr {[lindex $vds $j+1] - $a}]
+        set s [expr {($vd - $a) / $h}]
+        set s2 [expr {$s * $s}]; set s3 [expr {$s2 * $s}]
+        set h00 [expr {2*$s3 - 3*$s2 + 1}]; set h10 [expr {($s3 - 2*$s2 + $s) * $h}]
+        set h01 [expr {-2*$s3 + 3*$s2}]; set h11 [expr {($s3 - $s2) * $h}]
+        set ys [lmap ya [lindex $id $j] yb [lindex $id $j+1] ga [lindex $gds $j] gb [lindex $gds $j+1] {
+            expr {$h00 * $ya + $h10 * $ga + $h01 * $yb + $h11 * $gb}
+        }]
+        set ms [lmap ma [lindex $gm $j] mb [lindex $gm $j+1] { expr {$ma + $s * ($mb - $ma)} }]
+    }
+    set out {}
+    foreach vg $vgs {
+        set x [expr {($vg + $vsh - $vg0) / $dvg}]
+        set k [expr {int(floor($x))}]
+        if {$k < 0} { set k 0 } elseif {$k > $n - 2} { set k [expr {$n - 2}] }
+        set f [expr {$x - $k}]
+        lassign [lrange $ys $k $k+1] i0 i1
+        lassign [lrange $ms $k $k+1] m0 m1
+        if {$i0 > 0 && $i1 > 0 && $m0 > 0 && $m1 > 0 && $f >= 0 && $f <= 1} {
+            set y0 [expr {log($i0)}]; set y1 [expr {log($i1)}]
+            set s1 [expr {$m0 / $i0 * $dvg}]; set s2 [expr {$m1 / $i1 * $dvg}]
+            set f2 [expr {$f * $f}]; set f3 [expr {$f2 * $f}]
+            set y [expr {(2*$f3 - 3*$f2 + 1) * $y0 + ($f3 - 2*$f2 + $f) * $s1 + (-2*$f3 + 3*$f2) * $y1 + ($f3 - $f2) * $s2}]
+            lappend out [expr {exp($y)}]
+        } elseif {$i0 > 0 && $i1 > 0} {
+            set r [expr {log($i1 / $i0)}]
+            lappend out [expr {$i0 * exp($f * $r)}]
+        } else {
+            lappend out [expr {$i0 + $f * ($i1 - $i0)}]
+        }
+    }
+    return $out
 }
 
 # device::ids c vgs vds -- {id gm gds} of the curve c (device::iv) at

@@ -1239,7 +1239,7 @@ proc opamp7t::Span {a z v n} {
 #   vgs at each VDS of vds (ids: a list of currents per VDS).
 proc opamp7t::Grid2 {c vgs vds} {
     set ids {}
-    foreach x $vds { lappend ids [lmap v $vgs { lindex [device::ids $c $v $x] 0 }] }
+    foreach x $vds { lappend ids [device::ids_vgs $c $vgs $x] }
     return [list $vgs $vds $ids]
 }
 
