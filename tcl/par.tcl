@@ -24,6 +24,8 @@ namespace eval par {
     # device.tcl); the rest is headroom for the ngspice and tool processes
     # beside it.
     variable worker_mb 500
+    # Where the memory available is read (tests point it at a file of their own).
+    variable meminfo /proc/meminfo
 }
 
 # par::workers -- how many worker processes map uses: one less than the
@@ -34,10 +36,11 @@ namespace eval par {
 proc par::workers {} {
     variable nworkers
     variable worker_mb
+    variable meminfo
     if {$nworkers eq ""} {
         set n [expr {min(7, max(0, [util::nproc] - 1))}]
         set jobs [expr {[info exists ::env(ADPOLE_JOBS)] && [string is integer -strict $::env(ADPOLE_JOBS)]}]
-        if {!$jobs && [set mb [AvailableMB]] ne ""} {
+        if {!$jobs && [set mb [AvailableMB $meminfo]] ne ""} {
             set n [expr {min($n, int($mb / $worker_mb))}]
         }
         set nworkers $n

@@ -518,6 +518,10 @@ test lut-err-l {a length outside the table fails} -body {
     adpole lut nfet_01v8 --l 20 --gmid 10
 } -result {1 {adpole: L (um) = 20 is outside the table (0.15 to 8)}}
 
+test lut-work-emptied {once the tables are written, the runs' folders under build/lut/work are gone (lut::characterize, run at this file's start)} -body {
+    llength [glob -nocomplain -types d -directory [util::build_dir lut work] lut_*]
+} -result 0
+
 test lut-cli {the command line prints key=value lines} -body {
     lassign [adpole lut nfet_01v8 --corner tt --temp 27 --l 0.5 --gmid 15] code out
     list $code [regexp -line {^gm_id=15$} $out] [regexp -line {^ft=[0-9.e+]+$} $out] \

@@ -142,6 +142,38 @@ test same-path-any-cores {the search takes the same path on any machine: lp20u s
     list $code1 $code4 [expr {[lindex $devs 0] eq [lindex $devs 1]}]
 } -result {0 0 1}
 
+# ---------------------------------------------------------------- memory
+# Parallel runs are capped by the memory available as well as the cores:
+# par's workers (and sizeall's processes) one per worker_mb of
+# MemAvailable; a meminfo that cannot be read leaves the cores alone.
+proc meminfo_case {text} {
+    set p [file join [testdir meminfo] meminfo]
+    if {$text ne "-"} { set f [open $p w]; puts -nonewline $f $text; close $f }
+    set saved [expr {[info exists ::env(ADPOLE_JOBS)] ? $::env(ADPOLE_JOBS) : ""}]
+    unset -nocomplain ::env(ADPOLE_JOBS)
+    set ::par::meminfo $p
+    set ::par::nworkers ""
+    try {
+        # {MB read, workers, workers the cores alone allow}
+        return [list [par::AvailableMB $p] [par::workers] [expr {min(7, max(0, [util::nproc] - 1))}]]
+    } finally {
+        set ::par::meminfo /proc/meminfo
+        set ::par::nworkers ""
+        if {$saved ne ""} { set ::env(ADPOLE_JOBS) $saved }
+    }
+}
+test mem-workers-capped {700 MB available: one worker at most; 300 MB: none (the sizing alone)} -body {
+    lassign [meminfo_case "MemTotal:        2000000 kB\nMemAvailable:     716800 kB\n"] mb1 w1 n1
+    lassign [meminfo_case "MemAvailable:     307200 kB\n"] mb2 w2
+    list $mb1 [expr {$w1 == min(1, $n1)}] $mb2 $w2
+} -result {700.0 1 300.0 0}
+test mem-workers-unread {a meminfo with no MemAvailable line, a garbled one, or none: no figure, the cores alone} -body {
+    lmap text [list "MemTotal: 2000000 kB\n" "MemAvailable: lots kB\n" -] {
+        lassign [meminfo_case $text] mb w n
+        list $mb [expr {$w == $n}]
+    }
+} -result {{{} 1} {{} 1} {{} 1}}
+
 # ---------------------------------------------------------------- determinism
 # The same spec gives the same sizes in a fresh process and after other
 # specs in the same process, in either order (tests/size_one.tcl sizes its

@@ -46,7 +46,13 @@ The flow's steps are targets too, each a call of `bin/adpole` for every
 block (`adpole blocks` lists them): `make tables size schematic sim layout
 drc lvs pex signoff`. Also `make mc` (long Monte Carlo), `make bench` (speed
 benchmarks: each block's benches per condition on the schematic and the
-extraction, the tables, sizing, the short and full forms, layout, and each
+extraction, the tables, where the time of one sizing goes (`bench/profile.tcl`:
+the model's evaluations by kind, the step and slew simulations, the DC
+walks, the table look-ups, the search's steps), each spec's sizing time and
+peak memory on one core (`bench/size.tcl`; `ADPOLE_BASE=<checkout>` sizes
+them with an older checkout's code too, on the same core, with the ratios
+and whether the designs are the same; `bench/designs.tcl` tabulates the
+designs), the short and full forms, layout, and each
 test file's time from the last `make test`), `make regress` (every spec of
 `tests/cases/specs/` and each block's own, sized with `--verify` and benched
 at every condition; `reports/regress.md`) and
@@ -417,7 +423,10 @@ before the I-V model), the full model's twice that; a round judges 3 to
 the full model at all 45, and a spec out of reach runs every restart, the
 hand sizing again at each, and the last run that sets rows aside. The
 tests size several specs at once, a process each with one worker, one per
-core (`sizeall` in tests/helpers.tcl).
+core (`sizeall` in tests/helpers.tcl), no more than the available memory
+holds (500 MB each, as for `par`'s workers), and size once, judge many:
+within one `make test` a spec sized before (the same spec dict) is read
+from the run's cache (`build/tests/cache/sizes`) with its sizes file.
 
 An out-of-reach row exits 1 after writing the design to build/, naming
 each row that misses (the shortest first), the conditions where it
@@ -438,7 +447,13 @@ brief's table on lp50u (relaxed a step: 20 %, 3 dB or 5 deg) and x-idd
 (tightened a step), both over their short form (the walk is the search's
 logic; `tests/suite.test` sizes every suite spec over its whole range). The search takes the same path on any machine (its
 chunks are counts, not cores; a test sizes lp20u with one process and
-with four).
+with four) and in any process: every memo is keyed by all its entry
+depends on (`opamp7t::Realize` by the spec's conditions and choices, not
+its path; the search's predictions by design, condition and model under
+the predict command they belong to) and a bounded one is only emptied, so
+a spec sized alone, after two others in one process and before them gives
+the same sizes file and result byte for byte (`tests/search.test`,
+same-sizes-any-process).
 It prints each device, the poles, and for every row the prediction at the
 design corner, the worst over the range and where, and the verdict; with
 `--trace`, each round. A spec with no design at all to start from (the hand
