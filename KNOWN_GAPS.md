@@ -52,3 +52,12 @@ been built (take its line out).
 | layout | opamp_fc | folded-cascode layout | the folded-cascode op amp laid out and signed off | 35 |
 | check | opamp7t | Cc beside the output stage | a layout check that fails when Cc's MiM lies farther from the output stage (M5, M6) than a stated distance (brief, requirement 5); nothing checks it today | 26 |
 | extraction | opamp7t | wiring resistance | the op amp's sign-off extracts parasitic capacitance only: the post-layout figures with wiring resistance | 26 |
+
+## Goals not met
+
+Goals an issue sets that are no row of a spec (speed): each with what was
+measured, the run that measured it, and the issue that now carries it.
+
+| goal | measured | run | issue |
+|---|---|---|---|
+| `adpole size` of the committed spec and of every suite spec within 30 s each on one core (issue 41; issue 42 sets 10 s) | lp20u 27.6 s meets it; the other twelve take 35.4 s (cl10p) to 153.3 s (x-gb), the committed spec 88.4 s | `ADPOLE_BASE=<checkout of c674493> tclsh bench/size.tcl`, four lanes of specs on four cores, at eadbc14 | 42 |

@@ -412,16 +412,22 @@ Rows that no point can meet (the output's top and
 the input range's top from the tables alone, `Unreachable`) are set aside
 from the start. Rounds are a count (choice `rounds`, 30 a start). The
 predictions at the conditions run in worker processes beside the sizing
-(`tcl/par.tcl`). `adpole size` took (`make bench`, 2 cores, tables built)
-37 to 204 s on the suite's feasible specs (lp20u 37 s, lp50u 52 s, cl10p
-55 s, cl0p5 204 s), 116 s on the committed spec (out of reach), 113 s on
-x-idd and 213 s on x-gb. The goal of 2 s is not met: a prediction in the
-search's rounds takes 0.1 to 0.3 s (the DC solution 50 to 100 ms, the step
-and slew benches' large-signal simulations 100 to 200 ms; 35 to 90 ms
-before the I-V model), the full model's twice that; a round judges 3 to
-15 conditions, a whole-range judgement 45, the design is judged again by
-the full model at all 45, and a spec out of reach runs every restart, the
-hand sizing again at each, and the last run that sets rows aside. The
+(`tcl/par.tcl`). `adpole size` took, on one core with no worker
+(`bench/size.tcl` at eadbc14, tables built), 27.6 s on lp20u, 35 to 125 s
+on the suite's other feasible specs (cl10p 35.4 s, cl0p5 124.6 s), 88.4 s
+on the committed spec (out of reach) and 87 to 153 s on the refused ones
+(x-idd, x-gb), each 1.03 to 1.40 times faster than at c674493 with the
+same design (the result dicts byte for byte), peaking at 199 to 364 MB
+resident against 865 to 1507 MB. The goal of 30 s is met on lp20u alone
+(KNOWN_GAPS.md). Where the time goes (`bench/profile.tcl` at 1b107ac, the committed
+spec, 78 s): the search's rounds judge 113 designs by the full model's
+search mode (396 predictions of 114 ms: the DC bench's walks 40 ms, the
+step bench 37 ms, the slew bench 24 ms, the small-signal circuit 6 ms),
+rank moves by the fast model (2795 predictions of 7 ms, most of it the
+devices' operating points at their currents, 0.26 ms a look-up), judge the
+whole range four times (45 conditions) and the final design once by the
+full model; a spec out of reach runs every restart and the last run that
+sets rows aside. The
 tests size several specs at once, a process each with one worker, one per
 core (`sizeall` in tests/helpers.tcl), no more than the available memory
 holds (500 MB each, as for `par`'s workers), and size once, judge many:
