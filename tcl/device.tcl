@@ -17,38 +17,23 @@ namespace eval device {
     array set ivmemo {}
     # Both are keyed by continuous values (a search's lengths, widths, VDS)
     # and emptied when they hold more than their count of entries
-    # (device::Keep; held: the entries each holds). An entry is a pure
+    # (device::Keep, util::keep). An entry is a pure
     # function of its key and the tables, so an emptied memo only costs
     # the points again, never a different number (see lut.tcl's header).
     variable keep_max
     array set keep_max {memo 20000 ivmemo 40}
-    variable held
-    array set held {}
 }
 
 # device::forget -- empty the memos (the tables or the kit changed).
 proc device::forget {} {
-    variable memo
-    variable ivmemo
-    variable held
-    array unset memo
-    array unset ivmemo
-    array unset held
+    foreach m {memo ivmemo} { util::unkeep ::device::$m }
 }
 
-# device::Keep var key value -- value, stored in the memo var (memo or
-#   ivmemo) under key (a key it does not hold); the memo is emptied first
-#   when it holds keep_max of var entries.
+# device::Keep var key value -- value, stored in this namespace's memo var
+#   (memo or ivmemo) under key, bounded by keep_max (util::keep).
 proc device::Keep {var key value} {
-    variable $var
-    variable held
     variable keep_max
-    if {![info exists held($var)] || $held($var) >= $keep_max($var)} {
-        array unset $var
-        set held($var) 0
-    }
-    incr held($var)
-    return [set ${var}($key) $value]
+    return [util::keep ::device::$var $keep_max($var) $key $value]
 }
 
 # device::at dev corner temp l gmid vds -- the table point of a device at a
@@ -297,6 +282,21 @@ proc device::vshift {sizes name corner} {
     return [expr {[dict get [tech::get devices [tech::device $type]] type] eq "p" ? $dv : -$dv}]
 }
 
+# device::Hermite vds vd -- {j s h h00 h10 h01 h11}: the segment of the
+#   axis vds (ascending) that holds vd (vds(j) to vds(j+1), h long, s the
+#   fraction along it) and the cubic Hermite basis there (values: h00 and
+#   h01; slopes, times h: h10 and h11).
+proc device::Hermite {vds vd} {
+    set j 0
+    while {[lindex $vds $j+1] < $vd} { incr j }
+    set a [lindex $vds $j]
+    set h [expr {[lindex $vds $j+1] - $a}]
+    set s [expr {($vd - $a) / $h}]
+    set s2 [expr {$s * $s}]; set s3 [expr {$s2 * $s}]
+    return [list $j $s $h [expr {2*$s3 - 3*$s2 + 1}] [expr {($s3 - 2*$s2 + $s) * $h}] \
+        [expr {-2*$s3 + 3*$s2}] [expr {($s3 - $s2) * $h}]]
+}
+
 # device::ids_vgs c vgs vd -- the currents of device::ids (its first
 #   number) at each VGS of the list vgs and one VDS vd: a curve's grid
 #   along VGS (the same numbers, the VDS's part worked out once).
@@ -314,14 +314,7 @@ proc device::ids_vgs {c vgs vd} {
         set ys [lmap y [lindex $id $last] g [lindex $gds $last] { expr {$y + $g * ($vd - $v0)} }]
         set ms [lindex $gm $last]
     } else {
-        set j 0
-        while {[lindex $vds $j+1] < $vd} { incr j }
-        set a [lindex $vds $j]
-        set h [expr {[lindex $vds $j+1] - $a}]
-        set s [expr {($vd - $a) / $h}]
-        set s2 [expr {$s * $s}]; set s3 [expr {$s2 * $s}]
-        set h00 [expr {2*$s3 - 3*$s2 + 1}]; set h10 [expr {($s3 - 2*$s2 + $s) * $h}]
-        set h01 [expr {-2*$s3 + 3*$s2}]; set h11 [expr {($s3 - $s2) * $h}]
+        lassign [Hermite $vds $vd] j s h h00 h10 h01 h11
         set ys [lmap ya [lindex $id $j] yb [lindex $id $j+1] ga [lindex $gds $j] gb [lindex $gds $j+1] {
             expr {$h00 * $ya + $h10 * $ga + $h01 * $yb + $h11 * $gb}
         }]
@@ -388,14 +381,8 @@ proc device::ids {c vg vd} {
         set g1 [lindex $rg $k1]
         set i1 [expr {[lindex $ra $k1] + $g1 * ($vd - $v0)}]; set m1 [lindex $rm $k1]
     } else {
-        set j 0
-        while {[lindex $vds $j+1] < $vd} { incr j }
-        set a [lindex $vds $j]
-        set h [expr {[lindex $vds $j+1] - $a}]
-        set s [expr {($vd - $a) / $h}]
-        set s2 [expr {$s * $s}]; set s3 [expr {$s2 * $s}]
-        set h00 [expr {2*$s3 - 3*$s2 + 1}]; set h10 [expr {($s3 - 2*$s2 + $s) * $h}]
-        set h01 [expr {-2*$s3 + 3*$s2}]; set h11 [expr {($s3 - $s2) * $h}]
+        lassign [Hermite $vds $vd] j s h h00 h10 h01 h11
+        set s2 [expr {$s * $s}]
         set d00 [expr {(6*$s2 - 6*$s) / $h}]; set d10 [expr {3*$s2 - 4*$s + 1}]
         set d01 [expr {(-6*$s2 + 6*$s) / $h}]; set d11 [expr {3*$s2 - 2*$s}]
         lassign [lrange $id $j $j+1] ia ib

@@ -109,7 +109,7 @@ namespace eval lut {
     array set ivmemo {}
     # The memos are keyed by continuous values (a search's lengths, VDS,
     # gm/ID): each is emptied when it holds more than its count of entries
-    # (lut::Keep; held: the entries each holds). An entry is a pure
+    # (lut::Keep, util::keep). An entry is a pure
     # function of its key and the tables, so a memo emptied only costs the
     # points again, never a different number (tests/search.test,
     # same-sizes-any-process: the same sizes after other specs filled them). The
@@ -119,8 +119,6 @@ namespace eval lut {
     # below hold its peak near 360 MB with the same time.
     variable keep_max
     array set keep_max {memo 6000 colcache 1500 ivmemo 60}
-    variable held
-    array set held {}
     # The first bytes of a packed table file (lut::WritePacked); another
     # version of the format has other ones.
     variable packmagic "adpole packed 3\n"
@@ -957,32 +955,16 @@ proc lut::Parse {p columns} {
 proc lut::forget {} {
     variable cache
     variable axes
-    variable colcache
-    variable memo
-    variable ivmemo
-    variable held
     array unset cache
     array unset axes
-    array unset colcache
-    array unset memo
-    array unset ivmemo
-    array unset held
+    foreach m {colcache memo ivmemo} { util::unkeep ::lut::$m }
 }
 
-# lut::Keep var key value -- value, stored in the memo var (an array of
-#   this namespace) under key (a key it does not hold); the memo is
-#   emptied first when it holds keep_max of var entries (see the
-#   namespace's header: the results stay the same).
+# lut::Keep var key value -- value, stored in this namespace's memo var
+#   under key, bounded by keep_max (util::keep).
 proc lut::Keep {var key value} {
-    variable $var
-    variable held
     variable keep_max
-    if {![info exists held($var)] || $held($var) >= $keep_max($var)} {
-        array unset $var
-        set held($var) 0
-    }
-    incr held($var)
-    return [set ${var}($key) $value]
+    return [util::keep ::lut::$var $keep_max($var) $key $value]
 }
 
 # ---------------------------------------------------------------- packed curves
@@ -1205,7 +1187,12 @@ proc lut::At {table l vds vsb col target {keep ""}} {
         }
         lappend byl [expr {$fv == 0 ? [lindex $byv 0] : [AlongVds $vs $byv $vds $mflags]}]
     }
-    if {$keep ne ""} { return [Mix [lindex $byl 0] [lindex $byl end] $fl $mflags] }
+    if {$keep ne ""} {
+        # (l_um, where kept, is the length asked for, as below.)
+        set row [Mix [lindex $byl 0] [lindex $byl end] $fl $mflags]
+        if {[set p [lsearch -exact $keep 0]] >= 0} { lset row $p $l }
+        return $row
+    }
     set row [Mix [lindex $byl 0] [lindex $byl end] $fl $flags]
     lset row 0 $l
     return $row
@@ -1408,23 +1395,10 @@ proc lut::Point {col device corner temp l_um x vds vsb {wf ""}} {
 proc lut::dc_at_vgs {device corner temp l_um vgs vds vsb wf} {
     variable memo
     variable dccolumns
-    variable dcflags
     set k [list dc $device $corner $temp $l_um $vgs $vds $vsb $wf]
     if {[info exists memo($k)]} { return $memo($k) }
-    set t [load $device $corner $temp]
-    set wt [dict get $t w_um]
-    set narrow [Narrow]
-    if {$wf eq "" || $wf >= $wt * (1 - 1e-9) || ![llength $narrow] || $vsb != 0} {
-        set row [DcRow $device $corner $temp $wt $l_um $vds $vsb vgs $vgs]
-    } else {
-        lassign [Widths $wf $narrow $wt] wa wb f
-        set row [DcRow $device $corner $temp $wa $l_um $vds $vsb vgs $vgs]
-        if {$wb != $wa} {
-            set row [Mix $row [DcRow $device $corner $temp $wb $l_um $vds $vsb vgs $vgs] $f $dcflags]
-        }
-    }
     set d {}
-    foreach c $dccolumns v $row { dict set d $c $v }
+    foreach c $dccolumns v [VgsRow $device $corner $temp $l_um $vgs $vds $vsb $wf $dccolumns] { dict set d $c $v }
     return [Keep memo $k $d]
 }
 
@@ -1434,31 +1408,30 @@ proc lut::dc_at_vgs {device corner temp l_um vgs vds vsb wf} {
 #   large-signal curve asks for 41 points). Memoized.
 proc lut::id_at_vgs {device corner temp l_um vgs vds vsb wf} {
     variable memo
-    variable dccolumns
-    variable dcflags
     set k [list id $device $corner $temp $l_um $vgs $vds $vsb $wf]
     if {[info exists memo($k)]} { return $memo($k) }
+    return [Keep memo $k [lindex [VgsRow $device $corner $temp $l_um $vgs $vds $vsb $wf id_w] 0]]
+}
+
+# lut::VgsRow device corner temp l_um vgs vds vsb wf names -- the columns
+#   names (of dccolumns) at the given VGS for a finger of wf um: the table
+#   finger's, or the narrow fingers' tables around wf interpolated in 1/W.
+proc lut::VgsRow {device corner temp l_um vgs vds vsb wf names} {
+    variable dccolumns
+    variable dcflags
     set t [load $device $corner $temp]
     set wt [dict get $t w_um]
     set narrow [Narrow]
-    set fl [lindex $dcflags [Col id_w $dccolumns]]
     if {$wf eq "" || $wf >= $wt * (1 - 1e-9) || ![llength $narrow] || $vsb != 0} {
-        set y [IdRow $device $corner $temp $wt $l_um $vds $vsb $vgs]
-    } else {
-        lassign [Widths $wf $narrow $wt] wa wb f
-        set y [IdRow $device $corner $temp $wa $l_um $vds $vsb $vgs]
-        if {$wb != $wa} {
-            set y [lindex [Mix [list $y] [list [IdRow $device $corner $temp $wb $l_um $vds $vsb $vgs]] $f [list $fl]] 0]
-        }
+        return [DcRow $device $corner $temp $wt $l_um $vds $vsb vgs $vgs $names]
     }
-    return [Keep memo $k $y]
-}
-
-# lut::IdRow device corner temp w l vds vsb vgs -- DcRow's id_w at a VGS.
-proc lut::IdRow {device corner temp w l vds vsb vgs} {
-    set t [load $device $corner $temp]
-    if {$w != [dict get $t w_um]} { set t [load $device $corner $temp $w] }
-    return [lindex [At $t $l $vds $vsb vgs $vgs [list [Col id_w [dict get $t columns]]]] 0]
+    lassign [Widths $wf $narrow $wt] wa wb f
+    set row [DcRow $device $corner $temp $wa $l_um $vds $vsb vgs $vgs $names]
+    if {$wb != $wa} {
+        set row [Mix $row [DcRow $device $corner $temp $wb $l_um $vds $vsb vgs $vgs $names] $f \
+            [lmap c $names { lindex $dcflags [Col $c $dccolumns] }]]
+    }
+    return $row
 }
 
 # lut::Widths wf narrow wt -- {wa wb f}: the tables' finger widths around
@@ -1474,19 +1447,17 @@ proc lut::Widths {wf narrow wt} {
     return [list $wa $wb [expr {(1.0 / $wf - 1.0 / $wa) / (1.0 / $wb - 1.0 / $wa)}]]
 }
 
-# lut::DcRow device corner temp w l vds vsb col x -- the operating-point
-#   row (dccolumns) of a finger of w um (a narrow table's, or the table
-#   finger's columns of those names) where col takes x.
-proc lut::DcRow {device corner temp w l vds vsb col x} {
+# lut::DcRow device corner temp w l vds vsb col x ?names? -- the
+#   operating-point row of a finger of w um (a narrow table's, or the table
+#   finger's) where col takes x: the columns names (default dccolumns), in
+#   that order.
+proc lut::DcRow {device corner temp w l vds vsb col x {names ""}} {
     variable dccolumns
+    if {$names eq ""} { set names $dccolumns }
     set t [load $device $corner $temp]
-    if {$w == [dict get $t w_um]} {
-        set row [At $t $l $vds $vsb $col $x]
-        set cols [dict get $t columns]
-        return [lmap c $dccolumns { lindex $row [lsearch -exact $cols $c] }]
-    }
-    set tn [load $device $corner $temp $w]
-    return [At $tn $l $vds $vsb $col $x]
+    if {$w != [dict get $t w_um]} { set t [load $device $corner $temp $w] }
+    set cols [dict get $t columns]
+    return [At $t $l $vds $vsb $col $x [lmap c $names { Col $c $cols }]]
 }
 
 # lut::curve device corner temp l vds vsb -- the rows of one grid curve

@@ -5,8 +5,35 @@
 
 namespace eval util {
     namespace export die root read_data write_atomic hash_files hash_string \
-        build_dir nproc fmt falsi
+        build_dir nproc fmt falsi keep unkeep
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # The entries each memo of util::keep holds (by the memo's name).
+    variable held
+    array set held {}
+}
+
+# util::keep arr max key value -- value, stored in the memo arr (an array,
+#   its name fully qualified) under key (a key it does not hold); the memo
+#   is emptied first when it holds max entries. A memo bounded by count:
+#   where each entry is a function of its key alone, emptying it costs the
+#   entries again, never a different number.
+proc util::keep {arr max key value} {
+    variable held
+    upvar #0 $arr a
+    if {![info exists held($arr)] || $held($arr) >= $max} {
+        array unset a
+        set held($arr) 0
+    }
+    incr held($arr)
+    return [set a($key) $value]
+}
+
+# util::unkeep arr -- empty a memo of util::keep.
+proc util::unkeep {arr} {
+    variable held
+    upvar #0 $arr a
+    array unset a
+    set held($arr) 0
 }
 
 # util::die msg ?code?
