@@ -98,8 +98,11 @@ proc shortpath {path name} {
 #   design written for an out-of-reach row, or ""; sizes: the text of the
 #   design's sizes file as tests/size_one.tcl writes it, or ""). Size once, judge many: within
 #   one run of the tests (the cache folder $ADPOLE_CACHE, emptied by
-#   tests/all.tcl), a spec dict sized before (the same text, its path
-#   included) is not sized again: its result is read from the cache.
+#   tests/all.tcl; see SizeCache), a spec dict sized before (the same
+#   text, its path included) is not sized again: its result is read from
+#   the cache. The processes start in the specs' order: a file sizes every
+#   spec it needs in one call first, the longest first, so that both cores
+#   stay busy to the end; its tests then read the cache.
 proc sizeall {specs} {
     set d [testdir sizeall-[incr ::sizeall_n]]
     # One process per core, and no more than the memory holds (par's
@@ -160,11 +163,14 @@ proc sizeall {specs} {
 }
 
 # SizeCache s -- the cache file of a spec dict's sizing result in this
-#   run's cache folder ($ADPOLE_CACHE/sizes, keyed by the dict's text), or
-#   "" without one.
+#   run's cache folder ($ADPOLE_CACHE/sizes, keyed by the dict's text; a
+#   test file run alone, without it: a folder of this process's own).
 proc SizeCache {s} {
-    if {![info exists ::env(ADPOLE_CACHE)] || $::env(ADPOLE_CACHE) eq ""} { return "" }
-    set dir [file join $::env(ADPOLE_CACHE) sizes]
+    if {[info exists ::env(ADPOLE_CACHE)] && $::env(ADPOLE_CACHE) ne ""} {
+        set dir [file join $::env(ADPOLE_CACHE) sizes]
+    } else {
+        set dir [file join $::top build tests sizecache-[pid]]
+    }
     file mkdir $dir
     return [file join $dir [util::hash_string $s].res]
 }

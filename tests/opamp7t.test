@@ -68,6 +68,17 @@ test spec-limits-unchanged {milestone 1 kept every brief figure as the limit} -b
     set moved
 } -result {}
 
+# Every sizing this file needs, at first and at once (sizeall: the tests
+# below read its cache), the longest first: the committed spec and the
+# roomy spec's short form (below); meanwhile the two out-of-reach command
+# lines of the errors' tests, in the background (adpole_start), each over
+# the committed spec's short form (tt, ss, ff at 27 C, 1.8 V: the refusal
+# and its bound are the search's and the hand analysis's at any range).
+set lp50u [file join $::top tests cases specs lp50u.spec]
+set roomy {{row idd         50     50 } {row idd         50     100 } {row settle      1500      1500 } {row settle      1500      3000 }}
+set chgb [adpole_start err-gb200 size [shortpath [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}] gb200-short]]
+set chnoise [adpole_start err-noise3 size [shortpath [variant $::specpath noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}] noise3-short]]
+sizeall [list [spec::read $specpath] [shortform [spec::read [variant $lp50u roomy $roomy]]]]
 lassign [sized $specpath] base basepred
 
 test size-meets-spec {the committed spec's predictions pass every row at tt} -body {
@@ -197,11 +208,10 @@ test gaps-write {the measured and limit columns are written from the run and the
 # it under). Each sized over lp50u's short form (tt, ss, ff at 27 C, 1.8
 # V: a direction is the search's; suite.test sizes lp50u over its range).
 proc gm1 {pred} { dict get $pred detail gm1 }
-set lp50u [file join $::top tests cases specs lp50u.spec]
-set roomy {{row idd         50     50 } {row idd         50     100 } {row settle      1500      1500 } {row settle      1500      3000 }}
 proc met {path} {
     set s [shortform [spec::read $path]]
-    set z [block::call opamp7t size $s]
+    lassign [lindex [sizeall [list $s]] 0] code z ec
+    if {$code} { return -code error -errorcode $ec $z }
     return [list $z [block::call opamp7t predict $s $z tt 27]]
 }
 lassign [met [variant $lp50u roomy $roomy]] rbase rpred
@@ -263,11 +273,7 @@ test report-pred-nominal {the datasheet's predicted column is tt 27 C at the nom
 } -result {79.5 59.0 59.0}
 
 # ---------------------------------------------------------------- errors
-# The two out-of-reach sizings run side by side (adpole_start), each over
-# the committed spec's short form (tt, ss, ff at 27 C, 1.8 V: the refusal
-# and its bound are the search's and the hand analysis's at any range).
-set chgb [adpole_start err-gb200 size [shortpath [variant $::specpath gb200 {{row gb          20     20 } {row gb          20     200 }}] gb200-short]]
-set chnoise [adpole_start err-noise3 size [shortpath [variant $::specpath noise3 {{row noise_1mhz  15     15 } {row noise_1mhz  15     3 }}] noise3-short]]
+# The two out-of-reach sizings started at the file's head (chgb, chnoise).
 test err-infeasible-gb {a GB the current budget cannot give is out of reach, named first with p2 = gm5/CL as its bound} -body {
     adpole_finish $chgb
 } -match glob -result {1 {*adpole: out of reach: gb at *bound: p2 = gm5/CL*}}

@@ -11,6 +11,47 @@ lut::characterize
 block::load opamp7t
 set suite [file join $::top tests cases specs]
 
+# ---------------------------------------------------------------- the sizings
+# Every sizing this file needs, at first and at once, the longest first
+# (sizeall: the tests below read its cache; the command line of
+# reach-step-load in the background meanwhile): the committed spec copied
+# elsewhere (no-exemption; at its own path opamp7t.test sized it), lp20u
+# over its whole range (same-path-any-cores, same-sizes-any-process),
+# lp50u with the step load at 1 Mohm (reach-step-load-1meg), the walk's
+# refused then sized specs (monotonic-*).
+proc step {s row dir} {
+    # dir 1 relaxes, -1 tightens: 20 % on a ratio row, 3 dB, 5 deg.
+    set r [spec::row $s $row]
+    set lim [dict get $r limit]
+    set up [expr {([dict get $r kind] eq "max") == ($dir > 0)}]
+    switch -- [dict get $r unit] {
+        dB      { set lim [expr {$lim + ($up ? 3 : -3)}] }
+        deg     { set lim [expr {$lim + ($up ? 5 : -5)}] }
+        default { set lim [expr {$lim * ($up ? 1.2 : 1 / 1.2)}] }
+    }
+    dict set s row,$row limit $lim
+    return $s
+}
+set walk {a0 gb pm noise_1mhz noise_int offset cmrr psrr_vdd psrr_vss slew idd}
+set sa [shortform [spec::read [file join $suite lp50u.spec]]]
+set sb [shortform [spec::read [file join $suite x-idd.spec]]]
+# The walk's specs: the two bases, lp50u relaxed row by row, x-idd
+# tightened row by row.
+set specs [list $sa $sb]
+foreach row $walk { lappend specs [step $sa $row 1] }
+foreach row $walk { lappend specs [step $sb $row -1] }
+set rload [list {param cl      2e-12} {param cl      5e-12} \
+    {row gb          3      3 } {row gb          2      2 } \
+    {row idd         50     50 } {row idd         30     30 } \
+    {row slew        2      2 } {row slew        1      1 }]
+set ch10k [adpole_start reach-step-load size [variant [file join $suite lp50u.spec] rload10k [concat $rload {{param rstep   1e6 } {param rstep   10e3 }}]]]
+set copyspec [spec::read [variant [specpath opamp7t] copy {{block opamp7t} {block opamp7t}}]]
+set lp20uspec [spec::read [file join $suite lp20u.spec]]
+set rload1mspec [spec::read [variant [file join $suite lp50u.spec] rload1m $rload]]
+sizeall [list $copyspec $lp20uspec $rload1mspec [lindex $specs 1] {*}[lrange $specs 13 end] \
+    {*}[lrange $specs 2 12] [lindex $specs 0]]
+lassign [lindex [sizeall [list $rload1mspec]] 0] code1m z1m - design1m
+
 # ---------------------------------------------------------------- shortfall
 # A goal and its two neighbours, for each kind and unit class: at the goal
 # 0 (met), one step past it positive, one step inside negative.
@@ -242,15 +283,6 @@ test same-sizes-any-process {lp20u sized alone, after two other specs in one pro
 # resistors the output stage cannot drive the settle row's step; the
 # refusal names the settle row and the resistors, and with 1 Mohm (a
 # micro-power application's feedback) the settle row is met.
-set rload [list {param cl      2e-12} {param cl      5e-12} \
-    {row gb          3      3 } {row gb          2      2 } \
-    {row idd         50     50 } {row idd         30     30 } \
-    {row slew        2      2 } {row slew        1      1 }]
-# Both sizings at once: the command line's in the background
-# (adpole_start: its own build folder), the 1 Mohm one in a process of its
-# own (sizeall).
-set ch10k [adpole_start reach-step-load size [variant [file join $suite lp50u.spec] rload10k [concat $rload {{param rstep   1e6 } {param rstep   10e3 }}]]]
-lassign [lindex [sizeall [list [spec::read [variant [file join $suite lp50u.spec] rload1m $rload]]]] 0] code1m z1m - design1m
 test reach-step-load {a spec whose step bench's 10 kohm resistors take the output stage's current is refused on settle, naming the resistors; the design is still written} -body {
     lassign [adpole_finish $ch10k] code out
     list $code [regexp {adpole: out of reach: settle at [^;]*; bound: the step bench's input and feedback resistors \(1e\+04 ohm each, param rstep\) draw up to} $out] \
@@ -281,27 +313,6 @@ test reach-vcm {a bench common mode above every input range's top is refused bef
 # and on x-idd tightened a step (it is still refused); both over their
 # short form (tt, ss, ff at 27 C, 1.8 V: the walk is the search's logic;
 # suite.test sizes them over the whole range, each in a minute or two).
-proc step {s row dir} {
-    # dir 1 relaxes, -1 tightens: 20 % on a ratio row, 3 dB, 5 deg.
-    set r [spec::row $s $row]
-    set lim [dict get $r limit]
-    set up [expr {([dict get $r kind] eq "max") == ($dir > 0)}]
-    switch -- [dict get $r unit] {
-        dB      { set lim [expr {$lim + ($up ? 3 : -3)}] }
-        deg     { set lim [expr {$lim + ($up ? 5 : -5)}] }
-        default { set lim [expr {$lim * ($up ? 1.2 : 1 / 1.2)}] }
-    }
-    dict set s row,$row limit $lim
-    return $s
-}
-set walk {a0 gb pm noise_1mhz noise_int offset cmrr psrr_vdd psrr_vss slew idd}
-set sa [shortform [spec::read [file join $suite lp50u.spec]]]
-set sb [shortform [spec::read [file join $suite x-idd.spec]]]
-# Every sizing of the walk at once (a process each, one per core:
-# sizeall), then each judged.
-set specs [list $sa $sb]
-foreach row $walk { lappend specs [step $sa $row 1] }
-foreach row $walk { lappend specs [step $sb $row -1] }
 # 1 sized, 0 refused (infeasible or out of reach), else the error.
 set walked [lmap r [sizeall $specs] {
     lassign $r code z ec

@@ -19,10 +19,13 @@ proc expect {path} {
     return [string trim $e]
 }
 
-# Size every spec once (a process each, one per core: sizeall); keep
-# {sizes} or {error message}.
+# Size every spec once (a process each, one per core: sizeall), the
+# refused ones first (their restarts make them the longest: both cores
+# stay busy to the end); keep {sizes} or {error message}.
 set sized {}
 set paths [lsort [glob -directory $suite *.spec]]
+set paths [concat [lmap p $paths { expr {[lindex [expect $p] 0] eq "infeasible" ? $p : [continue]} }] \
+    [lmap p $paths { expr {[lindex [expect $p] 0] ne "infeasible" ? $p : [continue]} }]]
 foreach path $paths r [sizeall [lmap path $paths { spec::read $path }]] {
     set name [file rootname [file tail $path]]
     lassign $r code z ec
