@@ -59,3 +59,28 @@ puts [format "bench lut: one sample deck with the library section %.1f s, with '
 set naivelib [expr {$naive + $nfull * ([dict get $read lib] - [dict get $read section]) / $jobs}]
 puts [format "bench lut: naive way with '.lib' (the model read as the decks read it before): %.0f s, / characterize = %.0f" \
     $naivelib [expr {$naivelib / $full}]]
+
+# The tables in memory: every table this characterization wrote (every
+# corner, temperature and finger, the I-V ones too) read packed into this
+# process; the packed bytes and the process's resident memory after.
+proc rss_mb {} {
+    set f [open /proc/self/status]; set st [read $f]; close $f
+    if {![regexp {VmRSS:\s+(\d+)} $st - kb]} { error "bench lut: no VmRSS in /proc/self/status" }
+    return [expr {$kb / 1024}]
+}
+lut::forget
+set r0 [rss_mb]
+set bytes 0
+set n 0
+foreach dev $devices {
+    foreach c $corners {
+        foreach t $temps {
+            foreach wn [concat [list "" iv] [lut::Narrow] [lmap w [lut::Narrow] { string cat iv $w }]] {
+                incr bytes [string length [dict get [lut::load $dev $c $t $wn] blob]]
+                incr n
+            }
+        }
+    }
+}
+puts [format "bench lut: all %d tables packed in memory: %.0f MB of numbers, this process %d MB resident (%d MB before reading them)" \
+    $n [expr {$bytes / 1e6}] [rss_mb] $r0]

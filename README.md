@@ -235,13 +235,16 @@ width other than the table's. The first read of a table file checks every
 field and writes the table packed beside it (`<table>.parsed`, keyed by the
 file's size and time, its data checked by a CRC): the numbers as doubles,
 8 bytes each (as Tcl lists of numbers they took about 80; a sizing over
-the whole range held 1.7 GB of tables), an I-V table with only the seven
-columns the I-V curves read. A table is read when first asked for; every
-table of every corner takes 250 MB packed. The memos of interpolated
-points and curves are bounded by count (emptied when full: an entry is a
-function of its key, so the numbers stay the same). A sizing peaks at 240
-to 360 MB resident (`make bench`), and `build/lut/work`, the runs' raw
-output (590 MB), is emptied once every table is written. Where gm/ID is reached more than
+the whole range held 1.7 GB of tables), an I-V table with only the four
+columns the I-V curves read. A table is read when first asked for; all 420
+tables (every corner, temperature and finger) take 155 MB packed, a
+process that holds them 190 MB resident (`make bench`'s `bench/lut.tcl`
+prints both; read at 41d0d17's tables). The memos of interpolated
+points and curves are bounded by count (`util::keep`, emptied when full:
+an entry is a function of its key, so the numbers stay the same). A
+sizing peaks at 199 to 364 MB resident (`bench/size.tcl` at eadbc14, one
+core: lp20u to cl0p5; 865 to 1507 MB at c674493), and `build/lut/work`,
+the runs' raw output (590 MB), is emptied once every table is written. Where gm/ID is reached more than
 once along VGS, the crossing at the highest VGS is used. **The pfet_01v8
 model is not physical in deep weak inversion** (its gm/ID is not monotonic
 there; its thermal noise collapses): a pfet request whose VGS lies more than
