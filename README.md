@@ -239,7 +239,7 @@ the whole range held 1.7 GB of tables), an I-V table with only the four
 columns the I-V curves read. A table is read when first asked for; all 420
 tables (every corner, temperature and finger) take 155 MB packed, a
 process that holds them 190 MB resident (`make bench`'s `bench/lut.tcl`
-prints both; read at 41d0d17's tables). The memos of interpolated
+prints both; measured at 04c18c5). The memos of interpolated
 points and curves are bounded by count (`util::keep`, emptied when full:
 an entry is a function of its key, so the numbers stay the same). A
 sizing peaks at 199 to 364 MB resident (`bench/size.tcl` at eadbc14, one
