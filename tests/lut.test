@@ -5,13 +5,15 @@ source [file join [file dirname [info script]] helpers.tcl]
 # Every table (reused when up to date; about 40 s on 2 cores when not).
 lut::characterize
 
-# direct dev corner l vgs ?vds? -- simulate a sized device (two 10 um fingers,
-# the diffusion geometry the schematics give two fingers) in a deck of its
-# own: op point and the AC gate current. Returns a dict id_w gm_id gm_gds ft.
-proc direct {dev corner l vgs {vds 0.9}} {
+# direct_job dev corner l vgs ?vds? ?tag? -- the run of a sized device (two
+# 10 um fingers, the diffusion geometry the schematics give two fingers) in
+# a deck of its own, op point and the AC gate current, as a job of
+# ngspice::run_many: {name deck folder} (tag names the folder: several run
+# at once). direct_read folder -- its dict id_w gm_id gm_gds ft once it ran.
+proc direct_job {dev corner l vgs {vds 0.9} {tag ""}} {
     set model [tech::get devices $dev model]
     set s [expr {[tech::get devices $dev type] eq "n" ? 1 : -1}]
-    set wd [testdir direct_${dev}_${corner}_$l]
+    set wd [testdir direct_${dev}_${corner}_$l$tag]
     set deck "* direct check\n.lib \"[tech::lib_path]\" $corner\n.temp 27\n"
     append deck "vg g 0 [expr {$s * $vgs}] ac 1\nvd d 0 [expr {$s * $vds}]\n"
     set e [tech::get diff_ext_um]
@@ -21,7 +23,9 @@ proc direct {dev corner l vgs {vds 0.9}} {
     append deck "op\nwrdata op.txt @m.xm.m$model\[id\] @m.xm.m$model\[gm\] @m.xm.m$model\[gds\]\n"
     append deck "ac lin 1 1e6 1e6\nlet cg = abs(imag(i(vsense)))/(2*pi*1e6)\nwrdata cg.txt cg\n"
     append deck "echo adpole_done > done.flag\n.endc\n.end\n"
-    ngspice::run $deck $wd direct
+    return [list [file tail $wd] $deck $wd]
+}
+proc direct_read {wd} {
     set f [open [file join $wd op.txt]]; set op [lindex [split [string trim [read $f]] \n] end]; close $f
     set f [open [file join $wd cg.txt]]; set cg [lindex [split [string trim [read $f]] \n] end]; close $f
     lassign $op - id - gm - gds
@@ -31,14 +35,34 @@ proc direct {dev corner l vgs {vds 0.9}} {
         gm_gds [expr {$gm / $gds}] ft [expr {$gm / (2 * acos(-1) * $cg)}]]
 }
 
-# Agreement: ID/W and gm/ID within 3 %, gm/gds and fT within 5 %.
+# Agreement: ID/W and gm/ID within 3 %, gm/gds and fT within 5 %. The
+# points' runs at once (and the planted case's below).
 set tol {id_w 0.03 gm_id 0.03 gm_gds 0.05 ft 0.05}
+set agree {}
+set jobs {}
 foreach dev {nfet_01v8 pfet_01v8} {
     foreach corner {tt ss} {
         foreach l {0.15 0.5 2} {
             foreach gmid {8 14} {
                 set r [lut::lookup $dev $corner 27 $l $gmid]
-                set d [direct $dev $corner $l [dict get $r vgs]]
+                set job [direct_job $dev $corner $l [dict get $r vgs] 0.9 _$gmid]
+                lappend jobs $job
+                dict set agree $dev $corner $l $gmid [list $r [lindex $job 2]]
+            }
+        }
+    }
+}
+set planted_r [lut::lookup nfet_01v8 ss 27 0.5 14]
+set job [direct_job nfet_01v8 tt 0.5 [dict get $planted_r vgs] 0.9 _planted]
+lappend jobs $job
+set planted_wd [lindex $job 2]
+ngspice::run_many $jobs
+foreach dev {nfet_01v8 pfet_01v8} {
+    foreach corner {tt ss} {
+        foreach l {0.15 0.5 2} {
+            foreach gmid {8 14} {
+                lassign [dict get $agree $dev $corner $l $gmid] r wd
+                set d [direct_read $wd]
                 dict for {q t} $tol {
                     test lut-agree-$dev-$corner-$l-$gmid-$q \
                         "$dev $corner L=$l gm/ID=$gmid: table $q agrees with ngspice" \
@@ -52,9 +76,8 @@ foreach dev {nfet_01v8 pfet_01v8} {
 
 # The agreement check can fail: the ss table does not describe a tt device.
 test lut-agree-planted {a table of the wrong corner fails the ID/W check} -body {
-    set r [lut::lookup nfet_01v8 ss 27 0.5 14]
-    set d [direct nfet_01v8 tt 0.5 [dict get $r vgs]]
-    expr {abs([dict get $d id_w] / [dict get $r id_w] - 1) > 0.03}
+    set d [direct_read $planted_wd]
+    expr {abs([dict get $d id_w] / [dict get $planted_r id_w] - 1) > 0.03}
 } -result 1
 
 # ---------------------------------------------------------------- capacitances
@@ -147,9 +170,11 @@ proc cap_direct {corner tables} {
     }
     return [direct_caps $corner $pts]
 }
+set capdirect {}
 foreach corner {tt ss} {
     set tables [cap_lookups $corner]
     set directs [cap_direct $corner $tables]
+    dict set capdirect $corner $directs
     foreach p $cappoints r $tables d $directs {
         lassign $p dev l gmid
         foreach q $capq {
@@ -183,7 +208,8 @@ proc scaled_tables {col factor} {
     }
     return $b
 }
-set ttdirect [cap_direct tt [cap_lookups tt]]
+# (tt's direct values, as the check above ran them.)
+set ttdirect [dict get $capdirect tt]
 foreach col {cgd_w cdb_w} {
     test lut-cap-planted-$col "a table copy with $col scaled by 1.25 fails the capacitance check at every point" -body {
         set env(ADPOLE_BUILD) [scaled_tables $col 1.25]
