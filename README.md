@@ -425,7 +425,7 @@ on the committed spec (out of reach) and 87 to 153 s on the refused ones
 (x-idd, x-gb), each 1.03 to 1.40 times faster than at c674493 with the
 same design (the result dicts byte for byte), peaking at 199 to 364 MB
 resident against 865 to 1507 MB. The goal of 30 s is met on lp20u alone
-(KNOWN_GAPS.md). Where the time goes (`bench/profile.tcl` at 1b107ac, the committed
+(Known gaps, 'Goals not met'). Where the time goes (`bench/profile.tcl` at 1b107ac, the committed
 spec, 78 s): the search's rounds judge 113 designs by the full model's
 search mode (396 predictions of 114 ms: the DC bench's walks 40 ms, the
 step bench 37 ms, the slew bench 24 ms, the small-signal circuit 6 ms),
