@@ -61,3 +61,4 @@ measured, the run that measured it, and the issue that now carries it.
 | goal | measured | run | issue |
 |---|---|---|---|
 | `adpole size` of the committed spec and of every suite spec within 30 s each on one core (issue 41; issue 42 sets 10 s) | lp20u 27.6 s meets it; the other twelve take 35.4 s (cl10p) to 153.3 s (x-gb), the committed spec 88.4 s | `ADPOLE_BASE=<checkout of c674493> tclsh bench/size.tcl`, four lanes of specs on four cores, at eadbc14 | 42 |
+| `make test` (CI) within 30 minutes on 2 cores (issue 41; issue 42 keeps it) | 29.4 and 33.2 min on two runs of the same tests (585 passed each): within the brief's 60, not reliably within 30 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at 6155059 and at 8714bdf (README only since) | 42 |

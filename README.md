@@ -57,9 +57,10 @@ test file's time from the last `make test`), `make regress` (every spec of
 `tests/cases/specs/` and each block's own, sized with `--verify` and benched
 at every condition; `reports/regress.md`) and
 `make clean`. `make test` prints each test file's time and the total with
-the core count before its last line: 29.4 min on 2 cores (`.ci/run` on a
-clean clone with an empty HOME under `taskset -c 0,1`, at 6155059; 585
-passed), and `make` 23.7 min (at a9e1a95, `taskset -c 4,5`). The tests
+the core count before its last line: 29.4 and 33.2 min on 2 cores on two
+runs of the same tests (`.ci/run` on a clean clone with an empty HOME
+under `taskset -c 0,1`, at 6155059 and 8714bdf; 585 passed each), and
+`make` 23.7 min (at a9e1a95, `taskset -c 4,5`). The tests
 that size share their designs (`sizeall`'s cache, below). Both commands install what a fresh Debian 13 `chip` machine
 lacks (Debian packages: `gnuplot-nox`) and stop with one line naming a
 missing tool (ngspice, magic, netgen, xschem, klayout, tclsh) or a missing
