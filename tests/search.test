@@ -156,7 +156,8 @@ test no-exemption {sizing reads no known gap: the committed spec sizes to the sa
 
 test no-exemption-code {no sizing code reads KNOWN_GAPS.md} -body {
     set hits {}
-    foreach f [list [file join $::top tcl search.tcl] [file join $::top blocks opamp7t size.tcl]] {
+    foreach f [concat [list [file join $::top tcl search.tcl]] [lsort [glob [file join $::top blocks opamp7t *.tcl]]]] {
+        if {[file tail $f] in {block.tcl layout.tcl sizes.tcl}} { continue }
         set fh [open $f]; set text [read $fh]; close $fh
         if {[regexp {spec::gaps|KNOWN_GAPS|known_gaps} [regsub -all -line {^\s*#.*$} $text {}]]} { lappend hits [file tail $f] }
     }
