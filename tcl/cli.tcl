@@ -28,11 +28,13 @@ the path of a spec file, whose 'block' line names its block.
         loop-gain, noise, slew and step benches at the worst conditions and
         re-sizes with ngspice's corrections until they pass; --trace prints
         the search's rounds; --from starts the search at a sized design
-  explore BLOCK --sweep idd|cl|gb [--points 7] [--span 4] [--out build/<block>/explore]
+  explore BLOCK --sweep idd|cl|gb [--points 7] [--span 4] [--sizes FILE] [--out build/<block>/explore]
         the frontier: the best noise at 1 MHz against the supply-current
-        limit (idd), or the least supply current against the load (cl) or
-        GB, over span times either side of the spec's figure; a table and
-        a PNG, infeasible points marked
+        limit (idd: for the op amp, the design's choices with its currents
+        and Cc solved again at each limit, the noise's and GB's binding
+        conditions named), or the least supply current against the load
+        (cl) or GB (each point sized), over span times either side of the
+        spec's figure; a table and a PNG, infeasible points marked
   schematic BLOCK [--sizes FILE] [--dir build/<block>/xschem]
         write <block>.sch, <block>.sym and the benches <block>_tb-*.sch
         ('make schematic' writes the committed views: --dir blocks/<block>/xschem)
@@ -44,6 +46,11 @@ the path of a spec file, whose 'block' line names its block.
         list, or a listed gap no longer misses; --update-gaps writes the
         measured ranges into KNOWN_GAPS.md. Sizes: the block's committed ones
         for a block name, build/<block>/sizes.tcl (adpole size) for a spec path
+  predict BLOCK [--sizes FILE] [--form short|full]
+        the block's model (its predict) on a design at every condition of
+        the spec's form (default full; no simulation): per row its limit,
+        the worst predicted figure and where, PASS/FAIL and the margin.
+        Exits 1 if a row fails anywhere. Sizes as for bench
   layout BLOCK [--sizes FILE] [--dir build/<block>/layout]
         draw the block in Magic: <block>.mag and <block>.gds; prints the area
   drc BLOCK [--dir build/<block>/layout]
@@ -319,7 +326,7 @@ proc cli::Unlisted {s misses} {
 #   (the current limit lifted). Writes <out>/explore-<sweep>.dat and .png.
 proc cli::explore {argv} {
     lassign [Target explore $argv] block path argv
-    set opt [Options $argv [dict create sweep "" points 7 span 4 \
+    set opt [Options $argv [dict create sweep "" points 7 span 4 sizes "" \
         out [file join [util::build_dir $block] explore]]]
     set s [spec::read $path]
     set sweep [dict get $opt sweep]
@@ -336,10 +343,30 @@ proc cli::explore {argv} {
     set unit [expr {$sweep eq "cl" ? "F" : [dict get $s row,$sweep unit]}]
     set fig [expr {$sweep eq "idd" ? "noise_1mhz" : "idd"}]
     set funit [dict get $s row,$fig unit]
-    puts [format "%-12s %-14s %s" "$sweep ($unit)" "$fig ($funit)" "worst at"]
+    if {$sweep ne "idd" || [info commands ::${block}::frontier] eq ""} {
+        puts [format "%-12s %-14s %s" "$sweep ($unit)" "$fig ($funit)" "worst at"]
+    }
     set dat ""
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$x0 / $span * pow($span * $span, $i / double($n - 1))}] }
+    if {$sweep eq "idd" && [info commands ::${block}::frontier] ne ""} {
+        # The block's frontier at its binding condition: the committed
+        # design's choices (or --sizes), the currents and Cc solved again
+        # for each limit, the noise's and GB's binding conditions named.
+        block::load $block
+        set sp [expr {[dict get $opt sizes] eq "" ? [SizesFor $block $path] : [dict get $opt sizes]}]
+        set sizes [lindex [Load $block [dict create spec $path sizes $sp]] 1]
+        puts [format "%-12s %-14s %-18s %-12s %s" "idd (uA)" "noise_1mhz" "binding at" "gb (MHz)" "binding at"]
+        foreach row [block::call $block frontier $s $sizes $xs] {
+            lassign $row x v where g gwhere
+            puts [format "%-12s %-14s %-18s %-12s %s" [util::fmt $x 4] [expr {$v eq "" ? "infeasible" : [util::fmt $v 4]}] \
+                [join $where { }] [expr {$g eq "" ? "" : [util::fmt $g 4]}] [join $gwhere { }]]
+            append dat [expr {$v eq "" ? "$x NaN 1\n" : "$x $v NaN\n"}]
+        }
+        set n 0
+    }
     for {set i 0} {$i < $n} {incr i} {
-        set x [expr {$x0 / $span * pow($span * $span, $i / double($n - 1))}]
+        set x [lindex $xs $i]
         set t [Vary $s $sweep $x]
         if {$sweep eq "idd"} {
             lassign [BestNoise $block $t] v where
@@ -368,7 +395,7 @@ proc cli::explore {argv} {
     foreach line [split $dat \n] { if {[string is double -strict [lindex $line 1]] && [lindex $line 1] ne "NaN"} { lappend ys [lindex $line 1] } }
     set png [plot::draw [dict create name explore-$sweep kind lines data $d log x \
         yrange [list 0 [expr {1.15 * [tcl::mathfunc::max {*}$ys]}]] \
-        title "[dict get $s block]: $fig against $sweep ([file tail $path]; worst over the operating range)" \
+        title "[dict get $s block]: $fig against $sweep ([file tail $path]; at its binding condition over the operating range)" \
         xlabel "$sweep ($unit)" ylabel "$fig ($funit)" \
         curves [list [list 1:2 "feasible: best $fig" linespoints] [list "1:(\$3*$lim)" "infeasible: no design" points]] \
         lines [list [list $lim "$fig limit [expr {[dict get $s row,$fig kind] eq "min" ? ">=" : "<="}] $lim $funit (brief [dict get $s row,$fig brief])"]]] \
@@ -511,6 +538,157 @@ proc cli::bench {argv} {
         puts "bench $block: process Monte Carlo, $np samples, [expr {([clock milliseconds] - $t1) / 1000.0}] s; wrote [file join $out process.md]"
     }
     if {$fails} { util::die "$fails figures fail their limits (not known gaps) or known gaps no longer miss" SPECFAIL }
+}
+
+# cli::predict argv -- 'adpole predict BLOCK [--sizes FILE] [--form short|full]':
+#   the block's prediction (its contract's predict: the full model) of a
+#   design at every condition of the spec's form, shared among the par
+#   workers; one line per row the prediction gives: limit, the worst
+#   figure over the conditions where the row is judged and that condition,
+#   PASS/FAIL (spec::pass) and the margin (spec::margin, the row's unit).
+#   Every check of the input comes before the first prediction. Exits 1
+#   (PREDFAIL) naming the rows that fail at some condition.
+proc cli::predict {argv} {
+    lassign [Target predict $argv] block spec argv
+    set opt [Options $argv [dict create form full sizes [SizesFor $block $spec] spec $spec]]
+    if {[dict get $opt form] ni {short full}} { util::die "--form is short or full, not '[dict get $opt form]'" USAGE }
+    if {![block::has $block predict]} { util::die "block $block has no predict (the contract: tcl/block.tcl)" BADBLOCK }
+    lassign [Load $block $opt] s sizes
+    CheckSizes $block [dict get $opt sizes] $sizes
+    set form [dict get $opt form]
+    set conds [bench::conditions $s $form]
+    set t0 [clock milliseconds]
+    set cmds [lmap c $conds { list block::call $block predict $s $sizes {*}$c }]
+    set preds {}
+    set nopoint {}
+    foreach c $conds r [par::map [list block::load $block] $cmds] {
+        lassign $r code p ec
+        if {$code} {
+            # An ADPOLE error is the model's word that the design has no
+            # operating point there: every row judged there fails.
+            if {[lindex $ec 0] ne "ADPOLE"} { return -code error -errorcode $ec $p }
+            lappend nopoint $c $p
+            set p ""
+        }
+        lappend preds $c $p
+    }
+    set ms [expr {[clock milliseconds] - $t0}]
+    lassign [PredictWorst $s $preds] worst unpredicted
+    puts "adpole predict: $block from [dict get $opt spec], sizes [dict get $opt sizes]"
+    puts "predicted by ${block}::predict (the block's model) at [llength $conds] conditions ($form form) in $ms ms\n"
+    set wn [tcl::mathfunc::max 11 {*}[lmap n [dict keys $worst] { string length $n }]]
+    set fmt "%-${wn}s %-8s %10s %10s  %-16s %-6s %9s"
+    set hdr [format $fmt row unit limit worst "worst at" result margin]
+    puts $hdr
+    puts [string repeat - [string length $hdr]]
+    set fails {}
+    dict for {name w} $worst {
+        set row [spec::row $s $name]
+        set kind [expr {[dict get $row kind] eq "min" ? ">=" : "<="}]
+        set v [dict get $w value]
+        set ok [IsNumber $v]
+        set res [expr {[dict get $w pass] ? "PASS" : "FAIL"}]
+        if {![dict get $w pass]} { lappend fails $name }
+        puts [format $fmt $name [dict get $row unit] $kind[dict get $row limit] [expr {$ok ? [util::fmt $v 4] : "-"}] \
+            [join [dict get $w cond] { }] $res [expr {$ok ? [util::fmt [spec::margin $row $v] 3] : "-"}]]
+    }
+    if {[llength $unpredicted] || [llength $nopoint]} { puts "" }
+    if {[llength $unpredicted]} { puts "not predicted (left out): [join $unpredicted {, }]" }
+    foreach {c msg} $nopoint { puts "no prediction at [join $c { }]: $msg" }
+    if {![llength $fails]} {
+        puts "\n$block: every row passes at every condition of the $form form"
+        return
+    }
+    puts ""
+    foreach name $fails {
+        set w [dict get $worst $name]
+        set v [dict get $w value]
+        set v [expr {[IsNumber $v] ? "[util::fmt $v 4] [dict get [spec::row $s $name] unit]" : "no figure"}]
+        puts "$block: $name fails at [llength [dict get $w failing]] of [dict get $w judged] conditions, worst $v at [join [dict get $w cond] { }]"
+    }
+    util::die "$block: predicted rows fail: [join $fails {, }]" PREDFAIL
+}
+
+# cli::PredictWorst s preds -- {worst unpredicted} of the predictions
+#   preds (a list {cond pred ...}; pred a row -> value dict, or "" where
+#   the model has no operating point). worst: row -> {value cond pass
+#   judged failing}, in the spec's order, for each row some prediction
+#   gives: the value with the least margin over the conditions where the
+#   row is judged (spec::judged; a value that is not a number, or no
+#   prediction, is worse than any number), its condition, whether it
+#   passes (spec::pass), the number of conditions judged and those that
+#   fail. unpredicted: the rows no prediction gives (e.g. a figure of
+#   the layout the model does not estimate).
+proc cli::PredictWorst {s preds} {
+    set worst {}
+    set unpredicted {}
+    foreach name [dict get $s rows] {
+        set row [spec::row $s $name]
+        set given 0
+        foreach {c p} $preds {
+            if {$p ne "" && [dict exists $p $name] && [dict get $p $name] ne ""} { set given 1 }
+        }
+        if {!$given} { lappend unpredicted $name; continue }
+        set w ""
+        set judged 0
+        set failing {}
+        foreach {c p} $preds {
+            lassign $c corner temp vdd
+            if {![spec::judged $s $name [dict create corner $corner temp $temp vdd $vdd]]} { continue }
+            incr judged
+            set v [expr {$p ne "" && [dict exists $p $name] ? [dict get $p $name] : ""}]
+            set pass [spec::pass $row $v]
+            if {!$pass} { lappend failing $c }
+            # The least margin is the worst, either kind (the first of
+            # equals); not a number is worse than any.
+            set m [expr {[IsNumber $v] ? [spec::margin $row $v] : "-Inf"}]
+            if {$w eq "" || $m < [dict get $w margin]} {
+                set w [dict create value $v cond $c pass $pass margin $m]
+            }
+        }
+        if {$w eq ""} { lappend unpredicted $name; continue }
+        dict set w judged $judged
+        dict set w failing $failing
+        dict set worst $name $w
+    }
+    return [list $worst $unpredicted]
+}
+
+# cli::IsNumber v -- 1 when v is a number (NaN is not).
+proc cli::IsNumber {v} {
+    return [expr {[string is double -strict $v] && $v == $v}]
+}
+
+# cli::CheckSizes block path sizes -- sizes (read from path) hold what the
+#   block's committed design holds: each device, bias and choice, and a
+#   number (a device's or bias' above 0) wherever that design has one; an
+#   error naming the file and the entry otherwise (a garbled file fails
+#   here, not in the model).
+proc cli::CheckSizes {block path sizes} {
+    set ref [device::read_sizes [block::path $block sizes] $block]
+    dict for {n d} [dict get $ref devices] {
+        if {![dict exists $sizes devices $n]} { util::die "$path: no device $n of block $block" BADSIZES }
+        set g [dict get $sizes devices $n]
+        if {[llength $g] % 2} { util::die "$path: device $n is not a list of names and values" BADSIZES }
+        dict for {k v} $d {
+            if {![dict exists $g $k]} { util::die "$path: device $n has no $k" BADSIZES }
+            set x [dict get $g $k]
+            if {[string is double -strict $v] && (![string is double -strict $x] || $x <= 0)} {
+                util::die "$path: device $n: $k is '$x', not a number above 0" BADSIZES
+            }
+        }
+    }
+    foreach part {bias choices} {
+        set g [dict get $sizes $part]
+        if {[llength $g] % 2} { util::die "$path: $part is not a list of names and values" BADSIZES }
+        dict for {k v} [dict get $ref $part] {
+            if {![dict exists $g $k]} { util::die "$path: $part has no $k" BADSIZES }
+            set x [dict get $g $k]
+            if {[string is double -strict $v] && (![string is double -strict $x] || ($part eq "bias" && $x <= 0))} {
+                util::die "$path: $part $k is '$x', not a number[expr {$part eq "bias" ? " above 0" : ""}]" BADSIZES
+            }
+        }
+    }
 }
 
 # cli::LayoutOpt cmd argv ?extra? -- {block opt} of a layout command (extra:

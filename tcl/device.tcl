@@ -15,18 +15,20 @@ namespace eval device {
     array set memo {}
     variable ivmemo
     array set ivmemo {}
+    variable opmemo
+    array set opmemo {}
     # Both are keyed by continuous values (a search's lengths, widths, VDS)
     # and emptied when they hold more than their count of entries
     # (device::Keep, util::keep). An entry is a pure
     # function of its key and the tables, so an emptied memo only costs
     # the points again, never a different number (see lut.tcl's header).
     variable keep_max
-    array set keep_max {memo 20000 ivmemo 40}
+    array set keep_max {memo 20000 ivmemo 40 opmemo 20000}
 }
 
 # device::forget -- empty the memos (the tables or the kit changed).
 proc device::forget {} {
-    foreach m {memo ivmemo} { util::unkeep ::device::$m }
+    foreach m {memo ivmemo opmemo} { util::unkeep ::device::$m }
 }
 
 # device::Keep var key value -- value, stored in this namespace's memo var
@@ -119,7 +121,12 @@ proc device::res_size {r {name R} {widths ""}} {
 #   at its current id, for its finger width (w/nf: see lut::Point): the
 #   table's quantities plus gm, go, cgg, a (gate area, um2) and w.
 proc device::op {sizes name id corner temp vds} {
+    variable opmemo
     set d [dict get $sizes devices $name]
+    # Memoized by the device (type, W, L, fingers) and its bias: a design
+    # that differs in one device finds the others' points here.
+    set k [list $d $id $corner $temp $vds]
+    if {[info exists opmemo($k)]} { return $opmemo($k) }
     set w [dict get $d w]
     set nf [expr {[dict exists $d nf] ? [dict get $d nf] : 1}]
     set r [lut::inverse [dict get $d type] $corner $temp [dict get $d l] \
@@ -129,7 +136,7 @@ proc device::op {sizes name id corner temp vds} {
     dict set r cgg [expr {[dict get $r cgg_w] * $w}]
     dict set r a [expr {$w * [dict get $d l]}]
     dict set r w $w
-    return $r
+    return [Keep opmemo $k $r]
 }
 
 # device::props name d -- the xschem property string of a sized device.

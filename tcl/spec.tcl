@@ -69,6 +69,7 @@ proc spec::read {path} {
             choice {
                 if {[llength $args] < 2} { util::die "$path:$n: choice needs NAME VALUE" BADSPEC }
                 dict set s choices [lindex $args 0] [lindex $args 1]
+                dict set s choicewhy [lindex $args 0] [lindex $args 2]
                 dict set s choiceline [lindex $args 0] $n
             }
             operating - short {
@@ -206,6 +207,13 @@ proc spec::choice {s name args} {
     if {[dict exists $s choices $name]} { return [dict get $s choices $name] }
     if {[llength $args]} { return [lindex $args 0] }
     util::die "[dict get $s path]: missing choice '$name'" BADSPEC
+}
+
+# spec::choice_reason s name -- the reason the spec gives beside a choice
+#   ("" when it gives none or has no such choice).
+proc spec::choice_reason {s name} {
+    if {[dict exists $s choicewhy $name]} { return [dict get $s choicewhy $name] }
+    return ""
 }
 
 # spec::require s names -- error naming the first missing row.

@@ -90,6 +90,23 @@ test size-meets-spec {the committed spec's predictions pass every row at tt} -bo
     set bad
 } -result {}
 
+test size-committed-rows {the committed design, by the full model at every condition of the full form (adpole predict), meets the rows issue 42 asks of it: a0, gb, pm, noise at 1 MHz, integrated noise, offset, PSRR from vss, slew, swing_lo and the supply current everywhere, the settling everywhere outside its listed gap} -body {
+    set s [spec::read $specpath]
+    set z [device::read_sizes [sizespath opamp7t]]
+    set gaps [spec::gaps $s]
+    set bad {}
+    set cmds [lmap c [bench::conditions $s full] { list opamp7t::predict $s $z {*}$c full }]
+    foreach c [bench::conditions $s full] r [par::map {block::load opamp7t} $cmds] {
+        lassign $r code p
+        if {$code} { lappend bad "no prediction at $c: $p"; continue }
+        foreach row {a0 gb pm noise_1mhz noise_int offset psrr_vss slew swing_lo idd settle} {
+            if {$row eq "settle" && [llength [lmap g $gaps { expr {[dict get $g row] eq "settle" && [string match [dict get $g cond] [join $c { }]] ? 1 : [continue]} }]]} { continue }
+            if {![spec::pass [spec::row $s $row] [dict get $p $row]]} { lappend bad "$row [util::fmt [dict get $p $row] 4] at $c" }
+        }
+    }
+    set bad
+} -result {}
+
 test size-design-file {blocks/opamp7t/sizes.tcl was written by the tool, and every device of it lies in a bin} -body {
     set f [open [sizespath opamp7t]]; set head [gets $f]; close $f
     set d [device::read_sizes [sizespath opamp7t]]

@@ -105,7 +105,7 @@ test goals-margins {the goals are the limits with the spec's margins, at every c
 # The two bounds the search takes from the tables alone, each at its edge.
 proc lowtop {s row} {
     set top Inf
-    dict for {c t} [opamp7t::Tops $s [bench::conditions $s full] [opamp7t::Space $s]] {
+    dict for {c t} [opamp7t::Tops $s [bench::conditions $s full] [opamp7t::Ranges $s]] {
         set top [expr {min($top, [dict get $t $row])}]
     }
     return $top
@@ -133,7 +133,7 @@ test unreachable-edges {a swing_hi limit a millivolt above the highest output to
     set out {}
     foreach d {0.001 -0.001} {
         dict set s row,swing_hi limit [expr {$hi + $d}]
-        lappend out [opamp7t::Unreachable $s [bench::conditions $s full] [opamp7t::Space $s]]
+        lappend out [opamp7t::Unreachable $s [bench::conditions $s full] [opamp7t::Ranges $s]]
     }
     set out
 } -result {swing_hi {}}

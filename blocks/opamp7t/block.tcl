@@ -213,17 +213,23 @@ proc opamp7t::Ns {ns} {
 
 # opamp7t::prelude s elements -- text before the control script: .nodeset hints for each op amp
 #   instance's internal nodes: without them ngspice can settle on a false
-#   solution above the rails (seen at VDD = 1.98 V). The hints only start the
+#   solution above the rails (seen at VDD = 1.98 V), the output at the
+#   common mode. The hints only start the
 #   Newton iteration; they do not hold the nodes.
 proc opamp7t::prelude {s elements} {
     set vcm [spec::param $s vcm]
     set tail [format %.3g [expr {$vcm + 1.1}]]
     set sets {}
     foreach e $elements {
-        lassign $e sym props
+        lassign $e sym props nets
         if {$sym ne "opamp7t.sym"} { continue }
         regexp {name=(\S+)} $props - inst
-        lappend sets "v($inst.tail)=$tail v($inst.n1)=0.8 v($inst.n2)=0.8"
+        set g "v($inst.tail)=$tail v($inst.n1)=0.8 v($inst.n2)=0.8"
+        # The output too, at the common mode (the follower's level): with
+        # it free, sf 27 C 1.98 V settled on a false solution (the tail at
+        # 2.43 V, 5.4 mA from the supply) for issue 42's design.
+        if {[dict exists $nets out] && [dict get $nets out] ni {0 gnd}} { append g " v([dict get $nets out])=[format %.3g $vcm]" }
+        lappend sets $g
     }
     set lines {}
     foreach g $sets { lappend lines ".nodeset $g" }

@@ -51,7 +51,12 @@ proc opamp7t::rz_for {mode gm5 cc cl} {
         none   { return 0.0 }
         cancel { return [expr {1.0 / $gm5}] }
         lhp    { return [expr {(1.0 + $cl / $cc) / $gm5}] }
-        default { util::die "unknown Rz mode '$mode': use none, cancel or lhp" BADSPEC }
+        default {
+            # A number f: Rz = f/gm5 (1 cancels the zero, above 1 moves it
+            # into the left half-plane, towards p2).
+            if {[string is double -strict $mode] && $mode >= 0} { return [expr {$mode / $gm5}] }
+            util::die "unknown Rz mode '$mode': use none, cancel, lhp or a factor f (Rz = f/gm5)" BADSPEC
+        }
     }
 }
 

@@ -55,6 +55,20 @@ proc opamp7t::Src {sizes name vsg vsd corner temp} {
 #   M5 at the second stage's current with the output at vcm. Returns a dict
 #   of device operating points (see device::op) and itail, i5, vtail, vsg.
 proc opamp7t::Bias {s sizes corner temp vdd} {
+    variable biasfirst
+    set vcm [spec::param $s vcm]
+    # The bias network and the first stage do not see M5: memoized by the
+    # other devices (the procedure's moves of M5's length find them here).
+    set key [list [dict remove [dict get $sizes devices] M5 Cc Rz] [dict get $sizes bias ibias] $vcm $corner $temp $vdd]
+    if {![info exists biasfirst($key)]} {
+        if {[array size biasfirst] > 2000} { array unset biasfirst }
+        set biasfirst($key) [BiasFirst $s $sizes $corner $temp $vdd]
+    }
+    set b $biasfirst($key)
+    return [dict replace $b M5 [device::op $sizes M5 [dict get $b i5] $corner $temp $vcm]]
+}
+
+proc opamp7t::BiasFirst {s sizes corner temp vdd} {
     set vcm [spec::param $s vcm]
     set ibias [dict get $sizes bias ibias]
     set M7 [device::op $sizes M7 $ibias $corner $temp 0.9]
@@ -72,7 +86,9 @@ proc opamp7t::Bias {s sizes corner temp vdd} {
         set vtail [expr {$vcm + [dict get $M1 vgs]}]
         set vsd1 [expr {$vtail - $vgs3}]
         set new [Src $sizes M8 $vsg [expr {$vdd - $vtail}] $corner $temp]
+        set was $itail
         set itail [expr {0.5 * ($itail + $new)}]
+        if {abs($itail - $was) < 1e-5 * $itail} { break }
     }
     set i1 [expr {$itail / 2.0}]
     set M8 [device::op $sizes M8 $itail $corner $temp [expr {$vdd - $vtail}]]
@@ -86,7 +102,6 @@ proc opamp7t::Bias {s sizes corner temp vdd} {
         dict set M8 go [expr {max([dict get $M8 go], 2 * $isat * (1 - $x) / $vds)}]
     }
     return [dict create M1 $M1 M3 $M3 M7 $M7 M8 $M8 \
-        M5 [device::op $sizes M5 $i5 $corner $temp $vcm] \
         M6 [device::op $sizes M6 $i5 $corner $temp [expr {$vdd - $vcm}]] \
         itail $itail i1 $i1 i5 $i5 vtail $vtail vsg $vsg vsd8 $vsd8]
 }
@@ -313,6 +328,9 @@ proc opamp7t::DcS1 {c vip v2 xVar} {
         set a21 [expr {$g1 + $d1}]; set a22 [expr {-$d1 - $g3 - $d3}]; set a23 [expr {-$g1}]
         set a31 [expr {$g2 + $d2}]; set a32 [expr {-$g4}]; set a33 0.0
         set det [expr {$a11 * ($a22 * $a33 - $a23 * $a32) - $a12 * ($a21 * $a33 - $a23 * $a31) + $a13 * ($a21 * $a32 - $a22 * $a31)}]
+        # A singular first stage (M1 cut off, its current and gm denormal:
+        # the walk has left every solution) has no operating point there.
+        if {!(abs($det) > 1e-200)} { util::die "DC: the first stage has no operating point at vip [util::fmt $vip 3] V (singular Jacobian)" NOOP }
         set b1 [expr {-$f1}]; set b2 [expr {-$f2}]; set b3 [expr {-$f3}]
         set dx1 [expr {($b1 * ($a22 * $a33 - $a23 * $a32) - $a12 * ($b2 * $a33 - $a23 * $b3) + $a13 * ($b2 * $a32 - $a22 * $b3)) / $det}]
         set dx2 [expr {($a11 * ($b2 * $a33 - $a23 * $b3) - $b1 * ($a21 * $a33 - $a23 * $a31) + $a13 * ($a21 * $b3 - $b2 * $a31)) / $det}]
@@ -320,10 +338,12 @@ proc opamp7t::DcS1 {c vip v2 xVar} {
         set m [expr {abs($dx1)}]
         if {abs($dx2) > $m} { set m [expr {abs($dx2)}] }
         if {abs($dx3) > $m} { set m [expr {abs($dx3)}] }
+        if {!($m < 1e300)} { util::die "DC: the first stage has no operating point at vip [util::fmt $vip 3] V (the Newton step overflows)" NOOP }
         set damp [expr {$m > 0.1 ? 0.1 / $m : ($k > 40 ? 0.5 : 1.0)}]
-        set vt [expr {$vt + $damp * $dx1}]
-        set v1 [expr {$v1 + $damp * $dx2}]
-        set vn [expr {$vn + $damp * $dx3}]
+        # The nodes stay within a volt of the rails.
+        set vt [expr {min($vdd + 1.0, max(-1.0, $vt + $damp * $dx1))}]
+        set v1 [expr {min($vdd + 1.0, max(-1.0, $v1 + $damp * $dx2))}]
+        set vn [expr {min($vdd + 1.0, max(-1.0, $vn + $damp * $dx3))}]
         if {$m < 1e-10} { break }
     }
     set x [lreplace $x 0 2 $vt $v1 $vn]
@@ -467,6 +487,109 @@ proc opamp7t::Area {s sizes} {
     return $area
 }
 
+# opamp7t::Lecture s b cc rz T vdd isl -- the lecture's figures of every
+#   row at one condition from an operating point b (Bias: the devices' small-
+#   signal parameters there), Cc (F), Rz (ohm), the temperature T (K), the
+#   supply and the slewing tail current isl (SlewTail): the fast model (see
+#   predict), with the slew from isl. Returns row -> value and _aux (the
+#   poles, GB before the crossing, the noise terms, the slew rate) for
+#   predict's detail. No area (a function of the sizes, not the point).
+proc opamp7t::Lecture {s b cc rz T vdd isl} {
+    variable pi
+    set cl [spec::param $s cl]
+    set beta [spec::param $s beta]
+    set cdr [tech::get rules cdrain_f_um]
+    set ibias [dict get $b ibias]
+    foreach n {M1 M3 M5 M6 M7 M8} { set $n [dict get $b $n] }
+    set itail [dict get $b itail]
+    set i5 [dict get $b i5]
+    set i1 [dict get $b i1]
+    set gm1 [dict get $M1 gm]; set gm3 [dict get $M3 gm]; set gm5 [dict get $M5 gm]
+    set go2 [dict get $M1 go]; set go4 [dict get $M3 go]
+    set go5 [dict get $M5 go]; set go6 [dict get $M6 go]; set go8 [dict get $M8 go]
+    set w1 [dict get $M1 w]; set w3 [dict get $M3 w]
+    set c1 [expr {[dict get $M5 cgg] + $cdr * ($w1 + $w3)}]
+    set c2 [expr {$cl + $cdr * ([dict get $M5 w] + [dict get $M6 w]) + 0.5 * [dict get $M1 cgg]}]
+    set p3 [expr {$gm3 / (2 * [dict get $M3 cgg] + $cdr * ($w1 + $w3))}]
+    set a02 [expr {$gm5 / ($go5 + $go6)}]
+    set a0v [a0 $gm1 $go2 $go4 $gm5 $go5 $go6]
+    set wp1 [p1 $go2 $go4 $cc $a02]
+    set wgb [expr {$beta * [gb $gm1 $cc]}]
+    set wp2 [p2_full $gm5 $cc $c1 $c2]
+    set z [zero $gm5 $cc $rz]
+    set p4 [expr {$rz > 0 ? 1.0 / ($rz * $c1) : "Inf"}]
+    # GB is the unity loop-gain crossing (beta GB of the lecture, lowered by
+    # the poles near it); PM is taken there.
+    lassign [crossing $wgb $wp2 $p3 $z $p4 [expr {$beta * $a0v}]] wc pmv
+    set wgb_lecture $wgb
+    set wgb $wc
+    set ratio [expr {$gm3 / $gm1}]
+    set sth [noise_thermal $T [dict get $M1 gamma] $gm1 [dict get $M3 gamma] $gm3]
+    set kfl [flicker_terms [dict get $M1 kf_area] [dict get $M1 a] [dict get $M1 ef] \
+        [dict get $M3 kf_area] [dict get $M3 a] [dict get $M3 ef] $ratio]
+    set n1m [expr {sqrt($sth + [flicker_at $kfl [spec::param $s f_spot]])}]
+    set nint [noise_integrated $sth $kfl [spec::param $s f_int_lo] [spec::param $s f_int_hi]]
+    set os [offset_sigma [mismatch::avt pfet_01v8] [dict get $M1 a] [mismatch::avt nfet_01v8] [dict get $M3 a] $ratio]
+    # Rejection at f_rr: the differential gain rolls off past p1, the
+    # common-mode and supply gains are taken flat (estimates).
+    set roll [expr {sqrt(1 + pow([spec::param $s f_rr] * 2 * $pi / $wp1, 2))}]
+    set cmrr [expr {$gm1 / ($go2 + $go4) * 2 * $gm3 / $go8 / $roll}]
+    set psp [expr {$a0v * ($go5 + $go6) / $go6 / $roll}]
+    set psn [expr {$a0v * ($go5 + $go6) / $go5 / $roll}]
+    set sr [slew $itail $cc $i5 $cl]
+    # While slewing one side of the pair carries the whole tail: its VSG
+    # rises and the tail's VSD falls (out of saturation at -40 C), so the
+    # current that charges Cc is what the tail gives there.
+    set srl [slew $isl $cc $i5 $cl]
+    set idd [expr {$itail + $i5 + $ibias}]
+    # The swing and the input range where the device leaves saturation
+    # (the search keeps swing_margin_v inside them; the prediction does not).
+    set swlo [dict get $M5 vdsat]
+    set swhi [expr {$vdd - [dict get $M6 vdsat]}]
+    set iclo [expr {[dict get $M3 vgs] + [dict get $M1 vdsat] - [dict get $M1 vgs]}]
+    # The dc bench ends the range where the tail's current has fallen 10 %:
+    # a little inside saturation's edge (3/4 of VDS(sat) against the bench
+    # over the corners).
+    set ichi [expr {$vdd - 0.75 * [dict get $M8 vdsat] - [dict get $M1 vgs]}]
+    set step [spec::param $s step]
+    set tol [spec::param $s settle_tol]
+    # Settling in the step bench's feedback (beta_step): slew until the
+    # error is within SR/w, then exponential at w = beta_step GB.
+    set bstep [expr {[dict exists $s params beta_step] ? [spec::param $s beta_step] : $beta}]
+    set wst [expr {$bstep * [gb $gm1 $cc]}]
+    set tset [StepTime $step $sr $wst $tol]
+    # The bench's slew is 60 % of the step over the 20 %-80 % time, which
+    # at these GBs is mostly the linear tail.
+    set srb [expr {0.6 * $step / ([StepTime $step $sr $wst 0.2] - [StepTime $step $sr $wst 0.8])}]
+    set out [dict create \
+        a0 [expr {20 * log10($a0v)}] \
+        gb [expr {$wgb / 2 / $pi / 1e6}] \
+        pm $pmv \
+        noise_1mhz [expr {$n1m * 1e9}] \
+        noise_int [expr {$nint * 1e6}] \
+        offset [expr {$os * 1e3}] \
+        cmrr [expr {20 * log10($cmrr)}] \
+        psrr_vdd [expr {20 * log10($psp)}] \
+        psrr_vss [expr {20 * log10($psn)}] \
+        slew [expr {$srb / 1e6}] \
+        idd [expr {$idd * 1e6}] \
+        swing_lo $swlo swing_hi $swhi icmr_lo $iclo icmr_hi $ichi \
+        settle [expr {$tset * 1e9}]]
+    # The slew bench's figure: the follower's step from slew_lo to slew_hi
+    # (a step of a few tenths of a volt), 60 % of it over its 20-80 % time,
+    # slewing at the slewing tail's rate until the error is within SR/w,
+    # then exponential at w = beta GB: at these GBs mostly the linear part.
+    set vst [expr {[dict exists $s params slew_hi] && [dict exists $s params slew_lo] ?
+        [spec::param $s slew_hi] - [spec::param $s slew_lo] : $step}]
+    if {$srl > 0 && $vst > 0} {
+        set srl [expr {0.6 * $vst / ([StepTime $vst $srl $wgb_lecture 0.2] - [StepTime $vst $srl $wgb_lecture 0.8])}]
+    }
+    dict set out slew [expr {$srl / 1e6}]
+    dict set out _aux [dict create wgb_lecture $wgb_lecture wp1 $wp1 wp2 $wp2 z $z p3 $p3 p4 $p4 \
+        sth $sth kfl $kfl c1 $c1 c2 $c2 gm1 $gm1 gm3 $gm3 gm5 $gm5 i1 $i1 sr $sr]
+    return $out
+}
+
 # opamp7t::predict spec sizes ?corner? ?temp? ?vdd? -- every spec row's
 #   predicted value, in the row's unit, from the sizes through the tables at
 #   one condition (default: the design corner and temperature, the spec's
@@ -501,91 +624,23 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
         set dc [Dc $s $sizes $corner $temp $vdd [expr {$mode ne "search"}]]
         set b [DcBias $sizes [dict get $dc op] $corner $temp $vdd]
     }
+    dict set b ibias $ibias
+    set isl [SlewTail $s $sizes $b $corner $temp $vdd]
+    set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
+    set out [Lecture $s $b [dict get $sizes devices Cc c] $rz $T $vdd $isl]
+    dict set out area [Area $s $sizes]
+    dict with out _aux {}
+    dict unset out _aux
     foreach n {M1 M3 M5 M6 M7 M8} { set $n [dict get $b $n] }
     set itail [dict get $b itail]
     set i5 [dict get $b i5]
-    set i1 [dict get $b i1]
-    set gm1 [dict get $M1 gm]; set gm3 [dict get $M3 gm]; set gm5 [dict get $M5 gm]
     set go2 [dict get $M1 go]; set go4 [dict get $M3 go]
     set go5 [dict get $M5 go]; set go6 [dict get $M6 go]; set go8 [dict get $M8 go]
     set cc [dict get $sizes devices Cc c]
-    set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
-    set w1 [dict get $M1 w]; set w3 [dict get $M3 w]
-    set c1 [expr {[dict get $M5 cgg] + $cdr * ($w1 + $w3)}]
-    set c2 [expr {$cl + $cdr * ([dict get $M5 w] + [dict get $M6 w]) + 0.5 * [dict get $M1 cgg]}]
-    set p3 [expr {$gm3 / (2 * [dict get $M3 cgg] + $cdr * ($w1 + $w3))}]
-    set a02 [expr {$gm5 / ($go5 + $go6)}]
-    set a0v [a0 $gm1 $go2 $go4 $gm5 $go5 $go6]
-    set wp1 [p1 $go2 $go4 $cc $a02]
-    set wgb [expr {$beta * [gb $gm1 $cc]}]
-    set wp2 [p2_full $gm5 $cc $c1 $c2]
-    set z [zero $gm5 $cc $rz]
-    set p4 [expr {$rz > 0 ? 1.0 / ($rz * $c1) : "Inf"}]
-    # GB is the unity loop-gain crossing (beta GB of the lecture, lowered by
-    # the poles near it); PM is taken there.
-    lassign [crossing $wgb $wp2 $p3 $z $p4 [expr {$beta * $a0v}]] wc pmv
-    set wgb_lecture $wgb
-    set wgb $wc
-    set ratio [expr {$gm3 / $gm1}]
-    set sth [noise_thermal $T [dict get $M1 gamma] $gm1 [dict get $M3 gamma] $gm3]
-    set kfl [flicker_terms [dict get $M1 kf_area] [dict get $M1 a] [dict get $M1 ef] \
-        [dict get $M3 kf_area] [dict get $M3 a] [dict get $M3 ef] $ratio]
-    set n1m [expr {sqrt($sth + [flicker_at $kfl [spec::param $s f_spot]])}]
-    set nint [noise_integrated $sth $kfl [spec::param $s f_int_lo] [spec::param $s f_int_hi]]
-    set os [offset_sigma [mismatch::avt pfet_01v8] [dict get $M1 a] [mismatch::avt nfet_01v8] [dict get $M3 a] $ratio]
-    # Rejection at f_rr: the differential gain rolls off past p1, the
-    # common-mode and supply gains are taken flat (estimates).
-    set roll [expr {sqrt(1 + pow([spec::param $s f_rr] * 2 * $pi / $wp1, 2))}]
-    set cmrr [expr {$gm1 / ($go2 + $go4) * 2 * $gm3 / $go8 / $roll}]
-    set psp [expr {$a0v * ($go5 + $go6) / $go6 / $roll}]
-    set psn [expr {$a0v * ($go5 + $go6) / $go5 / $roll}]
-    set sr [slew $itail $cc $i5 $cl]
-    # While slewing one side of the pair carries the whole tail: its VSG
-    # rises and the tail's VSD falls (out of saturation at -40 C), so the
-    # current that charges Cc is what the tail gives there.
-    set isl [SlewTail $s $sizes $b $corner $temp $vdd]
-    set srl [slew $isl $cc $i5 $cl]
-    set idd [expr {$itail + $i5 + $ibias}]
-    set area [Area $s $sizes]
-    # The swing and the input range where the device leaves saturation
-    # (the search keeps swing_margin_v inside them; the prediction does not).
-    set swlo [dict get $M5 vdsat]
-    set swhi [expr {$vdd - [dict get $M6 vdsat]}]
-    set iclo [expr {[dict get $M3 vgs] + [dict get $M1 vdsat] - [dict get $M1 vgs]}]
-    # The dc bench ends the range where the tail's current has fallen 10 %:
-    # a little inside saturation's edge (3/4 of VDS(sat) against the bench
-    # over the corners).
-    set ichi [expr {$vdd - 0.75 * [dict get $M8 vdsat] - [dict get $M1 vgs]}]
-    set step [spec::param $s step]
-    set tol [spec::param $s settle_tol]
-    # Settling in the step bench's feedback (beta_step): slew until the
-    # error is within SR/w, then exponential at w = beta_step GB.
-    set bstep [expr {[dict exists $s params beta_step] ? [spec::param $s beta_step] : $beta}]
-    set wst [expr {$bstep * [gb $gm1 $cc]}]
-    set tset [StepTime $step $sr $wst $tol]
-    # The bench's slew is 60 % of the step over the 20 %-80 % time, which
-    # at these GBs is mostly the linear tail.
-    set srb [expr {0.6 * $step / ([StepTime $step $sr $wst 0.2] - [StepTime $step $sr $wst 0.8])}]
-    set out [dict create \
-        a0 [expr {20 * log10($a0v)}] \
-        gb [expr {$wgb / 2 / $pi / 1e6}] \
-        pm $pmv \
-        noise_1mhz [expr {$n1m * 1e9}] \
-        noise_int [expr {$nint * 1e6}] \
-        offset [expr {$os * 1e3}] \
-        cmrr [expr {20 * log10($cmrr)}] \
-        psrr_vdd [expr {20 * log10($psp)}] \
-        psrr_vss [expr {20 * log10($psn)}] \
-        slew [expr {$srb / 1e6}] \
-        idd [expr {$idd * 1e6}] \
-        area $area \
-        swing_lo $swlo swing_hi $swhi icmr_lo $iclo icmr_hi $ichi \
-        settle [expr {$tset * 1e9}]]
     if {$mode eq "fast"} {
         # The fast model (the search ranks its moves by it): the lecture's
         # figures, the slew from the slewing tail current, settling by
         # StepTime.
-        dict set out slew [expr {$srl / 1e6}]
         return $out
     }
     # The full model replaces the lecture's figures where it has its own;

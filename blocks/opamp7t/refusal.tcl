@@ -43,7 +43,14 @@ proc opamp7t::Pattern {conds} {
 proc opamp7t::OutOfReach {s z row conds worst} {
     set where "[llength $conds] conditions ([join [lmap p [Pattern $conds] { join $p { } }] {, }])"
     if {$row eq "vcm"} {
-        return "vcm: the benches' common mode [spec::param $s vcm] V lies outside the input range (with [tech::get rules swing_margin_v] V each side) at $where"
+        set sm [tech::get rules swing_margin_v]
+        set clause "vcm: the benches' common mode [spec::param $s vcm] V lies outside the input range (with $sm V each side) at $where"
+        lassign $worst lo hi clo chi
+        if {$lo eq ""} { return $clause }
+        if {$lo <= $hi} {
+            return "$clause; inside it at every condition: vcm from [util::fmt $lo 3] V (the range's bottom at [join $clo { }]) to [util::fmt $hi 3] V (its top at [join $chi { }])"
+        }
+        return "$clause; no vcm lies inside it at every condition: its bottom at [join $clo { }] is [util::fmt $lo 3] V, above its top at [join $chi { }], [util::fmt $hi 3] V"
     }
     set r [spec::row $s $row]
     set cond [list [dict get $worst corner] [dict get $worst temp] [dict get $worst vdd]]
@@ -88,4 +95,25 @@ proc opamp7t::Bound {s z row cond} {
         }
         default { return "the best the search reached in [dict get $z choices rounds] rounds" }
     }
+}
+
+# opamp7t::VcmRange s preds -- the benches' common modes inside a design's
+#   input range at every condition, with the swing margin each side, from
+#   its predictions (list of {cond pred}): {lo hi condlo condhi}, lo the
+#   highest bottom (icmr_lo) plus the margin and its condition, hi the
+#   lowest top (icmr_hi) less it; lo above hi when none is. {} when no
+#   condition has an operating point.
+proc opamp7t::VcmRange {s preds} {
+    set sm [tech::get rules swing_margin_v]
+    set lo -Inf; set hi Inf; set clo {}; set chi {}
+    foreach cp $preds {
+        lassign $cp c p
+        if {[lindex $p 0] eq "error" || ![dict exists $p icmr_lo]} { continue }
+        set b [expr {[dict get $p icmr_lo] + $sm}]
+        set t [expr {[dict get $p icmr_hi] - $sm}]
+        if {$b > $lo} { set lo $b; set clo $c }
+        if {$t < $hi} { set hi $t; set chi $c }
+    }
+    if {$clo eq ""} { return {} }
+    return [list $lo $hi $clo $chi]
 }

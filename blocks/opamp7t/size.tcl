@@ -8,7 +8,8 @@
 #
 # The files of this folder, by concern (each sourced here):
 #   equations.tcl  the lecture's equations, plain procs in SI units
-#   procedure.tcl  the sizing procedure and opamp7t::size
+#   procedure.tcl  opamp7t::size: the rows' goals, the rounds, the verdict
+#   designer.tcl   the designer's procedure at the worst condition
 #   space.tcl      the free variables, their ranges, a point realized as sizes
 #   model.tcl      the full model and opamp7t::predict
 #   large.tcl      the large-signal model (slew and step benches in time)
@@ -25,5 +26,5 @@ namespace eval opamp7t {
 }
 
 apply {{dir} {
-    foreach f {equations procedure space model large refusal} { uplevel #0 [list source [file join $dir $f.tcl]] }
+    foreach f {equations procedure designer space model large refusal} { uplevel #0 [list source [file join $dir $f.tcl]] }
 }} [file dirname [info script]]

@@ -71,10 +71,17 @@ proc opamp7t::Unreachable {s conds space} {
 proc opamp7t::VcmCheck {s conds} {
     set vcm [spec::param $s vcm]
     set sm [tech::get rules swing_margin_v]
-    dict for {c t} [Tops $s $conds [Space $s]] {
+    set tops [Tops $s $conds [Ranges $s]]
+    # The lowest of the highest tops: the common modes under it with the
+    # margin lie under the top at every condition.
+    set least Inf; set at {}
+    dict for {c t} $tops {
+        if {[dict get $t icmr_hi] < $least} { set least [dict get $t icmr_hi]; set at $c }
+    }
+    dict for {c t} $tops {
         set top [dict get $t icmr_hi]
         if {$vcm + $sm > $top} {
-            util::die "infeasible: vcm [util::fmt $vcm 3] V (param vcm, the benches' common mode) with the [util::fmt $sm 2] V margin lies above the input range's top at [join $c { }]: at most [util::fmt $top 3] V (VDD less the tail's least VSD(sat) and the pair's least VSG over the choices)" INFEASIBLE
+            util::die "infeasible: vcm [util::fmt $vcm 3] V (param vcm, the benches' common mode) with the [util::fmt $sm 2] V margin lies above the input range's top at [join $c { }]: at most [util::fmt $top 3] V (VDD less the tail's least VSD(sat) and the pair's least VSG over the choices); a vcm of at most [util::fmt [expr {$least - $sm}] 3] V lies under the top at every condition (the least at [join $at { }])" INFEASIBLE
         }
     }
 }
@@ -103,74 +110,6 @@ proc opamp7t::Point {z pmt} {
         g6 [dict get $c gmid_src] l6 [dict get $z devices M6 l] rz [dict get $c rz] \
         k [expr {int(round([dict get $z bias itail] / $ib))}] \
         m [expr {int(round([dict get $z bias i5] / $ib))}] pmt $pmt]
-}
-
-# opamp7t::Space s ?x0? -- the values each free variable may take (with x0's,
-#   a start's, among them): a choice
-#   given as a list is the range searched; one value is a starting point,
-#   the range around it tech's (search section). rz: the modes the choice
-#   lists.
-proc opamp7t::Space {s {x0 ""}} {
-    set sp {}
-    foreach {v ch} {g1 gmid_pair g3 gmid_load g6 gmid_src l1 l_pair l3 l_load l5 l_drv l6 l_src} {
-        set vals [spec::choice $s $ch [tech::get search $ch]]
-        if {[llength $vals] == 1} { set vals [concat [tech::get search $ch] $vals] }
-        if {$x0 ne ""} { lappend vals [dict get $x0 $v] }
-        dict set sp $v [lsort -real -unique $vals]
-    }
-    dict set sp rz [spec::choice $s rz]
-    return $sp
-}
-
-# opamp7t::Moves space x -- the moves from a point: the tail's and the
-#   second stage's currents (in ibias units) up and down by a small and a
-#   large step, both together, their split, the phase margin Cc is sized
-#   for by 1 and 4 degrees, each
-#   other variable to its neighbours in its range, Rz to its other modes.
-#   list of {label point}.
-proc opamp7t::Moves {space x} {
-    set out {}
-    foreach {v lo} {k 2 m 1} {
-        set n [dict get $x $v]
-        set seen {}
-        foreach f {1.08 1.35} {
-            foreach n2 [list [expr {max($n + 1, int(round($n * $f)))}] [expr {min($n - 1, int(round($n / $f)))}]] {
-                if {$n2 < $lo || $n2 in $seen} { continue }
-                lappend seen $n2
-                lappend out [list "$v $n -> $n2" [dict replace $x $v $n2]]
-            }
-        }
-    }
-    # Both stages' currents together (up and down by the two steps), and
-    # their split (a tenth of the tail moved to or from the second stage).
-    set k [dict get $x k]; set m [dict get $x m]
-    foreach f {1.08 1.35} {
-        set ku [expr {max($k + 1, int(round($k * $f)))}]; set mu [expr {max($m + 1, int(round($m * $f)))}]
-        set kd [expr {min($k - 1, int(round($k / $f)))}]; set md [expr {min($m - 1, int(round($m / $f)))}]
-        lappend out [list "k m $k $m -> $ku $mu" [dict replace $x k $ku m $mu]]
-        if {$kd >= 2 && $md >= 1} { lappend out [list "k m $k $m -> $kd $md" [dict replace $x k $kd m $md]] }
-    }
-    set d [expr {max(1, int(round(0.1 * ($k + $m))))}]
-    if {$m - $d >= 1} { lappend out [list "split $k $m -> [expr {$k + $d}] [expr {$m - $d}]" [dict replace $x k [expr {$k + $d}] m [expr {$m - $d}]]] }
-    if {$k - $d >= 2} { lappend out [list "split $k $m -> [expr {$k - $d}] [expr {$m + $d}]" [dict replace $x k [expr {$k - $d}] m [expr {$m + $d}]]] }
-    # Cc by the phase margin at the design corner (Cc follows gm1 and p2).
-    set p [dict get $x pmt]
-    foreach d {1 4 -1 -4} {
-        set p2 [expr {$p + $d}]
-        if {$p2 >= 30 && $p2 <= 85} { lappend out [list "pmt $p -> $p2 deg" [dict replace $x pmt $p2]] }
-    }
-    foreach v {g1 l1 g3 l3 l5 l6 g6} {
-        set vals [dict get $space $v]
-        set i [lsearch -real $vals [dict get $x $v]]
-        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
-            if {$j < 0 || $j >= [llength $vals]} { continue }
-            lappend out [list "$v [dict get $x $v] -> [lindex $vals $j]" [dict replace $x $v [lindex $vals $j]]]
-        }
-    }
-    foreach mode [dict get $space rz] {
-        if {$mode ne [dict get $x rz]} { lappend out [list "rz [dict get $x rz] -> $mode" [dict replace $x rz $mode]] }
-    }
-    return $out
 }
 
 # opamp7t::Realize s x -- the sizes of a point: the tail k x ibias (the pair
@@ -223,8 +162,10 @@ proc opamp7t::RealizeNew {s x} {
     set p3 [expr {$gm3 / (2 * [dict get $n3 cgg_w] * $w3 + $cdr * ($w1 + $w3))}]
     set cle [expr {$cl + 0.5 * [dict get $p1 cgg_w] * $w1}]
     lassign [Stage2Nodes $i5 $g5 $n5 $p6 $w1 $w3 $cle $cdr] gm5 w5 w6 c1 c2
-    set cc [CcForPm [dict create p2_over_gb [spec::choice $s p2_over_gb 0] pm $pmt] $gm1 $gm5 $c1 $c2 $cle $p3 $rz]
-    if {$cc eq ""} { util::die "no Cc up to 50 pF gives $pmt deg" RANGE }
+    if {![dict exists $x cc]} {
+        set cc [CcForPm [dict create p2_over_gb [spec::choice $s p2_over_gb 0] pm $pmt] $gm1 $gm5 $c1 $c2 $cle $p3 $rz]
+        if {$cc eq ""} { util::die "no Cc up to 50 pF gives $pmt deg" RANGE }
+    }
     set rzv [rz_for $rz $gm5 $cc $cl]
     set z [Round $s [dict create l1 $l1 l3 $l3 l5 $l5 l6 $l6 i1 $i1 g1 $g1 g3 $g3 g5 $g5 g6 $g6 \
         i5 $i5 w1 $w1 w3 $w3 w5 $w5 cc $cc rz $rzv cc_min_pm 0 rzmode $rz]]
@@ -282,7 +223,7 @@ proc opamp7t::Context {s} {
     return [dict create vdd [spec::param $s vdd] cl [spec::param $s cl] \
         vcm [spec::param $s vcm] corner [spec::choice $s corner] \
         temp [spec::choice $s temp] ibias [spec::choice $s ibias] \
-        rzmode [lindex [spec::choice $s rz] 0] cdr [tech::get rules cdrain_f_um]]
+        rzmode [lindex [spec::choice $s rz cancel] 0] cdr [tech::get rules cdrain_f_um]]
 }
 
 # opamp7t::AtVgs dev corner temp l vgs vds -- lut::at_vgs, memoized (the

@@ -23,16 +23,11 @@ issue that now carries it.
 
 | block | row | condition | measured | limit | why | issue |
 |---|---|---|---|---|---|---|
-| opamp7t | gb | * 125 * | 19.424 to 19.996 (10 conditions; predicted 19.412 to 19.994) | >= 20 MHz (brief 20) | at 125 C gm/ID falls at a fixed current: GB = gm1/Cc at 20 MHz with the 15 nV/rtHz floor needs about 1.4x the pair's gm, and the sizing engine finds no design for it inside 200 uA | 23 |
-| opamp7t | noise_1mhz | * 125 * | 17.314 to 17.576 (10 conditions; predicted 17.34 to 17.587) | <= 15 nV/rtHz (brief 15) | thermal noise 4kT gamma/gm rises with T while gm/ID falls at a fixed current; the design is sized at 27 C | 23 |
-| opamp7t | icmr_lo | * 125 * | 0.10136 to 0.18825 (15 conditions; predicted 0.096529 to 0.18973) | <= 0.1 V (brief -) | the pfet's threshold falls with temperature, so the lowest input common mode rises above 0.1 V | 23 |
-| opamp7t | gb | * * 1.62 | 12.934 to 19.669 (5 conditions; predicted 13.155 to 19.984) | >= 20 MHz (brief 20) | at 1.62 V the PMOS pair's input range tops out under the benches' vcm = 0.4 V: the tail source leaves saturation | 23 |
-| opamp7t | noise_1mhz | * * 1.62 | 15.105 to 17.535 (5 conditions; predicted 15.117 to 17.571) | <= 15 nV/rtHz (brief 15) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it): less pair current, less gm | 23 |
-| opamp7t | cmrr | * * 1.62 | 47.209 to 57.989 (7 conditions; predicted 47.106 to 57.959) | >= 60 dB (brief 60) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it) | 23 |
-| opamp7t | psrr_vdd | * * 1.62 | 47.015 to 57.8 (7 conditions; predicted 46.913 to 57.794) | >= 60 dB (brief 60) | the tail leaves saturation at vcm = 0.4 V (at 1.62 V the input range tops out under it) | 23 |
-| opamp7t | icmr_lo | * -40 1.62 | 0.29129 to 0.34191 (3 conditions; predicted 0.2917 to 0.34189) | <= 0.1 V (brief -) | at -40 C and 1.62 V the pair's range collapses (the tail is starved) | 23 |
-| opamp7t | icmr_hi | * * 1.62 | 0.42211 to 0.44756 (9 conditions; predicted 0.42213 to 0.44744) | >= 0.45 V (brief -) | the input range's top is VDD - VSD(tail) - VSG(pair), which at 1.62 V lies under 0.45 V | 23 |
-| opamp7t | swing_hi | * * 1.62 | 1.5025 to 1.5481 (10 conditions; predicted 1.5027 to 1.5481) | >= 1.55 V (brief -) | the 1.55 V limit is VDD less VSD(sat) of M6 and 50 mV at 1.8 V; at 1.62 V that leaves less than 1.55 V | 23 |
+| opamp7t | icmr_lo | * 125 * | 0.10136 to 0.18825 (15 conditions; predicted 0.096529 to 0.18973) | <= 0.1 V (brief -) | the pfet's threshold falls with temperature, so the lowest input common mode rises above 0.1 V at 125 C (the designs worked out apart from the tool miss it too) | 43 |
+| opamp7t | cmrr | * -40 1.62 | (to be measured) | >= 60 dB (brief 60) | at -40 C and 1.62 V the benches' common mode (vcm = 0.4 V) lies above the input range's top (VDD - VSD(tail) - VSG(pair)): the tail leaves saturation (adpole size's refusal names the vcm range inside the input range at every condition) | 43 |
+| opamp7t | psrr_vdd | * -40 1.62 | (to be measured) | >= 60 dB (brief 60) | at -40 C and 1.62 V the benches' common mode (vcm = 0.4 V) lies above the input range's top (VDD - VSD(tail) - VSG(pair)): the tail leaves saturation (adpole size's refusal names the vcm range inside the input range at every condition) | 43 |
+| opamp7t | icmr_hi | * * 1.62 | 0.42211 to 0.44756 (9 conditions; predicted 0.42213 to 0.44744) | >= 0.45 V (brief -) | the input range's top is VDD - VSD(tail) - VSG(pair), which at 1.62 V lies under 0.45 V (the designs worked out apart from the tool miss it too) | 43 |
+| opamp7t | settle | * -40 1.62 | (to be measured) | <= 200 ns (brief -) | at -40 C and 1.62 V the tail leaves saturation at vcm = 0.4 V (see cmrr): the step bench's slewing current falls; the sizing's design misses by a few percent where issue 42 asked it met | 43 |
 
 ## Not built yet
 

@@ -110,8 +110,8 @@ inputs and matched rows. No core file names a block (a test reads them). A
 new block is a new folder; a test adds a throw-away one (a resistor divider,
 one row, one bench) to a copy of the code and benches it.
 
-Commands take a block's name or a spec file's path: `adpole size|schematic|
-bench|layout|drc|lvs|pex|check-layout|signoff BLOCK`.
+Commands take a block's name or a spec file's path: `adpole size|predict|
+schematic|bench|layout|drc|lvs|pex|check-layout|signoff BLOCK`.
 
 ## The spec file drives the benches
 
@@ -284,7 +284,7 @@ Extrapolating a 1 Hz figure as 1/f underestimated the load's 1/f noise at
 `adpole plot-lut` writes gm/ID vs ID/W, gm/gds vs gm/ID and fT vs gm/ID per
 length to `build/lut/plots/` (`make plots`: `reports/lut/`).
 
-## Op amp sizing (`adpole size BLOCK-or-SPEC [--design] [--verify]`, `adpole explore`)
+## Op amp sizing (`adpole size BLOCK-or-SPEC [--design] [--verify]`, `adpole explore`, `adpole predict`)
 
 `blocks/opamp7t/opamp7t.spec` is the datasheet and the test plan: one `row` per figure
 with the brief's figure, the limit in force, unit, kind (min/max), bench,
@@ -485,6 +485,25 @@ each) is sized in CI; `make regress` verifies, benches and tabulates it in
 `reports/regress.md`.
 Sizes go to `build/opamp7t/sizes.tcl`; `--design` also writes the committed
 `blocks/opamp7t/sizes.tcl`.
+
+`adpole predict SPEC [--sizes FILE] [--form short|full]` judges a design
+without sizing or simulating it: the block's model (its contract's
+`predict`; the op amp's full model) at every condition of the spec's form
+(default full), shared among the worker processes. It prints one line per
+row the model predicts: unit, limit, the worst figure over the conditions
+and where (corner, temperature, supply), PASS or FAIL and the margin in the
+row's unit; it exits 1 naming the rows that fail somewhere, and refuses a
+missing or malformed sizes file, another block's sizes or an unknown form
+in one line before any prediction. `--sizes` defaults as for `adpole
+bench` (the committed sizes for a block's name, `build/<block>/sizes.tcl`
+for a spec path). It reads no known gap: over the full form the committed
+op amp exits 1 on the misses KNOWN_GAPS.md lists (`adpole size --listed`
+is the check against that list). For example, the committed op amp over
+CI's three conditions (under a second; the full form's 45, about 9 s on 2
+cores):
+
+    tclsh bin/adpole predict opamp7t --form short
+    tclsh bin/adpole predict my.spec --sizes build/opamp7t/sizes.tcl
 
 ## Schematic and benches (`adpole schematic opamp7t`, `adpole bench opamp7t`)
 
