@@ -16,8 +16,13 @@ set path [expr {[llength $argv] ? [lindex $argv 0] : [block::path opamp7t spec]}
 # What is timed: {label proc ?argument index that splits it by value?}.
 set steps {
     {"sizing, whole"                         ::opamp7t::size}
-    {"hand sizing (the lecture's procedure)" ::opamp7t::Start}
-    {"search: designs judged, level"          ::search::Eval 3}
+    {"procedure: fast designs (Design)"      ::opamp7t::Design}
+    {"  choices descended (Descend)"         ::opamp7t::Descend}
+    {"  a choice set's operating points (Ref)" ::opamp7t::Ref}
+    {"  currents and Cc solved (Solve)"      ::opamp7t::Solve}
+    {"  scaled fast model (Scaled)"          ::opamp7t::Scaled}
+    {"  the lecture's figures (Lecture)"     ::opamp7t::Lecture}
+    {"full model judged, level"              ::search::Eval 3}
     {"prediction, mode"                      ::opamp7t::predict 5}
     {"  full: DC bench's walks"              ::opamp7t::Dc}
     {"  full and rounds: follower's edges"   ::opamp7t::FollowerEdge}
@@ -27,8 +32,6 @@ set steps {
     {"  step bench in time, mode"            ::opamp7t::StepSim 6}
     {"  operating point, fast (Bias)"        ::opamp7t::Bias}
     {"  sizes from a point (Realize)"        ::opamp7t::Realize}
-    {"search: moves ranked (fast model)"     ::search::Rank}
-    {"search: whole range judged"            ::search::Range}
     {"table: device op at a current"         ::device::op}
     {"table: device I-V curve"               ::device::iv}
     {"table: point at a gm/ID"               ::device::at}

@@ -116,7 +116,7 @@ test bins-plant-narrow {M3 with its finger below the narrowest bin is named} -bo
     dict set s devices M3 w [expr {$wmin * 0.9}]
     dict set s devices M3 nf 1
     errline { bins::check_sizes $s }
-} -match glob -result {{M3: W/nf * um L 2.8 um lies in no bin of sky130_fd_pr__nfet_01v8 (L * to below * um, W/nf * to below * um): nearest nshort_model.*, nshort_model.*} {ADPOLE NOBIN}}
+} -match glob -result [list "M3: W/nf * um L [dict get $op devices M3 l] um lies in no bin of sky130_fd_pr__nfet_01v8 (L * to below * um, W/nf * to below * um): nearest nshort_model.*, nshort_model.*" {ADPOLE NOBIN}]
 
 test bins-plant-fingers {M6 cut into so many fingers that W/nf falls below the bins is named (W per finger, not total)} -body {
     lassign [range pfet_01v8] lmin lmax wmin

@@ -74,7 +74,10 @@ foreach block [block::names] {
 proc check {row corner temp vdd pass {m 19.0}} {
     dict create row $row corner $corner temp $temp vdd $vdd pass $pass measured $m predicted $m known ""
 }
+# The overlapping gaps from a file of the test's own (the committed list
+# no longer has two of one row).
 set s [spec::read [specpath opamp7t]]
+dict set s gaps [file join $::top tests cases gaps overlap.md]
 
 test overlap-met {gb met at 125 C and 1.8 V, missed at 125 C and 1.62 V (the 1.62 V gap covers it too): the 125 C gap is stale} -body {
     lmap st [bench::gap_status $s [list [check gb tt 125 1.8 pass 21.0] [check gb tt 125 1.62 FAIL]]] {

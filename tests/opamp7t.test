@@ -133,6 +133,10 @@ test size-noise-fault {a quarter-width input pair fails the predicted noise limi
     expr {[dict get $p noise_1mhz] > 15}
 } -result 1
 
+# The gaps file these tests read: two gb gaps of a test's own (at 125 C and
+# at 1.62 V), as the committed list held them before issue 42 met both.
+set gapsfix [file join $::top tests cases gaps overlap.md]
+
 # gbchecks s -- the gb row's checks for a GB of 19 MHz at four conditions
 #   (the first three miss the 20 MHz limit, the last passes at 21 MHz).
 proc gbchecks {s} {
@@ -150,12 +154,14 @@ proc gbchecks {s} {
 }
 
 test gaps-mark {every miss is FAIL; one that KNOWN_GAPS.md lists carries its issue, one it does not list none} -body {
-    gbchecks [spec::read $::specpath]
+    set s [spec::read $::specpath]
+    dict set s gaps $::gapsfix
+    gbchecks $s
 } -result {{FAIL {}} {FAIL 23} {FAIL 23} {pass {}}}
 
 test gaps-removed {with its line taken out of a copy of KNOWN_GAPS.md, a miss at 125 C is no longer known} -body {
     set d [testdir gaps-cut]
-    set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
+    set f [open $::gapsfix]; set text [read $f]; close $f
     regsub -line {^\| opamp7t \| gb \| \* 125 \* \|.*$} $text {} text
     set f [open [file join $d KNOWN_GAPS.md] w]; puts -nonewline $f $text; close $f
     set s [spec::read $::specpath]
@@ -165,7 +171,7 @@ test gaps-removed {with its line taken out of a copy of KNOWN_GAPS.md, a miss at
 
 test gaps-bad-row {a known gap naming a row the block does not have is refused with file and line} -body {
     set d [testdir gaps-badrow]
-    set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
+    set f [open $::gapsfix]; set text [read $f]; close $f
     set f [open [file join $d KNOWN_GAPS.md] w]
     puts -nonewline $f [string map {"| opamp7t | gb | * 125 *" "| opamp7t | gbx | * 125 *"} $text]; close $f
     set s [spec::read $::specpath]
@@ -195,13 +201,14 @@ test gaps-no-section {a gaps file without its '## Figures not met' section is re
 
 test gaps-stale {a listed gap that no longer misses where it reaches fails the verdict} -body {
     set s [spec::read $::specpath]
+    dict set s gaps $::gapsfix
     set c [dict create row gb corner ss temp 125 vdd 1.8 pass pass measured 21.0 known ""]
     cli::Gaps opamp7t $s [list $c] 0
 } -result 1
 
 test gaps-write {the measured and limit columns are written from the run and the spec, over what was typed} -body {
     set d [testdir gaps-write]
-    set f [open [file join $::top KNOWN_GAPS.md]]; set text [read $f]; close $f
+    set f [open $::gapsfix]; set text [read $f]; close $f
     regsub -line {^(\| opamp7t \| gb \| \* 125 \* \|)[^|]*\|[^|]*\|} $text {\1 typed 99 | >= 5 MHz |} text
     set f [open [file join $d KNOWN_GAPS.md] w]; puts -nonewline $f $text; close $f
     set s [spec::read $::specpath]

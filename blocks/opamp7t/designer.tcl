@@ -92,6 +92,15 @@ proc opamp7t::Ref {s ch conds} {
         set dr [dict get $z devices Rz]
         set ares [expr {[dict get $dr mult] * ([dict get $dr w] + 2) * ([dict get $dr l] + 4)}]
     }
+    # The least currents whose devices can be drawn: M5 no narrower than
+    # its bin allows (it scales with m), the pair and the load in fours of
+    # fingers no narrower than theirs (they scale with k).
+    set w5 [expr {[dict get $z devices M5 w] / [dict get $ref m]}]
+    set w1 [expr {[dict get $z devices M1 w] / [dict get $ref k]}]
+    set w3 [expr {[dict get $z devices M3 w] / [dict get $ref k]}]
+    dict set ref mmin [expr {max(1, int(ceil(1.05 * [bins::min_width nfet_01v8 [dict get $ch l5]] / $w5)))}]
+    dict set ref kmin [expr {max(2, int(ceil(4.2 * [bins::min_width pfet_01v8 [dict get $ch l1]] / $w1)),
+        int(ceil(4.2 * [bins::min_width nfet_01v8 [dict get $ch l3]] / $w3)))}]
     dict set ref area [list $ag1 $ag2 [expr {[dict get $z devices M7 w] * [dict get $z devices M7 l]}] $ares]
     # The operating point does not see Rz: keyed without it.
     set key [list [Context $s] [dict remove $ch rz]]
@@ -196,7 +205,8 @@ proc opamp7t::Solve {s ref goals conds corr aside} {
     set base [Scaled $s $ref $kr $mr 2e-12 [lindex $conds 0] $corr]
     # The rows that scale as 1/sqrt(I1) at a fixed gm/ID (the thermal floor,
     # flicker and offset: the areas grow with the current): the least tail.
-    set kn 2.0
+    set kn [dict get $ref kmin]
+    set mlo [dict get $ref mmin]
     set pre {}
     foreach c $conds {
         set p [Scaled $s $ref $kr $mr 2e-12 $c $corr]
@@ -219,6 +229,21 @@ proc opamp7t::Solve {s ref goals conds corr aside} {
     set ks {}
     foreach f {1 1.15 1.35 1.7} { lappend ks [expr {max(2, int(ceil($k0 * $f - 1e-6)))}] }
     set ks [lsort -integer -unique $ks]
+    # The most tail the budget leaves room for (the second stage at its
+    # least): where the noise floor asks for more, the tails under it.
+    set kcap 100000
+    foreach pc $per {
+        lassign $pc ut u5
+        if {$idd ne "Inf"} { set kcap [expr {min($kcap, int(floor(($idd - $ib - $mlo * $u5) / $ut + 1e-9)))}] }
+    }
+    set asideS $aside
+    if {$k0 > $kcap} {
+        # The rows of the noise floor are out of reach within the budget:
+        # the other rows met first, then these as near as the tail allows
+        # (they weigh a thousandth: the largest tail that meets the rest).
+        set ks [lsort -integer -unique -decreasing [lmap f {1 0.9 0.8 0.7 0.6 0.5} { expr {max([dict get $ref kmin], int(floor($kcap * $f)))} }]]
+        lappend asideS noise_1mhz noise_int offset
+    }
     # Where none of these meets every row, larger tails too (a starved or
     # slow first stage), up to four times.
     set more [lsort -integer -unique [lmap f {2 2.5 3 4} { expr {max(2, int(ceil($k0 * $f - 1e-6)))} }]]
@@ -233,19 +258,19 @@ proc opamp7t::Solve {s ref goals conds corr aside} {
             lassign $pc ut u5
             set mmax [expr {min($mmax, int(floor(($idd - $ib - $k * $ut) / $u5 + 1e-9)))}]
         }
-        if {$mmax < 1} {
+        if {$mmax < $mlo} {
             if {$best ne ""} { break }
-            set mmax 1
+            set mmax $mlo
         }
         # The first tail from a guess (two passes); the next from the last
         # one's Cc, scaled with gm1, and its second stage (one pass).
         if {$best eq ""} {
             set cc 2e-12
-            set m [expr {min($mmax, max(1, $k))}]
+            set m [expr {min($mmax, max($mlo, $k))}]
             set passes 2
         } else {
             set cc [expr {[dict get $last cc] * $k / double([dict get $last k])}]
-            set m [expr {min($mmax, [dict get $last m])}]
+            set m [expr {max($mlo, min($mmax, [dict get $last m]))}]
             set passes 1
         }
         for {set it 0} {$it < $passes} {incr it} {
@@ -258,6 +283,25 @@ proc opamp7t::Solve {s ref goals conds corr aside} {
                     set f Inf
                     foreach c $conds { set f [expr {min($f, [dict get [Scaled $s $ref $k $m $cc $c $corr] gb] / $t)}] }
                     set cc [expr {min(50e-12, max(0.05e-12, $cc * $f))}]
+                }
+            }
+            if {"pm" in $mrows} {
+                # Stability first: where the second stage at its most
+                # leaves the phase margin short at this Cc (a GB past reach
+                # drove it down), Cc up until it does not (GB then misses).
+                set ok [list apply {{s ref k m conds corr goal cc} {
+                    foreach c $conds {
+                        if {[search::shortfall $goal [dict get [opamp7t::Scaled $s $ref $k $m $cc $c $corr] pm]] > 0} { return 0 }
+                    }
+                    return 1
+                }} $s $ref $k $mmax $conds $corr [dict get $goals pm goal]]
+                if {![{*}$ok $cc] && [{*}$ok 50e-12]} {
+                    set lo $cc; set hi 50e-12
+                    for {set j 0} {$j < 12} {incr j} {
+                        set mid [expr {sqrt($lo * $hi)}]
+                        if {[{*}$ok $mid]} { set hi $mid } else { set lo $mid }
+                    }
+                    set cc $hi
                 }
             }
             if {"slew" in $mrows} {
@@ -307,28 +351,31 @@ proc opamp7t::Solve {s ref goals conds corr aside} {
                 return 1
             }} $s $ref $k $cc $conds $corr $goals $mrows $top]
             # Bracketed from the last m when it has one, else from 0.
-            set lo 0; set hi $mmax
-            if {$m >= 1 && $m < $mmax} {
+            set lo [expr {$mlo - 1}]; set hi $mmax
+            if {$m >= $mlo && $m < $mmax} {
                 if {[{*}$ok $m]} {
                     set hi $m
                     set d 1
-                    while {$hi - $d >= 1 && [{*}$ok [expr {$hi - $d}]]} { set hi [expr {$hi - $d}]; set d [expr {2 * $d}] }
-                    set lo [expr {max(0, $hi - $d)}]
+                    while {$hi - $d >= $mlo && [{*}$ok [expr {$hi - $d}]]} { set hi [expr {$hi - $d}]; set d [expr {2 * $d}] }
+                    set lo [expr {max($mlo - 1, $hi - $d)}]
                 } else {
                     set lo $m
                 }
             }
             while {$hi - $lo > 1} {
                 set mid [expr {($lo + $hi) / 2}]
-                if {$mid >= 1 && [{*}$ok $mid]} { set hi $mid } else { set lo $mid }
+                if {$mid >= $mlo && [{*}$ok $mid]} { set hi $mid } else { set lo $mid }
             }
             set m $hi
         }
         set preds [lmap c $conds { list $c [Scaled $s $ref $k $m $cc $c $corr] }]
-        set e [Verdict $goals $preds $aside]
+        set e [Verdict $goals $preds $asideS]
         dict set e preds $preds
+        # The cost: the supply current at its worst condition (choice cost
+        # area: the area).
+        set key [expr {[spec::choice $s cost current] eq "area" ? "area" : "idd"}]
         set cost 0.0
-        foreach cp $preds { set cost [expr {max($cost, [dict get [lindex $cp 1] idd])}] }
+        foreach cp $preds { set cost [expr {max($cost, [dict get [lindex $cp 1] $key])}] }
         set sol [dict create k $k m $m cc $cc F [dict get $e F] cost $cost e $e]
         set last $sol
         if {[Better $sol $best]} { set best $sol }
@@ -464,7 +511,7 @@ proc opamp7t::Design {s ranges goals conds aside corr ch0 {trace 0}} {
 }
 
 # opamp7t::Procedure s goals conds opts -- the designer's procedure (see
-#   the file's head): rounds (choice rounds, 2) of the fast model's design
+#   the file's head): rounds (choice rounds, 3) of the fast model's design
 #   (Design) over the range, each realized as sizes and judged by the full
 #   model at every condition (search::Eval), which corrects the fast model
 #   there for the next round; ends when the full model meets every row
@@ -482,22 +529,25 @@ proc opamp7t::Procedure {s goals conds opts} {
     set ctx [dict create goals $goals predict [list opamp7t::Predicted $s $corr0] setup {block::load opamp7t}]
     set corr {}
     set best ""
-    set n [spec::choice $s rounds 2]
+    # The fast model's goals: the rows' goals, tightened where the full
+    # model missed what the corrected fast one met (Tighten).
+    set gf $goals
+    set n [spec::choice $s rounds 3]
     for {set r 1} {$r <= $n} {incr r} {
         set aside $aside0
         if {$r == 1} {
-            set sol [Design $s $ranges $goals $conds $aside $corr $ch0 $trace]
+            set sol [Design $s $ranges $gf $conds $aside $corr $ch0 $trace]
         } else {
             # The full model's word corrects the fast one: the choices
             # descended again from the design's (at the conditions where
             # some row binds), the currents and Cc solved again.
-            set bind [Binding $goals [dict get $sol e preds]]
-            set sol [Descend $s $ranges [Try $s $ch0 $goals $bind $corr $aside] $goals $bind $corr $aside $trace]
-            set sol [Try $s [dict get $sol ch] $goals $conds $corr $aside]
+            set bind [Binding $gf [dict get $sol e preds]]
+            set sol [Descend $s $ranges [Try $s $ch0 $gf $bind $corr $aside] $gf $bind $corr $aside $trace]
+            set sol [Try $s [dict get $sol ch] $gf $conds $corr $aside]
         }
         # The rows the fast model's design misses, at the conditions where
         # they miss: set aside there, the others met first.
-        set pairs [Misses $goals [dict get $sol e preds] $aside]
+        set pairs [Misses $gf [dict get $sol e preds] $aside]
         set g [AsideGoals $goals $conds $pairs]
         if {$trace && [dict size $pairs]} { puts "round $r: the fast model misses [join [lmap {row cs} $pairs { format "%s at %d" $row [llength $cs] }] {, }]" }
         set x [dict merge [dict get $sol ch] [dict create k [dict get $sol k] m [dict get $sol m] cc [dict get $sol cc]]]
@@ -529,6 +579,13 @@ proc opamp7t::Procedure {s goals conds opts} {
         }
         if {$best eq "" || [Better $cur $best]} { set best $cur }
         if {[dict get $ea F] <= 0} { break }
+        # Where the full model misses a row the fast one met, the fast
+        # model's goal moves past it by the miss and a fifth (the supply
+        # current, the budget, stays).
+        dict for {row w} [dict get $ea worst] {
+            if {$row eq "idd" || [dict get $w sh] <= 0 || ![dict exists $gf $row]} { continue }
+            dict set gf $row goal [Tighten [dict get $gf $row goal] [expr {1.2 * [dict get $w sh]}]]
+        }
         # The full model's word at every condition corrects the fast one.
         set corr {}
         foreach cp [dict get $full preds] {
@@ -643,4 +700,19 @@ proc opamp7t::frontier {s sizes budgets} {
             [dict get $wg value] [list [dict get $wg corner] [dict get $wg temp] [dict get $wg vdd]]]
     }
     return $out
+}
+
+# opamp7t::Tighten goal sh -- a goal {kind target unit} moved past its
+#   target by sh in search::shortfall's units (a ratio's log; 8.686 dB,
+#   10 deg, 0.2 V a unit): up for a min, down for a max.
+proc opamp7t::Tighten {goal sh} {
+    lassign $goal kind t unit
+    set d [expr {$kind eq "min" ? 1 : -1}]
+    switch -- $unit {
+        dB      { set t [expr {$t + $d * 8.686 * $sh}] }
+        deg     { set t [expr {$t + $d * 10.0 * $sh}] }
+        V       { set t [expr {$t + $d * 0.2 * $sh}] }
+        default { set t [expr {$t * exp($d * $sh)}] }
+    }
+    return [list $kind $t $unit]
 }

@@ -194,20 +194,38 @@ proc lay::row {inst colnets tracks {gtop {}} {gbot {}} {ringnet ""}} {
         paintbox metal2 [lindex $bb 0] [expr {$y-40}] $xr [expr {$y+40}]
         Link $net [lindex $bb 0] $y
     }
-    Gates $g $gtop padt
-    Gates $g $gbot padb
+    set wired [concat [Gates $g $gtop padt] [Gates $g $gbot padb]]
+    # Every finger given a gate net must have reached it on one row or the
+    # other (a gate left floating is an LVS error far from its cause).
+    for {set i 0} {$i < [llength $cols] - 1} {incr i} {
+        if {[lindex $gtop $i] eq "" && [lindex $gbot $i] eq ""} { continue }
+        if {$i ni $wired} { error "$inst: finger $i has no gate contact on the rows given" }
+    }
 }
 
-# lay::Gates g nets key -- gate buses over one contact row.
+# lay::Gates g nets key -- gate buses over one contact row. nets: per finger.
+#   A pad belongs to the finger between the two source/drain columns around
+#   it: the kit's generator staggers the contacts of short, closely pitched
+#   fingers between the top and bottom rows (a row may hold fewer pads than
+#   fingers), so pads are matched to fingers by position, not by order.
+#   Returns the fingers wired (by index).
 proc lay::Gates {g nets key} {
-    if {![llength $nets]} { return }
+    if {![llength $nets]} { return {} }
     set pads [dict get $g $key]
     set cols [dict get $g cols]
+    set cxs {}
+    foreach c $cols { lappend cxs [Cx $c] }
     set xs [dict create]
     set y ""
-    foreach p $pads net $nets {
-        if {$net eq ""} { continue }
+    set wired {}
+    foreach p $pads {
         set x [Cx $p]
+        set i -1
+        foreach cx $cxs { if {$cx < $x} { incr i } }
+        if {$i < 0 || $i >= [llength $nets]} { error "gate pad at x $x lies outside the fingers" }
+        set net [lindex $nets $i]
+        if {$net eq ""} { continue }
+        lappend wired $i
         if {$net in {=L =R}} {
             # Dummy: metal1 from the gate contact to the outer column.
             set c [expr {$net eq "=L" ? [lindex $cols 0] : [lindex $cols end]}]
@@ -231,6 +249,7 @@ proc lay::Gates {g nets key} {
         paintbox metal2 [lindex $bb 0] [expr {$y-40}] $xr [expr {$y+40}]
         Link $net [lindex $bb 0] $y
     }
+    return $wired
 }
 
 # lay::risers order x0 -- one metal3 riser per net left of x0 (order: nets
@@ -301,8 +320,10 @@ proc lay::build {cell sizes opts} {
     device m5 sky130_fd_pr__nfet_01v8 $x0 $y $p
     set cn {}
     for {set i 0} {$i <= $nf} {incr i} { lappend cn [expr {$i % 2 ? "out" : "vss"}] }
+    # Short fingers: the generator staggers their gate contacts between the
+    # top and bottom rows, so the gate bus runs on both.
     set gt [lrepeat $nf n2]
-    row m5 $cn {vss out} $gt {} vss
+    row m5 $cn {vss out} $gt $gt vss
     set y [expr {[lindex [dict get $geo(m5) bbox] 3] + $gap}]
 
     # Load row M3 (A), M4 (B): ABBA units of two fingers, a dummy each end.
@@ -338,7 +359,7 @@ proc lay::build {cell sizes opts} {
         set cn {}
         for {set i 0} {$i <= $nf} {incr i} { lappend cn [expr {$i % 2 ? $dnet : "vdd"}] }
         set tr [list vdd $dnet]
-        row $inst $cn $tr [lrepeat $nf ibias] {} vdd
+        row $inst $cn $tr [lrepeat $nf ibias] [lrepeat $nf ibias] vdd
         set y [expr {[lindex [dict get $geo($inst) bbox] 3] + $gap}]
     }
 

@@ -1,28 +1,26 @@
-# procedure.tcl -- the sizing procedure of the 7T op amp: the rows' goals
-# over the operating range, the hand sizing that starts it, and opamp7t::size.
+# procedure.tcl -- opamp7t::size: the rows' goals over the operating range,
+# the designer's procedure (designer.tcl) run, and the verdict: the design,
+# or the rows out of reach (refusal.tcl).
 
 # opamp7t::size spec ?opts? -- choose the sizes for a spec (dict from
 #   spec::read) over its whole operating range: every row at every
-#   condition it is judged at, whatever KNOWN_GAPS.md lists (search::run).
-#   The hand sizing (Search: the lecture's equations at the design corner)
-#   gives the start; the search moves the designer's free variables (Moves:
-#   the pair's and the load's gm/ID and L, M5's L, the sources' gm/ID and
-#   L, the tail's and the second stage's currents, Cc, Rz's mode) until
-#   every row meets its goal (Goals: the limit with the spec's margin) at
-#   every condition by the full model, then lowers the supply current (or
-#   the area: choice cost). Returns a sizes dict (see device::write_sizes)
-#   whose worst holds each row's worst case (row -> {value corner temp vdd
-#   pass known}). A row out of reach raises OUTOFREACH naming it, the
-#   conditions where it misses, the best figure and the bound that stops it;
-#   the error's options carry the design (-design): the search's best end
-#   (the fewest rows missing, nearest on the rest). A row's worst case
-#   carries goal 1 when it keeps the spec's margin there too. No design at all to start
-#   from raises INFEASIBLE. opts: corrections, row -> {measured predicted}
-#   from a simulation (adpole size --verify): the model's figure for that
-#   row is corrected by their ratio (their difference for dB and degrees)
-#   at every condition before it is judged; trace 1 prints each round; from,
-#   a sizes dict to start from instead of the hand sizing (its point:
-#   FromSizes).
+#   condition it is judged at, whatever KNOWN_GAPS.md lists. The designer's
+#   procedure (Procedure, designer.tcl) chooses the gm/ID and L of every
+#   device and Rz over their ranges and solves the currents and Cc at the
+#   conditions where the rows bind, until every row meets its goal (Goals:
+#   the limit with the spec's margin) at every condition by the full
+#   model, at the least supply current (or area: choice cost). Returns a
+#   sizes dict (see device::write_sizes) whose worst holds each row's worst
+#   case (row -> {value corner temp vdd pass known goal}: goal 1 when it
+#   keeps the spec's margin there too). A row out of reach raises
+#   OUTOFREACH naming it, the conditions where it misses, the best figure
+#   and the bound that stops it; the error's options carry the design
+#   (-design: the one that misses the fewest rows). No design to start from
+#   raises INFEASIBLE. opts: corrections, row -> {measured predicted} from
+#   a simulation (adpole size --verify): the model's figure for that row is
+#   corrected by their ratio (their difference for dB and degrees) at every
+#   condition before it is judged; trace 1 prints each round; from, a sizes
+#   dict whose choices start the procedure (FromSizes).
 proc opamp7t::size {s {opts {}}} {
     spec::require $s {a0 gb pm noise_1mhz noise_int offset cmrr psrr_vdd psrr_vss slew idd area}
     set vdd [spec::param $s vdd]
@@ -84,11 +82,23 @@ proc opamp7t::size {s {opts {}}} {
         lassign $binding brow bwhy
         if {$brow in $fails} { set fails [concat [list $brow] [lsearch -all -inline -not -exact $fails $brow]] }
         set conds_of [MissConds $s $r $conds]
+        # The spec's pins: the procedure again with them free, each refused
+        # row's figure there (Unpinned).
+        set free [Unpinned $s $goals $conds $opts]
         set msg {}
         foreach row $fails {
             set clause [OutOfReach $s $z $row [expr {[dict exists $conds_of $row] ? [dict get $conds_of $row] : {}}] \
                 [expr {$row eq "vcm" ? [VcmRange $s [dict get $r preds]] : [dict get $worst $row]}]]
             if {$row eq $brow} { append clause " (hand analysis: [regsub {^infeasible: } $bwhy {}])" }
+            if {$row ne "vcm" && [dict exists $free $row]} {
+                # A pin that keeps the row from a better figure is named.
+                lassign [dict get $free $row] fv fc named
+                set pv [dict get $worst $row value]
+                set kind [dict get [spec::row $s $row] kind]
+                if {[string is double -strict $pv] && ($kind eq "min" ? $fv > $pv : $fv < $pv)} {
+                    append clause "; the spec pins $named: unpinned, the design reaches [util::fmt $fv 4] [dict get [spec::row $s $row] unit] at [join $fc { }]"
+                }
+            }
             lappend msg $clause
         }
         return -code error -errorcode {ADPOLE OUTOFREACH} -design $z -misses $conds_of \
@@ -178,4 +188,30 @@ proc opamp7t::Stage2Nodes {i5 g5 n5 p6 w1 w3 cl cdr} {
     return [list [expr {$g5 * $i5}] $w5 $w6 \
         [expr {[dict get $n5 cgg_w] * $w5 + $cdr * ($w1 + $w3)}] \
         [expr {$cl + $cdr * ($w5 + $w6)}]]
+}
+
+# opamp7t::Unpinned s goals conds opts -- for a spec that pins choices
+#   (Pins), the procedure run again with every pin free (the tech file's
+#   range) and judged by the full model: row -> {value cond pins}, each
+#   row's worst figure unpinned, its condition, and the pins named with
+#   their reasons. Empty for a spec that pins nothing.
+proc opamp7t::Unpinned {s goals conds opts} {
+    set pins [Pins $s]
+    if {![dict size $pins]} { return {} }
+    set s2 $s
+    dict for {v p} $pins { dict unset s2 choices [lindex $p 0] }
+    if {[catch {Procedure $s2 $goals $conds [dict remove $opts from]} r2 o]} {
+        if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $r2 }
+        return {}
+    }
+    set corr [expr {[dict exists $opts corrections] ? [dict get $opts corrections] : {}}]
+    set fe [lindex [search::Eval [dict create goals $goals predict [list opamp7t::Predicted $s $corr] \
+        setup {block::load opamp7t}] [list [dict get $r2 sizes]] $conds 2] 0]
+    set named [join [lmap {v p} $pins { lassign $p ch val why; expr {$why eq "" ? "$ch $val" : "$ch $val ($why)"} }] ", "]
+    set out {}
+    dict for {row w} [dict get $fe worst] {
+        if {[string match _* $row] || ![string is double -strict [dict get $w value]]} { continue }
+        dict set out $row [list [dict get $w value] [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]] $named]
+    }
+    return $out
 }

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=239.76 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.7 W=167.8 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_M1_0 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_1 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 -30 0 0 {name=l_M1_2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l_M1_3 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2 L=1 W=239.76 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2 L=0.7 W=167.8 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l_M2_0 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 180 0 0 0 {name=l_M2_1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 -30 0 0 {name=l_M2_2 sig_type=std_logic lab=tail}
@@ -44,14 +44,14 @@ C {lab_pin.sym} 1420 30 0 0 {name=l_M8_0 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1380 0 0 0 {name=l_M8_1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1420 -30 0 0 {name=l_M8_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l_M8_3 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1600 0 0 0 {name=Rz L=1.56 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1600 0 0 0 {name=Rz L=1.17 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 30 0 0 {name=l_Rz_0 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 1600 -30 0 0 {name=l_Rz_1 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1580 0 0 0 {name=l_Rz_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cc model=cap_mim_m3_1 W=27.78 L=27.78 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cc model=cap_mim_m3_1 W=29.9 L=29.9 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l_Cc_0 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 1800 30 0 0 {name=l_Cc_1 sig_type=std_logic lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MD1 L=1 W=19.98 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MD1 L=0.7 W=16.78 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l_MD1_0 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1980 0 0 0 {name=l_MD1_1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2020 -30 0 0 {name=l_MD1_2 sig_type=std_logic lab=tail}

@@ -30,7 +30,7 @@ C {vsource.sym} 960 0 0 0 {name=vcmfb value="dc 0 ac 1"}
 C {lab_pin.sym} 960 -30 0 0 {name=l_vcmfb_0 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 960 30 0 0 {name=l_vcmfb_1 sig_type=std_logic lab=out}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8 v(out)=0.4
 * opamp7t_tb-cmrr: unity-gain follower with the same AC source at inp and in
 * series between out and inn (vcmfb): both inputs move together and
 * v(out)/v(cm) = Acm/(1 + Adm), so CMRR = 1/|v(out)/v(cm)|, at the spec's

@@ -33,7 +33,7 @@ C {isource.sym} 1120 0 0 0 {name=iprobe value="dc 0 ac 0"}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_iprobe_0 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1120 30 0 0 {name=l_iprobe_1 sig_type=std_logic lab=inn}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8 v(out)=0.4
 * opamp7t_tb-loopgain: loop gain at unity feedback by a Tian probe.
 * vprobe (voltage injection) sits between out (a side) and inn (b side),
 * iprobe injects current into inn. Tv = -v(out)/v(inn) with the voltage

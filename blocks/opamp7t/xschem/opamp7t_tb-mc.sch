@@ -404,36 +404,36 @@ C {capa.sym} 14720 0 0 0 {name=cl29 value=\{cl\} m=1}
 C {lab_pin.sym} 14720 -30 0 0 {name=l_cl29_0 sig_type=std_logic lab=o29}
 C {lab_pin.sym} 14720 30 0 0 {name=l_cl29_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x0.tail)=1.5 v(x0.n1)=0.8 v(x0.n2)=0.8
-.nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
-.nodeset v(x2.tail)=1.5 v(x2.n1)=0.8 v(x2.n2)=0.8
-.nodeset v(x3.tail)=1.5 v(x3.n1)=0.8 v(x3.n2)=0.8
-.nodeset v(x4.tail)=1.5 v(x4.n1)=0.8 v(x4.n2)=0.8
-.nodeset v(x5.tail)=1.5 v(x5.n1)=0.8 v(x5.n2)=0.8
-.nodeset v(x6.tail)=1.5 v(x6.n1)=0.8 v(x6.n2)=0.8
-.nodeset v(x7.tail)=1.5 v(x7.n1)=0.8 v(x7.n2)=0.8
-.nodeset v(x8.tail)=1.5 v(x8.n1)=0.8 v(x8.n2)=0.8
-.nodeset v(x9.tail)=1.5 v(x9.n1)=0.8 v(x9.n2)=0.8
-.nodeset v(x10.tail)=1.5 v(x10.n1)=0.8 v(x10.n2)=0.8
-.nodeset v(x11.tail)=1.5 v(x11.n1)=0.8 v(x11.n2)=0.8
-.nodeset v(x12.tail)=1.5 v(x12.n1)=0.8 v(x12.n2)=0.8
-.nodeset v(x13.tail)=1.5 v(x13.n1)=0.8 v(x13.n2)=0.8
-.nodeset v(x14.tail)=1.5 v(x14.n1)=0.8 v(x14.n2)=0.8
-.nodeset v(x15.tail)=1.5 v(x15.n1)=0.8 v(x15.n2)=0.8
-.nodeset v(x16.tail)=1.5 v(x16.n1)=0.8 v(x16.n2)=0.8
-.nodeset v(x17.tail)=1.5 v(x17.n1)=0.8 v(x17.n2)=0.8
-.nodeset v(x18.tail)=1.5 v(x18.n1)=0.8 v(x18.n2)=0.8
-.nodeset v(x19.tail)=1.5 v(x19.n1)=0.8 v(x19.n2)=0.8
-.nodeset v(x20.tail)=1.5 v(x20.n1)=0.8 v(x20.n2)=0.8
-.nodeset v(x21.tail)=1.5 v(x21.n1)=0.8 v(x21.n2)=0.8
-.nodeset v(x22.tail)=1.5 v(x22.n1)=0.8 v(x22.n2)=0.8
-.nodeset v(x23.tail)=1.5 v(x23.n1)=0.8 v(x23.n2)=0.8
-.nodeset v(x24.tail)=1.5 v(x24.n1)=0.8 v(x24.n2)=0.8
-.nodeset v(x25.tail)=1.5 v(x25.n1)=0.8 v(x25.n2)=0.8
-.nodeset v(x26.tail)=1.5 v(x26.n1)=0.8 v(x26.n2)=0.8
-.nodeset v(x27.tail)=1.5 v(x27.n1)=0.8 v(x27.n2)=0.8
-.nodeset v(x28.tail)=1.5 v(x28.n1)=0.8 v(x28.n2)=0.8
-.nodeset v(x29.tail)=1.5 v(x29.n1)=0.8 v(x29.n2)=0.8
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x0.tail)=1.5 v(x0.n1)=0.8 v(x0.n2)=0.8 v(o0)=0.4
+.nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8 v(o1)=0.4
+.nodeset v(x2.tail)=1.5 v(x2.n1)=0.8 v(x2.n2)=0.8 v(o2)=0.4
+.nodeset v(x3.tail)=1.5 v(x3.n1)=0.8 v(x3.n2)=0.8 v(o3)=0.4
+.nodeset v(x4.tail)=1.5 v(x4.n1)=0.8 v(x4.n2)=0.8 v(o4)=0.4
+.nodeset v(x5.tail)=1.5 v(x5.n1)=0.8 v(x5.n2)=0.8 v(o5)=0.4
+.nodeset v(x6.tail)=1.5 v(x6.n1)=0.8 v(x6.n2)=0.8 v(o6)=0.4
+.nodeset v(x7.tail)=1.5 v(x7.n1)=0.8 v(x7.n2)=0.8 v(o7)=0.4
+.nodeset v(x8.tail)=1.5 v(x8.n1)=0.8 v(x8.n2)=0.8 v(o8)=0.4
+.nodeset v(x9.tail)=1.5 v(x9.n1)=0.8 v(x9.n2)=0.8 v(o9)=0.4
+.nodeset v(x10.tail)=1.5 v(x10.n1)=0.8 v(x10.n2)=0.8 v(o10)=0.4
+.nodeset v(x11.tail)=1.5 v(x11.n1)=0.8 v(x11.n2)=0.8 v(o11)=0.4
+.nodeset v(x12.tail)=1.5 v(x12.n1)=0.8 v(x12.n2)=0.8 v(o12)=0.4
+.nodeset v(x13.tail)=1.5 v(x13.n1)=0.8 v(x13.n2)=0.8 v(o13)=0.4
+.nodeset v(x14.tail)=1.5 v(x14.n1)=0.8 v(x14.n2)=0.8 v(o14)=0.4
+.nodeset v(x15.tail)=1.5 v(x15.n1)=0.8 v(x15.n2)=0.8 v(o15)=0.4
+.nodeset v(x16.tail)=1.5 v(x16.n1)=0.8 v(x16.n2)=0.8 v(o16)=0.4
+.nodeset v(x17.tail)=1.5 v(x17.n1)=0.8 v(x17.n2)=0.8 v(o17)=0.4
+.nodeset v(x18.tail)=1.5 v(x18.n1)=0.8 v(x18.n2)=0.8 v(o18)=0.4
+.nodeset v(x19.tail)=1.5 v(x19.n1)=0.8 v(x19.n2)=0.8 v(o19)=0.4
+.nodeset v(x20.tail)=1.5 v(x20.n1)=0.8 v(x20.n2)=0.8 v(o20)=0.4
+.nodeset v(x21.tail)=1.5 v(x21.n1)=0.8 v(x21.n2)=0.8 v(o21)=0.4
+.nodeset v(x22.tail)=1.5 v(x22.n1)=0.8 v(x22.n2)=0.8 v(o22)=0.4
+.nodeset v(x23.tail)=1.5 v(x23.n1)=0.8 v(x23.n2)=0.8 v(o23)=0.4
+.nodeset v(x24.tail)=1.5 v(x24.n1)=0.8 v(x24.n2)=0.8 v(o24)=0.4
+.nodeset v(x25.tail)=1.5 v(x25.n1)=0.8 v(x25.n2)=0.8 v(o25)=0.4
+.nodeset v(x26.tail)=1.5 v(x26.n1)=0.8 v(x26.n2)=0.8 v(o26)=0.4
+.nodeset v(x27.tail)=1.5 v(x27.n1)=0.8 v(x27.n2)=0.8 v(o27)=0.4
+.nodeset v(x28.tail)=1.5 v(x28.n1)=0.8 v(x28.n2)=0.8 v(o28)=0.4
+.nodeset v(x29.tail)=1.5 v(x29.n1)=0.8 v(x29.n2)=0.8 v(o29)=0.4
 * opamp7t_tb-mc: 30 copies of the follower in one netlist; the mismatch
 * library draws each copy's devices independently (fixed seed), so one op
 * point gives 30 offsets: v(out_k) - v(inp).

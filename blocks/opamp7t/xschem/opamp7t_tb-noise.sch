@@ -27,7 +27,7 @@ C {vsource.sym} 800 0 0 0 {name=vin value="dc \{vcm\} ac 1"}
 C {lab_pin.sym} 800 -30 0 0 {name=l_vin_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8 v(out)=0.4
 * opamp7t_tb-noise: input-referred noise of the unity-gain follower
 * (inoise = output noise over the closed-loop gain): the spectrum, spot
 * densities at 10 Hz, 1 kHz and the spec's f_spot (1e6 Hz), and the rms

@@ -27,7 +27,7 @@ C {vsource.sym} 800 0 0 0 {name=vin value="pulse(0.21 0.45 100n 1n 1n 1u 2u)"}
 C {lab_pin.sym} 800 -30 0 0 {name=l_vin_0 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8 v(out)=0.4
 * opamp7t_tb-slew: the unity-gain follower (inn tied to out) driving CL, as
 * the brief judges the op amp; inp steps from 0.21 V to 0.45 V and back.
 * Slew between 20 % and 80 % of the step on each edge; each edge's peak

@@ -33,9 +33,8 @@ input-range top of 0.45 V and rejections at sf -40 C 1.62 V are out of
 reach (KNOWN_GAPS.md), and its design benches as the datasheet shows
 (tried from a clean clone: size 40 s, bench 53 s on 2 cores).
 `--verify` simulates the worst conditions and sizes again with ngspice's
-corrections. The spec's `choice` lines are the search's ranges (a list) or
-starting points (one value: tech's range around it); `cost area` lowers
-the area before the current.
+corrections. The spec's `choice` lines are the procedure's ranges (a list)
+or pins (one value); absent, the tech file's range.
 
 ## The two commands
 
@@ -293,28 +292,22 @@ conditions and reason; `param` lines for the conditions (VDD, CL, vcm...),
 try, margins, Rz mode). Milestone 1 (`blocks/opamp7t/reports/milestone1.md`) fixed the
 table: no brief figure was revised.
 
-`blocks/opamp7t/size.tcl` holds the lecture's equations as procs (A0, p1, p2, GB,
-the zero with and without Rz, phase margin with the mirror pole, thermal and
-flicker input noise, offset, slew) and the sizing engine:
+The op amp's sizing lives in `blocks/opamp7t/`, one file per concern
+(`size.tcl` sources them): `equations.tcl` the lecture's equations as
+procs (A0, p1, p2, GB, the zero with and without Rz, phase margin with the
+mirror pole, thermal and flicker input noise, offset, slew, settling, Cc
+for a phase margin), `designer.tcl` the designer's procedure,
+`procedure.tcl` `opamp7t::size` (the rows' goals and the verdict),
+`space.tcl` the choices and a point realized as sizes, `model.tcl` the
+fast and the full model (`opamp7t::predict`), `large.tcl` the
+large-signal model, `refusal.tcl` what a refusal says. A point is realized
+(`Realize`) with devices rounded to the grid, PMOS sources as multiples of
+one unit finger fed by ibias, the pair and the load in fours of fingers
+(the layout's ABBA rows, so sizes, schematic and layout have the same
+fingers) inside a bin of the model, M5 at the load's VGS (no systematic
+offset).
 
-1. for each pair length, load length and load gm/ID: gm1 from the thermal
-   floor, 8kT(gamma1 + gamma3 gm3/gm1)/gm1, with gamma from the tables; then
-   the gate areas must meet the noise at 1 MHz (flicker included), the
-   integrated noise and the offset (Pelgrom coefficients from a Monte Carlo
-   of the devices in tt_mm, `tcl/mismatch.tcl`);
-2. least first-stage current first, M5 placed at the load's VGS (no
-   systematic offset) at the length that gives it the most gm/ID; the least
-   second-stage current for which the Cc that gives the phase-margin target
-   (bisection on the full PM expression, not worst-case overcompensation)
-   still meets GB; then A0 and the output swing;
-3. devices rounded to the grid, PMOS sources as multiples of one unit
-   finger fed by ibias, the pair and the load in fours of fingers (the
-   layout's ABBA rows, so sizes, schematic and layout have the same
-   fingers) inside a bin of the model (the first stage's current is raised
-   until the rows are that wide); every row predicted again from the
-   rounded sizes.
-
-The hand sizing works at the design corner; every design is judged over the
+Every design is judged over the
 spec's whole operating range (corners x temperatures x supplies, a table at
 each) by the **full model**, every row. Its first part is the DC bench's
 own circuits solved on the devices' I-V curves (`Dc`): the follower at
@@ -380,62 +373,52 @@ at 125 C), lp50u within 5.4 %; the committed op amp within 10 % at 40 of
 45, 5 to 7 % low at 1.8 and 1.98 V, and 10 to 15 % low at five 1.62 V
 conditions, where the step's top lies above the input range's.
 
-The hand sizing above is the start of the **search** (`tcl/search.tcl`,
-the op amp's side in `size.tcl`: `Goals`, `Moves`, `Realize`). Its point
-is the designer's free variables: the pair's and the load's gm/ID and L,
-M5's L, the sources' gm/ID and L, the tail's and the second stage's
-currents (in ibias units), the phase margin Cc is sized for at the design
-corner (Cc follows gm1 and p2), and Rz's mode. A spec's choice given as a
-list is the range searched; one value is a starting point, the range
-around it tech's (`search` in `tech/sky130a.tech`). Every row is judged at
-every condition of the range, whatever KNOWN_GAPS.md lists (sizing never
-reads it), against its goal: the limit with the spec's margin kept at the
-worst condition (`margin_gb`, `margin_pm`, `margin_noise`, `margin_a0` for
-the dB rows, `margin_idd` on the supply current (the model within 0.3 %
-of the bench since the I-V tables), `margin_other`; the volt rows at their
-limits), and the benches' common mode `vcm` inside the predicted input
-range with the swing margin each side (`_vcm_lo`, `_vcm_hi`). The supply
-current is the budget: its shortfall weighs ten times another row's (a
-goal's `weight`), so the search never trades it for a row it cannot
-reach (a 224 uA design that met noise at 125 C was its end before). A round ranks
-every move (each variable a step either way, both currents together, their
-split) by the fast model (the lecture's equations) corrected row by row
-and condition by condition by the full model at the current point, judges
-the best three by the full model where some row was worst so far, and
-takes the first that lowers the objective (the worst shortfall and a tenth
-of the sum of the misses); a move that does not is undone. Where none of
-the three does, pairs of the best six, then the next five single moves
-(the corrected fast model misorders moves whose gains are a few percent:
-a 1 mA spec's noise stalled with the fourth lowering it). When the
-conditions judged pass, the whole range is judged and every row's worst
-condition joins them. Once every row meets its goal everywhere, moves that
-lower the supply current (choice `cost area`: the area) and keep every row
-met everywhere are taken. Where no move helps, the hand sizing starts
-again with its targets moved by the shortfalls the full model found
-(`Retarget`, choice `restarts`, 3); the best end is kept (the least worst
-shortfall over the range and a tenth of the sum), so that a row out of
-reach still gives the design that comes nearest meeting every row.
-Rows that no point can meet (the output's top and
-the input range's top from the tables alone, `Unreachable`) are set aside
-from the start. Rounds are a count (choice `rounds`, 30 a start). The
-predictions at the conditions run in worker processes beside the sizing
-(`tcl/par.tcl`). `adpole size` took, on one core with no worker
-(`bench/size.tcl` at eadbc14, tables built), 27.6 s on lp20u, 35 to 125 s
-on the suite's other feasible specs (cl10p 35.4 s, cl0p5 124.6 s), 88.4 s
-on the committed spec (out of reach) and 87 to 153 s on the refused ones
-(x-idd, x-gb), each 1.03 to 1.40 times faster than at c674493 with the
-same design (the result dicts byte for byte), peaking at 199 to 364 MB
-resident against 865 to 1507 MB. The goal of 30 s is met on lp20u alone
-(Known gaps, 'Goals not met'). Where the time goes (`bench/profile.tcl` at 1b107ac, the committed
-spec, 78 s): the search's rounds judge 113 designs by the full model's
-search mode (396 predictions of 114 ms: the DC bench's walks 40 ms, the
-step bench 37 ms, the slew bench 24 ms, the small-signal circuit 6 ms),
-rank moves by the fast model (2795 predictions of 7 ms, most of it the
-devices' operating points at their currents, 0.26 ms a look-up), judge the
-whole range four times (45 conditions) and the final design once by the
-full model; a spec out of reach runs every restart and the last run that
-sets rows aside. The
-tests size several specs at once, a process each with one worker, one per
+**The designer's procedure** (`designer.tcl`, after EE 435 Lecture 14
+Two-Stage Op Amp Design, "Basic Two-Stage Miller Compensated Op Amp"):
+- *Every choice a range.* The gm/ID and L of the pair, the load, M5 and
+  the sources, and Rz (none, cancel: 1/gm5, a factor f: f/gm5, a
+  left-half-plane zero, lhp: the zero onto p2) are searched over the tech
+  file's ranges (`search` in `tech/sky130a.tech`) or a spec's list; a spec
+  pins one by giving one value (the committed spec pins none).
+- *The currents and Cc at the binding conditions.* For one set of
+  choices, every device scales with its current at its gm/ID and L: one
+  operating point per condition (`Ref`: the reference design's `Bias` and
+  slewing tail) gives every tail, second-stage current and Cc by the fast
+  model (`Scaled`, the lecture's figures from the scaled devices,
+  `Lecture`). `Solve` takes them in the lecture's order: the least tail
+  from the noise floor, the integrated noise and the offset (each falls
+  as 1/I at a fixed gm/ID, the load's noise factor and flicker from the
+  tables); Cc the largest that keeps GB = gm1/Cc at every condition (and
+  lower where the tail's slew or the settling binds); the second stage
+  the least current that meets the phase margin, GB, the slew and the
+  settling wherever its most within the budget does; the tail scanned
+  upwards, the least supply current kept. The supply current is the
+  budget: no current past it is tried.
+- *The worst condition.* The choices move one at a time to the neighbour
+  whose solution misses less (the sum over every row and condition of
+  the shortfalls), then the least current (`Descend`), judged at the
+  conditions where each row binds (`Binding`: its worst), which grow when
+  the whole range shows a row binding elsewhere.
+- *The full model confirms and corrects.* The design is realized and
+  judged by the full model at every condition; its word corrects the fast
+  model condition by condition (a difference for dB, degrees and volts, a
+  ratio otherwise), and the choices descend again from the design: a
+  fixed count of rounds (choice `rounds`, 2). The design that misses the
+  fewest rows by their limits, then the least, is kept.
+
+Every row is judged at every condition of the range, whatever
+KNOWN_GAPS.md lists (sizing never reads it), against its goal: the limit
+with the spec's margin kept at the worst condition (`margin_gb`,
+`margin_pm`, `margin_noise`, `margin_a0` for the dB rows, `margin_idd` on
+the supply current, `margin_other`; the volt rows at their limits), and
+the benches' common mode `vcm` inside the predicted input range with the
+swing margin each side (`_vcm_lo`, `_vcm_hi`). Rows that no point can
+meet (the output's top and the input range's top from the tables alone,
+`Unreachable`) are set aside from the start; the rows the fast model's
+design still misses, at the conditions where it misses them, are what the
+full model's rounds need not meet. The full model's predictions run in
+worker processes beside the sizing (`tcl/par.tcl`). TODO-FIG-TIMES
+The tests size several specs at once, a process each with one worker, one per
 core (`sizeall` in tests/helpers.tcl), no more than the available memory
 holds (500 MB each, as for `par`'s workers), and size once, judge many:
 within one `make test` a spec sized before (the same spec dict) is read
