@@ -225,15 +225,35 @@ proc opamp7t::prelude {s elements} {
         if {$sym ne "opamp7t.sym"} { continue }
         regexp {name=(\S+)} $props - inst
         set g "v($inst.tail)=$tail v($inst.n1)=0.8 v($inst.n2)=0.8"
-        # The output too, at the common mode (the follower's level): with
-        # it free, sf 27 C 1.98 V settled on a false solution (the tail at
-        # 2.43 V, 5.4 mA from the supply) for issue 42's design.
-        if {[dict exists $nets out] && [dict get $nets out] ni {0 gnd}} { append g " v([dict get $nets out])=[format %.3g $vcm]" }
+        # A follower's output too, at the common mode: with it free, the
+        # loop-gain bench at sf 27 C 1.98 V settled on a false solution (the
+        # tail at 2.43 V, 5.4 mA from the supply) for issue 42's design.
+        # Only a follower's (inn on out, directly or through the probe's
+        # 0 V source): the DC bench holds its outputs elsewhere, where the
+        # same hint led its sweeps to false solutions.
+        if {[Follower $e $elements]} { append g " v([dict get $nets out])=[format %.3g $vcm]" }
         lappend sets $g
     }
     set lines {}
     foreach g $sets { lappend lines ".nodeset $g" }
     return [join $lines \n]
+}
+
+# opamp7t::Follower e elements -- 1 when the op amp instance e is a
+#   follower in the bench's elements: its inn and out one net, or joined by
+#   a voltage source of 0 V dc.
+proc opamp7t::Follower {e elements} {
+    lassign $e - - nets
+    if {![dict exists $nets out] || ![dict exists $nets inn]} { return 0 }
+    set o [dict get $nets out]; set n [dict get $nets inn]
+    if {$o in {0 gnd}} { return 0 }
+    if {$o eq $n} { return 1 }
+    foreach x $elements {
+        lassign $x sym props pn
+        if {$sym ne "vsource.sym" || ![dict exists $pn p] || ![dict exists $pn m]} { continue }
+        if {[lsort [list [dict get $pn p] [dict get $pn m]]] eq [lsort [list $o $n]] && [regexp {value="dc 0[ "]} $props]} { return 1 }
+    }
+    return 0
 }
 
 # opamp7t::post bench dir results -- the figures a bench's files give: the

@@ -1,5 +1,7 @@
 # large.tcl -- the large-signal model of the 7T op amp: the slew and step
-# benches integrated in time on the devices' I-V tables.
+# benches integrated in time on the devices' I-V tables (the circuit's
+# nodes here; the curves, grids, backward-Euler step of the Miller stage and
+# the step's measures are tcl/ivsolve.tcl's).
 
 # opamp7t::SlewTail s sizes b corner temp vdd -- the tail current (A) while
 #   one side of the pair carries all of it at vcm: VSG1 at the whole tail
@@ -49,15 +51,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
     # M4's Cgd, M3's junction (M1's to the tail and its Cgd to inn are the
     # edges' own); n2 M5's Cgs and Cgb, M4's junction, M2's and M4's Cgd
     # and M5's; the output CL, M5's and M6's junctions and M6's Cgd.
-    set cap [list apply {{b sizes n col} {
-        set nf [dict get $sizes devices $n nf]
-        if {$col eq "cgb_w"} {
-            return [expr {max(0.0, ([dict get $b $n cgg_w] - [dict get $b $n cgs_w] - [dict get $b $n cgd_w]) * [dict get $b $n w])}]
-        }
-        set x [expr {[dict get $b $n $col] * [dict get $b $n w]}]
-        if {$col eq "cdb_w"} { set x [expr {$x * int(($nf + 1) / 2) / double($nf)}] }
-        return $x
-    }} $b $sizes]
+    set cap [list ivsolve::cap $b $sizes]
     set cn1 [expr {[{*}$cap M3 cgs_w] + [{*}$cap M3 cgb_w] + [{*}$cap M4 cgs_w] + [{*}$cap M4 cgb_w] \
         + [{*}$cap M4 cgd_w] + [{*}$cap M3 cdb_w]}]
     set c1 [expr {[{*}$cap M5 cgs_w] + [{*}$cap M5 cgb_w] + [{*}$cap M4 cdb_w] + [{*}$cap M2 cgd_w] \
@@ -67,7 +61,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
         # M3's diode current against its VGS (at its bias VDS), half the
         # tail's current at rest; M4 copies it to n2.
         set v3 [dict get $b M3 vgs]
-        lassign [IvCurve $sizes M3 $v3 $v3 [dict get $b i1] $corner $temp] wg jg
+        lassign [ivsolve::iv_curve $sizes M3 $v3 $v3 [dict get $b i1] $corner $temp] wg jg
         set lo [spec::param $s slew_lo]; set hi [spec::param $s slew_hi]
         set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz i6 $i6 vdd $vdd res $res]
         set out {}
@@ -119,22 +113,19 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     set v3 [dict get $b M3 vgs]
     # The pair's curve at its VSD at rest, carrying half the tail at rest.
     set v0 [dict get $M1 vgs]
-    lassign [IvCurve $sizes M1 $v0 [expr {[dict get $b vtail] - $v3}] [dict get $b i1] $corner $temp] pg pc
+    lassign [ivsolve::iv_curve $sizes M1 $v0 [expr {[dict get $b vtail] - $v3}] [dict get $b i1] $corner $temp] pg pc
     # ... and along its I-V curves at its own VSD while the edge runs (n2
     # cannot rise past the tail: at 125 C the pair's VSG is low, M2 leaves
     # saturation as n2 rises, and M5's drive on a falling edge is cut).
-    set pair [Grid2Memo pair [list [dict get $sizes devices M1] $corner $temp] [device::iv $sizes M1 $corner $temp] [Axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
+    set pair [ivsolve::grid2_memo pair [list [dict get $sizes devices M1] $corner $temp] [device::iv $sizes M1 $corner $temp] [ivsolve::axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
     set ka 0
-    set k1s [expr {[dict get $b i1] / [lindex [On2 $pair $v0 [expr {[dict get $b vtail] - $v3}] ka] 0]}]
+    set k1s [expr {[dict get $b i1] / [lindex [ivsolve::on2 $pair $v0 [expr {[dict get $b vtail] - $v3}] ka] 0]}]
     # M8 against the tail's voltage, over the tail's reach.
-    set tg {}; set tc {}
-    set c8 [device::iv $sizes M8 $corner $temp]
+    set tg {}
     set a [expr {min($y0, $y1) + 0.6 * $v0}]
     set z [expr {max($y0, $y1) + 1.4 * $v0}]
-    for {set k 0} {$k <= 16} {incr k} {
-        set x [expr {$a + ($z - $a) * $k / 16.0}]
-        lappend tg $x; lappend tc [lindex [device::ids $c8 [dict get $b vsg] [expr {$vdd - $x}]] 0]
-    }
+    for {set k 0} {$k <= 16} {incr k} { lappend tg [expr {$a + ($z - $a) * $k / 16.0}] }
+    lassign [ivsolve::src_curve [device::iv $sizes M8 $corner $temp] [dict get $b vsg] $vdd $tg] tg tc
     # M5 along VGS at the step's middle; the output's swing moves M5's and
     # M6's currents by their output conductance (M6 carries I6 with the
     # output at vcm), and n2's against n1 moves M4's copy by M4's.
@@ -145,11 +136,11 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     # design's step ended 14 mV above it: 40 % slower at 125 C).
     set lo5 [expr {min($y0, $y1)}]; set hi5 [expr {max($y0, $y1)}]
     set x5 [lsort -real -unique [list 0.0 0.03 0.06 0.1 0.15 0.2 [expr {max(0.02, $lo5 - 0.05)}] $lo5 $ym $hi5 [expr {$hi5 + 0.1}] [expr {$hi5 + 0.3}]]]
-    set m5 [Grid2Memo m5 [list [dict get $sizes devices M5] $corner $temp] [device::iv $sizes M5 $corner $temp] [Axis $v5] $x5]
+    set m5 [ivsolve::grid2_memo m5 [list [dict get $sizes devices M5] $corner $temp] [device::iv $sizes M5 $corner $temp] [ivsolve::axis $v5] $x5]
     # Scaled to carry I6 at rest at vcm (the curves' current and the
     # operating point's agree to a fraction of a percent).
     set k5 0
-    set k5s [expr {$i6 / [lindex [On2 $m5 $v5 [spec::param $s vcm] k5] 0]}]
+    set k5s [expr {$i6 / [lindex [ivsolve::on2 $m5 $v5 [spec::param $s vcm] k5] 0]}]
     set go6 [dict get $b M6 go]
     set vcm [spec::param $s vcm]
     set l4 [expr {[dict get $b M3 go] / [dict get $b i1]}]
@@ -166,11 +157,7 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     # The capacitances at the tail: each gate's Cgs + Cgb (its Cgg less
     # Cgd), the junctions (inner diffusions shared by the fingers).
     set cgt [expr {[dict get $M1 cgg] - [dict get $M1 cgd_w] * [dict get $M1 w]}]
-    set ct 0.0
-    foreach {n m} {M8 1 M1 2} {
-        set nf [dict get $sizes devices $n nf]
-        set ct [expr {$ct + $m * [dict get $b $n cdb_w] * [dict get $b $n w] * int(($nf + 1) / 2) / double($nf)}]
-    }
+    set ct [expr {[ivsolve::cap $b $sizes M8 cdb_w] + 2 * [ivsolve::cap $b $sizes M1 cdb_w]}]
     set ctot [expr {$ct + 2 * $cgt}]
     # The pair's transcapacitance: a drain's current lags its VSG by Cm
     # dVSG/dt (M1 turning on as the output falls gives n1 less at first).
@@ -180,12 +167,12 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     # carries M1's half, n2 where M5 carries I6.
     set vt [expr {$y0 + $v0}]
     for {set k 0} {$k < 6} {incr k} {
-        set vt [expr {$y0 + [Interp $pc $pg [expr {0.5 * [Interp $tg $tc $vt]}]]}]
+        set vt [expr {$y0 + [ivsolve::interp1 $pc $pg [expr {0.5 * [ivsolve::interp1 $tg $tc $vt]}]]}]
     }
-    set v1 [Interp $jg $wg [expr {0.5 * [Interp $tg $tc $vt]}]]
+    set v1 [ivsolve::interp1 $jg $wg [expr {0.5 * [ivsolve::interp1 $tg $tc $vt]}]]
     set vn $v5
     for {set k 0} {$k < 30} {incr k} {
-        lassign [On2 $m5 $vn $y0 k5] i5 g5
+        lassign [ivsolve::on2 $m5 $vn $y0 k5] i5 g5
         set gk [expr {$k5s * $g5}]
         set dv [expr {($i6 - $go6 * ($y0 - $vcm) - $k5s * $i5) / ($gk > 1e-9 ? $gk : 1e-9)}]
         set vn [expr {$vn + ($dv > 0.05 ? 0.05 : $dv < -0.05 ? -0.05 : $dv)}]
@@ -210,40 +197,38 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     set dt [expr {$res >= 80 ? min($tau / 50.0, max(0.25e-9, $tau / 150.0)) : $tau / double($res)}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step (see InvertEdge).
-    set a1 [expr {$c1 / $dt}]; set a2 [expr {$c2f / $dt}]; set a3 [expr {$cc / $dt}]
-    set gz [expr {1.0 / max($rz, 1e-3)}]
-    set ge [expr {$gz * $a3 / ($a3 + $gz)}]
-    set tend [expr {max(60 * $tau, 4 * abs($y1 - $y0) * $cc / [Interp $tg $tc $vt])}]
+    lassign [ivsolve::miller_coef $dt $c1 $c2f $cc $rz] a1 a2 a3 ge
+    set tend [expr {max(60 * $tau, 4 * abs($y1 - $y0) * $cc / [ivsolve::interp1 $tg $tc $vt])}]
     set span [expr {$y1 - $y0}]
     set t 0.0; set f 0.0; set t20 ""; set t80 ""; set pk 0.0; set dvo 0.0
     set ka 0; set kb 0; set kt 0; set k3 0; set k5 0
     while {$t < $tend} {
         # The tail stepped backward: its pole (Ct over the pair's gm) is
         # faster than the step.
-        lassign [On2 $pair [expr {$vt - $vo}] [expr {$vt - $v1}] ka] ia ga
-        lassign [On2 $pair [expr {$vt - $vin}] [expr {$vt - $vn}] kb] ib gb
+        lassign [ivsolve::on2 $pair [expr {$vt - $vo}] [expr {$vt - $v1}] ka] ia ga
+        lassign [ivsolve::on2 $pair [expr {$vt - $vin}] [expr {$vt - $vn}] kb] ib gb
         set ia [expr {$k1s * $ia}]; set ga [expr {$k1s * $ga}]
         set ib [expr {$k1s * $ib}]; set gb [expr {$k1s * $gb}]
-        lassign [OnCurve $tg $tc $vt kt] i8 g8
+        lassign [ivsolve::on_curve $tg $tc $vt kt] i8 g8
         set i8 [expr {$i8 - $gm8 * $vb}]
         set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * $dvo) / ($ctot + $dt * ($ga + $gb - $g8))}]
         set dvt [expr {($vtn - $vt) / $dt}]
         set vt $vtn
-        set ia [expr {$k1s * [lindex [On2 $pair [expr {$vt - $vo}] [expr {$vt - $v1}] ka] 0]}]
-        set ib [expr {$k1s * [lindex [On2 $pair [expr {$vt - $vin}] [expr {$vt - $vn}] kb] 0]}]
+        set ia [expr {$k1s * [lindex [ivsolve::on2 $pair [expr {$vt - $vo}] [expr {$vt - $v1}] ka] 0]}]
+        set ib [expr {$k1s * [lindex [ivsolve::on2 $pair [expr {$vt - $vin}] [expr {$vt - $vn}] kb] 0]}]
         set ia [expr {$ia - $cm * ($dvt - $dvo)}]
         set ib [expr {$ib - $cm * $dvt}]
         # n1 stepped backward; n2 takes M2's current less M4's copy.
-        lassign [OnCurve $wg $jg $v1 k3] i3 g3
+        lassign [ivsolve::on_curve $wg $jg $v1 k3] i3 g3
         set in2 [expr {$ib - $i3 * (1 + $l4 * ($vn - $v1))}]
         set v1 [expr {$v1 + ($ia - $i3) * $dt / ($cn1 + $g3 * $dt)}]
         if {!($v1 > 0.0)} { set v1 0.0 }
-        lassign [On2 $m5 $vn $vo k5] i5 g5m g5d
+        lassign [ivsolve::on2 $m5 $vn $vo k5] i5 g5m g5d
         set i5 [expr {$k5s * $i5}]; set g5m [expr {$k5s * $g5m}]
         set g5o [expr {$k5s * $g5d + $go6}]
         # The output: M6 less M5, and M1's gate charge as the tail moves.
         set iout [expr {$i6 - $go6 * ($vo - $vcm) - $gm6 * $vb - $i5 + $cgt * $dvt}]
-        lassign [BackStep $a1 $a2 $ge $g5m $g5o $vn $vo $q $in2 $iout $vdd] vn von iz
+        lassign [ivsolve::miller_step $a1 $a2 $ge $g5m $g5o $vn $vo $q $in2 $iout $vdd] vn von iz
         set dvo [expr {($von - $vo) / $dt}]
         set vo $von
         set vb [expr {($vb + $dt * ($cd6 * $dvo + $cd8 * $dvt) / $cb) / (1 + $dt * $g7 / $cb)}]
@@ -251,9 +236,9 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
         set t [expr {$t + $dt}]
         set fp $f
         set f [expr {($vo - $y0) / $span}]
-        if {$t20 eq "" && $f >= 0.2} { set t20 [expr {$t - $dt * ($f - 0.2) / ($f - $fp)}] }
+        if {$t20 eq "" && $f >= 0.2} { set t20 [ivsolve::cross $t $dt $f $fp 0.2] }
         if {$t20 ne "" && $t80 eq "" && $fp >= 0.2 && $dvo / $span > $pk} { set pk [expr {$dvo / $span}] }
-        if {$f >= 0.8} { set t80 [expr {$t - $dt * ($f - 0.8) / ($f - $fp)}]; break }
+        if {$f >= 0.8} { set t80 [ivsolve::cross $t $dt $f $fp 0.8]; break }
     }
     if {$t80 eq ""} { return {0.0 0.0} }
     return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] [expr {$pk * abs($span)}]]
@@ -261,132 +246,35 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
 
 # opamp7t::StepGrids sizes b corner temp vdd vcm lo hi -- the devices'
 #   large-signal curves for the step bench between output levels lo and
-#   hi, from their I-V tables (device::iv): a dict of grids (see On2) for
-#   the pair (M1, M2) and M4 and M5 along VGS at several VDS, and of
-#   curves {x i} for M3's diode (along its VGS), M8 (along the tail's
+#   hi, from their I-V tables (device::iv): a dict of grids for
+#   the pair (M1, M2) and M4 and M5 along VGS at several VDS (ivsolve::on2
+#   reads them), and of curves {x i} for M3's diode (along its VGS), M8 (along the tail's
 #   voltage, at the bias node's rest) and M6 (along the output's).
 proc opamp7t::StepGrids {sizes b corner temp vdd vcm lo hi} {
     set vb [dict get $b vsg]
     set g {}
     set v0 [dict get $b M1 vgs]
     set c [device::iv $sizes M1 $corner $temp]
-    # (The slew model's pair grid is the same one: Grid2Memo.)
-    dict set g pair [Grid2Memo pair [list [dict get $sizes devices M1] $corner $temp] $c [Axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
+    # (The slew model's pair grid is the same one: ivsolve::grid2_memo.)
+    dict set g pair [ivsolve::grid2_memo pair [list [dict get $sizes devices M1] $corner $temp] $c [ivsolve::axis $v0] {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}]
     set v3 [dict get $b M3 vgs]
     set c [device::iv $sizes M3 $corner $temp]
-    set xs [Axis $v3]
+    set xs [ivsolve::axis $v3]
     dict set g m3 [list $xs [lmap v $xs { lindex [device::ids $c $v $v] 0 }]]
-    dict set g m4 [Grid2 $c $xs {0.0 0.1 0.25 0.45 0.65 0.85 1.1 1.4}]
+    dict set g m4 [ivsolve::grid2 $c $xs {0.0 0.1 0.25 0.45 0.65 0.85 1.1 1.4}]
     set c [device::iv $sizes M5 $corner $temp]
     set x5 [list 0.0 0.05 0.1 [expr {max(0.15, $lo - 0.1)}] $lo [expr {0.5 * ($lo + $hi)}] $hi [expr {$hi + 0.1}] [expr {$hi + 0.3}]]
-    dict set g m5 [Grid2 $c [Axis [dict get $b M5 vgs]] [lsort -real -unique $x5]]
-    set c [device::iv $sizes M8 $corner $temp]
-    set xs [Span 0.3 1.3 [dict get $b vtail] 41]
-    dict set g m8 [list $xs [lmap x $xs { lindex [device::ids $c $vb [expr {$vdd - $x}]] 0 }]]
-    set c [device::iv $sizes M6 $corner $temp]
-    set xs [Span 0.0 1.0 $vdd 41]
-    dict set g m6 [list $xs [lmap x $xs { lindex [device::ids $c $vb [expr {$vdd - $x}]] 0 }]]
+    dict set g m5 [ivsolve::grid2 $c [ivsolve::axis [dict get $b M5 vgs]] [lsort -real -unique $x5]]
+    dict set g m8 [ivsolve::src_curve [device::iv $sizes M8 $corner $temp] $vb $vdd [ivsolve::span 0.3 1.3 [dict get $b vtail] 41]]
+    dict set g m6 [ivsolve::src_curve [device::iv $sizes M6 $corner $temp] $vb $vdd [ivsolve::span 0.0 1.0 $vdd 41]]
     dict set g c [DcCurves $sizes $corner $temp $vdd $vb]
     return $g
-}
-
-# opamp7t::Axis v0 -- a device's VGS axis about its rest v0: 0.3 to 1.5
-#   times it in 21 steps, and 4 mV apart within 6 % of it (the small
-#   signal's gm at rest is the curve's slope between two points: 30 mV
-#   apart it was 30 % off in moderate inversion, and the settling rang).
-proc opamp7t::Axis {v0} {
-    return [lsort -real -unique [concat [Span 0.3 1.5 $v0 21] [Span 0.94 1.06 $v0 25]]]
-}
-
-# opamp7t::Span a z v n -- n values from a v to z v.
-proc opamp7t::Span {a z v n} {
-    set out {}
-    for {set k 0} {$k < $n} {incr k} { lappend out [expr {$v * ($a + ($z - $a) * $k / ($n - 1.0))}] }
-    return $out
-}
-
-# opamp7t::Grid2 c vgs vds -- {vgs vds ids}: the curve c (device::iv) along
-#   vgs at each VDS of vds (ids: a list of currents per VDS).
-proc opamp7t::Grid2 {c vgs vds} {
-    set ids {}
-    foreach x $vds { lappend ids [device::ids_vgs $c $vgs $x] }
-    return [list $vgs $vds $ids]
-}
-
-# opamp7t::BackStep a1 a2 ge g5m g5o vn vo q in2 iout vdd -- {vn vo iz}: n2,
-#   the output and Cc (through Rz) stepped backward together (FollowerEdge,
-#   InvertEdge): a1 = C1/dt, a2 = C2/dt, ge Rz and Cc in series over the
-#   step, M5 linearized (g5m along VGS, g5o the output's own conductance),
-#   in2 and iout the currents into n2 and the output at the last step;
-#   the nodes held between the rails, iz Cc's current.
-proc opamp7t::BackStep {a1 a2 ge g5m g5o vn vo q in2 iout vdd} {
-    set m11 [expr {$a1 + $ge}]; set m12 [expr {-$ge}]
-    set m21 [expr {$g5m - $ge}]; set m22 [expr {$a2 + $g5o + $ge}]
-    set r1 [expr {$a1 * $vn + $in2 + $ge * $q}]
-    set r2 [expr {($a2 + $g5o) * $vo + $iout + $g5m * $vn - $ge * $q}]
-    set det [expr {$m11 * $m22 - $m12 * $m21}]
-    set x [expr {($r1 * $m22 - $m12 * $r2) / $det}]
-    set y [expr {($m11 * $r2 - $m21 * $r1) / $det}]
-    # (Each held between 0 and vdd.)
-    return [list [expr {$x > $vdd ? $vdd : $x > 0.0 ? $x : 0.0}] [expr {$y > $vdd ? $vdd : $y > 0.0 ? $y : 0.0}] [expr {$ge * ($x - $y - $q)}]]
-}
-
-# opamp7t::Grid2Memo tag key c vgs vds -- Grid2, the last one of each tag
-#   kept with its key (the device and condition: the slew bench's two
-#   edges share their devices' grids).
-proc opamp7t::Grid2Memo {tag key c vgs vds} {
-    variable g2memo
-    set k [list $key $vgs $vds]
-    if {[info exists g2memo($tag)] && [lindex $g2memo($tag) 0] eq $k} { return [lindex $g2memo($tag) 1] }
-    set g [Grid2 $c $vgs $vds]
-    set g2memo($tag) [list $k $g]
-    return $g
-}
-
-# opamp7t::On2 g vg vd kVar -- {i di/dvgs di/dvds} on a Grid2: along VGS
-#   by OnCurve (its segment index in kVar, the VDS segment's in kVar's
-#   name with j), linear in VDS between the curves around vd (straight on
-#   past the last).
-proc opamp7t::On2 {g vg vd kVar} {
-    upvar 1 $kVar k ${kVar}j j
-    lassign $g vgs vds ids
-    set n [llength $vds]
-    # The VDS segment walked from the last one (kVar's j).
-    if {![info exists j] || $j > $n - 2} { set j 0 }
-    while {$j > 0 && [lindex $vds $j] > $vd} { incr j -1 }
-    while {$j < $n - 2 && [lindex $vds $j+1] < $vd} { incr j }
-    set xa [lindex $vds $j]; set xb [lindex $vds $j+1]
-    set f [expr {($vd - $xa) / ($xb - $xa)}]
-    if {!($f > 0.0)} { set f 0.0 }
-    # Both curves along VGS as OnCurve takes each (they share the VGS
-    # axis, so the segment is found once): ends held, slope 0 there.
-    set ya [lindex $ids $j]; set yb [lindex $ids $j+1]
-    set last [expr {[llength $vgs] - 1}]
-    if {$vg <= [lindex $vgs 0]} {
-        set k 0
-        set ia [lindex $ya 0]; set ib [lindex $yb 0]; set ga 0.0; set gb 0.0
-    } elseif {$vg >= [lindex $vgs $last]} {
-        set k [expr {$last - 1}]
-        set ia [lindex $ya $last]; set ib [lindex $yb $last]; set ga 0.0; set gb 0.0
-    } else {
-        while {$k > 0 && [lindex $vgs $k] > $vg} { incr k -1 }
-        while {$k < $last - 1 && [lindex $vgs $k+1] <= $vg} { incr k }
-        set a [lindex $vgs $k]
-        set h [expr {[lindex $vgs $k+1] - $a}]
-        set ga [expr {([lindex $ya $k+1] - [lindex $ya $k]) / $h}]
-        set gb [expr {([lindex $yb $k+1] - [lindex $yb $k]) / $h}]
-        set ia [expr {[lindex $ya $k] + $ga * ($vg - $a)}]
-        set ib [expr {[lindex $yb $k] + $gb * ($vg - $a)}]
-    }
-    return [list [expr {$ia + $f * ($ib - $ia)}] [expr {$ga + $f * ($gb - $ga)}] [expr {($ib - $ia) / ($xb - $xa)}]]
 }
 
 # opamp7t::DcCurves sizes corner temp vdd vb -- the dict Dc's solvers take:
 #   each device's I-V curve, the supply and the bias node's VSG vb.
 proc opamp7t::DcCurves {sizes corner temp vdd vb} {
-    set c [dict create vdd $vdd vb $vb]
-    foreach n {M1 M2 M3 M4 M5 M6 M7 M8} { dict set c $n [device::iv $sizes $n $corner $temp] }
-    return $c
+    return [dict merge [dict create vdd $vdd vb $vb] [ivsolve::curves $sizes {M1 M2 M3 M4 M5 M6 M7 M8} $corner $temp]]
 }
 
 # opamp7t::InvertEdge s sizes b corner temp nodes grids y0 y1 -- one edge
@@ -428,13 +316,7 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set vi [lindex $x 2]
         set i6 [lindex [device::ids [dict get $c M6] $vb0 [expr {$vdd - $y0}]] 0]
         set want [expr {$i6 - ($y0 - $vi) / $r}]
-        for {set m 0} {$m < 40} {incr m} {
-            lassign [device::ids [dict get $c M5] $vn $y0] i5 g5
-            set dv [expr {($want - $i5) / $g5}]
-            set dv [expr {$dv > 0.1 ? 0.1 : $dv < -0.1 ? -0.1 : $dv}]
-            set vn [expr {$vn + $dv}]
-            if {abs($dv) < 1e-9} { break }
-        }
+        set vn [ivsolve::vgs_at [dict get $c M5] $want $y0 $vn 0 0.1 40 1e-9]
     }
     lassign $x vt v1 vi
     set vo $y0; set q [expr {$vn - $vo}]; set vb 0.0
@@ -449,19 +331,14 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     # The tail's capacitance: each gate's Cgs + Cgb, the junctions.
     set cgt [expr {[dict get $M1 cgg] - [dict get $M1 cgd_w] * [dict get $M1 w]}]
     set cgd1 [expr {[dict get $M1 cgd_w] * [dict get $M1 w]}]
-    set ct 0.0
-    foreach {n m} {M8 1 M1 2} {
-        set nf [dict get $sizes devices $n nf]
-        set ct [expr {$ct + $m * [dict get $b $n cdb_w] * [dict get $b $n w] * int(($nf + 1) / 2) / double($nf)}]
-    }
+    set ct [expr {[ivsolve::cap $b $sizes M8 cdb_w] + 2 * [ivsolve::cap $b $sizes M1 cdb_w]}]
     set ctot [expr {$ct + 2 * $cgt}]
     set cm [expr {[dict get $M1 cm_w] * [dict get $M1 w]}]
     set cin [expr {$cgt + $cgd1}]
     # The pair's drains couple to the tail (its bulk) by their junctions,
     # M1's to inn by its Cgd: n1 and n2 follow the tail's and inn's swings
     # in part.
-    set nf1 [dict get $sizes devices M1 nf]
-    set cdb1 [expr {[dict get $M1 cdb_w] * [dict get $M1 w] * int(($nf1 + 1) / 2) / double($nf1)}]
+    set cdb1 [ivsolve::cap $b $sizes M1 cdb_w]
     set cgd1c $cgd1
     set gm1 [dict get $M1 gm]
     set tau [expr {$cc / ($gm1 * 0.5)}]
@@ -485,13 +362,8 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     set dt [expr {2 * $dtf}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step: Rz C1 is tens of ps and gm5/C1 far
-    # faster than the step. Ge: Rz and Cc in series over one step.
-    set gz [expr {1.0 / max($rz, 1e-3)}]
-    set steps [list apply {{dt c1 c2 cc gz} {
-        set a3 [expr {$cc / $dt}]
-        list [expr {$c1 / $dt}] [expr {$c2 / $dt}] $a3 [expr {$gz * $a3 / ($a3 + $gz)}]
-    }}]
-    lassign [{*}$steps $dt [expr {$c1 + $cdb1}] $c2 $cc $gz] a1 a2 a3 ge
+    # faster than the step (ivsolve::miller_coef, ivsolve::miller_step).
+    lassign [ivsolve::miller_coef $dt [expr {$c1 + $cdb1}] $c2 $cc $rz] a1 a2 a3 ge
     set span [expr {$y1 - $y0}]
     set tend [expr {max(60 * $tau, 4 * abs($span) * $cc / (2 * [dict get $b i1]))}]
     set quiet [expr {($fine ? 5 : 4) * $tau}]
@@ -503,14 +375,14 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     while {$t < $tend} {
         if {$t80 ne "" && $dt > $dtf} {
             set dt $dtf
-            lassign [{*}$steps $dt [expr {$c1 + $cdb1}] $c2 $cc $gz] a1 a2 a3 ge
+            lassign [ivsolve::miller_coef $dt [expr {$c1 + $cdb1}] $c2 $cc $rz] a1 a2 a3 ge
         }
         set u [expr {$t >= 1e-9 ? $u1 : $u0 + ($u1 - $u0) * $t / 1e-9}]
         # The tail stepped backward (its pole is faster than the step);
         # M1's gate moving brings its charge.
-        lassign [On2 $pair [expr {$vt - $vi}] [expr {$vt - $v1}] ka] ia ga da
-        lassign [On2 $pair [expr {$vt - $vcm}] [expr {$vt - $vn}] kb] ib gb db
-        lassign [OnCurve $t8 $j8 $vt kt] i8 g8
+        lassign [ivsolve::on2 $pair [expr {$vt - $vi}] [expr {$vt - $v1}] ka] ia ga da
+        lassign [ivsolve::on2 $pair [expr {$vt - $vcm}] [expr {$vt - $vn}] kb] ib gb db
+        lassign [ivsolve::on_curve $t8 $j8 $vt kt] i8 g8
         set i8 [expr {$i8 - $gm8 * $vb}]
         set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * $dvi) / ($ctot + $dt * ($ga + $gb - $g8))}]
         set dvt [expr {($vtn - $vt) / $dt}]
@@ -532,17 +404,17 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set ia [expr {$ia - $cm * ($ra > 1.0 ? 1.0 : $ra > 0.0 ? $ra : 0.0) * ($dvt - $dvi)}]
         set ib [expr {$ib - $cm * ($rb > 1.0 ? 1.0 : $rb > 0.0 ? $rb : 0.0) * $dvt}]
         # n1 stepped backward; n2 takes M2's current less M4's.
-        lassign [OnCurve $w3 $j3 $v1 k3] i3 g3
-        lassign [On2 $m4 $v1 $vn k4] i4
+        lassign [ivsolve::on_curve $w3 $j3 $v1 k3] i3 g3
+        lassign [ivsolve::on2 $m4 $v1 $vn k4] i4
         set in2 [expr {$ib - $i4 + $cdb1 * $dvt}]
         set v1 [expr {$v1 + ($ia - $i3 + $cdb1 * $dvt + $cgd1c * $dvi) * $dt / ($cn1 + $cdb1 + $cgd1c + $g3 * $dt)}]
         if {!($v1 > 0.0)} { set v1 0.0 }
         # The output: M6 less M5, and rf's current.
-        lassign [On2 $m5 $vn $vo k5] i5 g5m g5d
-        lassign [OnCurve $t6 $j6 $vo k6] i6 g6
+        lassign [ivsolve::on2 $m5 $vn $vo k5] i5 g5m g5d
+        lassign [ivsolve::on_curve $t6 $j6 $vo k6] i6 g6
         set iout [expr {$i6 - $gm6 * $vb - $i5 - ($vo - $vi) / $r}]
         set g5o [expr {$g5d - $g6 + 1.0 / $r}]
-        lassign [BackStep $a1 $a2 $ge $g5m $g5o $vn $vo $q $in2 $iout $vdd] vn von iz
+        lassign [ivsolve::miller_step $a1 $a2 $ge $g5m $g5o $vn $vo $q $in2 $iout $vdd] vn von iz
         set dvo [expr {($von - $vo) / $dt}]
         set vo $von
         set vb [expr {($vb + $dt * ($cd6 * $dvo + $cd8 * $dvt) / $cb) / (1 + $dt * $g7 / $cb)}]
@@ -550,8 +422,8 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set t [expr {$t + $dt}]
         set fp $f
         set f [expr {($vo - $y0) / $span}]
-        if {$t20 eq "" && $f >= 0.2} { set t20 [expr {$t - $dt * ($f - 0.2) / ($f - $fp)}] }
-        if {$t80 eq "" && $f >= 0.8} { set t80 [expr {$t - $dt * ($f - 0.8) / ($f - $fp)}] }
+        if {$t20 eq "" && $f >= 0.2} { set t20 [ivsolve::cross $t $dt $f $fp 0.2] }
+        if {$t80 eq "" && $f >= 0.8} { set t80 [ivsolve::cross $t $dt $f $fp 0.8] }
         # The fine steps' outputs (the coarse ones are all outside the
         # band: the slewing).
         if {$dt == $dtf} {
@@ -562,67 +434,9 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         # Still within a quarter of the band over the last five time
         # constants: settled (the bench's final value, as it measures the
         # settling, is the output's own, offset included).
-        if {$nf >= $nq && $nf % ($nq / 4) == 0} {
-            set w [lrange $ys end-[expr {$nq - 1}] end]
-            if {[tcl::mathfunc::max {*}$w] - [tcl::mathfunc::min {*}$w] < 0.25 * $band} { break }
-        }
+        if {$nf >= $nq && $nf % ($nq / 4) == 0 && [ivsolve::still $ys $nq [expr {0.25 * $band}]]} { break }
     }
     if {$t80 eq "" || !$nf} { return [list 0.0 $tend 0.0] }
-    set fin [lindex $ys end]
-    set ts $t0f; set peak 0.0
-    set k 0
-    foreach y $ys {
-        if {abs($y - $fin) > $band} { set ts [expr {$t0f + $k * $dtf}] }
-        set p [expr {($y - $fin) / $span}]
-        if {$p > $peak} { set peak $p }
-        incr k
-    }
+    lassign [ivsolve::settle $ys $t0f $dtf $band $span] ts peak
     return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] $ts $peak]
-}
-
-# opamp7t::OnCurve xs ys x kVar -- {y dy/dx} on a piecewise-linear curve
-#   (ends held, slope 0 there); the segment's index kept in kVar and walked
-#   from there (a state moves little a step).
-proc opamp7t::OnCurve {xs ys x kVar} {
-    upvar 1 $kVar k
-    set last [expr {[llength $xs] - 1}]
-    if {$x <= [lindex $xs 0]} { set k 0; return [list [lindex $ys 0] 0.0] }
-    if {$x >= [lindex $xs $last]} { set k [expr {$last - 1}]; return [list [lindex $ys $last] 0.0] }
-    while {$k > 0 && [lindex $xs $k] > $x} { incr k -1 }
-    while {$k < $last - 1 && [lindex $xs $k+1] <= $x} { incr k }
-    set a [lindex $xs $k]
-    set g [expr {([lindex $ys $k+1] - [lindex $ys $k]) / ([lindex $xs $k+1] - $a)}]
-    return [list [expr {[lindex $ys $k] + $g * ($x - $a)}] $g]
-}
-
-# opamp7t::IvCurve sizes name v0 vds i0 corner temp -- {vgs ids}: a
-#   device's current against its VGS from 0.3 to 1.5 times v0 (41 points,
-#   at VDS vds, from the tables of its type at its finger width; magnitudes
-#   for the pfet), scaled so that it carries i0 at v0 (its current at rest
-#   in the circuit).
-proc opamp7t::IvCurve {sizes name v0 vds i0 corner temp} {
-    set d [dict get $sizes devices $name]
-    set wf [expr {double([dict get $d w]) / [dict get $d nf]}]
-    set vg {}; set ig {}
-    for {set k 0} {$k <= 40} {incr k} {
-        set v [expr {$v0 * (0.3 + 1.2 * $k / 40.0)}]
-        if {[catch {lut::id_at_vgs [dict get $d type] $corner $temp [dict get $d l] $v [device::clamp $vds] 0 $wf} p]} { continue }
-        lappend vg $v; lappend ig [expr {$p * [dict get $d w]}]
-    }
-    set s [expr {$i0 / [Interp $vg $ig $v0]}]
-    return [list $vg [lmap x $ig { expr {$x * $s} }]]
-}
-
-# opamp7t::Interp xs ys x -- linear interpolation in a sorted table (ends
-#   held).
-proc opamp7t::Interp {xs ys x} {
-    if {$x <= [lindex $xs 0]} { return [lindex $ys 0] }
-    if {$x >= [lindex $xs end]} { return [lindex $ys end] }
-    set i 0; set j [expr {[llength $xs] - 1}]
-    while {$j - $i > 1} {
-        set m [expr {($i + $j) / 2}]
-        if {[lindex $xs $m] <= $x} { set i $m } else { set j $m }
-    }
-    set a [lindex $xs $i]; set b [lindex $xs $j]
-    return [expr {[lindex $ys $i] + ([lindex $ys $j] - [lindex $ys $i]) * ($x - $a) / ($b - $a)}]
 }

@@ -1,6 +1,7 @@
 # model.tcl -- the full model of the 7T op amp: the operating point from the
-# DC bench's circuits on the I-V tables, the small-signal circuit (loop
-# gain, rejection, noise), the area, and opamp7t::predict.
+# DC bench's circuits on the I-V tables (their KCL here, the numeric kernels
+# in tcl/ivsolve.tcl), the small-signal circuit (loop gain, rejection,
+# noise), the area, and opamp7t::predict.
 
 # opamp7t::Rstep s -- the step bench's resistors (ohm): param rstep, or 10 k.
 proc opamp7t::Rstep {s} {
@@ -118,22 +119,13 @@ proc opamp7t::BiasFirst {s sizes corner temp vdd} {
 #   loop-gain, rejection and noise benches hold it): op, a dict of the node
 #   voltages (vb vt v1 v2 out) and currents (i1 i2 i5 i6 i8). A figure the
 #   walk does not reach by the bench's sweep's end is that end, and named
-#   in 'open'.
+#   in 'open'. Each figure's walk: ivsolve::edge.
 proc opamp7t::Dc {s sizes corner temp vdd {fine 1}} {
     set vcm [spec::param $s vcm]
-    set c [dict create vdd $vdd]
-    foreach n {M1 M2 M3 M4 M5 M6 M7 M8} { dict set c $n [device::iv $sizes $n $corner $temp] }
     # The bias diode at ibias.
     set ib [dict get $sizes bias ibias]
-    set vb 0.8
-    for {set k 0} {$k < 60} {incr k} {
-        lassign [device::ids [dict get $c M7] $vb $vb] i g d
-        set dv [expr {($ib - $i) / ($g + $d)}]
-        set dv [expr {max(-0.1, min(0.1, $dv))}]
-        set vb [expr {$vb + $dv}]
-        if {abs($dv) < 1e-10} { break }
-    }
-    dict set c vb $vb
+    set vb [ivsolve::vgs_at [device::iv $sizes M7 $corner $temp] $ib 0 0.8 1]
+    set c [DcCurves $sizes $corner $temp $vdd $vb]
     set elim 0.0002
     set idrop [expr {0.1 * [dict get $sizes bias itail]}]
     # The follower at vcm.
@@ -152,7 +144,7 @@ proc opamp7t::Dc {s sizes corner temp vdd {fine 1}} {
         set fn [list apply {{c vcm ref elim v} {
             return [expr {abs([dict get [opamp7t::DcOut $c $vcm $v ::opamp7t::dcx] e] - [dict get $ref e]) - $elim}]
         }} $c $vcm $ref $elim]
-        lassign [DcEdge $fn 0.9 $end $fine] v hit
+        lassign [ivsolve::edge $fn 0.9 $end $fine] v hit
         dict set out $row $v
         if {!$hit} { dict lappend out open $row }
     }
@@ -170,7 +162,7 @@ proc opamp7t::Dc {s sizes corner temp vdd {fine 1}} {
                 return [expr {[dict get $ref idd] - [dict get [opamp7t::DcHold $c $v -0.9 0 ::opamp7t::dcx] idd] - $idrop}]
             }} $c $ref $idrop]
         }
-        lassign [DcEdge $fn $vcm $end $fine] v hit
+        lassign [ivsolve::edge $fn $vcm $end $fine] v hit
         dict set out $row $v
         if {!$hit} { dict lappend out open $row }
     }
@@ -220,34 +212,6 @@ proc opamp7t::DcBias {sizes op corner temp vdd} {
     return $b
 }
 
-# opamp7t::DcEdge fn x0 end ?fine? -- {x hit}: walking from x0 towards end
-#   in steps of 50 mV, the first x where fn (the criterion, negative
-#   inside) reaches 0, found to 0.4 mV between the last step inside and
-#   the first outside (bisection, then the line between them); {end 0} if
-#   fn stays negative (fine 0, the search's rounds: 100 mV steps, 2 mV).
-#   fn takes x; its state (the last solution, a start for the next) is
-#   its own.
-proc opamp7t::DcEdge {fn x0 end {fine 1}} {
-    set dir [expr {$end > $x0 ? 1 : -1}]
-    set a $x0; set fa [{*}$fn $x0]
-    set b ""
-    set st [expr {$fine ? 0.05 : 0.1}]
-    set n [expr {int(ceil(abs($end - $x0) / $st))}]
-    for {set k 1} {$k <= $n} {incr k} {
-        set v [expr {$k == $n ? $end : $x0 + $dir * $st * $k}]
-        set fv [{*}$fn $v]
-        if {$fv >= 0} { set b $v; set fb $fv; break }
-        set a $v; set fa $fv
-    }
-    if {$b eq ""} { return [list $end 0] }
-    while {abs($b - $a) > ($fine ? 4e-4 : 2e-3)} {
-        set m [expr {0.5 * ($a + $b)}]
-        set fm [{*}$fn $m]
-        if {$fm >= 0} { set b $m; set fb $fm } else { set a $m; set fa $fm }
-    }
-    return [list [expr {$a + ($b - $a) * (-$fa) / ($fb - $fa)}] 1]
-}
-
 # opamp7t::DcOut c vip vout xVar -- xout at output vout (inp at vip): n2
 #   where M5 carries M6's current, then the first stage (DcS1) with n2
 #   there. Returns a dict: e (inp less inn) and the node voltages.
@@ -288,26 +252,19 @@ proc opamp7t::DcHold {c vip off follow xVar} {
 }
 
 # opamp7t::DcV2 c vout v0 -- n2's voltage where M5 (at VDS vout) carries
-#   M6's current (its VSD vdd - vout), by Newton from v0.
+#   M6's current (its VSD vdd - vout), by Newton from v0 (ivsolve::vgs_at).
 proc opamp7t::DcV2 {c vout v0} {
     set vdd [dict get $c vdd]
     set i6 [lindex [device::ids [dict get $c M6] [dict get $c vb] [expr {$vdd - $vout}]] 0]
-    set v $v0
-    for {set k 0} {$k < 60} {incr k} {
-        lassign [device::ids [dict get $c M5] $v $vout] i g
-        set dv [expr {($i6 - $i) / $g}]
-        set dv [expr {$dv > 0.1 ? 0.1 : $dv < -0.1 ? -0.1 : $dv}]
-        set v [expr {$v + $dv}]
-        if {abs($dv) < 1e-10} { return $v }
-    }
-    return $v
+    return [ivsolve::vgs_at [dict get $c M5] $i6 $vout $v0]
 }
 
 # opamp7t::DcS1 c vip v2 xVar -- the first stage with inp at vip and n2 at
 #   v2: Newton on x = {vt v1 vinn} (the tail, the mirror's diode, the
 #   inverting input) from x: the tail's KCL (M8 against M1 and M2), n1's
-#   (M1 against M3's diode), n2's (M2 against M4's copy). Returns a dict of
-#   vt v1 and the currents i1 i2 i8.
+#   (M1 against M3's diode), n2's (M2 against M4's copy); each step solved
+#   and damped by ivsolve::solve3 and ivsolve::damp. Returns a dict of vt v1
+#   and the currents i1 i2 i8.
 proc opamp7t::DcS1 {c vip v2 xVar} {
     upvar 1 $xVar x
     lassign $x vt v1 vn
@@ -327,19 +284,15 @@ proc opamp7t::DcS1 {c vip v2 xVar} {
         set a11 [expr {-$d8 - $g1 - $d1 - $g2 - $d2}]; set a12 $d1; set a13 $g1
         set a21 [expr {$g1 + $d1}]; set a22 [expr {-$d1 - $g3 - $d3}]; set a23 [expr {-$g1}]
         set a31 [expr {$g2 + $d2}]; set a32 [expr {-$g4}]; set a33 0.0
-        set det [expr {$a11 * ($a22 * $a33 - $a23 * $a32) - $a12 * ($a21 * $a33 - $a23 * $a31) + $a13 * ($a21 * $a32 - $a22 * $a31)}]
+        set dx [ivsolve::solve3 [list $a11 $a12 $a13 $a21 $a22 $a23 $a31 $a32 $a33] \
+            [list [expr {-$f1}] [expr {-$f2}] [expr {-$f3}]]]
         # A singular first stage (M1 cut off, its current and gm denormal:
         # the walk has left every solution) has no operating point there.
-        if {!(abs($det) > 1e-200)} { util::die "DC: the first stage has no operating point at vip [util::fmt $vip 3] V (singular Jacobian)" NOOP }
-        set b1 [expr {-$f1}]; set b2 [expr {-$f2}]; set b3 [expr {-$f3}]
-        set dx1 [expr {($b1 * ($a22 * $a33 - $a23 * $a32) - $a12 * ($b2 * $a33 - $a23 * $b3) + $a13 * ($b2 * $a32 - $a22 * $b3)) / $det}]
-        set dx2 [expr {($a11 * ($b2 * $a33 - $a23 * $b3) - $b1 * ($a21 * $a33 - $a23 * $a31) + $a13 * ($a21 * $b3 - $b2 * $a31)) / $det}]
-        set dx3 [expr {($a11 * ($a22 * $b3 - $b2 * $a32) - $a12 * ($a21 * $b3 - $b2 * $a31) + $b1 * ($a21 * $a32 - $a22 * $a31)) / $det}]
-        set m [expr {abs($dx1)}]
-        if {abs($dx2) > $m} { set m [expr {abs($dx2)}] }
-        if {abs($dx3) > $m} { set m [expr {abs($dx3)}] }
+        if {![llength $dx]} { util::die "DC: the first stage has no operating point at vip [util::fmt $vip 3] V (singular Jacobian)" NOOP }
+        lassign $dx dx1 dx2 dx3
+        # Each node moves 0.1 V at most a step (half a step past 40).
+        lassign [ivsolve::damp $dx 0.1 $k 40] m damp
         if {!($m < 1e300)} { util::die "DC: the first stage has no operating point at vip [util::fmt $vip 3] V (the Newton step overflows)" NOOP }
-        set damp [expr {$m > 0.1 ? 0.1 / $m : ($k > 40 ? 0.5 : 1.0)}]
         # The nodes stay within a volt of the rails.
         set vt [expr {min($vdd + 1.0, max(-1.0, $vt + $damp * $dx1))}]
         set v1 [expr {min($vdd + 1.0, max(-1.0, $v1 + $damp * $dx2))}]

@@ -51,8 +51,8 @@ C {lab_pin.sym} 1760 30 0 0 {name=l_eshift_1 sig_type=std_logic lab=out_i}
 C {lab_pin.sym} 1720 -20 0 0 {name=l_eshift_2 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 1720 20 0 0 {name=l_eshift_3 sig_type=std_logic lab=n09}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(xout.tail)=1.5 v(xout.n1)=0.8 v(xout.n2)=0.8 v(out_o)=0.4
-.nodeset v(xin.tail)=1.5 v(xin.n1)=0.8 v(xin.n2)=0.8 v(out_i)=0.4
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(xout.tail)=1.5 v(xout.n1)=0.8 v(xout.n2)=0.8
+.nodeset v(xin.tail)=1.5 v(xin.n1)=0.8 v(xin.n2)=0.8
 * opamp7t_tb-dc: output swing and input common-mode range.
 * xout: inp at vcm, inn = v(out) - vsh (ideal level shift), so the loop
 * sets v(out) = vcm + vsh with the inputs held at vcm: sweeping vsh walks

@@ -36,7 +36,7 @@ C {res.sym} 1280 0 0 0 {name=rf value=10e3 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l_rf_0 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1280 30 0 0 {name=l_rf_1 sig_type=std_logic lab=out}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
-C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8 v(out)=0.4
+C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
 * opamp7t_tb-step: inverting gain -1 (rin = rf), inputs at vcm; vin steps so
 * that v(out) goes from 0.35 V to 0.85 V and back. Slew between 20 %
 * and 80 % of the step; settling to 0.001 of the step from the input edge.

@@ -441,29 +441,42 @@ Relaxing one limit does not turn a sized spec away, and tightening one
 does not size a refused one: `tests/search.test` walks each row of the
 brief's table on lp50u (relaxed a step: 20 %, 3 dB or 5 deg) and x-idd
 (tightened a step), both over their short form (the walk is the search's
-logic; `tests/suite.test` sizes every suite spec over its whole range). The search takes the same path on any machine (its
-chunks are counts, not cores; a test sizes lp20u with one process and
-with four) and in any process: every memo is keyed by all its entry
-depends on (`opamp7t::Realize` by the spec's conditions and choices, not
-its path; the search's predictions by design, condition and model under
-the predict command they belong to) and a bounded one is only emptied, so
+logic; `tests/suite.test` sizes every suite spec over its whole range). The procedure takes the same path on any machine (the
+full model's predictions are chunked by count, not by cores; a test sizes
+lp20u with one process and with four) and in any process: every memo is
+keyed by all its entry depends on (`opamp7t::Realize` by the spec's
+conditions and choices, not its path; a choice set's operating points and
+solutions by the choices, conditions and corrections; the full model's
+predictions by design, condition and model under the predict command they
+belong to) and a bounded one is only emptied, so
 a spec sized alone, after two others in one process and before them gives
 the same sizes file and result byte for byte (`tests/search.test`,
 same-sizes-any-process).
 It prints each device, the poles, and for every row the prediction at the
 design corner, the worst over the range and where, and the verdict; with
-`--trace`, each round. A spec with no design at all to start from (the hand
-sizing finds none even with its targets eased) exits 1 naming the target;
-`adpole size` never exits 0 while a predicted row fails.
+`--trace`, each round and each move of a choice. A spec whose choices
+cannot be drawn at all (no set near the designer's start lies in the
+model's bins) exits 1 saying so; `adpole size` never exits 0 while a
+predicted row fails. A spec that pins choices and is refused is sized
+again with its pins free: each refused row then names the pins, with
+their reasons, and the figure it reaches unpinned where that is better.
+Where the benches' common mode lies outside the input range somewhere,
+the refusal names the common modes that lie inside it at every
+condition.
 Every device lies in a bin of the kit's model (`tech/sky130a_bins.tcl`,
 `bins::check`), checked before sizes are written.
 
 `--verify` simulates the loop-gain, noise, slew and step benches at the worst
 conditions, hands the misses back as corrections (simulated over predicted)
 and sizes again, at most `--rounds` (3) times, printing each round.
-`adpole explore SPEC --sweep idd|cl|gb` prints and plots the frontier (best
-noise against the current limit, least current against CL or GB),
-infeasible points marked. The suite `tests/cases/specs/` (a README line
+`adpole explore SPEC --sweep idd|cl|gb` prints and plots the frontier,
+infeasible points marked. For the op amp's idd sweep it is the frontier at
+the binding condition: the design's choices (the committed sizes, or
+`--sizes`) with their currents and Cc solved again for each supply-current
+limit by the fast model corrected at every condition by the full model's
+word on the design (`opamp7t::frontier`), the least noise at 1 MHz each
+limit allows with every other row the design meets still met, the noise's
+and GB's binding conditions named; the cl and gb sweeps size each point. The suite `tests/cases/specs/` (a README line
 each) is sized in CI; `make regress` verifies, benches and tabulates it in
 `reports/regress.md`.
 Sizes go to `build/opamp7t/sizes.tcl`; `--design` also writes the committed
