@@ -102,3 +102,37 @@ The lecture's equations (two poles, GB = gm1/Cc; the swing and input range at th
 ![opamp7t_slew](opamp7t_slew.png)
 ![opamp7t_step](opamp7t_step.png)
 ![opamp7t_offset](opamp7t_offset.png)
+
+<!-- post-layout -->
+## Post-layout (extracted)
+
+Written by `adpole signoff opamp7t`: the layout drawn by Magic from the sizes, checked, extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), and the benches re-run on the extraction.
+
+- area: 90.1 x 172.4 um = 0.01554 mm2 (bounding box; limit <= 0.02 mm2, brief 0.02)
+- Magic DRC (drc(full)): 0 errors
+- KLayout DRC (sky130A_mr.drc, feol beol offgrid; density and fill not run): 0 errors
+- LVS (netgen, sky130A_setup.tcl): Circuits match uniquely.
+- layout check: matched rows common-centroid (centroids 0.000 um apart; inn 20 inp 20 fingers), dummies at both ends, guard ring closed
+- times: draw 1.8 s, drc 1.3 s, klayout 6.3 s, extract 0.6 s, lvs 0.1 s, benches 126.1 s
+
+| row | unit | brief | limit | predicted (tt 27C, nominal supply) | ff 27 1.8 pre / post | ss 27 1.8 pre / post | tt 27 1.8 pre / post | post pass |
+|---|---|---|---|---|---|---|---|---|
+| a0 | dB | 70 | >=70 | 76.21 | 75.89 / 75.89 | 76.59 / 76.6 | 76.24 / 76.25 | pass |
+| gb | MHz | 20 | >=20 | 25.33 | 25.6 / 24.42 | 25.36 / 24.2 | 25.47 / 24.31 | pass |
+| pm | deg | 60 | >=60 | 68.04 | 69.74 / 69.16 | 68.8 / 68.12 | 69.27 / 68.62 | pass |
+| noise_1mhz | nV/rtHz | 15 | <=15 | 11.4 | 11.35 / 11.37 | 11.4 / 11.41 | 11.38 / 11.39 | pass |
+| noise_int | uVrms | 25 | <=25 | 9.519 | 9.456 / 9.473 | 9.48 / 9.485 | 9.471 / 9.479 | pass |
+| offset | mV | 2 | <=2 | 0.9177 | 0.8576 / 0.874 | 0.8674 / 0.8747 | 0.8636 / 0.8744 | pass |
+| cmrr | dB | 60 | >=60 | 89.92 | 92.73 / 92.09 | 89.54 / 89.7 | 90.45 / 90.26 | pass |
+| psrr_vdd | dB | 60 | >=60 | 89.84 | 90.04 / 90.04 | 89.7 / 89.69 | 89.89 / 89.89 | pass |
+| psrr_vss | dB | 60 | >=60 | 75.97 | 75.26 / 75.33 | 76.38 / 76.34 | 75.92 / 75.94 | pass |
+| slew | V/us | 10 | >=10 | 12.75 | 13.26 / 12.9 | 13.22 / 12.88 | 13.23 / 12.89 | pass |
+| idd | uA | 200 | <=200 | 193.7 | 193.5 / 193.8 | 193.8 / 193.5 | 193.7 / 193.7 | pass |
+| area | mm2 | 0.02 | <=0.02 | 0.01479 | 0.01554 / 0.01554 | 0.01554 / 0.01554 | 0.01554 / 0.01554 | pass |
+| swing_lo | V | - | <=0.3 | 0.08223 | 0.08392 / 0.08342 | 0.08106 / 0.08045 | 0.08233 / 0.08177 | pass |
+| swing_hi | V | - | >=1.55 | 1.75 | 1.749 / 1.749 | 1.751 / 1.751 | 1.75 / 1.75 | pass |
+| icmr_lo | V | - | <=0.1 | -0.1448 | -0.1537 / -0.1509 | -0.1405 / -0.1413 | -0.1446 / -0.1438 | pass |
+| icmr_hi | V | - | >=0.45 | 0.7009 | 0.715 / 0.7152 | 0.6866 / 0.6866 | 0.7008 / 0.7009 | pass |
+| settle | ns | - | <=200 | 135.7 | 139.1 / 149.9 | 141.3 / 152.9 | 140.1 / 151.3 | pass |
+
+<!-- /post-layout -->
