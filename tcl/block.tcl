@@ -19,7 +19,8 @@
 #                             the spec's params the block needs and its
 #                             choices, kind number, numbers, word, dict or
 #                             the list of the words allowed (one of them, or a
-#                             list of them: a range the sizing searches)
+#                             list of them: a range the sizing searches; '#'
+#                             among them allows a number, not negative)
 #   elements bench s sizes n  {elements fields}: the bench's xschem elements
 #                             ({sym props nets}) and its control fields
 #   run_params s sizes        .param values of every run (vdd comes from
@@ -179,13 +180,16 @@ proc block::check_spec {s} {
                 # One of the set's words, or a list of them (a range the
                 # sizing searches).
                 set ok [expr {[llength $v] > 0}]
-                foreach x $v { if {$x ni $kind} { set ok 0 } }
+                foreach x $v {
+                    # '#' in the set: a number (not negative) too.
+                    if {$x ni $kind && !("#" in $kind && [string is double -strict $x] && $x >= 0)} { set ok 0 }
+                }
             }
         }
         if {!$ok} {
             set want [expr {[dict exists {number 1 numbers 1 dict 1 word 1} $kind]
                 ? [dict get {number {a number} numbers {a list of numbers} dict {a list of names and numbers} word {one word}} $kind]
-                : "one of: [join $kind {, }]"}]
+                : "one of: [join [lsearch -all -inline -not -exact $kind #] {, }][expr {"#" in $kind ? " or a number (not negative)" : ""}]"}]
             util::die "$where: '$v' is not $want" BADSPEC
         }
     }

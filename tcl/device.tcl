@@ -26,9 +26,11 @@ namespace eval device {
     array set keep_max {memo 20000 ivmemo 40 opmemo 20000}
 }
 
-# device::forget -- empty the memos (the tables or the kit changed).
+# device::forget -- empty the memos (the tables or the kit changed), and
+#   ivsolve's grids made from the curves.
 proc device::forget {} {
     foreach m {memo ivmemo opmemo} { util::unkeep ::device::$m }
+    ivsolve::forget
 }
 
 # device::Keep var key value -- value, stored in this namespace's memo var

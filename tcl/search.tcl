@@ -2,7 +2,7 @@
 # condition of its operating range (no condition is exempt, whatever
 # KNOWN_GAPS.md says): goals, shortfalls, the verdict over the range
 # (judge), and the predictions of designs at conditions in workers (Eval).
-# The op amp's procedure that uses them: blocks/opamp7t/designer.tcl.
+# A block's sizing procedure uses them (its designer's procedure).
 #
 # Shortfalls are in natural-log units: a ratio for figures that scale, a
 # difference for dB (8.686 dB a neper), degrees (10 deg a unit) and volts

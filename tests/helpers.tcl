@@ -104,7 +104,7 @@ proc shortpath {path name} {
 #   spec it needs in one call first, the longest first, so that both cores
 #   stay busy to the end; its tests then read the cache.
 proc sizeall {specs} {
-    set d [testdir sizeall-[incr ::sizeall_n]]
+    set d [testdir sizeall-[pid]-[incr ::sizeall_n]]
     # One process per core, and no more than the memory holds (par's
     # worker_mb each: a sizing is one such process).
     set n [util::nproc]

@@ -298,7 +298,7 @@ test reach-step-load-1meg {with the step resistors at 1 Mohm the same spec's set
 
 test reach-listed {make size's --listed: a miss KNOWN_GAPS.md lists is no error, one it does not list is named} -body {
     set s [spec::read [specpath opamp7t]]
-    set listed [cli::Unlisted $s {swing_hi {{tt 27 1.62} {ss 125 1.62}} gb {{ss 125 1.8}}}]
+    set listed [cli::Unlisted $s {swing_hi {{tt 125 1.62} {ss 125 1.62}} cmrr {{sf -40 1.62}} icmr_lo {{tt 125 1.8}}}]
     set unlisted [cli::Unlisted $s {swing_hi {{tt 27 1.8}} pm {{ss 27 1.62}}}]
     list $listed $unlisted
 } -result {{} {{swing_hi tt 27 1.8} {pm ss 27 1.62}}}

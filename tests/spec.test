@@ -32,15 +32,18 @@ test spec-choice-not-number {a non-numeric choice is refused at read with its li
 } -match glob -result {1 {*/opamp7t.spec:*: choice ibias: 'five' is not a number}}
 
 test spec-choice-list {a list of numbers with a word in it is refused} -body {
-    list [catch {spec::read [variant $op choices {{choice l_pair       {0.5 0.7 1 1.4 2}} {choice l_pair       {0.5 0.7 one 1.4 2}}}]} m] $m
+    list [catch {spec::read [variant $op choices {{choice ibias        5e-6 } {choice l_pair       {0.5 0.7 one 1.4 2} {a test's list}
+choice ibias        5e-6 }}]} m] $m
 } -match glob -result {1 {*/opamp7t.spec:*: choice l_pair: '0.5 0.7 one 1.4 2' is not a list of numbers}}
 
 test spec-choice-word {a choice outside its words is refused} -body {
-    list [catch {spec::read [variant $op rz {{choice rz           cancel} {choice rz           cancle}}]} m] $m
-} -match glob -result {1 {*/opamp7t.spec:*: choice rz: 'cancle' is not one of: none, cancel, lhp}}
+    list [catch {spec::read [variant $op rz {{choice ibias        5e-6 } {choice rz           cancle {a test's word}
+choice ibias        5e-6 }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: choice rz: 'cancle' is not one of: none, cancel, lhp or a number (not negative)}}
 
 test spec-choice-unknown {a choice the block does not know (a misspelt name) is refused} -body {
-    list [catch {spec::read [variant $op chname {{choice gmid_pair    14 } {choice gmid_piar    14 }}]} m] $m
+    list [catch {spec::read [variant $op chname {{choice ibias        5e-6 } {choice gmid_piar    14 {a test's name}
+choice ibias        5e-6 }}]} m] $m
 } -match glob -result {1 {*/opamp7t.spec:*: choice gmid_piar: block opamp7t has no such choice*}}
 
 test spec-param-not-number {a non-numeric param is refused at read with its line} -body {
@@ -72,8 +75,8 @@ test spec-agree-zero {a tolerance of 0 or below is refused} -body {
 } -match glob -result {1 {*/opamp7t.spec:*: agree gb: the tolerance must be above 0}}
 
 test spec-gapconds-bad {a gap condition that is not 'corner temp vdd' is refused} -body {
-    list [catch {spec::read [variant $op gapbad {{{tt 27 1.62}} {{tt 27}}}]} m] $m
-} -match glob -result {1 {*/opamp7t.spec:*: gapconds: 'tt 27' is not 'corner temp vdd'}}
+    list [catch {spec::read [variant $op gapbad {{{sf -40 1.62}} {{sf -40}}}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec:*: gapconds: 'sf -40' is not 'corner temp vdd'}}
 
 test spec-mc-missing {a spec without its Monte Carlo count is refused at read} -body {
     list [catch {spec::read [variant $op nomc {{param mc_copies } {#param mc_copies }}]} m] $m

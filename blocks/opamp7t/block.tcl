@@ -46,7 +46,7 @@ proc opamp7t::terms {} {
         choices {
             gmid_pair numbers gmid_load numbers gmid_src numbers
             l_pair numbers l_load numbers l_drv numbers l_src numbers
-            ibias number p2_over_gb number p3_over_gb number rz {none cancel lhp}
+            ibias number p2_over_gb number p3_over_gb number rz {none cancel lhp #}
             margin_noise number margin_gb number margin_pm number margin_a0 number
             margin_other number margin_idd number area_overhead number corner {tt ss ff sf fs} temp number
             rounds number restarts number cost {current area}

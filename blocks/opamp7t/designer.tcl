@@ -297,7 +297,7 @@ proc opamp7t::Solve {s ref goals conds corr aside} {
                 }} $s $ref $k $mmax $conds $corr [dict get $goals pm goal]]
                 if {![{*}$ok $cc] && [{*}$ok 50e-12]} {
                     set lo $cc; set hi 50e-12
-                    for {set j 0} {$j < 12} {incr j} {
+                    for {set j 0} {$j < 7} {incr j} {
                         set mid [expr {sqrt($lo * $hi)}]
                         if {[{*}$ok $mid]} { set hi $mid } else { set lo $mid }
                     }
@@ -410,8 +410,8 @@ proc opamp7t::TryNew {s ch goals conds corr aside} {
 #   choices moved one at a time, each to the value of its range (its
 #   neighbours, then the next ones out) whose solution is better (Better), until no
 #   move helps or three passes; best is the solution to start from.
-proc opamp7t::Descend {s ranges best goals conds corr aside {trace 0}} {
-    for {set pass 0} {$pass < 3} {incr pass} {
+proc opamp7t::Descend {s ranges best goals conds corr aside {trace 0} {passes 3} {far 1}} {
+    for {set pass 0} {$pass < $passes} {incr pass} {
         set moved 0
         foreach v {g1 l1 g3 l3 l5 l6 g6 rz} {
             set vals [dict get $ranges $v]
@@ -422,7 +422,7 @@ proc opamp7t::Descend {s ranges best goals conds corr aside {trace 0}} {
             # The neighbours, then (when neither helps) the next ones out.
             set moved1 0
             foreach j [list [expr {$i - 1}] [expr {$i + 1}] [expr {$i - 2}] [expr {$i + 2}]] {
-                if {$j < 0 || $j >= [llength $vals] || ($moved1 && abs($j - $i) > 1)} { continue }
+                if {$j < 0 || $j >= [llength $vals] || (($moved1 || !$far) && abs($j - $i) > 1)} { continue }
                 set ch [dict replace [dict get $best ch] $v [lindex $vals $j]]
                 set sol [Try $s $ch $goals $conds $corr $aside]
                 if {$sol ne "" && [Better $sol $best]} {
@@ -542,7 +542,7 @@ proc opamp7t::Procedure {s goals conds opts} {
             # descended again from the design's (at the conditions where
             # some row binds), the currents and Cc solved again.
             set bind [Binding $gf [dict get $sol e preds]]
-            set sol [Descend $s $ranges [Try $s $ch0 $gf $bind $corr $aside] $gf $bind $corr $aside $trace]
+            set sol [Descend $s $ranges [Try $s $ch0 $gf $bind $corr $aside] $gf $bind $corr $aside $trace 2 1]
             set sol [Try $s [dict get $sol ch] $gf $conds $corr $aside]
         }
         # The rows the fast model's design misses, at the conditions where
@@ -559,7 +559,17 @@ proc opamp7t::Procedure {s goals conds opts} {
             }
             break
         }
-        set full [lindex [search::Eval $ctx [list $z] $conds 2] 0]
+        # The full model at every condition in the first and the last
+        # round; in between where some row binds (the fast model's two
+        # worst conditions of each), then, where it meets its goals there,
+        # at every condition.
+        set fbind [Binding $gf [dict get $sol e preds] 2]
+        set full [lindex [search::Eval $ctx [list $z] $fbind 2] 0]
+        set whole 0
+        if {$r == 1 || $r == $n || [dict get [Verdict [AsideGoals $goals $conds [Misses $gf [dict get $sol e preds] $aside]] [dict get $full preds] $aside] F] <= 0} {
+            set full [lindex [search::Eval $ctx [list $z] $conds 2] 0]
+            set whole 1
+        }
         set e [Verdict $goals [dict get $full preds] $aside]
         dict set e preds [dict get $full preds]
         # Judged too with the misses set aside: the round ends the rounds
@@ -577,7 +587,8 @@ proc opamp7t::Procedure {s goals conds opts} {
             puts [format "round %d: fast F %.4f, full F %.4f, idd %.1f uA: %s" $r [dict get $sol F] [dict get $e F] \
                 [expr {[lindex [Cost $s $z] 0] * 1e6}] $x]
         }
-        if {$best eq "" || [Better $cur $best]} { set best $cur }
+        # Only a design judged at every condition is kept.
+        if {$whole && ($best eq "" || [Better $cur $best])} { set best $cur }
         if {[dict get $ea F] <= 0} { break }
         # Where the full model misses a row the fast one met, the fast
         # model's goal moves past it by the miss and a fifth (the supply

@@ -84,7 +84,7 @@ needed).
 ## Tree
 
     bin/adpole       the command line (tclsh)
-    tcl/             the generic core, package adpole, one namespace per file: util, par (worker processes; parworker.tcl), tech, bins (the kit's model bins), ngspice, lut, mismatch, spec, device, ssm (small-signal circuits), search (the sizing search over a block's free variables), block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
+    tcl/             the generic core, package adpole, one namespace per file: util, par (worker processes; parworker.tcl), tech, bins (the kit's model bins), ngspice, lut, mismatch, spec, device, ssm (small-signal circuits), ivsolve (large-signal kernels on the I-V tables: curves, grids, a DC edge's walk, the Miller stage's backward-Euler step, step measures), search (goals, shortfalls and the verdict over a range), block (the registry), xschem, bench (one runner and checker), layout (sign-off), plot, report, cli; png.py (KLayout picture)
     blocks/opamp7t/  the 7T op amp: opamp7t.spec, sizes.tcl, block.tcl (contract), size.tcl (the sizing, split by concern: equations.tcl, procedure.tcl, space.tcl, model.tcl, large.tcl, refusal.tcl), layout.tcl (Magic), benches/*.ctl, xschem/, reports/
     blocks/bod/      the brown-out monitor: bod.spec, sizes.tcl, block.tcl, size.tcl, benches/*.ctl, xschem/, reports/
     tech/            technology data: corners, temperatures, devices, characterization grid, constants; sky130a_bins.tcl (the model bins, generated from the kit)
