@@ -73,7 +73,7 @@ proc opamp7t::Pins {s} {
 #   at the design corner, as Realize sizes Rz by it), rz, cl, and at:
 #   cond -> {b isl}. An error (RANGE, INFEASIBLE) when the choices cannot
 #   be drawn.
-proc opamp7t::Ref {s ch conds} {
+proc opamp7t::Ref {s ch conds {dcconds {}}} {
     variable refat
     set x [dict merge $ch {k 20 m 20 cc 2e-12}]
     set z [Realize $s $x]
@@ -113,6 +113,23 @@ proc opamp7t::Ref {s ch conds} {
         }
         dict set ref at $c $refat([list $key $c])
     }
+    # The swing's and the input range's ends by the DC bench's own walks
+    # (the full model's Dc) where they bind (dcconds): they do not scale
+    # with the currents, and the lecture's VDS(sat) misses where the
+    # pair's and the sources' output conductance ends them (125 C).
+    foreach c $dcconds {
+        if {$c ni $conds} { continue }
+        if {![info exists refat([list $key $c dc])]} {
+            lassign $c corner temp vdd
+            if {[catch {Dc $s $z $corner $temp $vdd 0} dc o]} {
+                if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $dc }
+                set refat([list $key $c dc]) {}
+            } else {
+                set refat([list $key $c dc]) [dict filter $dc key swing_lo swing_hi icmr_lo icmr_hi]
+            }
+        }
+        if {[llength $refat([list $key $c dc])]} { dict set ref dc $c $refat([list $key $c dc]) }
+    }
     return $ref
 }
 
@@ -147,6 +164,7 @@ proc opamp7t::Scaled {s ref k m cc c corr} {
     set amim [expr {[dict get $dcc mult] * pow([dict get $dcc w] + [dict get $mim dw_um] + 2, 2)}]
     dict set p area [expr {[spec::choice $s area_overhead 4] * ($ag1 * $fk + $ag2 * $fm + $ag7 + $amim + $ares / $fm) * 1e-6}]
     if {[dict exists $corr $c]} { set p [Correct $p [dict get $corr $c]] }
+    if {[dict exists $ref dc $c]} { set p [dict merge $p [dict get $ref dc $c]] }
     dict set p _vcm_lo [dict get $p icmr_lo]
     dict set p _vcm_hi [dict get $p icmr_hi]
     return $p
@@ -396,7 +414,7 @@ proc opamp7t::Try {s ch goals conds corr aside} {
 }
 
 proc opamp7t::TryNew {s ch goals conds corr aside} {
-    if {[catch {Ref $s $ch $conds} ref o]} {
+    if {[catch {Ref $s $ch $conds [expr {[dict exists $corr _dc] ? [dict get $corr _dc] : {}}]} ref o]} {
         if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $ref }
         return ""
     }
@@ -511,15 +529,19 @@ proc opamp7t::Design {s ranges goals conds aside corr ch0 {trace 0}} {
 }
 
 # opamp7t::Procedure s goals conds opts -- the designer's procedure (see
-#   the file's head): rounds (choice rounds, 3) of the fast model's design
-#   (Design) over the range, each realized as sizes and judged by the full
-#   model at every condition (search::Eval), which corrects the fast model
-#   there for the next round; ends when the full model meets every row
-#   not set aside. Rows no point of the ranges meets (Unreachable), and the
-#   rows the fast model's best design still misses, are set aside: the
-#   others are met first. Returns a dict: point (the choices, k, m, cc),
-#   sizes, eval (the full model's verdict: search::judge's dict with
-#   preds), preds, rounds, aside, out (the rows missing their goals).
+#   the file's head), a fixed count of rounds (choice rounds, 4): the fast
+#   model's design over the range (Design) in the first, the choices
+#   descended again from it in the second, the currents and Cc alone in
+#   the others; each realized as sizes and judged by the full model (where
+#   some row binds, then at every condition; every condition in the first
+#   and the last round), whose word corrects the fast model condition by
+#   condition for the next round, and tightens the fast model's goal of a
+#   row it missed. Ends when the full model meets every row the fast one
+#   met. Rows no point of the ranges meets (Unreachable) are set aside from
+#   the start. Returns the design judged at every condition that misses
+#   the fewest rows, then the least (Better): a dict point (the choices,
+#   k, m, cc), sizes, eval (the full model's verdict: search::judge's dict
+#   with preds), preds, rounds, aside, out (the rows missing their goals).
 proc opamp7t::Procedure {s goals conds opts} {
     set trace [expr {[dict exists $opts trace] && [dict get $opts trace]}]
     set corr0 [expr {[dict exists $opts corrections] ? [dict get $opts corrections] : {}}]
@@ -527,16 +549,27 @@ proc opamp7t::Procedure {s goals conds opts} {
     set aside0 [Unreachable $s $conds $ranges]
     set ch0 [Start0 $s $ranges [expr {[dict exists $opts from] ? [FromSizes $s [dict get $opts from]] : ""}]]
     set ctx [dict create goals $goals predict [list opamp7t::Predicted $s $corr0] setup {block::load opamp7t}]
-    set corr {}
+    # The conditions where the swing's and the input range's ends bind
+    # (the first choices' worst by the lecture's figures, then the full
+    # model's worst of each round's design): there every choice set's DC
+    # rows come from the DC bench's walks (Ref).
+    set vrows [lmap r {swing_lo swing_hi icmr_lo icmr_hi _vcm_lo _vcm_hi} { expr {[dict exists $goals $r] ? $r : [continue]} }]
+    set first [Try $s $ch0 $goals $conds {} $aside0]
+    set vconds [expr {$first eq "" ? {} : [Binding [dict filter $goals key {*}$vrows] [dict get $first e preds]]}]
+    set corr [dict create _dc $vconds]
     set best ""
     # The fast model's goals: the rows' goals, tightened where the full
     # model missed what the corrected fast one met (Tighten).
     set gf $goals
-    set n [spec::choice $s rounds 3]
+    set n [spec::choice $s rounds 4]
     for {set r 1} {$r <= $n} {incr r} {
         set aside $aside0
         if {$r == 1} {
             set sol [Design $s $ranges $gf $conds $aside $corr $ch0 $trace]
+        } elseif {$r > 2} {
+            # The last rounds keep the choices: the full model's word on
+            # this very design corrects its currents and Cc.
+            set sol [Try $s $ch0 $gf $conds $corr $aside]
         } else {
             # The full model's word corrects the fast one: the choices
             # descended again from the design's (at the conditions where
@@ -598,7 +631,8 @@ proc opamp7t::Procedure {s goals conds opts} {
             dict set gf $row goal [Tighten [dict get $gf $row goal] [expr {1.2 * [dict get $w sh]}]]
         }
         # The full model's word at every condition corrects the fast one.
-        set corr {}
+        set vconds [lsort -unique [concat $vconds [Binding [dict filter $goals key {*}$vrows] [dict get $full preds]]]]
+        set corr [dict create _dc $vconds]
         foreach cp [dict get $full preds] {
             lassign $cp c pf
             if {[lindex $pf 0] eq "error"} { continue }

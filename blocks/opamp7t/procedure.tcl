@@ -43,6 +43,27 @@ proc opamp7t::size {s {opts {}}} {
     # another row's (a design past it is no design).
     if {[dict exists $goals idd]} { dict set goals idd weight 10.0 }
     set r [Procedure $s $goals $conds $opts]
+    # Where the full model still finds rows short of their goals, the
+    # local search moves the design's variables from there, each move
+    # judged by the full model (search::run: a fixed count of rounds; the
+    # row that falls shortest set aside when no move helps, the budget
+    # never); its design is kept when it misses fewer rows.
+    set short [lmap {row w} [dict get $r eval worst] { expr {[dict get $w sh] > 0 && $row ni [dict get $r aside] ? $row : [continue]} }]
+    if {[llength $short]} {
+        set w [dict get $r eval worst [lindex $short 0]]
+        set first [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+        if {$trace} { puts "finishing: [join $short {, }] short; the local search from the procedure's design" }
+        set r2 [search::run [dict create goals $goals conds $conds start [dict get $r point] \
+            aside [dict get $r aside] giveup 1 keep {idd} keepcache 1 \
+            realize [list opamp7t::Realize $s] moves [list opamp7t::Moves [Ranges $s]] \
+            predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t} \
+            cost [list opamp7t::Cost $s] rounds 20 trace $trace first $first]]
+        set n1 [Nmiss $s [dict get $r eval]]; set n2 [Nmiss $s [dict get $r2 eval]]
+        if {$n2 < $n1 || ($n2 == $n1 && [dict get $r2 eval phi] < [dict get $r eval phi])} {
+            set r [dict merge $r [dict filter $r2 key point sizes eval preds]]
+            dict set r rounds [expr {[dict get $r rounds] + [dict get $r2 rounds]}]
+        }
+    }
     set binding {}
     # The design as the full model judged it in the procedure's last round
     # (its predictions at every condition): what it prints and what it
@@ -214,4 +235,19 @@ proc opamp7t::Unpinned {s goals conds opts} {
         dict set out $row [list [dict get $w value] [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]] $named]
     }
     return $out
+}
+
+# opamp7t::Nmiss s e -- how many rows of a verdict (search::judge's) miss
+#   their limits (not their goals) somewhere; the common mode's range
+#   counts as one.
+proc opamp7t::Nmiss {s e} {
+    set n 0
+    dict for {row w} [dict get $e worst] {
+        if {$row in {_vcm_lo _vcm_hi}} { continue }
+        if {![string is double -strict [dict get $w value]] || ![spec::pass [spec::row $s $row] [dict get $w value]]} { incr n }
+    }
+    foreach row {_vcm_lo _vcm_hi} {
+        if {[dict exists $e worst $row] && [dict get $e worst $row sh] > 0} { incr n; break }
+    }
+    return $n
 }

@@ -1,4 +1,4 @@
-# Sizes of block opamp7t, written by 'adpole size opamp7t' (the designer's procedure, issue 42).
+# Sizes of block opamp7t, written by 'adpole size opamp7t' at 191d618 (the designer's procedure, issue 42).
 # Units: um for w and l, F for c, ohm for r, A for currents.
 block opamp7t
 devices {

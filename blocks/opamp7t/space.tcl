@@ -112,6 +112,71 @@ proc opamp7t::Point {z pmt} {
         m [expr {int(round([dict get $z bias i5] / $ib))}] pmt $pmt]
 }
 
+# opamp7t::Moves space x -- the moves from a point (search::run's, where
+#   the procedure's design still falls short): the tail's and the second
+#   stage's currents (in ibias units) up and down by a small and a large
+#   step, both together, their split, Cc up and down (or the phase margin
+#   it is sized for, by 1 and 4 degrees), each other choice and Rz to its
+#   neighbours in its range (space: Ranges). A list of {label point}.
+proc opamp7t::Moves {space x} {
+    set out {}
+    foreach {v lo} {k 2 m 1} {
+        set n [dict get $x $v]
+        set seen {}
+        foreach f {1.08 1.35} {
+            foreach n2 [list [expr {max($n + 1, int(round($n * $f)))}] [expr {min($n - 1, int(round($n / $f)))}]] {
+                if {$n2 < $lo || $n2 in $seen} { continue }
+                lappend seen $n2
+                lappend out [list "$v $n -> $n2" [dict replace $x $v $n2]]
+            }
+        }
+    }
+    # Both stages' currents together (up and down by the two steps), and
+    # their split (a tenth of the tail moved to or from the second stage).
+    set k [dict get $x k]; set m [dict get $x m]
+    foreach f {1.08 1.35} {
+        set ku [expr {max($k + 1, int(round($k * $f)))}]; set mu [expr {max($m + 1, int(round($m * $f)))}]
+        set kd [expr {min($k - 1, int(round($k / $f)))}]; set md [expr {min($m - 1, int(round($m / $f)))}]
+        lappend out [list "k m $k $m -> $ku $mu" [dict replace $x k $ku m $mu]]
+        if {$kd >= 2 && $md >= 1} { lappend out [list "k m $k $m -> $kd $md" [dict replace $x k $kd m $md]] }
+    }
+    set d [expr {max(1, int(round(0.1 * ($k + $m))))}]
+    if {$m - $d >= 1} { lappend out [list "split $k $m -> [expr {$k + $d}] [expr {$m - $d}]" [dict replace $x k [expr {$k + $d}] m [expr {$m - $d}]]] }
+    if {$k - $d >= 2} { lappend out [list "split $k $m -> [expr {$k - $d}] [expr {$m + $d}]" [dict replace $x k [expr {$k - $d}] m [expr {$m + $d}]]] }
+    # Cc: up and down by a small and a large step (a point of the
+    # designer's procedure carries Cc itself), or the phase margin it is
+    # sized for at the design corner.
+    if {[dict exists $x cc]} {
+        set c [dict get $x cc]
+        foreach f {1.04 1.15 0.96 0.87} {
+            lappend out [list "cc [util::fmt $c 3] -> [util::fmt [expr {$c * $f}] 3] F" [dict replace $x cc [expr {$c * $f}]]]
+        }
+    } else {
+        set p [dict get $x pmt]
+        foreach d {1 4 -1 -4} {
+            set p2 [expr {$p + $d}]
+            if {$p2 >= 30 && $p2 <= 85} { lappend out [list "pmt $p -> $p2 deg" [dict replace $x pmt $p2]] }
+        }
+    }
+    foreach v {g1 l1 g3 l3 l5 l6 g6} {
+        set vals [dict get $space $v]
+        set i [lsearch -real $vals [dict get $x $v]]
+        if {$i < 0} { continue }
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j < 0 || $j >= [llength $vals]} { continue }
+            lappend out [list "$v [dict get $x $v] -> [lindex $vals $j]" [dict replace $x $v [lindex $vals $j]]]
+        }
+    }
+    # Rz: its neighbours in its range.
+    set vals [dict get $space rz]
+    set i [lsearch -exact $vals [dict get $x rz]]
+    foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+        if {$i < 0 || $j < 0 || $j >= [llength $vals]} { continue }
+        lappend out [list "rz [dict get $x rz] -> [lindex $vals $j]" [dict replace $x rz [lindex $vals $j]]]
+    }
+    return $out
+}
+
 # opamp7t::Realize s x -- the sizes of a point: the tail k x ibias (the pair
 #   carries half each), the second stage m x ibias, each device at its
 #   gm/ID and L at the design corner (M5 at the load's VGS, so no
