@@ -667,7 +667,11 @@ proc cli::IsNumber {v} {
 proc cli::CheckSizes {block path sizes} {
     set ref [device::read_sizes [block::path $block sizes] $block]
     dict for {n d} [dict get $ref devices] {
-        if {![dict exists $sizes devices $n]} { util::die "$path: no device $n of block $block" BADSIZES }
+        if {![dict exists $sizes devices $n]} {
+            # A resistor a design may go without (Rz: none) need not be there.
+            if {[string match R* $n]} { continue }
+            util::die "$path: no device $n of block $block" BADSIZES
+        }
         set g [dict get $sizes devices $n]
         if {[llength $g] % 2} { util::die "$path: device $n is not a list of names and values" BADSIZES }
         dict for {k v} $d {
@@ -678,7 +682,9 @@ proc cli::CheckSizes {block path sizes} {
             }
         }
     }
-    foreach part {bias choices} {
+    # The choices are words or numbers as the design has them (Rz's mode
+    # or factor): only the bias is held to numbers.
+    foreach part {bias} {
         set g [dict get $sizes $part]
         if {[llength $g] % 2} { util::die "$path: $part is not a list of names and values" BADSIZES }
         dict for {k v} [dict get $ref $part] {

@@ -204,7 +204,7 @@ proc opamp7t::Better {a b} {
     }
     set fa [dict get $a F]; set fb [dict get $b F]
     if {$fa > 1e-12 || $fb > 1e-12} {
-        if {abs($fa - $fb) > 1e-9} { return [expr {$fa < $fb}] }
+        if {$fa != $fb && !($fa < Inf && $fb < Inf && abs($fa - $fb) <= 1e-9)} { return [expr {$fa < $fb}] }
     }
     return [expr {[dict get $a cost] < [dict get $b cost]}]
 }
@@ -627,7 +627,7 @@ proc opamp7t::Procedure {s goals conds opts} {
         # model's goal moves past it by the miss and a fifth (the supply
         # current, the budget, stays).
         dict for {row w} [dict get $ea worst] {
-            if {$row eq "idd" || [dict get $w sh] <= 0 || ![dict exists $gf $row]} { continue }
+            if {$row eq "idd" || [dict get $w sh] <= 0 || !([dict get $w sh] < Inf) || ![dict exists $gf $row]} { continue }
             dict set gf $row goal [Tighten [dict get $gf $row goal] [expr {1.2 * [dict get $w sh]}]]
         }
         # The full model's word at every condition corrects the fast one.
@@ -639,6 +639,9 @@ proc opamp7t::Procedure {s goals conds opts} {
             if {[catch {Predicted $s $corr0 $z {*}$c 0} pq]} { continue }
             dict for {row v} $pf {
                 if {![dict exists $pq $row] || ![string is double -strict $v] || ![string is double -strict [dict get $pq $row]]} { continue }
+                # A figure that never comes (an edge that never settles)
+                # corrects nothing.
+                if {!(abs($v) < Inf) || !(abs([dict get $pq $row]) < Inf)} { continue }
                 # A ratio only between figures of one sign (the rows that
                 # scale); a difference for dB, degrees and volts.
                 if {$row in {a0 pm cmrr psrr_vdd psrr_vss swing_lo swing_hi icmr_lo icmr_hi}
@@ -705,7 +708,7 @@ proc opamp7t::frontier {s sizes budgets} {
         if {[lindex $pf 0] eq "error"} { continue }
         set pq [Predicted $s {} $sizes {*}$c 0]
         dict for {row v} $pf {
-            if {![dict exists $pq $row] || ![string is double -strict $v]} { continue }
+            if {![dict exists $pq $row] || ![string is double -strict $v] || !(abs($v) < Inf) || !(abs([dict get $pq $row]) < Inf)} { continue }
             if {$row in {a0 pm cmrr psrr_vdd psrr_vss swing_lo swing_hi icmr_lo icmr_hi} || ($v > 0 && [dict get $pq $row] > 0)} {
                 dict set corr $c $row [list $v [dict get $pq $row]]
             }

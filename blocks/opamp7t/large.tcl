@@ -436,7 +436,11 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         # settling, is the output's own, offset included).
         if {$nf >= $nq && $nf % ($nq / 4) == 0 && [ivsolve::still $ys $nq [expr {0.25 * $band}]]} { break }
     }
-    if {$t80 eq "" || !$nf} { return [list 0.0 $tend 0.0] }
+    # An edge that never reaches its 80 % point within the run (the output
+    # stage cannot source the feedback network's current: the bench's own
+    # measures find no crossing) never settles: Inf, not the run's end
+    # (which read a 28 uA design with 2 k step resistors as settled).
+    if {$t80 eq "" || !$nf} { return [list 0.0 Inf 0.0] }
     lassign [ivsolve::settle $ys $t0f $dtf $band $span] ts peak
     return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] $ts $peak]
 }

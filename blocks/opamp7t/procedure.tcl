@@ -59,7 +59,7 @@ proc opamp7t::size {s {opts {}}} {
             predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t} \
             cost [list opamp7t::Cost $s] rounds 20 trace $trace first $first]]
         set n1 [Nmiss $s [dict get $r eval]]; set n2 [Nmiss $s [dict get $r2 eval]]
-        if {$n2 < $n1 || ($n2 == $n1 && [dict get $r2 eval phi] < [dict get $r eval phi])} {
+        if {$n2 < $n1 || ($n2 == $n1 && [Short $r2] < [Short $r])} {
             set r [dict merge $r [dict filter $r2 key point sizes eval preds]]
             dict set r rounds [expr {[dict get $r rounds] + [dict get $r2 rounds]}]
         }
@@ -250,4 +250,12 @@ proc opamp7t::Nmiss {s e} {
         if {[dict exists $e worst $row] && [dict get $e worst $row sh] > 0} { incr n; break }
     }
     return $n
+}
+
+# opamp7t::Short r -- the sum of the worst shortfalls of every row of a
+#   design's verdict, the rows a search set aside included.
+proc opamp7t::Short {r} {
+    set f 0.0
+    dict for {row w} [dict get $r eval worst] { set f [expr {$f + max(0.0, [dict get $w sh])}] }
+    return $f
 }
