@@ -615,7 +615,7 @@ proc opamp7t::Procedure {s goals conds opts} {
             if {![string is double -strict [dict get $w value]] || ![spec::pass [spec::row $s $row] [dict get $w value]]} { incr nmiss }
         }
         set cur [dict create point $x sizes $z eval $e preds [dict get $full preds] F [dict get $e F] \
-            cost [lindex [Cost $s $z] 0] aside $aside nmiss $nmiss]
+            cost [lindex [Cost $s $z] 0] aside $aside nmiss $nmiss met [expr {[dict get $ea F] <= 0}]]
         if {$trace} {
             puts [format "round %d: fast F %.4f, full F %.4f, idd %.1f uA: %s" $r [dict get $sol F] [dict get $e F] \
                 [expr {[lindex [Cost $s $z] 0] * 1e6}] $x]
