@@ -43,15 +43,13 @@ proc opamp7t::size {s {opts {}}} {
     # another row's (a design past it is no design).
     if {[dict exists $goals idd]} { dict set goals idd weight 10.0 }
     set r [Procedure $s $goals $conds $opts]
-    # Where the full model still finds rows short of their goals that the
-    # fast model met, the local search moves the design's variables from there, each move
+    # Where the full model still finds rows short of their goals, the
+    # local search moves the design's variables from there, each move
     # judged by the full model (search::run: a fixed count of rounds; the
     # row that falls shortest set aside when no move helps, the budget
     # never); its design is kept when it misses fewer rows.
     set short [lmap {row w} [dict get $r eval worst] { expr {[dict get $w sh] > 0 && $row ni [dict get $r aside] ? $row : [continue]} }]
-    # Not where the full model meets every row the fast one met (the rows
-    # short are those no choice of the procedure's reached).
-    if {[llength $short] && ![dict get $r met]} {
+    if {[llength $short]} {
         set w [dict get $r eval worst [lindex $short 0]]
         set first [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
         if {$trace} { puts "finishing: [join $short {, }] short; the local search from the procedure's design" }
