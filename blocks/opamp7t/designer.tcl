@@ -73,7 +73,7 @@ proc opamp7t::Pins {s} {
 #   at the design corner, as Realize sizes Rz by it), rz, cl, and at:
 #   cond -> {b isl}. An error (RANGE, INFEASIBLE) when the choices cannot
 #   be drawn.
-proc opamp7t::Ref {s ch conds {dcconds {}}} {
+proc opamp7t::Ref {s ch conds {dcmap {}}} {
     variable refat
     set x [dict merge $ch {k 20 m 20 cc 2e-12}]
     set z [Realize $s $x]
@@ -117,18 +117,19 @@ proc opamp7t::Ref {s ch conds {dcconds {}}} {
     # (the full model's Dc) where they bind (dcconds): they do not scale
     # with the currents, and the lecture's VDS(sat) misses where the
     # pair's and the sources' output conductance ends them (125 C).
-    foreach c $dcconds {
+    dict for {c rows} $dcmap {
         if {$c ni $conds} { continue }
-        if {![info exists refat([list $key $c dc])]} {
+        set rows [lsort -unique $rows]
+        if {![info exists refat([list $key $c dc $rows])]} {
             lassign $c corner temp vdd
-            if {[catch {Dc $s $z $corner $temp $vdd 0} dc o]} {
+            if {[catch {Dc $s $z $corner $temp $vdd 0 $rows} dc o]} {
                 if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $dc }
-                set refat([list $key $c dc]) {}
+                set refat([list $key $c dc $rows]) {}
             } else {
-                set refat([list $key $c dc]) [dict filter $dc key swing_lo swing_hi icmr_lo icmr_hi]
+                set refat([list $key $c dc $rows]) [dict filter $dc key {*}$rows]
             }
         }
-        if {[llength $refat([list $key $c dc])]} { dict set ref dc $c $refat([list $key $c dc]) }
+        if {[llength $refat([list $key $c dc $rows])]} { dict set ref dc $c $refat([list $key $c dc $rows]) }
     }
     return $ref
 }
@@ -555,8 +556,8 @@ proc opamp7t::Procedure {s goals conds opts} {
     # rows come from the DC bench's walks (Ref).
     set vrows [lmap r {swing_lo swing_hi icmr_lo icmr_hi _vcm_lo _vcm_hi} { expr {[dict exists $goals $r] ? $r : [continue]} }]
     set first [Try $s $ch0 $goals $conds {} $aside0]
-    set vconds [expr {$first eq "" ? {} : [Binding [dict filter $goals key {*}$vrows] [dict get $first e preds]]}]
-    set corr [dict create _dc $vconds]
+    set vmap [expr {$first eq "" ? {} : [DcMap $goals $vrows [dict get $first e preds] {}]}]
+    set corr [dict create _dc $vmap]
     set best ""
     # The fast model's goals: the rows' goals, tightened where the full
     # model missed what the corrected fast one met (Tighten).
@@ -631,8 +632,8 @@ proc opamp7t::Procedure {s goals conds opts} {
             dict set gf $row goal [Tighten [dict get $gf $row goal] [expr {1.2 * [dict get $w sh]}]]
         }
         # The full model's word at every condition corrects the fast one.
-        set vconds [lsort -unique [concat $vconds [Binding [dict filter $goals key {*}$vrows] [dict get $full preds]]]]
-        set corr [dict create _dc $vconds]
+        set vmap [DcMap $goals $vrows [dict get $full preds] $vmap]
+        set corr [dict create _dc $vmap]
         foreach cp [dict get $full preds] {
             lassign $cp c pf
             if {[lindex $pf 0] eq "error"} { continue }
@@ -763,4 +764,19 @@ proc opamp7t::Tighten {goal sh} {
         default { set t [expr {$t * exp($d * $sh)}] }
     }
     return [list $kind $t $unit]
+}
+
+# opamp7t::DcMap goals vrows preds map -- the conditions where the DC rows
+#   (vrows: the swing's and the input range's ends, the common mode's)
+#   bind in a design's predictions, each with the DC walks it needs
+#   (_vcm_lo the input range's bottom, _vcm_hi its top), added to map:
+#   cond -> rows.
+proc opamp7t::DcMap {goals vrows preds map} {
+    foreach row $vrows {
+        set c [lindex [Binding [dict filter $goals key $row] $preds] 0]
+        if {$c eq ""} { continue }
+        set walk [string map {_vcm_lo icmr_lo _vcm_hi icmr_hi} $row]
+        if {![dict exists $map $c] || $walk ni [dict get $map $c]} { dict lappend map $c $walk }
+    }
+    return $map
 }

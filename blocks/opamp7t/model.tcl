@@ -119,8 +119,10 @@ proc opamp7t::BiasFirst {s sizes corner temp vdd} {
 #   loop-gain, rejection and noise benches hold it): op, a dict of the node
 #   voltages (vb vt v1 v2 out) and currents (i1 i2 i5 i6 i8). A figure the
 #   walk does not reach by the bench's sweep's end is that end, and named
-#   in 'open'. Each figure's walk: ivsolve::edge.
-proc opamp7t::Dc {s sizes corner temp vdd {fine 1}} {
+#   in 'open'. Each figure's walk: ivsolve::edge. rows: the walks to take
+#   (default all four, with the follower; fewer and no follower for the
+#   designer's procedure, which needs the ends alone).
+proc opamp7t::Dc {s sizes corner temp vdd {fine 1} {rows {swing_lo swing_hi icmr_lo icmr_hi}}} {
     set vcm [spec::param $s vcm]
     # The bias diode at ibias.
     set ib [dict get $sizes bias ibias]
@@ -128,18 +130,24 @@ proc opamp7t::Dc {s sizes corner temp vdd {fine 1}} {
     set c [DcCurves $sizes $corner $temp $vdd $vb]
     set elim 0.0002
     set idrop [expr {0.1 * [dict get $sizes bias itail]}]
-    # The follower at vcm.
-    set x [list [expr {$vcm + 1.0}] 0.6 $vcm]
-    set op [DcHold $c $vcm $vcm 1 x]
-    dict set op vb $vb
-    dict set op vip $vcm
+    # The follower at vcm (not where only some walks are asked for: rows).
+    set op {}
+    if {[llength $rows] == 4} {
+        set x [list [expr {$vcm + 1.0}] 0.6 $vcm]
+        set op [DcHold $c $vcm $vcm 1 x]
+        dict set op vb $vb
+        dict set op vip $vcm
+    }
     # xout: the output walked from 0.9 V; xin: the input walked from vcm.
     set x0 [list [expr {$vcm + 1.0}] 0.6 $vcm]
     set x $x0
-    set ref [DcOut $c $vcm 0.9 x]
-    set xr $x
     set out [dict create op $op open {}]
+    if {"swing_lo" in $rows || "swing_hi" in $rows} {
+        set ref [DcOut $c $vcm 0.9 x]
+    }
+    set xr $x
     foreach {row end} [list swing_lo 0.0 swing_hi $vdd] {
+        if {$row ni $rows} { continue }
         set ::opamp7t::dcx $xr
         set fn [list apply {{c vcm ref elim v} {
             return [expr {abs([dict get [opamp7t::DcOut $c $vcm $v ::opamp7t::dcx] e] - [dict get $ref e]) - $elim}]
@@ -149,9 +157,12 @@ proc opamp7t::Dc {s sizes corner temp vdd {fine 1}} {
         if {!$hit} { dict lappend out open $row }
     }
     set x $x0
-    set ref [DcHold $c $vcm -0.9 0 x]
+    if {"icmr_lo" in $rows || "icmr_hi" in $rows} {
+        set ref [DcHold $c $vcm -0.9 0 x]
+    }
     set xr $x
     foreach {row end} [list icmr_lo -0.4 icmr_hi [expr {min(1.2, $vdd)}]] {
+        if {$row ni $rows} { continue }
         set ::opamp7t::dcx $xr
         if {$row eq "icmr_lo"} {
             set fn [list apply {{c ref elim v} {
