@@ -407,7 +407,10 @@ proc opamp7t::Solve {s ref goals conds corr aside} {
 #   cannot be drawn is no solution ("").
 proc opamp7t::Try {s ch goals conds corr aside} {
     variable tried
-    set key [list $ch $goals $conds $corr $aside]
+    # Keyed by all a solution depends on: the spec's params and choices
+    # (two specs of one process may share their goals), the choices, goals,
+    # conditions, corrections and the rows set aside.
+    set key [list [dict get $s params] [dict get $s choices] $ch $goals $conds $corr $aside]
     if {[info exists tried($key)]} { return $tried($key) }
     if {[array size tried] > 2000} { array unset tried }
     set tried($key) [TryNew $s $ch $goals $conds $corr $aside]

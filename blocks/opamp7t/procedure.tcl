@@ -45,7 +45,7 @@ proc opamp7t::size {s {opts {}}} {
     set r [Procedure $s $goals $conds $opts]
     # Where the full model still finds rows short of their goals, the
     # local search moves the design's variables from there, each move
-    # judged by the full model (search::run: ten rounds; the
+    # judged by the full model (search::run: twenty rounds; the
     # row that falls shortest set aside when no move helps, the budget
     # never); its design is kept when it misses fewer rows.
     set short [lmap {row w} [dict get $r eval worst] { expr {[dict get $w sh] > 0 && $row ni [dict get $r aside] ? $row : [continue]} }]
@@ -57,7 +57,7 @@ proc opamp7t::size {s {opts {}}} {
             aside [dict get $r aside] giveup 1 keep {idd} keepcache 1 \
             realize [list opamp7t::Realize $s] moves [list opamp7t::Moves [Ranges $s]] \
             predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t} \
-            cost [list opamp7t::Cost $s] rounds 10 trace $trace first $first]]
+            cost [list opamp7t::Cost $s] rounds 20 trace $trace first $first]]
         set n1 [Nmiss $s [dict get $r eval]]; set n2 [Nmiss $s [dict get $r2 eval]]
         if {$n2 < $n1 || ($n2 == $n1 && [Short $r2] < [Short $r])} {
             set r [dict merge $r [dict filter $r2 key point sizes eval preds]]
