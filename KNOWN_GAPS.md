@@ -55,5 +55,6 @@ measured, the run that measured it, and the issue that now carries it.
 
 | goal | measured | run | issue |
 |---|---|---|---|
-| `adpole size` of the committed spec and of every suite spec within 30 s each on one core (issue 41; issue 42 sets 10 s) | lp20u 27.6 s meets it; the other twelve take 35.4 s (cl10p) to 153.3 s (x-gb), the committed spec 88.4 s | `ADPOLE_BASE=<checkout of c674493> tclsh bench/size.tcl`, four lanes of specs on four cores, at eadbc14 | 42 |
-| `make test` (CI) within 30 minutes on 2 cores (issue 41; issue 42 keeps it) | 29.4 and 33.2 min on two runs of the same tests (585 passed each): within the brief's 60, not reliably within 30 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at 6155059 and at 8714bdf (README only since) | 42 |
+| `adpole size` of the committed spec and of every suite spec within 10 s each on one core (issue 42; 30 s in issue 41) | 48.4 s (fr-lp50u) to 134.6 s (hs1m) on the nine feasible suite specs, 118.4 s on the committed spec, 95.2 to 172.6 s on the three refused ones | `tclsh bench/size.tcl`, six lanes of specs on six cores, at bcd6edf | 43 |
+| a sizing's peak memory within 400 MB (bench/size.tcl's goal, issue 41) | 305 to 391 MB on every spec but x-idd, 418 MB on x-idd | `tclsh bench/size.tcl`, as above, at bcd6edf | 43 |
+| `make test` (CI) within 30 minutes on 2 cores (issues 41 and 42) | 43.3 min (607 passed, 2 failed: the two phase-margin agreements b950b64 mends); the suite's sizings 13.3 min, search.test's 11.3 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at 1097928 | 43 |

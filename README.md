@@ -28,10 +28,12 @@ whole range). A row out of reach is printed with the conditions where it
 misses, the best figure and the bound that stops it (for the output's top
 at 1.62 V: VDD less M6's VSD(sat) and the criterion's margin); the design
 that meets every other row it can is still written, and the command exits
-1. The committed spec copied as it is does that: its output top of 1.55 V,
-input-range top of 0.45 V and rejections at sf -40 C 1.62 V are out of
-reach (KNOWN_GAPS.md), and its design benches as the datasheet shows
-(tried from a clean clone: size 40 s, bench 53 s on 2 cores).
+1. The committed spec copied as it is does that: its output top at 125 C
+and 1.62 V, its input range's bottom at 125 C, and its input range's top
+and rejections at -40 C and 1.62 V (where the benches' common mode of
+0.4 V lies above the input range) are out of reach (KNOWN_GAPS.md), and
+its design benches as the datasheet shows (sizing 118.4 s on one core:
+`bench/size.tcl` at bcd6edf).
 `--verify` simulates the worst conditions and sizes again with ngspice's
 corrections. The spec's `choice` lines are the procedure's ranges (a list)
 or pins (one value); absent, the tech file's range.
@@ -56,10 +58,13 @@ test file's time from the last `make test`), `make regress` (every spec of
 `tests/cases/specs/` and each block's own, sized with `--verify` and benched
 at every condition; `reports/regress.md`) and
 `make clean`. `make test` prints each test file's time and the total with
-the core count before its last line: 29.4 and 33.2 min on 2 cores on two
-runs of the same tests (`.ci/run` on a clean clone with an empty HOME
-under `taskset -c 0,1`, at 6155059 and 8714bdf; 585 passed each), and
-`make` 23.7 min (at a9e1a95, `taskset -c 4,5`). The tests
+the core count before its last line: 43.3 min on 2 cores (`.ci/run` on a
+clean clone with an empty HOME under `taskset -c 0,1` at 1097928: 607
+passed, 2 failed, the two phase-margin agreements b950b64 mends; the
+suite's sizings 13.3 min, search.test's 11.3), past the 30 minutes the
+project aims at (Known gaps, 'Goals not met'); 29.4 and 33.2 min before
+issue 42 (at 6155059 and 8714bdf), and `make` 23.7 min (at a9e1a95,
+`taskset -c 4,5`). The tests
 that size share their designs (`sizeall`'s cache, below). Both commands install what a fresh Debian 13 `chip` machine
 lacks (Debian packages: `gnuplot-nox`) and stop with one line naming a
 missing tool (ngspice, magic, netgen, xschem, klayout, tclsh) or a missing
@@ -245,8 +250,8 @@ process that holds them 190 MB resident (`make bench`'s `bench/lut.tcl`
 prints both; measured at 04c18c5). The memos of interpolated
 points and curves are bounded by count (`util::keep`, emptied when full:
 an entry is a function of its key, so the numbers stay the same). A
-sizing peaks at 199 to 364 MB resident (`bench/size.tcl` at eadbc14, one
-core: lp20u to cl0p5; 865 to 1507 MB at c674493), and `build/lut/work`,
+sizing peaks at 305 to 418 MB resident (`bench/size.tcl` at bcd6edf, one
+core: hs2m to x-idd; 199 to 364 MB at eadbc14, 865 to 1507 MB at c674493), and `build/lut/work`,
 the runs' raw output (590 MB), is emptied once every table is written. Where gm/ID is reached more than
 once along VGS, the crossing at the highest VGS is used. **The pfet_01v8
 model is not physical in deep weak inversion** (its gm/ID is not monotonic
@@ -417,7 +422,25 @@ meet (the output's top and the input range's top from the tables alone,
 `Unreachable`) are set aside from the start; the rows the fast model's
 design still misses, at the conditions where it misses them, are what the
 full model's rounds need not meet. The full model's predictions run in
-worker processes beside the sizing (`tcl/par.tcl`). TODO-FIG-TIMES
+worker processes beside the sizing (`tcl/par.tcl`). Where the full model
+still finds rows short, the local search of `tcl/search.tcl` (`search::run`:
+moves of one variable or two ranked by the fast model corrected by the
+full one, each judged by the full model, twenty rounds; the row that falls
+shortest set aside when no move helps, the supply current never) finishes
+the design from there, and its end is kept when it misses fewer rows.
+`adpole size` took, on one core with no worker (`bench/size.tcl`, six
+lanes of specs on six cores, at bcd6edf): 48 to 135 s on the suite's nine
+feasible specs (fr-lp50u 48.4 s, hs1m 134.6 s), 118.4 s on the committed
+spec (out of reach: its rows at -40 C and 1.62 V, where the benches'
+common mode starves the tail, and at 125 C), 95 to 173 s on the three
+refused ones (x-gb, x-idd, x-noise), peaking at 305 to 418 MB resident.
+The goal of 10 s is not met, nor 400 MB on x-idd (Known gaps, 'Goals not
+met'). Where the time goes (`bench/profile.tcl` at a1b7d0a, the committed
+spec, 111.5 s): the choice sets' operating points (`Ref`, 178 sets) 24.9
+s and their currents and Cc (`Solve`) 24.6 s, the full model's
+predictions 54.6 s (the step bench's inverted edges 23.3 s of them, the
+DC walks 22.0 s), most in the finishing search's rounds and the first and
+last rounds' judgements over the range.
 The tests size several specs at once, a process each with one worker, one per
 core (`sizeall` in tests/helpers.tcl), no more than the available memory
 holds (500 MB each, as for `par`'s workers), and size once, judge many:
@@ -431,16 +454,20 @@ bound that stops it: the output's top (VDD less M6's VSD(sat) and the
 criterion's margin), the input range's ends, the step bench's resistors
 against the output stage's current (the settle row), the pair's thermal
 floor within the current limit, p2 = gm5/CL. `make size` passes `--listed`:
-the search's design is written to build/ as always, and the step holds
+the procedure's design is written to build/ as always, and the step holds
 the committed design (`blocks/<block>/sizes.tcl`), predicted at every
 condition, to missing only where KNOWN_GAPS.md lists. Slew is the slew bench's (the follower, no
 resistors): the step bench's resistors load the output only in the settle
-row's step, which the search judges (a 30 uA, 5 pF design with the default
-10 k resistors is refused on settle, naming them; with 1 Mohm it sizes).
+row's step, which the procedure judges (a 30 uA, 5 pF design with the default
+10 k resistors is refused on settle, naming them; with 1 Mohm it sizes). An
+edge that never reaches its 80 % point (the output stage cannot source
+the resistors' current) never settles: the full model read a 28 uA design
+with 2 k resistors as settled in 1.05 us, at its run's end, where ngspice's
+output never reaches the step's 20 % point.
 Relaxing one limit does not turn a sized spec away, and tightening one
 does not size a refused one: `tests/search.test` walks each row of the
 brief's table on lp50u (relaxed a step: 20 %, 3 dB or 5 deg) and x-idd
-(tightened a step), both over their short form (the walk is the search's
+(tightened a step), both over their short form (the walk is the procedure's
 logic; `tests/suite.test` sizes every suite spec over its whole range). The procedure takes the same path on any machine (the
 full model's predictions are chunked by count, not by cores; a test sizes
 lp20u with one process and with four) and in any process: every memo is
