@@ -395,7 +395,7 @@ proc cli::explore {argv} {
     foreach line [split $dat \n] { if {[string is double -strict [lindex $line 1]] && [lindex $line 1] ne "NaN"} { lappend ys [lindex $line 1] } }
     set png [plot::draw [dict create name explore-$sweep kind lines data $d log x \
         yrange [list 0 [expr {1.15 * [tcl::mathfunc::max {*}$ys]}]] \
-        title "[dict get $s block]: $fig against $sweep ([file tail $path]; at its binding condition over the operating range)" \
+        title "[dict get $s block]: $fig against $sweep ([file tail $path]; at the binding condition)" \
         xlabel "$sweep ($unit)" ylabel "$fig ($funit)" \
         curves [list [list 1:2 "feasible: best $fig" linespoints] [list "1:(\$3*$lim)" "infeasible: no design" points]] \
         lines [list [list $lim "$fig limit [expr {[dict get $s row,$fig kind] eq "min" ? ">=" : "<="}] $lim $funit (brief [dict get $s row,$fig brief])"]]] \

@@ -114,6 +114,21 @@ test suite-explore-infeasible {explore marks the points no design meets: an outp
         [file exists [file join $d explore-cl.png]]
 } -result {0 2 2 1}
 
+test suite-explore-idd {explore's idd frontier on the committed op amp: at twice its current limit the least noise lies at or under the committed design's worst by the full model, at a condition of the full form, and half the limit is infeasible} -body {
+    set d [testdir suite-explore-idd]
+    lassign [adpole explore opamp7t --sweep idd --points 2 --span 2 --out $d] code out
+    set s [spec::read [specpath opamp7t]]
+    set z [device::read_sizes [sizespath opamp7t]]
+    set conds [bench::conditions $s full]
+    set worst 0.0
+    foreach r [par::map {block::load opamp7t} [lmap c $conds { list opamp7t::predict $s $z {*}$c full }]] {
+        set worst [expr {max($worst, [dict get [lindex $r 1] noise_1mhz])}]
+    }
+    set lo [regexp -line {^100 +infeasible} $out]
+    set hi [regexp -line {^400 +([0-9.]+) +(\S+) (\S+) (\S+) } $out - n c t v]
+    list $code $lo $hi [expr {$hi && $n <= $worst}] [expr {$hi && [list $c $t $v] in $conds}] [file exists [file join $d explore-idd.png]]
+} -result {0 1 1 1 1 1}
+
 test suite-explore-bad {explore refuses an unknown sweep in one line} -body {
     adpole explore [file join $suite cl10p.spec] --sweep vdd
 } -result {1 {adpole: explore: --sweep must be idd, cl or gb, not 'vdd'}}

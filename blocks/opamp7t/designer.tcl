@@ -690,7 +690,8 @@ proc opamp7t::AsideGoals {goals conds pairs} {
 # opamp7t::frontier s sizes budgets -- the frontier at the binding
 #   condition, for adpole explore: for each supply-current limit (uA) of
 #   budgets, the least noise density at 1 MHz the design's choices reach
-#   with every other row it meets still met at every condition: its
+#   with every other row it meets still met at every condition (at the
+#   limits, no margin kept): its
 #   currents and Cc solved again (Solve) by the fast model, corrected at
 #   every condition by the full model's word on the design itself; the
 #   noise limit bisected (8 steps between a third and three times the
@@ -698,6 +699,10 @@ proc opamp7t::AsideGoals {goals conds pairs} {
 #   no design meets the other rows within the limit).
 proc opamp7t::frontier {s sizes budgets} {
     set conds [Conditions $s]
+    # The frontier of the limits themselves (no margin kept).
+    foreach {k v} {margin_noise 1 margin_gb 1 margin_pm 0 margin_a0 0 margin_other 1 margin_idd 1} {
+        dict set s choices $k $v
+    }
     set goals [Goals $s $conds]
     if {![dict exists $sizes choices point]} { util::die "explore: the sizes carry no point of the designer's procedure (size them again)" BADSIZES }
     set x [dict get $sizes choices point]
