@@ -504,8 +504,10 @@ limit by the fast model corrected at every condition by the full model's
 word on the design (`opamp7t::frontier`), the least noise at 1 MHz each
 limit allows with every other row the design meets still met at its limit
 (no margin kept), the noise's and GB's binding conditions named; the cl
-and gb sweeps size each point. For the committed op amp (at e.g. 200 uA:
-14.48 nV/rtHz at sf 125 C 1.62 V, GB binding at ss 125 C 1.62 V):
+and gb sweeps size each point. For the committed op amp (the command below,
+at c7e7974's code: 100 and 126 uA no design; 158.7 uA 16.56 nV/rtHz, 200
+uA 14.48, 252 uA and above 12.73, each at sf 125 C 1.62 V, GB binding at
+ss 125 C 1.62 V):
 
     tclsh bin/adpole explore opamp7t --sweep idd --points 7 --span 2 The suite `tests/cases/specs/` (a README line
 each) is sized in CI; `make regress` verifies, benches and tabulates it in
