@@ -20,7 +20,7 @@ set cases [file join $::top tests cases nocrash]
 set sizing {}
 foreach p [lsort [glob -nocomplain -directory $cases *.spec]] {
     set name [file rootname [file tail $p]]
-    dict set sizing $name [list [adpole_start nocrash-$name size $p] [clock milliseconds]]
+    dict set sizing $name [adpole_start nocrash-$name size $p]
 }
 
 # Verdict code out -- what an 'adpole size' run ended in: design (exit 0),
@@ -164,11 +164,11 @@ test nocrash-predict-weak-pair {the full model predicts a weak-inversion-pair de
 # build/tests/nocrash-<spec>/ when it fails).
 foreach name [lsort [dict keys $sizing]] {
     test nocrash-size-$name "adpole size $name.spec ends in a design or a refusal (exit 0 or 1), never an internal error (exit 3)" -body {
-        lassign [dict get $sizing $name] ch t0
+        set ch [dict get $sizing $name]
         lassign [adpole_finish $ch] code out
         set d [file join $::top build tests nocrash-$name]
         set f [open [file join $d output.txt] w]; puts $f $out; close $f
-        puts "nocrash: $name.spec: exit $code, [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s (all three at once)"
+        puts "nocrash: $name.spec: exit $code"
         Verdict $code $out
     } -match regexp -result {^(design|refusal)$}
 }
