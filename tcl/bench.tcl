@@ -223,6 +223,10 @@ proc bench::run {s sizes workdir {options {}}} {
         dict set nets $b [xschem::netlist [dict get $schs $b] [file join $workdir netlist] "" $xdir]
         if {[dict get $o dut] ne ""} { SwapDut [dict get $nets $b] [dict get $o dut] $name }
         if {[dict get $o edit] ne ""} { {*}[dict get $o edit] [dict get $nets $b] }
+        # The point each bench measures from, printed for the check below
+        # (oppoint.tcl): after the block is swapped and any edit made, so
+        # the nodes are those simulated.
+        oppoint::insert [dict get $nets $b]
     }
     set conds [dict get $o conditions]
     if {![llength $conds]} { set conds [conditions $s [dict get $o form]] }
@@ -244,6 +248,24 @@ proc bench::run {s sizes workdir {options {}}} {
         }
     }
     set res [run_all $runs [dict get $o jobs]]
+    # Every run's operating point before its figures count: a false one
+    # (a node past its rails, an amplifier's inputs apart, a first stage
+    # off) fails the run, naming the node.
+    set bad {}
+    set els {}
+    foreach r $runs {
+        set b [dict get $r bench]
+        if {![dict exists $els $b]} {
+            dict set els $b [block::call $name opcheck $b $s $sizes [lindex [block::call $name elements $b $s $sizes $n] 0]]
+        }
+        foreach m [oppoint::judge [oppoint::read [file join [dict get $r dir] op.txt]] [dict get $els $b]] {
+            lappend bad "[dict get $r name]: $m"
+        }
+    }
+    if {[llength $bad]} {
+        set more [expr {[llength $bad] > 6 ? " (and [expr {[llength $bad] - 6}] more)" : ""}]
+        util::die "a false operating point: [join [lrange $bad 0 5] {; }]$more" FALSEPOINT
+    }
     if {[block::has $name post]} {
         foreach r $runs {
             dict set res [dict get $r name] [block::call $name post [dict get $r bench] [dict get $r dir] \

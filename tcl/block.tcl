@@ -29,6 +29,13 @@
 #   size s ?opts?             the sizes dict for a spec (opts: corrections
 #                             from simulation, row -> {measured predicted})
 #   predict s sizes corner temp vdd   dict row -> predicted value at a condition
+#   opcheck bench s sizes elements    the checks of the bench's operating
+#                             point (tcl/oppoint.tcl): {rails {{inst hi lo}
+#                             ...} checks {{what a b lo hi} ...}}: each
+#                             instance's supply nets, and the node voltage
+#                             differences the circuit holds in a band (its
+#                             control script marks the point: '* adpole:
+#                             oppoint op|tran')
 # and may define:
 #   describe s sizes pred     lines 'adpole size' prints above the table
 #   prelude s elements        text put before a bench's control script
@@ -44,7 +51,7 @@
 namespace eval block {
     namespace export names load call has dir resolve
     variable loaded {}
-    variable required {pins benches terms elements run_params devices size predict}
+    variable required {pins benches terms elements run_params devices size predict opcheck}
 }
 
 # block::dir name -- the block's folder.

@@ -167,6 +167,7 @@ proc divider::elements {b s sizes n} {
         [list divider.sym name=x1 {top top mid mid bot 0}]] {}]
 }
 proc divider::run_params {s sizes} { return {} }
+proc divider::opcheck {b s sizes elements} { return {rails {{x1 top ""}} checks {}} }
 proc divider::devices {sizes} {
     return [list [list R1 [dict get $sizes devices R1] {P top M mid B bot}] \
                  [list R2 [dict get $sizes devices R2] {P mid M bot B bot}]]
@@ -178,7 +179,7 @@ proc divider::predict {s sizes corner temp vdd} {
 }}
     close $f
     set f [open [file join $b benches op.ctl] w]
-    puts $f ".control\nop\nlet r = v(mid)/v(top)\necho ratio \$&r > results.txt\necho adpole_done > done.flag\n.endc"
+    puts $f ".control\nop\n* adpole:oppoint op\nlet r = v(mid)/v(top)\necho ratio \$&r > results.txt\necho adpole_done > done.flag\n.endc"
     close $f
     set f [open [file join $b divider.spec] w]
     puts $f "block divider\nparam vdd 1.8 V {supply}\noperating {corners {tt} temps {27} vdd {1.8}}\nshort {corners {tt} temps {27} vdd {1.8}}"

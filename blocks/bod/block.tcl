@@ -22,7 +22,7 @@
 source [file join [file dirname [info script]] size.tcl]
 
 namespace eval bod {
-    namespace export pins benches terms elements run_params devices plots note post
+    namespace export pins benches terms elements run_params devices opcheck plots note post
 }
 
 # bod::pins -- the block's pins: {name dir side}.
@@ -67,6 +67,27 @@ proc bod::Pwl {points} {
     set p {}
     foreach {t v} $points { lappend p [format %.6g $t] [format %.6g $v] }
     return "pwl([join $p { }])"
+}
+
+# bod::opcheck bench s sizes elements -- the checks of a bench's operating
+#   point (tcl/oppoint.tcl): each monitor instance between the nets on its
+#   vdd and vss pins. The noise bench's servo holds the output at half the
+#   supply (within loop_v); the transient benches start from a supply of
+#   0 V, where every node lies at ground within the rails' margin.
+proc bod::opcheck {b s sizes elements} {
+    set lv [oppoint::tol loop_v]
+    set rails {}; set checks {}
+    foreach e [lsearch -all -inline -index 0 $elements bod.sym] {
+        lassign $e - props nets
+        regexp {name=(\S+)} $props - x
+        set x [string tolower $x]
+        lappend rails [list $x [dict get $nets vdd] [dict get $nets vss]]
+        # The servo's reference, vdd/2, is the bench's net mid.
+        if {$b eq "noise"} {
+            lappend checks [list "$x's output held at half the supply (the servo's mid)" [dict get $nets out] mid -$lv $lv]
+        }
+    }
+    return [dict create rails $rails checks $checks]
 }
 
 # bod::elements b s sizes ?n? -- {elements fields} of one bench.

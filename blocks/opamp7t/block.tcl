@@ -13,7 +13,7 @@
 source [file join [file dirname [info script]] size.tcl]
 
 namespace eval opamp7t {
-    namespace export pins benches terms elements run_params devices prelude \
+    namespace export pins benches terms elements run_params devices opcheck prelude \
         post plots agreement note describe layout_sizes matched rows
 }
 
@@ -209,6 +209,49 @@ proc opamp7t::elements {b s sizes {n 30}} {
         default { util::die "opamp7t has no bench '$b'" NOBENCH }
     }
     return [list $e $f]
+}
+
+# opamp7t::opcheck bench s sizes elements -- the checks of a bench's
+#   operating point (tcl/oppoint.tcl): each op amp instance between the
+#   nets on its vdd and vss pins; in every bench each instance is in a
+#   closed loop, so its inputs lie within loop_v of each other (its offset,
+#   millivolts) and its output where the bench puts it (the follower's at
+#   its input, the step bench's at its low level, the DC bench's at 0.9 V);
+#   its first stage on: the tail above each input by on_v or more (the
+#   pair conducts), the mirror's diode n1 and M5's gate n2 above vss by
+#   on_v or more (the load and the output stage conduct).
+proc opamp7t::opcheck {b s sizes elements} {
+    set lv [oppoint::tol loop_v]
+    set on [oppoint::tol on_v]
+    set amps [lsearch -all -inline -index 0 $elements opamp7t.sym]
+    lassign [elements $b $s $sizes [llength $amps]] - f
+    set rails {}; set checks {}
+    foreach e $amps {
+        lassign $e - props nets
+        regexp {name=(\S+)} $props - x
+        set x [string tolower $x]
+        foreach p {inp inn out vdd vss} { set $p [dict get $nets $p] }
+        lappend rails [list $x $vdd $vss]
+        lappend checks [list "$x's inputs (its loop holds them)" $inp $inn -$lv $lv]
+        switch -- $b {
+            slew - step {
+                set lvl [dict get $f VOLO]
+                lappend checks [list "$x's output at the step's low level $lvl V" $out "" [expr {$lvl - $lv}] [expr {$lvl + $lv}]]
+            }
+            dc {
+                lappend checks [list "$x's output at the middle, 0.9 V" $out "" [expr {0.9 - $lv}] [expr {0.9 + $lv}]]
+            }
+            default {
+                lappend checks [list "$x's output at its input (a follower)" $out $inp -$lv $lv]
+            }
+        }
+        foreach i [lsort -unique [list $inp $inn]] {
+            lappend checks [list "$x's input pair on (its tail above $i)" $x.tail $i $on Inf]
+        }
+        lappend checks [list "$x's load on (its diode n1 above vss)" $x.n1 $vss $on Inf]
+        lappend checks [list "$x's output stage on (M5's gate n2 above vss)" $x.n2 $vss $on Inf]
+    }
+    return [dict create rails $rails checks $checks]
 }
 
 # opamp7t::Ns ns -- a time in ns as SPICE text: 1.09u for 1090, 0.5n for 0.5.

@@ -4,6 +4,9 @@
 * (rising, on the way back) to out above vdd/2. Never: 1 s.
 .control
 tran 20n @TSTOP@
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let d = v(out) - 0.5*v(vdd)
 let tvf = 0
 let tof = 1

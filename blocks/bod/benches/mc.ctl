@@ -5,6 +5,9 @@
 * off the crossing time.
 .control
 tran 1u 1.2m
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let tr = vector(@N@)
 @COLLECT@
 let m = mean(tr)

@@ -29,6 +29,8 @@
 .control
 set numdgt=12
 op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 let out_v = v(out)
 echo out_v $&out_v > results.txt
 ac dec 50 @FLO@ @FHI@

@@ -7,6 +7,9 @@
 * vdd reaches @TRIPF@ V on the way up.
 .control
 tran 0.5u @TSTOP@
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let d = v(out) - 0.5*v(vdd)
 let tf = 0
 let tr = 0

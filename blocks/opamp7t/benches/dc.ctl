@@ -156,6 +156,9 @@ if abs(eo) gt @OPTOL@ | abs(ei) gt @OPTOL@
     echo Error: dc bench: a false operating point at the middle (input errors $&eo and $&ei V past @OPTOL@ V)
   end
 end
+* The middle's operating point, the reference of the figures, checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 let it = -i(vvddi)
 echo ref_sw $&eo > results.txt
 echo ref_ic $&ei >> results.txt

@@ -7,6 +7,8 @@
 set wr_singlescale
 set wr_vecnames
 op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 let idd = -i(vvdd)
 echo idd_a $&idd > results.txt
 alter @vprobe[acmag] = 1

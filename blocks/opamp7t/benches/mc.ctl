@@ -3,6 +3,8 @@
 * point gives @N@ offsets: v(out_k) - v(inp).
 .control
 op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 let os = vector(@N@)
 @COLLECT@
 let m = mean(os)

@@ -5,6 +5,9 @@
 * (A swept noise run leaves its integrated plot current, a one-point run
 * its spectral plot.)
 .control
+op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 noise v(out) vin dec @PPD@ 1 100Meg
 setplot noise1
 wrdata noise.dat inoise_spectrum

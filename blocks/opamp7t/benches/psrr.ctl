@@ -2,6 +2,9 @@
 * time; closed-loop signal gain is 1, so PSRR = 1/|v(out)/v(supply)|, at
 * the spec's f_rr (@FRR@ Hz).
 .control
+op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 alter @vvdd[acmag] = 1
 alter @vvss[acmag] = 0
 ac dec @PPD@ 1 100Meg

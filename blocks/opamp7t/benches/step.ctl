@@ -26,6 +26,9 @@ if tend lt 0.999999 * @TSTOP@ | abs(vout0 - @VOLO@) gt @OPTOL@
     echo Error: step bench: the run stopped again at $&tend s
   end
 end
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let vl = @VOLO@
 let vh = @VOHI@
 let v20 = vl + 0.2*(vh - vl)
