@@ -181,7 +181,9 @@ proc oppoint::read {path} {
 #   when it is a true one). ops: dict node -> V (read). spec, from the
 #   block's opcheck: {rails {{inst hi lo} ...} checks {{what a b lo hi}
 #   ...}}: each instance's own nodes (inst.*) lie between v(lo) - rail_v
-#   and v(hi) + rail_v, the bench's own nodes between the least lo and the
+#   and v(hi) + rail_v (hi and lo may be lists of nets: the greatest of
+#   hi's, the least of lo's; a pin the bench drives from outside, such as
+#   a reference pin while the supply is still at 0 V, widens them), the bench's own nodes between the least lo and the
 #   greatest hi (same margin); each check's v(a) - v(b) (b "" for ground)
 #   lies in [lo, hi]. A node a check or a rail names that ops lacks is a
 #   finding (the check could not run), as is a spec with no rails.
@@ -197,11 +199,12 @@ proc oppoint::judge {ops spec} {
     set rails {}
     foreach r [dict get $spec rails] {
         lassign $r inst hi lo
-        set vh [{*}$V $hi]; set vl [{*}$V $lo]
-        if {$vh eq "" || $vl eq ""} {
-            lappend out "the rails of $inst ($hi, $lo) are not in the operating point"
+        set vh [lmap n $hi { {*}$V $n }]; set vl [lmap n [expr {$lo eq "" ? {{}} : $lo}] { {*}$V $n }]
+        if {"" in $vh || "" in $vl || ![llength $vh]} {
+            lappend out "the rails of $inst ([join $hi /], [join $lo /]) are not in the operating point"
             continue
         }
+        set vh [tcl::mathfunc::max {*}$vh]; set vl [tcl::mathfunc::min {*}$vl]
         lappend rails [list [string tolower $inst] $vh $vl]
     }
     if {![llength $rails]} {

@@ -140,6 +140,23 @@ test opamp-checks-every-bench {every op amp bench checks each instance's rails, 
     set out
 } -result {loopgain 1 {inp n1 n2 out tail} noise 1 {inp n1 n2 out tail} psrr 1 {inp n1 n2 out tail} cmrr 1 {inp n1 n2 out tail} slew 1 {inp n1 n2 out tail} step 1 {n1 n2 out ref tail} dc 2 {in2 inp n1 n2 out_i out_o tail}}
 
+# ---------------------------------------------------------------- the monitor's checks
+test bod-powerup-rails {the monitor at power-up (supply 0 V): nodes at the reference pin's 0.2 V pass, a node just past it fails; the noise bench's output just past half the supply fails, just inside passes} -body {
+    set bs [spec::read [specpath bod]]
+    set bz [device::read_sizes [sizespath bod] bod]
+    lassign [bod::elements ramp $bs $bz] e
+    set c [bod::opcheck ramp $bs $bz $e]
+    set p {vdd 0 vss 0 vref 0.2 out 0 x1.ref 0.2 x1.tap 0}
+    set out [list [oppoint::judge $p $c] [llength [oppoint::judge [dict replace $p x1.ref [expr {0.2 + $rail + 1e-3}]] $c]] \
+        [llength [oppoint::judge [dict replace $p x1.ref [expr {0.2 + $rail - 1e-3}]] $c]]]
+    lassign [bod::elements noise $bs $bz] e
+    set c [bod::opcheck noise $bs $bz $e]
+    foreach d [list [expr {$loopv + 1e-3}] [expr {$loopv - 1e-3}] [expr {-$loopv - 1e-3}]] {
+        lappend out [llength [oppoint::judge [dict create vdd 1.55 vss 0 vref 0.2 mid 0.775 out [expr {0.775 + $d}]] $c]]
+    }
+    set out
+} -result {{} 1 0 1 0 1}
+
 # ---------------------------------------------------------------- planted
 # toolcopy name -- a copy of the tool (code, blocks, tech, gaps) with the
 #   tables linked in.

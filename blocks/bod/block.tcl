@@ -71,9 +71,10 @@ proc bod::Pwl {points} {
 
 # bod::opcheck bench s sizes elements -- the checks of a bench's operating
 #   point (tcl/oppoint.tcl): each monitor instance between the nets on its
-#   vdd and vss pins. The noise bench's servo holds the output at half the
-#   supply (within loop_v); the transient benches start from a supply of
-#   0 V, where every node lies at ground within the rails' margin.
+#   vdd and vss pins (and its vref pin's, driven from outside). The noise
+#   bench's servo holds the output at half the supply (within loop_v); the
+#   transient benches start from a supply of 0 V, where every node lies at
+#   ground or at the reference pin's voltage, within the rails' margin.
 proc bod::opcheck {b s sizes elements} {
     set lv [oppoint::tol loop_v]
     set rails {}; set checks {}
@@ -81,7 +82,10 @@ proc bod::opcheck {b s sizes elements} {
         lassign $e - props nets
         regexp {name=(\S+)} $props - x
         set x [string tolower $x]
-        lappend rails [list $x [dict get $nets vdd] [dict get $nets vss]]
+        # The reference pin is driven from outside: at power-up it stands
+        # above the supply, and the nodes it feeds (Rin's, the pair's gate)
+        # with it.
+        lappend rails [list $x [list [dict get $nets vdd] [dict get $nets vref]] [dict get $nets vss]]
         # The servo's reference, vdd/2, is the bench's net mid.
         if {$b eq "noise"} {
             lappend checks [list "$x's output held at half the supply (the servo's mid)" [dict get $nets out] mid -$lv $lv]

@@ -409,6 +409,15 @@ proc lay::build {cell sizes opts} {
         port make [incr i]
         port use [expr {$net in {vdd vss} ? ($net eq "vdd" ? "power" : "ground") : "signal"}]
     }
+    # The internal nets the benches' operating-point check names (the
+    # tail, the mirror's diode n1, M5's gate n2): labelled on their risers,
+    # no port, so that the extraction keeps their names (tcl/oppoint.tcl).
+    foreach net {tail n1 n2} {
+        lassign [dict get $rx $net] x y1 y2
+        set ly [expr {($y1 + $y2) / 2}]
+        box values [expr {$x - 60}] [expr {$ly - 60}] [expr {$x + 60}] [expr {$ly + 60}]
+        label $net c metal3
+    }
     save
     # The routing, for tools that edit the layout (planted faults).
     set f [open routes.txt w]

@@ -607,6 +607,40 @@ joins the parallel strips in LVS (`tech` `m_ignored`).
 | mc | offset: N copies of the follower in one netlist on the mismatch library (fixed seed); 30 in CI, 500 with `make mc` |
 | dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (error moves 0.2 mV below, tail current falls 10 % above): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated (a crossing holds at two points running; false solutions at a window's first points, followed by two inside, are passed over); the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
 
+**A known operating point.** ngspice can settle on a point that is no
+equilibrium of the circuit (gmin stepping ending on a false solution: an
+output at the rail, a first-stage node below ground), and the analyses
+that follow then measure nothing. Every bench's control script marks the
+point it measures from (`* adpole:oppoint op` after its `op`: the AC, noise
+and DC analyses; `* adpole:oppoint tran` after the transient it measures:
+its first time point, after any retry); the tool (`tcl/oppoint.tcl`)
+replaces the mark by `print` lines that write every node's voltage there
+to `op.txt`, and after the run judges it before any figure counts: every
+node within its rails (an instance's own nodes within the nets on its
+supply pins, and a pin the bench drives from outside such as the monitor's
+reference; the bench's nodes within the widest), and the block's own
+checks (its contract's `opcheck`): for the op amp, each instance's inputs
+within 50 mV of each other (its loop holds them; offsets are millivolts),
+its output where the bench puts it (a follower's at its input, the slew
+and step benches' at their low level, the DC bench's at 0.9 V), its first
+stage on (the tail above each input, the mirror's diode n1 and M5's gate
+n2 above vss, each by 0.1 V or more); for the monitor, the noise bench's
+output at half the supply. The tolerances are the tech file's (`opcheck`,
+with their reasons). A false point fails the run, naming the run, the node
+and the band (`adpole: a false operating point: slew_tt_27_1.8: x1's output
+stage on (M5's gate n2 above vss): v(x1.n2) - v(vss) = 0 V lies outside 0.1
+to Inf V; ...`); a missing mark, a missing or garbled `op.txt`, or a node a
+check names that the run did not print fails too. The layout labels the
+op amp's internal nets tail, n1 and n2 (no ports) so that the extraction
+keeps their names and the post-layout benches are checked alike.
+`tests/oppoint.test` plants a false point: a patch
+(`tests/cases/oppoint/false-point.patch`, a deliberate test bug) applied to
+a copy of the tool holds M5's gate at 0 V where the slew bench's transient
+starts (`.ic`), and that bench must fail, naming n2 and the output; the
+copy without it passes. The benches' own retries from source stepping
+(dc, slew, step: `adpole_retry` in the log) still come first; no retry from
+other initial guesses is made.
+
 Why the DC bench ramps first: the kit needs ngspice's HSPICE compatibility
 (`ngbehavior=hsa`), and in that mode ngspice solves every point of a DC
 sweep from scratch (a full operating point, about 380 Newton iterations
