@@ -52,38 +52,38 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
     append md "`sizes.tcl`. Measured figures are what ngspice printed on "
     append md "this run; predictions are the sizing equations on the gm/ID tables at the same corner. "
     append md "Worst case in bold. $note\n\n"
-    if {[llength [lsearch -all -exact [lmap c $checks { dict get $c pass }] FAIL]]} {
-        append md "Every limit holds over every condition. A miss reads FAIL; FAIL (known gap) "
-        append md "marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails "
-        append md "its row.\n\n"
-    }
-    append md [Header $conds {} {worst pass}]
+    set tbl [Header $conds {} {worst pass}]
+    set failed {}
+    set pendrows {}
     foreach row [dict get $s rows] {
         set rd [spec::row $s $row]
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
         set pt [PredAt $checks $row tt [spec::param $s vdd]]
-        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt $pt 4] |"
+        append tbl "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt $pt 4] |"
         set worst [Worst $checks $row]
         set allpass 1
         set allknown 1
         set pending 0
         foreach r $runs {
-            if {![spec::judged $s $row $r]} { append md " - |"; continue }
+            if {![spec::judged $s $row $r]} { append tbl " - |"; continue }
             set c [Find $checks $row [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
             set m [dict get $c measured]
-            if {$m eq ""} { append md " pending |"; set pending 1; continue }
+            if {$m eq ""} { append tbl " pending |"; set pending 1; continue }
             set txt [util::fmt $m 4]
             if {$worst ne "" && $c eq $worst} { set txt "**$txt**" }
             if {[dict get $c pass] eq "FAIL"} {
                 set allpass 0
                 if {[Known $c]} { append txt " FAIL (known gap)" } else { append txt " FAIL"; set allknown 0 }
             }
-            append md " $txt |"
+            append tbl " $txt |"
         }
         set wtxt [expr {$worst eq "" ? "-" : "[util::fmt [dict get $worst measured] 4] ([dict get $worst corner])"}]
         set ptxt [expr {$allpass ? ($pending ? "pending" : "pass") : ($allknown ? "FAIL (known gap)" : "FAIL")}]
-        append md " $wtxt | $ptxt |\n"
+        append tbl " $wtxt | $ptxt |\n"
+        if {!$allpass} { lappend failed [expr {$allknown ? "$row (known gap)" : $row}] }
+        if {$pending} { lappend pendrows $row }
     }
+    append md [Verdict $failed $pendrows] $tbl
     set ag [bench::agreement $s $runs]
     if {[llength $ag]} {
         append md "\n## Prediction tolerances\n\nThe spec's agree lines: each row's prediction against ngspice wherever the line's conditions reach; past its tolerance, the run fails.\n\n"
@@ -126,6 +126,28 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         }
     }
     util::write_atomic $path $md
+}
+
+# report::Verdict failed pending -- the datasheet's line above its table:
+#   "Every limit holds over every condition." only when no row fails and
+#   none is pending; else the rows that fail somewhere (failed: names, a
+#   known gap's marked so) and those not measured on this run.
+proc report::Verdict {failed pending} {
+    if {![llength $failed] && ![llength $pending]} {
+        return "Every limit holds over every condition.\n\n"
+    }
+    set out ""
+    if {[llength $failed]} {
+        append out "Rows that fail at some condition: [join $failed {, }]. A miss reads FAIL; FAIL (known gap) "
+        append out "marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails "
+        append out "its row. "
+    } else {
+        append out "No row fails where it was measured. "
+    }
+    if {[llength $pending]} {
+        append out "Not measured on this run (pending): [join $pending {, }]."
+    }
+    return "[string trimright $out]\n\n"
 }
 
 # report::Match checks row corner ?temp? ?vdd? -- the checks of a row at a

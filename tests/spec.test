@@ -120,6 +120,40 @@ test conditions-datasheet {the datasheet shows '-' where a row is not judged} -b
     lrange [split $line |] end-4 end-1
 } -result {{ **300** FAIL } { - } { 300 (tt) } { FAIL }}
 
+# verdict name slew settle -- the line above the datasheet's table for the
+#   spec's slew and settle rows alone, at tt and ss 27 C 1.8 V; slew and
+#   settle: {tt ss} figures (V/us, ns), "" for a bench not run.
+proc verdict {name slew settle} {
+    set s [spec::read $::op]
+    dict set s rows {slew settle}
+    dict set s agree {}
+    dict set s gaps ""
+    set runs {}
+    foreach corner {tt ss} sl $slew st $settle {
+        set res {}
+        if {$sl ne ""} { dict set res slew slew_vps [expr {$sl * 1e6}] }
+        if {$st ne ""} { dict set res step settle_s [expr {$st * 1e-9}] }
+        lappend runs [dict create corner $corner temp 27 vdd 1.8 predicted {} dir "" results $res]
+    }
+    set p [file join [testdir verdict-$name] datasheet.md]
+    report::datasheet $s [bench::check $s $runs] $runs $p
+    set f [open $p]; set text [read $f]; close $f
+    regexp -line {^(Every limit|Rows that fail|No row fails).*$} $text line
+    return $line
+}
+
+test datasheet-all-pass {every row passing at every condition: the datasheet says every limit holds} -body {
+    verdict allpass {15 14} {150 160}
+} -result {Every limit holds over every condition.}
+
+test datasheet-one-fails {one row failing at one condition among passing ones: the datasheet names it, never 'every limit holds'} -body {
+    list [verdict settlefails {15 14} {150 201}] [verdict slewfails {9.9 14} {150 160}]
+} -result {{Rows that fail at some condition: settle. A miss reads FAIL; FAIL (known gap) marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails its row.} {Rows that fail at some condition: slew. A miss reads FAIL; FAIL (known gap) marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails its row.}}
+
+test datasheet-pending {a row its run did not measure is named pending, never 'every limit holds'} -body {
+    verdict pending {15 14} {{} {}}
+} -result {No row fails where it was measured. Not measured on this run (pending): settle.}
+
 # ---------------------------------------------------------------- registry
 test registry-blocks {the registry lists the block folders, and those with a layout} -body {
     list [block::names] [block::names layout]

@@ -2,7 +2,7 @@
 
 Written by `adpole bench opamp7t` from `opamp7t.spec` and `sizes.tcl`. Measured figures are what ngspice printed on this run; predictions are the sizing equations on the gm/ID tables at the same corner. Worst case in bold. Form: full; Monte Carlo rows from 30 copies (seed 1). Area: see the post-layout section (adpole signoff).
 
-Every limit holds over every condition. A miss reads FAIL; FAIL (known gap) marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails its row.
+Rows that fail at some condition: cmrr (known gap), psrr_vdd (known gap), swing_hi (known gap), icmr_lo (known gap), icmr_hi (known gap). A miss reads FAIL; FAIL (known gap) marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails its row. Not measured on this run (pending): area.
 
 | row | unit | brief | limit | predicted (tt 27C, nominal supply) | tt -40C 1.62V | tt -40C 1.8V | tt -40C 1.98V | tt 27C 1.62V | tt 27C 1.8V | tt 27C 1.98V | tt 125C 1.62V | tt 125C 1.8V | tt 125C 1.98V | ss -40C 1.62V | ss -40C 1.8V | ss -40C 1.98V | ss 27C 1.62V | ss 27C 1.8V | ss 27C 1.98V | ss 125C 1.62V | ss 125C 1.8V | ss 125C 1.98V | ff -40C 1.62V | ff -40C 1.8V | ff -40C 1.98V | ff 27C 1.62V | ff 27C 1.8V | ff 27C 1.98V | ff 125C 1.62V | ff 125C 1.8V | ff 125C 1.98V | sf -40C 1.62V | sf -40C 1.8V | sf -40C 1.98V | sf 27C 1.62V | sf 27C 1.8V | sf 27C 1.98V | sf 125C 1.62V | sf 125C 1.8V | sf 125C 1.98V | fs -40C 1.62V | fs -40C 1.8V | fs -40C 1.98V | fs 27C 1.62V | fs 27C 1.8V | fs 27C 1.98V | fs 125C 1.62V | fs 125C 1.8V | fs 125C 1.98V | worst | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
