@@ -32,20 +32,19 @@ proc layout::Magic {dir script {name run}} {
     return $out
 }
 
-# layout::draw cell sizes dir ?opts? -- draw the block into dir with its
-#   generator (lay::build cell sizes opts, in Magic): hierarchical cells
+# layout::draw cell sizes dir -- draw the block into dir with its
+#   generator (lay::build cell sizes, in Magic): hierarchical cells
 #   (<cell>_h and the generated devices), the flat cell <cell>.mag and
-#   <cell>.gds. opts: the generator's options. Returns dict {area_um2 w_um
-#   h_um}.
-proc layout::draw {cell sizes dir {opts {}}} {
+#   <cell>.gds. Returns dict {area_um2 w_um h_um}.
+proc layout::draw {cell sizes dir} {
     set src [block::path $cell layout]
     if {![file exists $src]} { util::die "block $cell has no layout generator ($src)" NOLAYOUT }
     if {[block::has $cell layout_sizes]} { set sizes [block::call $cell layout_sizes $sizes] }
     file delete -force $dir
     file mkdir $dir
     Magic $dir [format {source %s
-lay::build %s {%s} {%s}
-} [list $src] $cell $sizes $opts] draw
+lay::build %s {%s}
+} [list $src] $cell $sizes] draw
     set out [Magic $dir [string map [list @C@ $cell] {
 load @C@_h
 select top cell
@@ -371,14 +370,14 @@ proc layout::png {gds png} {
     return $png
 }
 
-# layout::signoff cell sizes dir ?opts? -- draw, DRC (Magic and KLayout), extract,
-#   LVS and the layout check, each timed. opts: as draw.
+# layout::signoff cell sizes dir -- draw, DRC (Magic and KLayout), extract,
+#   LVS and the layout check, each timed.
 #   Returns dict {area_um2 w_um h_um drc klayout lvs check times lvsnet
 #   pexnet gds}.
-proc layout::signoff {cell sizes dir {opts {}}} {
+proc layout::signoff {cell sizes dir} {
     set t [clock milliseconds]
     set times {}
-    set r [draw $cell $sizes $dir $opts]
+    set r [draw $cell $sizes $dir]
     dict set times draw [expr {([clock milliseconds] - $t) / 1000.0}]
     set t [clock milliseconds]
     dict set r drc [drc $dir $cell]

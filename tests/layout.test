@@ -91,10 +91,17 @@ test fault-dummies {erasing the dummy fingers' gates from a copy of the drawn la
     list [llength $dum] [dict get [layout::check $d opamp7t] problems]
 } -result {2 {{input pair: no dummy finger at the left end of its row} {input pair: no dummy finger at the right end of its row}}}
 
-test fault-centroid {a pair in the order AAAA...BBBB fails the common-centroid check} -body {
-    set n [expr {2 * [dict get [opamp7t::rows $design] pair units]}]
+# The pair in the order AA...ABB...B: drawn by a copy of the tool whose
+# generator a patch (tests/cases/layout-centroid/centroid.patch, a
+# deliberate test bug) changes; the generator itself has no such option.
+test fault-centroid {a pair in the order AAAA...BBBB, drawn by a patched copy of the generator, fails the common-centroid check} -body {
+    set c [testdir fault-centroid-tool]
+    foreach f {tcl blocks tech bin} { file copy [file join $::top $f] [file join $c $f] }
+    file mkdir [file join $c build]
+    file link -symbolic [file join $c build lut] [file join $::top build lut]
+    exec patch -p1 -s -d $c < [file join $::top tests cases layout-centroid centroid.patch]
     set d [testdir fault-centroid]
-    layout::draw opamp7t $design $d [list pattern [string repeat A [expr {$n / 2}]][string repeat B [expr {$n / 2}]]]
+    exec tclsh [file join $c bin adpole] layout opamp7t --sizes [sizespath opamp7t] --dir $d
     layout::extract $d opamp7t
     dict get [layout::check $d opamp7t] problems
 } -match glob -result {{input pair not common-centroid: centroids * um apart*}}

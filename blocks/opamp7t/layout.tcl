@@ -3,9 +3,9 @@
 # Sourced inside Magic (sky130A tech) by tcl/layout.tcl, which sets
 # the sizes dict of blocks/opamp7t/sizes.tcl with the matched rows' plan added
 # (key rows, from opamp7t::layout_sizes) and calls lay::build with the cell
-# name. Option: pattern
-# AABB... sets the pair's unit order (ABBA ABBA ... by default). The layout
-# check's planted faults edit copies of the drawn layout, not this generator.
+# name. The generator has no options: the layout check's planted faults edit
+# copies of the drawn layout, or a patched copy of this file (tests/cases/
+# layout-centroid), never a switch here.
 #
 # Devices come from the kit's generators (magic::gencell sky130::...); the
 # placement and the routing are our own. Floorplan, bottom to top: Rz, M5,
@@ -283,9 +283,9 @@ proc lay::risers {order x0} {
     return $rx
 }
 
-# lay::build cell sizes opts -- the whole op amp in cell <cell>_h (the
-#   caller flattens it into <cell>).
-proc lay::build {cell sizes opts} {
+# lay::build cell sizes -- the whole op amp in cell <cell>_h (the caller
+#   flattens it into <cell>).
+proc lay::build {cell sizes} {
     variable top ${cell}_h
     variable geo
     variable conn {}
@@ -339,7 +339,7 @@ proc lay::build {cell sizes opts} {
     set nu [dict get $sizes rows pair units]; set fw [dict get $sizes rows pair fw]
     set p [list w $fw l [dict get $M1 l] nf [expr {4 * $nu + 2}] guard 1 viagl 100 viagr 100]
     device pair sky130_fd_pr__pfet_01v8 $x0 $y $p
-    lassign [Matched $nu tail n1 n2 [expr {[dict exists $opts pattern] ? [dict get $opts pattern] : ""}]] cn pat
+    lassign [Matched $nu tail n1 n2] cn pat
     set gt =L; set gb [list ""]
     foreach c [split $pat ""] {
         foreach k {1 2} {
@@ -417,14 +417,11 @@ proc lay::build {cell sizes opts} {
     return $rx
 }
 
-# lay::Matched nu src da db ?pattern? -- column nets and the unit pattern of
-#   a matched row of 2*nu units (ABBA ABBA ..., or the pattern given) with a
-#   dummy finger at each end.
-proc lay::Matched {nu src da db {pat ""}} {
-    if {$pat eq ""} {
-        for {set i 0} {$i < 2 * $nu} {incr i} { append pat [expr {$i % 4 in {0 3} ? "A" : "B"}] }
-    }
-    if {[string length $pat] != 2 * $nu} { error "unit pattern '$pat' is not [expr {2 * $nu}] units long" }
+# lay::Matched nu src da db -- column nets and the unit pattern of a matched
+#   row of 2*nu units (ABBA ABBA ...) with a dummy finger at each end.
+proc lay::Matched {nu src da db} {
+    set pat ""
+    for {set i 0} {$i < 2 * $nu} {incr i} { append pat [expr {$i % 4 in {0 3} ? "A" : "B"}] }
     set cn [list $src]
     foreach c [split $pat ""] { lappend cn $src [expr {$c eq "A" ? $da : $db}] }
     lappend cn $src $src

@@ -697,12 +697,16 @@ netgen names), `pex` (extraction with capacitance and the benches on it). `adpol
 the cause, when the pair is not common-centroid (centroids more than 5 nm
 apart), a dummy is missing, or the guard ring is missing or broken.
 
-The tests plant each layout fault in a copy of the drawn layout, through
-Magic, never through a flag of the generator: the guard ring's taps erased,
+The tests plant each layout fault in a copy, never through a switch of
+the generator (it has none): in a copy of the drawn layout, through Magic,
+the guard ring's taps erased,
 the dummies' gates erased, a metal3 shape too close to a riser (DRC), the
 tail shorted to n1 and the output riser cut (LVS, which must name the net:
 `tail` has no match, `out` differs), and one pair finger cut to 70 % of its
-width (LVS property error on M1's `w`). `layout::lvs_findings` reads the
+width (LVS property error on M1's `w`); in a copy of the tool, a patch whose
+first lines call it a deliberate test bug (`tests/cases/layout-centroid/`)
+makes the generator draw the pair as AA...ABB...B (the common-centroid
+check must name the centroids' distance). `layout::lvs_findings` reads the
 nets and properties netgen names.
 
 ## Brown-out monitor (`adpole size bod`, `adpole schematic bod`, `adpole bench bod`)
