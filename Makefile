@@ -5,7 +5,9 @@
 #   make test   set up and run every test; ends with 'N passed, N failed'
 #   make mc     the long Monte Carlo
 #   make bench  speed benchmarks
-#   make regress  size (verified in ngspice) and bench every spec of tests/cases/specs and the blocks'
+#   make regress  size every spec of tests/cases/specs and the blocks' own (--verify: the
+#               loop-gain, noise, slew and step benches at tt and at each of their
+#               rows' predicted worst conditions), then bench each design over its full form
 #   make clean  remove build/
 # The flow's steps, each a call of bin/adpole per block: tables size
 # schematic sim layout drc lvs pex signoff.
@@ -117,10 +119,12 @@ bench: deps
 	tclsh bench/designs.tcl this
 	tclsh bench/forms.tcl
 	tclsh bench/layout.tcl
+	tclsh bench/ssm.tcl
 
 # The long regression: every spec of tests/cases/specs and each block's
-# own, sized with --verify and benched at every condition (full form);
-# writes reports/regress.md.
+# own, sized with --verify (four benches at tt and at their rows' predicted
+# worst conditions, not a full check) and benched at every condition (full
+# form); writes reports/regress.md.
 regress: tables
 	$(ADPOLE) regress
 

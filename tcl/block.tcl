@@ -28,7 +28,10 @@
 #   devices sizes             {{name device nets} ...}: the schematic
 #   size s ?opts?             the sizes dict for a spec (opts: corrections
 #                             from simulation, row -> {measured predicted})
-#   predict s sizes corner temp vdd   dict row -> predicted value at a condition
+#   predict s sizes corner temp vdd   dict row -> predicted value at a condition;
+#                             a row the model does not predict maps to
+#                             [block::nomodel] ("no model": shown as such,
+#                             never a number, never judged a pass)
 # and may define:
 #   describe s sizes pred     lines 'adpole size' prints above the table
 #   prelude s elements        text put before a bench's control script
@@ -46,6 +49,13 @@ namespace eval block {
     variable loaded {}
     variable required {pins benches terms elements run_params devices size predict}
 }
+
+# block::nomodel -- the prediction of a row the block's model does not
+#   predict: "no model", a non-number the reports print as it is; a check
+#   or an agreement never counts it a pass (spec::pass and bench::agreement
+#   take no non-number), and the sizing's and predict's verdicts leave the
+#   row unjudged, naming it.
+proc block::nomodel {} { return "no model" }
 
 # block::dir name -- the block's folder.
 proc block::dir {name} { return [file join [util::root] blocks $name] }

@@ -27,9 +27,11 @@ the path of a spec file, whose 'block' line names its block.
         before any sizing, 'infeasible', is a proof: exit 1). --listed
         (make size): exit 0 when the
         block's committed design misses, by the model over the range, only
-        where KNOWN_GAPS.md lists it, else 1 naming the misses. --verify simulates the
-        loop-gain, noise, slew and step benches at the worst conditions and
-        re-sizes with ngspice's corrections until they pass; --trace prints
+        where KNOWN_GAPS.md lists it, else 1 naming the misses. --verify simulates
+        those of the loop-gain, noise, slew and step benches the spec uses (no
+        other bench) at tt 27 C and the nominal supply and at each of their
+        rows' predicted worst conditions (no other condition), and re-sizes
+        with ngspice's corrections until those rows pass there; --trace prints
         the search's rounds; --from starts the search at a sized design
   explore BLOCK --sweep idd|cl|gb [--points 7] [--span 4] [--sizes FILE] [--out build/<block>/explore]
         the frontier: the best noise at 1 MHz against the supply-current
@@ -70,7 +72,7 @@ the path of a spec file, whose 'block' line names its block.
         adds the post-layout section to the datasheet; exits 1 on any error
   regress [--dir tests/cases/specs] [--form full] [--verify 1] [--own 1] [--out reports/regress.md]
         size every spec in --dir (and each block's own, unless --own 0; with --verify 1,
-        verified in ngspice) and bench its design (a refusal's best) over
+        as size --verify: four benches at a few conditions) and bench its design (a refusal's best) over
         its form; each refusal's bounds checked in ngspice against every
         design of the suite. Prints the fraction of specs sized and passing
         every row, or refused only on rows with a proof ngspice confirms;
@@ -257,7 +259,8 @@ proc cli::size {argv} {
     } else {
         puts [report::prediction $s $pred]
         foreach r [dict get $s rows] {
-            if {[dict exists $pred $r] && ![spec::pass [spec::row $s $r] [dict get $pred $r]]} { lappend fails $r }
+            if {![dict exists $pred $r] || [dict get $pred $r] eq [block::nomodel]} { continue }
+            if {![spec::pass [spec::row $s $r] [dict get $pred $r]]} { lappend fails $r }
         }
     }
     if {[llength $fails] && $reach eq ""} {
@@ -301,7 +304,7 @@ proc cli::CommittedMisses {block s} {
             continue
         }
         foreach row [dict get $s rows] {
-            if {![dict exists $p $row] || ![spec::judged $s $row $run]} { continue }
+            if {![dict exists $p $row] || [dict get $p $row] eq [block::nomodel] || ![spec::judged $s $row $run]} { continue }
             if {![spec::pass [spec::row $s $row] [dict get $p $row]]} { dict lappend out $row $c }
         }
     }
@@ -465,7 +468,7 @@ proc cli::Verify {block s sizes rounds} {
         set conds [lsort -unique $conds]
         set work [file join [util::build_dir $block verify] round$round]
         file delete -force $work
-        puts "verify round $round: [join $benches {, }] at [llength $conds] conditions ([join [lmap c $conds { join $c / }] {, }])"
+        puts "verify round $round: [join $benches {, }] at [llength $conds] condition[expr {[llength $conds] == 1 ? "" : "s"}] ([join [lmap c $conds { join $c / }] {, }])"
         set runs [bench::run $s $sizes $work [dict create conditions $conds benches $benches]]
         set checks [lmap c [bench::check $s $runs] { expr {[dict get $c row] in $rows ? $c : [continue]} }]
         foreach c $checks {
@@ -475,7 +478,8 @@ proc cli::Verify {block s sizes rounds} {
         }
         set miss [VerifyMisses $s $checks]
         if {![dict size $miss]} {
-            puts "verify: every row of [join $benches {, }] passes in simulation (round $round)\n"
+            set skipped [lmap b [bench::used $s] { expr {$b ni $benches ? $b : [continue]} }]
+            puts "verify: the rows of [join $benches {, }] pass in simulation at [expr {[llength $conds] == 1 ? "the condition" : "the [llength $conds] conditions"}] above (round $round);\n  not run: [expr {[llength $skipped] ? "the benches [join $skipped {, }], and " : ""}]every other condition\n"
             return $sizes
         }
         if {$round >= $rounds} {
@@ -580,7 +584,7 @@ proc cli::predict {argv} {
         lappend preds $c $p
     }
     set ms [expr {[clock milliseconds] - $t0}]
-    lassign [PredictWorst $s $preds] worst unpredicted
+    lassign [PredictWorst $s $preds] worst unpredicted nomodel
     puts "adpole predict: $block from [dict get $opt spec], sizes [dict get $opt sizes]"
     puts "predicted by ${block}::predict (the block's model) at [llength $conds] conditions ($form form) in $ms ms\n"
     set wn [tcl::mathfunc::max 11 {*}[lmap n [dict keys $worst] { string length $n }]]
@@ -599,8 +603,9 @@ proc cli::predict {argv} {
         puts [format $fmt $name [dict get $row unit] $kind[dict get $row limit] [expr {$ok ? [util::fmt $v 4] : "-"}] \
             [join [dict get $w cond] { }] $res [expr {$ok ? [util::fmt [spec::margin $row $v] 3] : "-"}]]
     }
-    if {[llength $unpredicted] || [llength $nopoint]} { puts "" }
+    if {[llength $unpredicted] || [llength $nomodel] || [llength $nopoint]} { puts "" }
     if {[llength $unpredicted]} { puts "not predicted (left out): [join $unpredicted {, }]" }
+    if {[llength $nomodel]} { puts "no model (the block's model does not predict them; not judged): [join $nomodel {, }]" }
     foreach {c msg} $nopoint { puts "no prediction at [join $c { }]: $msg" }
     if {![llength $fails]} {
         puts "\n$block: every row passes at every condition of the $form form"
@@ -616,7 +621,7 @@ proc cli::predict {argv} {
     util::die "$block: predicted rows fail: [join $fails {, }]" PREDFAIL
 }
 
-# cli::PredictWorst s preds -- {worst unpredicted} of the predictions
+# cli::PredictWorst s preds -- {worst unpredicted nomodel} of the predictions
 #   preds (a list {cond pred ...}; pred a row -> value dict, or "" where
 #   the model has no operating point). worst: row -> {value cond pass
 #   judged failing}, in the spec's order, for each row some prediction
@@ -625,16 +630,21 @@ proc cli::predict {argv} {
 #   prediction, is worse than any number), its condition, whether it
 #   passes (spec::pass), the number of conditions judged and those that
 #   fail. unpredicted: the rows no prediction gives (e.g. a figure of
-#   the layout the model does not estimate).
+#   the layout the model does not estimate); nomodel: the rows a
+#   prediction gives as [block::nomodel] (neither judged nor in worst).
 proc cli::PredictWorst {s preds} {
     set worst {}
     set unpredicted {}
+    set nomodel {}
     foreach name [dict get $s rows] {
         set row [spec::row $s $name]
         set given 0
+        set none 0
         foreach {c p} $preds {
-            if {$p ne "" && [dict exists $p $name] && [dict get $p $name] ne ""} { set given 1 }
+            if {$p eq "" || ![dict exists $p $name]} { continue }
+            if {[dict get $p $name] eq [block::nomodel]} { set none 1 } elseif {[dict get $p $name] ne ""} { set given 1 }
         }
+        if {$none} { lappend nomodel $name; continue }
         if {!$given} { lappend unpredicted $name; continue }
         set w ""
         set judged 0
@@ -658,7 +668,7 @@ proc cli::PredictWorst {s preds} {
         dict set w failing $failing
         dict set worst $name $w
     }
-    return [list $worst $unpredicted]
+    return [list $worst $unpredicted $nomodel]
 }
 
 # cli::IsNumber v -- 1 when v is a number (NaN is not).

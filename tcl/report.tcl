@@ -274,9 +274,10 @@ proc report::worst {s pred worst} {
         set row [spec::row $s $name]
         set kind [expr {[dict get $row kind] eq "min" ? ">=" : "<="}]
         set p [expr {[dict exists $pred $name] ? [dict get $pred $name] : ""}]
-        if {![dict exists $worst $name]} {
+        if {![dict exists $worst $name] || $p eq [block::nomodel]} {
             lappend lines [format "%-11s %-8s %7s %8s %10s %10s  %-16s %8s  %s" $name [dict get $row unit] \
-                [dict get $row brief] $kind[dict get $row limit] [util::fmt $p 4] - - - "not predicted"]
+                [dict get $row brief] $kind[dict get $row limit] [util::fmt $p 4] - - - \
+                [expr {$p eq [block::nomodel] ? "no model: not judged" : "not predicted"}]]
             continue
         }
         set w [dict get $worst $name]
@@ -307,6 +308,7 @@ proc report::prediction {s pred} {
             [dict get $row brief] "$kind[dict get $row limit]" [util::fmt $v 4] \
             [expr {$ok ? [util::fmt [spec::margin $row $v] 3] : "-"}]]
         if {$ok && ![spec::pass $row $v]} { append line "  FAILS" }
+        if {$v eq [block::nomodel]} { append line "  (not judged)" }
         lappend lines $line
     }
     return [join $lines \n]

@@ -38,14 +38,16 @@ test size-committed {the committed sizes are what the tool writes for the commit
     expr {$x eq $y}
 } -result 1
 
-test size-meets-spec {the predictions pass every row at tt} -body {
+test size-meets-spec {the predictions pass every row the model predicts at tt; the output's levels and power-up have no model (never a number, never a pass)} -body {
     set p [bod::predict $s $design]
     set bad {}
+    set none {}
     foreach r [dict get $s rows] {
+        if {[dict get $p $r] eq [block::nomodel]} { lappend none $r; continue }
         if {![spec::pass [spec::row $s $r] [dict get $p $r]]} { lappend bad $r }
     }
-    set bad
-} -result {}
+    list $bad $none
+} -result {{} {out_low out_high powerup_max}}
 
 
 test err-hyst-outside {a hysteresis target outside the rows is named} -body {
@@ -99,6 +101,49 @@ test short-all-pass {every row passes at tt, ss and ff} -body {
     set bad
 } -result {}
 
+# ---------------------------------------------------------------- no model
+# The rows the monitor's model does not predict: shown as 'no model' by
+# every consumer of the predictions, never as a number, never a pass.
+set nomodel {out_low out_high powerup_max}
+
+test nomodel-reports {the datasheet's and figures.csv's prediction of the output's levels and power-up reads 'no model'; the trip's a number} -body {
+    set d [testdir bod-nomodel]
+    report::datasheet $s $checks $runs [file join $d datasheet.md]
+    report::figures_csv $checks [file join $d figures.csv]
+    set f [open [file join $d datasheet.md]]; set md [read $f]; close $f
+    set f [open [file join $d figures.csv]]; set csv [split [read $f] \n]; close $f
+    set out {}
+    foreach r [list {*}$nomodel trip_fall] {
+        regexp -line "^\\| $r \\|.*\$" $md line
+        set ds [string trim [lindex [split $line |] 5]]
+        set cs [lsort -unique [lmap l $csv { expr {[string match "$r,*" $l] ? [lindex [split $l ,] 6] : [continue]} }]]
+        if {$r eq "trip_fall"} {
+            set ds [string is double -strict $ds]
+            set cs [expr {[llength $cs] && [llength [lmap v $cs { expr {[string is double -strict $v] ? [continue] : $v} }]] == 0}]
+        }
+        lappend out $r $ds [join $cs ";"]
+    }
+    set out
+} -result {out_low {no model} {no model} out_high {no model} {no model} powerup_max {no model} {no model} trip_fall 1 1}
+
+test nomodel-agreement {an agree line on a row with no model (planted in a copy of the spec) fails at every run, never passes} -body {
+    set v [spec::read [variant $::specpath agreenomodel [list "agree trip_fall " "agree out_low 0.05 V {corners {tt} temps {27}} {a planted tolerance on a row with no model}\nagree trip_fall "]]]
+    lmap a [bench::agreement $v $runs] { expr {[dict get $a row] eq "out_low" ? [list [dict get $a predicted] [dict get $a pass]] : [continue]} }
+} -result {{{no model} FAIL}}
+
+test nomodel-predict {adpole predict bod: the rows with no model named as such, not judged, no line with a figure for them; exit 0} -body {
+    lassign [adpole predict bod --form short] code out
+    set lines [lmap l [split $out \n] { expr {[lindex $l 0] in $::nomodel ? $l : [continue]} }]
+    list $code $lines [string match "*\nno model (the block's model does not predict them; not judged): out_low, out_high, powerup_max\n*" $out]
+} -result {0 {} 1}
+
+test nomodel-size-verify {adpole size bod --verify: 'no model' printed for the output's rows, not judged; verify names what it simulated and what it did not; exit 0} -body {
+    lassign [adpole_finish [adpole_start bod-size-verify size bod --verify]] code out
+    set lines [lmap l [split $out \n] { expr {[lindex $l 0] in $::nomodel ? [string match "*no model*(not judged)" $l] : [continue]} }]
+    list $code $lines [regexp -line {^verify round 1: noise at 1 condition \(tt/27/1.8\)$} $out] \
+        [string match "*\nverify: the rows of noise pass in simulation at the condition above (round 1);\n  not run: the benches ramp, fast, dip, mc, and every other condition\n*" $out]
+} -result {0 {1 1 1} 1 1}
+
 # noise_band netlist -- the noise bench's bands as its netlist runs them:
 #   {ac-start ac-stop noise-start noise-stop}, the AC sweep and the first
 #   noise analysis (the figure's).
@@ -129,17 +174,41 @@ test noise-band-spec {the noise bench runs the spec's band (noise_flo to noise_f
     list $ok [same_numbers [noise_band $net] {20 5e6 20 5e6}]
 } -result {1 1}
 
-test noise-definition {noise_v is the output's rms over the band over the gain at the band's bottom, from the same run (1e-6), at each condition} -body {
+# spectrum_noise run -- the noise row's figure at a run, computed apart
+#   from its deck's formula: the bench's netlist, its control block
+#   replaced, simulated again at the run's condition (its corner file),
+#   writing the output's noise density and the gain over the spec's band
+#   (wrdata); here the density's square integrated over the band
+#   (trapezoid in log f) and its root over the gain at the band's bottom.
+proc spectrum_noise {run} {
+    set c [dict get $run corner]
+    set rdir [file join [dict get $run dir] noise_${c}_[dict get $run temp]_[dict get $run vdd]]
+    set f [open [file join [file dirname [dict get $run dir]] netlist bod_tb-noise.spice]]; set net [read $f]; close $f
+    set lo [spec::param $::s noise_flo]; set hi [spec::param $::s noise_fhi]
+    set ctl ".control\nop\nac dec 50 $lo $hi\nlet g = abs(v(out))\nwrdata gain.txt g\nnoise v(out) vvdd dec 50 $lo $hi\nsetplot noise1\nwrdata onoise.txt onoise_spectrum\necho adpole_done > done.flag\n.endc"
+    if {![regsub {\.control\n.*\n\.endc} $net $ctl deck]} { error "bod_tb-noise.spice: no control block" }
+    set d [testdir bod-noise-spectrum-$c]
+    file copy [file join $rdir corner.spice] $d
+    ngspice::run $deck $d spectrum
+    set f [open [file join $d gain.txt]]; set g [lindex [gets $f] 1]; close $f
+    set f [open [file join $d onoise.txt]]; set pts [lmap l [split [string trim [read $f]] \n] { lrange $l 0 1 }]; close $f
+    set sum 0.0
+    foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {
+        lassign $a f1 s1; lassign $b f2 s2
+        set sum [expr {$sum + 0.5 * ($s1 * $s1 * $f1 + $s2 * $s2 * $f2) * log($f2 / $f1)}]
+    }
+    return [expr {sqrt($sum) / $g}]
+}
+
+test noise-definition {the noise row's figure (noise_v) is the output's noise density integrated over the band here, from the bench's netlist simulated again, over the gain at the band's bottom (0.5 %), at tt, ss and ff} -body {
     set bad {}
     foreach r $runs {
-        set x [dict get $r results noise]
-        set want [expr {[dict get $x vout_rms_v] / [dict get $x gain_vv]}]
-        if {abs([dict get $x noise_v] - $want) > 1e-6 * $want} {
-            lappend bad "[dict get $r corner]: [dict get $x noise_v] vs $want"
-        }
+        set want [spectrum_noise $r]
+        set got [dict get $r results noise noise_v]
+        if {abs($got / $want - 1) > 5e-3} { lappend bad "[dict get $r corner]: [util::fmt $got 5] vs [util::fmt $want 5] V" }
     }
-    set bad
-} -result {}
+    list [llength $runs] $bad
+} -result {3 {}}
 
 test noise-servo {the servo holds out at vdd/2 (5 mV) and leaves the band's bottom alone (its reply under 1e-4 of the signal)} -body {
     set half [expr {[dict get [spec::row $s trip_fall] brief] / 2.0}]

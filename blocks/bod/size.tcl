@@ -212,6 +212,8 @@ proc bod::NoiseBias {sizes corner temp vdd} {
 # bod::predict s sizes ?corner? ?temp? ?vdd? -- dict row -> predicted value
 #   (in the rows' units). The monitor's equations do not depend on the
 #   supply (the trip is set by vref and the divider), so vdd is not used.
+#   The output's levels and its power-up (out_low, out_high, powerup_max)
+#   have no model: [block::nomodel].
 proc bod::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     set kB [tech::kB]
     if {$corner eq ""} { set corner [dict get $sizes choices corner] }
@@ -309,5 +311,5 @@ proc bod::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
         hyst_min [expr {($vr - $vf) * 1e3}] noise [expr {$vn * 1e3}] idd [expr {max($good, $bad) * 1e6}] \
         trip_rise $vr trip_sigma [expr {$sin / $k * 1e3}] trip_mc_worst [expr {3 * $sin / $k * 1e3}] \
         delay_dip [lindex $delay 0] delay_fast [lindex $delay 1] release_fast [lindex $delay 2] \
-        out_low 0 out_high 0 powerup_max 0 area ""]
+        out_low [block::nomodel] out_high [block::nomodel] powerup_max [block::nomodel] area ""]
 }

@@ -36,8 +36,10 @@ range's top and rejections at -40 C and 1.62 V (where the benches' common
 mode of 0.4 V lies above the input range) have no proof (KNOWN_GAPS.md),
 and its design benches as the datasheet shows (sizing 118.4 s on one
 core: `bench/size.tcl` at bcd6edf).
-`--verify` simulates the worst conditions and sizes again with ngspice's
-corrections. The spec's `choice` lines are the procedure's ranges (a list)
+`--verify` simulates four benches (loop gain, noise, slew, step) at tt
+27 C and at each of their rows' predicted worst conditions, and sizes
+again with ngspice's corrections; the other benches and conditions are
+not simulated there. The spec's `choice` lines are the procedure's ranges (a list)
 or pins (one value); absent, the tech file's range.
 
 ## The two commands
@@ -55,10 +57,12 @@ walks, the table look-ups, the search's steps), each spec's sizing time and
 peak memory on one core (`bench/size.tcl`; `ADPOLE_BASE=<checkout>` sizes
 them with an older checkout's code too, on the same core, with the ratios
 and whether the designs are the same; `bench/designs.tcl` tabulates the
-designs), the short and full forms, layout, and each
+designs), the short and full forms, layout, one solve of the small-signal
+solver (`bench/ssm.tcl`; the tests judge no times), and each
 test file's time from the last `make test`), `make regress` (every spec of
-`tests/cases/specs/` and each block's own, sized with `--verify` and benched
-at every condition; `reports/regress.md`) and
+`tests/cases/specs/` and each block's own, sized with `--verify` (the four
+benches above at a few conditions) and benched at every condition;
+`reports/regress.md`) and
 `make clean`. `make test` prints each test file's time and the total with
 the core count before its last line: 43.3 min on 2 cores (`.ci/run` on a
 clean clone with an empty HOME under `taskset -c 0,1` at 1097928: 607
@@ -333,12 +337,19 @@ gm, gds, gmb, Cgs, Cgd, Cgb, Cdb, Csb and transcapacitance, Cc, Rz, CL,
 wired as the loop-gain bench with its Tian probe) solved by `tcl/ssm.tcl`
 over frequency: A0, GB and PM of the loop gain, CMRR and PSRR of the
 follower, the input noise from every device's noise current through the
-same matrix. Against ngspice on the committed op amp over its 45
+same matrix. Against ngspice on the op amp committed at 3d27b37 (that
+design alone: its datasheet's 'Prediction against simulation', from
+`adpole bench opamp7t --form full --update-gaps` at 3d27b37) over its 45
 conditions: GB within 2.1 %, PM within 2.5 deg, A0 within 0.6 dB, noise
 at 1 MHz within 0.6 %, the supply current within 0.3 %, the swing's and
 input range's edges within 5.5 mV (they were 27 to 761 mV off at VDS(sat)
 alone), PSRR from vss within 1.4 dB, CMRR and PSRR from vdd within 3 dB at
-42 and 41 of 45. On four designs of the former suite (cl0p5, cl10p, cl20p, hs2m,
+42 and 41 of 45; on the design committed since (191d618; its datasheet
+from the full form at 29ebc6a) the edges within 4.8 mV. These hold for
+those designs, not for every design: an audit of main at c674493 (issue
+45) found, for a wide-pair design of the committed spec, the full model's
+input-range bottom at -0.24 to -0.29 V at fs -40 C where ngspice reads
+-0.20 to -0.21 V, up to 82 mV apart. On four designs of the former suite (cl0p5, cl10p, cl20p, hs2m,
 every condition of their full forms) the edges within 4.8 mV and the
 rejections within 3 dB wherever ngspice reads under 86 dB; above it (the
 limit is 60) they are a cancellation a few percent of a conductance moves
@@ -513,8 +524,16 @@ It prints each device, the poles, and for every row the prediction at the
 design corner, the worst over the range and where, and the verdict; with
 `--trace`, each round and each move of a choice. A spec whose choices
 cannot be drawn at all (no set near the designer's start lies in the
-model's bins) exits 1 saying so; `adpole size` never exits 0 while a
-predicted row fails. A spec that pins choices and is refused is sized
+model's bins) exits 1 saying so. `adpole size` exits 0 only when every
+row its model predicts passes at every condition where the row is judged
+(the monitor's sizing, which has no range search, judges its design
+corner alone), or misses only where KNOWN_GAPS.md lists it (printed
+`FAIL (known gap)`); a row the model does not predict (printed `not
+predicted`, or `no model` for the monitor's output levels and power-up)
+is not judged. With `--listed` (`make size`) it exits 0 when the
+committed design's predicted misses over the range all lie where
+KNOWN_GAPS.md lists them, even when the search's own design is refused
+(the refusal is printed beside). A spec that pins choices and is refused is sized
 again with its pins free: each refused row then names the pins, with
 their reasons, and the figure it reaches unpinned where that is better.
 Where the benches' common mode lies outside the input range somewhere,
@@ -523,8 +542,11 @@ condition.
 Every device lies in a bin of the kit's model (`tech/sky130a_bins.tcl`,
 `bins::check`), checked before sizes are written.
 
-`--verify` simulates the loop-gain, noise, slew and step benches at the worst
-conditions, hands the misses back as corrections (simulated over predicted)
+`--verify` simulates those of the loop-gain, noise, slew and step benches
+the spec uses (for the monitor, its noise bench alone; never the
+rejection, Monte Carlo or DC benches) at tt 27 C and the nominal supply
+and at each of their rows' predicted worst conditions (no other), and
+prints what it did not run; it hands the misses back as corrections (simulated over predicted)
 and sizes again, at most `--rounds` (3) times, printing each round.
 `adpole explore SPEC --sweep idd|cl|gb` prints and plots the frontier,
 infeasible points marked. For the op amp's idd sweep it is the frontier at
@@ -728,6 +750,12 @@ from the same gm/ID tables and mismatch coefficients as the op amp:
 - three inverters: out = not not s, and the third drives Rh, so the first
   one stays unloaded and holds out low while the supply comes up; Rs holds
   s low while the bias is starved.
+
+`bod::predict` has no model of the output's levels and of power-up
+(`out_low`, `out_high`, `powerup_max`): their prediction is `no model`,
+printed so in the datasheet, `figures.csv`, `adpole size` and `adpole
+predict`, never a number, never a pass of an agreement or of a test;
+ngspice alone judges those rows.
 
 Nominal vref 0.2 V (ideal and external here; the later on-chip reference
 drives it): the PMOS pair's input range at a 1.55 V supply tops out near

@@ -45,7 +45,7 @@ The spec's agree lines: each row's prediction against ngspice wherever the line'
 
 ## Prediction against simulation
 
-The lecture's equations (two poles, GB = gm1/Cc; the swing and input range at the devices' VDS(sat); the rejections from the devices' output conductances; slewing then one time constant for the settling), the full model and ngspice. The full model: the DC bench's circuits solved on the devices' I-V tables down into triode (the operating point, the swing and input range by the bench's criteria), then every device's gm, gds, gmb and capacitances at that point solved over frequency (loop gain, noise, rejections), and the step and slew benches integrated in time in the large signal. Its acceptance: GB within 5 %, phase margin within 2 deg, A0 within 1.5 dB, noise at 1 MHz within 5 %, slew (the slew bench's 20-80 % figure: the unity-gain follower with CL, a step between slew_lo and slew_hi, the slower edge; the lecture's column is min(Itail/Cc, (I6 - Itail)/CL)) within 10 %, the swing's and input range's edges within 20 mV, CMRR and PSRR within 3 dB, settling within 15 %.
+The lecture's equations (two poles, GB = gm1/Cc; the swing and input range at the devices' VDS(sat); the rejections from the devices' output conductances; slewing then one time constant for the settling), the full model and ngspice. The full model: the DC bench's circuits solved on the devices' I-V tables down into triode (the operating point, the swing and input range by the bench's criteria), then every device's gm, gds, gmb and capacitances at that point solved over frequency (loop gain, noise, rejections), and the step and slew benches integrated in time in the large signal. The slew column is the slew bench's 20-80 % figure (the unity-gain follower with CL, a step between slew_lo and slew_hi, the slower edge); the lecture's is min(Itail/Cc, (I6 - Itail)/CL). A tolerance is enforced only where the spec's agree lines reach (the section 'Prediction tolerances' above names each with its conditions: GB, phase margin and A0 at tt, the other rows at tt 27 C and the nominal supply; noise has none); there a prediction past it fails the run. At every other condition this table shows the disagreement as measured and no tolerance is claimed.
 
 | condition | a0 lecture / model / ngspice (dB) | gb lecture / model / ngspice (MHz) | pm lecture / model / ngspice (deg) | noise_1mhz lecture / model / ngspice (nV/rtHz) | slew lecture / model / ngspice (V/us) | cmrr lecture / model / ngspice (dB) | psrr_vdd lecture / model / ngspice (dB) | psrr_vss lecture / model / ngspice (dB) | swing_lo lecture / model / ngspice (V) | swing_hi lecture / model / ngspice (V) | icmr_lo lecture / model / ngspice (V) | icmr_hi lecture / model / ngspice (V) | settle lecture / model / ngspice (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
