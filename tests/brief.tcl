@@ -620,13 +620,13 @@ proc brief::items {} {
         {{benches PSRR and CMRR} {{{expr {[brief::Bench opamp7t psrr] && [brief::Bench opamp7t cmrr]}} {bench opamp7t {psrr, cmrr}}}}}
         {{benches a large-signal step for slew and settling} {{{brief::Bench opamp7t step} {bench opamp7t step}}}}
         {{benches offset Monte Carlo} {{{brief::Bench opamp7t mc} {bench opamp7t mc}}}}
-        {{layout Lay the input pair out as common centroid with dummies} {{{expr {"opamp7t" in [block::names layout] && [brief::Test fault-dummies] && [brief::Test fault-centroid]}} {check opamp7t {common centroid}}}}}
-        {{layout put a guard ring around the pair} {{{expr {"opamp7t" in [block::names layout] && [brief::Test fault-guard-ring]}} {check opamp7t {guard ring}}}}}
+        {{layout Lay the input pair out as common centroid with dummies} {{{expr {"opamp7t" in [block::names layout] && [brief::Test fault-dummies {*no dummy finger*}] && [brief::Test fault-centroid {*not common-centroid*}]}} {check opamp7t {common centroid}}}}}
+        {{layout put a guard ring around the pair} {{{expr {"opamp7t" in [block::names layout] && [brief::Test fault-guard-ring {*no guard ring*}]}} {check opamp7t {guard ring}}}}}
         {{layout place the Cc MiM beside the output stage} {{{expr {[block::has opamp7t placement]}} {check opamp7t {Cc beside the output stage}}}}}
-        {{layout Add a layout check*} {{{expr {[brief::Test fault-guard-ring] && [brief::Test fault-dummies]}} {check opamp7t {layout check}}}}}
+        {{layout Add a layout check*} {{{expr {[brief::Test fault-guard-ring {*no guard ring*}] && [brief::Test fault-dummies {*no dummy finger*}]}} {check opamp7t {layout check}}}}}
         {{monitor slow and fast supply ramps*} {{{expr {[brief::Bench bod ramp] && [brief::Bench bod fast]}} {bench bod ramps}}}}
         {{monitor a dip below the trip point} {{{brief::Bench bod dip} {bench bod dip}}}}
-        {{monitor power-up with the output held low} {{{expr {[brief::Bench bod ramp] && [brief::Test fault-loaded-sb]}} {bench bod power-up}}}}
+        {{monitor power-up with the output held low} {{{expr {[brief::Bench bod ramp] && [brief::Test fault-loaded-sb powerup_max]}} {bench bod power-up}}}}
         {{later an on-chip reference for the monitor} {
             {{expr {"vref" in [block::names]}} {block vref {on-chip reference}}}
             {{expr {"vref" in [block::names layout]}} {layout vref {reference layout}}}}}
@@ -635,20 +635,20 @@ proc brief::items {} {
             {{expr {"opamp_fc" in [block::names layout]}} {layout opamp_fc {folded-cascode layout}}}}}
         {{later layout of the monitor} {{{expr {"bod" in [block::names layout]}} {layout bod {monitor layout}}}}}
         {{acceptance Extracted layout re-simulates*} {
-            {{brief::Test post-all-pass} {extraction opamp7t {post-layout benches}}}
+            {{brief::Test post-all-pass {}} {extraction opamp7t {post-layout benches}}}
             {{layout::extracts_resistance} {extraction opamp7t {wiring resistance}}}
             {{expr {"bod" in [block::names layout]}} {extraction bod {monitor after extraction}}}}}
-        {{faults halving Cc*} {{{brief::Test fault-cc-half} {fault opamp7t {Cc halved}}}}}
-        {{faults shrinking the input pair width*} {{{brief::Test fault-pair-narrow} {fault opamp7t {pair narrowed}}}}}
-        {{faults shorting the hysteresis resistor*} {{{brief::Test fault-rh-short} {fault bod {Rh shorted}}}}}
-        {{faults deleting the guard ring*} {{{brief::Test fault-guard-ring} {fault opamp7t {guard ring deleted}}}}}
-        {{faults a cut spacing fails DRC} {{{brief::Test fault-spacing} {fault opamp7t {spacing cut}}}}}
-        {{faults a shorted tail node fails LVS} {{{brief::Test fault-short-tail} {fault opamp7t {tail shorted}}}}}
-        {{ci a key device mis-sized} {{{expr {[brief::Test fault-m8-quarter] && [brief::Test fault-missize]}} {fault opamp7t {device mis-sized}}}}}
+        {{faults halving Cc*} {{{brief::Test fault-cc-half pm} {fault opamp7t {Cc halved}}}}}
+        {{faults shrinking the input pair width*} {{{brief::Test fault-pair-narrow noise_1mhz} {fault opamp7t {pair narrowed}}}}}
+        {{faults shorting the hysteresis resistor*} {{{brief::Test fault-rh-short {hyst_*}} {fault bod {Rh shorted}}}}}
+        {{faults deleting the guard ring*} {{{brief::Test fault-guard-ring {*no guard ring*}} {fault opamp7t {guard ring deleted}}}}}
+        {{faults a cut spacing fails DRC} {{{brief::Test fault-spacing {*Metal3 spacing*}} {fault opamp7t {spacing cut}}}}}
+        {{faults a shorted tail node fails LVS} {{{brief::Test fault-short-tail {*Netlists do not match*tail*}} {fault opamp7t {tail shorted}}}}}
+        {{ci a key device mis-sized} {{{expr {[brief::Test fault-m8-quarter slew] && [brief::Test fault-missize {*M1 w*}]}} {fault opamp7t {device mis-sized}}}}}
         {{ci a net shorted or opened in the layout} {
-            {{expr {[brief::Test fault-short-tail] && [brief::Test fault-open-out]}} {fault opamp7t {net shorted, net opened}}}
+            {{expr {[brief::Test fault-short-tail {*Netlists do not match*tail*}] && [brief::Test fault-open-out {*Netlists do not match*out*}]}} {fault opamp7t {net shorted, net opened}}}
             {{expr {"bod" in [block::names layout]}} {fault bod {monitor layout faults}}}}}
-        {{ci a spacing cut} {{{brief::Test fault-spacing} {fault opamp7t {spacing cut}}}}}
+        {{ci a spacing cut} {{{brief::Test fault-spacing {*Metal3 spacing*}} {fault opamp7t {spacing cut}}}}}
     }
 }
 
@@ -658,17 +658,36 @@ proc brief::Bench {block b} {
     return [dict exists [block::call $block benches] $b]
 }
 
-# brief::Test name -- 1 when a test of that name is in tests/*.test.
-proc brief::Test {name} {
-    variable testnames
-    if {![info exists testnames]} {
-        set testnames {}
-        foreach f [glob -directory [file join $::top tests] *.test] {
-            set h [open $f]; set t [read $h]; close $h
-            foreach {- n} [regexp -all -inline -line {^test (\S+) } $t] { lappend testnames $n }
+# brief::Test name pattern ?dir? -- 1 when a test of that name in
+#   dir/*.test (default tests/) runs unconditionally (no -constraints) and
+#   expects the outcome the item names: its -result matches the glob
+#   pattern (a fault's failing row, rule, net or message; "" for a test that
+#   expects no failure at all). A test that is missing, skipped, or expects
+#   something else (say, -result 1 or {} where the fault must be named)
+#   does not count. Make test runs every test file, so such a test fails
+#   there when the fault is not caught.
+proc brief::Test {name pattern {dir ""}} {
+    variable tests
+    if {$dir eq ""} { set dir [file join $::top tests] }
+    if {![info exists tests($dir)]} {
+        set tests($dir) {}
+        foreach f [glob -directory $dir *.test] {
+            set h [open $f]; set text [read $h]; close $h
+            set lines [split $text \n]
+            for {set i 0} {$i < [llength $lines]} {incr i} {
+                if {![regexp {^test (\S+) } [lindex $lines $i] - n]} { continue }
+                set cmd [lindex $lines $i]
+                while {![info complete $cmd\n] && $i < [llength $lines] - 1} { append cmd \n [lindex $lines [incr i]] }
+                dict set tests($dir) $n $cmd
+            }
         }
     }
-    return [expr {$name in $testnames}]
+    if {![dict exists $tests($dir) $name]} { return 0 }
+    set cmd [dict get $tests($dir) $name]
+    if {[catch {llength $cmd} n] || $n < 3 || ($n - 3) % 2} { return 0 }
+    set opts [lrange $cmd 3 end]
+    if {[dict exists $opts -constraints] || ![dict exists $opts -result]} { return [expr {$pattern eq "" && ![dict exists $opts -constraints]}] }
+    return [string match $pattern [dict get $opts -result]]
 }
 
 # brief::built b entries -- the findings of the items of the parsed brief b

@@ -80,6 +80,26 @@ test brief-built {every block, bench, check and fault the brief names is built o
     brief::built $b [spec::unbuilt [file join $::top KNOWN_GAPS.md]]
 } -result {}
 
+# probe_copy name old new -- brief::Test's verdict on the guard-ring fault
+#   test in a copy of tests/*.test whose layout.test has old replaced by new.
+proc probe_copy {name old new} {
+    set d [testdir brief-probe-$name]
+    foreach f [glob -directory [file join $::top tests] *.test] { file copy $f $d }
+    set p [file join $d layout.test]
+    set f [open $p]; set text [read $f]; close $f
+    if {[string first $old $text] < 0} { error "probe_copy $name: '$old' not in layout.test" }
+    set f [open $p w]; puts -nonewline $f [string map [list $old $new] $text]; close $f
+    return [brief::Test fault-guard-ring {*no guard ring*} $d]
+}
+
+test brief-test-probe {a fault test counts as built only when it runs and expects the failure the item names: a copy where it expects nothing, expects 1, is skipped by a constraint, or is gone does not} -body {
+    set ring "\} -result {{input pair: no guard ring}}"
+    list [brief::Test fault-guard-ring {*no guard ring*}] [probe_copy same $ring $ring] \
+        [probe_copy empty $ring "\} -result {}"] [probe_copy one $ring "\} -result 1"] \
+        [probe_copy skipped $ring "\} -constraints knownBug -result {{input pair: no guard ring}}"] \
+        [probe_copy gone "test fault-guard-ring " "test fault-guard-rings "]
+} -result {1 1 0 0 0 0}
+
 # ---------------------------------------------------------------- planted easings
 test ease-gb-limit {GB limit 19.9 MHz in a copy of the spec fails, naming gb} -body {
     audit opamp7t [variant $op gb199 {{row gb          20     20 } {row gb          20     19.9 }}]

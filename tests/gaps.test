@@ -19,19 +19,30 @@ proc alone {g gaps cond} {
     return 1
 }
 
+# uncovered s gaps -- the known gaps that no condition of the spec's
+#   gapconds alone covers: {row at cond ...}.
+proc uncovered {s gaps} {
+    set out {}
+    foreach g $gaps {
+        set ok 0
+        foreach c [dict get $s gapconds] { if {[alone $g $gaps $c]} { set ok 1 } }
+        if {!$ok} { lappend out "[dict get $g row] at [dict get $g cond]" }
+    }
+    return $out
+}
+
+# A block without known gaps has nothing to cover: its cover test would
+# pass on an empty list, so only blocks with gaps get one (a gap added to
+# a block without gapconds then fails it).
 foreach block [block::names] {
     set s [spec::read [specpath $block]]
     set gaps [spec::gaps $s]
 
-    test gapconds-$block-cover "$block: every known gap has a CI condition that it alone covers" -body {
-        set out {}
-        foreach g $gaps {
-            set ok 0
-            foreach c [dict get $s gapconds] { if {[alone $g $gaps $c]} { set ok 1 } }
-            if {!$ok} { lappend out "[dict get $g row] at [dict get $g cond]" }
-        }
-        set out
-    } -result {}
+    if {[llength $gaps]} {
+        test gapconds-$block-cover "$block: every known gap has a CI condition that it alone covers" -body {
+            uncovered $s $gaps
+        } -result {}
+    }
 
     if {![llength [dict get $s gapconds]]} { continue }
     set sizes [device::read_sizes [sizespath $block]]
@@ -68,6 +79,16 @@ foreach block [block::names] {
         set out
     } -result {}
 }
+
+# The cover rule on a copy of the op amp's spec whose gapconds keep one of
+# its two conditions: the gaps only the other reaches are named.
+test gapconds-cover-planted {gapconds cut to one condition in a copy of the spec: the gaps it does not reach alone are named} -body {
+    set v [spec::read [variant [specpath opamp7t] gapcut {"gapconds  {{fs 125 1.62} {sf -40 1.62}}" "gapconds  {{fs 125 1.62}}"}]]
+    set gaps [spec::gaps $v]
+    # The gaps at -40 C, which only {sf -40 1.62} reached.
+    set want [lmap g $gaps { expr {[lindex [dict get $g cond] 1] eq "-40" ? "[dict get $g row] at [dict get $g cond]" : [continue]} }]
+    list [uncovered [spec::read [specpath opamp7t]] $gaps] [expr {[llength $want] > 0}] [expr {[uncovered $v $gaps] eq $want}]
+} -result {{} 1 1}
 
 # ---------------------------------------------------------------- the rule
 # check row corner temp vdd pass -- a check as bench::check makes them.

@@ -110,8 +110,8 @@ test fault-spacing {a metal3 shape 0.2 um from a riser (rule 0.3) fails DRC} -bo
     lassign [riser nz] x y1 y2
     set d [faulted spacing "box values [expr {$x - 60 - 40 - 120}] $y1 [expr {$x - 60 - 40}] [expr {$y1 + 200}]\npaint metal3"]
     set r [layout::drc $d opamp7t]
-    list [expr {[dict get $r count] > 0}] [string match "*Metal3 spacing*" [dict get $r why]]
-} -result {1 1}
+    list [expr {[dict get $r count] > 0}] [dict get $r why]
+} -match glob -result {1 *Metal3 spacing*}
 
 test fault-short-tail {shorting the tail node to n1 fails LVS} -body {
     lassign [riser tail] xt ty1 ty2
@@ -122,8 +122,8 @@ test fault-short-tail {shorting the tail node to n1 fails LVS} -body {
     set r [layout::lvs $net [layout::schematic_netlist opamp7t $design $d] [file join $d lvs.out] opamp7t]
     set nets [dict get [layout::lvs_findings [file join $d lvs.out]] nets]
     # netgen names the schematic's tail as the net the layout has lost.
-    list [dict get $r match] [dict get $r result] [expr {[list - tail] in $nets}]
-} -match glob -result {0 {Netlists do not match*} 1}
+    list [dict get $r match] [dict get $r result] [lsearch -inline -exact $nets [list - tail]]
+} -match glob -result {0 {Netlists do not match*} {- tail}}
 
 test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body {
     lassign [riser out] x y1 y2
@@ -135,8 +135,8 @@ test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body
     set r [layout::lvs $net [layout::schematic_netlist opamp7t $design $d] [file join $d lvs.out] opamp7t]
     set nets [dict get [layout::lvs_findings [file join $d lvs.out]] nets]
     # netgen names out: the layout's out has lost M6.
-    list [dict get $r match] [dict get $r result] [expr {[list out out] in $nets}]
-} -match glob -result {0 {Netlists do not match*} 1}
+    list [dict get $r match] [dict get $r result] [lsearch -inline -exact $nets [list out out]]
+} -match glob -result {0 {Netlists do not match*} {out out}}
 
 test fault-missize {a finger of the pair cut to 70 % of its width in a copy of the layout fails LVS on M1's W} -body {
     foreach dv [layout::Devices [file join $::ldir opamp7t.ext]] {

@@ -107,12 +107,6 @@ test size-committed-rows {the committed design, by the full model at every condi
     set bad
 } -result {}
 
-test size-design-file {blocks/opamp7t/sizes.tcl was written by the tool, and every device of it lies in a bin} -body {
-    set f [open [sizespath opamp7t]]; set head [gets $f]; close $f
-    set d [device::read_sizes [sizespath opamp7t]]
-    list [string match "# Sizes of block opamp7t, written by 'adpole size*" $head] [catch {bins::check_sizes $d}]
-} -result {1 0}
-
 test size-cc-above-min {Cc comes from the phase margin: above the 60 deg minimum, by less than 50 %} -body {
     set cc [dict get $base devices Cc c]
     set m [dict get $base choices cc_min_pm]

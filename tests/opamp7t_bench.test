@@ -227,9 +227,11 @@ proc fault {name edit benches} {
     set r [bench::run $::s $z $d [dict create conditions {{tt 27 1.8}} benches $benches]]
     return [bench::check $::s $r]
 }
+# fails checks row -- the row when its check fails, else "" (the fault
+#   tests' results name the row that catches the fault).
 proc fails {checks row} {
     foreach c $checks {
-        if {[dict get $c row] eq $row} { return [expr {[dict get $c pass] eq "FAIL"}] }
+        if {[dict get $c row] eq $row} { return [expr {[dict get $c pass] eq "FAIL" ? $row : ""}] }
     }
     error "no row $row"
 }
@@ -241,12 +243,12 @@ test fault-cc-half {halving Cc fails the phase-margin limit} -body {
     set f [expr {(($w + $dw) / sqrt(2) - $dw) / $w}]
     set c [fault cc-half [list Cc w $f Cc l $f] loopgain]
     fails $c pm
-} -result 1
+} -result pm
 
 test fault-pair-narrow {shrinking the input pair to a quarter width fails the noise limit} -body {
     set c [fault pair-narrow {M1 w 0.25 M2 w 0.25} noise]
     fails $c noise_1mhz
-} -result 1
+} -result noise_1mhz
 
 # At unity feedback no feedback resistors load the output: a quarter-width
 # M6 still gives 10.8 V/us (ngspice, tt), so the slew fault is in the tail:
@@ -254,7 +256,7 @@ test fault-pair-narrow {shrinking the input pair to a quarter width fails the no
 test fault-m8-quarter {the tail source at a quarter width fails the slew limit at unity feedback} -body {
     set c [fault m8-quarter [list M8 w 0.25] {loopgain slew}]
     fails $c slew
-} -result 1
+} -result slew
 
 test process-mc-varies {process samples differ from each other and from tt, and are named by seed} -body {
     set pr [bench::process $s $design [testdir process] 3 1 {benches loopgain}]
