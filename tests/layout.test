@@ -91,10 +91,17 @@ test fault-dummies {erasing the dummy fingers' gates from a copy of the drawn la
     list [llength $dum] [dict get [layout::check $d opamp7t] problems]
 } -result {2 {{input pair: no dummy finger at the left end of its row} {input pair: no dummy finger at the right end of its row}}}
 
-test fault-centroid {a pair in the order AAAA...BBBB fails the common-centroid check} -body {
-    set n [expr {2 * [dict get [opamp7t::rows $design] pair units]}]
+# The pair in the order AA...ABB...B: drawn by a copy of the tool whose
+# generator a patch (tests/cases/layout-centroid/centroid.patch, a
+# deliberate test bug) changes; the generator itself has no such option.
+test fault-centroid {a pair in the order AAAA...BBBB, drawn by a patched copy of the generator, fails the common-centroid check} -body {
+    set c [testdir fault-centroid-tool]
+    foreach f {tcl blocks tech bin} { file copy [file join $::top $f] [file join $c $f] }
+    file mkdir [file join $c build]
+    file link -symbolic [file join $c build lut] [file join $::top build lut]
+    exec patch -p1 -s -d $c < [file join $::top tests cases layout-centroid centroid.patch]
     set d [testdir fault-centroid]
-    layout::draw opamp7t $design $d [list pattern [string repeat A [expr {$n / 2}]][string repeat B [expr {$n / 2}]]]
+    exec tclsh [file join $c bin adpole] layout opamp7t --sizes [sizespath opamp7t] --dir $d
     layout::extract $d opamp7t
     dict get [layout::check $d opamp7t] problems
 } -match glob -result {{input pair not common-centroid: centroids * um apart*}}
@@ -103,8 +110,8 @@ test fault-spacing {a metal3 shape 0.2 um from a riser (rule 0.3) fails DRC} -bo
     lassign [riser nz] x y1 y2
     set d [faulted spacing "box values [expr {$x - 60 - 40 - 120}] $y1 [expr {$x - 60 - 40}] [expr {$y1 + 200}]\npaint metal3"]
     set r [layout::drc $d opamp7t]
-    list [expr {[dict get $r count] > 0}] [string match "*Metal3 spacing*" [dict get $r why]]
-} -result {1 1}
+    list [expr {[dict get $r count] > 0}] [dict get $r why]
+} -match glob -result {1 *Metal3 spacing*}
 
 test fault-short-tail {shorting the tail node to n1 fails LVS} -body {
     lassign [riser tail] xt ty1 ty2
@@ -115,8 +122,8 @@ test fault-short-tail {shorting the tail node to n1 fails LVS} -body {
     set r [layout::lvs $net [layout::schematic_netlist opamp7t $design $d] [file join $d lvs.out] opamp7t]
     set nets [dict get [layout::lvs_findings [file join $d lvs.out]] nets]
     # netgen names the schematic's tail as the net the layout has lost.
-    list [dict get $r match] [dict get $r result] [expr {[list - tail] in $nets}]
-} -match glob -result {0 {Netlists do not match*} 1}
+    list [dict get $r match] [dict get $r result] [lsearch -inline -exact $nets [list - tail]]
+} -match glob -result {0 {Netlists do not match*} {- tail}}
 
 test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body {
     lassign [riser out] x y1 y2
@@ -128,8 +135,8 @@ test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body
     set r [layout::lvs $net [layout::schematic_netlist opamp7t $design $d] [file join $d lvs.out] opamp7t]
     set nets [dict get [layout::lvs_findings [file join $d lvs.out]] nets]
     # netgen names out: the layout's out has lost M6.
-    list [dict get $r match] [dict get $r result] [expr {[list out out] in $nets}]
-} -match glob -result {0 {Netlists do not match*} 1}
+    list [dict get $r match] [dict get $r result] [lsearch -inline -exact $nets [list out out]]
+} -match glob -result {0 {Netlists do not match*} {out out}}
 
 test fault-missize {a finger of the pair cut to 70 % of its width in a copy of the layout fails LVS on M1's W} -body {
     foreach dv [layout::Devices [file join $::ldir opamp7t.ext]] {
