@@ -37,6 +37,9 @@
 #   agreement                 {rows note}: rows whose prediction the datasheet
 #                             sets beside ngspice per condition
 #   note s                    the datasheet's note
+#   loads s                   dict bench -> one line: its configuration and
+#                             load as the spec sets them (the datasheet
+#                             prints it beside each row)
 #   layout_sizes sizes        the dict layout.tcl's generator receives
 #   matched                   the layout check's matched rows
 # No core file names a block.

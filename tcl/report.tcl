@@ -57,12 +57,17 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
         append md "marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails "
         append md "its row.\n\n"
     }
-    append md [Header $conds {} {worst pass}]
+    # Beside each row its bench's configuration and load, as the spec
+    # sets them (the block's loads), or the bench's name.
+    set loads [expr {[block::has [dict get $s block] loads] ? [block::call [dict get $s block] loads $s] : {}}]
+    append md [Header $conds {} {worst pass} {{bench: configuration, load}}]
     foreach row [dict get $s rows] {
         set rd [spec::row $s $row]
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
         set pt [PredAt $checks $row tt [spec::param $s vdd]]
-        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt $pt 4] |"
+        set bn [dict get $rd bench]
+        set load [expr {[dict exists $loads $bn] ? "$bn: [dict get $loads $bn]" : $bn}]
+        append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | $load | [util::fmt $pt 4] |"
         set worst [Worst $checks $row]
         set allpass 1
         set allknown 1
@@ -227,10 +232,11 @@ proc report::process {s stats n seed} {
 }
 
 
-# report::Header conds suffix tail -- a table head: row, unit, brief, limit,
-#   prediction, one column per condition (with suffix), then the tail columns.
-proc report::Header {conds suffix tail} {
-    set cols [list row unit brief limit "predicted (tt 27C, nominal supply)"]
+# report::Header conds suffix tail ?lead? -- a table head: row, unit, brief,
+#   limit, the lead columns, prediction, one column per condition (with
+#   suffix), then the tail columns.
+proc report::Header {conds suffix tail {lead {}}} {
+    set cols [list row unit brief limit {*}$lead "predicted (tt 27C, nominal supply)"]
     foreach c $conds { lappend cols $c$suffix }
     lappend cols {*}$tail
     return "| [join $cols { | }] |\n|[string repeat ---| [llength $cols]]\n"

@@ -5,7 +5,7 @@
 
 namespace eval util {
     namespace export die root read_data write_atomic hash_files hash_string \
-        build_dir nproc fmt falsi keep unkeep
+        build_dir nproc fmt si falsi keep unkeep
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # The entries each memo of util::keep holds (by the memo's name).
     variable held
@@ -137,6 +137,17 @@ proc util::nproc {} {
 proc util::fmt {x {digits 4}} {
     if {![string is double -strict $x]} { return $x }
     return [format %.${digits}g $x]
+}
+
+# util::si x unit -- a value with an SI prefix: 2 pF for 2e-12 F, 1 Gohm
+#   for 1e9 ohm, 0 F for 0 (up to 4 digits).
+proc util::si {x unit} {
+    if {![string is double -strict $x]} { return "$x $unit" }
+    if {$x == 0} { return "0 $unit" }
+    foreach {p e} {T 12 G 9 M 6 k 3 {} 0 m -3 u -6 n -9 p -12 f -15} {
+        if {abs($x) >= (1 - 1e-9) * pow(10, $e)} { break }
+    }
+    return "[format %.4g [expr {$x / pow(10, $e)}]] $p$unit"
 }
 
 # util::falsi fn xa ya xb yb ?tol? -- narrow a bracket of a sign change of

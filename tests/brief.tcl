@@ -40,6 +40,25 @@ namespace eval brief {
     # brief does (CL, unity feedback): the rows' benches, read from the spec.
     # Fractions in words.
     variable fractions {half 2 third 3 quarter 4 fifth 5 tenth 10}
+    # Every bench's loads and feedback elements, written here apart from the
+    # blocks' bench code: per block, per bench (* the others), per pin of
+    # each instance of the block, the R, C and L elements on that pin's net
+    # as {letter param other}: the element's value is the spec's param
+    # (none where the param is 0), its other end the instance's pin other
+    # (0: ground, *: a net of no pin). The op amp's step bench: inverting
+    # gain -1, the input's and the feedback's resistor and capacitor the
+    # spec's step network; its DC bench drives no load.
+    variable loads {
+        opamp7t {
+            step {out {{C cl 0} {R step_rdc inn} {C step_cf inn}}
+                  inn {{R step_rdc out} {C step_cf out} {R step_rdc *} {C step_cf *}}}
+            dc   {out {}}
+            *    {out {{C cl 0}}}
+        }
+        bod {
+            *    {out {{C cl 0}}}
+        }
+    }
 }
 
 # brief::locate top -- the brief's path: shared/reference/mission.md beside
@@ -434,9 +453,77 @@ proc brief::audit {b block s decks} {
             }
         }
     }
+    lappend out {*}[AuditLoads $block $s $decks]
     if {$block eq "opamp7t"} { lappend out {*}[AuditOpamp $b $s $decks $briefrows] }
     if {$block eq "bod"} { lappend out {*}[AuditMonitor $b $s $decks] }
     return $out
+}
+
+# brief::AuditLoads block s decks -- every bench deck's loads and feedback
+#   elements against the spec's params (the loads table above): for each
+#   instance of the block and each pin the table names, the R, C and L
+#   elements on its net, each matched to one the table wants by letter,
+#   value (a {param} of the deck read from the spec, or a SPICE number,
+#   within 1e-9) and its other end. An element the table does not want, or
+#   one it wants and the deck lacks, is a finding naming the bench.
+proc brief::AuditLoads {block s decks} {
+    variable loads
+    set out {}
+    set cell [dict get $s block]
+    dict for {bn d} $decks {
+        set want [expr {[dict exists $loads $block $bn] ? [dict get $loads $block $bn] : [dict get $loads $block *]}]
+        set insts [Instances $d $cell]
+        if {![llength $insts]} { lappend out "loads: bench $bn holds no $cell"; continue }
+        foreach i $insts {
+            dict for {pin list} $want {
+                set net [dict get $i $pin]
+                # The table's wants, with their values from the spec.
+                set ws {}
+                foreach w $list {
+                    lassign $w letter param other
+                    if {![dict exists $s params $param]} { lappend out "loads: bench $bn: the spec has no param $param"; continue }
+                    set v [spec::param $s $param]
+                    if {$v == 0} { continue }
+                    lappend ws [list $letter $param $v $other]
+                }
+                set all [join [lmap w $ws { lassign $w wl wp wv wo; format "%s %s %g to %s" $wl $wp $wv [Far $wo] }] {, }]
+                foreach e [TopElements $d] {
+                    set nm [lindex $e 0]
+                    set letter [string toupper [string index $nm 0]]
+                    if {$letter ni {R C L}} { continue }
+                    lassign [lrange $e 1 3] a c val
+                    if {$a ne $net && $c ne $net} { continue }
+                    set far [expr {$a eq $net ? $c : $a}]
+                    set fpin [expr {$far in {0 gnd GND} ? 0 : "*"}]
+                    dict for {p n} $i { if {$n eq $far} { set fpin $p } }
+                    set v [expr {[regexp {^\{(\w+)\}$} $val - pn] ? ([dict exists $s params $pn] ? [spec::param $s $pn] : "") : [spice $val]}]
+                    set hit -1
+                    set k 0
+                    foreach w $ws {
+                        lassign $w wl - wv wo
+                        if {$wl eq $letter && $wo eq $fpin && $v ne "" && abs($v - $wv) <= 1e-9 * abs($wv)} { set hit $k; break }
+                        incr k
+                    }
+                    if {$hit < 0} {
+                        lappend out "loads: bench $bn: $nm $val from $cell's $pin to [expr {$fpin eq "*" ? $far : [Far $fpin]}] is none of the spec's there ([expr {$all eq "" ? "none" : $all}])"
+                        continue
+                    }
+                    set ws [lreplace $ws $hit $hit]
+                }
+                foreach w $ws {
+                    lassign $w wl wp wv wo
+                    lappend out "loads: bench $bn: no $wl of $wp ([format %g $wv]) from $cell's $pin to [Far $wo]"
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# brief::Far other -- the words for an element's other end in the loads
+#   table: ground, a net of no pin, or the instance's pin.
+proc brief::Far {other} {
+    return [expr {$other eq "*" ? "a net of no pin" : $other eq 0 ? "ground" : "its $other"}]
 }
 
 # brief::AuditOpamp b s decks briefrows -- the op amp's conditions: supply,

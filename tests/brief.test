@@ -3,7 +3,9 @@
 # row of its tables in the block's spec with its figure, kind, unit and a
 # limit as strict; the conditions the bench decks really run (noise at
 # 1 MHz and over 10 Hz to 100 kHz, CMRR and PSRR at 1 kHz, CL 2 pF at unity
-# feedback, 1.8 V; the monitor's ramps, dip and power-up); CI's corners, the
+# feedback, 1.8 V; the monitor's ramps, dip and power-up); every bench's
+# loads and feedback elements against the spec's params (CL, the op amp's
+# step network: brief.tcl's loads table); CI's corners, the
 # Monte Carlo count and the prediction tolerances; and every block, bench,
 # check and fault it names either built or listed in KNOWN_GAPS.md. Each
 # easing is planted in a copy of the spec or of a written bench deck and
@@ -119,7 +121,77 @@ test ease-load {a resistor on the output of a brief row's bench fails, naming CL
     audit opamp7t $op {apply {d {
         dict set d psrr [string map [list "\ncl out 0 \{cl\} m=1\n" "\ncl out 0 \{cl\} m=1\nrload out 0 10k\n"] [dict get $d psrr]]
     }}}
-} -result {{CL: bench psrr (psrr_vdd) loads opamp7t's output with 2 elements (cl, rload), the brief's load is CL alone}}
+} -result {{loads: bench psrr: rload 10k from opamp7t's out to ground is none of the spec's there (C cl 2e-12 to ground)} {CL: bench psrr (psrr_vdd) loads opamp7t's output with 2 elements (cl, rload), the brief's load is CL alone}}
+
+# ---------------------------------------------------------------- every bench's load
+# deckof block spec bench -- the deck the tool writes for a bench of a spec
+#   (the committed sizes): its element lines on the named nets.
+proc deckof {block spec bench} {
+    set s [spec::read $spec]
+    set d [brief::decks $s [device::read_sizes [sizespath $block]] [testdir brief-deck-[file tail [file dirname $spec]]-$block]]
+    return [lsort [lmap e [brief::TopElements [dict get $d $bench]] { expr {[regexp {^[rcRC]} [lindex $e 0]] ? [join [lrange $e 0 3]] : [continue]} }]]
+}
+
+test loads-step-committed {the step deck of the committed spec: cin and cf of step_cf, rin and rf of step_rdc beside them, CL} -body {
+    deckof opamp7t $op step
+} -result {{cf inn out 2e-12} {cin vin inn 2e-12} {cl out 0 {cl}} {rf inn out 1e+09} {rin vin inn 1e+09}}
+
+test loads-step-follows-spec {a copy of the spec with step_cf 3 pF and step_rdc 500 Mohm: the written step deck holds them, and the audit passes} -body {
+    set p [variant $op cf3p {{param step_cf  2e-12 } {param step_cf  3e-12 } {param step_rdc 1e9 } {param step_rdc 5e8 }}]
+    list [deckof opamp7t $p step] [audit opamp7t $p]
+} -result {{{cf inn out 3e-12} {cin vin inn 3e-12} {cl out 0 {cl}} {rf inn out 5e+08} {rin vin inn 5e+08}} {}}
+
+test loads-step-resistors-alone {a copy of the spec with step_cf 0 and step_rdc 10 kohm: the deck holds the resistors alone, and the audit passes} -body {
+    set p [variant $op r10k {{param step_cf  2e-12 } {param step_cf  0 } {param step_rdc 1e9 } {param step_rdc 10e3 }}]
+    list [deckof opamp7t $p step] [audit opamp7t $p]
+} -result {{{cl out 0 {cl}} {rf inn out 10000} {rin vin inn 10000}} {}}
+
+test loads-step-cf-edited {a step deck whose cf is edited to 2.1 pF fails, naming the bench and the element} -body {
+    audit opamp7t $op {apply {d {
+        dict set d step [string map {"cf inn out 2e-12" "cf inn out 2.1e-12"} [dict get $d step]]
+    }}}
+} -result {{loads: bench step: cf 2.1e-12 from opamp7t's out to its inn is none of the spec's there (C cl 2e-12 to ground, R step_rdc 1e+09 to its inn, C step_cf 2e-12 to its inn)} {loads: bench step: no C of step_cf (2e-12) from opamp7t's out to its inn} {loads: bench step: cf 2.1e-12 from opamp7t's inn to its out is none of the spec's there (R step_rdc 1e+09 to its out, C step_cf 2e-12 to its out, R step_rdc 1e+09 to a net of no pin, C step_cf 2e-12 to a net of no pin)} {loads: bench step: no C of step_cf (2e-12) from opamp7t's inn to its out}}
+
+test loads-step-rin-edited {a step deck whose rin is 10 kohm fails, naming it} -body {
+    audit opamp7t $op {apply {d {
+        dict set d step [string map {"rin vin inn 1e+09" "rin vin inn 10k"} [dict get $d step]]
+    }}}
+} -result {{loads: bench step: rin 10k from opamp7t's inn to vin is none of the spec's there (R step_rdc 1e+09 to its out, C step_cf 2e-12 to its out, R step_rdc 1e+09 to a net of no pin, C step_cf 2e-12 to a net of no pin)} {loads: bench step: no R of step_rdc (1e+09) from opamp7t's inn to a net of no pin}}
+
+test loads-step-cap-missing {a step deck without cin fails, naming the missing capacitor} -body {
+    audit opamp7t $op {apply {d {
+        dict set d step [string map {"cin vin inn 2e-12 m=1\n" ""} [dict get $d step]]
+    }}}
+} -result {{loads: bench step: no C of step_cf (2e-12) from opamp7t's inn to a net of no pin}}
+
+test loads-step-cf-to-ground {a step deck whose cf goes from the output to ground (no feedback) fails} -body {
+    audit opamp7t $op {apply {d {
+        dict set d step [string map {"cf inn out 2e-12" "cf 0 out 2e-12"} [dict get $d step]]
+    }}}
+} -result {{loads: bench step: cf 2e-12 from opamp7t's out to ground is none of the spec's there (C cl 2e-12 to ground, R step_rdc 1e+09 to its inn, C step_cf 2e-12 to its inn)} {loads: bench step: no C of step_cf (2e-12) from opamp7t's out to its inn} {loads: bench step: no C of step_cf (2e-12) from opamp7t's inn to its out}}
+
+test loads-mc-one-copy {one Monte Carlo copy of 30 with its CL edited to 2.2 pF fails, naming it (and against the brief's CL)} -body {
+    audit opamp7t $op {apply {d {
+        dict set d mc [string map {"cl7 o7 0 {cl}" "cl7 o7 0 2.2p"} [dict get $d mc]]
+    }}}
+} -result {{loads: bench mc: cl7 2.2p from opamp7t's out to ground is none of the spec's there (C cl 2e-12 to ground)} {loads: bench mc: no C of cl (2e-12) from opamp7t's out to ground} {CL: bench mc (offset) loads opamp7t with 2.2p, the brief's CL is 2e-12 F}}
+
+test loads-dc-none {a capacitor on the DC bench's output fails: that bench drives no load} -body {
+    audit opamp7t $op {apply {d {
+        dict set d dc [string map [list "\neshift " "\ncx out_o 0 1p\neshift "] [dict get $d dc]]
+    }}}
+} -result {{loads: bench dc: cx 1p from opamp7t's out to ground is none of the spec's there (none)}}
+
+test loads-monitor-cl {the monitor: a dip deck with CL 60 fF, or a resistor on out in the ramp deck, fails naming the bench} -body {
+    audit bod $bd {apply {d {
+        dict set d dip [string map {"cl out 0 {cl}" "cl out 0 60f"} [dict get $d dip]]
+        dict set d ramp [string map [list "\ncl out 0 \{cl\} m=1\n" "\ncl out 0 \{cl\} m=1\nrx out 0 1Meg\n"] [dict get $d ramp]]
+    }}}
+} -result {{loads: bench ramp: rx 1Meg from bod's out to ground is none of the spec's there (C cl 5e-14 to ground)} {loads: bench dip: cl 60f from bod's out to ground is none of the spec's there (C cl 5e-14 to ground)} {loads: bench dip: no C of cl (5e-14) from bod's out to ground}}
+
+test loads-monitor-follows-spec {a copy of the monitor's spec with cl 100 fF: every deck holds {cl}, read as the spec's, and the audit passes} -body {
+    audit bod [variant $bd cl100f {{param cl       50e-15 } {param cl       100e-15 }}]
+} -result {}
 
 test ease-mc-29 {29 Monte Carlo copies in a copy of the spec fail, naming offset} -body {
     audit opamp7t [variant $op mc29 {{param mc_copies 30 } {param mc_copies 29 }}]

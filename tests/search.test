@@ -44,7 +44,7 @@ set rload [list {param cl      2e-12} {param cl      5e-12} \
     {row gb          3      3 } {row gb          2      2 } \
     {row idd         50     50 } {row idd         30     30 } \
     {row slew        2      2 } {row slew        1      1 }]
-set ch10k [adpole_start reach-step-load size [variant [file join $ours lp50u.spec] rload10k [concat $rload {{param rstep   1e6 } {param rstep   10e3 }}]]]
+set ch10k [adpole_start reach-step-load size [variant [file join $ours lp50u.spec] rload10k [concat $rload {{param step_rdc  1e6 } {param step_rdc  10e3 }}]]]
 set copyspec [spec::read [variant [specpath opamp7t] copy {{block opamp7t} {block opamp7t}}]]
 set lp20uspec [spec::read [file join $ours lp20u.spec]]
 set rload1mspec [spec::read [variant [file join $ours lp50u.spec] rload1m $rload]]
@@ -274,13 +274,13 @@ test same-sizes-any-process {lp20u sized alone, after two other specs in one pro
 } -result {1 1 1 1 1}
 
 # ---------------------------------------------------------------- out of reach
-# The step bench's load: 30 uA, 5 pF, 2 MHz. With the default 10 kohm step
-# resistors the output stage cannot drive the settle row's step; the
+# The step bench's load: 30 uA, 5 pF, 2 MHz. With 10 kohm step resistors
+# (no capacitors: lp50u's step_cf is 0) the output stage cannot drive the settle row's step; the
 # refusal names the settle row and the resistors, and with 1 Mohm (a
 # micro-power application's feedback) the settle row is met.
 test reach-step-load {a spec whose step bench's 10 kohm resistors draw more than the output stage can source within the budget is refused on settle with that proof, naming the resistors; the design is still written} -body {
     lassign [adpole_finish $ch10k] code out
-    list [expr {$code in {1 4}}] [regexp {adpole: (?:out of reach|not found): settle at [^;]*; proof: settle >= [Ii]nf ns at [^:]*, past the limit: settle never: the step bench's resistors \(1e\+04 ohm each, param rstep\) draw} $out] \
+    list [expr {$code in {1 4}}] [regexp {adpole: (?:out of reach|not found): settle at [^;]*; proof: settle >= [Ii]nf ns at [^:]*, past the limit: settle never: the step bench's resistors \(1e\+04 ohm each, param step_rdc\) draw} $out] \
         [file exists [file join $::top build tests reach-step-load opamp7t sizes.tcl]]
 } -result {1 1 1}
 

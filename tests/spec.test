@@ -23,6 +23,14 @@ test spec-unknown-row {a row no bench of the block measures is refused at read (
     list {*}$r [expr {[lsort [glob -nocomplain -directory $w *]] eq $before}]
 } -match glob -result {1 {adpole: */opamp7t.spec:*: row settled: bench step does not measure row 'settled' (it measures: settle)} 1}
 
+test spec-step-network-missing {a spec without the step bench's network (param step_cf or step_rdc) is refused at read in one line naming the param: no default in code} -body {
+    set out {}
+    foreach {name line} {nocf {param step_cf  2e-12 } nordc {param step_rdc 1e9 }} {
+        lappend out [catch {spec::read [variant $op $name [list $line "# $line"]]} m] $m
+    }
+    set out
+} -match glob -result {1 {*nocf/opamp7t.spec: block opamp7t needs param 'step_cf'} 1 {*nordc/opamp7t.spec: block opamp7t needs param 'step_rdc'}}
+
 test spec-wrong-bench {a row given to a bench that does not measure it is refused} -body {
     list [catch {spec::read [variant $op wrongbench {{uVrms     max  noise } {uVrms     max  cmrr  }}]} m] $m
 } -match glob -result {1 {*/opamp7t.spec:*: row noise_int: bench cmrr does not measure row 'noise_int' (it measures: cmrr)}}
@@ -119,6 +127,23 @@ test conditions-datasheet {the datasheet shows '-' where a row is not judged} -b
     regexp -line {^\| settle \|.*$} $text line
     lrange [split $line |] end-4 end-1
 } -result {{ **300** FAIL } { - } { 300 (tt) } { FAIL }}
+
+test loads-datasheet {the datasheet prints beside each row its bench's configuration and load, from the spec's params: a copy with step_cf 3 pF and cl 2.5 pF reads them} -body {
+    set out {}
+    foreach {name edits} {committed {} cf3p {{param step_cf  2e-12 } {param step_cf  3e-12 } {param cl      2e-12 } {param cl      2.5e-12 }}} {
+        set s [spec::read [expr {$name eq "committed" ? $op : [variant $op $name $edits]}]]
+        set runs [list [dict create corner tt temp 27 vdd 1.8 predicted {} dir "" \
+            results [dict create step [dict create slew_vps 1.5e7 settle_s 1.3e-7] slew [dict create slew_vps 1.5e7]]]]
+        set p [file join [testdir loads-ds-$name] datasheet.md]
+        report::datasheet $s [bench::check $s $runs] $runs $p
+        set f [open $p]; set text [read $f]; close $f
+        foreach row {settle slew area} {
+            regexp -line "^\\| $row \\|.*$" $text line
+            lappend out [string trim [lindex [split $line |] 5]]
+        }
+    }
+    set out
+} -result {{step: inverting gain -1 about vcm: cin = cf = 2 pF, each beside 1 Gohm (DC paths), CL 2 pF; a 0.5 V output step from 0.35 V} {slew: unity-gain follower, inp stepped 0.21 V to 0.45 V, CL 2 pF} {layout: the laid-out block (sign-off)} {step: inverting gain -1 about vcm: cin = cf = 3 pF, each beside 1 Gohm (DC paths), CL 2.5 pF; a 0.5 V output step from 0.35 V} {slew: unity-gain follower, inp stepped 0.21 V to 0.45 V, CL 2.5 pF} {layout: the laid-out block (sign-off)}}
 
 # ---------------------------------------------------------------- registry
 test registry-blocks {the registry lists the block folders, and those with a layout} -body {

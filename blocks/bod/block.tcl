@@ -22,7 +22,7 @@
 source [file join [file dirname [info script]] size.tcl]
 
 namespace eval bod {
-    namespace export pins benches terms elements run_params devices plots note post
+    namespace export pins benches terms elements run_params devices plots note post loads
 }
 
 # bod::pins -- the block's pins: {name dir side}.
@@ -153,6 +153,20 @@ proc bod::elements {b s sizes {n 30}} {
         default { util::die "bod has no bench '$b'" NOBENCH }
     }
     return [list $e $f]
+}
+
+# bod::loads s -- each bench's configuration and load as the spec sets
+#   them (elements writes them): bench -> one line, for the datasheet.
+proc bod::loads {s} {
+    set cl "CL [util::si [spec::param $s cl] F] on out"
+    set ref "vref [spec::param $s vref] V"
+    set r "[spec::param $s vdd_max] V to [spec::param $s vdd_low] V and back"
+    return [dict create \
+        ramp  "vdd from 0 V in [util::si [spec::param $s t_powerup] s], then $r in [util::si [spec::param $s t_slow] s], $ref, $cl" \
+        fast  "vdd $r in [util::si [spec::param $s t_fast] s], $ref, $cl" \
+        dip   "vdd dips [spec::param $s dip] V below the falling trip for 20 us, $ref, $cl" \
+        noise "vdd at the falling trip, out held at vdd/2 by a slow servo on vref (1 Gohm, 1 kF), fb held low, $cl" \
+        mc    "[spec::param $s mc_copies] copies on the mismatch library sharing one slow ramp down, $ref, $cl each"]
 }
 
 # bod::devices sizes -- each device with its nets: the 7T core (M1-M8, no

@@ -6,15 +6,16 @@
 # Benches (xschem/opamp7t_tb-<name>.sch): loopgain (Tian probe; A0, GB, PM,
 # supply current, DC cross-check of A0), noise, psrr, cmrr, slew (the
 # unity-gain follower driving CL, a step on inp between slew_lo and slew_hi:
-# the brief's condition), step (inverting gain -1: settling, overshoot, and
-# its own slew beside the follower's), mc (offset: N copies in one netlist
+# the brief's condition), step (inverting gain -1 on the spec's network,
+# cin = cf = step_cf beside rin = rf = step_rdc, with CL: settling,
+# overshoot, and its own slew beside the follower's), mc (offset: N copies in one netlist
 # on the mismatch library), dc (output swing, input common-mode range).
 
 source [file join [file dirname [info script]] size.tcl]
 
 namespace eval opamp7t {
     namespace export pins benches terms elements run_params devices prelude \
-        post plots agreement note describe layout_sizes matched rows
+        post plots agreement note describe layout_sizes matched rows loads
 }
 
 # opamp7t::pins -- the block's pins: {name dir side}.
@@ -42,7 +43,7 @@ proc opamp7t::benches {} {
 # opamp7t::terms -- the spec's params this block needs, and its choices.
 proc opamp7t::terms {} {
     return {
-        params {vdd cl beta vcm step settle_tol slew_lo slew_hi f_spot f_int_lo f_int_hi f_rr mc_copies mc_seed}
+        params {vdd cl beta vcm step step_cf step_rdc settle_tol slew_lo slew_hi f_spot f_int_lo f_int_hi f_rr mc_copies mc_seed}
         choices {
             gmid_pair numbers gmid_load numbers gmid_src numbers
             l_pair numbers l_load numbers l_drv numbers l_src numbers
@@ -133,7 +134,7 @@ proc opamp7t::elements {b s sizes {n 30}} {
             dict set f TEDGE2 [Ns [expr {101 + $ns}]]
         }
         step {
-            set rstep [Rstep $s]
+            lassign [StepNet $s] rdc cf
             set lo 0.35; set hi [expr {$lo + [spec::param $s step]}]
             # Inverting gain -1 about vcm: v(out) = 2 vcm - v(vin).
             set vinlo [expr {2 * $vcm - $lo}]; set vinhi [expr {2 * $vcm - $hi}]
@@ -145,8 +146,14 @@ proc opamp7t::elements {b s sizes {n 30}} {
             lappend e [Amp x1 [dict replace $amp inp ref]] $cl \
                 [list vsource.sym "name=vref value=\"dc \{vcm\}\"" {p ref m 0}] \
                 [list vsource.sym "name=vin value=\"pulse($vinlo $vinhi 100n 1n 1n [Ns $ns] [Ns [expr {2 * $ns}]])\"" {p vin m 0}] \
-                [list res.sym "name=rin value=$rstep m=1" {P vin M inn}] \
-                [list res.sym "name=rf value=$rstep m=1" {P inn M out}]
+                [list res.sym "name=rin value=[format %g $rdc] m=1" {P vin M inn}] \
+                [list res.sym "name=rf value=[format %g $rdc] m=1" {P inn M out}]
+            # The capacitors beside them (none where step_cf is 0: the
+            # resistors alone).
+            if {$cf > 0} {
+                lappend e [list capa.sym "name=cin value=[format %g $cf] m=1" {p vin m inn}] \
+                    [list capa.sym "name=cf value=[format %g $cf] m=1" {p inn m out}]
+            }
             dict set f VOLO $lo
             dict set f VOHI $hi
             dict set f TOL [spec::param $s settle_tol]
@@ -209,6 +216,29 @@ proc opamp7t::elements {b s sizes {n 30}} {
         default { util::die "opamp7t has no bench '$b'" NOBENCH }
     }
     return [list $e $f]
+}
+
+# opamp7t::loads s -- each bench's configuration and load as the spec sets
+#   them (elements writes them): bench -> one line, for the datasheet.
+proc opamp7t::loads {s} {
+    set cl "CL [util::si [spec::param $s cl] F]"
+    lassign [StepNet $s] rdc cf
+    set vcm "inp at vcm [spec::param $s vcm] V"
+    if {$cf > 0} {
+        set net "cin = cf = [util::si $cf F], each beside [util::si $rdc ohm] (DC paths)"
+    } else {
+        set net "rin = rf = [util::si $rdc ohm]"
+    }
+    return [dict create \
+        loopgain "unity feedback through the Tian probe (inn on out), $vcm, $cl" \
+        noise    "unity-gain follower, $vcm, $cl" \
+        psrr     "unity-gain follower, $vcm, $cl" \
+        cmrr     "unity-gain follower, the common-mode source on inp and in series with inn, $cl" \
+        slew     "unity-gain follower, inp stepped [spec::param $s slew_lo] V to [spec::param $s slew_hi] V, $cl" \
+        step     "inverting gain -1 about vcm: $net, $cl; a [spec::param $s step] V output step from 0.35 V" \
+        mc       "[spec::param $s mc_copies] unity-gain followers on the mismatch library, $vcm, $cl each" \
+        dc       "no load: followers with a level shift (the output walked) or the input walked, $vcm" \
+        layout   "the laid-out block (sign-off)"]
 }
 
 # opamp7t::Ns ns -- a time in ns as SPICE text: 1.09u for 1090, 0.5n for 0.5.

@@ -165,15 +165,16 @@ proc opamp7t::Bounds {s row corner temp vdd} {
             return [dict create value $v kind max needs idd eq "slew <= the rising edge's I6/CL: M6's current at most the budget less ibias ([{*}$f [expr {$I * 1e6}] 4] uA), raised by its highest gds/ID [{*}$f $lam6 3] /V over [{*}$f $dv 3] V, into CL [{*}$f $cl 3] F"]
         }
         settle {
-            # The step bench's resistors load the output; where they draw
-            # more than M6 can source, the inverted edge never reaches its
-            # 80 % point (large.tcl).
-            set r [Rstep $s]
+            # The step bench's resistors (the spec's step_rdc) load the
+            # output; where they draw more than M6 can source, the inverted
+            # edge never reaches its 80 % point (large.tcl). Its capacitors
+            # draw no current at rest.
+            set r [lindex [StepNet $s] 0]
             set ifb [expr {2 * (0.35 + [spec::param $s step] - [spec::param $s vcm]) / (2 * $r)}]
             set dv [expr {max(0.0, [spec::param $s vcm] - 0.35)}]
             set i6 [expr {$I * (1 + $lam6 * 1.0)}]
             if {$ifb <= $i6} { return {} }
-            return [dict create value Inf kind min needs idd eq "settle never: the step bench's resistors ([{*}$f $r 3] ohm each, param rstep) draw [{*}$f [expr {$ifb * 1e6}] 3] uA from the output, more than M6 can source within the budget ([{*}$f [expr {$i6 * 1e6}] 3] uA, with its output conductance)"]
+            return [dict create value Inf kind min needs idd eq "settle never: the step bench's resistors ([{*}$f $r 3] ohm each, param step_rdc) draw [{*}$f [expr {$ifb * 1e6}] 3] uA from the output, more than M6 can source within the budget ([{*}$f [expr {$i6 * 1e6}] 3] uA, with its output conductance)"]
         }
         icmr_hi {
             # The input range's top: the tail leaves saturation where its

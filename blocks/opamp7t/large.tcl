@@ -21,11 +21,12 @@ proc opamp7t::SlewTail {s sizes b corner temp vdd} {
 
 # opamp7t::StepSim s sizes b corner temp vdd ?mode? -- a step bench in the
 #   large signal, both edges of the output step integrated in time. mode
-#   invert (the step bench): the inverting gain -1 (rin = rf = rstep, inp
-#   at vcm), the output stepping by the spec's step from 0.35 V (see
-#   InvertEdge). mode follower (the slew bench): the unity-gain follower,
-#   inn the output, inp stepping between slew_lo and slew_hi, no resistors
-#   (see FollowerEdge). In both, n1 (the mirror's diode, both gates) takes
+#   invert (the step bench): the inverting gain -1 (the spec's network:
+#   rin = rf = step_rdc, each with step_cf beside it, inp at vcm), the
+#   output stepping by the spec's step from 0.35 V (see InvertEdge). mode
+#   follower (the slew bench): the unity-gain follower, inn the output,
+#   inp stepping between slew_lo and slew_hi, no network (see
+#   FollowerEdge). In both, n1 (the mirror's diode, both gates) takes
 #   M1's current against M3's along its table curve; n2 (C1) takes M2's
 #   less M4's copy and feeds Cc through Rz; the output takes M6's current
 #   less M5's at the n2 voltage (from the table along VGS) and Cc's.
@@ -40,8 +41,9 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
     set cl [spec::param $s cl]
     set cc [dict get $sizes devices Cc c]
     set i6 [dict get $b i5]
-    # The inverting input: rin from vin, rf from the output (InvertEdge).
-    set r [Rstep $s]
+    # The inverting input: rin and cin from vin, rf and cf from the output
+    # (InvertEdge).
+    lassign [StepNet $s] r cf
     set rz [expr {[dict exists $sizes devices Rz] ? [dict get $sizes devices Rz r] : 0.0}]
     # The nodes' capacitances from the tables (a rule of thumb, 2 Cgg3 and
     # 0.6 fF/um of junction, put n1's 20 % high: the diode's Cgd counted,
@@ -72,7 +74,7 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
         return [dict create slew [expr {min($sr1, $sr2)}] slew_rise $sr1 slew_fall $sr2 \
             peak_rise $pk1 peak_fall $pk2]
     }
-    set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz vdd $vdd r $r res $res]
+    set nodes [dict create c1 $c1 c2 $c2 cc $cc cn1 $cn1 rz $rz vdd $vdd r $r cf $cf res $res]
     set lo 0.35; set hi [expr {$lo + $step}]
     set out {}
     set grids [StepGrids $sizes $b $corner $temp $vdd $vcm $lo $hi]
@@ -278,23 +280,25 @@ proc opamp7t::DcCurves {sizes corner temp vdd vb} {
 }
 
 # opamp7t::InvertEdge s sizes b corner temp nodes grids y0 y1 -- one edge
-#   of the step bench in the large signal: inverting gain -1, rin from the
-#   input and rf from the output to inn (M1's gate), inp (M2's) at vcm;
+#   of the step bench in the large signal: inverting gain -1, rin (and cin
+#   beside it) from the input and rf (and cf) from the output to inn (M1's
+#   gate), inp (M2's) at vcm;
 #   the output at rest at y0 (the circuit's DC solution there on the I-V
 #   curves, the input where rin and rf balance), the input stepped at
 #   t = 0 (in 1 ns, as the bench's pulse) by the step. Returns {sr ts pk}:
 #   the 20-80 % slew (V/s), the settling time to the spec's band about the
 #   output's final value (s, as the bench measures it; the run's end where
 #   it does not settle) and the overshoot (a fraction of the step). nodes:
-#   c1 c2 cc cn1 rz vdd r (see StepSim); grids: StepGrids'. Every device
+#   c1 c2 cc cn1 rz vdd r cf (see StepSim); grids: StepGrids'. Every device
 #   along its I-V curves at its own VGS and VDS (the pair in triode as
 #   one side takes the tail, M8 at the tail's VSD: in triode at the
 #   supply's bottom, where the tail no longer holds the pair's current and
 #   the input's swing reaches the mirror's side alone); the tail and inn
-#   nodes of their own (inn: the two resistors and M1's gate capacitance,
-#   its Cgs and Cgb to the tail), the pair's transcapacitance, the bias
-#   node pushed through M6's and M8's Cgd; n2, the output and Cc through Rz
-#   stepped backward together.
+#   nodes of their own (inn: the two resistors, the two capacitors and M1's
+#   gate capacitance, its Cgs and Cgb to the tail; the output loaded by cf
+#   and the input's edge coupled in through cin), the pair's
+#   transcapacitance, the bias node pushed through M6's and M8's Cgd; n2,
+#   the output and Cc through Rz stepped backward together.
 proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     dict with nodes {}
     set vcm [spec::param $s vcm]
@@ -341,7 +345,11 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     set cdb1 [ivsolve::cap $b $sizes M1 cdb_w]
     set cgd1c $cgd1
     set gm1 [dict get $M1 gm]
-    set tau [expr {$cc / ($gm1 * 0.5)}]
+    # The closed loop's time constant at the network's feedback factor:
+    # the capacitors' cf/(2 cf + cin) where there are any (rdc is open at
+    # the loop's speed), the resistors' 1/2 otherwise.
+    set bnet [expr {$cf > 0 ? $cf / (2 * $cf + $cin) : 0.5}]
+    set tau [expr {$cc / ($gm1 * $bnet)}]
     # The step: an eightieth of the closed loop's time constant (a
     # fortieth read a 10 pF design's settling 15 % long, the committed op
     # amp's at -40 C 20 % long: the ringing's band crossings), and a third
@@ -350,7 +358,7 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     # 1 ns (a 20 uA design's microseconds in a thousand steps, not four).
     set tin [expr {0.5 * $r * $cin}]
     set t3 [expr {$cn1 / [dict get $b M3 gm]}]
-    set t2 [expr {$c2 / [dict get $b M5 gm]}]
+    set t2 [expr {($c2 + $cf * ($cf + $cin) / (2 * $cf + $cin)) / [dict get $b M5 gm]}]
     # Twice that while the output slews (to 80 % of the step), where no
     # band is crossed.
     # (The search's rounds, res 40: the closed loop's alone, four time
@@ -363,19 +371,23 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step: Rz C1 is tens of ps and gm5/C1 far
     # faster than the step (ivsolve::miller_coef, ivsolve::miller_step).
-    lassign [ivsolve::miller_coef $dt [expr {$c1 + $cdb1}] $c2 $cc $rz] a1 a2 a3 ge
+    # The output carries the share of cf that inn does not follow within
+    # the step (InnShare).
+    set bf [InnShare $cin $cf $r $dt]
+    lassign [ivsolve::miller_coef $dt [expr {$c1 + $cdb1}] [expr {$c2 + $cf * (1 - $bf)}] $cc $rz] a1 a2 a3 ge
     set span [expr {$y1 - $y0}]
     set tend [expr {max(60 * $tau, 4 * abs($span) * $cc / (2 * [dict get $b i1]))}]
     set quiet [expr {($fine ? 5 : 4) * $tau}]
     set t 0.0; set f 0.0; set t20 ""; set t80 ""
     set ys {}; set nq [expr {max(10, int($quiet / $dtf))}]; set nf 0
     set band [expr {$tol * abs($span)}]
-    set dvi 0.0; set dvt 0.0
+    set dvi 0.0; set dvt 0.0; set up $u0
     set ka 0; set kb 0; set kt 0; set k3 0; set k4 0; set k5 0; set k6 0
     while {$t < $tend} {
         if {$t80 ne "" && $dt > $dtf} {
             set dt $dtf
-            lassign [ivsolve::miller_coef $dt [expr {$c1 + $cdb1}] $c2 $cc $rz] a1 a2 a3 ge
+            set bf [InnShare $cin $cf $r $dt]
+            lassign [ivsolve::miller_coef $dt [expr {$c1 + $cdb1}] [expr {$c2 + $cf * (1 - $bf)}] $cc $rz] a1 a2 a3 ge
         }
         set u [expr {$t >= 1e-9 ? $u1 : $u0 + ($u1 - $u0) * $t / 1e-9}]
         # The tail stepped backward (its pole is faster than the step);
@@ -387,9 +399,14 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * $dvi) / ($ctot + $dt * ($ga + $gb - $g8))}]
         set dvt [expr {($vtn - $vt) / $dt}]
         set vt $vtn
-        # inn: the resistors against M1's gate capacitance (its Cgs and
-        # Cgb to the moving tail), stepped backward.
-        set vin [expr {($cin * $vi / $dt + $cgt * $dvt + ($u + $vo) / $r) / ($cin / $dt + 2.0 / $r)}]
+        # inn: the resistors and the capacitors against M1's gate
+        # capacitance (its Cgs and Cgb to the moving tail), stepped
+        # backward at the output's last value; the input's edge comes in
+        # through cin. The output's own step moves it by bf of that step
+        # (below).
+        set cn [expr {$cin + 2 * $cf}]
+        set vin [expr {($cn * $vi / $dt + $cgt * $dvt + $cf * ($u - $up) / $dt + ($u + $vo) / $r) / ($cn / $dt + 2.0 / $r)}]
+        set up $u
         set dvi [expr {($vin - $vi) / $dt}]
         set vi $vin
         # The pair at the new tail and inn, linearized (their VSG and VSD
@@ -409,14 +426,17 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
         set in2 [expr {$ib - $i4 + $cdb1 * $dvt}]
         set v1 [expr {$v1 + ($ia - $i3 + $cdb1 * $dvt + $cgd1c * $dvi) * $dt / ($cn1 + $cdb1 + $cgd1c + $g3 * $dt)}]
         if {!($v1 > 0.0)} { set v1 0.0 }
-        # The output: M6 less M5, and rf's current.
+        # The output: M6 less M5, rf's current, and cf's as inn moves.
         lassign [ivsolve::on2 $m5 $vn $vo k5] i5 g5m g5d
         lassign [ivsolve::on_curve $t6 $j6 $vo k6] i6 g6
-        set iout [expr {$i6 - $gm6 * $vb - $i5 - ($vo - $vi) / $r}]
+        set iout [expr {$i6 - $gm6 * $vb - $i5 - ($vo - $vi) / $r + $cf * $dvi}]
         set g5o [expr {$g5d - $g6 + 1.0 / $r}]
         lassign [ivsolve::miller_step $a1 $a2 $ge $g5m $g5o $vn $vo $q $in2 $iout $vdd] vn von iz
         set dvo [expr {($von - $vo) / $dt}]
         set vo $von
+        # inn follows the output's step through cf.
+        set vi [expr {$vi + $bf * $dvo * $dt}]
+        set dvi [expr {$dvi + $bf * $dvo}]
         set vb [expr {($vb + $dt * ($cd6 * $dvo + $cd8 * $dvt) / $cb) / (1 + $dt * $g7 / $cb)}]
         set q [expr {$q + $dt * $iz / $cc}]
         set t [expr {$t + $dt}]
@@ -443,4 +463,13 @@ proc opamp7t::InvertEdge {s sizes b corner temp nodes grids y0 y1} {
     if {$t80 eq "" || !$nf} { return [list 0.0 Inf 0.0] }
     lassign [ivsolve::settle $ys $t0f $dtf $band $span] ts peak
     return [list [expr {0.6 * abs($span) / ($t80 - $t20)}] $ts $peak]
+}
+
+# opamp7t::InnShare cin cf r dt -- the share of the output's move in one
+#   backward-Euler step (dt, s) that inn follows through cf (F; 0: none),
+#   inn also held by its own capacitance cin (M1's gate), the input's cf
+#   and the two resistors r (ohm): cf/dt over inn's whole conductance in
+#   that step. The output sees cf (1 - share) in that step.
+proc opamp7t::InnShare {cin cf r dt} {
+    return [expr {$cf / $dt / (($cin + 2 * $cf) / $dt + 2.0 / $r)}]
 }

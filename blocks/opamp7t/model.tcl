@@ -3,11 +3,12 @@
 # in tcl/ivsolve.tcl), the small-signal circuit (loop gain, rejection,
 # noise), the area, and opamp7t::predict.
 
-# opamp7t::Rstep s -- the step bench's resistors (ohm): param rstep, or 10 k.
-proc opamp7t::Rstep {s} {
-    variable rstep
-    if {[dict exists $s params rstep]} { return [spec::param $s rstep] }
-    return $rstep
+# opamp7t::StepNet s -- the step bench's feedback network from the spec:
+#   {rdc cf}, each of the two resistors (ohm, param step_rdc) and each of
+#   the two capacitors beside them (F, param step_cf; 0: none), the input's
+#   from the source to inn and the feedback's from the output to inn.
+proc opamp7t::StepNet {s} {
+    return [list [spec::param $s step_rdc] [spec::param $s step_cf]]
 }
 
 # opamp7t::Correct pred corr -- the prediction with each corrected row
@@ -517,19 +518,26 @@ proc opamp7t::Lecture {s b cc rz T vdd isl} {
     set ichi [expr {$vdd - 0.75 * [dict get $M8 vdsat] - [dict get $M1 vgs]}]
     set step [spec::param $s step]
     set tol [spec::param $s settle_tol]
-    # Settling in the step bench's feedback (beta_step): slew until the
-    # error is within SR/w, then exponential at w = beta_step GB.
-    set bstep [expr {[dict exists $s params beta_step] ? [spec::param $s beta_step] : $beta}]
+    # Settling in the step bench's feedback (the spec's network, StepNet):
+    # slew until the error is within SR/w, then exponential at w = beta GB,
+    # beta the capacitors' cf/(2 cf + Cgg1) where there are any (the DC
+    # resistors are open at the loop's speed; M1's gate at inn), the
+    # resistors' 1/2 otherwise; the output slews into CL and cf in series
+    # with cf + Cgg1.
+    lassign [StepNet $s] rdc cf
+    set cg1 [dict get $M1 cgg]
+    set bstep [expr {$cf > 0 ? $cf / (2 * $cf + $cg1) : 0.5}]
+    set srs [slew $itail $cc $i5 [expr {$cl + $cf * ($cf + $cg1) / (2 * $cf + $cg1)}]]
     set wst [expr {$bstep * [gb $gm1 $cc]}]
-    set tset [StepTime $step $sr $wst $tol]
+    set tset [StepTime $step $srs $wst $tol]
     # At the step's top (0.35 V plus the step, large.tcl) the bench's
-    # resistors draw (top - vcm)/rstep from the output, which M6 must
+    # resistors draw (top - vcm)/step_rdc from the output, which M6 must
     # source: a second stage with less never gets there (the full model's
     # edge never reaches its 80 % point).
-    if {$i5 <= (0.35 + $step - [spec::param $s vcm]) / [Rstep $s]} { set tset Inf }
+    if {$i5 <= (0.35 + $step - [spec::param $s vcm]) / $rdc} { set tset Inf }
     # The bench's slew is 60 % of the step over the 20 %-80 % time, which
     # at these GBs is mostly the linear tail.
-    set srb [expr {0.6 * $step / ([StepTime $step $sr $wst 0.2] - [StepTime $step $sr $wst 0.8])}]
+    set srb [expr {0.6 * $step / ([StepTime $step $srs $wst 0.2] - [StepTime $step $srs $wst 0.8])}]
     set out [dict create \
         a0 [expr {20 * log10($a0v)}] \
         gb [expr {$wgb / 2 / $pi / 1e6}] \

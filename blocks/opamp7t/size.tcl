@@ -20,9 +20,6 @@ namespace eval opamp7t {
         noise_flicker flicker_terms flicker_at noise_integrated offset_sigma slew gm1_for_noise \
         size predict
     variable pi [expr {acos(-1)}]
-    # The step bench's input and feedback resistors (ohm), each, unless the
-    # spec's param rstep says: the output drives them while it slews.
-    variable rstep 10e3
     # Choice sets solved (TryNew) in this process: a refusal names how
     # many one sizing tried.
     variable solved 0

@@ -1,6 +1,8 @@
-* opamp7t_tb-step: inverting gain -1 (rin = rf), inputs at vcm; vin steps so
-* that v(out) goes from @VOLO@ V to @VOHI@ V and back. Slew between 20 %
-* and 80 % of the step; settling to @TOL@ of the step from the input edge.
+* opamp7t_tb-step: inverting gain -1 (rin = rf, and cin = cf beside them:
+* the spec's step_rdc and step_cf), inputs at vcm, CL on the output; vin
+* steps so that v(out) goes from @VOLO@ V to @VOHI@ V and back. Slew between
+* 20 % and 80 % of the step; settling to @TOL@ of the step from the input
+* edge.
 .control
 tran @TSTEP@ @TSTOP@
 * A false operating point. ngspice's gmin stepping can settle the

@@ -29,17 +29,25 @@ C {lab_pin.sym} 800 30 0 0 {name=l_vref_1 sig_type=std_logic lab=0}
 C {vsource.sym} 960 0 0 0 {name=vin value="pulse(0.45000000000000007 -0.04999999999999993 100n 1n 1n 1u 2u)"}
 C {lab_pin.sym} 960 -30 0 0 {name=l_vin_0 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 960 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
-C {res.sym} 1120 0 0 0 {name=rin value=10e3 m=1}
+C {res.sym} 1120 0 0 0 {name=rin value=1e+09 m=1}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_rin_0 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1120 30 0 0 {name=l_rin_1 sig_type=std_logic lab=inn}
-C {res.sym} 1280 0 0 0 {name=rf value=10e3 m=1}
+C {res.sym} 1280 0 0 0 {name=rf value=1e+09 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l_rf_0 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1280 30 0 0 {name=l_rf_1 sig_type=std_logic lab=out}
+C {capa.sym} 1440 0 0 0 {name=cin value=2e-12 m=1}
+C {lab_pin.sym} 1440 -30 0 0 {name=l_cin_0 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1440 30 0 0 {name=l_cin_1 sig_type=std_logic lab=inn}
+C {capa.sym} 1600 0 0 0 {name=cf value=2e-12 m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l_cf_0 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1600 30 0 0 {name=l_cf_1 sig_type=std_logic lab=out}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset v(x1.tail)=1.5 v(x1.n1)=0.8 v(x1.n2)=0.8
-* opamp7t_tb-step: inverting gain -1 (rin = rf), inputs at vcm; vin steps so
-* that v(out) goes from 0.35 V to 0.85 V and back. Slew between 20 %
-* and 80 % of the step; settling to 0.001 of the step from the input edge.
+* opamp7t_tb-step: inverting gain -1 (rin = rf, and cin = cf beside them:
+* the spec's step_rdc and step_cf), inputs at vcm, CL on the output; vin
+* steps so that v(out) goes from 0.35 V to 0.85 V and back. Slew between
+* 20 % and 80 % of the step; settling to 0.001 of the step from the input
+* edge.
 .control
 tran 0.5n 2.1u
 * A false operating point. ngspice's gmin stepping can settle the

@@ -111,8 +111,10 @@ measure (result key and the factor to the row's unit), its spec terms
 run parameters, its devices with their nets (the core writes the schematic
 and symbol from them), its sizing and prediction, and optionally its plots,
 a bench prelude, a post-processing of a bench's files, the rows whose
-prediction the datasheet sets beside ngspice, and its layout generator's
-inputs and matched rows. No core file names a block (a test reads them). A
+prediction the datasheet sets beside ngspice, each bench's configuration
+and load in one line built from the spec's params (`loads`: the datasheet
+prints it beside each row), and its layout generator's inputs and matched
+rows. No core file names a block (a test reads them). A
 new block is a new folder; a test adds a throw-away one (a resistor divider,
 one row, one bench) to a copy of the code and benches it.
 
@@ -137,8 +139,12 @@ The conditions the rows are measured at are params, written once and read
 by the benches (as `@FIELD@`s of their control scripts) and by the
 predictions alike: the op amp's `f_spot` (noise density, 1 MHz),
 `f_int_lo`/`f_int_hi` (integrated noise, 10 Hz to 100 kHz), `f_rr` (CMRR
-and PSRR, 1 kHz); the monitor's `t_slow`, `t_fast` (ramps of 1 ms and
-1 us) and `t_powerup`; and for both `mc_copies` and `mc_seed` (30 copies,
+and PSRR, 1 kHz), and the step bench's load and feedback, `step_cf` and
+`step_rdc` (inverting gain -1: cin from the input and cf from the output
+to inn, each `step_cf`, each with a resistor of `step_rdc` beside it that
+sets the rest point; CL on the output; no default in code, a spec without
+them is refused naming the param); the monitor's `t_slow`, `t_fast`
+(ramps of 1 ms and 1 us) and `t_powerup`; and for both `mc_copies` and `mc_seed` (30 copies,
 seed 1: the brief's fixed-seed Monte Carlo; `--mc`/`--seed` override them,
 `make mc` runs 500). Two more kinds of line:
 
@@ -161,7 +167,13 @@ its quoted lines; `tests/brief.tcl`) and holds every block's spec and the
 bench decks the tool writes against it: each row of the brief's tables with
 its figure, kind (>= min, <= max, "x to y" two rows, "at x" a band around
 it), unit and a limit as strict or stricter; CL 2 pF alone on the output
-at unity feedback in every bench of a brief row, VDD 1.8 V; the noise deck's
+at unity feedback in every bench of a brief row, VDD 1.8 V; in every bench
+of both blocks the R, C and L elements on the block's output (and the op
+amp's inn in the step bench) are the spec's params and nothing else (CL,
+the step network's cin, cf, rin and rf, each to its net: a table in
+`tests/brief.tcl` written apart from the benches' code), a spec whose
+value moves the written deck with it and a deck edited to hold another
+value or element caught; the noise deck's
 spot frequency and band and the rejection decks' frequency as the decks
 run them; the monitor's ramp times, dip and power-up in its decks; CI's
 corners tt, ss and ff; 30 fixed-seed Monte Carlo copies for offset and trip
@@ -353,16 +365,22 @@ the input's swing reach the mirror's side alone), the pair's
 transcapacitance (none in a side the step turned off) and drain junctions
 to the tail, the nodes' capacitances from the tables, n2, the output and
 Cc through Rz stepped backward together (Rz C1 is tens of ps; an explicit
-step rang), the inverting input between the two feedback resistors with
-the pair's gate capacitance (a light network's pole near the closed
-loop's rings), a time step of an eightieth of the closed loop's time
+step rang), the inverting input on the spec's network (cin and cf, with
+the resistors beside them, against the pair's gate capacitance: inn moves
+with the input's edge through cin and with the output through cf, which
+loads the output; with resistors alone, a light network's pole near the
+closed loop's rings), a time step of an eightieth of the closed loop's time
 constant (in the search's rounds a fortieth, with no floor of its own:
 `predict`'s mode `search`, within 16 % of the full model over seven
 designs at five extreme conditions, long rather than short; the slew
 bench's in fiftieths; the design is judged again by the full model before
-`adpole size` prints it). Against ngspice: the committed op amp within 2.6 % at its 45
-conditions (it was 32 % short at fs -40 C 1.62 V), the former suite's four designs
-within 3.4 %, lp50u within 1.5 % (tt and ss, -40 and 27 C).
+`adpole size` prints it). Against ngspice: the committed op amp on the
+committed spec's network (2 pF capacitors, 1 Gohm) 5.3 to 8.4 % short at
+its 45 conditions (the step bench alone at every condition of the full
+form, issue 45's closing note); on the 10 k resistors it had before issue 45,
+within 2.6 % (it was 32 % short at fs -40 C 1.62 V); the former suite's four designs
+within 3.4 %, lp50u within 1.5 % (tt and ss, -40 and 27 C), each on its
+spec's resistors.
 Slew comes from the slew bench, the unity-gain follower the brief judges,
 simulated by `StepSim`'s follower mode (`FollowerEdge`): inp steps between
 slew_lo and slew_hi, the tail is a node of its own (M8 along its I-V curve
@@ -487,9 +505,15 @@ stalled design's own figure (a patch on a copy of the tool) is caught.
 the procedure's design is written to build/ as always, and the step holds
 the committed design (`blocks/<block>/sizes.tcl`), predicted at every
 condition, to missing only where KNOWN_GAPS.md lists. Slew is the slew bench's (the follower, no
-resistors): the step bench's resistors load the output only in the settle
-row's step, which the procedure judges (a 30 uA, 5 pF design with the default
-10 k resistors is refused on settle, naming them; with 1 Mohm it sizes). An
+feedback network): the step bench's network (the spec's `step_cf` and
+`step_rdc`) loads the output only in the settle row's step, which the
+procedure judges. The committed spec's capacitors draw no current at rest
+and its 1 Gohm resistors 0.45 nA; a spec's resistors alone (`step_cf` 0)
+draw (top - vcm)/`step_rdc` from the output at the step's top (a 30 uA,
+5 pF design with 10 k resistors is refused on settle, naming them; with
+1 Mohm it sizes). Until issue 45 the resistors were a default of 10 k in
+code, which the spec did not name: 45 uA at the committed op amp's step
+top, against its second stage's 105 uA. An
 edge that never reaches its 80 % point (the output stage cannot source
 the resistors' current) never settles: the full model read a 28 uA design
 with 2 k resistors as settled in 1.05 us, at its run's end, where ngspice's
@@ -603,7 +627,7 @@ joins the parallel strips in LVS (`tech` `m_ignored`).
 | noise | input-referred density at 10 Hz, 1 kHz, 1 MHz; rms from 10 Hz to 100 kHz |
 | psrr, cmrr | unity-gain follower, AC on one supply at a time / on inp and in series with inn; at 1 kHz |
 | slew | unity-gain follower (inn on out) with CL, inp stepped from slew_lo to slew_hi and back, each held until settled: slew (20-80 % of each edge, crossings after its own input edge; the row is the slower edge) and each edge's peak dV/dt between its 20 % and 80 % crossings |
-| step | 0.5 V output step, inverting gain -1 (inputs at vcm): 0.1 % settling, overshoot, and its own slew (20-80 %) beside the slew bench's (no row) |
+| step | 0.5 V output step from 0.35 V, inverting gain -1 about vcm (inp at vcm) on the spec's network: cin from the input and cf from the output to inn (`step_cf`, 2 pF each), a resistor of `step_rdc` (1 Gohm) beside each for the rest point, CL on the output: 0.1 % settling, overshoot, and its own slew (20-80 %) beside the slew bench's (no row) |
 | mc | offset: N copies of the follower in one netlist on the mismatch library (fixed seed); 30 in CI, 500 with `make mc` |
 | dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (error moves 0.2 mV below, tail current falls 10 % above): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated (a crossing holds at two points running; false solutions at a window's first points, followed by two inside, are passed over); the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
 
@@ -641,7 +665,7 @@ simulation, and a failed plot leaves no `.tmp` file.
 `adpole bench opamp7t` runs every bench at each condition in parallel, writes
 `figures.csv` (figure, corner, temperature, vdd, brief figure,
 limit, prediction, measurement, margin, pass), `datasheet.md`
-(the table with the worst case in bold, prediction against simulation, and
+(the table with each row's bench, configuration and load beside it, the worst case in bold, prediction against simulation, and
 plots) and exits 1 if a row fails. `--form short` is CI's tt/ss/ff at 27 C
 and 1.8 V; `--form full` (`make sim`) all corners, temperatures and supplies.
 The area row waits for the layout.
