@@ -303,7 +303,91 @@ proc bench::SwapDut {netlist dut cell} {
         util::die "$dut: pins '[string trim $dpins]' differ from the bench's '[string trim $bpins]'" BADNET
     }
     set n [string replace $n {*}$b $body]
+    # Every node the bench names inside the block (x1.fb, v(x1.n2) of a
+    # .nodeset, the noise sources' x1.nz) must be one of the new body's: a
+    # name it lacks would be a new node of the bench's own, a source on it
+    # holding nothing (silently) or a singular matrix.
+    set own [regexp -all -inline {\S+} [string tolower "$dpins [regsub -all -line {^\*.*$} $body {}]"]]
+    foreach {inst node} [Named $n $cell] {
+        if {$node ni $own} {
+            util::die "$dut: the bench names node $inst.$node, which its .subckt $cell does not have (an internal net the layout does not label?)" BADNET
+        }
+    }
     util::write_atomic $netlist $n
+}
+
+# bench::Named netlist cell -- {instance node ...}: the nodes inside the
+#   instances of cell that the bench's top level names (inst.node in its
+#   element and dot lines, outside .subckt and .control blocks).
+proc bench::Named {text cell} {
+    set top {}
+    set skip 0
+    foreach line [split $text \n] {
+        set l [string tolower [string trim $line]]
+        if {[regexp {^\.(subckt|control)\M} $l]} { set skip 1 }
+        if {!$skip && $l ne "" && [string index $l 0] ne "*"} { lappend top $l }
+        if {[regexp {^\.(ends|endc)\M} $l]} { set skip 0 }
+    }
+    set insts {}
+    foreach l $top {
+        # An instance line: its last word that is not name=value is the cell.
+        if {[regexp {^x\S*} $l inst] && [regexp {(\S+)\s*$} [regsub -all {\S+=\S+} $l {}] - last]
+            && $last eq [string tolower $cell]} {
+            lappend insts $inst
+        }
+    }
+    set found {}
+    foreach l $top {
+        foreach {- inst node} [regexp -all -inline {(?:^|[\s(])(x[^\s.()=,]*)\.([^\s()=,]+)} $l] {
+            if {$inst in $insts} { dict set found $inst.$node [list $inst $node] }
+        }
+    }
+    set out {}
+    dict for {- p} $found { lappend out {*}$p }
+    return $out
+}
+
+# bench::res_noise block sizes inst conn -- the noise bench's sources for
+#   the kit's res_xhigh_po, whose body ngspice gives no thermal noise (the
+#   kit writes it as a resistance that depends on its voltage, a
+#   behavioural source in ngspice; only its two heads keep theirs). Beside
+#   each strip of each res_xhigh_po of the block's devices (instance inst,
+#   its pins on the bench's nets conn: pin -> net), an isolated loop of an
+#   ideal resistor rn_<strip> and a 0 V source vrn_<strip>, whose current a
+#   unity CCCS frn_<strip> injects between the strip's two terminals
+#   (inst.<net> for an internal net): no DC current, and a noise current of
+#   4kT/Rn at the circuit's temperature. Rn = R^2/Rbody, R = Rbody + 2
+#   Rhead the strip's drawn value (device::res_kit), so the open-circuit
+#   noise across it is the body's 4kT Rbody, which with the heads' own makes
+#   4kT R. Returns {elements names}: the elements and the rn_ names (the
+#   names of their contributions in ngspice's noise analysis).
+proc bench::res_noise {block sizes inst conn} {
+    set pins [lmap p [block::call $block pins] { lindex $p 0 }]
+    set pass [tech::get passives res_xhigh_po]
+    set e {}
+    set names {}
+    foreach dev [block::call $block devices $sizes] {
+        lassign $dev dn d nets
+        if {[dict get $d type] ne "res_xhigh_po"} { continue }
+        set k [device::res_kit $d]
+        set rb [dict get $k body]
+        set rn [expr {($rb + 2 * [dict get $k head]) ** 2 / $rb}]
+        set ends {}
+        foreach p {P M} {
+            set net [dict get $nets $p]
+            lappend ends [expr {$net in $pins ? [dict get $conn $net] : "$inst.$net"}]
+        }
+        # Parallel strips are instances of their own (xschem::block_views).
+        set copies [expr {[dict exists $d mult] && [dict get $pass m_ignored] ? max(1, [dict get $d mult]) : 1}]
+        for {set c 1} {$c <= $copies} {incr c} {
+            set t [string tolower [expr {$c == 1 ? $dn : "${dn}_$c"}]]
+            lappend e [list vsource.sym "name=vrn_$t value=\"dc 0\"" [dict create p nrn_$t m 0]] \
+                [list res.sym "name=rn_$t value=[format %.6g $rn] m=1" [dict create P nrn_$t M 0]] \
+                [list cccs.sym "name=frn_$t vnam=vrn_$t value=1" [dict create p [lindex $ends 0] m [lindex $ends 1]]]
+            lappend names rn_$t
+        }
+    }
+    return [list $e $names]
 }
 
 # bench::process s sizes workdir n ?seed? ?options? -- process Monte Carlo:

@@ -7,7 +7,7 @@
 # bias {...} choices {...}}; w and l in um, c in F, r in ohm.
 
 namespace eval device {
-    namespace export at clamp fingers matched_fingers grid op res_size props model ids_vgs \
+    namespace export at clamp fingers matched_fingers grid op res_size res_kit props model ids_vgs \
         write_sizes read_sizes table forget
     # The table points of device::at, and the sized devices' curves of
     # device::iv (about 150 kB each).
@@ -117,6 +117,24 @@ proc device::res_size {r {name R} {widths ""}} {
         util::die "$name [util::fmt $r 3] ohm is too small for res_xhigh_po" INFEASIBLE
     }
     return [list $w [grid $l]]
+}
+
+# device::res_kit d -- one strip of a sized res_xhigh_po (dict with w, l in
+#   um) as the kit's model file draws it at zero bias and the nominal sheet
+#   resistance: dict body (ohm, the strip between its heads: the part that
+#   ngspice gives no thermal noise) and head (ohm, each of its two heads).
+#   body = rsh (l - dl)/(weff - c), head = rhead_ohm_um/(weff - c +
+#   rhead_w_um), weff = w - dw, c = crowd_um max(crowd_w_um - w, 0) (tech
+#   file). The kit's five corners keep the resistors nominal, and ngspice
+#   applies the model's temperature coefficients to the heads only.
+proc device::res_kit {d} {
+    set res [tech::get passives res_xhigh_po]
+    set w [dict get $d w]
+    set c [expr {[dict get $res crowd_um] * max([dict get $res crowd_w_um] - $w, 0.0)}]
+    set we [expr {$w - [dict get $res dw_um] - $c}]
+    return [dict create \
+        body [expr {[dict get $res rsh_ohm] * ([dict get $d l] - [dict get $res dl_um]) / $we}] \
+        head [expr {[dict get $res rhead_ohm_um] / ($we + [dict get $res rhead_w_um])}]]
 }
 
 # device::op sizes name id corner temp vds -- a sized device's table point

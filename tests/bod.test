@@ -105,7 +105,7 @@ test short-all-pass {every row passes at tt, ss and ff} -body {
 proc noise_band {netlist} {
     set f [open $netlist]; set text [read $f]; close $f
     if {![regexp -line {^ac dec \d+ (\S+) (\S+)$} $text - a1 a2]} { error "$netlist: no AC sweep" }
-    if {![regexp -line {^noise v\(out\) vvdd dec \d+ (\S+) (\S+)$} $text - n1 n2]} { error "$netlist: no noise analysis" }
+    if {![regexp -line {^noise v\(out\) vvdd dec \d+ (\S+) (\S+)(?: 1)?$} $text - n1 n2]} { error "$netlist: no noise analysis" }
     return [list $a1 $a2 $n1 $n2]
 }
 
@@ -156,6 +156,113 @@ test noise-servo {the servo holds out at vdd/2 (5 mV) and leaves the band's bott
 test agree-tt {predicted trips, hysteresis and noise agree with ngspice at tt within the spec's tolerances (agree lines: 15 mV, 15 mV, 10 mV, 15 %)} -body {
     lmap a [bench::agreement $s $runs] { list [dict get $a row] [dict get $a corner] [dict get $a tol] [dict get $a pass] }
 } -result {{trip_fall tt 0.015 pass} {trip_rise tt 0.015 pass} {hyst_max tt 10 pass} {noise tt 15 pass}}
+
+# ---------------------------------------------------------------- resistor noise
+# ngspice gives the kit's res_xhigh_po body no thermal noise; the noise
+# bench adds it beside each resistor (bench::res_noise, noise.ctl).
+
+test res-kit-ngspice {device::res_kit's strips (body and two heads) read what ngspice's V/I of the kit's device reads, for the monitor's six resistors and the op amp's Rz (0.1 %)} -body {
+    set rs [dict get $design devices]
+    dict set rs Rz [dict get [device::read_sizes [sizespath opamp7t]] devices Rz]
+    set lines [list "* res_kit check" ".lib \"[tech::lib_path]\" tt" ".temp 27"]
+    set ctl {}
+    dict for {n d} $rs {
+        if {[dict get $d type] ne "res_xhigh_po"} { continue }
+        lappend lines "x$n a$n 0 0 sky130_fd_pr__[device::model $d] L=[dict get $d l] mult=1 m=1" "v$n a$n 0 dc 0.001"
+        lappend ctl "let r$n = -0.001 / i(v$n)" "echo $n \$&r$n >> r.txt"
+    }
+    lappend lines .control op {*}$ctl "echo adpole_done > done.flag" .endc .end
+    set d [testdir res-kit]
+    ngspice::run [join $lines \n] $d
+    set bad {}
+    foreach {n v} [bench::read_results [file join $d r.txt]] {
+        set k [device::res_kit [dict get $rs $n]]
+        set want [expr {[dict get $k body] + 2 * [dict get $k head]}]
+        if {abs($v / $want - 1) > 1e-3} { lappend bad "$n: ngspice $v, res_kit $want" }
+    }
+    list [llength [dict keys $rs R*]] $bad
+} -result {7 {}}
+
+# The noise bench's block instance: pin -> the bench's net.
+set bodconn {vdd vdd vss vss vref vref out out}
+
+test noise-rsources {the noise deck the tool writes holds one noise source per res_xhigh_po of the block's devices, across its nets, Rn = R^2/Rbody} -body {
+    rsource_problems [file join $::top build tests bod-short netlist bod_tb-noise.spice] bod $design $bodconn
+} -result {}
+
+test noise-rsources-one-missing {a copy of the noise deck without Rbot's source (a deliberate test fault) is caught, naming Rbot alone} -body {
+    set p [file join [testdir bod-rsource-missing] bod_tb-noise.spice]
+    file copy [file join $::top build tests bod-short netlist bod_tb-noise.spice] $p
+    patch $p {^frn_rbot .*\n} {}
+    rsource_problems $p bod $design $bodconn
+} -result {{Rbot: no source}}
+
+# hand_rnoise dir temp -- the hand figure (V rms, referred to vdd) of the
+#   added sources of the divider and of Rin/Rh: at the tap the open-circuit
+#   noise 4kT (Rbody_top (Rbot/(Rtop+Rbot))^2 + Rbody_bot (Rtop/(Rtop+
+#   Rbot))^2), at ref the same of Rin and Rh (vref ideal, fb held at 0),
+#   through the comparator as the tap's signal is: over the band's noise
+#   bandwidth B = integral of |g(f)/g(0)|^2 df, g the bench's AC gain from
+#   vdd (gain.dat, trapezoids in log f), and referred to vdd by k. No
+#   capacitor limits the band before the comparator does (its -3 dB near
+#   20 kHz; the tap's Thevenin 200 kohm with the pair's gates sits higher).
+proc hand_rnoise {dir temp} {
+    foreach n {Rtop Rbot Rin Rh} {
+        set k [device::res_kit [dict get $::design devices $n]]
+        set b($n) [dict get $k body]
+        set r($n) [expr {[dict get $k body] + 2 * [dict get $k head]}]
+    }
+    set kdiv [expr {$r(Rbot) / ($r(Rtop) + $r(Rbot))}]
+    set rth [expr {$b(Rtop) * $kdiv ** 2 + $b(Rbot) * (1 - $kdiv) ** 2 +
+                   ($b(Rin) * $r(Rh) ** 2 + $b(Rh) * $r(Rin) ** 2) / ($r(Rin) + $r(Rh)) ** 2}]
+    set pts [lut::ReadColumns [file join $dir gain.dat] 2]
+    if {[llength $pts] < 100} { error "$dir/gain.dat: [llength $pts] points" }
+    set g0 [lindex $pts 0 1]
+    set bw 0.0
+    foreach a [lrange $pts 0 end-1] c [lrange $pts 1 end] {
+        lassign $a f1 g1; lassign $c f2 g2
+        set bw [expr {$bw + 0.5 * (($g1 / $g0) ** 2 * $f1 + ($g2 / $g0) ** 2 * $f2) * log($f2 / $f1)}]
+    }
+    return [expr {sqrt(4 * [tech::kB] * ($temp + 273.15) * $rth * $bw) / $kdiv}]
+}
+
+# bench_rnoise results -- the bench's part of the same four sources (V rms,
+#   referred to vdd): ngspice's per-device contributions, in power.
+proc bench_rnoise {x} {
+    set p 0.0
+    foreach n {rtop rbot rin rh} { set p [expr {$p + [dict get $x rnoise_${n}_v] ** 2}] }
+    return [expr {sqrt($p)}]
+}
+
+test noise-resistors-hand {the bench's part of the divider's and Rin/Rh's noise agrees with the hand figure at tt, ss and ff (3 %: a factor of 2 in power is 41 %)} -body {
+    set bad {}
+    foreach r $runs {
+        set x [dict get $r results noise]
+        set h [hand_rnoise [file join [dict get $r dir] noise_[dict get $r corner]_[dict get $r temp]_[dict get $r vdd]] [dict get $r temp]]
+        set m [bench_rnoise $x]
+        if {abs($m / $h - 1) > 0.03} { lappend bad "[dict get $r corner]: bench [util::fmt $m 4] V, hand [util::fmt $h 4] V" }
+    }
+    list [llength $runs] $bad
+} -result {3 {}}
+
+# no_rsources path -- a deliberate test fault: the noise deck's injected
+#   resistor noise removed (every frn_ line).
+proc no_rsources {path} {
+    set f [open $path]; set text [read $f]; close $f
+    if {[regsub -all -line {^frn_.*\n} $text {} text] != 6} { error "no_rsources: not six sources in $path" }
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+test noise-rsources-removed {without the added sources (a deliberate test fault) the hand comparison fails and the figure falls to the one without the resistor bodies (1 %)} -body {
+    set r [lindex [bench::run $::s $design [testdir bod-rsources-removed] \
+        {conditions {{tt 27 1.8}} benches noise edit no_rsources}] 0]
+    set x [dict get $r results noise]
+    set t [dict get [lindex $runs 0] results noise]
+    set h [hand_rnoise [file join [dict get $r dir] noise_tt_27_1.8] 27]
+    set without [expr {sqrt([dict get $t noise_v] ** 2 - [dict get $t noise_r_v] ** 2)}]
+    list [dict get [lindex $runs 0] corner] [expr {abs([bench_rnoise $x] / $h - 1) > 0.03}] \
+        [expr {abs([dict get $x noise_v] / $without - 1) < 0.01}] [expr {[dict get $t noise_v] > 1.05 * [dict get $x noise_v]}]
+} -result {tt 1 1 1}
 
 # ---------------------------------------------------------------- faults
 

@@ -495,7 +495,7 @@ proc brief::AuditOpamp {b s decks briefrows} {
             set d [dict get $decks $bn]
             if {[dict exists $c band_hz]} {
                 lassign [dict get $c band_hz] lo hi
-                if {![regexp {noise\s+v\(\S+\)\s+\S+\s+dec\s+\S+\s+(\S+)\s+(\S+)\s*\nlet \S+ = inoise_total} $d - a z]} {
+                if {![regexp {noise\s+v\(\S+\)\s+\S+\s+dec\s+\S+\s+(\S+)\s+(\S+)(?:\s+\d+)?[ \t]*\nlet \S+ = inoise_total} $d - a z]} {
                     lappend out "$r: the $bn deck integrates no noise (no 'noise ... dec' before inoise_total)"
                 } elseif {abs([spice $a] - $lo) > 1e-9 * $lo || abs([spice $z] - $hi) > 1e-9 * $hi} {
                     lappend out "$r: the $bn deck integrates from $a to $z Hz, the brief's band is $lo to $hi Hz"
@@ -546,7 +546,7 @@ proc brief::AuditOpamp {b s decks briefrows} {
 proc brief::AtFrequency {d key} {
     if {![regexp "echo $key \\\$&(\\S+)" $d - var]} { return "" }
     if {[regexp "meas\\s+ac\\s+$var\\s+find\\s+\\S+\\s+at=(\\S+)" $d - f]} { return [spice $f] }
-    if {[regexp "noise\\s+v\\(\\S+\\)\\s+\\S+\\s+lin\\s+1\\s+(\\S+)\\s+(\\S+)\\s*\\nlet $var = inoise_spectrum" $d - f g]} {
+    if {[regexp "noise\\s+v\\(\\S+\\)\\s+\\S+\\s+lin\\s+1\\s+(\\S+)\\s+(\\S+)(?:\\s+\\d+)?\[ \\t\]*\\nlet $var = inoise_spectrum" $d - f g]} {
         if {[spice $f] != [spice $g]} { return "" }
         return [spice $f]
     }

@@ -212,3 +212,45 @@ proc beaten {s row b pred} {
     if {![string is double -strict $v]} { return 0 }
     expr {[dict get $b kind] eq "max" ? $v > [dict get $b value] : $v < [dict get $b value]}
 }
+
+# rsource_problems netlist block sizes conn -- what a noise deck lacks
+#   against the block's res_xhigh_po (bench::res_noise): each strip (dn,
+#   dn_2, ... for parallel strips) needs an isolated loop of rn_<strip> and
+#   a 0 V source vrn_<strip>, and a unity CCCS frn_<strip> controlled by it
+#   across the resistor's two nets (x1.<net> inside the block; a pin's net
+#   through conn, pin -> the bench's net), with Rn = R^2/Rbody
+#   (device::res_kit, 1e-5). A source for no resistor is named too.
+proc rsource_problems {netlist block sizes conn} {
+    set f [open $netlist]; set text [read $f]; close $f
+    set src {}
+    foreach line [split $text \n] {
+        if {[regexp {^frn_(\S+) (\S+) (\S+) vrn_(\S+) 1$} $line - t p m c]} { dict set src $t f [list $p $m $c] }
+        if {[regexp {^rn_(\S+) (\S+) 0 (\S+) m=1$} $line - t n v]} { dict set src $t r [list $n $v] }
+        if {[regexp {^vrn_(\S+) (\S+) 0 dc 0$} $line - t n]} { dict set src $t v $n }
+    }
+    set out {}
+    foreach dev [block::call $block devices $sizes] {
+        lassign $dev name d nets
+        if {[dict get $d type] ne "res_xhigh_po"} { continue }
+        set ends [lmap p {P M} { set n [dict get $nets $p]; expr {[dict exists $conn $n] ? [dict get $conn $n] : "x1.$n"} }]
+        set k [device::res_kit $d]
+        set want [expr {([dict get $k body] + 2 * [dict get $k head]) ** 2 / [dict get $k body]}]
+        for {set c 1} {$c <= max(1, [dict get $d mult])} {incr c} {
+            set sn [expr {$c == 1 ? $name : "${name}_$c"}]
+            set t [string tolower $sn]
+            if {![dict exists $src $t f] || ![dict exists $src $t r] || ![dict exists $src $t v]} {
+                lappend out "$sn: no source"; dict unset src $t; continue
+            }
+            lassign [dict get $src $t f] p m ctl
+            lassign [dict get $src $t r] rnode rv
+            if {[list $p $m] ne $ends} { lappend out "$sn: across $p $m, not $ends" }
+            if {$ctl ne $t || $rnode ne [dict get $src $t v] || [regexp -all -line "\\m$rnode\\M" $text] != 2} {
+                lappend out "$sn: its loop is not rn_$t and vrn_$t alone"
+            }
+            if {abs($rv / $want - 1) > 1e-5} { lappend out "$sn: Rn $rv, not $want" }
+            dict unset src $t
+        }
+    }
+    foreach t [dict keys $src] { lappend out "$t: a source for no resistor" }
+    return $out
+}

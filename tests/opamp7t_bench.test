@@ -153,6 +153,66 @@ test a0-dc-crosscheck {the open-loop DC transfer agrees with the Tian loop gain 
     expr {abs([dict get $r a0_dc_db] - [dict get $r a0_db]) <= 1}
 } -result 1
 
+# ---------------------------------------------------------------- resistor noise
+# ngspice gives the kit's res_xhigh_po body no thermal noise; the noise
+# bench adds Rz's beside it (bench::res_noise, noise.ctl).
+set opconn {inp inp inn out out out vdd vdd vss vss ibias ibias}
+set noisedeck [file join $::top build tests bench-short netlist opamp7t_tb-noise.spice]
+
+test noise-rz-source {the noise deck the tool writes holds one noise source per strip of Rz, across x1.n2 and x1.nz, Rn = R^2/Rbody} -body {
+    set f [open $noisedeck]; set text [read $f]; close $f
+    list [regexp -line {^frn_rz x1.n2 x1.nz vrn_rz 1$} $text] [rsource_problems $noisedeck opamp7t $design $opconn]
+} -result {1 {}}
+
+test noise-rz-source-missing {a copy of the noise deck without Rz's source (a deliberate test fault) is caught, naming Rz} -body {
+    set p [file join [testdir rz-source-missing] opamp7t_tb-noise.spice]
+    file copy $noisedeck $p
+    patch $p {^frn_rz .*\n} {}
+    rsource_problems $p opamp7t $design $opconn
+} -result {{Rz: no source}}
+
+# rz_problems runs -- where ngspice's part of Rz's added sources in the
+#   density at f_spot (noise_rz_1m_v) and the full model's (predict's
+#   detail noise_rz_1mhz, nV/rtHz) differ by more than 5 %. The model
+#   draws Rz at the sizes' r with 4kT/r across it, the bench the body's
+#   4kT Rbody in series (device::res_kit): far below Cc's impedance at
+#   f_spot, Rz's noise reaches the input as a voltage in series with Cc,
+#   so the model's is scaled by sqrt(Rbody/r).
+proc rz_problems {runs} {
+    set d [dict get $::design devices Rz]
+    set k [expr {sqrt([dict get [device::res_kit $d] body] / [dict get $d r])}]
+    set bad {}
+    foreach r $runs {
+        set m [dict get $r results noise noise_rz_1m_v]
+        set p [expr {[dict get $r predicted detail noise_rz_1mhz] * 1e-9 * $k}]
+        if {abs($m / $p - 1) > 0.05} { lappend bad "[dict get $r corner]: ngspice [util::fmt $m 4], model [util::fmt $p 4] V/rtHz" }
+    }
+    return $bad
+}
+
+test noise-rz-model {Rz's part of the density at f_spot: ngspice's, from the added sources, agrees with the full model's at tt, ss and ff (5 %)} -body {
+    list [llength $runs] [rz_problems $runs]
+} -result {3 {}}
+
+# no_rz_source path -- a deliberate test fault: the noise deck's injected
+#   Rz noise removed (its frn_ line).
+proc no_rz_source {path} { patch $path {^frn_rz .*\n} {} }
+
+test noise-rz-removed {without the added source (a deliberate test fault) ngspice's Rz part falls away and the comparison with the model fails} -body {
+    set r [bench::run $::s $design [testdir rz-removed] {conditions {{tt 27 1.8}} benches noise edit no_rz_source}]
+    list [dict get [lindex $r 0] corner] [expr {[dict get [lindex $r 0] results noise noise_rz_1m_v] < 1e-3 * [dict get [lindex $runs 0] results noise noise_rz_1m_v]}] \
+        [llength [rz_problems $r]]
+} -result {tt 1 1}
+
+test dut-missing-node {an extraction without the net Rz's noise source names (a deliberate test fault: n2 renamed in a copy of the block's netlist) is refused before any run, naming the node} -body {
+    set f [open $noisedeck]; set text [read $f]; close $f
+    regexp {\n(\.subckt opamp7t .*?\n\.ends)} $text - sub
+    set d [testdir dut-missing-node]
+    set dut [file join $d opamp7t_dut.spice]
+    set f [open $dut w]; puts $f [regsub -all {\mn2\M} $sub n2x]; close $f
+    bench::run $::s $design [file join $d run] [dict create conditions {{tt 27 1.8}} benches noise dut $dut]
+} -returnCodes error -match glob -result {*opamp7t_dut.spice: the bench names node x1.n2, which its .subckt opamp7t does not have*}
+
 # ---------------------------------------------------------------- command line
 # The committed reports, to show that no ad-hoc run touches them.
 proc committed {} {

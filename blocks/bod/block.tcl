@@ -122,6 +122,11 @@ proc bod::elements {b s sizes {n 30}} {
             # vdd/2 the third inverter would close the latch's loop.
             dict set f FLO [spec::param $s noise_flo]
             dict set f FHI [spec::param $s noise_fhi]
+            # Each res_xhigh_po's thermal noise, which ngspice leaves out of
+            # the kit's resistor body: a noise-only source beside it
+            # (bench::res_noise; noise.ctl's header).
+            lassign [bench::res_noise bod $sizes x1 {vdd vdd vss vss vref vref out out}] rn names
+            dict set f RNOISE [RnoiseLines $names]
             set e [list \
                 [list vsource.sym "name=vvdd value=\"dc $trip ac 1\"" {p vdd m 0}] $vss \
                 [list vsource.sym "name=vref0 value=\"dc \{vref\}\"" {p vr0 m 0}] \
@@ -132,7 +137,7 @@ proc bod::elements {b s sizes {n 30}} {
                 [list capa.sym "name=clp value=1k m=1" {p lp m 0}] \
                 [list vcvs.sym "name=eref value=1" {p vref m vr0 cp lp cm 0}] \
                 [list vsource.sym "name=vfb value=\"dc 0\"" {p x1.fb m 0}] \
-                $blk $cl]
+                $blk $cl {*}$rn]
         }
         mc {
             # t_slow per (vdd_max - vdd_low), as the slow ramp.
@@ -153,6 +158,21 @@ proc bod::elements {b s sizes {n 30}} {
         default { util::die "bod has no bench '$b'" NOBENCH }
     }
     return [list $e $f]
+}
+
+# bod::RnoiseLines names -- the noise control script's lines that write
+#   each added resistor source's part of the figure (rnoise_<name>_v: its
+#   output rms over the band over the gain, from the integrated plot of a
+#   noise run with per-device contributions) and their sum in power
+#   (noise_r_v).
+proc bod::RnoiseLines {names} {
+    set l [list "let rsq = 0"]
+    foreach n $names {
+        lappend l "let rn = onoise_total_$n / gain_vv" "echo rnoise_[string range $n 3 end]_v \$&rn >> results.txt" \
+            "let rsq = rsq + rn * rn"
+    }
+    lappend l "let noise_r_v = sqrt(rsq)" "echo noise_r_v \$&noise_r_v >> results.txt"
+    return [join $l \n]
 }
 
 # bod::devices sizes -- each device with its nets: the 7T core (M1-M8, no

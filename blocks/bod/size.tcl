@@ -253,9 +253,9 @@ proc bod::predict {s sizes {corner ""} {temp ""} {vdd ""}} {
     # gamma3 gm3/gm1) and flicker 2 kf1/(W1 L1 f^ef1) + 2 (gm3/gm1)^2
     # kf3/(W3 L3 f^ef3) (kf_area and ef from the tables), and the
     # resistors' thermal noise at the two gates, 4kT (Rtop || Rbot) and 4kT
-    # (Rin || Rh) (real, though ngspice gives the kit's res_xhigh_po body,
-    # a voltage-dependent resistance, none: the benches read some 8 % below
-    # this, the first stage's part alone within 4 %). H: four poles, at n2 (M5's gate-drain capacitance
+    # (Rin || Rh) (ngspice gives the kit's res_xhigh_po body, a
+    # voltage-dependent resistance, none: the noise bench adds it beside
+    # each resistor, bench::res_noise). H: four poles, at n2 (M5's gate-drain capacitance
     # multiplied by the second stage's gain, Miller), at s (the first
     # inverter's, likewise), at sb (the second inverter's) and at out (cl
     # and the third inverter's gates). The inverters at their threshold run

@@ -97,8 +97,17 @@ proc opamp7t::elements {b s sizes {n 30}} {
                 [list isource.sym "name=iprobe value=\"dc 0 ac 0\"" {p 0 m inn}]
         }
         noise {
-            lappend e [Amp x1 [dict replace $amp inn out]] $cl \
-                [list vsource.sym "name=vin value=\"dc \{vcm\} ac 1\"" {p inp m 0}]
+            # Rz's thermal noise, which ngspice leaves out of the kit's
+            # resistor body: a noise-only source beside each strip
+            # (bench::res_noise; noise.ctl's header).
+            set conn [dict replace $amp inn out]
+            lassign [bench::res_noise opamp7t $sizes x1 $conn] rn names
+            lappend e [Amp x1 $conn] $cl \
+                [list vsource.sym "name=vin value=\"dc \{vcm\} ac 1\"" {p inp m 0}] {*}$rn
+            set sq [join [concat 0 [lmap n $names { string cat "onoise_$n * onoise_$n" }]] " + "]
+            dict set f RSPOT "let rz = sqrt($sq) / abs(onoise_spectrum / inoise_spectrum)"
+            set sq [join [concat 0 [lmap n $names { string cat "inoise_total_$n * inoise_total_$n" }]] " + "]
+            dict set f RINT "let rz = sqrt($sq)"
         }
         psrr {
             set e [list \

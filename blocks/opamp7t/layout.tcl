@@ -409,6 +409,15 @@ proc lay::build {cell sizes opts} {
         port make [incr i]
         port use [expr {$net in {vdd vss} ? ($net eq "vdd" ? "power" : "ground") : "signal"}]
     }
+    # The internal nets the benches name inside the block (x1.n2: the noise
+    # bench's sources across Rz, the .nodeset hints) are labelled, not
+    # ports, so that the extraction names them as the schematic does.
+    foreach net {n1 n2 nz tail} {
+        if {![dict exists $rx $net] || [llength [dict get $rx $net]] < 3} { continue }
+        lassign [dict get $rx $net] x y1 y2
+        box values [expr {$x - 60}] $y1 [expr {$x + 60}] [expr {$y1 + 120}]
+        label $net c metal3
+    }
     save
     # The routing, for tools that edit the layout (planted faults).
     set f [open routes.txt w]

@@ -397,9 +397,11 @@ proc opamp7t::Full {s sizes b T {fgb 0}} {
         lappend src [list $d $so [expr {4 * $kT * [dict get $op gamma] * $gm}] \
             [expr {$gm * $gm * [dict get $op kf_area] / [dict get $op a]}] [dict get $op ef]]
     }
+    set rzsrc {}
     if {[dict exists $sizes devices Rz]} {
-        lappend src [list n2 nz [expr {4 * $kT / [dict get $sizes devices Rz r]}] 0 1]
+        set rzsrc [list [list n2 nz [expr {4 * $kT / [dict get $sizes devices Rz r]}] 0 1]]
     }
+    lappend src {*}$rzsrc
     set inoise [list apply {{ckt src f} {
         # One transposed solve gives every source's transfer to out.
         set x [ssm::adjoint [ssm::factor $ckt $f] out]
@@ -413,6 +415,9 @@ proc opamp7t::Full {s sizes b T {fgb 0}} {
         return [expr {$sum / ($g * $g)}]
     }} $ckt $src]
     dict set out noise_1mhz [expr {sqrt([{*}$inoise [spec::param $s f_spot]])}]
+    # Rz's own part at f_spot (predict's detail; the noise bench writes
+    # ngspice's, noise_rz_1m_v).
+    dict set out noise_rz_1mhz [expr {[llength $rzsrc] ? sqrt([{*}[lreplace $inoise end end $rzsrc] [spec::param $s f_spot]]) : 0.0}]
     # The spec's band f_int_lo to f_int_hi: trapezoids in log f, 3 points
     # a decade (12 over the brief's four decades).
     set p 0.0
@@ -657,6 +662,7 @@ proc opamp7t::predict {s sizes {corner ""} {temp ""} {vdd ""} {mode full}} {
         slew_rise [expr {[dict get $sf slew_rise] / 1e6}] slew_fall [expr {[dict get $sf slew_fall] / 1e6}] \
         slew_peak_rise [expr {[dict get $sf peak_rise] / 1e6}] slew_peak_fall [expr {[dict get $sf peak_fall] / 1e6}] \
         step_slew [expr {[dict get $st slew] / 1e6}] step_slew_rise [expr {[dict get $st slew_rise] / 1e6}] \
-        step_slew_fall [expr {[dict get $st slew_fall] / 1e6}]]
+        step_slew_fall [expr {[dict get $st slew_fall] / 1e6}] \
+        noise_rz_1mhz [expr {[dict get $full noise_rz_1mhz] * 1e9}]]
     return $out
 }

@@ -46,6 +46,60 @@ C {lab_pin.sym} 1600 80 0 0 {name=l_x1_3 sig_type=std_logic lab=vss}
 C {capa.sym} 1760 0 0 0 {name=cl value=\{cl\} m=1}
 C {lab_pin.sym} 1760 -30 0 0 {name=l_cl_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1760 30 0 0 {name=l_cl_1 sig_type=std_logic lab=0}
+C {vsource.sym} 1920 0 0 0 {name=vrn_rtop value="dc 0"}
+C {lab_pin.sym} 1920 -30 0 0 {name=l_vrn_rtop_0 sig_type=std_logic lab=nrn_rtop}
+C {lab_pin.sym} 1920 30 0 0 {name=l_vrn_rtop_1 sig_type=std_logic lab=0}
+C {res.sym} 2080 0 0 0 {name=rn_rtop value=1.56878e+06 m=1}
+C {lab_pin.sym} 2080 -30 0 0 {name=l_rn_rtop_0 sig_type=std_logic lab=nrn_rtop}
+C {lab_pin.sym} 2080 30 0 0 {name=l_rn_rtop_1 sig_type=std_logic lab=0}
+C {cccs.sym} 2240 0 0 0 {name=frn_rtop vnam=vrn_rtop value=1}
+C {lab_pin.sym} 2240 -30 0 0 {name=l_frn_rtop_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2240 30 0 0 {name=l_frn_rtop_1 sig_type=std_logic lab=x1.tap}
+C {vsource.sym} 2400 0 0 0 {name=vrn_rbot value="dc 0"}
+C {lab_pin.sym} 2400 -30 0 0 {name=l_vrn_rbot_0 sig_type=std_logic lab=nrn_rbot}
+C {lab_pin.sym} 2400 30 0 0 {name=l_vrn_rbot_1 sig_type=std_logic lab=0}
+C {res.sym} 2560 0 0 0 {name=rn_rbot value=231618 m=1}
+C {lab_pin.sym} 2560 -30 0 0 {name=l_rn_rbot_0 sig_type=std_logic lab=nrn_rbot}
+C {lab_pin.sym} 2560 30 0 0 {name=l_rn_rbot_1 sig_type=std_logic lab=0}
+C {cccs.sym} 2720 0 0 0 {name=frn_rbot vnam=vrn_rbot value=1}
+C {lab_pin.sym} 2720 -30 0 0 {name=l_frn_rbot_0 sig_type=std_logic lab=x1.tap}
+C {lab_pin.sym} 2720 30 0 0 {name=l_frn_rbot_1 sig_type=std_logic lab=vss}
+C {vsource.sym} 2880 0 0 0 {name=vrn_rin value="dc 0"}
+C {lab_pin.sym} 2880 -30 0 0 {name=l_vrn_rin_0 sig_type=std_logic lab=nrn_rin}
+C {lab_pin.sym} 2880 30 0 0 {name=l_vrn_rin_1 sig_type=std_logic lab=0}
+C {res.sym} 3040 0 0 0 {name=rn_rin value=10201.6 m=1}
+C {lab_pin.sym} 3040 -30 0 0 {name=l_rn_rin_0 sig_type=std_logic lab=nrn_rin}
+C {lab_pin.sym} 3040 30 0 0 {name=l_rn_rin_1 sig_type=std_logic lab=0}
+C {cccs.sym} 3200 0 0 0 {name=frn_rin vnam=vrn_rin value=1}
+C {lab_pin.sym} 3200 -30 0 0 {name=l_frn_rin_0 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3200 30 0 0 {name=l_frn_rin_1 sig_type=std_logic lab=x1.ref}
+C {vsource.sym} 3360 0 0 0 {name=vrn_rh value="dc 0"}
+C {lab_pin.sym} 3360 -30 0 0 {name=l_vrn_rh_0 sig_type=std_logic lab=nrn_rh}
+C {lab_pin.sym} 3360 30 0 0 {name=l_vrn_rh_1 sig_type=std_logic lab=0}
+C {res.sym} 3520 0 0 0 {name=rn_rh value=2.74714e+06 m=1}
+C {lab_pin.sym} 3520 -30 0 0 {name=l_rn_rh_0 sig_type=std_logic lab=nrn_rh}
+C {lab_pin.sym} 3520 30 0 0 {name=l_rn_rh_1 sig_type=std_logic lab=0}
+C {cccs.sym} 3680 0 0 0 {name=frn_rh vnam=vrn_rh value=1}
+C {lab_pin.sym} 3680 -30 0 0 {name=l_frn_rh_0 sig_type=std_logic lab=x1.fb}
+C {lab_pin.sym} 3680 30 0 0 {name=l_frn_rh_1 sig_type=std_logic lab=x1.ref}
+C {vsource.sym} 3840 0 0 0 {name=vrn_rb value="dc 0"}
+C {lab_pin.sym} 3840 -30 0 0 {name=l_vrn_rb_0 sig_type=std_logic lab=nrn_rb}
+C {lab_pin.sym} 3840 30 0 0 {name=l_vrn_rb_1 sig_type=std_logic lab=0}
+C {res.sym} 4000 0 0 0 {name=rn_rb value=2.1054e+06 m=1}
+C {lab_pin.sym} 4000 -30 0 0 {name=l_rn_rb_0 sig_type=std_logic lab=nrn_rb}
+C {lab_pin.sym} 4000 30 0 0 {name=l_rn_rb_1 sig_type=std_logic lab=0}
+C {cccs.sym} 4160 0 0 0 {name=frn_rb vnam=vrn_rb value=1}
+C {lab_pin.sym} 4160 -30 0 0 {name=l_frn_rb_0 sig_type=std_logic lab=x1.ib}
+C {lab_pin.sym} 4160 30 0 0 {name=l_frn_rb_1 sig_type=std_logic lab=vss}
+C {vsource.sym} 4320 0 0 0 {name=vrn_rs value="dc 0"}
+C {lab_pin.sym} 4320 -30 0 0 {name=l_vrn_rs_0 sig_type=std_logic lab=nrn_rs}
+C {lab_pin.sym} 4320 30 0 0 {name=l_vrn_rs_1 sig_type=std_logic lab=0}
+C {res.sym} 4480 0 0 0 {name=rn_rs value=3.15794e+06 m=1}
+C {lab_pin.sym} 4480 -30 0 0 {name=l_rn_rs_0 sig_type=std_logic lab=nrn_rs}
+C {lab_pin.sym} 4480 30 0 0 {name=l_rn_rs_1 sig_type=std_logic lab=0}
+C {cccs.sym} 4640 0 0 0 {name=frn_rs vnam=vrn_rs value=1}
+C {lab_pin.sym} 4640 -30 0 0 {name=l_frn_rs_0 sig_type=std_logic lab=x1.s}
+C {lab_pin.sym} 4640 30 0 0 {name=l_frn_rs_1 sig_type=std_logic lab=vss}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-noise: vdd at 1.55 V (ac source), out held at vdd/2 by the
 * bench's slow servo on vref, fb held low (vfb). The spec row noise as
@@ -68,6 +122,30 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb
 * comparator's own first pole lies above 10 kHz. At the band's bottom the
 * gain is the block's DC gain to a part in a million: servo_rel, the
 * servo's reply on vref over the signal on the tap there, says so.
+* The resistors' thermal noise: the kit writes the res_xhigh_po body as a
+* resistance that depends on the voltage across it, which ngspice makes a
+* behavioural source with no noise (only the two heads keep theirs: a
+* 147 kohm part, 0.35 by 20 um, shows 1.93 nV/rtHz, the heads' 224 ohm,
+* against 49 for its value). The bench's noise-equivalent model adds it:
+* beside each resistor (Rtop, Rbot, Rin, Rh, Rb, Rs) a loop of an ideal
+* resistor rn_<name> and a 0 V source, whose current a unity CCCS
+* frn_<name> injects between the resistor's two nets (x1.tap, x1.ref, ...
+* inside the block): no DC current, a noise current 4kT/Rn at the run's
+* temperature. Rn = R^2/Rbody from the drawn value (the sizes' W and L
+* through the kit's model: the body and its two heads, R = Rbody + 2
+* Rhead), so the open-circuit noise across the resistor is the body's
+* 4kT Rbody, and with the heads' 4kT R. Why the drawn value: it is the
+* value ngspice simulates at every run of this bench: the kit keeps the
+* resistors nominal in all five corners, and ngspice applies the model's
+* temperature coefficients to the heads only (a 147 kohm part reads the
+* same V/I at -40, 27 and 125 C within its heads' 39 ohm); the operating
+* point cannot give it for a resistor without current. Left out: the
+* heads' temperature coefficient in Rn (under 0.1 % of these resistors)
+* and a process sample's sheet resistance (corner mc: Rn stays nominal).
+* rnoise_<rn name>_v: each added source's part of the figure, from
+* ngspice's per-device contributions; noise_r_v their sum in power (the
+* resistor bodies' part of the figure). gain.dat: |v(out)/v(vdd)| over the
+* band (a test's hand figure integrates it).
 * Results: noise_v (the figure), vout_rms_v (output rms over the band),
 * gain_vv (|v(out)/v(vdd)| at the band's bottom), out_v (out's DC level),
 * servo_rel, bw_hz (-3 dB of the gain, the band's top if it has none) and
@@ -86,18 +164,41 @@ let g0 = g[0]
 let servo_rel = abs(v(vref)[0]) / abs(v(x1.tap)[0])
 let gdb = db(g / g0)
 let bw = 10e6
+wrdata gain.dat g
 meas ac bw when gdb=-3 fall=1
 echo gain_vv $&g0 >> results.txt
 echo servo_rel $&servo_rel >> results.txt
 echo bw_hz $&bw >> results.txt
 * The integrated plot is current after a swept noise run; ac1 is the AC
 * plot above.
-noise v(out) vvdd dec 50 10 10e6
+* The trailing 1: every device's contribution, integrated (onoise_total_<device>).
+noise v(out) vvdd dec 50 10 10e6 1
 let vout_rms_v = onoise_total
 let gain_vv = ac1.g0
 let noise_v = vout_rms_v / gain_vv
 echo vout_rms_v $&vout_rms_v >> results.txt
 echo noise_v $&noise_v >> results.txt
+let rsq = 0
+let rn = onoise_total_rn_rtop / gain_vv
+echo rnoise_rtop_v $&rn >> results.txt
+let rsq = rsq + rn * rn
+let rn = onoise_total_rn_rbot / gain_vv
+echo rnoise_rbot_v $&rn >> results.txt
+let rsq = rsq + rn * rn
+let rn = onoise_total_rn_rin / gain_vv
+echo rnoise_rin_v $&rn >> results.txt
+let rsq = rsq + rn * rn
+let rn = onoise_total_rn_rh / gain_vv
+echo rnoise_rh_v $&rn >> results.txt
+let rsq = rsq + rn * rn
+let rn = onoise_total_rn_rb / gain_vv
+echo rnoise_rb_v $&rn >> results.txt
+let rsq = rsq + rn * rn
+let rn = onoise_total_rn_rs / gain_vv
+echo rnoise_rs_v $&rn >> results.txt
+let rsq = rsq + rn * rn
+let noise_r_v = sqrt(rsq)
+echo noise_r_v $&noise_r_v >> results.txt
 print noise_v vout_rms_v gain_vv > noise.txt
 noise v(out) vvdd dec 50 10 $&ac1.bw
 let noise_bw_v = inoise_total
