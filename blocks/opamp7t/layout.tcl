@@ -409,10 +409,13 @@ proc lay::build {cell sizes} {
         port make [incr i]
         port use [expr {$net in {vdd vss} ? ($net eq "vdd" ? "power" : "ground") : "signal"}]
     }
-    # The internal nets the benches' operating-point check names (the
-    # tail, the mirror's diode n1, M5's gate n2): labelled on their risers,
-    # no port, so that the extraction keeps their names (tcl/oppoint.tcl).
-    foreach net {tail n1 n2} {
+    # The internal nets the benches name inside the block (the operating
+    # point's check: tail, n1, n2, tcl/oppoint.tcl; the noise bench's
+    # sources across Rz: n2, nz; the .nodeset hints) are labelled on their
+    # risers, not ports, so that the extraction names them as the
+    # schematic does. A design without Rz has no nz.
+    foreach net {n1 n2 nz tail} {
+        if {![dict exists $rx $net] || [llength [dict get $rx $net]] < 3} { continue }
         lassign [dict get $rx $net] x y1 y2
         set ly [expr {($y1 + $y2) / 2}]
         box values [expr {$x - 60}] [expr {$ly - 60}] [expr {$x + 60}] [expr {$ly + 60}]
