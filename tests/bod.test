@@ -115,7 +115,9 @@ test nomodel-reports {the datasheet's and figures.csv's prediction of the output
     set out {}
     foreach r [list {*}$nomodel trip_fall] {
         regexp -line "^\\| $r \\|.*\$" $md line
-        set ds [string trim [lindex [split $line |] 5]]
+        # Columns: row, unit, brief, limit, the bench's configuration and
+        # load, the prediction.
+        set ds [string trim [lindex [split $line |] 6]]
         set cs [lsort -unique [lmap l $csv { expr {[string match "$r,*" $l] ? [lindex [split $l ,] 6] : [continue]} }]]
         if {$r eq "trip_fall"} {
             set ds [string is double -strict $ds]

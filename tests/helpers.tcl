@@ -244,7 +244,9 @@ proc rsource_problems {netlist block sizes conn} {
             lassign [dict get $src $t f] p m ctl
             lassign [dict get $src $t r] rnode rv
             if {[list $p $m] ne $ends} { lappend out "$sn: across $p $m, not $ends" }
-            if {$ctl ne $t || $rnode ne [dict get $src $t v] || [regexp -all -line "\\m$rnode\\M" $text] != 2} {
+            # (The circuit's lines alone: the control script prints every
+            # node's voltage for the operating point's check.)
+            if {$ctl ne $t || $rnode ne [dict get $src $t v] || [regexp -all -line "\\m$rnode\\M" [regsub {(?s)\n\.control\n.*?\n\.endc} $text {}]] != 2} {
                 lappend out "$sn: its loop is not rn_$t and vrn_$t alone"
             }
             if {abs($rv / $want - 1) > 1e-5} { lappend out "$sn: Rn $rv, not $want" }
