@@ -338,4 +338,137 @@ test err-no-file {a missing spec file is named} -body {
     adpole size /nonexistent/opamp7t.spec
 } -result {1 {adpole: /nonexistent/opamp7t.spec: cannot read spec file}}
 
+# ---------------------------------------------------------------- the input range's top: its reference
+# The DC bench reads the input range's top where xin's supply current has
+# fallen by idrop from its value at icmr_ref, low in the range where the
+# tail conducts (opamp7t::DcLimits), not at vcm.
+
+# synthdc name ?starve? ?ichi? -- a DC run's folder of synthetic windows:
+#   the swing's and the bottom's input errors (eight points at their
+#   reference, then eight 2 elim off), and ic_hi.dat, xin's supply current
+#   from icmr_ref (0.2 V) to 0.599 V in 3 mV steps: a plateau of 190 uA to
+#   0.28 V, then falling on a line to (1 - starve) of it at vcm (0.4 V), or
+#   the rows ichi. Returns {dir results}: the results as the bench writes
+#   them, the reference at icmr_ref.
+proc synthdc {name {starve 0.4} {ichi ""}} {
+    set d [testdir dcsynth-$name]
+    set i0 190e-6
+    foreach {f from step} {sw_lo 0.30 -0.003 sw_hi 1.50 0.003 ic_lo -0.10 -0.003} {
+        set h [open [file join $d $f.dat] w]
+        for {set k 0} {$k < 16} {incr k} {
+            set x [expr {$from + $k * $step}]
+            puts $h [list $x $x $x [expr {$k < 8 ? 0.0 : 4e-4}]]
+        }
+        close $h
+    }
+    if {$ichi eq ""} {
+        set slope [expr {$starve * $i0 / 0.12}]
+        for {set k 0} {$k < 134} {incr k} {
+            set v [expr {0.2 + 0.003 * $k}]
+            lappend ichi [list $v $v $v [expr {$v <= 0.28 ? $i0 : $i0 - $slope * ($v - 0.28)}]]
+        }
+    }
+    set h [open [file join $d ic_hi.dat] w]
+    foreach r $ichi { puts $h $r }
+    close $h
+    return [list $d [dict create ref_sw 0.0 ref_ic 0.0 icmr_ref 0.2 ref_ic_at_ref 0.0 ref_it $i0 \
+        elim 2e-4 idrop 8.5e-6 end_sw_lo -0.4 end_sw_hi 1.98 end_ic_lo -0.4 end_ic_hi 1.2]]
+}
+
+test icmr-ref-starved {a supply current already 40 % under its plateau at vcm: from a reference at vcm (the bench before issue 45) the top reads 13 mV past vcm; from icmr_ref it reads the plateau's end, 0.28 V plus idrop over the fall's slope} -body {
+    lassign [synthdc starved] d r
+    set old [dict replace $r icmr_ref 0.4 ref_it [expr {0.6 * 190e-6}]]
+    set new [dict get [opamp7t::DcLimits $d $r] icmr_hi_v]
+    set was [dict get [opamp7t::DcLimits $d $old] icmr_hi_v]
+    list [expr {abs($was - (0.4 + 8.5e-6 / (0.4 * 190e-6 / 0.12))) < 1e-9}] \
+        [expr {abs($new - (0.28 + 8.5e-6 / (0.4 * 190e-6 / 0.12))) < 1e-9}] [expr {$new < $was}]
+} -result {1 1 1}
+
+# idrop's neighbours: the supply current at 190 uA to 0.65 V, then down by
+# idrop times f, every 50 mV to the sweep's end (1.2 V).
+proc dropby {f} {
+    set rows {}
+    for {set k 0} {$k <= 20} {incr k} {
+        set v [expr {0.2 + 0.05 * $k}]
+        lappend rows [list $v $v $v [expr {$k < 10 ? 190e-6 : 190e-6 - 8.5e-6 * $f}]]
+    }
+    return $rows
+}
+
+test icmr-ref-idrop-edges {a fall just past idrop crosses (at 0.65 V plus 50 mV over 1.001), one just inside it does not (the window reaches the sweep's end: no crossing)} -body {
+    lassign [synthdc past 0 [dropby 1.001]] d r
+    set past [dict get [opamp7t::DcLimits $d $r] icmr_hi_v]
+    lassign [synthdc inside 0 [dropby 0.999]] d r
+    list [expr {abs($past - (0.65 + 0.05 / 1.001)) < 1e-9}] [dict get [opamp7t::DcLimits $d $r] icmr_hi_v]
+} -result {1 {no crossing}}
+
+test icmr-ref-outside {a reference whose input error has moved elim from vcm's (the bottom's criterion: under the range) is refused naming results.txt; one just inside gives the figures} -body {
+    lassign [synthdc outside] d r
+    set a [catch {opamp7t::DcLimits $d [dict replace $r ref_ic_at_ref [expr {2e-4 * 1.001}]]} m]
+    set b [dict get [opamp7t::DcLimits $d [dict replace $r ref_ic_at_ref [expr {-2e-4 * 0.999}]]] icmr_hi_v]
+    list $a [string match "*/dcsynth-outside/results.txt: icmr_ref 0.2 V lies outside the input range: xin's input error there has moved 0.2 mV from its value at vcm*" $m] [string is double -strict $b]
+} -result {1 1 1}
+
+test icmr-ref-missing {a reference missing, not a number or not finite (the bench before issue 45 wrote no icmr_ref) fails with an error naming results.txt} -body {
+    lassign [synthdc missing] d r
+    set out {}
+    foreach {k v} {ref_it "" icmr_ref "" ref_ic_at_ref "" ref_it nan ref_it Inf ref_it x} {
+        set x [expr {$v eq "" ? [dict remove $r $k] : [dict replace $r $k $v]}]
+        catch {opamp7t::DcLimits $d $x} m
+        lappend out [regsub {^.*/dcsynth-missing/} $m {}]
+    }
+    set out
+} -result {{results.txt: no 'ref_it' (the DC bench's reference)} {results.txt: no 'icmr_ref' (the DC bench's reference)} {results.txt: no 'ref_ic_at_ref' (the DC bench's reference)} {results.txt: 'ref_it' is not a finite number ('nan')} {results.txt: 'ref_it' is not a finite number ('Inf')} {results.txt: 'ref_it' is not a finite number ('x')}}
+
+test icmr-ref-garbled-file {a results.txt whose reference is garbled, and a missing or empty window of the top, fail naming their file} -body {
+    lassign [synthdc garbled] d r
+    set f [open [file join $d results.txt] w]
+    dict for {k v} [dict replace $r ref_it 1.9e-4x] { puts $f "$k $v" }
+    close $f
+    set a [catch {bench::read_results [file join $d results.txt]} m1]
+    close [open [file join $d ic_hi.dat] w]
+    set b [catch {opamp7t::DcLimits $d $r} m2]
+    file delete [file join $d ic_hi.dat]
+    set c [catch {opamp7t::DcLimits $d $r} m3]
+    list $a [string map [list $d D] $m1] $b [string map [list $d D] $m2] $c [string map [list $d D] $m3]
+} -result {1 {D/results.txt: 'ref_it' has no number ('1.9e-4x'): its measurement failed} 1 {D/ic_hi.dat: the DC window holds no point} 1 {ngspice wrote no D/ic_hi.dat}}
+
+# The spec's icmr_ref: under vcm (0.4 V), above icmr_lo's limit (0.1 V).
+proc icref {v} {
+    spec::read [variant $::specpath icref-$v [list {param icmr_ref 0.2 } "param icmr_ref $v "]]
+}
+
+test icmr-ref-spec-edges {icmr_ref at vcm or at icmr_lo's limit is refused in one line naming the spec; a millivolt inside each is taken} -body {
+    set out {}
+    foreach v {0.4 0.399 0.1 0.101} {
+        if {[catch {opamp7t::IcmrRef [icref $v]} m]} { lappend out [regsub {^.*/opamp7t.spec: } $m {}] } else { lappend out $m }
+    }
+    set out
+} -result {{param icmr_ref 0.4 V lies at or above vcm 0.4 V: the input range's top takes its reference supply current low in the range, under the benches' common mode} 0.399 {param icmr_ref 0.1 V lies at or under the input range's bottom the spec allows (row icmr_lo, at most 0.1 V): the reference must lie inside the range} 0.101}
+
+test icmr-ref-spec-missing {a spec without icmr_ref is refused at read} -body {
+    list [catch {spec::read [variant $::specpath noicref {{param icmr_ref } {#param icmr_ref }}]} m] $m
+} -match glob -result {1 {*/opamp7t.spec: block opamp7t needs param 'icmr_ref'}}
+
+test icmr-ref-size-refused {adpole size refuses an icmr_ref at vcm before any search, in one line} -body {
+    adpole size [variant $::specpath icref-cli {{param icmr_ref 0.2 } {param icmr_ref 0.45 }}]
+} -match glob -result {1 {adpole: */opamp7t.spec: param icmr_ref 0.45 V lies at or above vcm 0.4 V: *}}
+
+# The full model: the top walked up from icmr_ref. Issue 45's design
+# (tests/cases/starved) has its bottom above icmr_ref at sf -40 C 1.62 V.
+set starved [device::read_sizes [file join $::top tests cases starved c674493.sizes.tcl] opamp7t]
+
+test icmr-ref-model-under {the full model refuses a reference under the design's input range (issue 45's design at sf -40 C 1.62 V, its input error there 0.38 mV from vcm's), and takes it at tt 27 C 1.8 V} -body {
+    set s [spec::read $specpath]
+    set a [catch {opamp7t::Dc $s $starved sf -40 1.62} m o]
+    set ichi [dict get [opamp7t::Dc $s $starved tt 27 1.8] icmr_hi]
+    list $a [dict get $o -errorcode] [string match "icmr_ref 0.2 V lies under the input range at sf -40 1.62: xin's input error there has moved 0.377 mV from its value at vcm*" $m] [expr {$ichi > 0.45}]
+} -result {1 {ADPOLE BADREF} 1 1}
+
+test icmr-ref-model-top {the committed design at sf -40 C 1.62 V, its tail carrying less at vcm than at icmr_ref: the full model's top, walked up from icmr_ref, lies between icmr_ref and vcm (from vcm it lay above vcm)} -body {
+    set s [spec::read $specpath]
+    set ichi [dict get [opamp7t::Dc $s [device::read_sizes [sizespath opamp7t]] sf -40 1.62] icmr_hi]
+    list [expr {$ichi > [spec::param $s icmr_ref]}] [expr {$ichi < [spec::param $s vcm]}]
+} -result {1 1}
+
 cleanupTests

@@ -118,6 +118,36 @@ test agree-extreme-edges {sf -40 C 1.62 V: a prediction just past each tolerance
         [planted icmr_hi 1 0.0199 $r $xs]
 } -result {FAIL FAIL FAIL FAIL FAIL FAIL pass}
 
+# The input range's top from a reference that is on (issue 45): xin's supply
+# current against its value at icmr_ref, low in the range, not at vcm.
+
+# refatvcm path -- A DELIBERATE TEST FAULT, applied to a copy of the DC
+#   bench's netlist only: its control script takes the input range's top's
+#   reference at vcm (0.4 V) again, as the bench did before issue 45: every
+#   0.2 of the script (icmr_ref: the ramp up's start, the bracket's base,
+#   the reference's op, the written icmr_ref) becomes 0.4.
+proc refatvcm {path} {
+    set f [open $path]; set t [read $f]; close $f
+    set a [string first "\n.control" $t]; set b [string first "\n.endc" $t]
+    set ctl [string range $t $a $b]
+    if {[regsub -all {\m0\.2\M} $ctl 0.4 ctl] < 6} { error "refatvcm: the deck's icmr_ref not found in $path" }
+    util::write_atomic $path [string replace $t $a $b $ctl]
+}
+
+test icmr-hi-starved {sf -40 C 1.62 V, the tail carrying less at vcm than at icmr_ref: the top, from the supply current at icmr_ref, lies under vcm and above icmr_ref; the deck planted to take its reference at vcm (refatvcm) reads it above vcm} -body {
+    set r [dict get [lindex $xruns 0] results dc]
+    set vcm [spec::param $s vcm]
+    set d [testdir icmr-refatvcm]
+    set p [dict get [lindex [bench::run $s $design $d [dict create conditions {{sf -40 1.62}} benches dc edit refatvcm]] 0] results dc]
+    list [dict get $r icmr_ref] [expr {[dict get $r icmr_hi_v] < $vcm}] [expr {[dict get $r icmr_hi_v] > [dict get $r icmr_ref]}] \
+        [dict get $p icmr_ref] [expr {[dict get $p icmr_hi_v] > $vcm}]
+} -result {0.2 1 1 0.4 1}
+
+test icmr-hi-ref-under-bottom {issue 45's design (tests/cases/starved) at sf -40 C 1.62 V: its input range's bottom lies above icmr_ref, and the DC bench refuses the reference naming results.txt} -body {
+    set z [device::read_sizes [file join $::top tests cases starved c674493.sizes.tcl] opamp7t]
+    list [catch {bench::run $s $z [testdir icmr-under] [dict create conditions {{sf -40 1.62}} benches dc]} m] $m
+} -match glob -result {1 {*/run/dc_sf_-40_1.62/results.txt: icmr_ref 0.2 V lies outside the input range: xin's input error there has moved 0.377 mV from its value at vcm*}}
+
 test agree-slew {tt, ss, ff: slew at unity feedback (the slew bench) predicted within 10 % of ngspice} -body {
     set bad {}
     foreach corner {tt ss ff} {

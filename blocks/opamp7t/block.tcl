@@ -42,7 +42,7 @@ proc opamp7t::benches {} {
 # opamp7t::terms -- the spec's params this block needs, and its choices.
 proc opamp7t::terms {} {
     return {
-        params {vdd cl beta vcm step settle_tol slew_lo slew_hi f_spot f_int_lo f_int_hi f_rr mc_copies mc_seed}
+        params {vdd cl beta vcm icmr_ref step settle_tol slew_lo slew_hi f_spot f_int_lo f_int_hi f_rr mc_copies mc_seed}
         choices {
             gmid_pair numbers gmid_load numbers gmid_src numbers
             l_pair numbers l_load numbers l_drv numbers l_src numbers
@@ -201,6 +201,9 @@ proc opamp7t::elements {b s sizes {n 30}} {
             dict set f ICHI 1.2
             dict set f ELIM 0.0002
             dict set f IDROP [format %.4g [expr {0.1 * [dict get $sizes bias itail]}]]
+            # The input range's top: xin's supply current against its value
+            # at icmr_ref (IcmrRef), where the tail conducts, not at vcm.
+            dict set f ICREF [IcmrRef $s]
             dict set f TRAMP 1e-3
             dict set f TSTEP 2e-6
             dict set f WIN 0.012
@@ -282,19 +285,35 @@ proc opamp7t::post {b dir results} {
 
 # opamp7t::DcLimits dir results -- swing and input range from the DC
 #   bench's windows (benches/dc.ctl). Each window is a DC sweep going out
-#   from the middle across one crossing: the input error has moved elim from
-#   its value at the middle (ref_sw, ref_ic), or the supply current of the
-#   input sweep's amplifier has fallen by idrop, 10 % of the tail current,
-#   from its value at the middle (ref_it): all else in that amplifier holds
-#   still, so that is the tail leaving saturation. The limit is where the
-#   criterion is crossed, interpolated between the last point inside and
-#   the first outside; it must hold at two points running (a lone point
-#   where the sweep jumped to a false solution and back is not a limit).
-#   A window that reaches the sweep's end without a crossing gives "no
-#   crossing", a failed measurement (not the sweep's end as a limit); a
-#   window that starts past the criterion or ends before it is an error:
-#   the ramp's bracket missed.
+#   across one crossing: the input error has moved elim from its value at
+#   the middle (ref_sw, ref_ic), or the supply current of the input sweep's
+#   amplifier has fallen by idrop, 10 % of the tail current, from its value
+#   at icmr_ref (ref_it: low in the range, where the tail conducts; not at
+#   vcm, where a tail already starved read the top high): all else in that
+#   amplifier holds still, so that is the tail leaving saturation. The
+#   limit is where the criterion is crossed, interpolated between the last
+#   point inside and the first outside; it must hold at two points running
+#   (a lone point where the sweep jumped to a false solution and back is
+#   not a limit). A window that reaches the sweep's end without a crossing
+#   gives "no crossing", a failed measurement (not the sweep's end as a
+#   limit); a window that starts past the criterion or ends before it is an
+#   error: the ramp's bracket missed. A reference missing or not a finite
+#   number, or one outside the input range (xin's input error at icmr_ref
+#   moved elim or more from its value at vcm: under the range's bottom), is
+#   an error naming results.txt.
 proc opamp7t::DcLimits {dir results} {
+    set rpath [file join $dir results.txt]
+    foreach k {ref_sw ref_ic ref_it icmr_ref ref_ic_at_ref elim idrop end_sw_lo end_sw_hi end_ic_lo end_ic_hi} {
+        if {![dict exists $results $k]} { util::die "$rpath: no '$k' (the DC bench's reference)" NGSPICE }
+        set v [dict get $results $k]
+        if {![string is double -strict $v] || [catch {expr {abs($v) < Inf}} fin] || !$fin} {
+            util::die "$rpath: '$k' is not a finite number ('$v')" NGSPICE
+        }
+    }
+    set de [expr {abs([dict get $results ref_ic_at_ref] - [dict get $results ref_ic])}]
+    if {$de >= [dict get $results elim]} {
+        util::die "$rpath: icmr_ref [dict get $results icmr_ref] V lies outside the input range: xin's input error there has moved [util::fmt [expr {$de * 1e3}] 3] mV from its value at vcm (the bottom's criterion, [dict get $results elim] V); the input range's top needs its reference where the input stage conducts" NGSPICE
+    }
     set d $results
     foreach {key file rule ref end} {
         swing_lo_v sw_lo e ref_sw end_sw_lo  swing_hi_v sw_hi e ref_sw end_sw_hi
@@ -305,12 +324,13 @@ proc opamp7t::DcLimits {dir results} {
         # wrdata columns: sweep value, x, sweep value, measure. dist >= 0 is
         # outside the limit.
         set pts {}
-        foreach r [lut::ReadColumns [file join $dir $file.dat] 4] {
+        set path [file join $dir $file.dat]
+        foreach r [lut::ReadColumns $path 4] {
             lassign $r sw x - y
             set dist [expr {$rule eq "e" ? abs($y - $y0) - $lim : ($y0 - $y) - $lim}]
             lappend pts [list $sw $x $dist]
         }
-        set path [file join $dir $file.dat]
+        if {![llength $pts]} { util::die "$path: the DC window holds no point" NGSPICE }
         # The sweep runs outward from inside the range: a first point or
         # two past the criterion followed by two inside are false
         # solutions of a DC point solved afresh (a 1 mA design at ff 125 C

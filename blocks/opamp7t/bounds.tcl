@@ -177,11 +177,15 @@ proc opamp7t::Bounds {s row corner temp vdd} {
         }
         icmr_hi {
             # The input range's top: the tail leaves saturation where its
-            # current has fallen 10 %, which needs VSD8 <= Ut ln 10 at the
-            # least (weak inversion; more in strong), and the pair's VSG at
-            # 90 % of its current.
+            # current has fallen 10 % from its current at icmr_ref (the DC
+            # bench's and Dc's reference, low in the range, where the tail
+            # is saturated: I = Isat (1 - exp(-VSD/Ut)) in weak inversion),
+            # which needs VSD8 >= Ut ln 10 at the least (more in strong),
+            # and the pair's VSG at 90 % of its current. (From a reference
+            # at vcm, where the tail may already be starved, the top read
+            # above this.)
             set v [expr {$vdd - $ut * log(10) - $vsg1}]
-            return [dict create value $v kind max needs {} eq "icmr_hi <= VDD - VSD8 - VSG1 at the criterion (the tail's current 10 % down: VSD8 >= Ut ln 10 = [{*}$f [expr {$ut * log(10)}] 3] V) with the pair's least VSG at 90 % of its current over the ranges, [{*}$f $vsg1 4] V"]
+            return [dict create value $v kind max needs {} eq "icmr_hi <= VDD - VSD8 - VSG1 at the criterion (the tail's current 10 % down from its current at icmr_ref, where it is saturated: VSD8 >= Ut ln 10 = [{*}$f [expr {$ut * log(10)}] 3] V) with the pair's least VSG at 90 % of its current over the ranges, [{*}$f $vsg1 4] V"]
         }
         swing_hi - swing_lo {
             # The DC bench's criterion: the input error moves elim. Its node

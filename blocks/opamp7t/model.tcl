@@ -10,6 +10,28 @@ proc opamp7t::Rstep {s} {
     return $rstep
 }
 
+# opamp7t::IcmrRef s -- the input common mode (V, param icmr_ref) where the
+#   DC bench and the full model (Dc) take xin's reference supply current
+#   for the input range's top: low in the range, where the tail has its
+#   largest VSD and conducts, not at vcm (where a tail already starved
+#   reads the top high). Refused (one line naming the spec) at or above
+#   vcm, or at or under the icmr_lo row's limit (a design that meets that
+#   row may have its bottom there): it must lie inside the range the spec
+#   asks for, under the benches' common mode. Dc refuses one under a
+#   design's own bottom.
+proc opamp7t::IcmrRef {s} {
+    set v [spec::param $s icmr_ref]
+    set vcm [spec::param $s vcm]
+    set path [dict get $s path]
+    if {$v >= $vcm} {
+        util::die "$path: param icmr_ref $v V lies at or above vcm $vcm V: the input range's top takes its reference supply current low in the range, under the benches' common mode" BADSPEC
+    }
+    if {[dict exists $s row,icmr_lo] && [dict get $s row,icmr_lo kind] eq "max" && $v <= [spec::limit $s icmr_lo]} {
+        util::die "$path: param icmr_ref $v V lies at or under the input range's bottom the spec allows (row icmr_lo, at most [spec::limit $s icmr_lo] V): the reference must lie inside the range" BADSPEC
+    }
+    return $v
+}
+
 # opamp7t::Correct pred corr -- the prediction with each corrected row
 #   moved by simulation's word: corr row -> {measured predicted}; rows in
 #   dB, degrees and volts (the swing and the input range) by the
@@ -115,7 +137,11 @@ proc opamp7t::BiasFirst {s sizes corner temp vdd} {
 #   the output at 0.9 V; icmr_lo where the input error of xin (the output
 #   held at 0.9 V, the input walked) has moved elim from its value at vcm;
 #   icmr_hi where xin's supply current has fallen by idrop (10 % of the
-#   sized tail current). Also the follower at vcm (inn on out, as the
+#   sized tail current) from its value at icmr_ref (IcmrRef: low in the
+#   range, where the tail conducts), walked up from there, so that a top
+#   under vcm is found. A reference under the design's input range (xin's
+#   input error there moved elim from its value at vcm, the bottom's
+#   criterion) is an error (BADREF) naming it and the condition. Also the follower at vcm (inn on out, as the
 #   loop-gain, rejection and noise benches hold it): op, a dict of the node
 #   voltages (vb vt v1 v2 out) and currents (i1 i2 i5 i6 i8). A figure the
 #   walk does not reach by the bench's sweep's end is that end, and named
@@ -161,19 +187,32 @@ proc opamp7t::Dc {s sizes corner temp vdd {fine 1} {rows {swing_lo swing_hi icmr
         set ref [DcHold $c $vcm -0.9 0 x]
     }
     set xr $x
+    # The top's reference: xin at icmr_ref, from the solution at vcm.
+    if {"icmr_hi" in $rows} {
+        set icref [IcmrRef $s]
+        set xt $xr
+        set reft [DcHold $c $icref -0.9 0 xt]
+        set de [expr {abs([dict get $reft e] - [dict get $ref e])}]
+        if {$de >= $elim} {
+            util::die "icmr_ref $icref V lies under the input range at $corner $temp $vdd: xin's input error there has moved [util::fmt [expr {$de * 1e3}] 3] mV from its value at vcm (the bottom's criterion, $elim V); the input range's top needs its reference where the input stage conducts" BADREF
+        }
+    }
     foreach {row end} [list icmr_lo -0.4 icmr_hi [expr {min(1.2, $vdd)}]] {
         if {$row ni $rows} { continue }
-        set ::opamp7t::dcx $xr
         if {$row eq "icmr_lo"} {
+            set ::opamp7t::dcx $xr
             set fn [list apply {{c ref elim v} {
                 return [expr {abs([dict get [opamp7t::DcHold $c $v -0.9 0 ::opamp7t::dcx] e] - [dict get $ref e]) - $elim}]
             }} $c $ref $elim]
+            set from $vcm
         } else {
+            set ::opamp7t::dcx $xt
             set fn [list apply {{c ref idrop v} {
                 return [expr {[dict get $ref idd] - [dict get [opamp7t::DcHold $c $v -0.9 0 ::opamp7t::dcx] idd] - $idrop}]
-            }} $c $ref $idrop]
+            }} $c $reft $idrop]
+            set from $icref
         }
-        lassign [ivsolve::edge $fn $vcm $end $fine] v hit
+        lassign [ivsolve::edge $fn $from $end $fine] v hit
         dict set out $row $v
         if {!$hit} { dict lappend out open $row }
     }

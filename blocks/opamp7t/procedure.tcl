@@ -35,6 +35,9 @@ proc opamp7t::size {s {opts {}}} {
     if {[spec::choice $s cost current] ni {current area}} {
         util::die "[dict get $s path]: choice cost is current or area, not '[spec::choice $s cost]'" BADSPEC
     }
+    # The input range's top's reference inside the range the spec asks
+    # (IcmrRef): within the search it would be every design's error.
+    IcmrRef $s
     set conds [Conditions $s]
     VcmCheck $s $conds
     # Worker processes for the predictions over the range start now.

@@ -8,8 +8,15 @@
 * walks the input common mode. The range ends below where the input
 * error has moved @ELIM@ V from its value at vcm, above where xin's own
 * supply current (vvddi) has fallen by @IDROP@ A (10 % of the tail
-* current): M7 and M6 hold still (out_i stays at 0.9 V), so that is the tail
-* leaving saturation.
+* current) from its value at @ICREF@ V (the spec's icmr_ref, low in the
+* range, where the tail has its largest VSD and conducts): M7 and M6 hold
+* still (out_i stays at 0.9 V), so that is the tail leaving saturation. Not
+* from its value at vcm: where the tail is already starved there, the top
+* read high (sf -40 C 1.62 V: issue 45's design of c674493 read 0.425 V
+* from vcm, its window 0.280 V from 0.2 V; the committed one 0.418 and
+* 0.369 V). The top is walked up from @ICREF@ V, so a top under vcm is
+* found; xin's input error at the reference is written beside it, and the
+* tool refuses a reference outside the range (under its bottom).
 * No device is probed by name, so the extracted netlist runs the same bench.
 *
 * Speed. The kit needs ngspice's HSPICE compatibility (ngbehavior=hsa),
@@ -24,13 +31,15 @@
 *   1. quasi-static ramps of vsh and vin2 over @TRAMP@ s, down then up
 *      (both amplifiers at once; they are separate circuits), each measure
 *      held against its value at the start (the operating point at the
-*      middle, as in the DC pass). The loop follows a ramp with an error of
+*      middle, as in the DC pass; vin2's ramp up starts at @ICREF@ V, its
+*      supply current's reference). The loop follows a ramp with an error of
 *      slope / (2 pi GB), some 6 uV against the 200 uV criterion, which
 *      moves a crossing by well under a millivolt where the error grows
 *      fast. A ramp that never crosses puts its window at the end.
-*   2. DC: the reference at the middle (op), then a sweep of @FSTEP@ V steps
+*   2. DC: the reference at the middle (op), xin's at @ICREF@ V (op), then a sweep of @FSTEP@ V steps
 *      from twice @WIN@ V inside each bracket to twice @WIN@ V beyond it
-*      (clipped at the sweep's end): near the rail the ramp's output lags
+*      (clipped at the sweep's end; the top's window an op a point, each
+*      checked, see below): near the rail the ramp's output lags
 *      its DC value and the DC crossing can lie 10 mV or more from the
 *      bracket, either way (a 10 pF design's swing top 10.5 mV beyond at
 *      tt -40 C, a 1 mA design's input range top before it at tt -40 C,
@@ -100,9 +109,9 @@ set sw_lo_a = $&a1
 set sw_lo_b = $&b1
 set ic_lo_a = $&a2
 set ic_lo_b = $&b2
-* ---- pass 1: ramps up (swing high, input range high)
+* ---- pass 1: ramps up (swing high, input range high: vin2 from icmr_ref)
 alter @vsh[pwl] = [ 0 @SHMID@ @TRAMP@ @SHHI@ ]
-alter @vin2[pwl] = [ 0 @VCM@ @TRAMP@ @ICHI@ ]
+alter @vin2[pwl] = [ 0 @ICREF@ @TRAMP@ @ICHI@ ]
 tran @TSTEP@ @TRAMP@
 let eo = v(inp) - v(inn_o)
 let it = -i(vvddi)
@@ -132,16 +141,21 @@ let t2 = @TRAMP@
 meas tran t1 when deo=@ELIM@ cross=1
 meas tran t2 when dit=@IDROP@ cross=1
 let c1 = @SHMID@ + (@SHHI@ - @SHMID@) * t1 / @TRAMP@
-let c2 = @VCM@ + (@ICHI@ - @VCM@) * t2 / @TRAMP@
+let c2 = @ICREF@ + (@ICHI@ - @ICREF@) * t2 / @TRAMP@
 let a1 = max(c1 - 2*@WIN@, @SHMID@)
 let b1 = min(c1 + 2*@WIN@, @SHHI@)
-let a2 = max(c2 - 2*@WIN@, @VCM@)
+let a2 = max(c2 - 2*@WIN@, @ICREF@)
 let b2 = min(c2 + 2*@WIN@, @ICHI@)
 set sw_hi_a = $&a1
 set sw_hi_b = $&b1
 set ic_hi_a = $&a2
 set ic_hi_b = $&b2
 * ---- pass 2: DC at the middle, then the four windows
+* An op solved by source stepping takes vin2 at its pwl's first value, not
+* at its dc value (seen at fs 27 C 1.98 V: a point of the top's window
+* solved again so read the supply current at 0.2 V, the ramp up's start):
+* each op below sets both.
+alter @vin2[pwl] = [ 0 @VCM@ @TRAMP@ @VCM@ ]
 op
 let eo = v(inp) - v(inn_o)
 let ei = v(in2) - v(inn_i)
@@ -156,9 +170,28 @@ if abs(eo) gt @OPTOL@ | abs(ei) gt @OPTOL@
     echo Error: dc bench: a false operating point at the middle (input errors $&eo and $&ei V past @OPTOL@ V)
   end
 end
-let it = -i(vvddi)
 echo ref_sw $&eo > results.txt
 echo ref_ic $&ei >> results.txt
+* xin at icmr_ref: the reference supply current of the input range's top.
+alter @vin2[dc] = @ICREF@
+alter @vin2[pwl] = [ 0 @ICREF@ @TRAMP@ @ICREF@ ]
+op
+let ei = v(in2) - v(inn_i)
+if abs(ei) gt @OPTOL@
+  echo adpole_retry: dc operating point at icmr_ref off (input error $&ei V): solved again by source stepping
+  option gminsteps=0
+  op
+  option gminsteps=1
+  let ei = v(in2) - v(inn_i)
+  if abs(ei) gt @OPTOL@
+    echo Error: dc bench: a false operating point at icmr_ref (input error $&ei V past @OPTOL@ V)
+  end
+end
+let it = -i(vvddi)
+alter @vin2[dc] = @VCM@
+alter @vin2[pwl] = [ 0 @VCM@ @TRAMP@ @VCM@ ]
+echo icmr_ref @ICREF@ >> results.txt
+echo ref_ic_at_ref $&ei >> results.txt
 echo ref_it $&it >> results.txt
 echo elim @ELIM@ >> results.txt
 echo idrop @IDROP@ >> results.txt
@@ -175,8 +208,36 @@ wrdata sw_hi.dat v(out_o) eo
 dc vin2 $ic_lo_a $ic_lo_b -@FSTEP@
 let ei = v(in2) - v(inn_i)
 wrdata ic_lo.dat v(in2) ei
-dc vin2 $ic_hi_a $ic_hi_b @FSTEP@
-let it = -i(vvddi)
-wrdata ic_hi.dat v(in2) it
+* The top's window: one op a point, from ic_hi_a in @FSTEP@ V steps, the
+* last at ic_hi_b (the sweep's end when the window reaches it). A DC sweep
+* landed on a false solution there and kept it to the window's end (fs 27
+* C 1.98 V: from 0.9017 V, xin's output at the rail, its input error
+* -1.08 V, 77 uA), which read as the top; each point here whose input
+* error is past @OPTOL@ V is solved again by source stepping (a sweep's
+* points cannot be), and one still past it is an error.
+let icn = ceil(($ic_hi_b - $ic_hi_a) / @FSTEP@ - 1e-6) + 1
+set icn = "$&icn"
+set icv = $ic_hi_a
+echo ic_hi window: v(in2) and the supply current of xin > ic_hi.dat
+repeat $icn
+  alter @vin2[dc] = $icv
+  alter @vin2[pwl] = [ 0 $icv @TRAMP@ $icv ]
+  op
+  let ei = v(in2) - v(inn_i)
+  if abs(ei) gt @OPTOL@
+    echo adpole_retry: dc window of icmr_hi: a false operating point at $icv V (input error $&ei V), solved again by source stepping
+    option gminsteps=0
+    op
+    option gminsteps=1
+    let ei = v(in2) - v(inn_i)
+    if abs(ei) gt @OPTOL@
+      echo Error: dc bench: a false operating point at $icv V in the window of icmr_hi (input error $&ei V past @OPTOL@ V)
+    end
+  end
+  let it = -i(vvddi)
+  echo $icv $icv $icv $&it >> ic_hi.dat
+  let icx = min($icv + @FSTEP@, $ic_hi_b)
+  set icv = "$&icx"
+end
 echo adpole_done > done.flag
 .endc

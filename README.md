@@ -323,8 +323,14 @@ every node by Newton on the first stage's KCL, n2 where M5 carries M6's
 current), and the bench's two amplifiers walked by its criteria: the
 swing's ends where the input error has moved 0.2 mV from its value with
 the output at 0.9 V, the input range's bottom likewise with the output held
-at 0.9 V, its top where the supply current has fallen by a tenth of the
-tail's (the tail leaving saturation). Each device then sits at its own
+at 0.9 V (from its value at vcm), its top where the supply current has
+fallen by a tenth of the sized tail current from its value at the spec's
+`icmr_ref` (0.2 V for the committed spec: low in the range, where the tail
+conducts, not at vcm, where a tail already starved read the top high),
+walked up from there (the tail leaving saturation). A reference under the
+design's input range (the bottom's criterion already met there) is
+refused, in the model and in the bench; the spec's `icmr_ref` must lie
+under vcm and above `icmr_lo`'s limit. Each device then sits at its own
 current and VDS there (`DcBias`: M2 and M4 at n2's voltage, not M1's and
 M3's; every output conductance the curve's slope at its own point, the
 tail's in triode at the supply's bottom). The second part is the sized
@@ -605,7 +611,7 @@ joins the parallel strips in LVS (`tech` `m_ignored`).
 | slew | unity-gain follower (inn on out) with CL, inp stepped from slew_lo to slew_hi and back, each held until settled: slew (20-80 % of each edge, crossings after its own input edge; the row is the slower edge) and each edge's peak dV/dt between its 20 % and 80 % crossings |
 | step | 0.5 V output step, inverting gain -1 (inputs at vcm): 0.1 % settling, overshoot, and its own slew (20-80 %) beside the slew bench's (no row) |
 | mc | offset: N copies of the follower in one netlist on the mismatch library (fixed seed); 30 in CI, 500 with `make mc` |
-| dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (error moves 0.2 mV below, tail current falls 10 % above): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated (a crossing holds at two points running; false solutions at a window's first points, followed by two inside, are passed over); the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
+| dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (below: the error moves 0.2 mV from its value at vcm; above: the supply current falls by 10 % of the sized tail current from its value at `icmr_ref`, low in the range where the tail conducts, walked up from there, so a top under vcm is found; a reference under the range's bottom is an error): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated (the top's window an operating point a step, each past 50 mV of input error solved again by source stepping: a sweep kept a false solution to its end; a crossing holds at two points running; false solutions at a window's first points, followed by two inside, are passed over); the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
 
 Why the DC bench ramps first: the kit needs ngspice's HSPICE compatibility
 (`ngbehavior=hsa`), and in that mode ngspice solves every point of a DC
