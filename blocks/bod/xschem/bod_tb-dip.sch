@@ -27,6 +27,9 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb
 * to out below vdd/2 (never: 1 s); out after the dip (release).
 .control
 tran 20n 300u
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let d = v(out) - 0.5*v(vdd)
 let tvf = 0
 let tof = 1

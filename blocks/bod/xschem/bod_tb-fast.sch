@@ -28,6 +28,9 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb
 * (rising, on the way back) to out above vdd/2. Never: 1 s.
 .control
 tran 20n 0.00028
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let d = v(out) - 0.5*v(vdd)
 let tvf = 0
 let tof = 1

@@ -261,6 +261,9 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb
 * off the crossing time.
 .control
 tran 1u 1.2m
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let tr = vector(30)
 let dq0 = v(o0) - 0.5*v(vdd)
 let tq0 = 0

@@ -156,6 +156,8 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb
 .control
 set numdgt=12
 op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 let out_v = v(out)
 echo out_v $&out_v > results.txt
 ac dec 50 10 10e6

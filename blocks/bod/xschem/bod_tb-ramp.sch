@@ -31,6 +31,9 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb
 * vdd reaches 1.55 V on the way up.
 .control
 tran 0.5u 0.0025
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let d = v(out) - 0.5*v(vdd)
 let tf = 0
 let tr = 0

@@ -36,6 +36,9 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * v(out)/v(cm) = Acm/(1 + Adm), so CMRR = 1/|v(out)/v(cm)|, at the spec's
 * f_rr (1e3 Hz).
 .control
+op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 ac dec 20 1 100Meg
 let c = -db(v(out)/v(inp))
 meas ac cmrr find c at=1e3

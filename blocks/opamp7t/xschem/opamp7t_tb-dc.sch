@@ -225,6 +225,9 @@ if abs(eo) gt 0.05 | abs(ei) gt 0.05
     echo Error: dc bench: a false operating point at the middle (input errors $&eo and $&ei V past 0.05 V)
   end
 end
+* The middle's operating point, the reference of the figures, checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 echo ref_sw $&eo > results.txt
 echo ref_ic $&ei >> results.txt
 * xin at icmr_ref: the reference supply current of the input range's top.

@@ -43,6 +43,8 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 set wr_singlescale
 set wr_vecnames
 op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 let idd = -i(vvdd)
 echo idd_a $&idd > results.txt
 alter @vprobe[acmag] = 1

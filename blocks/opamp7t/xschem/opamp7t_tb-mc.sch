@@ -439,6 +439,8 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * point gives 30 offsets: v(out_k) - v(inp).
 .control
 op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 let os = vector(30)
 let os[0] = v(o0) - v(inp)
 let os[1] = v(o1) - v(inp)

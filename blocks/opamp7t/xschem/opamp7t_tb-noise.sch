@@ -66,6 +66,9 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * figure at 1e6 Hz and of the rms over the band, from ngspice's
 * per-device contributions (the runs' trailing 1).
 .control
+op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 noise v(out) vin dec 20 1 100Meg
 setplot noise1
 wrdata noise.dat inoise_spectrum

@@ -32,6 +32,9 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * time; closed-loop signal gain is 1, so PSRR = 1/|v(out)/v(supply)|, at
 * the spec's f_rr (1e3 Hz).
 .control
+op
+* The operating point the analyses start from, checked by the tool (tcl/oppoint.tcl).
+* adpole:oppoint op
 alter @vvdd[acmag] = 1
 alter @vvss[acmag] = 0
 ac dec 20 1 100Meg

@@ -56,6 +56,9 @@ if tend lt 0.999999 * 2.1u | abs(vout0 - 0.21) gt 0.05
     echo Error: slew bench: the run stopped again at $&tend s
   end
 end
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let vl = 0.21
 let vh = 0.45
 let v20 = vl + 0.2*(vh - vl)

@@ -73,6 +73,9 @@ if tend lt 0.999999 * 2.1u | abs(vout0 - 0.35) gt 0.05
     echo Error: step bench: the run stopped again at $&tend s
   end
 end
+* The point the kept run started from (its first time point), checked by
+* the tool (tcl/oppoint.tcl).
+* adpole:oppoint tran
 let vl = 0.35
 let vh = 0.85
 let v20 = vl + 0.2*(vh - vl)
