@@ -597,10 +597,37 @@ design with Rz in four strips simulated with four times its Rz and an LHP
 zero near GB (phase margin 98 deg measured against 65 predicted); netgen
 joins the parallel strips in LVS (`tech` `m_ignored`).
 
+ngspice gives the res_xhigh_po body no thermal noise either: the kit writes
+it as a resistance that depends on the voltage across it, which ngspice
+makes a behavioural source, and only the two heads keep theirs (alone in
+a deck, a 147 kohm part, 0.35 by 20 um, shows 1.93 nV/rtHz in ngspice's
+`.noise` at tt 27 C, the heads' 224 ohm, against 49 for 4kTR). The noise benches of both
+blocks add it, in the bench only (`bench::res_noise`): beside each strip
+of each res_xhigh_po, an isolated loop of an ideal resistor Rn and a 0 V
+source whose current a unity CCCS injects between the strip's two nets
+(reached from the top level as `x1.n2`, `x1.nz`; the layout labels the op
+amp's internal nets n1, n2, nz and tail so that its extraction names them
+too, and `bench::SwapDut` refuses a netlist that lacks a node the bench
+names, before any run). No DC current flows in it; its noise current is
+4kT/Rn at the run's temperature, with Rn = R^2/Rbody from the drawn value
+(`device::res_kit`: the sizes' W and L through the kit's model, the body
+and two heads, R = Rbody + 2 Rhead, within 0.1 % of ngspice's V/I for
+the committed resistors), so that the open-circuit noise across the strip
+is the body's 4kT Rbody and, with the heads', 4kT R. The drawn value is the
+one ngspice simulates at every run (the kit keeps the resistors nominal in
+its five corners and ngspice applies the model's temperature coefficient to
+the heads only), and Rz, in series with Cc, carries no current from which
+the operating point could give it. The op amp's Rz (885 ohm) adds 0.1248 to
+0.1256 nV/rtHz to the 1 MHz density of 11.36 to 11.40 (tt, ss and ff,
+27 C; `adpole bench opamp7t --form short` at 04fc009): 0.012 % of its
+power, so noise_1mhz and noise_int read as before to four digits. The full
+model already held Rz's 4kT/R and reads 0.129 nV/rtHz for it (at the
+sizes' r, 838 ohm).
+
 | bench | what it measures |
 |---|---|
 | loopgain | Tian probe at unity feedback: A0, GB (unity loop gain), PM; A0 again from an open-loop DC transfer (the probe's DC value walks the output while the inputs stay at vcm); supply current |
-| noise | input-referred density at 10 Hz, 1 kHz, 1 MHz; rms from 10 Hz to 100 kHz |
+| noise | input-referred density at 10 Hz, 1 kHz, 1 MHz; rms from 10 Hz to 100 kHz; Rz's thermal noise added beside it (see below), and its part of the 1 MHz density and of the rms |
 | psrr, cmrr | unity-gain follower, AC on one supply at a time / on inp and in series with inn; at 1 kHz |
 | slew | unity-gain follower (inn on out) with CL, inp stepped from slew_lo to slew_hi and back, each held until settled: slew (20-80 % of each edge, crossings after its own input edge; the row is the slower edge) and each edge's peak dV/dt between its 20 % and 80 % crossings |
 | step | 0.5 V output step, inverting gain -1 (inputs at vcm): 0.1 % settling, overshoot, and its own slew (20-80 %) beside the slew bench's (no row) |
@@ -751,9 +778,14 @@ releases (the input-referred density integrated up to the gain's -3 dB
 point, 12-25 kHz); `bod::predict` integrates the first stage's thermal and
 flicker density and the resistors' thermal noise through the poles at n2,
 s and the two inverters at their threshold (which narrow the band when
-cold), at the bench's operating point. It reads 7-11 % above ngspice over
-the full form: the kit writes the res_xhigh_po body as a resistance that
-depends on its voltage, and ngspice gives it no thermal noise (Rbot, 231
-kohm, alone shows 1.5 nV/rtHz against 62 for 4kTR), so ngspice leaves out
-the divider's and Rin/Rh's part; the first stage's part alone comes within
-4 %.
+cold), at the bench's operating point. The bench adds each resistor's
+body noise, which ngspice leaves out (res_xhigh_po, in the op amp's
+section; its header says how): over the short form (tt, ss, ff, 27 C,
+`adpole bench bod --form short`) the figure reads 0.2133, 0.2078 and
+0.2172 mV with it (at 04fc009) against 0.1974, 0.1926 and 0.2008 mV
+without (at 89866ae), the resistors' part 0.081, 0.078 and 0.083 mV; the
+prediction (0.2142, 0.2107, 0.2155 mV) now comes within 0.5, 1.4 and 0.8 %
+(7.3 to 9.4 % before). A test works out the divider's and Rin/Rh's part by
+hand (4kT times each body through its divider ratio at the tap and at ref,
+over the noise bandwidth of the bench's own gain curve, over k) and holds
+ngspice's per-device contributions of the added sources to it within 3 %.
