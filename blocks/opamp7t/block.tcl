@@ -237,7 +237,7 @@ proc opamp7t::loads {s} {
         slew     "unity-gain follower, inp stepped [spec::param $s slew_lo] V to [spec::param $s slew_hi] V, $cl" \
         step     "inverting gain -1 about vcm: $net, $cl; a [spec::param $s step] V output step from 0.35 V" \
         mc       "[spec::param $s mc_copies] unity-gain followers on the mismatch library, $vcm, $cl each" \
-        dc       "no load: followers with a level shift (the output walked) or the input walked, $vcm" \
+        dc       "no load: the output walked through a level shift at unity feedback (swing), inp walked from vcm [spec::param $s vcm] V (input range)" \
         layout   "the laid-out block (sign-off)"]
 }
 

@@ -376,8 +376,10 @@ designs at five extreme conditions, long rather than short; the slew
 bench's in fiftieths; the design is judged again by the full model before
 `adpole size` prints it). Against ngspice: the committed op amp on the
 committed spec's network (2 pF capacitors, 1 Gohm) 5.3 to 8.4 % short at
-its 45 conditions (the step bench alone at every condition of the full
-form, issue 45's closing note); on the 10 k resistors it had before issue 45,
+its 45 conditions (`bench/stepnet.tcl --form full` at 1ad8e0d: the step
+bench alone on the committed sizes at each value of `step_cf` given, the
+report 'The step bench's network' in the op amp's reports, which also
+holds the 0.5, 1 and 5 pF networks and the 10 k resistors); on the 10 k resistors it had before issue 45,
 within 2.6 % (it was 32 % short at fs -40 C 1.62 V); the former suite's four designs
 within 3.4 %, lp50u within 1.5 % (tt and ss, -40 and 27 C), each on its
 spec's resistors.
