@@ -8,6 +8,8 @@
 set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top tcl]
 package require adpole
+# Bad input: one line and exit 1, before any run.
+proc refuse {msg} { puts stderr $msg; exit 1 }
 set opt [dict create cf "" form extremes]
 set args $argv
 set path [block::path opamp7t spec]
@@ -19,20 +21,20 @@ while {[llength $args]} {
         default { set path $a }
     }
 }
-set s0 [spec::read $path]
+if {[catch {spec::read $path} s0]} { refuse $s0 }
 set cfs [dict get $opt cf]
 if {$cfs eq ""} { set cfs [list [spec::param $s0 step_cf]] }
 foreach v $cfs {
-    if {![string is double -strict $v] || $v < 0} { util::die "stepnet: --cf takes capacitances in F, not '$v'" USAGE }
+    if {![string is double -strict $v] || $v < 0} { refuse "stepnet: --cf takes capacitances in F, not '$v'" }
 }
 switch -- [dict get $opt form] {
     extremes { set conds {{tt 27 1.8} {ss 27 1.8} {ff 27 1.8} {sf -40 1.62} {fs 125 1.62}} }
     short - full { set conds [bench::conditions $s0 [dict get $opt form]] }
-    default { util::die "stepnet: --form is short, full or extremes" USAGE }
+    default { refuse "stepnet: --form is short, full or extremes" }
 }
 set z [device::read_sizes [block::path opamp7t sizes]]
 set f [open $path]; set text [read $f]; close $f
-if {![regexp -line {^param step_cf\s+\S+} $text old]} { util::die "$path: no 'param step_cf' line" BADSPEC }
+if {![regexp -line {^param step_cf\s+\S+} $text old]} { refuse "$path: no 'param step_cf' line" }
 puts "| step_cf | condition | ngspice settle (ns) | model (ns) | model error |"
 puts "|---|---|---|---|---|"
 set summary {}
