@@ -396,11 +396,12 @@ test icmr-ref-idrop-edges {a fall just past idrop crosses (at 0.65 V plus 50 mV 
     list [expr {abs($past - (0.65 + 0.05 / 1.001)) < 1e-9}] [dict get [opamp7t::DcLimits $d $r] icmr_hi_v]
 } -result {1 {no crossing}}
 
-test icmr-ref-outside {a reference whose input error has moved elim from vcm's (the bottom's criterion: under the range) is refused naming results.txt; one just inside gives the figures} -body {
+test icmr-ref-outside {a reference where the loop no longer holds xin's inputs (its input error just past loop_v) is refused naming results.txt; one just inside gives the figures} -body {
     lassign [synthdc outside] d r
-    set a [catch {opamp7t::DcLimits $d [dict replace $r ref_ic_at_ref [expr {2e-4 * 1.001}]]} m]
-    set b [dict get [opamp7t::DcLimits $d [dict replace $r ref_ic_at_ref [expr {-2e-4 * 0.999}]]] icmr_hi_v]
-    list $a [string match "*/dcsynth-outside/results.txt: icmr_ref 0.2 V lies outside the input range: xin's input error there has moved 0.2 mV from its value at vcm*" $m] [string is double -strict $b]
+    set lv [tech::get opcheck loop_v]
+    set a [catch {opamp7t::DcLimits $d [dict replace $r ref_ic_at_ref [expr {$lv * 1.001}]]} m]
+    set b [dict get [opamp7t::DcLimits $d [dict replace $r ref_ic_at_ref [expr {-$lv * 0.999}]]] icmr_hi_v]
+    list $a [string match "*/dcsynth-outside/results.txt: icmr_ref 0.2 V lies outside the amplifier's working range: xin's input error there is 50.1 mV, past 50 mV*" $m] [string is double -strict $b]
 } -result {1 1 1}
 
 test icmr-ref-missing {a reference missing, not a number or not finite (the bench before issue 45 wrote no icmr_ref) fails with an error naming results.txt} -body {
@@ -452,12 +453,12 @@ test icmr-ref-size-refused {adpole size refuses an icmr_ref at vcm before any se
 # (tests/cases/starved) has its bottom above icmr_ref at sf -40 C 1.62 V.
 set starved [device::read_sizes [file join $::top tests cases starved c674493.sizes.tcl] opamp7t]
 
-test icmr-ref-model-under {the full model refuses a reference under the design's input range (issue 45's design at sf -40 C 1.62 V, its input error there 0.38 mV from vcm's), and takes it at tt 27 C 1.8 V} -body {
+test icmr-ref-model-under {issue 45's design at sf -40 C 1.62 V (its bottom above icmr_ref by the 0.2 mV criterion, the tail still whole there): the full model takes the reference at icmr_ref and its top lies under vcm, where from vcm it read 0.425 V; at tt 27 C 1.8 V above 0.45 V} -body {
     set s [spec::read $specpath]
-    set a [catch {opamp7t::Dc $s $starved sf -40 1.62} m o]
+    set sf [dict get [opamp7t::Dc $s $starved sf -40 1.62] icmr_hi]
     set ichi [dict get [opamp7t::Dc $s $starved tt 27 1.8] icmr_hi]
-    list $a [dict get $o -errorcode] [string match "icmr_ref 0.2 V lies under the input range at sf -40 1.62: xin's input error there has moved 0.377 mV from its value at vcm*" $m] [expr {$ichi > 0.45}]
-} -result {1 {ADPOLE BADREF} 1 1}
+    list [expr {$sf < [spec::param $s vcm] && $sf > [spec::param $s icmr_ref]}] [expr {$ichi > 0.45}]
+} -result {1 1}
 
 test icmr-ref-model-top {the committed design at sf -40 C 1.62 V, its tail carrying less at vcm than at icmr_ref: the full model's top, walked up from icmr_ref, lies between icmr_ref and vcm (from vcm it lay above vcm)} -body {
     set s [spec::read $specpath]

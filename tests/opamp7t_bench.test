@@ -143,10 +143,14 @@ test icmr-hi-starved {sf -40 C 1.62 V, the tail carrying less at vcm than at icm
         [dict get $p icmr_ref] [expr {[dict get $p icmr_hi_v] > $vcm}]
 } -result {0.2 1 1 0.4 1}
 
-test icmr-hi-ref-under-bottom {issue 45's design (tests/cases/starved) at sf -40 C 1.62 V: its input range's bottom lies above icmr_ref, and the DC bench refuses the reference naming results.txt} -body {
+test icmr-hi-ref-under-bottom {issue 45's design (tests/cases/starved) at sf -40 C 1.62 V, its tail starved at vcm: the DC bench takes the reference at icmr_ref (under the range's bottom by the 0.2 mV criterion, the tail whole there) and the top shrinks under vcm (0.425 V from a reference at vcm), within 20 mV of the full model} -body {
     set z [device::read_sizes [file join $::top tests cases starved c674493.sizes.tcl] opamp7t]
-    list [catch {bench::run $s $z [testdir icmr-under] [dict create conditions {{sf -40 1.62}} benches dc]} m] $m
-} -match glob -result {1 {*/run/dc_sf_-40_1.62/results.txt: icmr_ref 0.2 V lies outside the input range: xin's input error there has moved 0.377 mV from its value at vcm*}}
+    set r [lindex [bench::run $s $z [testdir icmr-under] [dict create conditions {{sf -40 1.62}} benches dc]] 0]
+    set m [dict get $r results dc icmr_hi_v]
+    set p [dict get $r predicted icmr_hi]
+    puts "icmr-hi-ref-under-bottom: issue 45's design at sf -40 C 1.62 V: icmr_hi $m V (model $p V)"
+    list [expr {$m < [spec::param $s vcm]}] [expr {abs($m - $p) < 0.02}]
+} -result {1 1}
 
 test agree-slew {tt, ss, ff: slew at unity feedback (the slew bench) predicted within 10 % of ngspice} -body {
     set bad {}

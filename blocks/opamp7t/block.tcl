@@ -380,9 +380,11 @@ proc opamp7t::post {b dir results} {
 #   gives "no crossing", a failed measurement (not the sweep's end as a
 #   limit); a window that starts past the criterion or ends before it is an
 #   error: the ramp's bracket missed. A reference missing or not a finite
-#   number, or one outside the input range (xin's input error at icmr_ref
-#   moved elim or more from its value at vcm: under the range's bottom), is
-#   an error naming results.txt.
+#   number, or one where the amplifier does not work (xin's input error at
+#   icmr_ref loop_v or more: its loop no longer holds the inputs; under the
+#   input range's bottom by the 0.2 mV criterion the tail still carries its
+#   whole current, and the reference holds), is an error naming
+#   results.txt.
 proc opamp7t::DcLimits {dir results} {
     set rpath [file join $dir results.txt]
     foreach k {ref_sw ref_ic ref_it icmr_ref ref_ic_at_ref elim idrop end_sw_lo end_sw_hi end_ic_lo end_ic_hi} {
@@ -392,9 +394,9 @@ proc opamp7t::DcLimits {dir results} {
             util::die "$rpath: '$k' is not a finite number ('$v')" NGSPICE
         }
     }
-    set de [expr {abs([dict get $results ref_ic_at_ref] - [dict get $results ref_ic])}]
-    if {$de >= [dict get $results elim]} {
-        util::die "$rpath: icmr_ref [dict get $results icmr_ref] V lies outside the input range: xin's input error there has moved [util::fmt [expr {$de * 1e3}] 3] mV from its value at vcm (the bottom's criterion, [dict get $results elim] V); the input range's top needs its reference where the input stage conducts" NGSPICE
+    set de [expr {abs([dict get $results ref_ic_at_ref])}]
+    if {$de >= [oppoint::tol loop_v]} {
+        util::die "$rpath: icmr_ref [dict get $results icmr_ref] V lies outside the amplifier's working range: xin's input error there is [util::fmt [expr {$de * 1e3}] 3] mV, past [util::fmt [expr {1e3 * [oppoint::tol loop_v]}] 3] mV; the input range's top needs its reference where the input stage conducts" NGSPICE
     }
     set d $results
     foreach {key file rule ref end} {

@@ -193,9 +193,15 @@ proc opamp7t::Dc {s sizes corner temp vdd {fine 1} {rows {swing_lo swing_hi icmr
         set icref [IcmrRef $s]
         set xt $xr
         set reft [DcHold $c $icref -0.9 0 xt]
-        set de [expr {abs([dict get $reft e] - [dict get $ref e])}]
-        if {$de >= $elim} {
-            util::die "icmr_ref $icref V lies under the input range at $corner $temp $vdd: xin's input error there has moved [util::fmt [expr {$de * 1e3}] 3] mV from its value at vcm (the bottom's criterion, $elim V); the input range's top needs its reference where the input stage conducts" BADREF
+        # Where the loop no longer holds xin's inputs together (its input
+        # error past an offset's, loop_v), the input stage does not work
+        # there and its supply current is no reference. Under the input
+        # range's bottom (the mirror leaving saturation: the 0.2 mV
+        # criterion) the tail still carries its whole current, and the
+        # reference holds.
+        set de [expr {abs([dict get $reft e])}]
+        if {$de >= [oppoint::tol loop_v]} {
+            util::die "icmr_ref $icref V lies outside the amplifier's working range at $corner $temp $vdd: xin's input error there is [util::fmt [expr {$de * 1e3}] 3] mV, past [util::fmt [expr {1e3 * [oppoint::tol loop_v]}] 3] mV; the input range's top needs its reference where the input stage conducts" BADREF
         }
     }
     foreach {row end} [list icmr_lo -0.4 icmr_hi [expr {min(1.2, $vdd)}]] {

@@ -26,7 +26,7 @@ issue that now carries it.
 | opamp7t | icmr_lo | * 125 * | 0.10416 to 0.15301 (12 conditions; predicted 0.10588 to 0.15287) | <= 0.1 V (brief -) | the pfet's threshold falls with temperature, so the lowest input common mode rises above 0.1 V at 125 C (the designs worked out apart from the tool miss it too); no bound proves it out of reach (adpole size: not found) | 23 |
 | opamp7t | cmrr | * -40 1.62 | 50.925 to 57.424 (2 conditions; predicted 50.872 to 57.148) | >= 60 dB (brief 60) | at -40 C and 1.62 V the benches' common mode (vcm = 0.4 V) lies above the input range's top (VDD - VSD(tail) - VSG(pair)): the tail leaves saturation (adpole size's refusal names the vcm range inside the input range at every condition); no bound proves it out of reach (adpole size: not found) | 23 |
 | opamp7t | psrr_vdd | * -40 1.62 | 50.714 to 57.028 (2 conditions; predicted 50.672 to 56.752) | >= 60 dB (brief 60) | at -40 C and 1.62 V the benches' common mode (vcm = 0.4 V) lies above the input range's top (VDD - VSD(tail) - VSG(pair)): the tail leaves saturation (adpole size's refusal names the vcm range inside the input range at every condition); no bound proves it out of reach (adpole size: not found) | 23 |
-| opamp7t | icmr_hi | * -40 1.62 | 0.41794 to 0.44239 (4 conditions; predicted 0.41797 to 0.44251) | >= 0.45 V (brief -) | the input range's top is VDD - VSD(tail) - VSG(pair), which at -40 C and 1.62 V lies under 0.45 V (the designs worked out apart from the tool miss it too); no bound proves it out of reach (adpole size: not found) | 23 |
+| opamp7t | icmr_hi | * -40 1.62 | 0.36906 to 0.42636 (4 conditions; predicted 0.37003 to 0.42709) | >= 0.45 V (brief -) | the input range's top is VDD - VSD(tail) - VSG(pair), which at -40 C and 1.62 V lies under 0.45 V (the designs worked out apart from the tool miss it too); no bound proves it out of reach (adpole size: not found) | 23 |
 | opamp7t | swing_hi | * 125 1.62 | 1.5424 to 1.5473 (5 conditions; predicted 1.5421 to 1.5477) | >= 1.55 V (brief -) | the 1.55 V limit is VDD less VSD(sat) of M6 and 50 mV at 1.8 V; at 125 C and 1.62 V that leaves less than 1.55 V with the sources at the gm/ID the sizing chose (the designs worked out apart from the tool miss it too); no bound proves it out of reach (adpole size: not found) | 23 |
 
 ## Suite specs not met
