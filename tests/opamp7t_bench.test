@@ -148,6 +148,30 @@ test icmr-hi-ref-under-bottom {issue 45's design (tests/cases/starved) at sf -40
     list [catch {bench::run $s $z [testdir icmr-under] [dict create conditions {{sf -40 1.62}} benches dc]} m] $m
 } -match glob -result {1 {*/run/dc_sf_-40_1.62/results.txt: icmr_ref 0.2 V lies outside the input range: xin's input error there has moved 0.377 mV from its value at vcm*}}
 
+# sweepwindow path -- A DELIBERATE TEST FAULT, applied to a copy of the DC
+#   bench's netlist only: the top's window is one DC sweep again, as it
+#   was before issue 45 (no point checked, none solved again).
+proc sweepwindow {path} {
+    set f [open $path]; set t [read $f]; close $f
+    set a [string first "let icn = " $t]; set b [string first "echo adpole_done" $t]
+    if {$a < 0 || $b < $a} { error "sweepwindow: the top's window not found in $path" }
+    util::write_atomic $path [string replace $t $a $b-1 "dc vin2 \$ic_hi_a \$ic_hi_b 0.003\nlet it = -i(vvddi)\nwrdata ic_hi.dat v(in2) it\n"]
+}
+
+test icmr-hi-window-false-point {fs 27 C 1.98 V: a point of the top's window lands on a false solution (xin's output at the rail) and is solved again by source stepping, the top within 2 mV of the full model's; the deck planted to measure the window by one DC sweep again (sweepwindow) keeps the false solution to the window's end and reads it as the top, 18 mV under} -body {
+    set out {}
+    foreach {name edit} {true "" planted sweepwindow} {
+        set d [testdir icmr-window-$name]
+        set o [dict create conditions {{fs 27 1.98}} benches dc fresh 1]
+        if {$edit ne ""} { dict set o edit $edit }
+        set r [lindex [bench::run $s $design $d $o] 0]
+        set f [open [file join $d run dc_fs_27_1.98 dc_fs_27_1.98.log]]; set log [read $f]; close $f
+        set dv [expr {[dict get $r results dc icmr_hi_v] - [dict get $r predicted icmr_hi]}]
+        lappend out [regexp {adpole_retry: dc window of icmr_hi: a false operating point} $log] [expr {abs($dv) < 0.002}]
+    }
+    set out
+} -result {1 1 0 0}
+
 test agree-slew {tt, ss, ff: slew at unity feedback (the slew bench) predicted within 10 % of ngspice} -body {
     set bad {}
     foreach corner {tt ss ff} {
