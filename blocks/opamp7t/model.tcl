@@ -552,7 +552,10 @@ proc opamp7t::Lecture {s b cc rz T vdd isl} {
     set iclo [expr {[dict get $M3 vgs] + [dict get $M1 vdsat] - [dict get $M1 vgs]}]
     # The dc bench ends the range where the tail's current has fallen 10 %:
     # a little inside saturation's edge (3/4 of VDS(sat) against the bench
-    # over the corners).
+    # over the corners, when it took its reference at vcm; against its top
+    # from icmr_ref this reads 13 to 24 mV high over the committed op amp's
+    # 45 conditions, issue 45: the search's fast model, whose DC ends the
+    # full model's walks correct where they bind).
     set ichi [expr {$vdd - 0.75 * [dict get $M8 vdsat] - [dict get $M1 vgs]}]
     set step [spec::param $s step]
     set tol [spec::param $s settle_tol]
