@@ -343,10 +343,13 @@ at 0.9 V (from its value at vcm), its top where the supply current has
 fallen by a tenth of the sized tail current from its value at the spec's
 `icmr_ref` (0.2 V for the committed spec: low in the range, where the tail
 conducts, not at vcm, where a tail already starved read the top high),
-walked up from there (the tail leaving saturation). A reference under the
-design's input range (the bottom's criterion already met there) is
-refused, in the model and in the bench; the spec's `icmr_ref` must lie
-under vcm and above `icmr_lo`'s limit. Each device then sits at its own
+walked up from there (the tail leaving saturation). A reference where the
+amplifier's loop no longer holds its inputs (input error past 50 mV, the
+tech file's `opcheck loop_v`) is refused, in the model and in the bench;
+under the range's bottom by the 0.2 mV criterion the tail still carries
+its whole current and the reference holds (issue 45's starved design at
+sf -40 C 1.62 V is measured so). The spec's `icmr_ref` must lie under vcm
+and above `icmr_lo`'s limit. Each device then sits at its own
 current and VDS there (`DcBias`: M2 and M4 at n2's voltage, not M1's and
 M3's; every output conductance the curve's slope at its own point, the
 tail's in triode at the supply's bottom). The second part is the sized
@@ -686,7 +689,7 @@ sizes' r, 838 ohm).
 | slew | unity-gain follower (inn on out) with CL, inp stepped from slew_lo to slew_hi and back, each held until settled: slew (20-80 % of each edge, crossings after its own input edge; the row is the slower edge) and each edge's peak dV/dt between its 20 % and 80 % crossings |
 | step | 0.5 V output step from 0.35 V, inverting gain -1 about vcm (inp at vcm) on the spec's network: cin from the input and cf from the output to inn (`step_cf`, 2 pF each), a resistor of `step_rdc` (1 Gohm) beside each for the rest point, CL on the output: 0.1 % settling, overshoot, and its own slew (20-80 %) beside the slew bench's (no row) |
 | mc | offset: N copies of the follower in one netlist on the mismatch library (fixed seed); 30 in CI, 500 with `make mc` |
-| dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (below: the error moves 0.2 mV from its value at vcm; above: the supply current falls by 10 % of the sized tail current from its value at `icmr_ref`, low in the range where the tail conducts, walked up from there, so a top under vcm is found; a reference under the range's bottom is an error): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated (the top's window an operating point a step, each past 50 mV of input error solved again by source stepping: a sweep kept a false solution to its end; a crossing holds at two points running; false solutions at a window's first points, followed by two inside, are passed over); the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
+| dc | output swing (input error moves 0.2 mV from mid-range) and input common-mode range (below: the error moves 0.2 mV from its value at vcm; above: the supply current falls by 10 % of the sized tail current from its value at `icmr_ref`, low in the range where the tail conducts, walked up from there, so a top under vcm is found; a reference where the loop no longer holds the inputs is an error): each crossing bracketed by a 1 ms transient ramp, then measured by a DC sweep over 24 mV either side of it in 3 mV steps and interpolated (the top's window an operating point a step, each past 50 mV of input error solved again by source stepping: a sweep kept a false solution to its end; a crossing holds at two points running; false solutions at a window's first points, followed by two inside, are passed over); the output is walked past the highest supply of the spec, and a sweep that ends without a crossing reads `no crossing`, a FAIL |
 
 **A known operating point.** ngspice can settle on a point that is no
 equilibrium of the circuit (gmin stepping ending on a false solution: an
