@@ -286,6 +286,25 @@ proc spec::suite_gaps {path} {
     return $out
 }
 
+# spec::failing_tests path -- the entries under '## Tests that fail' in a
+#   gaps file (KNOWN_GAPS.md: file | test | what fails | issue): test cases
+#   that fail and stay in, each listed with what fails and the issue that
+#   carries it, as dicts {file test what issue line}. tests/all.tcl counts
+#   such a failure apart (it does not fail the run) and fails the run when
+#   a listed test passes or is not run. A malformed entry is an error
+#   naming the file and line.
+proc spec::failing_tests {path} {
+    set out {}
+    foreach {n cells} [GapTable $path "Tests that fail" 4 "file, test, what fails, issue"] {
+        lassign $cells file test what issue
+        if {![regexp {^[A-Za-z0-9_]+\.test$} $file] || ![regexp {^[A-Za-z0-9_.-]+$} $test] || $what eq "" || ![regexp {^#?\d+$} $issue]} {
+            util::die "$path:$n: an entry needs a test file, a test name, what fails and an issue number" BADGAPS
+        }
+        lappend out [dict create file $file test $test what $what issue [string trimleft $issue #] line $n]
+    }
+    return $out
+}
+
 # spec::GapTable path heading ncells what -- {line cells ...} of the table
 #   under '## heading' of a gaps file (header and rule lines left out); a
 #   file without that section, or a line with another number of cells, is

@@ -22,8 +22,22 @@ file mkdir $cache
 set env(ADPOLE_CACHE) $cache
 if {[catch {exec nproc} cores]} { set cores ? }
 
+# The test cases KNOWN_GAPS.md lists as failing ('Tests that fail'): each
+# stays in and runs; its failure is counted apart and does not fail the
+# run, but a listed test that passes, or is not run where its file runs,
+# does (take its line out). A malformed list fails the run.
+lappend auto_path [file join $top tcl]
+package require adpole
+set listed {}
+if {[catch {spec::failing_tests [file join $top KNOWN_GAPS.md]} listed]} {
+    puts "all.tcl: $listed"
+    set listed {}
+    set badlist 1
+} else { set badlist 0 }
+set known {}
+
 set t00 [clock milliseconds]
-set passed 0; set failed 0; set crashed {}
+set passed 0; set failed $badlist; set crashed {}
 set times {}
 foreach f $files {
     puts "==== [file tail $f]"
@@ -31,11 +45,23 @@ foreach f $files {
     set t0 [clock milliseconds]
     set ch [open |[list [info nameofexecutable] $f 2>@1] r]
     set seen 0
+    set fails {}
     while {[gets $ch line] >= 0} {
         puts $line
         flush stdout
+        if {[regexp {^==== (\S+) FAILED$} $line - tn]} { lappend fails $tn }
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line - t p s fl]} {
             incr passed $p; incr failed $fl; set seen 1
+        }
+    }
+    foreach e $listed {
+        if {[dict get $e file] ne [file tail $f]} { continue }
+        if {[dict get $e test] in $fails} {
+            incr failed -1
+            lappend known "[dict get $e file] [dict get $e test]: [dict get $e what] (issue [dict get $e issue])"
+        } else {
+            puts "==== [dict get $e test]: listed in KNOWN_GAPS.md as failing, but it did not fail: take its line out"
+            incr failed
         }
     }
     if {[catch {close $ch}] || !$seen} {
@@ -50,5 +76,9 @@ file rename -force $tf.tmp $tf
 puts "==== times"
 foreach line $times { puts $line }
 if {[llength $crashed]} { puts "crashed (counted as one failure each): $crashed" }
+if {[llength $known]} {
+    puts "failing as KNOWN_GAPS.md lists (not counted as failed):"
+    foreach k $known { puts "  $k" }
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
