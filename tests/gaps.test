@@ -140,4 +140,35 @@ test gaps-suite-bad {a copy without the section, an entry of another form and on
         [catch {suitegaps noissue $shead "$shead| x1 | full | not found | gb | |\n"} m3] $m3
 } -match glob -result {1 {*KNOWN_GAPS.md: no '## Suite specs not met' section} 1 {*KNOWN_GAPS.md:*: form 'long' is not short or full} 1 {*KNOWN_GAPS.md:*: an entry needs its spec, outcome, figures and issue number}}
 
+# ---------------------------------------------------------------- failing tests
+# The 'Tests that fail' section (spec::failing_tests) and tests/all.tcl's
+# count: a copy of the runner with a test file of two cases (one fails,
+# one passes) and a KNOWN_GAPS.md whose section lists one or the other.
+proc failrun {name entries} {
+    set d [testdir gaps-failing-$name]
+    file mkdir [file join $d tests]
+    file copy [file join $::top tcl] $d
+    file copy [file join $::top tech] $d
+    file copy [file join $::top tests all.tcl] [file join $d tests]
+    set f [open [file join $d tests two.test] w]
+    puts $f "package require tcltest 2.5\nnamespace import ::tcltest::*\ntest bad {fails} -body {expr 1} -result 2\ntest good {passes} -body {expr 1} -result 1\ncleanupTests"
+    close $f
+    set f [open [file join $d KNOWN_GAPS.md] w]
+    puts $f "# Known gaps\n\n## Tests that fail\n\n| file | test | what fails | issue |\n|---|---|---|---|"
+    foreach e $entries { puts $f $e }
+    close $f
+    catch {exec tclsh [file join $d tests all.tcl] 2>@1} out
+    return [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $out] end]
+}
+test gaps-failing-tests {a listed failing test is counted apart (the run passes); a listed test that passes, a failure not listed and a malformed list each fail the run} -body {
+    list [failrun listed {{| two.test | bad | it fails | 23 |}}] \
+        [failrun unlisted {}] \
+        [failrun passes {{| two.test | bad | it fails | 23 |} {| two.test | good | it fails | 23 |}}] \
+        [failrun malformed {{| two.test | bad | it fails | none |}}]
+} -result {{1 passed, 0 failed} {1 passed, 1 failed} {1 passed, 1 failed} {1 passed, 2 failed}}
+
+test gaps-failing-entries {the section of KNOWN_GAPS.md is read: each entry with its file, test, what fails and issue} -body {
+    lmap e [spec::failing_tests [file join $::top KNOWN_GAPS.md]] { list [dict get $e file] [dict get $e test] [dict get $e issue] }
+} -result {{opamp7t.test size-cc-above-min 23} {opamp7t.test size-pm-fault 23}}
+
 cleanupTests

@@ -61,7 +61,7 @@ where its file runs, fails CI (take its line out).
 
 | file | test | what fails | issue |
 |---|---|---|---|
-| opamp7t.test | size-cc-above-min | the committed spec sized afresh after issue 45 (the step bench's capacitive network, the input range's top from icmr_ref): the procedure's design takes rz 3 (an LHP zero) and Cc 3.738 pF, 167 % above the least Cc for the 60 deg limit (1.402 pF), against the brief's 'size Cc from the phase-margin target'; `tclsh bin/adpole size opamp7t` at ddfee46 (its branches alone: 41 % at 709eff2, 10 % at af6bb04) | 23 |
+| opamp7t.test | size-cc-above-min | the committed spec sized afresh after issue 45 (the step bench's capacitive network, the input range's top from icmr_ref): the procedure's design takes rz 3 (an LHP zero) and Cc 3.738 pF, 167 % above the least Cc for the 60 deg limit (1.402 pF), against the brief's 'size Cc from the phase-margin target'; `tclsh bin/adpole size opamp7t` at ddfee46 (each of the two changes alone: 41 % at 709eff2, 10 % at af6bb04; together, with the reference refused under the range's bottom as at 709eff2, 184 %) | 23 |
 | opamp7t.test | size-pm-fault | the same design: halving its Cc leaves the predicted phase margin at 76.7 deg at tt 27 C, above the 60 deg limit (its PM 102.2 deg with the LHP zero) | 23 |
 
 ## Not built yet
