@@ -778,7 +778,10 @@ alive); `make sim` writes the measured ranges into the list
 (`--update-gaps`). CI simulates each block's `gapconds` and fails on the
 same two counts (`tests/gaps.test`). Every block, bench, check or fault of
 the brief not built yet is listed under Not built yet (kind, block, item,
-what is missing, issue). CI prints the list after the tests. Today it holds
+what is missing, issue). A test case that fails stays in the suite and is listed under Tests that
+fail (file, test, what fails, issue): `tests/all.tcl` counts its failure
+apart, and fails the run when a listed test passes or a failure is not
+listed (`tests/gaps.test`). CI prints the list after the tests. Today it holds
 the op amp's figures at 125 C and at 1.62 V, the monitor's layout and
 extraction, the on-chip reference, the folded-cascode topology, the check
 that Cc sits beside the output stage and the sign-off with wiring
