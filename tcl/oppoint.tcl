@@ -177,6 +177,12 @@ proc oppoint::read {path} {
     return $d
 }
 
+# oppoint::Num x -- a band's end as text: 4 digits, or Inf.
+proc oppoint::Num {x} {
+    if {[string is double -strict $x] && abs($x) < Inf} { return [format %.4g $x] }
+    return $x
+}
+
 # oppoint::judge ops spec -- the findings at one operating point (empty
 #   when it is a true one). ops: dict node -> V (read). spec, from the
 #   block's opcheck: {rails {{inst hi lo} ...} checks {{what a b lo hi}
@@ -233,7 +239,7 @@ proc oppoint::judge {ops spec} {
         set x [expr {$va - $vb}]
         if {$x < $lo || $x > $hi} {
             set d [expr {$b eq "" ? "v($a)" : "v($a) - v($b)"}]
-            lappend out [format "%s: %s = %.4g V lies outside %s to %s V" $what $d $x $lo $hi]
+            lappend out [format "%s: %s = %.4g V lies outside %s to %s V" $what $d $x [Num $lo] [Num $hi]]
         }
     }
     return $out

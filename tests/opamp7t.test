@@ -401,7 +401,7 @@ test icmr-ref-outside {a reference where the loop no longer holds xin's inputs (
     set lv [tech::get opcheck loop_v]
     set a [catch {opamp7t::DcLimits $d [dict replace $r ref_ic_at_ref [expr {$lv * 1.001}]]} m]
     set b [dict get [opamp7t::DcLimits $d [dict replace $r ref_ic_at_ref [expr {-$lv * 0.999}]]] icmr_hi_v]
-    list $a [string match "*/dcsynth-outside/results.txt: icmr_ref 0.2 V lies outside the amplifier's working range: xin's input error there is 50.* mV, past 50 mV*" $m] [string is double -strict $b]
+    list $a [string match "*/dcsynth-outside/results.txt: icmr_ref 0.2 V lies outside the amplifier's working range: xin's input error there is 50.05 mV, past 50 mV*" $m] [string is double -strict $b]
 } -result {1 1 1}
 
 test icmr-ref-missing {a reference missing, not a number or not finite (the bench before issue 45 wrote no icmr_ref) fails with an error naming results.txt} -body {

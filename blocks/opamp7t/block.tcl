@@ -396,7 +396,7 @@ proc opamp7t::DcLimits {dir results} {
     }
     set de [expr {abs([dict get $results ref_ic_at_ref])}]
     if {$de >= [oppoint::tol loop_v]} {
-        util::die "$rpath: icmr_ref [dict get $results icmr_ref] V lies outside the amplifier's working range: xin's input error there is [util::fmt [expr {$de * 1e3}] 3] mV, past [util::fmt [expr {1e3 * [oppoint::tol loop_v]}] 3] mV; the input range's top needs its reference where the input stage conducts" NGSPICE
+        util::die "$rpath: icmr_ref [dict get $results icmr_ref] V lies outside the amplifier's working range: xin's input error there is [format %.4g [expr {$de * 1e3}]] mV, past [format %.4g [expr {1e3 * [oppoint::tol loop_v]}]] mV; the input range's top needs its reference where the input stage conducts" NGSPICE
     }
     set d $results
     foreach {key file rule ref end} {

@@ -201,7 +201,7 @@ proc opamp7t::Dc {s sizes corner temp vdd {fine 1} {rows {swing_lo swing_hi icmr
         # reference holds.
         set de [expr {abs([dict get $reft e])}]
         if {$de >= [oppoint::tol loop_v]} {
-            util::die "icmr_ref $icref V lies outside the amplifier's working range at $corner $temp $vdd: xin's input error there is [util::fmt [expr {$de * 1e3}] 3] mV, past [util::fmt [expr {1e3 * [oppoint::tol loop_v]}] 3] mV; the input range's top needs its reference where the input stage conducts" BADREF
+            util::die "icmr_ref $icref V lies outside the amplifier's working range at $corner $temp $vdd: xin's input error there is [format %.4g [expr {$de * 1e3}]] mV, past [format %.4g [expr {1e3 * [oppoint::tol loop_v]}]] mV; the input range's top needs its reference where the input stage conducts" BADREF
         }
     }
     foreach {row end} [list icmr_lo -0.4 icmr_hi [expr {min(1.2, $vdd)}]] {
