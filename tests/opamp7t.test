@@ -445,11 +445,10 @@ test icmr-ref-spec-missing {a spec without icmr_ref is refused at read} -body {
     list [catch {spec::read [variant $::specpath noicref {{param icmr_ref } {#param icmr_ref }}]} m] $m
 } -match glob -result {1 {*/opamp7t.spec: block opamp7t needs param 'icmr_ref'}}
 
-test icmr-ref-size-refused {adpole size refuses an icmr_ref above vcm before any search (within 10 s; the search reaches the same refusal after some 50 s), in one line} -body {
-    set t0 [clock milliseconds]
+test icmr-ref-size-refused {adpole size refuses an icmr_ref above vcm before any search, in one line (no search's rounds, no device table)} -body {
     lassign [adpole size [variant $::specpath icref-cli {{param icmr_ref 0.2 } {param icmr_ref 0.45 }}]] code out
-    list $code [llength [split $out \n]] $out [expr {[clock milliseconds] - $t0 < 10000}]
-} -match glob -result {1 1 {adpole: */opamp7t.spec: param icmr_ref 0.45 V lies at or above vcm 0.4 V: *} 1}
+    list $code [llength [split $out \n]] $out [regexp {tried:|round|M1 } $out]
+} -match glob -result {1 1 {adpole: */opamp7t.spec: param icmr_ref 0.45 V lies at or above vcm 0.4 V: *} 0}
 
 # The full model: the top walked up from icmr_ref. Issue 45's design
 # (tests/cases/starved) has its bottom above icmr_ref at sf -40 C 1.62 V.
