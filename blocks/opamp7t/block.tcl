@@ -50,7 +50,7 @@ proc opamp7t::terms {} {
             ibias number p2_over_gb number p3_over_gb number rz {none cancel lhp #}
             margin_noise number margin_gb number margin_pm number margin_a0 number
             margin_other number margin_idd number area_overhead number corner {tt ss ff sf fs} temp number
-            rounds number restarts number cost {current area}
+            rounds number restarts number cost {current area} weight_designer number
         }
     }
 }

@@ -50,6 +50,19 @@ proc opamp7t::size {s {opts {}}} {
     # The budget first: the supply current's shortfall weighs ten times
     # another row's (a design past it is no design).
     if {[dict exists $goals idd]} { dict set goals idd weight 10.0 }
+    # A row the designer adds (no brief figure) weighs the spec's
+    # weight_designer times a row of the brief's or the benches' common
+    # mode inside the input range (_vcm_lo, _vcm_hi: where the brief's rows
+    # are measured): under 1, where they pull apart, the designer's row
+    # gives way (the committed spec: the input range's bottom at 125 C
+    # against its top at -40 C and 1.62 V, where vcm sits).
+    set wd [spec::choice $s weight_designer 1]
+    if {![string is double -strict $wd] || $wd <= 0 || $wd > 1} {
+        util::die "[dict get $s path]: choice weight_designer is a number above 0 and at most 1, not '$wd'" BADSPEC
+    }
+    foreach row [dict keys $goals] {
+        if {[dict exists $s row,$row] && [dict get [spec::row $s $row] brief] eq "-"} { dict set goals $row weight $wd }
+    }
     variable solved
     set solved0 $solved
     set r [Procedure $s $goals $conds $opts]
