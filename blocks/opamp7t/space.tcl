@@ -353,15 +353,22 @@ proc opamp7t::CcDevice {cc} {
 }
 
 # opamp7t::Round s design -- devices on the grid, fingers and multipliers.
-#   PMOS sources share one unit finger carrying ibias: nf7 = 1, nf8 and nf6
-#   the current ratios. Returns the sizes dict.
+#   PMOS sources share one unit carrying ibias, of u equal fingers each no
+#   wider than the tech file's finger_src_max_um: nf7 = u, nf8 and nf6 u
+#   times the current ratios. Returns the sizes dict.
 proc opamp7t::Round {s d} {
     set ctx [Context $s]
     dict with ctx {}
     set fmax [tech::get rules finger_max_um]
     dict with d {}
     set p7 [device::at pfet_01v8 $corner $temp $l6 $g6 0.9]
-    set wunit [device::grid [expr {$ibias / [dict get $p7 id_w]}]]
+    # The unit (ibias at the sources' density) in u fingers: the layout
+    # stacks the sources' rows, each as tall as its finger (at gm/ID 17 the
+    # unit is 57 um wide, and three rows of it stood 177 um tall, the
+    # block 0.032 mm2 against the area row's 0.02).
+    set wunit [expr {$ibias / [dict get $p7 id_w]}]
+    set u [expr {max(1, int(ceil($wunit / [tech::get rules finger_src_max_um] - 1e-9)))}]
+    set wunit [device::grid [expr {$wunit / $u}]]
     # Round the currents up: never below what the noise and slew asked for.
     set nf8 [expr {max(2, int(ceil(2 * $i1 / $ibias - 1e-6)))}]
     set nf6 [expr {max(1, int(ceil($i5 / $ibias - 1e-6)))}]
@@ -380,9 +387,9 @@ proc opamp7t::Round {s d} {
         M3 [list type nfet_01v8 w [expr {$nf3 * $wf3}] l $l3 nf $nf3 role load] \
         M4 [list type nfet_01v8 w [expr {$nf3 * $wf3}] l $l3 nf $nf3 role load] \
         M5 [list type nfet_01v8 w [expr {$nf5 * $wf5}] l $l5 nf $nf5 role driver] \
-        M6 [list type pfet_01v8 w [expr {$nf6 * $wunit}] l $l6 nf $nf6 role source2] \
-        M7 [list type pfet_01v8 w $wunit l $l6 nf 1 role bias] \
-        M8 [list type pfet_01v8 w [expr {$nf8 * $wunit}] l $l6 nf $nf8 role tail]]
+        M6 [list type pfet_01v8 w [expr {$u * $nf6 * $wunit}] l $l6 nf [expr {$u * $nf6}] role source2] \
+        M7 [list type pfet_01v8 w [expr {$u * $wunit}] l $l6 nf $u role bias] \
+        M8 [list type pfet_01v8 w [expr {$u * $nf8 * $wunit}] l $l6 nf [expr {$u * $nf8}] role tail]]
     dict set devices Cc [CcDevice $cc]
     if {$rz > 0} {
         # Below what one xhigh_po strip can be (a fast second stage's
