@@ -62,7 +62,7 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * xin: inn = v(in2) + v(out) - 0.9, so v(out) stays at 0.9 V while vin2
 * walks the input common mode. The range ends below where the input
 * error has moved 0.0002 V from its value at vcm, above where xin's own
-* supply current (vvddi) has fallen by 8.5e-06 A (10 % of the tail
+* supply current (vvddi) has fallen by 7.5e-06 A (10 % of the tail
 * current) from its value at 0.2 V (the spec's icmr_ref, low in the
 * range, where the tail has its largest VSD and conducts): M7 and M6 hold
 * still (out_i stays at 0.9 V), so that is the tail leaving saturation. Not
@@ -194,7 +194,7 @@ let dit = it0 - it
 let t1 = 1e-3
 let t2 = 1e-3
 meas tran t1 when deo=0.0002 cross=1
-meas tran t2 when dit=8.5e-06 cross=1
+meas tran t2 when dit=7.5e-06 cross=1
 let c1 = 0.5 + (1.58 - 0.5) * t1 / 1e-3
 let c2 = 0.2 + (1.2 - 0.2) * t2 / 1e-3
 let a1 = max(c1 - 2*0.012, 0.5)
@@ -252,7 +252,7 @@ echo icmr_ref 0.2 >> results.txt
 echo ref_ic_at_ref $&ei >> results.txt
 echo ref_it $&it >> results.txt
 echo elim 0.0002 >> results.txt
-echo idrop 8.5e-06 >> results.txt
+echo idrop 7.5e-06 >> results.txt
 echo end_sw_lo -0.4 >> results.txt
 echo end_sw_hi 1.58 >> results.txt
 echo end_ic_lo -0.4 >> results.txt
