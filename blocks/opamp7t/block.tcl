@@ -214,7 +214,10 @@ proc opamp7t::elements {b s sizes {n 30}} {
             set vmax [tcl::mathfunc::max {*}[dict get $s operating vdd] {*}[dict get $s short vdd]]
             dict set f SHHI [expr {$vmax - $vcm}]
             dict set f ICLO -0.4
-            dict set f ICHI 1.2
+            # The input range's top walked up to the highest supply too (up
+            # to 1.2 V until issue 23, whose design's top lies above it at
+            # fs 125 C 1.98 V: no crossing there).
+            dict set f ICHI $vmax
             dict set f ELIM 0.0002
             dict set f IDROP [format %.4g [expr {0.1 * [dict get $sizes bias itail]}]]
             # The input range's top: xin's supply current against its value

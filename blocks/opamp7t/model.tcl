@@ -204,7 +204,9 @@ proc opamp7t::Dc {s sizes corner temp vdd {fine 1} {rows {swing_lo swing_hi icmr
             util::die "icmr_ref $icref V lies outside the amplifier's working range at $corner $temp $vdd: xin's input error there is [format %.4g [expr {$de * 1e3}]] mV, past [format %.4g [expr {1e3 * [oppoint::tol loop_v]}]] mV; the input range's top needs its reference where the input stage conducts" BADREF
         }
     }
-    foreach {row end} [list icmr_lo -0.4 icmr_hi [expr {min(1.2, $vdd)}]] {
+    # The top walked up to the supply (up to 1.2 V until issue 23, whose
+    # design's top lies above it at fs 125 C 1.98 V: no crossing there).
+    foreach {row end} [list icmr_lo -0.4 icmr_hi $vdd] {
         if {$row ni $rows} { continue }
         if {$row eq "icmr_lo"} {
             set ::opamp7t::dcx $xr
