@@ -52,6 +52,12 @@
 #                             prints it beside each row)
 #   layout_sizes sizes        the dict layout.tcl's generator receives
 #   matched                   the layout check's matched rows
+#   frontier s sizes budgets  explore --sweep idd: the frontier at each
+#                             supply-current limit
+#   sweepable                 the choices sweep takes (explore --sweep CHOICE)
+#   sweep s sizes choice ?each?   explore --sweep CHOICE: a design with the
+#                             choice at each value of its range, solved and
+#                             judged over the range (figures per condition)
 # No core file names a block.
 
 namespace eval block {

@@ -40,6 +40,17 @@ the path of a spec file, whose 'block' line names its block.
         conditions named), or the least supply current against the load
         (cl) or GB (each point sized), over span times either side of the
         spec's figure; a table and a PNG, infeasible points marked
+  explore BLOCK --sweep CHOICE [--rows "icmr_lo icmr_hi"] [--sizes FILE] [--out build/<block>/explore]
+        a designer's choice swept over its range (the spec's list, else the
+        tech file's; the op amp's: gmid_pair, gmid_load, gmid_src, l_pair,
+        l_load, l_drv, l_src) from a sized design, the other choices kept:
+        at each value the currents and Cc solved again for the spec's goals
+        by the sizing's solver and the design judged by the full model at
+        every condition of the operating range. One line per value: each
+        row of --rows (default: the rows the design misses, else icmr_lo
+        icmr_hi swing_hi) at its worst and where, the supply current, the
+        rows missing their limits ('no design' and why where none can be
+        drawn); explore-CHOICE.dat and .png
   schematic BLOCK [--sizes FILE] [--dir build/<block>/xschem]
         write <block>.sch, <block>.sym and the benches <block>_tb-*.sch
         ('make schematic' writes the committed views: --dir blocks/<block>/xschem)
@@ -336,10 +347,13 @@ proc cli::Unlisted {s misses} {
 #   (the current limit lifted). Writes <out>/explore-<sweep>.dat and .png.
 proc cli::explore {argv} {
     lassign [Target explore $argv] block path argv
-    set opt [Options $argv [dict create sweep "" points 7 span 4 sizes "" \
+    set opt [Options $argv [dict create sweep "" points "" span "" rows "" sizes "" \
         out [file join [util::build_dir $block] explore]]]
     set s [spec::read $path]
     set sweep [dict get $opt sweep]
+    if {$sweep ni {idd cl gb}} { return [ExploreChoice $block $path $s $opt] }
+    if {[dict get $opt rows] ne ""} { util::die "explore: --rows goes with a choice sweep, not --sweep $sweep" USAGE }
+    foreach {k v} {points 7 span 4} { if {[dict get $opt $k] eq ""} { dict set opt $k $v } }
     set n [expr {int([Number $opt points])}]
     set span [Number $opt span]
     if {$n < 2 || $span <= 1} { util::die "explore: --points must be 2 or more and --span above 1" USAGE }
@@ -347,7 +361,6 @@ proc cli::explore {argv} {
         idd { set need {idd noise_1mhz}; set x0 [spec::limit $s idd] }
         gb  { set need {gb idd}; set x0 [spec::limit $s gb] }
         cl  { set need {idd}; set x0 [spec::param $s cl] }
-        default { util::die "explore: --sweep must be idd, cl or gb, not '$sweep'" USAGE }
     }
     spec::require $s $need
     set unit [expr {$sweep eq "cl" ? "F" : [dict get $s row,$sweep unit]}]
@@ -411,6 +424,154 @@ proc cli::explore {argv} {
         lines [list [list $lim "$fig limit [expr {[dict get $s row,$fig kind] eq "min" ? ">=" : "<="}] $lim $funit (brief [dict get $s row,$fig brief])"]]] \
         [dict get $opt out]]
     puts "wrote $d\nwrote $png"
+}
+
+# cli::ExploreChoice block path s opt -- explore's sweep of one of the
+#   designer's choices (--sweep a choice the block's sweep takes, its
+#   sweepable): the design (--sizes, else as SizesFor) with that choice at
+#   each value of its range, the other choices kept and the currents and
+#   Cc solved again, each judged by the block's full model at every
+#   condition of the operating range (the block's sweep). One line per
+#   value: each row of --rows (default: the rows the design misses, else
+#   icmr_lo icmr_hi swing_hi where the spec has them) at its worst and
+#   where, the supply current at its worst, and the rows missing their
+#   limits anywhere; 'no design' with the reason where the choices or the
+#   solved currents cannot be drawn. Writes <out>/explore-<choice>.dat and
+#   .png. Bad input (an unknown choice or row, a block without the sweep,
+#   sizes without a point) fails in one line before any run.
+proc cli::ExploreChoice {block path s opt} {
+    variable swept
+    set sweep [dict get $opt sweep]
+    set names [expr {[block::has $block sweep] ? [block::call $block sweepable] : {}}]
+    if {![llength $names]} {
+        util::die "explore: --sweep must be idd, cl or gb, not '$sweep' (block $block has no choice sweep)" USAGE
+    }
+    if {$sweep ni $names} {
+        util::die "explore: --sweep must be idd, cl, gb or one of block ${block}'s choices ([join $names {, }]), not '$sweep'" USAGE
+    }
+    foreach k {points span} {
+        if {[dict get $opt $k] ne ""} { util::die "explore: --$k goes with --sweep idd, cl or gb (a choice sweeps the values of its range)" USAGE }
+    }
+    set rows [dict get $opt rows]
+    if {[catch {llength $rows}]} { util::die "explore: --rows is not a list of row names: '$rows'" USAGE }
+    foreach r $rows {
+        if {![dict exists $s row,$r]} { util::die "explore: --rows: the spec has no row '$r' (rows: [join [dict get $s rows] {, }])" USAGE }
+    }
+    if {[llength [lsort -unique $rows]] != [llength $rows]} { util::die "explore: --rows names a row twice: '$rows'" USAGE }
+    set sp [expr {[dict get $opt sizes] eq "" ? [SizesFor $block $path] : [dict get $opt sizes]}]
+    set sizes [lindex [Load $block [dict create spec $path sizes $sp]] 1]
+    CheckSizes $block $sp $sizes
+    set t0 [clock milliseconds]
+    set swept [dict create s $s rows $rows sweep $sweep sizes $sp dat "" t0 $t0]
+    set pts [block::call $block sweep $s $sizes $sweep cli::ChoiceStep]
+    set rows [dict get $swept rows]
+    # The data file: one line per value, the rows' worst figures (NaN where
+    # there is no design), 1 where the design misses rows other than these
+    # (else NaN), 1 where there is no design (else NaN).
+    file mkdir [dict get $opt out]
+    set d [file join [dict get $opt out] explore-$sweep.dat]
+    util::write_atomic $d "# $sweep [join $rows { }] others nodesign\n# others: 1 where the value's design misses rows other than these; nodesign: 1 where there is no design\n[dict get $swept dat]"
+    # One panel per row: its worst against the choice, its limit, the
+    # values whose design misses other rows marked on it, and the values
+    # with no design on its limit.
+    set n [llength $rows]
+    set panels {}
+    set i 2
+    foreach r $rows {
+        set rd [spec::row $s $r]
+        set lim [dict get $rd limit]
+        lappend panels [list "$r, worst ([dict get $rd unit])" [list \
+            [list 1:$i "$r: worst over the range" linespoints] \
+            [list "1:(\$[expr {$n + 2}]*\$$i)" "misses other rows" points] \
+            [list "1:(\$[expr {$n + 3}]*$lim)" "no design (on the limit)" points]] \
+            [list [list $lim "limit [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}] $lim [dict get $rd unit]"]]]
+        incr i
+    }
+    set png [plot::draw [dict create name explore-$sweep kind panels data $d xlabel $sweep panels $panels \
+        title "[dict get $s block]: the worst over the range against $sweep ([file tail $path], from [file tail $sp])"] \
+        [dict get $opt out]]
+    puts "explored in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s\nwrote $d\nwrote $png"
+    return $pts
+}
+
+# cli::ChoiceStep what d -- the block's sweep reports (see ExploreChoice):
+#   'start' with the design's own judgement (the default rows chosen, the
+#   header printed), 'point' with each value's (its line printed, its
+#   data line kept).
+proc cli::ChoiceStep {what d} {
+    variable swept
+    set s [dict get $swept s]
+    set sweep [dict get $swept sweep]
+    if {$what eq "start"} {
+        set rows [dict get $swept rows]
+        lassign [ChoiceCells $s {} [dict get $d preds]] - - misses
+        if {![llength $rows]} {
+            set rows [expr {[llength $misses] ? $misses : [lmap r {icmr_lo icmr_hi swing_hi} { expr {[dict exists $s row,$r] ? $r : [continue]} }]}]
+            if {![llength $rows]} { util::die "explore: the design misses no row and the spec has none of icmr_lo, icmr_hi, swing_hi: name the rows (--rows)" USAGE }
+            dict set swept rows $rows
+        }
+        set vals [dict get $d values]
+        set x [dict get $d point]
+        puts "explore [dict get $s block]: $sweep over [llength $vals] values ([join $vals { }]), from [dict get $swept sizes] ($sweep [dict get $x [dict get $d var]]): the other choices kept, the currents and Cc solved again for the spec's goals, each design judged by the full model at every condition of the operating range"
+        set hdr [format "%-10s" $sweep]
+        foreach r [concat $rows idd] {
+            if {$r eq "idd" && ![dict exists $s row,idd]} { continue }
+            append hdr [format " %-12s %-13s" "$r ([dict get $s row,$r unit])" "worst at"]
+        }
+        puts "$hdr rows missing their limits"
+        # The design itself, as it is (its currents and Cc not solved again).
+        puts [lindex [ChoiceLine $s $rows [dict create value "design" preds [dict get $d preds] nopoint [dict get $d nopoint]]] 0]
+        return
+    }
+    lassign [ChoiceLine $s [dict get $swept rows] $d] text dat
+    puts $text
+    flush stdout
+    dict append swept dat "$dat\n"
+}
+
+# cli::ChoiceCells s rows preds -- a design's figures over the range
+#   (preds: {cond pred ...}, "" where it has no operating point), each at
+#   its worst (PredictWorst: the least margin): {cells idd misses}, cells
+#   one {value cond} per row of rows ({- -} when the row is not
+#   predicted), idd the supply current's (or {}), misses the rows that
+#   miss their limits somewhere (the spec's order).
+proc cli::ChoiceCells {s rows preds} {
+    set worst [lindex [PredictWorst $s $preds] 0]
+    set cells [lmap r $rows { expr {[dict exists $worst $r] ? [list [dict get $worst $r value] [dict get $worst $r cond]] : {- -}} }]
+    set idd [expr {[dict exists $worst idd] ? [list [dict get $worst idd value] [dict get $worst idd cond]] : {}}]
+    set misses [lmap r [dict get $s rows] { expr {[dict exists $worst $r] && ![dict get $worst $r pass] ? $r : [continue]} }]
+    return [list $cells $idd $misses]
+}
+
+# cli::ChoiceLine s rows pt -- one value of a choice sweep (the block's
+#   sweep's point dict) as {text dat}: the printed line and the data
+#   file's (see ExploreChoice).
+proc cli::ChoiceLine {s rows pt} {
+    set v [dict get $pt value]
+    set nan [lrepeat [llength $rows] NaN]
+    if {[dict exists $pt error]} {
+        return [list [format "%-10s no design: %s" $v [dict get $pt error]] "$v [join $nan { }] NaN 1"]
+    }
+    lassign [ChoiceCells $s $rows [dict get $pt preds]] cells idd misses
+    set text [format "%-10s" $v]
+    set dat $v
+    foreach c $cells {
+        lassign $c x where
+        append text [format " %-12s %-13s" [expr {[IsNumber $x] ? [util::fmt $x 4] : ($x eq "" ? "none" : $x)}] [join $where { }]]
+        # (expr cannot give NaN: the word is written as it is.)
+        append dat " [if {[IsNumber $x]} { set x } else { set _ NaN }]"
+    }
+    if {[llength $idd]} {
+        lassign $idd x where
+        append text [format " %-12s %-13s" [expr {[IsNumber $x] ? [util::fmt $x 4] : "none"}] [join $where { }]]
+    }
+    append text " [expr {[llength $misses] ? [join $misses {, }] : "all rows met"}]"
+    if {[dict exists $pt nopoint] && [llength [dict get $pt nopoint]]} {
+        append text " (no operating point at [join [lmap {c m} [dict get $pt nopoint] { join $c { } }] {, }])"
+    }
+    set others [lmap r $misses { expr {$r in $rows ? [continue] : $r} }]
+    append dat " [if {[llength $others]} { set _ 1 } else { set _ NaN }] NaN"
+    return [list $text $dat]
 }
 
 # cli::Vary s sweep x -- the spec with the swept figure set to x.

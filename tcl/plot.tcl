@@ -80,6 +80,8 @@ proc plot::lut {corner temp vds outdir} {
 #     lines      xlabel ylabel curves {{using title ?style?} ...} ?log x|xy?
 #                (style: lines, points, linespoints)
 #                ?lines {{value title} ...}? (horizontal lines) ?key? ?xrange {lo hi}?
+#     panels     xlabel panels {{ylabel curves ?lines?} ...}: one panel each,
+#                stacked, sharing the x axis (curves and lines as above)
 #     bode       fc pm: gain and phase (columns 2, 3) against f, with the
 #                crossing and the phase margin marked
 #     histogram  xlabel x (the column expression) bin (width)
@@ -105,7 +107,7 @@ plot '$data' using 1:3 with lines notitle, [expr {-180 + $pm}] with lines dt 3 n
 unset multiplot"
         }
         lines {
-            set g "set terminal pngcairo size 720,440\nset output '$png.tmp'\nset grid\n"
+            set g "set terminal pngcairo size 720,440\nset output '$png.tmp'\nset grid\nset termoption noenhanced\n"
             if {[dict get $opt log] ne ""} {
                 append g "set logscale [dict get $opt log]\n"
                 foreach ax [split [dict get $opt log] ""] { append g "set format $ax '%.0e'\n" }
@@ -115,22 +117,18 @@ unset multiplot"
                 if {[llength [dict get $opt ${ax}range]]} { append g "set ${ax}range \[[join [dict get $opt ${ax}range] :]\]\n" }
             }
             append g "set xlabel '[dict get $spec xlabel]'; set ylabel '[dict get $spec ylabel]'\nset title '$title'\n"
-            set items {}
-            set first 1
-            foreach c [dict get $spec curves] {
-                lassign $c using ct style
-                if {$style eq ""} { set style lines }
-                set src [expr {$first ? "'$data'" : "''"}]
-                set first 0
-                lappend items "$src using $using with $style [expr {$ct eq "" ? "notitle" : "title '$ct'"}]"
+            append g [Plot $data [dict get $spec curves] [dict get $opt lines]]
+        }
+        panels {
+            set np [llength [dict get $spec panels]]
+            set g "set terminal pngcairo size 800,[expr {60 + 300 * $np}]\nset output '$png.tmp'\nset termoption noenhanced\n"
+            append g "set multiplot layout $np,1 title '$title'\nset grid\nset key below\nset offsets graph 0.03, graph 0.03, graph 0.05, graph 0.05\n"
+            append g "set xlabel '[dict get $spec xlabel]'\n"
+            foreach pn [dict get $spec panels] {
+                lassign $pn yl curves lines
+                append g "set ylabel '[string map {' ''} $yl]'\n[Plot $data $curves $lines]\n"
             }
-            set dt 2
-            foreach l [dict get $opt lines] {
-                lassign $l v lt
-                lappend items "$v with lines dt $dt title '$lt'"
-                incr dt
-            }
-            append g "plot [join $items {, }]"
+            append g "unset multiplot"
         }
         histogram {
             set g "set terminal pngcairo size 640,420\nset output '$png.tmp'
@@ -144,6 +142,28 @@ plot '$data' using (bin([dict get $spec x])):(1) smooth frequency with boxes not
     }
     gnuplot $g $png
     return $png
+}
+
+# plot::Plot data curves lines -- gnuplot's plot command of a lines plot:
+#   the data file's curves ({using title ?style?} each) and horizontal
+#   lines ({value title} each).
+proc plot::Plot {data curves lines} {
+    set items {}
+    set first 1
+    foreach c $curves {
+        lassign $c using ct style
+        if {$style eq ""} { set style lines }
+        set src [expr {$first ? "'$data'" : "''"}]
+        set first 0
+        lappend items "$src using $using with $style [expr {$ct eq "" ? "notitle" : "title '[string map {' ''} $ct]'"}]"
+    }
+    set dt 2
+    foreach l $lines {
+        lassign $l v lt
+        lappend items "$v with lines dt $dt title '[string map {' ''} $lt]'"
+        incr dt
+    }
+    return "plot [join $items {, }]"
 }
 
 # plot::run_parts run -- what a block's plots of one bench run (bench::run's

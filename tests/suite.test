@@ -330,6 +330,72 @@ test suite-explore-idd {explore's idd frontier on the committed op amp: at twice
 
 test suite-explore-bad {explore refuses an unknown sweep in one line} -body {
     adpole explore [file join $ours cl10p.spec] --sweep vdd
-} -result {1 {adpole: explore: --sweep must be idd, cl or gb, not 'vdd'}}
+} -result {1 {adpole: explore: --sweep must be idd, cl, gb or one of block opamp7t's choices (gmid_pair, l_pair, gmid_load, l_load, l_drv, l_src, gmid_src), not 'vdd'}}
+
+# A choice swept (explore --sweep gmid_src): the committed spec over a
+# short operating range (tt at 27 and 125 C, 1.62 V) with the range of
+# gmid_src given in the copy: 16 and 17, and 40, which the pfet's tables
+# do not reach (no design).
+set chspec [variant [specpath opamp7t] explore-choice [list \
+    {operating {corners {tt ss ff sf fs} temps {-40 27 125} vdd {1.62 1.8 1.98}}} \
+    "operating {corners {tt} temps {27 125} vdd {1.62}}\nchoice gmid_src {16 17 40}"]]
+
+test suite-explore-choice {explore sweeps a choice over its range from the committed design: one line per value (each row of --rows at its worst and where, the supply current, the rows missing their limits), 'no design' with its reason where the choices cannot be drawn; the data file holds the printed figures and marks} -body {
+    set d [testdir suite-explore-choice]
+    set rows {icmr_lo swing_hi}
+    lassign [adpole explore $chspec --sizes [sizespath opamp7t] --sweep gmid_src --rows $rows --out $d] code out
+    set f [open [file join $d explore-gmid_src.dat]]; set dat [read $f]; close $f
+    set dl [lmap l [split [string trim $dat] \n] { expr {[string index $l 0] eq "#" ? [continue] : $l} }]
+    set conds {{tt 27 1.62} {tt 125 1.62}}
+    set lines [regexp -all -inline -line {^(?:16|17|40) .*$} $out]
+    set agree 1
+    foreach l $lines dl1 $dl {
+        set v [lindex $l 0]
+        if {[lindex $dl1 0] != $v} { set agree 0; continue }
+        if {[regexp {^\S+ +no design: \S} $l]} {
+            if {$dl1 ne "$v NaN NaN NaN 1"} { set agree 0 }
+            continue
+        }
+        if {![regexp {^\S+ +(\S+) +(\S+ \S+ \S+) +(\S+) +(\S+ \S+ \S+) +(\S+) +(\S+ \S+ \S+) +(.*)$} $l - x1 c1 x2 c2 idd ci miss]} { set agree 0; continue }
+        lassign $dl1 - y1 y2 others nod
+        if {![relmatch [list $y1 6e-4] $x1] || ![relmatch [list $y2 6e-4] $x2] || $nod ne "NaN"} { set agree 0 }
+        if {$c1 ni $conds || $c2 ni $conds || $ci ni $conds} { set agree 0 }
+        set names [expr {$miss eq "all rows met" ? {} : [split [string map {", " ,} $miss] ,]}]
+        set other [lmap r $names { expr {$r in $rows ? [continue] : $r} }]
+        if {$others ne [lindex {NaN 1} [expr {[llength $other] > 0}]]} { set agree 0 }
+    }
+    list $code [lmap l $lines { lindex $l 0 }] [llength $dl] $agree \
+        [regexp -line {^40 +no design: the choices cannot be drawn: gm_id = 40 is outside} $out] \
+        [regexp -line {^design } $out] [file exists [file join $d explore-gmid_src.png]]
+} -result {0 {16 17 40} 3 1 1 1 1}
+
+test suite-explore-choice-bad {explore refuses, in one line and before any run: an unknown choice, a row the spec has not, sizes without the designer's point, a choice sweep of a block without one} -body {
+    set d [testdir suite-explore-choice-bad]
+    set z [device::read_sizes [sizespath opamp7t] opamp7t]
+    dict set z choices [dict remove [dict get $z choices] point]
+    device::write_sizes $z [file join $d nopoint.sizes.tcl]
+    set out {}
+    foreach args [list {--sweep gmid_tail} {--sweep gmid_src --rows {icmr_lo nosuch}} \
+            [list --sweep gmid_src --sizes [file join $d nopoint.sizes.tcl]]] {
+        lassign [adpole explore $chspec {*}$args --out $d] code msg
+        lappend out $code [llength [split $msg \n]] $msg
+    }
+    lassign [adpole explore bod --sweep gmid_pair --out $d] code msg
+    lappend out $code [llength [split $msg \n]] $msg
+    list $out [glob -nocomplain -directory $d explore-*]
+} -match glob -result {{1 1 {adpole: explore: --sweep must be idd, cl, gb or one of block opamp7t's choices (gmid_pair, *), not 'gmid_tail'} 1 1 {adpole: explore: --rows: the spec has no row 'nosuch' (rows: *)} 1 1 {adpole: explore: the sizes carry no point of the designer's procedure (size them again)} 1 1 {adpole: explore: --sweep must be idd, cl or gb, not 'gmid_pair' (block bod has no choice sweep)}} {}}
+
+test suite-explore-choice-worst {a choice sweep's line and data line take each row at its worst over the conditions (icmr_lo the highest, icmr_hi the lowest, the supply current the highest, each where it lies) with the conditions in either order} -body {
+    set s [spec::read $chspec]
+    set a {tt 27 1.62} ; set b {tt 125 1.62}
+    set pa {icmr_lo 0.08 icmr_hi 0.44 swing_hi 1.56 idd 150}
+    set pb {icmr_lo 0.12 icmr_hi 0.47 swing_hi 1.54 idd 170}
+    set out {}
+    foreach preds [list [list $a $pa $b $pb] [list $b $pb $a $pa]] {
+        lassign [cli::ChoiceLine $s {icmr_lo icmr_hi} [dict create value 16 preds $preds nopoint {}]] text dat
+        lappend out $dat [regexp {^16 +0\.12 +tt 125 1\.62 +0\.44 +tt 27 1\.62 +170 +tt 125 1\.62 +swing_hi, icmr_lo, icmr_hi$} $text]
+    }
+    set out
+} -result {{16 0.12 0.44 1 NaN} 1 {16 0.12 0.44 1 NaN} 1}
 
 cleanupTests

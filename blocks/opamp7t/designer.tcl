@@ -38,6 +38,8 @@ namespace eval opamp7t {
     # The procedure's designer defaults, where a choice has a range: the
     # start of the descent (the nearest value of the range).
     variable start_choice {g1 14 l1 1 g3 7 l3 2 l5 0.5 l6 1 g6 12 rz cancel}
+    # The point's variables and the spec's choices that set their ranges.
+    variable choicevars {g1 gmid_pair l1 l_pair g3 gmid_load l3 l_load l5 l_drv l6 l_src g6 gmid_src}
 }
 
 # opamp7t::Ranges s -- the choices' ranges: var -> values. A choice the
@@ -45,8 +47,9 @@ namespace eval opamp7t {
 #   file's range (search section). rz: the spec's modes or factors (none,
 #   cancel, lhp, or f: Rz = f/gm5), else the tech file's.
 proc opamp7t::Ranges {s} {
+    variable choicevars
     set sp {}
-    foreach {v ch} {g1 gmid_pair l1 l_pair g3 gmid_load l3 l_load l5 l_drv l6 l_src g6 gmid_src} {
+    foreach {v ch} $choicevars {
         set vals [spec::choice $s $ch [tech::get search $ch]]
         dict set sp $v [lsort -real -unique $vals]
     }
@@ -57,8 +60,9 @@ proc opamp7t::Ranges {s} {
 # opamp7t::Pins s -- the choices the spec pins (one value): var -> {choice
 #   value reason}.
 proc opamp7t::Pins {s} {
+    variable choicevars
     set out {}
-    foreach {v ch} {g1 gmid_pair l1 l_pair g3 gmid_load l3 l_load l5 l_drv l6 l_src g6 gmid_src rz rz} {
+    foreach {v ch} [concat $choicevars {rz rz}] {
         if {[dict exists $s choices $ch] && [llength [dict get $s choices $ch]] == 1} {
             dict set out $v [list $ch [dict get $s choices $ch] [spec::choice_reason $s $ch]]
         }
@@ -713,18 +717,7 @@ proc opamp7t::frontier {s sizes budgets} {
     set ref [Ref $s $ch $conds]
     set ctx [dict create goals $goals predict [list opamp7t::Predicted $s {}] setup {block::load opamp7t}]
     set full [lindex [search::Eval $ctx [list $sizes] $conds 2] 0]
-    set corr {}
-    foreach cp [dict get $full preds] {
-        lassign $cp c pf
-        if {[lindex $pf 0] eq "error"} { continue }
-        set pq [Predicted $s {} $sizes {*}$c 0]
-        dict for {row v} $pf {
-            if {![dict exists $pq $row] || ![string is double -strict $v] || !(abs($v) < Inf) || !(abs([dict get $pq $row]) < Inf)} { continue }
-            if {$row in {a0 pm cmrr psrr_vdd psrr_vss swing_lo swing_hi icmr_lo icmr_hi} || ($v > 0 && [dict get $pq $row] > 0)} {
-                dict set corr $c $row [list $v [dict get $pq $row]]
-            }
-        }
-    }
+    set corr [FullCorr $s $sizes [dict get $full preds]]
     # The rows the design misses stay aside (they bind nowhere here).
     set aside [Unreachable $s $conds [Ranges $s]]
     lappend aside {*}[dict keys [Misses $goals [dict get $full preds] $aside]]
@@ -759,6 +752,140 @@ proc opamp7t::frontier {s sizes budgets} {
             [dict get $wg value] [list [dict get $wg corner] [dict get $wg temp] [dict get $wg vdd]]]
     }
     return $out
+}
+
+# opamp7t::FullCorr s sizes preds -- the full model's word on a design
+#   (preds: search::Eval's {cond pred} list) as corrections of the fast
+#   model at each condition: cond -> row -> {full fast} (Correct: a
+#   difference for dB, degrees and volts, a ratio between figures of one
+#   sign otherwise; a condition without an operating point, a figure that
+#   is not a finite number, corrects nothing).
+proc opamp7t::FullCorr {s sizes preds} {
+    set corr {}
+    foreach cp $preds {
+        lassign $cp c pf
+        if {[lindex $pf 0] eq "error"} { continue }
+        set pq [Predicted $s {} $sizes {*}$c 0]
+        dict for {row v} $pf {
+            if {![dict exists $pq $row] || ![string is double -strict $v] || ![string is double -strict [dict get $pq $row]]
+                || !(abs($v) < Inf) || !(abs([dict get $pq $row]) < Inf)} { continue }
+            if {$row in {a0 pm cmrr psrr_vdd psrr_vss swing_lo swing_hi icmr_lo icmr_hi} || ($v > 0 && [dict get $pq $row] > 0)} {
+                dict set corr $c $row [list $v [dict get $pq $row]]
+            }
+        }
+    }
+    return $corr
+}
+
+# opamp7t::sweepable -- the choices sweep takes (the spec's names).
+proc opamp7t::sweepable {} {
+    variable choicevars
+    return [dict values $choicevars]
+}
+
+# opamp7t::sweep s sizes choice ?each? -- one choice of the designer's
+#   swept over its range (Ranges: the spec's list, or the tech file's),
+#   for adpole explore: the design's point (sizes' choices point: the
+#   committed design's, or another sized one's) with that choice set to
+#   each value and the other choices kept; its currents and Cc solved
+#   again for the spec's goals (Goals, the spec's margins) by the
+#   procedure's solver (Ref, Solve), the fast model corrected at every
+#   condition by the full model's word on the design itself (FullCorr)
+#   and, where the design's DC rows bind (DcMap), by the DC bench's own
+#   walks; the rows the procedure sets aside from the start (Unreachable)
+#   set aside; the solved point realized (Realize) and judged by the full
+#   model at every condition of the spec's operating range (search::Eval,
+#   Predicted). An error (BADSIZES) before any work when the sizes carry
+#   no point, (USAGE) when choice is none of sweepable's.
+#   each: a command prefix called with 'start D' once the design is
+#   judged (D: a dict var, the point's variable; values, the range; point,
+#   the design's; preds and nopoint as below, the design's own), then
+#   with 'point P' as each value is done. Returns the list of Ps, one per
+#   value in the range's order, each a dict: value; and either error (no
+#   design: why, the first line of the reason) or point (the solved
+#   point: the choices, k, m, cc), sizes (its realized sizes), preds
+#   ({cond pred ...}: the full model's figures, "" where the design has
+#   no operating point) and nopoint ({cond message ...}, those
+#   conditions).
+proc opamp7t::sweep {s sizes choice {each ""}} {
+    variable choicevars
+    set var ""
+    dict for {v ch} $choicevars { if {$ch eq $choice} { set var $v } }
+    if {$var eq ""} { util::die "explore: opamp7t sweeps [join [sweepable] {, }], not '$choice'" USAGE }
+    if {![dict exists $sizes choices point]} { util::die "explore: the sizes carry no point of the designer's procedure (size them again)" BADSIZES }
+    set x [dict get $sizes choices point]
+    set ch [dict create]
+    foreach v {g1 l1 g3 l3 l5 l6 g6 rz} {
+        if {[llength $x] % 2 || ![dict exists $x $v]} { util::die "explore: the sizes' point has no $v (size them again)" BADSIZES }
+        dict set ch $v [dict get $x $v]
+    }
+    set conds [Conditions $s]
+    set goals [Goals $s $conds]
+    # The budget first, as the sizing weighs it.
+    if {[dict exists $goals idd]} { dict set goals idd weight 10.0 }
+    set ranges [Ranges $s]
+    set values [dict get $ranges $var]
+    set ctx [dict create goals $goals predict [list opamp7t::Predicted $s {}] setup {block::load opamp7t}]
+    # The design itself by the full model: its word corrects the fast one.
+    set full [lindex [search::Eval $ctx [list $sizes] $conds 2] 0]
+    set vrows [lmap r {swing_lo swing_hi icmr_lo icmr_hi _vcm_lo _vcm_hi} { expr {[dict exists $goals $r] ? $r : [continue]} }]
+    set corr [dict merge [FullCorr $s $sizes [dict get $full preds]] \
+        [dict create _dc [DcMap $goals $vrows [dict get $full preds] {}]]]
+    set aside [Unreachable $s $conds $ranges]
+    if {$each ne ""} {
+        lassign [SweepPreds [dict get $full preds]] preds nopoint
+        {*}$each start [dict create var $var values $values point $x preds $preds nopoint $nopoint]
+    }
+    set out {}
+    foreach val $values {
+        set code [catch {SweepOne $s [dict replace $ch $var $val] $goals $conds $corr $aside $ctx} pt o]
+        if {$code} {
+            if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $pt }
+            set pt [dict create error [lindex [split $pt \n] 0]]
+        }
+        set pt [dict merge [dict create value $val] $pt]
+        if {$each ne ""} { {*}$each point $pt }
+        lappend out $pt
+    }
+    return $out
+}
+
+# opamp7t::SweepOne s ch goals conds corr aside ctx -- one choice set of
+#   sweep: its currents and Cc solved (Ref, Solve), realized and judged by
+#   the full model (ctx: search::Eval's); a dict point sizes preds
+#   nopoint (see sweep). An ADPOLE error says why there is no design.
+proc opamp7t::SweepOne {s ch goals conds corr aside ctx} {
+    if {[catch {Ref $s $ch $conds [dict get $corr _dc]} ref o]} {
+        if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $ref }
+        util::die "the choices cannot be drawn: $ref" RANGE
+    }
+    set sol [Solve $s $ref $goals $conds $corr $aside]
+    if {$sol eq ""} { util::die "no currents and Cc solve for the goals" RANGE }
+    set x [dict merge $ch [dict create k [dict get $sol k] m [dict get $sol m] cc [dict get $sol cc]]]
+    if {[catch {Realize $s $x} z o]} {
+        if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $z }
+        util::die "the solved currents and Cc (k [dict get $sol k], m [dict get $sol m], Cc [util::si [dict get $sol cc] F]) cannot be drawn: $z" RANGE
+    }
+    set e [lindex [search::Eval $ctx [list $z] $conds 2] 0]
+    lassign [SweepPreds [dict get $e preds]] preds nopoint
+    return [dict create point $x sizes $z preds $preds nopoint $nopoint]
+}
+
+# opamp7t::SweepPreds preds -- search::Eval's {cond pred} list as {preds
+#   nopoint}: {cond pred ...} with "" where there is no operating point,
+#   and {cond message ...} of those conditions.
+proc opamp7t::SweepPreds {preds} {
+    set out {}; set none {}
+    foreach cp $preds {
+        lassign $cp c p
+        if {[lindex $p 0] eq "error"} {
+            lappend out $c ""
+            lappend none $c [lindex [split [lindex $p 1] \n] 0]
+            continue
+        }
+        lappend out $c $p
+    }
+    return [list $out $none]
 }
 
 # opamp7t::Tighten goal sh -- a goal {kind target unit} moved past its
