@@ -482,8 +482,8 @@ proc cli::ExploreChoice {block path s opt} {
         set lim [dict get $rd limit]
         lappend panels [list "$r, worst ([dict get $rd unit])" [list \
             [list 1:$i "$r: worst over the range" linespoints] \
-            [list "1:(\$[expr {$n + 2}]*\$$i)" "misses other rows" points] \
-            [list "1:(\$[expr {$n + 3}]*$lim)" "no design (on the limit)" points]] \
+            [list "1:(\$[expr {$n + 2}]*\$$i)" "misses other rows" "points pt 6 ps 1.8"] \
+            [list "1:(\$[expr {$n + 3}]*$lim)" "no design (on the limit)" "points pt 5 ps 1.4"]] \
             [list [list $lim "limit [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}] $lim [dict get $rd unit]"]]]
         incr i
     }
