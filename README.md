@@ -598,6 +598,34 @@ ss 125 C 1.62 V):
 
     tclsh bin/adpole explore opamp7t --sweep idd --points 7 --span 2
 
+`adpole explore SPEC --sweep CHOICE [--rows "ROW ..."]` sweeps one of the
+designer's choices (the op amp's gmid_pair, gmid_load, gmid_src, l_pair,
+l_load, l_drv, l_src) over its range (the spec's list, else the tech
+file's) from the design (the committed sizes, or `--sizes`: its `choices
+point`), the other choices kept: at each value the currents and Cc are
+solved again for the spec's goals by the procedure's solver
+(`opamp7t::sweep`: Ref and Solve, the fast model corrected at every
+condition by the full model's word on the design and, where its DC rows
+bind, by the DC bench's walks; the rows the procedure sets aside from
+the start set aside), the point realized and judged by the full model at
+every condition of the operating range. One line per value: each row of
+`--rows` (default: the rows the design misses, else icmr_lo, icmr_hi and
+swing_hi) at its worst and where, the supply current at its worst, and
+the rows that miss their limits anywhere (or 'all rows met'); 'no
+design' with the first line of the reason where the choices or the
+solved currents cannot be drawn; the line 'design' is the design itself.
+`explore-CHOICE.dat` (the value, each row's worst, 1 where other rows
+miss, 1 where there is no design) and a PNG with a panel per row and its
+limit. One solve per value, not the procedure's rounds: at the design's
+own value the solved currents and Cc may differ from the design's. For
+the committed op amp (the command below at 0f1c6b3, `ADPOLE_JOBS=2
+taskset -c 4,5`, 47.8 s): the input range's bottom is lowest at gm/ID 16,
+the design's (0.153 V at fs 125 C 1.98 V), where its top is 0.370 V (sf
+-40 C 1.62 V); the top passes 0.45 V from 18 (0.508 V), where the bottom
+is 0.285 V; at 22 the design has no operating point at fs 125 C.
+
+    tclsh bin/adpole explore opamp7t --sweep gmid_pair --rows "icmr_lo icmr_hi"
+
 The suite `tests/cases/specs/` (a README line each) holds op amp specs
 written from the published figures of public designs, each naming its
 source. CI sizes each over its short form (`tests/suite.test`): a spec
