@@ -12,8 +12,8 @@
 #     opamp7t::Realize with pmt), written to build/reach/<attempt>/sizes.tcl
 #     and simulated in ngspice by the tool's runner (bench::run) with the
 #     benches dc, loopgain, cmrr and psrr at the row's binding conditions
-#     and tt 27 C at the nominal supply; the committed design (the sizes
-#     file itself) beside them as the reference.
+#     and tt 27 C at the nominal supply; the design itself, as its sizes
+#     file holds it, beside them as the reference.
 # Writes blocks/opamp7t/reports/reach.md (--out), whole or not at all. The
 # binding conditions are the full model's worst over the spec's operating
 # range on the design. --analysis: the analyses alone, printed (and written
@@ -681,7 +681,7 @@ proc reach::Summary {s alo ahi tries conds} {
         set cb [lindex [dict get $conds $row] 0]
         lassign [Best $s $row $cb [dict get $tries $row]] met best
         set ref [dict get [lindex [dict get $tries $row] 0] sim meas $cb $row]
-        set sim "the committed design [V $ref] [dict get [spec::row $s $row] unit]"
+        set sim "the design [V $ref] [dict get [spec::row $s $row] unit]"
         if {$best ne ""} {
             lassign $best bl bm bv
             append sim "; [expr {[llength $met] ? "[join $met {, }] [expr {[llength $met] > 1 ? "meet" : "meets"}] it" : "no attempt meets it"}], the best [V $bv] ($bl)"
@@ -766,9 +766,9 @@ proc reach::Main {argv} {
     set wd [util::build_dir reach]
     set t0 [clock milliseconds]
     set refsim [Simulate $s $z [file join $wd ref work] [Unique [concat $clo $chi]]]
-    set ref [dict create label ref what "the committed design ($zp)" sizes $z sim $refsim]
+    set ref [dict create label ref what "the design itself, as its sizes file holds it ($zp)" sizes $z sim $refsim]
     lappend lines "## Attempts (ngspice)" ""
-    lappend lines "Each attempt starts from the design's point, changes the choices named, keeps the currents (k, m: the tail and the second stage in ibias units) and sizes Cc again for the design's phase-margin target (opamp7t::Realize), and is written to build/reach/<attempt>/sizes.tcl. The tool's runner (bench::run) simulates the benches [join $::reach::benches {, }] in ngspice (one thread a run, every run afresh) at the row's binding condition (for icmr_lo also the top's, icmr_hi's, which its analysis couples it to) and at tt 27 C [spec::param $s vdd] V; the figures are read back from the runs' results (fail-closed) and the full model's predictions (opamp7t::predict, as the runner gives them) set beside. 'past their limits': rows that pass on the committed design at that condition and fail on the attempt." ""
+    lappend lines "Each attempt starts from the design's point, changes the choices named, keeps the currents (k, m: the tail and the second stage in ibias units) and sizes Cc again for the design's phase-margin target (opamp7t::Realize), and is written to build/reach/<attempt>/sizes.tcl. The tool's runner (bench::run) simulates the benches [join $::reach::benches {, }] in ngspice (one thread a run, every run afresh) at the row's binding condition (for icmr_lo also the top's, icmr_hi's, which its analysis couples it to) and at tt 27 C [spec::param $s vdd] V; the figures are read back from the runs' results (fail-closed) and the full model's predictions (opamp7t::predict, as the runner gives them) set beside. 'past their limits': rows that pass on the design itself (ref) at that condition and fail on the attempt." ""
     set done {}
     foreach row {icmr_lo swing_hi} {
         set list [list $ref]
