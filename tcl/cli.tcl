@@ -31,7 +31,8 @@ the path of a spec file, whose 'block' line names its block.
         those of the loop-gain, noise, slew and step benches the spec uses (no
         other bench) at tt 27 C and the nominal supply and at each of their
         rows' predicted worst conditions (no other condition), and re-sizes
-        with ngspice's corrections until those rows pass there; --trace prints
+        with ngspice's corrections until those rows pass there (a refusal's
+        design too: the rows out of reach stay refused); --trace prints
         the search's rounds; --from starts the search at a sized design
   explore BLOCK --sweep idd|cl|gb [--points 7] [--span 4] [--sizes FILE] [--out build/<block>/explore]
         the frontier: the best noise at 1 MHz against the supply-current
@@ -248,8 +249,16 @@ proc cli::size {argv} {
         set misses [dict get $o -misses]
         set sizes [dict get $o -design]
     }
-    if {[dict get $opt verify] && $reach eq ""} {
-        set sizes [Verify $block $s $sizes [Number $opt rounds]]
+    # --verify simulates the design written, a refusal's too (the design
+    # that meets every other row it can): its rows that miss in ngspice are
+    # the model's to correct, whatever rows stay out of its reach.
+    if {[dict get $opt verify]} {
+        set v [Verify $block $s $sizes [Number $opt rounds] [expr {$reach eq "" ? {} : [list reach $reach code $reachcode misses $misses]}]]
+        set sizes [dict get $v sizes]
+        set reach ""
+        if {[dict exists $v reach]} {
+            set reach [dict get $v reach]; set reachcode [dict get $v code]; set misses [dict get $v misses]
+        }
     }
     set c [dict get $sizes choices]
     set pred [block::call $block predict $s $sizes [dict get $c corner] [dict get $c temp]]
@@ -607,14 +616,18 @@ proc cli::BestNoise {block s} {
     return [list [dict get $w value] "[dict get $w corner] [dict get $w temp]C [dict get $w vdd]V"]
 }
 
-# cli::Verify block s sizes rounds -- simulate the model's design: the
-#   loop-gain, noise, slew and step benches at the condition where each of their
-#   rows is predicted worst (and tt 27C at the spec's supply). Rows that
-#   miss in simulation are handed back to the block's sizing as
+# cli::Verify block s sizes rounds ?refusal? -- simulate the model's design:
+#   the loop-gain, noise, slew and step benches at the condition where each
+#   of their rows is predicted worst (and tt 27C at the spec's supply). Rows
+#   that miss in simulation are handed back to the block's sizing as
 #   corrections ({measured predicted} at the miss) and the design is sized
-#   again, at most rounds times; each round is printed. Returns the sizes;
-#   a row still missing is an error naming it.
-proc cli::Verify {block s sizes rounds} {
+#   again, at most rounds times; each round is printed. refusal: {reach msg
+#   code c misses m} when the design is a refusal's (the one that meets
+#   every other row it can); a sizing again that refuses gives its design
+#   and its refusal. Returns {sizes z} with the last refusal's reach, code
+#   and misses where there is one; a row still missing in simulation (not
+#   a known gap) is an error naming it.
+proc cli::Verify {block s sizes rounds {refusal {}}} {
     set want {loopgain noise slew step}
     set benches [lmap b $want { expr {$b in [bench::used $s] ? $b : [continue]} }]
     set rows [lmap r [dict get $s rows] { expr {[dict get $s row,$r bench] in $benches ? $r : [continue]} }]
@@ -641,14 +654,21 @@ proc cli::Verify {block s sizes rounds} {
         if {![dict size $miss]} {
             set skipped [lmap b [bench::used $s] { expr {$b ni $benches ? $b : [continue]} }]
             puts "verify: the rows of [join $benches {, }] pass in simulation at [expr {[llength $conds] == 1 ? "the condition" : "the [llength $conds] conditions"}] above (round $round);\n  not run: [expr {[llength $skipped] ? "the benches [join $skipped {, }], and " : ""}]every other condition\n"
-            return $sizes
+            return [dict merge $refusal [dict create sizes $sizes]]
         }
         if {$round >= $rounds} {
             util::die "verify: [join [dict keys $miss] {, }] still miss in simulation after $rounds rounds" VERIFY
         }
         dict for {r x} $miss { dict set corr $r [dict get $x mp] }
         puts "  corrections: [join [lmap {r x} $corr { format "%s x%.3g" $r [expr {[lindex $x 0] / double([lindex $x 1])}] }] {, }]"
-        set sizes [block::call $block size $s [dict create corrections $corr]]
+        set refusal {}
+        if {[catch {block::call $block size $s [dict create corrections $corr]} z o]} {
+            if {[lindex [dict get $o -errorcode] 1] ni {OUTOFREACH NOTFOUND} || ![dict exists $o -design]} { return -options $o $z }
+            set refusal [dict create reach $z code [lindex [dict get $o -errorcode] 1] misses [dict get $o -misses]]
+            set sizes [dict get $o -design]
+        } else {
+            set sizes $z
+        }
     }
 }
 
@@ -1072,7 +1092,13 @@ proc cli::regress {argv} {
                 if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $v }
                 puts "regress: $name: $v"
             } elseif {[dict get $opt verify]} {
-                set sizes $v
+                # A sizing again that refused (the corrections put a row
+                # out of reach): its design, refused as it says.
+                set sizes [dict get $v sizes]
+                if {[dict exists $v reach]} {
+                    dict set r outcome [expr {[dict get $v code] eq "NOTFOUND" ? "notfound" : "proof"}]
+                    dict set r msg [dict get $v reach]
+                }
             }
             dict set r design $sizes
         }

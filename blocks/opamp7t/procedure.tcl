@@ -90,6 +90,11 @@ proc opamp7t::size {s {opts {}}} {
         }
         set searched [dict get $r2 rounds]
     }
+    # Cc from the phase-margin target, not from overcompensation (the
+    # brief): the rounds and the search leave whatever Cc their last move
+    # solved (issue 23's design: 3.44 pF, 27 % above the least for 60 deg,
+    # its phase margin 6.8 deg past its goal and its settling the slower).
+    set r [CcFit $s $r $goals $conds $corr $trace]
     # The design as the full model judged it in the procedure's last round
     # (its predictions at every condition): what it prints and what it
     # names out of reach.
@@ -292,4 +297,62 @@ proc opamp7t::Short {r} {
     set f 0.0
     dict for {row w} [dict get $r eval worst] { set f [expr {$f + max(0.0, [dict get $w sh])}] }
     return $f
+}
+
+# opamp7t::CcFit s r goals conds corr trace -- the design r (the
+#   procedure's or the search's: point, sizes, eval) with Cc and Rz solved
+#   again for the phase margin: Rz at its mode and each neighbour in its
+#   range, Cc from the design's down in steps of 5 % (eight values each),
+#   judged by the full model where some row binds (Binding: each row's two
+#   worst conditions of the design); the candidates that keep the phase
+#   margin's goal there, by the least sum of shortfalls (Verdict's F, the
+#   rows set aside counted too), then the least Cc, each judged at every
+#   condition in turn: the first that keeps the phase margin's goal
+#   everywhere, misses no more rows (Nmiss) and falls no shorter in sum
+#   than r is taken; r as it is where none does.
+proc opamp7t::CcFit {s r goals conds corr trace} {
+    set x [dict get $r point]
+    if {![dict exists $x cc] || ![dict exists $goals pm]} { return $r }
+    set ctx [dict create goals $goals predict [list opamp7t::Predicted $s $corr] setup {block::load opamp7t}]
+    set e0 [lindex [search::Eval $ctx [list [dict get $r sizes]] $conds 2] 0]
+    set n0 [Nmiss $s $e0]
+    set f0 [dict get [Verdict $goals [dict get $e0 preds] {}] F]
+    set bind [Binding $goals [dict get $e0 preds] 2]
+    set modes [dict get [Ranges $s] rz]
+    set i [lsearch -exact $modes [dict get $x rz]]
+    set rzs [lmap j [list $i [expr {$i - 1}] [expr {$i + 1}]] { expr {$i >= 0 && $j >= 0 && $j < [llength $modes] ? [lindex $modes $j] : [continue]} }]
+    if {![llength $rzs]} { set rzs [list [dict get $x rz]] }
+    set cands {}
+    foreach rz $rzs {
+        for {set k 0} {$k < 8} {incr k} {
+            if {$rz eq [dict get $x rz] && $k == 0} { continue }
+            set xi [dict replace $x rz $rz cc [expr {[dict get $x cc] * pow(0.95, $k)}]]
+            if {[catch {Realize $s $xi} z o]} {
+                if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $z }
+                continue
+            }
+            lappend cands [list $xi $z]
+        }
+    }
+    if {![llength $cands]} { return $r }
+    set es [search::Eval $ctx [lmap c $cands { lindex $c 1 }] $bind 2]
+    set ranked {}
+    foreach c $cands e $es {
+        if {[dict get $e worst pm sh] > 0} { continue }
+        lappend ranked [list [dict get [Verdict $goals [dict get $e preds] {}] F] [dict get [lindex $c 0] cc] $c]
+    }
+    # lsort is stable: the least Cc first among equal sums.
+    set ranked [lsort -real -index 1 $ranked]
+    set ranked [lsort -real -index 0 $ranked]
+    foreach q [lrange $ranked 0 2] {
+        lassign [lindex $q 2] xi z
+        set e [lindex [search::Eval $ctx [list $z] $conds 2] 0]
+        set f [dict get [Verdict $goals [dict get $e preds] {}] F]
+        if {[dict get $e worst pm sh] > 0 || [Nmiss $s $e] > $n0 || $f > $f0 + 1e-9} { continue }
+        if {$trace} {
+            puts "Cc and Rz from the phase margin: [util::fmt [dict get $x cc] 4] F, rz [dict get $x rz] -> [util::fmt [dict get $xi cc] 4] F, rz [dict get $xi rz] (F [format %.4f $f0] -> [format %.4f $f]; worst PM [util::fmt [dict get $e worst pm value] 4] deg at [dict get $e worst pm corner] [dict get $e worst pm temp] [dict get $e worst pm vdd])"
+        }
+        return [dict merge $r [dict create point $xi sizes $z eval $e preds [dict get $e preds]]]
+    }
+    return $r
 }

@@ -100,14 +100,21 @@ proc opamp7t::VcmCheck {s conds} {
 #   read back): its lengths, currents and Rz mode; the gm/ID of the pair,
 #   the load and the sources from its choices (the spec's first value where
 #   the file has none), and the phase margin its Cc gives at the design
-#   corner by the lecture's poles (the margin Realize sizes Cc for).
+#   corner by the lecture's poles (the margin Realize sizes Cc for). The
+#   currents are kept in amperes: in units of the spec's ibias where the
+#   file's differs (a design sized for another reference current).
 proc opamp7t::FromSizes {s z} {
     set c [dict get $z choices]
     foreach {key ch} {gmid_pair gmid_pair gmid_load gmid_load gmid_src gmid_src} {
         if {![dict exists $c $key]} { dict set z choices $key [lindex [spec::choice $s $ch] 0] }
     }
     set p [predict $s $z [spec::choice $s corner] [spec::choice $s temp] [spec::param $s vdd] fast]
-    return [Point $z [expr {int(floor([dict get $p pm]))}]]
+    set x [Point $z [expr {int(floor([dict get $p pm]))}]]
+    set ib [spec::choice $s ibias]
+    foreach {v key lo} {k itail 2 m i5 1} {
+        dict set x $v [expr {max($lo, int(round([dict get $z bias $key] / $ib)))}]
+    }
+    return $x
 }
 
 # opamp7t::Point sizes pmt -- the free variables of a design (see Realize);

@@ -38,7 +38,9 @@ and its design benches as the datasheet shows (sizing 118.4 s on one
 core: `bench/size.tcl` at bcd6edf).
 `--verify` simulates four benches (loop gain, noise, slew, step) at tt
 27 C and at each of their rows' predicted worst conditions, and sizes
-again with ngspice's corrections; the other benches and conditions are
+again with ngspice's corrections, a refused spec's design too (the one
+that meets every other row it can; until issue 23 a refusal skipped the
+simulation without a word); the other benches and conditions are
 not simulated there. The spec's `choice` lines are the procedure's ranges (a list)
 or pins (one value); absent, the tech file's range.
 
@@ -325,7 +327,9 @@ for a phase margin), `designer.tcl` the designer's procedure,
 fast and the full model (`opamp7t::predict`), `large.tcl` the
 large-signal model, `refusal.tcl` what a refusal says. A point is realized
 (`Realize`) with devices rounded to the grid, PMOS sources as multiples of
-one unit finger fed by ibias, the pair and the load in fours of fingers
+one unit fed by ibias (split into equal fingers no wider than the tech
+file's `finger_src_max_um`, 20 um: the layout stacks the sources' rows,
+each as tall as its finger), the pair and the load in fours of fingers
 (the layout's ABBA rows, so sizes, schematic and layout have the same
 fingers) inside a bin of the model, M5 at the load's VGS (no systematic
 offset).
@@ -459,7 +463,12 @@ with the spec's margin kept at the worst condition (`margin_gb`,
 `margin_pm`, `margin_noise`, `margin_a0` for the dB rows, `margin_idd` on
 the supply current, `margin_other`; the volt rows at their limits), and
 the benches' common mode `vcm` inside the predicted input range with the
-swing margin each side (`_vcm_lo`, `_vcm_hi`). Rows that no point can
+swing margin each side (`_vcm_lo`, `_vcm_hi`). A shortfall counts once a
+row and condition, the supply current's ten times, and a row the
+designer adds (no brief figure) the spec's `weight_designer` times (1
+unless the spec says; the committed spec's 0.25: where the input range's
+bottom at 125 C and its top at -40 C and 1.62 V pull apart, the bottom
+gives way, not the brief's rejections measured at vcm). Rows that no point can
 meet (the output's top and the input range's top from the tables alone,
 `Unreachable`) are set aside from the start; the rows the fast model's
 design still misses, at the conditions where it misses them, are what the
