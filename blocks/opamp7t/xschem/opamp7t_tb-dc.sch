@@ -166,7 +166,7 @@ set ic_lo_a = $&a2
 set ic_lo_b = $&b2
 * ---- pass 1: ramps up (swing high, input range high: vin2 from icmr_ref)
 alter @vsh[pwl] = [ 0 0.5 1e-3 1.58 ]
-alter @vin2[pwl] = [ 0 0.2 1e-3 1.2 ]
+alter @vin2[pwl] = [ 0 0.2 1e-3 1.98 ]
 tran 2e-6 1e-3
 let eo = v(inp) - v(inn_o)
 let it = -i(vvddi)
@@ -196,11 +196,11 @@ let t2 = 1e-3
 meas tran t1 when deo=0.0002 cross=1
 meas tran t2 when dit=7.5e-06 cross=1
 let c1 = 0.5 + (1.58 - 0.5) * t1 / 1e-3
-let c2 = 0.2 + (1.2 - 0.2) * t2 / 1e-3
+let c2 = 0.2 + (1.98 - 0.2) * t2 / 1e-3
 let a1 = max(c1 - 2*0.012, 0.5)
 let b1 = min(c1 + 2*0.012, 1.58)
 let a2 = max(c2 - 2*0.012, 0.2)
-let b2 = min(c2 + 2*0.012, 1.2)
+let b2 = min(c2 + 2*0.012, 1.98)
 set sw_hi_a = $&a1
 set sw_hi_b = $&b1
 set ic_hi_a = $&a2
@@ -256,7 +256,7 @@ echo idrop 7.5e-06 >> results.txt
 echo end_sw_lo -0.4 >> results.txt
 echo end_sw_hi 1.58 >> results.txt
 echo end_ic_lo -0.4 >> results.txt
-echo end_ic_hi 1.2 >> results.txt
+echo end_ic_hi 1.98 >> results.txt
 dc vsh $sw_lo_a $sw_lo_b -0.003
 let eo = v(inp) - v(inn_o)
 wrdata sw_lo.dat v(out_o) eo

@@ -29,7 +29,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l_vin_1 sig_type=std_logic lab=0}
 C {vsource.sym} 960 0 0 0 {name=vrn_rz value="dc 0"}
 C {lab_pin.sym} 960 -30 0 0 {name=l_vrn_rz_0 sig_type=std_logic lab=nrn_rz}
 C {lab_pin.sym} 960 30 0 0 {name=l_vrn_rz_1 sig_type=std_logic lab=0}
-C {res.sym} 1120 0 0 0 {name=rn_rz value=2056.52 m=1}
+C {res.sym} 1120 0 0 0 {name=rn_rz value=2365.16 m=1}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_rn_rz_0 sig_type=std_logic lab=nrn_rz}
 C {lab_pin.sym} 1120 30 0 0 {name=l_rn_rz_1 sig_type=std_logic lab=0}
 C {cccs.sym} 1280 0 0 0 {name=frn_rz vnam=vrn_rz value=1}
