@@ -80,15 +80,21 @@ foreach block [block::names] {
     } -result {}
 }
 
-# The cover rule on a copy of the op amp's spec whose gapconds keep one of
-# its two conditions: the gaps only the other reaches are named.
+# The cover rule on copies of the op amp's spec, against a gaps file of the
+# test's own (tests/cases/gaps/two-temps.md: gaps at 125 C and at -40 C
+# and 1.62 V, as the committed list held them before issue 23): gapconds
+# with a condition inside each cover them all; cut to one condition, the
+# gaps only the other reached are named.
 test gapconds-cover-planted {gapconds cut to one condition in a copy of the spec: the gaps it does not reach alone are named} -body {
-    set v [spec::read [variant [specpath opamp7t] gapcut {"gapconds  {{fs 125 1.62} {sf -40 1.62}}" "gapconds  {{fs 125 1.62}}"}]]
-    set gaps [spec::gaps $v]
+    set fix [file join $::top tests cases gaps two-temps.md]
+    set both [spec::read [variant [specpath opamp7t] gapboth [list "gapconds  {{fs 125 1.62}}" "gapconds  {{fs 125 1.62} {sf -40 1.62}}"]]]
+    set cut [spec::read [variant [specpath opamp7t] gapcut [list "gapconds  {{fs 125 1.62}}" "gapconds  {{fs 125 1.62}}"]]]
+    dict set both gaps $fix; dict set cut gaps $fix
+    set gaps [spec::gaps $both]
     # The gaps at -40 C, which only {sf -40 1.62} reached.
     set want [lmap g $gaps { expr {[lindex [dict get $g cond] 1] eq "-40" ? "[dict get $g row] at [dict get $g cond]" : [continue]} }]
-    list [uncovered [spec::read [specpath opamp7t]] $gaps] [expr {[llength $want] > 0}] [expr {[uncovered $v $gaps] eq $want}]
-} -result {{} 1 1}
+    list [uncovered $both $gaps] [llength $want] [expr {[uncovered $cut $gaps] eq $want}]
+} -result {{} 2 1}
 
 # ---------------------------------------------------------------- the rule
 # check row corner temp vdd pass -- a check as bench::check makes them.

@@ -90,7 +90,7 @@ test size-meets-spec {the committed spec's predictions pass every row at tt} -bo
     set bad
 } -result {}
 
-test size-committed-rows {the committed design, by the full model at every condition of the full form (adpole predict), meets the rows issue 42 asks of it: a0, gb, pm, noise at 1 MHz, integrated noise, offset, PSRR from vss, slew, swing_lo and the supply current everywhere, the settling everywhere outside its listed gap} -body {
+test size-committed-rows {the committed design, by the full model at every condition of the full form (adpole predict), meets every row (issue 23) outside the gaps KNOWN_GAPS.md lists for it, every row of the brief's included} -body {
     set s [spec::read $specpath]
     set z [device::read_sizes [sizespath opamp7t]]
     set gaps [spec::gaps $s]
@@ -99,8 +99,12 @@ test size-committed-rows {the committed design, by the full model at every condi
     foreach c [bench::conditions $s full] r [par::map {block::load opamp7t} $cmds] {
         lassign $r code p
         if {$code} { lappend bad "no prediction at $c: $p"; continue }
-        foreach row {a0 gb pm noise_1mhz noise_int offset psrr_vss slew swing_lo idd settle} {
-            if {$row eq "settle" && [llength [lmap g $gaps { expr {[dict get $g row] eq "settle" && [string match [dict get $g cond] [join $c { }]] ? 1 : [continue]} }]]} { continue }
+        foreach row [dict get $s rows] {
+            # The area is measured on the layout (the sign-off).
+            if {$row eq "area"} { continue }
+            lassign $c corner temp vdd
+            set run [dict create corner $corner temp $temp vdd $vdd]
+            if {[llength [lmap g $gaps { expr {[dict get $g row] eq $row && [spec::gap_matches $g $run] ? 1 : [continue]} }]]} { continue }
             if {![spec::pass [spec::row $s $row] [dict get $p $row]]} { lappend bad "$row [util::fmt [dict get $p $row] 4] at $c" }
         }
     }
@@ -130,12 +134,15 @@ test size-settle-resistors {a second stage that cannot source the step bench's r
     set out
 } -result {0 0 1 1}
 
-test size-noise-fault {a quarter-width input pair fails the predicted noise limit} -body {
+test size-noise-fault {a quarter-width input pair fails the predicted noise limit where the row binds (its worst condition over the range), and passes it there at full width} -body {
     set z $base
     foreach m {M1 M2} { dict set z devices $m w [expr {[dict get $base devices $m w] / 4}] }
-    set p [block::call opamp7t predict [spec::read $specpath] $z tt 27]
-    expr {[dict get $p noise_1mhz] > 15}
-} -result 1
+    set w [dict get $base worst noise_1mhz]
+    set c [list [dict get $w corner] [dict get $w temp] [dict get $w vdd]]
+    set s [spec::read $specpath]
+    list [expr {[dict get [block::call opamp7t predict $s $z {*}$c] noise_1mhz] > 15}] \
+        [expr {[dict get [block::call opamp7t predict $s $base {*}$c] noise_1mhz] <= 15}]
+} -result {1 1}
 
 # The gaps file these tests read: two gb gaps of a test's own (at 125 C and
 # at 1.62 V), as the committed list held them before issue 42 met both.
@@ -328,6 +335,33 @@ test err-moved-limit {a limit moved from the brief without a reason is refused} 
     adpole size $p
 } -match glob -result {1 {adpole: */opamp7t.spec:*: row pm: a limit that differs from the brief needs a reason}}
 
+test err-weight-designer {a designer's rows' weight of 0, above 1 or not a number is refused in one line naming the spec, before any search; 1 (no weight) and 0.25 (the committed spec's) pass the check} -body {
+    set out {}
+    foreach w {0 1.01 x} {
+        set p [variant $::specpath wd[string map {. p} $w] [list "choice weight_designer 0.25" "choice weight_designer $w"]]
+        lassign [adpole size $p] code msg
+        set want [expr {$w eq "x" ? "*/opamp7t.spec:*: choice weight_designer: 'x' is not a number" : "*/opamp7t.spec: choice weight_designer is a number above 0 and at most 1, not '$w'"}]
+        lappend out $code [expr {[llength [split $msg \n]] == 1}] [string match "adpole: $want" $msg]
+    }
+    foreach w {1 0.25} {
+        set s [spec::read [variant $::specpath wdok[string map {. p} $w] [list "choice weight_designer 0.25" "choice weight_designer $w"]]]
+        # Past the check, a refusal later (vcm above the top) or a design: no BADSPEC.
+        dict set s params vcm [lreplace [dict get $s params vcm] 0 0 5]
+        catch {opamp7t::size $s} m o
+        lappend out [expr {[lindex [dict get $o -errorcode] 1] ne "BADSPEC"}]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test from-sizes-ibias {--from keeps a design's currents in amperes: issue 45's design (ibias 5 uA, the tail 85 uA, the second stage 105 uA) read under the committed spec's ibias gives k and m in its units; under its own, its own k and m} -body {
+    set s [spec::read $specpath]
+    set old [device::read_sizes [file join $::top tests cases starved 99f4f4a.sizes.tcl] opamp7t]
+    set x [opamp7t::FromSizes $s $old]
+    dict set s choices ibias 5e-6
+    set y [opamp7t::FromSizes $s $old]
+    list [spec::choice [spec::read $specpath] ibias] [dict get $x k] [dict get $x m] [dict get $y k] [dict get $y m]
+} -result {7.5e-6 11 14 17 21}
+
 test err-no-file {a missing spec file is named} -body {
     adpole size /nonexistent/opamp7t.spec
 } -result {1 {adpole: /nonexistent/opamp7t.spec: cannot read spec file}}
@@ -461,9 +495,10 @@ test icmr-ref-model-under {issue 45's design at sf -40 C 1.62 V (its bottom abov
     list [expr {$sf < [spec::param $s vcm] && $sf > [spec::param $s icmr_ref]}] [expr {$ichi > 0.45}]
 } -result {1 1}
 
-test icmr-ref-model-top {the committed design at sf -40 C 1.62 V, its tail carrying less at vcm than at icmr_ref: the full model's top, walked up from icmr_ref, lies between icmr_ref and vcm (from vcm it lay above vcm)} -body {
+test icmr-ref-model-top {issue 45's committed design (tests/cases/starved/99f4f4a.sizes.tcl) at sf -40 C 1.62 V, its tail carrying less at vcm than at icmr_ref: the full model's top, walked up from icmr_ref, lies between icmr_ref and vcm (from vcm it lay above vcm)} -body {
     set s [spec::read $specpath]
-    set ichi [dict get [opamp7t::Dc $s [device::read_sizes [sizespath opamp7t]] sf -40 1.62] icmr_hi]
+    set old [device::read_sizes [file join $::top tests cases starved 99f4f4a.sizes.tcl] opamp7t]
+    set ichi [dict get [opamp7t::Dc $s $old sf -40 1.62] icmr_hi]
     list [expr {$ichi > [spec::param $s icmr_ref]}] [expr {$ichi < [spec::param $s vcm]}]
 } -result {1 1}
 

@@ -134,11 +134,12 @@ proc refatvcm {path} {
     util::write_atomic $path [string replace $t $a $b $ctl]
 }
 
-test icmr-hi-starved {sf -40 C 1.62 V, the tail carrying less at vcm than at icmr_ref: the top, from the supply current at icmr_ref, lies under vcm and above icmr_ref; the deck planted to take its reference at vcm (refatvcm) reads it above vcm} -body {
-    set r [dict get [lindex $xruns 0] results dc]
+test icmr-hi-starved {issue 45's committed design (tests/cases/starved/99f4f4a.sizes.tcl) at sf -40 C 1.62 V, the tail carrying less at vcm than at icmr_ref: the top, from the supply current at icmr_ref, lies under vcm and above icmr_ref; the deck planted to take its reference at vcm (refatvcm) reads it above vcm} -body {
+    set old [device::read_sizes [file join $::top tests cases starved 99f4f4a.sizes.tcl] opamp7t]
+    set r [dict get [lindex [bench::run $s $old [testdir icmr-starved] [dict create conditions {{sf -40 1.62}} benches dc]] 0] results dc]
     set vcm [spec::param $s vcm]
     set d [testdir icmr-refatvcm]
-    set p [dict get [lindex [bench::run $s $design $d [dict create conditions {{sf -40 1.62}} benches dc edit refatvcm]] 0] results dc]
+    set p [dict get [lindex [bench::run $s $old $d [dict create conditions {{sf -40 1.62}} benches dc edit refatvcm]] 0] results dc]
     list [dict get $r icmr_ref] [expr {[dict get $r icmr_hi_v] < $vcm}] [expr {[dict get $r icmr_hi_v] > [dict get $r icmr_ref]}] \
         [dict get $p icmr_ref] [expr {[dict get $p icmr_hi_v] > $vcm}]
 } -result {0.2 1 1 0.4 1}
@@ -363,9 +364,20 @@ test fault-cc-half {halving Cc fails the phase-margin limit} -body {
     fails $c pm
 } -result pm
 
-test fault-pair-narrow {shrinking the input pair to a quarter width fails the noise limit} -body {
-    set c [fault pair-narrow {M1 w 0.25 M2 w 0.25} noise]
-    fails $c noise_1mhz
+# The pair runs in weak inversion (issue 23's design: gm/ID 17.25 at
+# tt 27 C), where its gm follows its current more than its width: a quarter
+# width moves the density at 1 MHz from 11.5 to 13.1 nV/rtHz at tt 27 C
+# 1.8 V and from 14.2 to 16.8 at tt 125 C 1.8 V, where the row binds (the
+# full model, opamp7t::predict). The spec judges the row at every
+# condition: the fault is benched at both and must fail at 125 C.
+test fault-pair-narrow {shrinking the input pair to a quarter width fails the noise limit at 125 C, where the row binds} -body {
+    set z $::design
+    foreach m {M1 M2} { dict set z devices $m w [expr {[dict get $z devices $m w] * 0.25}] }
+    set d [testdir fault-pair-narrow]
+    set r [bench::run $::s $z $d [dict create conditions {{tt 27 1.8} {tt 125 1.8}} benches noise]]
+    # The row that fails at some condition (fails: at the first check of
+    # the row; here the checks of 125 C).
+    fails [lmap c [bench::check $::s $r] { expr {[dict get $c temp] == 125 ? $c : [continue]} }] noise_1mhz
 } -result noise_1mhz
 
 # At unity feedback no feedback resistors load the output: a quarter-width

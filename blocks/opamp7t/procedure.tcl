@@ -35,6 +35,10 @@ proc opamp7t::size {s {opts {}}} {
     if {[spec::choice $s cost current] ni {current area}} {
         util::die "[dict get $s path]: choice cost is current or area, not '[spec::choice $s cost]'" BADSPEC
     }
+    set wd [spec::choice $s weight_designer 1]
+    if {![string is double -strict $wd] || $wd <= 0 || $wd > 1} {
+        util::die "[dict get $s path]: choice weight_designer is a number above 0 and at most 1, not '$wd'" BADSPEC
+    }
     # The input range's top's reference inside the range the spec asks
     # (IcmrRef): within the search it would be every design's error.
     IcmrRef $s
@@ -56,10 +60,6 @@ proc opamp7t::size {s {opts {}}} {
     # are measured): under 1, where they pull apart, the designer's row
     # gives way (the committed spec: the input range's bottom at 125 C
     # against its top at -40 C and 1.62 V, where vcm sits).
-    set wd [spec::choice $s weight_designer 1]
-    if {![string is double -strict $wd] || $wd <= 0 || $wd > 1} {
-        util::die "[dict get $s path]: choice weight_designer is a number above 0 and at most 1, not '$wd'" BADSPEC
-    }
     foreach row [dict keys $goals] {
         if {[dict exists $s row,$row] && [dict get [spec::row $s $row] brief] eq "-"} { dict set goals $row weight $wd }
     }
