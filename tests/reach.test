@@ -1,8 +1,11 @@
-# reach.test -- bench/reach.tcl (issue 23's reach of icmr_lo and swing_hi)
-# without ngspice: its analyses run on the committed design; a sizes file
-# without a point, a missing table and an unknown argument are one line
-# and exit 1 with no report written; a bench result that is not a finite
-# number is an error naming the file and the row, never a figure.
+# reach.test -- bench/reach.tcl (issue 23's reach of icmr_lo, icmr_hi and
+# swing_hi) without ngspice: its analyses run on the committed design and
+# cover the rows it misses (reach::Missed), and the covered set follows the
+# worst figures (a stub of reach::Binding: a row that passes leaves it, one
+# that fails joins it); a sizes file without a point, a missing table and
+# an unknown argument are one line and exit 1 with no report written; a
+# bench result that is not a finite number is an error naming the file and
+# the row, never a figure.
 source [file join [file dirname [info script]] helpers.tcl]
 set script [file join $::top bench reach.tcl]
 source $script
@@ -33,12 +36,131 @@ proc sizes_without {name drop} {
     return $p
 }
 
-test reach-analysis-committed {the analyses run on the committed design from the tables and the model: both sections, each with its bound and its verdict, no simulation, nothing written} -body {
+# sectionlines text -- the report's sections headed '## <row>: ...': row ->
+#   its lines up to the next heading.
+proc sectionlines {text} {
+    set sec {}; set cur ""
+    foreach line [split $text \n] {
+        if {[regexp {^## (\S+): } $line -> r]} { set cur $r; dict set sec $cur {}; continue }
+        if {[string match "## *" $line]} { set cur ""; continue }
+        if {$cur ne ""} { dict lappend sec $cur $line }
+    }
+    return $sec
+}
+
+# has lines pattern -- how many of lines match the glob pattern.
+proc has {lines pattern} { return [llength [lsearch -all -glob $lines $pattern]] }
+
+# sections text -- the report's rows of reach::rows as it covers them:
+#   {covered met}, covered the rows whose section holds an analysis (one
+#   bound and one verdict), met those whose section is the one line 'Met
+#   by the design'; a row with neither, or both, is 'bad:row' in both.
+proc sections {text} {
+    set sec [sectionlines $text]
+    set covered {}; set met {}
+    foreach row $::reach::rows {
+        set lines [expr {[dict exists $sec $row] ? [dict get $sec $row] : {}}]
+        set a [expr {[has $lines {\*\*Bound:\*\* *}] == 1 && [has $lines {\*\*Verdict:\*\* *}] == 1}]
+        set m [expr {[has $lines {Met by the design: *}] == 1 && [llength [lsearch -all -not -exact $lines ""]] == 1}]
+        if {$a && !$m} { lappend covered $row } elseif {$m && !$a} { lappend met $row } else { lappend covered bad:$row; lappend met bad:$row }
+    }
+    return [list $covered $met]
+}
+
+test reach-analysis-committed {the analyses run on the committed design from the tables and the model: the rows it misses by the full model's worst (reach::Missed on reach::Binding) each analysed with its bound and verdict, the others one line; the window where either end of the input range is missed; no simulation, nothing written} -body {
     lassign [reach {} --analysis] code out
-    list $code [regexp -line {^## icmr_lo: } $out] [regexp -line {^## swing_hi: } $out] \
-        [regexp -all -line {^\*\*Bound:\*\* } $out] [regexp -all -line {^\*\*Verdict:\*\* } $out] \
+    set s [spec::read [specpath opamp7t]]
+    set missed [reach::Missed $s [reach::Binding $s [device::read_sizes [sizespath opamp7t] opamp7t]]]
+    lassign [sections $out] covered met
+    list $code [expr {$covered eq $missed}] [expr {[llength $covered] + [llength $met]}] \
+        [expr {[regexp -all -line {^\*\*Window:\*\* } $out] == ("icmr_lo" in $missed || "icmr_hi" in $missed)}] \
         [regexp -line {^Not run \(--analysis\)\.$} $out]
-} -result {0 1 1 2 2 1}
+} -result {0 1 3 1 1}
+
+# ---------------------------------------------------------------- coverage
+# The rows covered are the rows the design misses: reach::Missed on worst
+# figures given as a stub (the committed design's, then one row passing,
+# one failing), and the whole script's --analysis with reach::Binding
+# stubbed over the committed design's figures.
+
+# worst edits -- worst figures of the three rows (the committed design's
+#   at ff6493a by the full model, rounded) with edits (row value) applied.
+proc worst {args} {
+    set b {icmr_lo {cond {fs 125 1.98} value 0.1068} icmr_hi {cond {sf -40 1.62} value 0.4331} swing_hi {cond {fs 125 1.62} value 1.558}}
+    foreach {r v} $args { dict set b $r value $v }
+    return $b
+}
+
+test reach-missed-committed {the committed design's worst figures: icmr_lo and icmr_hi missed, swing_hi met} -body {
+    reach::Missed [spec::read [specpath opamp7t]] [worst]
+} -result {icmr_lo icmr_hi}
+
+test reach-missed-top-passes {icmr_hi at 0.46 V (passes): it leaves the covered rows} -body {
+    reach::Missed [spec::read [specpath opamp7t]] [worst icmr_hi 0.46]
+} -result {icmr_lo}
+
+test reach-missed-swing-fails {swing_hi at 1.54 V (fails) and icmr_hi at 0.46 V: swing_hi joins, icmr_hi leaves; the rows in the report's order} -body {
+    reach::Missed [spec::read [specpath opamp7t]] [worst swing_hi 1.54 icmr_hi 0.46]
+} -result {icmr_lo swing_hi}
+
+test reach-missed-gate {a row at its limit is met, one step past it missed, one step inside met (icmr_lo's 0.1 V, icmr_hi's 0.45 V)} -body {
+    set s [spec::read [specpath opamp7t]]
+    lmap {lo hi} {0.1 0.45 0.1001 0.4499 0.0999 0.4501} { reach::Missed $s [worst icmr_lo $lo icmr_hi $hi] }
+} -result {{} {icmr_lo icmr_hi} {}}
+
+test reach-missed-no-number {a worst figure that is not a number is missed (fail-closed), never met} -body {
+    reach::Missed [spec::read [specpath opamp7t]] [worst icmr_lo 0.05 icmr_hi {no crossing}]
+} -result {icmr_hi}
+
+test reach-missed-no-row {worst figures without one of the rows: an error naming it} -body {
+    reach::Missed [spec::read [specpath opamp7t]] [dict remove [worst] icmr_hi]
+} -returnCodes error -result {no worst figure of icmr_hi over the operating range}
+
+# The script with reach::Binding stubbed: the committed design's figures
+# by the full model (computed once), edited; ngspice stubbed to an error
+# (reach::Simulate), so that no test simulates.
+rename reach::Binding reach::BindingFull
+proc reach::Binding {s z} {
+    if {![info exists ::bindfull]} { set ::bindfull [reach::BindingFull $s $z] }
+    set b $::bindfull
+    foreach {r v} $::stubbed { dict set b $r value $v; dict set b $r margin [spec::margin [spec::row $s $r] $v] }
+    return $b
+}
+rename reach::Simulate reach::SimulateReal
+proc reach::Simulate {args} { error "reach.test: a simulation was asked for" }
+
+# covered name edits args -- the script's Main with the worst figures
+#   edited (row value), its report written to a test folder: {covered met}
+#   (sections) and the report's text.
+proc covered {name edits args} {
+    set ::stubbed $edits
+    set out [file join [testdir reach-covered-$name] reach.md]
+    reach::Main [list {*}$args --out $out]
+    set f [open $out]; set text [read $f]; close $f
+    return [list {*}[sections $text] $text]
+}
+
+test reach-covered-committed {the committed design's figures: icmr_lo and icmr_hi analysed (the window after icmr_hi's), swing_hi one line} -body {
+    lassign [covered committed {} --analysis] c m text
+    set sec [sectionlines $text]
+    list $c $m [has [dict get $sec icmr_hi] {\*\*Window:\*\* *}] [has [dict get $sec icmr_lo] {\*\*Window:\*\* *}]
+} -result {{icmr_lo icmr_hi} swing_hi 1 0}
+
+test reach-covered-changes {icmr_hi passing (0.46 V) and swing_hi failing (1.54 V): icmr_lo and swing_hi analysed, icmr_hi one line, the window after icmr_lo's section} -body {
+    lassign [covered changes {icmr_hi 0.46 swing_hi 1.54} --analysis] c m text
+    set sec [sectionlines $text]
+    list $c $m [has [dict get $sec icmr_lo] {\*\*Window:\*\* *}] [has [dict get $sec icmr_hi] {Met by the design: 0.46 V at sf -40 C 1.62 V *}]
+} -result {{icmr_lo swing_hi} icmr_hi 1 1}
+
+test reach-covered-none {every row met (icmr_lo at its limit, icmr_hi at 0.46 V), without --analysis: the report written with every row one line, no attempt and no simulation} -body {
+    lassign [covered none {icmr_lo 0.1 icmr_hi 0.46}] c m text
+    list $c $m [regexp -line {^None: the design meets every row of the three\.$} $text] [regexp -all -line {^- \*\*\S+\*\* \(limit [^)]*\): met by the design} $text]
+} -result {{} {icmr_lo icmr_hi swing_hi} 1 3}
+
+rename reach::Binding {}
+rename reach::BindingFull reach::Binding
+rename reach::Simulate {}
+rename reach::SimulateReal reach::Simulate
 
 test reach-no-point {a sizes file without a point: one line naming the file, exit 1, no report} -body {
     set p [sizes_without reach-no-point ""]
