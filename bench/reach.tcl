@@ -870,9 +870,11 @@ proc reach::AttemptText {s row conds tries} {
     return $l
 }
 
-# reach::Past s row conds t ref -- the rows other than row that pass on
-#   the reference ref at a condition of conds and fail on the attempt t
-#   there (ngspice's figures): a list of 'row figure (model) at cond'.
+# reach::Past s row conds t ref -- the rows other than row that fail on
+#   the attempt t at a condition of conds (ngspice's figures) and there
+#   either pass on the reference ref, or fail on it by less (further past
+#   on the attempt): a list of 'row figure (model) at cond', the latter
+#   with 'further past (the design's figure)'.
 proc reach::Past {s row conds t ref} {
     set m [dict get $t sim meas]; set p [dict get $t sim pred]
     set past {}
@@ -883,8 +885,11 @@ proc reach::Past {s row conds t ref} {
             set v [dict get $m $c $r]
             set was [dict get $ref sim meas $c $r]
             if {![string is double -strict $v] || ![string is double -strict $was]} { continue }
-            if {![spec::pass $rd $v] && [spec::pass $rd $was]} {
+            if {[spec::pass $rd $v]} { continue }
+            if {[spec::pass $rd $was]} {
                 lappend past "$r [V $v] ([V [dict get $p $c $r]]) at [C $c]"
+            } elseif {[spec::margin $rd $v] < [spec::margin $rd $was]} {
+                lappend past "$r [V $v] ([V [dict get $p $c $r]]) at [C $c] further past (the design's [V $was])"
             }
         }
     }
@@ -966,6 +971,22 @@ proc reach::Summary {s bind missed an tries conds} {
                 append sim "; [dict get $t label] [expr {[llength $past] ? "takes [join $past {, }] past their limits" : "takes no other row past its limit"}]"
             }
         }
+        # The window's other end, at its own binding condition: the two
+        # ends move together.
+        if {$row in {icmr_lo icmr_hi}} {
+            set other [expr {$row eq "icmr_lo" ? "icmr_hi" : "icmr_lo"}]
+            set co [dict get $bind $other cond]
+            set od [spec::row $s $other]
+            set figs {}; set both {}
+            foreach t $list {
+                set v [dict get $t sim meas $co $other]
+                lappend figs "[expr {$t eq [lindex $list 0] ? "the design" : [dict get $t label]}] [V $v]"
+                if {$t ne [lindex $list 0] && [spec::pass $od $v] && [spec::pass $rd [dict get $t sim meas $cb $row]]} {
+                    lappend both [dict get $t label]
+                }
+            }
+            append sim "; the other end, $other at [C $co]: [join $figs {, }]; [expr {[llength $both] ? "[join $both {, }] [expr {[llength $both] > 1 ? "meet" : "meets"}] both rows there" : "no attempt meets both rows there"}]"
+        }
         lappend l "- **$row** (limit [V [spec::limit $s $row]] $unit, at [C $cb]; the design by the full model [V [dict get $bind $row value]] $unit): analysis, $what. ngspice at [C $cb]: $sim."
     }
     foreach row {icmr_hi icmr_lo} {
@@ -1012,7 +1033,7 @@ proc reach::Main {argv} {
     set x [Point $s $z $zp]
     set commit [string trim [exec git -C [util::root] rev-parse --short HEAD]]
     set dirty [expr {[string trim [exec git -C [util::root] status --porcelain --untracked-files=no]] ne ""}]
-    set cmd "tclsh bench/reach.tcl [join $argv { }]"
+    set cmd [string trim "tclsh bench/reach.tcl [join $argv { }]"]
     # The rows the design misses (the full model's worst over the
     # operating range), and their analyses (tables and the model; no
     # simulation). The window's ends are analysed together.
@@ -1091,7 +1112,7 @@ proc reach::Main {argv} {
     set refsim [Simulate $s $z [file join $wd ref work] $all]
     set ref [dict create label ref what "the design itself, as its sizes file holds it ($zp)" sizes $z sim $refsim]
     lappend lines "## Attempts (ngspice)" ""
-    lappend lines "Each attempt starts from the design's point, changes the choices named, keeps the currents (k, m: the tail and the second stage in ibias units) and sizes Cc again for the design's phase-margin target (opamp7t::Realize), and is written to build/reach/<attempt>/sizes.tcl. The tool's runner (bench::run) simulates the benches [join $::reach::benches {, }] in ngspice (one thread a run, every run afresh) at the row's binding condition, for icmr_lo and icmr_hi also the other end's binding condition (the two ends bound each other), and at tt 27 C [spec::param $s vdd] V; the figures are read back from the runs' results (fail-closed) and the full model's predictions (opamp7t::predict, as the runner gives them) set beside. 'past their limits': rows that pass on the design itself (ref) at that condition and fail on the attempt." ""
+    lappend lines "Each attempt starts from the design's point, changes the choices named, keeps the currents (k, m: the tail and the second stage in ibias units) and sizes Cc again for the design's phase-margin target (opamp7t::Realize), and is written to build/reach/<attempt>/sizes.tcl. The tool's runner (bench::run) simulates the benches [join $::reach::benches {, }] in ngspice (one thread a run, every run afresh) at the row's binding condition, for icmr_lo and icmr_hi also the other end's binding condition (the two ends bound each other), and at tt 27 C [spec::param $s vdd] V; the figures are read back from the runs' results (fail-closed) and the full model's predictions (opamp7t::predict, as the runner gives them) set beside. 'past their limits': rows that pass on the design itself (ref) at that condition and fail on the attempt, or fail on both and lie further past on the attempt ('further past', the design's figure beside)." ""
     set done {}
     foreach row $missed {
         set list [list $ref]
