@@ -19,15 +19,16 @@ measured column is written by `make sim` (`--update-gaps`): the range
 measured on that run where the gap alone reaches, with the predictions
 there, and the limit column the spec's limit with the brief's figure.
 Issues 12 to 16 were ended and their work refiled: each line names the open
-issue that now carries it.
+issue that now carries it. Issue 23 re-sized the op amp: the rows it left
+unmet have no proof yet and went to issue 53 (bounds where the physics
+gives one, the input range's bottom named), the suite's specs to issue 53
+too, the sizing's speed and memory goals to issue 52 and CI's time to
+issue 36.
 
 | block | row | condition | measured | limit | why | issue |
 |---|---|---|---|---|---|---|
-| opamp7t | icmr_lo | * 125 * | 0.10416 to 0.15301 (12 conditions; predicted 0.10588 to 0.15287) | <= 0.1 V (brief -) | the pfet's threshold falls with temperature, so the lowest input common mode rises above 0.1 V at 125 C (the designs worked out apart from the tool miss it too); no bound proves it out of reach (adpole size: not found) | 23 |
-| opamp7t | cmrr | * -40 1.62 | 50.925 to 57.424 (2 conditions; predicted 50.872 to 57.148) | >= 60 dB (brief 60) | at -40 C and 1.62 V the benches' common mode (vcm = 0.4 V) lies above the input range's top (VDD - VSD(tail) - VSG(pair)): the tail leaves saturation (adpole size's refusal names the vcm range inside the input range at every condition); no bound proves it out of reach (adpole size: not found) | 23 |
-| opamp7t | psrr_vdd | * -40 1.62 | 50.714 to 57.028 (2 conditions; predicted 50.672 to 56.752) | >= 60 dB (brief 60) | at -40 C and 1.62 V the benches' common mode (vcm = 0.4 V) lies above the input range's top (VDD - VSD(tail) - VSG(pair)): the tail leaves saturation (adpole size's refusal names the vcm range inside the input range at every condition); no bound proves it out of reach (adpole size: not found) | 23 |
-| opamp7t | icmr_hi | * -40 1.62 | 0.36906 to 0.42636 (4 conditions; predicted 0.37003 to 0.42709) | >= 0.45 V (brief -) | the input range's top is VDD - VSD(tail) - VSG(pair), which at -40 C and 1.62 V lies under 0.45 V (the designs worked out apart from the tool miss it too); no bound proves it out of reach (adpole size: not found) | 23 |
-| opamp7t | swing_hi | * 125 1.62 | 1.5424 to 1.5473 (5 conditions; predicted 1.5421 to 1.5477) | >= 1.55 V (brief -) | the 1.55 V limit is VDD less VSD(sat) of M6 and 50 mV at 1.8 V; at 125 C and 1.62 V that leaves less than 1.55 V with the sources at the gm/ID the sizing chose (the designs worked out apart from the tool miss it too); no bound proves it out of reach (adpole size: not found) | 23 |
+| opamp7t | icmr_lo | fs 125 * | 0.10558 to 0.10676 (3 conditions; predicted 0.1051 to 0.10677) | <= 0.1 V (brief -) | the input range's two ends move together with the pair's VSG, which at one current density lies 0.40 V or more lower at fs 125 C than at sf -40 C: this bottom (VGS3 + VSD1 - VSG1) and the top at sf -40 C 1.62 V (VDD - VSD8 - VSG1, the next line; the benches' vcm of 0.4 V and the brief's CMRR and PSRR need it, so the spec weighs the brief's rows first: weight_designer) need a window of 0.35 V that no sizing found reaches (this design's: 0.327 V in ngspice). `adpole explore opamp7t --sweep gmid_pair --rows "icmr_lo icmr_hi"` at 09c1c45 (the pair's gm/ID, the knob that shifts the window; currents and Cc solved again at each): the bottom meets 0.1 V at gm/ID 16 and 17, where the top lies at 0.379 and 0.413 V, and the top meets 0.45 V from 17.5, where the bottom lies at 0.161 V. The op amp's report 'Reach of icmr_lo and icmr_hi', section 'icmr_lo: the input range's bottom against its top', gives the analysis, whose bound (0.092 V with the top at 0.45 V, at the design's VSD1) lies inside the limit: no proof; its section 'Attempts (ngspice)' three attempts each way, none meeting both ends (lo1, the pair at gm/ID 17: 0.0845 V, its top 0.413 V) | 53 |
+| opamp7t | icmr_hi | sf -40 1.62 | 0.43269 (1 conditions; predicted 0.43313) | >= 0.45 V (brief -) | the top of the window of the line above: VDD - VSD8 - VSG1 at sf -40 C 1.62 V, the pfet's VSG at its highest there; raised by the pair's gm/ID (17.5: 0.479 V, the bottom then 0.161 V at fs 125 C) or a shorter pair (L 0.5: 0.453 V, the bottom 0.152 V), in ngspice (the same report, 'Attempts (ngspice)'). Its section 'icmr_hi: the input range's top against its bottom': the highest top with the bottom at 0.1 V is 0.4501 V (the tail's VSD at its least, 46 mV; the design's tail takes 65 mV): inside the limit, no proof. The benches' vcm of 0.4 V stays inside the range: the brief's CMRR and PSRR there measure 70 dB | 53 |
 
 ## Suite specs not met
 
@@ -41,16 +42,16 @@ benched in ngspice at every condition). Each stays in the suite.
 
 | spec | form | outcome | figures | issue |
 |---|---|---|---|---|
-| ah-lowvolt | full | not found by `adpole size` over the whole range (bench/size.tcl at bd0c354); not benched in ngspice over the full form | pm 55.13 deg at fs 125 1.62 against >= 60 | 23 |
-| ah-twostage | full | not found, as above | a0 70.2 dB at fs 125 1.62 against >= 74 | 23 |
-| dspic-opamp | full | not found, as above | a0 65.02 dB at fs 125 1.98 against >= 70; slew 23.03 V/us at fs 125 1.62 against >= 40 | 23 |
-| sedra-slew60 | full | not found, as above | pm 44.76 deg at ss -40 1.98 against >= 60 | 23 |
-| sedra-pm80x2 | full | not found, as above | slew 11.88 V/us at fs 125 1.62 against >= 13; gb 31.2 MHz at fs 125 1.62 against >= 33.6 | 23 |
-| sky130-miller | full | not found by `adpole size` over the whole range; benched in ngspice over the full form by `adpole regress` (reports/regress.md, at 2cbe8da): 675 of 720 checks pass | slew 1.757 V/us at sf -40 1.62 against >= 2 (the model's 1.756), under 2 at all 45 conditions; the limit is a figure set for this process (the source's reads 10 V/sec) | 23 |
-| ef-opamp | full | sized by `adpole size` over the whole range (bench/size.tcl at bd0c354); its design not benched in ngspice over the full form (make regress was run on four specs only: 12 min a design on six cores) | every row met by the full model at every condition; ngspice: not run | 23 |
-| lpopamp | full | sized, as above; not benched in ngspice over the full form | every row met by the full model at every condition; ngspice: not run | 23 |
-| mspm0-opa | full | sized, as above; not benched in ngspice over the full form | every row met by the full model at every condition; ngspice: not run | 23 |
-| sedra-pm80 | full | sized, as above; not benched in ngspice over the full form | every row met by the full model at every condition; ngspice: not run | 23 |
+| ah-lowvolt | full | not found by `adpole size` over the whole range (bench/size.tcl at bd0c354); not benched in ngspice over the full form | pm 55.13 deg at fs 125 1.62 against >= 60 | 53 |
+| ah-twostage | full | not found, as above | a0 70.2 dB at fs 125 1.62 against >= 74 | 53 |
+| dspic-opamp | full | not found, as above | a0 65.02 dB at fs 125 1.98 against >= 70; slew 23.03 V/us at fs 125 1.62 against >= 40 | 53 |
+| sedra-slew60 | full | not found, as above | pm 44.76 deg at ss -40 1.98 against >= 60 | 53 |
+| sedra-pm80x2 | full | not found, as above | slew 11.88 V/us at fs 125 1.62 against >= 13; gb 31.2 MHz at fs 125 1.62 against >= 33.6 | 53 |
+| sky130-miller | full | not found by `adpole size` over the whole range; benched in ngspice over the full form by `adpole regress` (reports/regress.md, at 2cbe8da): 675 of 720 checks pass | slew 1.757 V/us at sf -40 1.62 against >= 2 (the model's 1.756), under 2 at all 45 conditions; the limit is a figure set for this process (the source's reads 10 V/sec) | 53 |
+| ef-opamp | full | sized by `adpole size` over the whole range (bench/size.tcl at bd0c354); its design not benched in ngspice over the full form (make regress was run on four specs only: 12 min a design on six cores) | every row met by the full model at every condition; ngspice: not run | 53 |
+| lpopamp | full | sized, as above; not benched in ngspice over the full form | every row met by the full model at every condition; ngspice: not run | 53 |
+| mspm0-opa | full | sized, as above; not benched in ngspice over the full form | every row met by the full model at every condition; ngspice: not run | 53 |
+| sedra-pm80 | full | sized, as above; not benched in ngspice over the full form | every row met by the full model at every condition; ngspice: not run | 53 |
 
 ## Tests that fail
 
@@ -61,8 +62,6 @@ where its file runs, fails CI (take its line out).
 
 | file | test | what fails | issue |
 |---|---|---|---|
-| opamp7t.test | size-cc-above-min | the committed spec sized afresh after issue 45 (the step bench's capacitive network, the input range's top from icmr_ref): the procedure's design takes rz 3 (an LHP zero) and Cc 3.738 pF, 167 % above the least Cc for the 60 deg limit (1.402 pF), against the brief's 'size Cc from the phase-margin target'; `tclsh bin/adpole size opamp7t` at ddfee46 (each of the two changes alone: 41 % at 709eff2, 10 % at af6bb04; together, with the reference refused under the range's bottom as at 709eff2, 184 %) | 23 |
-| opamp7t.test | size-pm-fault | the same design: halving its Cc leaves the predicted phase margin at 76.7 deg at tt 27 C, above the 60 deg limit (its PM 102.2 deg with the LHP zero) | 23 |
 
 ## Not built yet
 
@@ -90,6 +89,6 @@ measured, the run that measured it, and the issue that now carries it.
 
 | goal | measured | run | issue |
 |---|---|---|---|
-| `adpole size` of the committed spec and of every suite spec within 10 s each on one core (issue 42; 30 s in issue 41) | issue 43's suite over its whole range: 49.2 s (saml21-mode1) to 164.9 s (dspic-opamp); 137.1 s on the committed spec | `tclsh bench/size.tcl SPECS`, five lanes of specs on five cores, at bd0c354 | 23 |
-| a sizing's peak memory within 400 MB (bench/size.tcl's goal, issue 41) | 317 to 385 MB on issue 43's suite and the committed spec; 453 MB on x-idd (tests/cases/ours, the former suite's) | `tclsh bench/size.tcl SPECS`, as above, at bd0c354; x-idd by `/usr/bin/time -v tclsh bin/adpole size tests/cases/ours/x-idd.spec` on one core (ADPOLE_JOBS=1) at bd0c354 | 23 |
-| `make test` (CI) within 30 minutes on 2 cores (issues 41 and 42) | 43.3 min (607 passed, 2 failed: the two phase-margin agreements b950b64 mends); the suite's sizings 13.3 min, search.test's 11.3 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at 1097928 | 23 |
+| `adpole size` of the committed spec and of every suite spec within 10 s each on one core (issue 42; 30 s in issue 41) | issue 43's suite over its whole range: 49.2 s (saml21-mode1) to 164.9 s (dspic-opamp); 137.1 s on the committed spec | `tclsh bench/size.tcl SPECS`, five lanes of specs on five cores, at bd0c354 | 52 |
+| a sizing's peak memory within 400 MB (bench/size.tcl's goal, issue 41) | 317 to 385 MB on issue 43's suite and the committed spec; 453 MB on x-idd (tests/cases/ours, the former suite's) | `tclsh bench/size.tcl SPECS`, as above, at bd0c354; x-idd by `/usr/bin/time -v tclsh bin/adpole size tests/cases/ours/x-idd.spec` on one core (ADPOLE_JOBS=1) at bd0c354 | 52 |
+| `make test` (CI) within 30 minutes on 2 cores (issues 41 and 42) | 43.3 min (607 passed, 2 failed: the two phase-margin agreements b950b64 mends); the suite's sizings 13.3 min, search.test's 11.3 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at 1097928 | 36 |

@@ -31,11 +31,17 @@ at least (a bound that no sizing within the ranges and the budget beats,
 past the limit: for noise at 1 MHz, the pair's thermal floor with the
 whole budget in it) the spec is out of reach, exit 1; otherwise it is not
 found, exit 4, each row with its tightest bound or none. The committed spec copied as
-it is is not found: its input range's bottom at 125 C, and its input
-range's top and rejections at -40 C and 1.62 V (where the benches' common
-mode of 0.4 V lies above the input range) have no proof (KNOWN_GAPS.md),
-and its design benches as the datasheet shows (sizing 118.4 s on one
-core: `bench/size.tcl` at bcd6edf).
+it is is not found: its input range's bottom at fs 125 C (0.107 V against
+0.1) and its top at sf -40 C 1.62 V (0.433 V against 0.45), two rows the
+designer adds, have no proof (KNOWN_GAPS.md; the op amp's report 'Reach
+of icmr_lo and icmr_hi' gives the analysis and three attempts in ngspice
+each); every row of the brief passes at every condition in ngspice
+(`adpole bench opamp7t --form full` at ff6493a: the datasheet). The
+committed design was sized from the one committed before it (issue 23:
+`adpole size opamp7t --from blocks/opamp7t/sizes.tcl --verify` at
+7721c9b, the search starting at its choices with its currents kept);
+sized afresh from the procedure's defaults, the search ends elsewhere
+(gm/ID 17 for the pair, 197 uA), where the output's top misses too.
 `--verify` simulates four benches (loop gain, noise, slew, step) at tt
 27 C and at each of their rows' predicted worst conditions, and sizes
 again with ngspice's corrections, a refused spec's design too (the one
