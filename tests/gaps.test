@@ -87,8 +87,8 @@ foreach block [block::names] {
 # gaps only the other reached are named.
 test gapconds-cover-planted {gapconds cut to one condition in a copy of the spec: the gaps it does not reach alone are named} -body {
     set fix [file join $::top tests cases gaps two-temps.md]
-    set both [spec::read [variant [specpath opamp7t] gapboth [list "gapconds  {{fs 125 1.62}}" "gapconds  {{fs 125 1.62} {sf -40 1.62}}"]]]
-    set cut [spec::read [variant [specpath opamp7t] gapcut [list "gapconds  {{fs 125 1.62}}" "gapconds  {{fs 125 1.62}}"]]]
+    set both [spec::read [variant [specpath opamp7t] gapboth [list "gapconds  {{fs 125 1.62} {sf -40 1.62}}" "gapconds  {{fs 125 1.62} {sf -40 1.62}}"]]]
+    set cut [spec::read [variant [specpath opamp7t] gapcut [list "gapconds  {{fs 125 1.62} {sf -40 1.62}}" "gapconds  {{fs 125 1.62}}"]]]
     dict set both gaps $fix; dict set cut gaps $fix
     set gaps [spec::gaps $both]
     # The gaps at -40 C, which only {sf -40 1.62} reached.
@@ -173,8 +173,14 @@ test gaps-failing-tests {a listed failing test is counted apart (the run passes)
         [failrun malformed {{| two.test | bad | it fails | none |}}]
 } -result {{1 passed, 0 failed} {1 passed, 1 failed} {1 passed, 1 failed} {1 passed, 2 failed}}
 
-test gaps-failing-entries {the section of KNOWN_GAPS.md is read: each entry with its file, test, what fails and issue} -body {
-    lmap e [spec::failing_tests [file join $::top KNOWN_GAPS.md]] { list [dict get $e file] [dict get $e test] [dict get $e issue] }
-} -result {{opamp7t.test size-cc-above-min 23} {opamp7t.test size-pm-fault 23}}
+test gaps-failing-entries {the section is read: each entry with its file, test, what fails and issue (a gaps file of the test's own, tests/cases/gaps/failing.md); the committed list's entries each name a test of its file} -body {
+    set fix [lmap e [spec::failing_tests [file join $::top tests cases gaps failing.md]] { list [dict get $e file] [dict get $e test] [dict get $e issue] }]
+    set bad {}
+    foreach e [spec::failing_tests [file join $::top KNOWN_GAPS.md]] {
+        set f [open [file join $::top tests [dict get $e file]]]; set text [read $f]; close $f
+        if {![regexp -line "^test [dict get $e test] " $text]} { lappend bad "[dict get $e file] [dict get $e test]" }
+    }
+    list $fix $bad
+} -result {{{opamp7t.test size-cc-above-min 23} {opamp7t.test size-pm-fault 23}} {}}
 
 cleanupTests

@@ -299,6 +299,49 @@ test verify-misses {--verify corrects a row's worst simulated miss, not a known 
     cli::VerifyMisses $s $checks
 } -result {settle {margin -112.5 mp {312.5 65.2}}}
 
+# A refusal's design is simulated too (until issue 23 --verify skipped it
+# without a word): cli::Verify in an interpreter of its own, the runner,
+# the checks and the sizing replaced by stubs that record their calls.
+proc verifystub {checks resize} {
+    set i [interp create]
+    $i eval [list set auto_path $::auto_path]
+    $i eval {package require adpole; block::load opamp7t}
+    $i eval [list set ::checks $checks]
+    $i eval [list set ::resize $resize]
+    $i eval {
+        set ::calls {}
+        proc bench::used {s} { return {loopgain noise slew step} }
+        proc bench::run {s z dir opts} { lappend ::calls run; return {} }
+        proc bench::check {s runs} { set c [lindex $::checks 0]; set ::checks [lrange $::checks 1 end]; return $c }
+        proc block::call {block what s opts} {
+            lappend ::calls size
+            if {$::resize eq "refuse"} {
+                return -code error -errorcode {ADPOLE NOTFOUND} -design {choices {} worst {}} -misses {icmr_lo {{fs 125 1.98}}} "not found: again"
+            }
+            return {choices {} worst {}}
+        }
+    }
+    return $i
+}
+test verify-refused-design {--verify simulates a refused spec's design (the one that meets every other row it can) and keeps the refusal; a row that misses in simulation is sized again, whose refusal is kept in turn} -body {
+    set s [spec::read $::specpath]
+    set pass {row settle corner tt temp 27 vdd 1.8 pass pass measured 150.0 predicted 148.0 known ""}
+    set miss [dict merge $pass {pass FAIL measured 212.0 predicted 178.0}]
+    set ref [dict create reach "not found: first" code NOTFOUND misses {icmr_lo {{fs 125 1.98}}}]
+    set out {}
+    # Simulated and passing: the refusal as it was, one run.
+    set i [verifystub [list [list $pass]] ok]
+    set v [$i eval [list cli::Verify opamp7t $s {choices {} worst {}} 3 $ref]]
+    lappend out [dict get $v reach] [$i eval {set ::calls}]
+    interp delete $i
+    # Missing in simulation: sized again (refused again), simulated again.
+    set i [verifystub [list [list $miss] [list $pass]] refuse]
+    set v [$i eval [list cli::Verify opamp7t $s {choices {} worst {}} 3 $ref]]
+    lappend out [dict get $v reach] [$i eval {set ::calls}]
+    interp delete $i
+    set out
+} -result {{not found: first} run {not found: again} {run size run}}
+
 test report-pred-nominal {the datasheet's predicted column is tt 27 C at the nominal supply, not the first supply run} -body {
     set checks {}
     foreach {v p} {1.62 59.0 1.8 79.5 1.98 86.0} {
