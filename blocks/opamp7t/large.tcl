@@ -88,10 +88,11 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
 
 # opamp7t::FollowerEdge s sizes b corner temp nodes mirror y0 y1 -- one edge
 #   of the slew bench in the large signal: the unity-gain follower (inn is
-#   the output) at rest at y0, inp stepped to y1 at t = 0. Returns {sr pk}:
-#   the 20-80 % slew (V/s; 0 when the output never reaches 80 %) and the
-#   steepest dV/dt between the two crossings. nodes: c1 c2 cc cn1 rz i6 vdd
-#   (see StepSim); mirror: M3's {vgs ids} curve.
+#   the output) at rest at y0, inp stepped to y1 from t = 0 in 1 ns (the
+#   bench's pulse). Returns {sr pk}: the 20-80 % slew (V/s; 0 when the
+#   output never reaches 80 %) and the steepest dV/dt between the two
+#   crossings. nodes: c1 c2 cc cn1 rz i6 vdd (see StepSim); mirror: M3's
+#   {vgs ids} curve.
 #   The tail is a node of its own: M8's current at its VSD (Src, so a
 #   starved tail shows) against M1's and M2's, each along the pair's table
 #   curve at its VSG (not tanh: the pair's gates move apart by the whole
@@ -101,13 +102,31 @@ proc opamp7t::StepSim {s sizes b corner temp vdd {mode invert} {res 80}} {
 #   gate charge from the tail current, which Cc then lacks; when it stays
 #   (falling: M2 at the fixed input conducts) M1's gate charge does. Its
 #   junctions are M8's drain and the pair's drains (the pair's bulk is the
-#   tail). The pair's drain currents lag by their transcapacitance; M4
-#   copies M3 at its own VDS; M5's curve is taken at VDS the step's middle
+#   tail). The pair's drains follow the tail through those junctions and
+#   their gates through their Cgd: as the input's edge runs, n2 first moves
+#   with it and with the tail, against M2's current (rising: n2 is pushed
+#   up while M2 lets go, M5 turns on and the output dips for the first
+#   2 ns before the mirror's current pulls n2 down, as ngspice's follower
+#   does; an input jumping at t = 0 onto the tail and the output alone
+#   raised the output 33 mV at once, and the rising edge read 11.5 % slow
+#   at tt 27 C 1.8 V, 13.83 / 15.63 V/us at 09c1c45: its 20-80 % window
+#   held a slow start the bench's has not). The pair's drain currents lag
+#   by their transcapacitance; M4 copies M3 at its own VDS; M5's curve is
+#   taken at VDS the step's middle
 #   (the output is its drain), M5 and M6 move with the output by their
 #   output conductance; the bias node (the gates of M6, M7, M8) is pushed
-#   by the output and the tail through M6's and M8's Cgd. Against ngspice
-#   on the committed design over the full form: within 8.6 % away from
-#   1.62 V (the falling edge, the slower; the rising one 3 to 9 % fast).
+#   by the output and the tail through M6's and M8's Cgd. Against ngspice's
+#   slew bench on the committed design of 09c1c45 (bench::run's slew bench
+#   at each condition against StepSim's follower, res 80, with this
+#   model; V/us, model / ngspice): tt 27 C 1.8 V rising 14.66 / 15.63
+#   (-6.2 %), falling 15.10 / 16.19 (-6.7 %); ss and ff 27 C 1.8 V the
+#   rising edge (the slower) 14.64 / 15.61 and 14.70 / 15.66; fs 125 C
+#   1.62 V rising 14.02 / 14.64 (-4.2 %), falling 13.22 / 14.12 (-6.3 %,
+#   the slower); sf -40 C 1.62 V rising 15.23 / 15.81 (-3.7 %, the slower),
+#   falling 18.05 / 21.44 (-15.8 %: ngspice's output drops 72 % of the
+#   step in 2 ns, rings back and crosses 80 % at 8 ns; the model's first
+#   drop stops at 63 %). The time step itself: a quarter of it moved the
+#   rising edges 2 to 3 % up, the falling ones 1 to 3 % down.
 proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     dict with nodes {}
     lassign $mirror wg jg
@@ -180,17 +199,13 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
         set vn [expr {$vn + ($dv > 0.05 ? 0.05 : $dv < -0.05 ? -0.05 : $dv)}]
         if {abs($dv) < 1e-7} { break }
     }
-    set vo $y0; set q [expr {$vn - $vo}]
-    # The input's edge shares its charge over the tail's capacitance, and
-    # the tail's jump reaches the output through M1's gate (n2 follows it
-    # through Cc).
-    set vin $y1
-    set jt [expr {$cgt / $ctot * ($y1 - $y0)}]
-    set vt [expr {$vt + $jt}]
-    set jo [expr {$cgt / $c2f * $jt}]
-    set vo [expr {$vo + $jo}]
-    set vn [expr {$vo + $q}]
-    set vb [expr {($cd6 * $jo + $cd8 * $jt) / $cb}]
+    set vo $y0; set q [expr {$vn - $vo}]; set vb 0.0
+    # The pair's drains couple to the tail (their bulk) by their
+    # junctions, each to its gate by its Cgd (M2's is in C1): the input's
+    # edge and the tail's jump reach n2 directly, and n2 rising turns M5 on
+    # and pulls the output down before the mirror's current arrives.
+    set cdb1 [ivsolve::cap $b $sizes M1 cdb_w]
+    set cgd1 [expr {[dict get $M1 cgd_w] * [dict get $M1 w]}]
     # Time step from the closed loop's speed, fine enough for the 20-80 %
     # window (the crossings interpolated between steps); the search's
     # rounds (res 50) a fiftieth (within 2 % of the full model's step).
@@ -199,12 +214,18 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
     set dt [expr {$res >= 80 ? min($tau / 50.0, max(0.25e-9, $tau / 150.0)) : $tau / double($res)}]
     # n2, the output and Cc (through Rz) stepped backward together, M5
     # linearized about the last step (see InvertEdge).
-    lassign [ivsolve::miller_coef $dt $c1 $c2f $cc $rz] a1 a2 a3 ge
+    lassign [ivsolve::miller_coef $dt [expr {$c1 + $cdb1}] $c2f $cc $rz] a1 a2 a3 ge
     set tend [expr {max(60 * $tau, 4 * abs($y1 - $y0) * $cc / [ivsolve::interp1 $tg $tc $vt])}]
     set span [expr {$y1 - $y0}]
     set t 0.0; set f 0.0; set t20 ""; set t80 ""; set pk 0.0; set dvo 0.0
     set ka 0; set kb 0; set kt 0; set k3 0; set k5 0
+    set vin $y0
     while {$t < $tend} {
+        # The input's edge in 1 ns, as the bench's pulse: M2's gate moves
+        # the tail through its Cgs and Cgb, n2 through its Cgd.
+        set vip $vin
+        set vin [expr {$t + $dt >= 1e-9 ? $y1 : $y0 + $span * ($t + $dt) / 1e-9}]
+        set dvi [expr {($vin - $vip) / $dt}]
         # The tail stepped backward: its pole (Ct over the pair's gm) is
         # faster than the step.
         lassign [ivsolve::on2 $pair [expr {$vt - $vo}] [expr {$vt - $v1}] ka] ia ga
@@ -213,17 +234,19 @@ proc opamp7t::FollowerEdge {s sizes b corner temp nodes mirror y0 y1} {
         set ib [expr {$k1s * $ib}]; set gb [expr {$k1s * $gb}]
         lassign [ivsolve::on_curve $tg $tc $vt kt] i8 g8
         set i8 [expr {$i8 - $gm8 * $vb}]
-        set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * $dvo) / ($ctot + $dt * ($ga + $gb - $g8))}]
+        set vtn [expr {$vt + $dt * ($i8 - $ia - $ib + $cgt * ($dvo + $dvi)) / ($ctot + $dt * ($ga + $gb - $g8))}]
         set dvt [expr {($vtn - $vt) / $dt}]
         set vt $vtn
         set ia [expr {$k1s * [lindex [ivsolve::on2 $pair [expr {$vt - $vo}] [expr {$vt - $v1}] ka] 0]}]
         set ib [expr {$k1s * [lindex [ivsolve::on2 $pair [expr {$vt - $vin}] [expr {$vt - $vn}] kb] 0]}]
         set ia [expr {$ia - $cm * ($dvt - $dvo)}]
-        set ib [expr {$ib - $cm * $dvt}]
-        # n1 stepped backward; n2 takes M2's current less M4's copy.
+        set ib [expr {$ib - $cm * ($dvt - $dvi)}]
+        # n1 stepped backward; n2 takes M2's current less M4's copy. Each
+        # follows the tail through its drain's junction, n1 the output
+        # through M1's Cgd, n2 the input through M2's.
         lassign [ivsolve::on_curve $wg $jg $v1 k3] i3 g3
-        set in2 [expr {$ib - $i3 * (1 + $l4 * ($vn - $v1))}]
-        set v1 [expr {$v1 + ($ia - $i3) * $dt / ($cn1 + $g3 * $dt)}]
+        set in2 [expr {$ib - $i3 * (1 + $l4 * ($vn - $v1)) + $cdb1 * $dvt + $cgd1 * $dvi}]
+        set v1 [expr {$v1 + ($ia - $i3 + $cdb1 * $dvt + $cgd1 * $dvo) * $dt / ($cn1 + $cdb1 + $cgd1 + $g3 * $dt)}]
         if {!($v1 > 0.0)} { set v1 0.0 }
         lassign [ivsolve::on2 $m5 $vn $vo k5] i5 g5m g5d
         set i5 [expr {$k5s * $i5}]; set g5m [expr {$k5s * $g5m}]
