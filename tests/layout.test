@@ -138,11 +138,25 @@ test fault-open-out {cutting the output riser between M5 and M6 fails LVS} -body
     list [dict get $r match] [dict get $r result] [lsearch -inline -exact $nets [list out out]]
 } -match glob -result {0 {Netlists do not match*} {out out}}
 
-test fault-missize {a finger of the pair cut to 70 % of its width in a copy of the layout fails LVS on M1's W} -body {
+# cutfrac -- the fraction of one pair finger to erase so that the pair's
+#   total W (netgen adds parallel fingers) moves 1.3 times the kit's setup
+#   tolerance on W (its 'tolerance {w ...}' line): just past it, whatever
+#   the finger count (issue 23's pair has 52 fingers a side, where a 30 %
+#   cut of one finger moved the total 0.58 %, inside the 1 %). At most 0.95.
+proc cutfrac {} {
+    set f [open [file join [tech::pdk_dir] libs.tech netgen sky130A_setup.tcl]]; set t [read $f]; close $f
+    if {![regexp {tolerance \{l [0-9.]+\} \{w ([0-9.]+)\}} $t - tol]} { error "no W tolerance in the kit's netgen setup" }
+    set nf [dict get $::design devices M1 nf]
+    set c [expr {1.3 * $tol * $nf}]
+    if {$c > 0.95} { error "the pair's $nf fingers need more than one finger cut for 1.3 x the W tolerance" }
+    return $c
+}
+
+test fault-missize {a finger of the pair cut, in a copy of the layout, by 1.3 times the setup's W tolerance of the pair's total (cutfrac) fails LVS on M1's W} -body {
     foreach dv [layout::Devices [file join $::ldir opamp7t.ext]] {
         if {[lindex $dv 5] eq "inn"} { lassign $dv - x1 y1 x2 y2; break }
     }
-    set cut [expr {$y1 + 0.3 * ($y2 - $y1)}]
+    set cut [expr {$y1 + [cutfrac] * ($y2 - $y1)}]
     set d [faulted missize "box values [iu $x1] [iu $y1] [iu $x2] [iu $cut]\nerase pfet"]
     lassign [layout::extract $d opamp7t] net
     set r [layout::lvs $net [layout::schematic_netlist opamp7t $design $d] [file join $d lvs.out] opamp7t]
@@ -150,11 +164,11 @@ test fault-missize {a finger of the pair cut to 70 % of its width in a copy of t
     list [dict get $r match] [lmap p $props { lrange $p 0 1 }]
 } -result {0 {{M1 w}}}
 
-test cli-lvs-missize {adpole lvs on a copy of the layout with one pair finger cut exits 1 naming M1's w} -body {
+test cli-lvs-missize {adpole lvs on a copy of the layout with one pair finger cut (cutfrac) exits 1 naming M1's w} -body {
     foreach dv [layout::Devices [file join $::ldir opamp7t.ext]] {
         if {[lindex $dv 5] eq "inn"} { lassign $dv - x1 y1 x2 y2; break }
     }
-    set cut [expr {$y1 + 0.3 * ($y2 - $y1)}]
+    set cut [expr {$y1 + [cutfrac] * ($y2 - $y1)}]
     set d [faulted missize-cli "box values [iu $x1] [iu $y1] [iu $x2] [iu $cut]\nerase pfet"]
     lassign [adpole lvs opamp7t --dir $d] code out
     list $code [regexp -line {^lvs opamp7t: property M1 w: layout } $out] [string match "*adpole: LVS: the layout does not match the schematic" $out]

@@ -41,7 +41,8 @@ committed design was sized from the one committed before it (issue 23:
 `adpole size opamp7t --from blocks/opamp7t/sizes.tcl --verify` at
 7721c9b, the search starting at its choices with its currents kept);
 sized afresh from the procedure's defaults, the search ends elsewhere
-(gm/ID 17 for the pair, 197 uA), where the output's top misses too.
+(gm/ID 17 for the pair, 197 uA), where the output's top misses too
+(219.6 s on one core: `bench/size.tcl opamp7t` at 09c1c45).
 `--verify` simulates four benches (loop gain, noise, slew, step) at tt
 27 C and at each of their rows' predicted worst conditions, and sizes
 again with ngspice's corrections, a refused spec's design too (the one
@@ -492,7 +493,9 @@ spec (not found: its rows at -40 C and 1.62 V, where the benches'
 common mode starves the tail, and at 125 C), 95 to 173 s on the three
 refused ones (x-gb, x-idd, x-noise), peaking at 305 to 418 MB resident.
 The goal of 10 s is not met, nor 400 MB on x-idd (Known gaps, 'Goals not
-met'). Where the time goes (`bench/profile.tcl` at a1b7d0a, the committed
+met'). Issue 23's spec (finer ranges of the pair's and the sources' gm/ID,
+Cc and Rz solved again at the end) sizes in 219.6 s on one core, 347 MB
+(`tclsh bench/size.tcl opamp7t` at 09c1c45). Where the time goes (`bench/profile.tcl` at a1b7d0a, the committed
 spec, 111.5 s): the choice sets' operating points (`Ref`, 178 sets) 24.9
 s and their currents and Cc (`Solve`) 24.6 s, the full model's
 predictions 54.6 s (the step bench's inverted edges 23.3 s of them, the
