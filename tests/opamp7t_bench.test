@@ -163,13 +163,14 @@ proc sweepwindow {path} {
     util::write_atomic $path [string replace $t $a $b-1 "dc vin2 \$ic_hi_a \$ic_hi_b 0.003\nlet it = -i(vvddi)\nwrdata ic_hi.dat v(in2) it\n"]
 }
 
-test icmr-hi-window-false-point {fs 27 C 1.98 V: a point of the top's window lands on a false solution (xin's output at the rail) and is solved again by source stepping, the top within 2 mV of the full model's; the deck planted to measure the window by one DC sweep again (sweepwindow) keeps the false solution to the window's end and reads it as the top, 18 mV under} -body {
+test icmr-hi-window-false-point {issue 45's committed design (tests/cases/starved/99f4f4a.sizes.tcl; issue 23's design meets no false point there) at fs 27 C 1.98 V: a point of the top's window lands on a false solution (xin's output at the rail) and is solved again by source stepping, the top within 2 mV of the full model's; the deck planted to measure the window by one DC sweep again (sweepwindow) keeps the false solution to the window's end and reads it as the top, 18 mV under} -body {
     set out {}
+    set old [device::read_sizes [file join $::top tests cases starved 99f4f4a.sizes.tcl] opamp7t]
     foreach {name edit} {true "" planted sweepwindow} {
         set d [testdir icmr-window-$name]
         set o [dict create conditions {{fs 27 1.98}} benches dc fresh 1]
         if {$edit ne ""} { dict set o edit $edit }
-        set r [lindex [bench::run $s $design $d $o] 0]
+        set r [lindex [bench::run $s $old $d $o] 0]
         set f [open [file join $d run dc_fs_27_1.98 dc_fs_27_1.98.log]]; set log [read $f]; close $f
         set dv [expr {[dict get $r results dc icmr_hi_v] - [dict get $r predicted icmr_hi]}]
         lappend out [regexp {adpole_retry: dc window of icmr_hi: a false operating point} $log] [expr {abs($dv) < 0.002}]

@@ -313,9 +313,15 @@ test suite-explore-infeasible {explore marks the points no design meets: an outp
         [file exists [file join $d explore-cl.png]]
 } -result {0 2 2 1}
 
-test suite-explore-idd {explore's idd frontier on the committed op amp: at twice its current limit the least noise lies at or under the committed design's worst by the full model, at a condition of the full form, and half the limit is infeasible} -body {
+# Issue 23's design: above its budget GB binds the frontier (its pair grows
+# with the current at its density: 'adpole explore opamp7t --sweep idd
+# --points 2 --span 2' at 2b63c31 printed 14.38 nV/rtHz at 400 uA with GB
+# at 20.25 MHz at ss 125 C 1.62 V), so twice the current buys no noise.
+# The frontier's figures are the fast model corrected by the full one at
+# the design, held within 1 % of the full model's here.
+test suite-explore-idd {explore's idd frontier on the committed op amp: at its current limit and at twice it the least noise lies within 1 % of or under the committed design's worst by the full model, never higher at twice the limit, at a condition of the full form, and half the limit is infeasible} -body {
     set d [testdir suite-explore-idd]
-    lassign [adpole explore opamp7t --sweep idd --points 2 --span 2 --out $d] code out
+    lassign [adpole explore opamp7t --sweep idd --points 3 --span 2 --out $d] code out
     set s [spec::read [specpath opamp7t]]
     set z [device::read_sizes [sizespath opamp7t]]
     set conds [bench::conditions $s full]
@@ -324,9 +330,11 @@ test suite-explore-idd {explore's idd frontier on the committed op amp: at twice
         set worst [expr {max($worst, [dict get [lindex $r 1] noise_1mhz])}]
     }
     set lo [regexp -line {^100 +infeasible} $out]
+    set mid [regexp -line {^200 +([0-9.]+) } $out - n2]
     set hi [regexp -line {^400 +([0-9.]+) +(\S+) (\S+) (\S+) } $out - n c t v]
-    list $code $lo $hi [expr {$hi && $n <= $worst}] [expr {$hi && [list $c $t $v] in $conds}] [file exists [file join $d explore-idd.png]]
-} -result {0 1 1 1 1 1}
+    list $code $lo $mid $hi [expr {$mid && $n2 <= 1.01 * $worst}] [expr {$hi && $mid && $n <= $n2}] \
+        [expr {$hi && [list $c $t $v] in $conds}] [file exists [file join $d explore-idd.png]]
+} -result {0 1 1 1 1 1 1 1}
 
 test suite-explore-bad {explore refuses an unknown sweep in one line} -body {
     adpole explore [file join $ours cl10p.spec] --sweep vdd
@@ -338,7 +346,8 @@ test suite-explore-bad {explore refuses an unknown sweep in one line} -body {
 # do not reach (no design).
 set chspec [variant [specpath opamp7t] explore-choice [list \
     {operating {corners {tt ss ff sf fs} temps {-40 27 125} vdd {1.62 1.8 1.98}}} \
-    "operating {corners {tt} temps {27 125} vdd {1.62}}\nchoice gmid_src {16 17 40}"]]
+    "operating {corners {tt} temps {27 125} vdd {1.62}}" \
+    {choice gmid_src     {8 10 12 14 16 17 18}} {choice gmid_src     {16 17 40}}]]
 
 test suite-explore-choice {explore sweeps a choice over its range from the committed design: one line per value (each row of --rows at its worst and where, the supply current, the rows missing their limits), 'no design' with its reason where the choices cannot be drawn; the data file holds the printed figures and marks} -body {
     set d [testdir suite-explore-choice]
