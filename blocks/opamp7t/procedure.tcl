@@ -302,9 +302,10 @@ proc opamp7t::Short {r} {
 # opamp7t::CcFit s r goals conds corr trace -- the design r (the
 #   procedure's or the search's: point, sizes, eval) with Cc and Rz solved
 #   again for the phase margin: Rz at its mode and each neighbour in its
-#   range, Cc from the design's down in steps of 5 % (eight values each),
-#   judged by the full model where some row binds (Binding: each row's two
-#   worst conditions of the design); the candidates that keep the phase
+#   range, Cc from the design's down in steps of 5 % (six values each),
+#   judged where some row binds (Binding: each row's two worst conditions
+#   of the design) by the model of the search's rounds (the step bench in
+#   coarser time steps); the candidates that keep the phase
 #   margin's goal there, by the least sum of shortfalls (Verdict's F, the
 #   rows set aside counted too), then the least Cc, each judged at every
 #   condition in turn: the first that keeps the phase margin's goal
@@ -324,7 +325,7 @@ proc opamp7t::CcFit {s r goals conds corr trace} {
     if {![llength $rzs]} { set rzs [list [dict get $x rz]] }
     set cands {}
     foreach rz $rzs {
-        for {set k 0} {$k < 8} {incr k} {
+        for {set k 0} {$k < 6} {incr k} {
             if {$rz eq [dict get $x rz] && $k == 0} { continue }
             set xi [dict replace $x rz $rz cc [expr {[dict get $x cc] * pow(0.95, $k)}]]
             if {[catch {Realize $s $xi} z o]} {
@@ -335,7 +336,9 @@ proc opamp7t::CcFit {s r goals conds corr trace} {
         }
     }
     if {![llength $cands]} { return $r }
-    set es [search::Eval $ctx [lmap c $cands { lindex $c 1 }] $bind 2]
+    # The candidates by the model of the search's rounds (the step bench in
+    # coarser time steps), the ones taken by the full model everywhere.
+    set es [search::Eval $ctx [lmap c $cands { lindex $c 1 }] $bind 1]
     set ranked {}
     foreach c $cands e $es {
         if {[dict get $e worst pm sh] > 0} { continue }
