@@ -1,6 +1,6 @@
 # Reach of icmr_lo and icmr_hi (issue 23)
 
-Written by `tclsh bench/reach.tcl` at 68131a8: spec /work/wt-reach2/blocks/opamp7t/opamp7t.spec, sizes /work/wt-reach2/blocks/opamp7t/sizes.tcl (the design's point: g1 17.25, l1 0.7, g3 12, l3 4, l5 1, l6 0.7, g6 17, rz 3, k 10, m 13, pmt 65; its Cc sized for a phase margin of 65 deg at the design corner by the lecture's poles, opamp7t::FromSizes). Tables: /work/wt-reach2/build/lut (key b1891eddae36317fb7611ba1935de9ed6f25f46d). Each figure below was computed by bench/reach.tcl from the tables, the full model or ngspice's runs of that command; none is typed in.
+Written by `tclsh bench/reach.tcl` at e02be43 with uncommitted changes: spec /work/main/blocks/opamp7t/opamp7t.spec, sizes /work/main/blocks/opamp7t/sizes.tcl (the design's point: g1 17.25, l1 0.7, g3 12, l3 4, l5 1, l6 0.7, g6 17, rz 3, k 10, m 13, pmt 65; its Cc sized for a phase margin of 65 deg at the design corner by the lecture's poles, opamp7t::FromSizes). Tables: /work/main/build/lut (key b1891eddae36317fb7611ba1935de9ed6f25f46d). Each figure below was computed by bench/reach.tcl from the tables, the full model or ngspice's runs of that command; none is typed in.
 
 Rows covered: those of icmr_lo, icmr_hi and swing_hi the design misses by the full model's worst over the spec's operating range (opamp7t::Dc at each of its 45 conditions): icmr_lo 0.1068 V at fs 125 C 1.98 V (limit <= 0.1 V, missed); icmr_hi 0.4331 V at sf -40 C 1.62 V (limit >= 0.45 V, missed); swing_hi 1.558 V at fs 125 C 1.62 V (limit >= 1.55 V, met).
 
@@ -87,7 +87,7 @@ Simulated at fs 125 C 1.98 V; sf -40 C 1.62 V; tt 27 C 1.8 V. The row's figure a
 
 | attempt | what changed | Cc (pF) | supply current: sized; ngspice at tt 27 C 1.8 V (uA) | icmr_lo at fs 125 C 1.98 V (V, limit 0.1) | other rows past their limits, ngspice (model), where |
 |---|---|---|---|---|---|
-| ref | the design itself, as its sizes file holds it (/work/wt-reach2/blocks/opamp7t/sizes.tcl) | 2.89 | 180 ; 179.4 | **0.1068** (0.1068) FAIL | (reference) |
+| ref | the design itself, as its sizes file holds it (/work/main/blocks/opamp7t/sizes.tcl) | 2.89 | 180 ; 179.4 | **0.1068** (0.1068) FAIL | (reference) |
 | lo1 | gmid_pair 17.25 -> 17: the pair's gm/ID one step down its range (the input range shifted down: the bottom falls, and the top with it) | 2.58 | 180 ; 179.3 | **0.08454** (0.08491) pass | icmr_hi 0.4128 (0.4132) at sf -40 C 1.62 V further past (the design's 0.4327) |
 | lo2 | gmid_load 12 (kept), l_load 4 -> 8: the load at the gm/ID and L of the least VGS3 over the ranges (the bottom's VGS3 term) | 2.67 | 180 ; 179.4 | **0.09205** (0.09223) pass | gb 18.14 (18.07) at fs 125 C 1.98 V |
 | lo3 | l_src 0.7 -> 1.4: the sources two steps longer (the tail's output resistance: the bottom's criterion drifts less) | 3.1 | 180 ; 179.5 | **0.103** (0.1018) FAIL | none |
@@ -117,7 +117,7 @@ Simulated at sf -40 C 1.62 V; fs 125 C 1.98 V; tt 27 C 1.8 V. The row's figure a
 
 | attempt | what changed | Cc (pF) | supply current: sized; ngspice at tt 27 C 1.8 V (uA) | icmr_hi at sf -40 C 1.62 V (V, limit 0.45) | other rows past their limits, ngspice (model), where |
 |---|---|---|---|---|---|
-| ref | the design itself, as its sizes file holds it (/work/wt-reach2/blocks/opamp7t/sizes.tcl) | 2.89 | 180 ; 179.4 | **0.4327** (0.4331) FAIL | (reference) |
+| ref | the design itself, as its sizes file holds it (/work/main/blocks/opamp7t/sizes.tcl) | 2.89 | 180 ; 179.4 | **0.4327** (0.4331) FAIL | (reference) |
 | hi1 | gmid_pair 17.25 -> 17.5: the pair's gm/ID one step up its range (its VSG1 falls: the input range shifted up, the top rises and the bottom with it) | 4.6 | 180 ; 179.8 | **0.4781** (0.4787) pass | icmr_lo 0.1601 (0.158) at fs 125 C 1.98 V further past (the design's 0.1068); gb 19.64 (19.61) at fs 125 C 1.98 V |
 | hi2 | l_pair 0.7 -> 0.5: the pair one step shorter (its VSG1 at the top's condition) | 2.7 | 180 ; 179.6 | **0.4533** (0.4538) pass | icmr_lo 0.1524 (0.1525) at fs 125 C 1.98 V further past (the design's 0.1068) |
 | hi3 | gmid_src 17 -> 18: the sources' gm/ID one step up (the tail's VSD8: M8 deeper in weak inversion) | 4.44 | 180 ; 180.9 | **0.4454** (0.4456) FAIL | icmr_lo 0.1088 (0.109) at fs 125 C 1.98 V further past (the design's 0.1068) |
@@ -141,4 +141,4 @@ Every figure simulated (ngspice, the model in brackets; FAIL past the row's limi
 | hi3 | fs 125 C 1.98 V | 78.42 (78.38) | 20.23 (20.09) | 70.66 (71.65) | 186.6 (186.6) | 0.1281 (0.128) | 1.925 (1.925) | 0.1088 (0.109) FAIL | 1.156 (1.156) | 82.49 (82.4) | 94.07 (93.96) | 81.67 (81.67) |
 | hi3 | tt 27 C 1.8 V | 82 (81.94) | 26.4 (25.75) | 70.93 (73.01) | 180.9 (180.9) | 0.08571 (0.08569) | 1.769 (1.769) | -0.1481 (-0.1474) | 0.7813 (0.7832) | 88.24 (88.21) | 92.13 (92.14) | 81.99 (81.94) |
 
-Simulation time: 221 s on 2 jobs.
+Simulation time: 217 s on 2 jobs.
