@@ -1,6 +1,6 @@
 # Reach of icmr_lo and icmr_hi (issue 23)
 
-Written by `tclsh bench/reach.tcl` at e02be43 with uncommitted changes: spec /work/main/blocks/opamp7t/opamp7t.spec, sizes /work/main/blocks/opamp7t/sizes.tcl (the design's point: g1 17.25, l1 0.7, g3 12, l3 4, l5 1, l6 0.7, g6 17, rz 3, k 10, m 13, pmt 65; its Cc sized for a phase margin of 65 deg at the design corner by the lecture's poles, opamp7t::FromSizes). Tables: /work/main/build/lut (key b1891eddae36317fb7611ba1935de9ed6f25f46d). Each figure below was computed by bench/reach.tcl from the tables, the full model or ngspice's runs of that command; none is typed in.
+Written by `tclsh bench/reach.tcl` at c047e21: spec /work/main/blocks/opamp7t/opamp7t.spec, sizes /work/main/blocks/opamp7t/sizes.tcl (the design's point: g1 17.25, l1 0.7, g3 12, l3 4, l5 1, l6 0.7, g6 17, rz 3, k 10, m 13, pmt 65; its Cc sized for a phase margin of 65 deg at the design corner by the lecture's poles, opamp7t::FromSizes). Tables: /work/main/build/lut (key b1891eddae36317fb7611ba1935de9ed6f25f46d). Each figure below was computed by bench/reach.tcl from the tables, the full model or ngspice's runs of that command; none is typed in.
 
 Rows covered: those of icmr_lo, icmr_hi and swing_hi the design misses by the full model's worst over the spec's operating range (opamp7t::Dc at each of its 45 conditions): icmr_lo 0.1068 V at fs 125 C 1.98 V (limit <= 0.1 V, missed); icmr_hi 0.4331 V at sf -40 C 1.62 V (limit >= 0.45 V, missed); swing_hi 1.558 V at fs 125 C 1.62 V (limit >= 1.55 V, met).
 
@@ -141,4 +141,4 @@ Every figure simulated (ngspice, the model in brackets; FAIL past the row's limi
 | hi3 | fs 125 C 1.98 V | 78.42 (78.38) | 20.23 (20.09) | 70.66 (71.65) | 186.6 (186.6) | 0.1281 (0.128) | 1.925 (1.925) | 0.1088 (0.109) FAIL | 1.156 (1.156) | 82.49 (82.4) | 94.07 (93.96) | 81.67 (81.67) |
 | hi3 | tt 27 C 1.8 V | 82 (81.94) | 26.4 (25.75) | 70.93 (73.01) | 180.9 (180.9) | 0.08571 (0.08569) | 1.769 (1.769) | -0.1481 (-0.1474) | 0.7813 (0.7832) | 88.24 (88.21) | 92.13 (92.14) | 81.99 (81.94) |
 
-Simulation time: 217 s on 2 jobs.
+Simulation time: 94 s on 4 jobs.
