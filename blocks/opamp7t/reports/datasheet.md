@@ -102,3 +102,37 @@ The lecture's equations (two poles, GB = gm1/Cc; the swing and input range at th
 ![opamp7t_slew](opamp7t_slew.png)
 ![opamp7t_step](opamp7t_step.png)
 ![opamp7t_offset](opamp7t_offset.png)
+
+<!-- post-layout -->
+## Post-layout (extracted)
+
+Written by `adpole signoff opamp7t`: the layout drawn by Magic from the sizes, checked, extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), and the benches re-run on the extraction.
+
+- area: 149.0 x 129.8 um = 0.01933 mm2 (bounding box; limit <= 0.02 mm2, brief 0.02)
+- Magic DRC (drc(full)): 0 errors
+- KLayout DRC (sky130A_mr.drc, feol beol offgrid; density and fill not run): 0 errors
+- LVS (netgen, sky130A_setup.tcl): Circuits match uniquely.
+- layout check: matched rows common-centroid (centroids 0.000 um apart; inn 52 inp 52 fingers), dummies at both ends, guard ring closed
+- times: draw 1.2 s, drc 0.7 s, klayout 4.8 s, extract 0.4 s, lvs 0.1 s, benches 176.3 s
+
+| row | unit | brief | limit | predicted (tt 27C, nominal supply) | ff 27 1.8 pre / post | ss 27 1.8 pre / post | tt 27 1.8 pre / post | post pass |
+|---|---|---|---|---|---|---|---|---|
+| a0 | dB | 70 | >=70 | 82.22 | 82.04 / 82.05 | 82.51 / 82.52 | 82.29 / 82.29 | pass |
+| gb | MHz | 20 | >=20 | 32.87 | 34.03 / 31.78 | 33.29 / 31.04 | 33.62 / 31.36 | pass |
+| pm | deg | 60 | >=60 | 68.39 | 68.65 / 65.16 | 67.78 / 64.36 | 68.22 / 64.77 | pass |
+| noise_1mhz | nV/rtHz | 15 | <=15 | 11.45 | 11.29 / 11.29 | 11.36 / 11.37 | 11.34 / 11.34 | pass |
+| noise_int | uVrms | 25 | <=25 | 8.326 | 8.209 / 8.208 | 8.261 / 8.265 | 8.243 / 8.245 | pass |
+| offset | mV | 2 | <=2 | 0.6032 | 0.5214 / 0.4302 | 0.532 / 0.4397 | 0.5274 / 0.4357 | pass |
+| cmrr | dB | 60 | >=60 | 88.44 | 88.14 / 88.16 | 88.78 / 88.61 | 88.46 / 88.39 | pass |
+| psrr_vdd | dB | 60 | >=60 | 91.94 | 91.99 / 91.99 | 91.82 / 91.81 | 91.91 / 91.91 | pass |
+| psrr_vss | dB | 60 | >=60 | 82.93 | 82.93 / 82.86 | 83.02 / 83.03 | 82.98 / 82.95 | pass |
+| slew | V/us | 10 | >=10 | 14.66 | 15.66 / 14.2 | 15.61 / 14.13 | 15.63 / 14.17 | pass |
+| idd | uA | 200 | <=200 | 179.5 | 179.5 / 179.7 | 179.4 / 179.2 | 179.4 / 179.4 | pass |
+| area | mm2 | 0.02 | <=0.02 | 0.01543 | 0.01933 / 0.01933 | 0.01933 / 0.01933 | 0.01933 / 0.01933 | pass |
+| swing_lo | V | - | <=0.3 | 0.08477 | 0.08529 / 0.08505 | 0.08444 / 0.08414 | 0.08481 / 0.08454 | pass |
+| swing_hi | V | - | >=1.55 | 1.76 | 1.759 / 1.759 | 1.76 / 1.76 | 1.76 / 1.76 | pass |
+| icmr_lo | V | - | <=0.1 | -0.1487 | -0.1493 / -0.1498 | -0.1496 / -0.1482 | -0.1495 / -0.149 | pass |
+| icmr_hi | V | - | >=0.45 | 0.7683 | 0.7814 / 0.7816 | 0.7552 / 0.755 | 0.7683 / 0.7684 | pass |
+| settle | ns | - | <=200 | 124.8 | 128 / 137 | 126.8 / 135.4 | 127.4 / 136.2 | pass |
+
+<!-- /post-layout -->
