@@ -290,12 +290,12 @@ test reach-step-load-1meg {with the step resistors at 1 Mohm the same spec's set
     dict get $z worst settle pass
 } -result 1
 
-test reach-listed {make size's --listed: a miss KNOWN_GAPS.md lists is no error, one it does not list is named} -body {
+test reach-listed {make size's --listed: a miss KNOWN_GAPS.md lists is no error, one it does not list is named (a listed row at a condition its gap does not reach too)} -body {
     set s [spec::read [specpath opamp7t]]
-    set listed [cli::Unlisted $s {swing_hi {{tt 125 1.62} {ss 125 1.62}} cmrr {{sf -40 1.62}} icmr_lo {{tt 125 1.8}}}]
-    set unlisted [cli::Unlisted $s {swing_hi {{tt 27 1.8}} pm {{ss 27 1.62}}}]
+    set listed [cli::Unlisted $s {icmr_lo {{fs 125 1.62} {fs 125 1.98}} icmr_hi {{sf -40 1.62}}}]
+    set unlisted [cli::Unlisted $s {swing_hi {{tt 27 1.8}} icmr_lo {{tt 125 1.8}} pm {{ss 27 1.62}}}]
     list $listed $unlisted
-} -result {{} {{swing_hi tt 27 1.8} {pm ss 27 1.62}}}
+} -result {{} {{swing_hi tt 27 1.8} {icmr_lo tt 125 1.8} {pm ss 27 1.62}}}
 
 test reach-vcm {a bench common mode above the input range's top of every sizing (its bound) is refused before any search, in one line naming vcm and the bound} -body {
     set p [variant [file join $ours lp50u.spec] vcmhigh {{param vcm     0.3 } {param vcm     0.9 }}]
