@@ -301,8 +301,9 @@ proc opamp7t::Short {r} {
 
 # opamp7t::CcFit s r goals conds corr trace -- the design r (the
 #   procedure's or the search's: point, sizes, eval) with Cc and Rz solved
-#   again for the phase margin: Rz at its mode and each neighbour in its
-#   range, Cc from the design's down in steps of 5 % (six values each),
+#   again for the phase margin: Rz at its mode and, where some row falls
+#   short of its goal, each neighbour in its range; Cc from the design's
+#   down in steps of 5 % (six values each),
 #   judged where some row binds (Binding: each row's two worst conditions
 #   of the design) by the model of the search's rounds (the step bench in
 #   coarser time steps); the candidates that keep the phase
@@ -318,11 +319,16 @@ proc opamp7t::CcFit {s r goals conds corr trace} {
     set e0 [lindex [search::Eval $ctx [list [dict get $r sizes]] $conds 2] 0]
     set n0 [Nmiss $s $e0]
     set f0 [dict get [Verdict $goals [dict get $e0 preds] {}] F]
+    # A design that meets every goal with its phase margin within 1.5 deg
+    # of its goal has its Cc from the phase margin already.
+    if {$f0 <= 0 && [dict get $e0 worst pm sh] > -0.15} { return $r }
     set bind [Binding $goals [dict get $e0 preds] 2]
     set modes [dict get [Ranges $s] rz]
     set i [lsearch -exact $modes [dict get $x rz]]
     set rzs [lmap j [list $i [expr {$i - 1}] [expr {$i + 1}]] { expr {$i >= 0 && $j >= 0 && $j < [llength $modes] ? [lindex $modes $j] : [continue]} }]
-    if {![llength $rzs]} { set rzs [list [dict get $x rz]] }
+    # A design that meets every goal gains only the lower Cc: Rz's
+    # neighbours are tried where some row still falls short.
+    if {![llength $rzs] || $f0 <= 0} { set rzs [list [dict get $x rz]] }
     set cands {}
     foreach rz $rzs {
         for {set k 0} {$k < 6} {incr k} {

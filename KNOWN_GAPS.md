@@ -62,6 +62,7 @@ where its file runs, fails CI (take its line out).
 
 | file | test | what fails | issue |
 |---|---|---|---|
+| opamp7t_bench.test | icmr-hi-window-false-point | issue 45's design (tests/cases/starved/99f4f4a.sizes.tcl) at fs 27 C 1.98 V no longer lands on a false solution in the DC bench's window of the input range's top since issue 23 walks the top up to the highest supply (the ramp's bracket, and so the window's points, moved): no retry by source stepping, and the planted single sweep (sweepwindow) reads within 2 mV too (`.ci/run` on a clean clone at b256ddd: 0 1 0 1 against 1 1 0 0); the retry needs a design and condition that reproduce a false point | 54 |
 
 ## Not built yet
 
@@ -89,6 +90,6 @@ measured, the run that measured it, and the issue that now carries it.
 
 | goal | measured | run | issue |
 |---|---|---|---|
-| `adpole size` of the committed spec and of every suite spec within 10 s each on one core (issue 42; 30 s in issue 41) | issue 43's suite over its whole range: 49.2 s (saml21-mode1) to 164.9 s (dspic-opamp); 137.1 s on the committed spec | `tclsh bench/size.tcl SPECS`, five lanes of specs on five cores, at bd0c354 | 52 |
+| `adpole size` of the committed spec and of every suite spec within 10 s each on one core (issue 42; 30 s in issue 41) | issue 43's suite over its whole range: 49.2 s (saml21-mode1) to 164.9 s (dspic-opamp); 137.1 s on the committed spec; issue 23's committed spec (finer gm/ID ranges, Cc and Rz solved again at the end): 219.6 s, 347 MB | `tclsh bench/size.tcl SPECS`, five lanes of specs on five cores, at bd0c354; issue 23's spec by `tclsh bench/size.tcl opamp7t` on one core at 09c1c45 (the end's Cc and Rz made cheaper since, at bbd4dbf: not measured again) | 52 |
 | a sizing's peak memory within 400 MB (bench/size.tcl's goal, issue 41) | 317 to 385 MB on issue 43's suite and the committed spec; 453 MB on x-idd (tests/cases/ours, the former suite's) | `tclsh bench/size.tcl SPECS`, as above, at bd0c354; x-idd by `/usr/bin/time -v tclsh bin/adpole size tests/cases/ours/x-idd.spec` on one core (ADPOLE_JOBS=1) at bd0c354 | 52 |
 | `make test` (CI) within 30 minutes on 2 cores (issues 41 and 42) | 43.3 min (607 passed, 2 failed: the two phase-margin agreements b950b64 mends); the suite's sizings 13.3 min, search.test's 11.3 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at 1097928 | 36 |

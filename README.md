@@ -636,11 +636,12 @@ solved currents cannot be drawn; the line 'design' is the design itself.
 miss, 1 where there is no design) and a PNG with a panel per row and its
 limit. One solve per value, not the procedure's rounds: at the design's
 own value the solved currents and Cc may differ from the design's. For
-the committed op amp (the command below at 0f1c6b3, `ADPOLE_JOBS=2
-taskset -c 4,5`, 47.8 s): the input range's bottom is lowest at gm/ID 16,
-the design's (0.153 V at fs 125 C 1.98 V), where its top is 0.370 V (sf
--40 C 1.62 V); the top passes 0.45 V from 18 (0.508 V), where the bottom
-is 0.285 V; at 22 the design has no operating point at fs 125 C.
+the committed op amp of issue 23 (the command below at 09c1c45,
+`ADPOLE_JOBS=2 taskset -c 6,7`, 98.6 s): the input range's bottom meets
+0.1 V at gm/ID 16 and 17 (0.045 and 0.083 V at fs 125 C 1.98 V), where
+its top lies at 0.379 and 0.413 V (sf -40 C 1.62 V); the top passes
+0.45 V from 17.5 (0.479 V), where the bottom lies at 0.161 V; at the
+design's 17.25, 0.107 and 0.433 V: no value holds both ends.
 
     tclsh bin/adpole explore opamp7t --sweep gmid_pair --rows "icmr_lo icmr_hi"
 
