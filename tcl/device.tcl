@@ -100,17 +100,18 @@ proc device::grid {x} {
 
 # device::res_size r ?name? ?widths? -- {w l} (um) of an res_xhigh_po of r
 #   ohm: the narrowest of the widths (default: the kit's) whose length is at
-#   least the minimum.
-#   The kit's model (tech file): R = rsh (l - dl)/weff + rhead, rhead =
-#   rhead_ohm_um/(weff + rhead_w_um), weff = w - dw.
+#   least the minimum. The strip as the kit's model file draws it
+#   (device::res_kit): R = body + 2 head, body = rsh (l - dl)/we, head =
+#   rhead_ohm_um/(we + rhead_w_um), we = w - dw - crowd_um max(crowd_w_um -
+#   w, 0); l on the layout grid.
 proc device::res_size {r {name R} {widths ""}} {
     set res [tech::get passives res_xhigh_po]
     set rsh [dict get $res rsh_ohm]
     if {$widths eq ""} { set widths [dict get $res widths_um] }
     foreach w $widths {
-        set weff [expr {$w - [dict get $res dw_um]}]
-        set rhead [expr {[dict get $res rhead_ohm_um] / ($weff + [dict get $res rhead_w_um])}]
-        set l [expr {($r - $rhead) * $weff / $rsh + [dict get $res dl_um]}]
+        set we [expr {$w - [dict get $res dw_um] - [dict get $res crowd_um] * max([dict get $res crowd_w_um] - $w, 0.0)}]
+        set head [expr {[dict get $res rhead_ohm_um] / ($we + [dict get $res rhead_w_um])}]
+        set l [expr {($r - 2 * $head) * $we / $rsh + [dict get $res dl_um]}]
         if {$l >= [dict get $res min_l_um]} { break }
     }
     if {$l < [dict get $res min_l_um]} {

@@ -254,6 +254,35 @@ test res-kit-ngspice {device::res_kit's strips (body and two heads) read what ng
     list [llength [dict keys $rs R*]] $bad
 } -result {7 {}}
 
+test res-size-ngspice {device::res_size's strip for a value reads that value in ngspice (both heads counted), at each of the kit's widths, within half a grid step of length (and 0.1 %)} -body {
+    set lines [list "* res_size check" ".lib \"[tech::lib_path]\" tt" ".temp 27"]
+    set ctl {}
+    set want {}
+    foreach {w r} {5.73 500 2.85 1500 1.41 2200 0.69 5000 0.35 20000} {
+        lassign [device::res_size $r R [list $w]] w l
+        set n [string map {. p} $w]
+        set d [dict create type res_xhigh_po w $w l $l]
+        # Half a grid step of length, in ohms: rsh grid / 2 over the strip's
+        # width as the model narrows it (device::res_kit's body per um).
+        set perum [expr {[dict get [device::res_kit [dict create w $w l 2.0]] body] - [dict get [device::res_kit [dict create w $w l 1.0]] body]}]
+        dict set want $n [list $r [expr {$perum * [tech::get grid_um] / 2}]]
+        lappend lines "x$n a$n 0 0 sky130_fd_pr__[device::model $d] L=$l mult=1 m=1" "v$n a$n 0 dc 0.001"
+        lappend ctl "let r$n = -0.001 / i(v$n)" "echo $n \$&r$n >> r.txt"
+    }
+    lappend lines .control op {*}$ctl "echo adpole_done > done.flag" .endc .end
+    set d [testdir res-size]
+    ngspice::run [join $lines \n] $d
+    set bad {}
+    set got [bench::read_results [file join $d r.txt]]
+    dict for {n rw} $want {
+        lassign $rw r step
+        if {![dict exists $got $n]} { lappend bad "$n: no reading"; continue }
+        set v [dict get $got $n]
+        if {abs($v - $r) > $step + 1e-3 * $r} { lappend bad "$n: ngspice $v for $r" }
+    }
+    set bad
+} -result {}
+
 # The noise bench's block instance: pin -> the bench's net.
 set bodconn {vdd vdd vss vss vref vref out out}
 

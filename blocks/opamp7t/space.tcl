@@ -402,9 +402,10 @@ proc opamp7t::Round {s d} {
         # Below what one xhigh_po strip can be (a fast second stage's
         # 1/gm5), strips of m times the value in parallel.
         set mult 1
-        # No 0.35 um strip: ngspice reads the kit's narrowest xhigh_po 8.5
-        # to 8.7 % above its formula (tt 27 C, L 2.91 and 10 um; 0.3 % from
-        # 0.69 um up), and Rz sets the zero and its own pole.
+        # No 0.35 um strip: the kit's model narrows its narrowest xhigh_po
+        # by current crowding and gives it the largest spread (end
+        # resistance and Pelgrom terms over w), and Rz sets the zero and its
+        # own pole.
         set ws [lmap w [dict get [tech::get passives res_xhigh_po] widths_um] { expr {$w >= 0.69 ? $w : [continue]} }]
         while {[catch {device::res_size [expr {$rz * $mult}] Rz $ws} wl]} {
             if {[incr mult] > 20} { util::die "infeasible: Rz [util::fmt $rz 3] ohm needs more than 20 xhigh_po strips in parallel" INFEASIBLE }
