@@ -412,6 +412,21 @@ test fault-pair-small {the pair at 1/32 of its width fails the trip sigma and ra
     list $f [expr {$n > 1.5 * [dict get [lindex $::runs 0] results noise noise_v]}]
 } -result {trip_sigma 1}
 
+# hold_o2 path -- copy 2's output held at the supply by a controlled source
+#   (the inverter beside it cannot pull it down): that copy never trips.
+proc hold_o2 {path} { patch $path {^cl2 o2 0 .*$} {ehold2 o2 0 vdd 0 1} }
+
+test mc-untripped-copy {a copy that never trips (a deliberate test fault: copy 2's output held at the supply in a copy of the deck) reads 0 V in the per-copy trips, not its index, and fails trip_mc_worst; the other copies read their trips} -body {
+    set r [lindex [bench::run $::s $design [testdir bodfault-untripped] [dict create conditions {{tt 27 1.8}} benches mc n 4 edit hold_o2]] 0]
+    set f [open [file join [dict get $r dir] [bench::RunName mc {tt 27 1.8}] mc.dat]]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
+    set out [list [llength $lines] [lindex $lines 2]]
+    foreach k {0 1 3} { lappend out [expr {abs([lindex $lines $k] - 1.55) < 0.05}] }
+    foreach c [bench::check $::s [list $r]] {
+        if {[dict get $c row] eq "trip_mc_worst"} { lappend out [dict get $c pass] }
+    }
+    set out
+} -result {4 0 1 1 1 FAIL}
+
 test fault-noise-limit {a noise limit below the measured noise (half of it) fails the noise row} -body {
     set lim [format %.3g [expr {0.5e3 * [dict get [lindex $runs 0] results noise noise_v]}]]
     set v [spec::read [variant $::specpath tightnoise [list "row noise       3      3 " "row noise       3      $lim "]]]

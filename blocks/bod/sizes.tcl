@@ -16,12 +16,12 @@ devices {
     MP10 {type pfet_01v8 w 1 l 0.5 nf 1 role inverter}
     MN11 {type nfet_01v8 w 0.42 l 0.5 nf 1 role inverter}
     MP11 {type pfet_01v8 w 1 l 0.5 nf 1 role inverter}
-    Rtop {type res_xhigh_po w 1.41 l 1061.94 mult 1 r 1.56858e+06}
-    Rbot {type res_xhigh_po w 1.41 l 156.68 mult 1 r 231416}
-    Rin {type res_xhigh_po w 1.41 l 6.78 mult 1 r 10000}
-    Rh {type res_xhigh_po w 1.41 l 1859.69 mult 1 r 2.74694e+06}
-    Rb {type res_xhigh_po w 0.35 l 285.44 mult 1 r 1.94146e+06}
-    Rs {type res_xhigh_po w 0.35 l 428.14 mult 1 r 2.91219e+06}
+    Rtop {type res_xhigh_po w 1.41 l 1061.9 mult 1 r 1.56858e+06}
+    Rbot {type res_xhigh_po w 1.41 l 156.64 mult 1 r 231416}
+    Rin {type res_xhigh_po w 1.41 l 6.74 mult 1 r 10000}
+    Rh {type res_xhigh_po w 1.41 l 1859.65 mult 1 r 2.74694e+06}
+    Rb {type res_xhigh_po w 0.35 l 263.24 mult 1 r 1.94146e+06}
+    Rs {type res_xhigh_po w 0.35 l 394.85 mult 1 r 2.91219e+06}
 }
 bias {ibias 2.5e-07 itail 5e-07 i5 5e-07}
 choices {corner tt temp 27 k 0.128564 r 0.0036272 vref 0.2 vsg7 1.06463}

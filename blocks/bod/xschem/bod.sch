@@ -74,27 +74,27 @@ C {lab_pin.sym} 2620 30 0 0 {name=l_MP11_0 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2580 0 0 0 {name=l_MP11_1 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2620 -30 0 0 {name=l_MP11_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 0 0 0 {name=l_MP11_3 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2800 0 0 0 {name=Rtop L=1061.94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2800 0 0 0 {name=Rtop L=1061.9 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 30 0 0 {name=l_Rtop_0 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2800 -30 0 0 {name=l_Rtop_1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l_Rtop_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3000 0 0 0 {name=Rbot L=156.68 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3000 0 0 0 {name=Rbot L=156.64 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 30 0 0 {name=l_Rbot_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 -30 0 0 {name=l_Rbot_1 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2980 0 0 0 {name=l_Rbot_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3200 0 0 0 {name=Rin L=6.78 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3200 0 0 0 {name=Rin L=6.74 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 30 0 0 {name=l_Rin_0 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 3200 -30 0 0 {name=l_Rin_1 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 3180 0 0 0 {name=l_Rin_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3400 0 0 0 {name=Rh L=1859.69 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3400 0 0 0 {name=Rh L=1859.65 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 30 0 0 {name=l_Rh_0 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 3400 -30 0 0 {name=l_Rh_1 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 3380 0 0 0 {name=l_Rh_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 0 0 0 {name=Rb L=285.44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 0 0 0 {name=Rb L=263.24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 30 0 0 {name=l_Rb_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3600 -30 0 0 {name=l_Rb_1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 3580 0 0 0 {name=l_Rb_2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3800 0 0 0 {name=Rs L=428.14 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3800 0 0 0 {name=Rs L=394.85 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 30 0 0 {name=l_Rs_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 -30 0 0 {name=l_Rs_1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 3780 0 0 0 {name=l_Rs_2 sig_type=std_logic lab=vss}

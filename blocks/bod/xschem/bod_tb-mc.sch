@@ -259,12 +259,20 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb
 * where its out crosses vdd/2 (0 V if it never does). Mean, sigma and the
 * largest distance from 1.55 V. The ramp is linear, so the trip is read
 * off the crossing time.
+* Gear integration: under the default trapezoidal rule one copy of the
+* monitor re-sized with both resistor heads counted (fs 125 C) left its ref
+* node at -5.16 kV from the power-up on, a false solution of the kit's
+* xhigh_po model, whose voltage coefficients turn its resistance negative
+* at kilovolts; the copy never tripped. With method=gear every copy trips
+* (ngspice 45 on that deck).
 .control
+option method=gear
 tran 1u 1.2m
 * The point the kept run started from (its first time point), checked by
 * the tool (tcl/oppoint.tcl).
 * adpole:oppoint tran
-let tr = vector(30)
+* vector() counts 0, 1, 2...: zeroed, so a copy that never trips reads 0 V.
+let tr = vector(30) * 0
 let dq0 = v(o0) - 0.5*v(vdd)
 let tq0 = 0
 meas tran tq0 when dq0=0 fall=1 from=100u

@@ -49,7 +49,7 @@ C {lab_pin.sym} 1760 30 0 0 {name=l_cl_1 sig_type=std_logic lab=0}
 C {vsource.sym} 1920 0 0 0 {name=vrn_rtop value="dc 0"}
 C {lab_pin.sym} 1920 -30 0 0 {name=l_vrn_rtop_0 sig_type=std_logic lab=nrn_rtop}
 C {lab_pin.sym} 1920 30 0 0 {name=l_vrn_rtop_1 sig_type=std_logic lab=0}
-C {res.sym} 2080 0 0 0 {name=rn_rtop value=1.56878e+06 m=1}
+C {res.sym} 2080 0 0 0 {name=rn_rtop value=1.56872e+06 m=1}
 C {lab_pin.sym} 2080 -30 0 0 {name=l_rn_rtop_0 sig_type=std_logic lab=nrn_rtop}
 C {lab_pin.sym} 2080 30 0 0 {name=l_rn_rtop_1 sig_type=std_logic lab=0}
 C {cccs.sym} 2240 0 0 0 {name=frn_rtop vnam=vrn_rtop value=1}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 2240 30 0 0 {name=l_frn_rtop_1 sig_type=std_logic lab=x1.tap}
 C {vsource.sym} 2400 0 0 0 {name=vrn_rbot value="dc 0"}
 C {lab_pin.sym} 2400 -30 0 0 {name=l_vrn_rbot_0 sig_type=std_logic lab=nrn_rbot}
 C {lab_pin.sym} 2400 30 0 0 {name=l_vrn_rbot_1 sig_type=std_logic lab=0}
-C {res.sym} 2560 0 0 0 {name=rn_rbot value=231618 m=1}
+C {res.sym} 2560 0 0 0 {name=rn_rbot value=231559 m=1}
 C {lab_pin.sym} 2560 -30 0 0 {name=l_rn_rbot_0 sig_type=std_logic lab=nrn_rbot}
 C {lab_pin.sym} 2560 30 0 0 {name=l_rn_rbot_1 sig_type=std_logic lab=0}
 C {cccs.sym} 2720 0 0 0 {name=frn_rbot vnam=vrn_rbot value=1}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 2720 30 0 0 {name=l_frn_rbot_1 sig_type=std_logic lab=vss}
 C {vsource.sym} 2880 0 0 0 {name=vrn_rin value="dc 0"}
 C {lab_pin.sym} 2880 -30 0 0 {name=l_vrn_rin_0 sig_type=std_logic lab=nrn_rin}
 C {lab_pin.sym} 2880 30 0 0 {name=l_vrn_rin_1 sig_type=std_logic lab=0}
-C {res.sym} 3040 0 0 0 {name=rn_rin value=10201.6 m=1}
+C {res.sym} 3040 0 0 0 {name=rn_rin value=10142.5 m=1}
 C {lab_pin.sym} 3040 -30 0 0 {name=l_rn_rin_0 sig_type=std_logic lab=nrn_rin}
 C {lab_pin.sym} 3040 30 0 0 {name=l_rn_rin_1 sig_type=std_logic lab=0}
 C {cccs.sym} 3200 0 0 0 {name=frn_rin vnam=vrn_rin value=1}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 3200 30 0 0 {name=l_frn_rin_1 sig_type=std_logic lab=x1.ref}
 C {vsource.sym} 3360 0 0 0 {name=vrn_rh value="dc 0"}
 C {lab_pin.sym} 3360 -30 0 0 {name=l_vrn_rh_0 sig_type=std_logic lab=nrn_rh}
 C {lab_pin.sym} 3360 30 0 0 {name=l_vrn_rh_1 sig_type=std_logic lab=0}
-C {res.sym} 3520 0 0 0 {name=rn_rh value=2.74714e+06 m=1}
+C {res.sym} 3520 0 0 0 {name=rn_rh value=2.74708e+06 m=1}
 C {lab_pin.sym} 3520 -30 0 0 {name=l_rn_rh_0 sig_type=std_logic lab=nrn_rh}
 C {lab_pin.sym} 3520 30 0 0 {name=l_rn_rh_1 sig_type=std_logic lab=0}
 C {cccs.sym} 3680 0 0 0 {name=frn_rh vnam=vrn_rh value=1}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 3680 30 0 0 {name=l_frn_rh_1 sig_type=std_logic lab=x1.ref}
 C {vsource.sym} 3840 0 0 0 {name=vrn_rb value="dc 0"}
 C {lab_pin.sym} 3840 -30 0 0 {name=l_vrn_rb_0 sig_type=std_logic lab=nrn_rb}
 C {lab_pin.sym} 3840 30 0 0 {name=l_vrn_rb_1 sig_type=std_logic lab=0}
-C {res.sym} 4000 0 0 0 {name=rn_rb value=2.1054e+06 m=1}
+C {res.sym} 4000 0 0 0 {name=rn_rb value=1.94165e+06 m=1}
 C {lab_pin.sym} 4000 -30 0 0 {name=l_rn_rb_0 sig_type=std_logic lab=nrn_rb}
 C {lab_pin.sym} 4000 30 0 0 {name=l_rn_rb_1 sig_type=std_logic lab=0}
 C {cccs.sym} 4160 0 0 0 {name=frn_rb vnam=vrn_rb value=1}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 4160 30 0 0 {name=l_frn_rb_1 sig_type=std_logic lab=vss}
 C {vsource.sym} 4320 0 0 0 {name=vrn_rs value="dc 0"}
 C {lab_pin.sym} 4320 -30 0 0 {name=l_vrn_rs_0 sig_type=std_logic lab=nrn_rs}
 C {lab_pin.sym} 4320 30 0 0 {name=l_vrn_rs_1 sig_type=std_logic lab=0}
-C {res.sym} 4480 0 0 0 {name=rn_rs value=3.15794e+06 m=1}
+C {res.sym} 4480 0 0 0 {name=rn_rs value=2.9124e+06 m=1}
 C {lab_pin.sym} 4480 -30 0 0 {name=l_rn_rs_0 sig_type=std_logic lab=nrn_rs}
 C {lab_pin.sym} 4480 30 0 0 {name=l_rn_rs_1 sig_type=std_logic lab=0}
 C {cccs.sym} 4640 0 0 0 {name=frn_rs vnam=vrn_rs value=1}
