@@ -1060,7 +1060,7 @@ proc reach::Main {argv} {
         }
     }
     set lines [list "# Reach of [expr {[llength $missed] ? [Words $missed] : "icmr_lo, icmr_hi and swing_hi: all met"}] (issue 23)" ""]
-    lappend lines "Written by `$cmd` at [expr {$dirty ? "$commit with uncommitted changes" : $commit}]: spec [dict get $opt spec], sizes $zp (the design's point: [join [lmap {k v} $x { string cat $k " " [util::fmt $v 6] }] {, }]; its Cc sized for a phase margin of [dict get $x pmt] deg at the design corner by the lecture's poles, opamp7t::FromSizes). Tables: [util::build_dir lut] (key [lut::key]). Each figure below was computed by bench/reach.tcl from the tables, the full model or ngspice's runs of that command; none is typed in." ""
+    lappend lines "Written by `$cmd` at [expr {$dirty ? "$commit with uncommitted changes" : $commit}]: spec [Rel [dict get $opt spec]], sizes [Rel $zp] (the design's point: [join [lmap {k v} $x { string cat $k " " [util::fmt $v 6] }] {, }]; its Cc sized for a phase margin of [dict get $x pmt] deg at the design corner by the lecture's poles, opamp7t::FromSizes). Tables: [Rel [util::build_dir lut]] (key [lut::key]). Each figure below was computed by bench/reach.tcl from the tables, the full model or ngspice's runs of that command; none is typed in." ""
     lappend lines "Rows covered: those of [Words $rows] the design misses by the full model's worst over the spec's operating range (opamp7t::Dc at each of its [llength [bench::conditions $s full]] conditions): [join [lmap r $rows { string cat $r " " [V [dict get $bind $r value]] " " [dict get [spec::row $s $r] unit] " at " [C [dict get $bind $r cond]] " (limit " [Lim $s $r] ", " [expr {$r in $missed ? "missed" : "met"}] ")" }] {; }]." ""
     set head [llength $lines]
     set terms 1
@@ -1110,7 +1110,7 @@ proc reach::Main {argv} {
     set wd [util::build_dir reach]
     set t0 [clock milliseconds]
     set refsim [Simulate $s $z [file join $wd ref work] $all]
-    set ref [dict create label ref what "the design itself, as its sizes file holds it ($zp)" sizes $z sim $refsim]
+    set ref [dict create label ref what "the design itself, as its sizes file holds it ([Rel $zp])" sizes $z sim $refsim]
     lappend lines "## Attempts (ngspice)" ""
     lappend lines "Each attempt starts from the design's point, changes the choices named, keeps the currents (k, m: the tail and the second stage in ibias units) and sizes Cc again for the design's phase-margin target (opamp7t::Realize), and is written to build/reach/<attempt>/sizes.tcl. The tool's runner (bench::run) simulates the benches [join $::reach::benches {, }] in ngspice (one thread a run, every run afresh) at the row's binding condition, for icmr_lo and icmr_hi also the other end's binding condition (the two ends bound each other), and at tt 27 C [spec::param $s vdd] V; the figures are read back from the runs' results (fail-closed) and the full model's predictions (opamp7t::predict, as the runner gives them) set beside. 'past their limits': rows that pass on the design itself (ref) at that condition and fail on the attempt, or fail on both and lie further past on the attempt ('further past', the design's figure beside)." ""
     set done {}
@@ -1162,6 +1162,17 @@ proc reach::Tables {conds} {
             }
         }
     }
+}
+
+# reach::Rel path -- path relative to the repository's root where it lies
+#   inside it (the report names no machine's folders), else as given.
+proc reach::Rel {path} {
+    set p [file split [file normalize $path]]
+    set r [file split [file normalize [util::root]]]
+    if {[lrange $p 0 [llength $r]-1] eq $r && [llength $p] > [llength $r]} {
+        return [file join {*}[lrange $p [llength $r] end]]
+    }
+    return $path
 }
 
 # reach::Unique conds -- the conditions in order, each once.

@@ -241,4 +241,26 @@ test reach-results-none {a run that wrote no results.txt is an error naming it} 
     reach::Collect $spec [results none ""] [list $cond] loopgain
 } -returnCodes error -match glob -result "bench wrote no results: *results.txt"
 
+# bench/bulk.tcl's netlist edit (the pair's bulk moved to vdd): exactly the
+# two pair lines change; a netlist with one, or none, is an error naming
+# it, and the file is left as it was.
+source [file join $::top bench bulk.tcl]
+set pairlines {
+XM1 n1 inn tail tail sky130_fd_pr__pfet_01v8 L=0.7 W=492.44 nf=52
+XM2 n2 inp tail tail sky130_fd_pr__pfet_01v8 L=0.7 W=492.44 nf=52
+XM8 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=630.4 nf=40
+}
+foreach {name text want} [list \
+    both $pairlines {XM1 n1 inn tail vdd * XM2 n2 inp tail vdd * XM8 tail ibias vdd vdd *} \
+    one  [string map {"XM2 n2 inp tail tail" "XM2 n2 inp tail vdd"} $pairlines] "*.spice: 1 lines of the pair's bulk on tail, not 2: *" \
+    none "" "*.spice: 0 lines of the pair's bulk on tail, not 2: *"] {
+    test reach-bulk-edit-$name "bench/bulk.tcl moves the pair's bulk on exactly two lines ($name)" -body {
+        set p [file join [testdir reach-bulk-$name] net.spice]
+        set f [open $p w]; puts -nonewline $f $text; close $f
+        set code [catch {bulk::OnVdd $p} msg]
+        set f [open $p]; set after [read $f]; close $f
+        if {$code} { list $msg [expr {$after eq $text}] } else { string map {\n " "} [string trim $after] }
+    } -match glob -result $want
+}
+
 cleanupTests

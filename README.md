@@ -108,7 +108,7 @@ needed).
     blocks/opamp7t/  the 7T op amp: opamp7t.spec, sizes.tcl, block.tcl (contract), size.tcl (the sizing, split by concern: equations.tcl, procedure.tcl, space.tcl, model.tcl, large.tcl, refusal.tcl), layout.tcl (Magic), benches/*.ctl, xschem/, reports/
     blocks/bod/      the brown-out monitor: bod.spec, sizes.tcl, block.tcl, size.tcl, benches/*.ctl, xschem/, reports/
     tech/            technology data: corners, temperatures, devices, characterization grid, constants; sky130a_bins.tcl (the model bins, generated from the kit)
-    bench/           speed benchmarks (make bench); reach.tcl, the reach of the rows the op amp misses among icmr_lo, icmr_hi and swing_hi (issue 23: the analyses and three attempts each in ngspice, blocks/opamp7t/reports/reach.md)
+    bench/           speed benchmarks (make bench); reach.tcl, the reach of the rows the op amp misses among icmr_lo, icmr_hi and swing_hi (issue 23: the analyses and three attempts each in ngspice, blocks/opamp7t/reports/reach.md); bulk.tcl, a study of the op amp's input range with the pair's bulk moved from its source to vdd in the netlist (ngspice only: the tool models the drawn bulk; blocks/opamp7t/reports/bulk.md)
     tests/           tcltest suites (brief.tcl: the brief's reader for brief.test); cases/ (our inputs), fixtures/ (from elsewhere)
     reports/lut/     gm/ID plots of the tables
     build/           everything generated (git-ignored)
