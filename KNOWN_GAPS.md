@@ -92,4 +92,4 @@ measured, the run that measured it, and the issue that now carries it.
 |---|---|---|---|
 | `adpole size` of the committed spec and of every suite spec within 10 s each on one core (issue 42; 30 s in issue 41) | issue 43's suite over its whole range: 49.2 s (saml21-mode1) to 164.9 s (dspic-opamp); 137.1 s on the committed spec; issue 23's committed spec (finer gm/ID ranges, Cc and Rz solved again at the end): 219.6 s, 347 MB | `tclsh bench/size.tcl SPECS`, five lanes of specs on five cores, at bd0c354; issue 23's spec by `tclsh bench/size.tcl opamp7t` on one core at 09c1c45 (the end's Cc and Rz made cheaper since, at bbd4dbf: not measured again) | 52 |
 | a sizing's peak memory within 400 MB (bench/size.tcl's goal, issue 41) | 317 to 385 MB on issue 43's suite and the committed spec; 453 MB on x-idd (tests/cases/ours, the former suite's) | `tclsh bench/size.tcl SPECS`, as above, at bd0c354; x-idd by `/usr/bin/time -v tclsh bin/adpole size tests/cases/ours/x-idd.spec` on one core (ADPOLE_JOBS=1) at bd0c354 | 52 |
-| `make test` (CI) within 30 minutes on 2 cores (issues 41 and 42) | 43.3 min (607 passed, 2 failed: the two phase-margin agreements b950b64 mends); the suite's sizings 13.3 min, search.test's 11.3 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at 1097928 | 36 |
+| `make test` (CI) within 30 minutes on 2 cores (issues 41 and 42), and within the brief's 60 | 151.4 min (715 passed, 0 failed, rc 0); per file: search.test 45.1 min, nocrash.test 26.6, suite.test 24.5, bod.test 13.8, layout.test 13.4, opamp7t.test 9.1, lut.test 7.7, opamp7t_bench.test 5.8, the rest 5.6. search.test, nocrash.test and suite.test (96 of the 151 min) are sizings: nocrash's edge-hi, every choice pinned, is refused not found after 1860 s on one core, tens-of-ua after 753 s; search.test's walk sizes lp50u's short form (50 s) and refuses x-idd's (97 s, not found) eleven times each. A refusal also runs the procedure again with the spec's pins free (Unpinned, read in blocks/opamp7t/procedure.tcl; its share of the time not measured). Earlier: 43.3 min at 1097928 | `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, at 6460892 (other runs on the other six cores for part of it: bench/reach.tcl, bench/bulk.tcl, single sizings); the single sizings by `/usr/bin/time env ADPOLE_JOBS=1 taskset -c N tclsh bin/adpole size SPEC` (x-idd and lp50u as their short forms) at 4d321f2 | 36 |
