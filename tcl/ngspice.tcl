@@ -118,7 +118,8 @@ proc ngspice::run_many {jobs {maxpar 0} {done ""}} {
 proc ngspice::Start {name path workdir} {
     variable jobs_state
     set log [file join $workdir $name.log]
-    set cmd [list | sh -c "cd [list $workdir] && exec ngspice -b [list [file tail $path]] 2>&1"]
+    # Under the watchdog (util::tool): a run that hangs is killed and fails.
+    set cmd [list | sh -c "cd [list $workdir] && exec [util::tool ngspice] -b [list [file tail $path]] 2>&1"]
     set ch [open $cmd r]
     fconfigure $ch -blocking 0 -buffering line
     set jobs_state(out,$name) ""
@@ -135,6 +136,8 @@ proc ngspice::Read {ch name workdir log} {
     if {[catch {close $ch} msg opts]} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] }
+        if {[lindex $ec 0] eq "CHILDKILLED"} { set code "killed by signal [lindex $ec 2]" }
+        if {$code eq "0"} { set code "ended in an error: $msg" }
     }
     set out $jobs_state(out,$name)
     unset jobs_state(out,$name)
@@ -169,9 +172,15 @@ proc ngspice::Diagnose {out code flag} {
             if {[regexp -- $re $line]} { return [string trim $line] }
         }
     }
-    if {$code != 0} { return "ngspice exited with status $code" }
+    if {$code in {124 137}} {
+        return "ngspice did not finish within the watchdog's [util::watchdog] s and was killed (run folder [file dirname $flag])"
+    }
+    if {$code ne "0"} {
+        set how [expr {[string is integer -strict $code] ? "exited with status $code" : $code}]
+        return "ngspice $how (run folder [file dirname $flag])"
+    }
     if {![file exists $flag]} {
-        return "ngspice stopped before the end of its control block"
+        return "ngspice stopped before the end of its control block (run folder [file dirname $flag])"
     }
     return ""
 }

@@ -5,7 +5,7 @@
 
 namespace eval util {
     namespace export die root read_data write_atomic hash_files hash_string \
-        build_dir nproc fmt si falsi keep unkeep
+        build_dir nproc fmt si falsi keep unkeep tool watchdog
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # The entries each memo of util::keep holds (by the memo's name).
     variable held
@@ -40,6 +40,53 @@ proc util::unkeep {arr} {
 #   Raise a user-facing error: one line, errorcode {ADPOLE code}.
 proc util::die {msg {code ERROR}} {
     return -code error -errorcode [list ADPOLE $code] $msg
+}
+
+# util::watchdog -- the seconds one run of an outside tool (ngspice,
+#   magic, klayout, netgen, xschem, gnuplot) may take before it is killed
+#   and its check fails: a guard against a hang, far past any run the
+#   project makes (the limits of a run are its own counts: ngspice's
+#   iteration and time-point limits). $ADPOLE_WATCHDOG (a whole number of
+#   seconds, at least 1) sets it; default 1800.
+proc util::watchdog {} {
+    if {![info exists ::env(ADPOLE_WATCHDOG)] || $::env(ADPOLE_WATCHDOG) eq ""} { return 1800 }
+    set w $::env(ADPOLE_WATCHDOG)
+    if {![string is integer -strict $w] || $w < 1} {
+        die "ADPOLE_WATCHDOG is '$w', not a whole number of seconds of at least 1" USAGE
+    }
+    return $w
+}
+
+# util::tool name -- the command prefix that runs the outside tool name
+#   under the watchdog (coreutils' timeout: SIGTERM after watchdog seconds,
+#   SIGKILL 10 s later); an error naming the tool when it is not on PATH.
+proc util::tool {name} {
+    if {[auto_execok $name] eq ""} { die "$name not found on PATH" NOTOOL }
+    if {[auto_execok timeout] eq ""} { die "timeout (coreutils) not found on PATH: no watchdog for $name" NOTOOL }
+    return [list timeout -k 10 [watchdog] $name]
+}
+
+# util::tool_run name where args -- run the outside tool name (util::tool)
+#   with args (exec's, e.g. ending in 2>@1); where names the run (its
+#   folder) in the messages. Returns {status output}: status the tool's
+#   exit status (0 when it ended well). A run the watchdog stopped, or one
+#   ended by a signal, is an error naming the tool and where.
+proc util::tool_run {name where args} {
+    set cmd [tool $name]
+    set status 0
+    if {[catch {exec {*}$cmd {*}$args} out opts]} {
+        set ec [dict get $opts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { set status [lindex $ec 2] }
+            CHILDKILLED { die "$name ($where) was killed by signal [lindex $ec 2]" TOOLFAIL }
+            default { die "$name ($where) could not run: [lindex [split [string trim $out] \n] end]" TOOLFAIL }
+        }
+        regsub {\nchild process exited abnormally$} $out {} out
+    }
+    if {$status == 124 || $status == 137} {
+        die "$name ($where) did not finish within the watchdog's [watchdog] s and was killed: the check fails" TIMEOUT
+    }
+    return [list $status $out]
 }
 
 # util::root -- the repository's top folder.

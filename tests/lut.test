@@ -653,7 +653,7 @@ foreach {how pat} {
 
 # A failing ngspice (stand-ins on PATH): one line, no table left behind.
 foreach {case pat} {
-    fake-ngspice-fail   {1 {adpole: ngspice run 'lut_tt_27_p0' failed: ngspice exited with status 1}}
+    fake-ngspice-fail   {1 {adpole: ngspice run 'lut_tt_27_p0' failed: ngspice exited with status 1 (run folder *)}}
     fake-ngspice-noconv {1 {adpole: ngspice run 'lut_tt_27_p0' failed: *no convergence}}
 } {
     test lut-err-$case "characterize with $case fails cleanly" -body {
