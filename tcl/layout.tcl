@@ -13,23 +13,38 @@ namespace eval layout {
 }
 
 # layout::Magic dir script ?name? -- run a Magic Tcl script in dir, batch,
-#   with the kit's magicrc; the script ends by printing ADPOLE-OK. Returns
-#   Magic's output; a missing OK (or an ADPOLE-ERROR line) is an error.
+#   with the kit's magicrc, under the watchdog (util::tool_run); the script
+#   ends by printing ADPOLE-OK. Writes dir/<name>.log; returns Magic's
+#   output. A non-zero exit, a missing OK or an ADPOLE-ERROR line is an
+#   error naming the step (name) and the run folder; a run the watchdog
+#   stopped or a signal ended too (util::tool_run).
 proc layout::Magic {dir script {name run}} {
-    if {[auto_execok magic] eq ""} { util::die "magic not found on PATH" NOTOOL }
+    util::tool magic
     set rc [file join [tech::pdk_dir] libs.tech magic sky130A.magicrc]
     if {![file readable $rc]} { util::die "Magic's sky130A rc not found: $rc" NOPDK }
     file mkdir $dir
     set path [file join $dir $name.tcl]
     set body "cd [list [file normalize $dir]]\nif \{\[catch \{\n$script\n\} e\]\} \{ puts \"ADPOLE-ERROR \$e\" \} else \{ puts ADPOLE-OK \}\nquit -noprompt\n"
     util::write_atomic $path $body
-    catch {exec magic -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1} out
-    util::write_atomic [file join $dir $name.log] $out
-    if {[regexp -line {^ADPOLE-ERROR (.*)$} $out - msg]} { util::die "magic ($name): $msg" MAGIC }
+    set where "$name, run folder $dir"
+    lassign [util::tool_run magic $where -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1] status out
+    set log [file join $dir $name.log]
+    util::write_atomic $log $out
+    if {$status != 0} { util::die "magic ($where) exited with status $status: [Last $out] (log $log)" MAGIC }
+    if {[regexp -line {^ADPOLE-ERROR (.*)$} $out - msg]} { util::die "magic ($where): $msg" MAGIC }
     if {![regexp -line {^ADPOLE-OK$} $out]} {
-        util::die "magic ($name) stopped early: [lindex [split [string trim $out] \n] end]" MAGIC
+        util::die "magic ($where) stopped early: [Last $out] (log $log)" MAGIC
     }
     return $out
+}
+
+# layout::Last out -- the last line of a tool's output that is not blank,
+#   for a message ("no output" when there is none).
+proc layout::Last {out} {
+    foreach line [lreverse [split $out \n]] {
+        if {[string trim $line] ne ""} { return [string trim $line] }
+    }
+    return "no output"
 }
 
 # layout::draw cell sizes dir -- draw the block into dir with its
@@ -75,7 +90,8 @@ proc layout::Area {out} {
 }
 
 # layout::drc dir cell -- Magic's full DRC (drc(full)) on the flat cell:
-#   dict {count N why {rule count ...}}.
+#   dict {count N why {rule count ...}} (DrcCount on Magic's output, whose
+#   log is dir/drc.log).
 proc layout::drc {dir cell} {
     set out [Magic $dir [format {
 load %s
@@ -87,33 +103,101 @@ drc catchup
 puts "ADPOLE-DRC [drc list count total]"
 foreach {why boxes} [drc listall why] { puts "ADPOLE-WHY [llength $boxes] $why" }
 } $cell] drc]
-    regexp -line {^ADPOLE-DRC (\d+)} $out - n
+    return [DrcCount $out [file join $dir drc.log]]
+}
+
+# layout::DrcCount out log -- Magic DRC's figures from the output (out) of
+#   layout::drc's script, whose log is log: dict {count N why {rule count
+#   ...}}, N from the one 'ADPOLE-DRC <n>' line, the rules from the
+#   'ADPOLE-WHY <boxes> <rule>' lines. An error naming the log when the
+#   count line is missing, repeated or not a whole number, when an
+#   ADPOLE-WHY line cannot be read, or when the count is 0 while rules
+#   list error boxes (undecided).
+proc layout::DrcCount {out log} {
+    set counts [regexp -all -line -inline {^ADPOLE-DRC(.*)$} $out]
+    if {![llength $counts]} {
+        util::die "Magic DRC: no count line (ADPOLE-DRC) in $log: the check did not run" MAGIC
+    }
+    if {[llength $counts] > 2} {
+        util::die "Magic DRC: [expr {[llength $counts] / 2}] count lines (ADPOLE-DRC) in $log: undecided" MAGIC
+    }
+    set n [string trim [lindex $counts 1]]
+    if {![regexp {^\d+$} $n]} {
+        util::die "Magic DRC: the count '$n' in $log is not a whole number" MAGIC
+    }
+    set n [scan $n %d]
     set why {}
-    foreach {- k r} [regexp -all -line -inline {^ADPOLE-WHY (\d+) (.*)$} $out] { lappend why $r $k }
-    if {![info exists n]} { set n [expr {[llength $why] / 2}] }
+    set boxes 0
+    foreach line [regexp -all -line -inline {^ADPOLE-WHY.*$} $out] {
+        if {![regexp {^ADPOLE-WHY (\d+) (\S.*)$} $line - k r]} {
+            util::die "Magic DRC: a line of $log not read: '$line'" MAGIC
+        }
+        set k [scan $k %d]
+        lappend why $r $k
+        incr boxes $k
+    }
+    if {$n == 0 && $boxes > 0} {
+        util::die "Magic DRC: the count is 0 but $log lists $boxes error boxes ([join [dict keys $why] {; }]): undecided" MAGIC
+    }
     return [dict create count $n why $why]
 }
 
 # layout::klayout_drc gds report cell -- the kit's KLayout deck (sky130A_mr.drc)
 #   with FEOL, BEOL and off-grid rules; density and fill belong to a
-#   finished tile and live in another deck, not run here. Returns dict
-#   {count N why {rule count ...}}.
+#   finished tile and live in another deck, not run here. KLayout runs
+#   under the watchdog; it exits 0 whether or not the layout has errors,
+#   so a non-zero exit is an error naming the run folder. Returns dict
+#   {count N why {rule count ...}} (ReadLyrdb on the report).
 proc layout::klayout_drc {gds report cell} {
-    if {[auto_execok klayout] eq ""} { util::die "klayout not found on PATH" NOTOOL }
+    util::tool klayout
     set deck [file join [tech::pdk_dir] libs.tech klayout drc sky130A_mr.drc]
     if {![file readable $deck]} { util::die "KLayout deck not found: $deck" NOPDK }
+    if {![file readable $gds]} { util::die "KLayout DRC: no GDS $gds (run adpole layout $cell)" NOLAYOUT }
     file delete -force $report
-    catch {exec klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$cell \
+    set where "DRC, run folder [file dirname $report]"
+    lassign [util::tool_run klayout $where -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$cell \
         -rd report=[file normalize $report] -rd feol=1 -rd beol=1 -rd offgrid=1 \
-        -rd thr=[util::nproc] 2>@1} out
-    if {![file exists $report]} { util::die "klayout wrote no DRC report: [lindex [split [string trim $out] \n] end]" KLAYOUT }
+        -rd thr=[util::nproc] 2>@1] status out
+    if {$status != 0} { util::die "klayout ($where) exited with status $status: [Last $out]" KLAYOUT }
+    if {![file exists $report]} { util::die "KLayout DRC: klayout wrote no report $report: [Last $out]" KLAYOUT }
+    return [ReadLyrdb $report]
+}
+
+# layout::ReadLyrdb report -- the errors of a KLayout report database (a
+#   .lyrdb): dict {count N why {rule count ...}}, one per <item> of its
+#   <items> section, by the item's <category>. The report must be whole:
+#   an error naming it when it is missing or empty, lacks its closing
+#   </report-database> or its <items> section, or holds an item that is
+#   not closed, has no category, or text between items.
+proc layout::ReadLyrdb {report} {
+    if {![file readable $report]} { util::die "KLayout DRC: no report $report" KLAYOUT }
     set f [open $report]; set x [read $f]; close $f
+    if {[string trim $x] eq ""} { util::die "KLayout DRC: the report $report is empty" KLAYOUT }
+    if {![regexp {<report-database>} $x]} {
+        util::die "KLayout DRC: $report is not a report database (no <report-database>)" KLAYOUT
+    }
+    if {![regexp {</report-database>\s*$} $x]} {
+        util::die "KLayout DRC: the report $report is cut short (no closing </report-database>)" KLAYOUT
+    }
+    if {[regexp {<items\s*/>} $x]} {
+        set items ""
+    } elseif {![regexp {<items>(.*?)</items>} $x - items]} {
+        util::die "KLayout DRC: the report $report has no <items> section" KLAYOUT
+    }
     set c [dict create]
     set n 0
-    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $x] {
-        regexp {<category>'?([^<']*)'?</category>} $body - cat
-        dict incr c $cat
+    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $items] {
         incr n
+        if {[regexp {<item>} $body]} { util::die "KLayout DRC: item $n of $report is not closed" KLAYOUT }
+        if {![regexp {<category>'?([^<']+)'?</category>} $body - cat]} {
+            util::die "KLayout DRC: item $n of $report has no category" KLAYOUT
+        }
+        dict incr c $cat
+    }
+    set rest [regsub -all {<item>.*?</item>} $items ""]
+    if {[string trim $rest] ne ""} {
+        set what [string range [string trim $rest] 0 40]
+        util::die "KLayout DRC: the <items> section of $report holds text outside an item: '$what'" KLAYOUT
     }
     return [dict create count $n why $c]
 }
@@ -145,27 +229,80 @@ proc layout::extracts_resistance {} {
 
 # layout::extract dir cell -- extract the flat cell: <cell>_lvs.spice
 #   (devices only, for LVS) and <cell>_pex.spice (with parasitic
-#   capacitance to substrate and between nets, for the post-layout benches).
+#   capacitance to substrate and between nets, for the post-layout benches),
+#   and <cell>.ext (layout::check reads it). The files of an earlier
+#   extraction are removed first; each netlist must hold the cell's
+#   .subckt with devices in it (SpiceCell), else an error naming it.
+#   Returns the two netlists' paths.
 proc layout::extract {dir cell} {
     if {![file exists [file join $dir $cell.mag]]} { util::die "no layout in $dir (run adpole layout $cell)" NOLAYOUT }
+    set nets [list [file join $dir ${cell}_lvs.spice] [file join $dir ${cell}_pex.spice]]
+    file delete -force {*}$nets [file join $dir $cell.ext]
     Magic $dir [string map [list @C@ $cell] [ExtractScript]] extract
-    foreach f [list ${cell}_lvs.spice ${cell}_pex.spice] {
-        if {![file exists [file join $dir $f]]} { util::die "magic wrote no $f" MAGIC }
-    }
-    return [list [file join $dir ${cell}_lvs.spice] [file join $dir ${cell}_pex.spice]]
+    foreach f $nets { SpiceCell $f $cell }
+    return $nets
 }
 
-# layout::lvs layoutnet schnet report cell -- netgen with the kit's setup.
-#   Returns dict {match 0|1 result LINE props N}.
+# layout::SpiceCell path cell -- the number of devices (X or M lines) in
+#   the .subckt cell of an extracted netlist; an error naming the file
+#   when it is missing, has no .subckt cell ... .ends, or no device in it.
+proc layout::SpiceCell {path cell} {
+    if {![file readable $path]} { util::die "extraction: magic wrote no $path" MAGIC }
+    set f [open $path]; set x [read $f]; close $f
+    set on 0; set done 0; set n 0
+    foreach line [split $x \n] {
+        if {!$on && [regexp -nocase {^\.subckt\s+(\S+)} $line - c] && $c eq $cell} { set on 1; continue }
+        if {$on && [regexp -nocase {^\.ends\M} $line]} { set done 1; break }
+        if {$on && [regexp -nocase {^[xm]\S*\s} $line]} { incr n }
+    }
+    if {!$on} { util::die "extraction: $path has no '.subckt $cell'" MAGIC }
+    if {!$done} { util::die "extraction: $path is cut short ('.subckt $cell' without its .ends)" MAGIC }
+    if {!$n} { util::die "extraction: $path has no device in '.subckt $cell'" MAGIC }
+    return $n
+}
+
+# layout::lvs layoutnet schnet report cell -- netgen with the kit's setup,
+#   under the watchdog. netgen exits 0 whether or not the netlists match,
+#   so a non-zero exit is an error naming the run folder (the report's),
+#   as is a report that is missing, empty or without its one 'Final
+#   result:' line (ReadLvs), or an output without netgen's closing 'LVS
+#   Done.'. Returns dict {match 0|1 result LINE props N}.
 proc layout::lvs {layoutnet schnet report cell} {
-    if {[auto_execok netgen] eq ""} { util::die "netgen not found on PATH" NOTOOL }
+    util::tool netgen
     set setup [file join [tech::pdk_dir] libs.tech netgen sky130A_setup.tcl]
+    if {![file readable $setup]} { util::die "netgen's sky130A setup not found: $setup" NOPDK }
+    foreach n [list $layoutnet $schnet] {
+        if {![file readable $n]} { util::die "netgen LVS: no netlist $n" NETGEN }
+    }
     file delete -force $report
-    catch {exec netgen -batch lvs [list $layoutnet $cell] [list $schnet $cell] $setup $report 2>@1} out
-    if {![file exists $report]} { util::die "netgen wrote no report: [lindex [split [string trim $out] \n] end]" NETGEN }
+    set where "LVS, run folder [file dirname $report]"
+    lassign [util::tool_run netgen $where -batch lvs [list $layoutnet $cell] [list $schnet $cell] $setup $report 2>@1] status out
+    if {$status != 0} { util::die "netgen ($where) exited with status $status: [Last $out]" NETGEN }
+    if {![file exists $report]} { util::die "netgen LVS: netgen wrote no report $report: [Last $out]" NETGEN }
+    set r [ReadLvs $report]
+    if {![regexp -line {^LVS Done\.$} $out]} {
+        util::die "netgen ($where) did not finish: no 'LVS Done.' in its output: [Last $out]" NETGEN
+    }
+    return $r
+}
+
+# layout::ReadLvs report -- netgen's verdict in its report: dict {match
+#   0|1 result LINE props N}: the text of the 'Final result:' line, the
+#   property errors counted; match 1 only for 'Circuits match uniquely'
+#   without property errors. An error naming the report when it is
+#   missing or empty, or has no 'Final result:' line, more than one, or
+#   one with no text.
+proc layout::ReadLvs {report} {
+    if {![file readable $report]} { util::die "netgen LVS: no report $report" NETGEN }
     set f [open $report]; set x [read $f]; close $f
-    set line ""
-    regexp -line {^Final result: (.*)$} $x - line
+    if {[string trim $x] eq ""} { util::die "netgen LVS: the report $report is empty" NETGEN }
+    set finals [regexp -all -line -inline {^Final result:(.*)$} $x]
+    if {![llength $finals]} { util::die "netgen LVS: the report $report has no 'Final result:' line: netgen did not finish" NETGEN }
+    if {[llength $finals] > 2} {
+        util::die "netgen LVS: the report $report has [expr {[llength $finals] / 2}] 'Final result:' lines: undecided" NETGEN
+    }
+    set line [string trim [lindex $finals 1]]
+    if {$line eq ""} { util::die "netgen LVS: the 'Final result:' line of $report says nothing: undecided" NETGEN }
     set props [regexp -all {Property errors were found|property mismatch} $x]
     set match [expr {[string match "Circuits match uniquely*" $line] && !$props}]
     return [dict create match $match result $line props $props]
@@ -176,6 +313,7 @@ proc layout::lvs {layoutnet schnet report cell} {
 #   the property errors, as {device property layout schematic}. Returns dict
 #   {nets {...} props {...}}.
 proc layout::lvs_findings {report} {
+    if {![file readable $report]} { util::die "LVS findings: no netgen report $report (run adpole lvs)" NETGEN }
     set f [open $report]; set x [read $f]; close $f
     set nets {}
     set on 0
@@ -225,15 +363,24 @@ proc layout::ReadRects {path layers} {
 
 # layout::Devices extfile -- the FETs of an extracted flat cell: list of
 #   {type x1 y1 x2 y2 gate source drain}: the channel (um) and the
-#   terminals' node names.
+#   terminals' node names. A FET line ('device msubckt') that cannot be
+#   read is an error naming the file and the line.
 proc layout::Devices {extfile} {
     set f [open $extfile]; set x [read $f]; close $f
     set out {}
+    set i 0
     foreach line [split $x \n] {
-        if {![regexp {^device msubckt (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ l=(\d+) w=(\d+) (.*)$} $line - type a b l w rest]} { continue }
+        incr i
+        if {![string match "device msubckt *" $line]} { continue }
+        if {![regexp {^device msubckt (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ l=(\d+) w=(\d+) (.*)$} $line - type a b l w rest]} {
+            util::die "layout check: line $i of $extfile, a device, not read: '[string range $line 0 60]'" LAYOUTCHECK
+        }
         # The position is the channel's lower-left corner.
         set c [expr {$a + $l}]; set d [expr {$b + $w}]
         set terms [regexp -all -inline {"[^"]*"} $rest]
+        if {[llength $terms] < 4} {
+            util::die "layout check: line $i of $extfile, a device, has [llength $terms] terminals, not 4" LAYOUTCHECK
+        }
         set t {}
         foreach q $terms { lappend t [string trim $q \"] }
         # Terminal order: substrate, gate, then source/drain.
@@ -248,13 +395,18 @@ proc layout::Devices {extfile} {
 #   gates on A and on B must be common-centroid (centroids within one grid
 #   step, 5 nm), with a dummy finger at each end of their row (gate, source
 #   and drain on one net), and an unbroken n-tap guard ring around them.
-#   Needs the extraction (<cell>.ext). Returns a list of problems (empty
-#   when clean) and the figures of the first row: dict {problems {...}
-#   centroid_dx_um X fingers {A nA B nB}}.
+#   Needs the extraction (<cell>.ext) and the layout (<cell>.mag): either
+#   missing, or an extraction without a transistor, is an error naming
+#   the file. Returns a list of problems (empty when clean) and the
+#   figures of the first row: dict {problems {...} centroid_dx_um X
+#   fingers {A nA B nB}}.
 proc layout::check {dir cell} {
     set ext [file join $dir $cell.ext]
-    if {![file exists $ext]} { util::die "no extraction in $dir (run the extraction first)" NOLAYOUT }
+    set mag [file join $dir $cell.mag]
+    if {![file exists $ext]} { util::die "layout check: no extraction $ext (run the extraction first)" NOLAYOUT }
+    if {![file exists $mag]} { util::die "layout check: no layout $mag (run adpole layout $cell)" NOLAYOUT }
     set devs [Devices $ext]
+    if {![llength $devs]} { util::die "layout check: the extraction $ext holds no transistor ('device msubckt' line)" LAYOUTCHECK }
     set out ""
     set matched [expr {[block::has $cell matched] ? [block::call $cell matched] : {}}]
     foreach m $matched {
@@ -358,14 +510,27 @@ proc layout::Gap {iv lo hi} {
     return [format "uncovered from %.2f um" $at]
 }
 
-# layout::png gds png -- a picture of the layout through KLayout.
+# layout::png gds png -- a picture of the layout through KLayout (under
+#   the watchdog), written to png.tmp.png and renamed to png when KLayout
+#   ends well and the file is a PNG (plot::IsPng); else an error naming
+#   the file, with no picture left. Returns png.
 proc layout::png {gds png} {
-    if {[auto_execok klayout] eq ""} { util::die "klayout not found on PATH" NOTOOL }
+    util::tool klayout
     set lyp [file join [tech::pdk_dir] libs.tech klayout tech sky130A.lyp]
     set py [file join [util::root] tcl png.py]
     set tmp $png.tmp.png
-    catch {exec klayout -zz -rd gds=[file normalize $gds] -rd png=[file normalize $tmp] -rd lyp=$lyp -r $py 2>@1} out
-    if {![file exists $tmp]} { util::die "klayout wrote no picture: [lindex [split [string trim $out] \n] end]" KLAYOUT }
+    file delete -force $tmp
+    set where "layout picture, run folder [file dirname $png]"
+    try {
+        lassign [util::tool_run klayout $where -zz -rd gds=[file normalize $gds] -rd png=[file normalize $tmp] \
+            -rd lyp=$lyp -r $py 2>@1] status out
+        if {$status != 0} { util::die "klayout ($where) exited with status $status: [Last $out]" KLAYOUT }
+        if {![file exists $tmp]} { util::die "layout picture: klayout wrote no $tmp: [Last $out]" KLAYOUT }
+        if {![plot::IsPng $tmp]} { util::die "layout picture: $tmp is not a PNG picture ([file size $tmp] bytes)" KLAYOUT }
+    } on error {msg opts} {
+        file delete -force $tmp
+        return -options $opts $msg
+    }
     file rename -force $tmp $png
     return $png
 }

@@ -3,10 +3,14 @@ namespace eval plot {
     namespace export gnuplot lut draw run_parts
 }
 
-# plot::gnuplot script ?png? -- run a gnuplot script (text); errors in one
-#   line. With png, the script writes its picture to png.tmp ('set output'),
-#   which becomes png only when gnuplot succeeds and is removed when it
-#   fails: a failed plot leaves neither a half picture nor a .tmp file.
+# plot::gnuplot script ?png? -- run a gnuplot script (text) under the
+#   watchdog (util::tool_run); errors in one line. With png, the script
+#   writes its picture to png.tmp ('set output'), which becomes png only
+#   when gnuplot exits 0 and png.tmp is a PNG picture (IsPng); else it is
+#   removed: a failed plot leaves neither a half picture nor a .tmp file.
+#   A non-zero exit, or a picture missing or not a PNG, is an error
+#   'gnuplot failed: ...' naming the picture (a watchdog's kill or a
+#   signal: util::tool_run's error).
 proc plot::gnuplot {script {png ""}} {
     if {[auto_execok gnuplot] eq ""} {
         util::die "gnuplot not found on PATH (run 'make deps')" NOTOOL
@@ -14,15 +18,44 @@ proc plot::gnuplot {script {png ""}} {
     set f [file tempfile tmp]
     puts $f $script
     close $f
-    set failed [catch {exec gnuplot $tmp 2>@1} msg]
-    file delete $tmp
-    if {$png ne "" && ($failed || ![file exists $png.tmp])} {
-        file delete $png.tmp
-        if {!$failed} { set msg "wrote no $png" }
-        set failed 1
+    set what [expr {$png eq "" ? "script" : $png}]
+    try {
+        lassign [util::tool_run gnuplot "plot $what" $tmp 2>@1] status msg
+        if {$status != 0} {
+            util::die "gnuplot failed: $what: exited with status $status: [Last $msg]" GNUPLOT
+        }
+        if {$png ne ""} {
+            if {![file exists $png.tmp]} { util::die "gnuplot failed: $what: wrote no picture ($png.tmp)" GNUPLOT }
+            if {![IsPng $png.tmp]} {
+                util::die "gnuplot failed: $what: $png.tmp is not a PNG picture ([file size $png.tmp] bytes)" GNUPLOT
+            }
+        }
+    } on error {m opts} {
+        if {$png ne ""} { file delete -force $png.tmp }
+        return -options $opts $m
+    } finally {
+        file delete $tmp
     }
-    if {$failed} { util::die "gnuplot failed: [lindex [split $msg \n] 0]" GNUPLOT }
     if {$png ne ""} { file rename -force $png.tmp $png }
+}
+
+# plot::IsPng path -- 1 when the file begins with the PNG signature and
+#   holds more than it.
+proc plot::IsPng {path} {
+    if {![file isfile $path] || [file size $path] <= 8} { return 0 }
+    set f [open $path rb]
+    set head [read $f 8]
+    close $f
+    return [expr {$head eq "\x89PNG\r\n\x1a\n"}]
+}
+
+# plot::Last out -- the last line of gnuplot's output that is not blank
+#   (its error), or "no output".
+proc plot::Last {out} {
+    foreach line [lreverse [split $out \n]] {
+        if {[string trim $line] ne ""} { return [string trim $line] }
+    }
+    return "no output"
 }
 
 # plot::lut corner temp vds outdir -- three PNGs per device at VSB = 0:
@@ -75,8 +108,10 @@ proc plot::lut {corner temp vds outdir} {
 }
 
 # plot::draw spec outdir -- one PNG from a plot spec a block gives (its
-#   plots proc), named outdir/<name>.png; a spec whose data file is missing
-#   is skipped (returns ""). Keys: name kind data title, and by kind:
+#   plots proc), named outdir/<name>.png. A block asks for a plot of a
+#   bench that ran, so a spec whose data file is missing or empty is an
+#   error naming it (the plot cannot be drawn). Keys: name kind data
+#   title, and by kind:
 #     lines      xlabel ylabel curves {{using title ?style?} ...} ?log x|xy?
 #                (style: lines, points, linespoints)
 #                ?lines {{value title} ...}? (horizontal lines) ?key? ?xrange {lo hi}?
@@ -88,7 +123,8 @@ proc plot::lut {corner temp vds outdir} {
 #   Returns the file written.
 proc plot::draw {spec outdir} {
     set data [dict get $spec data]
-    if {![file exists $data]} { return "" }
+    if {![file readable $data]} { util::die "plot [dict get $spec name]: no data file $data" NODATA }
+    if {[file size $data] == 0} { util::die "plot [dict get $spec name]: the data file $data is empty" NODATA }
     file mkdir $outdir
     set png [file join $outdir [dict get $spec name].png]
     set title [string map {' ''} [dict get $spec title]]
