@@ -196,7 +196,7 @@ proc layout::ReadLyrdb {report} {
     }
     set rest [regsub -all {<item>.*?</item>} $items ""]
     if {[string trim $rest] ne ""} {
-        set what [string range [string trim $rest] 0 40]
+        set what [string range [regsub -all {\s+} [string trim $rest] " "] 0 40]
         util::die "KLayout DRC: the <items> section of $report holds text outside an item: '$what'" KLAYOUT
     }
     return [dict create count $n why $c]
