@@ -24,7 +24,11 @@ the path of a spec file, whose 'block' line names its block.
         only), each row, its conditions and its best figure printed: with
         the bound that proves no sizing meets it, 'out of reach', exit 1;
         where some row has no such proof, 'not found', exit 4 (a refusal
-        before any sizing, 'infeasible', is a proof: exit 1). --listed
+        before any sizing, 'infeasible', is a proof: exit 1). A row the
+        model does not predict, or predicts as 'no model', is not judged:
+        exit 1 naming it unless KNOWN_GAPS.md lists it under 'Rows not
+        judged' (verdict size), and a listed row now predicted fails too.
+        --listed
         (make size): exit 0 when the
         block's committed design misses, by the model over the range, only
         where KNOWN_GAPS.md lists it, else 1 naming the misses. --verify simulates
@@ -59,15 +63,19 @@ the path of a spec file, whose 'block' line names its block.
               [--out build/<block>/report] [--update-gaps]
         run the benches the spec's rows name over its conditions; figures.csv,
         datasheet.md, plots; --process N adds N process Monte Carlo samples
-        (process.md). Exits 1 if a figure fails that KNOWN_GAPS.md does not
-        list, or a listed gap no longer misses; --update-gaps writes the
+        (process.md). The layout's rows (the area) are judged on the layout
+        drawn from the sizes into the work folder. Exits 1 if a figure fails
+        that KNOWN_GAPS.md does not list, or a listed gap no longer misses,
+        or a row is pending (not judged) and not listed under 'Rows not
+        judged' (verdict bench), or a listed one was judged; --update-gaps writes the
         measured ranges into KNOWN_GAPS.md. Sizes: the block's committed ones
         for a block name, build/<block>/sizes.tcl (adpole size) for a spec path
   predict BLOCK [--sizes FILE] [--form short|full]
         the block's model (its predict) on a design at every condition of
         the spec's form (default full; no simulation): per row its limit,
         the worst predicted figure and where, PASS/FAIL and the margin.
-        Exits 1 if a row fails anywhere. Sizes as for bench
+        Exits 1 if a row fails anywhere, or is not predicted (or 'no
+        model') and KNOWN_GAPS.md does not list it as size does. Sizes as for bench
   layout BLOCK [--sizes FILE] [--dir build/<block>/layout]
         draw the block in Magic: <block>.mag and <block>.gds; prints the area
   drc BLOCK [--dir build/<block>/layout]
@@ -81,7 +89,9 @@ the path of a spec file, whose 'block' line names its block.
         schematic's
   signoff BLOCK [--sizes FILE] [--dir build/<block>/layout] [--out build/<block>/report] [--form short|full]
         layout, DRC, LVS, layout check, extraction and the post-layout benches;
-        adds the post-layout section to the datasheet; exits 1 on any error
+        adds the post-layout section to the datasheet; exits 1 on any error,
+        and on a row pending (not judged) that KNOWN_GAPS.md does not list
+        under 'Rows not judged' (verdict signoff, pex's too)
   regress [--dir tests/cases/specs] [--form full] [--verify 1] [--own 1] [--out reports/regress.md]
         size every spec in --dir (and each block's own, unless --own 0; with --verify 1,
         as size --verify: four benches at a few conditions) and bench its design (a refusal's best) over
@@ -232,6 +242,9 @@ proc cli::size {argv} {
     lassign [Target size $argv] block path argv
     set opt [Options $argv {design 0 verify 0 rounds 3 trace 0 listed 0 from ""} {design verify trace listed}]
     set s [spec::read $path]
+    # The rows the model leaves unjudged that KNOWN_GAPS.md lists: read
+    # (and a garbled list refused) before any sizing.
+    set listed [spec::unjudged_for $s size]
     set t0 [clock milliseconds]
     set sopt [dict create trace [dict get $opt trace]]
     if {[dict get $opt from] ne ""} {
@@ -269,27 +282,30 @@ proc cli::size {argv} {
         foreach line [block::call $block describe $s $sizes $pred] { puts $line }
         puts ""
     }
-    set fails {}
+    # A row not predicted, or predicted as 'no model', is not judged: a
+    # failure unless KNOWN_GAPS.md lists it (verdict size).
     if {[dict exists $sizes worst]} {
-        lassign [report::worst $s $pred [dict get $sizes worst]] text fails
+        lassign [report::worst $s $pred [dict get $sizes worst] $listed] text fails unjudged
         puts "Every row predicted at every condition it is judged at ([dict get $c rounds] search rounds):\n"
         puts $text
         set thin [lmap {r w} [dict get $sizes worst] { expr {[dict exists $w goal] && [dict get $w pass] && ![dict get $w goal] ? $r : [continue]} }]
         if {[llength $thin]} { puts "\nMet, but inside the spec's margin at the worst condition: [join $thin {, }]" }
     } else {
-        puts [report::prediction $s $pred]
-        foreach r [dict get $s rows] {
-            if {![dict exists $pred $r] || [dict get $pred $r] eq [block::nomodel]} { continue }
-            if {![spec::pass [spec::row $s $r] [dict get $pred $r]]} { lappend fails $r }
-        }
+        lassign [report::prediction $s $pred $listed] text fails unjudged
+        puts $text
     }
-    if {[llength $fails] && $reach eq ""} {
-        util::die "$block: predicted rows fail: [join $fails {, }] (no sizes written)" PREDFAIL
+    set judged [lmap r [dict get $s rows] { expr {[dict exists $unjudged $r] ? [continue] : $r} }]
+    set nj [NotJudged size $unjudged $judged $listed]
+    set why [expr {[llength $fails] ? [list "predicted rows fail: [join $fails {, }]"] : {}}]
+    lappend why {*}$nj
+    if {[llength $why] && $reach eq ""} {
+        util::die "$block: [join $why {; }] (no sizes written)" [expr {[llength $fails] ? "PREDFAIL" : "NOTJUDGED"}]
     }
     set out [file join [util::build_dir $block] sizes.tcl]
     device::write_sizes $sizes $out $path
     puts "\nwrote $out"
     puts "sized in [expr {[clock milliseconds] - $t0}] ms"
+    if {[dict get $opt listed] && [llength $nj]} { util::die "$block: [join $nj {; }]" NOTJUDGED }
     if {[dict get $opt listed]} {
         # make size: the committed design's predicted misses over the range
         # are those KNOWN_GAPS.md, the one list of unmet figures, lists.
@@ -302,7 +318,7 @@ proc cli::size {argv} {
         return
     }
     if {$reach ne ""} {
-        util::die "$reach (the design that meets every other row it can is $out)" $reachcode
+        util::die "$reach (the design that meets every other row it can is $out)[expr {[llength $nj] ? "; $block: [join $nj {; }]" : ""}]" $reachcode
     }
     if {[dict get $opt design]} {
         set d [block::path $block sizes]
@@ -344,6 +360,32 @@ proc cli::Unlisted {s misses} {
                 if {[dict get $g row] eq $row && [spec::gap_matches $g $run]} { set hit 1; break }
             }
             if {!$hit} { lappend out "$row [join $c { }]" }
+        }
+    }
+    return $out
+}
+
+# cli::NotJudged verdict unjudged judged listed -- a verdict's rows not
+#   judged against KNOWN_GAPS.md's 'Rows not judged' (spec::unjudged):
+#   unjudged, row -> what leaves it unjudged (no model, not predicted,
+#   pending at N of M conditions); judged, the rows the verdict judged;
+#   listed, row -> entry, the rows listed for this verdict (verdict: size,
+#   bench or signoff). Returns the verdict's failures, one line each: the
+#   rows not judged that are not listed, in one line naming them, and each
+#   listed row the verdict judged (a stale line: take it out). [] when
+#   there is none.
+proc cli::NotJudged {verdict unjudged judged listed} {
+    set out {}
+    set un {}
+    dict for {row what} $unjudged {
+        if {![dict exists $listed $row]} { lappend un "$row ($what)" }
+    }
+    if {[llength $un]} {
+        lappend out "rows not judged by $verdict and not listed in KNOWN_GAPS.md ('Rows not judged'): [join $un {, }]"
+    }
+    dict for {row e} $listed {
+        if {$row in $judged && ![dict exists $unjudged $row]} {
+            lappend out "KNOWN_GAPS.md line [dict get $e line] lists $row as not judged by $verdict, but $verdict judges it now: take the line out"
         }
     }
     return $out
@@ -696,6 +738,9 @@ proc cli::bench {argv} {
     # KNOWN_GAPS.md lists the committed design's misses: another design's
     # are plain misses.
     if {[file normalize [dict get $opt sizes]] ne [file normalize [block::path $block sizes]]} { dict set s gaps "" }
+    # The rows the benches leave unjudged that KNOWN_GAPS.md lists: read
+    # (and a garbled list refused) before any simulation.
+    spec::unjudged_for $s bench
     lassign [McOpt $opt $s] n seed
     dict set opt mc $n
     dict set opt seed $seed
@@ -703,7 +748,19 @@ proc cli::bench {argv} {
     if {$work eq ""} { set work [WorkDir $block $opt] }
     Lock $work
     set t0 [clock milliseconds]
+    # The layout's rows (bench layout: the area) are judged on the layout
+    # drawn from these sizes (layout::draw, in the work folder), where the
+    # block has a generator; without one they stay pending.
+    set area ""
+    set lrows [lmap r [dict get $s rows] { expr {[dict get $s row,$r bench] eq "layout" ? $r : [continue]} }]
+    if {[llength $lrows] && $block in [block::names layout]} {
+        set lay [layout::draw $block $sizes [file join $work layout]]
+        set area [expr {[dict get $lay area_um2] * 1e-6}]
+        puts [format "bench %s: layout drawn from the sizes for %s: %.1f x %.1f um = %.5f mm2 (%s)" $block [join $lrows {, }] \
+            [dict get $lay w_um] [dict get $lay h_um] $area [file join $work layout]]
+    }
     set runs [bench::run $s $sizes $work [dict create form [dict get $opt form] n $n seed $seed]]
+    if {$area ne ""} { set runs [WithLayout $runs $area] }
     set checks [bench::check $s $runs]
     set out [dict get $opt out]
     file mkdir $out
@@ -729,7 +786,7 @@ proc cli::bench {argv} {
         puts [string trimright $md]
         puts "bench $block: process Monte Carlo, $np samples, [expr {([clock milliseconds] - $t1) / 1000.0}] s; wrote [file join $out process.md]"
     }
-    if {$fails} { util::die "$fails figures fail their limits (not known gaps) or known gaps no longer miss" SPECFAIL }
+    if {$fails} { util::die "$fails failures: figures past their limits (not known gaps), predictions past their tolerance, rows not judged that KNOWN_GAPS.md does not list, or its stale lines (known gaps that no longer miss, rows listed as not judged that were judged)" SPECFAIL }
 }
 
 # cli::predict argv -- 'adpole predict BLOCK [--sizes FILE] [--form short|full]':
@@ -739,7 +796,11 @@ proc cli::bench {argv} {
 #   figure over the conditions where the row is judged and that condition,
 #   PASS/FAIL (spec::pass) and the margin (spec::margin, the row's unit).
 #   Every check of the input comes before the first prediction. Exits 1
-#   (PREDFAIL) naming the rows that fail at some condition.
+#   (PREDFAIL) naming the rows that fail at some condition, and
+#   (NOTJUDGED) the rows not predicted or with no model that KNOWN_GAPS.md
+#   does not list under 'Rows not judged' for size (each listed one
+#   printed: not judged, listed, issue N) and the listed ones that are
+#   predicted (cli::NotJudged).
 proc cli::predict {argv} {
     lassign [Target predict $argv] block spec argv
     set opt [Options $argv [dict create form full sizes [SizesFor $block $spec] spec $spec]]
@@ -747,6 +808,7 @@ proc cli::predict {argv} {
     if {![block::has $block predict]} { util::die "block $block has no predict (the contract: tcl/block.tcl)" BADBLOCK }
     lassign [Load $block $opt] s sizes
     CheckSizes $block [dict get $opt sizes] $sizes
+    set listed [spec::unjudged_for $s size]
     set form [dict get $opt form]
     set conds [bench::conditions $s $form]
     set t0 [clock milliseconds]
@@ -788,8 +850,17 @@ proc cli::predict {argv} {
     if {[llength $unpredicted]} { puts "not predicted (left out): [join $unpredicted {, }]" }
     if {[llength $nomodel]} { puts "no model (the block's model does not predict them; not judged): [join $nomodel {, }]" }
     foreach {c msg} $nopoint { puts "no prediction at [join $c { }]: $msg" }
-    if {![llength $fails]} {
-        puts "\n$block: every row passes at every condition of the $form form"
+    # A row not predicted or with no model is not judged: a failure unless
+    # KNOWN_GAPS.md lists it (verdict size).
+    set unjudged {}
+    foreach r $unpredicted { dict set unjudged $r "not predicted" }
+    foreach r $nomodel { dict set unjudged $r "no model" }
+    foreach r [dict get $s rows] {
+        if {[dict exists $unjudged $r] && [dict exists $listed $r]} { puts "  $r: [report::NotJudged $listed $r]" }
+    }
+    set nj [NotJudged size $unjudged [dict keys $worst] $listed]
+    if {![llength $fails] && ![llength $nj]} {
+        puts "\n$block: every row [expr {[dict size $unjudged] ? "judged " : ""}]passes at every condition of the $form form"
         return
     }
     puts ""
@@ -799,7 +870,8 @@ proc cli::predict {argv} {
         set v [expr {[IsNumber $v] ? "[util::fmt $v 4] [dict get [spec::row $s $name] unit]" : "no figure"}]
         puts "$block: $name fails at [llength [dict get $w failing]] of [dict get $w judged] conditions, worst $v at [join [dict get $w cond] { }]"
     }
-    util::die "$block: predicted rows fail: [join $fails {, }]" PREDFAIL
+    set why [expr {[llength $fails] ? [list "predicted rows fail: [join $fails {, }]"] : {}}]
+    util::die "$block: [join [concat $why $nj] {; }]" [expr {[llength $fails] ? "PREDFAIL" : "NOTJUDGED"}]
 }
 
 # cli::PredictWorst s preds -- {worst unpredicted nomodel} of the predictions
@@ -967,23 +1039,31 @@ proc cli::check-layout {argv} {
 #   the results. Returns {pre post seconds}: the checks of each.
 proc cli::PostLayout {block s sizes opt pexnet area} {
     lassign [McOpt $opt $s] n seed
-    set lay [dict create layout [dict create area_mm2 $area]]
     set o [dict create form [dict get $opt form] n $n seed $seed]
     set work [util::build_dir $block signoff]
     set t0 [clock milliseconds]
     set checks {}
     foreach {k dut} [list pre "" post $pexnet] {
         set runs [bench::run $s $sizes [file join $work $k] [dict merge $o [dict create dut $dut]]]
-        set rr {}
-        foreach r $runs { dict set r results [dict merge [dict get $r results] $lay]; lappend rr $r }
-        dict set checks $k [bench::check $s $rr]
+        dict set checks $k [bench::check $s [WithLayout $runs $area]]
     }
     return [list [dict get $checks pre] [dict get $checks post] [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
-# cli::PostFails block checks -- the post-layout misses not listed as known
-#   gaps, printed; their number.
-proc cli::PostFails {block checks} {
+# cli::WithLayout runs area -- the runs with the layout's figures among
+#   their results (bench layout: area_mm2, the drawn cell's bounding box in
+#   mm2), as the spec's layout rows read them.
+proc cli::WithLayout {runs area} {
+    set lay [dict create layout [dict create area_mm2 $area]]
+    return [lmap r $runs { dict set r results [dict merge [dict get $r results] $lay] }]
+}
+
+# cli::PostFails block s checks -- the post-layout verdict's failures,
+#   each printed: the misses not listed as known gaps, the rows pending
+#   (not judged) that KNOWN_GAPS.md does not list for the sign-off, and
+#   the rows it lists that were judged (cli::NotJudged). Returns their
+#   number.
+proc cli::PostFails {block s checks} {
     set fails 0
     foreach c $checks {
         if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} {
@@ -991,7 +1071,33 @@ proc cli::PostFails {block checks} {
             puts "$block: post-layout [dict get $c row] at [dict get $c corner] [dict get $c temp] C [dict get $c vdd] V: [util::fmt [dict get $c measured] 4] against [dict get $c limit] FAIL"
         }
     }
+    foreach line [Unjudged $block $s $checks signoff] {
+        incr fails
+        puts "$block: post-layout: $line"
+    }
     return $fails
+}
+
+# cli::Unjudged block s checks verdict -- the rows pending in checks
+#   (bench::check: their bench not run, so not judged) against the entries
+#   KNOWN_GAPS.md lists for the verdict (bench or signoff): each listed one
+#   printed, not judged (listed in KNOWN_GAPS.md, issue N); returns the
+#   verdict's failures (cli::NotJudged), one line each.
+proc cli::Unjudged {block s checks verdict} {
+    set listed [expr {$s eq "" ? {} : [spec::unjudged_for $s $verdict]}]
+    set pend {}; set all {}
+    foreach c $checks {
+        dict incr all [dict get $c row]
+        if {[dict get $c pass] eq "pending"} { dict incr pend [dict get $c row] }
+    }
+    set unjudged {}
+    dict for {row k} $pend {
+        dict set unjudged $row "pending at $k of [dict get $all $row] conditions"
+        if {[dict exists $listed $row]} {
+            puts "$verdict $block: $row pending at $k of [dict get $all $row] conditions: [report::NotJudged $listed $row]"
+        }
+    }
+    return [NotJudged $verdict $unjudged [dict keys $all] $listed]
 }
 
 proc cli::pex {argv} {
@@ -999,6 +1105,7 @@ proc cli::pex {argv} {
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     lassign [Load $block $opt] s sizes
     McOpt $opt $s
+    spec::unjudged_for $s signoff
     set dir [dict get $opt dir]
     Drawn $block $dir
     lassign [layout::extract $dir $block] - pexnet
@@ -1011,8 +1118,8 @@ proc cli::pex {argv} {
             [dict get $c vdd] [util::fmt [dict get $a measured] 4] [util::fmt [dict get $c measured] 4] [dict get $c pass]]
     }
     puts "pex $block: benches (pre- and post-layout, [dict get $opt form] form) $sec s"
-    set fails [PostFails $block $post]
-    if {$fails} { util::die "$fails post-layout figures fail their limits" SPECFAIL }
+    set fails [PostFails $block $s $post]
+    if {$fails} { util::die "$fails post-layout failures: figures past their limits (not known gaps), rows not judged that KNOWN_GAPS.md does not list, or its stale lines" SPECFAIL }
 }
 
 proc cli::signoff {argv} {
@@ -1020,6 +1127,9 @@ proc cli::signoff {argv} {
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     lassign [Load $block $opt] s sizes
     McOpt $opt $s
+    # The rows KNOWN_GAPS.md lists as not judged by the sign-off: read (a
+    # garbled list refused) before the layout and the benches.
+    set listed [spec::unjudged_for $s signoff]
     set lay [layout::signoff $block $sizes [dict get $opt dir]]
     foreach line [layout::summary $lay $s] { puts "signoff: $line" }
     file mkdir [dict get $opt out]
@@ -1027,11 +1137,11 @@ proc cli::signoff {argv} {
     if {![layout::clean $lay]} { util::die "layout is not clean (DRC, LVS or layout check)" SIGNOFF }
     lassign [PostLayout $block $s $sizes $opt [dict get $lay pexnet] [expr {[dict get $lay area_um2] * 1e-6}]] pre post sim
     dict set lay times benches $sim
-    set md [report::postlayout $s $pre $post $lay]
+    set md [report::postlayout $s $pre $post $lay $listed]
     report::section [file join [dict get $opt out] datasheet.md] post-layout $md
-    set fails [PostFails $block $post]
+    set fails [PostFails $block $s $post]
     puts "signoff: benches (pre- and post-layout, [dict get $opt form] form) $sim s; wrote [file join [dict get $opt out] datasheet.md]"
-    if {$fails} { util::die "$fails post-layout figures fail their limits" SPECFAIL }
+    if {$fails} { util::die "$fails post-layout failures: figures past their limits (not known gaps), rows not judged that KNOWN_GAPS.md does not list, or its stale lines" SPECFAIL }
 }
 
 # cli::regress argv -- make regress: every spec of the suite (--dir) and
@@ -1320,11 +1430,15 @@ proc cli::Lock {dir} {
 
 # cli::Verdict block checks nruns t0 out ?s? ?update? ?agree? -- the table
 #   of figures on stdout, the prediction tolerances (bench::agreement),
-#   then the known gaps this run touched, each with the range it measured.
-#   Returns the number of failures: misses not listed in KNOWN_GAPS.md,
-#   predictions past their tolerance, and listed gaps that no longer miss
-#   where they reach (the list must be cut when a figure is met). update 1
-#   writes the measured ranges into KNOWN_GAPS.md's measured column.
+#   the rows not judged, then the known gaps this run touched, each with
+#   the range it measured. Returns the number of failures: misses not
+#   listed in KNOWN_GAPS.md, predictions past their tolerance, rows
+#   pending (not judged) that it does not list under 'Rows not judged'
+#   for the bench and rows it lists there that this run judged
+#   (cli::Unjudged; without s nothing is listed), and listed gaps that no
+#   longer miss where they reach (the list must be cut when a figure is
+#   met). update 1 writes the measured ranges into KNOWN_GAPS.md's
+#   measured column.
 proc cli::Verdict {block checks nruns t0 out {s ""} {update 0} {agree {}}} {
     set fails 0
     set known 0
@@ -1352,6 +1466,12 @@ proc cli::Verdict {block checks nruns t0 out {s ""} {update 0} {agree {}}} {
         }
         if {$bad} { puts "bench $block: $bad predictions lie past their tolerance (the spec's agree lines)" }
         incr fails $bad
+    }
+    # A row pending (its bench not run) is not judged: a failure unless
+    # KNOWN_GAPS.md lists it for the bench.
+    foreach line [Unjudged $block $s $checks bench] {
+        puts "bench $block: $line"
+        incr fails
     }
     if {$s ne ""} { incr fails [Gaps $block $s $checks $update] }
     return $fails

@@ -136,7 +136,9 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
 # report::Verdict failed pending -- the datasheet's line above its table:
 #   "Every limit holds over every condition." only when no row fails and
 #   none is pending; else the rows that fail somewhere (failed: names, a
-#   known gap's marked so) and those not measured on this run.
+#   known gap's marked so) and those not measured on this run (pending:
+#   not judged, which fails adpole bench unless KNOWN_GAPS.md lists the
+#   row under 'Rows not judged', cli::Verdict).
 proc report::Verdict {failed pending} {
     if {![llength $failed] && ![llength $pending]} {
         return "Every limit holds over every condition.\n\n"
@@ -150,7 +152,7 @@ proc report::Verdict {failed pending} {
         append out "No row fails where it was measured. "
     }
     if {[llength $pending]} {
-        append out "Not measured on this run (pending): [join $pending {, }]."
+        append out "Not measured on this run (pending): [join $pending {, }]; a row not judged fails the run unless KNOWN_GAPS.md lists it under 'Rows not judged'."
     }
     return "[string trimright $out]\n\n"
 }
@@ -186,10 +188,14 @@ proc report::PredAt {checks row corner {vdd ""}} {
 }
 
 
-# report::postlayout s pre post lay path -- the sign-off page: layout
+# report::postlayout s pre post lay ?listed? -- the sign-off page: layout
 #   figures, then each row's pre- and post-layout measurement per condition
-#   (the extracted netlist in place of the schematic's). Returns the markdown.
-proc report::postlayout {s pre post lay} {
+#   (the extracted netlist in place of the schematic's) and its post-layout
+#   verdict: FAIL where it misses, and where it is pending somewhere (not
+#   judged) "not judged (listed in KNOWN_GAPS.md, issue N)" when listed
+#   (row -> entry, spec::unjudged_for s signoff) holds it, else "not
+#   judged: FAIL". Returns the markdown.
+proc report::postlayout {s pre post lay {listed {}}} {
     set md "## Post-layout (extracted)\n\n"
     append md "Written by `adpole signoff [dict get $s block]`: the layout drawn by Magic from the sizes, checked, "
     append md "extracted with parasitic capacitance (Magic, coupling included; no wiring resistance), "
@@ -204,15 +210,19 @@ proc report::postlayout {s pre post lay} {
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
         append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] | [util::fmt [PredAt $post $row tt [spec::param $s vdd]] 4] |"
         set ok pass
+        set pend 0
         foreach c $conds {
             lassign $c corner temp vdd
             set a [Find $pre $row $corner $temp $vdd]
             set b [Find $post $row $corner $temp $vdd]
+            # A condition the row's conditions column leaves out: no check.
+            if {![dict exists $b row]} { append md " - |"; continue }
             set txt "[util::fmt [dict get $a measured] 4] / [util::fmt [dict get $b measured] 4]"
             if {[dict get $b pass] eq "FAIL"} { append txt " FAIL"; set ok FAIL }
-            if {[dict get $b pass] eq "pending" && $ok eq "pass"} { set ok pending }
+            if {[dict get $b pass] eq "pending"} { set pend 1 }
             append md " $txt |"
         }
+        if {$pend} { set ok [expr {$ok eq "FAIL" ? "FAIL; " : ""}][NotJudged $listed $row] }
         append md " $ok |\n"
     }
     return $md
@@ -264,26 +274,35 @@ proc report::Header {conds suffix tail {lead {}}} {
     return "| [join $cols { | }] |\n|[string repeat ---| [llength $cols]]\n"
 }
 
-# report::worst s pred worst -- the table 'adpole size' prints for a design
-#   sized over the operating range: row, unit, brief figure, limit, the
-#   prediction at the design corner, the worst prediction over the row's
-#   conditions and where, its margin and verdict (FAIL, or FAIL (known gap)
-#   for a miss listed in KNOWN_GAPS.md). worst: row -> {value corner temp
-#   vdd pass known}. Returns {text fails}: fails, the rows that miss and
-#   are not known gaps.
-proc report::worst {s pred worst} {
+# report::worst s pred worst ?listed? -- the table 'adpole size' prints for
+#   a design sized over the operating range: row, unit, brief figure,
+#   limit, the prediction at the design corner, the worst prediction over
+#   the row's conditions and where, its margin and verdict (FAIL, or FAIL
+#   (known gap) for a miss listed in KNOWN_GAPS.md). worst: row -> {value
+#   corner temp vdd pass known}. A row worst does not hold ("not
+#   predicted") or predicted as [block::nomodel] ("no model") is not
+#   judged: its verdict reads "not judged (listed in KNOWN_GAPS.md, issue
+#   N)" when listed (row -> entry, spec::unjudged_for s size), else
+#   "not judged: FAIL". Returns {text fails unjudged}: fails, the rows that
+#   miss and are not known gaps; unjudged, row -> what (not predicted, no
+#   model) for every row not judged, listed or not (cli::NotJudged judges
+#   the list).
+proc report::worst {s pred worst {listed {}}} {
     set lines {}
     set hdr [format "%-11s %-8s %7s %8s %10s %10s  %-16s %8s  %s" row unit brief limit design worst "worst at" margin verdict]
     lappend lines $hdr [string repeat - [string length $hdr]]
     set fails {}
+    set unjudged {}
     foreach name [dict get $s rows] {
         set row [spec::row $s $name]
         set kind [expr {[dict get $row kind] eq "min" ? ">=" : "<="}]
         set p [expr {[dict exists $pred $name] ? [dict get $pred $name] : ""}]
         if {![dict exists $worst $name] || $p eq [block::nomodel]} {
+            set what [expr {$p eq [block::nomodel] ? "no model" : "not predicted"}]
+            dict set unjudged $name $what
             lappend lines [format "%-11s %-8s %7s %8s %10s %10s  %-16s %8s  %s" $name [dict get $row unit] \
                 [dict get $row brief] $kind[dict get $row limit] [util::fmt $p 4] - - - \
-                [expr {$p eq [block::nomodel] ? "no model: not judged" : "not predicted"}]]
+                "$what: [NotJudged $listed $name]"]
             continue
         }
         set w [dict get $worst $name]
@@ -296,15 +315,32 @@ proc report::worst {s pred worst} {
             [dict get $row brief] $kind[dict get $row limit] [util::fmt $p 4] [util::fmt $v 4] \
             "[dict get $w corner] [dict get $w temp]C [dict get $w vdd]V" [util::fmt [spec::margin $row $v] 3] $verdict]
     }
-    return [list [join $lines \n] $fails]
+    return [list [join $lines \n] $fails $unjudged]
 }
 
-# report::prediction s pred -- the table 'adpole size' prints: row, unit,
-#   brief figure, limit, predicted, margin; FAILS on a predicted miss.
-proc report::prediction {s pred} {
+# report::NotJudged listed row -- the verdict of a row not judged: "not
+#   judged (listed in KNOWN_GAPS.md, issue N)" when listed (row -> entry)
+#   holds it, else "not judged: FAIL".
+proc report::NotJudged {listed row} {
+    if {[dict exists $listed $row]} {
+        return "not judged (listed in KNOWN_GAPS.md, issue [dict get $listed $row issue])"
+    }
+    return "not judged: FAIL"
+}
+
+# report::prediction s pred ?listed? -- the table 'adpole size' prints for a
+#   design predicted at its design corner: row, unit, brief figure, limit,
+#   predicted, margin; FAILS on a predicted miss or a figure that is not a
+#   number. A row pred does not hold ("not predicted") or predicts as
+#   [block::nomodel] ("no model") is not judged, marked as report::worst
+#   marks it (listed: row -> entry). Returns {text fails unjudged}, as
+#   report::worst.
+proc report::prediction {s pred {listed {}}} {
     set lines {}
     set hdr [format "%-13s %-9s %8s %8s %10s %9s" row unit brief limit predicted margin]
     lappend lines $hdr [string repeat - [string length $hdr]]
+    set fails {}
+    set unjudged {}
     foreach name [dict get $s rows] {
         set row [spec::row $s $name]
         set v [expr {[dict exists $pred $name] ? [dict get $pred $name] : ""}]
@@ -313,9 +349,15 @@ proc report::prediction {s pred} {
         set line [format "%-13s %-9s %8s %8s %10s %9s" $name [dict get $row unit] \
             [dict get $row brief] "$kind[dict get $row limit]" [util::fmt $v 4] \
             [expr {$ok ? [util::fmt [spec::margin $row $v] 3] : "-"}]]
-        if {$ok && ![spec::pass $row $v]} { append line "  FAILS" }
-        if {$v eq [block::nomodel]} { append line "  (not judged)" }
+        if {![dict exists $pred $name] || $v eq [block::nomodel]} {
+            set what [expr {$v eq [block::nomodel] ? "no model" : "not predicted"}]
+            dict set unjudged $name $what
+            append line "  $what: [NotJudged $listed $name]"
+        } elseif {![spec::pass $row $v]} {
+            append line [expr {$ok ? "  FAILS" : "  FAILS (no figure)"}]
+            lappend fails $name
+        }
         lappend lines $line
     }
-    return [join $lines \n]
+    return [list [join $lines \n] $fails $unjudged]
 }

@@ -243,6 +243,59 @@ proc spec::gaps {s} {
     return $out
 }
 
+# spec::unjudged s -- the rows of the spec's block that a verdict does not
+#   judge, as KNOWN_GAPS.md lists them under '## Rows not judged' (block |
+#   row | verdict | reason | issue): dicts {row verdict why issue line}.
+#   verdict is size (the block's model: adpole size and adpole predict),
+#   bench (adpole bench) or signoff (the post-layout benches: adpole
+#   signoff and pex). A row a verdict leaves unjudged (not predicted, no
+#   model, pending) fails that verdict unless it is listed here for it,
+#   and a listed row the verdict judges fails it too (the line is stale).
+#   The file: the spec's gaps file, or KNOWN_GAPS.md at the top when that
+#   is "" (adpole bench on a design other than the committed one: its
+#   misses are not known gaps, but a row the tool cannot judge is not
+#   judged whatever the design). A file without the section, an entry
+#   with another number of cells, a block that is not one of blocks/, a
+#   row the spec does not have (its own block's entries), a verdict other
+#   than the three, an entry without its reason or issue number, or a row
+#   listed twice for one verdict is an error naming the file and line.
+proc spec::unjudged {s} {
+    set path [dict get $s gaps]
+    if {$path eq ""} { set path [file join [util::root] KNOWN_GAPS.md] }
+    set out {}
+    set seen {}
+    foreach {n cells} [GapTable $path "Rows not judged" 5 "block, row, verdict, reason, issue"] {
+        lassign $cells block row verdict why issue
+        if {$block ni [block::names]} {
+            util::die "$path:$n: '$block' is not a block (blocks: [join [block::names] {, }])" BADGAPS
+        }
+        if {$verdict ni {size bench signoff}} {
+            util::die "$path:$n: verdict '$verdict' is not size, bench or signoff" BADGAPS
+        }
+        if {$row eq "" || $why eq "" || ![regexp {^#?\d+$} $issue]} {
+            util::die "$path:$n: a row not judged needs its row, its reason and its issue number" BADGAPS
+        }
+        if {$block ne [dict get $s block]} { continue }
+        if {$row ni [dict get $s rows]} { util::die "$path:$n: block $block has no row '$row'" BADGAPS }
+        if {[dict exists $seen $row,$verdict]} {
+            util::die "$path:$n: row $row is listed for $verdict twice (line [dict get $seen $row,$verdict])" BADGAPS
+        }
+        dict set seen $row,$verdict $n
+        lappend out [dict create row $row verdict $verdict why $why issue [string trimleft $issue #] line $n]
+    }
+    return $out
+}
+
+# spec::unjudged_for s verdict -- spec::unjudged's entries of one verdict:
+#   a dict row -> entry.
+proc spec::unjudged_for {s verdict} {
+    set out {}
+    foreach e [unjudged $s] {
+        if {[dict get $e verdict] eq $verdict} { dict set out [dict get $e row] $e }
+    }
+    return $out
+}
+
 # spec::unbuilt path -- the entries under '## Not built yet' in a gaps file
 #   (KNOWN_GAPS.md: kind | block | item | what is missing | issue): every
 #   block, bench, check or fault of the brief that is not built yet, as

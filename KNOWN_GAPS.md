@@ -30,6 +30,24 @@ issue 36.
 | opamp7t | icmr_lo | fs 125 * | 0.10558 to 0.10676 (3 conditions; predicted 0.1051 to 0.10677) | <= 0.1 V (brief -) | the input range's two ends move together with the pair's VSG, which at one current density lies 0.40 V or more lower at fs 125 C than at sf -40 C: this bottom (VGS3 + VSD1 - VSG1) and the top at sf -40 C 1.62 V (VDD - VSD8 - VSG1, the next line; the benches' vcm of 0.4 V and the brief's CMRR and PSRR need it, so the spec weighs the brief's rows first: weight_designer) need a window of 0.35 V that no sizing found reaches (this design's: 0.327 V in ngspice). `adpole explore opamp7t --sweep gmid_pair --rows "icmr_lo icmr_hi"` at 09c1c45 (the pair's gm/ID, the knob that shifts the window; currents and Cc solved again at each): the bottom meets 0.1 V at gm/ID 16 and 17, where the top lies at 0.379 and 0.413 V, and the top meets 0.45 V from 17.5, where the bottom lies at 0.161 V. The op amp's report 'Reach of icmr_lo and icmr_hi', section 'icmr_lo: the input range's bottom against its top', gives the analysis, whose bound (0.092 V with the top at 0.45 V, at the design's VSD1) lies inside the limit: no proof; its section 'Attempts (ngspice)' three attempts each way, none meeting both ends (lo1, the pair at gm/ID 17: 0.0845 V, its top 0.413 V). A route the tool does not model yet: the pair's bulk on vdd instead of its source (the body effect raises VSG1 by far more at the bottom, VSB over 1 V, than at the top, VSB near VSD8). The op amp's report 'The op amp's input range with the pair's bulk on vdd (a study)' (`tclsh bench/bulk.tcl` at a7c3916, the attempts written by `tclsh bench/reach.tcl` at aeb1c04; the bulk moved in the netlist, ngspice only): the committed design's bottom -0.133 V at fs 125 C 1.98 V and top 0.419 V at sf -40 C 1.62 V, a window of 0.552 V against 0.326 V; hi1 (the pair at gm/ID 17.5) meets both ends there (-0.085 V, 0.464 V) with GB 19.91 MHz at fs 125 C 1.98 V and PM 59.61 deg at sf -40 C 1.62 V short, its Cc not solved again for that bulk. Modelling it needs the tables' I-V curves at VSB above 0 (they hold VSB 0 only) and the pair's well on vdd in the layout | 53 |
 | opamp7t | icmr_hi | sf -40 1.62 | 0.43269 (1 conditions; predicted 0.43313) | >= 0.45 V (brief -) | the top of the window of the line above: VDD - VSD8 - VSG1 at sf -40 C 1.62 V, the pfet's VSG at its highest there; raised by the pair's gm/ID (17.5: 0.479 V, the bottom then 0.161 V at fs 125 C) or a shorter pair (L 0.5: 0.453 V, the bottom 0.152 V), in ngspice (the same report, 'Attempts (ngspice)'). Its section 'icmr_hi: the input range's top against its bottom': the highest top with the bottom at 0.1 V is 0.4501 V (the tail's VSD at its least, 46 mV; the design's tail takes 65 mV): inside the limit, no proof. The benches' vcm of 0.4 V stays inside the range: the brief's CMRR and PSRR there measure 70 dB | 53 |
 
+## Rows not judged
+
+Rows a verdict leaves unjudged: not predicted or with no model (`adpole
+size` and `adpole predict`: verdict size), pending, their bench not run
+(`adpole bench`: verdict bench; `adpole signoff` and `adpole pex`: verdict
+signoff). Such a row fails that verdict unless it is listed here with its
+reason and the issue that carries it; a listed row that the verdict judges
+fails it too (take its line out). A row judged another way is judged, not
+listed: the op amp's area is predicted by its model (size), measured on
+the layout drawn from the sizes (bench) and on the signed-off layout
+(signoff).
+
+| block | row | verdict | reason | issue |
+|---|---|---|---|---|
+| bod | out_low | size | the monitor's model (bod::predict, blocks/bod/size.tcl) holds the trips, the hysteresis, the offset, the noise, the supply current and the delays; the output's level in a brown-out (out at vdd_low: the last inverter's pull-down, out driving only the hysteresis inverter's gate and cl) is no figure of its equations, and it predicts it as 'no model' (block::nomodel). The ramp bench measures it at every condition (`adpole bench bod`) | 29 |
+| bod | out_high | size | as out_low: vdd less out when good (at vdd_max), the last inverter's pull-up, no figure of the model's equations; measured by the ramp bench at every condition | 29 |
+| bod | powerup_max | size | the largest out during the 100 us power-up from 0 V: below about 1.1 V the bias (M7, Rb) starves M6 and Rs holds s low, then the pair runs while the mirror's gate lags (blocks/bod/size.tcl's header), a start-up that no small-signal or DC equation of the model describes; measured by the ramp bench at every condition. Issue 29 carries the power-up for any ramp and the monitor's predictions | 29 |
+
 ## Suite specs not met
 
 The specs of `tests/cases/specs` (op amps from public designs) that are
