@@ -748,17 +748,7 @@ proc cli::bench {argv} {
     if {$work eq ""} { set work [WorkDir $block $opt] }
     Lock $work
     set t0 [clock milliseconds]
-    # The layout's rows (bench layout: the area) are judged on the layout
-    # drawn from these sizes (layout::draw, in the work folder), where the
-    # block has a generator; without one they stay pending.
-    set area ""
-    set lrows [lmap r [dict get $s rows] { expr {[dict get $s row,$r bench] eq "layout" ? $r : [continue]} }]
-    if {[llength $lrows] && $block in [block::names layout]} {
-        set lay [layout::draw $block $sizes [file join $work layout]]
-        set area [expr {[dict get $lay area_um2] * 1e-6}]
-        puts [format "bench %s: layout drawn from the sizes for %s: %.1f x %.1f um = %.5f mm2 (%s)" $block [join $lrows {, }] \
-            [dict get $lay w_um] [dict get $lay h_um] $area [file join $work layout]]
-    }
+    set area [BenchLayout $block $s $sizes [file join $work layout]]
     set runs [bench::run $s $sizes $work [dict create form [dict get $opt form] n $n seed $seed]]
     if {$area ne ""} { set runs [WithLayout $runs $area] }
     set checks [bench::check $s $runs]
@@ -1048,6 +1038,21 @@ proc cli::PostLayout {block s sizes opt pexnet area} {
         dict set checks $k [bench::check $s [WithLayout $runs $area]]
     }
     return [list [dict get $checks pre] [dict get $checks post] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# cli::BenchLayout block s sizes dir -- the area (mm2) of the layout drawn
+#   from the sizes into dir (layout::draw) for the spec's layout rows
+#   (bench layout), so that adpole bench judges them as the sign-off does;
+#   "" when the spec has no such row or the block no layout generator
+#   (the rows then stay pending: not judged). Prints what it drew.
+proc cli::BenchLayout {block s sizes dir} {
+    set lrows [lmap r [dict get $s rows] { expr {[dict get $s row,$r bench] eq "layout" ? $r : [continue]} }]
+    if {![llength $lrows] || $block ni [block::names layout]} { return "" }
+    set lay [layout::draw $block $sizes $dir]
+    set area [expr {[dict get $lay area_um2] * 1e-6}]
+    puts [format "bench %s: layout drawn from the sizes for %s: %.1f x %.1f um = %.5f mm2 (%s)" $block [join $lrows {, }] \
+        [dict get $lay w_um] [dict get $lay h_um] $area $dir]
+    return $area
 }
 
 # cli::WithLayout runs area -- the runs with the layout's figures among

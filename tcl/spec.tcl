@@ -255,10 +255,12 @@ proc spec::gaps {s} {
 #   is "" (adpole bench on a design other than the committed one: its
 #   misses are not known gaps, but a row the tool cannot judge is not
 #   judged whatever the design). A file without the section, an entry
-#   with another number of cells, a block that is not one of blocks/, a
-#   row the spec does not have (its own block's entries), a verdict other
-#   than the three, an entry without its reason or issue number, or a row
-#   listed twice for one verdict is an error naming the file and line.
+#   with another number of cells, a verdict other than the three, an
+#   entry without its block, row, reason or issue number, a row the spec
+#   does not have (its own block's entries; another block's are left
+#   out, as spec::gaps leaves them: a name that is no block's lists
+#   nothing, so its rows still fail) or a row listed twice for one
+#   verdict is an error naming the file and line.
 proc spec::unjudged {s} {
     set path [dict get $s gaps]
     if {$path eq ""} { set path [file join [util::root] KNOWN_GAPS.md] }
@@ -266,14 +268,11 @@ proc spec::unjudged {s} {
     set seen {}
     foreach {n cells} [GapTable $path "Rows not judged" 5 "block, row, verdict, reason, issue"] {
         lassign $cells block row verdict why issue
-        if {$block ni [block::names]} {
-            util::die "$path:$n: '$block' is not a block (blocks: [join [block::names] {, }])" BADGAPS
-        }
         if {$verdict ni {size bench signoff}} {
             util::die "$path:$n: verdict '$verdict' is not size, bench or signoff" BADGAPS
         }
-        if {$row eq "" || $why eq "" || ![regexp {^#?\d+$} $issue]} {
-            util::die "$path:$n: a row not judged needs its row, its reason and its issue number" BADGAPS
+        if {$block eq "" || $row eq "" || $why eq "" || ![regexp {^#?\d+$} $issue]} {
+            util::die "$path:$n: a row not judged needs its block, its row, its reason and its issue number" BADGAPS
         }
         if {$block ne [dict get $s block]} { continue }
         if {$row ni [dict get $s rows]} { util::die "$path:$n: block $block has no row '$row'" BADGAPS }

@@ -139,9 +139,9 @@ test nomodel-predict {adpole predict bod: the rows with no model named as such, 
     list $code $lines [string match "*\nno model (the block's model does not predict them; not judged): out_low, out_high, powerup_max\n*" $out]
 } -result {0 {} 1}
 
-test nomodel-size-verify {adpole size bod --verify: 'no model' printed for the output's rows, not judged; verify names what it simulated and what it did not; exit 0} -body {
+test nomodel-size-verify {adpole size bod --verify: 'no model' printed for the output's rows, not judged and listed so in KNOWN_GAPS.md ('Rows not judged'); verify names what it simulated and what it did not; exit 0} -body {
     lassign [adpole_finish [adpole_start bod-size-verify size bod --verify]] code out
-    set lines [lmap l [split $out \n] { expr {[lindex $l 0] in $::nomodel ? [string match "*no model*(not judged)" $l] : [continue]} }]
+    set lines [lmap l [split $out \n] { expr {[lindex $l 0] in $::nomodel ? [string match "*no model*: not judged (listed in KNOWN_GAPS.md, issue 29)" $l] : [continue]} }]
     list $code $lines [regexp -line {^verify round 1: noise at 1 condition \(tt/27/1.8\)$} $out] \
         [string match "*\nverify: the rows of noise pass in simulation at the condition above (round 1);\n  not run: the benches ramp, fast, dip, mc, and every other condition\n*" $out]
 } -result {0 {1 1 1} 1 1}

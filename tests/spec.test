@@ -158,9 +158,9 @@ test datasheet-one-fails {one row failing at one condition among passing ones: t
     list [verdict settlefails {15 14} {150 201}] [verdict slewfails {9.9 14} {150 160}]
 } -result {{Rows that fail at some condition: settle. A miss reads FAIL; FAIL (known gap) marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails its row.} {Rows that fail at some condition: slew. A miss reads FAIL; FAIL (known gap) marks a miss listed in KNOWN_GAPS.md with its reason and issue: it still fails its row.}}
 
-test datasheet-pending {a row its run did not measure is named pending, never 'every limit holds'} -body {
+test datasheet-pending {a row its run did not measure is named pending, never 'every limit holds', and said to fail the run unless listed} -body {
     verdict pending {15 14} {{} {}}
-} -result {No row fails where it was measured. Not measured on this run (pending): settle.}
+} -result {No row fails where it was measured. Not measured on this run (pending): settle; a row not judged fails the run unless KNOWN_GAPS.md lists it under 'Rows not judged'.}
 
 test loads-datasheet {the datasheet prints beside each row its bench's configuration and load, from the spec's params: a copy with step_cf 3 pF and cl 2.5 pF reads them} -body {
     set out {}

@@ -1,0 +1,8 @@
+# A deliberate test fault for tests/judged.test: the entry of out_high has no issue number.
+
+## Rows not judged
+
+| block | row | verdict | reason | issue |
+|---|---|---|---|---|
+| bod | out_low | size | no model in bod::predict | 29 |
+| bod | out_high | size | no model in bod::predict | none |
