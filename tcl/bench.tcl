@@ -474,8 +474,10 @@ proc bench::measured {s results row} {
 #   temp vdd brief limit kind unit predicted measured margin pass known},
 #   one per row at each run where its conditions column judges it. pass is
 #   pass, FAIL (every miss, wherever it is) or pending (its bench was not
-#   run); known is the issue of the known gap (KNOWN_GAPS.md, spec::gaps)
-#   that lists a miss, else "".
+#   run: the row is not judged there, which the bench's and the
+#   sign-off's verdicts count a failure unless KNOWN_GAPS.md lists the row
+#   under 'Rows not judged', cli::Unjudged); known is the issue of the
+#   known gap (KNOWN_GAPS.md, spec::gaps) that lists a miss, else "".
 proc bench::check {s runs} {
     set gaps [spec::gaps $s]
     set out {}
