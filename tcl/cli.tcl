@@ -758,8 +758,7 @@ proc cli::bench {argv} {
     set plots {}
     if {[block::has $block plots]} {
         foreach p [block::call $block plots $s [bench::nominal $s $runs]] {
-            set png [plot::draw $p $out]
-            if {$png ne ""} { lappend plots $png }
+            lappend plots [plot::draw $p $out]
         }
     }
     set note "Form: [dict get $opt form]; Monte Carlo rows from $n copies (seed $seed)."
