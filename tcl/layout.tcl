@@ -160,7 +160,7 @@ proc layout::klayout_drc {gds report cell} {
         -rd thr=[util::nproc] 2>@1] status out
     if {$status != 0} { util::die "klayout ($where) exited with status $status: [Last $out]" KLAYOUT }
     if {![file exists $report]} { util::die "KLayout DRC: klayout wrote no report $report: [Last $out]" KLAYOUT }
-    return [ReadLyrdb $report]
+    return [ReadLyrdb $report $cell]
 }
 
 # layout::ReadLyrdb report -- the errors of a KLayout report database (a
@@ -168,8 +168,9 @@ proc layout::klayout_drc {gds report cell} {
 #   <items> section, by the item's <category>. The report must be whole:
 #   an error naming it when it is missing or empty, lacks its closing
 #   </report-database> or its <items> section, or holds an item that is
-#   not closed, has no category, or text between items.
-proc layout::ReadLyrdb {report} {
+#   not closed, has no category, or text between items; and, given the
+#   cell checked, when its <top-cell> names another (or none).
+proc layout::ReadLyrdb {report {cell ""}} {
     if {![file readable $report]} { util::die "KLayout DRC: no report $report" KLAYOUT }
     set f [open $report]; set x [read $f]; close $f
     if {[string trim $x] eq ""} { util::die "KLayout DRC: the report $report is empty" KLAYOUT }
@@ -178,6 +179,10 @@ proc layout::ReadLyrdb {report} {
     }
     if {![regexp {</report-database>\s*$} $x]} {
         util::die "KLayout DRC: the report $report is cut short (no closing </report-database>)" KLAYOUT
+    }
+    if {$cell ne "" && (![regexp {<top-cell>([^<]*)</top-cell>} $x - top] || $top ne $cell)} {
+        set top [expr {[info exists top] ? "'$top'" : "none"}]
+        util::die "KLayout DRC: the report $report is of top cell $top, not $cell" KLAYOUT
     }
     if {[regexp {<items\s*/>} $x]} {
         set items ""

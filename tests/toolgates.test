@@ -174,6 +174,20 @@ test klayout-drc-garbled {KLayout's report missing, empty, cut short or malforme
     {1 {KLayout DRC: the <items> section of D/stray.lyrdb holds text outside an item: '<item> <category>'li.3'</category>'}}
 } \n]
 
+test klayout-drc-topcell {a KLayout report of another top cell, or of none, is an error naming it; of the cell checked it is read} -body {
+    set d [testdir toolgates-lyrdb-top]
+    set r {}
+    foreach {name text} [list other [string map {<top-cell>opamp7t <top-cell>bod} [lyrdb [item m3.2]]] \
+            none [regsub {<top-cell>[^\n]*\n} [lyrdb [item m3.2]] ""] same [lyrdb [item m3.2]]] {
+        lappend r [list [catch {layout::ReadLyrdb [put $d/$name.lyrdb $text] opamp7t} m] [string map [list $d D] $m]]
+    }
+    join $r \n
+} -result [join {
+    {1 {KLayout DRC: the report D/other.lyrdb is of top cell 'bod', not opamp7t}}
+    {1 {KLayout DRC: the report D/none.lyrdb is of top cell none, not opamp7t}}
+    {0 {count 1 why {m3.2 1}}}
+} \n]
+
 test klayout-drc-good {KLayout's report parser on whole reports: 0 items, and 2 items in two categories, counted} -body {
     set d [testdir toolgates-lyrdb-good]
     list [layout::ReadLyrdb [put $d/zero.lyrdb [lyrdb ""]]] \
