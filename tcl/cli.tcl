@@ -1222,7 +1222,14 @@ proc cli::regress {argv} {
         if {$z ne ""} {
             device::write_sizes $z [file join $work sizes.tcl] $p
             set n [lindex [McOpt $opt $s] 0]
-            if {[catch {bench::run $s $z $work [dict create form [dict get $opt form] n $n]} runs o]} {
+            # The area row is judged on the layout drawn from the sizes,
+            # as adpole bench judges it.
+            if {[catch {
+                set area [BenchLayout [dict get $s block] $s $z [file join $work layout]]
+                set runs [bench::run $s $z $work [dict create form [dict get $opt form] n $n]]
+                if {$area ne ""} { set runs [WithLayout $runs $area] }
+                set runs
+            } runs o]} {
                 if {[lindex [dict get $o -errorcode] 0] ne "ADPOLE"} { return -options $o $runs }
                 dict set r note "bench failed: $runs"
                 puts "regress: $name: bench failed: $runs"
@@ -1292,11 +1299,15 @@ proc cli::regress {argv} {
             lappend bl "$row $op [util::fmt [dict get $b value] 4] at [join $cond { }][expr {[dict get $b proved] ? " (proof)" : ""}]: best [expr {$best eq "" ? "none measured" : "[util::fmt $best 4] ($bestby)"}][expr {[llength $beaten] ? ", BEATEN by [join $beaten {, }]" : ""}][expr {[dict get $b proved] && !$misses ? ", the refused design meets it in ngspice" : ""}]"
         }
         # Rows passing in ngspice, and the misses (a block's own: unlisted).
+        # A row not judged (pending: its bench not run) is a miss unless
+        # KNOWN_GAPS.md lists it as not judged by bench.
         set npass 0; set nall 0; set miss {}
+        set unj [spec::unjudged_for $s bench]
         foreach c [dict get $r checks] {
             if {[dict get $c pass] in {pass FAIL}} { incr nall }
             if {[dict get $c pass] eq "pass"} { incr npass }
             if {[dict get $c pass] eq "FAIL" && ![report::Known $c]} { lappend miss [dict get $c row] }
+            if {[dict get $c pass] eq "pending" && ![dict exists $unj [dict get $c row]]} { lappend miss "[dict get $c row] (not judged)" }
         }
         set miss [lsort -unique $miss]
         # A block's own spec: its design benched with every miss listed
