@@ -8,7 +8,14 @@
 # library section, temperature, parameters) and a code block with the
 # ngspice control script, taken from blocks/<block>/benches/<bench>.ctl with
 # @KEY@ fields filled in. The control script writes 'key value' lines to
-# results.txt and ends with 'echo adpole_done > done.flag'.
+# results.txt and ends with 'echo adpole_done > done.flag'. A value is a
+# number, or the token no_event where the result depends on an event that
+# did not happen (a 'meas ... when' that found no crossing: ngspice's
+# "measure ... out of interval"); the script tests whether its meas set
+# the vector (a flag preset only for that test) and writes the token in
+# the other branch, so that no preset ever stands for a figure.
+# read_results reads the token as the failed measurement "no event", which
+# fails every row that reads it (spec::pass).
 
 namespace eval bench {
     namespace export write run_all read_results corner_file run check \
@@ -133,20 +140,42 @@ proc bench::CacheStore {dir c} {
     if {[catch {file rename $tmp $c}]} { file delete -force $tmp }
 }
 
-# bench::read_results path -- dict of the 'key value' lines; a value that
-#   is not a number is an error naming the file.
+# bench::read_results path -- dict of the 'key value' lines. A value is a
+#   finite decimal number, or the token no_event (the bench's event did not
+#   happen, see the file's header), read as the failed measurement "no
+#   event". Any other value (not a number, inf, nan, 1e999) is an error
+#   naming the file and the key; an empty file, a line of other than two
+#   words and a key written twice are errors naming the file and the line.
 proc bench::read_results {path} {
     if {![file readable $path]} { util::die "bench wrote no results: $path" NGSPICE }
     set f [open $path]; set text [read $f]; close $f
     set d {}
+    set at {}
+    set n 0
     foreach line [split $text \n] {
+        incr n
         if {[string trim $line] eq ""} { continue }
-        lassign $line k v
-        if {![string is double -strict $v]} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            set nw [llength $words]
+            util::die "$path:$n: '[string trim $line]' is not one 'key value' pair ($nw word[expr {$nw == 1 ? "" : "s"}])" NGSPICE
+        }
+        lassign $words k v
+        if {[dict exists $at $k]} {
+            util::die "$path:$n: '$k' written twice (first on line [dict get $at $k])" NGSPICE
+        }
+        dict set at $k $n
+        if {$v eq "no_event"} {
+            set v "no event"
+        } elseif {[regexp -nocase {^[-+]?(?:inf|nan|\d\.#)} $v]
+                  || ([string is double -strict $v] && ([catch {expr {abs($v) < Inf}} fin] || !$fin))} {
+            util::die "$path: '$k' is not a finite number ('$v')" NGSPICE
+        } elseif {![regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $v]} {
             util::die "$path: '$k' has no number ('$v'): its measurement failed" NGSPICE
         }
         dict set d $k $v
     }
+    if {![dict size $d]} { util::die "$path: empty: the bench wrote no 'key value' line" NGSPICE }
     return $d
 }
 
@@ -432,25 +461,45 @@ proc bench::process {s sizes workdir n {seed 1} {options {}}} {
 }
 
 # bench::stats s checks -- per row over process samples: dict row ->
-#   {n mean sigma min max fails}.
+#   {n mean sigma min max fails failed}. n counts every judged sample, a
+#   failed measurement (a measured value that is not a number, "no event",
+#   "no crossing") among them, and fails every FAIL, the failed
+#   measurements with them (failed counts those alone); mean, sigma, min
+#   and max are over the numeric values ("" where there is none: a row
+#   whose every measurement failed is still there). A check not measured
+#   (pending, measured "") is no sample.
 proc bench::stats {s checks} {
     set out {}
     foreach row [dict get $s rows] {
         set v {}
+        set n 0
         set fails 0
+        set failed 0
         foreach c $checks {
-            if {[dict get $c row] ne $row || ![string is double -strict [dict get $c measured]]} { continue }
-            lappend v [dict get $c measured]
-            if {[dict get $c pass] eq "FAIL"} { incr fails }
+            if {[dict get $c row] ne $row || [dict get $c measured] eq ""} { continue }
+            incr n
+            set m [dict get $c measured]
+            if {[string is double -strict $m]} {
+                lappend v $m
+                if {[dict get $c pass] eq "FAIL"} { incr fails }
+            } else {
+                incr failed
+                incr fails
+            }
         }
-        if {![llength $v]} { continue }
-        set n [llength $v]
-        set m [expr {[tcl::mathop::+ {*}$v] / double($n)}]
-        set ss 0.0
-        foreach x $v { set ss [expr {$ss + ($x - $m) ** 2}] }
-        set sd [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]
-        dict set out $row [dict create n $n mean $m sigma $sd \
-            min [tcl::mathfunc::min {*}$v] max [tcl::mathfunc::max {*}$v] fails $fails]
+        if {!$n} { continue }
+        set st [dict create n $n mean "" sigma "" min "" max "" fails $fails failed $failed]
+        if {[llength $v]} {
+            set k [llength $v]
+            set m [expr {[tcl::mathop::+ {*}$v] / double($k)}]
+            set ss 0.0
+            foreach x $v { set ss [expr {$ss + ($x - $m) ** 2}] }
+            dict set st mean $m
+            dict set st sigma [expr {$k > 1 ? sqrt($ss / ($k - 1)) : 0.0}]
+            dict set st min [tcl::mathfunc::min {*}$v]
+            dict set st max [tcl::mathfunc::max {*}$v]
+        }
+        dict set out $row $st
     }
     return $out
 }

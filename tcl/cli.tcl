@@ -626,7 +626,9 @@ proc cli::BestNoise {block s} {
 #   every other row it can); a sizing again that refuses gives its design
 #   and its refusal. Returns {sizes z} with the last refusal's reach, code
 #   and misses where there is one; a row still missing in simulation (not
-#   a known gap) is an error naming it.
+#   a known gap) is an error naming it, and so at once is a miss that no
+#   ratio corrects (its measurement failed, or it has no prediction),
+#   naming the row, the condition and the cause.
 proc cli::Verify {block s sizes rounds {refusal {}}} {
     set want {loopgain noise slew step}
     set benches [lmap b $want { expr {$b in [bench::used $s] ? $b : [continue]} }]
@@ -651,6 +653,12 @@ proc cli::Verify {block s sizes rounds {refusal {}}} {
                 [util::fmt [dict get $c measured] 4] [dict get $c pass]]
         }
         set miss [VerifyMisses $s $checks]
+        # A miss without a figure or a prediction: no ratio corrects it.
+        set stuck {}
+        dict for {r x} $miss {
+            if {[dict get $x mp] eq ""} { lappend stuck "$r at [dict get $x at]: [dict get $x cause]: no correction" }
+        }
+        if {[llength $stuck]} { util::die "verify: [join $stuck {; }]" VERIFY }
         if {![dict size $miss]} {
             set skipped [lmap b [bench::used $s] { expr {$b ni $benches ? $b : [continue]} }]
             puts "verify: the rows of [join $benches {, }] pass in simulation at [expr {[llength $conds] == 1 ? "the condition" : "the [llength $conds] conditions"}] above (round $round);\n  not run: [expr {[llength $skipped] ? "the benches [join $skipped {, }], and " : ""}]every other condition\n"
@@ -1244,16 +1252,35 @@ proc cli::BoundFigure {s row b checks} {
 
 # cli::VerifyMisses s checks -- the misses of simulated checks (bench::check)
 #   that --verify corrects: row -> {margin mp {measured predicted}}, the
-#   worst miss of each row; a known gap's miss and a figure that is not a
-#   number are left out.
+#   worst miss of each row. A miss it cannot correct from a ratio, a FAIL
+#   whose measurement failed (not a number: "no crossing", "no event") or
+#   that has no prediction (not a number), is the row's entry whatever its
+#   other misses, the first such one: {margin m mp "" at "corner tempC
+#   vddV" cause text} (margin "" for a failed measurement). A known gap's
+#   miss is left out.
 proc cli::VerifyMisses {s checks} {
     set miss {}
     foreach c $checks {
         set r [dict get $c row]
+        if {[dict get $c pass] ne "FAIL" || [report::Known $c]} { continue }
         set m [dict get $c measured]; set p [dict get $c predicted]
-        if {[dict get $c pass] ne "FAIL" || [report::Known $c] || ![string is double -strict $m]
-            || ![string is double -strict $p]} { continue }
+        set at "[dict get $c corner] [dict get $c temp]C [dict get $c vdd]V"
+        if {![string is double -strict $m]} {
+            if {![dict exists $miss $r] || [dict get $miss $r mp] ne ""} {
+                dict set miss $r [dict create margin "" mp "" at $at \
+                    cause [expr {$m eq "" ? "not measured (its bench did not run)" : "the measurement failed ('$m')"}]]
+            }
+            continue
+        }
         set margin [spec::margin [spec::row $s $r] $m]
+        if {![string is double -strict $p]} {
+            if {![dict exists $miss $r] || [dict get $miss $r mp] ne ""} {
+                dict set miss $r [dict create margin $margin mp "" at $at \
+                    cause "no prediction[expr {$p eq "" ? "" : " ('$p')"}] beside the simulated [util::fmt $m 4] [dict get [spec::row $s $r] unit]"]
+            }
+            continue
+        }
+        if {[dict exists $miss $r] && [dict get $miss $r mp] eq ""} { continue }
         if {![dict exists $miss $r] || $margin < [dict get $miss $r margin]} {
             dict set miss $r [dict create margin $margin mp [list $m $p]]
         }

@@ -25,10 +25,14 @@ namespace eval ngspice {
 }
 
 # Error lines that are not a failure of the run: ngspice's convergence aids
-# (gmin stepping) trying extreme points, and a 'meas' whose event never
-# happens (a bench that expects that presets the result, e.g. a delay of 1 s,
-# and a bench that does not is caught when its result is missing).
-set ngspice::benign {out of range for \^$|^Error: measure .* out of interval}
+# (gmin stepping) trying extreme points, and a 'meas ... when' whose event
+# never happens ("Error: measure  tf  when(WHEN) : out of interval"). The
+# bench then writes the token no_event for each result that depends on it
+# (bench.tcl's header), a failed measurement that fails its rows; a bench
+# that echoes the vector meas did not set stops the run ("Error: &tf: no
+# such variable"). Any other measure out of its interval (a 'find ... at='
+# past the run, a trig/targ) is a bench's error and fails the run.
+set ngspice::benign {out of range for \^$|^Error: measure\s+\S+\s+when\(WHEN\) : out of interval}
 
 # ngspice::check_tool -- error unless ngspice is on PATH.
 proc ngspice::check_tool {} {

@@ -28,12 +28,20 @@ proc report::Known {c} {
     return [expr {[dict exists $c known] && [dict get $c known] ne ""}]
 }
 
-# report::Worst checks row -- the check with the least margin for a row.
+# report::Worst checks row -- the check with the least margin for a row: a
+#   FAIL without a margin (a failed measurement, "no crossing") lies below
+#   any number, the first such check wins; a check not measured (pending)
+#   is none. "" when the row has no measured check.
 proc report::Worst {checks row} {
     set w ""
     foreach c $checks {
-        if {[dict get $c row] ne $row || [dict get $c margin] eq ""} { continue }
-        if {$w eq "" || [dict get $c margin] < [dict get $w margin]} { set w $c }
+        if {[dict get $c row] ne $row} { continue }
+        if {[dict get $c margin] eq ""} {
+            if {[dict get $c pass] ne "FAIL"} { continue }
+            if {$w eq "" || [dict get $w margin] ne ""} { set w $c }
+            continue
+        }
+        if {$w eq "" || ([dict get $w margin] ne "" && [dict get $c margin] < [dict get $w margin])} { set w $c }
     }
     return $w
 }
@@ -82,7 +90,14 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
             }
             append tbl " $txt |"
         }
-        set wtxt [expr {$worst eq "" ? "-" : "[util::fmt [dict get $worst measured] 4] ([dict get $worst corner])"}]
+        # The worst figure and its condition (corner, temperature, supply);
+        # a failed measurement by its text ("no crossing FAIL").
+        set wtxt -
+        if {$worst ne ""} {
+            set wm [dict get $worst measured]
+            set wtxt [expr {$wm eq "" ? "not measured" : [util::fmt $wm 4]}][expr {[dict get $worst margin] eq "" ? " FAIL" : ""}]
+            append wtxt " ([dict get $worst corner] [dict get $worst temp]C [dict get $worst vdd]V)"
+        }
         set ptxt [expr {$allpass ? ($pending ? "pending" : "pass") : ($allknown ? "FAIL (known gap)" : "FAIL")}]
         append tbl " $wtxt | $ptxt |\n"
         if {!$allpass} { lappend failed [expr {$allknown ? "$row (known gap)" : $row}] }

@@ -126,7 +126,7 @@ test conditions-datasheet {the datasheet shows '-' where a row is not judged} -b
     set f [open $p]; set text [read $f]; close $f
     regexp -line {^\| settle \|.*$} $text line
     lrange [split $line |] end-4 end-1
-} -result {{ **300** FAIL } { - } { 300 (tt) } { FAIL }}
+} -result {{ **300** FAIL } { - } { 300 (tt 27C 1.8V) } { FAIL }}
 
 # verdict name slew settle -- the line above the datasheet's table for the
 #   spec's slew and settle rows alone, at tt and ss 27 C 1.8 V; slew and

@@ -15,8 +15,9 @@
 #          gain from vdd (benches/noise.ctl says why fb is held)
 #   mc     30 copies on the mismatch library sharing one slow ramp down:
 #          the falling trips' mean, sigma and worst distance from 1.55 V
-# An event that never happens (no trip) leaves a preset result that fails
-# its row (a trip of 0 V, a delay of 1 s).
+# A result whose event never happens (no trip, no crossing) is written as
+# the token no_event (tcl/bench.tcl), read as the failed measurement "no
+# event" that fails its rows; no preset stands for a figure.
 
 
 source [file join [file dirname [info script]] size.tcl]

@@ -353,19 +353,32 @@ proc opamp7t::Follower {e elements} {
 # opamp7t::post bench dir results -- the figures a bench's files give: the
 #   DC bench's limits from its sweeps; the slew bench's slew (the slower
 #   edge); the step's slew (the slower edge, a figure beside the slew
-#   bench's, no row) and settling (the later edge).
+#   bench's, no row) and settling (the later edge). An edge whose
+#   measurement failed ("no event": its crossing never happened) makes the
+#   figure that failed measurement (Edges).
 proc opamp7t::post {b dir results} {
     switch -- $b {
         dc { return [DcLimits $dir $results] }
         slew {
-            dict set results slew_vps [expr {min([dict get $results slew_rise_vps], [dict get $results slew_fall_vps])}]
+            dict set results slew_vps [Edges min $results slew_rise_vps slew_fall_vps]
         }
         step {
-            dict set results slew_vps [expr {min([dict get $results slew_rise_vps], [dict get $results slew_fall_vps])}]
-            dict set results settle_s [expr {max([dict get $results settle_rise_s], [dict get $results settle_fall_s])}]
+            dict set results slew_vps [Edges min $results slew_rise_vps slew_fall_vps]
+            dict set results settle_s [Edges max $results settle_rise_s settle_fall_s]
         }
     }
     return $results
+}
+
+# opamp7t::Edges fn results a b -- fn (min or max) of the results a and b;
+#   the first of them that is not a number (a failed measurement) when
+#   there is one.
+proc opamp7t::Edges {fn results a b} {
+    foreach k [list $a $b] {
+        set v [dict get $results $k]
+        if {![string is double -strict $v]} { return $v }
+    }
+    return [tcl::mathfunc::$fn [dict get $results $a] [dict get $results $b]]
 }
 
 # opamp7t::DcLimits dir results -- swing and input range from the DC

@@ -1,8 +1,12 @@
 * bod_tb-mc: @N@ copies on the mismatch library share one slow ramp down
 * (from the nominal supply to vdd_low): each copy's falling trip is vdd
-* where its out crosses vdd/2 (0 V if it never does). Mean, sigma and the
-* largest distance from @TRIPF@ V. The ramp is linear, so the trip is read
-* off the crossing time.
+* where its out crosses vdd/2. Mean, sigma and the largest distance from
+* @TRIPF@ V. The ramp is linear, so the trip is read off the crossing time.
+* A copy that never trips keeps 0 V in tr, preset only to tell whether its
+* meas set it (a trip read off the committed spec's ramp lies above 1.1 V
+* up to the run's end), and in mc.dat; then the three figures are the
+* token no_event (tcl/bench.tcl), a failed measurement that fails their
+* rows.
 * Gear integration: under the default trapezoidal rule one copy of the
 * monitor re-sized with both resistor heads counted (fs 125 C) left its ref
 * node at -5.16 kV from the power-up on, a false solution of the kit's
@@ -18,12 +22,18 @@ tran 1u 1.2m
 * vector() counts 0, 1, 2...: zeroed, so a copy that never trips reads 0 V.
 let tr = vector(@N@) * 0
 @COLLECT@
-let m = mean(tr)
-let s = sqrt(mean((tr-m)^2)*@N@/(@N@-1))
-let w = vecmax(abs(tr - @TRIPF@))
-echo trip_mean_v $&m > results.txt
-echo trip_sigma_v $&s >> results.txt
-echo trip_worst_v $&w >> results.txt
+if vecmin(tr) > 0
+  let m = mean(tr)
+  let s = sqrt(mean((tr-m)^2)*@N@/(@N@-1))
+  let w = vecmax(abs(tr - @TRIPF@))
+  echo trip_mean_v $&m > results.txt
+  echo trip_sigma_v $&s >> results.txt
+  echo trip_worst_v $&w >> results.txt
+else
+  echo trip_mean_v no_event > results.txt
+  echo trip_sigma_v no_event >> results.txt
+  echo trip_worst_v no_event >> results.txt
+end
 echo * falling trips (V), one per copy > mc.dat
 let k = 0
 while k < @N@

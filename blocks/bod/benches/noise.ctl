@@ -45,9 +45,11 @@
 * band (a test's hand figure integrates it).
 * Results: noise_v (the figure), vout_rms_v (output rms over the band),
 * gain_vv (|v(out)/v(vdd)| at the band's bottom), out_v (out's DC level),
-* servo_rel, bw_hz (-3 dB of the gain, the band's top if it has none) and
-* noise_bw_v (the figure of earlier releases: the input-referred density
-* integrated from the band's bottom to bw_hz). echo prints 6 digits:
+* servo_rel, bw_hz (-3 dB of the gain) and noise_bw_v (the figure of
+* earlier releases: the input-referred density integrated from the band's
+* bottom to bw_hz); where the gain does not fall 3 dB within the band both
+* are the token no_event (tcl/bench.tcl; bw is preset only to tell whether
+* meas set it). echo prints 6 digits:
 * noise.txt holds noise_v, vout_rms_v and gain_vv at 12 (bod::post takes
 * them).
 .control
@@ -62,12 +64,17 @@ let g = abs(v(out))
 let g0 = g[0]
 let servo_rel = abs(v(vref)[0]) / abs(v(x1.tap)[0])
 let gdb = db(g / g0)
-let bw = @FHI@
+let bw = 0
 wrdata gain.dat g
 meas ac bw when gdb=-3 fall=1
 echo gain_vv $&g0 >> results.txt
 echo servo_rel $&servo_rel >> results.txt
-echo bw_hz $&bw >> results.txt
+if bw > 0
+  let bw_hz = bw
+  echo bw_hz $&bw_hz >> results.txt
+else
+  echo bw_hz no_event >> results.txt
+end
 * The integrated plot is current after a swept noise run; ac1 is the AC
 * plot above.
 * The trailing 1: every device's contribution, integrated (onoise_total_<device>).
@@ -79,8 +86,12 @@ echo vout_rms_v $&vout_rms_v >> results.txt
 echo noise_v $&noise_v >> results.txt
 @RNOISE@
 print noise_v vout_rms_v gain_vv > noise.txt
-noise v(out) vvdd dec 50 @FLO@ $&ac1.bw
-let noise_bw_v = inoise_total
-echo noise_bw_v $&noise_bw_v >> results.txt
+if ac1.bw > 0
+  noise v(out) vvdd dec 50 @FLO@ $&ac1.bw
+  let noise_bw_v = inoise_total
+  echo noise_bw_v $&noise_bw_v >> results.txt
+else
+  echo noise_bw_v no_event >> results.txt
+end
 echo adpole_done > done.flag
 .endc

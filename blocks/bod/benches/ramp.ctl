@@ -5,6 +5,11 @@
 * Supply current averaged in the good state (at @VMAX@ V) and in
 * the brown-out state (at vdd_low); out levels there; the largest out before
 * vdd reaches @TRIPF@ V on the way up.
+* A trip that never happens (out never crosses vdd/2 after the ramp's
+* start) writes the token no_event for its trip and for the hysteresis,
+* which needs both (tcl/bench.tcl): a failed measurement that fails their
+* rows. tf and tr are preset only to tell whether meas set them (a set
+* one lies after @TDOWN@ s, @TUP@ s); no preset reaches results.txt.
 .control
 tran 0.5u @TSTOP@
 * The point the kept run started from (its first time point), checked by
@@ -13,20 +18,26 @@ tran 0.5u @TSTOP@
 let d = v(out) - 0.5*v(vdd)
 let tf = 0
 let tr = 0
-let vf = 0
-let vr = 10
 meas tran tf when d=0 fall=1 from=@TDOWN@
 meas tran tr when d=0 rise=1 from=@TUP@
 if tf > 0
   meas tran vf find v(vdd) at=tf
+  echo trip_fall_v $&vf > results.txt
+else
+  echo trip_fall_v no_event > results.txt
 end
 if tr > 0
   meas tran vr find v(vdd) at=tr
+  echo trip_rise_v $&vr >> results.txt
+else
+  echo trip_rise_v no_event >> results.txt
 end
-let hy = vr - vf
-echo trip_fall_v $&vf > results.txt
-echo trip_rise_v $&vr >> results.txt
-echo hyst_v $&hy >> results.txt
+if tf > 0 & tr > 0
+  let hy = vr - vf
+  echo hyst_v $&hy >> results.txt
+else
+  echo hyst_v no_event >> results.txt
+end
 meas tran ig avg i(vvdd) from=@TGA@ to=@TGB@
 meas tran ib avg i(vvdd) from=@TBA@ to=@TBB@
 let idd = max(-ig, -ib)

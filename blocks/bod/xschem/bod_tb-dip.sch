@@ -24,7 +24,10 @@ C {lab_pin.sym} 640 30 0 0 {name=l_cl_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-dip: power-up to the nominal supply, then a 1 us dip to 100 mV
 * below 1.55 V, 20 us there, and back. Delay from vdd crossing 1.55 V
-* to out below vdd/2 (never: 1 s); out after the dip (release).
+* to out below vdd/2; out after the dip (release). Where either crossing
+* never happens the delay is the token no_event (tcl/bench.tcl), a failed
+* measurement that fails its row; tvf and tof are preset only to tell
+* whether meas set them (a set one lies after 150 us).
 .control
 tran 20n 300u
 * The point the kept run started from (its first time point), checked by
@@ -32,11 +35,15 @@ tran 20n 300u
 * adpole:oppoint tran
 let d = v(out) - 0.5*v(vdd)
 let tvf = 0
-let tof = 1
+let tof = 0
 meas tran tvf when v(vdd)=1.55 fall=1 from=150u
 meas tran tof when d=0 fall=1 from=150u
-let dl = tof - tvf
-echo delay_s $&dl > results.txt
+if tvf > 0 & tof > 0
+  let dl = tof - tvf
+  echo delay_s $&dl > results.txt
+else
+  echo delay_s no_event > results.txt
+end
 meas tran oend find v(out) at=295u
 echo out_after_v $&oend >> results.txt
 wrdata dip.dat v(vdd) v(out)

@@ -25,7 +25,11 @@ C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include co
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-fast: power-up, then a fast ramp (the spec's t_fast) from 1.98 V
 * down to vdd_low, 29 us there, and a fast ramp back (ending at 0.000231 s). Delay: from vdd crossing 1.55 V
 * (falling) to out below vdd/2; release: from vdd crossing 1.595 V
-* (rising, on the way back) to out above vdd/2. Never: 1 s.
+* (rising, on the way back) to out above vdd/2. Where a crossing never
+* happens, the figure that needs it is the token no_event (tcl/bench.tcl),
+* a failed measurement that fails its row; tvf, tof, tvr and tor are
+* preset only to tell whether meas set them (a set one lies after the
+* power-up).
 .control
 tran 20n 0.00028
 * The point the kept run started from (its first time point), checked by
@@ -33,17 +37,25 @@ tran 20n 0.00028
 * adpole:oppoint tran
 let d = v(out) - 0.5*v(vdd)
 let tvf = 0
-let tof = 1
+let tof = 0
 let tvr = 0
-let tor = 1
+let tor = 0
 meas tran tvf when v(vdd)=1.55 fall=1
 meas tran tof when d=0 fall=1 from=0.00015
 meas tran tvr when v(vdd)=1.595 rise=1 from=0.00015
 meas tran tor when d=0 rise=1 from=0.000231
-let dl = tof - tvf
-let rl = tor - tvr
-echo delay_s $&dl > results.txt
-echo release_s $&rl >> results.txt
+if tvf > 0 & tof > 0
+  let dl = tof - tvf
+  echo delay_s $&dl > results.txt
+else
+  echo delay_s no_event > results.txt
+end
+if tvr > 0 & tor > 0
+  let rl = tor - tvr
+  echo release_s $&rl >> results.txt
+else
+  echo release_s no_event >> results.txt
+end
 wrdata fast.dat v(vdd) v(out)
 echo adpole_done > done.flag
 .endc

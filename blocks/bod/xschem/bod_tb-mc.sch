@@ -256,9 +256,13 @@ C {lab_pin.sym} 9920 30 0 0 {name=l_cl29_1 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include corner.spice"}
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-mc: 30 copies on the mismatch library share one slow ramp down
 * (from the nominal supply to vdd_low): each copy's falling trip is vdd
-* where its out crosses vdd/2 (0 V if it never does). Mean, sigma and the
-* largest distance from 1.55 V. The ramp is linear, so the trip is read
-* off the crossing time.
+* where its out crosses vdd/2. Mean, sigma and the largest distance from
+* 1.55 V. The ramp is linear, so the trip is read off the crossing time.
+* A copy that never trips keeps 0 V in tr, preset only to tell whether its
+* meas set it (a trip read off the committed spec's ramp lies above 1.1 V
+* up to the run's end), and in mc.dat; then the three figures are the
+* token no_event (tcl/bench.tcl), a failed measurement that fails their
+* rows.
 * Gear integration: under the default trapezoidal rule one copy of the
 * monitor re-sized with both resistor heads counted (fs 125 C) left its ref
 * node at -5.16 kV from the power-up on, a false solution of the kit's
@@ -453,12 +457,18 @@ meas tran tq29 when dq29=0 fall=1 from=100u
 if tq29 > 0
 let tr[29] = 1.8 - (tq29 - 100e-6) * 580.0000000000001
 end
-let m = mean(tr)
-let s = sqrt(mean((tr-m)^2)*30/(30-1))
-let w = vecmax(abs(tr - 1.55))
-echo trip_mean_v $&m > results.txt
-echo trip_sigma_v $&s >> results.txt
-echo trip_worst_v $&w >> results.txt
+if vecmin(tr) > 0
+  let m = mean(tr)
+  let s = sqrt(mean((tr-m)^2)*30/(30-1))
+  let w = vecmax(abs(tr - 1.55))
+  echo trip_mean_v $&m > results.txt
+  echo trip_sigma_v $&s >> results.txt
+  echo trip_worst_v $&w >> results.txt
+else
+  echo trip_mean_v no_event > results.txt
+  echo trip_sigma_v no_event >> results.txt
+  echo trip_worst_v no_event >> results.txt
+end
 echo * falling trips (V), one per copy > mc.dat
 let k = 0
 while k < 30

@@ -29,6 +29,11 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb
 * Supply current averaged in the good state (at 1.98 V) and in
 * the brown-out state (at vdd_low); out levels there; the largest out before
 * vdd reaches 1.55 V on the way up.
+* A trip that never happens (out never crosses vdd/2 after the ramp's
+* start) writes the token no_event for its trip and for the hysteresis,
+* which needs both (tcl/bench.tcl): a failed measurement that fails their
+* rows. tf and tr are preset only to tell whether meas set them (a set
+* one lies after 0.0003 s, 0.0013 s); no preset reaches results.txt.
 .control
 tran 0.5u 0.0025
 * The point the kept run started from (its first time point), checked by
@@ -37,20 +42,26 @@ tran 0.5u 0.0025
 let d = v(out) - 0.5*v(vdd)
 let tf = 0
 let tr = 0
-let vf = 0
-let vr = 10
 meas tran tf when d=0 fall=1 from=0.0003
 meas tran tr when d=0 rise=1 from=0.0013
 if tf > 0
   meas tran vf find v(vdd) at=tf
+  echo trip_fall_v $&vf > results.txt
+else
+  echo trip_fall_v no_event > results.txt
 end
 if tr > 0
   meas tran vr find v(vdd) at=tr
+  echo trip_rise_v $&vr >> results.txt
+else
+  echo trip_rise_v no_event >> results.txt
 end
-let hy = vr - vf
-echo trip_fall_v $&vf > results.txt
-echo trip_rise_v $&vr >> results.txt
-echo hyst_v $&hy >> results.txt
+if tf > 0 & tr > 0
+  let hy = vr - vf
+  echo hyst_v $&hy >> results.txt
+else
+  echo hyst_v no_event >> results.txt
+end
 meas tran ig avg i(vvdd) from=0.00025 to=0.00029
 meas tran ib avg i(vvdd) from=0.00132 to=0.00138
 let idd = max(-ig, -ib)

@@ -2,7 +2,11 @@
 * the spec's step_rdc and step_cf), inputs at vcm, CL on the output; vin
 * steps so that v(out) goes from @VOLO@ V to @VOHI@ V and back. Slew between
 * 20 % and 80 % of the step; settling to @TOL@ of the step from the input
-* edge.
+* edge. A figure whose crossing never happens (the output never reaches
+* 20 % or 80 %, or never enters the band) is the token no_event
+* (tcl/bench.tcl), a failed measurement that fails its row; tr20, tr80,
+* tf80, tf20, tsr and tsf are preset only to tell whether meas set them (a
+* set one lies after its input edge).
 .control
 tran @TSTEP@ @TSTOP@
 * A false operating point. ngspice's gmin stepping can settle the
@@ -38,25 +42,47 @@ let v80 = vl + 0.8*(vh - vl)
 * Each edge's crossings after its own input edge: a ringing rise can
 * fall back through v80 before the falling edge (40 % overshoot did, and
 * the falling slew read 0.3 V/us).
+let tr20 = 0
+let tr80 = 0
+let tf80 = 0
+let tf20 = 0
 meas tran tr20 when v(out)=v20 rise=1 from=@TEDGE1@
 meas tran tr80 when v(out)=v80 rise=1 from=@TEDGE1@
 meas tran tf80 when v(out)=v80 fall=1 from=@TEDGE2@
 meas tran tf20 when v(out)=v20 fall=1 from=@TEDGE2@
-let sr_rise = 0.6*(vh - vl)/(tr80 - tr20)
-let sr_fall = 0.6*(vh - vl)/(tf20 - tf80)
-echo slew_rise_vps $&sr_rise > results.txt
-echo slew_fall_vps $&sr_fall >> results.txt
+if tr20 > 0 & tr80 > 0
+  let sr_rise = 0.6*(vh - vl)/(tr80 - tr20)
+  echo slew_rise_vps $&sr_rise > results.txt
+else
+  echo slew_rise_vps no_event > results.txt
+end
+if tf80 > 0 & tf20 > 0
+  let sr_fall = 0.6*(vh - vl)/(tf20 - tf80)
+  echo slew_fall_vps $&sr_fall >> results.txt
+else
+  echo slew_fall_vps no_event >> results.txt
+end
 let band = @TOL@*(vh - vl)
 meas tran vfin_r find v(out) at=@TMIDM@
 meas tran vfin_f find v(out) at=@TENDM@
 let er = abs(v(out) - vfin_r)
+let tsr = 0
 meas tran tsr when er=band fall=last from=@TEDGE1@ to=@TMIDM@
 let ef = abs(v(out) - vfin_f)
+let tsf = 0
 meas tran tsf when ef=band fall=last from=@TEDGE2@ to=@TENDM@
-let ts_r = tsr - @TEDGE1@
-let ts_f = tsf - @TEDGE2@
-echo settle_rise_s $&ts_r >> results.txt
-echo settle_fall_s $&ts_f >> results.txt
+if tsr > 0
+  let ts_r = tsr - @TEDGE1@
+  echo settle_rise_s $&ts_r >> results.txt
+else
+  echo settle_rise_s no_event >> results.txt
+end
+if tsf > 0
+  let ts_f = tsf - @TEDGE2@
+  echo settle_fall_s $&ts_f >> results.txt
+else
+  echo settle_fall_s no_event >> results.txt
+end
 meas tran vmax max v(out) from=@TEDGE1@ to=@TMIDM@
 let ov = (vmax - vfin_r)/(vh - vl)
 echo overshoot $&ov >> results.txt

@@ -39,6 +39,10 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * iprobe injects current into inn. Tv = -v(out)/v(inn) with the voltage
 * injected, Ti = i(vprobe)/(1 - i(vprobe)) with the current injected, and
 * T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's general feedback theorem).
+* A loop gain that never falls through 0 dB in the sweep writes the token
+* no_event for gb_hz and pm_deg (tcl/bench.tcl), failed measurements that
+* fail their rows; gb_hz is preset only to tell whether meas set it (a set
+* one lies above 0 Hz), and what results.txt gets is its copy gb.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -59,12 +63,19 @@ let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac a0_db find tdb at=1
+let gb_hz = 0
 meas ac gb_hz when tdb=0 fall=1
-meas ac ph_gb find tph at=gb_hz
-let pm = 180 + ph_gb
 echo a0_db $&a0_db >> results.txt
-echo gb_hz $&gb_hz >> results.txt
-echo pm_deg $&pm >> results.txt
+if gb_hz > 0
+  meas ac ph_gb find tph at=gb_hz
+  let pm = 180 + ph_gb
+  let gb = gb_hz
+  echo gb_hz $&gb >> results.txt
+  echo pm_deg $&pm >> results.txt
+else
+  echo gb_hz no_event >> results.txt
+  echo pm_deg no_event >> results.txt
+end
 wrdata loopgain.dat tdb tph
 * Open-loop DC gain, same bench: the DC value of vprobe walks v(out) by
 * +-20 mV while the loop holds the inputs at vcm (a sweep of vin would

@@ -31,7 +31,10 @@ C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value=".nodeset
 * opamp7t_tb-slew: the unity-gain follower (inn tied to out) driving CL, as
 * the brief judges the op amp; inp steps from 0.21 V to 0.45 V and back.
 * Slew between 20 % and 80 % of the step on each edge; each edge's peak
-* dV/dt beside it.
+* dV/dt beside it. An edge whose output never crosses 20 % or 80 % writes
+* the token no_event for its figures (tcl/bench.tcl), a failed measurement
+* that fails the row; tr20, tr80, tf80 and tf20 are preset only to tell
+* whether meas set them (a set one lies after its input edge).
 .control
 tran 0.25n 2.1u
 * A false operating point. ngspice's gmin stepping can settle the
@@ -65,24 +68,44 @@ let v20 = vl + 0.2*(vh - vl)
 let v80 = vl + 0.8*(vh - vl)
 * Each edge's crossings after its own input edge (a ringing rise can fall
 * back through v80 before the falling edge).
+let tr20 = 0
+let tr80 = 0
+let tf80 = 0
+let tf20 = 0
 meas tran tr20 when v(out)=v20 rise=1 from=100n
 meas tran tr80 when v(out)=v80 rise=1 from=100n
 meas tran tf80 when v(out)=v80 fall=1 from=1.101u
 meas tran tf20 when v(out)=v20 fall=1 from=1.101u
-let sr_rise = 0.6*(vh - vl)/(tr80 - tr20)
-let sr_fall = 0.6*(vh - vl)/(tf20 - tf80)
-echo slew_rise_vps $&sr_rise > results.txt
-echo slew_fall_vps $&sr_fall >> results.txt
+if tr20 > 0 & tr80 > 0
+  let sr_rise = 0.6*(vh - vl)/(tr80 - tr20)
+  echo slew_rise_vps $&sr_rise > results.txt
+else
+  echo slew_rise_vps no_event > results.txt
+end
+if tf80 > 0 & tf20 > 0
+  let sr_fall = 0.6*(vh - vl)/(tf20 - tf80)
+  echo slew_fall_vps $&sr_fall >> results.txt
+else
+  echo slew_fall_vps no_event >> results.txt
+end
 * The steepest dV/dt of each edge between its 20 % and 80 % crossings: the
 * input edge itself couples through the pair's gate capacitance into the
 * output (22 mV in 1 ns at tt, 37 V/us), which is no slew.
 let dvdt = deriv(v(out))
-meas tran pk_r max dvdt from=tr20 to=tr80
-meas tran pk_f min dvdt from=tf80 to=tf20
-let pkr = pk_r
-let pkf = -pk_f
-echo slew_rise_peak_vps $&pkr >> results.txt
-echo slew_fall_peak_vps $&pkf >> results.txt
+if tr20 > 0 & tr80 > 0
+  meas tran pk_r max dvdt from=tr20 to=tr80
+  let pkr = pk_r
+  echo slew_rise_peak_vps $&pkr >> results.txt
+else
+  echo slew_rise_peak_vps no_event >> results.txt
+end
+if tf80 > 0 & tf20 > 0
+  meas tran pk_f min dvdt from=tf80 to=tf20
+  let pkf = -pk_f
+  echo slew_fall_peak_vps $&pkf >> results.txt
+else
+  echo slew_fall_peak_vps no_event >> results.txt
+end
 wrdata slew.dat v(out) v(inp)
 echo adpole_done > done.flag
 .endc
