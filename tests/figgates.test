@@ -79,6 +79,19 @@ test results-token-fails-rows {the token reaches bench::check as a failed measur
     lmap x $out { lreplace $x 2 2 [expr {[lindex $x 2] eq "" ? "-" : "m"}] }
 } -result {{trip_fall {no event} - FAIL} {trip_fall_lo {no event} - FAIL} {hyst_max {no event} - FAIL} {hyst_min {no event} - FAIL} {idd 3.0 m pass} {trip_rise 1.595 m pass} {out_low 0 m pass} {out_high 0 m pass} {powerup_max 0.01 m pass}}
 
+test post-edges-failed {the op amp's slew and settling (opamp7t::post: the slower and the later edge) take an edge's failed measurement, in either edge, and fail their rows; two numbers give the slower and the later} -body {
+    set out {}
+    foreach {rise fall} [list "no event" 1.2e7 1.2e7 "no event" 1.2e7 1.1e7] {
+        set sl [opamp7t::post slew "" [dict create slew_rise_vps $rise slew_fall_vps $fall]]
+        set st [opamp7t::post step "" [dict create slew_rise_vps 1.2e7 slew_fall_vps 1.3e7 settle_rise_s [expr {$rise eq "no event" ? $rise : 1.5e-7}] settle_fall_s [expr {$fall eq "no event" ? $fall : 1.4e-7}]]]
+        set run [dict create corner tt temp 27 vdd 1.8 predicted {} results [dict create slew $sl step $st]]
+        foreach c [bench::check $::s [list $run]] {
+            if {[dict get $c row] in {slew settle}} { lappend out "[dict get $c row] [dict get $c measured] [dict get $c pass]" }
+        }
+    }
+    set out
+} -result {{slew no event FAIL} {settle no event FAIL} {slew no event FAIL} {settle no event FAIL} {slew 11.0 pass} {settle 150.0 pass}}
+
 # ---------------------------------------------------------------- presets
 # A result of a control script is never a preset: a vector written to
 # results.txt ('echo key $&x > or >> results.txt') is never given a
