@@ -400,9 +400,9 @@ test fault-rh-short {shorting the hysteresis resistor fails the hysteresis limit
     fails rhshort $design ramp {hyst_max hyst_min} short_rh
 } -match glob -result {hyst_*}
 
-test fault-rtop-half {halving the divider's top resistor moves the trip out of its limit} -body {
+test fault-rtop-half {halving the divider's top resistor moves the trip out of its limit: under vdd_low (0.87 V by bod::trips), so the monitor never trips on the ramp and both edges of the trip band fail (the falling trip no longer reads its 0 V preset, which passed trip_fall)} -body {
     fails rtophalf [faulted {Rtop {r 0.5}}] ramp {trip_fall trip_fall_lo}
-} -result trip_fall_lo
+} -result {trip_fall trip_fall_lo}
 
 test fault-pair-small {the pair at 1/32 of its width fails the trip sigma and raises the noise} -body {
     set z [faulted {M1 {w 0.03125} M2 {w 0.03125}}]

@@ -227,12 +227,12 @@ test reach-results-good {well-formed results: each row's figure in its unit (GB 
 } -match glob -result {25.0 150.0* 80.5}
 
 foreach {name edit want} {
-    nan   {{gb_hz 2.5e7} {gb_hz nan}}   "*results.txt: row gb: 'gb_hz' is 'nan', not a finite number: no figure"
-    inf   {{pm_deg 65} {pm_deg inf}}    "*results.txt: row pm: 'pm_deg' is 'inf', not a finite number: no figure"
+    nan   {{gb_hz 2.5e7} {gb_hz nan}}   "*results.txt: 'gb_hz' is not a finite number ('nan')"
+    inf   {{pm_deg 65} {pm_deg inf}}    "*results.txt: 'pm_deg' is not a finite number ('inf')"
     text  {{gb_hz 2.5e7} {gb_hz failed}} "*results.txt: 'gb_hz' has no number ('failed'): its measurement failed"
     gone  {{idd_a 1.5e-4} {}}       "*results.txt: no 'idd_a' (row idd)"
 } {
-    test reach-results-$name "a garbled loop-gain result ($name) is an error naming the file and the row, not a figure" -body {
+    test reach-results-$name "a garbled loop-gain result ($name) is an error naming the file and its key (bench::read_results) or its row, not a figure" -body {
         set d [results $name [string map $edit $good]]
         reach::Collect $spec $d [list $cond] loopgain
     } -returnCodes error -match glob -result $want
