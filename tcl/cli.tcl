@@ -780,6 +780,9 @@ proc cli::bench {argv} {
         set md [report::process $s $st $np $seed]
         util::write_atomic [file join $out process.md] $md
         dict for {row v} $st { incr fails [dict get $v fails] }
+        foreach {row why} [report::ProcessLeftOut $s $st] {
+            if {$why eq "not measured"} { incr fails; puts "bench $block: process Monte Carlo: $row not measured in any sample" }
+        }
         puts [string trimright $md]
         puts "bench $block: process Monte Carlo, $np samples, [expr {([clock milliseconds] - $t1) / 1000.0}] s; wrote [file join $out process.md]"
     }

@@ -272,10 +272,40 @@ proc report::process {s stats n seed} {
         set rd [spec::row $s $row]
         set kind [expr {[dict get $rd kind] eq "min" ? ">=" : "<="}]
         append md "| $row | [dict get $rd unit] | [dict get $rd brief] | $kind[dict get $rd limit] |"
-        foreach k {mean sigma min max} { append md " [util::fmt [dict get $v $k] 4] |" }
-        append md " [dict get $v fails] of [dict get $v n] |\n"
+        foreach k {mean sigma min max} {
+            set x [dict get $v $k]
+            append md " [expr {$x eq "" ? "-" : [util::fmt $x 4]}] |"
+        }
+        append md " [dict get $v fails] of [dict get $v n][expr {[dict get $v failed] ? " ([dict get $v failed] failed measurements)" : ""}] |\n"
+    }
+    set out [ProcessLeftOut $s $stats]
+    if {[llength $out]} {
+        append md "\nNot in this table: [join [lmap {row why} $out { string cat "$row ($why)" }] {; }].\n"
     }
     return $md
+}
+
+# report::ProcessLeftOut s stats -- the rows the process Monte Carlo's
+#   table (stats: bench::stats) leaves out, each with why: {row why ...}.
+#   A row of the mismatch bench has its own Monte Carlo in the table of
+#   figures, and the layout's area does not change with a process sample;
+#   any other row left out was not measured ("not measured": a failure of
+#   the process verdict, see cli::bench).
+proc report::ProcessLeftOut {s stats} {
+    set benches [block::call [dict get $s block] benches]
+    set out {}
+    foreach row [dict get $s rows] {
+        if {[dict exists $stats $row]} { continue }
+        set b [dict get $s row,$row bench]
+        if {[dict exists $benches $b library] && [dict get $benches $b library] eq "mismatch"} {
+            lappend out $row "its bench $b is the mismatch Monte Carlo, in the table of figures"
+        } elseif {$b eq "layout"} {
+            lappend out $row "the layout's figure, which a process sample does not change"
+        } else {
+            lappend out $row "not measured"
+        }
+    }
+    return $out
 }
 
 

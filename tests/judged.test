@@ -307,4 +307,32 @@ test signoff-listed {area listed as not judged by signoff (tests/cases/judged/li
     {1 {{opamp7t: post-layout: KNOWN_GAPS.md line 13 lists area as not judged by signoff, but signoff judges it now: take the line out}}}
 } \n]
 
+# ---------------------------------------------------------------- process Monte Carlo
+# report::process's table leaves out the mismatch bench's rows (their own
+# Monte Carlo) and the layout's area (no process sample changes it); any
+# other row missing from the samples is 'not measured', which cli::bench
+# counts as a failure of the process verdict.
+
+# pstats rows -- synthetic bench::stats of the op amp's rows given.
+proc pstats {rows} {
+    set st {}
+    foreach r $rows { dict set st $r [dict create n 3 mean 1.0 sigma 0.1 min 0.9 max 1.1 fails 0 failed 0] }
+    return $st
+}
+
+test process-left-out {report::ProcessLeftOut: with every row sampled but offset and area, those two are left out with their reasons and none is 'not measured'; with gb missing too, gb alone reads 'not measured'} -body {
+    set all [lmap r [dict get $op rows] { expr {$r in {offset area} ? [continue] : $r} }]
+    set a [report::ProcessLeftOut $op [pstats $all]]
+    set b [report::ProcessLeftOut $op [pstats [lmap r $all { expr {$r eq "gb" ? [continue] : $r} }]]]
+    list [dict keys $a] [lmap {r w} $b { expr {$w eq "not measured" ? $r : [continue]} }] [string match *mismatch* [dict get $a offset]]
+} -result {{offset area} gb 1}
+
+test process-table-failed {report::process: a row whose every sample failed its measurement shows '-' for its figures and its failures counted; the rows left out are named under the table} -body {
+    set st [pstats {gb}]
+    dict set st pm [dict create n 2 mean "" sigma "" min "" max "" fails 2 failed 2]
+    set md [report::process $op $st 2 1]
+    list [regexp -line {^\| pm \|.*\| - \| - \| - \| - \| 2 of 2 \(2 failed measurements\) \|$} $md] \
+        [regexp {Not in this table: a0 \(not measured\);} $md] [regexp {offset \(its bench mc is the mismatch} $md]
+} -result {1 1 1}
+
 cleanupTests
