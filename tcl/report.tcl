@@ -58,7 +58,7 @@ proc report::datasheet {s checks runs path {plots {}} {note ""}} {
     set md "# [dict get $s block]: datasheet\n\n"
     append md "Written by `adpole bench [dict get $s block]` from `[file tail [dict get $s path]]` and "
     append md "`sizes.tcl`. Measured figures are what ngspice printed on "
-    append md "this run; predictions are the sizing equations on the gm/ID tables at the same corner. "
+    append md "this run (a row of the layout: what Magic printed for the layout it drew from the same sizes); predictions are the sizing equations on the gm/ID tables at the same corner. "
     append md "Worst case in bold. $note\n\n"
     # Beside each row its bench's configuration and load, as the spec
     # sets them (the block's loads), or the bench's name.

@@ -177,7 +177,7 @@ test loads-datasheet {the datasheet prints beside each row its bench's configura
         }
     }
     set out
-} -result {{step: inverting gain -1 about vcm: cin = cf = 2 pF, each beside 1 Gohm (DC paths), CL 2 pF; a 0.5 V output step from 0.35 V} {slew: unity-gain follower, inp stepped 0.21 V to 0.45 V, CL 2 pF} {layout: the laid-out block (sign-off)} {step: inverting gain -1 about vcm: cin = cf = 3 pF, each beside 1 Gohm (DC paths), CL 2.5 pF; a 0.5 V output step from 0.35 V} {slew: unity-gain follower, inp stepped 0.21 V to 0.45 V, CL 2.5 pF} {layout: the laid-out block (sign-off)}}
+} -result {{step: inverting gain -1 about vcm: cin = cf = 2 pF, each beside 1 Gohm (DC paths), CL 2 pF; a 0.5 V output step from 0.35 V} {slew: unity-gain follower, inp stepped 0.21 V to 0.45 V, CL 2 pF} {layout: the bounding box of the layout Magic draws from the sizes} {step: inverting gain -1 about vcm: cin = cf = 3 pF, each beside 1 Gohm (DC paths), CL 2.5 pF; a 0.5 V output step from 0.35 V} {slew: unity-gain follower, inp stepped 0.21 V to 0.45 V, CL 2.5 pF} {layout: the bounding box of the layout Magic draws from the sizes}}
 
 # ---------------------------------------------------------------- registry
 test registry-blocks {the registry lists the block folders, and those with a layout} -body {

@@ -296,7 +296,7 @@ proc opamp7t::loads {s} {
         step     "inverting gain -1 about vcm: $net, $cl; a [spec::param $s step] V output step from 0.35 V" \
         mc       "[spec::param $s mc_copies] unity-gain followers on the mismatch library, $vcm, $cl each" \
         dc       "no load: the output walked through a level shift at unity feedback (swing), inp walked from vcm [spec::param $s vcm] V (input range)" \
-        layout   "the laid-out block (sign-off)"]
+        layout   "the bounding box of the layout Magic draws from the sizes"]
 }
 
 # opamp7t::Ns ns -- a time in ns as SPICE text: 1.09u for 1090, 0.5n for 0.5.
