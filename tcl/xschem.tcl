@@ -27,15 +27,20 @@ proc xschem::symdir {args} {
     return $symdir
 }
 
-# xschem::libdirs -- the folders searched for symbols, as the kit's xschemrc.
+# xschem::libdirs -- the folders searched for symbols, as the kit's
+#   xschemrc: our own, the kit's and xschem's own library (its devices:
+#   sources, capacitors, labels), found beside the xschem program on PATH
+#   (through any links to it). No xschem on PATH is an error naming it.
 proc xschem::libdirs {} {
     set dirs [list [symdir]]
     lappend dirs [file join [tech::pdk_dir] libs.tech xschem]
-    set exe [auto_execok xschem]
-    if {$exe ne ""} {
-        set share [file join [file dirname [file dirname [file normalize [lindex $exe 0]]]] share xschem xschem_library]
-        lappend dirs [file join $share devices] $share
+    util::tool xschem
+    set exe [file normalize [lindex [auto_execok xschem] 0]]
+    for {set i 0} {$i < 20 && [file type $exe] eq "link"} {incr i} {
+        set exe [file normalize [file join [file dirname $exe] [file readlink $exe]]]
     }
+    set share [file join [file dirname [file dirname $exe]] share xschem xschem_library]
+    lappend dirs [file join $share devices] $share
     return $dirs
 }
 
@@ -185,14 +190,24 @@ proc xschem::block_views {name sizes dir} {
     return $sch
 }
 
-# xschem::netlist sch outdir ?name? -- netlist a schematic with the kit's
-#   xschemrc; returns the netlist path. Errors name the cause in one line.
+# xschem::netlist sch outdir ?name? ?symdir? ?subckt? -- netlist a
+#   schematic with the kit's xschemrc, under the watchdog (util::tool_run);
+#   returns the netlist path. subckt 1: the block as a subcircuit with its
+#   pins (the LVS reference). xschem's messages go to <netlist>.log
+#   beside it. A good netlisting exits 0 with no error in the log (the
+#   benches and the LVS reference of the committed op amp, xschem 3.4.7).
+#   Any other exit (3.4.7 exits 10 when its log holds an error: a missing
+#   symbol, an undriven net; it still writes a netlist), a kill by the
+#   watchdog or a signal, or a netlist that is not whole (Whole) is an
+#   error naming the schematic or the file, and the partial netlist is
+#   removed: it is never used. One error is a bench's own (Accepted).
 proc xschem::netlist {sch outdir {name ""} {symdir ""} {subckt 0}} {
-    if {[auto_execok xschem] eq ""} { util::die "xschem not found on PATH" NOTOOL }
+    util::tool xschem
     if {$name eq ""} { set name [file rootname [file tail $sch]].spice }
     file mkdir $outdir
     set out [file join $outdir $name]
-    file delete -force $out
+    set log $out.log
+    file delete -force $out $log
     set rc [file join [tech::pdk_dir] libs.tech xschem xschemrc]
     # Our own symbols (<block>.sym) come from symdir.
     if {$symdir eq ""} { set symdir [symdir] }
@@ -200,11 +215,77 @@ proc xschem::netlist {sch outdir {name ""} {symdir ""} {subckt 0}} {
     # As a subcircuit with its pins (the LVS reference).
     if {$subckt} { append tcl "; set top_subckt 1; set lvs_netlist 1" }
     set sch [file normalize $sch]
-    if {[catch {exec xschem -n -s -q -x --rcfile $rc --tcl $tcl -o [file normalize $outdir] -N $name $sch 2>@1} msg]} {
-        if {![file exists $out]} {
-            util::die "xschem could not netlist $sch: [lindex [split [string trim $msg] \n] end]" XSCHEM
+    lassign [util::tool_run xschem "netlisting $sch into [file normalize $outdir]" -n -s -q -x \
+        -l [file normalize $log] --rcfile $rc --tcl $tcl -o [file normalize $outdir] -N $name $sch 2>@1] status msg
+    set problems {}
+    if {[file readable $log]} {
+        set f [open $log]; set text [read $f]; close $f
+        # Its lines on where it starts, and one naming each schematic it
+        # reads, are the log of a good run: every other line is a problem.
+        foreach line [split $text \n] {
+            if {[string trim $line] eq "" || [regexp {^(Using run time directory |Sourcing .* init file$|-{5,})} $line]} { continue }
+            lappend problems [string trim $line]
         }
     }
-    if {![file exists $out]} { util::die "xschem wrote no netlist for $sch" XSCHEM }
+    if {$status != 0 && !($status == 10 && [llength $problems] && [Accepted $problems $out])} {
+        file delete -force $out
+        set why [expr {[llength $problems] ? [lindex $problems 0] : [lindex [split [string trim [regsub {child process exited abnormally$} $msg {}]] \n] end]}]
+        util::die "xschem could not netlist $sch: it exited with status $status[expr {$why eq "" ? "" : " ($why)"}][expr {[file exists $log] ? "; log $log" : ""}]" XSCHEM
+    }
+    if {![file exists $out]} { util::die "xschem wrote no netlist for $sch[expr {[file exists $log] ? " (log $log)" : ""}]" XSCHEM }
+    if {[set why [Whole $out $subckt]] ne ""} {
+        file delete -force $out
+        util::die "xschem's netlist $out of $sch is not whole: $why" XSCHEM
+    }
     return $out
+}
+
+# xschem::Accepted problems path -- 1 when every line of xschem's log
+#   that names a problem is 'Error: undriven node: X.Y', a net Y inside
+#   the instance X that a bench reaches by its hierarchical name, and the
+#   netlist at path has that instance and its cell's .subckt has that net
+#   (the noise benches inject a resistor's noise current between x1.n2
+#   and x1.nz: xschem sees those nets from the top level with one
+#   connection each, and ngspice resolves them inside x1). Any other line
+#   (a symbol not found, a top-level net undriven) is not.
+proc xschem::Accepted {problems path} {
+    if {![file readable $path]} { return 0 }
+    set f [open $path]; set text [string tolower [read $f]]; close $f
+    foreach p $problems {
+        if {![regexp {^Error: undriven node: ([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)$} [string trim $p] - inst net]} { return 0 }
+        set inst [string tolower $inst]; set net [string tolower $net]
+        # The instance's line: its last word that is not name=value is its cell.
+        if {![regexp -line "^[regsub -all {\W} $inst {\\&}]\\s+(.*)\$" $text - rest]
+            || ![regexp {(\S+)\s*$} [regsub -all {\S+=\S+} $rest {}] - cell]} { return 0 }
+        # The cell's .subckt, from its line to the next .ends.
+        set body ""
+        set lines [split $text \n]
+        set i [lsearch -regexp $lines "^\\.subckt\\s+[regsub -all {\W} $cell {\\&}](\\s|\$)"]
+        if {$i >= 0} {
+            set j [lsearch -start $i -regexp $lines {^\.ends}]
+            if {$j > $i} { set body [join [lrange $lines $i $j] \n] }
+        }
+        if {![regexp "\\m[regsub -all {\W} $net {\\&}]\\M" $body]} { return 0 }
+    }
+    return 1
+}
+
+# xschem::Whole path subckt -- "" when the netlist at path is whole, else
+#   what it lacks: a bench's (subckt 0) ends with '.end' (its last line
+#   that is not blank); the LVS reference's (subckt 1) opens a '.subckt'
+#   and ends with its '.ends' (or a '.end' after it).
+proc xschem::Whole {path subckt} {
+    set f [open $path]; set text [read $f]; close $f
+    set lines [lmap l [split $text \n] { expr {[string trim $l] eq "" ? [continue] : [string trim $l]} }]
+    if {![llength $lines]} { return "it is empty" }
+    set last [string tolower [lindex $lines end]]
+    if {!$subckt} {
+        if {$last ne ".end"} { return "no final .end line (a cut or partial netlist)" }
+        return ""
+    }
+    set open [lsearch -regexp $lines {(?i)^\.subckt\s}]
+    if {$open < 0} { return "no .subckt line" }
+    if {$last eq ".end" && [llength $lines] > 1} { set last [string tolower [lindex $lines end-1]] }
+    if {$last ne ".ends" && ![string match ".ends *" $last]} { return "no final .ends line (a cut or partial netlist)" }
+    return ""
 }
