@@ -30,11 +30,10 @@ namespace eval ngspice {
 # and a bench that does not is caught when its result is missing).
 set ngspice::benign {out of range for \^$|^Error: measure .* out of interval}
 
-# ngspice::check_tool -- error unless ngspice is on PATH.
+# ngspice::check_tool -- error unless ngspice can run: on PATH, with the
+#   watchdog (util::tool).
 proc ngspice::check_tool {} {
-    if {[auto_execok ngspice] eq ""} {
-        util::die "ngspice not found on PATH" NOTOOL
-    }
+    util::tool ngspice
 }
 
 # ngspice::prepare deck workdir ?name?
