@@ -437,8 +437,15 @@ proc lut::deck {corner temps {only {}} {insts {}}} {
 
 # ---------------------------------------------------------------- parse
 
-# lut::ReadColumns path ncols -- numeric rows of a wrdata file (header lines
-# skipped); each row is checked for ncols numbers.
+# lut::ReadColumns path ncols -- the rows of a wrdata file: lines of ncols
+#   finite numbers each. Its header (the vectors' names, with wr_vecnames
+#   set: a first line whose first field is not a number) comes again before
+#   each analysis appended (appendwrite). A file missing, a row of another
+#   count, a value that is not a finite number (inf, nan), or a line that
+#   is neither a row nor the header is an error naming the file (and
+#   line). A file with no row gives {}: each caller checks the count it
+#   expects (lut::Rows and lut::NarrowRows one row a VGS point, the op
+#   amp's DC windows at least one) and names the file.
 proc lut::ReadColumns {path ncols} {
     if {![file readable $path]} {
         util::die "ngspice wrote no $path" NGSPICE
@@ -447,15 +454,34 @@ proc lut::ReadColumns {path ncols} {
     set text [read $f]
     close $f
     set rows {}
+    set n 0
+    set head ""
     foreach line [split $text \n] {
+        incr n
         set line [string trim $line]
-        if {$line eq "" || ![string is double -strict [lindex $line 0]]} { continue }
+        if {$line eq ""} { continue }
+        if {[catch {llength $line}] || ![string is double -strict [lindex $line 0]]} {
+            if {![llength $rows] && $head eq ""} { set head $line; continue }
+            if {$head ne "" && $line eq $head} { continue }
+            util::die "$path:$n: neither a row of numbers nor the header: '[string range $line 0 60]'" NGSPICE
+        }
         if {[llength $line] != $ncols} {
-            util::die "$path: expected $ncols columns, found [llength $line]" NGSPICE
+            util::die "$path:$n: expected $ncols columns, found [llength $line] (a cut or damaged file)" NGSPICE
+        }
+        foreach x $line {
+            if {![Finite $x]} { util::die "$path:$n: '$x' is not a finite number" NGSPICE }
         }
         lappend rows $line
     }
     return $rows
+}
+
+# lut::Finite x -- 1 when x is a finite number (not inf, nan or a number
+#   past the doubles' range, which Tcl reads as inf).
+proc lut::Finite {x} {
+    if {![string is double -strict $x] || [string match -nocase *n* $x]} { return 0 }
+    if {[string match -nocase *e* $x] && abs($x) > 1.7976931348623157e308} { return 0 }
+    return 1
 }
 
 # lut::Rows workdir k temp insts -- table rows per instance (dict x -> list
@@ -483,7 +509,11 @@ proc lut::Rows {workdir k temp insts} {
     set cgdata {}
     set nsdata {}
     dict for {gr xs} [Groups $insts 1] {
-        set rows [ReadColumns [file join $workdir ${p}ac_$gr.txt] [expr {1 + 4 * [llength $xs]}]]
+        set path [file join $workdir ${p}ac_$gr.txt]
+        set rows [ReadColumns $path [expr {1 + 4 * [llength $xs]}]]
+        if {[llength $rows] != $nv} {
+            util::die "$path: [llength $rows] rows, expected $nv (one a VGS point): a cut or damaged file" NGSPICE
+        }
         foreach r $rows {
             set i 1
             foreach x $xs {
@@ -493,7 +523,11 @@ proc lut::Rows {workdir k temp insts} {
                 incr i 4
             }
         }
-        set rows [ReadColumns [file join $workdir ${p}ns_$gr.txt] [expr {1 + 2 * [llength $xs]}]]
+        set path [file join $workdir ${p}ns_$gr.txt]
+        set rows [ReadColumns $path [expr {1 + 2 * [llength $xs]}]]
+        if {[llength $rows] != 2 * $nv} {
+            util::die "$path: [llength $rows] rows, expected [expr {2 * $nv}] (two a VGS point): a cut or damaged file" NGSPICE
+        }
         foreach {r1 r2} $rows {
             set i 1
             foreach x $xs {
@@ -743,7 +777,9 @@ proc lut::characterize {args} {
     return $tables
 }
 
-# lut::TableKey path -- the key in a table's header, "" if none/unreadable.
+# lut::TableKey path -- the key in a table's header; "" if none, if the
+#   file cannot be read, or if it does not end with its '# end N' line (a
+#   cut table: characterize writes it again).
 proc lut::TableKey {path} {
     if {![file readable $path]} { return "" }
     set f [open $path r]
@@ -751,6 +787,11 @@ proc lut::TableKey {path} {
     while {[gets $f line] >= 0} {
         if {[regexp {^# key (\S+)} $line - key]} { break }
         if {![string match #* $line]} { break }
+    }
+    if {$key ne ""} {
+        seek $f [expr {max(0, [file size $path] - 64)}]
+        set tail [read $f]
+        if {![regexp {\n# end \d+\n?$} $tail]} { set key "" }
     }
     close $f
     return $key
@@ -800,6 +841,13 @@ proc lut::load {device corner temp {wn ""}} {
     }
     if {![dict exists $hdr key] || [dict get $hdr key] ne [key]} {
         util::die "$p: stale table (model files or grid changed): run 'adpole characterize'" BADTABLE
+    }
+    # The table is the one asked for: its device, corner and temperature.
+    set want [dict create device [tech::get devices $device model] corner $corner temp $temp]
+    dict for {k v} $want {
+        if {![dict exists $hdr $k] || ([dict get $hdr $k] ne $v && !($k eq "temp" && [Finite [dict get $hdr $k]] && [dict get $hdr $k] == $v))} {
+            util::die "$p: the table's header says $k '[expr {[dict exists $hdr $k] ? [dict get $hdr $k] : ""}]', not '$v' (a table of another $k in its place): re-run adpole characterize" BADTABLE
+        }
     }
     set t [dict create device $device corner $corner temp $temp \
         w_um [dict get $hdr w_um] path $p columns $cols flags [Flags $cols] \
@@ -909,11 +957,18 @@ proc lut::ReadPacked {path stamp fcols cols} {
 }
 
 # lut::Parse p columns -- {hdr curves} of a table file of those columns,
-#   every line and field checked (a truncated or damaged table names the fix).
+#   every line and field checked (a truncated or damaged table names the
+#   fix): a file that cannot be read or is empty, a header without its
+#   device, corner, temp, w_um, key or columns line, a row of another
+#   count or with a value that is not a finite number (inf, nan), data
+#   after the end line, no end line or an end line that does not count
+#   the rows is an error naming the file (and line).
 proc lut::Parse {p columns} {
+    if {![file readable $p]} { util::die "$p: cannot read the table" BADTABLE }
     set f [open $p r]
     set text [read $f]
     close $f
+    if {[string trim $text] eq ""} { util::die "$p: empty table file: re-run adpole characterize" BADTABLE }
     set hdr {}
     set curves {}
     set n 0
@@ -924,12 +979,25 @@ proc lut::Parse {p columns} {
         incr ln
         if {$line eq ""} { continue }
         if {[string index $line 0] eq "#" && [regexp {^# (\S+) ?(.*)$} $line - k v]} {
-            if {$k eq "end"} { set end $v } else { dict set hdr $k $v }
+            if {$k eq "end"} {
+                if {![string is integer -strict $v] || $v < 0} { util::die "$p:$ln: '# end $v' is not a count of rows" BADTABLE }
+                set end $v
+            } else { dict set hdr $k $v }
             continue
         }
         if {$end >= 0} { util::die "$p:$ln: data after the end line" BADTABLE }
-        if {$n == 0 && (![dict exists $hdr columns] || [dict get $hdr columns] ne [join $columns])} {
-            util::die "$p: stale or foreign table (its columns are not this version's): run 'adpole characterize'" BADTABLE
+        if {$n == 0} {
+            if {![dict exists $hdr columns] || [dict get $hdr columns] ne [join $columns]} {
+                util::die "$p: stale or foreign table (its columns are not this version's): run 'adpole characterize'" BADTABLE
+            }
+            foreach k {device corner temp w_um key} {
+                if {![dict exists $hdr $k] || [dict get $hdr $k] eq ""} {
+                    util::die "$p: no '# $k' line in the table's header (a damaged table): re-run adpole characterize" BADTABLE
+                }
+            }
+            if {![Finite [dict get $hdr w_um]] || [dict get $hdr w_um] <= 0} {
+                util::die "$p: '# w_um [dict get $hdr w_um]' is not a finger width (a damaged table): re-run adpole characterize" BADTABLE
+            }
         }
         if {[catch {llength $line} len] || $len != $ncol} {
             util::die "$p:$ln: expected $ncol columns (a truncated or damaged table): re-run adpole characterize" BADTABLE
@@ -937,6 +1005,9 @@ proc lut::Parse {p columns} {
         foreach x $line {
             if {![string is double -strict $x]} {
                 util::die "$p:$ln: '$x' is not a number (a damaged table): re-run adpole characterize" BADTABLE
+            }
+            if {![Finite $x]} {
+                util::die "$p:$ln: '$x' is not a finite number (a damaged table): re-run adpole characterize" BADTABLE
             }
         }
         dict lappend curves [lrange $line 0 2] $line
