@@ -74,7 +74,17 @@ proc spec::read {path} {
             }
             operating - short {
                 Want $path $n $line 1
-                dict set s $kw [lindex $args 0]
+                set form [lindex $args 0]
+                if {[catch {dict size $form}]} { util::die "$path:$n: '$kw' is not a dict of corners, temps and vdd" BADSPEC }
+                dict for {k v} $form {
+                    if {$k ni {corners temps vdd}} { util::die "$path:$n: '$kw': unknown key '$k' (corners, temps, vdd)" BADSPEC }
+                    if {[catch {llength $v} vn] || $vn == 0} { util::die "$path:$n: '$kw': $k is empty" BADSPEC }
+                    if {$k ne "corners"} {
+                        foreach x $v { Number $path $n "$kw $k" $x }
+                    }
+                }
+                dict set s $kw $form
+                dict set s ${kw}line $n
             }
             row {
                 Want $path $n $line 8
@@ -106,8 +116,9 @@ proc spec::read {path} {
             }
             gapconds {
                 Want $path $n $line 1
+                if {[catch {llength [lindex $args 0]}]} { util::die "$path:$n: gapconds: not a list of 'corner temp vdd'" BADSPEC }
                 foreach c [lindex $args 0] {
-                    if {[llength $c] != 3 || ![string is double -strict [lindex $c 1]] || ![string is double -strict [lindex $c 2]]} {
+                    if {[catch {llength $c} cn] || $cn != 3 || ![Finite [lindex $c 1]] || ![Finite [lindex $c 2]]} {
                         util::die "$path:$n: gapconds: '$c' is not 'corner temp vdd'" BADSPEC
                     }
                 }
@@ -177,10 +188,21 @@ proc spec::Want {path n line count} {
     }
 }
 
+# spec::Number path n what value -- an error naming the file and line
+#   unless value is a finite number (inf, nan and numbers past the
+#   doubles' range, which Tcl reads as inf, are not: an infinite limit
+#   would pass every figure).
 proc spec::Number {path n what value} {
-    if {![string is double -strict $value]} {
-        util::die "$path:$n: $what: '$value' is not a number" BADSPEC
+    if {![Finite $value]} {
+        util::die "$path:$n: $what: '$value' is not [expr {[string is double -strict $value] ? "a finite number" : "a number"}]" BADSPEC
     }
+}
+
+# spec::Finite x -- 1 when x is a finite number.
+proc spec::Finite {x} {
+    if {![string is double -strict $x] || [string match -nocase *n* $x]} { return 0 }
+    if {[string match -nocase *e* $x] && abs($x) > 1.7976931348623157e308} { return 0 }
+    return 1
 }
 
 # spec::row s name -- a row's dict; a missing row is an error naming the file.
@@ -230,13 +252,15 @@ proc spec::require {s names} {
 #   the file and line.
 proc spec::gaps {s} {
     set path [dict get $s gaps]
-    if {$path eq "" || ![file exists $path]} { return {} }
+    # "" is no gaps file (another design's benches: its misses are plain
+    # misses); a gaps file named that is not there is an error (GapTable).
+    if {$path eq ""} { return {} }
     set out {}
     foreach {n cells} [GapTable $path "Figures not met" 7 "block, row, condition, measured, limit, why, issue"] {
         lassign $cells block row cond - - why issue
         if {$block ne [dict get $s block]} { continue }
         if {$row ni [dict get $s rows]} { util::die "$path:$n: block $block has no row '$row'" BADGAPS }
-        if {[llength $cond] != 3} { util::die "$path:$n: condition '$cond' is not 'corner temp vdd'" BADGAPS }
+        if {[catch {llength $cond} cn] || $cn != 3} { util::die "$path:$n: condition '$cond' is not 'corner temp vdd'" BADGAPS }
         if {$why eq "" || ![regexp {^#?\d+$} $issue]} { util::die "$path:$n: a gap needs its reason and its issue number" BADGAPS }
         lappend out [dict create row $row cond $cond why $why issue [string trimleft $issue #] line $n]
     }
@@ -306,30 +330,52 @@ proc spec::failing_tests {path} {
 }
 
 # spec::GapTable path heading ncells what -- {line cells ...} of the table
-#   under '## heading' of a gaps file (header and rule lines left out); a
-#   file without that section, or a line with another number of cells, is
-#   an error naming the file and line.
+#   under '## heading' of a gaps file (its header and rule lines left out).
+#   what names the cells, ', ' between them: the table's header line must
+#   be those names, with its rule line after it. A file that cannot be
+#   read, without that section, with a table whose header is not those
+#   names (a missing header would make the first entry a header), a line
+#   of the table that does not end in '|', or an entry with another number
+#   of cells, is an error naming the file and line.
 proc spec::GapTable {path heading ncells what} {
     if {![file readable $path]} { util::die "$path: cannot read the gaps file" BADGAPS }
     set f [open $path]; set text [::read $f]; close $f
+    set names [split [string map {", " \x1f} $what] \x1f]
     set out {}
-    set in 0; set seen 0; set n 0; set head 1
+    set in 0; set seen 0; set n 0; set state none
     foreach line [split $text \n] {
         incr n
         if {[regexp {^##\s+(.*?)\s*$} $line - h]} {
             set in [expr {$h eq $heading}]
-            if {$in} { set seen 1; set head 1 }
+            if {$in} { set seen 1; set state head }
             continue
         }
-        if {!$in || ![regexp {^\|(.*)\|\s*$} $line - body]} { continue }
+        if {!$in || ![string match |* [string trim $line]]} { continue }
+        if {![regexp {^\s*\|(.*)\|\s*$} $line - body]} {
+            util::die "$path:$n: a line of the '$heading' table that does not end in '|'" BADGAPS
+        }
         set cells [lmap c [split $body |] { string trim $c }]
-        # The table's header line, then its rule.
-        if {$head} { set head 0; continue }
-        if {[regexp {^-+$} [lindex $cells 0]]} { continue }
+        switch -- $state {
+            head {
+                if {$cells ne $names} {
+                    util::die "$path:$n: the '$heading' table's header is '[join $cells { | }]', not '[join $names { | }]' (a table without its header?)" BADGAPS
+                }
+                set state rule
+                continue
+            }
+            rule {
+                if {![regexp {^:?-+:?$} [lindex $cells 0]]} {
+                    util::die "$path:$n: the '$heading' table's header needs its rule line (|---|) after it" BADGAPS
+                }
+                set state rows
+                continue
+            }
+        }
         if {[llength $cells] != $ncells} { util::die "$path:$n: an entry of '$heading' needs $ncells cells ($what)" BADGAPS }
         lappend out $n $cells
     }
     if {!$seen} { util::die "$path: no '## $heading' section" BADGAPS }
+    if {$state eq "head"} { util::die "$path: the '## $heading' section has no table (its header line '| [join $names { | }] |')" BADGAPS }
     return $out
 }
 

@@ -35,6 +35,14 @@ if {[catch {spec::failing_tests [file join $top KNOWN_GAPS.md]} listed]} {
     set badlist 1
 } else { set badlist 0 }
 set known {}
+# An entry naming a test file there is not would never be checked: it
+# fails the run.
+foreach e $listed {
+    if {![file exists [file join $dir [dict get $e file]]]} {
+        puts "all.tcl: [file join $top KNOWN_GAPS.md]:[dict get $e line]: 'Tests that fail' names [dict get $e file], no file of tests/"
+        incr badlist
+    }
+}
 
 set t00 [clock milliseconds]
 set passed 0; set failed $badlist; set crashed {}
