@@ -3,7 +3,7 @@
 # The data live in tech/sky130a.tech; nothing here names a corner or a device.
 
 namespace eval tech {
-    namespace export load get pdk_dir lib_path device corners temps
+    namespace export load get pdk_dir lib_path device corners temps need_tools
     variable data {}
 }
 
@@ -25,7 +25,8 @@ proc tech::get {args} {
     return [dict get $d {*}$args]
 }
 
-# tech::pdk_dir -- $PDK_ROOT/<pdk>, checked.
+# tech::pdk_dir -- $PDK_ROOT/<pdk>, checked: an error in one line naming
+#   the kit folder that is not there (or PDK_ROOT unset).
 proc tech::pdk_dir {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         util::die "PDK_ROOT is not set: point it at the folder holding [get pdk]" NOPDK
@@ -35,6 +36,17 @@ proc tech::pdk_dir {} {
         util::die "PDK not found: $dir does not exist" NOPDK
     }
     return $dir
+}
+
+# tech::need_tools names -- check, at a command's start and before any
+#   work, that each outside tool it runs (ngspice, xschem, magic,
+#   klayout, netgen, gnuplot) is on PATH with the watchdog (util::tool),
+#   then that the kit is there (pdk_dir): the first missing one is an
+#   error in one line naming it. Returns the names.
+proc tech::need_tools {names} {
+    foreach name $names { util::tool $name }
+    pdk_dir
+    return $names
 }
 
 # tech::lib_path -- the combined model library, checked.
