@@ -391,14 +391,27 @@ proc spice_deck {elements runs fstart fstop} {
     return [list $deck [concat $nodes $vs]]
 }
 
-# spice_results dir keys k -- {f {key {re im} ...} ...} of run<k>.txt.
-proc spice_results {dir keys k} {
-    set f [open [file join $dir run$k.txt]]
-    set lines [lrange [split [string trim [read $f]] \n] 1 end]
-    close $f
+# sweep_points fstart fstop -- the frequencies of 'ac dec 1 fstart fstop'
+#   (decades apart, both ends).
+proc sweep_points {fstart fstop} {
+    return [expr {int(round(log10(double($fstop) / $fstart))) + 1}]
+}
+
+# spice_results dir keys k n -- {f {key {re im} ...} ...} of run<k>.txt:
+#   its names line, then n rows (the sweep's frequencies), each the
+#   frequency and a re/im pair a key, every value a finite number
+#   (lut::ReadColumns). A file missing, empty, cut (fewer rows, a row of
+#   fewer columns) or garbled is an error naming it (and the line): never
+#   fewer points compared.
+proc spice_results {dir keys k n} {
+    set p [file join $dir run$k.txt]
+    set rows [lut::ReadColumns $p [expr {1 + 2 * [llength $keys]}]]
+    if {[llength $rows] != $n} {
+        error "$p: [llength $rows] frequencies, expected $n (the sweep's): a cut or empty data file"
+    }
     set out {}
-    foreach line $lines {
-        set row [lassign $line freq]
+    foreach row $rows {
+        set row [lassign $row freq]
         set vals {}
         foreach key $keys {re im} $row { dict set vals $key [list $re $im] }
         lappend out $freq $vals
@@ -406,22 +419,31 @@ proc spice_results {dir keys k} {
     return $out
 }
 
-# compare_spice ssm_elements spice_elements runs dir -- the values where
-#   ssm (on ssm_elements) and ngspice (on spice_elements) differ: magnitude
-#   by more than 1e-3 relative or phase by more than 1e-3 rad; values below
-#   1e-9 of their run's largest of their kind (voltage, current) compare
-#   absolutely (within 1e-12 of that largest). Returns a
-#   list of "run key f".
+# compare_spice ssm_elements spice_elements runs dir -- ngspice run on
+#   spice_elements (spice_deck, 100 Hz to 1 GHz) and compare_files on its
+#   data files.
 proc compare_spice {ssm_elements spice_elements runs dir} {
     lassign [spice_deck $spice_elements $runs 1e2 1e9] deck keys
     ngspice::run $deck $dir ssm
+    return [compare_files $ssm_elements $keys $runs $dir [sweep_points 1e2 1e9]]
+}
+
+# compare_files ssm_elements keys runs dir n -- the values where ssm (on
+#   ssm_elements) and ngspice's data files in dir (n frequencies a run)
+#   differ: magnitude by more than 1e-3 relative or phase by more than
+#   1e-3 rad; values below 1e-9 of their run's largest of their kind
+#   (voltage, current) compare absolutely (within 1e-12 of that largest).
+#   Returns a dict: bad (a list of "run key f") and compared (the values
+#   compared, each a key at a frequency of a run).
+proc compare_files {ssm_elements keys runs dir n} {
     set ckt [ssm::compile $ssm_elements]
     set bad {}
+    set compared 0
     set k 0
     foreach run $runs {
         incr k
         # Every source not named in a run is at 0, as in the deck's alters.
-        foreach {f vals} [spice_results $dir $keys $k] {
+        foreach {f vals} [spice_results $dir $keys $k $n] {
             set res [ssm::solve $ckt $f $run]
             # Scales: the largest voltage, the largest current.
             set scale {v 0.0 i 0.0}
@@ -440,41 +462,80 @@ proc compare_spice {ssm_elements spice_elements runs dir} {
                     set ok [expr {abs([ssm::mag $z] / $m - 1) <= 1e-3 && abs($dph) * $::pi / 180 <= 1e-3}]
                 }
                 if {!$ok} { lappend bad "$k $key $f" }
+                incr compared
             }
         }
     }
-    return $bad
+    return [dict create bad $bad compared $compared]
 }
 
 # Three excitations of the amp: the input, then the Tian probe's two.
 set runs {{vin 1 vprobe 0 iprobe 0} {vin 0 vprobe 1 iprobe 0} {vin 0 vprobe 0 iprobe 1}}
 
-test ssm-ngspice {ssm = ngspice 45 on the 8-node amp, three excitations, 100 Hz to 1 GHz} -body {
-    compare_spice $amp $amp $runs [testdir ssm-ngspice]
-} -result {}
+# The values each comparison must compare: three runs, each at the
+# sweep's 8 frequencies (100 Hz to 1 GHz, a decade apart), each the amp's
+# node voltages and source currents.
+set ampkeys [lindex [spice_deck $amp $runs 1e2 1e9] 1]
+set want [expr {[llength $runs] * [sweep_points 1e2 1e9] * [llength $ampkeys]}]
+
+test ssm-ngspice {ssm = ngspice 45 on the 8-node amp, three excitations, 100 Hz to 1 GHz: every value of the 24 frequencies compared} -body {
+    set r [compare_spice $amp $amp $runs [testdir ssm-ngspice]]
+    list [dict get $r bad] [expr {[dict get $r compared] == $want && $want >= 3 * 8 * 8}]
+} -result {{} 1}
 
 test ssm-ngspice-tian {loop gain from ngspice's two probe runs = ssm::loop_gain} -body {
     set dir [testdir ssm-ngspice-tian]
     lassign [spice_deck $amp [lrange $runs 1 2] 1e2 1e9] deck keys
     ngspice::run $deck $dir ssm
     set bad {}
-    foreach {f rv} [spice_results $dir $keys 1] {f2 ri} [spice_results $dir $keys 2] {
+    set n [sweep_points 1e2 1e9]
+    set compared 0
+    foreach {f rv} [spice_results $dir $keys 1 $n] {f2 ri} [spice_results $dir $keys 2 $n] {
+        incr compared
         set tv [ssm::cdiv [ssm::csub {0 0} [dict get $rv out]] [dict get $rv inp]]
         set i [dict get $ri vprobe]
         set ti [ssm::cdiv $i [ssm::csub {1 0} $i]]
         set t [ssm::cdiv [ssm::csub [ssm::cmul $tv $ti] {1 0}] [ssm::cadd [ssm::cadd $tv $ti] {2 0}]]
         if {![near [ssm::loop_gain $ampc vprobe iprobe $f] $t 1e-3]} { lappend bad $f }
     }
-    set bad
-} -result {}
+    list $bad $compared
+} -result {{} 8}
 
 test ssm-ngspice-fault {planted fault: Cc 1 % larger in the copy fed to ssm is caught at out} -body {
     set faulty [lmap e $amp {
         expr {[lindex $e 1] eq "cc" ? [lreplace $e end end [expr {1.01 * [lindex $e end]}]] : $e}
     }]
-    set bad [compare_spice $faulty $amp $runs [testdir ssm-ngspice-fault]]
-    list [expr {[llength $bad] > 0}] [expr {[lsearch -glob $bad "1 out *"] >= 0}]
-} -result {1 1}
+    set r [compare_spice $faulty $amp $runs [testdir ssm-ngspice-fault]]
+    set bad [dict get $r bad]
+    list [expr {[llength $bad] > 0}] [expr {[lsearch -glob $bad "1 out *"] >= 0}] [expr {[dict get $r compared] == $want}]
+} -result {1 1 1}
+
+# The comparison on ngspice's data files garbled after the run: one run's
+# file emptied, cut to its first rows, or cut inside a row. Each fails
+# naming the file, never comparing fewer points.
+foreach {how pat} {
+    empty  {1 {*/run2.txt: 0 frequencies, expected 8 (the sweep's): a cut or empty data file}}
+    rows   {1 {*/run2.txt: 3 frequencies, expected 8 (the sweep's): a cut or empty data file}}
+    midrow {1 {*/run2.txt:5: expected * columns, found * (a cut or damaged file)}}
+    nan    {1 {*/run2.txt:3: 'nan' is not a finite number}}
+    gone   {1 {ngspice wrote no */run2.txt}}
+} {
+    test ssm-ngspice-data-$how "a data file of the comparison garbled ($how): the comparison fails naming it" -body {
+        set dir [testdir ssm-ngspice-data-$how]
+        lassign [spice_deck $amp $runs 1e2 1e9] deck keys
+        ngspice::run $deck $dir ssm
+        set p [file join $dir run2.txt]
+        set f [open $p]; set lines [split [string trimright [read $f] \n] \n]; close $f
+        switch $how {
+            empty  { set text "" }
+            rows   { set text [join [lrange $lines 0 3] \n]\n }
+            midrow { set text [join [lrange $lines 0 3] \n]\n[string range [lindex $lines 4] 0 40] }
+            nan    { lset lines 2 [lreplace [lindex $lines 2] 3 3 nan]; set text [join $lines \n]\n }
+        }
+        if {$how eq "gone"} { file delete $p } else { set f [open $p w]; puts -nonewline $f $text; close $f }
+        list [catch {compare_files $amp $keys $runs $dir [sweep_points 1e2 1e9]} m] $m
+    } -match glob -result $pat
+}
 
 test ssm-tcap {a transcapacitance C: the current j w C v(in), as a VCCS of that value would give at one frequency} -body {
     set f 3e6
