@@ -34,11 +34,10 @@ namespace eval ngspice {
 # past the run, a trig/targ) is a bench's error and fails the run.
 set ngspice::benign {out of range for \^$|^Error: measure\s+\S+\s+when\(WHEN\) : out of interval}
 
-# ngspice::check_tool -- error unless ngspice is on PATH.
+# ngspice::check_tool -- error unless ngspice can run: on PATH, with the
+#   watchdog (util::tool).
 proc ngspice::check_tool {} {
-    if {[auto_execok ngspice] eq ""} {
-        util::die "ngspice not found on PATH" NOTOOL
-    }
+    util::tool ngspice
 }
 
 # ngspice::prepare deck workdir ?name?
