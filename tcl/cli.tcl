@@ -154,6 +154,7 @@ proc cli::Count {opt name least} {
 
 proc cli::characterize {argv} {
     set opt [Options $argv {corners {} temps {} jobs 0 short 0 force 0} {short force}]
+    tech::need_tools {ngspice}
     set short [dict get $opt short]
     set corners [dict get $opt corners]
     if {$corners eq ""} { set corners [tech::corners $short] }
@@ -196,6 +197,7 @@ proc cli::lut {argv} {
 proc cli::plot-lut {argv} {
     set opt [Options $argv [dict create corner tt temp 27 vds 0.9 \
         out [file join [util::build_dir lut] plots]]]
+    tech::need_tools {gnuplot}
     foreach f [plot::lut [dict get $opt corner] [Number $opt temp] \
                    [Number $opt vds] [dict get $opt out]] {
         puts "wrote $f"
@@ -241,6 +243,7 @@ proc cli::blocks {argv} {
 proc cli::size {argv} {
     lassign [Target size $argv] block path argv
     set opt [Options $argv {design 0 verify 0 rounds 3 trace 0 listed 0 from ""} {design verify trace listed}]
+    if {[dict get $opt verify]} { tech::need_tools {xschem ngspice} }
     set s [spec::read $path]
     # The rows the model leaves unjudged that KNOWN_GAPS.md lists: read
     # (and a garbled list refused) before any sizing.
@@ -400,6 +403,7 @@ proc cli::explore {argv} {
     lassign [Target explore $argv] block path argv
     set opt [Options $argv [dict create sweep "" points "" span "" rows "" sizes "" \
         out [file join [util::build_dir $block] explore]]]
+    tech::need_tools {gnuplot}
     set s [spec::read $path]
     set sweep [dict get $opt sweep]
     if {$sweep ni {idd cl gb}} { return [ExploreChoice $block $path $s $opt] }
@@ -724,6 +728,7 @@ proc cli::Verify {block s sizes rounds {refusal {}}} {
 
 proc cli::schematic {argv} {
     lassign [Target schematic $argv] block spec argv
+    tech::need_tools {xschem}
     set opt [Options $argv [dict create sizes [SizesFor $block $spec] \
         dir [util::build_dir $block xschem] spec $spec]]
     lassign [Load $block $opt] s sizes
@@ -736,6 +741,7 @@ proc cli::schematic {argv} {
 
 proc cli::bench {argv} {
     lassign [Target bench $argv] block spec argv
+    tech::need_tools [BenchTools $block]
     set opt [Options $argv [dict create form short mc "" seed "" process 0 \
         sizes [SizesFor $block $spec] spec $spec \
         out [util::build_dir $block report] work "" update-gaps 0] update-gaps]
@@ -980,6 +986,7 @@ proc cli::LayoutOpt {cmd argv {extra {}}} {
 
 proc cli::layout {argv} {
     lassign [LayoutOpt layout $argv] block opt
+    tech::need_tools {magic}
     lassign [Load $block $opt] s sizes
     set r [layout::draw $block $sizes [dict get $opt dir]]
     puts [format "layout %s: %.1f x %.1f um = %.5f mm2; wrote %s" $block [dict get $r w_um] [dict get $r h_um] \
@@ -994,6 +1001,7 @@ proc cli::Drawn {block dir} {
 
 proc cli::drc {argv} {
     lassign [LayoutOpt drc $argv] block opt
+    tech::need_tools {magic klayout}
     set dir [dict get $opt dir]
     Drawn $block $dir
     set m [layout::drc $dir $block]
@@ -1005,6 +1013,7 @@ proc cli::drc {argv} {
 
 proc cli::lvs {argv} {
     lassign [LayoutOpt lvs $argv] block opt
+    tech::need_tools {magic netgen xschem}
     lassign [Load $block $opt] s sizes
     set dir [dict get $opt dir]
     Drawn $block $dir
@@ -1048,6 +1057,16 @@ proc cli::PostLayout {block s sizes opt pexnet area} {
         dict set checks $k [bench::check $s [WithLayout $runs $area]]
     }
     return [list [dict get $checks pre] [dict get $checks post] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# cli::BenchTools block -- the outside tools adpole bench runs on a block:
+#   xschem and ngspice; gnuplot for the block's plots; Magic where it has
+#   a layout (the area row's figure, BenchLayout).
+proc cli::BenchTools {block} {
+    set t {xschem ngspice}
+    if {[block::has $block plots]} { lappend t gnuplot }
+    if {$block in [block::names layout]} { lappend t magic }
+    return $t
 }
 
 # cli::BenchLayout block s sizes dir -- the area (mm2) of the layout drawn
@@ -1117,6 +1136,7 @@ proc cli::Unjudged {block s checks verdict} {
 
 proc cli::pex {argv} {
     lassign [LayoutOpt pex $argv {form short mc "" seed ""}] block opt
+    tech::need_tools {magic xschem ngspice}
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     lassign [Load $block $opt] s sizes
     McOpt $opt $s
@@ -1139,6 +1159,7 @@ proc cli::pex {argv} {
 
 proc cli::signoff {argv} {
     lassign [LayoutOpt signoff $argv {form short mc "" seed "" out ""}] block opt
+    tech::need_tools {magic klayout netgen xschem ngspice}
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     lassign [Load $block $opt] s sizes
     McOpt $opt $s
@@ -1178,6 +1199,7 @@ proc cli::regress {argv} {
     if {[dict get $opt form] ni {short full}} { util::die "--form is short or full" USAGE }
     if {[dict get $opt own] ni {0 1}} { util::die "--own is 0 or 1" USAGE }
     if {[dict get $opt mc] ne ""} { Count $opt mc 2 }
+    tech::need_tools {xschem ngspice magic}
     set specs {}
     if {[dict get $opt own]} {
         foreach b [block::names] { lappend specs [block::path $b spec] }

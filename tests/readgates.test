@@ -439,7 +439,11 @@ proc cmdrun {name env args} {
 set needs {
     characterize {{characterize --corners tt --temps 27} {ngspice}}
     schematic    {{schematic opamp7t} {xschem}}
-    bench        {{bench opamp7t} {ngspice xschem}}
+    bench        {{bench opamp7t} {ngspice xschem gnuplot magic}}
+    size-verify  {{size opamp7t --verify} {xschem ngspice}}
+    explore      {{explore opamp7t --sweep idd} {gnuplot}}
+    plot-lut     {{plot-lut} {gnuplot}}
+    regress      {{regress --own 0} {xschem ngspice magic}}
     layout       {{layout opamp7t} {magic}}
     drc          {{drc opamp7t} {magic klayout}}
     lvs          {{lvs opamp7t} {magic netgen xschem}}
