@@ -119,6 +119,9 @@ proc bench::CacheDir {deck corner} {
         catch {exec ngspice --version} v
         set ngversion [lindex [regexp -inline {ngspice-\S+} $v] 0]
     }
+    # Without ngspice's version the key cannot tell its runs apart from
+    # another version's: no cache, every run simulates.
+    if {$ngversion eq ""} { return "" }
     set f [open [tech::spiceinit_path]]; set init [read $f]; close $f
     # xschem's path comments name the work folder, not the circuit.
     regsub -all -line {^\*\* (sch|sym)_path: .*$} $deck {} deck
@@ -168,7 +171,7 @@ proc bench::read_results {path} {
         if {$v eq "no_event"} {
             set v "no event"
         } elseif {[regexp -nocase {^[-+]?(?:inf|nan|\d\.#)} $v]
-                  || ([string is double -strict $v] && ([catch {expr {abs($v) < Inf}} fin] || !$fin))} {
+                  || ([string is double -strict $v] && ![util::finite $v])} {
             util::die "$path: '$k' is not a finite number ('$v')" NGSPICE
         } elseif {![regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $v]} {
             util::die "$path: '$k' has no number ('$v'): its measurement failed" NGSPICE

@@ -192,14 +192,14 @@ proc block::check_spec {s} {
         }
         set kind [dict get $terms choices $c]
         switch -- $kind {
-            number { set ok [string is double -strict $v] }
+            number { set ok [util::finite $v] }
             numbers {
                 set ok [expr {[llength $v] > 0}]
-                foreach x $v { if {![string is double -strict $x]} { set ok 0 } }
+                foreach x $v { if {![util::finite $x]} { set ok 0 } }
             }
             dict {
                 set ok [expr {[llength $v] % 2 == 0}]
-                foreach {k x} $v { if {![string is double -strict $x]} { set ok 0 } }
+                foreach {k x} $v { if {![util::finite $x]} { set ok 0 } }
             }
             word { set ok [expr {[llength $v] == 1}] }
             default {
@@ -208,14 +208,14 @@ proc block::check_spec {s} {
                 set ok [expr {[llength $v] > 0}]
                 foreach x $v {
                     # '#' in the set: a number (not negative) too.
-                    if {$x ni $kind && !("#" in $kind && [string is double -strict $x] && $x >= 0)} { set ok 0 }
+                    if {$x ni $kind && !("#" in $kind && [util::finite $x] && $x >= 0)} { set ok 0 }
                 }
             }
         }
         if {!$ok} {
             set want [expr {[dict exists {number 1 numbers 1 dict 1 word 1} $kind]
-                ? [dict get {number {a number} numbers {a list of numbers} dict {a list of names and numbers} word {one word}} $kind]
-                : "one of: [join [lsearch -all -inline -not -exact $kind #] {, }][expr {"#" in $kind ? " or a number (not negative)" : ""}]"}]
+                ? [dict get {number {a finite number} numbers {a list of finite numbers} dict {a list of names and finite numbers} word {one word}} $kind]
+                : "one of: [join [lsearch -all -inline -not -exact $kind #] {, }][expr {"#" in $kind ? " or a finite number (not negative)" : ""}]"}]
             util::die "$where: '$v' is not $want" BADSPEC
         }
     }

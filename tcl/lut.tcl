@@ -469,19 +469,11 @@ proc lut::ReadColumns {path ncols} {
             util::die "$path:$n: expected $ncols columns, found [llength $line] (a cut or damaged file)" NGSPICE
         }
         foreach x $line {
-            if {![Finite $x]} { util::die "$path:$n: '$x' is not a finite number" NGSPICE }
+            if {![util::finite $x]} { util::die "$path:$n: '$x' is not a finite number" NGSPICE }
         }
         lappend rows $line
     }
     return $rows
-}
-
-# lut::Finite x -- 1 when x is a finite number (not inf, nan or a number
-#   past the doubles' range, which Tcl reads as inf).
-proc lut::Finite {x} {
-    if {![string is double -strict $x] || [string match -nocase *n* $x]} { return 0 }
-    if {[string match -nocase *e* $x] && abs($x) > 1.7976931348623157e308} { return 0 }
-    return 1
 }
 
 # lut::Rows workdir k temp insts -- table rows per instance (dict x -> list
@@ -845,7 +837,7 @@ proc lut::load {device corner temp {wn ""}} {
     # The table is the one asked for: its device, corner and temperature.
     set want [dict create device [tech::get devices $device model] corner $corner temp $temp]
     dict for {k v} $want {
-        if {![dict exists $hdr $k] || ([dict get $hdr $k] ne $v && !($k eq "temp" && [Finite [dict get $hdr $k]] && [dict get $hdr $k] == $v))} {
+        if {![dict exists $hdr $k] || ([dict get $hdr $k] ne $v && !($k eq "temp" && [util::finite [dict get $hdr $k]] && [dict get $hdr $k] == $v))} {
             util::die "$p: the table's header says $k '[expr {[dict exists $hdr $k] ? [dict get $hdr $k] : ""}]', not '$v' (a table of another $k in its place): re-run adpole characterize" BADTABLE
         }
     }
@@ -995,7 +987,7 @@ proc lut::Parse {p columns} {
                     util::die "$p: no '# $k' line in the table's header (a damaged table): re-run adpole characterize" BADTABLE
                 }
             }
-            if {![Finite [dict get $hdr w_um]] || [dict get $hdr w_um] <= 0} {
+            if {![util::finite [dict get $hdr w_um]] || [dict get $hdr w_um] <= 0} {
                 util::die "$p: '# w_um [dict get $hdr w_um]' is not a finger width (a damaged table): re-run adpole characterize" BADTABLE
             }
         }
@@ -1006,7 +998,7 @@ proc lut::Parse {p columns} {
             if {![string is double -strict $x]} {
                 util::die "$p:$ln: '$x' is not a number (a damaged table): re-run adpole characterize" BADTABLE
             }
-            if {![Finite $x]} {
+            if {![util::finite $x]} {
                 util::die "$p:$ln: '$x' is not a finite number (a damaged table): re-run adpole characterize" BADTABLE
             }
         }

@@ -70,12 +70,30 @@ proc mismatch::Load {} {
     if {[file readable $path]} {
         set d [util::read_data $path]
         if {[dict exists $d key] && [dict get $d key] eq $key} {
+            # The fit as written: per device one sigma per geometry and
+            # the avt, each a finite number above 0, else the file is
+            # damaged.
+            set ng [llength [dict get [tech::get mismatch] geometries]]
+            if {![dict exists $d devices] || [catch {dict size [dict get $d devices]} nd] || !$nd} {
+                util::die "$path: no devices in the mismatch fit (a damaged file): delete it and run again" BADLUT
+            }
+            dict for {dev x} [dict get $d devices] {
+                if {[catch {dict get $x sigmas} sg] || [catch {dict get $x avt} avt] || [llength $sg] != $ng} {
+                    util::die "$path: $dev's mismatch fit lacks its $ng sigmas or its avt (a damaged file): delete it and run again" BADLUT
+                }
+                foreach v [concat $sg [list $avt]] {
+                    if {![util::finite $v] || $v <= 0} {
+                        util::die "$path: $dev's mismatch fit holds '$v', not a finite number above 0 (a damaged file): delete it and run again" BADLUT
+                    }
+                }
+            }
             return [dict get $d devices]
         }
     }
     set wd [util::build_dir lut work mismatch]
     file delete -force $wd
     ngspice::run [deck] $wd mismatch
+    if {![file readable [file join $wd sigma.txt]]} { util::die "mismatch Monte Carlo wrote no [file join $wd sigma.txt]" NGSPICE }
     set f [open [file join $wd sigma.txt]]
     set sig [string trim [::read $f]]
     close $f
@@ -88,8 +106,8 @@ proc mismatch::Load {} {
         set avt 0
         foreach geo $geos {
             set s [lindex $sig $i]
-            if {![string is double -strict $s] || $s <= 0} {
-                util::die "mismatch Monte Carlo gave no sigma for $dev $geo" NGSPICE
+            if {![util::finite $s] || $s <= 0} {
+                util::die "mismatch Monte Carlo gave no sigma for $dev $geo ('$s' in [file join $wd sigma.txt])" NGSPICE
             }
             lassign $geo w l
             lappend ss $s

@@ -118,7 +118,7 @@ proc spec::read {path} {
                 Want $path $n $line 1
                 if {[catch {llength [lindex $args 0]}]} { util::die "$path:$n: gapconds: not a list of 'corner temp vdd'" BADSPEC }
                 foreach c [lindex $args 0] {
-                    if {[catch {llength $c} cn] || $cn != 3 || ![Finite [lindex $c 1]] || ![Finite [lindex $c 2]]} {
+                    if {[catch {llength $c} cn] || $cn != 3 || ![util::finite [lindex $c 1]] || ![util::finite [lindex $c 2]]} {
                         util::die "$path:$n: gapconds: '$c' is not 'corner temp vdd'" BADSPEC
                     }
                 }
@@ -193,16 +193,9 @@ proc spec::Want {path n line count} {
 #   doubles' range, which Tcl reads as inf, are not: an infinite limit
 #   would pass every figure).
 proc spec::Number {path n what value} {
-    if {![Finite $value]} {
+    if {![util::finite $value]} {
         util::die "$path:$n: $what: '$value' is not [expr {[string is double -strict $value] ? "a finite number" : "a number"}]" BADSPEC
     }
-}
-
-# spec::Finite x -- 1 when x is a finite number.
-proc spec::Finite {x} {
-    if {![string is double -strict $x] || [string match -nocase *n* $x]} { return 0 }
-    if {[string match -nocase *e* $x] && abs($x) > 1.7976931348623157e308} { return 0 }
-    return 1
 }
 
 # spec::row s name -- a row's dict; a missing row is an error naming the file.

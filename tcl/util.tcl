@@ -5,7 +5,7 @@
 
 namespace eval util {
     namespace export die root read_data write_atomic hash_files hash_string \
-        build_dir nproc fmt si falsi keep unkeep tool watchdog
+        build_dir nproc fmt si falsi keep unkeep tool watchdog finite
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # The entries each memo of util::keep holds (by the memo's name).
     variable held
@@ -81,7 +81,7 @@ proc util::tool_run {name where args} {
             CHILDKILLED { die "$name ($where) was killed by signal [lindex $ec 2]" TOOLFAIL }
             default { die "$name ($where) could not run: [lindex [split [string trim $out] \n] end]" TOOLFAIL }
         }
-        regsub {\nchild process exited abnormally$} $out {} out
+        regsub {(^|\n)child process exited abnormally$} $out {} out
     }
     if {$status == 124 || $status == 137} {
         die "$name ($where) did not finish within the watchdog's [watchdog] s and was killed: the check fails" TIMEOUT
@@ -178,6 +178,14 @@ proc util::nproc {} {
     }
     if {[catch {exec nproc} n] || ![string is integer -strict $n]} { return 2 }
     return $n
+}
+
+# util::finite x -- 1 when x is a finite number: not inf, nan or a
+#   number past the doubles' range (which Tcl reads as inf).
+proc util::finite {x} {
+    if {![string is double -strict $x] || [string match -nocase *n* $x]} { return 0 }
+    if {[string match -nocase *e* $x] && abs($x) > 1.7976931348623157e308} { return 0 }
+    return 1
 }
 
 # util::fmt x ?digits? -- engineering-friendly number: %.4g by default.

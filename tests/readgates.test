@@ -494,4 +494,82 @@ test need-tools-order {need_tools names the first missing tool, before the kit} 
     list $r $m
 } -result {1 {xschem not found on PATH}}
 
+# ---------------------------------------------------------------- small readers
+# util::finite (the readers' test of a number), a spec's choices, the
+# mismatch fit's file, and the run cache's key without ngspice's version.
+
+test finite-values {util::finite: finite numbers in, inf, nan, a number past the doubles' range, hex-free words out} -body {
+    lmap x {0 -0 1.5 -2e-12 1.7976931348623157e308 inf -Inf nan NaN 1e999 -1e999 x "" 1,5} { util::finite $x }
+} -result {1 1 1 1 1 0 0 0 0 0 0 0 0 0}
+
+test spec-choice-inf {a choice of inf, of nan in a list, or of 1e999 where a word or a number goes, is refused at read naming its line} -body {
+    set r {}
+    foreach {name edits} {
+        inf {{choice ibias        7.5e-6 } {choice ibias        inf }}
+        listnan {{choice ibias        7.5e-6 } {choice l_pair       {0.5 nan} {a test's list}
+choice ibias        7.5e-6 }}
+        wordbig {{choice ibias        7.5e-6 } {choice rz           1e999 {a test's word}
+choice ibias        7.5e-6 }}
+    } {
+        lappend r [list [catch {spec::read [variant $::op choice-$name $edits]} m] [regsub {^.*/opamp7t.spec:\d+: } $m {}]]
+    }
+    join $r \n
+} -result [join {
+    {1 {choice ibias: 'inf' is not a finite number}}
+    {1 {choice l_pair: '0.5 nan' is not a list of finite numbers}}
+    {1 {choice rz: '1e999' is not one of: none, cancel, lhp or a finite number (not negative)}}
+} \n]
+
+# mismatchfile name re sub -- a build folder whose lut/ holds the tables'
+#   links and the committed mismatch fit with its first match of re
+#   replaced by sub (regsub; its key the true one).
+proc mismatchfile {name re sub} {
+    set b [testdir readgates-mismatch-$name]
+    file mkdir $b/lut
+    foreach d {nfet_01v8 pfet_01v8} { file link -symbolic $b/lut/$d [file join $::top build lut $d] }
+    set f [open [file join $::top build lut mismatch.txt]]; set t [read $f]; close $f
+    if {$re ne "" && ![regsub $re $t $sub t]} { error "mismatchfile $name: '$re' not in the fit" }
+    set f [open $b/lut/mismatch.txt w]; puts -nonewline $f $t; close $f
+    return $b
+}
+
+test mismatch-fit-damaged {a mismatch fit whose key matches but holds inf, a negative avt, too few sigmas or no devices is refused naming the file; the committed fit as it is reads} -body {
+    set r {}
+    foreach {name re sub} {
+        good  {} {}
+        inf   {(sigmas \{)[0-9.e-]+} {\1inf}
+        neg   {avt ([0-9.e-]+)} {avt -\1}
+        few   {(sigmas \{[0-9.e-]+ [0-9.e-]+) [0-9.e-]+} {\1}
+        nodev {(\n)devices } {\1nodevices }
+    } {
+        set b [mismatchfile $name $re $sub]
+        withenv [list ADPOLE_BUILD $b] {
+            array unset ::mismatch::cache
+            set c [catch {mismatch::Load} m]
+        }
+        lappend r [list $c [expr {$c ? [string map [list $b B] $m] : [lsort [dict keys $m]]}]]
+    }
+    join $r \n
+} -cleanup { array unset ::mismatch::cache } -match glob -result [join {
+    {0 {nfet_01v8 pfet_01v8}}
+    {1 {B/lut/mismatch.txt: nfet_01v8's mismatch fit holds 'inf', not a finite number above 0 (a damaged file): delete it and run again}}
+    {1 {B/lut/mismatch.txt: nfet_01v8's mismatch fit holds '-0.0048*', not a finite number above 0 (a damaged file): delete it and run again}}
+    {1 {B/lut/mismatch.txt: nfet_01v8's mismatch fit lacks its 3 sigmas or its avt (a damaged file): delete it and run again}}
+    {1 {B/lut/mismatch.txt: no devices in the mismatch fit (a damaged file): delete it and run again}}
+} \n]
+
+test cache-no-version {with an ngspice that gives no version, bench::CacheDir keys no cache (every run simulates); with the real one, a folder in the session's cache} -body {
+    set d [testdir readgates-cache]
+    unset -nocomplain ::bench::ngversion
+    withenv [list ADPOLE_CACHE $d PATH [file join $::top tests cases fake-ngspice-fail]:$::env(PATH)] {
+        set a [bench::CacheDir "deck" "corner"]
+    }
+    unset -nocomplain ::bench::ngversion
+    withenv [list ADPOLE_CACHE $d] {
+        set b [bench::CacheDir "deck" "corner"]
+    }
+    unset -nocomplain ::bench::ngversion
+    list [expr {$a eq ""}] [string match $d/* $b]
+} -result {1 1}
+
 cleanupTests

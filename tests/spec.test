@@ -37,17 +37,17 @@ test spec-wrong-bench {a row given to a bench that does not measure it is refuse
 
 test spec-choice-not-number {a non-numeric choice is refused at read with its line} -body {
     list [catch {spec::read [variant $op choice {{choice ibias        7.5e-6 } {choice ibias        five }}]} m] $m
-} -match glob -result {1 {*/opamp7t.spec:*: choice ibias: 'five' is not a number}}
+} -match glob -result {1 {*/opamp7t.spec:*: choice ibias: 'five' is not a finite number}}
 
 test spec-choice-list {a list of numbers with a word in it is refused} -body {
     list [catch {spec::read [variant $op choices {{choice ibias        7.5e-6 } {choice l_pair       {0.5 0.7 one 1.4 2} {a test's list}
 choice ibias        7.5e-6 }}]} m] $m
-} -match glob -result {1 {*/opamp7t.spec:*: choice l_pair: '0.5 0.7 one 1.4 2' is not a list of numbers}}
+} -match glob -result {1 {*/opamp7t.spec:*: choice l_pair: '0.5 0.7 one 1.4 2' is not a list of finite numbers}}
 
 test spec-choice-word {a choice outside its words is refused} -body {
     list [catch {spec::read [variant $op rz {{choice ibias        7.5e-6 } {choice rz           cancle {a test's word}
 choice ibias        7.5e-6 }}]} m] $m
-} -match glob -result {1 {*/opamp7t.spec:*: choice rz: 'cancle' is not one of: none, cancel, lhp or a number (not negative)}}
+} -match glob -result {1 {*/opamp7t.spec:*: choice rz: 'cancle' is not one of: none, cancel, lhp or a finite number (not negative)}}
 
 test spec-choice-unknown {a choice the block does not know (a misspelt name) is refused} -body {
     list [catch {spec::read [variant $op chname {{choice ibias        7.5e-6 } {choice gmid_piar    14 {a test's name}
