@@ -27,8 +27,11 @@ proc layout::Magic {dir script {name run}} {
     set body "cd [list [file normalize $dir]]\nif \{\[catch \{\n$script\n\} e\]\} \{ puts \"ADPOLE-ERROR \$e\" \} else \{ puts ADPOLE-OK \}\nquit -noprompt\n"
     util::write_atomic $path $body
     set where "$name, run folder $dir"
-    lassign [util::tool_run magic $where -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1] status out
+    # An earlier run's log never stands for this one's (a run the
+    # watchdog stops writes none).
     set log [file join $dir $name.log]
+    file delete -force $log
+    lassign [util::tool_run magic $where -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1] status out
     util::write_atomic $log $out
     if {$status != 0} { util::die "magic ($where) exited with status $status: [Last $out] (log $log)" MAGIC }
     if {[regexp -line {^ADPOLE-ERROR (.*)$} $out - msg]} { util::die "magic ($where): $msg" MAGIC }
@@ -55,6 +58,10 @@ proc layout::draw {cell sizes dir} {
     set src [block::path $cell layout]
     if {![file exists $src]} { util::die "block $cell has no layout generator ($src)" NOLAYOUT }
     if {[block::has $cell layout_sizes]} { set sizes [block::call $cell layout_sizes $sizes] }
+    # Magic and the kit first: the folder is not emptied for a run that
+    # cannot start.
+    util::tool magic
+    tech::pdk_dir
     file delete -force $dir
     file mkdir $dir
     Magic $dir [format {source %s

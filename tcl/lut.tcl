@@ -838,7 +838,7 @@ proc lut::load {device corner temp {wn ""}} {
     set want [dict create device [tech::get devices $device model] corner $corner temp $temp]
     dict for {k v} $want {
         if {![dict exists $hdr $k] || ([dict get $hdr $k] ne $v && !($k eq "temp" && [util::finite [dict get $hdr $k]] && [dict get $hdr $k] == $v))} {
-            util::die "$p: the table's header says $k '[expr {[dict exists $hdr $k] ? [dict get $hdr $k] : ""}]', not '$v' (a table of another $k in its place): re-run adpole characterize" BADTABLE
+            util::die "$p: the table's header says $k '[expr {[dict exists $hdr $k] ? [dict get $hdr $k] : ""}]', not '$v' (a table of another $k in its place): re-run adpole characterize --force" BADTABLE
         }
     }
     set t [dict create device $device corner $corner temp $temp \
@@ -960,7 +960,7 @@ proc lut::Parse {p columns} {
     set f [open $p r]
     set text [read $f]
     close $f
-    if {[string trim $text] eq ""} { util::die "$p: empty table file: re-run adpole characterize" BADTABLE }
+    if {[string trim $text] eq ""} { util::die "$p: empty table file: re-run adpole characterize --force" BADTABLE }
     set hdr {}
     set curves {}
     set n 0
@@ -984,22 +984,22 @@ proc lut::Parse {p columns} {
             }
             foreach k {device corner temp w_um key} {
                 if {![dict exists $hdr $k] || [dict get $hdr $k] eq ""} {
-                    util::die "$p: no '# $k' line in the table's header (a damaged table): re-run adpole characterize" BADTABLE
+                    util::die "$p: no '# $k' line in the table's header (a damaged table): re-run adpole characterize --force" BADTABLE
                 }
             }
             if {![util::finite [dict get $hdr w_um]] || [dict get $hdr w_um] <= 0} {
-                util::die "$p: '# w_um [dict get $hdr w_um]' is not a finger width (a damaged table): re-run adpole characterize" BADTABLE
+                util::die "$p: '# w_um [dict get $hdr w_um]' is not a finger width (a damaged table): re-run adpole characterize --force" BADTABLE
             }
         }
         if {[catch {llength $line} len] || $len != $ncol} {
-            util::die "$p:$ln: expected $ncol columns (a truncated or damaged table): re-run adpole characterize" BADTABLE
+            util::die "$p:$ln: expected $ncol columns (a truncated or damaged table): re-run adpole characterize --force" BADTABLE
         }
         foreach x $line {
             if {![string is double -strict $x]} {
-                util::die "$p:$ln: '$x' is not a number (a damaged table): re-run adpole characterize" BADTABLE
+                util::die "$p:$ln: '$x' is not a number (a damaged table): re-run adpole characterize --force" BADTABLE
             }
             if {![util::finite $x]} {
-                util::die "$p:$ln: '$x' is not a finite number (a damaged table): re-run adpole characterize" BADTABLE
+                util::die "$p:$ln: '$x' is not a finite number (a damaged table): re-run adpole characterize --force" BADTABLE
             }
         }
         dict lappend curves [lrange $line 0 2] $line
@@ -1008,8 +1008,8 @@ proc lut::Parse {p columns} {
     if {![dict exists $hdr columns] || [dict get $hdr columns] ne [join $columns]} {
         util::die "$p: not an adpole table (missing or different columns line)" BADTABLE
     }
-    if {$end < 0} { util::die "$p: truncated table (no end line): re-run adpole characterize" BADTABLE }
-    if {$end != $n} { util::die "$p: truncated table ($n rows, end line says $end): re-run adpole characterize" BADTABLE }
+    if {$end < 0} { util::die "$p: truncated table (no end line): re-run adpole characterize --force" BADTABLE }
+    if {$end != $n} { util::die "$p: truncated table ($n rows, end line says $end): re-run adpole characterize --force" BADTABLE }
     if {$n == 0} { util::die "$p: empty table" BADTABLE }
     return [list $hdr $curves]
 }

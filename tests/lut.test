@@ -641,9 +641,9 @@ proc damaged {how} {
 }
 
 foreach {how pat} {
-    truncated {1 {adpole: */nfet_01v8/tt_27.lut:*: re-run adpole characterize}}
-    malformed {1 {adpole: */nfet_01v8/tt_27.lut:*: 'abc' is not a number (a damaged table): re-run adpole characterize}}
-    noend     {1 {adpole: */nfet_01v8/tt_27.lut: truncated table (no end line): re-run adpole characterize}}
+    truncated {1 {adpole: */nfet_01v8/tt_27.lut:*: re-run adpole characterize --force}}
+    malformed {1 {adpole: */nfet_01v8/tt_27.lut:*: 'abc' is not a number (a damaged table): re-run adpole characterize --force}}
+    noend     {1 {adpole: */nfet_01v8/tt_27.lut: truncated table (no end line): re-run adpole characterize --force}}
 } {
     test lut-err-$how "a $how table gives a clear error" -body {
         set env(ADPOLE_BUILD) [damaged $how]

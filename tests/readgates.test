@@ -183,19 +183,19 @@ proc tableload {how} {
 
 foreach {how pat} {
     missing     {1 {no table for nfet_01v8 at tt 27C: run 'adpole characterize' first (D/lut/nfet_01v8/tt_27.lut)}}
-    empty       {1 {D/lut/nfet_01v8/tt_27.lut: empty table file: re-run adpole characterize}}
-    cut         {1 {D/lut/nfet_01v8/tt_27.lut:*: expected 23 columns (a truncated or damaged table): re-run adpole characterize}}
-    nan         {1 {D/lut/nfet_01v8/tt_27.lut:*: 'nan' is not a finite number (a damaged table): re-run adpole characterize}}
-    inf         {1 {D/lut/nfet_01v8/tt_27.lut:*: 'inf' is not a finite number (a damaged table): re-run adpole characterize}}
-    neginf      {1 {D/lut/nfet_01v8/tt_27.lut:*: '-Inf' is not a finite number (a damaged table): re-run adpole characterize}}
-    overflow    {1 {D/lut/nfet_01v8/tt_27.lut:*: '1e999' is not a finite number (a damaged table): re-run adpole characterize}}
-    word        {1 {D/lut/nfet_01v8/tt_27.lut:*: 'x1.5' is not a number (a damaged table): re-run adpole characterize}}
+    empty       {1 {D/lut/nfet_01v8/tt_27.lut: empty table file: re-run adpole characterize --force}}
+    cut         {1 {D/lut/nfet_01v8/tt_27.lut:*: expected 23 columns (a truncated or damaged table): re-run adpole characterize --force}}
+    nan         {1 {D/lut/nfet_01v8/tt_27.lut:*: 'nan' is not a finite number (a damaged table): re-run adpole characterize --force}}
+    inf         {1 {D/lut/nfet_01v8/tt_27.lut:*: 'inf' is not a finite number (a damaged table): re-run adpole characterize --force}}
+    neginf      {1 {D/lut/nfet_01v8/tt_27.lut:*: '-Inf' is not a finite number (a damaged table): re-run adpole characterize --force}}
+    overflow    {1 {D/lut/nfet_01v8/tt_27.lut:*: '1e999' is not a finite number (a damaged table): re-run adpole characterize --force}}
+    word        {1 {D/lut/nfet_01v8/tt_27.lut:*: 'x1.5' is not a number (a damaged table): re-run adpole characterize --force}}
     nocolumns   {1 {D/lut/nfet_01v8/tt_27.lut: stale or foreign table (its columns are not this version's): run 'adpole characterize'}}
-    nokey       {1 {D/lut/nfet_01v8/tt_27.lut: no '# key' line in the table's header (a damaged table): re-run adpole characterize}}
-    nowidth     {1 {D/lut/nfet_01v8/tt_27.lut: no '# w_um' line in the table's header (a damaged table): re-run adpole characterize}}
+    nokey       {1 {D/lut/nfet_01v8/tt_27.lut: no '# key' line in the table's header (a damaged table): re-run adpole characterize --force}}
+    nowidth     {1 {D/lut/nfet_01v8/tt_27.lut: no '# w_um' line in the table's header (a damaged table): re-run adpole characterize --force}}
     noheader    {1 {D/lut/nfet_01v8/tt_27.lut: stale or foreign table (its columns are not this version's): run 'adpole characterize'}}
     badend      {1 {D/lut/nfet_01v8/tt_27.lut:*: '# end many' is not a count of rows}}
-    othercorner {1 {D/lut/nfet_01v8/tt_27.lut: the table's header says corner 'ss', not 'tt' (a table of another corner in its place): re-run adpole characterize}}
+    othercorner {1 {D/lut/nfet_01v8/tt_27.lut: the table's header says corner 'ss', not 'tt' (a table of another corner in its place): re-run adpole characterize --force}}
 } {
     test lut-table-$how "a table copy $how: lut::load fails naming the file (and line), never a zero or a partial table" -body {
         tableload $how

@@ -176,7 +176,7 @@ proc bod::elements {b s sizes {n 30}} {
                     [list capa.sym "name=cl$k value=\{cl\} m=1" [dict create p o$k m 0]]
                 lappend collect "let dq$k = v(o$k) - 0.5*v(vdd)" "let tq$k = 0" \
                     "meas tran tq$k when dq$k=0 fall=1 from=100u" "if tq$k > 0" \
-                    "let tr\[$k\] = $vnom - (tq$k - 100e-6) * $slope" "end"
+                    "meas tran vq$k find v(vdd) at=tq$k" "let tr\[$k\] = vq$k" "end"
             }
             dict set f N $n
             dict set f COLLECT [join $collect \n]

@@ -1,7 +1,10 @@
 * bod_tb-mc: @N@ copies on the mismatch library share one slow ramp down
 * (from the nominal supply to vdd_low): each copy's falling trip is vdd
 * where its out crosses vdd/2. Mean, sigma and the largest distance from
-* @TRIPF@ V. The ramp is linear, so the trip is read off the crossing time.
+* @TRIPF@ V. Each copy's trip is the supply at its crossing (meas find
+* v(vdd) at the crossing time): a copy that trips after the ramp has ended
+* (at vdd_low) reads the supply there, not a point on the ramp's line past
+* its end.
 * A copy that never trips keeps 0 V in tr, preset only to tell whether its
 * meas set it (a trip read off the committed spec's ramp lies above 1.1 V
 * up to the run's end), and in mc.dat; then the three figures are the

@@ -257,7 +257,10 @@ C {code_shown.sym} 0 300 0 0 {name=models only_toplevel=false value=".include co
 C {code_shown.sym} 400 300 0 0 {name=control only_toplevel=false value="* bod_tb-mc: 30 copies on the mismatch library share one slow ramp down
 * (from the nominal supply to vdd_low): each copy's falling trip is vdd
 * where its out crosses vdd/2. Mean, sigma and the largest distance from
-* 1.55 V. The ramp is linear, so the trip is read off the crossing time.
+* 1.55 V. Each copy's trip is the supply at its crossing (meas find
+* v(vdd) at the crossing time): a copy that trips after the ramp has ended
+* (at vdd_low) reads the supply there, not a point on the ramp's line past
+* its end.
 * A copy that never trips keeps 0 V in tr, preset only to tell whether its
 * meas set it (a trip read off the committed spec's ramp lies above 1.1 V
 * up to the run's end), and in mc.dat; then the three figures are the
@@ -281,181 +284,211 @@ let dq0 = v(o0) - 0.5*v(vdd)
 let tq0 = 0
 meas tran tq0 when dq0=0 fall=1 from=100u
 if tq0 > 0
-let tr[0] = 1.8 - (tq0 - 100e-6) * 580.0000000000001
+meas tran vq0 find v(vdd) at=tq0
+let tr[0] = vq0
 end
 let dq1 = v(o1) - 0.5*v(vdd)
 let tq1 = 0
 meas tran tq1 when dq1=0 fall=1 from=100u
 if tq1 > 0
-let tr[1] = 1.8 - (tq1 - 100e-6) * 580.0000000000001
+meas tran vq1 find v(vdd) at=tq1
+let tr[1] = vq1
 end
 let dq2 = v(o2) - 0.5*v(vdd)
 let tq2 = 0
 meas tran tq2 when dq2=0 fall=1 from=100u
 if tq2 > 0
-let tr[2] = 1.8 - (tq2 - 100e-6) * 580.0000000000001
+meas tran vq2 find v(vdd) at=tq2
+let tr[2] = vq2
 end
 let dq3 = v(o3) - 0.5*v(vdd)
 let tq3 = 0
 meas tran tq3 when dq3=0 fall=1 from=100u
 if tq3 > 0
-let tr[3] = 1.8 - (tq3 - 100e-6) * 580.0000000000001
+meas tran vq3 find v(vdd) at=tq3
+let tr[3] = vq3
 end
 let dq4 = v(o4) - 0.5*v(vdd)
 let tq4 = 0
 meas tran tq4 when dq4=0 fall=1 from=100u
 if tq4 > 0
-let tr[4] = 1.8 - (tq4 - 100e-6) * 580.0000000000001
+meas tran vq4 find v(vdd) at=tq4
+let tr[4] = vq4
 end
 let dq5 = v(o5) - 0.5*v(vdd)
 let tq5 = 0
 meas tran tq5 when dq5=0 fall=1 from=100u
 if tq5 > 0
-let tr[5] = 1.8 - (tq5 - 100e-6) * 580.0000000000001
+meas tran vq5 find v(vdd) at=tq5
+let tr[5] = vq5
 end
 let dq6 = v(o6) - 0.5*v(vdd)
 let tq6 = 0
 meas tran tq6 when dq6=0 fall=1 from=100u
 if tq6 > 0
-let tr[6] = 1.8 - (tq6 - 100e-6) * 580.0000000000001
+meas tran vq6 find v(vdd) at=tq6
+let tr[6] = vq6
 end
 let dq7 = v(o7) - 0.5*v(vdd)
 let tq7 = 0
 meas tran tq7 when dq7=0 fall=1 from=100u
 if tq7 > 0
-let tr[7] = 1.8 - (tq7 - 100e-6) * 580.0000000000001
+meas tran vq7 find v(vdd) at=tq7
+let tr[7] = vq7
 end
 let dq8 = v(o8) - 0.5*v(vdd)
 let tq8 = 0
 meas tran tq8 when dq8=0 fall=1 from=100u
 if tq8 > 0
-let tr[8] = 1.8 - (tq8 - 100e-6) * 580.0000000000001
+meas tran vq8 find v(vdd) at=tq8
+let tr[8] = vq8
 end
 let dq9 = v(o9) - 0.5*v(vdd)
 let tq9 = 0
 meas tran tq9 when dq9=0 fall=1 from=100u
 if tq9 > 0
-let tr[9] = 1.8 - (tq9 - 100e-6) * 580.0000000000001
+meas tran vq9 find v(vdd) at=tq9
+let tr[9] = vq9
 end
 let dq10 = v(o10) - 0.5*v(vdd)
 let tq10 = 0
 meas tran tq10 when dq10=0 fall=1 from=100u
 if tq10 > 0
-let tr[10] = 1.8 - (tq10 - 100e-6) * 580.0000000000001
+meas tran vq10 find v(vdd) at=tq10
+let tr[10] = vq10
 end
 let dq11 = v(o11) - 0.5*v(vdd)
 let tq11 = 0
 meas tran tq11 when dq11=0 fall=1 from=100u
 if tq11 > 0
-let tr[11] = 1.8 - (tq11 - 100e-6) * 580.0000000000001
+meas tran vq11 find v(vdd) at=tq11
+let tr[11] = vq11
 end
 let dq12 = v(o12) - 0.5*v(vdd)
 let tq12 = 0
 meas tran tq12 when dq12=0 fall=1 from=100u
 if tq12 > 0
-let tr[12] = 1.8 - (tq12 - 100e-6) * 580.0000000000001
+meas tran vq12 find v(vdd) at=tq12
+let tr[12] = vq12
 end
 let dq13 = v(o13) - 0.5*v(vdd)
 let tq13 = 0
 meas tran tq13 when dq13=0 fall=1 from=100u
 if tq13 > 0
-let tr[13] = 1.8 - (tq13 - 100e-6) * 580.0000000000001
+meas tran vq13 find v(vdd) at=tq13
+let tr[13] = vq13
 end
 let dq14 = v(o14) - 0.5*v(vdd)
 let tq14 = 0
 meas tran tq14 when dq14=0 fall=1 from=100u
 if tq14 > 0
-let tr[14] = 1.8 - (tq14 - 100e-6) * 580.0000000000001
+meas tran vq14 find v(vdd) at=tq14
+let tr[14] = vq14
 end
 let dq15 = v(o15) - 0.5*v(vdd)
 let tq15 = 0
 meas tran tq15 when dq15=0 fall=1 from=100u
 if tq15 > 0
-let tr[15] = 1.8 - (tq15 - 100e-6) * 580.0000000000001
+meas tran vq15 find v(vdd) at=tq15
+let tr[15] = vq15
 end
 let dq16 = v(o16) - 0.5*v(vdd)
 let tq16 = 0
 meas tran tq16 when dq16=0 fall=1 from=100u
 if tq16 > 0
-let tr[16] = 1.8 - (tq16 - 100e-6) * 580.0000000000001
+meas tran vq16 find v(vdd) at=tq16
+let tr[16] = vq16
 end
 let dq17 = v(o17) - 0.5*v(vdd)
 let tq17 = 0
 meas tran tq17 when dq17=0 fall=1 from=100u
 if tq17 > 0
-let tr[17] = 1.8 - (tq17 - 100e-6) * 580.0000000000001
+meas tran vq17 find v(vdd) at=tq17
+let tr[17] = vq17
 end
 let dq18 = v(o18) - 0.5*v(vdd)
 let tq18 = 0
 meas tran tq18 when dq18=0 fall=1 from=100u
 if tq18 > 0
-let tr[18] = 1.8 - (tq18 - 100e-6) * 580.0000000000001
+meas tran vq18 find v(vdd) at=tq18
+let tr[18] = vq18
 end
 let dq19 = v(o19) - 0.5*v(vdd)
 let tq19 = 0
 meas tran tq19 when dq19=0 fall=1 from=100u
 if tq19 > 0
-let tr[19] = 1.8 - (tq19 - 100e-6) * 580.0000000000001
+meas tran vq19 find v(vdd) at=tq19
+let tr[19] = vq19
 end
 let dq20 = v(o20) - 0.5*v(vdd)
 let tq20 = 0
 meas tran tq20 when dq20=0 fall=1 from=100u
 if tq20 > 0
-let tr[20] = 1.8 - (tq20 - 100e-6) * 580.0000000000001
+meas tran vq20 find v(vdd) at=tq20
+let tr[20] = vq20
 end
 let dq21 = v(o21) - 0.5*v(vdd)
 let tq21 = 0
 meas tran tq21 when dq21=0 fall=1 from=100u
 if tq21 > 0
-let tr[21] = 1.8 - (tq21 - 100e-6) * 580.0000000000001
+meas tran vq21 find v(vdd) at=tq21
+let tr[21] = vq21
 end
 let dq22 = v(o22) - 0.5*v(vdd)
 let tq22 = 0
 meas tran tq22 when dq22=0 fall=1 from=100u
 if tq22 > 0
-let tr[22] = 1.8 - (tq22 - 100e-6) * 580.0000000000001
+meas tran vq22 find v(vdd) at=tq22
+let tr[22] = vq22
 end
 let dq23 = v(o23) - 0.5*v(vdd)
 let tq23 = 0
 meas tran tq23 when dq23=0 fall=1 from=100u
 if tq23 > 0
-let tr[23] = 1.8 - (tq23 - 100e-6) * 580.0000000000001
+meas tran vq23 find v(vdd) at=tq23
+let tr[23] = vq23
 end
 let dq24 = v(o24) - 0.5*v(vdd)
 let tq24 = 0
 meas tran tq24 when dq24=0 fall=1 from=100u
 if tq24 > 0
-let tr[24] = 1.8 - (tq24 - 100e-6) * 580.0000000000001
+meas tran vq24 find v(vdd) at=tq24
+let tr[24] = vq24
 end
 let dq25 = v(o25) - 0.5*v(vdd)
 let tq25 = 0
 meas tran tq25 when dq25=0 fall=1 from=100u
 if tq25 > 0
-let tr[25] = 1.8 - (tq25 - 100e-6) * 580.0000000000001
+meas tran vq25 find v(vdd) at=tq25
+let tr[25] = vq25
 end
 let dq26 = v(o26) - 0.5*v(vdd)
 let tq26 = 0
 meas tran tq26 when dq26=0 fall=1 from=100u
 if tq26 > 0
-let tr[26] = 1.8 - (tq26 - 100e-6) * 580.0000000000001
+meas tran vq26 find v(vdd) at=tq26
+let tr[26] = vq26
 end
 let dq27 = v(o27) - 0.5*v(vdd)
 let tq27 = 0
 meas tran tq27 when dq27=0 fall=1 from=100u
 if tq27 > 0
-let tr[27] = 1.8 - (tq27 - 100e-6) * 580.0000000000001
+meas tran vq27 find v(vdd) at=tq27
+let tr[27] = vq27
 end
 let dq28 = v(o28) - 0.5*v(vdd)
 let tq28 = 0
 meas tran tq28 when dq28=0 fall=1 from=100u
 if tq28 > 0
-let tr[28] = 1.8 - (tq28 - 100e-6) * 580.0000000000001
+meas tran vq28 find v(vdd) at=tq28
+let tr[28] = vq28
 end
 let dq29 = v(o29) - 0.5*v(vdd)
 let tq29 = 0
 meas tran tq29 when dq29=0 fall=1 from=100u
 if tq29 > 0
-let tr[29] = 1.8 - (tq29 - 100e-6) * 580.0000000000001
+meas tran vq29 find v(vdd) at=tq29
+let tr[29] = vq29
 end
 if vecmin(tr) > 0
   let m = mean(tr)
