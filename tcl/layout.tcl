@@ -409,7 +409,8 @@ proc layout::Devices {extfile} {
 #   and drain on one net), and an unbroken n-tap guard ring around them.
 #   Needs the extraction (<cell>.ext) and the layout (<cell>.mag): either
 #   missing, or an extraction without a transistor, is an error naming
-#   the file. Returns a list of problems (empty when clean) and the
+#   the file; a block that names no matched row is a problem. Returns a
+#   list of problems (empty when clean) and the
 #   figures of the first row: dict {problems {...} centroid_dx_um X
 #   fingers {A nA B nB}}.
 proc layout::check {dir cell} {
@@ -425,7 +426,12 @@ proc layout::check {dir cell} {
         set r [CheckRow $dir $cell $devs [dict get $m name] {*}[dict get $m gates]]
         if {$out eq ""} { set out $r } else { dict lappend out problems {*}[dict get $r problems] }
     }
-    if {$out eq ""} { set out [dict create problems {} centroid_dx_um "" fingers {}] }
+    # A block that names no matched row leaves the check nothing to
+    # check: a problem, never a clean layout.
+    if {$out eq ""} {
+        set out [dict create problems [list "$cell names no matched row (its contract's matched): the layout check has nothing to check"] \
+            centroid_dx_um "" fingers {}]
+    }
     return $out
 }
 

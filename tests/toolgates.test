@@ -337,6 +337,15 @@ test check-good {the layout check reads a synthetic .ext of two FETs (neither ga
     list [llength [layout::Devices $d/opamp7t.ext]] [dict get [layout::check $d opamp7t] problems]
 } -result {2 {{input pair not found (no devices with gates on inp and inn)}}}
 
+test check-nomatched {the layout check of a cell whose block names no matched row (the monitor's contract has none) is a problem naming it, not a clean layout} -body {
+    set d [testdir toolgates-check-nomatched]
+    put $d/bod.mag "magic\ntech sky130A\n<< end >>\n"
+    put $d/bod.ext [ext {
+        {device msubckt sky130_fd_pr__pfet_01v8 0 0 1 1 l=200 w=400 "vdd" "n1" 400 0 "vdd" 400 0,0 "n1" 400 0,0}
+    }]
+    dict get [layout::check $d bod] problems
+} -result {{bod names no matched row (its contract's matched): the layout check has nothing to check}}
+
 # ---------------------------------------------------------------- pictures
 
 test png-nopicture {the layout's picture with a KLayout that writes none and exits 0 fails naming the file, and leaves no picture} -body {
