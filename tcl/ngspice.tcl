@@ -5,6 +5,15 @@
 # 'echo adpole_done > done.flag'; a run without the flag, with a non-zero exit
 # or with an error line in its log has failed, and the first such line is
 # reported.
+#
+# A run is bounded by count where ngspice allows it: each DC point, sweep
+# point and transient time point by ngspice's iteration limits (itl1 100,
+# itl2 50, itl4 10: its defaults, which no deck of the project raises,
+# tests/readgates.test), a transient by its stop time and the smallest
+# step ngspice takes ('timestep too small' stops a run that cannot
+# advance); ngspice 45 has no total count of time points (given itl5, it
+# prints "option itl5 is currently unsupported"). Against a hang every run is under the watchdog
+# (util::tool): killed, it fails naming its run folder.
 
 namespace eval ngspice {
     namespace export run run_many check_tool

@@ -572,4 +572,18 @@ test cache-no-version {with an ngspice that gives no version, bench::CacheDir ke
     list [expr {$a eq ""}] [string match $d/* $b]
 } -result {1 1}
 
+test ngspice-limits-default {no deck of the project raises or removes ngspice's iteration limits (itl1 to itl6): each point of a run stays bounded by ngspice's counts (tcl/ngspice.tcl's header)} -body {
+    set found {}
+    foreach f [concat [glob -directory [file join $::top blocks] */benches/*.ctl] [glob -directory [file join $::top tcl] *.tcl] \
+            [glob -directory [file join $::top blocks] */*.tcl]] {
+        set h [open $f]; set n 0
+        while {[gets $h line] >= 0} {
+            incr n
+            if {[regexp -nocase {\mitl[1-6]\s*=} $line]} { lappend found "[file tail $f]:$n" }
+        }
+        close $h
+    }
+    set found
+} -result {}
+
 cleanupTests
