@@ -17,7 +17,7 @@ ADPOLE  := tclsh bin/adpole
 # Debian packages the project needs that a fresh machine may lack.
 DEB_PKGS := gnuplot-nox
 # Tools that must already be on the machine (the 'chip' kind has them).
-TOOLS   := ngspice magic netgen xschem klayout tclsh
+TOOLS   := ngspice magic netgen xschem klayout tclsh gnuplot timeout
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 # A bench-run cache for one 'make' run (bench::run_all): the sign-off's

@@ -795,6 +795,19 @@ being simulated again; the bench prints how many runs it took from there.
 Ad-hoc commands always simulate; a test that needs a fresh run passes
 `fresh 1`.
 
+A check that cannot run fails: every command first checks the outside
+tools it runs and the kit (one line naming the first missing, before any
+work); every run of ngspice, xschem, Magic, KLayout, netgen and gnuplot
+is under a watchdog (`$ADPOLE_WATCHDOG` seconds, default 1800: killed, the
+run fails naming its folder); a tool's non-zero exit, a report or results
+file missing, empty, cut short or holding `inf` or `nan`, fails naming the
+file. A measurement whose event did not happen (a trip that never comes)
+is written `no_event` by the bench and fails its rows; a row a command
+leaves unjudged (not predicted, no model, its bench not run) fails that
+command unless KNOWN_GAPS.md lists it under 'Rows not judged'. The tests
+plant each case with stand-in tools (`tests/cases/tool-*`, `fake-*`):
+`tests/toolgates.test`, `readgates.test`, `figgates.test`, `judged.test`.
+
 Ad-hoc commands write under `build/`: only the `make` targets write the
 committed `blocks/<block>/xschem/`, `sizes.tcl` and `reports/` (they pass
 `--dir`, `--design` and `--out`). A bench run works in `build/<block>/bench/<hash>/`, named by a
