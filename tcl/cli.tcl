@@ -1031,6 +1031,7 @@ proc cli::lvs {argv} {
 
 proc cli::check-layout {argv} {
     lassign [LayoutOpt check-layout $argv] block opt
+    tech::need_tools {magic}
     set dir [dict get $opt dir]
     Drawn $block $dir
     layout::extract $dir $block

@@ -445,6 +445,7 @@ set needs {
     plot-lut     {{plot-lut} {gnuplot}}
     regress      {{regress --own 0} {xschem ngspice magic}}
     layout       {{layout opamp7t} {magic}}
+    check-layout {{check-layout opamp7t} {magic}}
     drc          {{drc opamp7t} {magic klayout}}
     lvs          {{lvs opamp7t} {magic netgen xschem}}
     pex          {{pex opamp7t} {magic ngspice xschem}}
