@@ -588,7 +588,7 @@ proc layout::clean {r} {
         [dict get $r lvs match] && ![llength [dict get $r check problems]]}]
 }
 
-# layout::summary r ?s? -- the sign-off lines a person reads (with the
+# layout::summary r ?s? -- the sign-off lines printed and written (with the
 #   spec's area row when s is given).
 proc layout::summary {r {s ""}} {
     set l {}

@@ -18,7 +18,7 @@ test eq-divider-trips {the divider ratios give back the trip points they were ma
     list [format %.6f $vf] [format %.6f [expr {$vr - $vf}]]
 } -result {1.550000 0.045000}
 
-test eq-trips-hand {trip points of a hand-worked network} -body {
+test eq-trips-closed-form {trip points of a network whose trips are worked out in closed form in the comment below} -body {
     # k = 1/8, r = 1/101: vf = (100/101) 0.2 * 8 = 1.58416;
     # vr = (100/101) 0.2 / (1/8 - 1/101) = 1.72043.
     lassign [bod::trips 0.2 7e5 1e5 1e4 1e6] vf vr

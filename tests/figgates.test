@@ -244,11 +244,11 @@ test presets-none {no control script of any block writes a preset as a result, a
 
 test presets-planted-ramp {the monitor's ramp script before issue 44 (a deliberate copy, tests/cases/figgates-presets): its presets vf = 0 and vr = 10 reach the trips, and the hysteresis takes them} -body {
     presets [ctl [file join $planted ramp.ctl]]
-} -result {{trip_fall_v: vf is preset (line 16: let vf = 0)} {trip_rise_v: vr is preset (line 17: let vr = 10)} {hyst_v: hy takes the preset vr outside a test of it (line 26: let hy = vr - vf)}}
+} -result {{trip_fall_v: vf is preset (line 17: let vf = 0)} {trip_rise_v: vr is preset (line 18: let vr = 10)} {hyst_v: hy takes the preset vr outside a test of it (line 27: let hy = vr - vf)}}
 
 test presets-planted-dip {the dip script before issue 44 (a deliberate copy): the delay takes the crossing times' presets (0 s and 1 s)} -body {
     presets [ctl [file join $planted dip.ctl]]
-} -result {{delay_s: dl takes the preset tof outside a test of it (line 14: let dl = tof - tvf)}}
+} -result {{delay_s: dl takes the preset tof outside a test of it (line 15: let dl = tof - tvf)}}
 
 test presets-planted-mc {the monitor's Monte Carlo script before issue 44 (a deliberate copy), filled in: a copy that never trips keeps its 0 V in the mean, sigma and worst distance} -body {
     presets [filled bod mc [ctl [file join $planted mc.ctl]]] 1
@@ -320,7 +320,7 @@ test ramp-never-trips {a monitor that never trips (a deliberate test fault: out 
 # chk row measured pass -- a check as bench::check gives it, for stats.
 proc chk {row m pass} { dict create row $row measured $m pass $pass }
 
-test stats-failed-counts {a failed measurement among process samples counts in n and as a fail (not skipped: fails 0 let 'bench --process' exit 0); mean, sigma, min and max over the numbers, the same in both orders} -body {
+test stats-failed-counts {a failed measurement among process samples counts in n and as a fail (before, left out: fails 0 let 'bench --process' exit 0); mean, sigma, min and max over the numbers, the same in both orders} -body {
     set l [list [chk gb 21.0 pass] [chk gb 19.0 FAIL] [chk gb "no crossing" FAIL] [chk gb 23.0 pass]]
     set out {}
     foreach checks [list $l [lreverse $l]] {

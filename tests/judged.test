@@ -242,7 +242,7 @@ proc opruns {steps {area 0.01933}} {
 # verdict s runs -- cli::Verdict's count of failures and its lines on the
 #   rows not judged.
 proc verdict {s runs} {
-    lassign [captured { cli::Verdict opamp7t [bench::check $s $runs] 3 [clock milliseconds] OUT $s 0 {} }] n text
+    lassign [captured { cli::Verdict opamp7t [bench::check $s $runs] 3 0 OUT $s 0 {} }] n text
     list $n [lsearch -all -inline -regexp [split $text \n] {not judged|not listed}]
 }
 
@@ -256,7 +256,7 @@ test bench-pending-listed {settle listed as not judged by bench (tests/cases/jud
 } -result {{0 {{bench opamp7t: settle pending at 1 of 3 conditions: not judged (listed in KNOWN_GAPS.md, issue 44)}}} {1 {{bench opamp7t: KNOWN_GAPS.md line 12 lists settle as not judged by bench, but bench judges it now: take the line out}}}}
 
 test bench-pending-nospec {without a spec (nothing listed) a pending row still fails the verdict} -body {
-    lindex [captured { cli::Verdict opamp7t [bench::check $::nb [opruns {tt ff}]] 3 [clock milliseconds] OUT }] 0
+    lindex [captured { cli::Verdict opamp7t [bench::check $::nb [opruns {tt ff}]] 3 0 OUT }] 0
 } -result 1
 
 test bench-check-pending {bench::check: a row whose bench was not run is pending, never pass or a number} -body {

@@ -299,7 +299,7 @@ test verify-misses {--verify corrects a row's worst simulated miss, not a known 
     cli::VerifyMisses $s $checks
 } -result {settle {margin -112.5 mp {312.5 65.2}}}
 
-# A refusal's design is simulated too (until issue 23 --verify skipped it
+# A refusal's design is simulated too (until issue 23 --verify left it out
 # without a word): cli::Verify in an interpreter of its own, the runner,
 # the checks and the sizing replaced by stubs that record their calls.
 proc verifystub {checks resize} {

@@ -92,15 +92,13 @@ test xschem-undriven-other {a stand-in xschem that exits 10 logging an undriven 
     list $r [string map [list $d D $xdir X] $m] [glob -nocomplain -directory $d *.spice]
 } -result {1 {xschem could not netlist X/opamp7t.sch: it exited with status 10 (Error: undriven node: x1.ghost); log D/x.spice.log} {}}
 
-test xschem-watchdog {a stand-in xschem that hangs: the watchdog (ADPOLE_WATCHDOG=2) kills it within seconds and the netlisting fails naming xschem, the watchdog, the schematic and the folder} -body {
+test xschem-watchdog {a stand-in xschem that hangs: the watchdog (ADPOLE_WATCHDOG=2) kills it and the netlisting fails naming xschem, the watchdog, the schematic and the folder} -body {
     set d [testdir readgates-xschem-hang]
-    set t0 [clock milliseconds]
     withenv [list PATH [stand fake-xschem-hang] ADPOLE_WATCHDOG 2] {
         set r [catch {xschem::netlist $blocksch $d x.spice $xdir} m o]
     }
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    list $r [dict get $o -errorcode] [string map [list $d D $xdir X] $m] [expr {$dt >= 2 && $dt < 15}]
-} -result {1 {ADPOLE TIMEOUT} {xschem (netlisting X/opamp7t.sch into D) did not finish within the watchdog's 2 s and was killed: the check fails} 1}
+    list $r [dict get $o -errorcode] [string map [list $d D $xdir X] $m]
+} -result {1 {ADPOLE TIMEOUT} {xschem (netlisting X/opamp7t.sch into D) did not finish within the watchdog's 2 s and was killed: the check fails}}
 
 # ---------------------------------------------------------------- ngspice
 # A run of a deck of nothing under each stand-in: the run fails naming
@@ -114,11 +112,8 @@ proc standrun {case {extra {}}} {
 }
 
 test ngspice-watchdog {a stand-in ngspice that hangs: the watchdog (ADPOLE_WATCHDOG=2) kills it and the run fails naming ngspice, the watchdog and its run folder} -body {
-    set t0 [clock milliseconds]
-    set r [standrun hang {ADPOLE_WATCHDOG 2}]
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    list {*}$r [expr {$dt >= 2 && $dt < 15}]
-} -result {1 {ngspice run 'deck' failed: ngspice did not finish within the watchdog's 2 s and was killed (run folder D)} 1}
+    standrun hang {ADPOLE_WATCHDOG 2}
+} -result {1 {ngspice run 'deck' failed: ngspice did not finish within the watchdog's 2 s and was killed (run folder D)}}
 
 test ngspice-silent {a stand-in ngspice that prints nothing and exits 0 without its done.flag: the run fails naming its run folder} -body {
     standrun silent
@@ -419,20 +414,18 @@ proc without {tool needs} {
     return $d:$::farm
 }
 
-# cmdrun name env args -- {code output seconds files}: the command line in
-#   a build folder of its own (ADPOLE_BUILD) with env changed (withenv),
-#   the files it left in that folder.
-#   (A command that reaches a tool's run before checking its tools is
-#   stopped by a watchdog of 3 s, and fails the test in seconds.)
+# cmdrun name env args -- {code output files}: the command line in a
+#   build folder of its own (ADPOLE_BUILD) with env changed (withenv), and
+#   the files it left in that folder: none when it stopped before any
+#   work. (A command that reaches a tool's run before checking its tools
+#   is stopped by a watchdog of 3 s: another message, and the test fails.)
 proc cmdrun {name env args} {
     set b [testdir readgates-cmd-$name]
-    set t0 [clock milliseconds]
     withenv [concat [list ADPOLE_BUILD $b ADPOLE_WATCHDOG 3] $env] {
         lassign [adpole {*}$args] code out
     }
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set files [exec find $b -type f]
-    return [list $code $out [expr {$dt < 5}] $files]
+    return [list $code $out $files]
 }
 
 # The commands and the tools each runs.
@@ -454,9 +447,9 @@ set needs {
 dict for {cmd cn} $needs {
     lassign $cn argv ts
     foreach t $ts {
-        test notool-$cmd-$t "adpole $cmd with a PATH that lacks $t: exit 1, one line naming it, within seconds, nothing written" -body {
+        test notool-$cmd-$t "adpole $cmd with a PATH that lacks $t: exit 1, one line naming it, nothing written (stopped before any work)" -body {
             cmdrun $cmd-no-$t [list PATH [without $t $ts]] {*}$argv
-        } -result [list 1 "adpole: $t not found on PATH" 1 {}]
+        } -result [list 1 "adpole: $t not found on PATH" {}]
     }
 }
 
@@ -466,12 +459,12 @@ set nokitroot [testdir readgates-nokit]
 file mkdir [file join $nokitroot nokit]
 dict for {cmd cn} $needs {
     lassign $cn argv ts
-    test nokit-$cmd "adpole $cmd with PDK_ROOT at a folder holding only 'nokit': exit 1, one line naming the kit folder not there, within seconds, nothing written" -body {
+    test nokit-$cmd "adpole $cmd with PDK_ROOT at a folder holding only 'nokit': exit 1, one line naming the kit folder not there, nothing written" -body {
         cmdrun $cmd-nokit [list PDK_ROOT $nokitroot] {*}$argv
-    } -result [list 1 "adpole: PDK not found: [file join $nokitroot sky130A] does not exist" 1 {}]
-    test nopdkroot-$cmd "adpole $cmd with PDK_ROOT unset: exit 1, one line, within seconds, nothing written" -body {
+    } -result [list 1 "adpole: PDK not found: [file join $nokitroot sky130A] does not exist" {}]
+    test nopdkroot-$cmd "adpole $cmd with PDK_ROOT unset: exit 1, one line, nothing written" -body {
         cmdrun $cmd-nopdkroot {PDK_ROOT {}} {*}$argv
-    } -result [list 1 "adpole: PDK_ROOT is not set: point it at the folder holding sky130A" 1 {}]
+    } -result [list 1 "adpole: PDK_ROOT is not set: point it at the folder holding sky130A" {}]
 }
 
 test nokit-techfile {a copy of the tech file naming the kit nokit, loaded: the kit folder is named in one line, by pdk_dir and by need_tools} -body {

@@ -1,3 +1,4 @@
+* A deliberate test fault (tests/figgates.test): the monitor's dip control script as it was at b0496ae, its presets reaching results.txt.
 * bod_tb-dip: power-up to the nominal supply, then a 1 us dip to 100 mV
 * below @TRIPF@ V, 20 us there, and back. Delay from vdd crossing @TRIPF@ V
 * to out below vdd/2 (never: 1 s); out after the dip (release).

@@ -1,3 +1,4 @@
+* A deliberate test fault (tests/figgates.test): the monitor's mc control script as it was at b0496ae, its presets reaching results.txt.
 * bod_tb-mc: @N@ copies on the mismatch library share one slow ramp down
 * (from the nominal supply to vdd_low): each copy's falling trip is vdd
 * where its out crosses vdd/2 (0 V if it never does). Mean, sigma and the

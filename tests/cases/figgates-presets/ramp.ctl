@@ -1,3 +1,4 @@
+* A deliberate test fault (tests/figgates.test): the monitor's ramp control script as it was at b0496ae, its presets reaching results.txt.
 * bod_tb-ramp: power-up from 0 V to @VMAX@ V, then slow ramps (the spec's
 * t_slow) down to vdd_low (from @TDOWN@ s) and back (from @TUP@ s). out
 * crosses vdd/2: falling trip (first fall after power-up), rising trip
