@@ -383,7 +383,7 @@ test err-weight-designer {a designer's rows' weight of 0, above 1 or not a numbe
     foreach w {0 1.01 x} {
         set p [variant $::specpath wd[string map {. p} $w] [list "choice weight_designer 0.25" "choice weight_designer $w"]]
         lassign [adpole size $p] code msg
-        set want [expr {$w eq "x" ? "*/opamp7t.spec:*: choice weight_designer: 'x' is not a number" : "*/opamp7t.spec: choice weight_designer is a number above 0 and at most 1, not '$w'"}]
+        set want [expr {$w eq "x" ? "*/opamp7t.spec:*: choice weight_designer: 'x' is not a finite number" : "*/opamp7t.spec: choice weight_designer is a number above 0 and at most 1, not '$w'"}]
         lappend out $code [expr {[llength [split $msg \n]] == 1}] [string match "adpole: $want" $msg]
     }
     foreach w {1 0.25} {
